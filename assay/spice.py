@@ -1,0 +1,132 @@
+# =============================================================================
+# spice.py  ngspice runs for the command benches
+# =============================================================================
+"""Run ngspice decks in a folder of their own and read back their results.
+
+Command benches get the corner's model header and the cells from signoff
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; every deck written here
+includes both, so the netlist simulated is the one signoff lists.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+FAILURES = (
+    r"^\s*error",
+    r"simulation interrupted",
+    r"timestep too small",
+    r"no simulations run",
+    r"could not find",
+    r"unable to find definition",
+    r"singular matrix",
+    r"too many iterations without convergence",
+)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# corner environment
+def corner():
+    """Corner name, header and netlist that signoff hands a command bench."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(k)]
+    if missing:
+        raise SimError("not run by signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", ""),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "vcore": float(os.environ.get("SIGNOFF_VCORE", "nan")),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+    }
+
+
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=12"]
+    lines += ["osdi %s" % (pdk / "libs.tech/ngspice/osdi" / name) for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# one run
+def run(deck, folder, name="run", timeout=1800):
+    """Write DECK as FOLDER/NAME.sp, run it in batch mode and return the log.
+
+    Raises SimError on a non-zero exit, a time-out or an error line in the log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log = folder / (name + ".log")
+    env = dict(os.environ, HOME=str(folder))
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError("%s: time-out after %d s" % (path, timeout))
+    text = proc.stdout.decode(errors="replace")
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimError("%s: ngspice exit %d, see %s" % (path, proc.returncode, log))
+    for pattern in FAILURES:
+        hit = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if hit:
+            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+            raise SimError("%s: %s (see %s)" % (path, line.strip(), log))
+    return text
+
+
+def includes(c):
+    """Header and cells of the corner, as deck lines."""
+    return ".include %s\n.include %s\n" % (c["header"], c["netlist"])
+
+
+# results
+def wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS vectors against one scale.
+
+    wrdata writes the scale before every vector, so the file has 2 x COLUMNS
+    numbers a row; the scale is returned first.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimError("%s: no data written" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != 2 * columns:
+        raise SimError("%s: expected %d columns, found %s" % (path, 2 * columns, data.shape))
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def measured(log, name):
+    """Value of a '.meas' or 'print' result NAME in an ngspice log."""
+    hit = re.search(r"^\s*%s\s*=\s*(%s)" % (re.escape(name), NUMBER), log,
+                    re.IGNORECASE | re.MULTILINE)
+    if not hit:
+        raise SimError("measure %s missing from the log" % name)
+    return float(hit.group(1))
+
+
+def figure(name, value, digits=6):
+    """Print one figure for signoff, 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise SimError("figure %s has no finite value" % name)
+    print("%s = %.*g" % (name, digits, value), flush=True)

@@ -1,0 +1,60 @@
+# =============================================================================
+# test_spice.py  ngspice runner and result readers
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from assay import spice
+
+
+def test_wrdata_reads_scale_and_vectors(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text("0 1.5 0 -2\n1e-9 2.5 1e-9 -4\n")
+    time, first, second = spice.wrdata(path, 2)
+    assert np.allclose(time, [0, 1e-9])
+    assert np.allclose(first, [1.5, 2.5])
+    assert np.allclose(second, [-2, -4])
+
+
+def test_wrdata_wrong_columns_fails(tmp_path):
+    path = tmp_path / "one.dat"
+    path.write_text("0 1 0 2\n")
+    with pytest.raises(spice.SimError):
+        spice.wrdata(path, 1)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.wrdata(tmp_path / "none.dat", 1)
+
+
+def test_measured_picks_named_value():
+    log = "tpd_rise             =  1.250000e-10 targ= 3e-9\ntpd = 7\n"
+    assert spice.measured(log, "tpd_rise") == pytest.approx(1.25e-10)
+    assert spice.measured(log, "tpd") == 7
+
+
+def test_measured_missing_fails():
+    with pytest.raises(spice.SimError):
+        spice.measured("tpd_rise failed\n", "tpd_rise")
+
+
+def test_figure_refuses_nan(capsys):
+    spice.figure("settle_us", 2.5)
+    assert capsys.readouterr().out == "settle_us = 2.5\n"
+    with pytest.raises(spice.SimError):
+        spice.figure("settle_us", float("nan"))
+
+
+def test_run_reports_errors(tmp_path):
+    deck = "bad deck\nR1 a 0 1k\nXU1 a 0 nosuchcell\n.op\n.end\n"
+    with pytest.raises(spice.SimError):
+        spice.run(deck, tmp_path)
+
+
+def test_run_divider(tmp_path):
+    deck = ("divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
+            "print v(b)\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path)
+    assert spice.measured(log, "v(b)") == pytest.approx(0.9)

@@ -1,0 +1,134 @@
+# =============================================================================
+# sampler.py  decision and balance points of sampler and PFD
+# =============================================================================
+
+import numpy as np
+
+from assay.measure import MeasureError, edges
+
+
+# edge pairing
+def skews(ref, div, window):
+    """For every REF edge, the nearest DIV edge minus it.
+
+    Every REF edge must have a DIV edge within WINDOW.
+    """
+    ref = np.asarray(ref, dtype=float)
+    div = np.asarray(div, dtype=float)
+    if ref.size == 0 or div.size == 0:
+        raise MeasureError("no edges to pair")
+    index = np.clip(np.searchsorted(div, ref), 1, max(div.size - 1, 1))
+    left = div[index - 1]
+    right = div[np.minimum(index, div.size - 1)]
+    nearest = np.where(np.abs(left - ref) <= np.abs(right - ref), left, right)
+    skew = nearest - ref
+    if np.any(np.abs(skew) > window):
+        raise MeasureError("a div edge lies %.4g s from its ref edge, beyond %.4g s"
+                           % (skew[np.argmax(np.abs(skew))], window))
+    return skew
+
+
+# pulses
+def pulses(t, v, threshold, starts, window):
+    """Rise time and width of the pulse that begins near each of STARTS.
+
+    The pulse must rise within WINDOW of its start and fall before the
+    next start.
+    """
+    starts = np.asarray(starts, dtype=float)
+    rises = edges(t, v, threshold, rising=True)
+    falls = edges(t, v, threshold, rising=False)
+    rise_at = np.empty(starts.size)
+    width = np.empty(starts.size)
+    for k, start in enumerate(starts):
+        near = rises[np.abs(rises - start) <= window]
+        if near.size != 1:
+            raise MeasureError("%d pulses rise within %.3g s of %.6g s"
+                               % (near.size, window, start))
+        later = falls[falls > near[0]]
+        if later.size == 0:
+            raise MeasureError("pulse at %.6g s never falls" % near[0])
+        rise_at[k] = near[0]
+        width[k] = later[0] - near[0]
+    return rise_at, width
+
+
+def levels(t, v, threshold, times):
+    """Logic value of V at TIMES, 1 above THRESHOLD."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("read times fall outside the trace")
+    return (np.interp(times, t, v) > threshold).astype(int)
+
+
+# decision point
+def decision_point(skew, bit):
+    """Skew at which BIT changes from 1 (negative skew) to 0.
+
+    Returns the centre and the width of the region in which both values
+    were read; the width is negative for a clean step and is then the
+    gap between the two nearest samples.
+    """
+    skew = np.asarray(skew, dtype=float)
+    bit = np.asarray(bit)
+    if skew.size == 0 or skew.shape != bit.shape or not np.all(np.isfinite(skew)):
+        raise MeasureError("skews and bits do not match")
+    if not np.all((bit == 0) | (bit == 1)):
+        raise MeasureError("bits other than 0 and 1")
+    ones, zeros = skew[bit == 1], skew[bit == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the bit never changes over the sweep")
+    if np.mean(ones) > np.mean(zeros):
+        raise MeasureError("the bit reads 1 for late div edges, sign swapped")
+    high, low = ones.max(), zeros.min()
+    return 0.5 * (high + low), high - low
+
+
+# balance point
+def balance_point(skew, up, dn, span=None):
+    """Skew at which the up and dn pulses are equally wide.
+
+    A straight line is fitted to up - dn against skew; its slope must be
+    positive, since a late div edge lengthens up. With SPAN, the line is
+    fitted again to the points within SPAN of the first estimate.
+    """
+    skew = np.asarray(skew, dtype=float)
+    difference = np.asarray(up, dtype=float) - np.asarray(dn, dtype=float)
+    if skew.size < 3 or skew.shape != difference.shape:
+        raise MeasureError("need three or more matching points, got %d" % skew.size)
+    if not np.all(np.isfinite(difference)) or np.ptp(skew) == 0:
+        raise MeasureError("widths hold nan or the skew never moves")
+    slope, intercept = np.polyfit(skew, difference, 1)
+    if slope <= 0:
+        raise MeasureError("up - dn falls with skew (slope %.3g), sign swapped" % slope)
+    if span is not None:
+        near = np.abs(skew + intercept / slope) <= span
+        if np.count_nonzero(near) < 3:
+            raise MeasureError("fewer than three points within %.3g of the balance" % span)
+        slope, intercept = np.polyfit(skew[near], difference[near], 1)
+    return -intercept / slope, slope
+
+
+def value_at(x, y, where):
+    """Y interpolated at WHERE, which must lie within the span of X."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x.size < 2 or not x[0] <= where <= x[-1]:
+        raise MeasureError("%.4g lies outside the swept span" % where)
+    return float(np.interp(where, x, y))
+
+
+# output timing
+def delays_after(starts, events):
+    """Time from the latest of STARTS to each of EVENTS."""
+    starts = np.asarray(starts, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if events.size == 0:
+        raise MeasureError("no events")
+    index = np.searchsorted(starts, events, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("an event comes before the first start")
+    return events - starts[index]

@@ -1,0 +1,152 @@
+cp testbench: up and down currents over the tuning window
+*=======================================================================
+* cp.sp  charge pump currents, balance and icp steps
+*=======================================================================
+
+.param upon  = 1
+.param dnon  = 0
+.param code  = 10
+.param tcode = 16
+.param vt    = 0.57
+
+*-----------------------------------------------------------------------
+* supplies and reference current
+*-----------------------------------------------------------------------
+
+Vdd     vdd   0     {vdd}
+Vddcp   vddcp 0     {vdd}
+Vss     vss   0     0
+
+* the chip's 20 uA reference into the bias block
+Iref    vdd   iref  20u
+
+Xbias   iref  ibsense icml1 icml2 vdd vss bias
+
+* ammeter on the pump's bias current
+Vib     ibsense ibias 0
+
+* cmlbuf ibias ports, a copy of their 1.5u/0.5u diode
+XMl1    icml1 icml1 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMl2    icml2 icml2 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+*-----------------------------------------------------------------------
+* static logic levels through kit buffers
+*-----------------------------------------------------------------------
+
+Vup     upi   0     {vdd*upon}
+Vupb    upbi  0     {vdd*(1-upon)}
+Vdn     dni   0     {vdd*dnon}
+Vdnb    dnbi  0     {vdd*(1-dnon)}
+Xbup    up    upi   vdd vss sg13g2_buf_2
+Xbupb   upb   upbi  vdd vss sg13g2_buf_2
+Xbdn    dn    dni   vdd vss sg13g2_buf_2
+Xbdnb   dnb   dnbi  vdd vss sg13g2_buf_2
+
+* icp and trim codes as voltages so that one dc sweep steps every code
+Vcode   code  0     {code}
+Bi0     i0    0     v = {vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
+Bi1     i1    0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
+Bi2     i2    0     v = {vdd}*(floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
+Bi3     i3    0     v = {vdd}*(floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
+Bi4     i4    0     v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Xbi0    icp0  i0    vdd vss sg13g2_buf_2
+Xbi1    icp1  i1    vdd vss sg13g2_buf_2
+Xbi2    icp2  i2    vdd vss sg13g2_buf_2
+Xbi3    icp3  i3    vdd vss sg13g2_buf_2
+Xbi4    icp4  i4    vdd vss sg13g2_buf_2
+
+Vtcode  tcode 0     {tcode}
+Bt0     t0    0     v = {vdd}*(floor((v(tcode)+0.5)/1)  - 2*floor((v(tcode)+0.5)/2))
+Bt1     t1    0     v = {vdd}*(floor((v(tcode)+0.5)/2)  - 2*floor((v(tcode)+0.5)/4))
+Bt2     t2    0     v = {vdd}*(floor((v(tcode)+0.5)/4)  - 2*floor((v(tcode)+0.5)/8))
+Bt3     t3    0     v = {vdd}*(floor((v(tcode)+0.5)/8)  - 2*floor((v(tcode)+0.5)/16))
+Bt4     t4    0     v = {vdd}*(floor((v(tcode)+0.5)/16) - 2*floor((v(tcode)+0.5)/32))
+Xbt0    trim0 t0    vdd vss sg13g2_buf_2
+Xbt1    trim1 t1    vdd vss sg13g2_buf_2
+Xbt2    trim2 t2    vdd vss sg13g2_buf_2
+Xbt3    trim3 t3    vdd vss sg13g2_buf_2
+Xbt4    trim4 t4    vdd vss sg13g2_buf_2
+
+*-----------------------------------------------------------------------
+* pump, output held at vtune
+*-----------------------------------------------------------------------
+
+Xdut    up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4
++       trim0 trim1 trim2 trim3 trim4 vddcp vss cp
+
+* positive current leaves the pump
+Vout    out   0     {vt}
+
+.options reltol=1e-5
+
+*-----------------------------------------------------------------------
+* measurements
+*-----------------------------------------------------------------------
+
+.control
+* up current over the window
+dc vout 0.35 0.80 0.01
+let iup = i(vout)
+set upplot = $curplot
+
+* down current over the window
+alterparam upon = 0
+alterparam dnon = 1
+reset
+dc vout 0.35 0.80 0.01
+let idn = -i(vout)
+set dnplot = $curplot
+
+* both on, as during the detector's reset overlap: the difference alone
+* reaches out while dum carries nothing, so the follower stays in its range
+alterparam upon = 1
+reset
+dc vout 0.35 0.80 0.01
+let idiff = i(vout)
+let idn = {$dnplot}.idn
+let iup = {$upplot}.iup
+
+let mean = (iup + idn)/2
+let mismatch = 100*abs(idiff)/mean
+let mismatch_pct = vecmax(mismatch)
+let iup_ua = 1e6*iup[22]
+let idn_ua = 1e6*idn[22]
+let ibias_ua = 1e6*{$dnplot}.i(vib)[22]
+let vibias_v = {$dnplot}.v(ibias)[22]
+let power_mw = -1e3*v(vddcp)[22]*i(vddcp)[22]
+print mismatch_pct iup_ua idn_ua ibias_ua vibias_v power_mw
+
+* dummy follower, both switches off
+alterparam upon = 0
+alterparam dnon = 0
+reset
+dc vout 0.35 0.80 0.01
+let follower_err_mv = 1e3*vecmax(abs(v(xdut.dum) - v(out)))
+let leak_na = 1e9*vecmax(abs(i(vout)))
+print follower_err_mv leak_na
+
+* up current at every icp code, 0.57 V
+alterparam upon = 1
+reset
+dc vcode 0 31 1
+let icp = i(vout)
+let step = 100*(icp[1,31] - icp[0,30])/icp[0,30]
+let icp_step_max_pct = vecmax(step)
+let icp_min_ua = 1e6*icp[0]
+let icp_max_ua = 1e6*icp[31]
+let icp_nom_ua = 1e6*icp[10]
+print icp_step_max_pct icp_min_ua icp_max_ua icp_nom_ua
+
+* down current at every trim code, 0.57 V
+alterparam upon = 0
+alterparam dnon = 1
+reset
+dc vtcode 0 31 1
+let itrim = -i(vout)
+let trim_low_pct = 100*(itrim[0]/itrim[16] - 1)
+let trim_high_pct = 100*(itrim[31]/itrim[16] - 1)
+let trim_step_max_pct = vecmax(abs(100*(itrim[1,31] - itrim[0,30])/itrim[16]))
+print trim_low_pct trim_high_pct trim_step_max_pct
+.endc
+
+.end

@@ -1,0 +1,66 @@
+# =============================================================================
+# vco.py  oscillator tuning range, band overlap and drain peak
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from assay import oscillator, spice
+
+BANDS = range(16)
+WINDOW = (0.35, 0.80)
+THRESHOLDS = (0.38, 0.77)   # window comparators, nominal
+COUNT_ERROR = 3.9e6         # one count of band search, 128 cycles of fvco/4
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+
+    # every band at both window ends
+    results = {}
+    for band in BANDS:
+        for vtune in WINDOW + THRESHOLDS:
+            result = oscillator.frequency(corner, band, vtune, folder)
+            results[band, vtune] = result
+            print("# band %2d  vtune %.2f V  %.4f GHz  peak %.3f V  %.2f mA"
+                  % (band, vtune, result["f_hz"] / 1e9, result["drain_peak_v"],
+                     result["core_ma"]), flush=True)
+
+    # tuning table
+    lines = ["band,vtune,f"]
+    lines += ["%d,%.3f,%.6e" % (band, vtune, results[band, vtune]["f_hz"])
+              for band, vtune in sorted(results)]
+    (Path(folder) / "tuning.csv").write_text("\n".join(lines) + "\n")
+
+    # figures
+    f_hz = [results[band, v]["f_hz"] for band in BANDS for v in WINDOW]
+    spans = [(min(results[band, v]["f_hz"] for v in WINDOW),
+              max(results[band, v]["f_hz"] for v in WINDOW)) for band in BANDS]
+    kvco = [abs(results[band, WINDOW[1]]["f_hz"] - results[band, WINDOW[0]]["f_hz"])
+            / (WINDOW[1] - WINDOW[0]) / 1e6 for band in BANDS]
+    slope = results[0, WINDOW[1]]["f_hz"] - results[0, WINDOW[0]]["f_hz"]
+    print("# Kvco is %s: frequency %s as vtune rises, band 0 is the highest"
+          % ("negative" if slope < 0 else "positive", "falls" if slope < 0 else "rises"))
+
+    spice.figure("f_low_ghz", min(f_hz) / 1e9)
+    spice.figure("f_high_ghz", max(f_hz) / 1e9)
+    spice.figure("overlap_min_pct", oscillator.overlap_pct(spans))
+    inside = [(min(results[band, v]["f_hz"] for v in THRESHOLDS),
+               max(results[band, v]["f_hz"] for v in THRESHOLDS)) for band in BANDS]
+    spice.figure("overlap_thresholds_mhz", oscillator.overlap_hz(inside) / 1e6)
+    spice.figure("count_error_mhz", COUNT_ERROR / 1e6)
+    spice.figure("drain_peak_v", max(r["drain_peak_v"] for r in results.values()))
+    spice.figure("kvco_min_mhz_per_v", min(kvco))
+    spice.figure("kvco_max_mhz_per_v", max(kvco))
+    spice.figure("core_ma", max(r["core_ma"] for r in results.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, oscillator.MeasureError, ValueError) as error:
+        print("# vco bench failed: %s" % error, flush=True)
+        sys.exit(1)

@@ -1,0 +1,191 @@
+# =============================================================================
+# test_dtc.py  DTC sweep stimulus and linearity figures
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from assay import dtc, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(time, starts, width, rise, vdd=1.2):
+    """Trapezoid pulses of WIDTH starting at STARTS, with linear RISE and fall."""
+    value = np.zeros_like(time)
+    for start in starts:
+        up = np.clip((time - start) / rise, 0, 1)
+        down = np.clip((time - start - width) / rise, 0, 1)
+        value += vdd * (up - down)
+    return value
+
+
+def linear_table(step=1.2, offset=400.0):
+    return offset + step * np.arange(dtc.CODES)
+
+
+# -----------------------------------------------------------------------------
+# crossings and delays
+# -----------------------------------------------------------------------------
+
+def test_crossing_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.4, 0.8, 1.2])
+    assert dtc.crossings(time, value, 0.6) == pytest.approx([1.5])
+
+
+def test_falling_edges_are_ignored():
+    time = np.linspace(0, 4, 5)
+    value = np.array([1.2, 0.0, 1.2, 0.0, 0.0])
+    assert dtc.crossings(time, value, 0.6) == pytest.approx([1.5])
+
+
+def test_known_delays_are_recovered():
+    time = np.arange(0, 32e-9, 1e-12)
+    starts = np.array([1e-9, 9e-9, 17e-9, 25e-9])
+    lags = np.array([300e-12, 301.2e-12, 302.4e-12, 350e-12])
+    ref = square(time, starts, 4e-9, 100e-12)
+    out = square(time, starts + lags, 4e-9, 30e-12)
+    result = dtc.delays(time, ref, out, 0.6, 4)
+    assert result == pytest.approx(lags + 15e-12 - 50e-12, abs=1e-15)
+
+
+def test_swapped_traces_fail():
+    time = np.arange(0, 16e-9, 1e-12)
+    starts = np.array([1e-9, 9e-9])
+    ref = square(time, starts, 4e-9, 100e-12)
+    out = square(time, starts + 300e-12, 4e-9, 30e-12)
+    with pytest.raises(dtc.DtcError):
+        dtc.delays(time, out, ref, 0.6, 2)
+    assert np.all(dtc.delays(time, ref, out, 0.6, 2) > 0)
+
+
+def test_missing_output_edge_fails():
+    time = np.arange(0, 16e-9, 1e-12)
+    ref = square(time, [1e-9, 9e-9], 4e-9, 100e-12)
+    out = square(time, [1.3e-9], 4e-9, 30e-12)
+    with pytest.raises(dtc.DtcError):
+        dtc.delays(time, ref, out, 0.6, 2)
+
+
+def test_wrong_edge_count_fails():
+    time = np.arange(0, 16e-9, 1e-12)
+    ref = square(time, [1e-9, 9e-9], 4e-9, 100e-12)
+    out = square(time, [1.3e-9, 9.3e-9], 4e-9, 30e-12)
+    with pytest.raises(dtc.DtcError):
+        dtc.delays(time, ref, out, 0.6, 3)
+
+
+def test_garbled_trace_fails():
+    time = np.array([0.0, 1.0, np.nan, 3.0])
+    with pytest.raises(dtc.DtcError):
+        dtc.crossings(time, np.zeros(4), 0.6)
+    with pytest.raises(dtc.DtcError):
+        dtc.crossings(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.6)
+    with pytest.raises(dtc.DtcError):
+        dtc.crossings(np.zeros(3), np.zeros(4), 0.6)
+
+
+def test_case_file_through_the_reader():
+    time, ref, out = spice.wrdata(CASES / "dtc_edges.txt", 2)
+    result = dtc.delays(time, ref, out, 0.6, 3) * 1e12
+    assert result == pytest.approx([400.0, 401.2, 402.4], abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# figures
+# -----------------------------------------------------------------------------
+
+def test_straight_line():
+    result = dtc.figures(linear_table(1.2))
+    assert result["step_max_ps"] == pytest.approx(1.2)
+    assert result["step_ps"] == pytest.approx(1.2)
+    assert result["range_ps"] == pytest.approx(1.2 * 511)
+    assert result["delay0_ps"] == pytest.approx(400.0)
+    assert result["inl_ps"] == pytest.approx(0, abs=1e-9)
+    assert result["bow_ps"] == pytest.approx(0, abs=1e-9)
+
+
+def test_quadratic_counts_in_inl_not_bow():
+    codes = np.arange(dtc.CODES)
+    table = linear_table() + 4.0 * ((codes - 255.5) / 255.5) ** 2
+    result = dtc.figures(table)
+    assert result["inl_ps"] > 2.0
+    assert result["bow_ps"] == pytest.approx(0, abs=1e-9)
+
+
+def test_cubic_shows_as_bow():
+    x = (np.arange(dtc.CODES) - 255.5) / 255.5
+    result = dtc.figures(linear_table() + 2.0 * (x ** 3 - 0.6 * x))
+    assert 0.5 < result["bow_ps"] < 1.0
+    assert result["bow_ps"] == pytest.approx(result["inl_ps"], rel=0.05)
+
+
+def test_largest_step_in_either_order():
+    table = linear_table()
+    table[256:] += 1.3
+    table[100:] -= 2.0
+    first = dtc.figures(table)["step_max_ps"]
+    assert first == pytest.approx(2.5)
+
+    table = linear_table()
+    table[256:] -= 2.0
+    table[100:] += 1.3
+    assert dtc.figures(table)["step_max_ps"] == pytest.approx(2.5)
+
+
+def test_step_of_a_mid_scale_carry():
+    table = linear_table()
+    table[256:] += 1.2
+    result = dtc.figures(table)
+    assert result["step_max_ps"] == pytest.approx(2.4)
+    assert result["range_ps"] == pytest.approx(1.2 * 512)
+
+
+def test_bad_tables_fail():
+    with pytest.raises(dtc.DtcError):
+        dtc.figures(linear_table()[:-1])
+    table = linear_table()
+    table[7] = np.nan
+    with pytest.raises(dtc.DtcError):
+        dtc.figures(table)
+    with pytest.raises(dtc.DtcError):
+        dtc.figures(linear_table(-1.2))
+
+
+# -----------------------------------------------------------------------------
+# stimulus and deck
+# -----------------------------------------------------------------------------
+
+def test_code_bits_change_half_a_period_before_their_edge():
+    points = dtc.code_waveform([0, 1, 2, 3], 0, 1.2).split()
+    times = [float(text.rstrip("n")) for text in points[0::2]]
+    levels = [float(text) for text in points[1::2]]
+    half = dtc.PERIOD_NS / 2
+    assert times[1] == pytest.approx(dtc.rise_time_ns(1) - half)
+    assert levels[:3] == [0.0, 0.0, 1.2]
+    assert times[3] == pytest.approx(dtc.rise_time_ns(2) - half)
+    assert levels[-1] == 1.2
+
+
+def test_deck_holds_cells_loads_and_codes(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt refbuf in out vdd vss\n.ends\n")
+    corner = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 1.2}
+    text = dtc.deck(corner, range(4))
+    assert "Xrefbuf ref_in clk_ref vdut 0 refbuf" in text
+    assert "sg13g2_dfrbp_1" in text and "sg13g2_nand2_1" in text
+    assert text.count("sg13g2_buf_2") == dtc.BITS + 1
+    assert "sg13g2_stdcell.spice" in text
+
+
+def test_codes_out_of_range_fail(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("")
+    corner = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 1.2}
+    with pytest.raises(dtc.DtcError):
+        dtc.deck(corner, [0, 512])
+    with pytest.raises(dtc.DtcError):
+        dtc.deck(corner, [])

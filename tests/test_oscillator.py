@@ -1,0 +1,173 @@
+# =============================================================================
+# test_oscillator.py  tests of the oscillator measures and deck
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from assay import oscillator as osc
+
+F0 = 3.6e9
+
+
+def sine(f=F0, amplitude=0.6, offset=0.0, cycles=40, steps=50, phase=0.3):
+    t = np.arange(cycles * steps) / (f * steps)
+    return t, offset + amplitude * np.sin(2 * np.pi * f * t + phase)
+
+
+# =============================================================================
+# frequency
+# =============================================================================
+
+def test_frequency_of_sine():
+    t, v = sine()
+    assert osc.frequency_of(t, v) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_after_start_ignores_early_cycles():
+    t1, v1 = sine(f=2 * F0, cycles=40)
+    t2, v2 = sine(f=F0, cycles=40)
+    t = np.concatenate([t1, t1[-1] + t2[1:]])
+    v = np.concatenate([v1, v2[1:]])
+    assert osc.frequency_of(t, v, start=t1[-1] + 1e-12) == pytest.approx(F0, rel=1e-3)
+
+
+def test_frequency_same_for_swapped_nodes():
+    t, v = sine(f=3.3e9)
+    assert osc.frequency_of(t, -v) == pytest.approx(3.3e9, rel=1e-4)
+
+
+def test_rising_zeros_are_rising():
+    t, v = sine(phase=0.0)
+    zeros = osc.rising_zeros(t, v, start=0.1 / F0)
+    assert zeros[0] == pytest.approx(1 / F0, rel=1e-3)
+
+
+def test_frequency_needs_cycles():
+    t, v = sine(cycles=3)
+    with pytest.raises(osc.MeasureError):
+        osc.frequency_of(t, v)
+
+
+def test_frequency_rejects_flat_trace():
+    t = np.linspace(0, 10e-9, 500)
+    with pytest.raises(osc.MeasureError):
+        osc.frequency_of(t, np.full_like(t, 0.4))
+
+
+@pytest.mark.parametrize("bad", ["nan", "shape", "backwards"])
+def test_garbled_trace_raises(bad):
+    t, v = sine()
+    if bad == "nan":
+        v[100] = np.nan
+    elif bad == "shape":
+        v = v[:-1]
+    else:
+        t = t[::-1]
+    with pytest.raises(osc.MeasureError):
+        osc.frequency_of(t, v)
+
+
+# =============================================================================
+# levels
+# =============================================================================
+
+def test_peak_amplitude_mean():
+    t, v = sine(amplitude=0.6, offset=0.4)
+    assert osc.peak(t, v) == pytest.approx(1.0, abs=2e-3)
+    assert osc.amplitude(t, v) == pytest.approx(0.6, abs=2e-3)
+    assert osc.mean(t, v) == pytest.approx(0.4, abs=5e-3)
+
+
+def test_window_after_end_raises():
+    t, v = sine()
+    with pytest.raises(osc.MeasureError):
+        osc.peak(t, v, start=1.0)
+
+
+# =============================================================================
+# band overlap
+# =============================================================================
+
+def test_overlap_known():
+    bands = [(3.30e9, 3.36e9), (3.33e9, 3.39e9)]
+    assert osc.overlap_pct(bands) == pytest.approx(50.0)
+
+
+def test_overlap_picks_worst_in_both_orders():
+    bands = [(3.30e9, 3.36e9), (3.33e9, 3.39e9), (3.384e9, 3.444e9)]
+    assert osc.overlap_pct(bands) == pytest.approx(10.0)
+    assert osc.overlap_pct(bands[::-1]) == pytest.approx(10.0)
+
+
+def test_overlap_uses_narrower_span():
+    bands = [(3.30e9, 3.40e9), (3.35e9, 3.40e9)]
+    assert osc.overlap_pct(bands) == pytest.approx(100.0)
+
+
+def test_gap_is_negative():
+    bands = [(3.30e9, 3.36e9), (3.39e9, 3.45e9)]
+    assert osc.overlap_pct(bands) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("bands", [[(3.3e9, 3.36e9)], [(3.3e9, 3.36e9), (3.4e9, 3.4e9)],
+                                   [(3.3e9, 3.36e9), (np.nan, 3.4e9)]])
+def test_overlap_rejects_bad_bands(bands):
+    with pytest.raises(osc.MeasureError):
+        osc.overlap_pct(bands)
+
+
+# =============================================================================
+# deck
+# =============================================================================
+
+def test_has_body():
+    text = (".subckt cmlbuf a b outp outn ibias vdd vss\n.ends cmlbuf\n"
+            ".subckt bias ibias icp icml1 icml2 vdd vss\n* note\nR1 ibias vss 1k\n.ends bias\n")
+    assert not osc.has_body(text, "cmlbuf")
+    assert osc.has_body(text, "bias")
+    assert not osc.has_body(text, "capbank")
+
+
+def test_deck_band_bits(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt cmlbuf a b outp outn ibias vdd vss\n.ends cmlbuf\n")
+    corner = {"header": tmp_path / "header.sp", "netlist": netlist}
+    text = osc.deck(corner, 5, 0.5)
+    assert "Vb0 bit0 0 {vdd}" in text and "Vb2 bit2 0 {vdd}" in text
+    assert "Vb1 bit1 0 {0}" in text and "Vb3 bit3 0 {0}" in text
+    assert "Cl1a a 0 3e-14" in text
+
+
+def test_deck_rejects_band():
+    with pytest.raises(ValueError):
+        osc.deck({"header": "h", "netlist": "n"}, 16, 0.5)
+
+
+# overlap between the window comparators' thresholds
+def test_overlap_hz_known():
+    bands = [(3.60e9, 3.65e9), (3.63e9, 3.70e9)]
+    assert osc.overlap_hz(bands) == pytest.approx(20e6)
+
+
+def test_overlap_hz_picks_worst_in_both_orders():
+    bands = [(3.50e9, 3.60e9), (3.55e9, 3.65e9), (3.64e9, 3.72e9)]
+    assert osc.overlap_hz(bands) == pytest.approx(10e6)
+    assert osc.overlap_hz(bands[::-1]) == pytest.approx(10e6)
+
+
+def test_overlap_hz_gap_is_negative():
+    bands = [(3.50e9, 3.55e9), (3.57e9, 3.62e9)]
+    assert osc.overlap_hz(bands) == pytest.approx(-20e6)
+
+
+def test_overlap_hz_rejects_garbled():
+    with pytest.raises(osc.MeasureError):
+        osc.overlap_hz([(3.6e9, 3.5e9), (3.6e9, 3.7e9)])
+    with pytest.raises(osc.MeasureError):
+        osc.overlap_hz([(3.6e9, 3.7e9)])

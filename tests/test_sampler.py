@@ -1,0 +1,165 @@
+# =============================================================================
+# test_sampler.py  sampler and PFD measures
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from assay import sampler
+from assay.measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+
+
+def trace(pulses, stop=20 * NS, edge=20 * PS, step=1 * PS):
+    """A 0/1 trace with linear edges, from (start, width) pairs."""
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for start, width in pulses:
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - width) / edge, 0, 1)
+        v += rise - fall
+    return t, v
+
+
+# edge pairing
+def test_skews_sign_follows_div():
+    ref = np.array([1, 9, 17]) * NS
+    div = ref + np.array([3, -2, 0.5]) * PS
+    assert np.allclose(sampler.skews(ref, div, 1 * NS) / PS, [3, -2, 0.5])
+
+
+def test_skews_picks_nearest_div_edge():
+    ref = np.array([8]) * NS
+    div = np.array([1, 8.004, 15]) * NS
+    assert sampler.skews(ref, div, 1 * NS)[0] == pytest.approx(4 * PS)
+
+
+def test_skews_beyond_window_fails():
+    with pytest.raises(MeasureError):
+        sampler.skews(np.array([1 * NS]), np.array([3 * NS]), 1 * NS)
+
+
+def test_skews_without_edges_fails():
+    with pytest.raises(MeasureError):
+        sampler.skews(np.array([1 * NS]), np.array([]), 1 * NS)
+
+
+# pulses
+def test_pulses_width_and_rise():
+    t, v = trace([(1 * NS, 500 * PS), (9 * NS, 300 * PS)])
+    rise, width = sampler.pulses(t, v, 0.5, [1 * NS, 9 * NS], 200 * PS)
+    assert np.allclose(rise / PS, [1010, 9010], atol=0.01)
+    assert np.allclose(width / PS, [500, 300], atol=0.01)
+
+
+def test_pulses_missing_fails():
+    t, v = trace([(1 * NS, 500 * PS)])
+    with pytest.raises(MeasureError):
+        sampler.pulses(t, v, 0.5, [1 * NS, 9 * NS], 200 * PS)
+
+
+def test_pulses_never_falling_fails():
+    t, v = trace([(1 * NS, 50 * NS)])
+    with pytest.raises(MeasureError):
+        sampler.pulses(t, v, 0.5, [1 * NS], 200 * PS)
+
+
+def test_levels_reads_high_and_low():
+    t, v = trace([(1 * NS, 2 * NS)])
+    assert list(sampler.levels(t, v, 0.5, [0.5 * NS, 2 * NS, 5 * NS])) == [0, 1, 0]
+
+
+def test_levels_outside_trace_fails():
+    t, v = trace([(1 * NS, 2 * NS)])
+    with pytest.raises(MeasureError):
+        sampler.levels(t, v, 0.5, [30 * NS])
+
+
+# decision point
+def test_decision_point_clean_step():
+    skew = np.arange(-5, 6) * PS
+    bit = (skew < 2.5 * PS).astype(int)
+    point, region = sampler.decision_point(skew, bit)
+    assert point / PS == pytest.approx(2.5)
+    assert region / PS == pytest.approx(-1)
+
+
+def test_decision_point_ambiguous_region():
+    skew = np.array([-3, -1, 0, 1, 3]) * PS
+    bit = np.array([1, 0, 1, 0, 0])
+    point, region = sampler.decision_point(skew, bit)
+    assert point / PS == pytest.approx(-0.5)
+    assert region / PS == pytest.approx(1)
+    point, region = sampler.decision_point(skew[::-1], bit[::-1])
+    assert point / PS == pytest.approx(-0.5)
+
+
+def test_decision_point_swapped_sign_fails():
+    skew = np.arange(-5, 6) * PS
+    with pytest.raises(MeasureError):
+        sampler.decision_point(skew, (skew > 0).astype(int))
+
+
+def test_decision_point_without_change_fails():
+    skew = np.arange(-5, 6) * PS
+    with pytest.raises(MeasureError):
+        sampler.decision_point(skew, np.ones(skew.size, dtype=int))
+
+
+def test_decision_point_garbled_bits_fail():
+    with pytest.raises(MeasureError):
+        sampler.decision_point(np.array([0, 1]) * PS, np.array([1, 2]))
+
+
+# balance point
+def test_balance_point_of_a_line():
+    skew = np.arange(-20, 21) * PS
+    up = 540 * PS + 0.5 * (skew - 2 * PS)
+    dn = 540 * PS - 0.5 * (skew - 2 * PS)
+    point, slope = sampler.balance_point(skew, up, dn)
+    assert point / PS == pytest.approx(2)
+    assert slope == pytest.approx(1)
+
+
+def test_balance_point_span_follows_local_slope():
+    skew = np.arange(-20, 21) * PS
+    difference = (skew - 1 * PS) + 0.02 * (skew - 1 * PS) ** 2 / PS
+    point, _ = sampler.balance_point(skew, difference, np.zeros(skew.size))
+    near, _ = sampler.balance_point(skew, difference, np.zeros(skew.size), span=5 * PS)
+    assert abs(point / PS - 1) > 1
+    assert near / PS == pytest.approx(1, abs=0.1)
+
+
+def test_balance_point_swapped_outputs_fail():
+    skew = np.arange(-5, 6) * PS
+    with pytest.raises(MeasureError):
+        sampler.balance_point(skew, 500 * PS - skew, 500 * PS + skew)
+
+
+def test_balance_point_too_few_points_fail():
+    with pytest.raises(MeasureError):
+        sampler.balance_point(np.array([0, 1]) * PS, [1, 2], [0, 0])
+
+
+def test_value_at_interpolates_and_bounds():
+    x = np.array([1, -1, 0]) * PS
+    y = np.array([30, 10, 20])
+    assert sampler.value_at(x, y, 0.5 * PS) == pytest.approx(25)
+    with pytest.raises(MeasureError):
+        sampler.value_at(x, y, 2 * PS)
+
+
+# output timing
+def test_delays_after_latest_start():
+    starts = np.array([0, 8, 16]) * NS
+    events = np.array([0.6, 8.7, 16.65]) * NS
+    assert np.allclose(sampler.delays_after(starts, events) / PS, [600, 700, 650])
+
+
+def test_delays_before_first_start_fail():
+    with pytest.raises(MeasureError):
+        sampler.delays_after(np.array([8]) * NS, np.array([1]) * NS)
+    with pytest.raises(MeasureError):
+        sampler.delays_after(np.array([8]) * NS, np.array([]))

@@ -173,7 +173,7 @@ def figures(delays_ps):
 def sweep(corner, folder, codes, name="sweep", **options):
     """Run the code sweep; return delays (ps, one per code), power and time steps."""
     folder = Path(folder)
-    log = spice.run(deck(corner, codes, **options), folder, name)
+    log = spice.run(deck(corner, codes, **options), folder, name, timeout=3300)
     time, ref, out = spice.wrdata(folder / "edges.txt", 2)
 
     # the warm-up cycle starts from the operating point and may glitch

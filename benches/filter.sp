@@ -4,6 +4,7 @@ filter testbench: preset to vmid from both rails
 *=======================================================================
 
 .param vstart = 0
+.param level  = 0
 .param tpre   = 20n
 
 *-----------------------------------------------------------------------
@@ -42,9 +43,13 @@ Xbt2    trim2 lo    vdd vss sg13g2_buf_2
 Xbt3    trim3 lo    vdd vss sg13g2_buf_2
 Xbt4    trim4 hi    vdd vss sg13g2_buf_2
 
-* preset asserted after tpre, 100 ps edge
-Vpre    prei  0     pulse(0 {vdd} {tpre} 100p 100p 1 2)
+* one preset asserted after tpre, 100 ps edge; level 0 vmid, 1 low, 2 high
+Vpre    prei  0     pulse(0 {level == 0 ? vdd : 0} {tpre} 100p 100p 1 2)
+Vprel   prel  0     pulse(0 {level == 1 ? vdd : 0} {tpre} 100p 100p 1 2)
+Vpreh   preh  0     pulse(0 {level == 2 ? vdd : 0} {tpre} 100p 100p 1 2)
 Xbpre   preset prei vdd vss sg13g2_buf_2
+Xbprel  preset_low prel vdd vss sg13g2_buf_2
+Xbpreh  preset_high preh vdd vss sg13g2_buf_2
 
 *-----------------------------------------------------------------------
 * pump, filter and oscillator load
@@ -52,7 +57,7 @@ Xbpre   preset prei vdd vss sg13g2_buf_2
 
 Xcp     up upb dn dnb in ibias icp0 icp1 icp2 icp3 icp4
 +       trim0 trim1 trim2 trim3 trim4 vdd vss cp
-Xfil    in    vtune preset vdd vss filter
+Xfil    in    vtune preset preset_low preset_high vdd vss filter
 
 * oscillator core as the vtune load, tank nodes held at the core rail so
 * that it cannot start and the varactor sits at its DC bias
@@ -93,15 +98,48 @@ let vmid = v(xfil.vmid)
 let err = abs(v(vtune) - vmid)
 meas tran settle_hi when err=5m cross=last > /dev/null
 meas tran err_hi max err from=3.02u to=5u > /dev/null
+set hiplot = $curplot
+
+* low level, from vdd
+alterparam level = 1
+reset
+tran 2n 5u
+let target = v(xfil.vlow)
+let err = abs(v(vtune) - target)
+meas tran settle_low when err=5m cross=last > /dev/null
+meas tran err_low max err from=3.02u to=5u > /dev/null
+meas tran vlow find target at=5u > /dev/null
+set lowplot = $curplot
+
+* high level, from 0 V
+alterparam vstart = 0
+alterparam level = 2
+reset
+tran 2n 5u
+let target = v(xfil.vhigh)
+let err = abs(v(vtune) - target)
+meas tran settle_high when err=5m cross=last > /dev/null
+meas tran err_high max err from=3.02u to=5u > /dev/null
+meas tran vhigh find target at=5u > /dev/null
 
 let settle_lo = {$loplot}.settle_lo
 let err_lo = {$loplot}.err_lo
+let settle_hi = {$hiplot}.settle_hi
+let err_hi = {$hiplot}.err_hi
 let settle = (settle_lo + settle_hi + abs(settle_lo - settle_hi))/2
 let worst = (err_lo + err_hi + abs(err_lo - err_hi))/2
 let preset_ns = 1e9*(settle - 20e-9)
 let preset_err_mv = 1e3*worst
 let vmid_v = {$loplot}.vmid_lo
-print preset_ns preset_err_mv vmid_v
+let settle_l = {$lowplot}.settle_low
+let settle_ends = (settle_l + settle_high + abs(settle_l - settle_high))/2
+let err_l = {$lowplot}.err_low
+let worst_ends = (err_l + err_high + abs(err_l - err_high))/2
+let preset_ends_ns = 1e9*(settle_ends - 20e-9)
+let preset_ends_err_mv = 1e3*worst_ends
+let vlow_v = {$lowplot}.vlow
+let vhigh_v = vhigh
+print preset_ns preset_err_mv vmid_v preset_ends_ns preset_ends_err_mv vlow_v vhigh_v
 .endc
 
 .end

@@ -1,0 +1,126 @@
+# =============================================================================
+# divider.py  divider cycle counts against the swallow schedule
+# =============================================================================
+
+import numpy as np
+
+PROGRAM = 7
+PRESCALE = 4
+
+
+def _series(name, values, length=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("%s: expected a non-empty 1-D series" % name)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("%s: non-finite value" % name)
+    if length is not None and values.size != length:
+        raise ValueError("%s: %d values, expected %d" % (name, values.size, length))
+    return values
+
+
+# edges
+def crossings(time, voltage, level, rising=True):
+    """Times at which VOLTAGE crosses LEVEL, by linear interpolation."""
+    time = _series("time", time)
+    voltage = _series("voltage", voltage, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time: not strictly increasing")
+    above = voltage >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def modulus(swallow):
+    """Oscillator cycles in one divider cycle for swallow count S."""
+    if swallow not in (0, 1, 2):
+        raise ValueError("swallow count %r outside 0 to 2" % (swallow,))
+    return PRESCALE * PROGRAM + swallow
+
+
+def swallow_at(time, change_times, values):
+    """Swallow count in force at TIME for a step schedule.
+
+    values[0] holds before change_times[0], values[k + 1] after change_times[k].
+    """
+    change_times = np.asarray(change_times, dtype=float)
+    if len(values) != change_times.size + 1:
+        raise ValueError("schedule: need one more value than change times")
+    return values[int(np.searchsorted(change_times, time, side="right"))]
+
+
+# cycle check
+def check(div_edges, f_in, change_times, values, guard):
+    """Compare every divider cycle with the schedule.
+
+    The swallow count in force at rising edge k-1 sets the cycle that ends at
+    edge k. A cycle whose length is not within a quarter oscillator period of
+    a whole count, or whose opening edge lies within GUARD of a schedule
+    change, is a miss. Returns counts, expected counts and the miss count.
+    """
+    edges = _series("div_edges", div_edges)
+    if edges.size < 2:
+        raise ValueError("div_edges: fewer than two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("div_edges: not strictly increasing")
+    if not (np.isfinite(f_in) and f_in > 0):
+        raise ValueError("f_in: must be a positive frequency")
+    if not (np.isfinite(guard) and guard >= 0):
+        raise ValueError("guard: must be a non-negative time")
+    change_times = np.asarray(change_times, dtype=float)
+    if change_times.size and (not np.all(np.isfinite(change_times))
+                              or np.any(np.diff(change_times) <= 0)):
+        raise ValueError("change_times: not finite and increasing")
+    for value in values:
+        modulus(value)
+
+    cycles = np.diff(edges) * f_in
+    counts = np.rint(cycles).astype(int)
+    whole = np.abs(cycles - counts) < 0.25
+    expected = np.array([modulus(swallow_at(t, change_times, values))
+                         for t in edges[:-1]])
+    if change_times.size:
+        gap = np.min(np.abs(edges[:-1, None] - change_times[None, :]), axis=1)
+    else:
+        gap = np.full(edges.size - 1, np.inf)
+    right = whole & (counts == expected) & (gap > guard)
+    return {"counts": counts, "expected": expected,
+            "misses": int(np.count_nonzero(~right))}
+
+
+# deck support
+def inner_nodes(netlist, cell):
+    """Nodes of subcircuit CELL in the NETLIST text other than its ports.
+
+    Device lines are read as the kit writes them: an X line lists its nodes
+    ahead of the model name and the first parameter, a C or R line its two.
+    """
+    lines = iter(netlist.splitlines())
+    ports = None
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            ports = set(fields[2:])
+            break
+    if ports is None:
+        raise ValueError("subcircuit %s not found" % cell)
+    nodes = set()
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0] in "*+;":
+            continue
+        if fields[0].lower() == ".ends":
+            return sorted(nodes - ports)
+        if fields[0][0] in "Xx":
+            names = [f for f in fields[1:] if "=" not in f][:-1]
+        elif fields[0][0] in "CcRr":
+            names = fields[1:3]
+        else:
+            continue
+        nodes.update(names)
+    raise ValueError("subcircuit %s has no .ends" % cell)

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# =============================================================================
+# divider.py  divider count and top frequency bench
+# =============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from assay import divider, oscillator, spice  # noqa: E402
+
+TOP_BAND = 0
+TOP_VTUNE = 0.35
+SEARCH_SPAN = 0.4
+STEPS = 4
+SCHEDULE = [1, 2, 0, 2, 1, 0, 1]
+SOURCE_OHM = 25
+GUARD = 1.0e-9
+DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
+
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+# ----------------------------------------------------------------------------
+# deck
+# ----------------------------------------------------------------------------
+
+def swallow_sources(changes, values, vdd):
+    """PWL sources for s0 and s1 with 100 ps edges."""
+    lines = []
+    for bit in (0, 1):
+        level = [((v >> bit) & 1) * vdd for v in values]
+        points = ["0 %g" % level[0]]
+        for t, before, after in zip(changes, level[:-1], level[1:]):
+            points.append("%.6e %g %.6e %g" % (t, before, t + 100e-12, after))
+        lines.append("Vs%d s%dsrc 0 PWL(%s)" % (bit, bit, " ".join(points)))
+    return "\n".join(lines)
+
+
+BIAS_PART = """
+* supplies, each block on its own source for power
+Vcml   vcml   0 {{vdd}}
+Vaux   vaux   0 {{vdd}}
+
+* bias block fed by the chip reference
+Iref   vaux   bref 20u
+Xbias  bref   icp    icml1  icml2  vaux  0      bias
+XMcp   icp    icp    0      0      sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* both buffer copies sit on the tank, the second loaded as the output buffer
+Xcml1  a      b      outp   outn   icml1  vcml   0      cmlbuf
+Xcml2  a      b      obp    obn    icml2  vaux   0      cmlbuf
+Cob1   obp    0      25f
+Cob2   obn    0      25f
+"""
+
+
+def operating_point(c):
+    """Node voltages of the bias block and both buffers at rest."""
+    text = """divider bench bias point
+{includes}{bias}
+Va     a      0      0
+Vb     b      0      0
+.control
+op
+print all
+.endc
+.end
+""".format(includes=spice.includes(c), bias=BIAS_PART.replace("{{", "{").replace("}}", "}"))
+    log = spice.run(text, c["dir"], "bias_point")
+    nodes = {}
+    for name, value in re.findall(r"^([a-z][\w.]*)\s*=\s*(%s)\s*$" % spice.NUMBER, log, re.M):
+        if not name.startswith("n.") and name not in ("a", "b"):
+            nodes[name] = float(value)
+    if "outp" not in nodes or "icml1" not in nodes:
+        raise spice.SimError("bias point: buffer nodes missing from the log")
+    return nodes
+
+
+def deck(c, f_in, stop, changes, values, name, start):
+    step = 1.0 / f_in / 50
+    initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(start.items()))
+    netlist = c["netlist"].read_text()
+    logic = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
+             for node in divider.inner_nodes(netlist, cell)]
+    initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in logic + ["mc", "pout", "div"])
+    return """divider bench {name}
+{includes}.include {cells}
+
+{bias}
+Vpsc   vpsc   0 {{vdd}}
+Vcnt   vcnt   0 {{vdd}}
+Vlog   vlog   0 {{vdd}}
+
+* tank-shaped drive, each side a half sine to pi x vcore
+.param vpk = {{3.14159265 * vcore}}
+Ba     sa     0 V = {{vpk}} * max(0, sin(2 * 3.14159265 * {f:.6e} * time))
+Bb     sb     0 V = {{vpk}} * max(0, -sin(2 * 3.14159265 * {f:.6e} * time))
+Vsa_probe sa  sa1    0
+Rsa    sa1    a {ohm}
+Rsb    sb     b {ohm}
+
+Xpsc   outp   outn   mc     pout   vpsc   0      prescaler
+Xcnt   pout   s0     s1     mc     div    vcnt   0      counters
+
+* swallow count through kit buffers
+{swallow}
+Xbs0   s0     s0src  vlog   0      sg13g2_buf_2
+Xbs1   s1     s1src  vlog   0      sg13g2_buf_2
+
+* div loads: detector flip-flop clock, sampler NAND, buffer to the logic
+Xlff   lq     lqn    div    vlog   vlog   vlog   0      sg13g2_dfrbp_1
+Xlnd   ly     div    vlog   vlog   0      sg13g2_nand2_1
+Xlbf   lx     div    vlog   0      sg13g2_buf_2
+
+* Bias and buffers are held at their rest point and the TSPC nodes at zero
+* while ngspice solves the starting point. Under uic the devices' internal
+* nodes started at zero, so the bias block took 100 ns to recover at slow
+* and the buffer current ran about 25 % low through the whole count.
+{initial}
+.options method=trap
+.control
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {name}.txt v(a) v(b) v(outp) v(outn) v(xpsc.clk) v(pout) v(div) i(vcml) i(vpsc) i(vcnt) i(Vsa_probe)
+.endc
+.end
+""".format(name=name, includes=spice.includes(c), cells=STDCELLS, f=f_in, ohm=SOURCE_OHM,
+           swallow=swallow_sources(changes, values, c["vdd"]), step=step, stop=stop,
+           bias=BIAS_PART.replace("{{", "{").replace("}}", "}"), initial=initial)
+
+
+COLUMNS = ["a", "b", "outp", "outn", "clk", "pout", "div", "icml", "ipsc", "icnt", "isrc"]
+
+
+def simulate(c, f_in, stop, changes, values, name):
+    text = deck(c, f_in, stop, changes, values, name, c["rest"])
+    spice.run(text, c["dir"], name)
+    data = spice.wrdata(c["dir"] / (name + ".txt"), len(COLUMNS))
+    return dict(zip(["time"] + COLUMNS, data))
+
+
+# ----------------------------------------------------------------------------
+# one frequency
+# ----------------------------------------------------------------------------
+
+def schedule_after(first_edge, f_in):
+    """Change times for SCHEDULE, each about half a cycle before its edge."""
+    changes, values = [], [0]
+    edge = first_edge
+    current = 0
+    for swallow in SCHEDULE:
+        length = divider.modulus(current) / f_in
+        changes.append(edge + 0.5 * length)
+        values.append(swallow)
+        edge += length
+        current = swallow
+    return changes, values, edge + divider.modulus(current) / f_in
+
+
+def trial(c, f_in, tag):
+    """Misses, waves, schedule and first judged edge at one input frequency."""
+    vmid = 0.5 * c["vdd"]
+    warm = 4e-9 + 2.2 * 30 / f_in
+    probe = simulate(c, f_in, warm, [], [0], "probe_" + tag)
+    edges = divider.crossings(probe["time"], probe["div"], vmid)
+    edges = edges[edges > 2e-9]
+    if edges.size == 0:
+        return None, probe, None, None
+    first = edges[-1]
+    changes, values, last = schedule_after(first, f_in)
+    waves = simulate(c, f_in, last + 1.0e-9, changes, values, "count_" + tag)
+    edges = divider.crossings(waves["time"], waves["div"], vmid)
+    edges = edges[edges > first - 0.25 / f_in]
+    if edges.size < len(SCHEDULE) + 2:
+        return len(SCHEDULE) + 1, waves, (changes, values), first
+    result = divider.check(edges[:len(SCHEDULE) + 2], f_in, changes, values, GUARD)
+    return result["misses"], waves, (changes, values), first
+
+
+# ----------------------------------------------------------------------------
+# reports at the top band
+# ----------------------------------------------------------------------------
+
+def fundamental(time, value, f_in, start, stop):
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], value[keep]
+    phasor = np.exp(-2j * np.pi * f_in * t)
+    return 2 * np.trapezoid(v * phasor, t) / (t[-1] - t[0])
+
+
+def report(c, f_in, waves, first):
+    time = waves["time"]
+    vmid = 0.5 * c["vdd"]
+    div_rise = divider.crossings(time, waves["div"], vmid)
+    div_rise = div_rise[div_rise > first - 0.25 / f_in]
+    div_fall = divider.crossings(time, waves["div"], vmid, rising=False)
+    start, stop = div_rise[1], div_rise[-1]
+    span = (time >= start) & (time <= stop)
+
+    def average(key):
+        return -np.trapezoid(waves[key][span], time[span]) / (stop - start) * c["vdd"] * 1e3
+
+    cml_mw, psc_mw, cnt_mw = average("icml"), average("ipsc"), average("icnt")
+
+    periods = math.floor((stop - start) * f_in)
+    end = start + periods / f_in
+    current = fundamental(time, waves["isrc"], f_in, start, end)
+    voltage = fundamental(time, waves["a"], f_in, start, end)
+    c_in = (current / voltage).imag / (2 * np.pi * f_in) / 2
+
+    outp = waves["outp"][span]
+    osc = divider.crossings(time, waves["a"] - waves["b"], 0.0)
+    clk = divider.crossings(time, waves["clk"], vmid)
+    pout = divider.crossings(time, waves["pout"], vmid)
+    delays = []
+    for edge in div_rise[1:]:
+        p = pout[pout < edge][-1]
+        k = clk[clk < p][-1]
+        o = osc[osc < k][-1]
+        delays.append(edge - o)
+    highs = [f - r for r in div_rise for f in div_fall[div_fall > r][:1]]
+
+    print("# at %.3f GHz: prescaler %.3f mW, counters %.3f mW, cmlbuf %.3f mW"
+          % (f_in / 1e9, psc_mw, cnt_mw, cml_mw))
+    print("# cmlbuf input capacitance %.1f fF a side for one copy, output %.3f to %.3f V"
+          % (c_in * 1e15, outp.min(), outp.max()))
+    print("# oscillator edge to div rising edge %.0f ps, div high %.2f ns"
+          % (np.mean(delays) * 1e12, np.mean(highs) * 1e9))
+    return psc_mw + cnt_mw, cml_mw
+
+
+# ----------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------
+
+def main():
+    c = spice.corner()
+    c["dir"].mkdir(parents=True, exist_ok=True)
+
+    # oscillator top, band 0 at the low end of vtune because Kvco is negative
+    tank = oscillator.frequency(c, TOP_BAND, TOP_VTUNE, c["dir"] / "tank")
+    f_top = tank["f_hz"]
+    print("# corner %s, oscillator top %.4f GHz (band %d, vtune %.2f V)"
+          % (c["name"], f_top / 1e9, TOP_BAND, TOP_VTUNE))
+
+    c["rest"] = operating_point(c)
+    misses, waves, _, first = trial(c, f_top, "top")
+    if misses is None:
+        raise spice.SimError("no div edge at %.3f GHz" % (f_top / 1e9))
+    print("# %.3f GHz: %d miscounted cycles of %d" % (f_top / 1e9, misses, len(SCHEDULE) + 1))
+    power_mw, cml_mw = report(c, f_top, waves, first)
+
+    # bisect above the top when it counts right there, below it otherwise
+    if misses == 0:
+        low, high = f_top, f_top * (1 + SEARCH_SPAN)
+    else:
+        low, high = f_top * (1 - SEARCH_SPAN), f_top
+    counted = misses == 0
+    for step in range(STEPS):
+        middle = 0.5 * (low + high)
+        good = trial(c, middle, "step%d" % step)[0] == 0
+        print("# step %d: %.3f GHz %s" % (step, middle / 1e9, "counts right" if good else "miscounts"))
+        if good:
+            low, counted = middle, True
+        else:
+            high = middle
+
+    # the lower end of a search below the top is never simulated itself
+    fmax = low if counted else 0.0
+
+    spice.figure("f_osc_max_ghz", f_top / 1e9, 5)
+    spice.figure("fmax_ghz", fmax / 1e9, 4)
+    spice.figure("margin_pct", (fmax / f_top - 1) * 100, 4)
+    spice.figure("power_mw", power_mw, 4)
+    spice.figure("cml_mw", cml_mw, 4)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

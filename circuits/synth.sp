@@ -1,0 +1,94 @@
+*=======================================================================
+* synth.sp  whole synthesizer, every analog block joined
+*=======================================================================
+
+*=======================================================================
+* reference path, detector, pump, filter and bias
+*=======================================================================
+
+.subckt synth_detect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
++ code0 code1 code2 code3 code4 code5 code6 code7 code8
++ icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 preset preset_low preset_high
++ vdd vss
+
+Xrefbuf   ref_in clk_ref vdd vss refbuf
+Xdtc      clk_ref ref_d code0 code1 code2 code3 code4 code5 code6 code7 code8
++         vdd vss dtc
+
+Xpfd      ref_d div up upb dn dnb vdd vss pfd
+Xsampler  ref_d div early vdd vss sampler
+
+* The oscillator falls in frequency as vtune rises, so the detector's up
+* request (reference first) drives the pump's sink and dn its source.
+Xcp       dn dnb up upb pump ibias_cp icp0 icp1 icp2 icp3 icp4
++         trim0 trim1 trim2 trim3 trim4 vdd vss cp
+
+* Zero-volt source read by the loop testbench as the pump output current.
+* It has no function in the circuit.
+Vpump     pump filter_in 0
+
+Xfilter   filter_in vtune preset preset_low preset_high vdd vss filter
+Xbias     ibias ibias_cp ibias_cml1 ibias_cml2 vdd vss bias
+
+Cw_ref_d      ref_d      vss  8f    $ est. wire, dtc to pfd and sampler
+Cw_up         up         vss  3f    $ est. wire
+Cw_upb        upb        vss  3f    $ est. wire
+Cw_dn         dn         vss  3f    $ est. wire
+Cw_dnb        dnb        vss  3f    $ est. wire
+Cw_pump       pump       vss  4f    $ est. wire
+Cw_vtune      vtune      vss  6f    $ est. wire, filter to varactor feed
+Cw_ibias_cp   ibias_cp   vss  10f   $ est. wire, bias block to pump
+Cw_ibias_cml1 ibias_cml1 vss  10f   $ est. wire, bias block to buffer
+Cw_ibias_cml2 ibias_cml2 vss  10f   $ est. wire, bias block to buffer
+
+.ends synth_detect
+
+*=======================================================================
+* oscillator, divider and output buffer
+*=======================================================================
+
+.subckt synth_osc vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1
++ band0 band1 band2 band3 vdd vss
+
+Xcoil     a b vcore coil
+Xcore     a b vtune vcore vbias vss vcocore
+Xvcobias  vbias vdd vss vcobias
+Xbank     a b band0 band1 band2 band3 vss capbank
+
+Xcml1     a b pre_p pre_n ibias_cml1 vdd vss cmlbuf
+Xpre      pre_p pre_n mc pre_out vdd vss prescaler
+Xcounters pre_out s0 s1 mc div vdd vss counters
+
+* vbuf on vdd until the buffer regulator exists
+Xcml2     a b out_p out_n ibias_cml2 vdd vss cmlbuf
+Xoutbuf   out_p out_n clk_out vdd vss outbuf
+
+Cw_vbias   vbias   vss  4f    $ est. wire
+Cw_pre_p   pre_p   vss  5f    $ est. wire
+Cw_pre_n   pre_n   vss  5f    $ est. wire
+Cw_pre_out pre_out vss  3f    $ est. wire
+Cw_mc      mc      vss  3f    $ est. wire
+Cw_div     div     vss  8f    $ est. wire, counters to pfd and sampler
+Cw_out_p   out_p   vss  5f    $ est. wire
+Cw_out_n   out_n   vss  5f    $ est. wire
+
+.ends synth_osc
+
+*=======================================================================
+* synthesizer
+*=======================================================================
+
+.subckt synth vdd vss ref_in ibias clk_out vcore clk_ref early s0 s1
++ code0 code1 code2 code3 code4 code5 code6 code7 code8
++ band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
++ trim0 trim1 trim2 trim3 trim4 preset preset_low preset_high
+
+Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
++       code0 code1 code2 code3 code4 code5 code6 code7 code8
++       icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 preset preset_low
++       preset_high vdd vss synth_detect
+
+Xosc    vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1
++       band0 band1 band2 band3 vdd vss synth_osc
+
+.ends synth

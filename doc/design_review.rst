@@ -1,0 +1,178 @@
+=============================
+assay-tank design review table
+=============================
+
+1. Scope
+========
+
+The plan of the synthesizer was reviewed before design work by readers who had
+no part in it, working from the requirements and the plan alone. A second
+reading of the plan and the specification added the cases of section 3. Each
+entry below gives the failing case, its severity, the fix taken into the plan
+and the test or run that covers it. Where the covering part is not built yet,
+the entry names the part that will bring the test, and the item stands in
+signoff/pending.
+
+2. Findings of the first review
+===============================
+
+The table lists the findings in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A fixed third-order filter peaks 2.3 to 3.4 dB over corners, because C3
+       loads C2, and a 2:1 spread of Icp x Kvco / N cannot fit the 0.7 to
+       1.3 MHz window.
+     - high
+     - Kvco is measured per band at start-up and icp[4:0] holds the loop gain
+       within 10 % in steps of 5 % or less. The filter is sized with C3's
+       loading for 60 deg nominal margin and under 1.5 dB over corners.
+     - Pending: the model rows bandwidth and peaking at every corner for N 28
+       and 29.4, and a logic-bench case for the icp setting. The pump's code
+       steps are measured by the cp bench now.
+   * - 2
+     - One count of a 128-cycle window is about 28 MHz at the oscillator, so
+       band search can pick a band that cannot reach the channel, and a railed
+       loop slips too slowly to be seen.
+     - high
+     - A 10-bit TSPC ripple counter on the prescaler output, a fifth search
+       step that picks the nearer band, loss of lock from 64 equal sampler
+       signs or a window flag, and an acquisition time-out.
+     - Pending with the frequency counter, the window comparator and the
+       logic: logic-bench cases at band edges and the model's lock time.
+   * - 3
+     - A kit flip-flop as sampler decides 56 to 93 ps away from the PFD's
+       balance point, which the 5-bit pump trim cannot centre, so the LMS gets
+       no drive.
+     - high
+     - A symmetric NAND arbiter on matched paths with a metastability filter
+       and a capture flip-flop.
+     - The sampler bench sweeps the skew in 1 ps steps and prints the
+       sampler's offset and its gap to the PFD's balance point. Mismatch
+       samples and the logic's cal_fail case are pending with the logic.
+   * - 4
+     - An inverter chain into 150 fF on the bare 1.2 V rail moves 100 to
+       190 ps/V, so 20 mV at 10 MHz alone breaks the supply-jitter row. The
+       varactor sees vtune - vcore, so core-rail ripple pushes Kvco plus the
+       core's own pushing.
+     - high
+     - The output buffer runs on a 1.0 V regulator with at least 20 dB of
+       rejection at 10 MHz, and the core regulator needs at least 32 dB.
+     - Pending with the regulators: the supply bench at every corner. The
+       outbuf bench prints the buffer's delay per volt of its rail now.
+   * - 5
+     - With its gates at vcore the core pair does not start at ss, -40 C and
+       0.39 V.
+     - high
+     - Gates AC-coupled and biased near 0.46 V.
+     - The vco_start bench, start-up from a 1 mV imbalance at -40 and 105 C at
+       every corner (row vco_startup).
+   * - 6
+     - The spur budget gave the whole -40 dBc to the DTC's bow, and a
+       near-integer tone on the peaking adds 2.5 dB.
+     - medium
+     - Bow at most 1.2 ps after a quadratic LMS term, residual gain at most
+       0.3 %, peaking under 1.5 dB, tones added coherently in the model.
+     - The dtc bench prints the bow after the quadratic term. The spur row is
+       pending with the model.
+   * - 7
+     - An NMOS preset switch is off at ss, -40 C and 1.14 V, so vtune cannot be
+       pulled back from a rail during a relock.
+     - medium
+     - A transmission gate with its settling time in the sequence.
+     - The filter bench presets from 0 V and from vdd to within 5 mV of vmid.
+   * - 8
+     - The swallow count and the DTC code of one modulator step act on cycles
+       one apart, which leaves (frac - carry) x Tvco at the detector.
+     - high
+     - The DTC code is applied one reference cycle after its swallow count, and
+       the sampler output is retimed on the falling edge of clk_ref first.
+     - The loop bench's ten transistor cycles at N 28.5, where the detector's
+       error must stay within 3 DTC steps every cycle, and the logic testbench's
+       pairing check.
+   * - 9
+     - At 1.14 V and vtune 0.84 V the cascoded pump has no headroom, so the
+       usable window shrinks below the band step.
+     - medium
+     - Window 0.35 to 0.80 V, varactor span at least 52 MHz over it and a
+       rail-to-rail dummy follower.
+     - The cp bench over the window with mismatch samples (row cp_mismatch) and
+       the vco bench's overlap at the window ends (row band_overlap).
+
+3. Cases of the second reading
+==============================
+
+The second reading worked concrete cases through the plan and the
+specification without simulation. The table keeps each case that held for
+the plan, with the part that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Band search counts the prescaler output as fvco/4, but with the
+       modulator running the swallow count is 1 or 2, so at N 29.4 the
+       expected count occurs near 3.86 GHz and the search picks a band about
+       184 MHz too high.
+     - high
+     - The sequencer holds the swallow count at 0 from the start of band search
+       until the Kvco measurement ends.
+     - Pending with the sequencer and the frequency counter: a transistor run
+       of the frequency count with prescaler and counters joined, at a channel
+       whose swallow count is normally above 0.
+   * - 2
+     - Bands that overlap by 10 % over 0.35 to 0.80 V can leave no overlap
+       between the window comparators' thresholds (0.38 and 0.77 V), so a
+       channel between two bands raises a window flag in both and band search
+       repeats without end.
+     - high
+     - The bands must overlap between the comparators' thresholds by more
+       than one count of band search (3.9 MHz at 128 cycles) at every corner.
+     - Row threshold_overlap on the vco bench at both temperature ends of
+       every corner, with the nominal thresholds. The comparators'
+       worst-case thresholds are pending with the window comparator.
+   * - 3
+     - On a near-integer channel (N 28.0004) the residue's tone lies far
+       inside the loop bandwidth, the phase error keeps its sign for long
+       stretches after each wrap, and sign-sign LMS drives the DTC gain away
+       from its right value.
+     - high
+     - Gain and bow are calibrated during start-up on a fixed fraction whose
+       tone lies well above the bandwidth, and both are held on integer
+       channels and where the channel's tone falls inside the bandwidth.
+     - Pending with the LMS logic and the model: a spur run on a
+       near-integer channel that starts from a 10 % gain error.
+   * - 4
+     - In lock the sampler's signs are correlated over about 27 reference
+       cycles by the loop-filtered oscillator noise, so 64 equal signs occur
+       many times a second and restart band search.
+     - high
+     - Loss of lock is declared from a phase error far above noise and trim
+       offset (a second arbiter with a delay of tens of ps) persisting for 64
+       cycles. The plain sign serves calibration only.
+     - Pending with the loss-of-lock logic and the model's noise run.
+   * - 5
+     - The filter's only preset is vmid, so both frequency counts of the Kvco
+       measurement are taken at the same tuning voltage and the computed Kvco
+       is near zero.
+     - high
+     - The filter has two further preset levels, 0.333 and 0.625 of vdd (0.40
+       and 0.75 V at 1.2 V), inside the comparators' thresholds, each with its
+       own control port (preset_low, preset_high) and transmission gate.
+     - Row filter_preset_ends on the filter bench at both temperature ends.
+       The two counts on transistors at every corner, and the return to vmid,
+       are pending with the frequency counter.

@@ -1,0 +1,122 @@
+# =============================================================================
+# test_divider.py  divider cycle counting
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from assay import divider
+
+F_IN = 4.0e9
+
+
+def edges_for(counts, start=1e-9):
+    return start + np.concatenate([[0.0], np.cumsum(counts)]) / F_IN
+
+
+# crossings
+def test_crossings_of_a_sine():
+    time = np.linspace(0.1e-9, 1.9e-9, 1801)
+    voltage = np.sin(2 * np.pi * 1e9 * time)
+    rising = divider.crossings(time, voltage, 0.0)
+    falling = divider.crossings(time, voltage, 0.0, rising=False)
+    assert rising == pytest.approx([1e-9], abs=1e-13)
+    assert falling == pytest.approx([0.5e-9, 1.5e-9], abs=1e-13)
+
+
+def test_crossings_reject_garbled_time():
+    with pytest.raises(ValueError):
+        divider.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError):
+        divider.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+    with pytest.raises(ValueError):
+        divider.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+# known schedules
+def test_counts_follow_the_schedule():
+    counts = [28, 29, 30, 28]
+    edges = edges_for(counts)
+    # each change sits half a cycle ahead of the edge that takes it
+    changes = [edges[0] + 14 / F_IN, edges[1] + 14 / F_IN, edges[2] + 14 / F_IN]
+    result = divider.check(edges, F_IN, changes, [0, 1, 2, 0], guard=1e-9)
+    assert list(result["counts"]) == counts
+    assert list(result["expected"]) == [28, 29, 30, 28]
+    assert result["misses"] == 0
+
+
+def test_mapping_of_swallow_to_count():
+    assert [divider.modulus(s) for s in (0, 1, 2)] == [28, 29, 30]
+    with pytest.raises(ValueError):
+        divider.modulus(3)
+
+
+# misses
+def test_miscount_is_detected():
+    edges = edges_for([28, 30, 28])
+    result = divider.check(edges, F_IN, [edges[0] + 3e-9], [0, 1, 0][:2], guard=1e-9)
+    assert result["misses"] == 2
+
+
+def test_swapped_schedule_is_detected():
+    counts = [29, 30]
+    edges = edges_for(counts)
+    change = [edges[0] + 3e-9]
+    assert divider.check(edges, F_IN, change, [1, 2], guard=1e-9)["misses"] == 0
+    assert divider.check(edges, F_IN, change, [2, 1], guard=1e-9)["misses"] == 2
+
+
+def test_fractional_cycle_is_a_miss():
+    edges = edges_for([28, 28.5, 28])
+    assert divider.check(edges, F_IN, [], [0], guard=1e-9)["misses"] == 1
+
+
+def test_change_near_an_edge_is_a_miss():
+    edges = edges_for([28, 28])
+    result = divider.check(edges, F_IN, [edges[1] - 0.2e-9], [0, 0], guard=1e-9)
+    assert result["misses"] == 1
+
+
+# garbled input
+@pytest.mark.parametrize("edges", [[], [1e-9], [2e-9, 1e-9], [1e-9, np.nan]])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        divider.check(edges, F_IN, [], [0], guard=1e-9)
+
+
+def test_garbled_schedule_fails():
+    edges = edges_for([28, 28])
+    with pytest.raises(ValueError):
+        divider.check(edges, F_IN, [1e-9], [0], guard=1e-9)
+    with pytest.raises(ValueError):
+        divider.check(edges, F_IN, [], [5], guard=1e-9)
+    with pytest.raises(ValueError):
+        divider.check(edges, -F_IN, [], [0], guard=1e-9)
+
+
+# deck support
+NETLIST = """* two cells
+.subckt inv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down
+XMp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends inv
+.subckt pair in out vdd vss
+XR in mid vss rppd w=0.5u l=10u
+XC mid vss cap_cmim w=5u l=5u
+Cw_hold hold vss 2f
+X1 mid hold vdd vss inv
+X2 hold out vdd vss inv
+.ends pair
+"""
+
+
+def test_inner_nodes_leave_out_ports():
+    assert divider.inner_nodes(NETLIST, "pair") == ["hold", "mid"]
+    assert divider.inner_nodes(NETLIST, "inv") == []
+
+
+def test_inner_nodes_of_a_missing_cell_fail():
+    with pytest.raises(ValueError):
+        divider.inner_nodes(NETLIST, "nand")
+    with pytest.raises(ValueError):
+        divider.inner_nodes(NETLIST.replace(".ends pair", ""), "pair")

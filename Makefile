@@ -33,8 +33,10 @@ pending:
 # plots from the last runs at typical
 plots:
 	$(SIGNOFF) sim signoff/pll.toml vco --corner tt
-	$(PYTHON) tools/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/tuning.csv doc/img/tuning_curves.png
-	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/img/lock_transient.png
+	$(PYTHON) tools/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/tuning.csv \
+	  --run "schematic, tt, signoff sim vco" --out doc/img/tuning_curves.png
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle -o doc/img/lock_transient.png
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -80,9 +80,19 @@ CPU = {}
 
 
 def simulate(deck, folder, name, group):
-    """One ngspice run in its own folder; its CPU time is added to GROUP."""
+    """One ngspice run in its own folder; its CPU time is added to GROUP.
+
+    Trap integration can ring on a stiff static node until the time step
+    collapses, so a run that stops there is repeated once with gear.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck, folder, name)
+    try:
+        log = spice.run(deck, folder, name)
+    except spice.SimError as error:
+        if "timestep too small" not in str(error).lower() or TRAP not in deck:
+            raise
+        note("%s: %s, repeated with gear" % (name, str(error).split("(see")[0].strip()))
+        log = spice.run(deck.replace(TRAP, GEAR), folder, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     CPU[group] = CPU.get(group, 0.0) + used
@@ -101,13 +111,17 @@ def header_param(corner, name):
     return float(hit.group(1))
 
 
-def prologue(corner, title, rest=False):
+TRAP = ".options method=trap\n"
+GEAR = ".options method=gear\n"
+
+
+def prologue(corner, title, rest=False, method=TRAP):
     """Title, models and cells; REST puts in the divider's rest-point stand-in."""
     netlist = corner["netlist"].read_text()
     kit = "" if re.search(r"^\s*\.subckt\s+sg13g2_buf_2\b", netlist, re.IGNORECASE | re.MULTILINE) \
         else ".include %s\n" % dtc.KIT_CELLS
-    return "%s\n%s%s%s.include %s\n.options method=trap\n" % (
-        title, REST_DIVIDER if rest else "", spice.includes(corner), kit, SYNTH)
+    return "%s\n%s%s%s.include %s\n%s" % (
+        title, REST_DIVIDER if rest else "", spice.includes(corner), kit, SYNTH, method)
 
 
 # The TSPC prescaler and counters have no operating point, so rest points
@@ -281,7 +295,10 @@ def dtc_table(corner, folder, codes):
 # =============================================================================
 
 def settle_deck(corner, fit, vdd, t0, x0, stop, data):
-    lines = [prologue(corner, "loop settling run: transistor detector, behavioural oscillator")]
+    # No resonator here, so gear's damping costs nothing, and trap rang on the
+    # static logic nodes until its step collapsed.
+    lines = [prologue(corner, "loop settling run: transistor detector, behavioural oscillator",
+                      method=GEAR)]
     lines += supplies()
     lines += reference(1e-9)
     lines += static_rails()
@@ -684,12 +701,14 @@ def main():
     # settling run
     result = settle(corner, fit, vdd, folder)
     settled = result["settle_s"]
-    if not np.isfinite(settled):
+    if np.isfinite(settled):
+        spice.figure("settle_us", settled * 1e6)
+    else:
+        # No settle_us is printed, so the settle row reads no value and fails
+        # rather than taking the run's length as a settling time.
         misses += 1
-        note("settling run did not settle within %.1f us" % (result["stop_s"] * 1e6))
-        settled = result["stop_s"]
-
-    spice.figure("settle_us", settled * 1e6)
+        note("settling run did not settle within its %.1f us" % (result["stop_s"] * 1e6))
+    settle_time = settled if np.isfinite(settled) else result["stop_s"]
     spice.figure("settle_ratio", SETTLE_RATIO)
     spice.figure("settle_code", SETTLE_CODE)
     spice.figure("static_offset_ps", result["final_s"] * 1e12)
@@ -746,7 +765,7 @@ def main():
 
     # CPU of a settling run on transistors alone
     per_cycle = sign["cpu_s"] / sign["osc_cycles"]
-    needed = settled * SETTLE_RATIO * FREF
+    needed = settle_time * SETTLE_RATIO * FREF
     note("whole transistor deck: %.1f ms CPU an oscillator cycle, %.0f cycles to settle, %.1f h"
          % (per_cycle * 1e3, needed, per_cycle * needed / 3600))
 

@@ -76,12 +76,8 @@ def mean(t, v, start=0.0):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
-def overlap_pct(bands):
-    """Least overlap of adjacent bands, in percent of the narrower span.
-
-    BANDS is a list of (f_low, f_high) pairs in any order. A gap between
-    two bands gives a negative overlap.
-    """
+def _adjacent(bands):
+    """Pairs of adjacent bands, sorted by centre, each band checked."""
     bands = [tuple(float(f) for f in band) for band in bands]
     if len(bands) < 2:
         raise MeasureError("need two bands or more, got %d" % len(bands))
@@ -89,11 +85,18 @@ def overlap_pct(bands):
         if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
             raise MeasureError("band (%g, %g) has no span" % (low, high))
     bands.sort(key=lambda band: band[0] + band[1])
-    shares = []
-    for (low1, high1), (low2, high2) in zip(bands[:-1], bands[1:]):
-        overlap = min(high1, high2) - max(low1, low2)
-        shares.append(100.0 * overlap / min(high1 - low1, high2 - low2))
-    return min(shares)
+    return list(zip(bands[:-1], bands[1:]))
+
+
+def overlap_pct(bands):
+    """Least overlap of adjacent bands, in percent of the narrower span.
+
+    BANDS is a list of (f_low, f_high) pairs in any order. A gap between
+    two bands gives a negative overlap.
+    """
+    return min(100.0 * (min(high1, high2) - max(low1, low2))
+               / min(high1 - low1, high2 - low2)
+               for (low1, high1), (low2, high2) in _adjacent(bands))
 
 
 def overlap_hz(bands):
@@ -101,15 +104,8 @@ def overlap_hz(bands):
 
     BANDS is a list of (f_low, f_high) pairs in any order.
     """
-    bands = [tuple(float(f) for f in band) for band in bands]
-    if len(bands) < 2:
-        raise MeasureError("need two bands or more, got %d" % len(bands))
-    for low, high in bands:
-        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
-            raise MeasureError("band (%g, %g) has no span" % (low, high))
-    bands.sort(key=lambda band: band[0] + band[1])
     return min(min(high1, high2) - max(low1, low2)
-               for (low1, high1), (low2, high2) in zip(bands[:-1], bands[1:]))
+               for (low1, high1), (low2, high2) in _adjacent(bands))
 
 
 # =============================================================================

@@ -96,8 +96,9 @@ The table lists the findings in the order of the review.
      - The DTC code is applied one reference cycle after its swallow count, and
        the sampler output is retimed on the falling edge of clk_ref first.
      - The loop bench's ten transistor cycles at N 28.5, where the detector's
-       error must stay within 3 DTC steps every cycle, and the logic testbench's
-       pairing check.
+       error must stay within 3 DTC steps of the straight line drawn by the
+       run's start-up frequency error every cycle, and the modulator
+       testbench's pairing check.
    * - 9
      - At 1.14 V and vtune 0.84 V the cascoded pump has no headroom, so the
        usable window shrinks below the band step.

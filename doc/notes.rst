@@ -284,10 +284,30 @@ is read from the behavioural phase, because solver noise on the edges is about
 fiftieth of the run, which gave an oscillator at 3.40 GHz instead of 3.60 GHz.
 Every loop run sets its maximum step.
 
-**Static phase offset.** The settling run ends 34 ps from zero phase error at
-tt, where the pump's net charge is zero. Both ten-cycle runs start at that
-offset, and the sign of each cycle's charge is judged against the error
-measured from it.
+**Static phase offset moved with the integration method.** The settling run
+ended 34 ps from zero phase error at tt with trap and -56 ps with gear, at its
+200 ps maximum step. Both ten-cycle runs are placed from that offset (the sign
+run 20 ps beyond it), so an error of tens of ps in it can decide the sign of
+every cycle's charge. This stays open: the sign run must start several times
+the pump's static offset away from aligned edges (150 ps, say), or the offset
+must come from a run with a fine step.
+
+**Trap rang on static nodes.** The settling run stopped with "timestep too
+small" on the outputs of the static logic buffers after the filter gained its
+two extra preset switches. The settling run has no resonator, so it runs with
+gear, and every other loop run is repeated once with gear if trap stops so. At
+fast, gear in turn stopped on the PFD's hold gate in the settling run's first
+placement run, which stays open.
+
+**Ten-cycle start off frequency.** The oscillator of the ten-cycle run at
+N 28.5 ran 1807 ppm off the channel after its restart from the warm-up
+snapshot, so the detector's error drifted by 15 ps a cycle. The snapshot is
+taken at a tank zero crossing, where the coil's current is largest, and the
+restart sets node voltages only, so the coil's current is lost and the tank
+rebuilds its amplitude. The counts were right in every cycle, but cycle 10 lay
+4.4 ps off the drift line against 3 DTC steps, and the first cycle carried a
+start-up charge of about 12 fC. This stays open: the restart must set the
+coil's currents from the snapshot as well.
 
 **Pump range against Kvco.** Holding Icp x Kvco needs the top icp code at
 N 29 (band 7, -74 MHz/V) and the bottom code, still 9 % high, at N 28.5

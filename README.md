@@ -61,15 +61,17 @@ not met or not built.
 | Sampler offset from the PFD balance point, nominal | -0.29 ps | within +/-10 ps | sampler |
 | PFD reset pulse with aligned inputs | 535 ps | | sampler |
 | Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | outbuf |
-| Settling run, from half an oscillator period to 1 ps | SETTLE | at most 10 us | loop |
-| Ten transistor cycles: miscounts and wrong-sign corrections | MISSES | 0 | loop |
-| Analog power from the 1.2 V rail | POWER | at most 85 mW | loop |
+| Settling run, from half an oscillator period to 1 ps (N 29, behavioural oscillator and divider) | 1.69 us | at most 10 us | loop |
+| Ten transistor cycles at N 28.5: miscounted cycles | 0 of 10 | 0 | loop |
+| Ten transistor cycles at N 28.5: cycles off the drift line by more than 3 DTC steps | 1 of 10 (4.4 ps) | 0 | loop |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.1 mW | at most 85 mW | loop (a ten-cycle run at N 28.5 made by the bench's code outside signoff) |
 
 Lock is shown by two runs at each corner, because a closed loop on
 transistors alone cannot be run to lock in CI. The whole transistor deck takes
-CPUCYCLE of CPU time an oscillator cycle, and settling from half an oscillator
-period takes about CYCLES oscillator cycles, so one settling run on
-transistors would need about HOURS hours a corner. The settling run therefore
+about 3.6 s of CPU time an oscillator cycle (measured over 313 cycles of a
+ten-cycle run at tt), and the settling run at tt takes 1.76 us, about 6,400
+oscillator cycles, so one settling run on transistors alone would need about
+6.4 hours a corner (36 hours for the 10 us that the settle row allows). The settling run therefore
 uses a behavioural oscillator and divider fitted at its corner to the vco and
 divider benches' netlists, with the DTC, PFD, sampler, pump, bias and filter on
 transistors. Ten reference cycles with every block on transistors, started in

@@ -144,8 +144,10 @@ the plan, with the part that answers it.
      - The bands must overlap between the comparators' thresholds by more
        than one count of band search (3.9 MHz at 128 cycles) at every corner.
      - Row threshold_overlap on the vco bench at both temperature ends of
-       every corner, with the nominal thresholds. The comparators'
-       worst-case thresholds are pending with the window comparator.
+       every corner, with the nominal thresholds. It holds 14 to 36 MHz
+       except at ss and -40 C, where 2.45 MHz is left, so the case stays open
+       in signoff/pending. The comparators' worst-case thresholds are pending
+       with the window comparator.
    * - 3
      - On a near-integer channel (N 28.0004) the residue's tone lies far
        inside the loop bandwidth, the phase error keeps its sign for long

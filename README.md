@@ -39,7 +39,8 @@ comparator, the frequency counter and the sequencer logic come later.
 
 Every figure below is from the schematic (no block is drawn or extracted
 yet) at the typical corner, made by `signoff sim signoff/pll.toml BENCH
---corner tt` with the bench named in the table. Random jitter and phase noise
+--corner tt` with the bench named in the table, except the loop figures, which come from
+the loop bench in the whole sign-off run of this version. Random jitter and phase noise
 are not estimated yet. The pending list (signoff/pending) says which rows are
 not met or not built.
 
@@ -64,14 +65,15 @@ not met or not built.
 | Settling run, from half an oscillator period to 1 ps (N 29, behavioural oscillator and divider) | 1.69 us | at most 10 us | loop |
 | Ten transistor cycles at N 28.5: miscounted cycles | 0 of 10 | 0 | loop |
 | Ten transistor cycles at N 28.5: cycles off the drift line by more than 3 DTC steps | 1 of 10 (4.4 ps) | 0 | loop |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.1 mW | at most 85 mW | loop (a ten-cycle run at N 28.5 made by the bench's code outside signoff) |
+| Ten transistor cycles at N 28.6875 started 20 ps from the static offset: wrong-sign corrections | 0 of 10 | 0 | loop |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | at most 85 mW | loop |
 
 Lock is shown by two runs at each corner, because a closed loop on
 transistors alone cannot be run to lock in CI. The whole transistor deck takes
-about 3.6 s of CPU time an oscillator cycle (measured over 313 cycles of a
-ten-cycle run at tt), and the settling run at tt takes 1.76 us, about 6,400
-oscillator cycles, so one settling run on transistors alone would need about
-6.4 hours a corner (36 hours for the 10 us that the settle row allows). The settling run therefore
+about 2.8 s of CPU time an oscillator cycle (measured over the ten-cycle runs
+at tt), and the settling run at tt takes 1.69 us, about 6,100 oscillator
+cycles, so one settling run on transistors alone would need about 4.8 hours a
+corner (about 28 hours for the 10 us that the settle row allows). The settling run therefore
 uses a behavioural oscillator and divider fitted at its corner to the vco and
 divider benches' netlists, with the DTC, PFD, sampler, pump, bias and filter on
 transistors. Ten reference cycles with every block on transistors, started in

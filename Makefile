@@ -6,7 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop table test unit signoff pending plots clean
+TABLE   := build/signoff/pll.sim.loop/spec/table.md
+
+.PHONY: all loop table test unit signoff pending plots fault-slip clean
 
 # loop at typical
 all: loop table
@@ -15,7 +17,7 @@ loop:
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
 table:
-	@cat spec/table.md 2>/dev/null || echo "no spec/table.md yet"
+	@cat $(TABLE) 2>/dev/null || echo "no $(TABLE) yet: run make loop"
 
 # continuous integration
 test: unit signoff pending
@@ -37,6 +39,14 @@ plots:
 	  --run "schematic, tt, signoff sim vco" --out doc/img/tuning_curves.png
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle -o doc/img/lock_transient.png
+
+# planted one-cycle slip of the DTC code: the loop bench at typical on a
+# patched copy, whose N 28.5 check must fail
+fault-slip:
+	rm -rf build/fault_slip && mkdir -p build/fault_slip
+	git ls-files | tar -cf - -T - | tar -xf - -C build/fault_slip
+	cd build/fault_slip && patch -p1 < tests/faults/dtc_slip.patch
+	cd build/fault_slip && $(SIGNOFF) sim signoff/pll.toml loop --corner tt | tee ../fault_slip.log
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -46,11 +46,13 @@ def code_waveform(codes, bit, vdd):
     return " ".join("%.4fn %.4g" % point for point in points)
 
 
-def deck(corner, codes, tmax_ps=100.0, reltol=1e-5, trtol=0.5):
+def deck(corner, codes, tmax_ps=1000.0, reltol=1e-3, trtol=0.01, vntol=1e-6):
     """Transient of the reference buffer and DTC stepping through CODES.
 
     The first code is held for a warm-up cycle, and every code then takes
-    one reference cycle.
+    one reference cycle. Newton's iterations stop at RELTOL, and the
+    truncation limit goes with RELTOL x TRTOL. Twice the default limit
+    puts the low codes' output edges up to 0.06 ps late.
     """
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) >= CODES:
@@ -66,7 +68,8 @@ def deck(corner, codes, tmax_ps=100.0, reltol=1e-5, trtol=0.5):
 
     lines = ["* dtc code sweep",
              spice.includes(corner) + kit,
-             ".option method=trap reltol=%g abstol=1e-12 vntol=1e-7 trtol=%g" % (reltol, trtol),
+             ".option method=trap reltol=%g abstol=1e-12 vntol=%g trtol=%g"
+             % (reltol, vntol, trtol),
              "",
              "* supplies",
              "Vdut vdut 0 {vdd}",
@@ -92,6 +95,7 @@ def deck(corner, codes, tmax_ps=100.0, reltol=1e-5, trtol=0.5):
                   "Xbit%d code%d bit%d vaux 0 sg13g2_buf_2" % (bit, bit, bit)]
     lines += ["",
               ".control",
+              "save v(ref_in) v(ref_d) i(Vdut)",
               "tran 0.1p %.4fn 0 %gp" % (stop, tmax_ps),
               "meas tran idut avg i(Vdut) from=%.4fn to=%.4fn" % (start, end),
               "wrdata edges.txt v(ref_in) v(ref_d)",
@@ -104,8 +108,30 @@ def deck(corner, codes, tmax_ps=100.0, reltol=1e-5, trtol=0.5):
 # measurement
 # -----------------------------------------------------------------------------
 
+def slopes(time, value):
+    """Node slopes of the monotone cubic through the samples (Fritsch-Carlson)."""
+    step = np.diff(time)
+    secant = np.diff(value) / step
+    slope = np.empty_like(value)
+    slope[0], slope[-1] = secant[0], secant[-1]
+    left, right = secant[:-1], secant[1:]
+    weight_left = 2 * step[1:] + step[:-1]
+    weight_right = step[1:] + 2 * step[:-1]
+    same = left * right > 0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (weight_left + weight_right) / (weight_left / left + weight_right / right)
+    slope[1:-1] = np.where(same, mean, 0.0)
+    return slope
+
+
 def crossings(time, value, level):
-    """Rising crossings of LEVEL, linearly interpolated."""
+    """Rising crossings of LEVEL on the monotone cubic through the samples.
+
+    A straight line between the two samples either side reads the output
+    edge about 0.02 ps late at the sweep's time step, because the edge
+    bends there. The cubic follows the bend, and a flat corner next to
+    the crossing still gives the linear answer.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -116,8 +142,20 @@ def crossings(time, value, level):
         raise DtcError("time does not increase")
     below = value < level
     hits = np.nonzero(below[:-1] & ~below[1:])[0]
-    v0, v1 = value[hits], value[hits + 1]
-    return time[hits] + (level - v0) / (v1 - v0) * (time[hits + 1] - time[hits])
+    slope = slopes(time, value)
+
+    # bisect the Hermite segment, which is below LEVEL at 0 and not below at 1
+    step = time[hits + 1] - time[hits]
+    start, end = value[hits] - level, value[hits + 1] - level
+    rise_start, rise_end = slope[hits] * step, slope[hits + 1] * step
+    low, high = np.zeros(hits.size), np.ones(hits.size)
+    for _ in range(50):
+        s = 0.5 * (low + high)
+        cubic = ((2 * s - 3) * s * s + 1) * start + ((s - 2) * s + 1) * s * rise_start \
+            + (3 - 2 * s) * s * s * end + (s - 1) * s * s * rise_end
+        low = np.where(cubic < 0, s, low)
+        high = np.where(cubic < 0, high, s)
+    return time[hits] + 0.5 * (low + high) * step
 
 
 def delays(time, ref, out, level, cycles):
@@ -193,9 +231,10 @@ def resolution(corner, folder, table, codes=(254, 255, 256)):
     """Largest change of the delays of CODES when rerun with a 1 ps step cap.
 
     The rerun follows the same code order as the sweep, so only the time
-    step differs.
+    step and the tolerances differ.
     """
-    fine, _, _ = sweep(corner, folder, codes, name="fine", tmax_ps=1.0, reltol=1e-6)
+    fine, _, _ = sweep(corner, folder, codes, name="fine", tmax_ps=1.0, reltol=1e-6,
+                       trtol=0.5, vntol=1e-7)
     return float(np.max(np.abs(fine - np.asarray(table)[list(codes)])))
 
 

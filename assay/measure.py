@@ -95,21 +95,6 @@ def signs(values, dead=0.0):
     return np.where(np.abs(values) <= dead, 0, np.sign(values)).astype(int)
 
 
-def detrended(values):
-    """VALUES less their least-squares straight line over the index.
-
-    A steady frequency error left by the start of a run drifts the phase
-    error linearly, while a swallow count and DTC code that miss each other
-    make it alternate, which the line cannot absorb.
-    """
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
-        raise MeasureError("need three or more finite values to detrend")
-    index = np.arange(values.size, dtype=float)
-    slope, offset = np.polyfit(index, values, 1)
-    return values - (offset + slope * index), slope
-
-
 # phase error
 def phase_errors(div, ref, window):
     """DIV edge minus the nearest REF edge, for every DIV edge.
@@ -167,43 +152,51 @@ def settling(times, errors, band, tail=20):
     return float(times[last + 1]), final
 
 
-# slow drift
+# cycle means
 def means(t, v, bounds):
     """Time average of V over each interval between successive BOUNDS."""
     bounds = _times(bounds, "bounds")
     return charge(t, v, bounds) / np.diff(bounds)
 
 
-def _exponential(times, values, tau):
-    basis = np.vstack([np.ones_like(times), np.exp(-(times - times[-1]) / tau)]).T
-    coef, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return coef, float(np.sum((basis @ coef - values) ** 2))
+# oscillator frequency
+def edge_frequency(times):
+    """Rate of evenly spaced edges, from the least-squares slope of time on count."""
+    times = _times(times, "edge times")
+    if times.size < 3:
+        raise MeasureError("need three or more edges for a frequency, got %d" % times.size)
+    slope = np.polyfit(np.arange(times.size, dtype=float), times - times[0], 1)[0]
+    return 1.0 / slope
 
 
-def decay(times, values, shortest, longest, steps=200):
-    """Time constant of values = final + step x exp(-t / tau), by grid search.
+# lock point
+def balance(errors, charges, gain):
+    """Phase error at which the pump's net charge in a cycle is zero.
 
-    Returns (tau, final). Raises when the best tau sits at either end of
-    the grid, since the drift is then no single exponential in that range.
+    ERRORS and CHARGES hold one or two cycles. Two cycles give the line
+    through them. One cycle uses GAIN, the charge per second of error with
+    its sign, which the pump current and the loop's polarity set.
     """
-    times = _times(times, "sample times")
-    values = np.asarray(values, dtype=float)
-    if values.shape != times.shape or times.size < 4 or not np.all(np.isfinite(values)):
-        raise MeasureError("need four or more finite samples")
-    grid = np.geomspace(shortest, longest, steps)
-    errors = [_exponential(times, values, tau)[1] for tau in grid]
-    best = int(np.argmin(errors))
-    if best in (0, steps - 1):
-        raise MeasureError("decay time at the end of the %.3g to %.3g s grid" % (shortest, longest))
-    tau = float(grid[best])
-    return tau, float(_exponential(times, values, tau)[0][0])
+    errors = np.atleast_1d(np.asarray(errors, dtype=float))
+    charges = np.atleast_1d(np.asarray(charges, dtype=float))
+    if errors.shape != charges.shape or errors.size not in (1, 2):
+        raise MeasureError("need one or two (error, charge) pairs")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("error or charge not finite")
+    if errors.size == 2:
+        if errors[1] == errors[0]:
+            raise MeasureError("two cycles at the same error give no slope")
+        gain = (charges[1] - charges[0]) / (errors[1] - errors[0])
+    if not np.isfinite(gain) or gain == 0:
+        raise MeasureError("charge does not vary with the error")
+    return float(errors[-1] - charges[-1] / gain)
 
 
-def final_shift(times, values, tau):
-    """How far VALUES still have to move, for a known decay time TAU."""
-    times = _times(times, "sample times")
+def outside(values, centre, half_width):
+    """How many VALUES lie farther than HALF_WIDTH from CENTRE."""
     values = np.asarray(values, dtype=float)
-    if values.shape != times.shape or times.size < 3 or not np.all(np.isfinite(values)):
-        raise MeasureError("need three or more finite samples")
-    coef, _ = _exponential(times, values, tau)
-    return float(-coef[1])
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to compare")
+    if not half_width > 0:
+        raise MeasureError("half width must be positive")
+    return int(np.count_nonzero(np.abs(values - centre) > half_width))

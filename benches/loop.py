@@ -37,20 +37,27 @@ SETTLE_BAND = 1e-12
 SETTLE_TAIL = 20
 
 # ten-cycle runs
+CYCLE_CORNERS = ("tt",)
 SPLIT_RATIO = 28.5
-SIGN_RATIOS = (28.6875, 28.3125)
 SIGN_OFFSET = 20e-12
 CYCLES = 10
 SPLIT_STEPS = 3
 CYCLE_TMAX = 5e-12
 WARMUP_STEPS = 4
 PLACE_SKIP = 1
+PLACE_TOLERANCE = 2e-12
+START_RUNS = 3
+START_SKIP = 3e-9
+TUNE_PPM = 5.0
 
 # oscillator warm-up
-WARM_STOP = 200e-9
-WARM_KEEP = 120e-9
+WARM_RUNS = (60e-9, 40e-9, 100e-9)
+WARM_KEEP = 32e-9
 KICK = 0.02
 LEAD = 6e-9
+CALIBRATE_RUNS = 6
+CALIBRATE_HOLD = 0.05e-3
+CALIBRATE_SPAN = 0.5e-3
 
 # loop gain: Icp x |Kvco| of 46 uA at 115 MHz/V, pump DAC (26 + icp) x 1.25 uA
 LOOP_GAIN = 46e-6 * 115e6
@@ -325,8 +332,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
               "* holds the edge to a few ps through the charge tolerance.",
               "Cstep div 0 100f",
               "",
-              ".ic v(x)=%.9g v(vtune)=%.9g v(xdetect.filter_in)=%.9g v(xdetect.pump)=%.9g"
-              % (x0, fit.v0, fit.v0, fit.v0),
+              ".ic v(x)=%.9g v(vtune)=%.9g v(xdetect.pump)=%.9g" % (x0, fit.v0, fit.v0),
               ".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, SETTLE_TMAX * 1e12),
               ".control",
               "run",
@@ -393,7 +399,7 @@ def settle(corner, fit, vdd, folder):
 
 
 # =============================================================================
-# oscillator warm-up
+# oscillator state
 # =============================================================================
 
 def read_raw(path):
@@ -414,11 +420,241 @@ def read_raw(path):
     return names, data
 
 
-def warm_deck(corner, band, vtune, stop, keep, ics, rest=False):
+def read_columns(path, remove=True):
+    names, data = read_raw(path)
+    if remove:
+        Path(path).unlink()
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def coil_halves(corner, folder):
+    """Resistance of each half of the coil and the inductors that carry its current.
+
+    An operating point with 1 mA into a and 2 mA into b, tap grounded,
+    tells each inductor's half by its current and its direction by the sign.
+    """
+    deck = "\n".join([
+        "coil halves at DC", spice.includes(corner).rstrip(),
+        "Xcoil a b ct coil", "Vct ct 0 0", "Ia 0 a 1m", "Ib 0 b 2m",
+        ".control", "op", "write coil.raw", ".endc", ".end", ""])
+    simulate(deck, folder, "coil", "fit")
+    column = read_columns(folder / "coil.raw")
+    halves = {"a": {"ohm": float(column["v(a)"][0]) / 1e-3, "paths": []},
+              "b": {"ohm": float(column["v(b)"][0]) / 2e-3, "paths": []}}
+    for name, values in column.items():
+        hit = re.fullmatch(r"i\(l\.xcoil\.([^()]+)\)", name)
+        if not hit:
+            continue
+        current = float(values[0])
+        for half, injected in (("a", 1e-3), ("b", 2e-3)):
+            if abs(abs(current) - injected) < 0.05e-3:
+                halves[half]["paths"].append(("l.xosc.xcoil." + hit.group(1), np.sign(current)))
+                break
+        else:
+            raise LoopError("inductor %s carries %.4g A, in neither half" % (hit.group(1), current))
+    for half, entry in halves.items():
+        if not entry["paths"] or not entry["ohm"] > 0:
+            raise LoopError("coil half %s: no inductor or no resistance" % half)
+    return halves
+
+
+# Nodes biased through resistors that carry no DC current. In steady
+# oscillation their means sit near the rest value of the gate bias or at
+# vtune, and they settle there with time constants of 40 to 250 ns that no
+# affordable warm-up outlasts, so the first snapshot puts them there at once.
+# Gate leakage leaves them a fraction of a mV off, which the later runs of
+# the warm-up settle.
+BIASED = ("xosc.vbias", "xosc.xcore.g1", "xosc.xcore.g2", "xosc.xcore.nvar")
+VARACTOR = "xosc.xcore.nvar"
+EARLY = (1.5e-9, 4.5e-9)
+
+# Nodes rebuilt by the operating point: the coil's inner nodes, because DC
+# shorts the coil, and the gate-bias divider, which follows vbias.
+REBUILT = ("xosc.xcoil.", "xosc.xvcobias.")
+
+# top-level nodes of the warm-up deck and their names in the synthesizer deck
+TOP = {"div": "xsynth.div", "ibias_cml1": "xsynth.ibias_cml1",
+       "ibias_cml2": "xsynth.ibias_cml2", "clk_out": "clk_out", "vcore": "vcore"}
+
+
+class OscState:
+    """Oscillator, divider and output buffer at one instant of a warm-up.
+
+    The coil's currents are carried by the operating point of the restart:
+    a and b are held where the DC drop of each half equals its inductor
+    current, while the tank capacitors keep their own plate voltages. The
+    varactor's common node moves with them so that its charge stays.
+    """
+
+    def __init__(self, values, means, band, vtune, lead, freq, instant):
+        self.values = values
+        self.means = means
+        self.band = band
+        self.vtune = vtune
+        self.lead = lead
+        self.freq = freq
+        self.instant = instant
+        self.corrections = {node: 0.0 for node in BIASED}
+        self.tried = {}
+        self.calibrated = None
+
+    def targets(self, vtune):
+        """Means that a restart at VTUNE must carry on from."""
+        targets = dict(self.means)
+        targets[VARACTOR] += vtune - self.vtune
+        return targets
+
+    def held(self, vtune):
+        """Node values of a restart at VTUNE, in the warm-up deck's names."""
+        values = dict(self.values)
+        values[VARACTOR] += vtune - self.vtune
+        for node, shift in self.corrections.items():
+            values[node] += shift
+        return values
+
+    def warm_ics(self, vtune):
+        values = self.held(vtune)
+        values["vtune"] = vtune
+        return [".ic v(%s)=%.9g" % item for item in sorted(values.items())]
+
+    def synth_ics(self, vtune, vdd):
+        lines = []
+        for node, value in sorted(self.held(vtune).items()):
+            name = "xsynth." + node if node.startswith("xosc.") else TOP.get(node)
+            if name:
+                lines.append(".ic v(%s)=%.9g" % (name, value))
+        for node in ("xsynth.vtune", "xsynth.xdetect.pump", "xsynth.xdetect.xfilter.n1"):
+            lines.append(".ic v(%s)=%.9g" % (node, vtune))
+        lines += pfd_reset(self.values["div"] > vdd / 2, vdd)
+        return lines
+
+    def correct(self, column, vtune):
+        """Move the biased nodes by what their means missed early in a restart.
+
+        A node's miss follows its correction with a gain below one, so each
+        node's next correction is the secant through its last two.
+        """
+        t = column["time"]
+        crossings = measure.edges(t, column["v(xosc.a)"] - column["v(xosc.b)"], 0.0, least=2,
+                                  after=EARLY[0])
+        crossings = crossings[crossings <= EARLY[1]]
+        if crossings.size < 5:
+            raise LoopError("restart too short to read its early means")
+        keep = (t >= crossings[0]) & (t <= crossings[-1])
+        if self.calibrated is not None and abs(vtune - self.calibrated) > 1e-9:
+            self.tried = {}
+        self.calibrated = vtune
+        missed = {}
+        for node, target in self.targets(vtune).items():
+            mean = np.trapezoid(column["v(%s)" % node][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+            missed[node] = target - mean
+            tried = self.tried.setdefault(node, [])
+            tried.append((self.corrections[node], missed[node]))
+            step = missed[node]
+            if len(tried) > 1:
+                (c1, m1), (c2, m2) = tried[-2:]
+                if abs(m1 - m2) > 1e-6 and 0.1 < (c2 - c1) / (m1 - m2) < 10:
+                    step = m2 * (c2 - c1) / (m1 - m2)
+            self.corrections[node] += step
+        return missed
+
+
+def pfd_reset(div_high, vdd):
+    """Both detector flip-flops cleared, as after the last edge pair.
+
+    An operating point leaves a kit flip-flop in either state, and one left
+    set drives the pump until the next edge pair. Each storage node is held
+    by its name in the kit cell (net5 the slave, net4 and net6 the master).
+    """
+    lines = []
+    for flop, clock_high in (("xffup", False), ("xffdn", div_high)):
+        cell = "xsynth.xdetect.xpfd.%s." % flop
+        held = {"net5": 0.0, "net2": vdd}
+        if clock_high:
+            held.update(net4=0.0, net6=vdd)
+        lines += [".ic v(%s%s)=%.6g" % (cell, node, value) for node, value in sorted(held.items())]
+    return lines
+
+
+def snapshot(column, coil, band, vtune, vdd, settle=None):
+    """Oscillator state near LEAD before the last divider edge of a warm-up run.
+
+    With SETTLE, the rest value of the gate bias, the biased nodes are moved
+    to their steady means first.
+    """
+    for need in ("v(xosc.a)", "v(xosc.b)", "v(div)", "v(vcore)"):
+        if need not in column:
+            raise LoopError("warm-up: %s not saved" % need)
+    t = column["time"]
+    tank = column["v(xosc.a)"] - column["v(xosc.b)"]
+    crossings = measure.edges(t, tank, 0.0, least=40)
+    divs = measure.edges(t, column["v(div)"], vdd / 2, least=1)
+    period = float(np.median(np.diff(crossings)))
+
+    # where the coil's inductive voltage is smallest
+    core = column["v(vcore)"]
+    drop = {}
+    for half, entry in coil.items():
+        current = sum(sign * column["i(%s)" % name] for name, sign in entry["paths"])
+        current = current / len(entry["paths"])
+        drop[half] = column["v(xosc.%s)" % half] - core - entry["ohm"] * current
+    aim = divs[-1] - LEAD
+    window = np.nonzero((t > aim - 2 * period) & (t < aim + 2 * period))[0]
+    if window.size < 10:
+        raise LoopError("warm-up ends too early for a snapshot %.1f ns before a divider edge"
+                        % (LEAD * 1e9))
+    k = window[np.argmin(drop["a"][window] ** 2 + drop["b"][window] ** 2)]
+
+    # cycle means over the ten cycles before the instant
+    before = crossings[crossings < t[k]]
+    if before.size < 40:
+        raise LoopError("warm-up too short for cycle means")
+    span = (t >= before[-11]) & (t <= before[-1])
+
+    def mean(node):
+        return np.trapezoid(column["v(%s)" % node][span], t[span]) / (t[span][-1] - t[span][0])
+
+    values = {}
+    for name, series in column.items():
+        hit = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if not hit:
+            continue
+        node = hit.group(1)
+        if (node.startswith("xosc.") and not node.startswith(REBUILT)) or node in TOP:
+            values[node] = float(series[k])
+
+    # coil currents, and the varactor charge that goes with them
+    values["xosc.a"] -= drop["a"][k]
+    values["xosc.b"] -= drop["b"][k]
+    values[VARACTOR] -= 0.5 * (drop["a"][k] + drop["b"][k])
+
+    means = {node: mean(node) for node in BIASED}
+    if settle is not None:
+        steady = {"xosc.vbias": settle, "xosc.xcore.g1": settle, "xosc.xcore.g2": settle,
+                  VARACTOR: vtune}
+        for node, target in steady.items():
+            values[node] += target - means[node]
+            means[node] = target
+        for bit in range(4):
+            if (band >> bit) & 1:
+                continue
+            for side in "ab":
+                node = "xosc.xbank.s%d%s" % (bit, side)
+                if node in values:
+                    values[node] += mean("xosc." + side) - mean(node)
+
+    freq = measure.edge_frequency(before[-40:])
+    return OscState(values, means, band, vtune, divs[-1] - t[k], freq, t[k])
+
+
+def warm_deck(corner, band, vtune, stop, keep, ics, rest=False, uic=True):
     title = "loop oscillator warm-up, band %d, vtune %.5f V" % (band, vtune)
     lines = [prologue(corner, title, rest)]
     lines += supplies(core=True)
-    lines += ["Vtune vtune 0 %.9g" % vtune]
+    lines += ["", "* tuning voltage through the filter's output",
+              "Vtune tune 0 %.9g" % vtune,
+              "Rtune tune vtune %g" % oscillator.VTUNE_SOURCE,
+              "Ctune vtune 0 %g" % oscillator.VTUNE_CAP]
     lines += static_rails()
     lines += ["", "* bias for the two buffers, pump input as its estimate",
               "Xbias ibias ibias_cp ibias_cml1 ibias_cml2 vdd 0 bias",
@@ -431,147 +667,116 @@ def warm_deck(corner, band, vtune, stop, keep, ics, rest=False):
               "Cdiv div 0 %g" % DIV_LOAD,
               ""]
     lines += ics
-    lines += ending(rest, stop, keep, CYCLE_TMAX, "write warm.raw", uic=True)
+    lines += ending(rest, stop, keep, CYCLE_TMAX, "write warm.raw", uic=uic)
     return "\n".join(lines)
 
 
-def warm_run(corner, band, vtune, stop, keep, ics, folder):
-    """Warm run from a rest point with the divider left out (uic), and a snapshot of its end."""
-    values = rest_point(warm_deck(corner, band, vtune, stop, keep, outside_divider(ics), rest=True),
-                        folder, "warm")
-    start = ics + rest_ics(values, ic_nodes(ics))
-    simulate(warm_deck(corner, band, vtune, stop, keep, start), folder, "warm", "warm")
-    return snapshot(folder / "warm.raw", corner["vdd"])
+def warm_up(corner, band, vtune, target, kvco, coil, folder):
+    """Oscillator state near TARGET after a start from rest and two restarts.
 
-
-def snapshot(path, vdd):
-    """Oscillator state from a warm run, with slow drift carried to its end.
-
-    Node means per divider cycle are fitted as final + step x exp(-t/tau),
-    tau taken from the frequency, and each node's instantaneous value at a
-    rising zero crossing of the tank is moved by what its mean still has
-    to drift. Returns the .ic lines for the synthesizer, the final
-    frequency and the time from the snapshot to the next divider edge.
+    The first run starts from a rest point with the divider left out and a
+    kick on the tank (uic). Each later run starts from the snapshot of the
+    one before with the biased nodes at their steady means, and the last
+    moves vtune by what the second still missed.
     """
-    names, data = read_raw(path)
-    Path(path).unlink()
-    t = data[:, 0]
-    column = {name: data[:, k] for k, name in enumerate(names)}
-    for need in ("v(xosc.a)", "v(xosc.b)", "v(div)"):
-        if need not in column:
-            raise LoopError("%s: %s not saved" % (path, need))
-    tank = column["v(xosc.a)"] - column["v(xosc.b)"]
-    crossings = measure.edges(t, tank, 0.0, least=50)
-    divs = measure.edges(t, column["v(div)"], vdd / 2, least=6)
-    counts = measure.counts(crossings, divs)
-    if np.any(counts != counts[0]):
-        raise LoopError("warm-up divider counts vary: %s" % sorted(set(counts)))
-    middles = 0.5 * (divs[1:] + divs[:-1])
-    frequency = counts / np.diff(divs)
+    vdd = corner["vdd"]
+    kick = [".ic v(xosc.a)=%.6g v(xosc.b)=%.6g" % (corner["vcore"] + KICK, corner["vcore"] - KICK)]
+    run = folder / "first"
+    values = rest_point(warm_deck(corner, band, vtune, WARM_RUNS[0], WARM_KEEP,
+                                  outside_divider(kick), rest=True), run, "warm")
+    start = kick + rest_ics(values, ic_nodes(kick))
+    simulate(warm_deck(corner, band, vtune, WARM_RUNS[0], WARM_KEEP, start), run, "warm", "warm")
+    state = snapshot(read_columns(run / "warm.raw"), coil, band, vtune, vdd,
+                     settle=values["xosc.vbias"])
 
-    try:
-        tau, final = measure.decay(middles, frequency, 20e-9, 5e-6)
-    except measure.MeasureError:
-        tau, final = None, float(np.mean(frequency[-3:]))
-
-    # snapshot instant: a tank crossing LEAD before a divider edge
-    target = divs[-1] - LEAD
-    instant = crossings[np.argmin(np.abs(crossings - target))]
-    following = divs[divs > instant][0] - instant
-
-    lines = []
-    for name in names:
-        hit = re.fullmatch(r"v\(([^()#]+)\)", name)
-        if not hit:
-            continue
-        node = hit.group(1)
-        if node.startswith("xosc.xcoil."):
-            continue
-        if node.startswith("xosc."):
-            mapped = "xsynth." + node
-        elif node in ("div", "ibias_cml1", "ibias_cml2"):
-            mapped = "xsynth." + node
-        elif node == "clk_out":
-            mapped = node
-        else:
-            continue
-        value = float(np.interp(instant, t, column[name]))
-        if tau is not None:
-            value += measure.final_shift(middles, measure.means(t, column[name], divs), tau)
-        if node == "xosc.a":
-            value += KICK
-        elif node == "xosc.b":
-            value -= KICK
-        lines.append(".ic v(%s)=%.9g" % (mapped, value))
-    return lines, final, following, tau
+    for index, length in enumerate(WARM_RUNS[1:], 1):
+        if index == len(WARM_RUNS) - 1:
+            vtune = state.vtune - (state.freq - target) / kvco
+        run = folder / ("warm%d" % index)
+        simulate(warm_deck(corner, band, vtune, length, WARM_KEEP, state.warm_ics(vtune), uic=False),
+                 run, "warm", "warm")
+        state = snapshot(read_columns(run / "warm.raw"), coil, band, vtune, vdd)
+        note("warm-up %d: %.6f GHz at %.5f V" % (index, state.freq / 1e9, vtune))
+    return state
 
 
-def warm_up(corner, band, fit, target, vdd, folder, tag, start=None):
-    """Oscillator state and the vtune that brings it to TARGET.
+def restart(corner, state, vtune, length, folder):
+    """Run of the oscillator from STATE at VTUNE, as columns of its raw file."""
+    deck = warm_deck(corner, state.band, vtune, length, length, state.warm_ics(vtune), uic=False)
+    simulate(deck, folder, "warm", "tune")
+    return read_columns(folder / "warm.raw")
 
-    The warm run's frequency is carried to its end by the drift fit, and
-    vtune is moved by the fitted gain. A restart from the snapshot moves the
-    frequency by some hundred ppm more, so no second warm run is made.
-    START, the state of an earlier channel in the same band, saves the run.
-    """
-    if start is None:
-        vtune = fit.v0
-        kick = [".ic v(xosc.a)=%.6g v(xosc.b)=%.6g" % (corner["vcore"] + KICK, corner["vcore"] - KICK)]
-        sub = folder / ("warm_%s" % tag)
-        ics, final, lead, tau = warm_run(corner, band, vtune, WARM_STOP, WARM_KEEP, kick, sub)
-        note("warm-up %s: %.6f GHz at %.5f V, drift time %s"
-             % (tag, final / 1e9, vtune, "%.0f ns" % (tau * 1e9) if tau else "none"))
-    else:
-        ics, vtune, final, lead = start
-    vtune -= (final - target) / fit.kvco
-    note("warm-up %s: vtune %.5f V for %.6f GHz" % (tag, vtune, target / 1e9))
-    return ics, vtune, lead, target
+
+def calibrate(corner, state, vtune, folder, tag):
+    """Corrections of the biased nodes at VTUNE, by short restarts until they hold."""
+    for run in range(CALIBRATE_RUNS):
+        column = restart(corner, state, vtune, EARLY[1] + 0.5e-9,
+                         folder / ("calibrate_%s_%d" % (tag, run)))
+        missed = state.correct(column, vtune)
+        worst = max(abs(value) for value in missed.values())
+        note("%s calibration %d at %.5f V: early means missed %s mV"
+             % (tag, run, vtune, ", ".join("%.3f" % (value * 1e3) for value in missed.values())))
+        if worst <= CALIBRATE_HOLD:
+            return worst
+    note("%s: biased nodes still miss %.3f mV after %d restarts" % (tag, worst * 1e3, CALIBRATE_RUNS))
+    return worst
 
 
 # =============================================================================
 # ten transistor cycles
 # =============================================================================
 
-def cycles_deck(corner, logic, ics, vtune, first, stop, rest=False, uic=False):
-    lines = [prologue(corner, "loop ten cycles on transistors, modulator in Icarus", rest)]
+# filter capacitors whose charge is the pump's output charge
+LOOP_CAPS = ("xc1a", "xc1b", "xc1c", "xc1d", "xc2", "xc3")
+
+
+def filter_current(corner):
+    """Save lines and the .control expression for the current into the loop capacitors."""
+    netlist = corner["netlist"].read_text()
+    body = re.search(r"^\s*\.subckt\s+filter\b(.*?)^\s*\.ends", netlist,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise LoopError("netlist has no filter subcircuit")
+    probes = []
+    for cap in LOOP_CAPS:
+        if not re.search(r"^\s*%s\s+\S+\s+\S+\s+cap_cmim\b" % cap, body.group(1),
+                         re.IGNORECASE | re.MULTILINE):
+            raise LoopError("filter has no capacitor %s" % cap)
+        probes.append("@r.xsynth.xdetect.xfilter.%s.r1[i]" % cap)
+    return (".save all " + " ".join(probes), "let ifilter = " + " + ".join(probes))
+
+
+def cycles_deck(corner, logic, regs, ics, first, stop):
+    save, current = filter_current(corner)
+    lines = [prologue(corner, "loop ten cycles on transistors, modulator in Icarus")]
     lines += supplies(core=True)
     lines += reference(first)
     lines += static_rails()
     lines += [""] + logic
     lines += ["", "* synthesizer",
               "Xsynth vdd 0 ref_in ibias clk_out vcore clk_ref early s0 s1",
-              "+ %s %s %s" % (bus("code", 9), bus("band", 4), bus("icp", 5)),
-              "+ %s preset low low synth" % bus("trim", 5),
+              "+ %s %s %s" % (bus("code", 9), static_bits("band", regs["band"], 4),
+                              static_bits("icp", regs["icp"], 5)),
+              "+ %s %s low low synth" % (static_bits("trim", regs["trim"], 5),
+                                         static_bits("preset", regs["preset"], 1)),
               "",
               "* loads: ADC clock input, logic clock and bridge (estimates)",
               "Cclock clk_out 0 %g" % CLOCK_LOAD,
               "Xclock clk_logic clk_ref vdig 0 sg13g2_buf_2",
               "Cearly early 0 %g" % EARLY_LOAD,
-              ""]
+              "", save, ""]
     lines += ics
-    lines += ending(rest, stop, stop, CYCLE_TMAX,
-                    "wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
-                    " v(xsynth.xdetect.ref_d) i(v.xsynth.xdetect.vpump) i(vdd) i(vrail) v(xsynth.vtune)",
-                    uic)
+    lines += [".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, CYCLE_TMAX * 1e12),
+              ".control", "run", current,
+              "wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
+              " v(xsynth.xdetect.ref_d) ifilter i(vdd) i(vrail) v(xsynth.vtune)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def cycles_run(corner, logic, ics, vtune, first, stop, folder, group):
-    """Ten-cycle deck from the snapshot, every oscillator and divider node held at the start."""
-    held = ics + [".ic v(xsynth.vtune)=%.9g v(xsynth.xdetect.filter_in)=%.9g"
-                  " v(xsynth.xdetect.pump)=%.9g" % (vtune, vtune, vtune)]
-    try:
-        _, used = simulate(cycles_deck(corner, logic, held, vtune, first, stop), folder, "cycles", group)
-        return used
-    except spice.SimError as error:
-        note("operating point with the snapshot held failed (%s), starting from a rest point" % error)
-
-    # fall back on a rest point with the divider left out, then uic
-    values = rest_point(cycles_deck(corner, logic, outside_divider(held), vtune, first, stop,
-                                    rest=True), folder, group)
-    start = held + rest_ics(values, ic_nodes(held))
-    _, used = simulate(cycles_deck(corner, logic, start, vtune, first, stop, uic=True),
-                       folder, "cycles", group)
+def cycles_run(corner, logic, regs, ics, first, stop, folder, group):
+    """Whole deck from the held state: the operating point rebuilds every other node."""
+    _, used = simulate(cycles_deck(corner, logic, regs, ics, first, stop), folder, "cycles", group)
     return used
 
 
@@ -581,41 +786,71 @@ def read_cycles(folder):
             "supply": supply, "rail": rail, "vtune": vtune}
 
 
-def ten_cycles(corner, ratio, offset, band, fit, step, paths, vvp, vdd, folder, tag, start=None):
-    """Ten reference cycles on transistors started in lock at RATIO.
-
-    The reference edge is placed OFFSET before the divider edge. Returns
-    counts, expected counts, errors, charges, power and CPU figures.
-    """
-    target = ratio * FREF
-    regs = cosim.ratio_registers(ratio, (1 / target) / step)
+def channel_logic(ratio, band, kvco, step, vvp):
+    regs = cosim.ratio_registers(ratio, (1 / (ratio * FREF)) / step)
     regs["band"] = band
-    regs["icp"] = icp_code(fit.kvco)
+    regs["icp"] = icp_code(kvco)
     regs = cosim.registers(**regs)
+
+    # d_cosim's outputs are zero at the operating point and take their values
+    # about 80 ps later, which would switch the bank under a running tank. The
+    # registers that hold still through the run therefore reach the
+    # synthesizer from static levels, and their own outputs load spare buffers.
+    spare = {port: "spare_" + port for port in cosim.OUTPUTS
+             if re.match(r"(band|icp|trim|preset)", port)}
     logic = cosim.netlist(vvp, regs, clk_ref="clk_ref", early="early", vdd="vdig",
-                          warmup=WARMUP_STEPS)
+                          warmup=WARMUP_STEPS, nodes=spare)
     first_code = int(cosim.expected(regs, [True] * WARMUP_STEPS)["code"][-1])
+    return regs, logic, first_code
 
-    ics, vtune, lead, final = warm_up(corner, band, fit, target, vdd, folder, tag, start)
 
-    # first run: where the first reference and divider edges fall
-    path = paths.get(first_code, np.mean(list(paths.values())))
-    guess = lead - offset - path - 50e-12
-    place = folder / ("place_%s" % tag)
-    # The first ref_d edge out of the operating point is late, so the next pair is used.
-    cycles_run(corner, logic, ics, vtune, guess, lead + PLACE_SKIP * TREF + 2e-9, place, "place")
-    wave = read_cycles(place)
-    div_first = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
-    ref_first = measure.edges(wave["t"], wave["ref_d"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
-    first = guess + (div_first - offset) - ref_first
+def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, tag):
+    """vtune and reference start that put the whole deck on the channel at
+    zero net pump charge.
 
-    # the run
-    stop = div_first + CYCLES * TREF + 1.5e-9
-    run = folder / ("cycles_%s" % tag)
-    used = cycles_run(corner, logic, ics, vtune, first, stop, run, "cycles")
-    result = analyse_cycles(run, ratio, regs, tag, vdd)
-    result.update(cpu_s=used, stop_s=stop, first_code=first_code, warm=(ics, vtune, final, lead))
-    return result
+    Each run goes to the end of the first cycle counted. vtune follows a
+    secant on the oscillator's frequency in that run, because the time step
+    of the whole deck moves the frequency by some hundred ppm against the
+    oscillator's own deck. The zero of the pump's net charge is the line
+    through the last two runs' (error, charge), or GAIN for the first.
+    """
+    vdd = corner["vdd"]
+    vtune = state.vtune - (state.freq - target) / kvco
+    first = state.lead - guess - path - 50e-12
+    tried, errors, charges = [], [], []
+    missed = 0.0
+    for run in range(START_RUNS):
+        if state.calibrated is None or abs(vtune - state.calibrated) > CALIBRATE_SPAN:
+            missed = calibrate(corner, state, vtune, folder / "warm", tag)
+        folder_run = folder / ("start_%s_%d" % (tag, run))
+        stop = state.lead + (PLACE_SKIP + 0.5) * TREF + 1e-9
+        cycles_run(corner, logic, regs, state.synth_ics(vtune, vdd), first, stop, folder_run, "start")
+        wave = read_cycles(folder_run)
+        crossings = measure.edges(wave["t"], wave["tank"], 0.0, least=20, after=START_SKIP)
+        freq = measure.edge_frequency(crossings)
+        ppm = (freq / target - 1) * 1e6
+        div = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
+        ref = measure.edges(wave["t"], wave["ref_d"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
+        errors.append(div - ref)
+        charges.append(measure.charge(wave["t"], wave["pump"], [ref - TREF / 2, ref + TREF / 2])[0])
+        static = measure.balance(errors[-2:], charges[-2:], gain)
+        note("%s start %d: vtune %.6f V, %.1f ppm off the channel, error %.2f ps, pump charge"
+             " %.3f fC, zero charge at %.2f ps" % (tag, run, vtune, ppm, errors[-1] * 1e12,
+                                                   charges[-1] * 1e15, static * 1e12))
+        tried.append((vtune, freq))
+        if abs(ppm) <= TUNE_PPM and abs(errors[-1] - static) <= PLACE_TOLERANCE:
+            break
+        first += errors[-1] - static
+        slope = kvco
+        if len(tried) > 1:
+            (v1, f1), (v2, f2) = tried[-2:]
+            if abs(v2 - v1) > 20e-6 and 0.5 < ((f2 - f1) / (v2 - v1)) / kvco < 2:
+                slope = (f2 - f1) / (v2 - v1)
+        if abs(ppm) > TUNE_PPM:
+            vtune -= (freq - target) / slope
+    else:
+        note("%s: start runs ended %.1f ppm and %.2f ps off" % (tag, ppm, (errors[-1] - static) * 1e12))
+    return vtune, static, first, missed
 
 
 def modulator_log(run):
@@ -634,8 +869,13 @@ def modulator_log(run):
         return cosim.read_log(clean)
 
 
-def analyse_cycles(run, ratio, regs, tag, vdd):
-    """Counts, errors, charges and power of a ten-cycle run in RUN."""
+def ten_cycles(corner, logic, regs, ics, first, ratio, folder, tag):
+    """Ten reference cycles of the whole deck; counts, errors, charges and power."""
+    vdd = corner["vdd"]
+    stop = first + (PLACE_SKIP + CYCLES + 0.5) * TREF + 1.5e-9
+    run = folder / ("cycles_%s" % tag)
+    used = cycles_run(corner, logic, regs, ics, first, stop, run, "cycles")
+
     target = ratio * FREF
     wave = read_cycles(run)
     t = wave["t"]
@@ -646,9 +886,7 @@ def analyse_cycles(run, ratio, regs, tag, vdd):
 
     counts = measure.counts(crossings, divs)
     log = modulator_log(run)
-    wrong = cosim.mismatches(log, regs)
-    if wrong:
-        raise LoopError("modulator log differs from its reference at edges %s" % wrong)
+    mismatched = len(cosim.mismatches(log, regs))
     expected = []
     for edge in divs[:-1]:
         written = log["time"] < edge
@@ -662,10 +900,8 @@ def analyse_cycles(run, ratio, regs, tag, vdd):
     charges = measure.charge(t, wave["pump"], bounds)
     supply = -measure.means(t, wave["supply"], bounds[[0, -1]])[0]
     rail = -measure.means(t, wave["rail"], bounds[[0, -1]])[0]
-    inside = crossings[(crossings >= divs[0]) & (crossings <= divs[-1])]
-    measured = (inside.size - 1) / (inside[-1] - inside[0])
-    note("%s N %.4f: oscillator %.1f ppm off the channel over the ten cycles"
-         % (tag, ratio, (measured / target - 1) * 1e6))
+    inside = crossings[(crossings >= divs[0]) & (crossings <= divs[1])]
+    start = (measure.edge_frequency(inside) / target - 1) * 1e6
 
     rows = ["cycle,count,expected,error_ps,charge_fc,vtune_v"]
     for k in range(CYCLES):
@@ -675,9 +911,10 @@ def analyse_cycles(run, ratio, regs, tag, vdd):
     (run / "cycles.csv").write_text("\n".join(rows) + "\n")
     for row in rows[1:]:
         note("%s N %.4f: %s" % (tag, ratio, row))
+    note("%s: oscillator %.1f ppm off the channel in the first cycle counted" % (tag, start))
     return {"counts": counts, "expected": expected, "errors": errors, "charges": charges,
-            "power_w": vdd * (supply + rail), "supply_a": supply, "rail_a": rail,
-            "osc_cycles": len(crossings)}
+            "power_w": vdd * (supply + rail), "start_ppm": start, "mismatched": mismatched,
+            "cpu_s": used, "osc_cycles": len(crossings)}
 
 
 # =============================================================================
@@ -711,56 +948,54 @@ def main():
     settle_time = settled if np.isfinite(settled) else result["stop_s"]
     spice.figure("settle_ratio", SETTLE_RATIO)
     spice.figure("settle_code", SETTLE_CODE)
-    spice.figure("static_offset_ps", result["final_s"] * 1e12)
+    spice.figure("settle_final_ps", result["final_s"] * 1e12)
     spice.figure("settle_cpu_s", CPU.get("settle", 0.0))
 
-    # channels of the ten-cycle runs, the sign run in the split run's band if it fits
-    split_band, split_fit = fit_channel(corner, SPLIT_RATIO, folder / "fit", cache)
-    sign_ratio, sign_band, sign_fit = None, None, None
-    for ratio in SIGN_RATIOS:
-        try:
-            sign_fit = behave.Fit(split_fit.vtune, split_fit.freq, ratio * FREF)
-            sign_ratio, sign_band = ratio, split_band
-            break
-        except ValueError:
-            continue
-    if sign_ratio is None:
-        sign_ratio = SIGN_RATIOS[0]
-        sign_band, sign_fit = fit_channel(corner, sign_ratio, folder / "fit", cache)
+    # The ten-cycle runs take about 80 CPU minutes a corner, and only the
+    # typical corner's start has been brought up, so elsewhere the bench ends
+    # here and prints no lock_misses, which leaves the lock row unmet.
+    if corner["name"] not in CYCLE_CORNERS:
+        note("ten-cycle runs are made at %s only; none at %s"
+             % (", ".join(CYCLE_CORNERS), corner["name"]))
+        return
 
-    # reference path at the codes the runs use
+    # channel, reference path and modulator of the ten-cycle runs
+    split_band, split_fit = fit_channel(corner, SPLIT_RATIO, folder / "fit", cache)
     probe = [136, 196, 256, 316, 376, 436]
     paths = dtc_table(corner, folder / "dtc", probe)
     slope = np.polyfit(list(paths), list(paths.values()), 1)[0]
     note("DTC step %.4f ps about the middle codes" % (slope * 1e12))
-
     vvp = cosim.build(folder / "logic")
+    regs, logic, first_code = channel_logic(SPLIT_RATIO, split_band, split_fit.kvco, slope, vvp)
+    current = (ICP_BASE + regs["icp"]) * ICP_UNIT
+    polarity = int(np.sign(split_fit.kvco))
 
-    # Both runs start at the settled static offset, where the pump's net
-    # charge is zero; the sign run starts SIGN_OFFSET beyond it.
-    static = result["final_s"]
-    split = ten_cycles(corner, SPLIT_RATIO, static, split_band, split_fit, slope, paths, vvp,
-                       vdd, folder, "split")
-    sign = ten_cycles(corner, sign_ratio, static + SIGN_OFFSET, sign_band, sign_fit, slope, paths,
-                      vvp, vdd, folder, "sign", split["warm"] if sign_band == split_band else None)
+    # oscillator warmed up, then the whole deck on the channel at zero net charge
+    target = SPLIT_RATIO * FREF
+    coil = coil_halves(corner, folder / "coil")
+    state = warm_up(corner, split_band, split_fit.v0, target, split_fit.kvco, coil, folder / "warm")
+    path = paths.get(first_code, np.mean(list(paths.values())))
+    vtune, static, first, held = start(corner, logic, regs, state, result["final_s"], path,
+                                       polarity * current, target, split_fit.kvco, folder, "split")
+    ics = state.synth_ics(vtune, vdd)
+
+    # the two runs: in lock, and SIGN_OFFSET beyond it
+    split = ten_cycles(corner, logic, regs, ics, first, SPLIT_RATIO, folder, "split")
+    sign = ten_cycles(corner, logic, regs, ics, first - SIGN_OFFSET, SPLIT_RATIO, folder, "sign")
 
     # checks
     miscounts = int(np.sum(sign["counts"] != sign["expected"])) \
         + int(np.sum(split["counts"] != split["expected"]))
-    polarity = int(np.sign(sign_fit.kvco))
     wrong_sign = int(np.sum(measure.signs(sign["charges"])
                             != polarity * measure.signs(sign["errors"] - static)))
-    residual, drift = measure.detrended(split["errors"])
-    outside = int(np.sum(np.abs(residual) > SPLIT_STEPS * slope))
-    note("split run: errors less the static offset %s ps, drift %.2f ps a cycle"
-         % (np.round((split["errors"] - static) * 1e12, 2).tolist(), drift * 1e12))
-    misses += miscounts + wrong_sign + outside
-    note("miscounted cycles %d, wrong-sign corrections %d, cycles outside %d steps at N %.1f %d"
-         % (miscounts, wrong_sign, SPLIT_STEPS, SPLIT_RATIO, outside))
-    note("sign run placed %.0f ps beyond the static offset, so the error and not the pump's"
-         " mismatch decides the sign" % (SIGN_OFFSET * 1e12))
-    note("N %.1f check: every cycle's error within %d DTC steps of the straight line that the"
-         " start-up frequency error draws" % (SPLIT_RATIO, SPLIT_STEPS))
+    outside = measure.outside(split["errors"], static, SPLIT_STEPS * slope)
+    mismatched = split["mismatched"] + sign["mismatched"]
+    misses += miscounts + wrong_sign + outside + mismatched
+    note("split run: errors less the static offset %s ps"
+         % np.round((split["errors"] - static) * 1e12, 2).tolist())
+    note("miscounted cycles %d, wrong-sign corrections %d, cycles outside %d steps at N %.1f %d,"
+         " modulator steps off the reference %d"
+         % (miscounts, wrong_sign, SPLIT_STEPS, SPLIT_RATIO, outside, mismatched))
     note("power counts the core rail at vdd, as its regulator will draw it")
 
     # CPU of a settling run on transistors alone
@@ -772,12 +1007,18 @@ def main():
     # figures
     spice.figure("lock_misses", misses)
     spice.figure("power_mw", sign["power_w"] * 1e3)
-    spice.figure("sign_ratio", sign_ratio)
-    spice.figure("split_worst_ps", measure.worst(residual) * 1e12)
-    spice.figure("split_drift_ps", drift * 1e12)
+    spice.figure("static_offset_ps", static * 1e12)
+    spice.figure("start_ppm", max(abs(split["start_ppm"]), abs(sign["start_ppm"])))
+    spice.figure("split_outside", outside)
+    spice.figure("split_worst_ps", measure.worst(split["errors"] - static) * 1e12)
+    spice.figure("wrong_sign", wrong_sign)
+    spice.figure("miscounts", miscounts)
+    spice.figure("modulator_mismatches", mismatched)
+    spice.figure("restart_miss_mv", held * 1e3)
     spice.figure("dtc_step_ps", slope * 1e12)
     spice.figure("cycles_cpu_s", CPU.get("cycles", 0.0))
-    spice.figure("warm_cpu_s", CPU.get("warm", 0.0) + CPU.get("place", 0.0))
+    spice.figure("warm_cpu_s", CPU.get("warm", 0.0) + CPU.get("tune", 0.0))
+    spice.figure("start_cpu_s", CPU.get("start", 0.0))
     spice.figure("fit_cpu_s", CPU.get("fit", 0.0))
     spice.figure("cycle_cpu_ms", per_cycle * 1e3)
     spice.figure("transistor_settle_cpu_h", per_cycle * needed / 3600)

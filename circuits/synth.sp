@@ -23,11 +23,7 @@ Xsampler  ref_d div early vdd vss sampler
 Xcp       dn dnb up upb pump ibias_cp icp0 icp1 icp2 icp3 icp4
 +         trim0 trim1 trim2 trim3 trim4 vdd vss cp
 
-* Zero-volt source read by the loop testbench as the pump output current.
-* It has no function in the circuit.
-Vpump     pump filter_in 0
-
-Xfilter   filter_in vtune preset preset_low preset_high vdd vss filter
+Xfilter   pump vtune preset preset_low preset_high vdd vss filter
 Xbias     ibias ibias_cp ibias_cml1 ibias_cml2 vdd vss bias
 
 Cw_ref_d      ref_d      vss  8f    $ est. wire, dtc to pfd and sampler

@@ -96,9 +96,10 @@ The table lists the findings in the order of the review.
      - The DTC code is applied one reference cycle after its swallow count, and
        the sampler output is retimed on the falling edge of clk_ref first.
      - The loop bench's ten transistor cycles at N 28.5, where the detector's
-       error must stay within 3 DTC steps of the straight line drawn by the
-       run's start-up frequency error every cycle, and the modulator
-       testbench's pairing check.
+       error must stay within 3 DTC steps of the static phase offset in every
+       cycle, and the modulator testbench's pairing check. The planted fault
+       dtc_slip (the code one cycle early) fails the modulator testbench in
+       CI and the N 28.5 check in the recorded run of make fault-slip.
    * - 9
      - At 1.14 V and vtune 0.84 V the cascoded pump has no headroom, so the
        usable window shrinks below the band step.
@@ -179,3 +180,79 @@ the plan, with the part that answers it.
      - Row filter_preset_ends on the filter bench at both temperature ends.
        The two counts on transistors at every corner, and the return to vmid,
        are pending with the frequency counter.
+
+4. Findings of the review of the first landing
+==============================================
+
+The first landing was read as a design review, with AC runs of the tank,
+transients of band 7 and runs of the outbuf bench and the filter's leakage.
+The table keeps its findings with the part that answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - With k 0.6 and the pair biased, the common-mode resonance sits at 2.35
+       to 2.55 times the carrier, so the second-harmonic trap is mistuned, and
+       the drains reach only 65 % of pi x vcore for want of gate drive.
+     - high
+     - Coil k near 0.46 with halves near 0.64 nH, and hard switching restored
+       by gate drive.
+     - Pending with the oscillator's retune: project rows for the ratio at
+       both ends of bands 0 and 15 at every corner, and the vco_noise bench.
+   * - 11
+     - Kvco falls 57 to 221 MHz/V across the window in one band (3.9:1), so
+       a pump set from the chord between the preset levels leaves the
+       bandwidth at 0.37 to 1.44 MHz.
+     - high
+     - A varactor in slices on staggered bias (local Kvco within 1.5:1), an
+       icp range of at least 3:1, and icp set from the Kvco at the lock point.
+     - Pending with the varactor and the model: bandwidth and peaking at lock
+       points across the window, and a logic-bench case at each window end.
+   * - 12
+     - The gate bias is 6/15 of the bare vdd and pushes -603 MHz/V, and the
+       output buffer moves 212 to 246 ps/V with too little headroom at ss for
+       a PMOS regulator.
+     - high
+     - Gate bias from the core rail or vref through at least 1 us; a buffer
+       that works at 0.95 V or below, or an NMOS follower rail.
+     - Pending with the regulators: the supply bench at every corner.
+   * - 13
+     - The ten transistor cycles restart the oscillator from node voltages
+       alone, 1807 ppm off the channel, and the detrended check at N 28.5
+       hides the loop's response.
+     - high
+     - The restart carries the coil's currents through the operating point,
+       sets the biased nodes at their steady means, clears the detector's
+       flip-flops, and sets vtune by a secant on short restarts. The static
+       offset is the zero of the pump's net charge on the whole deck at a
+       5 ps step, and the raw error is judged against it.
+     - The loop bench's ten-cycle runs (rows lock_tt and lock_start at tt;
+       lock and lock_start at slow and fast are pending), and make
+       fault-slip, whose planted one-cycle slip of the DTC code fails the
+       N 28.5 check.
+   * - 14
+     - The sampler's gap is taken against equal up and dn pulses, not against
+       zero net pump charge, and the trim acts on current, so its reach in
+       time shrinks with the reset pulse.
+     - high
+     - A switched-capacitor trim on the arbiter's div input, and the gap
+       measured against zero net charge with the real drivers.
+     - Pending with the sampler's trim: row sampler_gap at every corner over
+       the mismatch samples, and a logic-bench case with a 100 ps offset.
+   * - 15
+     - The divider and outbuf benches drive from an ideal half-sine, the vco
+       bench reads frequency before the bias settles, the DTC code is rounded
+       without shaping, and the pump's net charge was taken at 250 ps pulses.
+     - medium
+     - Drive from the core's own swing, read after the bias settles, shape the
+       rounding error out of the band, and measure at the PFD's real pulse.
+     - Pending with the block benches' rework and the model's spur row. The
+       loop bench now reads the pump's net charge at the real pulses.
+

@@ -207,10 +207,24 @@ the off switches of the large bits through the kit buffers' output
 resistance, adding about 1 ps at the carries. Local drivers for bits 5 to 8 now
 hold those gates.
 
-**Simulation cost.** The kit's transistor model costs about 2.6 ms a time
-point, so a sweep of all 512 codes takes 20 to 30 minutes a corner, and looser
-tolerances give errors near 0.1 ps. The bench checks its own time-step
-resolution and fails above 0.05 ps.
+**Simulation cost.** The kit's transistor model costs about 1.9 ms a Newton
+iteration, and the sweep of all 512 codes at reltol 1e-5, trtol 0.5 and a
+100 ps step cap took 54 CPU minutes at tt. About half of its time points fall
+after the falling reference edge, where the pull-up, the plate reset and the
+flip-flop's master latch switch, and ngspice holds one truncation limit for the
+whole run. The code bits' breakpoints cost nothing measurable, and a 1 ns step
+cap saves only a few percent. Most of the former resolution figure came from
+reading the output edge on a straight line between time points, which placed
+it 0.014 ps late on average. Crossings are now read on a monotone cubic
+through the samples. Newton's iterations stop at the default reltol of 1e-3,
+and trtol 0.01 holds reltol x trtol at twice its former value, which brings
+the sweep to 40 CPU minutes at tt and 41 to 42 at slow and fast. Codes 0 to
+15, 248 to 263 and 496 to 511 then lie within 0.023 ps of a run with a 1 ps
+step cap at tt, and codes 0 to 15 within 0.049 ps at slow, where the former
+bench was 0.057 ps off. A limit twice as loose saves another quarter of the
+time but puts the low codes 0.06 ps late at tt. The bench's own resolution
+check reruns codes 254 to 256 only, so it does not cover the low codes, which
+are the worst at tt and slow.
 
 1.7 CML buffer, prescaler and counters
 --------------------------------------
@@ -263,13 +277,16 @@ request and its source from dn.
 no DC operating point. Rest points are found with empty stand-in cells in
 their place, and the transients start from them with uic.
 
-**Slow drift of the oscillator.** The oscillator's bias settles with a time
-constant of 150 to 250 ns (the gate bias filter and the gate coupling), so a
-short warm-up leaves a frequency error near 1e-3. The warm-up fits an
-exponential to each node's cycle mean and carries it to its end, which leaves
-a few hundred ppm after the restart. The ten-cycle check at N 28.5 is made on
-the error less the straight line that this drift draws, which keeps every
-alternation that a mispaired swallow count and DTC code would cause.
+**Slow drift of the oscillator.** The gate bias, the gates and the varactor's
+common node are biased through resistors that carry no DC current, and they
+settle with time constants of 40 to 250 ns after the oscillator starts, so a
+200 ns warm-up still drifted by about 18 ppm a ns. The exponential fit that
+carried each node to its end left a few hundred ppm. Since the mean of each
+such node must settle at the rest value of the gate bias or at vtune, every
+warm-up snapshot now moves those nodes there (and the bank nodes of open
+switches to the mean of their tank node). A restart still leaves them 0.5 to
+1.8 mV off in the first nanoseconds, which short restarts measure and
+correct until the miss is under 0.05 mV.
 
 **Behavioural divider edge between steps.** With 200 ps steps and the default
 charge tolerance, the behavioural divider edge was timed only to about
@@ -286,11 +303,11 @@ Every loop run sets its maximum step.
 
 **Static phase offset moved with the integration method.** The settling run
 ended 34 ps from zero phase error at tt with trap and -56 ps with gear, at its
-200 ps maximum step. Both ten-cycle runs are placed from that offset (the sign
-run 20 ps beyond it), so an error of tens of ps in it can decide the sign of
-every cycle's charge. This stays open: the sign run must start several times
-the pump's static offset away from aligned edges (150 ps, say), or the offset
-must come from a run with a fine step.
+200 ps maximum step, and both ten-cycle runs were placed from that offset.
+The static offset is now the zero of the pump's net charge in one cycle of
+the whole transistor deck at its 5 ps step, found from the line through two
+start runs at different errors. The settling run's end is printed apart, as
+settle_final_ps.
 
 **Trap rang on static nodes.** The settling run stopped with "timestep too
 small" on the outputs of the static logic buffers after the filter gained its
@@ -300,14 +317,37 @@ fast, gear in turn stopped on the PFD's hold gate in the settling run's first
 placement run, which stays open.
 
 **Ten-cycle start off frequency.** The oscillator of the ten-cycle run at
-N 28.5 ran 1807 ppm off the channel after its restart from the warm-up
-snapshot, so the detector's error drifted by 15 ps a cycle. The snapshot is
-taken at a tank zero crossing, where the coil's current is largest, and the
-restart sets node voltages only, so the coil's current is lost and the tank
-rebuilds its amplitude. The counts were right in every cycle, but cycle 10 lay
-4.4 ps off the drift line against 3 DTC steps, and the first cycle carried a
-start-up charge of about 12 fC. This stays open: the restart must set the
-coil's currents from the snapshot as well.
+N 28.5 ran 1807 ppm off the channel after its restart, and vtune fell 35 mV in
+the first 20 ns. Three causes were found. The operating point of the whole
+deck, with div held high from the snapshot, left the dn flip-flop of the
+detector set, so the pump sank 35 uA for the 7 ns before the first edge pair
+(200 fC). The snapshot, taken at a tank zero crossing, lost the coil's
+current, so the tank rebuilt its amplitude. A restart with uic, tried as the
+cure, starts the kit models' internal nodes at zero, and the varactor then
+drew 157 fC from vtune. The restart now solves an operating point in which
+both detector flip-flops are held cleared (by their storage nodes) and a and
+b are held where the DC drop of each coil half equals its inductor current in
+the snapshot, while the tank capacitors keep their own plate voltages. A
+resistor test of the coil at DC gives each half's resistance and the
+direction of its inductors. The snapshot is taken where the coil's inductive
+voltage is smallest, and the varactor's common node moves with a and b so
+that its charge stays.
+
+**Register outputs zero at the operating point.** d_cosim's outputs are zero
+at the operating point and reach their register values about 80 ps into the
+run, which opened bit 3 of the bank under the running tank and moved the
+phase by about 24 ps. The registers that hold still through the ten cycles
+(band, icp, trim, preset) now reach the synthesizer from static levels
+through kit buffers, and the modulator's swallow count and DTC code come
+through d_cosim.
+
+**Frequency depends on the time step.** With trap, the oscillator's frequency
+in ngspice rises as the time step shrinks, by about 1000 ppm from a 5 ps step
+to 1 ps at 3.56 GHz. The whole deck takes steps of about 1.8 ps on its edges,
+so at the same vtune it ran 540 ppm above the oscillator's own deck at 5 ps.
+vtune is therefore set by a secant on the whole deck's own start runs. The
+vco bench reads its tank at a 5 ps step, so its frequencies lie about 0.1 %
+low, which its range, overlap and threshold-overlap figures carry.
 
 **Pump range against Kvco.** Holding Icp x Kvco needs the top icp code at
 N 29 (band 7, -74 MHz/V) and the bottom code, still 9 % high, at N 28.5

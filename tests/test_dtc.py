@@ -26,6 +26,15 @@ def linear_table(step=1.2, offset=400.0):
     return offset + step * np.arange(dtc.CODES)
 
 
+def charge(time, starts, tau, vdd=1.2):
+    """RC rises of time constant TAU from 0 V at STARTS, each a period long."""
+    value = np.zeros_like(time)
+    for start in starts:
+        inside = (time > start) & (time < start + 4e-9)
+        value[inside] = vdd * (1 - np.exp(-(time[inside] - start) / tau))
+    return value
+
+
 # -----------------------------------------------------------------------------
 # crossings and delays
 # -----------------------------------------------------------------------------
@@ -86,6 +95,33 @@ def test_garbled_trace_fails():
         dtc.crossings(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.6)
     with pytest.raises(dtc.DtcError):
         dtc.crossings(np.zeros(3), np.zeros(4), 0.6)
+
+
+def test_bent_edge_on_a_coarse_grid():
+    tau = 20e-12
+    exact = 100e-12 + tau * np.log(2)
+    for offset in np.linspace(0, 4e-12, 9):
+        time = np.arange(0, 300e-12, 4e-12) + offset
+        value = charge(time, [100e-12], tau)
+        assert dtc.crossings(time, value, 0.6) == pytest.approx([exact], abs=5e-15)
+
+
+def test_known_delays_of_bent_edges():
+    time = np.arange(0, 32e-9, 5e-12) + 1.3e-12
+    starts = np.array([1e-9, 9e-9, 17e-9, 25e-9])
+    lags = np.array([400e-12, 401.2e-12, 402.4e-12, 1000e-12])
+    ref = charge(time, starts, 40e-12)
+    out = charge(time, starts + lags, 15e-12)
+    result = dtc.delays(time, ref, out, 0.6, 4)
+    assert result == pytest.approx(lags + (15e-12 - 40e-12) * np.log(2), abs=1e-14)
+    with pytest.raises(dtc.DtcError):
+        dtc.delays(time, out, ref, 0.6, 4)
+
+
+def test_repeated_sample_fails():
+    time = np.array([0.0, 1.0, 1.0, 2.0])
+    with pytest.raises(dtc.DtcError):
+        dtc.crossings(time, np.array([0.0, 0.4, 0.8, 1.2]), 0.6)
 
 
 def test_case_file_through_the_reader():
@@ -179,6 +215,16 @@ def test_deck_holds_cells_loads_and_codes(tmp_path):
     assert "sg13g2_dfrbp_1" in text and "sg13g2_nand2_1" in text
     assert text.count("sg13g2_buf_2") == dtc.BITS + 1
     assert "sg13g2_stdcell.spice" in text
+
+
+def test_deck_takes_the_fine_settings(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("")
+    corner = {"header": tmp_path / "h.sp", "netlist": netlist, "vdd": 1.2}
+    text = dtc.deck(corner, range(3), tmax_ps=1.0, reltol=1e-6, trtol=0.5, vntol=1e-7)
+    assert "reltol=1e-06 abstol=1e-12 vntol=1e-07 trtol=0.5" in text
+    assert "tran 0.1p 28.0000n 0 1p" in text
+    assert "save v(ref_in) v(ref_d) i(Vdut)" in text
 
 
 def test_codes_out_of_range_fail(tmp_path):

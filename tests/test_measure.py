@@ -175,29 +175,10 @@ def test_settling_garbled_raise():
         measure.settling(np.arange(30.0), np.zeros(30), 0.0)
 
 
-# slow drift
+# cycle means
 def test_means_of_ramp():
     t = np.linspace(0, 4, 401)
     np.testing.assert_allclose(measure.means(t, 2 * t, [0, 1, 3]), [1.0, 4.0])
-
-
-def test_decay_and_shift():
-    times = np.arange(40) * 10e-9 + 150e-9
-    values = 0.46 - 0.004 * np.exp(-times / 275e-9)
-    tau, final = measure.decay(times, values, 20e-9, 2e-6)
-    assert tau == pytest.approx(275e-9, rel=0.03)
-    assert final == pytest.approx(0.46, abs=1e-5)
-    shift = measure.final_shift(times, values, 275e-9)
-    assert shift == pytest.approx(0.004 * np.exp(-times[-1] / 275e-9), rel=1e-6)
-    assert measure.final_shift(times, -values, 275e-9) == pytest.approx(-shift, rel=1e-6)
-
-
-def test_decay_outside_grid_raises():
-    times = np.arange(40) * 10e-9
-    with pytest.raises(MeasureError):
-        measure.decay(times, np.exp(-times / 5e-6), 20e-9, 1e-6)
-    with pytest.raises(MeasureError):
-        measure.decay(times[:3], times[:3], 20e-9, 1e-6)
 
 
 # behavioural oscillator fit
@@ -224,25 +205,74 @@ def test_fit_rejects_bad_curves():
         behave.Fit(vtune[:2], [3.6e9, 3.7e9], 3.65e9)
 
 
-# drift removal
-def test_detrended_keeps_alternation():
-    index = np.arange(10)
-    line = 30e-12 + 5e-12 * index
-    alternation = np.where(index % 2, 70e-12, -70e-12)
-    residual, _ = measure.detrended(line + alternation)
-    assert np.min(np.abs(residual)) > 45e-12
-    assert np.all(np.sign(residual) == np.sign(alternation))
+# oscillator frequency
+def test_edge_frequency_of_even_edges():
+    times = 2e-9 + np.arange(30) / 3.5625e9
+    assert measure.edge_frequency(times) == pytest.approx(3.5625e9, rel=1e-9)
+    assert measure.edge_frequency(times[::2]) == pytest.approx(3.5625e9 / 2, rel=1e-9)
 
 
-def test_detrended_removes_line():
-    index = np.arange(10)
-    residual, slope = measure.detrended(-3e-12 * index + 1e-12)
-    assert slope == pytest.approx(-3e-12)
-    assert np.max(np.abs(residual)) < 1e-18
+def test_edge_frequency_averages_jitter():
+    jitter = np.where(np.arange(40) % 2, 0.2e-12, -0.2e-12)
+    times = np.arange(40) / 3.6e9 + jitter
+    assert measure.edge_frequency(times) == pytest.approx(3.6e9, rel=5e-6)
 
 
-def test_detrended_rejects_short_or_garbled():
-    with pytest.raises(measure.MeasureError):
-        measure.detrended([1.0, 2.0])
-    with pytest.raises(measure.MeasureError):
-        measure.detrended([1.0, float("nan"), 3.0])
+def test_edge_frequency_garbled_raise():
+    with pytest.raises(MeasureError):
+        measure.edge_frequency([1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.edge_frequency([3e-9, 2e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        measure.edge_frequency([1e-9, float("nan"), 3e-9])
+
+
+# lock point
+def test_balance_from_one_cycle():
+    # sink first: charge = -46 uA x (error - static), static -12 ps
+    gain = -46e-6
+    assert measure.balance(30e-12, gain * 42e-12, gain) == pytest.approx(-12e-12)
+    assert measure.balance(-40e-12, gain * -28e-12, gain) == pytest.approx(-12e-12)
+    assert measure.balance(30e-12, gain * 42e-12, -gain) != pytest.approx(-12e-12, abs=5e-12)
+
+
+def test_balance_from_two_cycles_in_either_order():
+    line = lambda error: -50e-6 * (error - 7e-12)
+    for pair in ((-20e-12, 25e-12), (25e-12, -20e-12)):
+        errors = np.array(pair)
+        assert measure.balance(errors, line(errors), 1.0) == pytest.approx(7e-12)
+
+
+def test_balance_garbled_raise():
+    with pytest.raises(MeasureError):
+        measure.balance([1e-12, 1e-12], [1e-15, 2e-15], -46e-6)
+    with pytest.raises(MeasureError):
+        measure.balance([1e-12, 2e-12, 3e-12], [1e-15, 2e-15, 3e-15], -46e-6)
+    with pytest.raises(MeasureError):
+        measure.balance(1e-12, float("nan"), -46e-6)
+    with pytest.raises(MeasureError):
+        measure.balance(1e-12, 1e-15, 0.0)
+
+
+# window
+def test_outside_counts_both_sides():
+    errors = np.array([-3.7, -3.5, 0.0, 3.5, 3.7]) * 1e-12 + 10e-12
+    assert measure.outside(errors, 10e-12, 3.6e-12) == 2
+    assert measure.outside(errors, 0.0, 3.6e-12) == 5
+    assert measure.outside(errors - 10e-12, 0.0, 3.6e-12) == 2
+    assert measure.outside(errors, 10e-12, 1.8e-12) == 4
+
+
+def test_outside_catches_alternation():
+    # one-cycle slip of the DTC code at N 28.5: half a period either way
+    errors = np.where(np.arange(10) % 2, 70e-12, -70e-12)
+    assert measure.outside(errors, 0.0, 3 * 1.19e-12) == 10
+
+
+def test_outside_garbled_raise():
+    with pytest.raises(MeasureError):
+        measure.outside([], 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.outside([1.0, float("inf")], 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.outside([1.0], 0.0, 0.0)

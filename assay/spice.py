@@ -11,6 +11,7 @@ includes both, so the netlist simulated is the one signoff lists.
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -62,10 +63,13 @@ def spiceinit(folder):
 
 
 # one run
-def run(deck, folder, name="run", timeout=1800):
+def run(deck, folder, name="run", timeout=1800, cpu=None):
     """Write DECK as FOLDER/NAME.sp, run it in batch mode and return the log.
 
     Raises SimError on a non-zero exit, a time-out or an error line in the log.
+    The run's own CPU seconds are appended to the list CPU when one is given;
+    they are read from the child alone, so runs made side by side by threads
+    of one bench keep their own counts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,14 +78,24 @@ def run(deck, folder, name="run", timeout=1800):
     path.write_text(deck)
     log = folder / (name + ".log")
     env = dict(os.environ, HOME=str(folder))
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError("%s: time-out after %d s" % (path, timeout))
-    text = proc.stdout.decode(errors="replace")
-    log.write_text(text)
+    with open(log, "wb") as out:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                stdout=out, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise SimError("%s: time-out after %d s" % (path, timeout))
+            time.sleep(0.05)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if cpu is not None:
+        cpu.append(usage.ru_utime + usage.ru_stime)
+    text = log.read_bytes().decode(errors="replace")
     if proc.returncode != 0:
         raise SimError("%s: ngspice exit %d, see %s" % (path, proc.returncode, log))
     for pattern in FAILURES:

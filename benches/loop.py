@@ -6,6 +6,8 @@
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +33,7 @@ BASE_RATIO = 28
 SETTLE_RATIO = 29
 SETTLE_CODE = 256
 SETTLE_STOP = 2e-6
-SETTLE_TMAX = 200e-12
+SETTLE_TMAX = 20e-12
 SETTLE_SKIP = 2
 SETTLE_BAND = 1e-12
 SETTLE_TAIL = 20
@@ -46,6 +48,9 @@ CYCLE_TMAX = 5e-12
 WARMUP_STEPS = 4
 PLACE_SKIP = 1
 PLACE_TOLERANCE = 2e-12
+# first guess of the static offset, for the first start run alone: the start
+# runs of the schematic at typical put it at -41 to -44 ps, and they find it
+STATIC_GUESS = -45e-12
 START_RUNS = 3
 START_SKIP = 3e-9
 TUNE_PPM = 5.0
@@ -84,6 +89,8 @@ class LoopError(RuntimeError):
 # =============================================================================
 
 CPU = {}
+CPU_LOCK = threading.Lock()
+TIMEOUT = 5400
 
 
 def simulate(deck, folder, name, group):
@@ -92,18 +99,17 @@ def simulate(deck, folder, name, group):
     Trap integration can ring on a stiff static node until the time step
     collapses, so a run that stops there is repeated once with gear.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = []
     try:
-        log = spice.run(deck, folder, name)
+        log = spice.run(deck, folder, name, timeout=TIMEOUT, cpu=used)
     except spice.SimError as error:
         if "timestep too small" not in str(error).lower() or TRAP not in deck:
             raise
         note("%s: %s, repeated with gear" % (name, str(error).split("(see")[0].strip()))
-        log = spice.run(deck.replace(TRAP, GEAR), folder, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    CPU[group] = CPU.get(group, 0.0) + used
-    return log, used
+        log = spice.run(deck.replace(TRAP, GEAR), folder, name, timeout=TIMEOUT, cpu=used)
+    with CPU_LOCK:
+        CPU[group] = CPU.get(group, 0.0) + sum(used)
+    return log, sum(used)
 
 
 def note(text):
@@ -328,7 +334,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
               "Xbdiv x div bdiv",
               "",
               "* The ideal divider output sets no time step of its own, so its edge could",
-              "* fall between two 200 ps steps. This load draws only from that source and",
+              "* fall between two of the run's steps. This load draws only from that source and",
               "* holds the edge to a few ps through the charge tolerance.",
               "Cstep div 0 100f",
               "",
@@ -930,13 +936,49 @@ def main():
     cache = {}
     misses = 0
 
-    # fits
+    # fits, made before the runs side by side, whose CPU is counted run by run
     band, fit = fit_channel(corner, SETTLE_RATIO, folder / "fit", cache)
     delay = divider_delay(corner, folder / "divider")
     note("divider edge delay %.1f ps" % (delay * 1e12))
+    cycles = corner["name"] in CYCLE_CORNERS
+    if cycles:
+        split_band, split_fit = fit_channel(corner, SPLIT_RATIO, folder / "fit", cache)
+        probe = [136, 196, 256, 316, 376, 436]
+        paths = dtc_table(corner, folder / "dtc", probe)
+        slope = np.polyfit(list(paths), list(paths.values()), 1)[0]
+        note("DTC step %.4f ps about the middle codes" % (slope * 1e12))
 
-    # settling run
-    result = settle(corner, fit, vdd, folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # settling run, beside the warm-up and start of the ten-cycle runs
+        settling = pool.submit(settle, corner, fit, vdd, folder)
+        if cycles:
+            vvp = cosim.build(folder / "logic")
+            regs, logic, first_code = channel_logic(SPLIT_RATIO, split_band, split_fit.kvco,
+                                                    slope, vvp)
+            current = (ICP_BASE + regs["icp"]) * ICP_UNIT
+            polarity = int(np.sign(split_fit.kvco))
+
+            # oscillator warmed up, then the whole deck on the channel at zero net charge
+            target = SPLIT_RATIO * FREF
+            coil = coil_halves(corner, folder / "coil")
+            state = warm_up(corner, split_band, split_fit.v0, target, split_fit.kvco, coil,
+                            folder / "warm")
+            path = paths.get(first_code, np.mean(list(paths.values())))
+            vtune, static, first, held = start(corner, logic, regs, state, STATIC_GUESS, path,
+                                               polarity * current, target, split_fit.kvco,
+                                               folder, "split")
+            ics = state.synth_ics(vtune, vdd)
+
+            # the two runs side by side: in lock, and SIGN_OFFSET beyond it
+            split_run = pool.submit(ten_cycles, corner, logic, regs, ics, first, SPLIT_RATIO,
+                                    folder, "split")
+            sign_run = pool.submit(ten_cycles, corner, logic, regs, ics, first - SIGN_OFFSET,
+                                   SPLIT_RATIO, folder, "sign")
+        result = settling.result()
+        if cycles:
+            split = split_run.result()
+            sign = sign_run.result()
+
     settled = result["settle_s"]
     if np.isfinite(settled):
         spice.figure("settle_us", settled * 1e6)
@@ -954,34 +996,10 @@ def main():
     # The ten-cycle runs take about 80 CPU minutes a corner, and only the
     # typical corner's start has been brought up, so elsewhere the bench ends
     # here and prints no lock_misses, which leaves the lock row unmet.
-    if corner["name"] not in CYCLE_CORNERS:
+    if not cycles:
         note("ten-cycle runs are made at %s only; none at %s"
              % (", ".join(CYCLE_CORNERS), corner["name"]))
         return
-
-    # channel, reference path and modulator of the ten-cycle runs
-    split_band, split_fit = fit_channel(corner, SPLIT_RATIO, folder / "fit", cache)
-    probe = [136, 196, 256, 316, 376, 436]
-    paths = dtc_table(corner, folder / "dtc", probe)
-    slope = np.polyfit(list(paths), list(paths.values()), 1)[0]
-    note("DTC step %.4f ps about the middle codes" % (slope * 1e12))
-    vvp = cosim.build(folder / "logic")
-    regs, logic, first_code = channel_logic(SPLIT_RATIO, split_band, split_fit.kvco, slope, vvp)
-    current = (ICP_BASE + regs["icp"]) * ICP_UNIT
-    polarity = int(np.sign(split_fit.kvco))
-
-    # oscillator warmed up, then the whole deck on the channel at zero net charge
-    target = SPLIT_RATIO * FREF
-    coil = coil_halves(corner, folder / "coil")
-    state = warm_up(corner, split_band, split_fit.v0, target, split_fit.kvco, coil, folder / "warm")
-    path = paths.get(first_code, np.mean(list(paths.values())))
-    vtune, static, first, held = start(corner, logic, regs, state, result["final_s"], path,
-                                       polarity * current, target, split_fit.kvco, folder, "split")
-    ics = state.synth_ics(vtune, vdd)
-
-    # the two runs: in lock, and SIGN_OFFSET beyond it
-    split = ten_cycles(corner, logic, regs, ics, first, SPLIT_RATIO, folder, "split")
-    sign = ten_cycles(corner, logic, regs, ics, first - SIGN_OFFSET, SPLIT_RATIO, folder, "sign")
 
     # checks
     miscounts = int(np.sum(sign["counts"] != sign["expected"])) \

@@ -294,6 +294,17 @@ charge tolerance, the behavioural divider edge was timed only to about
 is read from the behavioural phase, because solver noise on the edges is about
 3 ps.
 
+**Settling run did not settle with the pump on the filter's node.** Once the
+pump's output and the filter's input became one node (the 0 V source that
+had measured the pump current between them was taken out), the settling run
+at tt ended 5.4 ps from its excess phase and never stayed within 1 ps for 20
+cycles in 2 us. Its maximum step was 200 ps, and the delayed reference edge
+then came with a period spread of 1.77 ps rms from the solver alone (50 ps
+gave the same); the detector turned that into pump charge, so the loop itself
+wandered. At 20 ps the spread is 0.10 ps rms for about 1.4 times the CPU, and
+the run at tt settles in 1.50 us with its edges 0.02 ps from the excess phase
+(schematic, loop bench's settling run alone at tt, 1759 s CPU).
+
 **Late first DTC edges.** The first edges out of the operating point come 40 to
 70 ps late, so both ten-cycle runs place the reference on a later edge pair.
 

@@ -56,5 +56,14 @@ def test_run_reports_errors(tmp_path):
 def test_run_divider(tmp_path):
     deck = ("divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
             "print v(b)\n.endc\n.end\n")
-    log = spice.run(deck, tmp_path)
+    used = []
+    log = spice.run(deck, tmp_path, cpu=used)
     assert spice.measured(log, "v(b)") == pytest.approx(0.9)
+    assert len(used) == 1 and 0 <= used[0] < 10
+
+
+def test_run_times_out(tmp_path):
+    deck = ("endless\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\n"
+            "tran 0.1p 1m\n.endc\n.end\n")
+    with pytest.raises(spice.SimError, match="time-out after 1 s"):
+        spice.run(deck, tmp_path, timeout=1)

@@ -38,7 +38,8 @@ plots:
 	$(PYTHON) tools/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt/tuning.csv \
 	  --run "schematic, tt, signoff sim vco" --out doc/img/tuning_curves.png
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle -o doc/img/lock_transient.png
+	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle -o doc/img/lock_transient.png \
+	  --run "schematic, tt, signoff sim loop"
 
 # planted one-cycle slip of the DTC code: the loop bench at typical on a
 # patched copy, whose N 28.5 check must fail

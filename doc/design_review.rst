@@ -234,9 +234,12 @@ The table keeps its findings with the part that answers each.
        offset is the zero of the pump's net charge on the whole deck at a
        5 ps step, and the raw error is judged against it.
      - The loop bench's ten-cycle runs (rows lock_tt and lock_start at tt;
-       lock and lock_start at slow and fast are pending), and make
-       fault-slip, whose planted one-cycle slip of the DTC code fails the
-       N 28.5 check.
+       lock and lock_start at slow and fast are pending). In the whole
+       sign-off run of 282b831 at tt the oscillator started 7.1 ppm off the
+       channel and the raw error at N 28.5 stayed within 3.18 ps of the
+       static offset against 3.57 ps, with no miscount and no wrong sign.
+       make fault-slip, whose planted one-cycle slip of the DTC code must
+       fail the N 28.5 check.
    * - 14
      - The sampler's gap is taken against equal up and dn pulses, not against
        zero net pump charge, and the trim acts on current, so its reach in

@@ -32,14 +32,14 @@ def read_run(folder):
     return table, facts
 
 
-def plot(table, facts, image):
+def plot(table, facts, image, run):
     time = table["time_us"]
     error = table["error_ps"]
     final = np.mean(error[-20:])
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 3.8), dpi=100)
-    figure.suptitle("Settling run at %s: N %s, DTC code %s, behavioural oscillator and divider"
-                    % (facts["corner"], facts["ratio"], facts["code"]), fontsize=8.5)
+    figure.suptitle("Settling run at %s: N %s, DTC code %s, behavioural oscillator and divider\n%s"
+                    % (facts["corner"], facts["ratio"], facts["code"], run), fontsize=8.5)
 
     # phase error
     top.plot(time, error, ".", markersize=1.5, color="tab:blue")
@@ -67,15 +67,16 @@ def plot(table, facts, image):
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the loop's settling run.")
-    parser.add_argument("run", nargs="?", type=Path, default=RUN, help="settling-run folder")
+    parser.add_argument("folder", nargs="?", type=Path, default=RUN, help="settling-run folder")
     parser.add_argument("-o", "--output", type=Path, default=IMAGE, help="image to write")
+    parser.add_argument("--run", required=True, help="source of the run, e.g. 'schematic, tt'")
     args = parser.parse_args()
     try:
-        table, facts = read_run(args.run)
+        table, facts = read_run(args.folder)
     except (OSError, ValueError) as error:
         print("plot_lock: %s" % error, file=sys.stderr)
         return 1
-    plot(table, facts, args.output)
+    plot(table, facts, args.output, args.run)
     return 0
 
 

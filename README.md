@@ -37,51 +37,72 @@ comparator, the frequency counter and the sequencer logic come later.
 
 ## 2. Results
 
-Every figure below is from the schematic (no block is drawn or extracted
-yet) at the typical corner, made by `signoff sim signoff/pll.toml BENCH
---corner tt` with the bench named in the table, except the loop figures, which come from
-the loop bench in the whole sign-off run of this version. Random jitter and phase noise
-are not estimated yet. The pending list (signoff/pending) says which rows are
-not met or not built.
+Every figure below is from the schematic; no block is drawn or extracted yet.
+Unless the Run column says otherwise, it comes from the whole sign-off run
+(`.ci/run`) of commit 282b831 on a clean clone on 2026-12-21, with the
+typical-corner value and the worst over the corners that the row is judged
+at. Random jitter and phase noise are not estimated yet. The pending list
+(signoff/pending) says which rows are not met or not built.
 
-| Figure | Value | Limit | Bench (run) |
-|---|---|---|---|
-| Lowest frequency reached | 3.309 GHz | at most 3.50 GHz | vco |
-| Highest frequency reached | 3.924 GHz | at least 3.675 GHz | vco |
-| Least band overlap | 43.9 % | at least 10 % | vco |
-| Least overlap between the window thresholds | 18.2 MHz | at least 3.9 MHz | vco |
-| Drain peak of the core pair | 0.86 V | at most 1.32 V | vco |
-| Kvco over the bands | -120 to -182 MHz/V | | vco |
-| Start-up at -40 and 105 C | 2.3 and 2.9 ns | at most 50 ns | vco_start |
-| Divider margin above the oscillator's top (3.9245 GHz) | 37.5 % | at least 10 % | divider |
-| DTC largest step (slow corner) | 2.41 ps | at most 3 ps | dtc (slow) |
-| DTC range (fast corner) | 385.5 ps | at least 315 ps | dtc (fast) |
-| DTC mean step and bow | 1.19 ps and 0.41 ps | bow 1.2 ps | dtc |
-| Pump up/down mismatch over the window, worst of 10 samples | 2.85 % | at most 5 % | cp |
-| Filter preset error from 0 V and vdd | 0.03 mV | at most 5 mV | filter |
-| Sampler offset from the PFD balance point, nominal | -0.29 ps | within +/-10 ps | sampler |
-| PFD reset pulse with aligned inputs | 535 ps | | sampler |
-| Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | outbuf |
-| Settling run, from half an oscillator period to 1 ps (N 29, behavioural oscillator and divider) | 1.69 us | at most 10 us | loop |
-| Ten transistor cycles at N 28.5: miscounted cycles | 0 of 10 | 0 | loop |
-| Ten transistor cycles at N 28.5: cycles off the drift line by more than 3 DTC steps | 1 of 10 (4.4 ps) | 0 | loop |
-| Ten transistor cycles at N 28.6875 started 20 ps from the static offset: wrong-sign corrections | 0 of 10 | 0 | loop |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | at most 85 mW | loop |
+| Figure | At tt | Worst (where) | Limit | Bench (run) |
+|---|---|---|---|---|
+| Lowest frequency reached | 3.309 GHz | 3.379 GHz (fast) | at most 3.50 GHz | vco (CI) |
+| Highest frequency reached | 3.925 GHz | 3.876 GHz (slow) | at least 3.675 GHz | vco (CI) |
+| Least band overlap | 43.9 % | 36.7 % (slow) | at least 10 % | vco (CI) |
+| Least band overlap at both temperature ends | 39.5 % (-40 C) | 19.3 % (slow, -40 C) | at least 10 % | vco (CI) |
+| Least overlap between the window thresholds | 14.2 MHz (-40 C) | 2.45 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
+| Drain peak of the core pair | 0.86 V | 0.94 V (fast) | at most 1.32 V | vco (CI) |
+| Kvco over the bands | -120 to -182 MHz/V | | | vco (CI) |
+| Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
+| Divider margin above the oscillator's top | 37.5 % | 12.5 % (slow) | at least 10 % | divider (CI) |
+| DTC largest step | | 2.40 ps (slow) | at most 3 ps | dtc (CI) |
+| DTC range over 511 steps | | 385.6 ps (fast) | at least 315 ps | dtc (CI) |
+| DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
+| Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
+| Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
+| Sampler decision point less the PFD balance point, 10 mismatch samples | | -24.1 to +11.9 ps, missed | within +/-10 ps | sampler (CI) |
+| PFD reset pulse with aligned inputs | 535 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | | outbuf (`signoff sim` at tt) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
+| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
+| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 3.18 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
+| lock_misses | 0 | | 0 | loop (CI) |
+| Static phase offset (zero net pump charge, whole deck) | -41.7 ps | | | loop (CI) |
+| Oscillator off the channel in the first counted cycle | 7.1 ppm | | at most 10 ppm | loop (CI) |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.5 mW | | at most 85 mW | loop (CI) |
 
-Lock is shown by two runs at each corner, because a closed loop on
-transistors alone cannot be run to lock in CI. The whole transistor deck takes
-about 2.8 s of CPU time an oscillator cycle (measured over the ten-cycle runs
-at tt), and the settling run at tt takes 1.69 us, about 6,100 oscillator
-cycles, so one settling run on transistors alone would need about 4.8 hours a
-corner (about 28 hours for the 10 us that the settle row allows). The settling run therefore
-uses a behavioural oscillator and divider fitted at its corner to the vco and
-divider benches' netlists, with the DTC, PFD, sampler, pump, bias and filter on
-transistors. Ten reference cycles with every block on transistors, started in
-lock with the modulator acting through d_cosim (Icarus) and a kit buffer on
-every logic output, then check each cycle's oscillator count and the sign of
-each cycle's pump charge, and at N 28.5 that the detector's error stays within
-3 DTC steps of its drift line every cycle.
+Lock is shown by two runs, because a closed loop on transistors alone cannot
+be run to lock in CI. The whole transistor deck took 4.3 s of CPU time an
+oscillator cycle in the ten-cycle runs of the CI run above (two such runs side
+by side), and the settling run at tt settles in 1.50 us, about 5,400
+oscillator cycles, so one settling run on transistors alone would need about
+6.5 hours a corner (about 43 hours for the 10 us that the settle row allows).
+The settling run therefore uses a behavioural oscillator and divider fitted at
+its corner to the vco bench's tank, with the DTC, PFD, sampler, pump, bias and
+filter on transistors; it runs at every corner. Ten reference cycles with
+every block on transistors, started in lock with the modulator acting through
+d_cosim (Icarus) and a kit buffer on every logic output, then check each
+cycle's oscillator count and the sign of each cycle's pump charge, and at
+N 28.5 that the detector's error stays within 3 DTC steps of the static
+offset in every cycle. Before them, the oscillator is warmed up on its own,
+restarted on the whole deck with its coil currents held, and put on the
+channel and at zero net pump charge by three short start runs. These
+ten-cycle runs are made at tt alone so far (signoff/pending, row lock).
 
+![Settling run at tt](doc/img/lock_transient.png)
+
+![Tuning curves at tt](doc/img/tuning_curves.png)
+
+### Time of the whole CI run
+
+The CI run above took 75 minutes of wall time and 457 CPU-minutes (user plus
+system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores. Most of
+it is the loop bench (about 107 CPU-minutes at tt, of which the two ten-cycle
+runs are 50 and the settling run 29, and about 32 at each of slow and fast)
+and the DTC's full sweeps at slow and fast. This is over the 200 CPU-minutes
+that would keep a 2-core machine within the 120-minute limit of a CI run: on
+2 cores it would take about 4 hours, so the run must still be made shorter.
 
 ## 3. Use
 
@@ -93,7 +114,10 @@ Two commands cover normal work, from the project's root:
 | `make test` | the continuous-integration check: the project's own tests (pytest), then `signoff run` whole on each configuration in signoff/, then the list of open items in signoff/pending |
 
 `make plots` redraws the tuning curves and the lock transient from runs at
-typical. `.ci/run` installs what the project uses and calls `make test`.
+typical. `make fault-slip` runs the loop bench at typical on a copy of the
+project with the planted fault tests/faults/dtc_slip.patch applied (the DTC
+code one cycle early), whose N 28.5 check must then fail. `.ci/run` installs
+what the project uses and calls `make test`.
 
 ## 4. Sign-off
 

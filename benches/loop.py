@@ -948,7 +948,9 @@ def main():
         slope = np.polyfit(list(paths), list(paths.values()), 1)[0]
         note("DTC step %.4f ps about the middle codes" % (slope * 1e12))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # one thread for the settling run and one for each ten-cycle run, so that
+    # the two ten-cycle runs go side by side even while the settling run lasts
+    with ThreadPoolExecutor(max_workers=3) as pool:
         # settling run, beside the warm-up and start of the ten-cycle runs
         settling = pool.submit(settle, corner, fit, vdd, folder)
         if cycles:
@@ -993,9 +995,10 @@ def main():
     spice.figure("settle_final_ps", result["final_s"] * 1e12)
     spice.figure("settle_cpu_s", CPU.get("settle", 0.0))
 
-    # The ten-cycle runs take about 80 CPU minutes a corner, and only the
-    # typical corner's start has been brought up, so elsewhere the bench ends
-    # here and prints no lock_misses, which leaves the lock row unmet.
+    # The ten-cycle runs with their warm-up and start take about 75 CPU
+    # minutes a corner, and only the typical corner's start has been brought
+    # up, so elsewhere the bench ends here and prints no lock_misses, which
+    # leaves the lock row unmet.
     if not cycles:
         note("ten-cycle runs are made at %s only; none at %s"
              % (", ".join(CYCLE_CORNERS), corner["name"]))

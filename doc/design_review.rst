@@ -238,8 +238,9 @@ The table keeps its findings with the part that answers each.
        sign-off run of 282b831 at tt the oscillator started 7.1 ppm off the
        channel and the raw error at N 28.5 stayed within 3.18 ps of the
        static offset against 3.57 ps, with no miscount and no wrong sign.
-       make fault-slip, whose planted one-cycle slip of the DTC code must
-       fail the N 28.5 check.
+       make fault-slip, whose planted one-cycle slip of the DTC code failed
+       the N 28.5 check in its recorded run (7 of 10 cycles outside 3 DTC
+       steps, lock_misses 39; design notes, section 2).
    * - 14
      - The sampler's gap is taken against equal up and dn pulses, not against
        zero net pump charge, and the trim acts on current, so its reach in

@@ -387,3 +387,22 @@ the mean of the AC-coupled waveform, so 25 % less tail current moved the
 clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
+
+2. Recorded runs of make targets
+================================
+
+**make fault-slip** (the loop bench at tt on a copy with the planted DTC-code
+slip, schematic). The first two attempts gave no figures. The run of ee66a78
+stopped when its ten-cycle run at N 28.5 reached the 1800 s time-out of one
+ngspice run, and the run of 282b831 reached the bench's 120-minute limit,
+because both shared the machine with a whole CI run, the second at the
+lowest priority. The third attempt, made on the working copy that followed
+3c7da00 and finished in 51 minutes, caught the fault: lock_misses 39,
+lock_tt missed. At N 28.5 every cycle that takes the swallow count (29) met
+its DTC code one cycle early, and its error lay 266 to 278 ps (about one
+oscillator period) below the static offset. The cycles counted 28 drifted up
+to 10.6 ps above it as the loop pulled, so 7 of 10 cycles fell outside 3 DTC
+steps. The modulator's log was off the reference model in 32 steps, and the
+first counted cycle was 24.7 ppm off the channel (row lock_start missed).
+Counts and pump signs stayed right, because the slip moves the reference
+edge, not the count.

@@ -79,8 +79,9 @@ by side), and the settling run at tt settles in 1.50 us, about 5,400
 oscillator cycles, so one settling run on transistors alone would need about
 6.5 hours a corner (about 43 hours for the 10 us that the settle row allows).
 The settling run therefore uses a behavioural oscillator and divider fitted at
-its corner to the vco bench's tank, with the DTC, PFD, sampler, pump, bias and
-filter on transistors; it runs at every corner. Ten reference cycles with
+its corner to the vco bench's tank (the divider counts ideally and takes no
+clock-to-div delay yet, see signoff/pending), with the DTC, PFD, sampler,
+pump, bias and filter on transistors; it runs at every corner. Ten reference cycles with
 every block on transistors, started in lock with the modulator acting through
 d_cosim (Icarus) and a kit buffer on every logic output, then check each
 cycle's oscillator count and the sign of each cycle's pump charge, and at
@@ -103,6 +104,10 @@ runs are 50 and the settling run 29, and about 32 at each of slow and fast)
 and the DTC's full sweeps at slow and fast. This is over the 200 CPU-minutes
 that would keep a 2-core machine within the 120-minute limit of a CI run: on
 2 cores it would take about 4 hours, so the run must still be made shorter.
+
+The whole run of commit 3c7da00 on a clean clone ended SIGNOFF OPEN with
+lock_tt met, in 80 minutes of wall time and 462 CPU-minutes, with a loop run
+of make fault-slip beside it for its last 25 minutes.
 
 ## 3. Use
 

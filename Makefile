@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 TABLE   := build/signoff/pll.sim.loop/spec/table.md
 
-.PHONY: all loop table test unit signoff pending plots fault-slip clean
+.PHONY: all loop table test unit signoff pending plots fault-slip lock-corners crossings clean
 
 # loop at typical
 all: loop table
@@ -48,6 +48,32 @@ fault-slip:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/fault_slip
 	cd build/fault_slip && patch -p1 < tests/faults/dtc_slip.patch
 	cd build/fault_slip && $(SIGNOFF) sim signoff/pll.toml loop --corner tt | tee ../fault_slip.log
+
+# ten transistor cycles at slow and fast, which CI leaves out for their CPU
+lock-corners:
+	mkdir -p build/lock_corners
+	for corner in slow fast; do \
+	  LOOP_CYCLE_CORNERS=$$corner $(SIGNOFF) sim signoff/pll.toml loop --corner $$corner \
+	    | tee build/lock_corners/$$corner.log; \
+	done
+
+# each block's shortest bench at the crossings of the specification's ranges:
+# slow process cold, and fast process hot at the low supply
+CROSS_BENCHES := vco vco_start divider dtc sampler cp filter outbuf
+CROSS_SLOW    := --corner slow --at temp=-40 --samples 0
+CROSS_FAST    := --corner fast --at temp=105 --at vdd=1.14 --samples 0
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+	  for cross in slow fast; do \
+	    if [ $$cross = slow ]; then at="$(CROSS_SLOW)"; else at="$(CROSS_FAST)"; fi; \
+	    $(SIGNOFF) sim signoff/pll.toml $$bench $$at > build/crossings/$$bench.$$cross.log 2>&1 \
+	      || echo "$$bench at $$cross: signoff sim failed" >> build/crossings/failed.txt; \
+	    cp build/signoff/pll.sim.$$bench/spec/table.md build/crossings/$$bench.$$cross.md 2>/dev/null || true; \
+	  done; \
+	done
+	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.rst
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -3,6 +3,7 @@
 # loop.py  settling run and ten transistor cycles of the loop
 # =============================================================================
 
+import os
 import re
 import resource
 import sys
@@ -39,7 +40,9 @@ SETTLE_BAND = 1e-12
 SETTLE_TAIL = 20
 
 # ten-cycle runs
-CYCLE_CORNERS = ("tt",)
+# The ten-cycle runs cost about 75 CPU minutes a corner, so CI makes them at
+# typical alone; make lock-corners names the others here.
+CYCLE_CORNERS = tuple(os.environ.get("LOOP_CYCLE_CORNERS", "tt").split(","))
 SPLIT_RATIO = 28.5
 SIGN_OFFSET = 20e-12
 CYCLES = 10
@@ -51,7 +54,7 @@ PLACE_TOLERANCE = 2e-12
 # first guess of the static offset, for the first start run alone: the start
 # runs of the schematic at typical put it at -41 to -44 ps, and they find it
 STATIC_GUESS = -45e-12
-START_RUNS = 3
+START_RUNS = 4
 START_SKIP = 3e-9
 TUNE_PPM = 5.0
 

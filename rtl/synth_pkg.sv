@@ -1,0 +1,164 @@
+// =============================================================================
+// synth_pkg.sv  constants shared by the logic and the model
+// =============================================================================
+
+// Every value stands on its own line as a plain literal, because the
+// phase-domain model reads this file with a line parser.
+
+package synth_pkg;
+
+    // ------------------------------------------------------------------------
+    // clock and divider
+    // ------------------------------------------------------------------------
+
+    localparam real REFERENCE_MHZ         = 125.0;
+    localparam int  NINT_MIN              = 28;
+    localparam int  NINT_MAX              = 29;
+    localparam int  FRACTION_BITS         = 20;
+    localparam int  PROGRAM_COUNT         = 7;
+    localparam int  COUNT_PRESCALER       = 4;
+
+    // ------------------------------------------------------------------------
+    // start-up
+    // ------------------------------------------------------------------------
+
+    // The preset to vmid starts with the regulators and is held through band
+    // search, so the fine steps of the search see a settled vtune.
+    localparam int  REGULATOR_START       = 125;
+    localparam int  PRESET_SETTLE         = 250;
+
+    // ------------------------------------------------------------------------
+    // frequency counter
+    // ------------------------------------------------------------------------
+
+    localparam int  COUNT_BITS            = 10;
+    localparam int  COUNT_READ_DELAY      = 4;
+    localparam int  COUNT_TOLERANCE       = 2;
+
+    // ------------------------------------------------------------------------
+    // band search
+    // ------------------------------------------------------------------------
+
+    // Four binary steps from band 8, then a fifth step that counts the other
+    // band of the last pair and keeps the nearer one. A higher band code adds
+    // tank capacitance and lowers the frequency.
+    localparam int  BAND_BITS             = 4;
+    localparam int  BAND_START            = 8;
+    localparam int  BAND_STEPS            = 5;
+    localparam int  BAND_COARSE_STEPS     = 3;
+    localparam int  BAND_COARSE_WINDOW    = 64;
+    localparam int  BAND_FINE_WINDOW      = 128;
+    localparam int  BAND_SETTLE           = 16;
+
+    // ------------------------------------------------------------------------
+    // Kvco count and loop gain
+    // ------------------------------------------------------------------------
+
+    // The two counts are made with vtune preset to preset_low (0.333 vdd) and
+    // preset_high (0.625 vdd). Frequency falls as vtune rises, so the low
+    // level gives the larger count.
+    localparam int  KVCO_WINDOW           = 256;
+    localparam int  KVCO_SETTLE           = 150;
+    localparam real KVCO_LOW_FRACTION     = 0.333;
+    localparam real KVCO_HIGH_FRACTION    = 0.625;
+
+    // The pump gives (ICP_CODE_OFFSET + icp) units of ICP_UNIT_UA. The units
+    // are ICP_LOOP_PRODUCT x N / kvco_count, rounded and clamped to the code
+    // range, which holds Icp x Kvco / N.
+    localparam int  ICP_BITS              = 5;
+    localparam int  ICP_CODE_MIN          = 0;
+    localparam int  ICP_CODE_MAX          = 31;
+    localparam int  ICP_CODE_STEP         = 1;
+    localparam int  ICP_CODE_OFFSET       = 15;
+    localparam int  ICP_CODE_RESET        = 14;
+    localparam real ICP_UNIT_UA           = 1.6;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 331;
+    localparam int  ICP_LOOP_FRACTION     = 4;
+
+    // ------------------------------------------------------------------------
+    // acquisition and lock detection
+    // ------------------------------------------------------------------------
+
+    // Lock is taken at the end of a window of LOCK_WINDOW cycles with at
+    // least LOCK_MIN_CHANGES sign changes of the sampler, no run of LOCK_RUN
+    // cycles of one sign and vtune inside the window comparator.
+    localparam int  ACQUIRE_SETTLE        = 64;
+    localparam int  ACQUIRE_TIMEOUT       = 1000;
+    localparam int  LOCK_WINDOW           = 128;
+    localparam int  LOCK_MIN_CHANGES      = 16;
+    localparam int  LOCK_RUN              = 64;
+    localparam int  CALIBRATE_CYCLES      = 256;
+
+    // Rising edges of clk_ref from the reference edge that the sampler judged
+    // to the edge on which the logic acts on its decision (falling-edge
+    // retiming, then two flip-flops).
+    localparam int  SAMPLER_LATENCY       = 3;
+
+    // ------------------------------------------------------------------------
+    // modulator and DTC code
+    // ------------------------------------------------------------------------
+
+    localparam int  RESIDUE_BITS          = 12;
+    localparam int  CODE_BITS             = 9;
+    localparam int  CODE_CENTRE           = 255;
+
+    // ------------------------------------------------------------------------
+    // sign-sign LMS of DTC gain and bow
+    // ------------------------------------------------------------------------
+
+    // Gain is in DTC codes per oscillator period with GAIN_FRACTION bits. Bow
+    // is the code added at half a residue, shaped as 4 r (1 - r), signed with
+    // BOW_FRACTION bits.
+    localparam int  GAIN_BITS             = 16;
+    localparam int  GAIN_FRACTION         = 7;
+    localparam int  GAIN_RESET            = 30720;
+    localparam int  GAIN_MIN              = 8192;
+    localparam int  GAIN_MAX              = 57344;
+    localparam int  LMS_GAIN_STEP         = 4;
+    localparam int  BOW_BITS              = 10;
+    localparam int  BOW_FRACTION          = 4;
+    localparam int  BOW_RESET             = 0;
+    localparam int  BOW_MIN               = -512;
+    localparam int  BOW_MAX               = 511;
+    localparam int  LMS_BOW_STEP          = 1;
+
+    // ------------------------------------------------------------------------
+    // balance trim
+    // ------------------------------------------------------------------------
+
+    // Every TRIM_BLOCK cycles the trim steps by one when early and late
+    // decisions differ by more than TRIM_THRESHOLD. A higher code adds
+    // capacitance on the arbiter's div input and delays div.
+    localparam int  TRIM_BITS             = 6;
+    localparam int  TRIM_MIN              = 0;
+    localparam int  TRIM_MAX              = 63;
+    localparam int  TRIM_RESET            = 32;
+    localparam int  TRIM_BLOCK            = 256;
+    localparam int  TRIM_THRESHOLD        = 32;
+
+    // ------------------------------------------------------------------------
+    // register port
+    // ------------------------------------------------------------------------
+
+    localparam int  ADDRESS_BITS          = 4;
+    localparam int  DATA_BITS             = 16;
+    localparam int  ADDRESS_CONTROL       = 0;
+    localparam int  ADDRESS_NINT          = 1;
+    localparam int  ADDRESS_FRAC_LOW      = 2;
+    localparam int  ADDRESS_FRAC_HIGH     = 3;
+    localparam int  ADDRESS_GAIN          = 4;
+    localparam int  ADDRESS_BOW           = 5;
+    localparam int  ADDRESS_STATUS        = 6;
+    localparam int  ADDRESS_BAND          = 7;
+    localparam int  ADDRESS_ICP           = 8;
+    localparam int  ADDRESS_TRIM          = 9;
+    localparam int  ADDRESS_KVCO          = 10;
+    localparam int  ADDRESS_GAIN_NOW      = 11;
+    localparam int  ADDRESS_BOW_NOW       = 12;
+
+    localparam int  CONTROL_ENABLE        = 0;
+    localparam int  CONTROL_APPLY         = 1;
+    localparam int  CONTROL_LMS_HOLD      = 2;
+    localparam int  CONTROL_TRIM_HOLD     = 3;
+
+endpackage

@@ -238,32 +238,49 @@ def read_log(folder):
     return result
 
 
-def code_of(residue, gain, offset):
-    """DTC code for a residue, as the modulator rounds and clamps it."""
+SHIFT = RESIDUE_BITS + GAIN_FRACTION
+HALF = 1 << (SHIFT - 1)
+CODE_TOP = 511
+
+
+def shaped(residue, gain, offset, carried=HALF):
+    """DTC code for a residue and the fraction that the step carries on.
+
+    The modulator floors gain x residue plus the fraction CARRIED from the
+    step before (first-order error feedback). It starts at one half, so a
+    first step rounds to nearest. The bow input of the logic is zero here.
+    """
     residue = np.asarray(residue, dtype=np.int64)
     top = residue >> (FRACTION_BITS - RESIDUE_BITS)
-    shift = RESIDUE_BITS + GAIN_FRACTION
-    delay = (gain * top + (1 << (shift - 1))) >> shift
-    return np.maximum(offset - delay, 0)
+    total = gain * top + carried
+    code = np.clip(offset - (total >> SHIFT), 0, CODE_TOP)
+    return code, total & ((1 << SHIFT) - 1)
+
+
+def code_of(residue, gain, offset, carried=HALF):
+    """DTC code for a residue, as the modulator rounds and clamps it."""
+    return shaped(residue, gain, offset, carried)[0]
 
 
 def expected(regs, stepped):
     """S, code and residue after every falling edge, given which edges stepped.
 
     S of a step is written on its own edge and its code on the next one. An
-    edge that did not step follows a reset, which clears the modulator.
+    edge that did not step follows a reset, which clears the modulator and
+    its carried fraction.
     """
     regs = registers(**regs)
     base = regs["nint"] - 28
     residue = 0
+    carried = HALF
     s = np.zeros(len(stepped), dtype=int)
     code = np.zeros(len(stepped), dtype=int)
     residues = np.zeros(len(stepped), dtype=int)
     for k, step in enumerate(stepped):
         if not step:
-            residue = 0
+            residue, carried = 0, HALF
             continue
-        code[k] = code_of(residue, regs["gain"], regs["offset"])
+        code[k], carried = shaped(residue, regs["gain"], regs["offset"], carried)
         total = residue + regs["frac"]
         s[k] = base + (total >> FRACTION_BITS)
         residue = total & ((1 << FRACTION_BITS) - 1)

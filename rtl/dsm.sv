@@ -9,17 +9,21 @@ module dsm #(
     parameter int RESIDUE_BITS  = 12,
     parameter int GAIN_BITS     = 16,
     parameter int GAIN_FRACTION = 7,
+    parameter int BOW_BITS      = 10,
+    parameter int BOW_FRACTION  = 4,
     parameter int CODE_BITS     = 9
 ) (
-    input  logic                     clk_ref,
-    input  logic                     rst_n,
-    input  logic [4:0]               nint,
-    input  logic [FRACTION_BITS-1:0] frac,
-    input  logic [GAIN_BITS-1:0]     gain,
-    input  logic [CODE_BITS-1:0]     offset,
-    output logic [1:0]               s,
-    output logic [CODE_BITS-1:0]     code,
-    output logic [FRACTION_BITS-1:0] residue
+    input  logic                       clk_ref,
+    input  logic                       rst_n,
+    input  logic [4:0]                 nint,
+    input  logic [FRACTION_BITS-1:0]   frac,
+    input  logic [GAIN_BITS-1:0]       gain,
+    input  logic signed [BOW_BITS-1:0] bow,
+    input  logic [CODE_BITS-1:0]       offset,
+    output logic [1:0]                 s,
+    output logic [CODE_BITS-1:0]       code,
+    output logic [RESIDUE_BITS-1:0]    code_residue,
+    output logic [FRACTION_BITS-1:0]   residue
 );
 
     localparam int SHIFT   = RESIDUE_BITS + GAIN_FRACTION;
@@ -54,23 +58,42 @@ module dsm #(
 
     // The residue left by step k says how early divider edge k arrives, so the
     // reference edge is delayed by less as the residue grows.
-    localparam int DELAY_BITS = GAIN_BITS - GAIN_FRACTION + 1;
-    localparam logic [PRODUCT:0] HALF = (PRODUCT + 1)'(1) << (SHIFT - 1);
+    localparam int WIDE       = PRODUCT + 3;
+    localparam int DELAY_BITS = WIDE - SHIFT;
+    localparam logic [SHIFT-1:0] HALF = SHIFT'(1) << (SHIFT - 1);
 
-    logic [PRODUCT-1:0]           product;
-    logic [PRODUCT:0]             rounded;
-    logic [DELAY_BITS-1:0]        delay;
-    logic signed [DELAY_BITS+1:0] target;
-    logic [CODE_BITS-1:0]         code_next;
+    logic [RESIDUE_BITS-1:0]       phase;
+    logic [PRODUCT-1:0]            product;
+    logic [2*RESIDUE_BITS-1:0]     parabola;
+    logic [RESIDUE_BITS:0]         shape;
+    logic signed [WIDE-1:0]        bend;
+    logic [SHIFT-1:0]              carried;
+    logic signed [WIDE-1:0]        rounded;
+    logic signed [DELAY_BITS-1:0]  delay;
+    logic signed [DELAY_BITS+1:0]  target;
+    logic [CODE_BITS-1:0]          code_next;
 
-    assign product = gain * residue[FRACTION_BITS-1 -: RESIDUE_BITS];
-    assign rounded = {1'b0, product} + HALF;
-    assign delay   = rounded[PRODUCT:SHIFT];
-    assign target  = $signed((DELAY_BITS + 2)'(offset)) - $signed((DELAY_BITS + 2)'(delay));
+    assign phase   = residue[FRACTION_BITS-1 -: RESIDUE_BITS];
+    assign product = gain * phase;
 
-    // An offset smaller than the gain would take the code below zero, so it is
-    // held at zero there.
-    assign code_next = (target < 0) ? '0 : target[CODE_BITS-1:0];
+    // bow x 4 r (1 - r), scaled to the product's fraction
+    assign parabola = phase * ((2*RESIDUE_BITS)'(1 << RESIDUE_BITS) - (2*RESIDUE_BITS)'(phase));
+    assign shape    = parabola[2*RESIDUE_BITS-2 -: RESIDUE_BITS+1];
+    assign bend     = WIDE'(bow * $signed({1'b0, shape})) <<< (SHIFT - RESIDUE_BITS - BOW_FRACTION);
+
+    // First-order error feedback: the fraction that the floor drops is carried
+    // into the next step, so the code's rounding error is (1 - z^-1) shaped.
+    // The carry starts at one half, so the first step rounds to nearest and an
+    // exact delay keeps exactly the code that plain rounding gives.
+    assign rounded = $signed(WIDE'(product)) + bend + $signed(WIDE'(carried));
+    assign delay   = rounded[WIDE-1:SHIFT];
+    assign target  = $signed((DELAY_BITS + 2)'(offset)) - (DELAY_BITS + 2)'(delay);
+
+    // A delay beyond the offset would take the code below zero and a negative
+    // bow could take it above the top, so it is held at either end there.
+    assign code_next = (target < 0) ? '0
+                     : (target > $signed((DELAY_BITS + 2)'({CODE_BITS{1'b1}}))) ? '1
+                     : target[CODE_BITS-1:0];
 
     // ------------------------------------------------------------------------
     // falling-edge step
@@ -80,13 +103,17 @@ module dsm #(
     // code reaches the DTC one reference cycle after its own S.
     always_ff @(negedge clk_ref or negedge rst_n)
         if (!rst_n) begin
-            residue <= '0;
-            s       <= '0;
-            code    <= '0;
+            residue      <= '0;
+            s            <= '0;
+            code         <= '0;
+            code_residue <= '0;
+            carried      <= HALF;
         end else if (running) begin
-            residue <= sum[FRACTION_BITS-1:0];
-            s       <= base + {1'b0, sum[FRACTION_BITS]};
-            code    <= code_next;
+            residue      <= sum[FRACTION_BITS-1:0];
+            s            <= base + {1'b0, sum[FRACTION_BITS]};
+            code         <= code_next;
+            code_residue <= phase;
+            carried      <= rounded[SHIFT-1:0];
         end
 
 endmodule

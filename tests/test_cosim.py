@@ -67,9 +67,30 @@ def test_reference_phase_follows_divider():
     gain = regs["gain"] / 128
     carries = np.cumsum(out["s"])
     k = np.arange(1, 3000)
-    # code on edge k + 1 belongs to the divider edge of step k
+    # code on edge k + 1 belongs to the divider edge of step k; the shaped
+    # rounding error of two neighbouring steps spans up to two codes
     phase = gain * (carries[:-1] - k * frac) - (out["code"][1:] - regs["offset"])
-    assert np.ptp(phase) < 1.2
+    assert np.ptp(phase) < 2.2
+    # and its running sum stays within half a code of the delay that the
+    # 12-bit residue asks for
+    exact = gain * (out["residue"][:-1] >> 8) / 4096
+    error = np.cumsum((regs["offset"] - out["code"][1:]) - exact)
+    assert np.all(np.abs(error) <= 0.5)
+
+
+def test_reference_shapes_rounding_error():
+    # N 28.01 beats at 1.25 MHz; plain rounding leaves its error in the band
+    # and error feedback must push it at least 10 dB down below 2 MHz
+    regs = cosim.ratio_registers(28.01, 236.5)
+    steps = 8192
+    out = cosim.expected(regs, np.ones(steps, dtype=int))
+    residue = out["residue"][:-1]
+    exact = regs["gain"] * (residue >> 8) / 2 ** 19
+    shaped = (regs["offset"] - out["code"][1:]) - exact
+    plain = (regs["offset"] - cosim.code_of(residue, regs["gain"], regs["offset"])) - exact
+    band = slice(1, int(steps * 2 / 125))
+    power = lambda error: np.sum(np.abs(np.fft.rfft(error - error.mean())[band]) ** 2)
+    assert power(shaped) < power(plain) / 10
 
 
 def test_reference_restarts_after_reset():
@@ -220,7 +241,7 @@ def test_cosim_matches_reference_and_pins(tmp_path):
     s, code = log["s"][2:], log["code"][2:]
     k = np.arange(1, len(s))
     drift = regs["gain"] / 128 * (np.cumsum(s)[:-1] - k * regs["frac"] / 2 ** 20)
-    assert np.ptp(drift - (code[1:] - regs["offset"])) < 1.2
+    assert np.ptp(drift - (code[1:] - regs["offset"])) < 2.2
 
     # read every buffered output 4 ns after the edge that wrote it
     columns = spice.wrdata(tmp_path / "outputs.dat", len(cosim.OUTPUTS))

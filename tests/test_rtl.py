@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from assay import cosim
@@ -46,7 +47,7 @@ def test_modulator_bench(tmp_path):
     checks, failures = verdict(output, "dsm_tb")
     assert checks > 100000
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 7
+    assert output.count("case ") == 9
 
 
 def test_cosim_top_defaults(tmp_path):
@@ -96,3 +97,37 @@ def test_cosim_top_warmup(tmp_path):
     assert list(log["stepped"][:5]) == [0, 0, 1, 1, 1]
     assert log["time"][4] < 50e-12 and log["time"][5] == pytest.approx(8e-9)
     assert cosim.mismatches(log) == []
+
+
+def plain_codes(regs, residues):
+    """Codes by plain rounding of gain x residue, as the modulator first made them."""
+    top = np.asarray(residues, dtype=np.int64) >> 8
+    return np.maximum(regs["offset"] - ((regs["gain"] * top + (1 << 18)) >> 19), 0)
+
+
+def test_loop_settings_keep_their_codes(tmp_path):
+    # The loop bench's channel (N 28.5, gain 240 codes, offset 375) has exact
+    # delays, so error feedback must leave its code sequence bit-identical.
+    regs = cosim.registers()
+    assert (regs["nint"], regs["frac"], regs["gain"], regs["offset"]) == (28, 0x80000, 30720, 375)
+    out = cosim.expected(regs, np.ones(4096, dtype=int))
+    before = np.concatenate([[0], out["residue"][:-1]])
+    assert np.array_equal(out["code"], plain_codes(regs, before))
+    assert set(out["code"]) == {375, 255}
+
+    simulate(tmp_path, "dsm_cosim_tb", DESIGN + [RTL / "tb/dsm_cosim_tb.sv"])
+    log = cosim.read_log(tmp_path)
+    running = np.flatnonzero(log["stepped"])
+    # a step after an edge that did not step starts from a cleared residue
+    previous = np.concatenate([[0], log["residue"][:-1] * log["stepped"][:-1]])
+    before = previous[running]
+    assert len(running) > 40 and (log["stepped"][running - 1] == 0).sum() >= 2
+    assert np.array_equal(log["code"][running], plain_codes(regs, before))
+
+
+def test_other_channel_codes_differ_from_plain_rounding():
+    # a channel with inexact delays must show the error feedback at work
+    regs = cosim.ratio_registers(28.37, 236.5)
+    out = cosim.expected(regs, np.ones(512, dtype=int))
+    before = np.concatenate([[0], out["residue"][:-1]])
+    assert np.sum(out["code"] != plain_codes(regs, before)) > 50

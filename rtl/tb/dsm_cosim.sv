@@ -21,6 +21,7 @@ module dsm_cosim (
     logic [15:0] gain;
     logic [8:0]  offset;
     logic [19:0] residue;
+    logic [11:0] code_residue;
 
     // ------------------------------------------------------------------------
     // power-on reset and warm-up
@@ -72,8 +73,8 @@ module dsm_cosim (
     );
 
     dsm modulator (
-        .clk_ref(clk_dsm), .rst_n(reset_n), .nint, .frac, .gain, .offset,
-        .s, .code, .residue
+        .clk_ref(clk_dsm), .rst_n(reset_n), .nint, .frac, .gain, .bow(10'sd0), .offset,
+        .s, .code, .code_residue, .residue
     );
 
     // ------------------------------------------------------------------------

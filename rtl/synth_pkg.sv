@@ -5,6 +5,8 @@
 // Every value stands on its own line as a plain literal, because the
 // phase-domain model reads this file with a line parser.
 
+`timescale 1ns / 1ps
+
 package synth_pkg;
 
     // ------------------------------------------------------------------------

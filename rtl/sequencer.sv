@@ -1,0 +1,180 @@
+// =============================================================================
+// sequencer.sv  start-up, acquisition and relock sequence
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer
+    import synth_pkg::*;
+(
+    input  logic                  clk_ref,
+    input  logic                  reset_n,
+    input  logic                  enable,
+    input  logic                  apply,
+    input  logic                  search_done,
+    input  logic                  kvco_done,
+    input  logic                  count_done,
+    input  logic [COUNT_BITS-1:0] count_result,
+    input  logic                  in_lock,
+    input  logic                  slipped,
+    input  logic                  railed,
+    output logic [2:0]            state,
+    output logic                  clear,
+    output logic                  regulator_en,
+    output logic                  preset,
+    output logic                  preset_ready,
+    output logic                  search_start,
+    output logic                  kvco_start,
+    output logic                  count_start,
+    output logic [8:0]            count_length,
+    output logic                  modulator_run,
+    output logic                  lock_enable,
+    output logic                  adapt,
+    output logic                  locked
+);
+
+    // ------------------------------------------------------------------------
+    // states
+    // ------------------------------------------------------------------------
+
+    localparam logic [2:0] IDLE      = 3'd0;
+    localparam logic [2:0] START     = 3'd1;
+    localparam logic [2:0] SEARCH    = 3'd2;
+    localparam logic [2:0] KVCO      = 3'd3;
+    localparam logic [2:0] ACQUIRE   = 3'd4;
+    localparam logic [2:0] CALIBRATE = 3'd5;
+    localparam logic [2:0] LOCKED    = 3'd6;
+
+    // In lock every divider cycle holds PROGRAM_COUNT prescaler cycles,
+    // whatever the swallow count, so a fine window must count this.
+    localparam int LOCK_COUNT = PROGRAM_COUNT * BAND_FINE_WINDOW;
+
+    logic [10:0] timer;
+    logic [8:0]  preset_time;
+    logic [6:0]  settle;
+    logic        count_good;
+    logic        count_error;
+    logic        counting;
+    logic        lost;
+
+    assign count_error  = count_result > COUNT_BITS'(LOCK_COUNT + COUNT_TOLERANCE)
+                       || count_result < COUNT_BITS'(LOCK_COUNT - COUNT_TOLERANCE);
+    assign count_length = 9'(BAND_FINE_WINDOW);
+
+    assign clear         = state == IDLE || state == START;
+    assign regulator_en  = state != IDLE;
+    assign preset        = state == START || state == SEARCH;
+    assign preset_ready  = preset_time == 9'(PRESET_SETTLE);
+    assign modulator_run = state == ACQUIRE || state == CALIBRATE || state == LOCKED;
+    assign adapt         = state == CALIBRATE || state == LOCKED;
+    assign locked        = state == LOCKED;
+    assign counting      = state == ACQUIRE || state == CALIBRATE;
+    assign lost          = lock_enable && (slipped || railed);
+
+    // ------------------------------------------------------------------------
+    // preset time
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n)             preset_time <= '0;
+        else if (!preset)         preset_time <= '0;
+        else if (!preset_ready)   preset_time <= preset_time + 9'd1;
+
+    // ------------------------------------------------------------------------
+    // sequence
+    // ------------------------------------------------------------------------
+
+    // A loss of lock, a time-out or a count error goes back to START, which
+    // presets vtune again before band search.
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            settle       <= '0;
+            count_good   <= 1'b0;
+            lock_enable  <= 1'b0;
+            search_start <= 1'b0;
+            kvco_start   <= 1'b0;
+            count_start  <= 1'b0;
+        end else begin
+            search_start <= 1'b0;
+            kvco_start   <= 1'b0;
+            count_start  <= 1'b0;
+
+            if (!enable) begin
+                state       <= IDLE;
+                lock_enable <= 1'b0;
+            end else if (apply || (state == IDLE)) begin
+                state       <= START;
+                timer       <= 11'(REGULATOR_START - 1);
+                lock_enable <= 1'b0;
+            end else
+                case (state)
+                    START:
+                        if (timer != 0) timer <= timer - 11'd1;
+                        else begin
+                            search_start <= 1'b1;
+                            state        <= SEARCH;
+                        end
+
+                    SEARCH:
+                        if (search_done) begin
+                            kvco_start <= 1'b1;
+                            state      <= KVCO;
+                        end
+
+                    KVCO:
+                        if (kvco_done) begin
+                            timer      <= 11'(ACQUIRE_TIMEOUT - 1);
+                            settle     <= 7'(ACQUIRE_SETTLE - 1);
+                            count_good <= 1'b0;
+                            state      <= ACQUIRE;
+                        end
+
+                    ACQUIRE: begin
+                        if (settle != 0) settle <= settle - 7'd1;
+                        else if (!lock_enable) begin
+                            lock_enable <= 1'b1;
+                            count_start <= 1'b1;
+                        end
+                        if (count_done) begin
+                            count_good  <= !count_error;
+                            count_start <= 1'b1;
+                        end
+
+                        if (lost || timer == 0) begin
+                            state       <= START;
+                            timer       <= 11'(REGULATOR_START - 1);
+                            lock_enable <= 1'b0;
+                        end else if (in_lock && count_good) begin
+                            timer <= 11'(CALIBRATE_CYCLES - 1);
+                            state <= CALIBRATE;
+                        end else
+                            timer <= timer - 11'd1;
+                    end
+
+                    CALIBRATE: begin
+                        if (count_done) count_start <= 1'b1;
+                        if (lost || (count_done && count_error)) begin
+                            state       <= START;
+                            timer       <= 11'(REGULATOR_START - 1);
+                            lock_enable <= 1'b0;
+                        end else if (timer == 0)
+                            state <= LOCKED;
+                        else
+                            timer <= timer - 11'd1;
+                    end
+
+                    LOCKED:
+                        if (lost) begin
+                            state       <= START;
+                            timer       <= 11'(REGULATOR_START - 1);
+                            lock_enable <= 1'b0;
+                        end
+
+                    default:
+                        state <= IDLE;
+                endcase
+        end
+
+endmodule

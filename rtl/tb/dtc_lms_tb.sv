@@ -1,0 +1,173 @@
+// =============================================================================
+// dtc_lms_tb.sv  LMS of DTC gain and bow against a phase model
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module dtc_lms_tb;
+
+    import synth_pkg::*;
+
+    localparam real PERIOD = 8.0;
+
+    logic              clk_ref = 1'b0;
+    logic              reset_n = 1'b0;
+    logic              adapt   = 1'b0;
+    logic              hold    = 1'b0;
+    logic [15:0]       gain_start = 16'd30720;
+    logic signed [9:0] bow_start  = '0;
+    logic              early;
+    logic [11:0]       code_residue = '0;
+    logic [15:0]       gain;
+    logic signed [9:0] bow;
+    logic              at_end;
+
+    int checks   = 0;
+    int failures = 0;
+    int seed     = 3;
+
+    always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+    dtc_lms dut (.*);
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %.1f ns  %s", $realtime, what);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // phase model
+    // ------------------------------------------------------------------------
+
+    // The reference edge of residue r leads div by (true gain - gain) x r plus
+    // (true bow - bow) x 4 r (1 - r) codes, less their means, which the loop
+    // itself removes, plus a static offset and up to NOISE codes of noise.
+    // div is early when that is positive. The residue changes on the falling
+    // edge as the modulator's does, and the decision reaches the LMS
+    // SAMPLER_LATENCY rising edges after its reference edge.
+    real true_gain;
+    real true_bow;
+    real offset;
+    real noise;
+    int  latency;
+    logic decisions [8];
+
+    function automatic real lead(int unsigned r);
+        real x;
+        x = real'(r) / 4096.0;
+        return (true_gain - real'(gain) / 128.0) * (x - 0.5)
+               + (true_bow - real'(bow) / 16.0) * (4.0 * x * (1.0 - x) - 2.0 / 3.0)
+               + offset + noise * ($itor($random(seed) % 1000) / 1000.0);
+    endfunction
+
+    always @(negedge clk_ref) code_residue <= 12'($random(seed));
+
+    always @(posedge clk_ref) begin
+        for (int k = 7; k > 0; k--) decisions[k] <= decisions[k-1];
+        decisions[0] <= lead(code_residue) > 0.0;
+    end
+
+    assign early = decisions[latency - 1];
+
+    // ------------------------------------------------------------------------
+    // one case
+    // ------------------------------------------------------------------------
+
+    task automatic run_case(input string name, input real gain_true, input real bow_true,
+                            input int cycles, input bit expect_end);
+        real gain_codes;
+        real bow_codes;
+        bit  ended;
+        int  averaged;
+
+        true_gain = gain_true;
+        true_bow  = bow_true;
+        @(posedge clk_ref);
+        #1 adapt = 1'b0;
+        @(posedge clk_ref);
+        #1 check(gain == gain_start && bow == bow_start, $sformatf("%s: start values loaded", name));
+        adapt = 1'b1;
+        ended      = 1'b0;
+        gain_codes = 0.0;
+        bow_codes  = 0.0;
+        averaged   = 0;
+
+        // the coefficients wander by a few steps, so the last 8192 cycles
+        // are averaged
+        for (int k = 0; k < cycles; k++) begin
+            @(posedge clk_ref);
+            ended |= at_end;
+            if (k >= cycles - 8192) begin
+                gain_codes += real'(gain) / 128.0;
+                bow_codes  += real'(bow) / 16.0;
+                averaged++;
+            end
+        end
+        #1;
+        gain_codes /= averaged;
+        bow_codes  /= averaged;
+        if (expect_end)
+            check(ended && at_end, $sformatf("%s: coefficient end not flagged", name));
+        else begin
+            check(!ended, $sformatf("%s: end flagged", name));
+            check($abs(gain_codes - gain_true) < 0.25,
+                  $sformatf("%s: gain %.3f codes, true %.3f", name, gain_codes, gain_true));
+            check($abs(bow_codes - bow_true) < 0.25,
+                  $sformatf("%s: bow %.3f codes, true %.3f", name, bow_codes, bow_true));
+        end
+        $display("case %-12s gain %.3f (true %.3f) bow %.3f (true %.3f) end %0d", name,
+                 gain_codes, gain_true, bow_codes, bow_true, ended);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // sequence
+    // ------------------------------------------------------------------------
+
+    real held_gain;
+
+    initial begin
+        latency = SAMPLER_LATENCY;
+        offset  = 0.0;
+        noise   = 1.0;
+        for (int k = 0; k < 8; k++) decisions[k] = 1'b0;
+        #20 reset_n = 1'b1;
+        check(gain == 16'(GAIN_RESET) && bow == 10'(BOW_RESET), "reset values");
+
+        run_case("gain-up",      252.0,   0.0, 30000, 1'b0);
+        run_case("gain-down",    226.0,   0.0, 30000, 1'b0);
+        run_case("bow-up",       240.0,   6.0, 30000, 1'b0);
+        run_case("bow-down",     240.0,  -9.0, 30000, 1'b0);
+        run_case("both",         231.0,   4.5, 40000, 1'b0);
+
+        // a static phase offset of a third of the noise must not bias either
+        offset = 0.3;
+        run_case("offset",       246.0,  -3.0, 40000, 1'b0);
+        offset = 0.0;
+
+        // ends of the coefficients raise at_end
+        gain_start = 16'(GAIN_MAX - 256);
+        run_case("gain-top",     470.0,   0.0, 3000, 1'b1);
+        gain_start = 16'(GAIN_MIN + 256);
+        run_case("gain-bottom",   40.0,   0.0, 3000, 1'b1);
+        gain_start = 16'd30720;
+        bow_start  = 10'(BOW_MAX - 16);
+        run_case("bow-top",      240.0,  40.0, 3000, 1'b1);
+        bow_start  = '0;
+
+        // hold freezes both coefficients
+        true_gain = 260.0;
+        @(posedge clk_ref);
+        #1 hold = 1'b1;
+        held_gain = gain;
+        repeat (2000) @(posedge clk_ref);
+        #1 check(gain == held_gain, "hold freezes the gain");
+        hold = 1'b0;
+
+        $display("dtc_lms_tb: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule

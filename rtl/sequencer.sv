@@ -53,9 +53,11 @@ module sequencer
     logic [8:0]  preset_time;
     logic [6:0]  settle;
     logic        count_good;
+    logic        count_passed;
     logic        count_error;
     logic        counting;
     logic        lost;
+    logic        railed_early;
 
     assign count_error  = count_result > COUNT_BITS'(LOCK_COUNT + COUNT_TOLERANCE)
                        || count_result < COUNT_BITS'(LOCK_COUNT - COUNT_TOLERANCE);
@@ -70,6 +72,7 @@ module sequencer
     assign locked        = state == LOCKED;
     assign counting      = state == ACQUIRE || state == CALIBRATE;
     assign lost          = lock_enable && (slipped || railed);
+    assign railed_early  = lock_enable && railed;
 
     // ------------------------------------------------------------------------
     // preset time
@@ -85,13 +88,16 @@ module sequencer
     // ------------------------------------------------------------------------
 
     // A loss of lock, a time-out or a count error goes back to START, which
-    // presets vtune again before band search.
+    // presets vtune again before band search. Long runs of one sign are
+    // normal while the loop pulls in, so acquisition ends early only on a
+    // window flag.
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             state        <= IDLE;
             timer        <= '0;
             settle       <= '0;
             count_good   <= 1'b0;
+            count_passed <= 1'b0;
             lock_enable  <= 1'b0;
             search_start <= 1'b0;
             kvco_start   <= 1'b0;
@@ -127,8 +133,9 @@ module sequencer
                         if (kvco_done) begin
                             timer      <= 11'(ACQUIRE_TIMEOUT - 1);
                             settle     <= 7'(ACQUIRE_SETTLE - 1);
-                            count_good <= 1'b0;
-                            state      <= ACQUIRE;
+                            count_good   <= 1'b0;
+                            count_passed <= 1'b0;
+                            state        <= ACQUIRE;
                         end
 
                     ACQUIRE: begin
@@ -137,12 +144,15 @@ module sequencer
                             lock_enable <= 1'b1;
                             count_start <= 1'b1;
                         end
+                        // two counts in a row must pass, since a window that
+                        // spans the moment of lock can pass on its own
                         if (count_done) begin
-                            count_good  <= !count_error;
-                            count_start <= 1'b1;
+                            count_passed <= !count_error;
+                            count_good   <= !count_error && count_passed;
+                            count_start  <= 1'b1;
                         end
 
-                        if (lost || timer == 0) begin
+                        if (railed_early || timer == 0) begin
                             state       <= START;
                             timer       <= 11'(REGULATOR_START - 1);
                             lock_enable <= 1'b0;

@@ -96,3 +96,39 @@ def test_yosys_synthesises_the_logic(tmp_path):
     flops = sum(int(line.split()[0]) for line in text.splitlines()
                 if line.split()[1:2] and line.split()[1].startswith("$_DFF"))
     assert flops > 300
+
+
+# =============================================================================
+# unit testbenches
+# =============================================================================
+
+def test_band_search(tmp_path):
+    (checks, failures), output = bench(tmp_path, "band_search_tb",
+                                       ["synchroniser.sv", "freq_count.sv", "band_search.sv"])
+    assert failures == 0, output[-4000:]
+    assert output.count("case ") == 55 and checks > 100
+
+
+def test_lock_detector(tmp_path):
+    (checks, failures), output = bench(tmp_path, "lock_detect_tb", ["lock_detect.sv"])
+    assert failures == 0 and checks > 70, output[-4000:]
+
+
+def test_lms_converges(tmp_path):
+    (checks, failures), output = bench(tmp_path, "dtc_lms_tb", ["dtc_lms.sv"])
+    assert failures == 0, output[-4000:]
+    assert output.count("case ") == 9 and checks > 25
+
+
+@pytest.mark.parametrize("latency", [2, 4])
+def test_lms_fails_with_decisions_paired_wrongly(tmp_path, latency):
+    (checks, failures), output = bench(tmp_path, "dtc_lms_tb", ["dtc_lms.sv"],
+                                       ["+latency=%d" % latency])
+    assert failures >= 5, output[-4000:]
+
+
+def test_sequencer(tmp_path):
+    modules = [name for name in logic.SOURCES if name != "synth_pkg.sv"]
+    (checks, failures), output = bench(tmp_path, "synth_logic_tb", modules)
+    assert failures == 0, output[-4000:]
+    assert output.count("case ") == 6 and checks > 70

@@ -129,7 +129,9 @@ module dtc_lms_tb;
     real held_gain;
 
     initial begin
-        latency = SAMPLER_LATENCY;
+        // +latency=K feeds the decisions K edges late, to show that a
+        // pairing one edge off does not converge
+        if (!$value$plusargs("latency=%d", latency)) latency = SAMPLER_LATENCY;
         offset  = 0.0;
         noise   = 1.0;
         for (int k = 0; k < 8; k++) decisions[k] = 1'b0;

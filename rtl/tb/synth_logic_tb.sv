@@ -1,0 +1,373 @@
+// =============================================================================
+// synth_logic_tb.sv  sequencer of the whole logic against a plant model
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module synth_logic_tb;
+
+    import synth_pkg::*;
+
+    localparam real PERIOD = 8.0;
+    localparam real VDD    = 1.2;
+    localparam real VMID   = 0.479 * VDD;
+    localparam real VLOW   = KVCO_LOW_FRACTION * VDD;
+    localparam real VHIGH  = KVCO_HIGH_FRACTION * VDD;
+
+    logic        clk_ref    = 1'b0;
+    logic        rst_n;
+    logic [3:0]  address    = '0;
+    logic [15:0] write_data = '0;
+    logic        write      = 1'b0;
+    logic        read       = 1'b0;
+    logic [9:0]  count      = 10'd100;
+    logic        early      = 1'b0;
+    logic        vtune_low  = 1'b0;
+    logic        vtune_high = 1'b0;
+
+    logic [15:0] read_data;
+    logic        locked;
+    logic        cal_fail;
+    logic        regulator_en;
+    logic [3:0]  band;
+    logic [4:0]  icp;
+    logic [5:0]  trim;
+    logic        preset;
+    logic        preset_low;
+    logic        preset_high;
+    logic        window;
+    logic [1:0]  s;
+    logic [8:0]  code;
+
+    int checks   = 0;
+    int failures = 0;
+    int seed     = 17;
+    int cycle    = 0;
+
+    always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+    synth_logic dut (.*);
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %.1f ns  %s", $realtime, what);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // plant
+    // ------------------------------------------------------------------------
+
+    // Band b runs at 3900 - 37.5 b MHz with vtune at vmid, and moves by kvco
+    // (MHz/V, negative) off it. The presets set vtune at once. Once the
+    // modulator has run for acquire_cycles the loop is taken as locked at the
+    // channel: vtune then sits where the band gives the channel, the divider
+    // delivers PROGRAM_COUNT prescaler cycles a reference cycle, and the
+    // sampler gives random signs, early with probability early_share. Before
+    // that, the sign stays late. A divider that miscounts adds count_offset
+    // a window whenever the modulator runs.
+    real kvco        = -115.0;
+    real early_share = 0.5;
+    int  acquire_cycles = 400;
+    int  count_offset   = 0;
+    bit  force_early    = 1'b0;
+    bit  force_high     = 1'b0;
+    int  running        = 0;
+    real counted        = 100.0;
+    real channel_mhz;
+    real vtune;
+    real rate;
+
+    function automatic real band_mhz(int b);
+        return 3900.0 - 37.5 * b;
+    endfunction
+
+    always @(posedge clk_ref) begin
+        cycle++;
+        running = dut.modulator_run ? running + 1 : 0;
+
+        if (preset)           vtune = VMID;
+        else if (preset_low)  vtune = VLOW;
+        else if (preset_high) vtune = VHIGH;
+        else if (running > acquire_cycles)
+            vtune = VMID + (channel_mhz - band_mhz(band)) / kvco;
+
+        if (running > acquire_cycles)
+            rate = PROGRAM_COUNT + real'(count_offset) / BAND_FINE_WINDOW;
+        else if (running > 0)
+            rate = PROGRAM_COUNT * (band_mhz(band) + kvco * (vtune - VMID)) / channel_mhz
+                   + real'(count_offset) / BAND_FINE_WINDOW;
+        else
+            rate = (band_mhz(band) + kvco * (vtune - VMID)) / COUNT_PRESCALER / REFERENCE_MHZ;
+
+        if (window) begin
+            counted = counted + rate;
+            count   <= 10'($rtoi($floor(counted)));
+        end
+
+        vtune_low  <= vtune < 0.38;
+        vtune_high <= vtune > 0.77 || force_high;
+
+        if (force_early)
+            early <= 1'b1;
+        else if (running > acquire_cycles)
+            early <= ($itor($random(seed) & 1023) / 1024.0) < early_share;
+        else
+            early <= 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
+    // state log
+    // ------------------------------------------------------------------------
+
+    int entered [8];
+    logic [2:0] last_state = 3'd0;
+    int  swallow_during_counts = 0;
+
+    int edges = 0;
+
+    always @(negedge clk_ref) begin
+        edges++;
+        if (dut.state != last_state) begin
+            entered[dut.state] = edges;
+            if ($test$plusargs("trace")) $display("%0d: state %0d -> %0d", edges, last_state, dut.state);
+        end
+        last_state = dut.state;
+        if ($test$plusargs("trace") && dut.count_done && dut.state >= 3'd3)
+            $display("%0d: count %0d", edges, dut.count_result);
+        if ((dut.state == 3'd2 || dut.state == 3'd3) && s != 2'd0) swallow_during_counts++;
+    end
+
+    // ------------------------------------------------------------------------
+    // register port
+    // ------------------------------------------------------------------------
+
+    task automatic write_register(input int where, input int value);
+        @(posedge clk_ref);
+        #1 {address, write_data, write} = {4'(where), 16'(value), 1'b1};
+        @(posedge clk_ref);
+        #1 write = 1'b0;
+    endtask
+
+    task automatic read_register(input int where, output int value);
+        @(posedge clk_ref);
+        #1 {address, read} = {4'(where), 1'b1};
+        @(posedge clk_ref);
+        #1 read = 1'b0;
+        value = read_data;
+    endtask
+
+    task automatic set_channel(input real ratio);
+        int n;
+        int f;
+        n = $rtoi($floor(ratio));
+        f = $rtoi((ratio - n) * 1048576.0 + 0.5);
+        write_register(ADDRESS_NINT, n);
+        write_register(ADDRESS_FRAC_LOW, f & 16'hFFFF);
+        write_register(ADDRESS_FRAC_HIGH, f >> 16);
+        write_register(ADDRESS_CONTROL, (1 << CONTROL_ENABLE) | (1 << CONTROL_APPLY));
+        channel_mhz = (n + f / 1048576.0) * REFERENCE_MHZ;
+        @(posedge clk_ref);
+        #1;
+    endtask
+
+    task automatic wait_state(input int target, input int limit, input string what);
+        int waited;
+        waited = 0;
+        while (dut.state != 3'(target) && waited < limit) begin
+            @(posedge clk_ref);
+            waited++;
+        end
+        check(dut.state == 3'(target), $sformatf("%s: state %0d after %0d cycles, expected %0d",
+                                                 what, dut.state, waited, target));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // expected band and icp
+    // ------------------------------------------------------------------------
+
+    function automatic int nearest_band(real target);
+        int best;
+        best = 0;
+        for (int b = 1; b < 16; b++)
+            if ($abs(band_mhz(b) - target) < $abs(band_mhz(best) - target)) best = b;
+        return best;
+    endfunction
+
+    function automatic real kvco_counts(real kvco_mhz);
+        return -kvco_mhz * (VHIGH - VLOW) * KVCO_WINDOW / COUNT_PRESCALER / REFERENCE_MHZ;
+    endfunction
+
+    function automatic real ideal_units(real ratio, real kvco_mhz);
+        return real'(ICP_LOOP_PRODUCT_X16) / 16.0 * ratio / kvco_counts(kvco_mhz);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // one start from reset to lock
+    // ------------------------------------------------------------------------
+
+    task automatic lock_from_start(input string name, input real ratio, input real kvco_mhz);
+        real units;
+        int  value;
+        int  start;
+
+        kvco = kvco_mhz;
+        for (int k = 0; k < 8; k++) entered[k] = -1;
+        swallow_during_counts = 0;
+        start = edges;
+        set_channel(ratio);
+        wait_state(6, 6000, {name, ": lock"});
+
+        check(entered[1] >= 0 && entered[2] > entered[1] && entered[3] > entered[2]
+              && entered[4] > entered[3] && entered[5] > entered[4] && entered[6] > entered[5],
+              $sformatf("%s: states in order, entered at %0d %0d %0d %0d %0d %0d", name,
+                        entered[1], entered[2], entered[3], entered[4], entered[5], entered[6]));
+        check(entered[2] - entered[1] == REGULATOR_START,
+              $sformatf("%s: regulator start %0d cycles", name, entered[2] - entered[1]));
+        check(entered[6] - entered[5] == CALIBRATE_CYCLES,
+              $sformatf("%s: calibration %0d cycles", name, entered[6] - entered[5]));
+        check(swallow_during_counts == 0, $sformatf("%s: S not held at 0 while counting", name));
+        check(band == 4'(nearest_band(channel_mhz)),
+              $sformatf("%s: band %0d, nearest %0d", name, band, nearest_band(channel_mhz)));
+
+        // Each of the two counts can be one off as the window meets the
+        // prescaler's phase, so the Kvco count is good to two counts, and
+        // the code rounds.
+        units = ideal_units(ratio, kvco_mhz);
+        check($abs(real'(icp) + ICP_CODE_OFFSET - $min(units, ICP_CODE_OFFSET + ICP_CODE_MAX))
+              <= 2.0 * units / (kvco_counts(kvco_mhz) - 2.0) + 0.5,
+              $sformatf("%s: icp %0d, ideal %.2f", name, icp, units - ICP_CODE_OFFSET));
+        check(locked && regulator_en && !preset && !cal_fail, $sformatf("%s: outputs in lock", name));
+
+        read_register(ADDRESS_BAND, value);
+        check(value == band, $sformatf("%s: band register %0d", name, value));
+        read_register(ADDRESS_ICP, value);
+        check(value == icp, $sformatf("%s: icp register %0d", name, value));
+        read_register(ADDRESS_STATUS, value);
+        check(value == 16'h000E, $sformatf("%s: status register %h", name, value));
+
+        $display("case %-14s N %.4f Kvco %4.0f MHz/V band %2d icp %2d (ideal %5.2f) kvco count %0d, locked after %.2f us (search %.2f us, Kvco %.2f us)",
+                 name, ratio, kvco_mhz, band, icp, units - ICP_CODE_OFFSET, dut.kvco_count,
+                 (entered[6] - start) * PERIOD / 1000.0, (entered[3] - entered[2]) * PERIOD / 1000.0,
+                 (entered[4] - entered[3]) * PERIOD / 1000.0);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // sequence
+    // ------------------------------------------------------------------------
+
+    int value;
+    int held;
+
+    initial begin
+        #0.5 rst_n = 1'b0;
+        #20  rst_n = 1'b1;
+        #20;
+
+        // idle until enabled
+        repeat (50) @(posedge clk_ref);
+        #1 check(dut.state == 3'd0 && !regulator_en && !locked, "idle after reset");
+
+        // ------------------------------------------------------------------
+        // starts at both ends of N and of Kvco
+        // ------------------------------------------------------------------
+        lock_from_start("nominal",    28.70, -115.0);
+        lock_from_start("low-n",      28.02, -160.0);
+        lock_from_start("high-n",     29.38,  -80.0);
+        lock_from_start("steep",      28.45, -175.0);
+        lock_from_start("shallow",    29.05,  -75.0);
+
+        // ------------------------------------------------------------------
+        // loss of lock by a run of one sign restarts from START
+        // ------------------------------------------------------------------
+        @(posedge clk_ref);
+        #1 force_early = 1'b1;
+        held = 0;
+        while (locked && held < 200) begin
+            @(posedge clk_ref);
+            held++;
+        end
+        #1 check(!locked && dut.state == 3'd1,
+                 $sformatf("sign run: state %0d after %0d cycles", dut.state, held));
+        check(held >= LOCK_RUN && held <= LOCK_RUN + SAMPLER_LATENCY + 4,
+              $sformatf("sign run: lock dropped after %0d cycles", held));
+        force_early = 1'b0;
+        wait_state(6, 6000, "relock after sign run");
+
+        // ------------------------------------------------------------------
+        // a window flag in lock restarts
+        // ------------------------------------------------------------------
+        @(posedge clk_ref);
+        #1 force_high = 1'b1;
+        repeat (5) @(posedge clk_ref);
+        #1 check(!locked && dut.state == 3'd1, "vtune_high in lock restarts");
+        force_high = 1'b0;
+        wait_state(6, 6000, "relock after vtune_high");
+
+        // ------------------------------------------------------------------
+        // channel write of +20 MHz while locked
+        // ------------------------------------------------------------------
+        set_channel(29.05 + 0.16);
+        check(dut.state == 3'd1 && !locked, "channel apply restarts");
+        wait_state(6, 6000, "lock at the new channel");
+        check(band == 4'(nearest_band(channel_mhz)), $sformatf("new channel band %0d", band));
+
+        // ------------------------------------------------------------------
+        // acquisition time-out and a count error
+        // ------------------------------------------------------------------
+        acquire_cycles = 100000;
+        set_channel(28.70);
+        wait_state(4, 6000, "acquire without lock");
+        held = cycle;
+        wait_state(1, ACQUIRE_TIMEOUT + 10, "time-out");
+        check(cycle - held >= ACQUIRE_TIMEOUT && cycle - held <= ACQUIRE_TIMEOUT + 2,
+              $sformatf("time-out after %0d cycles", cycle - held));
+
+        acquire_cycles = 400;
+        count_offset   = COUNT_TOLERANCE + 1;
+        wait_state(4, 6000, "acquire with a count error");
+        held = cycle;
+        wait_state(1, ACQUIRE_TIMEOUT + 10, "count error holds off lock");
+        check(cycle - held >= ACQUIRE_TIMEOUT, "no calibration with a count error");
+        count_offset = -COUNT_TOLERANCE;
+        wait_state(6, 6000, "lock with a count at the tolerance");
+
+        count_offset = COUNT_TOLERANCE;
+        set_channel(28.70);
+        wait_state(5, 6000, "calibration");
+        count_offset = -COUNT_TOLERANCE - 1;
+        wait_state(1, 300, "count error in calibration restarts");
+        count_offset = 0;
+        wait_state(6, 6000, "relock after count error");
+
+        // ------------------------------------------------------------------
+        // a sampler offset that the trim cannot reach raises cal_fail
+        // ------------------------------------------------------------------
+        check(!cal_fail, "no cal_fail before the offset");
+        early_share = 0.75;
+        held = 0;
+        while (!cal_fail && held < 12000) begin
+            @(posedge clk_ref);
+            held++;
+        end
+        #1 check(cal_fail && trim == 6'(TRIM_MAX), $sformatf("cal_fail %0d with trim %0d", cal_fail, trim));
+        read_register(ADDRESS_STATUS, value);
+        check(value[4], "cal_fail in the status register");
+        $display("case %-14s trim reached %0d after %.1f us, cal_fail %0d", "sampler-offset", trim,
+                 held * PERIOD / 1000.0, cal_fail);
+        early_share = 0.5;
+
+        // ------------------------------------------------------------------
+        // disable returns to idle
+        // ------------------------------------------------------------------
+        write_register(ADDRESS_CONTROL, 0);
+        repeat (2) @(posedge clk_ref);
+        #1 check(dut.state == 3'd0 && !regulator_en && !locked && !cal_fail, "disable returns to idle");
+
+        $display("synth_logic_tb: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule

@@ -46,8 +46,11 @@ The table lists the findings in the order of the review.
      - A 10-bit TSPC ripple counter on the prescaler output, a fifth search
        step that picks the nearer band, loss of lock from 64 equal sampler
        signs or a window flag, and an acquisition time-out.
-     - Pending with the frequency counter, the window comparator and the
-       logic: logic-bench cases at band edges and the model's lock time.
+     - The band search testbench picks the nearest band in 55 searches, with
+       either count reading at band edges (one count off either way). The
+       lock detector and sequencer testbenches cover the 64-sign run, the
+       window flags, the time-out and count errors. The logic-bench cases
+       around the model and the model's lock time are pending.
    * - 3
      - A kit flip-flop as sampler decides 56 to 93 ps away from the PFD's
        balance point, which the 5-bit pump trim cannot centre, so the LMS gets
@@ -99,7 +102,8 @@ The table lists the findings in the order of the review.
        error must stay within 3 DTC steps of the static phase offset in every
        cycle, and the modulator testbench's pairing check. The planted fault
        dtc_slip (the code one cycle early) fails the modulator testbench in
-       CI and the N 28.5 check in the recorded run of make fault-slip.
+       CI and the N 28.5 check in the recorded run of make fault-slip. The
+       LMS testbench fails when its decisions are paired one edge off.
    * - 9
      - At 1.14 V and vtune 0.84 V the cascoded pump has no headroom, so the
        usable window shrinks below the band step.
@@ -258,5 +262,8 @@ The table keeps its findings with the part that answers each.
      - Drive from the core's own swing, read after the bias settles, shape the
        rounding error out of the band, and measure at the PFD's real pulse.
      - Pending with the block benches' rework and the model's spur row. The
-       loop bench now reads the pump's net charge at the real pulses.
+       loop bench now reads the pump's net charge at the real pulses. The DTC
+       code's rounding error is shaped by first-order error feedback, checked
+       by the modulator testbench (running error sum within half a code) and
+       by the reference's in-band error at N 28.01.
 

@@ -388,6 +388,39 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Synthesizer logic
+---------------------
+
+**Kvco count too coarse and too long.** Each of the two Kvco counts can be one
+off as the window meets the prescaler's phase, so their difference is good to
+two counts. At 256 cycles and the 0.35 V between the preset levels it is 13 to
+32 counts over 75 to 175 MHz/V, which sets icp only to within 6 to 15 %. In
+the sequencer testbench (Icarus, logic with a plant model) the count read 30
+against 31.4 at 175 MHz/V and 13 against 14.3 at 80 MHz/V. The measurement
+also takes 6.86 us there, against 2.5 us in the lock-time budget, and band
+search takes 4.60 us. Counting fvco/4 cannot do better within the budget, so
+this stays open with the loop-gain setting.
+
+**Count window spanning lock.** In the sequencer testbench a count of the
+divider made while the loop locked read within the tolerance of 896 and let
+acquisition pass although the divider miscounted. Lock now takes two passing
+counts in a row.
+
+**Sign runs during pull-in.** The first sequencer restarted band search on
+64 equal sampler signs in acquisition as well, where long runs are normal
+while the loop pulls in. Only a window flag or the time-out ends acquisition
+now, and the run length counts as loss of lock from calibration on.
+
+**Reset at time zero.** The reset test first held rst_n low from time zero.
+Icarus gives the flip-flops no edge there, so all 49 output bits stayed
+unknown until the first clock edge. The testbench now lowers rst_n 0.5 ns
+after time zero, as a pin would fall.
+
+**Pump range and step.** The pump gives (26 + icp) units, a 2.19:1 range. A
+linear 5-bit code cannot give both 3:1 and steps of 5 % or less, so the logic
+takes (15 + icp) units (3.07:1, steps of 6.7 % at the bottom), and the pump
+must follow.
+
 2. Recorded runs of make targets
 ================================
 

@@ -9,6 +9,7 @@ module dtc_lms
 (
     input  logic                       clk_ref,
     input  logic                       reset_n,
+    input  logic                       load,
     input  logic                       adapt,
     input  logic                       hold,
     input  logic [GAIN_BITS-1:0]       gain_start,
@@ -43,6 +44,9 @@ module dtc_lms
     // sign-sign updates
     // ------------------------------------------------------------------------
 
+    // The coefficients belong to the DTC, not to the channel, so they are
+    // kept through a relock and reloaded only when their register is written.
+
     // An early div with a large residue means the DTC moved the reference by
     // too little, so the gain rises. The bow's regressor is the middle half
     // of the residue against the outer half, which has zero mean and no part
@@ -62,10 +66,10 @@ module dtc_lms
         if (!reset_n) begin
             gain <= GAIN_BITS'(GAIN_RESET);
             bow  <= BOW_BITS'(BOW_RESET);
-        end else if (!adapt) begin
+        end else if (load) begin
             gain <= gain_start;
             bow  <= bow_start;
-        end else if (!hold) begin
+        end else if (adapt && !hold) begin
             if (gain_up)
                 gain <= (gain > GAIN_HIGH - GAIN_BITS'(LMS_GAIN_STEP)) ? GAIN_HIGH : gain + GAIN_BITS'(LMS_GAIN_STEP);
             else

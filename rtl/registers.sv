@@ -17,6 +17,7 @@ module registers
 
     output logic                       enable,
     output logic                       apply,
+    output logic                       load,
     output logic                       lms_hold,
     output logic                       trim_hold,
     output logic [4:0]                 nint,
@@ -52,6 +53,7 @@ module registers
         if (!reset_n) begin
             enable      <= 1'b0;
             apply       <= 1'b0;
+            load        <= 1'b0;
             lms_hold    <= 1'b0;
             trim_hold   <= 1'b0;
             nint_shadow <= 5'(NINT_MIN);
@@ -62,6 +64,7 @@ module registers
             bow_start   <= BOW_BITS'(BOW_RESET);
         end else begin
             apply <= 1'b0;
+            load  <= write && (int'(address) == ADDRESS_GAIN || int'(address) == ADDRESS_BOW);
             if (write)
                 case (int'(address))
                     ADDRESS_CONTROL: begin

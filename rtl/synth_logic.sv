@@ -56,6 +56,7 @@ module synth_logic
 
     logic                       enable;
     logic                       apply;
+    logic                       load;
     logic                       lms_hold;
     logic                       trim_hold;
     logic [4:0]                 nint;
@@ -69,7 +70,7 @@ module synth_logic
 
     registers register_block (
         .clk_ref, .reset_n, .address, .write_data, .write, .read, .read_data,
-        .enable, .apply, .lms_hold, .trim_hold, .nint, .frac, .gain_start, .bow_start,
+        .enable, .apply, .load, .lms_hold, .trim_hold, .nint, .frac, .gain_start, .bow_start,
         .state, .locked, .cal_fail, .band, .icp, .trim, .kvco_count, .gain, .bow
     );
 
@@ -171,7 +172,7 @@ module synth_logic
     );
 
     dtc_lms lms (
-        .clk_ref, .reset_n, .adapt, .hold(lms_hold), .gain_start, .bow_start,
+        .clk_ref, .reset_n, .load, .adapt, .hold(lms_hold), .gain_start, .bow_start,
         .early(early_sync), .code_residue, .gain, .bow, .at_end(lms_end)
     );
 

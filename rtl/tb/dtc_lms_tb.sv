@@ -12,6 +12,7 @@ module dtc_lms_tb;
 
     logic              clk_ref = 1'b0;
     logic              reset_n = 1'b0;
+    logic              load    = 1'b0;
     logic              adapt   = 1'b0;
     logic              hold    = 1'b0;
     logic [15:0]       gain_start = 16'd30720;
@@ -86,10 +87,10 @@ module dtc_lms_tb;
         true_gain = gain_true;
         true_bow  = bow_true;
         @(posedge clk_ref);
-        #1 adapt = 1'b0;
+        #1 {load, adapt} = 2'b10;
         @(posedge clk_ref);
         #1 check(gain == gain_start && bow == bow_start, $sformatf("%s: start values loaded", name));
-        adapt = 1'b1;
+        {load, adapt} = 2'b01;
         ended      = 1'b0;
         gain_codes = 0.0;
         bow_codes  = 0.0;
@@ -159,14 +160,16 @@ module dtc_lms_tb;
         run_case("bow-top",      240.0,  40.0, 3000, 1'b1);
         bow_start  = '0;
 
-        // hold freezes both coefficients
+        // hold and a stop of adaption freeze both coefficients
         true_gain = 260.0;
         @(posedge clk_ref);
         #1 hold = 1'b1;
         held_gain = gain;
         repeat (2000) @(posedge clk_ref);
         #1 check(gain == held_gain, "hold freezes the gain");
-        hold = 1'b0;
+        {hold, adapt} = 2'b00;
+        repeat (2000) @(posedge clk_ref);
+        #1 check(gain == held_gain && !at_end, "no adaption keeps the gain");
 
         $display("dtc_lms_tb: %0d checks, %0d failures", checks, failures);
         $finish;

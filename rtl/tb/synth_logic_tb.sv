@@ -360,6 +360,20 @@ module synth_logic_tb;
         early_share = 0.5;
 
         // ------------------------------------------------------------------
+        // held coefficients take a written start value at once
+        // ------------------------------------------------------------------
+        write_register(ADDRESS_CONTROL, (1 << CONTROL_ENABLE) | (1 << CONTROL_LMS_HOLD));
+        write_register(ADDRESS_GAIN, 31000);
+        write_register(ADDRESS_BOW, -37);
+        repeat (40) @(posedge clk_ref);
+        read_register(ADDRESS_GAIN_NOW, value);
+        check(value == 31000, $sformatf("gain after a write %0d", value));
+        read_register(ADDRESS_BOW_NOW, value);
+        check(16'(value) == 16'(-37), $sformatf("bow after a write %0d", value));
+        read_register(ADDRESS_CONTROL, value);
+        check(value == ((1 << CONTROL_ENABLE) | (1 << CONTROL_LMS_HOLD)), $sformatf("control %h", value));
+
+        // ------------------------------------------------------------------
         // disable returns to idle
         // ------------------------------------------------------------------
         write_register(ADDRESS_CONTROL, 0);

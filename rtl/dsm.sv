@@ -63,8 +63,10 @@ module dsm #(
     localparam logic [SHIFT-1:0] HALF = SHIFT'(1) << (SHIFT - 1);
 
     logic [RESIDUE_BITS-1:0]       phase;
+    logic [RESIDUE_BITS-1:0]       next_phase;
     logic [PRODUCT-1:0]            product;
     logic [2*RESIDUE_BITS-1:0]     parabola;
+    logic [RESIDUE_BITS:0]         next_shape;
     logic [RESIDUE_BITS:0]         shape;
     logic signed [WIDE-1:0]        bend;
     logic [SHIFT-1:0]              carried;
@@ -76,10 +78,14 @@ module dsm #(
     assign phase   = residue[FRACTION_BITS-1 -: RESIDUE_BITS];
     assign product = gain * phase;
 
+    // The parabola 4 r (1 - r) is taken from the next residue and registered
+    // with it, so that its multiplier and the bow's are not in one path.
+    assign next_phase = sum[FRACTION_BITS-1 -: RESIDUE_BITS];
+    assign parabola   = next_phase * ((2*RESIDUE_BITS)'(1 << RESIDUE_BITS) - (2*RESIDUE_BITS)'(next_phase));
+    assign next_shape = parabola[2*RESIDUE_BITS-2 -: RESIDUE_BITS+1];
+
     // bow x 4 r (1 - r), scaled to the product's fraction
-    assign parabola = phase * ((2*RESIDUE_BITS)'(1 << RESIDUE_BITS) - (2*RESIDUE_BITS)'(phase));
-    assign shape    = parabola[2*RESIDUE_BITS-2 -: RESIDUE_BITS+1];
-    assign bend     = WIDE'(bow * $signed({1'b0, shape})) <<< (SHIFT - RESIDUE_BITS - BOW_FRACTION);
+    assign bend = WIDE'(bow * $signed({1'b0, shape})) <<< (SHIFT - RESIDUE_BITS - BOW_FRACTION);
 
     // First-order error feedback: the fraction that the floor drops is carried
     // into the next step, so the code's rounding error is (1 - z^-1) shaped.
@@ -107,12 +113,14 @@ module dsm #(
             s            <= '0;
             code         <= '0;
             code_residue <= '0;
+            shape        <= '0;
             carried      <= HALF;
         end else if (running) begin
             residue      <= sum[FRACTION_BITS-1:0];
             s            <= base + {1'b0, sum[FRACTION_BITS]};
             code         <= code_next;
             code_residue <= phase;
+            shape        <= next_shape;
             carried      <= rounded[SHIFT-1:0];
         end
 

@@ -159,15 +159,36 @@ module synth_logic
         if (!reset_n) modulator_reset_n <= 1'b0;
         else          modulator_reset_n <= modulator_run;
 
-    // the code swing is centred on CODE_CENTRE as the gain adapts
-    assign offset = CODE_BITS'(CODE_CENTRE) + CODE_BITS'(gain >> (GAIN_FRACTION + 1));
+    // The modulator's inputs are taken over on the falling edge, so that its
+    // multipliers have a whole cycle from its own registers. The code swing is
+    // centred on CODE_CENTRE as the gain adapts.
+    logic [4:0]                 step_nint;
+    logic [FRACTION_BITS-1:0]   step_frac;
+    logic [GAIN_BITS-1:0]       step_gain;
+    logic signed [BOW_BITS-1:0] step_bow;
+
+    always_ff @(negedge clk_ref or negedge reset_n)
+        if (!reset_n) begin
+            step_nint <= 5'(NINT_MIN);
+            step_frac <= '0;
+            step_gain <= GAIN_BITS'(GAIN_RESET);
+            step_bow  <= BOW_BITS'(BOW_RESET);
+            offset    <= CODE_BITS'(CODE_CENTRE);
+        end else begin
+            step_nint <= nint;
+            step_frac <= frac;
+            step_gain <= gain;
+            step_bow  <= bow;
+            offset    <= CODE_BITS'(CODE_CENTRE) + CODE_BITS'(gain >> (GAIN_FRACTION + 1));
+        end
 
     dsm #(
         .FRACTION_BITS(FRACTION_BITS), .RESIDUE_BITS(RESIDUE_BITS), .GAIN_BITS(GAIN_BITS),
         .GAIN_FRACTION(GAIN_FRACTION), .BOW_BITS(BOW_BITS), .BOW_FRACTION(BOW_FRACTION),
         .CODE_BITS(CODE_BITS)
     ) modulator (
-        .clk_ref, .rst_n(modulator_reset_n), .nint, .frac, .gain, .bow, .offset, .s, .code,
+        .clk_ref, .rst_n(modulator_reset_n), .nint(step_nint), .frac(step_frac), .gain(step_gain),
+        .bow(step_bow), .offset, .s, .code,
         .code_residue, .residue()
     );
 

@@ -46,10 +46,15 @@ module dsm #(
     // accumulator and swallow count
     // ------------------------------------------------------------------------
 
-    logic [FRACTION_BITS:0] sum;
-    logic [1:0]             base;
+    // The accumulator runs one step ahead of the residue, and its carry is
+    // held for the step that owns it, so that the products for the next code
+    // start from a register.
+    logic [FRACTION_BITS-1:0] ahead;
+    logic                     carry;
+    logic [FRACTION_BITS:0]   sum;
+    logic [1:0]               base;
 
-    assign sum  = {1'b0, residue} + {1'b0, frac};
+    assign sum  = {1'b0, ahead} + {1'b0, frac};
     assign base = 2'(nint - 5'd28);
 
     // ------------------------------------------------------------------------
@@ -61,13 +66,14 @@ module dsm #(
     localparam int WIDE       = PRODUCT + 3;
     localparam int DELAY_BITS = WIDE - SHIFT;
     localparam logic [SHIFT-1:0] HALF = SHIFT'(1) << (SHIFT - 1);
+    localparam int PARABOLA_BITS = 8;
 
     logic [RESIDUE_BITS-1:0]       phase;
     logic [RESIDUE_BITS-1:0]       next_phase;
+    logic [PARABOLA_BITS-1:0]      later_phase;
     logic [PRODUCT-1:0]            product;
-    logic [2*RESIDUE_BITS-1:0]     parabola;
-    logic [RESIDUE_BITS:0]         next_shape;
-    logic [RESIDUE_BITS:0]         shape;
+    logic [2*PARABOLA_BITS-1:0]    parabola;
+    logic [2*PARABOLA_BITS-1:0]    shape;
     logic signed [WIDE-1:0]        bend;
     logic [SHIFT-1:0]              carried;
     logic signed [WIDE-1:0]        rounded;
@@ -75,17 +81,15 @@ module dsm #(
     logic signed [DELAY_BITS+1:0]  target;
     logic [CODE_BITS-1:0]          code_next;
 
-    assign phase   = residue[FRACTION_BITS-1 -: RESIDUE_BITS];
-    assign product = gain * phase;
-
-    // The parabola 4 r (1 - r) is taken from the next residue and registered
-    // with it, so that its multiplier and the bow's are not in one path.
-    assign next_phase = sum[FRACTION_BITS-1 -: RESIDUE_BITS];
-    assign parabola   = next_phase * ((2*RESIDUE_BITS)'(1 << RESIDUE_BITS) - (2*RESIDUE_BITS)'(next_phase));
-    assign next_shape = parabola[2*RESIDUE_BITS-2 -: RESIDUE_BITS+1];
-
-    // bow x 4 r (1 - r), scaled to the product's fraction
-    assign bend = WIDE'(bow * $signed({1'b0, shape})) <<< (SHIFT - RESIDUE_BITS - BOW_FRACTION);
+    // No multiplier lies in the path to the code. Gain x residue is formed a
+    // step ahead from the accumulator, and the parabola 4 r (1 - r) two steps
+    // ahead, so that its product with the bow can be registered as well. The
+    // parabola takes 8 bits of the residue to keep its adder and multiplier
+    // within a cycle, which leaves at most bow / 64 of error.
+    assign phase       = residue[FRACTION_BITS-1 -: RESIDUE_BITS];
+    assign next_phase  = ahead[FRACTION_BITS-1 -: RESIDUE_BITS];
+    assign later_phase = running ? sum[FRACTION_BITS-1 -: PARABOLA_BITS] : frac[FRACTION_BITS-1 -: PARABOLA_BITS];
+    assign parabola    = later_phase * ((2*PARABOLA_BITS)'(1 << PARABOLA_BITS) - (2*PARABOLA_BITS)'(later_phase));
 
     // First-order error feedback: the fraction that the floor drops is carried
     // into the next step, so the code's rounding error is (1 - z^-1) shaped.
@@ -106,21 +110,37 @@ module dsm #(
     // ------------------------------------------------------------------------
 
     // S of step k is written here together with the code of step k-1, so the
-    // code reaches the DTC one reference cycle after its own S.
+    // code reaches the DTC one reference cycle after its own S. Until the
+    // synchroniser lets the steps run, the accumulator is loaded one step
+    // ahead of a cleared residue.
     always_ff @(negedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             residue      <= '0;
+            ahead        <= '0;
+            carry        <= 1'b0;
             s            <= '0;
             code         <= '0;
             code_residue <= '0;
+            product      <= '0;
             shape        <= '0;
+            bend         <= '0;
             carried      <= HALF;
-        end else if (running) begin
-            residue      <= sum[FRACTION_BITS-1:0];
-            s            <= base + {1'b0, sum[FRACTION_BITS]};
+        end else if (!running) begin
+            ahead        <= frac;
+            carry        <= 1'b0;
+            product      <= '0;
+            shape        <= parabola;
+            bend         <= '0;
+        end else begin
+            residue      <= ahead;
+            ahead        <= sum[FRACTION_BITS-1:0];
+            carry        <= sum[FRACTION_BITS];
+            s            <= base + {1'b0, carry};
             code         <= code_next;
             code_residue <= phase;
-            shape        <= next_shape;
+            product      <= gain * next_phase;
+            shape        <= parabola;
+            bend         <= WIDE'(bow * $signed({1'b0, shape})) <<< (SHIFT - 2*PARABOLA_BITS + 2 - BOW_FRACTION);
             carried      <= rounded[SHIFT-1:0];
         end
 

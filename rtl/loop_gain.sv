@@ -41,6 +41,7 @@ module loop_gain
     logic [NUMERATOR_BITS-1:0]   remainder;
     logic [NUMERATOR_BITS-1:0]   quotient;
     logic [NUMERATOR_BITS-1:0]   numerator;
+    logic [NUMERATOR_BITS-1:0]   dividend;
     logic [COUNT_BITS:0]         trial;
     logic [NUMERATOR_BITS-1:0]   units;
 
@@ -54,7 +55,7 @@ module loop_gain
     // restoring division, one quotient bit a cycle
     // ------------------------------------------------------------------------
 
-    assign trial = {remainder[COUNT_BITS-1:0], numerator[bit_index]} - {1'b0, kvco_count};
+    assign trial = {remainder[COUNT_BITS-1:0], dividend[NUMERATOR_BITS-1]} - {1'b0, kvco_count};
     assign units = (quotient + (NUMERATOR_BITS'(1) << (QUOTIENT_SHIFT - 1))) >> QUOTIENT_SHIFT;
 
     always_ff @(posedge clk_ref or negedge reset_n)
@@ -66,6 +67,7 @@ module loop_gain
             bit_index   <= '0;
             remainder   <= '0;
             quotient    <= '0;
+            dividend    <= '0;
             icp         <= ICP_BITS'(ICP_CODE_RESET);
             preset_low  <= 1'b0;
             preset_high <= 1'b0;
@@ -125,6 +127,7 @@ module loop_gain
                         end else begin
                             remainder <= '0;
                             quotient  <= '0;
+                            dividend  <= numerator;
                             bit_index <= 5'(NUMERATOR_BITS - 1);
                             phase     <= DIVIDE;
                         end
@@ -132,12 +135,13 @@ module loop_gain
 
                 DIVIDE: begin
                     if (trial[COUNT_BITS]) begin
-                        remainder <= {remainder[NUMERATOR_BITS-2:0], numerator[bit_index]};
+                        remainder <= {remainder[NUMERATOR_BITS-2:0], dividend[NUMERATOR_BITS-1]};
                         quotient  <= {quotient[NUMERATOR_BITS-2:0], 1'b0};
                     end else begin
                         remainder <= NUMERATOR_BITS'(trial[COUNT_BITS-1:0]);
                         quotient  <= {quotient[NUMERATOR_BITS-2:0], 1'b1};
                     end
+                    dividend <= dividend << 1;
                     if (bit_index == 0) phase <= SET;
                     else                bit_index <= bit_index - 5'd1;
                 end

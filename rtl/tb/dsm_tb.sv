@@ -47,12 +47,13 @@ module dsm_tb;
 
     // Exact delay in codes for a residue, worked in reals so that it does not
     // share the fixed-point arithmetic of the design. The bow's parabola is
-    // taken to 12 fraction bits, as the design defines it.
+    // taken from 8 bits of the residue, as the design defines it.
     function automatic real exact_delay(int unsigned r, int unsigned g, int b);
-        int unsigned top;
-        top = r >> 8;
-        return (real'(g) / 128.0) * (real'(top) / 4096.0)
-               + (real'(b) / 16.0) * (real'((top * (4096 - top)) >> 10) / 4096.0);
+        real top;
+        real coarse;
+        top    = real'(r >> 8) / 4096.0;
+        coarse = real'(r >> 12) / 256.0;
+        return (real'(g) / 128.0) * top + (real'(b) / 16.0) * 4.0 * coarse * (1.0 - coarse);
     endfunction
 
     // Expected code with first-order error feedback: the fraction dropped by

@@ -416,6 +416,18 @@ Icarus gives the flip-flops no edge there, so all 49 output bits stayed
 unknown until the first clock edge. The testbench now lowers rst_n 0.5 ns
 after time zero, as a pin would fall.
 
+**Multipliers in the code's path.** A first timing check of the logic
+(Yosys netlist on the kit's slow library at 1.08 V and 125 C, OpenSTA with an
+ideal clock, no wires and no buffering) gave -1.8 ns of setup slack on the
+path from the residue through gain x residue, the bow term and the clamp to
+the DTC code. The accumulator now runs a step ahead, so gain x residue is
+registered a step and the bow's parabola two steps before the code, and the
+parabola takes 8 residue bits. The Kvco divider read its dividend through a
+24-way multiplexer and now shifts it from a register. The same check then
+left -0.7 ns on paths that start at the modulator's unbuffered enable (fanout
+112), which the flow's buffering must close. It is no substitute for the
+flow's own timing.
+
 **Pump range and step.** The pump gives (26 + icp) units, a 2.19:1 range. A
 linear 5-bit code cannot give both 3:1 and steps of 5 % or less, so the logic
 takes (15 + icp) units (3.07:1, steps of 6.7 % at the bottom), and the pump

@@ -2,6 +2,7 @@
 # test_logic.py  synthesizer logic in Icarus and Yosys
 # =============================================================================
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -73,9 +74,19 @@ def test_bench_fails_without_iverilog(tmp_path):
     assert "iverilog not found" in run.stderr
 
 
-def test_bench_fails_when_build_fails(tmp_path):
+def test_bench_fails_when_build_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(LogicError):
         logic.simulate(tmp_path, "synth_reset_tb", [CASES / "undriven_logic.sv"])
+
+    # the bench itself, with the top module left out of the build
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    monkeypatch.setattr(logic, "design", lambda: [RTL / name for name in logic.SOURCES[:-1]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert script.main() != 0
+    out = capsys.readouterr()
+    assert out.out == "" and "iverilog failed" in out.err
 
 
 # =============================================================================

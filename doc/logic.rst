@@ -1,0 +1,240 @@
+================
+assay-tank logic
+================
+
+1. Design
+=========
+
+The logic runs on clk_ref (125 MHz) with one asynchronous reset, rst_n, which
+is synchronised inside. The sequencer starts the regulators, presets vtune,
+runs band search and the Kvco count, sets icp, and then lets the modulator
+run while the lock detector watches the sampler and the window comparator.
+Once lock is seen, the sign-sign LMS of DTC gain and bow and the balance trim
+adapt, and locked is asserted after the calibration time. The modulator and
+its DTC code run on the falling edge of clk_ref. Every constant that the
+phase-domain model also needs is held in the package synth_pkg, one literal
+a line.
+
+The modules are listed below, one a file in rtl/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - synth_logic
+     - top level
+   * - reset_sync
+     - reset synchroniser, asynchronous assertion
+   * - early_retime
+     - sampler decision on the falling edge, then two flip-flops
+   * - synchroniser
+     - two flip-flops for the window flags and the counter's bits
+   * - registers
+     - register block on the synchronous parallel port
+   * - sequencer
+     - start-up, acquisition and relock sequence
+   * - freq_count
+     - counter window and the difference of two readings
+   * - band_search
+     - four binary steps on band[3:0] and a fifth to the nearer band
+   * - loop_gain
+     - Kvco count at the two preset levels and the icp code
+   * - lock_detect
+     - sign changes, sign runs and window flags
+   * - dsm
+     - first-order modulator, DTC code with shaped rounding error
+   * - dtc_lms
+     - sign-sign LMS of DTC gain and bow
+   * - balance_trim
+     - sampler balance trim from the decision balance
+
+2. Ports
+========
+
+The top level has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - in
+     - 125 MHz reference clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - address[3:0], write_data[15:0], write, read
+     - in
+     - register port, sampled on the rising edge
+   * - read_data[15:0]
+     - out
+     - register read, valid one cycle after read
+   * - locked, cal_fail
+     - out
+     - status
+   * - regulator_en
+     - out
+     - regulator enable, asserted from the start of the sequence
+   * - band[3:0]
+     - out
+     - capacitor bank code, a higher code gives a lower frequency
+   * - icp[4:0]
+     - out
+     - pump current code, (15 + icp) units
+   * - trim[5:0]
+     - out
+     - balance trim on the arbiter's div input, a higher code delays div
+   * - preset, preset_low, preset_high
+     - out
+     - filter preset to vmid, to the low level and to the high level
+   * - window, count[9:0]
+     - out, in
+     - frequency counter window and count
+   * - early
+     - in
+     - sampler decision, high when div leads the delayed reference
+   * - vtune_low, vtune_high
+     - in
+     - window comparator flags
+   * - s[1:0], code[8:0]
+     - out
+     - swallow count and DTC code, written on the falling edge
+
+3. Registers
+============
+
+The register map is given below. Writes to the channel go to shadow
+registers and take effect, with a restart from band search, when CONTROL is
+written with the apply bit. A write to GAIN or BOW loads that start value
+into the LMS at once. Otherwise the LMS keeps its coefficients through a
+relock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 64
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - CONTROL
+     - read, write
+     - bit 0 enable, bit 1 apply (reads 0), bit 2 LMS hold, bit 3 trim hold
+   * - 1
+     - NINT
+     - read, write
+     - integer part, 28 or 29 (other values are ignored)
+   * - 2, 3
+     - FRAC_LOW, FRAC_HIGH
+     - read, write
+     - 20-bit fraction, bits 15:0 and 19:16
+   * - 4
+     - GAIN
+     - read, write
+     - LMS start gain in DTC codes per oscillator period, 7 fraction bits
+   * - 5
+     - BOW
+     - read, write
+     - LMS start bow in DTC codes, signed, 4 fraction bits
+   * - 6
+     - STATUS
+     - read
+     - bits 2:0 state, bit 3 locked, bit 4 cal_fail
+   * - 7 to 10
+     - BAND, ICP, TRIM, KVCO
+     - read
+     - chosen band, icp code, trim code, Kvco count
+   * - 11, 12
+     - GAIN_NOW, BOW_NOW
+     - read
+     - LMS coefficients in use
+
+4. Sequence
+===========
+
+The states and their lengths are listed below. The lengths are those of the
+sequencer testbench (Icarus, logic with a plant model in which the loop locks
+400 cycles after the modulator starts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 48 30
+
+   * - State
+     - Name
+     - Action
+     - Length
+   * - 0
+     - IDLE
+     - all off, until enable
+     -
+   * - 1
+     - START
+     - regulators on, vtune preset to vmid
+     - 125 cycles (1 us)
+   * - 2
+     - SEARCH
+     - band search, preset held, S held at 0
+     - 575 cycles (4.60 us)
+   * - 3
+     - KVCO
+     - counts at the low and high preset levels, icp set
+     - 858 cycles (6.86 us)
+   * - 4
+     - ACQUIRE
+     - modulator runs, lock on sign changes and two good counts
+     - at most 1000 cycles
+   * - 5
+     - CALIBRATE
+     - LMS and trim adapt, count and sign checks
+     - 256 cycles
+   * - 6
+     - LOCKED
+     - locked asserted, counter off
+     -
+
+A run of 64 equal sampler signs (from CALIBRATE on), a window flag, a count
+error in CALIBRATE, an acquisition time-out or a channel apply goes back to
+START. cal_fail is asserted when the gain, the bow or the trim reaches an end
+of its range while they adapt, and it is cleared when the sequence starts
+again.
+
+5. Verification
+===============
+
+The tests below run in Icarus through pytest, and Yosys synthesises the logic
+with read_slang in a further test. The logic bench of the sign-off
+configuration runs the reset test and prints unknown_outputs. The
+self-checking bench that closes the loops around the model is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Testbench
+     - Checks
+   * - synth_reset_tb
+     - every output bit known while reset is held, after its release and
+       through a second reset
+   * - synth_logic_tb
+     - state order and lengths, band, icp at five pairs of N and Kvco, sign
+       run, window flag, channel write, time-out, count errors, cal_fail
+       from a sampler offset, register reads
+   * - band_search_tb
+     - nearest band in 55 searches, band ends, either count reading at band
+       edges, clear during a search
+   * - lock_detect_tb
+     - lock at 16 sign changes a window and none at 14, slip at exactly 64
+       equal signs, window flags
+   * - dtc_lms_tb
+     - gain and bow to within 0.25 codes, coefficient ends, hold, and no
+       convergence with decisions paired one edge off
+   * - dsm_tb
+     - S, residue and code against a reference every step, shaped rounding
+       error, bow

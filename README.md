@@ -144,9 +144,9 @@ use NumPy, SciPy, Matplotlib and pytest (requirements.txt).
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and synth.sp, which joins them |
 | benches/ | ngspice decks and Python command benches |
-| rtl/ | SystemVerilog of the modulator and its testbenches |
-| assay/ | ngspice runner, measurement code and the co-simulation helper |
+| rtl/ | SystemVerilog of the logic (sequencer, band search, lock detection, registers, modulator, LMS, trim) and its testbenches |
+| assay/ | ngspice runner, measurement code, the co-simulation helper and the Icarus runner of the logic |
 | tests/ | pytest tests of the measurement code, the logic and the runner |
 | tools/ | plots and the loop's hand calculation |
-| doc/ | the design review table, design notes and plots |
+| doc/ | the design review table, design notes, the logic's datasheet and plots |
 | signoff/ | sign-off configuration, locked limits and the pending list |

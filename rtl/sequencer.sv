@@ -55,7 +55,6 @@ module sequencer
     logic        count_good;
     logic        count_passed;
     logic        count_error;
-    logic        counting;
     logic        lost;
     logic        railed_early;
 
@@ -64,15 +63,29 @@ module sequencer
     assign count_length = 9'(BAND_FINE_WINDOW);
 
     assign clear         = state == IDLE || state == START;
-    assign regulator_en  = state != IDLE;
-    assign preset        = state == START || state == SEARCH;
     assign preset_ready  = preset_time == 9'(PRESET_SETTLE);
     assign modulator_run = state == ACQUIRE || state == CALIBRATE || state == LOCKED;
     assign adapt         = state == CALIBRATE || state == LOCKED;
-    assign locked        = state == LOCKED;
-    assign counting      = state == ACQUIRE || state == CALIBRATE;
     assign lost          = lock_enable && (slipped || railed);
     assign railed_early  = lock_enable && railed;
+
+    // ------------------------------------------------------------------------
+    // outputs to the analog blocks and the pins
+    // ------------------------------------------------------------------------
+
+    // These leave the logic, so they come from flip-flops: a decode of the
+    // state could glitch as several state bits change, and a glitch on the
+    // preset would kick vtune.
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n) begin
+            regulator_en <= 1'b0;
+            preset       <= 1'b0;
+            locked       <= 1'b0;
+        end else begin
+            regulator_en <= state != IDLE;
+            preset       <= state == START || state == SEARCH;
+            locked       <= state == LOCKED;
+        end
 
     // ------------------------------------------------------------------------
     // preset time

@@ -220,6 +220,10 @@ module synth_logic_tb;
         set_channel(ratio);
         wait_state(6, 6000, {name, ": lock"});
 
+        // the pins follow the state one cycle later
+        @(posedge clk_ref);
+        #1;
+
         check(entered[1] >= 0 && entered[2] > entered[1] && entered[3] > entered[2]
               && entered[4] > entered[3] && entered[5] > entered[4] && entered[6] > entered[5],
               $sformatf("%s: states in order, entered at %0d %0d %0d %0d %0d %0d", name,
@@ -310,7 +314,8 @@ module synth_logic_tb;
         // channel write of +20 MHz while locked
         // ------------------------------------------------------------------
         set_channel(29.05 + 0.16);
-        check(dut.state == 3'd1 && !locked, "channel apply restarts");
+        @(posedge clk_ref);
+        #1 check(dut.state == 3'd1 && !locked, "channel apply restarts");
         wait_state(6, 6000, "lock at the new channel");
         check(band == 4'(nearest_band(channel_mhz)), $sformatf("new channel band %0d", band));
 

@@ -56,7 +56,7 @@ module dtc_lms_tb;
     int  latency;
     logic decisions [8];
 
-    function automatic real lead(int unsigned r);
+    function automatic real advance(int unsigned r);
         real x;
         x = real'(r) / 4096.0;
         return (true_gain - real'(gain) / 128.0) * (x - 0.5)
@@ -68,7 +68,7 @@ module dtc_lms_tb;
 
     always @(posedge clk_ref) begin
         for (int k = 7; k > 0; k--) decisions[k] <= decisions[k-1];
-        decisions[0] <= lead(code_residue) > 0.0;
+        decisions[0] <= advance(code_residue) > 0.0;
     end
 
     assign early = decisions[latency - 1];

@@ -242,6 +242,8 @@ def test_cosim_matches_reference_and_pins(tmp_path):
     k = np.arange(1, len(s))
     drift = regs["gain"] / 128 * (np.cumsum(s)[:-1] - k * regs["frac"] / 2 ** 20)
     assert np.ptp(drift - (code[1:] - regs["offset"])) < 2.2
+    exact = regs["gain"] * (log["residue"][2:-1] >> 8) / 2 ** 19
+    assert np.all(np.abs(np.cumsum((regs["offset"] - code[1:]) - exact)) <= 0.5)
 
     # read every buffered output 4 ns after the edge that wrote it
     columns = spice.wrdata(tmp_path / "outputs.dat", len(cosim.OUTPUTS))

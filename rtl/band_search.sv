@@ -28,8 +28,10 @@ module band_search
     // ------------------------------------------------------------------------
 
     // A fine window counts N x BAND_FINE_WINDOW / COUNT_PRESCALER, here kept
-    // with four fraction bits, so every comparison is of counts times 16.
-    localparam int TARGET_BITS = COUNT_BITS + 5;
+    // with four fraction bits, so every comparison is of fine counts times 16.
+    localparam int FINE_SHIFT   = $clog2(BAND_FINE_WINDOW / COUNT_PRESCALER) + 4;
+    localparam int COARSE_SHIFT = $clog2(BAND_FINE_WINDOW / BAND_COARSE_WINDOW) + 4;
+    localparam int TARGET_BITS  = COUNT_BITS + COARSE_SHIFT;
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
 
@@ -45,10 +47,9 @@ module band_search
     logic                   coarse;
     logic                   fast;
 
-    // N x 512 is N x 128 / 4 counts with four fraction bits
-    assign target   = TARGET_BITS'({nint, frac} >> (FRACTION_BITS - 9));
+    assign target   = TARGET_BITS'({nint, frac} >> (FRACTION_BITS - FINE_SHIFT));
     assign coarse   = step < 3'(BAND_COARSE_STEPS);
-    assign measured = coarse ? {count_result, 5'b0} : {1'b0, count_result, 4'b0};
+    assign measured = TARGET_BITS'(count_result) << (coarse ? COARSE_SHIFT : 4);
     assign fast     = measured > target;
     assign error    = fast ? measured - target : target - measured;
     assign decided  = fast ? band : band & ~(BAND_BITS'(1) << (2'd3 - step[1:0]));

@@ -40,6 +40,9 @@ plots:
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle -o doc/img/lock_transient.png \
 	  --run "schematic, tt, signoff sim loop"
+	$(SIGNOFF) sim signoff/pll.toml vco_noise --corner tt
+	$(PYTHON) tools/plot_noise.py build/signoff/pll.sim.vco_noise/spec/vco_noise/tt/phase_noise.csv \
+	  --band 0 --run "schematic, tt, signoff sim vco_noise" --out doc/img/phase_noise.png
 
 # planted one-cycle slip of the DTC code: the loop bench at typical on a
 # patched copy, whose N 28.5 check must fail

@@ -388,6 +388,44 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Oscillator phase noise
+--------------------------
+
+**Kick shifts read against a fitted drift.** The first kick run fitted the
+tank's zero crossings as a cubic drift with one step per kick. The gates and
+the varactor's common node settle over tens of ns, so the period moved by
+0.2 ps over the 88 ns run. The fit left 370 fs rms against kick shifts of 50
+to 300 fs, and a kick of twice the charge read -1.9 times the shift of a
+single one. Each kicked run is now paired with the same run unkicked, and a
+kick's shift is the change of their crossing offset, which settles to within
+a few fs two cycles after the kick.
+
+**Kick on a crossing.** A kick placed at a zero crossing moved that crossing
+by 160 fs and spoilt the level read before the kick. Crossings less than
+0.05 of a period before a kick are left out.
+
+**Kicks placed from a short run.** Kick times taken from the 11 ns run's
+period left gaps of up to 0.11 of a cycle between kick phases over the long
+run, and a kick of twice the charge read 1.18 to 1.41 times its expected
+shift, because the single kicks it was compared with sat at other phases. The kicks are now
+placed on the crossings of the unkicked run itself, and each linearity kick
+repeats the phase of a single kick.
+
+**Bias resistors set the phase noise.** The estimate is -102.0 dBc/Hz at
+1 MHz in band 0 at tt (-101.1 at slow, -103.3 at fast), against the
+-114 dBc/Hz of the plan's jitter budget. About 58 % comes from the vcobias divider, whose 34 k source and
+2 pF put a pole at 2.3 MHz, so its thermal noise reaches the gates at 1 MHz
+and pushes the frequency by about -714 MHz/V. The 20 k gate resistors add
+20 %, and the 40 k resistor of the varactor's common node adds 19 % through
+a Kvco of -191 MHz/V. The pair and the coil alone give about -116 dBc/Hz.
+Every bias resistor on the gates and on the varactor must have its pole with
+the node's capacitance well below 1 MHz (a larger resistor or more
+capacitance), or a much lower impedance. This belongs to the oscillator's
+retune, and row oscillator_pn stays open until then. The 1/f3 corner (0.5 to 1.3 kHz
+over the corners) is met by a wide margin, partly because this white floor
+is high. The tank-node sources alone have their corner at 3 to 26 kHz, since
+the ISF's mean is under 2.5 % of its rms value at both nodes.
+
 2. Recorded runs of make targets
 ================================
 

@@ -62,8 +62,10 @@ def main():
     white = sum(w for _, w, _ in sources.values())
     flicker = sum(f for _, _, f in sources.values())
     corner = isf.corner(offset, white, flicker)
+    # a corner below the offsets simulated is carried on as 1/f
+    note = "" if corner >= offset[0] else ", extrapolated"
     axes.axvline(corner, color="0.5", linewidth=0.6, linestyle="--")
-    axes.annotate("1/f3 corner %.0f kHz" % (corner / 1e3), (corner, axes.get_ylim()[1]),
+    axes.annotate("1/f3 corner %.2g kHz%s" % (corner / 1e3, note), (corner, axes.get_ylim()[1]),
                   fontsize=6, xytext=(3, -10), textcoords="offset points")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

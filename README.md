@@ -41,7 +41,8 @@ Every figure below is from the schematic; no block is drawn or extracted yet.
 Unless the Run column says otherwise, it comes from the whole sign-off run
 (`.ci/run`) of commit 282b831 on a clean clone on 2026-12-21, with the
 typical-corner value and the worst over the corners that the row is judged
-at. Random jitter and phase noise are not estimated yet. The pending list
+at. Random jitter is not estimated yet. The oscillator's phase noise is an
+estimate from the simulated ISF and device noise on the schematic. The pending list
 (signoff/pending) says which rows are not met or not built.
 
 | Figure | At tt | Worst (where) | Limit | Bench (run) |
@@ -53,6 +54,8 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | Least overlap between the window thresholds | 14.2 MHz (-40 C) | 2.45 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
 | Drain peak of the core pair | 0.86 V | 0.94 V (fast) | at most 1.32 V | vco (CI) |
 | Kvco over the bands | -120 to -182 MHz/V | | | vco (CI) |
+| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -102.0 dBc/Hz (band 0) | -101.1 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (`signoff sim` at each corner, runs of 689240c) |
+| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.67 kHz (band 15) | 1.28 kHz (fast, band 0) | at most 300 kHz (stretch 150 kHz) | vco_noise (`signoff sim` at each corner, runs of 689240c) |
 | Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
 | Divider margin above the oscillator's top | 37.5 % | 12.5 % (slow) | at least 10 % | divider (CI) |
 | DTC largest step | | 2.40 ps (slow) | at most 3 ps | dtc (CI) |
@@ -94,6 +97,8 @@ ten-cycle runs are made at tt alone so far (signoff/pending, row lock).
 ![Settling run at tt](doc/img/lock_transient.png)
 
 ![Tuning curves at tt](doc/img/tuning_curves.png)
+
+![Oscillator phase noise by source, band 0 at tt](doc/img/phase_noise.png)
 
 ### Time of the whole CI run
 

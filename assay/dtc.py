@@ -14,6 +14,7 @@ CODES = 2 ** BITS
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
+CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
 
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -89,9 +90,10 @@ def deck(corner, codes, tmax_ps=1000.0, reltol=1e-3, trtol=0.01, vntol=1e-6):
              "Xpfd q qn ref_d qn vaux vaux 0 sg13g2_dfrbp_1",
              "Xsampler early ref_d vaux vaux 0 sg13g2_nand2_1",
              "",
-             "* code bits through kit buffers"]
+             "* code bits, 1 kohm logic drivers into kit buffers"]
     for bit in range(BITS):
-        lines += ["Vbit%d bit%d 0 pwl(%s)" % (bit, bit, code_waveform(codes, bit, vdd)),
+        lines += ["Vbit%d drive%d 0 pwl(%s)" % (bit, bit, code_waveform(codes, bit, vdd)),
+                  "Rbit%d drive%d bit%d 1k" % (bit, bit, bit),
                   "Xbit%d code%d bit%d vaux 0 sg13g2_buf_2" % (bit, bit, bit)]
     lines += ["",
               ".control",
@@ -178,6 +180,38 @@ def delays(time, ref, out, level, cycles):
     return result
 
 
+def edge_file(path, level, cycles):
+    """Delays (s) of CYCLES cycles in a wrdata file of v(ref_in) and v(ref_d).
+
+    Also returns the largest time step across an output crossing. The
+    warm-up cycle starts from the operating point and may glitch, so the
+    file is read from half a nanosecond before the first measured edge.
+    """
+    try:
+        time, ref, out = spice.wrdata(path, 2)
+    except ValueError as error:
+        raise DtcError("%s: unreadable edge file (%s)" % (path, error))
+    keep = time >= (rise_time_ns(1) - 0.5) * 1e-9
+    time, ref, out = time[keep], ref[keep], out[keep]
+    result = delays(time, ref, out, level, cycles)
+
+    out_edges = crossings(time, out, level)
+    index = np.searchsorted(time, out_edges)
+    return result, float(np.max(time[index] - time[index - 1]))
+
+
+def predecessor_change(table_ps, codes, check_ps):
+    """Largest change of CODES' delays from the table to a rerun in another order."""
+    table_ps = np.asarray(table_ps, dtype=float)
+    check_ps = np.asarray(check_ps, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if table_ps.shape != (CODES,) or check_ps.shape != codes.shape or codes.size == 0:
+        raise DtcError("need a full table and one rerun delay a code")
+    if not (np.all(np.isfinite(table_ps)) and np.all(np.isfinite(check_ps))):
+        raise DtcError("delays hold nan or inf")
+    return float(np.max(np.abs(check_ps - table_ps[codes])))
+
+
 def fit_residual(delays_ps, order):
     """Largest deviation from a least-squares polynomial of ORDER over code."""
     codes = np.arange(len(delays_ps))
@@ -208,44 +242,48 @@ def figures(delays_ps):
 # simulation
 # -----------------------------------------------------------------------------
 
-def sweep(corner, folder, codes, name="sweep", **options):
-    """Run the code sweep; return delays (ps, one per code), power and time steps."""
+def sweep(corner, folder, codes, name="sweep", cpu=None, **options):
+    """Run the code sweep; return delays (ps, one per code), power and time steps.
+
+    The run's CPU seconds are appended to CPU when a list is given.
+    """
     folder = Path(folder)
-    log = spice.run(deck(corner, codes, **options), folder, name, timeout=3300)
-    time, ref, out = spice.wrdata(folder / "edges.txt", 2)
-
-    # the warm-up cycle starts from the operating point and may glitch
-    keep = time >= (rise_time_ns(1) - 0.5) * 1e-9
-    time, ref, out = time[keep], ref[keep], out[keep]
-    table = delays(time, ref, out, corner["vdd"] / 2, len(codes)) * 1e12
+    log = spice.run(deck(corner, codes, **options), folder, name, timeout=3300, cpu=cpu)
+    table, step = edge_file(folder / "edges.txt", corner["vdd"] / 2, len(codes))
     power_mw = -spice.measured(log, "idut") * corner["vdd"] * 1e3
-
-    # largest time step across each output crossing
-    out_edges = crossings(time, out, corner["vdd"] / 2)
-    index = np.searchsorted(time, out_edges)
-    step_ps = float(np.max(time[index] - time[index - 1])) * 1e12
-    return table, power_mw, step_ps
+    return table * 1e12, power_mw, step * 1e12
 
 
-def resolution(corner, folder, table, codes=(254, 255, 256)):
+def resolution(corner, folder, table, codes=(254, 255, 256), cpu=None):
     """Largest change of the delays of CODES when rerun with a 1 ps step cap.
 
     The rerun follows the same code order as the sweep, so only the time
     step and the tolerances differ.
     """
-    fine, _, _ = sweep(corner, folder, codes, name="fine", tmax_ps=1.0, reltol=1e-6,
-                       trtol=0.5, vntol=1e-7)
+    fine, _, _ = sweep(corner, folder, codes, name="fine", cpu=cpu, tmax_ps=1.0,
+                       reltol=1e-6, trtol=0.5, vntol=1e-7)
     return float(np.max(np.abs(fine - np.asarray(table)[list(codes)])))
 
 
-def characterise(corner, folder):
+def predecessors(corner, folder, table, codes=CHECK_CODES, cpu=None):
+    """Largest change of the delays of CODES when each follows another code.
+
+    In the sweep every code follows the one below it. Here the ends and the
+    major carries follow a code far from them (mostly their complement), at
+    the sweep's own settings, so any memory of the previous code shows.
+    """
+    check, _, _ = sweep(corner, folder, codes, name="order", cpu=cpu)
+    return predecessor_change(table, codes, check)
+
+
+def characterise(corner, folder, cpu=None):
     """Every code at CORNER (a dict from assay.spice.corner()).
 
     Returns step_ps (mean step), delay0_ps, range_ps, bow_ps and delays
     (ps, index = code), plus step_max_ps, inl_ps, power_mw and
     edge_step_ps (largest time step across an output crossing).
     """
-    table, power_mw, edge_step_ps = sweep(corner, folder, range(CODES))
+    table, power_mw, edge_step_ps = sweep(corner, folder, range(CODES), cpu=cpu)
     result = figures(table)
     result.update(delays=table, power_mw=power_mw, edge_step_ps=edge_step_ps)
     return result

@@ -17,7 +17,8 @@ RESOLUTION_PS = 0.05
 
 def main():
     corner = spice.corner()
-    result = dtc.characterise(corner, corner["dir"] / "sweep")
+    cpu = {"sweep": [], "order": [], "fine": []}
+    result = dtc.characterise(corner, corner["dir"] / "sweep", cpu=cpu["sweep"])
     np.savetxt(corner["dir"] / "delays_ps.txt", result["delays"], fmt="%.4f",
                header="delay from ref_in to ref_d in ps, one line a code from 0")
 
@@ -25,11 +26,24 @@ def main():
                  "delay0_ps", "power_mw"):
         spice.figure(name, result[name])
 
+    # each code must not remember the one before it
+    change_ps = dtc.predecessors(corner, corner["dir"] / "order", result["delays"],
+                                 cpu=cpu["order"])
+    print("# same code after another predecessor: largest change %.4f ps (%.1f %% of a mean step)"
+          % (change_ps, 100 * change_ps / result["step_ps"]))
+    spice.figure("predecessor_ps", change_ps)
+
     # the figures are only as good as the time step across the edges
-    error_ps = dtc.resolution(corner, corner["dir"] / "fine", result["delays"])
+    error_ps = dtc.resolution(corner, corner["dir"] / "fine", result["delays"],
+                              cpu=cpu["fine"])
     print("# largest time step across an output edge: %.3f ps" % result["edge_step_ps"])
-    print("# delay change with a 1 ps step cap: %.4f ps" % error_ps)
+    print("# delay change with a 1 ps step cap, codes 254 to 256: %.4f ps" % error_ps)
     spice.figure("resolution_ps", error_ps)
+    print("# cpu: sweep %.0f s, reordered codes %.0f s, 1 ps step cap %.0f s"
+          % tuple(sum(cpu[part]) for part in ("sweep", "order", "fine")))
+
+    if change_ps > RESOLUTION_PS:
+        raise dtc.DtcError("delays depend on the previous code by %.3f ps" % change_ps)
     if error_ps > RESOLUTION_PS:
         raise spice.SimError("time step too coarse: delays move %.3f ps" % error_ps)
 

@@ -124,6 +124,122 @@ def test_repeated_sample_fails():
         dtc.crossings(time, np.array([0.0, 0.4, 0.8, 1.2]), 0.6)
 
 
+def edge_trace(codes, lag_ps, rise_ps=30.0):
+    """Reference edges of a sweep of CODES after its warm-up cycle, and
+    output edges LAG_PS(code) after them."""
+    cycles = len(codes) + 1
+    time = np.arange(0, (dtc.rise_time_ns(cycles) + 1.0) * 1e-9, 2e-12) + 0.7e-12
+    starts = np.array([dtc.rise_time_ns(cycle) for cycle in range(cycles)]) * 1e-9
+    lags = np.array([lag_ps(codes[0])] + [lag_ps(code) for code in codes]) * 1e-12
+    ref = square(time, starts, 4e-9, dtc.EDGE_PS * 1e-12)
+    out = square(time, starts + lags, 4e-9, rise_ps * 1e-12)
+    return time, ref, out
+
+
+def write_edges(path, time, first, second):
+    np.savetxt(path, np.column_stack([time, first, time, second]), fmt="%.12e")
+    return path
+
+
+def linear_lag(code):
+    return 400.0 + 1.2 * code
+
+
+def test_edge_file_gives_the_known_step(tmp_path):
+    codes = [255, 256, 0, 511]
+    path = write_edges(tmp_path / "edges.txt", *edge_trace(codes, linear_lag))
+    result, step = dtc.edge_file(path, 0.6, len(codes))
+    offset_ps = 15.0 - dtc.EDGE_PS / 2
+    assert result * 1e12 == pytest.approx([linear_lag(code) + offset_ps for code in codes],
+                                          abs=1e-3)
+    assert (result[1] - result[0]) * 1e12 == pytest.approx(1.2, abs=1e-3)
+    assert (result[3] - result[2]) * 1e12 == pytest.approx(1.2 * 511, abs=1e-3)
+    assert step == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_edge_file_drops_the_warm_up_cycle(tmp_path):
+    codes = [3, 4]
+    time, ref, out = edge_trace(codes, linear_lag)
+    out[(time > 0.2e-9) & (time < 0.4e-9)] = 1.2
+    path = write_edges(tmp_path / "edges.txt", time, ref, out)
+    result, _ = dtc.edge_file(path, 0.6, 2)
+    assert (result[1] - result[0]) * 1e12 == pytest.approx(1.2, abs=1e-3)
+
+
+def test_edge_file_with_swapped_columns_fails(tmp_path):
+    time, ref, out = edge_trace([10, 11, 12], linear_lag)
+    path = write_edges(tmp_path / "edges.txt", time, out, ref)
+    with pytest.raises(dtc.DtcError):
+        dtc.edge_file(path, 0.6, 3)
+
+
+def test_garbled_edge_file_fails(tmp_path):
+    time, ref, out = edge_trace([10, 11], linear_lag)
+    path = write_edges(tmp_path / "edges.txt", time, ref, out)
+    lines = path.read_text().splitlines()
+
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(dtc.DtcError):
+        dtc.edge_file(path, 0.6, 2)
+
+    lines = write_edges(path, time, ref, out).read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((dtc.DtcError, spice.SimError)):
+        dtc.edge_file(path, 0.6, 2)
+
+    with pytest.raises(spice.SimError):
+        dtc.edge_file(tmp_path / "none.txt", 0.6, 2)
+
+
+def test_edge_file_cut_short_fails(tmp_path):
+    time, ref, out = edge_trace([10, 11, 12], linear_lag)
+    keep = time < (dtc.rise_time_ns(3) + 0.2) * 1e-9
+    path = write_edges(tmp_path / "edges.txt", time[keep], ref[keep], out[keep])
+    with pytest.raises(dtc.DtcError):
+        dtc.edge_file(path, 0.6, 3)
+
+
+def test_predecessor_change_picks_the_worst_either_way():
+    table = linear_table()
+    codes = [511, 0, 256]
+    check = table[codes] + np.array([0.03, -0.05, 0.0])
+    assert dtc.predecessor_change(table, codes, check) == pytest.approx(0.05)
+    check = table[codes] + np.array([-0.05, 0.03, 0.0])
+    assert dtc.predecessor_change(table, codes, check) == pytest.approx(0.05)
+    assert dtc.predecessor_change(table, codes, table[codes]) == 0.0
+
+
+def test_predecessor_change_of_a_traced_rerun(tmp_path):
+    codes = list(dtc.CHECK_CODES)
+    memory = {0: 0.2}
+    path = write_edges(tmp_path / "edges.txt",
+                       *edge_trace(codes, lambda code: linear_lag(code) + memory.get(code, 0.0)))
+    check, _ = dtc.edge_file(path, 0.6, len(codes))
+    table = linear_lag(np.arange(dtc.CODES)) + 15.0 - dtc.EDGE_PS / 2
+    assert dtc.predecessor_change(table, codes, check * 1e12) == pytest.approx(0.2, abs=2e-3)
+
+
+def test_predecessor_change_of_bad_input_fails():
+    table = linear_table()
+    with pytest.raises(dtc.DtcError):
+        dtc.predecessor_change(table[:-1], [0], [400.0])
+    with pytest.raises(dtc.DtcError):
+        dtc.predecessor_change(table, [0, 1], [400.0])
+    with pytest.raises(dtc.DtcError):
+        dtc.predecessor_change(table, [0], [np.nan])
+    with pytest.raises(dtc.DtcError):
+        dtc.predecessor_change(table, [], [])
+
+
+def test_check_order_moves_every_code_off_its_sweep_predecessor():
+    codes = list(dtc.CHECK_CODES)
+    before = [codes[0]] + codes[:-1]
+    assert all(previous != code - 1 for previous, code in zip(before, codes))
+    assert {0, 255, 256, 511} <= set(codes)
+
+
 def test_case_file_through_the_reader():
     time, ref, out = spice.wrdata(CASES / "dtc_edges.txt", 2)
     result = dtc.delays(time, ref, out, 0.6, 3) * 1e12
@@ -215,6 +331,9 @@ def test_deck_holds_cells_loads_and_codes(tmp_path):
     assert "sg13g2_dfrbp_1" in text and "sg13g2_nand2_1" in text
     assert text.count("sg13g2_buf_2") == dtc.BITS + 1
     assert "sg13g2_stdcell.spice" in text
+    assert "Vbit3 drive3 0 pwl(" in text
+    assert "Rbit3 drive3 bit3 1k" in text
+    assert "Xbit3 code3 bit3 vaux 0 sg13g2_buf_2" in text
 
 
 def test_deck_takes_the_fine_settings(tmp_path):

@@ -15,6 +15,7 @@ PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
 CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
+FINE_BLOCKS = ((0, 2), (254, 256))
 
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -254,15 +255,36 @@ def sweep(corner, folder, codes, name="sweep", cpu=None, **options):
     return table * 1e12, power_mw, step * 1e12
 
 
-def resolution(corner, folder, table, codes=(254, 255, 256), cpu=None):
-    """Largest change of the delays of CODES when rerun with a 1 ps step cap.
+def fine_order(blocks):
+    """Codes of the fine rerun, and a mask of those compared with the sweep.
 
-    The rerun follows the same code order as the sweep, so only the time
-    step and the tolerances differ.
+    Each block (first, last) is entered from the code below it, as in the
+    sweep, and that lead-in code is not compared. Code 0 needs none, since
+    the warm-up cycle holds it in both runs.
     """
+    codes, compared = [], []
+    for first, last in blocks:
+        if not 0 <= first <= last < CODES:
+            raise DtcError("bad block of codes %d to %d" % (first, last))
+        if first > 0:
+            codes.append(first - 1)
+            compared.append(False)
+        codes += range(first, last + 1)
+        compared += [True] * (last - first + 1)
+    return codes, np.array(compared)
+
+
+def resolution(corner, folder, table, blocks=FINE_BLOCKS, cpu=None):
+    """Largest change of the delays of BLOCKS when rerun with a 1 ps step cap.
+
+    Only the time step and the tolerances differ from the sweep, since every
+    compared code follows the same code as there.
+    """
+    codes, compared = fine_order(blocks)
     fine, _, _ = sweep(corner, folder, codes, name="fine", cpu=cpu, tmax_ps=1.0,
                        reltol=1e-6, trtol=0.5, vntol=1e-7)
-    return float(np.max(np.abs(fine - np.asarray(table)[list(codes)])))
+    codes = np.array(codes)[compared]
+    return float(np.max(np.abs(fine[compared] - np.asarray(table)[codes])))
 
 
 def predecessors(corner, folder, table, codes=CHECK_CODES, cpu=None):

@@ -37,7 +37,8 @@ def main():
     error_ps = dtc.resolution(corner, corner["dir"] / "fine", result["delays"],
                               cpu=cpu["fine"])
     print("# largest time step across an output edge: %.3f ps" % result["edge_step_ps"])
-    print("# delay change with a 1 ps step cap, codes 254 to 256: %.4f ps" % error_ps)
+    print("# delay change with a 1 ps step cap, codes %s: %.4f ps"
+          % (" and ".join("%d to %d" % block for block in dtc.FINE_BLOCKS), error_ps))
     spice.figure("resolution_ps", error_ps)
     print("# cpu: sweep %.0f s, reordered codes %.0f s, 1 ps step cap %.0f s"
           % tuple(sum(cpu[part]) for part in ("sweep", "order", "fine")))

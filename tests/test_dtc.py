@@ -240,6 +240,21 @@ def test_check_order_moves_every_code_off_its_sweep_predecessor():
     assert {0, 255, 256, 511} <= set(codes)
 
 
+def test_fine_blocks_follow_the_sweep_order():
+    codes, compared = dtc.fine_order([(0, 2), (254, 256)])
+    assert codes == [0, 1, 2, 253, 254, 255, 256]
+    assert list(compared) == [True, True, True, False, True, True, True]
+    codes, compared = dtc.fine_order([(510, 511)])
+    assert codes == [509, 510, 511] and list(compared) == [False, True, True]
+
+
+def test_bad_fine_blocks_fail():
+    with pytest.raises(dtc.DtcError):
+        dtc.fine_order([(3, 2)])
+    with pytest.raises(dtc.DtcError):
+        dtc.fine_order([(510, 512)])
+
+
 def test_case_file_through_the_reader():
     time, ref, out = spice.wrdata(CASES / "dtc_edges.txt", 2)
     result = dtc.delays(time, ref, out, 0.6, 3) * 1e12

@@ -388,6 +388,35 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 DTC sweep time
+------------------
+
+The notes below come from runs of the dtc bench's sweep deck on 29 codes at
+tt (schematic), with the code list 0 to 15, 511, 0, 256, 255, 254, 257, 127,
+128, 383, 384, 511, 510 and 0, compared with the same deck at the bench's
+settings.
+
+**Looser truncation limits read erratic delays.** With reltol x trtol at
+1e-4, ten times the sweep's, the delays moved by up to 0.14 ps, and at 1e-3
+by up to 1.3 ps, jumping by 1 ps between neighbouring codes. The product
+decides, since reltol 1e-4 with trtol 0.1 stayed within 0.011 ps of the
+sweep. Gear at 1e-3 gave smooth errors over codes 0 to 15 but read codes 510
+and 511 1.0 to 1.3 ps early, and trap with xmu 0.45 put every delay about
+0.5 ps early. The sweep keeps trap at 1e-5. A limit of 1e-4 would take 0.55
+of its time, and 1e-3 would take 0.28.
+
+**Sweep time not cut.** The sweep was one transient already, so nothing was
+saved by joining runs. A reference cycle takes about 620 accepted time points
+at any code (300 across the measured rising edge, 120 at the falling edge and
+the code change, 200 through the pull-up and the plate reset), with about
+four Newton iterations a point and a quarter of the points rejected. An
+iteration costs 1.7 ms, 88 % of it in loading the 142 kit transistors, and
+the loads and code buffers are 78 of them, so a code costs about 4.4 CPU-s
+at tt. A 1 ps step cap costs about 31 CPU-s a cycle, and a resolution check
+over every code would need a second sweep at a tighter limit, which is not
+made. The series resistor in the kit's MIM capacitor model costs nothing
+measurable, since plain capacitors in its place ran as fast.
+
 2. Recorded runs of make targets
 ================================
 

@@ -14,6 +14,9 @@ CODES = 2 ** BITS
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
+
+# Far predecessors moved a code by at most 0.014 ps at tt, 0.012 ps at fast
+# and 0.099 ps at slow (code 1 after 510) in schematic runs of these decks.
 CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
 FINE_BLOCKS = ((0, 2), (254, 256))
 

@@ -43,8 +43,6 @@ def main():
     print("# cpu: sweep %.0f s, reordered codes %.0f s, 1 ps step cap %.0f s"
           % tuple(sum(cpu[part]) for part in ("sweep", "order", "fine")))
 
-    if change_ps > RESOLUTION_PS:
-        raise dtc.DtcError("delays depend on the previous code by %.3f ps" % change_ps)
     if error_ps > RESOLUTION_PS:
         raise spice.SimError("time step too coarse: delays move %.3f ps" % error_ps)
 

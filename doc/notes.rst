@@ -388,11 +388,11 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
-1.9 DTC sweep time
-------------------
+1.9 DTC sweep
+-------------
 
-The notes below come from runs of the dtc bench's sweep deck on 29 codes at
-tt (schematic), with the code list 0 to 15, 511, 0, 256, 255, 254, 257, 127,
+The first two notes come from runs of the dtc bench's sweep deck on 29 codes
+at tt (schematic), with the code list 0 to 15, 511, 0, 256, 255, 254, 257, 127,
 128, 383, 384, 511, 510 and 0, compared with the same deck at the bench's
 settings.
 
@@ -416,6 +416,14 @@ at tt. A 1 ps step cap costs about 31 CPU-s a cycle, and a resolution check
 over every code would need a second sweep at a tighter limit, which is not
 made. The series resistor in the kit's MIM capacitor model costs nothing
 measurable, since plain capacitors in its place ran as fast.
+
+**Low codes remember a high predecessor at slow.** In the dtc bench at slow
+(schematic, this version), code 1 read 0.099 ps later after code 510 than
+after code 0, and code 0 read 0.058 ps earlier after code 511 than after the
+warm-up at code 0. Reruns of those pairs with a 1 ps step cap gave 0.105 and
+0.060 ps, so the effect is in the circuit, not in the time step. At fast no
+code moved by more than 0.012 ps. The cause has not been found yet, and the
+row dtc_memory stays open at slow.
 
 2. Recorded runs of make targets
 ================================

@@ -422,8 +422,12 @@ measurable, since plain capacitors in its place ran as fast.
 after code 0, and code 0 read 0.058 ps earlier after code 511 than after the
 warm-up at code 0. Reruns of those pairs with a 1 ps step cap gave 0.105 and
 0.060 ps, so the effect is in the circuit, not in the time step. At fast no
-code moved by more than 0.012 ps. The cause has not been found yet, and the
-row dtc_memory stays open at slow.
+code moved by more than 0.012 ps. At slow the shift of code 1 grows with the
+predecessor's switched capacitance: 0.006 ps after 256, 0.068 ps after 448,
+0.089 ps after 496 and 0.099 ps after 510, at the sweep's settings. This
+points at a large bank's ramp still above ground when the pull-up starts,
+which would leave the next code's floating plates higher, but that has not
+been checked, and the row dtc_memory stays open at slow.
 
 2. Recorded runs of make targets
 ================================

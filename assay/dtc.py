@@ -15,6 +15,11 @@ PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
 
+# Far predecessors moved a code by at most 0.014 ps at tt, 0.012 ps at fast
+# and 0.099 ps at slow (code 1 after 510) in schematic runs of these decks.
+CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
+FINE_BLOCKS = ((0, 2), (254, 256))
+
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -89,9 +94,10 @@ def deck(corner, codes, tmax_ps=1000.0, reltol=1e-3, trtol=0.01, vntol=1e-6):
              "Xpfd q qn ref_d qn vaux vaux 0 sg13g2_dfrbp_1",
              "Xsampler early ref_d vaux vaux 0 sg13g2_nand2_1",
              "",
-             "* code bits through kit buffers"]
+             "* code bits, 1 kohm logic drivers into kit buffers"]
     for bit in range(BITS):
-        lines += ["Vbit%d bit%d 0 pwl(%s)" % (bit, bit, code_waveform(codes, bit, vdd)),
+        lines += ["Vbit%d drive%d 0 pwl(%s)" % (bit, bit, code_waveform(codes, bit, vdd)),
+                  "Rbit%d drive%d bit%d 1k" % (bit, bit, bit),
                   "Xbit%d code%d bit%d vaux 0 sg13g2_buf_2" % (bit, bit, bit)]
     lines += ["",
               ".control",
@@ -178,6 +184,38 @@ def delays(time, ref, out, level, cycles):
     return result
 
 
+def edge_file(path, level, cycles):
+    """Delays (s) of CYCLES cycles in a wrdata file of v(ref_in) and v(ref_d).
+
+    Also returns the largest time step across an output crossing. The
+    warm-up cycle starts from the operating point and may glitch, so the
+    file is read from half a nanosecond before the first measured edge.
+    """
+    try:
+        time, ref, out = spice.wrdata(path, 2)
+    except ValueError as error:
+        raise DtcError("%s: unreadable edge file (%s)" % (path, error))
+    keep = time >= (rise_time_ns(1) - 0.5) * 1e-9
+    time, ref, out = time[keep], ref[keep], out[keep]
+    result = delays(time, ref, out, level, cycles)
+
+    out_edges = crossings(time, out, level)
+    index = np.searchsorted(time, out_edges)
+    return result, float(np.max(time[index] - time[index - 1]))
+
+
+def predecessor_change(table_ps, codes, check_ps):
+    """Largest change of CODES' delays from the table to a rerun in another order."""
+    table_ps = np.asarray(table_ps, dtype=float)
+    check_ps = np.asarray(check_ps, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if table_ps.shape != (CODES,) or check_ps.shape != codes.shape or codes.size == 0:
+        raise DtcError("need a full table and one rerun delay a code")
+    if not (np.all(np.isfinite(table_ps)) and np.all(np.isfinite(check_ps))):
+        raise DtcError("delays hold nan or inf")
+    return float(np.max(np.abs(check_ps - table_ps[codes])))
+
+
 def fit_residual(delays_ps, order):
     """Largest deviation from a least-squares polynomial of ORDER over code."""
     codes = np.arange(len(delays_ps))
@@ -208,44 +246,69 @@ def figures(delays_ps):
 # simulation
 # -----------------------------------------------------------------------------
 
-def sweep(corner, folder, codes, name="sweep", **options):
-    """Run the code sweep; return delays (ps, one per code), power and time steps."""
-    folder = Path(folder)
-    log = spice.run(deck(corner, codes, **options), folder, name, timeout=3300)
-    time, ref, out = spice.wrdata(folder / "edges.txt", 2)
+def sweep(corner, folder, codes, name="sweep", cpu=None, **options):
+    """Run the code sweep; return delays (ps, one per code), power and time steps.
 
-    # the warm-up cycle starts from the operating point and may glitch
-    keep = time >= (rise_time_ns(1) - 0.5) * 1e-9
-    time, ref, out = time[keep], ref[keep], out[keep]
-    table = delays(time, ref, out, corner["vdd"] / 2, len(codes)) * 1e12
-    power_mw = -spice.measured(log, "idut") * corner["vdd"] * 1e3
-
-    # largest time step across each output crossing
-    out_edges = crossings(time, out, corner["vdd"] / 2)
-    index = np.searchsorted(time, out_edges)
-    step_ps = float(np.max(time[index] - time[index - 1])) * 1e12
-    return table, power_mw, step_ps
-
-
-def resolution(corner, folder, table, codes=(254, 255, 256)):
-    """Largest change of the delays of CODES when rerun with a 1 ps step cap.
-
-    The rerun follows the same code order as the sweep, so only the time
-    step and the tolerances differ.
+    The run's CPU seconds are appended to CPU when a list is given.
     """
-    fine, _, _ = sweep(corner, folder, codes, name="fine", tmax_ps=1.0, reltol=1e-6,
-                       trtol=0.5, vntol=1e-7)
-    return float(np.max(np.abs(fine - np.asarray(table)[list(codes)])))
+    folder = Path(folder)
+    log = spice.run(deck(corner, codes, **options), folder, name, timeout=3300, cpu=cpu)
+    table, step = edge_file(folder / "edges.txt", corner["vdd"] / 2, len(codes))
+    power_mw = -spice.measured(log, "idut") * corner["vdd"] * 1e3
+    return table * 1e12, power_mw, step * 1e12
 
 
-def characterise(corner, folder):
+def fine_order(blocks):
+    """Codes of the fine rerun, and a mask of those compared with the sweep.
+
+    Each block (first, last) is entered from the code below it, as in the
+    sweep, and that lead-in code is not compared. Code 0 needs none, since
+    the warm-up cycle holds it in both runs.
+    """
+    codes, compared = [], []
+    for first, last in blocks:
+        if not 0 <= first <= last < CODES:
+            raise DtcError("bad block of codes %d to %d" % (first, last))
+        if first > 0:
+            codes.append(first - 1)
+            compared.append(False)
+        codes += range(first, last + 1)
+        compared += [True] * (last - first + 1)
+    return codes, np.array(compared)
+
+
+def resolution(corner, folder, table, blocks=FINE_BLOCKS, cpu=None):
+    """Largest change of the delays of BLOCKS when rerun with a 1 ps step cap.
+
+    Only the time step and the tolerances differ from the sweep, since every
+    compared code follows the same code as there.
+    """
+    codes, compared = fine_order(blocks)
+    fine, _, _ = sweep(corner, folder, codes, name="fine", cpu=cpu, tmax_ps=1.0,
+                       reltol=1e-6, trtol=0.5, vntol=1e-7)
+    codes = np.array(codes)[compared]
+    return float(np.max(np.abs(fine[compared] - np.asarray(table)[codes])))
+
+
+def predecessors(corner, folder, table, codes=CHECK_CODES, cpu=None):
+    """Largest change of the delays of CODES when each follows another code.
+
+    In the sweep every code follows the one below it. Here the ends and the
+    major carries follow a code far from them (mostly their complement), at
+    the sweep's own settings, so any memory of the previous code shows.
+    """
+    check, _, _ = sweep(corner, folder, codes, name="order", cpu=cpu)
+    return predecessor_change(table, codes, check)
+
+
+def characterise(corner, folder, cpu=None):
     """Every code at CORNER (a dict from assay.spice.corner()).
 
     Returns step_ps (mean step), delay0_ps, range_ps, bow_ps and delays
     (ps, index = code), plus step_max_ps, inl_ps, power_mw and
     edge_step_ps (largest time step across an output crossing).
     """
-    table, power_mw, edge_step_ps = sweep(corner, folder, range(CODES))
+    table, power_mw, edge_step_ps = sweep(corner, folder, range(CODES), cpu=cpu)
     result = figures(table)
     result.update(delays=table, power_mw=power_mw, edge_step_ps=edge_step_ps)
     return result

@@ -471,6 +471,47 @@ over the corners) is met by a wide margin, partly because this white floor
 is high. The tank-node sources alone have their corner at 3 to 26 kHz, since
 the ISF's mean is under 2.5 % of its rms value at both nodes.
 
+1.11 DTC sweep
+--------------
+
+The first two notes come from runs of the dtc bench's sweep deck on 29 codes
+at tt (schematic), with the code list 0 to 15, 511, 0, 256, 255, 254, 257, 127,
+128, 383, 384, 511, 510 and 0, compared with the same deck at the bench's
+settings.
+
+**Looser truncation limits read erratic delays.** With reltol x trtol at
+1e-4, ten times the sweep's, the delays moved by up to 0.14 ps, and at 1e-3
+by up to 1.3 ps, jumping by 1 ps between neighbouring codes. The product
+decides, since reltol 1e-4 with trtol 0.1 stayed within 0.011 ps of the
+sweep. Gear at 1e-3 gave smooth errors over codes 0 to 15 but read codes 510
+and 511 1.0 to 1.3 ps early, and trap with xmu 0.45 put every delay about
+0.5 ps early. The sweep keeps trap at 1e-5. A limit of 1e-4 would take 0.55
+of its time, and 1e-3 would take 0.28.
+
+**Sweep time not cut.** The sweep was one transient already, so nothing was
+saved by joining runs. A reference cycle takes about 620 accepted time points
+at any code (300 across the measured rising edge, 120 at the falling edge and
+the code change, 200 through the pull-up and the plate reset), with about
+four Newton iterations a point and a quarter of the points rejected. An
+iteration costs 1.7 ms, 88 % of it in loading the 142 kit transistors, and
+the loads and code buffers are 78 of them, so a code costs about 4.4 CPU-s
+at tt. A 1 ps step cap costs about 31 CPU-s a cycle, and a resolution check
+over every code would need a second sweep at a tighter limit, which is not
+made. The series resistor in the kit's MIM capacitor model costs nothing
+measurable, since plain capacitors in its place ran as fast.
+
+**Low codes remember a high predecessor at slow.** In the dtc bench at slow
+(schematic, this version), code 1 read 0.099 ps later after code 510 than
+after code 0, and code 0 read 0.058 ps earlier after code 511 than after the
+warm-up at code 0. Reruns of those pairs with a 1 ps step cap gave 0.105 and
+0.060 ps, so the effect is in the circuit, not in the time step. At fast no
+code moved by more than 0.012 ps. At slow the shift of code 1 grows with the
+predecessor's switched capacitance: 0.006 ps after 256, 0.068 ps after 448,
+0.089 ps after 496 and 0.099 ps after 510, at the sweep's settings. This
+points at a large bank's ramp still above ground when the pull-up starts,
+which would leave the next code's floating plates higher, but that has not
+been checked, and the row dtc_memory stays open at slow.
+
 2. Recorded runs of make targets
 ================================
 

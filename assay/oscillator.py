@@ -76,6 +76,28 @@ def mean(t, v, start=0.0):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def harmonics(t, v, freq, start=0.0, count=5):
+    """Mean and complex amplitudes of harmonics 1 to COUNT of V at FREQ.
+
+    They are taken over the whole periods after START, so that
+    V = mean + sum of Re(c[k-1] exp(j 2 pi k FREQ t)).
+    """
+    t, v = _window(t, v, start)
+    if not (np.isfinite(freq) and freq > 0):
+        raise MeasureError("frequency must be positive")
+    periods = int(np.floor((t[-1] - t[0]) * freq))
+    if periods < 4:
+        raise MeasureError("%d whole periods after %g s, need 4" % (periods, start))
+    stop = t[0] + periods / freq
+    keep = t <= stop
+    t, v = np.append(t[keep], stop), np.append(v[keep], np.interp(stop, t, v))
+    span = t[-1] - t[0]
+    mean_v = float(np.trapezoid(v, t) / span)
+    phasors = np.array([2 * np.trapezoid(v * np.exp(-2j * np.pi * k * freq * t), t) / span
+                        for k in range(1, int(count) + 1)])
+    return mean_v, phasors
+
+
 def _adjacent(bands):
     """Pairs of adjacent bands, sorted by centre, each band checked."""
     bands = [tuple(float(f) for f in band) for band in bands]
@@ -218,7 +240,7 @@ def frequency(corner, band, vtune, folder, load="auto"):
     """Simulate the oscillator at one BAND and VTUNE and measure it.
 
     Returns f_hz, drain_peak_v, amplitude_v (differential, zero to peak),
-    dc_v (mean of the tank nodes) and core_ma.
+    dc_v (mean of the tank nodes), core_ma and data (the waveform file).
     """
     name = "tank_b%02d_v%03d" % (band, round(vtune * 1000))
     try:
@@ -239,6 +261,7 @@ def frequency(corner, band, vtune, folder, load="auto"):
         "amplitude_v": amplitude(t, diff, SETTLE),
         "dc_v": 0.5 * (mean(t, va, SETTLE) + mean(t, vb, SETTLE)),
         "core_ma": -1e3 * mean(t, icore, SETTLE),
+        "data": Path(folder) / (name + ".dat"),
     }
 
 

@@ -18,6 +18,7 @@ TOP_BAND = 0
 TOP_VTUNE = 0.35
 SEARCH_SPAN = 0.4
 STEPS = 4
+HARMONICS = 5
 SCHEDULE = [1, 2, 0, 2, 1, 0, 1]
 SOURCE_OHM = 25
 GUARD = 1.0e-9
@@ -82,6 +83,15 @@ print all
     return nodes
 
 
+def drive(mean_v, phasors, f_in):
+    """B-source expression of a tank node from its mean and harmonics."""
+    terms = ["%.6g" % mean_v]
+    for k, phasor in enumerate(phasors, 1):
+        terms.append("%.6g * cos(%.9e * time + %.6g)"
+                     % (abs(phasor), 2 * math.pi * k * f_in, np.angle(phasor)))
+    return " + ".join(terms)
+
+
 def deck(c, f_in, stop, changes, values, name, start):
     step = 1.0 / f_in / 50
     initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(start.items()))
@@ -97,10 +107,9 @@ Vpsc   vpsc   0 {{vdd}}
 Vcnt   vcnt   0 {{vdd}}
 Vlog   vlog   0 {{vdd}}
 
-* tank-shaped drive, each side a half sine to pi x vcore
-.param vpk = {{3.14159265 * vcore}}
-Ba     sa     0 V = {{vpk}} * max(0, sin(2 * 3.14159265 * {f:.6e} * time))
-Bb     sb     0 V = {{vpk}} * max(0, -sin(2 * 3.14159265 * {f:.6e} * time))
+* each side the tank's own waveform at this frequency, from its harmonics
+Ba     sa     0 V = {drive_a}
+Bb     sb     0 V = {drive_b}
 Vsa_probe sa  sa1    0
 Rsa    sa1    a {ohm}
 Rsb    sb     b {ohm}
@@ -129,7 +138,8 @@ tran {step:.4e} {stop:.6e} 0 {step:.4e}
 wrdata {name}.txt v(a) v(b) v(outp) v(outn) v(xpsc.clk) v(pout) v(div) i(vcml) i(vpsc) i(vcnt) i(Vsa_probe)
 .endc
 .end
-""".format(name=name, includes=spice.includes(c), cells=STDCELLS, f=f_in, ohm=SOURCE_OHM,
+""".format(name=name, includes=spice.includes(c), cells=STDCELLS, ohm=SOURCE_OHM,
+           drive_a=drive(*c["drive"]["a"], f_in), drive_b=drive(*c["drive"]["b"], f_in),
            swallow=swallow_sources(changes, values, c["vdd"]), step=step, stop=stop,
            bias=BIAS_PART.replace("{{", "{").replace("}}", "}"), initial=initial)
 
@@ -247,6 +257,14 @@ def main():
     f_top = tank["f_hz"]
     print("# corner %s, oscillator top %.4f GHz (band %d, vtune %.2f V)"
           % (c["name"], f_top / 1e9, TOP_BAND, TOP_VTUNE))
+
+    # The divider is driven by the tank's own swing and shape, taken from
+    # this run and moved to each trial frequency.
+    t, va, vb, _ = spice.wrdata(tank["data"], 3)
+    c["drive"] = {side: oscillator.harmonics(t, v, f_top, oscillator.SETTLE, HARMONICS)
+                  for side, v in (("a", va), ("b", vb))}
+    print("# drive: drain peak %.3f V, mean %.3f V, fundamental %.3f V a side"
+          % (tank["drain_peak_v"], c["drive"]["a"][0], abs(c["drive"]["a"][1][0])))
 
     c["rest"] = operating_point(c)
     misses, waves, _, first = trial(c, f_top, "top")

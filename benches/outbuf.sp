@@ -1,9 +1,8 @@
-outbuf testbench: 3.675 GHz into 150 fF
+outbuf testbench: oscillator near 3.675 GHz into 150 fF
 *=======================================================================
 * outbuf.sp  output buffer timing, power and supply push
 *=======================================================================
 
-.param fclk  = 3.675g
 .param dv    = 0
 
 *-----------------------------------------------------------------------
@@ -15,18 +14,41 @@ Vbuf    vbuf  0     {vdd+dv}
 Vss     vss   0     0
 
 *-----------------------------------------------------------------------
-* tank and cmlbuf
+* oscillator and both cmlbuf copies
 *-----------------------------------------------------------------------
 
-* Class-D tank nodes: half sines of pi x vcore peak in antiphase, through
-* 110 ohm a side (estimate from the 4.4 mS tank loss)
-Bta     tanka 0     v = pi*vcore*max(0, sin(2*pi*fclk*time))
-Btb     tankb 0     v = pi*vcore*max(0, -sin(2*pi*fclk*time))
-Rta     tanka a     110
-Rtb     tankb b     110
+* The buffer is driven by the core's own swing. Band 5 at vmid (0.479 of
+* vdd through the filter output) runs near 3.675 GHz at tt.
+Vcore   rail  0     {vcore}
+Rcore   rail  vcore 0.5
+Vtune   tune  0     {0.479*vdd}
+Rtune   tune  vtune 13.4k
+Ctune   vtune vss   1.6p
 
-Icml    vdd   ibias 20u
-Xcml    a     b     inp   inn   ibias vdd   vss   cmlbuf
+Vb0     bit0  0     {vdd}
+Vb1     bit1  0     0
+Vb2     bit2  0     {vdd}
+Vb3     bit3  0     0
+Xbb0    band0 bit0  vdd   vss   sg13g2_buf_2
+Xbb1    band1 bit1  vdd   vss   sg13g2_buf_2
+Xbb2    band2 bit2  vdd   vss   sg13g2_buf_2
+Xbb3    band3 bit3  vdd   vss   sg13g2_buf_2
+
+Xcoil   a     b     vcore coil
+Xcore   a     b     vtune vcore vbias vss   vcocore
+Xvbias  vbias vdd   vss   vcobias
+Xbank   a     b     band0 band1 band2 band3 vss   capbank
+
+* bias block as on chip, an NMOS diode standing in for the pump
+Iref    vdd   iref  20u
+Xbias   iref  icp   icml1 icml2 vdd   vss   bias
+XMcp    icp   icp   vss   vss   sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* the divider's copy, loaded with the prescaler input estimate
+Xcml1   a     b     pp    pn    icml1 vdd   vss   cmlbuf
+Cpp     pp    vss   25f
+Cpn     pn    vss   25f
+Xcml    a     b     inp   inn   icml2 vdd   vss   cmlbuf
 
 *-----------------------------------------------------------------------
 * buffer and load
@@ -37,6 +59,7 @@ Xdut    inp   inn   out   vbuf  vss   outbuf
 * ADC clock input, estimate
 Cload   out   vss   150f
 
+.ic v(a)={vcore+0.2} v(b)={vcore-0.2}
 .options method=trap reltol=1e-4
 
 *-----------------------------------------------------------------------
@@ -45,12 +68,12 @@ Cload   out   vss   150f
 
 .control
 
-* Figures come from the 30th period on, when the cmlbuf input coupling
-* has settled to within 0.1 ps of delay.
-let period = 1/3.675e9
-let tstart = 30*period
-let tstop  = 40*period
-let tstep  = period/200
+* Figures come from 16 ns on, when the oscillator has started (2 to 17 ns
+* from rest over the corners) and the cmlbuf input coupling has settled.
+* The period is measured in each run.
+let tstart = 16n
+let tstop  = 20n
+let tstep  = 1.36p
 
 * Measure output goes to /dev/null so that only the figures are printed.
 * A measure that finds nothing leaves its vector unset, and the let that
@@ -70,6 +93,9 @@ reset
 tran $&tstep $&tstop 0 $&tstep
 let vin   = v(inp) - v(inn)
 let vmid  = v(vbuf)[0]/2
+meas tran p_first when vin=0 td=$&tstart rise=1 > /dev/null
+meas tran p_last  when vin=0 td=$&tstart rise=11 > /dev/null
+let period = (p_last - p_first)/10
 meas tran anchor_hi when v(out)=$&vmid td=$&tstart fall=1 > /dev/null
 meas tran tout_hi   when v(out)=$&vmid td=$&anchor_hi rise=1 > /dev/null
 let tlook = tout_hi - period
@@ -86,6 +112,9 @@ reset
 tran $&tstep $&tstop 0 $&tstep
 let vin   = v(inp) - v(inn)
 let vmid  = v(vbuf)[0]/2
+meas tran p_first when vin=0 td=$&tstart rise=1 > /dev/null
+meas tran p_last  when vin=0 td=$&tstart rise=11 > /dev/null
+let period = (p_last - p_first)/10
 meas tran anchor_lo when v(out)=$&vmid td=$&tstart fall=1 > /dev/null
 meas tran tout_lo   when v(out)=$&vmid td=$&anchor_lo rise=1 > /dev/null
 let tlook = tout_lo - period
@@ -105,6 +134,10 @@ let vnom  = v(vbuf)[0]
 let vmid  = vnom/2
 let v20   = 0.2*vnom
 let v80   = 0.8*vnom
+meas tran p_first when vin=0 td=$&tstart rise=1 > /dev/null
+meas tran p_last  when vin=0 td=$&tstart rise=11 > /dev/null
+let period = (p_last - p_first)/10
+meas tran swing_pk max v(a) from=$&tstart to=$&tstop > /dev/null
 
 meas tran anchor  when v(out)=$&vmid td=$&tstart fall=1 > /dev/null
 meas tran r20     when v(out)=$&v20  td=$&anchor rise=1 > /dev/null
@@ -128,8 +161,10 @@ let fall_ps       = 1e12*(f20 - f80)
 let power_mw      = -1e3*ibuf*vnom
 let delay_ps      = 1e12*(tout - tin)
 let sens_ps_per_v = 1e12*abs($delay_lo - $delay_hi)/0.04
+let f_ghz         = 1e-9/period
+let drain_peak_v  = swing_pk
 
-print duty_pct rise_ps fall_ps power_mw delay_ps sens_ps_per_v
+print duty_pct rise_ps fall_ps power_mw delay_ps sens_ps_per_v f_ghz drain_peak_v
 .endc
 
 .end

@@ -171,3 +171,39 @@ def test_overlap_hz_rejects_garbled():
         osc.overlap_hz([(3.6e9, 3.5e9), (3.6e9, 3.7e9)])
     with pytest.raises(osc.MeasureError):
         osc.overlap_hz([(3.6e9, 3.7e9)])
+
+
+# harmonics
+def test_harmonics_of_a_known_wave():
+    f = 3.6e9
+    t = np.linspace(0, 5e-9, 50001)
+    v = 0.4 + 0.5 * np.cos(2 * np.pi * f * t + 0.3) + 0.1 * np.cos(2 * np.pi * 2 * f * t - 1.0)
+    mean_v, c = osc.harmonics(t, v, f, start=0.3e-9, count=3)
+    assert mean_v == pytest.approx(0.4, abs=1e-4)
+    assert abs(c[0]) == pytest.approx(0.5, abs=1e-4)
+    assert np.angle(c[0]) == pytest.approx(0.3, abs=1e-3)
+    assert abs(c[1]) == pytest.approx(0.1, abs=1e-4)
+    assert np.angle(c[1]) == pytest.approx(-1.0, abs=1e-3)
+    assert abs(c[2]) < 1e-4
+
+
+def test_harmonics_of_antiphase_sides_differ_in_odd_terms():
+    f = 1e9
+    t = np.linspace(0, 8e-9, 8001)
+    a = np.maximum(0, np.sin(2 * np.pi * f * t))
+    b = np.maximum(0, -np.sin(2 * np.pi * f * t))
+    _, ca = osc.harmonics(t, a, f, count=2)
+    _, cb = osc.harmonics(t, b, f, count=2)
+    assert ca[0] == pytest.approx(-cb[0], abs=1e-4)
+    assert ca[1] == pytest.approx(cb[1], abs=1e-4)
+    assert abs(ca[0]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_harmonics_need_whole_periods():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(osc.MeasureError):
+        osc.harmonics(t, np.sin(2 * np.pi * 2e9 * t), 2e9)
+    with pytest.raises(osc.MeasureError):
+        osc.harmonics(t, np.sin(2 * np.pi * 2e9 * t), -2e9)
+    with pytest.raises(osc.MeasureError):
+        osc.harmonics(t, np.full(1001, np.nan), 2e10)

@@ -46,8 +46,10 @@ The table lists the findings in the order of the review.
      - A 10-bit TSPC ripple counter on the prescaler output, a fifth search
        step that picks the nearer band, loss of lock from 64 equal sampler
        signs or a window flag, and an acquisition time-out.
-     - Pending with the frequency counter, the window comparator and the
-       logic: logic-bench cases at band edges and the model's lock time.
+     - The fcounter bench counts on transistors within one count at every
+       corner (row fcounter_count), and the vtwin bench holds the thresholds
+       (row vtwin_thresholds). Pending with the logic: logic-bench cases at
+       band edges and the model's lock time.
    * - 3
      - A kit flip-flop as sampler decides 56 to 93 ps away from the PFD's
        balance point, which the 5-bit pump trim cannot centre, so the LMS gets
@@ -133,9 +135,9 @@ the plan, with the part that answers it.
      - high
      - The sequencer holds the swallow count at 0 from the start of band search
        until the Kvco measurement ends.
-     - Pending with the sequencer and the frequency counter: a transistor run
-       of the frequency count with prescaler and counters joined, at a channel
-       whose swallow count is normally above 0.
+     - The fcounter bench counts on transistors at N 29 (S 1) with prescaler
+       and counters joined (row fcounter_count). The sequencer's hold of S is
+       pending with the logic.
    * - 2
      - Bands that overlap by 10 % over 0.35 to 0.80 V can leave no overlap
        between the window comparators' thresholds (0.38 and 0.77 V), so a
@@ -147,8 +149,9 @@ the plan, with the part that answers it.
      - Row threshold_overlap on the vco bench at both temperature ends of
        every corner, with the nominal thresholds. It holds 14 to 36 MHz
        except at ss and -40 C, where 2.45 MHz is left, so the case stays open
-       in signoff/pending. The comparators' worst-case thresholds are pending
-       with the window comparator.
+       in signoff/pending. Row vtwin_thresholds holds the comparators' own
+       thresholds within 10 mV of 0.38 and 0.77 V scaled with vdd at both
+       temperature ends of every corner.
    * - 3
      - On a near-integer channel (N 28.0004) the residue's tone lies far
        inside the loop bandwidth, the phase error keeps its sign for long
@@ -178,8 +181,9 @@ the plan, with the part that answers it.
        and 0.75 V at 1.2 V), inside the comparators' thresholds, each with its
        own control port (preset_low, preset_high) and transmission gate.
      - Row filter_preset_ends on the filter bench at both temperature ends.
-       The two counts on transistors at every corner, and the return to vmid,
-       are pending with the frequency counter.
+       The fcounter bench counts at both levels on transistors at every
+       corner (row fcounter_count). The return to vmid is pending with the
+       sequencer.
 
 4. Findings of the review of the first landing
 ==============================================
@@ -257,6 +261,9 @@ The table keeps its findings with the part that answers each.
      - medium
      - Drive from the core's own swing, read after the bias settles, shape the
        rounding error out of the band, and measure at the PFD's real pulse.
-     - Pending with the block benches' rework and the model's spur row. The
-       loop bench now reads the pump's net charge at the real pulses.
+     - The divider bench now drives from the tank's own waveform (its
+       harmonics, taken in the same run) and the outbuf bench from the
+       oscillator itself. The rest is pending with the block benches' rework
+       and the model's spur row. The loop bench now reads the pump's net
+       charge at the real pulses.
 

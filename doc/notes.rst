@@ -388,6 +388,48 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Window comparator and frequency counter
+-------------------------------------------
+
+**Deck parameter named like a kit device.** A vtwin bench parameter called
+rhigh stopped ngspice with "Undefined parameter [rhigh]" in the sweep's PWL
+source, because rhigh is also a kit resistor. The parameters are now named
+frac_low and frac_high.
+
+**Counter bench far over its CPU budget.** With the oscillator, prescaler,
+counters and counter all on transistors, a nanosecond cost about 6 CPU seconds
+at tt (about 7 s with kit buffers as count loads), so a first 16-cycle count
+window ran for over 15 minutes in its first case alone, and a 2-cycle window
+took 7.5 CPU minutes for the three cases. The bench now counts over one
+reference cycle (about 7 counts) with capacitor estimates for the count and div
+loads. The longer windows stay unsimulated (signoff/pending, fcounter_window).
+
+**Count read too early.** Read 2.5 ns after the window closed, count bit 0 sat
+at 0.39 V, because the count gate shuts up to two prescaler cycles after the
+window and the ripple follows. The count is now read 5 ns after the window.
+
+**Retiming clocked in lock.** The three retiming flip-flops ran on the
+prescaler output all the time and drew 57 to 240 uW with the window closed.
+The input is now gated by the window and its retimed copies, which stops every
+clock once the last of them has fallen. With a NAND as the gate 3 to 4 uW were
+left at slow and fast.
+
+**One count too many after the clock gate.** With a plain NAND as that gate,
+every case at fast counted 8 against 7.08 to 7.38 expected. A window that rises
+while the prescaler output is high passes at once as a clock edge, so the first
+flip-flop samples the window one extra time. The kit clock gate
+(sg13g2_lgcp_1), which latches its enable while its clock is high, now takes
+the place of the NAND, and every case at fast now counts 7. Its own clock
+inverters still follow the prescaler output, so 8 to 55 uW remain with the
+window closed over the three corners.
+
+**Output buffer duty cycle with the core's own swing.** Driven by the
+oscillator itself instead of a half-sine of pi x vcore, the drain peak is
+0.74 V at slow, and the buffer's duty cycle there rose from 51.2 to 55.2 %
+(51.8 to 51.9 % at tt, 51.0 to 50.6 % at fast). No row holds the duty cycle
+yet, so this is listed in signoff/pending (outbuf_duty) for the buffer's
+rework with its regulator.
+
 2. Recorded runs of make targets
 ================================
 

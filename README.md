@@ -13,8 +13,10 @@ over -40 to 105 C.
 
 ## 1. Block diagram
 
-The diagram shows the blocks of this release. The regulators, the vtune window
-comparator, the frequency counter and the sequencer logic come later.
+The diagram shows the blocks of this release. The vtune window comparator
+(vtwin) and the frequency counter (fcounter) are built and have their own
+benches, but are not joined in circuits/synth.sp yet. The regulators and the
+sequencer logic come later.
 
 ```
  ref_in 125 MHz -->[refbuf]--+--> clk_ref (logic)
@@ -55,6 +57,7 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | Kvco over the bands | -120 to -182 MHz/V | | | vco (CI) |
 | Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
 | Divider margin above the oscillator's top | 37.5 % | 12.5 % (slow) | at least 10 % | divider (CI) |
+| Divider margin above the oscillator's top, driven by the tank's own waveform (drain peak 0.86 V at tt) | 37.5 % (the search's ceiling) | | at least 10 % | divider (`signoff sim` at tt, commit aaed6af) |
 | DTC largest step | | 2.40 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.6 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
@@ -62,7 +65,11 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
 | Sampler decision point less the PFD balance point, 10 mismatch samples | | -24.1 to +11.9 ps, missed | within +/-10 ps | sampler (CI) |
 | PFD reset pulse with aligned inputs | 535 ps | | | sampler (`signoff sim` at tt, nominal) |
-| Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | | outbuf (`signoff sim` at tt) |
+| Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
+| Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (`signoff sim` at each corner and temperature end, commit a93c7b9) |
+| Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
+| Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (`signoff sim` at each corner, this commit) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |

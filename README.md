@@ -69,7 +69,7 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (`signoff sim` at each corner and temperature end, commit a93c7b9) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (`signoff sim` at each corner, this commit) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (`signoff sim` at each corner, commit 40abbdf) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |

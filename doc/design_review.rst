@@ -49,8 +49,11 @@ The table lists the findings in the order of the review.
      - The band search testbench picks the nearest band in 55 searches, with
        either count reading at band edges (one count off either way). The
        lock detector and sequencer testbenches cover the 64-sign run, the
-       window flags, the time-out and count errors. The logic-bench cases
-       around the model and the model's lock time are pending.
+       window flags, the time-out and count errors. The fcounter bench
+       counts on transistors within one count at every corner (row
+       fcounter_count), and the vtwin bench holds the thresholds (row
+       vtwin_thresholds). The logic-bench cases around the model and the
+       model's lock time are pending.
    * - 3
      - A kit flip-flop as sampler decides 56 to 93 ps away from the PFD's
        balance point, which the 5-bit pump trim cannot centre, so the LMS gets
@@ -137,9 +140,9 @@ the plan, with the part that answers it.
      - high
      - The sequencer holds the swallow count at 0 from the start of band search
        until the Kvco measurement ends.
-     - Pending with the sequencer and the frequency counter: a transistor run
-       of the frequency count with prescaler and counters joined, at a channel
-       whose swallow count is normally above 0.
+     - The fcounter bench counts on transistors at N 29 (S 1) with prescaler
+       and counters joined (row fcounter_count). The sequencer's hold of S is
+       pending with the logic.
    * - 2
      - Bands that overlap by 10 % over 0.35 to 0.80 V can leave no overlap
        between the window comparators' thresholds (0.38 and 0.77 V), so a
@@ -151,8 +154,9 @@ the plan, with the part that answers it.
      - Row threshold_overlap on the vco bench at both temperature ends of
        every corner, with the nominal thresholds. It holds 14 to 36 MHz
        except at ss and -40 C, where 2.45 MHz is left, so the case stays open
-       in signoff/pending. The comparators' worst-case thresholds are pending
-       with the window comparator.
+       in signoff/pending. Row vtwin_thresholds holds the comparators' own
+       thresholds within 10 mV of 0.38 and 0.77 V scaled with vdd at both
+       temperature ends of every corner.
    * - 3
      - On a near-integer channel (N 28.0004) the residue's tone lies far
        inside the loop bandwidth, the phase error keeps its sign for long
@@ -182,8 +186,9 @@ the plan, with the part that answers it.
        and 0.75 V at 1.2 V), inside the comparators' thresholds, each with its
        own control port (preset_low, preset_high) and transmission gate.
      - Row filter_preset_ends on the filter bench at both temperature ends.
-       The two counts on transistors at every corner, and the return to vmid,
-       are pending with the frequency counter.
+       The fcounter bench counts at both levels on transistors at every
+       corner (row fcounter_count). The return to vmid is pending with the
+       sequencer.
 
 4. Findings of the review of the first landing
 ==============================================
@@ -261,9 +266,11 @@ The table keeps its findings with the part that answers each.
      - medium
      - Drive from the core's own swing, read after the bias settles, shape the
        rounding error out of the band, and measure at the PFD's real pulse.
-     - Pending with the block benches' rework and the model's spur row. The
-       loop bench now reads the pump's net charge at the real pulses. The DTC
-       code's rounding error is shaped by first-order error feedback, checked
-       by the modulator testbench (running error sum within half a code) and
-       by the reference's in-band error at N 28.01.
+     - The divider bench now drives from the tank's own waveform (its
+       harmonics, taken in the same run) and the outbuf bench from the
+       oscillator itself. The loop bench reads the pump's net charge at the
+       real pulses. The DTC code's rounding error is shaped by first-order
+       error feedback, checked by the modulator testbench (running error sum
+       within half a code) and by the reference's in-band error at N 28.01.
+       The model's spur row is pending.
 

@@ -1,0 +1,230 @@
+# =============================================================================
+# logic.py  the logic's algorithms, with the package's constants
+# =============================================================================
+
+import numpy as np
+
+from model.package import read_package
+
+NAMES = (
+    "REFERENCE_MHZ", "NINT_MIN", "NINT_MAX", "FRACTION_BITS", "COUNT_PRESCALER",
+    "REGULATOR_START", "PRESET_SETTLE", "COUNT_READ_DELAY",
+    "BAND_BITS", "BAND_START", "BAND_STEPS", "BAND_COARSE_STEPS", "BAND_COARSE_WINDOW",
+    "BAND_FINE_WINDOW", "BAND_SETTLE",
+    "KVCO_WINDOW", "KVCO_SETTLE", "KVCO_LOW_FRACTION", "KVCO_HIGH_FRACTION",
+    "ICP_CODE_MIN", "ICP_CODE_MAX", "ICP_CODE_OFFSET", "ICP_LOOP_PRODUCT_X16",
+    "ICP_LOOP_FRACTION",
+    "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_WINDOW", "LOCK_MIN_CHANGES", "LOCK_RUN",
+    "SAMPLER_LATENCY",
+    "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
+    "GAIN_FRACTION", "GAIN_RESET", "GAIN_MIN", "GAIN_MAX", "LMS_GAIN_STEP",
+    "BOW_FRACTION", "BOW_RESET", "BOW_MIN", "BOW_MAX", "LMS_BOW_STEP",
+    "TRIM_MIN", "TRIM_MAX", "TRIM_RESET", "TRIM_BLOCK", "TRIM_THRESHOLD",
+)
+
+
+def constants(path=None):
+    """Every constant the model takes from the logic's package."""
+    if path is None:
+        return read_package(NAMES)
+    return read_package(NAMES, path)
+
+
+def channel(ratio, k):
+    """Integer part and fraction word of a division ratio."""
+    nint = int(np.floor(ratio))
+    frac = int(round((ratio - nint) * (1 << k["FRACTION_BITS"])))
+    if frac == 1 << k["FRACTION_BITS"]:
+        nint, frac = nint + 1, 0
+    if not k["NINT_MIN"] <= nint <= k["NINT_MAX"]:
+        raise ValueError("ratio %.6f outside %d to %d" % (ratio, k["NINT_MIN"], k["NINT_MAX"] + 1))
+    return nint, frac
+
+
+# =============================================================================
+# modulator with paired DTC code
+# =============================================================================
+
+class Modulator:
+    """First-order accumulator; the DTC code of each step comes from the
+    residue held before it, with the floor's remainder fed forward."""
+
+    def __init__(self, ratio, gain, bow, offset, k):
+        self.k = k
+        self.nint, self.frac = channel(ratio, k)
+        self.gain, self.bow, self.offset = int(gain), int(bow), int(offset)
+        self.bits = k["FRACTION_BITS"]
+        self.shift = k["RESIDUE_BITS"] + k["GAIN_FRACTION"]
+        self.residue = 0
+        self.carried = 1 << (self.shift - 1)
+
+    def step(self):
+        """(modulus, code, phase) of one reference cycle."""
+        k = self.k
+        rbits = k["RESIDUE_BITS"]
+        phase = self.residue >> (self.bits - rbits)
+        shape = (phase * ((1 << rbits) - phase)) >> (rbits - 2)
+        bend = (self.bow * shape) << (self.shift - rbits - k["BOW_FRACTION"])
+        rounded = self.gain * phase + bend + self.carried
+        delay = rounded >> self.shift
+        self.carried = rounded & ((1 << self.shift) - 1)
+        code = min(max(self.offset - delay, 0), (1 << k["CODE_BITS"]) - 1)
+
+        total = self.residue + self.frac
+        self.residue = total & ((1 << self.bits) - 1)
+        modulus = self.nint + (total >> self.bits)
+        return modulus, code, phase / (1 << rbits)
+
+
+# =============================================================================
+# sign-sign LMS and balance trim
+# =============================================================================
+
+class Lms:
+    """Gain and bow stepped against the sampler's sign, by the residue.
+
+    The sign is +1 when the sampler found div late. A residual that grows
+    with the residue means the gain is high, so each coefficient steps
+    against the product of the sign and its own zero-mean regressor.
+    """
+
+    def __init__(self, k, gain=None, bow=None):
+        self.k = k
+        self.gain = k["GAIN_RESET"] if gain is None else int(gain)
+        self.bow = k["BOW_RESET"] if bow is None else int(bow)
+        self.failed = False
+        self.queue = []
+
+    def update(self, sign, phase):
+        k = self.k
+        self.queue.append((sign, phase))
+        if len(self.queue) <= k["SAMPLER_LATENCY"]:
+            return
+        sign, phase = self.queue.pop(0)
+        # the bow's regressor is the middle half of the residue against the outer half
+        ramp = 1 if phase >= 0.5 else -1
+        shape = 1 if 0.25 <= phase < 0.75 else -1
+        self.gain -= k["LMS_GAIN_STEP"] * sign * ramp
+        self.bow -= k["LMS_BOW_STEP"] * sign * shape
+        if not k["GAIN_MIN"] < self.gain < k["GAIN_MAX"] or not k["BOW_MIN"] < self.bow < k["BOW_MAX"]:
+            self.failed = True
+        self.gain = min(max(self.gain, k["GAIN_MIN"]), k["GAIN_MAX"])
+        self.bow = min(max(self.bow, k["BOW_MIN"]), k["BOW_MAX"])
+
+
+class Trim:
+    """Balance trim: one step a block when early and late decisions differ."""
+
+    def __init__(self, k, code=None):
+        self.k = k
+        self.code = k["TRIM_RESET"] if code is None else int(code)
+        self.balance = 0
+        self.count = 0
+        self.failed = False
+
+    def update(self, early):
+        k = self.k
+        self.balance += 1 if early else -1
+        self.count += 1
+        if self.count < k["TRIM_BLOCK"]:
+            return
+        if self.balance > k["TRIM_THRESHOLD"]:
+            self.code += 1
+        elif self.balance < -k["TRIM_THRESHOLD"]:
+            self.code -= 1
+        if not k["TRIM_MIN"] < self.code < k["TRIM_MAX"]:
+            self.failed = True
+        self.code = min(max(self.code, k["TRIM_MIN"]), k["TRIM_MAX"])
+        self.balance = self.count = 0
+
+
+# =============================================================================
+# band search and loop gain
+# =============================================================================
+
+def count(freq, window, k, phase=0.5):
+    """Frequency counter reading of fvco / prescaler over WINDOW cycles."""
+    return int(np.floor(freq * window / (k["REFERENCE_MHZ"] * 1e6) / k["COUNT_PRESCALER"] + phase))
+
+
+def band_search(counter, ratio, k):
+    """Binary band search by frequency count, then the nearer of the last pair.
+
+    COUNTER(band, window) returns the frequency counter's reading with that
+    band set. Returns the band and the steps as (band, window, count, target).
+    """
+    bits = k["BAND_BITS"]
+    band = 0
+    steps = []
+
+    def measure(trial, window):
+        target = ratio * window / k["COUNT_PRESCALER"]
+        reading = counter(trial, window)
+        steps.append((trial, window, reading, target))
+        return reading, target
+
+    # binary steps, most significant bit first
+    for index in range(bits):
+        trial = band | (1 << (bits - 1 - index))
+        window = k["BAND_COARSE_WINDOW"] if index < k["BAND_COARSE_STEPS"] else k["BAND_FINE_WINDOW"]
+        reading, target = measure(trial, window)
+        # a higher band code lowers the frequency, so a fast count keeps the bit
+        if reading > target:
+            band = trial
+    last = steps[-1]
+
+    # Fifth step: the channel lies between the last band counted and its
+    # neighbour on the side the count pointed to; that neighbour is counted
+    # and the nearer of the two kept.
+    if k["BAND_STEPS"] > bits:
+        other = last[0] + 1 if band == last[0] else last[0] - 1
+        if 0 <= other < (1 << bits):
+            reading, target = measure(other, k["BAND_FINE_WINDOW"])
+            error, last_error = abs(reading - target), abs(last[2] - last[3])
+            # a tie keeps the first band when the second count is fast
+            keep = last_error < error or (last_error == error and reading > target)
+            band = last[0] if keep else other
+    return band, steps
+
+
+def icp_code(count_low, count_high, ratio, k):
+    """icp code that holds Icp x Kvco / N from the two Kvco counts."""
+    kvco_count = count_low - count_high
+    if kvco_count <= 0:
+        return k["ICP_CODE_MAX"], kvco_count
+    product = k["ICP_LOOP_PRODUCT_X16"] / (1 << k["ICP_LOOP_FRACTION"])
+    units = int(round(product * ratio / kvco_count))
+    code = units - k["ICP_CODE_OFFSET"]
+    return min(max(code, k["ICP_CODE_MIN"]), k["ICP_CODE_MAX"]), kvco_count
+
+
+class LockDetector:
+    """Lock at the end of a window with enough sign changes, no long run
+    of one sign and vtune inside the window comparator."""
+
+    def __init__(self, k):
+        self.k = k
+        self.changes = 0
+        self.run = 0
+        self.longest = 0
+        self.cycles = 0
+        self.last = None
+        self.outside = False
+
+    def update(self, early, inside):
+        if self.last is not None and early != self.last:
+            self.changes += 1
+            self.run = 0
+        else:
+            self.run += 1
+        self.last = early
+        self.longest = max(self.longest, self.run)
+        self.outside |= not inside
+        self.cycles += 1
+        if self.cycles < self.k["LOCK_WINDOW"]:
+            return None
+        locked = (self.changes >= self.k["LOCK_MIN_CHANGES"] and self.longest < self.k["LOCK_RUN"]
+                  and not self.outside)
+        self.changes = self.cycles = self.longest = 0
+        self.outside = False
+        return locked

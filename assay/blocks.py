@@ -292,8 +292,9 @@ def sampler_points(corner, folder):
     return {"offset": offset, "balance": balance, "reset": reset}
 
 
-# single bits give the bank's weights, the others the curvature
-DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 256, 384, 511)
+# the upper single bits give their weights and the carries, the others the
+# curvature; bits 0 to 3 are taken as binary
+DTC_CODES = (0, 16, 32, 64, 128, 255, 256, 384, 511)
 
 
 def dtc_points(corner, folder, codes=DTC_CODES):

@@ -28,6 +28,7 @@ WINDOW = (0.35, 0.80)
 ENDS = (28.0, 29.4)
 LOCK_POINTS = 10
 CHANNELS = (28.0, 28.004, 28.25, 28.5, 28.996, 29.004, 29.2, 29.4)
+LOCK_STOP = 40e-6
 
 # Near-integer channels hold the coefficients calibrated on a fraction this
 # far away, whose tone lies above the bandwidth, because on their own slow
@@ -59,6 +60,12 @@ class ModelError(RuntimeError):
 
 def note(text):
     print("# " + text, flush=True)
+
+
+def microseconds(value):
+    if value is None or not np.isfinite(value):
+        return "never"
+    return "at %.2f us" % (value * 1e6)
 
 
 def timed(group, function, *args, **kwargs):
@@ -165,22 +172,28 @@ def main():
     for ratio in sorted(chosen):
         note("N %.3f: band %d" % (ratio, chosen[ratio]))
 
-    # lock from reset, every channel
-    locks = {}
+    # lock from reset, every channel, with the logic's restarts and without
+    locks, loop_only = {}, {}
     for ratio in CHANNELS:
         result = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
-                                          trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER)
-        locks[ratio] = result
-        note("N %.3f: band %d, Kvco counts %s, icp %d, preset released at %.2f us, within 1 ppm"
-             " at %s us, lock detected at %s us" % (
-                 ratio, result["band"], result["counts"], result["icp"], result["released_s"] * 1e6,
-                 "%.2f" % (result["lock_s"] * 1e6) if np.isfinite(result["lock_s"]) else "never",
-                 "%.2f" % (result["locked_s"] * 1e6) if result["locked_s"] else "never"))
+                                          trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
+                                          stop=LOCK_STOP)
+        own = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
+                                       trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
+                                       stop=LOCK_STOP, restart=False)
+        locks[ratio], loop_only[ratio] = result, own
+        ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
+                         for attempt in result["attempts"])
+        note("N %.3f: band %d, Kvco counts %s, icp %d, preset released at %.2f us; attempts from"
+             " reset: %s; within 1 ppm %s; without restarts within 1 ppm %s, lock detected %s" % (
+                 ratio, own["band"], own["counts"], own["icp"], own["released_s"] * 1e6, ends,
+                 microseconds(result["lock_s"]), microseconds(own["lock_s"]),
+                 microseconds(own["locked_s"])))
 
     # bandwidth and peaking at lock points across the window, both ends of N
     loops = []
     for ratio in ENDS:
-        band, icp = locks[ratio]["band"], locks[ratio]["icp"]
+        band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
         for vtune in np.linspace(WINDOW[0], WINDOW[1], LOCK_POINTS):
             result = response.closed_loop(model, ratio, band, vtune, icp)
             loops.append((ratio, band, vtune, result))
@@ -194,8 +207,8 @@ def main():
         fraction = ratio - np.floor(ratio)
         if min(fraction, 1 - fraction) < 1e-9:
             continue
-        band, icp = locks[ratio]["band"], locks[ratio]["icp"]
-        vtune = float(np.clip(locks[ratio]["record"]["vtune"][-1], *WINDOW))
+        band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
+        vtune = float(np.clip(loop_only[ratio]["loop"].vtune_now(), *WINDOW))
         gain, bow = None, None
         if min(fraction, 1 - fraction) * FREF < NEAR_INTEGER:
             nearby = ratio + CALIBRATE_OFFSET if fraction < 0.5 else ratio - CALIBRATE_OFFSET
@@ -223,19 +236,22 @@ def main():
     spice.figure("peaking_db", max(result["peaking_db"] for _, _, _, result in loops))
 
     lock_times = np.array([result["lock_s"] for result in locks.values()])
+    own_times = np.array([result["lock_s"] for result in loop_only.values()])
     note("lock_time_us: model, from reset with band search to 1 ppm (mean over 2 us), worst of"
-         " %d channels" % len(locks))
+         " %d channels, the logic's restarts included" % len(locks))
     unsettled = int(np.sum(~np.isfinite(lock_times)))
     spice.figure("lock_unsettled", unsettled)
     if unsettled:
         # The worst channel has no time, so the row gets no value rather
         # than the worst of the channels that did settle.
-        note("%d channels never came within 1 ppm in the run, so no lock_time_us is printed"
-             % unsettled)
+        note("%d channels never came within 1 ppm in %.0f us, so no lock_time_us is printed"
+             % (unsettled, LOCK_STOP * 1e6))
     else:
         spice.figure("lock_time_us", lock_times.max() * 1e6)
-    if unsettled < lock_times.size:
-        spice.figure("lock_settled_worst_us", lock_times[np.isfinite(lock_times)].max() * 1e6)
+    if np.all(np.isfinite(own_times)):
+        note("lock_loop_us: the same without the logic's restarts on a slip, a railed vtune or"
+             " the time-out")
+        spice.figure("lock_loop_us", own_times.max() * 1e6)
     note("spur_dbc: model, worst tone over %d fractional channels after calibration, every"
          " mechanism in one waveform" % len(spurs))
     spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))

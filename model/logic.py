@@ -199,32 +199,32 @@ def icp_code(count_low, count_high, ratio, k):
 
 
 class LockDetector:
-    """Lock at the end of a window with enough sign changes, no long run
-    of one sign and vtune inside the window comparator."""
+    """Lock at the end of a window with enough sign changes, no run of
+    LOCK_RUN cycles of one sign and vtune inside the window comparator; a
+    run of LOCK_RUN cycles of one sign is a slip."""
 
     def __init__(self, k):
         self.k = k
         self.changes = 0
         self.run = 0
-        self.longest = 0
         self.cycles = 0
         self.last = None
-        self.outside = False
+        self.flagged = False
+        self.slipped = False
 
-    def update(self, early, inside):
-        if self.last is not None and early != self.last:
-            self.changes += 1
-            self.run = 0
-        else:
-            self.run += 1
+    def update(self, early, railed):
+        """Lock decision at a window's end (True or False), else None."""
+        k = self.k
+        change = self.last is not None and early != self.last
         self.last = early
-        self.longest = max(self.longest, self.run)
-        self.outside |= not inside
+        self.run = 1 if change else min(self.run + 1, k["LOCK_RUN"])
+        self.slipped = self.run >= k["LOCK_RUN"]
+        self.changes += change
+        self.flagged |= railed or self.slipped
         self.cycles += 1
-        if self.cycles < self.k["LOCK_WINDOW"]:
+        if self.cycles < k["LOCK_WINDOW"]:
             return None
-        locked = (self.changes >= self.k["LOCK_MIN_CHANGES"] and self.longest < self.k["LOCK_RUN"]
-                  and not self.outside)
-        self.changes = self.cycles = self.longest = 0
-        self.outside = False
+        locked = self.changes >= k["LOCK_MIN_CHANGES"] and not self.flagged
+        self.changes = self.cycles = 0
+        self.flagged = False
         return locked

@@ -63,6 +63,9 @@ class Loop:
         self.reference_noise = float(reference_noise)
         self.cycle = 0
 
+    def vtune_now(self):
+        return self.filter.output(self.xi)
+
     def first_code(self):
         if self.fixed_code is not None:
             return self.fixed_code

@@ -11,8 +11,9 @@ from model.loop import Loop
 DIVIDE_CYCLES = 26
 
 
-def lock_from_reset(blocks, ratio, k, preset_ohm, cycles=3000, tolerance=1e-6, average=250,
-                    start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0):
+def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
+                    start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
+                    thresholds=(0.38, 0.77), restart=True):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
@@ -20,76 +21,108 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, cycles=3000, tolerance=1e-6, a
     preset to settle), the Kvco counts at the low and high preset levels
     and the icp code from them, then acquisition from the high level with
     the modulator running, and the LMS and the balance trim from lock on.
-    The pump is held idle while a preset is asserted. The frequency is the
-    mean over AVERAGE reference cycles. START is vtune at reset.
+    A slip (a run of one sign), vtune beyond the window comparator's
+    THRESHOLDS or the acquisition time-out starts again from the preset.
+    With RESTART false these are ignored, which shows the loop's own
+    acquisition. The pump is held idle while a preset is asserted. The frequency is the
+    mean over AVERAGE reference cycles centred on each instant, and the run
+    ends at STOP. START is vtune at reset.
     """
     levels = blocks.levels
+    period = 1 / blocks.fref
+    limit = int(round(stop / period))
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
                 seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False)
     rng = np.random.default_rng(seed)
     spent = 0
-    preset_since = 0
+    freq = []
+    events = []
 
     def hold(level, count):
         nonlocal spent
+        if not count:
+            return 0.0
         spent += count
-        return loop.preset(levels[level], count, preset_ohm) if count else 0.0
+        counted = loop.preset(levels[level], count, preset_ohm)
+        freq.extend([counted / count / period] * count)
+        return counted
 
     def counted(level, window):
         cycles_counted = hold(level, window)
         hold(level, k["COUNT_READ_DELAY"] + 2)
         return int(np.floor(cycles_counted / k["COUNT_PRESCALER"] + rng.random()))
 
-    # regulators, with vtune preset to vmid from the start
-    hold("mid", 1 + k["REGULATOR_START"])
+    attempt = None
+    while spent < limit:
+        attempt = {"start_s": spent * period, "ended": "stop"}
+        preset_from = spent
 
-    # band search; each count starts at a random phase of the prescaled clock
-    def counter(band, window):
+        # regulators, with vtune preset to vmid from the start
+        hold("mid", 1 + k["REGULATOR_START"])
+
+        # band search; each count starts at a random phase of the prescaled clock
+        def counter(band, window):
+            loop.band = band
+            hold("mid", k["BAND_SETTLE"])
+            if window == k["BAND_FINE_WINDOW"]:
+                hold("mid", max(0, k["PRESET_SETTLE"] - (spent - preset_from - 1)))
+            return counted("mid", window)
+
+        band, steps = logic.band_search(counter, ratio, k)
         loop.band = band
-        hold("mid", k["BAND_SETTLE"])
-        if window == k["BAND_FINE_WINDOW"]:
-            hold("mid", max(0, k["PRESET_SETTLE"] - (spent - preset_since - 1)))
-        return counted("mid", window)
 
-    band, steps = logic.band_search(counter, ratio, k)
-    loop.band = band
+        # Kvco count at the two preset levels
+        counts = []
+        for level in ("low", "high"):
+            hold(level, k["KVCO_SETTLE"])
+            counts.append(counted(level, k["KVCO_WINDOW"]))
+        icp, kvco_count = logic.icp_code(counts[0], counts[1], ratio, k)
+        hold("high", DIVIDE_CYCLES)
+        loop.icp = icp
+        attempt.update(band=band, steps=steps, counts=counts, icp=icp, kvco_count=kvco_count,
+                       released_s=spent * period, locked_s=None)
+        if spent >= limit:
+            break
+        attempt["ended"] = None
 
-    # Kvco count at the two preset levels
-    counts = []
-    for level in ("low", "high"):
-        hold(level, k["KVCO_SETTLE"])
-        counts.append(counted(level, k["KVCO_WINDOW"]))
-    icp, kvco_count = logic.icp_code(counts[0], counts[1], ratio, k)
-    hold("high", DIVIDE_CYCLES)
-    loop.icp = icp
+        # acquisition, then calibration and lock
+        loop.adapt = False
+        detector = logic.LockDetector(k)
+        acquired = 0
+        while spent < limit:
+            result = loop.step()
+            spent += 1
+            acquired += 1
+            freq.append(result["freq"])
+            vtune = result["vtune"]
+            if acquired <= k["ACQUIRE_SETTLE"]:
+                continue
+            railed = not thresholds[0] <= vtune <= thresholds[1]
+            locked = detector.update(result["early"], railed)
+            if restart and (detector.slipped or railed):
+                attempt["ended"] = "slip" if detector.slipped else "vtune at %.3f V" % vtune
+                break
+            if attempt["locked_s"] is None:
+                if locked:
+                    attempt["locked_s"] = spent * period
+                    loop.adapt = True
+                elif restart and acquired >= k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]:
+                    attempt["ended"] = "time-out"
+                    break
+        events.append(attempt)
+        if attempt["ended"] is None:
+            break
 
-    # acquisition, then calibration once locked
-    released = spent
-    detector = logic.LockDetector(k)
-    record = {name: np.empty(cycles) for name in ("freq", "vtune", "early", "error")}
-    locked_at = None
-    for index in range(cycles):
-        result = loop.step()
-        for name in record:
-            record[name][index] = result[name]
-        if index >= k["ACQUIRE_SETTLE"] and locked_at is None:
-            inside = blocks.window[0] <= result["vtune"] <= blocks.window[1]
-            if detector.update(result["early"], inside):
-                locked_at = index
-                loop.adapt = True
-
-    # A centred mean over AVERAGE cycles, so that the in-band fractional tone
-    # of a near-integer channel, a phase modulation, is not read as an error.
+    freq = np.asarray(freq[:limit])
     target = ratio * blocks.fref
-    mean = np.convolve(record["freq"], np.ones(average) / average, mode="valid")
+    mean = np.convolve(freq, np.ones(average) / average, mode="valid")
     off = np.abs(mean / target - 1) > tolerance
-    period = 1 / blocks.fref
-    if off[-1]:
+    if off[-1] or attempt["ended"] is not None:
         settled = np.inf
     else:
         last = np.nonzero(off)[0]
-        settled = (released + (last[-1] + 1 if last.size else 0) + average // 2) * period
-    return {"lock_s": settled, "band": band, "steps": steps, "icp": icp, "counts": counts,
-            "kvco_count": kvco_count, "released_s": released * period, "record": record,
-            "locked_s": None if locked_at is None else (released + locked_at) * period,
-            "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed}
+        settled = ((last[-1] + 1 if last.size else 0) + average // 2) * period
+    return {"lock_s": settled, "attempts": events, "band": attempt.get("band"),
+            "icp": attempt.get("icp"), "counts": attempt.get("counts"),
+            "released_s": attempt.get("released_s"), "locked_s": attempt.get("locked_s"),
+            "freq": freq, "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed}

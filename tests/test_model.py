@@ -1,0 +1,296 @@
+# =============================================================================
+# test_model.py  phase-domain model: filter, loop, spurs, logic, package
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from assay import cosim
+from model import blocks, logic, response, spur
+from model.filter import LoopFilter
+from model.loop import Loop, step_response
+from model.package import PackageError, parse, read_package
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 125e6
+FILTER = dict(r1=24e3, c1=96e-12, c2=1.9e-12, r3=13.4e3, c3=1.2e-12, rv=40e3, cv=0.4e-12)
+K = logic.constants()
+
+
+def synthetic(kvco=-115e6, centre=3.625e9, current=46e-6, mismatch=0.0, network=FILTER,
+              step=1.2e-12, bow=0.0):
+    """Blocks with straight tuning curves 40 MHz apart and a linear DTC."""
+    codes = np.array(blocks_codes())
+    delays = 400e-12 + step * codes + bow * 4 * (codes / 511) * (1 - codes / 511)
+    vtune = np.linspace(0.3, 0.85, 12)
+    pump = blocks.Pump(vtune, np.full(12, current * (1 + mismatch / 2)),
+                       np.full(12, current * (1 - mismatch / 2)), 14, np.arange(32),
+                       1.6e-6 * (15 + np.arange(32)) * current / 46.4e-6)
+    points = {(band, v): centre - 40e6 * (band - 8) + kvco * (v - 0.575)
+              for band in range(16) for v in (0.35, 0.4, 0.575, 0.75, 0.8)}
+    return blocks.Blocks(blocks.Dtc(codes, delays), pump, blocks.Sampler(0.0, 0.0, 535e-12),
+                         LoopFilter(**network), blocks.Tank(points))
+
+
+def blocks_codes():
+    return [0, 16, 32, 64, 128, 255, 256, 384, 511]
+
+
+# =============================================================================
+# filter
+# =============================================================================
+
+def test_segments_match_the_augmented_exponential():
+    network = LoopFilter(**FILTER)
+    for h in (5e-12, 0.4e-9, 8e-9, 2e-6):
+        for exact, reference in zip(network.segment(h), network.segment_expm(h)):
+            scale = np.max(np.abs(reference))
+            assert np.allclose(exact, reference, rtol=1e-7, atol=1e-10 * scale)
+
+
+def test_charge_spreads_over_every_capacitor():
+    network = LoopFilter(**FILTER)
+    xi = network.to_modes(np.zeros(4))
+    xi, _ = network.propagate(xi, 8e-9, [1e-9], [0.5e-9], [40e-6])
+    xi, _ = network.propagate(xi, 50e-6, [], [], [])
+    total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"] + FILTER["cv"]
+    assert network.from_modes(xi) == pytest.approx(np.full(4, 20e-15 / total), rel=1e-6)
+
+
+def test_held_current_follows_the_continuous_transfer():
+    # a 200 kHz sine held for each 8 ns cycle against Z(f) of the network
+    network = LoopFilter(**FILTER)
+    period, freq, cycles = 8e-9, 200e3, 25000
+    xi = network.to_modes(np.zeros(4))
+    out = np.empty(cycles)
+    for k in range(cycles):
+        current = 1e-6 * np.sin(2 * np.pi * freq * (k + 0.5) * period)
+        xi, _ = network.propagate(xi, period, [0.0], [period], [current])
+        out[k] = network.output(xi)
+    # drop the charge ramp of the start, then fit the sine
+    t = np.arange(cycles)[5000:] * period
+    basis = np.column_stack([np.sin(2 * np.pi * freq * t), np.cos(2 * np.pi * freq * t),
+                             np.ones_like(t), t])
+    fit = np.linalg.lstsq(basis, out[5000:], rcond=None)[0]
+    amplitude = np.hypot(fit[0], fit[1])
+    assert amplitude == pytest.approx(1e-6 * abs(network.transimpedance(freq)[0]), rel=0.01)
+
+
+def test_filter_refuses_a_missing_or_bad_value():
+    values = dict(FILTER)
+    del values["c3"]
+    with pytest.raises(ValueError):
+        LoopFilter.from_values(values)
+    with pytest.raises(ValueError):
+        LoopFilter(**dict(FILTER, r1=-1.0))
+
+
+# =============================================================================
+# loop
+# =============================================================================
+
+def second_order_bandwidth(current, kvco, ratio, c1, r1):
+    """-3 dB bandwidth of the type-II loop of a plain R1 C1 filter."""
+    wn = np.sqrt(current * abs(kvco) / (ratio * c1))
+    zeta = 0.5 * current * abs(kvco) * r1 / ratio / wn
+    a = 1 + 2 * zeta ** 2
+    return wn * np.sqrt(a + np.sqrt(a * a + 1)) / (2 * np.pi)
+
+
+def test_closed_loop_bandwidth_of_a_second_order_loop():
+    network = dict(r1=20e3, c1=200e-12, c2=1e-16, r3=1.0, c3=1e-16, rv=1.0, cv=1e-16)
+    for current in (20e-6, 40e-6):
+        model = synthetic(current=current, network=network)
+        result = response.closed_loop(model, 29.0, 8, 0.575, 14)
+        expected = second_order_bandwidth(current, 115e6, 29.0, 200e-12, 20e3)
+        assert result["bandwidth"] == pytest.approx(expected, rel=0.05)
+
+
+def test_peaking_grows_as_the_filter_pole_comes_in():
+    plain = response.closed_loop(synthetic(), 29.0, 8, 0.575, 14)
+    tight = response.closed_loop(synthetic(network=dict(FILTER, c3=4e-12)), 29.0, 8, 0.575, 14)
+    assert tight["peaking_db"] > plain["peaking_db"] + 0.2
+
+
+def test_step_response_settles_from_half_a_period():
+    model = synthetic()
+    half = 0.5 / (29 * FREF)
+    error = step_response(model, 29, 8, 0.575, -half, 600, icp=14)
+    assert error[0] == pytest.approx(-half, abs=0.5e-12)
+    assert abs(error[-1]) < 2e-12
+    # a step the other way gives the mirror image
+    mirror = step_response(model, 29, 8, 0.575, half, 600, icp=14)
+    assert mirror[:100] == pytest.approx(-error[:100], abs=1.5e-12)
+
+
+def test_step_response_refuses_no_cycles():
+    with pytest.raises(ValueError):
+        step_response(synthetic(), 29, 8, 0.575, 0.0, 0, icp=14)
+
+
+def test_lms_finds_the_gain_from_both_sides():
+    model = synthetic()
+    ideal = 1 / (28.25 * FREF) / 1.2e-12 * (1 << K["GAIN_FRACTION"])
+    for start in (0.95 * ideal, 1.05 * ideal):
+        loop = Loop(model, 28.25, 10, 14, k=K, vtune=0.6, gain=int(start), trim_step=1e-12,
+                    reference_noise=0.3e-12)
+        loop.run(5000, keep=())
+        assert loop.lms.gain == pytest.approx(ideal, rel=0.005)
+
+
+# =============================================================================
+# spurs
+# =============================================================================
+
+def test_tone_of_known_size():
+    t = np.arange(8192) / FREF
+    for level in (-40.0, -55.0):
+        beta = 2 * 10 ** (level / 20)
+        freq, dbc, _, _ = spur.tones(beta * np.sin(2 * np.pi * 1.2345e6 * t), FREF, 100e3)
+        assert dbc == pytest.approx(level, abs=0.1)
+        assert freq == pytest.approx(1.2345e6, abs=30e3)
+
+
+def test_worst_of_two_tones_in_both_orders():
+    t = np.arange(8192) / FREF
+    small, large = 2 * 10 ** (-60 / 20), 2 * 10 ** (-45 / 20)
+    for first, second in ((small, large), (large, small)):
+        phase = first * np.sin(2 * np.pi * 0.7e6 * t) + second * np.sin(2 * np.pi * 3.1e6 * t)
+        _, dbc, _, _ = spur.tones(phase, FREF, 100e3)
+        assert dbc == pytest.approx(-45.0, abs=0.1)
+
+
+def test_tones_refuse_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        spur.tones(np.zeros(10), FREF, 100e3)
+    with pytest.raises(ValueError):
+        spur.tones(np.full(1024, np.nan), FREF, 100e3)
+
+
+def test_dtc_bow_raises_the_spur():
+    clean = spur.channel_spur(synthetic(), 28.25, 10, 14, K, 0.6, settle=3000, record=4096,
+                              reference_noise=0.3e-12)
+    bowed = spur.channel_spur(synthetic(bow=6e-12), 28.25, 10, 14, K, 0.6, settle=3000,
+                              record=4096, reference_noise=0.3e-12, gain=clean["gain"], bow=0)
+    assert bowed["spur_dbc"] > clean["spur_dbc"] + 10
+
+
+# =============================================================================
+# logic
+# =============================================================================
+
+def test_modulator_keeps_the_loop_bench_codes():
+    regs = cosim.registers(nint=28, frac=0x80000, gain=30720, offset=375)
+    reference = cosim.expected(regs, [True] * 64)
+    modulator = logic.Modulator(28.5, 30720, 0, 375, K)
+    steps = [modulator.step() for _ in range(64)]
+    assert [code for _, code, _ in steps] == list(reference["code"])
+    assert [modulus - 28 for modulus, _, _ in steps] == list(reference["s"])
+
+
+def test_band_search_picks_the_nearer_band():
+    # bands 40 MHz apart, band 0 highest; the channel is 30 MHz below band 5
+    freq = {band: 3.80e9 - 40e6 * band for band in range(16)}
+    for target, expected in ((3.77e9 - 40e6 * 5, 6), (3.79e9 - 40e6 * 5, 5)):
+        band, steps = logic.band_search(lambda b, w: logic.count(freq[b], w, K),
+                                        target / FREF, K)
+        assert band == expected
+        assert len(steps) == K["BAND_STEPS"]
+
+
+def test_icp_code_from_the_counts():
+    # 115 MHz/V over 0.35 V in 256 cycles of fvco / 4 is about 20.6 counts
+    code, difference = logic.icp_code(1850, 1829, 28.7, K)
+    assert difference == 21
+    assert code == round(331 / 16 * 28.7 / 21) - K["ICP_CODE_OFFSET"]
+    code, _ = logic.icp_code(1829, 1850, 28.7, K)
+    assert code == K["ICP_CODE_MAX"]
+
+
+# =============================================================================
+# package
+# =============================================================================
+
+def test_package_reads_plain_constants():
+    constants = read_package(["COUNT_BITS", "GAIN_RESET"], CASES / "synth_pkg_plain.sv")
+    assert constants["GAIN_RESET"] == 30720
+    assert constants["TRIM_MAX"] == 63
+    assert constants["REFERENCE_MHZ"] == 125.0
+    assert constants["KVCO_FRACTION"] == pytest.approx(-0.333)
+
+
+def test_package_refuses_a_garbled_line():
+    with pytest.raises(PackageError, match="line 4"):
+        read_package(path=CASES / "synth_pkg_garbled.sv")
+
+
+def test_package_refuses_a_missing_name_or_file():
+    with pytest.raises(PackageError, match="LOCK_RUN"):
+        read_package(["COUNT_BITS", "LOCK_RUN"], CASES / "synth_pkg_plain.sv")
+    with pytest.raises(PackageError):
+        read_package(path=CASES / "no_such_package.sv")
+    with pytest.raises(PackageError):
+        parse("localparam int A = 1;\nlocalparam int A = 2;\n")
+
+
+def test_project_package_has_every_name():
+    assert set(logic.NAMES) <= set(logic.constants())
+
+
+# =============================================================================
+# blocks
+# =============================================================================
+
+def test_dtc_fit_finds_the_carry():
+    codes = np.array(blocks_codes())
+    delays = 400e-12 + 1.2e-12 * codes + 0.8e-12 * (codes >= 256)
+    fit = blocks.Dtc(codes, delays)
+    assert fit.delay(256) - fit.delay(255) == pytest.approx(2.0e-12, abs=0.1e-12)
+    assert fit.step == pytest.approx((511 * 1.2e-12 + 0.8e-12) / 511, rel=1e-3)
+
+
+def test_dtc_refuses_too_few_or_repeated_codes():
+    with pytest.raises(ValueError):
+        blocks.Dtc([0, 511], [4e-10, 1e-9])
+    with pytest.raises(ValueError):
+        blocks.Dtc([0, 0, 256, 511], [4e-10, 4e-10, 7e-10, 1e-9])
+
+
+def test_tank_borrows_the_varactor_shape():
+    curve = {(3, v): 3.6e9 - 120e6 * (v - 0.35) for v in (0.35, 0.5, 0.65, 0.8)}
+    tank = blocks.Tank({**curve, (4, 0.5): 3.56e9})
+    assert tank.frequency(4, 0.5) == pytest.approx(3.56e9)
+    # the slope scales as f^3 in a band of more capacitance
+    ratio = tank.kvco(4, 0.5) / tank.kvco(3, 0.5)
+    assert ratio == pytest.approx((3.56e9 / tank.frequency(3, 0.5)) ** 3, rel=1e-6)
+    with pytest.raises(KeyError):
+        tank.frequency(9, 0.5)
+
+
+def test_tank_refuses_a_folded_curve():
+    with pytest.raises(ValueError):
+        blocks.Tank({(2, 0.35): 3.6e9, (2, 0.5): 3.62e9, (2, 0.8): 3.58e9})
+
+
+def test_lock_detector_slips_on_one_sign_and_locks_on_changes():
+    detector = logic.LockDetector(K)
+    results = [detector.update(True, False) for _ in range(K["LOCK_WINDOW"])]
+    assert detector.slipped and results[-1] is False
+    detector = logic.LockDetector(K)
+    results = [detector.update(bool(n % 3), False) for n in range(K["LOCK_WINDOW"])]
+    assert not detector.slipped and results[-1] is True
+    detector = logic.LockDetector(K)
+    results = [detector.update(bool(n % 3), n == 5) for n in range(K["LOCK_WINDOW"])]
+    assert results[-1] is False
+
+
+def test_sequence_finds_the_band_and_settles():
+    from model.sequence import lock_from_reset
+    model = synthetic()
+    result = lock_from_reset(model, 28.25, K, 3e3, stop=36e-6, reference_noise=0.3e-12,
+                             restart=False)
+    assert result["band"] == 10
+    assert np.isfinite(result["lock_s"]) and result["lock_s"] > result["released_s"]
+    assert abs(np.mean(result["freq"][-500:]) / (28.25 * FREF) - 1) < 1e-6

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from assay import blocks as measure_blocks, dtc, oscillator, spice  # noqa: E402
-from assay.measure import MeasureError                               # noqa: E402
+from assay.measure import MeasureError, settling                     # noqa: E402
 from model import blocks, logic, response, sequence, spur           # noqa: E402
 from model.filter import LoopFilter                                  # noqa: E402
 from model.package import PackageError                               # noqa: E402
@@ -29,6 +29,11 @@ ENDS = (28.0, 29.4)
 LOCK_POINTS = 10
 CHANNELS = (28.0, 28.004, 28.25, 28.5, 28.996, 29.004, 29.2, 29.4)
 LOCK_STOP = 40e-6
+
+# phase step of the loop bench's settling run
+STEP_RATIO = 29
+STEP_CODE = 256
+STEP_CYCLES = 1000
 
 # Near-integer channels hold the coefficients calibrated on a fraction this
 # far away, whose tone lies above the bandwidth, because on their own slow
@@ -138,7 +143,7 @@ def search_bands(measured, k):
     rng = np.random.default_rng(SEED)
     chosen = {}
     mid = measured["levels"]["mid"]
-    for ratio in sorted(set(CHANNELS) | set(ENDS)):
+    for ratio in sorted(set(CHANNELS) | set(ENDS) | {STEP_RATIO}):
         def counter(band, window):
             freq = measured["tank"](band, mid)
             return logic.count(freq, window, k, rng.random())
@@ -154,6 +159,26 @@ def build(measured, curve_bands):
     tank = blocks.Tank(measured["cache"], measure=measured["tank"], level=levels["mid"])
     return blocks.Blocks(measured["dtc"], measured["pump"], measured["sampler"],
                          measured["filter"], tank, fref=FREF, levels=levels, window=WINDOW)
+
+
+def lock_vtune(model, band, target):
+    """vtune at which BAND reaches TARGET, by bisection over the window."""
+    low, high = WINDOW
+    if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, high) - target) > 0:
+        raise ModelError("band %d does not reach %.4f GHz in the window" % (band, target / 1e9))
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, middle) - target) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def model_step(model, band, vtune, icp):
+    from model.loop import step_response
+    half = 0.5 / (STEP_RATIO * FREF)
+    return step_response(model, STEP_RATIO, band, vtune, -half, STEP_CYCLES, icp, code=STEP_CODE)
 
 
 # =============================================================================
@@ -223,6 +248,20 @@ def main():
         note("N %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
             ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"], result["bow"],
             result["trim"], ", coefficients held from N %.4f" % nearby if gain is not None else ""))
+
+    # the settling run's phase step, for the loop bench's comparison
+    band = chosen[STEP_RATIO]
+    lock_point = lock_vtune(model, band, STEP_RATIO * FREF)
+    counts = [logic.count(model.tank.frequency(band, model.levels[level]), k["KVCO_WINDOW"], k)
+              for level in ("low", "high")]
+    icp, _ = logic.icp_code(counts[0], counts[1], STEP_RATIO, k)
+    error = model_step(model, band, lock_point, icp)
+    times = np.arange(error.size) / FREF
+    settled, final = settling(times, error, 1e-12, 20)
+    note("phase step of half a period at N %d, band %d, lock at %.3f V, icp %d, DTC code %d:"
+         " within 1 ps of %.2f ps after %.2f us (model)" % (
+             STEP_RATIO, band, lock_point, icp, STEP_CODE, final * 1e12, settled * 1e6))
+    spice.figure("step_settle_us", settled * 1e6)
 
     # figures
     bandwidths = [result["bandwidth"] for _, _, _, result in loops]

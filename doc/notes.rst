@@ -388,6 +388,63 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Phase-domain model
+----------------------
+
+The figures in this section are from the model bench at tt
+(``signoff sim signoff/pll.toml model --corner tt``, commit 0e735c6), fed by
+the schematic's block runs at that corner.
+
+**Lock detector slips during acquisition.** Acquisition starts from the high
+preset level, where the Kvco count leaves vtune, up to 0.35 V from the lock
+point. The phase error then keeps one sign for microseconds while C1 charges
+through R1 (2.3 us), so the lock detector's run of 64 cycles of one sign ends
+every attempt with a slip, 64 cycles after ACQUIRE_SETTLE, and the sequencer
+starts again from the preset. On the two near-integer channels of band 7 the
+attempt ends instead on vtune crossing the 0.38 V comparator threshold. No
+channel locks within 40 us. A slip must not end acquisition before the
+lock detector has first seen lock, or acquisition must start near the lock
+point; the logic has neither yet, and the lock_time row stays open.
+
+**Lock time over the budget without restarts too.** With the restarts left
+out, the preset is released 12.27 us after reset (the two Kvco counts take
+6.8 us of it with KVCO_SETTLE 150 and KVCO_WINDOW 256, against 2.5 us in the
+budget), and the oscillator reaches 1 ppm 25.6 to 34.3 us after reset, the
+tail being the filter's zero. The near-integer channels 28.004 and 28.996 never
+do, see the LMS note below.
+
+**Bandwidth and peaking follow the local Kvco.** Band 10 at tt falls 34 MHz/V
+at 0.35 V and 215 MHz/V at 0.80 V, and icp is set from the chord between the
+preset levels, so the bandwidth runs from 0.31 to 1.93 MHz over lock points
+across the window and peaking reaches 2.13 dB at its top. The varactor is
+still one slice (design review, finding 11), so both rows stay open.
+
+**LMS turned round on near-integer channels.** On N 28.004 the residue moves
+0.004 a cycle, its tone (0.5 MHz) lies inside the bandwidth, and the loop's
+phase shift turns the sign-sign gradient round. On blocks made up for the
+model's tests (straight tuning curves, a linear DTC of 1.2 ps) the gain
+walked away from its value (31044 against about 30470 after 6000 cycles) and
+the spur rose to -34 dBc. The model therefore calibrates such channels on the
+fraction 1/32 away (tone at 3.9 MHz) and holds the coefficients, which the
+logic can do through CONTROL_LMS_HOLD, and the worst spur at tt is then
+-51.2 dBc. The logic's own sequence adapts in every locked state, and with it
+the near-integer channels do not settle within 1 ppm.
+
+**Lock read from the fractional tone.** A 64-cycle mean of the frequency read
+the in-band tone of a near-integer channel, which is a phase modulation, as a
+frequency error of about 1 ppm. The lock time now takes the mean over 2 us
+centred on each instant, which holds tones of 0.5 MHz and above.
+
+**Preset and pump.** The blocks have no pump enable, so during band search and
+the Kvco counts the detector keeps driving the pump against the preset's
+3.2 k, which would move vtune by tens of mV. The model holds the pump idle
+while a preset is asserted; the circuits or the logic must do the same.
+
+**Cost of NumPy on four modes.** The filter's exact step took 320 us a cycle in
+NumPy on its four modes, because every call's overhead outweighs the
+arithmetic. The step is now written in plain floats on the modal state
+(65 us) and checked against the augmented exponential.
+
 2. Recorded runs of make targets
 ================================
 

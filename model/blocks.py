@@ -43,7 +43,10 @@ class Dtc:
         self.codes, self.delays = codes, delays
         bits = (codes[:, None] >> np.arange(BITS)) & 1
         single = [bit for bit in range(1, BITS) if (1 << bit) in codes]
-        order = min(3, np.unique(codes).size - 1 - len(single))
+        # one code more than the unknowns, so the fit's residual means something
+        order = min(3, codes.size - 2 - len(single))
+        if order < 1:
+            raise ValueError("too few DTC codes for the bits' weights and a slope")
         span = delays.max() - delays.min()
         if span <= 0:
             raise ValueError("DTC delay does not change with code")

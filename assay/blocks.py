@@ -228,7 +228,7 @@ def pump_deck(corner, code, trim, source_on, sink_on):
         "Vout out 0 0.575",
         ".options reltol=1e-5",
         ".control",
-        "dc vout %.3f %.3f 0.025" % WINDOW,
+        "dc vout 0 %.4f 0.025" % corner["vdd"],
         "wrdata window.dat i(vout)",
         "alter vout dc = 0.575",
         "dc vcode 0 31 1",
@@ -237,8 +237,12 @@ def pump_deck(corner, code, trim, source_on, sink_on):
 
 
 def pump_currents(corner, folder, code, trim):
-    """Source and sink currents over the window at icp CODE, and the source
-    current at every icp code at 0.575 V. Positive current leaves the pump."""
+    """Source and sink currents from 0 V to vdd at icp CODE, and both at
+    every icp code at 0.575 V. Positive current leaves the pump.
+
+    The sweep runs from rail to rail, so that the model's pump gives out
+    where the circuit's does when acquisition drives vtune off the window.
+    """
     folder = Path(folder)
     result = {}
     for name, on in (("source", (1, 0)), ("sink", (0, 1))):
@@ -251,8 +255,9 @@ def pump_currents(corner, folder, code, trim):
         result[name + "_codes"] = sign * by_code
         result["vtune"] = vtune
         result["codes"] = np.round(codes).astype(int)
+    inside = (result["vtune"] >= WINDOW[0] - 1e-9) & (result["vtune"] <= WINDOW[1] + 1e-9)
     for name in ("source", "sink"):
-        if not np.all(result[name] > 0):
+        if not np.all(result[name][inside] > 0):
             raise BlockError("%s current is not positive over the window" % name)
     return result
 

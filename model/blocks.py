@@ -107,8 +107,8 @@ class Pump:
             raise ValueError("pump currents do not match their vtune points")
         if np.any(np.diff(self.vtune) <= 0):
             raise ValueError("pump vtune points must rise")
-        if np.any(self.source <= 0) or np.any(self.sink <= 0):
-            raise ValueError("pump currents must be positive")
+        if np.any(self.source < -1e-6) or np.any(self.sink < -1e-6):
+            raise ValueError("pump currents must not reverse")
         self.codes = np.asarray(codes, dtype=int)
         self.currents = _finite("icp currents", currents)
         if self.codes.shape != self.currents.shape or np.any(self.currents <= 0):
@@ -128,9 +128,12 @@ class Pump:
         return (k * float(np.interp(vtune, self.vtune, self.source)),
                 k * float(np.interp(vtune, self.vtune, self.sink)))
 
-    def mismatch(self):
-        mean = 0.5 * (self.source + self.sink)
-        return float(np.max(np.abs(self.source - self.sink) / mean))
+    def mismatch(self, window=(0.35, 0.80)):
+        inside = (self.vtune >= window[0] - 1e-9) & (self.vtune <= window[1] + 1e-9)
+        if not np.any(inside):
+            raise ValueError("no pump points inside the window")
+        source, sink = self.source[inside], self.sink[inside]
+        return float(np.max(np.abs(source - sink) / (0.5 * (source + sink))))
 
 
 @dataclass
@@ -155,7 +158,8 @@ class Sampler:
 class Tank:
     """Frequency against vtune, band by band.
 
-    A band measured at three or more vtune points gets its own curve. A
+    Each curve is carried REACH volts past its measured points and held
+    flat beyond, as a varactor that has run out of range. A band measured at three or more vtune points gets its own curve. A
     band measured at fewer borrows the varactor's share of 1/f^2 from the
     nearest band that has a curve, since the bank and the varactor add
     their capacitances.
@@ -179,8 +183,16 @@ class Tank:
         if not self.curves:
             raise ValueError("no band has a tuning curve")
 
+    # how far past its measured points a curve is carried on
+    REACH = 0.15
+
+    def _clip(self, vtune):
+        low = min(min(table) for table in self.points.values() if len(table) >= 3)
+        high = max(max(table) for table in self.points.values() if len(table) >= 3)
+        return np.clip(np.asarray(vtune, dtype=float), low - self.REACH, high + self.REACH)
+
     def _inverse_square(self, band, vtune):
-        vtune = np.asarray(vtune, dtype=float)
+        vtune = self._clip(vtune)
         if band in self.curves:
             return self.curves[band](vtune)
         if band not in self.points:
@@ -197,11 +209,12 @@ class Tank:
 
     def kvco(self, band, vtune):
         """Local slope in Hz/V."""
-        vtune = np.asarray(vtune, dtype=float)
+        outside = np.asarray(vtune, dtype=float) != self._clip(vtune)
+        vtune = self._clip(vtune)
         nearest = band if band in self.curves else \
             min(self.curves, key=lambda other: (abs(other - band), other))
         slope = self.curves[nearest].derivative()(vtune)
-        return -0.5 * self.frequency(band, vtune) ** 3 * slope
+        return np.where(outside, 0.0, -0.5 * self.frequency(band, vtune) ** 3 * slope)
 
     def has(self, band, vtune=None):
         if band not in self.points:

@@ -232,8 +232,9 @@ def main():
         fraction = ratio - np.floor(ratio)
         if min(fraction, 1 - fraction) < 1e-9:
             continue
+        # every channel's run starts at its own lock point, whatever its acquisition did
         band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
-        vtune = float(np.clip(loop_only[ratio]["loop"].vtune_now(), *WINDOW))
+        vtune = lock_vtune(model, band, ratio * FREF)
         gain, bow = None, None
         if min(fraction, 1 - fraction) * FREF < NEAR_INTEGER:
             nearby = ratio + CALIBRATE_OFFSET if fraction < 0.5 else ratio - CALIBRATE_OFFSET

@@ -392,8 +392,8 @@ crowbar current in those inverters.
 ----------------------
 
 The figures in this section are from the model bench at tt
-(``signoff sim signoff/pll.toml model --corner tt``, commit 0e735c6), fed by
-the schematic's block runs at that corner.
+(``signoff sim signoff/pll.toml model --corner tt``, commit 8cf4459), fed by
+the schematic's block runs at that corner, unless a note names another run.
 
 **Lock detector slips during acquisition.** Acquisition starts from the high
 preset level, where the Kvco count leaves vtune, up to 0.35 V from the lock
@@ -409,7 +409,7 @@ point; the logic has neither yet, and the lock_time row stays open.
 **Lock time over the budget without restarts too.** With the restarts left
 out, the preset is released 12.27 us after reset (the two Kvco counts take
 6.8 us of it with KVCO_SETTLE 150 and KVCO_WINDOW 256, against 2.5 us in the
-budget), and the oscillator reaches 1 ppm 25.6 to 34.3 us after reset, the
+budget), and the oscillator reaches 1 ppm 25.0 to 34.3 us after reset, the
 tail being the filter's zero. The near-integer channels 28.004 and 28.996 never
 do, see the LMS note below.
 
@@ -427,7 +427,7 @@ walked away from its value (31044 against about 30470 after 6000 cycles) and
 the spur rose to -34 dBc. The model therefore calibrates such channels on the
 fraction 1/32 away (tone at 3.9 MHz) and holds the coefficients, which the
 logic can do through CONTROL_LMS_HOLD, and the worst spur at tt is then
--51.2 dBc. The logic's own sequence adapts in every locked state, and with it
+-51.5 dBc. The logic's own sequence adapts in every locked state, and with it
 the near-integer channels do not settle within 1 ppm.
 
 **Lock read from the fractional tone.** A 64-cycle mean of the frequency read
@@ -436,9 +436,17 @@ frequency error of about 1 ppm. The lock time now takes the mean over 2 us
 centred on each instant, which holds tones of 0.5 MHz and above.
 
 **Preset and pump.** The blocks have no pump enable, so during band search and
-the Kvco counts the detector keeps driving the pump against the preset's
-3.2 k, which would move vtune by tens of mV. The model holds the pump idle
-while a preset is asserted; the circuits or the logic must do the same.
+the Kvco counts the detector keeps driving the pump against the preset. The
+preset holds only C1's node (through 3.2 k), and a pump current of 50 uA that
+flows most of each cycle would hold the pump node and vtune more than 1 V
+from it through R1. The model holds the pump idle while a preset is
+asserted, and the circuits or the logic must do the same.
+
+**Pump held at the window's currents.** At fast, acquisition drove vtune to
+-0.2 V, because the pump had been measured over the window alone and the
+model held its end currents beyond it. The pump is now swept from rail to
+rail, and each tuning curve is carried 0.15 V past its measured points and
+held flat beyond.
 
 **Cost of NumPy on four modes.** The filter's exact step took 320 us a cycle in
 NumPy on its four modes, because every call's overhead outweighs the

@@ -162,17 +162,25 @@ def build(measured, curve_bands):
 
 
 def lock_vtune(model, band, target):
-    """vtune at which BAND reaches TARGET, by bisection over the window."""
-    low, high = WINDOW
+    """vtune at which BAND reaches TARGET, by bisection over the tank's reach.
+
+    A lock point outside the tuning window is noted, since the window
+    comparator would restart the sequence there.
+    """
+    low, high = WINDOW[0] - blocks.Tank.REACH, WINDOW[1] + blocks.Tank.REACH
     if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, high) - target) > 0:
-        raise ModelError("band %d does not reach %.4f GHz in the window" % (band, target / 1e9))
+        raise ModelError("band %d does not reach %.4f GHz" % (band, target / 1e9))
     for _ in range(60):
         middle = 0.5 * (low + high)
         if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, middle) - target) <= 0:
             high = middle
         else:
             low = middle
-    return 0.5 * (low + high)
+    found = 0.5 * (low + high)
+    if not WINDOW[0] <= found <= WINDOW[1]:
+        note("band %d reaches %.4f GHz at %.3f V, outside the tuning window"
+             % (band, target / 1e9, found))
+    return found
 
 
 def model_step(model, band, vtune, icp):

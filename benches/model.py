@@ -235,14 +235,19 @@ def main():
                                        result["bandwidth"] / 1e6, result["peaking_db"]))
 
     # spurs after calibration
-    spurs = []
+    spurs, unlockable = [], []
     for ratio in CHANNELS:
         fraction = ratio - np.floor(ratio)
         if min(fraction, 1 - fraction) < 1e-9:
             continue
         # every channel's run starts at its own lock point, whatever its acquisition did
         band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
-        vtune = lock_vtune(model, band, ratio * FREF)
+        try:
+            vtune = lock_vtune(model, band, ratio * FREF)
+        except ModelError as error:
+            note("N %.3f: no spur run, %s" % (ratio, error))
+            unlockable.append(ratio)
+            continue
         gain, bow = None, None
         if min(fraction, 1 - fraction) * FREF < NEAR_INTEGER:
             nearby = ratio + CALIBRATE_OFFSET if fraction < 0.5 else ratio - CALIBRATE_OFFSET
@@ -302,7 +307,12 @@ def main():
         spice.figure("lock_loop_us", own_times.max() * 1e6)
     note("spur_dbc: model, worst tone over %d fractional channels after calibration, every"
          " mechanism in one waveform" % len(spurs))
-    spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
+    if unlockable:
+        # a channel with no lock point has no spur, and the worst of the
+        # others would not be the worst channel
+        note("no spur_dbc: no lock point on N %s" % ", ".join("%.3f" % r for r in unlockable))
+    else:
+        spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"
          " is not available, and a sum without it would not be the jitter")

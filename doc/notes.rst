@@ -430,6 +430,15 @@ logic can do through CONTROL_LMS_HOLD, and the worst spur at tt is then
 -51.5 dBc. The logic's own sequence adapts in every locked state, and with it
 the near-integer channels do not settle within 1 ppm.
 
+**Band picked at vmid leaves the window at slow.** At slow, band search picks
+band 9 for N 28.0 and 28.004 from its counts at vmid, but band 9 reaches
+3.5005 GHz only at 0.21 V, below the window, where the varactor has run out
+of range (model bench at slow, commit aa2b1b4). Acquisition there rails and
+restarts, and the spur run on N 28.004 in that band reads -4.6 dBc, since the
+loop has almost no gain left. Band search must weigh the counts with the
+varactor's shape (the lower half of the window tunes three to six times less
+than the upper half) or the bank must step finer at the bottom of the range.
+
 **Lock read from the fractional tone.** A 64-cycle mean of the frequency read
 the in-band tone of a near-integer channel, which is a phase modulation, as a
 frequency error of about 1 ppm. The lock time now takes the mean over 2 us

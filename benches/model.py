@@ -265,17 +265,22 @@ def main():
 
     # the settling run's phase step, for the loop bench's comparison
     band = chosen[STEP_RATIO]
-    lock_point = lock_vtune(model, band, STEP_RATIO * FREF)
-    counts = [logic.count(model.tank.frequency(band, model.levels[level]), k["KVCO_WINDOW"], k)
-              for level in ("low", "high")]
-    icp, _ = logic.icp_code(counts[0], counts[1], STEP_RATIO, k)
-    error = model_step(model, band, lock_point, icp)
-    times = np.arange(error.size) / FREF
-    settled, final = settling(times, error, 1e-12, 20)
-    note("phase step of half a period at N %d, band %d, lock at %.3f V, icp %d, DTC code %d:"
-         " within 1 ps of %.2f ps after %.2f us (model)" % (
-             STEP_RATIO, band, lock_point, icp, STEP_CODE, final * 1e12, settled * 1e6))
-    spice.figure("step_settle_us", settled * 1e6)
+    try:
+        lock_point = lock_vtune(model, band, STEP_RATIO * FREF)
+    except ModelError as error:
+        note("no phase step: %s" % error)
+        lock_point = None
+    if lock_point is not None:
+        counts = [logic.count(model.tank.frequency(band, model.levels[level]), k["KVCO_WINDOW"], k)
+                  for level in ("low", "high")]
+        icp, _ = logic.icp_code(counts[0], counts[1], STEP_RATIO, k)
+        error = model_step(model, band, lock_point, icp)
+        times = np.arange(error.size) / FREF
+        settled, final = settling(times, error, 1e-12, 20)
+        note("phase step of half a period at N %d, band %d, lock at %.3f V, icp %d, DTC code %d:"
+             " within 1 ps of %.2f ps after %.2f us (model)" % (
+                 STEP_RATIO, band, lock_point, icp, STEP_CODE, final * 1e12, settled * 1e6))
+        spice.figure("step_settle_us", settled * 1e6)
 
     # figures
     bandwidths = [result["bandwidth"] for _, _, _, result in loops]

@@ -646,3 +646,28 @@ steps. The modulator's log was off the reference model in 32 steps, and the
 first counted cycle was 24.7 ppm off the channel (row lock_start missed).
 Counts and pump signs stayed right, because the slip moves the reference
 edge, not the count.
+
+**make lock-corners** (the loop bench's ten-cycle runs at slow and fast,
+schematic, each corner alone with `signoff sim`). The first attempt at each
+corner was made on the working copy of d549e1b, while other benches shared
+the machine.
+
+- At slow the loop met every check: lock_misses 0, no miscount in 20 cycles,
+  no wrong-sign charge in 10, and at N 28.5 the raw error stayed within
+  4.57 ps of the static offset (-53.6 ps) against 3 DTC steps of 1.96 ps
+  (5.87 ps). The first counted cycle was 7.7 ppm off the channel, although
+  the third start run had ended 10.1 ppm off, which is why a fourth start
+  run is now allowed. Power was 11.4 mW. The ten-cycle runs took 37
+  CPU-minutes and the whole bench about 94.
+- At fast the loop missed twice: lock_misses 2, because two cycles at N 28.5
+  lay 2.61 and 2.46 ps above the static offset (-26.2 ps) against 3 DTC steps
+  of 0.757 ps (2.27 ps). The errors crept up by about 0.3 ps a cycle from a
+  start 12.9 ppm off the channel (row lock_start, 10 ppm), while the last
+  start run had read 2.9 ppm over its own window. Counts and pump signs were
+  right. The ten-cycle runs took 67 CPU-minutes and the whole bench about
+  128.
+
+The frequency that the start runs read over their short window does not
+match the first counted cycle's by about 10 ppm at fast. The start's
+criterion must be read over the counted cycle itself before the fast corner
+can pass.

@@ -61,22 +61,24 @@ lock-corners:
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges:
-# slow process cold, and fast process hot at the low supply
-CROSS_BENCHES := vco vco_start divider dtc sampler cp filter outbuf
-CROSS_SLOW    := --corner slow --at temp=-40 --samples 0
-CROSS_FAST    := --corner fast --at temp=105 --at vdd=1.14 --samples 0
+# slow process cold, and fast process hot at the low supply (make -j4 crossings)
+CROSS_BENCHES := dtc divider vco fcounter sampler outbuf vco_start cp filter vtwin
+CROSS_slow    := --corner slow --at temp=-40 --samples 0
+CROSS_fast    := --corner fast --at temp=105 --at vdd=1.14 --samples 0
+CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(bench).slow $(bench).fast)
 
-crossings:
-	rm -rf build/crossings && mkdir -p build/crossings
-	@for bench in $(CROSS_BENCHES); do \
-	  for cross in slow fast; do \
-	    if [ $$cross = slow ]; then at="$(CROSS_SLOW)"; else at="$(CROSS_FAST)"; fi; \
-	    $(SIGNOFF) sim signoff/pll.toml $$bench $$at > build/crossings/$$bench.$$cross.log 2>&1 \
-	      || echo "$$bench at $$cross: signoff sim failed" >> build/crossings/failed.txt; \
-	    cp build/signoff/pll.sim.$$bench/spec/table.md build/crossings/$$bench.$$cross.md 2>/dev/null || true; \
-	  done; \
-	done
+crossings: $(addprefix build/crossings/,$(addsuffix .log,$(CROSS_RUNS)))
 	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.rst
+	@cat doc/crossings.rst
+
+# each run in its own copy, so that runs side by side keep their own folders
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	rm -rf build/crossings/$*.copy && mkdir -p build/crossings/$*.copy
+	git ls-files | tar -cf - -T - | tar -xf - -C build/crossings/$*.copy
+	cd build/crossings/$*.copy && $(SIGNOFF) sim signoff/pll.toml $(basename $*) \
+	  $(CROSS_$(subst .,,$(suffix $*))) > ../$*.log 2>&1 \
+	  || echo "$(basename $*) at $(subst .,,$(suffix $*)): signoff sim exited non-zero (a row missed or a run failed)" >> ../failed.txt
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -35,9 +35,12 @@ The table lists the findings in the order of the review.
      - Kvco is measured per band at start-up and icp[4:0] holds the loop gain
        within 10 % in steps of 5 % or less. The filter is sized with C3's
        loading for 60 deg nominal margin and under 1.5 dB over corners.
-     - Pending: the model rows bandwidth and peaking at every corner for N 28
-       and 29.4, and a logic-bench case for the icp setting. The pump's code
-       steps are measured by the cp bench now.
+     - The model bench's rows bandwidth and peaking, at lock points across the
+       window at N 28.0 and 29.4, at every corner. Both are missed (0.21 to
+       2.29 MHz and up to 5.1 dB over the corners), because the varactor is
+       still one slice, so they stand in signoff/pending. The pump's code
+       steps are measured by the cp bench. A logic-bench case for the icp
+       setting is pending.
    * - 2
      - One count of a 128-cycle window is about 28 MHz at the oscillator, so
        band search can pick a band that cannot reach the channel, and a railed
@@ -62,8 +65,10 @@ The table lists the findings in the order of the review.
      - A symmetric NAND arbiter on matched paths with a metastability filter
        and a capture flip-flop.
      - The sampler bench sweeps the skew in 1 ps steps and prints the
-       sampler's offset and its gap to the PFD's balance point. Mismatch
-       samples and the logic's cal_fail case are pending with the logic.
+       sampler's offset and its gap to the PFD's balance point over 10
+       mismatch samples (row sampler_gap, missed). The sequencer testbench
+       drives the trim to its end from a constant sampler offset and sees
+       cal_fail rise. The case around the model is pending.
    * - 4
      - An inverter chain into 150 fF on the bare 1.2 V rail moves 100 to
        190 ps/V, so 20 mV at 10 MHz alone breaks the supply-jitter row. The
@@ -87,8 +92,11 @@ The table lists the findings in the order of the review.
      - medium
      - Bow at most 1.2 ps after a quadratic LMS term, residual gain at most
        0.3 %, peaking under 1.5 dB, tones added coherently in the model.
-     - The dtc bench prints the bow after the quadratic term. The spur row is
-       pending with the model.
+     - The dtc bench prints the bow after the quadratic term. The model
+       bench's spur row adds every tone coherently over channels that include
+       near-integer ones, after the LMS (met at tt with -51.5 dBc, missed at
+       slow). The planted fault dtc_msb_group, a missing quarter of the DTC's
+       top bit, must fail that row at tt.
    * - 7
      - An NMOS preset switch is off at ss, -40 C and 1.14 V, so vtune cannot be
        pulled back from a rail during a relock.
@@ -243,7 +251,9 @@ The table keeps its findings with the part that answers each.
        offset is the zero of the pump's net charge on the whole deck at a
        5 ps step, and the raw error is judged against it.
      - The loop bench's ten-cycle runs (rows lock_tt and lock_start at tt;
-       lock and lock_start at slow and fast are pending). In the whole
+       lock and lock_start at slow and fast are pending, since CI makes these
+       runs at tt only; make lock-corners met every check at slow and missed
+       twice at fast in its first recorded attempt). In the whole
        sign-off run of 282b831 at tt the oscillator started 7.1 ppm off the
        channel and the raw error at N 28.5 stayed within 3.18 ps of the
        static offset against 3.57 ps, with no miscount and no wrong sign.

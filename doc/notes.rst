@@ -265,6 +265,27 @@ shared bias line at the second harmonic, and the buffer's current sagged by up
 to half over tens of ns at slow. A 10 k and 1 pF gate filter cut the sag to
 about 15 %.
 
+**Prescaler loop too slow at slow.** At ss the loop from the clock through y2,
+q2 and q2b to x1 did not close in one input period, because q2 must rise within
+the clock's high half and x1 settle within its low half, so the prescaler
+divided by 5 with mc low. The devices on that loop were widened and the first
+two clock stages made 6/12 um, which counts right to 4.36 GHz at slow (12.5 %
+above the oscillator's top). Wider clock drivers or flip-flops alone made it
+slower, because the clock's swing shrank.
+
+**Clock duty follows the CML swing.** The self-biased clock inverters slice at
+the mean of the AC-coupled waveform, so 25 % less tail current moved the
+clock's high time from 55 to 61 %. This sensitivity is still in the design,
+and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
+crowbar current in those inverters.
+
+**Divider margin with the core's own swing.** Driven by the tank's own
+waveform in place of an ideal half-sine of pi x vcore, the prescaler and
+counters count right only 5 % above the oscillator's top at slow (drain peak
+0.777 V, fundamental 0.375 V a side), against 12.5 % before and the 10 % that
+the divider_margin row asks. The fix is more gain in the CML buffer or a
+faster prescaler at slow; it is open in signoff/pending.
+
 1.8 Loop
 --------
 
@@ -373,20 +394,6 @@ count, which looked like a miscount of the divider at slow. ngspice now solves
 the starting point with the bias and buffer nodes held at their rest values
 and every prescaler and counter node at 0 V, and the tail current is flat to
 under 1 %.
-
-**Prescaler loop too slow at slow.** At ss the loop from the clock through y2,
-q2 and q2b to x1 did not close in one input period, because q2 must rise within
-the clock's high half and x1 settle within its low half, so the prescaler
-divided by 5 with mc low. The devices on that loop were widened and the first
-two clock stages made 6/12 um, which counts right to 4.36 GHz at slow (12.5 %
-above the oscillator's top). Wider clock drivers or flip-flops alone made it
-slower, because the clock's swing shrank.
-
-**Clock duty follows the CML swing.** The self-biased clock inverters slice at
-the mean of the AC-coupled waveform, so 25 % less tail current moved the
-clock's high time from 55 to 61 %. This sensitivity is still in the design,
-and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
-crowbar current in those inverters.
 
 1.9 Synthesizer logic
 ---------------------
@@ -671,3 +678,18 @@ The frequency that the start runs read over their short window does not
 match the first counted cycle's by about 10 ppm at fast. The start's
 criterion must be read over the counted cycle itself before the fast corner
 can pass.
+
+**make crossings** (each block's shortest bench once at ss, -40 C, 1.14 V and
+at ff, 105 C, 1.14 V, schematic, no mismatch samples; table in
+doc/crossings.rst). The first run, on the working copy of 3ce889c, found
+three blocks that stop working or miss a row at ss and -40 C:
+
+- The divider, driven by the tank's own waveform (drain peak 0.80 V), counts
+  wrong already at the oscillator's top (margin -10 % against 10 %).
+- The frequency counter is 2.18 counts off against 1 over its one-cycle
+  window.
+- The bands overlap between the window thresholds by 2.45 MHz against 3.9,
+  as at the slow corner's own -40 C point.
+
+At ff, 105 C and 1.14 V every row that was judged was met. The three misses
+stand in signoff/pending under crossings.

@@ -15,12 +15,15 @@ def table(folder):
 
 def test_figures_of_each_log(tmp_path):
     (tmp_path / "cp.fast.log").write_text(
-        "cp fast temp=105.0 vdd=1.14: mismatch_pct=1.85, iup_ua=49.9\nNot a sign-off.\n")
+        "cp fast temp=105.0 vdd=1.14: mismatch_pct=1.85, iup_ua=49.9\n"
+        "row cp_mismatch, missed on the schematic: 7.1 % (at most 5) at fast temp=105.0\n"
+        "Not a sign-off.\n")
     (tmp_path / "dtc.slow.log").write_text("dtc slow temp=-40.0: step_max_ps=2.41\n")
     run = table(tmp_path)
     assert run.returncode == 0
     assert "mismatch_pct 1.85, iup_ua 49.9" in run.stdout
     assert "step_max_ps 2.41" in run.stdout
+    assert "cp_mismatch, missed on the schematic: 7.1 % (at most 5)" in run.stdout
     assert run.stdout.index("cp") < run.stdout.index("dtc")
 
 
@@ -29,6 +32,7 @@ def test_garbled_log_gives_no_figures(tmp_path):
     (tmp_path / "failed.txt").write_text("vco at slow: signoff sim failed\n")
     run = table(tmp_path)
     assert "no figures printed" in run.stdout
+    assert "none printed" in run.stdout
     assert "vco at slow: signoff sim failed" in run.stdout
 
 

@@ -29,6 +29,15 @@ def figures(log):
     return runs
 
 
+def rows(log):
+    """signoff's own verdict lines for the rows of LOG, as printed."""
+    out = []
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("row "):
+            out.append(line[4:].split(" at ")[0])
+    return out
+
+
 def main(folder):
     folder = Path(folder)
     logs = sorted(folder.glob("*.log"))
@@ -43,17 +52,18 @@ def main(folder):
            "Each block's shortest bench was run once on the schematic at the crossings of the",
            "specification's ranges (%s; %s), with no mismatch samples."
            % tuple("%s corner at %s" % item for item in CROSSINGS.items()), ""]
-    out += [".. list-table::", "   :header-rows: 1", "   :widths: 12 10 78", "",
-            "   * - Bench", "     - Crossing", "     - Figures as printed"]
+    out += [".. list-table::", "   :header-rows: 1", "   :widths: 10 8 50 32", "",
+            "   * - Bench", "     - Crossing", "     - Figures as printed", "     - Rows as signoff printed them"]
     for log in logs:
         bench, cross = log.stem.split(".")
         runs = figures(log)
         text = "; ".join("%s: %s" % (where, ", ".join("%s %s" % item for item in values.items()))
                          for where, values in runs) or "no figures printed (see its log)"
-        out += ["   * - %s" % bench, "     - %s" % cross, "     - %s" % text]
+        verdicts = "; ".join(rows(log)) or "none printed"
+        out += ["   * - %s" % bench, "     - %s" % cross, "     - %s" % text, "     - %s" % verdicts]
     out += [""]
     if failed:
-        out += ["These runs failed:", ""] + ["- %s" % line for line in failed] + [""]
+        out += ["These runs ended non-zero:", ""] + ["- %s" % line for line in failed] + [""]
     print("\n".join(out))
 
 

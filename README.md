@@ -15,8 +15,10 @@ over -40 to 105 C.
 
 The diagram shows the blocks of this release. The vtune window comparator
 (vtwin) and the frequency counter (fcounter) are built and have their own
-benches, but are not joined in circuits/synth.sp yet. The regulators and the
-sequencer logic come later.
+benches, but are not joined in circuits/synth.sp yet. The logic (sequencer,
+band search, lock detection, registers, modulator, LMS and balance trim) is
+built in rtl/ and described in doc/logic.rst, but the loop runs only its
+modulator so far, with static registers. The regulators come later.
 
 ```
  ref_in 125 MHz -->[refbuf]--+--> clk_ref (logic)
@@ -41,11 +43,13 @@ sequencer logic come later.
 
 Every figure below is from the schematic; no block is drawn or extracted yet.
 Unless the Run column says otherwise, it comes from the whole sign-off run
-(`.ci/run`) of commit 282b831 on a clean clone on 2026-12-21, with the
+(`.ci/run`) of commit 3ce889c on a clean clone on 2026-12-21, with the
 typical-corner value and the worst over the corners that the row is judged
-at. Random jitter is not estimated yet. The oscillator's phase noise is an
-estimate from the simulated ISF and device noise on the schematic. The pending list
-(signoff/pending) says which rows are not met or not built.
+at. Loop figures marked model come from the phase-domain model fed by block
+runs on the schematic. Random jitter is not estimated yet. The oscillator's
+phase noise is an estimate from the simulated ISF and device noise on the
+schematic. The pending list (signoff/pending) says which rows are not met or
+not built.
 
 | Figure | At tt | Worst (where) | Limit | Bench (run) |
 |---|---|---|---|---|
@@ -56,11 +60,10 @@ estimate from the simulated ISF and device noise on the schematic. The pending l
 | Least overlap between the window thresholds | 14.2 MHz (-40 C) | 2.45 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
 | Drain peak of the core pair | 0.86 V | 0.94 V (fast) | at most 1.32 V | vco (CI) |
 | Kvco over the bands | -120 to -182 MHz/V | | | vco (CI) |
-| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -102.0 dBc/Hz (band 0) | -101.1 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (`signoff sim` at each corner, runs of 689240c) |
-| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.67 kHz (band 15) | 1.28 kHz (fast, band 0) | at most 300 kHz (stretch 150 kHz) | vco_noise (`signoff sim` at each corner, runs of 689240c) |
+| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -102.0 dBc/Hz (band 0) | -101.1 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
+| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.67 kHz | 1.28 kHz (fast) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
 | Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
-| Divider margin above the oscillator's top | 37.5 % | 12.5 % (slow) | at least 10 % | divider (CI) |
-| Divider margin above the oscillator's top, driven by the tank's own waveform (drain peak 0.86 V at tt) | 37.5 % (the search's ceiling) | | at least 10 % | divider (`signoff sim` at tt, commit aaed6af) |
+| Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 5 % (slow), missed | at least 10 % | divider (CI) |
 | DTC largest step | | 2.40 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.6 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
@@ -69,25 +72,32 @@ estimate from the simulated ISF and device noise on the schematic. The pending l
 | Sampler decision point less the PFD balance point, 10 mismatch samples | | -24.1 to +11.9 ps, missed | within +/-10 ps | sampler (CI) |
 | PFD reset pulse with aligned inputs | 535 ps | | | sampler (`signoff sim` at tt, nominal) |
 | Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
-| Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (`signoff sim` at each corner and temperature end, commit a93c7b9) |
+| Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (`signoff sim` at each corner, commit 40abbdf) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (CI) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 3.18 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 3.20 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
 | lock_misses | 0 | | 0 | loop (CI) |
 | Static phase offset (zero net pump charge, whole deck) | -41.7 ps | | | loop (CI) |
 | Oscillator off the channel in the first counted cycle | 7.1 ppm | | at most 10 ppm | loop (CI) |
 | Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.5 mW | | at most 85 mW | loop (CI) |
+| DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
+| Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm; fast 2 (missed), 2.61 ps of 2.27 ps, 12.9 ppm | 0, 3 DTC steps, 10 ppm | loop (make lock-corners, first attempt) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.31 to 1.93 MHz | 0.21 to 2.29 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
+| Loop peaking (model) | 2.13 dB | 5.10 dB (slow), missed | at most 2 dB | model (CI) |
+| Worst fractional spur after the LMS (model) | -51.8 dBc | -4.6 dBc (slow), missed; none printed at fast | at most -40 dBc | model (CI) |
+| Lock from reset with band search (model) | no channel locks in 40 us | | at most 20 us | model (CI) |
+| Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
-be run to lock in CI. The whole transistor deck took 4.3 s of CPU time an
+be run to lock in CI. The whole transistor deck took 4.8 s of CPU time an
 oscillator cycle in the ten-cycle runs of the CI run above (two such runs side
 by side), and the settling run at tt settles in 1.50 us, about 5,400
 oscillator cycles, so one settling run on transistors alone would need about
-6.5 hours a corner (about 43 hours for the 10 us that the settle row allows).
+7.2 hours a corner (about 48 hours for the 10 us that the settle row allows).
 The settling run therefore uses a behavioural oscillator and divider fitted at
 its corner to the vco bench's tank (the divider counts ideally and takes no
 clock-to-div delay yet, see signoff/pending), with the DTC, PFD, sampler,
@@ -98,8 +108,17 @@ cycle's oscillator count and the sign of each cycle's pump charge, and at
 N 28.5 that the detector's error stays within 3 DTC steps of the static
 offset in every cycle. Before them, the oscillator is warmed up on its own,
 restarted on the whole deck with its coil currents held, and put on the
-channel and at zero net pump charge by three short start runs. These
-ten-cycle runs are made at tt alone so far (signoff/pending, row lock).
+channel and at zero net pump charge by up to four short start runs. CI makes
+these ten-cycle runs at tt alone, for their CPU time. `make lock-corners`
+makes them at slow and fast. Its first attempt (design notes, section 2) met
+every check at slow and missed twice at fast, where two cycles at N 28.5 lay
+2.61 and 2.46 ps from the static offset against 3 DTC steps of 2.27 ps, after
+a start 12.9 ppm off the channel.
+
+The phase-domain model (model/) advances one reference cycle at a time with
+blocks measured at its corner by short runs of the model bench, and runs the
+logic's algorithms with the constants of rtl/synth_pkg.sv. Its figures in the
+table are from the model, fed by the schematic.
 
 ![Settling run at tt](doc/img/lock_transient.png)
 
@@ -109,17 +128,16 @@ ten-cycle runs are made at tt alone so far (signoff/pending, row lock).
 
 ### Time of the whole CI run
 
-The CI run above took 75 minutes of wall time and 457 CPU-minutes (user plus
-system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores. Most of
-it is the loop bench (about 107 CPU-minutes at tt, of which the two ten-cycle
-runs are 50 and the settling run 29, and about 32 at each of slow and fast)
-and the DTC's full sweeps at slow and fast. This is over the 200 CPU-minutes
-that would keep a 2-core machine within the 120-minute limit of a CI run: on
-2 cores it would take about 4 hours, so the run must still be made shorter.
-
-The whole run of commit 3c7da00 on a clean clone ended SIGNOFF OPEN with
-lock_tt met, in 80 minutes of wall time and 462 CPU-minutes, with a loop run
-of make fault-slip beside it for its last 25 minutes.
+The CI run above took 105 minutes of wall time and 572 CPU-minutes (user plus
+system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, with
+four runs of make crossings beside it for its last 32 minutes. The earlier
+run of 282b831 took 75 minutes and 457 CPU-minutes. Most of the time is the
+loop bench (at tt the settling run took 31 CPU-minutes and the two
+ten-cycle runs 57, and the settling runs at slow and fast about 34 and 31),
+the DTC's full sweeps at slow and fast (about 38 each), the ten sampler
+samples and the vco bench. This is far over the 200 CPU-minutes that would
+keep a 2-core machine within the 120-minute limit of a CI run: on 2 cores it
+would take about 5 hours, so the run must still be made shorter.
 
 ## 3. Use
 
@@ -130,8 +148,11 @@ Two commands cover normal work, from the project's root:
 | `make` | runs the loop bench at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and prints the table of figures |
 | `make test` | the continuous-integration check: the project's own tests (pytest), then `signoff run` whole on each configuration in signoff/, then the list of open items in signoff/pending |
 
-`make plots` redraws the tuning curves and the lock transient from runs at
-typical. `make fault-slip` runs the loop bench at typical on a copy of the
+`make plots` redraws the tuning curves, the lock transient and the phase
+noise from runs at typical. `make lock-corners` runs the loop bench's
+ten-cycle runs at slow and fast. `make -j4 crossings` runs each block's
+shortest bench once at the crossings of the specification's ranges (ss at
+-40 C, ff at 105 C and 1.14 V) and writes doc/crossings.rst. `make fault-slip` runs the loop bench at typical on a copy of the
 project with the planted fault tests/faults/dtc_slip.patch applied (the DTC
 code one cycle early), whose N 28.5 check must then fail. `.ci/run` installs
 what the project uses and calls `make test`.
@@ -147,8 +168,9 @@ one list of what is not met or not built yet, with its reason.
 ## 5. Tools and packages
 
 The machine provides ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, the
-IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python benches and tests
-use NumPy, SciPy, Matplotlib and pytest (requirements.txt).
+IHP SG13G2 kit under `$PDK_ROOT`, Yosys (for the logic's synthesis test) and
+`signoff`. The Python benches, the model and the tests use NumPy, SciPy,
+Matplotlib and pytest (requirements.txt).
 
 ## 6. Layout of the repository
 
@@ -157,6 +179,7 @@ use NumPy, SciPy, Matplotlib and pytest (requirements.txt).
 | circuits/ | one SPICE subcircuit a block, and synth.sp, which joins them |
 | benches/ | ngspice decks and Python command benches |
 | rtl/ | SystemVerilog of the logic (sequencer, band search, lock detection, registers, modulator, LMS, trim) and its testbenches |
+| model/ | phase-domain model of the loop and the logic's algorithms |
 | assay/ | ngspice runner, measurement code, the co-simulation helper and the Icarus runner of the logic |
 | tests/ | pytest tests of the measurement code, the logic and the runner |
 | tools/ | plots and the loop's hand calculation |

@@ -680,8 +680,8 @@ criterion must be read over the counted cycle itself before the fast corner
 can pass.
 
 **make crossings** (each block's shortest bench once at ss, -40 C, 1.14 V and
-at ff, 105 C, 1.14 V, schematic, no mismatch samples; table in
-doc/crossings.rst). The first run, on the working copy of 3ce889c, found
+at ff, 105 C, 1.14 V, schematic, no mismatch samples; their table is the
+crossing runs' table). The first run, on the working copy of 3ce889c, found
 three blocks that stop working or miss a row at ss and -40 C:
 
 - The divider, driven by the tank's own waveform (drain peak 0.80 V), counts
@@ -691,5 +691,8 @@ three blocks that stop working or miss a row at ss and -40 C:
 - The bands overlap between the window thresholds by 2.45 MHz against 3.9,
   as at the slow corner's own -40 C point.
 
-At ff, 105 C and 1.14 V every row that was judged was met. The three misses
-stand in signoff/pending under crossings.
+At ff, 105 C and 1.14 V the dtc bench stopped on its own resolution check,
+because its delays moved 0.085 ps between the sweep's time step and a 1 ps
+step cap against the 0.05 ps it allows, so it printed no DTC figure there.
+Every other row judged at that crossing was met. The misses stand in
+signoff/pending under crossings.

@@ -561,6 +561,16 @@ oscillator itself instead of a half-sine of pi x vcore, the drain peak is
 yet, so this is listed in signoff/pending (outbuf_duty) for the buffer's
 rework with its regulator.
 
+**Comparator bench stops under the ladder fault.** With the planted
+ladder fault (a resistor drawn 284.9 um in place of 248.9 um) the vtwin
+bench stops on "timestep too small" at ff and 105 C, at about 191 us, as the
+high flag switches with its threshold near 0.83 V and the regenerative stage
+kicks the 13.4 k source node. 1 Tohm shunts on every node let that run finish
+but not the same fault at ss and 105 C, and method=trap finished the fast
+run, so the bench's integration through the flag's switching must be made
+robust before the fault can be judged at every corner. The bench is
+unchanged and the fault stands in signoff/pending.
+
 1.13 Phase-domain model
 -----------------------
 

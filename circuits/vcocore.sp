@@ -14,13 +14,14 @@
 XM1     a     g1    vss   vss   sg13_lv_nmos w=160u l=0.3u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 XM2     b     g2    vss   vss   sg13_lv_nmos w=160u l=0.3u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
-* 2 pF against about 0.5 pF of gate passes 80 % of the drain swing
-XCc1    b     g1    cap_cmim w=36.5u l=36.5u
-XCc2    a     g2    cap_cmim w=36.5u l=36.5u
+* 6.5 pF against about 0.57 pF of gate passes 92 % of the drain swing,
+* and 0.9 at ff with cap_cmim 10 % low
+XCc1    b     g1    cap_cmim w=65.8u l=65.8u
+XCc2    a     g2    cap_cmim w=65.8u l=65.8u
 
-* 20k with 2 pF, 40 ns, far below the carrier
-XRg1    g1    vbias vss   rppd w=0.5u l=38u
-XRg2    g2    vbias vss   rppd w=0.5u l=38u
+* 8k with 7 pF, 56 ns, far below the carrier
+XRg1    g1    vbias vss   rppd w=0.5u l=15.2u
+XRg2    g2    vbias vss   rppd w=0.5u l=15.2u
 
 *-----------------------------------------------------------------------
 * differential varactor
@@ -34,16 +35,17 @@ XRg2    g2    vbias vss   rppd w=0.5u l=38u
 XMV1    a     nvar  a     vss   sg13_lv_nmos w=96u l=0.25u ng=32 rfmode=1 as=19.1p ad=18.2p ps=114.8u pd=108.2u
 XMV2    b     nvar  b     vss   sg13_lv_nmos w=96u l=0.25u ng=32 rfmode=1 as=19.1p ad=18.2p ps=114.8u pd=108.2u
 
-* 40k keeps the common node off the tank Q
-XRv     nvar  vtune vss   rppd w=0.5u l=77u
+* The common node is a virtual ground in the differential mode, so its
+* feed costs no Q. 5k keeps its noise and its pole (about 2 ns) small.
+XRv     nvar  vtune vss   rppd w=0.5u l=9.6u
 
 *-----------------------------------------------------------------------
 * fixed single-ended capacitance
 *-----------------------------------------------------------------------
 
-* 0.75 pF sets band 0 to 3.92 GHz at vtune 0.35 V
-XCf1    a     vss   cap_cmim w=22.4u l=22.4u
-XCf2    b     vss   cap_cmim w=22.4u l=22.4u
+* 0.615 pF sets band 0 to 3.92 GHz at vtune 0.35 V
+XCf1    a     vss   cap_cmim w=20.25u l=20.25u
+XCf2    b     vss   cap_cmim w=20.25u l=20.25u
 
 *-----------------------------------------------------------------------
 * core rail decoupling

@@ -197,7 +197,7 @@ def deck(corner, band, vtune, load="auto", kick=0.2, stop=14e-9, step=5e-12,
         + "\n* oscillator\n"
         + "Xcoil a b vcore coil\n"
         + "Xcore a b vtune vcore vbias 0 vcocore\n"
-        + "Xvbias vbias vdd 0 vcobias\n"
+        + "Xvbias vbias vcore vdd 0 vcobias\n"
         + "Xbank a b band0 band1 band2 band3 0 capbank\n"
         + "\n" + _load(corner, load)
         + "\n.ic v(a)={vcore+%g} v(b)={vcore-%g}\n" % (kick, kick)

@@ -62,7 +62,7 @@ Xfil    in    vtune preset preset_low preset_high vdd vss filter
 * oscillator core as the vtune load, tank nodes held at the core rail so
 * that it cannot start and the varactor sits at its DC bias
 Vcore   vcore 0     {vcore}
-Xvb     vbias vdd   vss   vcobias
+Xvb     vbias vcore vdd   vss   vcobias
 Xvco    vcore vcore vtune vcore vbias vss vcocore
 
 * every filter node starts at vstart

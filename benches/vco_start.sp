@@ -39,7 +39,7 @@ Xbuf3   band3 bit3  vdd   0     sg13g2_buf_2
 
 Xcoil   a     b     vcore coil
 Xcore   a     b     vtune vcore vbias 0     vcocore
-Xvbias  vbias vdd   0     vcobias
+Xvbias  vbias vcore vdd   0     vcobias
 Xbank   a     b     band0 band1 band2 band3 0     capbank
 
 *-----------------------------------------------------------------------

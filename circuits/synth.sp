@@ -48,7 +48,7 @@ Cw_ibias_cml2 ibias_cml2 vss  10f   $ est. wire, bias block to buffer
 
 Xcoil     a b vcore coil
 Xcore     a b vtune vcore vbias vss vcocore
-Xvcobias  vbias vdd vss vcobias
+Xvcobias  vbias vcore vdd vss vcobias
 Xbank     a b band0 band1 band2 band3 vss capbank
 
 Xcml1     a b pre_p pre_n ibias_cml1 vdd vss cmlbuf

@@ -76,6 +76,32 @@ def mean(t, v, start=0.0):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def resonance(f, z):
+    """Frequency where |Z| peaks, from a parabola through the top three points.
+
+    F is a rising frequency sweep and Z the complex (or magnitude) response.
+    A peak on either end of the sweep is no resonance and raises.
+    """
+    f, z = _trace(f, np.abs(np.asarray(z)))
+    k = int(np.argmax(z))
+    if k == 0 or k == z.size - 1:
+        raise MeasureError("response peaks at the sweep's end, %g Hz" % f[k])
+    y0, y1, y2 = np.log(z[k - 1:k + 2])
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    return float(f[k] + shift * (f[k + 1] - f[k - 1]) / 2)
+
+
+def coupling(t, va, vb, g1, g2, start=0.0):
+    """Differential gate swing over differential drain swing after START.
+
+    G1 is the gate of the device on node a, driven from node b.
+    """
+    drains = amplitude(t, np.asarray(va) - np.asarray(vb), start)
+    if drains <= 0:
+        raise MeasureError("drains do not swing")
+    return amplitude(t, np.asarray(g2) - np.asarray(g1), start) / drains
+
+
 def _adjacent(bands):
     """Pairs of adjacent bands, sorted by centre, each band checked."""
     bands = [tuple(float(f) for f in band) for band in bands]
@@ -163,26 +189,15 @@ def _load(corner, load):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, band, vtune, load="auto", kick=0.2, stop=14e-9, step=5e-12,
-         data="tank.dat", reltol=None):
-    """Deck text of the oscillator at BAND and VTUNE.
-
-    The tank nodes start KICK volts either side of vcore. The deck writes
-    time, v(a), v(b) and the core-rail current to DATA.
-    """
-    # A 0.2 V kick leaves the gate and bias nodes near their running DC
-    # level. At 0.3 V or 0.05 V the frequency at 6 to 14 ns sat 7 to 9 MHz
-    # off the value reached after 50 ns, because those nodes settle in
-    # tens of ns.
-    options = "method=trap" + (" reltol=%g" % reltol if reltol else "")
+def tank(corner, band, vtune, load="auto"):
+    """Deck lines of the oscillator at BAND and VTUNE with its loads."""
     if not 0 <= int(band) <= 15:
         raise ValueError("band %r outside 0 to 15" % band)
     bits = "".join("Vb%d bit%d 0 {%s}\nXbuf%d band%d bit%d vdd 0 sg13g2_buf_2\n"
                    % (k, k, "vdd" if (int(band) >> k) & 1 else "0", k, k, k)
                    for k in range(4))
     return (
-        "* oscillator tank, band %d, vtune %.3f V\n" % (band, vtune)
-        + spice.includes(corner)
+        spice.includes(corner)
         + _cells(corner)
         + "\n* supplies\n"
         + "Vdd vdd 0 {vdd}\n"
@@ -200,10 +215,57 @@ def deck(corner, band, vtune, load="auto", kick=0.2, stop=14e-9, step=5e-12,
         + "Xvbias vbias vcore vdd 0 vcobias\n"
         + "Xbank a b band0 band1 band2 band3 0 capbank\n"
         + "\n" + _load(corner, load)
-        + "\n.ic v(a)={vcore+%g} v(b)={vcore-%g}\n" % (kick, kick)
+    )
+
+
+KICK = (4e-3, 200e-12)      # differential current pulse that starts the tank
+PROBED = ("v(a)", "v(b)", "i(Vcore)", "v(xcore.g1)", "v(xcore.g2)", "v(xcore.nvar)",
+          "v(vbias)", "v(vtune)")
+
+
+def deck(corner, band, vtune, load="auto", stop=12e-9, step=5e-12, data="tank.dat",
+         held=None, reltol=None):
+    """Transient deck of the oscillator at BAND and VTUNE.
+
+    The run starts from the operating point, with the nodes in HELD (a
+    dict of node and volts) set as initial conditions, and a current pulse
+    between the tank nodes starts the oscillation. The deck writes time and
+    the vectors of PROBED to DATA.
+    """
+    options = "method=trap" + (" reltol=%g" % reltol if reltol else "")
+    ics = "".join(".ic v(%s)=%.9g\n" % item for item in sorted((held or {}).items()))
+    return (
+        "* oscillator tank, band %d, vtune %.3f V\n" % (band, vtune)
+        + tank(corner, band, vtune, load)
+        + "\n* start\n"
+        + "Ikick a b pulse(0 %g 50p 20p 20p %g 1)\n" % KICK
+        + ics
         + ".options %s\n" % options
         + ".tran %g %g 0 %g\n" % (step, stop, step)
-        + "\n.control\nrun\nwrdata %s v(a) v(b) i(Vcore)\n.endc\n.end\n" % data
+        + "\n.control\nrun\nwrdata %s %s\n.endc\n.end\n" % (data, " ".join(PROBED))
+    )
+
+
+AC_SPAN = (2e9, 10e9)       # both resonances of every band
+AC_POINTS = 1601
+
+
+def ac_deck(corner, band, vtune, load="auto", data="tank_ac.dat"):
+    """AC deck of the tank with the pair biased at its operating point.
+
+    One unit current is driven into node a alone. By the tank's symmetry
+    v(a) + v(b) is then the common-mode response and v(a) - v(b) the
+    differential one. The deck writes frequency and the real and imaginary
+    parts of v(a) and v(b) to DATA.
+    """
+    return (
+        "* oscillator tank AC, band %d, vtune %.3f V\n" % (band, vtune)
+        + tank(corner, band, vtune, load)
+        + "\n* test current\n"
+        + "Itest 0 a dc 0 ac 1\n"
+        + ".ac lin %d %g %g\n" % (AC_POINTS, AC_SPAN[0], AC_SPAN[1])
+        + "\n.control\nrun\nwrdata %s real(v(a)) imag(v(a)) real(v(b)) imag(v(b))\n"
+          ".endc\n.end\n" % data
     )
 
 
@@ -211,35 +273,108 @@ def deck(corner, band, vtune, load="auto", kick=0.2, stop=14e-9, step=5e-12,
 # runs
 # =============================================================================
 
-SETTLE = 6e-9               # measure after the kick has settled
+PROBE = (2e-9, 4e-9)        # window of the first run's bias means
+MEASURE = (5e-9, 9e-9)      # window of the second run's measures
 
 
-def frequency(corner, band, vtune, folder, load="auto"):
-    """Simulate the oscillator at one BAND and VTUNE and measure it.
-
-    Returns f_hz, drain_peak_v, amplitude_v (differential, zero to peak),
-    dc_v (mean of the tank nodes) and core_ma.
-    """
-    name = "tank_b%02d_v%03d" % (band, round(vtune * 1000))
+def _simulate(corner, band, vtune, folder, name, load, stop, held=None):
+    """One transient of the tank, as a dict of its probed vectors."""
+    make = lambda reltol=None: deck(corner, band, vtune, load=load, stop=stop,
+                                    data=name + ".dat", held=held, reltol=reltol)
     try:
-        spice.run(deck(corner, band, vtune, load=load, data=name + ".dat"), folder, name=name)
+        spice.run(make(), folder, name=name)
     except spice.SimError:
         # ff at 105 C and 1.14 V stalls on the first steps after the kick at
         # the default reltol. Retry once at 1e-4, which runs 1.7 times longer.
         log = Path(folder) / (name + ".log")
         if not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
-        spice.run(deck(corner, band, vtune, load=load, data=name + ".dat", reltol=1e-4),
-                  folder, name=name)
-    t, va, vb, icore = spice.wrdata(Path(folder) / (name + ".dat"), 3)
+        spice.run(make(1e-4), folder, name=name)
+    columns = spice.wrdata(Path(folder) / (name + ".dat"), len(PROBED))
+    return dict(zip(("time",) + PROBED, columns))
+
+
+def settled_start(run, vtune, window=PROBE):
+    """Initial conditions that leave the bias nodes at their DC levels.
+
+    RUN is a first run from the operating point. Once the tank swings, the
+    gates and the varactor node rectify and their means drop below the DC
+    bias. That charge then flows through the gate resistors from the 1 us
+    bias filter, and through the filter output from the tuning node, which
+    takes microseconds to settle. The gates start instead above their DC
+    level by what they dropped. The tuning node's drop in the first run
+    understates what the varactor takes and the common node's overstates
+    it, so the tuning and varactor nodes start above vtune by the mean of
+    the two, which left the common node within about 3 mV of vtune at tt.
+    """
+    missing = [name for name in ("time",) + PROBED if name not in run]
+    if missing:
+        raise MeasureError("first run lacks %s" % ", ".join(missing))
+    t = run["time"]
+    vbias = float(run["v(vbias)"][0])
+    keep = t <= window[1]
+    if t[-1] < window[1] - 1e-12:
+        raise MeasureError("first run ends at %g s, before %g s" % (t[-1], window[1]))
+    gate = 0.5 * (mean(t[keep], run["v(xcore.g1)"][keep], window[0])
+                  + mean(t[keep], run["v(xcore.g2)"][keep], window[0]))
+    tuning = mean(t[keep], run["v(vtune)"][keep], window[0])
+    common = mean(t[keep], run["v(xcore.nvar)"][keep], window[0])
+    held_gate = 2 * vbias - gate
+    held_tune = vtune + 0.5 * ((vtune - tuning) + (vtune - common))
+    return {"vbias": vbias, "xcore.g1": held_gate, "xcore.g2": held_gate,
+            "xcore.nvar": held_tune, "vtune": held_tune}
+
+
+def frequency(corner, band, vtune, folder, load="auto"):
+    """Simulate the oscillator at one BAND and VTUNE and measure it.
+
+    A short first run finds how far the bias nodes fall once the tank
+    swings, and the second starts them that far above their DC levels, so
+    its measures are those of the settled bias. Returns f_hz, drift_hz
+    (frequency in the second half of the window less the first),
+    drain_peak_v, amplitude_v (differential, zero to peak), coupling (gate
+    swing over drain swing), dc_v (mean of the tank nodes), bias_error_v
+    (larger distance of the gates' common mean or the varactor node from
+    its DC level) and core_ma. The two gates' means swing against each
+    other by a few mV over about 12 ns, which leaves the frequency alone,
+    so their common mean is the one judged.
+    """
+    name = "tank_b%02d_v%03d" % (band, round(vtune * 1000))
+    first = _simulate(corner, band, vtune, folder, name + "_probe", load, PROBE[1])
+    held = settled_start(first, vtune)
+    run = _simulate(corner, band, vtune, folder, name, load, MEASURE[1], held)
+    t, va, vb = run["time"], run["v(a)"], run["v(b)"]
+    start = MEASURE[0]
+    middle = 0.5 * (MEASURE[0] + MEASURE[1])
     diff = va - vb
+    early = frequency_of(t[t <= middle], diff[t <= middle], start, least=4)
+    late = frequency_of(t, diff, middle, least=4)
+    vbias = held["vbias"]
+    gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
+    errors = [mean(t, gate, start) - vbias, mean(t, run["v(xcore.nvar)"], start) - vtune]
     return {
-        "f_hz": frequency_of(t, diff, SETTLE),
-        "drain_peak_v": max(peak(t, va, SETTLE), peak(t, vb, SETTLE)),
-        "amplitude_v": amplitude(t, diff, SETTLE),
-        "dc_v": 0.5 * (mean(t, va, SETTLE) + mean(t, vb, SETTLE)),
-        "core_ma": -1e3 * mean(t, icore, SETTLE),
+        "f_hz": frequency_of(t, diff, start),
+        "drift_hz": late - early,
+        "drain_peak_v": max(peak(t, va, start), peak(t, vb, start)),
+        "amplitude_v": amplitude(t, diff, start),
+        "coupling": coupling(t, va, vb, run["v(xcore.g1)"], run["v(xcore.g2)"], start),
+        "dc_v": 0.5 * (mean(t, va, start) + mean(t, vb, start)),
+        "bias_error_v": max(errors, key=abs),
+        "core_ma": -1e3 * mean(t, run["i(Vcore)"], start),
     }
+
+
+def resonances(corner, band, vtune, folder, load="auto"):
+    """Common-mode and differential resonances of the tank with the pair biased.
+
+    Returns cm_hz and dm_hz from an AC run at the operating point.
+    """
+    name = "ac_b%02d_v%03d" % (band, round(vtune * 1000))
+    spice.run(ac_deck(corner, band, vtune, load=load, data=name + ".dat"), folder, name=name)
+    f, a_real, a_imag, b_real, b_imag = spice.wrdata(Path(folder) / (name + ".dat"), 4)
+    va = a_real + 1j * a_imag
+    vb = b_real + 1j * b_imag
+    return {"cm_hz": resonance(f, va + vb), "dm_hz": resonance(f, va - vb)}
 
 
 def tuning(corner, band, vtunes, folder, load="auto"):

@@ -1,5 +1,5 @@
 # =============================================================================
-# vco.py  oscillator tuning range, band overlap and drain peak
+# vco.py  oscillator tuning range, band overlap, trap and drain peak
 # =============================================================================
 
 import sys
@@ -13,6 +13,7 @@ BANDS = range(16)
 WINDOW = (0.35, 0.80)
 THRESHOLDS = (0.38, 0.77)   # window comparators, nominal
 COUNT_ERROR = 3.9e6         # one count of band search, 128 cycles of fvco/4
+TRAP_BANDS = (0, 15)
 
 
 def main():
@@ -25,9 +26,22 @@ def main():
         for vtune in WINDOW + THRESHOLDS:
             result = oscillator.frequency(corner, band, vtune, folder)
             results[band, vtune] = result
-            print("# band %2d  vtune %.2f V  %.4f GHz  peak %.3f V  %.2f mA"
-                  % (band, vtune, result["f_hz"] / 1e9, result["drain_peak_v"],
+            print("# band %2d  vtune %.2f V  %.4f GHz  drift %+.3f MHz  peak %.3f V"
+                  "  coupling %.3f  bias %+.1f mV  %.2f mA"
+                  % (band, vtune, result["f_hz"] / 1e9, result["drift_hz"] / 1e6,
+                     result["drain_peak_v"], result["coupling"], 1e3 * result["bias_error_v"],
                      result["core_ma"]), flush=True)
+
+    # common-mode resonance against the carrier
+    ratios = []
+    for band in TRAP_BANDS:
+        for vtune in WINDOW:
+            tank = oscillator.resonances(corner, band, vtune, folder)
+            ratio = tank["cm_hz"] / results[band, vtune]["f_hz"]
+            ratios.append(ratio)
+            print("# band %2d  vtune %.2f V  common mode %.4f GHz  differential %.4f GHz"
+                  "  ratio %.3f" % (band, vtune, tank["cm_hz"] / 1e9, tank["dm_hz"] / 1e9, ratio),
+                  flush=True)
 
     # tuning table
     lines = ["band,vtune,f"]
@@ -56,6 +70,11 @@ def main():
     spice.figure("kvco_min_mhz_per_v", min(kvco))
     spice.figure("kvco_max_mhz_per_v", max(kvco))
     spice.figure("core_ma", max(r["core_ma"] for r in results.values()))
+    spice.figure("cm_ratio_min", min(ratios))
+    spice.figure("cm_ratio_max", max(ratios))
+    spice.figure("coupling_min", min(r["coupling"] for r in results.values()))
+    spice.figure("drift_max_mhz", max(abs(r["drift_hz"]) for r in results.values()) / 1e6)
+    spice.figure("bias_error_max_mv", 1e3 * max(abs(r["bias_error_v"]) for r in results.values()))
 
 
 if __name__ == "__main__":

@@ -171,3 +171,101 @@ def test_overlap_hz_rejects_garbled():
         osc.overlap_hz([(3.6e9, 3.5e9), (3.6e9, 3.7e9)])
     with pytest.raises(osc.MeasureError):
         osc.overlap_hz([(3.6e9, 3.7e9)])
+
+
+# =============================================================================
+# resonance and coupling
+# =============================================================================
+
+SWEEP = np.linspace(2e9, 10e9, 1601)
+
+
+def tank_response(f0, q=10.0, r=500.0):
+    """Impedance of a parallel RLC resonating at F0 over SWEEP."""
+    x = SWEEP / f0 - f0 / SWEEP
+    return r / (1 + 1j * q * x)
+
+
+def test_resonance_of_rlc():
+    assert osc.resonance(SWEEP, tank_response(3.6123e9)) == pytest.approx(3.6123e9, rel=2e-5)
+    assert osc.resonance(SWEEP, tank_response(7.3e9)) == pytest.approx(7.3e9, rel=2e-5)
+
+
+def test_resonance_picks_taller_peak_in_both_orders():
+    low, high = tank_response(3.5e9, r=200.0), tank_response(7.5e9, r=400.0)
+    assert osc.resonance(SWEEP, low + high) == pytest.approx(7.5e9, rel=5e-3)
+    low, high = tank_response(3.5e9, r=400.0), tank_response(7.5e9, r=200.0)
+    assert osc.resonance(SWEEP, low + high) == pytest.approx(3.5e9, rel=5e-3)
+
+
+def test_resonance_outside_sweep_raises():
+    with pytest.raises(osc.MeasureError):
+        osc.resonance(SWEEP, tank_response(12e9))
+
+
+def test_resonance_rejects_garbled():
+    z = tank_response(3.6e9)
+    z[10] = np.nan
+    with pytest.raises(osc.MeasureError):
+        osc.resonance(SWEEP, z)
+    with pytest.raises(osc.MeasureError):
+        osc.resonance(SWEEP[::-1], tank_response(3.6e9))
+
+
+def test_coupling_known():
+    t, va = sine(amplitude=0.4, offset=0.4)
+    vb = 0.8 - va
+    g1 = 0.47 + 0.9 * (vb - 0.4)
+    g2 = 0.47 + 0.9 * (va - 0.4)
+    assert osc.coupling(t, va, vb, g1, g2) == pytest.approx(0.9, rel=1e-3)
+    assert osc.coupling(t, va, vb, g1, 0.47 + 0.45 * (va - 0.4)) == pytest.approx(0.675, rel=1e-3)
+
+
+def test_coupling_without_swing_raises():
+    t = np.linspace(0, 10e-9, 500)
+    flat = np.full_like(t, 0.4)
+    with pytest.raises(osc.MeasureError):
+        osc.coupling(t, flat, flat, flat, flat)
+
+
+# =============================================================================
+# settled start
+# =============================================================================
+
+def first_run(gate_drop=0.006, tune_drop=0.004, common_drop=0.012, vbias=0.47, vtune=0.55,
+              stop=4e-9):
+    t = np.linspace(0, stop, 801)
+    late = t >= 1e-9
+    run = {"time": t, "v(a)": np.zeros_like(t), "v(b)": np.zeros_like(t),
+           "i(Vcore)": np.zeros_like(t)}
+    run["v(vbias)"] = np.full_like(t, vbias)
+    run["v(xcore.g1)"] = np.where(late, vbias - gate_drop + 0.01, vbias)
+    run["v(xcore.g2)"] = np.where(late, vbias - gate_drop - 0.01, vbias)
+    run["v(vtune)"] = np.where(late, vtune - tune_drop, vtune)
+    run["v(xcore.nvar)"] = np.where(late, vtune - common_drop, vtune)
+    return run
+
+
+def test_settled_start_lifts_by_the_drop():
+    held = osc.settled_start(first_run(gate_drop=0.006, tune_drop=0.004, common_drop=0.012), 0.55)
+    assert held["vbias"] == pytest.approx(0.47)
+    assert held["xcore.g1"] == pytest.approx(0.476, abs=1e-6)
+    assert held["xcore.g2"] == pytest.approx(0.476, abs=1e-6)
+    assert held["vtune"] == pytest.approx(0.558, abs=1e-6)
+    assert held["xcore.nvar"] == pytest.approx(0.558, abs=1e-6)
+
+
+def test_settled_start_lowers_on_a_rise():
+    held = osc.settled_start(first_run(gate_drop=-0.003, tune_drop=-0.002, common_drop=-0.004),
+                             0.55)
+    assert held["xcore.g1"] == pytest.approx(0.467, abs=1e-6)
+    assert held["vtune"] == pytest.approx(0.547, abs=1e-6)
+
+
+def test_settled_start_needs_its_vectors():
+    run = first_run()
+    del run["v(vtune)"]
+    with pytest.raises(osc.MeasureError):
+        osc.settled_start(run, 0.55)
+    with pytest.raises(osc.MeasureError):
+        osc.settled_start(first_run(stop=2.5e-9), 0.55)

@@ -67,6 +67,9 @@ The table lists the findings in the order of the review.
      - The output buffer runs on a 1.0 V regulator with at least 20 dB of
        rejection at 10 MHz, and the core regulator needs at least 32 dB.
      - Pending with the regulators: the supply bench at every corner. The
+       gate bias now sits 1/11 of (vdd - vcore) above the core rail through
+       1.1 us, since a divider of the core rail alone is too low for the
+       start at ss and -40 C (design notes, section 1.9). The
        outbuf bench prints the buffer's delay per volt of its rail now.
    * - 5
      - With its gates at vcore the core pair does not start at ss, -40 C and
@@ -204,8 +207,11 @@ The table keeps its findings with the part that answers each.
      - high
      - Coil k near 0.46 with halves near 0.64 nH, and hard switching restored
        by gate drive.
-     - Pending with the oscillator's retune: project rows for the ratio at
-       both ends of bands 0 and 15 at every corner, and the vco_noise bench.
+     - The vco bench's rows cm_ratio_min and cm_ratio_max (AC of the tank
+       with the pair biased over the carrier, both window ends of bands 0
+       and 15, every corner and both temperature ends), gate_coupling (at
+       least 0.9) and drain_peak. The drains still peak near 0.86 V at tt,
+       which stays open with the vco_noise bench.
    * - 11
      - Kvco falls 57 to 221 MHz/V across the window in one band (3.9:1), so
        a pump set from the chord between the preset levels leaves the
@@ -222,7 +228,10 @@ The table keeps its findings with the part that answers each.
      - high
      - Gate bias from the core rail or vref through at least 1 us; a buffer
        that works at 0.95 V or below, or an NMOS follower rail.
-     - Pending with the regulators: the supply bench at every corner.
+     - Pending with the regulators: the supply bench at every corner. The
+       gate bias now sits 1/11 of (vdd - vcore) above the core rail through
+       1.1 us, since a divider of the core rail alone is too low for the
+       start at ss and -40 C (design notes, section 1.9).
    * - 13
      - The ten transistor cycles restart the oscillator from node voltages
        alone, 1807 ppm off the channel, and the detrended check at N 28.5
@@ -258,5 +267,7 @@ The table keeps its findings with the part that answers each.
      - Drive from the core's own swing, read after the bias settles, shape the
        rounding error out of the band, and measure at the PFD's real pulse.
      - Pending with the block benches' rework and the model's spur row. The
-       loop bench now reads the pump's net charge at the real pulses.
+       loop bench now reads the pump's net charge at the real pulses. The vco
+       bench starts its bias nodes at their settled levels and prints the
+       drift within its window (drift_max_mhz).
 

@@ -388,6 +388,96 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Oscillator trap, gate drive and bias
+----------------------------------------
+
+**Trap tuned too high.** With k 0.6 the common-mode resonance sat at 2.35 to
+2.55 times the carrier, because the biased pair adds capacitance that the
+differential mode sees and the common mode does not. At k 0.46 with 0.64 nH
+halves (L(1+k) kept at 0.93 nH) AC runs of the tank with the pair biased gave
+1.88 to 2.26 over the corners, the top at ff in band 0 and the bottom at ss and
+-40 C in band 15. The spread comes from the bank's single-ended capacitance,
+which both modes see, and from the cap_cmim corner, and it is only a little
+narrower than the 1.8 to 2.2 window. The coil is now k 0.42 with 0.654 nH
+halves, which centres the spread in the window with under 1 % to spare at
+either end (ratio rows below).
+
+**Gate coupling.** The 2 pF coupling capacitors passed 0.80 of the drain swing
+to the gates. At 5 pF the gates saw 0.91 of it at tt but 0.887 at ff, where
+cap_cmim is 10 % low, so the capacitors are now 6.5 pF (0.91 at ff). The gate
+resistors went from 20 k to 8 k, which keeps the gates' time constant near its
+former 50 ns (56 ns). The larger capacitors load each side with about 0.08 pF
+more, and the fixed capacitors went from 0.75 to 0.615 pF, which also brings
+the bands back up by the 1.2 % that the stronger drive took off the carrier.
+The drains still peak at 0.86 V in band 7 at tt (0.91 V at most), not at
+pi x vcore. In band 7 at tt each drain stays under
+0.12 V for only 31 % of the period, so its high part is wider than a half-sine
+and peaks lower for the same mean. More coupling alone did not move it (0.85 V
+at 0.80, 0.87 V at 0.92), and a higher bias is not the fix, so the case stays
+open with the vco_noise bench.
+
+**Gate bias on the bare supply.** The gate bias was 6/15 of vdd, with 0.018
+of vdd's ripple at 10 MHz on the gates. A divider of the core rail alone cannot
+reach the 0.45 V or so that the pair needs to start at ss and -40 C. The bias
+is now vcore plus 1/11 of (vdd - vcore), from a 2 M and 200 k rppd divider into
+6 pF (1.1 us), which passes about 1/760 of vdd's ripple at 10 MHz by hand
+calculation. It sits at 0.473 V at tt and 0.458 V at ss and 1.14 V, against
+0.480 and 0.456 V before.
+
+**Tuning read before the bias settled.** Once the tank swings, the gates and
+the varactor node rectify. At tt in band 7 the gates' common mean fell about
+5 mV below the DC bias and vtune 4 to 6 mV below its source, and that charge
+came back through the gate resistors from the 1.1 us bias filter and through
+the filter output. After a 0.2 V kick the frequency was still drifting
+1.5 MHz over 34 ns, and the 1.1 us filter made it worse. The frequency run now
+starts from the operating point and a 4 mA, 200 ps current pulse between the
+tank nodes, which starts the tank near its final amplitude. A 4 ns probe run
+measures the drop, and the measured run starts the gates and the tuning and
+varactor nodes that far above their DC levels. The tuning node's own drop
+understates what the varactor takes and the common node's overstates it, so
+the mean of the two is used. At tt in band 7 the frequency then stays within
+about 0.05 MHz from 5 to 23 ns, and the run is read from 5 to 9 ns. At the top
+of the window the varactor node still ends 1 to 3 mV off, and the frequency
+moves by up to about 0.7 MHz within the window (drift_max_mhz), so these points
+are not fully settled. The residual distance of the gates' common mean and of
+the varactor node from their DC levels is printed with each point.
+
+**Varactor feed.** The varactor's common node is a virtual ground in the
+differential mode, so its feed resistor costs no Q. At 40 k it put a pole near
+10 MHz into the loop, and its thermal noise at 150 MHz/V alone came to about
+-111 dBc/Hz at 1 MHz (hand calculation). The feed is now 5 k, with a pole near
+80 MHz and -120 dBc/Hz.
+
+**Runs.** The vco bench (``signoff sim signoff/pll.toml vco``, schematic) on
+commit 7a1212e gave the figures below. Each corner
+includes both temperature ends. At tt the bench took 29.5 CPU minutes, against
+30.6 for the first-cut bench on 7eed44c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - Common-mode resonance over the carrier
+     - 1.891 to 2.120
+     - 1.815 to 2.043
+   * - Gate coupling, least
+     - 0.925
+     - 0.938
+   * - Drain peak
+     - 0.910 V
+     - 0.818 V
+   * - Least overlap between the window thresholds
+     - 14.6 MHz (-40 C)
+     - 3.50 MHz (-40 C), missed
+   * - Frequency drift within the window, largest
+     - 0.58 MHz
+     - 0.67 MHz
+   * - Bias node off its DC level, largest
+     - 2.6 mV
+     - 2.4 mV
+
 2. Recorded runs of make targets
 ================================
 

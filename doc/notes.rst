@@ -449,9 +449,9 @@ differential mode, so its feed resistor costs no Q. At 40 k it put a pole near
 80 MHz and -120 dBc/Hz.
 
 **Runs.** The vco bench (``signoff sim signoff/pll.toml vco``, schematic) on
-commit 7a1212e gave the figures below. Each corner
-includes both temperature ends. At tt the bench took 29.5 CPU minutes, against
-30.6 for the first-cut bench on 7eed44c.
+commit 7a1212e gave the figures below. Each corner includes both temperature
+ends. The bench took 29.5 CPU minutes at tt, 27.8 at slow and 35.1 at fast,
+against 30.6 at tt for the first-cut bench on 7eed44c.
 
 .. list-table::
    :header-rows: 1
@@ -459,24 +459,37 @@ includes both temperature ends. At tt the bench took 29.5 CPU minutes, against
    * - Figure
      - tt
      - slow
+     - fast
    * - Common-mode resonance over the carrier
      - 1.891 to 2.120
      - 1.815 to 2.043
+     - 1.963 to 2.198
    * - Gate coupling, least
      - 0.925
      - 0.938
+     - 0.909
    * - Drain peak
      - 0.910 V
      - 0.818 V
+     - 0.987 V
    * - Least overlap between the window thresholds
      - 14.6 MHz (-40 C)
      - 3.50 MHz (-40 C), missed
+     - 22.3 MHz (-40 C)
    * - Frequency drift within the window, largest
      - 0.58 MHz
      - 0.67 MHz
+     - 0.37 MHz
    * - Bias node off its DC level, largest
      - 2.6 mV
      - 2.4 mV
+     - 2.4 mV
+
+The ratio's spread over the corners (1.815 to 2.198) fills the window, so any
+change of the tank's single-ended capacitance must be checked against both
+ratio rows. At tt, band 8 reaches 3.5625 GHz (N 28.5) at vtune 0.676 V with a
+local Kvco of -172 MHz/V, from four points of the same frequency run between
+0.60 and 0.75 V.
 
 2. Recorded runs of make targets
 ================================

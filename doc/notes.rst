@@ -491,6 +491,12 @@ ratio rows. At tt, band 8 reaches 3.5625 GHz (N 28.5) at vtune 0.676 V with a
 local Kvco of -172 MHz/V, from four points of the same frequency run between
 0.60 and 0.75 V.
 
+The bands sit 1.4 % higher at slow than before (top 3.929 against 3.876 GHz),
+so the divider bench at slow (``signoff sim``, schematic, 13.4 CPU minutes)
+counts right to 4.322 GHz, a margin of exactly its 10 % limit, against 12.5 %
+before. Its search steps by 2.5 % of the top, so the true margin lies between
+10 and 12.5 %.
+
 2. Recorded runs of make targets
 ================================
 

@@ -144,7 +144,7 @@ def varactor_load(corner, folder, vtune, rv):
         "Vdd vdd 0 {vdd}", "Vcore vcore 0 {vcore}",
         "Va a vcore 0", "Vb b vcore 0",
         "Vt vtune 0 dc %.6g ac 1" % vtune,
-        "Xvb vbias vdd 0 vcobias",
+        "Xvb vbias vcore vdd 0 vcobias",
         "Xcore a b vtune vcore vbias 0 vcocore",
         ".control", "ac lin 1 1meg 1meg",
         "let y = -i(vt)",
@@ -308,20 +308,8 @@ def dtc_points(corner, folder, codes=DTC_CODES):
     return list(codes), np.asarray(table) * 1e-12
 
 
-TANK_STOP = 11e-9
-
-
 def tank_frequency(corner, band, vtune, folder):
-    """Oscillator frequency at BAND and VTUNE from a short tank run."""
-    name = "tank_b%02d_v%03d" % (band, round(vtune * 1000))
-    data = name + ".dat"
-    try:
-        spice.run(oscillator.deck(corner, band, vtune, stop=TANK_STOP, data=data), folder, name)
-    except spice.SimError:
-        log = Path(folder) / (name + ".log")
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        spice.run(oscillator.deck(corner, band, vtune, stop=TANK_STOP, data=data, reltol=1e-4),
-                  folder, name)
-    t, va, vb, _ = spice.wrdata(Path(folder) / data, 3)
-    return oscillator.frequency_of(t, va - vb, oscillator.SETTLE)
+    """Oscillator frequency at BAND and VTUNE, read as the vco bench reads it
+    (a probe run, then a run with the bias nodes started at their settled
+    levels)."""
+    return oscillator.frequency(corner, band, vtune, folder)["f_hz"]

@@ -260,8 +260,8 @@ def main():
 
     # The divider is driven by the tank's own swing and shape, taken from
     # this run and moved to each trial frequency.
-    t, va, vb, _ = spice.wrdata(tank["data"], 3)
-    c["drive"] = {side: oscillator.harmonics(t, v, f_top, oscillator.SETTLE, HARMONICS)
+    t, va, vb = spice.wrdata(tank["data"], len(oscillator.PROBED))[:3]
+    c["drive"] = {side: oscillator.harmonics(t, v, f_top, oscillator.MEASURE[0], HARMONICS)
                   for side, v in (("a", va), ("b", vb))}
     print("# drive: drain peak %.3f V, mean %.3f V, fundamental %.3f V a side"
           % (tank["drain_peak_v"], c["drive"]["a"][0], abs(c["drive"]["a"][1][0])))

@@ -75,7 +75,7 @@ Ctune  vtune  0 {tune_cap}
 * oscillator
 Xcoil  a      b      vcore  coil
 Xcore  a      b      vtune  vcore  vbias  0      vcocore
-Xvbias vbias  vdd    0      vcobias
+Xvbias vbias  vcore  vdd    0      vcobias
 Xbank  a      b      band0  band1  band2  band3  0      capbank
 
 * bias block and both buffer copies, the second loaded as the output buffer

@@ -36,7 +36,7 @@ Xbb3    band3 bit3  vdd   vss   sg13g2_buf_2
 
 Xcoil   a     b     vcore coil
 Xcore   a     b     vtune vcore vbias vss   vcocore
-Xvbias  vbias vdd   vss   vcobias
+Xvbias  vbias vcore vdd   vss   vcobias
 Xbank   a     b     band0 band1 band2 band3 vss   capbank
 
 * bias block as on chip, an NMOS diode standing in for the pump

@@ -30,7 +30,7 @@ SETTLE = 6e-9               # frequency window start
 FIRST_KICK = 6e-9
 CYCLE_STOP = 11e-9
 STEP = 2.5e-12
-GATE_PUSH = 0.3e-6          # into vbias, about 10 mV
+GATE_PUSH = 0.055e-6        # into vbias, about 10 mV through its 182k source
 TUNE_PUSH = 0.01
 BIAS_POINTS = 24
 SWEEP = "dec 4 1e3 1e10"
@@ -113,7 +113,7 @@ def circuit(corner, band, vtune, core_rail):
             + "\n* oscillator\n"
             + "Xcoil a b vcore coil\n"
             + "Xcore a b vtune vcore vbias 0 vcocore\n"
-            + "Xvbias vbias vdd 0 vcobias\n"
+            + "Xvbias vbias vcore vdd 0 vcobias\n"
             + "Xbank a b band0 band1 band2 band3 0 capbank\n"
             + "\n" + load)
 

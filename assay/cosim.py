@@ -39,7 +39,7 @@ REGISTERS = {
     "offset": (9, 375),
     "band":   (4, 8),
     "icp":    (5, 16),
-    "trim":   (5, 16),
+    "trim":   (6, 32),
     "preset": (1, 0),
 }
 
@@ -111,7 +111,7 @@ INPUTS = ("clk_ref", "rst_n", "early")
 OUTPUTS = (["s1", "s0"] + ["code%d" % k for k in range(8, -1, -1)]
            + ["band%d" % k for k in range(3, -1, -1)]
            + ["icp%d" % k for k in range(4, -1, -1)]
-           + ["trim%d" % k for k in range(4, -1, -1)] + ["preset"])
+           + ["trim%d" % k for k in range(5, -1, -1)] + ["preset"])
 
 
 def netlist(vvp, regs=None, clk_ref="clk_ref", early=None, rst_n=None, nodes=None,

@@ -132,3 +132,68 @@ def delays_after(starts, events):
     if np.any(index < 0):
         raise MeasureError("an event comes before the first start")
     return events - starts[index]
+
+
+# zero net charge
+def zero_charge_point(skew, charge, polarity):
+    """Skew at which the pump's net charge in a cycle is zero.
+
+    A straight line is fitted to CHARGE against SKEW. Its slope must have
+    the sign POLARITY (-1 where a late div edge widens the detector's up
+    pulse and the pump's sink takes it). Returns the zero and the slope.
+    """
+    skew = np.asarray(skew, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if polarity not in (-1, 1):
+        raise MeasureError("polarity must be -1 or +1, got %r" % polarity)
+    if skew.size < 3 or skew.shape != charge.shape:
+        raise MeasureError("need three or more matching points, got %d" % skew.size)
+    if not (np.all(np.isfinite(skew)) and np.all(np.isfinite(charge))) or np.ptp(skew) == 0:
+        raise MeasureError("skews or charges hold nan, or the skew never moves")
+    slope, intercept = np.polyfit(skew, charge, 1)
+    if slope == 0 or np.sign(slope) != polarity:
+        raise MeasureError("net charge slope %.3g against polarity %+d, sign swapped"
+                           % (slope, polarity))
+    return -intercept / slope, slope
+
+
+# balance trim
+def trim_shifts(codes, delays, mid):
+    """Move of the decision point at every trim code, relative to code MID.
+
+    DELAYS are the div path's delays to the arbiter. A longer div path
+    moves the decision point to earlier div edges, so the shift is the
+    delay at MID less the delay at the code. The shifts must rise with
+    the code, since each step takes load off the div side.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 2 or codes.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise MeasureError("trim codes and delays do not match")
+    if np.unique(codes).size != codes.size:
+        raise MeasureError("a trim code appears twice")
+    if mid not in codes:
+        raise MeasureError("trim code %d was not measured" % mid)
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+    shifts = delays[codes == mid][0] - delays
+    if np.any(np.diff(shifts) <= 0):
+        bad = codes[1:][np.diff(shifts) <= 0][0]
+        raise MeasureError("trim is not monotonic at code %d" % bad)
+    return codes, shifts
+
+
+def null_code(codes, shifts, gap):
+    """Trim code whose shift best cancels GAP, and the gap left at it.
+
+    The codes between those measured are interpolated. A gap beyond the
+    trim's reach gives the end code and what is left there.
+    """
+    codes = np.asarray(codes, dtype=int)
+    shifts = np.asarray(shifts, dtype=float)
+    if codes.size < 2 or codes.shape != shifts.shape or not np.isfinite(gap):
+        raise MeasureError("trim table or gap unusable")
+    every = np.arange(codes[0], codes[-1] + 1)
+    left = gap + np.interp(every, codes, shifts)
+    best = int(np.argmin(np.abs(left)))
+    return int(every[best]), float(left[best])

@@ -28,20 +28,20 @@ alogic
 + [logic_d_clk_ref logic_d_rst_n logic_d_early]
 + [logic_d_s1 logic_d_s0 logic_d_code8 logic_d_code7 logic_d_code6 logic_d_code5 logic_d_code4 logic_d_code3
 + logic_d_code2 logic_d_code1 logic_d_code0 logic_d_band3 logic_d_band2 logic_d_band1 logic_d_band0 logic_d_icp4
-+ logic_d_icp3 logic_d_icp2 logic_d_icp1 logic_d_icp0 logic_d_trim4 logic_d_trim3 logic_d_trim2 logic_d_trim1
-+ logic_d_trim0 logic_d_preset]
++ logic_d_icp3 logic_d_icp2 logic_d_icp1 logic_d_icp0 logic_d_trim5 logic_d_trim4 logic_d_trim3 logic_d_trim2
++ logic_d_trim1 logic_d_trim0 logic_d_preset]
 + logic_model
 .model logic_model d_cosim simulation="ivlng" delay=1e-12
-+ sim_args=["dsm_cosim.vvp" "+nint=28" "+frac=524288" "+gain=30720" "+offset=375" "+band=8" "+icp=16" "+trim=16" "+preset=0" "+warmup=0"]
++ sim_args=["dsm_cosim.vvp" "+nint=28" "+frac=524288" "+gain=30720" "+offset=375" "+band=8" "+icp=16" "+trim=32" "+preset=0" "+warmup=0"]
 alogic_out
 + [logic_d_s1 logic_d_s0 logic_d_code8 logic_d_code7 logic_d_code6 logic_d_code5 logic_d_code4 logic_d_code3
 + logic_d_code2 logic_d_code1 logic_d_code0 logic_d_band3 logic_d_band2 logic_d_band1 logic_d_band0 logic_d_icp4
-+ logic_d_icp3 logic_d_icp2 logic_d_icp1 logic_d_icp0 logic_d_trim4 logic_d_trim3 logic_d_trim2 logic_d_trim1
-+ logic_d_trim0 logic_d_preset]
++ logic_d_icp3 logic_d_icp2 logic_d_icp1 logic_d_icp0 logic_d_trim5 logic_d_trim4 logic_d_trim3 logic_d_trim2
++ logic_d_trim1 logic_d_trim0 logic_d_preset]
 + [logic_a_s1 logic_a_s0 logic_a_code8 logic_a_code7 logic_a_code6 logic_a_code5 logic_a_code4 logic_a_code3
 + logic_a_code2 logic_a_code1 logic_a_code0 logic_a_band3 logic_a_band2 logic_a_band1 logic_a_band0 logic_a_icp4
-+ logic_a_icp3 logic_a_icp2 logic_a_icp1 logic_a_icp0 logic_a_trim4 logic_a_trim3 logic_a_trim2 logic_a_trim1
-+ logic_a_trim0 logic_a_preset]
++ logic_a_icp3 logic_a_icp2 logic_a_icp1 logic_a_icp0 logic_a_trim5 logic_a_trim4 logic_a_trim3 logic_a_trim2
++ logic_a_trim1 logic_a_trim0 logic_a_preset]
 + logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5e-11 t_fall=5e-11
 xlogic_s1 s1 logic_a_s1 vdd 0 sg13g2_buf_2
@@ -64,6 +64,7 @@ xlogic_icp3 icp3 logic_a_icp3 vdd 0 sg13g2_buf_2
 xlogic_icp2 icp2 logic_a_icp2 vdd 0 sg13g2_buf_2
 xlogic_icp1 icp1 logic_a_icp1 vdd 0 sg13g2_buf_2
 xlogic_icp0 icp0 logic_a_icp0 vdd 0 sg13g2_buf_2
+xlogic_trim5 trim5 logic_a_trim5 vdd 0 sg13g2_buf_2
 xlogic_trim4 trim4 logic_a_trim4 vdd 0 sg13g2_buf_2
 xlogic_trim3 trim3 logic_a_trim3 vdd 0 sg13g2_buf_2
 xlogic_trim2 trim2 logic_a_trim2 vdd 0 sg13g2_buf_2
@@ -96,6 +97,7 @@ Cl_icp3    icp3    0 5f
 Cl_icp2    icp2    0 5f
 Cl_icp1    icp1    0 5f
 Cl_icp0    icp0    0 5f
+Cl_trim5   trim5   0 5f
 Cl_trim4   trim4   0 5f
 Cl_trim3   trim3   0 5f
 Cl_trim2   trim2   0 5f

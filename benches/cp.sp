@@ -1,12 +1,11 @@
-cp testbench: up and down currents over the tuning window
+cp testbench: up and down currents over the tuning window, net charge behind the pfd
 *=======================================================================
-* cp.sp  charge pump currents, balance and icp steps
+* cp.sp  charge pump currents, balance, icp steps and net charge
 *=======================================================================
 
 .param upon  = 1
 .param dnon  = 0
-.param code  = 10
-.param tcode = 16
+.param code  = 16
 .param vt    = 0.57
 
 *-----------------------------------------------------------------------
@@ -42,7 +41,7 @@ Xbupb   upb   upbi  vdd vss sg13g2_buf_2
 Xbdn    dn    dni   vdd vss sg13g2_buf_2
 Xbdnb   dnb   dnbi  vdd vss sg13g2_buf_2
 
-* icp and trim codes as voltages so that one dc sweep steps every code
+* icp code as a voltage so that one dc sweep steps every code
 Vcode   code  0     {code}
 Bi0     i0    0     v = {vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
 Bi1     i1    0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
@@ -55,27 +54,39 @@ Xbi2    icp2  i2    vdd vss sg13g2_buf_2
 Xbi3    icp3  i3    vdd vss sg13g2_buf_2
 Xbi4    icp4  i4    vdd vss sg13g2_buf_2
 
-Vtcode  tcode 0     {tcode}
-Bt0     t0    0     v = {vdd}*(floor((v(tcode)+0.5)/1)  - 2*floor((v(tcode)+0.5)/2))
-Bt1     t1    0     v = {vdd}*(floor((v(tcode)+0.5)/2)  - 2*floor((v(tcode)+0.5)/4))
-Bt2     t2    0     v = {vdd}*(floor((v(tcode)+0.5)/4)  - 2*floor((v(tcode)+0.5)/8))
-Bt3     t3    0     v = {vdd}*(floor((v(tcode)+0.5)/8)  - 2*floor((v(tcode)+0.5)/16))
-Bt4     t4    0     v = {vdd}*(floor((v(tcode)+0.5)/16) - 2*floor((v(tcode)+0.5)/32))
-Xbt0    trim0 t0    vdd vss sg13g2_buf_2
-Xbt1    trim1 t1    vdd vss sg13g2_buf_2
-Xbt2    trim2 t2    vdd vss sg13g2_buf_2
-Xbt3    trim3 t3    vdd vss sg13g2_buf_2
-Xbt4    trim4 t4    vdd vss sg13g2_buf_2
-
 *-----------------------------------------------------------------------
 * pump, output held at vtune
 *-----------------------------------------------------------------------
 
-Xdut    up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4
-+       trim0 trim1 trim2 trim3 trim4 vddcp vss cp
+Xdut    up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 vddcp vss cp
 
 * positive current leaves the pump
 Vout    out   0     {vt}
+
+*-----------------------------------------------------------------------
+* second pump behind the pfd, as in the synthesizer
+*-----------------------------------------------------------------------
+
+* Aligned ref and div edges through kit buffers, so the pulses are the
+* pfd's own reset width. The detector's up drives the pump's sink, since
+* the oscillator falls in frequency as vtune rises.
+Iref2   vdd   iref2 20u
+Xbias2  iref2 ibias2 icml3 icml4 vdd vss bias
+XMl3    icml3 icml3 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMl4    icml4 icml4 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+Vclk    clk   0     pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
+Xbref   pref  clk   vdd vss sg13g2_buf_2
+Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
+Xpfd    pref  pdiv  pup pupb pdn pdnb vdd vss pfd
+
+Xdut2   pdn pdnb pup pupb out2 ibias2 icp0 icp1 icp2 icp3 icp4 vddcp2 vss cp
+Vout2   out2  0     {vt}
+Vddcp2  vddcp2 0    {vdd}
+Cw_pup  pup   vss   3f   $ est. wire
+Cw_pupb pupb  vss   3f   $ est. wire
+Cw_pdn  pdn   vss   3f   $ est. wire
+Cw_pdnb pdnb  vss   3f   $ est. wire
 
 .options reltol=1e-5
 
@@ -134,19 +145,27 @@ let step = 100*(icp[1,31] - icp[0,30])/icp[0,30]
 let icp_step_max_pct = vecmax(step)
 let icp_min_ua = 1e6*icp[0]
 let icp_max_ua = 1e6*icp[31]
-let icp_nom_ua = 1e6*icp[10]
+let icp_nom_ua = 1e6*icp[16]
 print icp_step_max_pct icp_min_ua icp_max_ua icp_nom_ua
 
-* down current at every trim code, 0.57 V
-alterparam upon = 0
-alterparam dnon = 1
+let icp_range = icp[31]/icp[0]
+print icp_range
+
+* net charge a cycle behind the pfd at the nominal code, 0.57 V, with the
+* pulses that the pfd's own reset gives
+alterparam code = 16
 reset
-dc vtcode 0 31 1
-let itrim = -i(vout)
-let trim_low_pct = 100*(itrim[0]/itrim[16] - 1)
-let trim_high_pct = 100*(itrim[31]/itrim[16] - 1)
-let trim_step_max_pct = vecmax(abs(100*(itrim[1,31] - itrim[0,30])/itrim[16]))
-print trim_low_pct trim_high_pct trim_step_max_pct
+tran 1p 50n 0 20p
+let half = v(vdd)[0]/2
+meas tran pump_reset_ps trig v(pup) val=$&half rise=5 targ v(pup) val=$&half fall=5
+meas tran q_last integ i(vout2) from=41n to=49n
+meas tran q_prev integ i(vout2) from=33n to=41n
+meas tran i_pump2 avg i(vddcp2) from=41n to=49n
+let pump_reset_ps = 1e12*pump_reset_ps
+let net_charge_fc = 1e15*q_last
+let net_charge_drift_fc = 1e15*(q_last - q_prev)
+let pump2_supply_ua = -1e6*i_pump2
+print pump_reset_ps net_charge_fc net_charge_drift_fc pump2_supply_ua
 .endc
 
 .end

@@ -25,7 +25,7 @@ XMl2    icml2 icml2 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 * logic inputs through kit buffers
 *-----------------------------------------------------------------------
 
-* pump idle: up and dn low, nominal icp 10, mid trim 16
+* pump idle: up and dn low, nominal icp 16
 Vlo     lo    0     0
 Vhi     hi    0     {vdd}
 Xbup    up    lo    vdd vss sg13g2_buf_2
@@ -33,15 +33,10 @@ Xbupb   upb   hi    vdd vss sg13g2_buf_2
 Xbdn    dn    lo    vdd vss sg13g2_buf_2
 Xbdnb   dnb   hi    vdd vss sg13g2_buf_2
 Xbi0    icp0  lo    vdd vss sg13g2_buf_2
-Xbi1    icp1  hi    vdd vss sg13g2_buf_2
+Xbi1    icp1  lo    vdd vss sg13g2_buf_2
 Xbi2    icp2  lo    vdd vss sg13g2_buf_2
-Xbi3    icp3  hi    vdd vss sg13g2_buf_2
-Xbi4    icp4  lo    vdd vss sg13g2_buf_2
-Xbt0    trim0 lo    vdd vss sg13g2_buf_2
-Xbt1    trim1 lo    vdd vss sg13g2_buf_2
-Xbt2    trim2 lo    vdd vss sg13g2_buf_2
-Xbt3    trim3 lo    vdd vss sg13g2_buf_2
-Xbt4    trim4 hi    vdd vss sg13g2_buf_2
+Xbi3    icp3  lo    vdd vss sg13g2_buf_2
+Xbi4    icp4  hi    vdd vss sg13g2_buf_2
 
 * one preset asserted after tpre, 100 ps edge; level 0 vmid, 1 low, 2 high
 Vpre    prei  0     pulse(0 {level == 0 ? vdd : 0} {tpre} 100p 100p 1 2)
@@ -55,8 +50,7 @@ Xbpreh  preset_high preh vdd vss sg13g2_buf_2
 * pump, filter and oscillator load
 *-----------------------------------------------------------------------
 
-Xcp     up upb dn dnb in ibias icp0 icp1 icp2 icp3 icp4
-+       trim0 trim1 trim2 trim3 trim4 vdd vss cp
+Xcp     up upb dn dnb in ibias icp0 icp1 icp2 icp3 icp4 vdd vss cp
 Xfil    in    vtune preset preset_low preset_high vdd vss filter
 
 * oscillator core as the vtune load, tank nodes held at the core rail so

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from assay import behave, cosim, dtc, measure, oscillator, spice  # noqa: E402
+from assay import behave, cosim, dtc, measure, oscillator, pump, spice  # noqa: E402
 
 SYNTH = ROOT / "circuits" / "synth.sp"
 
@@ -64,10 +64,8 @@ CALIBRATE_RUNS = 6
 CALIBRATE_HOLD = 0.05e-3
 CALIBRATE_SPAN = 0.5e-3
 
-# loop gain: Icp x |Kvco| of 46 uA at 115 MHz/V, pump DAC (26 + icp) x 1.25 uA
+# loop gain: Icp x |Kvco| of 46 uA at 115 MHz/V
 LOOP_GAIN = 46e-6 * 115e6
-ICP_UNIT = 1.25e-6
-ICP_BASE = 26
 TRIM = cosim.REGISTERS["trim"][1]
 
 # bench sources and loads
@@ -222,8 +220,7 @@ def bus(name, width):
 
 def icp_code(kvco):
     """Pump current code that holds the loop gain for this Kvco."""
-    code = int(round(LOOP_GAIN / abs(kvco) / ICP_UNIT - ICP_BASE))
-    return min(max(code, 0), 31)
+    return pump.code_for(LOOP_GAIN / abs(kvco))
 
 
 # =============================================================================
@@ -318,7 +315,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
     lines += ["", "* reference path, detector, pump, filter and bias on transistors",
               "Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2",
               "+ %s %s" % (static_bits("code", SETTLE_CODE, 9), static_bits("icp", icp_code(fit.kvco), 5)),
-              "+ %s low low low vdd 0 synth_detect" % static_bits("trim", TRIM, 5),
+              "+ %s low low low vdd 0 synth_detect" % static_bits("trim", TRIM, 6),
               "",
               "* loads: logic clock and bridge, buffer bias inputs, varactor feed (estimates)",
               "Xclock clk_logic clk_ref vdig 0 sg13g2_buf_2",
@@ -763,7 +760,7 @@ def cycles_deck(corner, logic, regs, ics, first, stop):
               "Xsynth vdd 0 ref_in ibias clk_out vcore clk_ref early s0 s1",
               "+ %s %s %s" % (bus("code", 9), static_bits("band", regs["band"], 4),
                               static_bits("icp", regs["icp"], 5)),
-              "+ %s %s low low synth" % (static_bits("trim", regs["trim"], 5),
+              "+ %s %s low low synth" % (static_bits("trim", regs["trim"], 6),
                                          static_bits("preset", regs["preset"], 1)),
               "",
               "* loads: ADC clock input, logic clock and bridge (estimates)",
@@ -957,7 +954,7 @@ def main():
             vvp = cosim.build(folder / "logic")
             regs, logic, first_code = channel_logic(SPLIT_RATIO, split_band, split_fit.kvco,
                                                     slope, vvp)
-            current = (ICP_BASE + regs["icp"]) * ICP_UNIT
+            current = pump.current(regs["icp"])
             polarity = int(np.sign(split_fit.kvco))
 
             # oscillator warmed up, then the whole deck on the channel at zero net charge

@@ -2,39 +2,54 @@
 * cp.sp  cascoded current-steering charge pump
 *=======================================================================
 
-.subckt cp up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt cp up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 vdd vss
 
 *-----------------------------------------------------------------------
 * reference and icp DAC
 *-----------------------------------------------------------------------
 
-* XR0 drops 0.3 V, so the cascodes XMrc and XMdc, gated from ibias, hold
-* XMref and the DAC at one Vds at every corner
+* XR0 drops 0.3 V, so the cascodes gated from ibias hold the reference
+* and every DAC branch at one Vds at every corner
 XR0     ibias  ng     vss    rppd w=0.5u l=28.8u
-* 0.5u a unit, 2u so its Vt is near that of XMref
-XMrc    ng     ibias  rs     vss  sg13_lv_nmos w=16u l=2u ng=16 as=2.61p ad=2.32p ps=23.22u pd=20.64u
-* 32 units of 2u/4u, 0.625 uA a unit, gm/ID 17
-XMref   rs     ng     vss    vss  sg13_lv_nmos w=64u l=4u ng=32 as=9.86p ad=9.28p ps=77.86u pd=73.28u
 
-* Iref = (26 + icp) units = Icp/2, so a code step is 3.7 % at code 0 and
-* 2.7 % at code 10, the nominal 46 uA. Every DAC device is built of the
-* 2u/4u unit finger to hold the ratios, since single narrow devices came
-* out a few percent off.
-* 36 units at code 10, as dense as XMrc
-XMdc    vbp    ibias  dtop   vss  sg13_lv_nmos w=18u l=2u ng=18 as=2.9p ad=2.61p ps=25.8u pd=23.22u
-XMdac   dtop   ng     vss    vss  sg13_lv_nmos w=52u l=4u ng=26 as=8.12p ad=7.54p ps=64.12u pd=59.54u
+* 32 units of 2u/4u, 0.625 uA a unit, gm/ID 17, each branch with a
+* cascode of 0.5u a unit, 2u so its Vt is near that of the units. icp4
+* opens the 14-unit branch, which raises every unit mirrored from ng by
+* 32/18 while the cascodes keep their current density.
+XMrc    ng     ibias  rc     vss  sg13_lv_nmos w=9u l=2u ng=9 as=1.53p ad=1.31p ps=13.4u pd=11.6u
+XMrd    rc     vdd    rs     vss  sg13_lv_nmos w=9u l=0.13u ng=9 as=1.53p ad=1.31p ps=13.4u pd=11.6u
+XMref   rs     ng     vss    vss  sg13_lv_nmos w=36u l=4u ng=18 as=5.51p ad=5.22p ps=43.74u pd=41.22u
+* range switch, the branch cascode's drain
+XMrsw   ng     icp4b  rcxd   vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMrcx   rcxd   ibias  rcx    vss  sg13_lv_nmos w=7u l=2u ng=7 as=1.19p ad=1.02p ps=10.6u pd=9.12u
+XMrdx   rcx    vdd    rsx    vss  sg13_lv_nmos w=7u l=0.13u ng=7 as=1.19p ad=1.02p ps=10.6u pd=9.12u
+XMrefx  rsx    ng     vss    vss  sg13_lv_nmos w=28u l=4u ng=14 as=4.35p ad=4.06p ps=34.06u pd=32.06u
+XMrin   icp4b  icp4   vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMrip   icp4b  icp4   vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* Iref = Icp/2 = (21 + icp[3:0]) units, 32/18 of that with icp4 set. A
+* step is 4.8 % at codes 0 and 16 and 3.7 % across the range change, and
+* the range is 64/21 = 3.05:1, with code 16 at 46.7 uA. Every branch,
+* reference and base included, has a switch of 0.5u a unit below its own
+* cascode, so each unit sees the same Vds, since one shared cascode moved
+* the end codes by +3 and -1 %.
+XMdac   db     ng     vss    vss  sg13_lv_nmos w=42u l=4u ng=21 as=6.67p ad=6.09p ps=52.52u pd=48.94u
 XMdac0  dac0   ng     vss    vss  sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMdac1  dac1   ng     vss    vss  sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 XMdac2  dac2   ng     vss    vss  sg13_lv_nmos w=8u l=4u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 XMdac3  dac3   ng     vss    vss  sg13_lv_nmos w=16u l=4u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
-XMdac4  dac4   ng     vss    vss  sg13_lv_nmos w=32u l=4u ng=16 as=5.22p ad=4.64p ps=41.22u pd=36.64u
 
-* bit switches, under 7 mV drop in ss at -40 C
-XMsw0   dtop   icp0   dac0   vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsw1   dtop   icp1   dac1   vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsw2   dtop   icp2   dac2   vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsw3   dtop   icp3   dac3   vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsw4   dtop   icp4   dac4   vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMswb   db     vdd    cb     vss  sg13_lv_nmos w=10.5u l=0.13u ng=7 as=1.78p ad=1.52p ps=15.4u pd=13.2u
+XMsw0   dac0   icp0   c0     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMsw1   dac1   icp1   c1     vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMsw2   dac2   icp2   c2     vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMsw3   dac3   icp3   c3     vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+
+XMdcb   vbp    ibias  cb     vss  sg13_lv_nmos w=10.5u l=2u ng=7 as=1.78p ad=1.52p ps=15.4u pd=13.2u
+XMdc0   vbp    ibias  c0     vss  sg13_lv_nmos w=0.5u l=2u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMdc1   vbp    ibias  c1     vss  sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMdc2   vbp    ibias  c2     vss  sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdc3   vbp    ibias  c3     vss  sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 
 *-----------------------------------------------------------------------
 * PMOS reference, cascoded diode
@@ -50,24 +65,11 @@ XMp2    p21    vbp    vdd    vdd  sg13_lv_pmos w=60u l=1u ng=12 as=10.15p ad=8.7
 XMp2c   vbn    vbpc   p21    vdd  sg13_lv_pmos w=80u l=0.5u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 
 *-----------------------------------------------------------------------
-* NMOS reference with balance trim
+* NMOS reference
 *-----------------------------------------------------------------------
 
-* XMnd copies XMdn. The trim adds diode width in 0.46 % steps, so a higher
-* code lowers Idn (+6.5 % at code 0, -5.3 % at code 31).
+* XMnd copies XMdn
 XMnd    nd1    vbn    vss    vss  sg13_lv_nmos w=30u l=2u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u
-XMtr0   tr0    vbn    vss    vss  sg13_lv_nmos w=0.15u l=2u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMtr1   tr1    vbn    vss    vss  sg13_lv_nmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMtr2   tr2    vbn    vss    vss  sg13_lv_nmos w=0.6u l=2u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMtr3   tr3    vbn    vss    vss  sg13_lv_nmos w=1.2u l=2u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMtr4   tr4    vbn    vss    vss  sg13_lv_nmos w=2.4u l=2u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-
-* trim switches, under 5 mV drop in ss at -40 C
-XMts0   nd1    trim0  tr0    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMts1   nd1    trim1  tr1    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMts2   nd1    trim2  tr2    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMts3   nd1    trim3  tr3    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMts4   nd1    trim4  tr4    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * copy of XMdnc
 XMndc   vbn    vbnc   nd1    vss  sg13_lv_nmos w=60u l=1u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
@@ -100,10 +102,6 @@ XMupd   dum    up     su     vdd  sg13_lv_pmos w=8u l=0.13u ng=4 as=1.74p ad=1.1
 
 * gm/ID 12
 XMdn    sd1    vbn    vss    vss  sg13_lv_nmos w=30u l=2u ng=6 as=5.8p ad=4.35p ps=42.32u pd=31.74u
-* copy of trim bit 4 and its switch, so that code 16 balances with every
-* narrow-width effect matched
-XMdnx   dnx    vbn    vss    vss  sg13_lv_nmos w=2.4u l=2u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMdsx   sd1    vdd    dnx    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * gm/ID 17, 1u for output resistance
 XMdnc   sd     vbnc   sd1    vss  sg13_lv_nmos w=60u l=1u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 * wide against body effect, 30 mV at 0.35 V in slow
@@ -166,5 +164,6 @@ Cw_dum  dum    vss    5f
 Cw_vbp  vbp    vss    8f
 Cw_vbn  vbn    vss    8f
 Cw_ng   ng     vss    8f
+Cw_dac  vbp    vss    4f   $ DAC branch drains
 
 .ends cp

@@ -2,7 +2,7 @@
 * sampler.sp  arbiter sampler for the phase-error sign
 *=======================================================================
 
-.subckt sampler ref div early vdd vss
+.subckt sampler ref div early trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 *-----------------------------------------------------------------------
 * matched input buffers
@@ -16,6 +16,44 @@ XMdi1n  divn  div   vss  vss  sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  as=0.252p  a
 XMdi1p  divn  div   vdd  vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ matches ref side
 XMdi2n  diva  divn  vss  vss  sg13_lv_nmos  w=1.48u  l=0.13u  ng=2  as=0.503p  ad=0.281p  ps=4.32u  pd=2.24u  $ matches ref side
 XMdi2p  diva  divn  vdd  vdd  sg13_lv_pmos  w=2.24u  l=0.13u  ng=2  as=0.762p  ad=0.426p  ps=5.84u  pd=3.00u  $ matches ref side
+
+*-----------------------------------------------------------------------
+* balance trim
+*-----------------------------------------------------------------------
+* Binary MOS capacitors on divn, each behind a PMOS switch, and every bit
+* built of whole units. A bit at zero switches its load on, so each code
+* step takes about 2.6 ps (tt) off the div path, and code 32 matches the
+* fixed copy on refn. The units load divn during its fall, where the
+* plate stays above threshold and in inversion.
+XMds0   divn  trim0 dx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ minimum width, one unit switch
+XMdc0   vss   dx0   vss   vss  sg13_lv_nmos  w=0.30u  l=0.30u  ng=1  as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ unit plate, 2.2 ps on divn at tt
+XMds1   divn  trim1 dx1   vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=2  as=0.087p  ad=0.087p  ps=1.76u  pd=1.76u  $ 2 unit switches
+XMdc1   vss   dx1   vss   vss  sg13_lv_nmos  w=0.60u  l=0.30u  ng=2  as=0.174p  ad=0.174p  ps=2.36u  pd=2.36u  $ 2 unit plates
+XMds2   divn  trim2 dx2   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  ng=4  as=0.174p  ad=0.174p  ps=3.52u  pd=3.52u  $ 4 unit switches
+XMdc2   vss   dx2   vss   vss  sg13_lv_nmos  w=1.20u  l=0.30u  ng=4  as=0.348p  ad=0.348p  ps=4.72u  pd=4.72u  $ 4 unit plates
+XMds3   divn  trim3 dx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ 8 unit switches
+XMdc3   vss   dx3   vss   vss  sg13_lv_nmos  w=2.40u  l=0.30u  ng=8  as=0.696p  ad=0.696p  ps=9.44u  pd=9.44u  $ 8 unit plates
+XMds4   divn  trim4 dx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ 16 unit switches
+XMdc4   vss   dx4   vss   vss  sg13_lv_nmos  w=4.80u  l=0.30u  ng=16 as=1.392p  ad=1.392p  ps=18.88u  pd=18.88u  $ 16 unit plates
+XMds5   divn  trim5 dx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ 32 unit switches
+XMdc5   vss   dx5   vss   vss  sg13_lv_nmos  w=9.60u  l=0.30u  ng=32 as=2.784p  ad=2.784p  ps=37.76u  pd=37.76u  $ 32 unit plates
+
+* fixed copy of code 32 on the ref side
+XMrs0   refn  vss   rx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ as div side
+XMrc0   vss   rx0   vss   vss  sg13_lv_nmos  w=0.30u  l=0.30u  ng=1  as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ as div side
+XMrs1   refn  vss   rx1   vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=2  as=0.087p  ad=0.087p  ps=1.76u  pd=1.76u  $ as div side
+XMrc1   vss   rx1   vss   vss  sg13_lv_nmos  w=0.60u  l=0.30u  ng=2  as=0.174p  ad=0.174p  ps=2.36u  pd=2.36u  $ as div side
+XMrs2   refn  vss   rx2   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  ng=4  as=0.174p  ad=0.174p  ps=3.52u  pd=3.52u  $ as div side
+XMrc2   vss   rx2   vss   vss  sg13_lv_nmos  w=1.20u  l=0.30u  ng=4  as=0.348p  ad=0.348p  ps=4.72u  pd=4.72u  $ as div side
+XMrs3   refn  vss   rx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ as div side
+XMrc3   vss   rx3   vss   vss  sg13_lv_nmos  w=2.40u  l=0.30u  ng=8  as=0.696p  ad=0.696p  ps=9.44u  pd=9.44u  $ as div side
+XMrs4   refn  vss   rx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ as div side
+XMrc4   vss   rx4   vss   vss  sg13_lv_nmos  w=4.80u  l=0.30u  ng=16 as=1.392p  ad=1.392p  ps=18.88u  pd=18.88u  $ as div side
+XMrs5   refn  vdd   rx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ as div side
+XMrc5   vss   rx5   vss   vss  sg13_lv_nmos  w=9.60u  l=0.30u  ng=32 as=2.784p  ad=2.784p  ps=37.76u  pd=37.76u  $ as div side
+
+Cw_trim  divn  vss  2f  $ est. wire, trim bank
+Cw_trimr refn  vss  2f  $ est. wire, copy bank
 
 *-----------------------------------------------------------------------
 * NAND arbiter

@@ -11,7 +11,7 @@ module loop_regs #(
     parameter logic [8:0]  OFFSET = 9'd375,
     parameter logic [3:0]  BAND   = 4'd8,
     parameter logic [4:0]  ICP    = 5'd16,
-    parameter logic [4:0]  TRIM   = 5'd16,
+    parameter logic [5:0]  TRIM   = 6'd32,
     parameter logic        PRESET = 1'b0
 ) (
     output logic [4:0]  nint,
@@ -20,7 +20,7 @@ module loop_regs #(
     output logic [8:0]  offset,
     output logic [3:0]  band,
     output logic [4:0]  icp,
-    output logic [4:0]  trim,
+    output logic [5:0]  trim,
     output logic        preset
 );
 
@@ -54,7 +54,7 @@ module loop_regs #(
         offset = 9'(pick("offset", 9, 32'(OFFSET)));
         band   = 4'(pick("band", 4, 32'(BAND)));
         icp    = 5'(pick("icp", 5, 32'(ICP)));
-        trim   = 5'(pick("trim", 5, 32'(TRIM)));
+        trim   = 6'(pick("trim", 6, 32'(TRIM)));
         preset = 1'(pick("preset", 1, 32'(PRESET)));
 
         if (nint < 5'd28 || nint > 5'd29) begin

@@ -26,7 +26,7 @@ HEADER = [
 
 
 def log_of(lines):
-    header = ["# registers nint 28 frac 524288 gain 30720 offset 375 band 8 icp 16 trim 16 preset 0",
+    header = ["# registers nint 28 frac 524288 gain 30720 offset 375 band 8 icp 16 trim 32 preset 0",
               "# edge time_ns stepped s code residue early"]
     return "\n".join(header + lines) + "\n"
 
@@ -111,7 +111,7 @@ def test_netlist_sets_every_delay_and_buffer():
     assert "t_rise=5e-11 t_fall=5e-11" in text
     assert '"+band=5"' in text and '"+warmup=0"' in text
     buffers = [line for line in lines if line.endswith("sg13g2_buf_2")]
-    assert len(buffers) == len(cosim.OUTPUTS) + 2 == 28
+    assert len(buffers) == len(cosim.OUTPUTS) + 2 == 29
     assert "xlogic_code3 dtc_c3 logic_a_code3 vdd 0 sg13g2_buf_2" in buffers
     assert "xlogic_pin_early logic_p_early early vdd 0 sg13g2_buf_2" in buffers
     assert "+ [clk_ref vdd early]" in lines
@@ -234,7 +234,7 @@ def test_cosim_matches_reference_and_pins(tmp_path):
         value = lambda stem, bits: sum(level["%s%d" % (stem, b)] << b for b in range(bits))
         assert value("s", 2) == log["s"][k]
         assert value("code", 9) == log["code"][k]
-        assert (value("band", 4), value("icp", 5), value("trim", 5), level["preset"]) == (5, 19, 6, 1)
+        assert (value("band", 4), value("icp", 5), value("trim", 6), level["preset"]) == (5, 19, 6, 1)
 
 
 @pytest.mark.skipif(not shutil.which("ngspice") or not KIT.exists(), reason="ngspice or kit missing")

@@ -163,3 +163,68 @@ def test_delays_before_first_start_fail():
         sampler.delays_after(np.array([8]) * NS, np.array([1]) * NS)
     with pytest.raises(MeasureError):
         sampler.delays_after(np.array([8]) * NS, np.array([]))
+
+
+# zero net charge
+def test_zero_charge_point_of_a_sink_line():
+    skew = np.arange(-40, 41, 10) * PS
+    charge = -47e-6 * (skew - 12 * PS)
+    zero, slope = sampler.zero_charge_point(skew, charge, -1)
+    assert zero / PS == pytest.approx(12, abs=1e-6)
+    assert slope == pytest.approx(-47e-6)
+
+
+def test_zero_charge_point_swapped_polarity_fails():
+    skew = np.arange(-40, 41, 10) * PS
+    with pytest.raises(MeasureError):
+        sampler.zero_charge_point(skew, 47e-6 * skew, -1)
+
+
+def test_zero_charge_point_garbled_input_fails():
+    skew = np.arange(-20, 21, 10) * PS
+    charge = -47e-6 * skew
+    charge[2] = np.nan
+    with pytest.raises(MeasureError):
+        sampler.zero_charge_point(skew, charge, -1)
+    with pytest.raises(MeasureError):
+        sampler.zero_charge_point(skew[:2], charge[:2], -1)
+
+
+# balance trim
+def test_trim_shifts_relative_to_mid_code():
+    codes = [16, 0, 31]
+    delays = np.array([105, 146, 67]) * PS
+    ordered, shifts = sampler.trim_shifts(codes, delays, 16)
+    assert list(ordered) == [0, 16, 31]
+    assert np.allclose(shifts / PS, [-41, 0, 38])
+
+
+def test_trim_shifts_non_monotonic_fails():
+    with pytest.raises(MeasureError):
+        sampler.trim_shifts([0, 16, 31], np.array([146, 105, 110]) * PS, 16)
+
+
+def test_trim_shifts_missing_mid_code_fails():
+    with pytest.raises(MeasureError):
+        sampler.trim_shifts([0, 31], np.array([146, 67]) * PS, 16)
+
+
+def test_null_code_cancels_gap_both_signs():
+    codes = np.array([0, 16, 31])
+    shifts = np.array([-40, 0, 30]) * PS
+    code, left = sampler.null_code(codes, shifts, 10 * PS)
+    assert code == 12 and left / PS == pytest.approx(0)
+    code, left = sampler.null_code(codes, shifts, -6 * PS)
+    assert code == 19 and left / PS == pytest.approx(0)
+
+
+def test_null_code_beyond_reach_gives_end_and_residue():
+    codes = np.array([0, 16, 31])
+    shifts = np.array([-40, 0, 30]) * PS
+    code, left = sampler.null_code(codes, shifts, 64 * PS)
+    assert code == 0 and left / PS == pytest.approx(24)
+
+
+def test_null_code_garbled_gap_fails():
+    with pytest.raises(MeasureError):
+        sampler.null_code([0, 31], np.array([-40, 30]) * PS, np.nan)

@@ -12,7 +12,7 @@ module dsm_cosim (
     output logic [8:0] code,
     output logic [3:0] band,
     output logic [4:0] icp,
-    output logic [4:0] trim,
+    output logic [5:0] trim,
     output logic       preset
 );
 

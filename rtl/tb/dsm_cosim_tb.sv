@@ -15,7 +15,7 @@ module dsm_cosim_tb;
     logic [8:0] code;
     logic [3:0] band;
     logic [4:0] icp;
-    logic [4:0] trim;
+    logic [5:0] trim;
     logic       preset;
 
     int checks   = 0;
@@ -56,7 +56,7 @@ module dsm_cosim_tb;
         int nint, frac, gain, offset, band, icp, trim, preset;
     } registers_t;
 
-    localparam registers_t DEFAULTS = '{28, 524288, 30720, 375, 8, 16, 16, 0};
+    localparam registers_t DEFAULTS = '{28, 524288, 30720, 375, 8, 16, 32, 0};
     localparam registers_t CUSTOM   = '{29, 419430, 28000, 400, 5, 21, 3, 1};
 
     registers_t expected;
@@ -82,7 +82,7 @@ module dsm_cosim_tb;
                   $sformatf("%0d steps of warm-up", warmup));
 
         #20;
-        check({band, icp, trim, preset} == {4'(expected.band), 5'(expected.icp), 5'(expected.trim),
+        check({band, icp, trim, preset} == {4'(expected.band), 5'(expected.icp), 6'(expected.trim),
                                           1'(expected.preset)},
               $sformatf("static outputs band %0d icp %0d trim %0d preset %0d", band, icp, trim, preset));
         check({dut.nint, dut.frac, dut.gain, dut.offset} ==

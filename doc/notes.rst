@@ -388,6 +388,45 @@ clock's high time from 55 to 61 %. This sensitivity is still in the design,
 and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
 crowbar current in those inverters.
 
+1.9 Balance trim and pump range
+-------------------------------
+
+**Balance trim in current.** The first trim added diode width to the pump's
+NMOS reference, so its reach in time shrank with the reset pulse and the
+pump's up and down currents were matched only at mid code. The trim is now a
+6-bit bank of MOS capacitors behind PMOS switches on the sampler's divn node,
+with a fixed copy of code 32 on refn, and the pump's NMOS reference is an
+exact copy of its down source. At tt a code step moves the decision point by
+about 2.7 ps, and codes 0 and 63 reach -91.5 and +80.9 ps from code 32.
+
+**Linear icp DAC short of 3:1.** No 5-bit DAC of fixed weights reaches 3:1 in
+steps of 5 % or less (its range ends near 2.67:1). icp4 now opens a 14-unit
+branch of the 32-unit reference, which raises every unit by 32/18, and
+icp[3:0] adds units to a base of 21.
+
+**DAC range compressed by its cascode.** With one cascode over the whole DAC,
+the units' drain voltage followed the DAC's total current, which put code 0
+3 % high and code 31 1 % low, for a range of 2.93:1 at tt. Every DAC branch
+and both reference branches now have their own cascode and a switch below it
+at one current density, and the reference's switched branch is opened at its
+cascode's drain. The range is 3.03:1 with steps of at most 4.75 % at tt.
+
+**Net charge at the real reset.** Behind the PFD with aligned inputs, the pump
+leaves -3.02 fC a cycle at tt with a 534 ps reset (-4.26 fC with 748 ps at
+slow), against -0.46 fC from 250 ps pulses of kit buffers. The cause is not
+found yet, and the case stays open with row sampler_gap.
+
+**Five trim bits short of the gap.** Driven by the DTC and the counters, the
+sampler decides 27.1 ps after the aligned crossings of ref and div at tt,
+while the pump reaches zero net charge at -40.9 ps, so the gap at mid trim is
++68.0 ps. The first bank of 31 units reached only -43.4 to +37.7 ps. A sixth
+bit of 32 units doubles the reach, and code 8 then leaves -0.72 ps.
+
+**Sampler bench too slow for corners.** With the DTC, the counters and the
+pump in the deck, a nominal run of the sampler bench takes about 20
+CPU-minutes at tt. The pump is therefore simulated only in the sweep that
+finds zero net charge, and the row stays at tt with its mismatch samples.
+
 2. Recorded runs of make targets
 ================================
 

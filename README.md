@@ -22,9 +22,9 @@ comparator, the frequency counter and the sequencer logic come later.
                            [dtc 9 b] <--- code[8:0] ------------------+
                              | ref_d                                  |
                   +----------+----------+                             |
-              [pfd, reset delay]   [NAND arbiter sampler] --> early --+--[modulator,
+              [pfd, reset delay]   [arbiter, trim[5:0]]   --> early --+--[modulator,
                   | up dn                ^ div                        |   registers]
-               [cp, icp[4:0], trim[4:0]] |                            |
+               [cp, icp[4:0]]            |                            |
                   |                      |                            |
               [filter, preset] -- vtune  |                            |
                   |                      |                            |
@@ -60,8 +60,12 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
 | Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point less the PFD balance point, 10 mismatch samples | | -24.1 to +11.9 ps, missed | within +/-10 ps | sampler (CI) |
-| PFD reset pulse with aligned inputs | 535 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps, missed | | within +/-10 ps | sampler (`signoff sim` at tt, nominal) |
+| Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Trim code that nulls the gap, and the gap measured there | 8, -0.72 ps | | | sampler (`signoff sim` at tt, nominal) |
+| PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1, 4.74 % (slow) | at least 3:1, at most 5 % | cp (`signoff sim` at tt and slow, nominal) |
+| Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at tt and slow, nominal) |
 | Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | | outbuf (`signoff sim` at tt) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |

@@ -67,7 +67,7 @@ def pwl(rises, high, vdd, edge=EDGE):
 
 
 def levels_pwl(changes, first, vdd):
-    """Steps between logic levels: FIRST from zero, then (time, level) pairs."""
+    """A logic level that starts at FIRST and steps at each (time, level) pair."""
     level = vdd * first
     points = ["0 %g" % level]
     for when, value in changes:

@@ -216,7 +216,8 @@ The table keeps its findings with the part that answers each.
      - Pending with the varactor and the model: bandwidth and peaking at lock
        points across the window, and a logic-bench case at each window end.
        The icp range is judged by the cp bench (rows cp_icp_range and
-       cp_icp_step): 3.03:1 in steps of at most 4.75 % at tt.
+       cp_icp_step): 3.02 to 3.04:1 in steps of at most 4.77 % over the
+       corners.
    * - 12
      - The gate bias is 6/15 of the bare vdd and pushes -603 MHz/V, and the
        output buffer moves 212 to 246 ps/V with too little headroom at ss for

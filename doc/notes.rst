@@ -409,7 +409,8 @@ the units' drain voltage followed the DAC's total current, which put code 0
 3 % high and code 31 1 % low, for a range of 2.93:1 at tt. Every DAC branch
 and both reference branches now have their own cascode and a switch below it
 at one current density, and the reference's switched branch is opened at its
-cascode's drain. The range is 3.03:1 with steps of at most 4.75 % at tt.
+cascode's drain. The range is 3.02 to 3.04:1 over the corners, with steps of
+at most 4.77 %.
 
 **Net charge at the real reset.** Behind the PFD with aligned inputs, the pump
 leaves -3.02 fC a cycle at tt with a 534 ps reset (-4.26 fC with 748 ps at

@@ -64,8 +64,8 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | | | sampler (`signoff sim` at tt, nominal) |
 | Trim code that nulls the gap, and the gap measured there | 8, -0.72 ps | | | sampler (`signoff sim` at tt, nominal) |
 | PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
-| Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1, 4.74 % (slow) | at least 3:1, at most 5 % | cp (`signoff sim` at tt and slow, nominal) |
-| Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at tt and slow, nominal) |
+| Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (`signoff sim` at every corner, nominal) |
+| Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at every corner, nominal) |
 | Output buffer duty cycle into 150 fF at 3.675 GHz | 52.1 % | | | outbuf (`signoff sim` at tt) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |

@@ -17,6 +17,7 @@ XR0     ibias  ng     vss    rppd w=0.5u l=28.8u
 * opens the 14-unit branch, which raises every unit mirrored from ng by
 * 32/18 while the cascodes keep their current density.
 XMrc    ng     ibias  rc     vss  sg13_lv_nmos w=9u l=2u ng=9 as=1.53p ad=1.31p ps=13.4u pd=11.6u
+* always-on copy of a bit switch, 0.5u a unit
 XMrd    rc     vdd    rs     vss  sg13_lv_nmos w=9u l=0.13u ng=9 as=1.53p ad=1.31p ps=13.4u pd=11.6u
 XMref   rs     ng     vss    vss  sg13_lv_nmos w=36u l=4u ng=18 as=5.51p ad=5.22p ps=43.74u pd=41.22u
 * range switch, the branch cascode's drain
@@ -24,6 +25,7 @@ XMrsw   ng     icp4b  rcxd   vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps
 XMrcx   rcxd   ibias  rcx    vss  sg13_lv_nmos w=7u l=2u ng=7 as=1.19p ad=1.02p ps=10.6u pd=9.12u
 XMrdx   rcx    vdd    rsx    vss  sg13_lv_nmos w=7u l=0.13u ng=7 as=1.19p ad=1.02p ps=10.6u pd=9.12u
 XMrefx  rsx    ng     vss    vss  sg13_lv_nmos w=28u l=4u ng=14 as=4.35p ad=4.06p ps=34.06u pd=32.06u
+* icp4 inverter, minimum size
 XMrin   icp4b  icp4   vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrip   icp4b  icp4   vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
@@ -39,12 +41,14 @@ XMdac1  dac1   ng     vss    vss  sg13_lv_nmos w=4u l=4u ng=2 as=1.16p ad=0.58p 
 XMdac2  dac2   ng     vss    vss  sg13_lv_nmos w=8u l=4u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 XMdac3  dac3   ng     vss    vss  sg13_lv_nmos w=16u l=4u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
 
+* switches below the cascodes, 0.5u a unit so every unit drops the same
 XMswb   db     vdd    cb     vss  sg13_lv_nmos w=10.5u l=0.13u ng=7 as=1.78p ad=1.52p ps=15.4u pd=13.2u
 XMsw0   dac0   icp0   c0     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMsw1   dac1   icp1   c1     vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMsw2   dac2   icp2   c2     vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMsw3   dac3   icp3   c3     vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 
+* cascodes at the density of XMrc and XMrcx
 XMdcb   vbp    ibias  cb     vss  sg13_lv_nmos w=10.5u l=2u ng=7 as=1.78p ad=1.52p ps=15.4u pd=13.2u
 XMdc0   vbp    ibias  c0     vss  sg13_lv_nmos w=0.5u l=2u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMdc1   vbp    ibias  c1     vss  sg13_lv_nmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -60,9 +60,10 @@ at. Random jitter and phase noise are not estimated yet. The pending list
 | DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
 | Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps, missed | | within +/-10 ps | sampler (`signoff sim` at tt, nominal) |
-| Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | | | sampler (`signoff sim` at tt, nominal) |
-| Trim code that nulls the gap, and the gap measured there | 8, -0.72 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps, missed | +47.3 ps (fast), missed | within +/-10 ps | sampler (`signoff sim` at tt and fast, nominal) |
+| Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | -74.1 and +66.0 ps, 2.22 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
+| Trim code that nulls the gap, reach left beyond the gap | 8, 23.6 ps | 12, 26.8 ps (fast) | reach left at least 0 | sampler (`signoff sim` at tt and fast, nominal) |
+| Gap measured at the nulling code | -0.72 ps | +1.06 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
 | PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
 | Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (`signoff sim` at every corner, nominal) |
 | Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at every corner, nominal) |

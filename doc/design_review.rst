@@ -238,6 +238,9 @@ The table keeps its findings with the part that answers each.
        icp range of at least 3:1, and icp set from the Kvco at the lock point.
      - Pending with the varactor and the model: bandwidth and peaking at lock
        points across the window, and a logic-bench case at each window end.
+       The icp range is judged by the cp bench (rows cp_icp_range and
+       cp_icp_step): 3.02 to 3.04:1 in steps of at most 4.77 % over the
+       corners.
    * - 12
      - The gate bias is 6/15 of the bare vdd and pushes -603 MHz/V, and the
        output buffer moves 212 to 246 ps/V with too little headroom at ss for
@@ -276,8 +279,12 @@ The table keeps its findings with the part that answers each.
      - high
      - A switched-capacitor trim on the arbiter's div input, and the gap
        measured against zero net charge with the real drivers.
-     - Pending with the sampler's trim: row sampler_gap at every corner over
-       the mismatch samples, and a logic-bench case with a 100 ps offset.
+     - Rows sampler_gap and sampler_trim_reach over the 10 mismatch samples
+       at tt. The sampler bench drives ref from the DTC and div from the
+       counters and finds zero net charge from the pump behind the PFD. At tt
+       (nominal) the gap at mid trim is +68.0 ps, and code 8 nulls it to
+       -0.72 ps. The logic-bench case with a 100 ps offset is pending with the
+       logic.
    * - 15
      - The divider and outbuf benches drive from an ideal half-sine, the vco
        bench reads frequency before the bias settles, the DTC code is rounded
@@ -290,8 +297,9 @@ The table keeps its findings with the part that answers each.
        oscillator itself. The vco bench starts its bias nodes at their
        settled levels and prints the drift within its window
        (drift_max_mhz). The loop bench reads the pump's net charge at the
-       real pulses. The DTC code's rounding error is shaped by first-order
-       error feedback, checked by the modulator testbench (running error sum
-       within half a code) and by the reference's in-band error at N 28.01.
-       The model's spur row is pending.
+       real pulses, and the cp bench prints it behind the PFD's own reset
+       (-3.02 fC with 534 ps at tt). The DTC code's rounding error is shaped
+       by first-order error feedback, checked by the modulator testbench
+       (running error sum within half a code) and by the reference's
+       in-band error at N 28.01. The model's spur row is pending.
 

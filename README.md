@@ -26,9 +26,9 @@ modulator so far, with static registers. The regulators come later.
                            [dtc 9 b] <--- code[8:0] ------------------+
                              | ref_d                                  |
                   +----------+----------+                             |
-              [pfd, reset delay]   [NAND arbiter sampler] --> early --+--[modulator,
+              [pfd, reset delay]   [arbiter, trim[5:0]]   --> early --+--[modulator,
                   | up dn                ^ div                        |   registers]
-               [cp, icp[4:0], trim[4:0]] |                            |
+               [cp, icp[4:0]]            |                            |
                   |                      |                            |
               [filter, preset] -- vtune  |                            |
                   |                      |                            |
@@ -69,9 +69,14 @@ not built.
 | DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
 | Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point less the PFD balance point, 10 mismatch samples | | -24.1 to +11.9 ps, missed | within +/-10 ps | sampler (CI) |
-| PFD reset pulse with aligned inputs | 535 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps, missed | +47.3 ps (fast), missed | within +/-10 ps | sampler (`signoff sim` at tt and fast, nominal) |
+| Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | -74.1 and +66.0 ps, 2.22 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
+| Trim code that nulls the gap, reach left beyond the gap | 8, 23.6 ps | 12, 26.8 ps (fast) | reach left at least 0 | sampler (`signoff sim` at tt and fast, nominal) |
+| Gap measured at the nulling code | -0.72 ps | +1.06 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
+| PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
 | Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
+| Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (`signoff sim` at every corner, nominal) |
+| Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at every corner, nominal) |
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |

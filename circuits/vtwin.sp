@@ -35,9 +35,9 @@ XMpd    pb     pb     vdd    vdd  sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.
 
 * reference tap: upper tap while low is asserted
 XMlsn   refl   low    lp     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, gate load only
-XMlsp   refl   lowb   lp     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlrn   refl   lowb   lm     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMlrp   refl   low    lm     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlsp   refl   lowb   lp     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMlsn
+XMlrn   refl   lowb   lm     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMlsn
+XMlrp   refl   low    lm     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMlsn
 
 XMlt    tl     pb     vdd    vdd  sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ tail, 3 uA
 XMl1    dl1    vtune  tl     vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ gm/ID 22, area against offset
@@ -50,10 +50,10 @@ XMl5    sl     dl2    vss    vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 XMl6    sl     pb     vdd    vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ 1.5 uA, half the tail
 
 * sl is high while vtune is under the tap
-XMl7n   lowb   sl     vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMl7p   lowb   sl     vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl7n   lowb   sl     vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ minimum, drives XMl8 and the tap switches
+XMl7p   lowb   sl     vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ twice the NMOS, equal edges
 XMl8n   low    lowb   vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ into a logic input
-XMl8p   low    lowb   vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl8p   low    lowb   vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ twice the NMOS, equal edges
 
 *-----------------------------------------------------------------------
 * high comparator, NMOS pair for inputs near 0.77 V
@@ -61,9 +61,9 @@ XMl8p   low    lowb   vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps
 
 * reference tap: lower tap while high is asserted
 XMhsn   refh   high   hm     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, gate load only
-XMhsp   refh   highb  hm     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMhrn   refh   highb  hp     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMhrp   refh   high   hp     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhsp   refh   highb  hm     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMhsn
+XMhrn   refh   highb  hp     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMhsn
+XMhrp   refh   high   hp     vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ as XMhsn
 
 XMht    th     nb     vss    vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ tail, 3 uA
 XMh1    dh1    vtune  th     vss  sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ gm/ID 22, area against offset
@@ -77,9 +77,9 @@ XMh6    sh     nb     vss    vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.
 
 * sh is low while vtune is over the tap
 XMh7n   high   sh     vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ into a logic input
-XMh7p   high   sh     vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMh8n   highb  high   vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMh8p   highb  high   vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh7p   high   sh     vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ twice the NMOS, equal edges
+XMh8n   highb  high   vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ minimum, drives the tap switches only
+XMh8p   highb  high   vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ twice the NMOS, equal edges
 
 *-----------------------------------------------------------------------
 * wire estimates

@@ -20,7 +20,7 @@ table:
 	@cat $(TABLE) 2>/dev/null || echo "no $(TABLE) yet: run make loop"
 
 # continuous integration
-test: unit signoff pending
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -151,7 +151,7 @@ Two commands cover normal work, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and prints the table of figures |
-| `make test` | the continuous-integration check: the project's own tests (pytest), then `signoff run` whole on each configuration in signoff/, then the list of open items in signoff/pending |
+| `make test` | the continuous-integration check: the project's own tests (pytest), the list of open items in signoff/pending, then `signoff run` whole on each configuration in signoff/ |
 
 `make plots` redraws the tuning curves, the lock transient and the phase
 noise from runs at typical. `make lock-corners` runs the loop bench's

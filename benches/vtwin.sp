@@ -43,7 +43,9 @@ Xlffl   qlo   qlob  clk   low   vdd   vdd   vss   sg13g2_dfrbp_1
 Xlffh   qhi   qhib  clk   high  vdd   vdd   vss   sg13g2_dfrbp_1
 Vclk    clk   0     0
 
-.options method=gear reltol=1e-4
+* Gear stalled on a flag's regeneration with a threshold near the sweep's
+* top (ff, 105 C); trap runs through it and reads the same thresholds.
+.options method=trap reltol=1e-4
 
 *-----------------------------------------------------------------------
 * measurements

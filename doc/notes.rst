@@ -566,10 +566,12 @@ ladder fault (a resistor drawn 284.9 um in place of 248.9 um) the vtwin
 bench stops on "timestep too small" at ff and 105 C, at about 191 us, as the
 high flag switches with its threshold near 0.83 V and the regenerative stage
 kicks the 13.4 k source node. 1 Tohm shunts on every node let that run finish
-but not the same fault at ss and 105 C, and method=trap finished the fast
-run, so the bench's integration through the flag's switching must be made
-robust before the fault can be judged at every corner. The bench is
-unchanged and the fault stands in signoff/pending.
+but not the same fault at ss and 105 C. The bench now integrates with trap in
+place of Gear. With trap the patched copy ran at all three corners and both
+temperature ends (worst thresholds 21.4 to 25.8 mV against 10, ``signoff sim``
+runs of vtwin on the patched copy of 4b61ae1), and the clean bench read the
+same thresholds as with Gear (worst 7.32 mV at ss and -40 C, as in the whole
+sign-off run of 3ce889c).
 
 1.13 Phase-domain model
 -----------------------

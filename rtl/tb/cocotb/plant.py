@@ -1,0 +1,190 @@
+# =============================================================================
+# plant.py  phase-domain model driven by the logic's outputs
+# =============================================================================
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks
+from model.filter import LoopFilter
+from model.loop import Loop
+
+TABLE = Path(__file__).resolve().parent / "blocks_tt.toml"
+DTC_CODES = (0, 16, 32, 64, 128, 255, 256, 384, 511)
+BANDS = 16
+
+
+def read_table(path=TABLE):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError("%s: no block table" % path)
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+class ShiftedTank:
+    """The tank with every band moved by SHIFT hertz, as a kick."""
+
+    def __init__(self, tank):
+        self.tank = tank
+        self.shift = 0.0
+
+    def frequency(self, band, vtune):
+        return self.tank.frequency(band, vtune) + self.shift
+
+    def kvco(self, band, vtune):
+        return self.tank.kvco(band, vtune)
+
+
+def build(table, dtc_step=None, sampler_offset=None):
+    """Blocks of the table, with the DTC step or the sampler offset replaced."""
+    filter_values = {key: table["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "rv", "cv")}
+
+    # DTC
+    dtc = table["dtc"]
+    step = dtc["step"] if dtc_step is None else dtc_step
+    codes = np.array(DTC_CODES)
+    shape = 4 * (codes / 511) * (1 - codes / 511)
+    delays = dtc["base"] + step * codes + dtc["bow"] * shape
+
+    # pump, flat over vtune
+    pump = table["pump"]
+    icp_codes = np.arange(32)
+    currents = pump["unit"] * (15 + icp_codes)
+    vtune = np.linspace(0.0, 1.2, 13)
+    at_reset = currents[14]
+    source = np.full(vtune.size, at_reset * (1 + pump["mismatch"] / 2))
+    sink = np.full(vtune.size, at_reset * (1 - pump["mismatch"] / 2))
+
+    # tank: frequency falls as vtune rises
+    tank = table["tank"]
+    points_v = np.array(tank["vtune"])
+    kvco = np.array(tank["kvco"])
+    if kvco.size != points_v.size - 1:
+        raise ValueError("tank: one Kvco per vtune step")
+    fall = np.concatenate([[0.0], np.cumsum(kvco * np.diff(points_v))])
+    points = {(band, float(v)): tank["top"] - tank["spacing"] * band - drop
+              for band in range(BANDS) for v, drop in zip(points_v, fall)}
+
+    sampler = table["sampler"]
+    offset = sampler["offset"] if sampler_offset is None else sampler_offset
+    levels = table["levels"]
+    return blocks.Blocks(
+        blocks.Dtc(codes, delays),
+        blocks.Pump(vtune, source, sink, 14, icp_codes, currents),
+        blocks.Sampler(sampler["balance"] + offset, sampler["balance"], sampler["reset"]),
+        LoopFilter(**filter_values), blocks.Tank(points), fref=125e6,
+        levels={"low": levels["low"], "mid": levels["mid"], "high": levels["high"]},
+        window=(table["window_comparator"]["low"], table["window_comparator"]["high"]))
+
+
+class LogicCodes:
+    """Stands in for the model's modulator: S and the DTC code come from the logic."""
+
+    def __init__(self, base):
+        self.base = base
+        self.modulus = base
+        self.code = 0
+        self.gain = self.bow = 0
+
+    def step(self):
+        return self.modulus, self.code, 0.0
+
+
+class Plant:
+    """The analog blocks around the logic, one reference cycle a call.
+
+    The logic has no pump enable, so the pump is held idle while any preset
+    is asserted, as in the model's own sequence. The counter counts the
+    prescaler's cycles while the window is open: PROGRAM_COUNT of them in
+    each divider cycle.
+    """
+
+    def __init__(self, blocks_now, table, k, seed=1):
+        self.k = k
+        self.table = table
+        self.tank = ShiftedTank(blocks_now.tank)
+        blocks_now.tank = self.tank
+        self.blocks = blocks_now
+        self.loop = Loop(blocks_now, 28.5, k["BAND_START"], k["ICP_CODE_RESET"], k=k,
+                         vtune=0.0, seed=seed, trim_step=table["sampler"]["trim_step"],
+                         reference_noise=table["reference"]["jitter"], adapt=False)
+        self.codes = LogicCodes(k["NINT_MIN"])
+        self.loop.modulator = self.codes
+        self.period = self.loop.period
+        self.held = {}
+        self.preset_ohm = table["filter"]["preset"]
+        self.comparator = table["window_comparator"]
+        self.flags = (False, False)
+        self.counted = np.random.default_rng(seed).random()
+        self.cycle = 0
+        self.freq = 0.0
+        self.vtune = 0.0
+        self.early = False
+        self.error = 0.0
+
+    # ------------------------------------------------------------------------
+    # preset, pump idle
+    # ------------------------------------------------------------------------
+
+    def _hold(self, level):
+        """One cycle with C1's node held to LEVEL; oscillator cycles counted."""
+        loop = self.loop
+        network = loop.filter
+        if level not in self.held:
+            phi, _, psi_x, _ = network.with_preset(self.preset_ohm).segment(self.period)
+            self.held[level] = (phi, psi_x)
+        phi, psi_x = self.held[level]
+        x = network.from_modes(loop.xi)
+        vtune = float(network.C @ x)
+        freq = float(self.tank.frequency(loop.band, vtune))
+        kvco = float(self.tank.kvco(loop.band, vtune))
+        area = float(psi_x @ (x - level)) + level * self.period
+        x = level + phi @ (x - level)
+        cycles = freq * self.period + kvco * (area - vtune * self.period)
+        loop.left -= cycles
+        while loop.left < 0:
+            loop.left += self.codes.modulus
+        loop.xi = network.to_modes(x)
+        loop.state, loop.reset_left = 0, 0.0
+        self.vtune, self.early, self.error = vtune, False, 0.0
+        return cycles
+
+    # ------------------------------------------------------------------------
+    # one reference cycle
+    # ------------------------------------------------------------------------
+
+    def advance(self, band, icp, trim, preset, preset_low, preset_high, window, s, code):
+        """Step the blocks with the logic's outputs of this cycle."""
+        loop = self.loop
+        levels = self.blocks.levels
+        loop.band, loop.icp = int(band), int(icp)
+        loop.trim.code = int(trim)
+        self.codes.modulus = self.k["NINT_MIN"] + int(s)
+        self.codes.code = int(code)
+
+        if preset or preset_low or preset_high:
+            level = levels["mid"] if preset else levels["low"] if preset_low else levels["high"]
+            cycles = self._hold(level)
+        else:
+            result = loop.step()
+            cycles = result["freq"] * self.period
+            self.vtune, self.early, self.error = result["vtune"], result["early"], result["error"]
+        self.freq = cycles / self.period
+
+        if window:
+            self.counted += cycles * self.k["PROGRAM_COUNT"] / self.codes.modulus
+
+        # window comparator with hysteresis
+        low, high = self.flags
+        hysteresis = self.comparator["hysteresis"]
+        low = self.vtune < self.comparator["low"] + (hysteresis if low else 0.0)
+        high = self.vtune > self.comparator["high"] - (hysteresis if high else 0.0)
+        self.flags = (low, high)
+        self.cycle += 1
+
+    @property
+    def count(self):
+        return int(np.floor(self.counted)) % (1 << self.k["COUNT_BITS"])

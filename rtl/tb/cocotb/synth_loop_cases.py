@@ -1,0 +1,313 @@
+# =============================================================================
+# synth_loop_cases.py  logic closed around the phase-domain model
+# =============================================================================
+
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from model.package import read_package
+from plant import Plant, build, read_table
+
+K = read_package()
+TABLE = read_table()
+FREF = 125e6
+PERIOD_NS = 8
+SEED = 1
+
+# criteria
+LOCK_LIMIT = 6000          # cycles from enable or from a restart to locked
+ON_CHANNEL_PPM = 10.0      # mean over the cycles after locked
+MEAN_CYCLES = 256
+HOLD_CYCLES = 512          # locked must hold, with cal_fail low
+LOSS_LIMIT = 2000          # cycles from a kick to locked falling
+CAL_FAIL_LIMIT = 16000     # cycles to cal_fail where calibration cannot succeed
+KICK_HZ = 30e6
+STEP_HZ = 20e6
+OFFSET_S = 100e-12
+
+
+def channel(ratio):
+    nint = int(np.floor(ratio))
+    frac = int(round((ratio - nint) * (1 << K["FRACTION_BITS"])))
+    return nint, frac
+
+
+class Bench:
+    """The logic, the plant and the case's checks."""
+
+    def __init__(self, dut, name, **changes):
+        self.dut = dut
+        self.name = name
+        self.plant = Plant(build(TABLE, **changes), TABLE, K, seed=SEED)
+        self.checks = []
+        self.notes = []
+        self.freq = []
+        self.ratio = None
+        self.states = []
+        self.trace = open(os.environ["LOGIC_TRACE"], "w") if os.environ.get("LOGIC_TRACE") else None
+
+    def check(self, passed, text):
+        self.checks.append((text, bool(passed)))
+        self.dut._log.info("%s %s: %s", "pass" if passed else "FAIL", self.name, text)
+
+    def note(self, text):
+        self.notes.append(text)
+        self.dut._log.info("%s: %s", self.name, text)
+
+    # ------------------------------------------------------------------------
+    # clock, reset and one cycle
+    # ------------------------------------------------------------------------
+
+    async def start(self):
+        dut = self.dut
+        for port in ("address", "write_data", "write", "read", "count", "early", "vtune_low",
+                     "vtune_high"):
+            getattr(dut, port).value = 0
+        dut.rst_n.value = 1
+        Clock(dut.clk_ref, PERIOD_NS, unit="ns").start()
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 0
+        for _ in range(3):
+            await RisingEdge(dut.clk_ref)
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await self.cycle()
+
+    async def cycle(self):
+        """One reference cycle: outputs to the plant, its answers back."""
+        dut = self.dut
+        await RisingEdge(dut.clk_ref)
+        await Timer(1, unit="ns")
+        plant = self.plant
+        plant.advance(dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
+                      dut.trim.value.to_unsigned(), int(dut.preset.value), int(dut.preset_low.value),
+                      int(dut.preset_high.value), int(dut.window.value), dut.s.value.to_unsigned(),
+                      dut.code.value.to_unsigned())
+        dut.early.value = int(plant.early)
+        dut.count.value = plant.count
+        dut.vtune_low.value = int(plant.flags[0])
+        dut.vtune_high.value = int(plant.flags[1])
+        self.freq.append(plant.freq)
+        state = int(dut.state.value)
+        if not self.states or self.states[-1][1] != state:
+            self.states.append((plant.cycle, state))
+        if self.trace:
+            self.trace.write("%d %d %d %d %.4f %.6e %.3e %d\n" % (
+                plant.cycle, state, plant.loop.band, plant.loop.icp, plant.vtune, plant.freq,
+                plant.error, plant.early))
+        if len(self.freq) > MEAN_CYCLES:
+            del self.freq[0]
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle()
+
+    async def wait(self, condition, limit):
+        """Cycles until CONDITION holds, or None after LIMIT."""
+        for spent in range(limit):
+            if condition():
+                return spent
+            await self.cycle()
+        return None
+
+    # ------------------------------------------------------------------------
+    # register port
+    # ------------------------------------------------------------------------
+
+    async def write(self, address, data):
+        dut = self.dut
+        dut.address.value = address
+        dut.write_data.value = data
+        dut.write.value = 1
+        await self.cycle()
+        dut.write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        dut.address.value = address
+        dut.read.value = 1
+        await self.cycle()
+        dut.read.value = 0
+        return dut.read_data.value.to_unsigned()
+
+    async def program(self, ratio):
+        nint, frac = channel(ratio)
+        self.ratio = ratio
+        await self.write(K["ADDRESS_NINT"], nint)
+        await self.write(K["ADDRESS_FRAC_LOW"], frac & 0xFFFF)
+        await self.write(K["ADDRESS_FRAC_HIGH"], frac >> 16)
+        await self.write(K["ADDRESS_CONTROL"],
+                         (1 << K["CONTROL_ENABLE"]) | (1 << K["CONTROL_APPLY"]))
+
+    # ------------------------------------------------------------------------
+    # shared steps
+    # ------------------------------------------------------------------------
+
+    def locked(self):
+        return bool(int(self.dut.locked.value))
+
+    def cal_fail(self):
+        return bool(int(self.dut.cal_fail.value))
+
+    def ppm(self):
+        return (np.mean(self.freq) / (self.ratio * FREF) - 1) * 1e6
+
+    async def lock(self, label):
+        """Wait for locked and judge the lock; True when locked."""
+        spent = await self.wait(self.locked, LOCK_LIMIT)
+        self.check(spent is not None, "%s: locked within %d cycles (%s)"
+                   % (label, LOCK_LIMIT, "never" if spent is None else "%d" % spent))
+        if spent is None:
+            return False
+        vtune = self.plant.vtune
+        band = self.dut.band.value.to_unsigned()
+        self.freq.clear()
+        held = await self.wait(lambda: not self.locked() or self.cal_fail(), MEAN_CYCLES)
+        ppm = self.ppm()
+        self.check(abs(ppm) <= ON_CHANNEL_PPM, "%s: %.2f ppm off N %.4f over %d cycles after"
+                   " locked" % (label, ppm, self.ratio, MEAN_CYCLES))
+        self.check(TABLE["window_comparator"]["low"] <= vtune <= TABLE["window_comparator"]["high"],
+                   "%s: lock point %.3f V inside the window comparator" % (label, vtune))
+        self.note("%s: band %d, icp %d, lock point %.3f V, %d cycles to locked"
+                  % (label, band, self.dut.icp.value.to_unsigned(), vtune, spent))
+        if held is None:
+            held = await self.wait(lambda: not self.locked() or self.cal_fail(), HOLD_CYCLES)
+        self.check(held is None, "%s: locked held and cal_fail low for %d cycles"
+                   % (label, MEAN_CYCLES + HOLD_CYCLES))
+        return True
+
+    def finish(self):
+        self.notes.append("states " + " ".join("%d@%d" % (state, cycle) for cycle, state in self.states))
+        record = {"case": self.name, "checks": self.checks, "notes": self.notes}
+        with open(os.environ["LOGIC_RECORDS"], "a") as handle:
+            handle.write(json.dumps(record) + "\n")
+        failed = [text for text, passed in self.checks if not passed]
+        assert self.checks and not failed, "; ".join(failed)
+
+
+def lock_point_channel(vtune, band):
+    """Division ratio at which BAND reaches the nominal tank at VTUNE."""
+    blocks_now = build(TABLE)
+    return float(blocks_now.tank.frequency(band, vtune)) / FREF
+
+
+# =============================================================================
+# cases
+# =============================================================================
+
+@cocotb.test()
+async def range_low(dut):
+    """Lowest channel, N 28.0."""
+    bench = Bench(dut, "range_low")
+    await bench.start()
+    await bench.program(28.0)
+    await bench.lock("N 28.0")
+    bench.finish()
+
+
+@cocotb.test()
+async def range_high(dut):
+    """Highest channel, N 29.4."""
+    bench = Bench(dut, "range_high")
+    await bench.start()
+    await bench.program(29.4)
+    await bench.lock("N 29.4")
+    bench.finish()
+
+
+@cocotb.test()
+async def window_low(dut):
+    """Lock point near the low end of the window, where Kvco is least."""
+    bench = Bench(dut, "window_low")
+    await bench.start()
+    await bench.program(round(lock_point_channel(0.46, 9), 5))
+    if await bench.lock("low end"):
+        bench.check(bench.plant.vtune < 0.50, "low end: lock point %.3f V below 0.50 V"
+                    % bench.plant.vtune)
+    bench.finish()
+
+
+@cocotb.test()
+async def window_high(dut):
+    """Lock point near the high end of the window, where Kvco is greatest."""
+    bench = Bench(dut, "window_high")
+    await bench.start()
+    await bench.program(round(lock_point_channel(0.66, 9), 5))
+    if await bench.lock("high end"):
+        bench.check(bench.plant.vtune > 0.63, "high end: lock point %.3f V above 0.63 V"
+                    % bench.plant.vtune)
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_step(dut):
+    """A +20 MHz channel write while locked."""
+    bench = Bench(dut, "channel_step")
+    await bench.start()
+    await bench.program(28.5)
+    if await bench.lock("N 28.5"):
+        await bench.program(28.5 + STEP_HZ / FREF)
+        fell = await bench.wait(lambda: not bench.locked(), 4)
+        bench.check(fell is not None, "locked falls within 4 cycles of the apply")
+        await bench.lock("N %.2f" % bench.ratio)
+    bench.finish()
+
+
+@cocotb.test()
+async def frequency_kick(dut):
+    """Loss of lock by a frequency kick of the tank, then relock."""
+    bench = Bench(dut, "frequency_kick")
+    await bench.start()
+    await bench.program(28.5)
+    if await bench.lock("N 28.5"):
+        bench.plant.tank.shift = KICK_HZ
+        fell = await bench.wait(lambda: not bench.locked(), LOSS_LIMIT)
+        bench.check(fell is not None, "locked falls within %d cycles of a %+.0f MHz kick (%s)"
+                    % (LOSS_LIMIT, KICK_HZ / 1e6, "never" if fell is None else "%d" % fell))
+        if fell is not None:
+            await bench.lock("after the kick")
+    bench.finish()
+
+
+@cocotb.test()
+async def sampler_offset(dut):
+    """Sampler decision 100 ps off the balance point: cal_fail must rise."""
+    bench = Bench(dut, "sampler_offset", sampler_offset=OFFSET_S)
+    await bench.start()
+    await bench.program(28.5)
+    spent = await bench.wait(bench.cal_fail, CAL_FAIL_LIMIT)
+    trim = await bench.read(K["ADDRESS_TRIM"])
+    status = await bench.read(K["ADDRESS_STATUS"])
+    bench.check(spent is not None, "cal_fail within %d cycles of enable (%s), trim %d, state %d"
+                % (CAL_FAIL_LIMIT, "never" if spent is None else "%d" % spent, trim, status & 7))
+    if spent is not None:
+        bench.check(trim in (K["TRIM_MIN"], K["TRIM_MAX"]), "trim %d at an end" % trim)
+        bench.check(status >> 4 & 1, "cal_fail in STATUS")
+    bench.finish()
+
+
+@cocotb.test()
+async def gain_range(dut):
+    """DTC at half its step, beyond the gain's range: calibration cannot succeed."""
+    bench = Bench(dut, "gain_range", dtc_step=TABLE["dtc"]["step"] / 2)
+    await bench.start()
+    await bench.program(28.25)
+    spent = await bench.wait(bench.locked, LOCK_LIMIT)
+    bench.check(spent is not None, "locked within %d cycles" % LOCK_LIMIT)
+    if spent is not None:
+        failed = await bench.wait(bench.cal_fail, CAL_FAIL_LIMIT)
+        gain = await bench.read(K["ADDRESS_GAIN_NOW"])
+        status = await bench.read(K["ADDRESS_STATUS"])
+        bench.check(failed is not None, "cal_fail within %d cycles of locked (%s), gain %d"
+                    % (CAL_FAIL_LIMIT, "never" if failed is None else "%d" % failed, gain))
+        bench.check(gain == K["GAIN_MAX"], "gain %d at GAIN_MAX %d" % (gain, K["GAIN_MAX"]))
+        bench.check(status >> 4 & 1, "cal_fail in STATUS")
+    bench.finish()

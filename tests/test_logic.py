@@ -2,7 +2,10 @@
 # test_logic.py  synthesizer logic in Icarus and Yosys
 # =============================================================================
 
+import copy
 import importlib.util
+import json
+import re
 import shutil
 import subprocess
 import sys
@@ -56,10 +59,15 @@ def test_unknown_outputs_parser():
 
 
 def test_bench_prints_figure():
-    run = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=ROOT,
+    # one case of the closed-loop bench keeps the test short
+    run = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "range_low"], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.strip().splitlines() == ["unknown_outputs = 0"]
+    figures = [line for line in run.stdout.strip().splitlines() if not line.startswith("#")]
+    assert len(figures) == 3
+    assert re.fullmatch(r"failures = \d+", figures[0])
+    assert figures[1:] == ["cases = 1", "unknown_outputs = 0"]
+    assert "range_low: N 28.0: locked within" in run.stdout
 
 
 def test_bench_fails_without_iverilog(tmp_path):
@@ -143,3 +151,112 @@ def test_sequencer(tmp_path):
     (checks, failures), output = bench(tmp_path, "synth_logic_tb", modules)
     assert failures == 0, output[-4000:]
     assert output.count("case ") == 6 and checks > 70
+
+
+# =============================================================================
+# closed-loop bench around the model
+# =============================================================================
+
+def results(*cases):
+    """cocotb's results file with CASES as (name, failed)."""
+    rows = "".join('<testcase name="%s" classname="synth_loop_cases">%s</testcase>'
+                   % (name, "<failure message='x'/>" if failed else "") for name, failed in cases)
+    return "<testsuites><testsuite name='all'>%s</testsuite></testsuites>" % rows
+
+
+def record(name, *verdicts):
+    return json.dumps({"case": name, "checks": [["check %d" % n, v] for n, v in enumerate(verdicts)],
+                       "notes": []}) + "\n"
+
+
+def test_loop_verdict_counts_failed_checks():
+    xml = results(("a", False), ("b", True))
+    records = record("a", True, True) + record("b", False, True, False)
+    assert logic.loop_verdict(xml, records, ["a", "b"]) == (2, 2)
+    assert logic.loop_verdict(xml, records, ["b", "a"]) == (2, 2)
+
+
+def test_loop_verdict_counts_a_crash_and_a_missing_case():
+    # b failed with no record, c never ran, a passed with no record at all
+    xml = results(("a", False), ("b", True))
+    assert logic.loop_verdict(xml, record("a", True), ["a", "b", "c"]) == (2, 2)
+    assert logic.loop_verdict(xml, "", ["a"]) == (1, 1)
+
+
+def test_loop_verdict_refuses_garbled_input():
+    with pytest.raises(LogicError):
+        logic.loop_verdict("<testsuites><testsuite>", record("a", True), ["a"])
+    with pytest.raises(LogicError):
+        logic.loop_verdict(results(("a", False)), '{"case": "a", "checks": [["x"]]}\n', ["a"])
+    with pytest.raises(LogicError):
+        logic.loop_verdict(results(("a", False)), '{"case": "a", "checks": [["x", "yes"]]}\n', ["a"])
+    with pytest.raises(LogicError):
+        logic.loop_verdict(results(("z", False)), record("a", True), ["a"])
+
+
+def test_loop_cases_are_listed():
+    cases = logic.loop_cases()
+    assert len(cases) >= 6 and len(set(cases)) == len(cases)
+    assert {"sampler_offset", "gain_range", "channel_step", "frequency_kick"} <= set(cases)
+
+
+def test_loop_bench_fails_on_missing_source_or_failed_build(tmp_path):
+    with pytest.raises(LogicError, match="missing source"):
+        logic.loop_bench(tmp_path / "a", ["range_low"], logic.design() + [tmp_path / "none.sv"])
+    with pytest.raises(LogicError, match="no results"):
+        logic.loop_bench(tmp_path / "b", ["range_low"], logic.design()[:-1])
+
+
+# plant of the closed-loop bench
+
+sys.path.insert(0, str(RTL / "tb" / "cocotb"))
+import plant  # noqa: E402
+from model.package import read_package  # noqa: E402
+
+K = read_package()
+
+
+def test_plant_counts_a_quarter_of_the_oscillator_while_held():
+    table = plant.read_table()
+    blocks = plant.build(table)
+    bench = plant.Plant(blocks, table, K)
+    for _ in range(300):
+        bench.advance(8, 14, 32, 1, 0, 0, 0, 0, 255)
+    start = bench.count
+    for _ in range(128):
+        bench.advance(8, 14, 32, 1, 0, 0, 1, 0, 255)
+    expected = blocks.tank.frequency(8, table["levels"]["mid"]) * 128 / 125e6 / 4
+    assert abs((bench.count - start) % 1024 - expected) <= 1
+    assert abs(bench.vtune - table["levels"]["mid"]) < 1e-3
+
+
+def test_plant_flags_vtune_outside_the_window():
+    table = copy.deepcopy(plant.read_table())
+    table["window_comparator"].update(low=0.45, high=0.70)
+    bench = plant.Plant(plant.build(table), table, K)
+    for level, flags in (((0, 1, 0), (True, False)), ((0, 0, 1), (False, True)),
+                         ((1, 0, 0), (False, False))):
+        for _ in range(400):
+            bench.advance(8, 14, 32, *level, 0, 0, 255)
+        assert bench.flags == flags
+
+
+def test_plant_blocks_follow_the_table():
+    table = plant.read_table()
+    nominal = plant.build(table)
+    assert nominal.dtc.step == pytest.approx(table["dtc"]["step"], rel=0.02)
+    assert plant.build(table, dtc_step=0.6e-12).dtc.step == pytest.approx(0.6e-12, rel=0.02)
+    offset = plant.build(table, sampler_offset=100e-12).sampler
+    assert offset.offset - offset.balance == pytest.approx(100e-12)
+    # a higher band code and a higher vtune both lower the frequency
+    assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(4, 0.5)
+    assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(3, 0.6)
+
+
+def test_plant_table_refuses_missing_or_garbled_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plant.read_table(tmp_path / "none.toml")
+    table = copy.deepcopy(plant.read_table())
+    table["tank"]["kvco"] = table["tank"]["kvco"][:-1]
+    with pytest.raises(ValueError):
+        plant.build(table)

@@ -210,8 +210,8 @@ again.
 
 The tests below run in Icarus through pytest, and Yosys synthesises the logic
 with read_slang in a further test. The logic bench of the sign-off
-configuration runs the reset test and prints unknown_outputs. The
-self-checking bench that closes the loops around the model is not built yet.
+configuration runs the reset test (unknown_outputs) and the closed-loop bench
+below (failures and cases).
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,58 @@ self-checking bench that closes the loops around the model is not built yet.
    * - dsm_tb
      - S, residue and code against a reference every step, shaped rounding
        error, bow
+
+6. Closed-loop bench
+====================
+
+The closed-loop bench (rtl/tb/cocotb) runs synth_logic in Icarus under
+cocotb, with the phase-domain model as its plant. Every rising edge of
+clk_ref advances the model by one reference cycle with the logic's band,
+icp, trim, presets, window, S and DTC code, and the model answers with the
+sampler decision, the window comparator's flags and the frequency counter's
+reading. The logic has no pump enable, so the plant holds the pump idle while
+a preset is asserted, as the model's own sequence does. The counter counts
+PROGRAM_COUNT prescaler cycles a divider cycle while the window is open.
+
+The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml
+(not a run of the model bench): the loop filter of circuits/filter.sp, a
+matched pump of (15 + icp) units of 1.6 uA, a DTC of 1.19 ps steps and
+0.39 ps bow, a trim step of 2.74 ps, 0.45 ps rms reference jitter, and 16
+bands 36.5 MHz apart from 3.925 GHz with one local Kvco shape of 57 to
+221 MHz/V over 0.35 to 0.80 V. The cases and their criteria are listed below.
+A case fails when any of its checks fails, and it stays in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Case
+     - Criteria
+   * - range_low, range_high
+     - N 28.0 and N 29.4: locked within 6000 cycles of enable, the
+       oscillator within 10 ppm of the channel over the 256 cycles after
+       locked, the lock point inside the window comparator, locked held and
+       cal_fail low for 768 cycles
+   * - window_low, window_high
+     - channels that band 9 reaches at 0.46 and 0.66 V: as above, with the
+       lock point below 0.50 V or above 0.63 V
+   * - channel_step
+     - N 28.5 as above, then a write of +20 MHz: locked falls within 4
+       cycles of the apply, then the lock checks at the new channel
+   * - frequency_kick
+     - N 28.5 as above, then every band moved by +30 MHz: locked falls
+       within 2000 cycles, then the lock checks again
+   * - sampler_offset
+     - sampler decision 100 ps off the PFD's balance point: cal_fail within
+       16000 cycles of enable, trim at an end, cal_fail in STATUS
+   * - gain_range
+     - DTC at half its step, so the gain needed lies above GAIN_MAX: locked
+       within 6000 cycles, then cal_fail within 16000 cycles, GAIN_NOW at
+       GAIN_MAX, cal_fail in STATUS
+
+In the bench's run at this commit (``signoff sim signoff/pll.toml logic``,
+logic with the nominal blocks) all 8 cases failed, one check each: no case
+reached locked. Acquisition ends on the 1000-cycle time-out every time,
+because the phase error left from the divider's free-running phase decays
+with the filter's slow pole (about 2 us), and at 0.46 V the window comparator
+ends it earlier. The design notes give the causes.

@@ -794,6 +794,53 @@ pump in the deck, a nominal run of the sampler bench takes about 20
 CPU-minutes at tt. The pump is therefore simulated only in the sweep that
 finds zero net charge, and the row stays at tt with its mismatch samples.
 
+1.16 Logic closed around the model
+----------------------------------
+
+The runs in this section are of the closed-loop logic bench
+(``signoff sim signoff/pll.toml logic``, Icarus and the model with the
+nominal blocks of rtl/tb/cocotb/blocks_tt.toml, first commit of the bench),
+unless a note names a patched copy. No case reached locked, so all 8 cases
+failed.
+
+**Acquisition time-out before the phase settles.** At the end of the Kvco
+count the divider has run freely, and acquisition starts with up to 2.5 ns of
+phase error. At N 28.0 the oscillator is within 150 ppm of the channel 35
+cycles into acquisition, but the phase error then decays with the filter's
+slow pole (R1 C1 is 2.3 us, about 250 cycles), from 2.1 ns to 47 ps at the
+end of the 1000 cycles of ACQUIRE_TIMEOUT, and the sampler never changes
+sign before the time-out restarts the sequence. On a copy with
+ACQUIRE_TIMEOUT 2047 (the timer's largest value, not committed), range_high,
+window_high, channel_step, frequency_kick and gain_range reached locked 2900
+to 3800 cycles after enable, within 0.6 ppm of the channel, while range_low,
+window_low and sampler_offset still did not. The acquisition must start from an aligned divider phase, or
+its time-out must cover the phase tail.
+
+**Pump free during the Kvco division.** For the 26 cycles of the icp
+division no preset is asserted and the modulator is held, and the logic has
+no pump enable, so the detector drives vtune from the high preset level to
+1.05 V (window_low, channel of band 9 at 0.46 V). The pull-back then
+overshoots to 0.374 V, 79 cycles into acquisition, and the window flag
+restarts the sequence. The pump needs an enable from the logic, held off
+until the modulator runs.
+
+**Sampler offset never reaches cal_fail.** With the sampler's decision
+100 ps off the balance point, every decision is early, the lock detector sees
+no sign change, and the balance trim, which adapts only from CALIBRATE on,
+never moves. The sequence restarts on every time-out and cal_fail stays low
+(16000 cycles, trim 32). The trim must adapt, or its end be judged, before
+lock is taken from the sampler's signs.
+
+**Loss of lock after a trim step.** On the copy with ACQUIRE_TIMEOUT 2047,
+window_high, channel_step and frequency_kick lost LOCKED 67 to 323 cycles
+after it was asserted, on a run of 64 early decisions (range_high held it).
+In the trace of frequency_kick the detector's error then stayed within about
+1 ps of zero, and the decisions sampled there were early at errors of -0.07
+to +0.17 ps, so
+the trim had stepped down once and its step (2.74 ps) had moved the decision
+point out of the error's spread. The trim's step must stay under the error's spread, or the
+run rule must allow for a trim step.
+
 2. Recorded runs of make targets
 ================================
 

@@ -274,11 +274,12 @@ A case fails when any of its checks fails, and it stays in the bench.
      - channels that band 9 reaches at 0.46 and 0.66 V: as above, with the
        lock point below 0.50 V or above 0.63 V
    * - channel_step
-     - N 28.5 as above, then a write of +20 MHz: locked falls within 4
-       cycles of the apply, then the lock checks at the new channel
+     - N 28.5 as above, then, while locked holds, a write of +20 MHz:
+       locked falls within 4 cycles of the apply, then the lock checks at
+       the new channel
    * - frequency_kick
-     - N 28.5 as above, then every band moved by +30 MHz: locked falls
-       within 2000 cycles, then the lock checks again
+     - N 28.5 as above, then, while locked holds, every band moved by
+       +30 MHz: locked falls within 2000 cycles, then the lock checks again
    * - sampler_offset
      - sampler decision 100 ps off the PFD's balance point: cal_fail within
        16000 cycles of enable, trim at an end, cal_fail in STATUS
@@ -287,9 +288,9 @@ A case fails when any of its checks fails, and it stays in the bench.
        within 6000 cycles, then cal_fail within 16000 cycles, GAIN_NOW at
        GAIN_MAX, cal_fail in STATUS
 
-In the bench's run at this commit (``signoff sim signoff/pll.toml logic``,
-logic with the nominal blocks) all 8 cases failed, one check each: no case
-reached locked. Acquisition ends on the 1000-cycle time-out every time,
-because the phase error left from the divider's free-running phase decays
-with the filter's slow pole (about 2 us), and at 0.46 V the window comparator
-ends it earlier. The design notes give the causes.
+In the bench's run (``signoff sim signoff/pll.toml logic``, logic with the
+nominal blocks, commit that added the bench) all 8 cases failed, one check
+each, since no case reached locked. Every acquisition ended on the 1000-cycle
+time-out with 27 to 101 ps of phase error left, except those of window_low,
+which the window comparator ended 79 to 96 cycles into acquisition at 0.374
+to 0.378 V. The design notes give the causes.

@@ -804,17 +804,18 @@ unless a note names a patched copy. No case reached locked, so all 8 cases
 failed.
 
 **Acquisition time-out before the phase settles.** At the end of the Kvco
-count the divider has run freely, and acquisition starts with up to 2.5 ns of
+count the divider has run freely, and acquisition starts with nanoseconds of
 phase error. At N 28.0 the oscillator is within 150 ppm of the channel 35
 cycles into acquisition, but the phase error then decays with the filter's
-slow pole (R1 C1 is 2.3 us, about 250 cycles), from 2.1 ns to 47 ps at the
-end of the 1000 cycles of ACQUIRE_TIMEOUT, and the sampler never changes
-sign before the time-out restarts the sequence. On a copy with
+slow pole (R1 C1 is 2.3 us, about 250 cycles), from 2.1 ns at that point to
+43 ps at the end of the 1000 cycles of ACQUIRE_TIMEOUT, and the sampler never
+changes sign before the time-out restarts the sequence. On a copy with
 ACQUIRE_TIMEOUT 2047 (the timer's largest value, not committed), range_high,
 window_high, channel_step, frequency_kick and gain_range reached locked 2900
-to 3800 cycles after enable, within 0.6 ppm of the channel, while range_low,
-window_low and sampler_offset still did not. The acquisition must start from an aligned divider phase, or
-its time-out must cover the phase tail.
+to 3800 cycles after enable, within 0.6 ppm of the channel, while range_low
+(time-out with 0.3 ps of error left), window_low and sampler_offset still did
+not. The acquisition must start from an aligned divider phase, or its
+time-out must cover the phase tail.
 
 **Pump free during the Kvco division.** For the 26 cycles of the icp
 division no preset is asserted and the modulator is held, and the logic has
@@ -832,14 +833,13 @@ never moves. The sequence restarts on every time-out and cal_fail stays low
 lock is taken from the sampler's signs.
 
 **Loss of lock after a trim step.** On the copy with ACQUIRE_TIMEOUT 2047,
-window_high, channel_step and frequency_kick lost LOCKED 67 to 323 cycles
-after it was asserted, on a run of 64 early decisions (range_high held it).
+window_high, channel_step and frequency_kick lost LOCKED 67 cycles after it
+was asserted, on a run of 64 early decisions (range_high held it).
 In the trace of frequency_kick the detector's error then stayed within about
-1 ps of zero, and the decisions sampled there were early at errors of -0.07
-to +0.17 ps, so
-the trim had stepped down once and its step (2.74 ps) had moved the decision
-point out of the error's spread. The trim's step must stay under the error's spread, or the
-run rule must allow for a trim step.
+1 ps of zero, the trim stepped from 32 to 31 as LOCKED began, and every
+decision was early from then on, since one step (2.74 ps) moved the decision
+point out of the error's spread. The trim's step must stay under the error's
+spread, or the run rule must allow for a trim step.
 
 2. Recorded runs of make targets
 ================================

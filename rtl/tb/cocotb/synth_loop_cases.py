@@ -32,6 +32,9 @@ KICK_HZ = 30e6
 STEP_HZ = 20e6
 OFFSET_S = 100e-12
 
+# sequencer states
+START, ACQUIRE, CALIBRATE, LOCKED = 1, 4, 5, 6
+
 
 def channel(ratio):
     nint = int(np.floor(ratio))
@@ -98,11 +101,15 @@ class Bench:
         self.freq.append(plant.freq)
         state = int(dut.state.value)
         if not self.states or self.states[-1][1] != state:
+            if self.states and self.states[-1][1] in (ACQUIRE, CALIBRATE, LOCKED) and state == START:
+                self.note("restart from state %d after %d cycles in it, vtune %.3f V, flags %d%d,"
+                          " error %.1f ps" % (self.states[-1][1], plant.cycle - self.states[-1][0],
+                                               plant.vtune, *plant.flags, plant.error * 1e12))
             self.states.append((plant.cycle, state))
         if self.trace:
-            self.trace.write("%d %d %d %d %.4f %.6e %.3e %d\n" % (
-                plant.cycle, state, plant.loop.band, plant.loop.icp, plant.vtune, plant.freq,
-                plant.error, plant.early))
+            self.trace.write("%d %d %d %d %d %.4f %.6e %.3e %d\n" % (
+                plant.cycle, state, plant.loop.band, plant.loop.icp, plant.loop.trim.code,
+                plant.vtune, plant.freq, plant.error, plant.early))
         if len(self.freq) > MEAN_CYCLES:
             del self.freq[0]
 
@@ -161,7 +168,7 @@ class Bench:
         return (np.mean(self.freq) / (self.ratio * FREF) - 1) * 1e6
 
     async def lock(self, label):
-        """Wait for locked and judge the lock; True when locked."""
+        """Wait for locked and judge the lock; True while it still holds."""
         spent = await self.wait(self.locked, LOCK_LIMIT)
         self.check(spent is not None, "%s: locked within %d cycles (%s)"
                    % (label, LOCK_LIMIT, "never" if spent is None else "%d" % spent))
@@ -182,7 +189,7 @@ class Bench:
             held = await self.wait(lambda: not self.locked() or self.cal_fail(), HOLD_CYCLES)
         self.check(held is None, "%s: locked held and cal_fail low for %d cycles"
                    % (label, MEAN_CYCLES + HOLD_CYCLES))
-        return True
+        return held is None
 
     def finish(self):
         self.notes.append("states " + " ".join("%d@%d" % (state, cycle) for cycle, state in self.states))

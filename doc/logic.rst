@@ -273,6 +273,10 @@ A case fails when any of its checks fails, and it stays in the bench.
    * - window_low, window_high
      - channels that band 9 reaches at 0.46 and 0.66 V: as above, with the
        lock point below 0.50 V or above 0.63 V
+   * - band_edge
+     - channel midway between bands 8 and 9 at vmid, searched from two
+       counter phases (plant seeds 1 and 6): each search picks band 8 or 9,
+       the two pick different bands, and the lock checks as above
    * - channel_step
      - N 28.5 as above, then, while locked holds, a write of +20 MHz:
        locked falls within 4 cycles of the apply, then the lock checks at
@@ -289,8 +293,10 @@ A case fails when any of its checks fails, and it stays in the bench.
        GAIN_MAX, cal_fail in STATUS
 
 In the bench's run (``signoff sim signoff/pll.toml logic``, logic with the
-nominal blocks, commit that added the bench) all 8 cases failed, one check
-each, since no case reached locked. Every acquisition ended on the 1000-cycle
-time-out with 27 to 101 ps of phase error left, except those of window_low,
-which the window comparator ended 79 to 96 cycles into acquisition at 0.374
-to 0.378 V. The design notes give the causes.
+nominal blocks, at the commit that added band_edge) 10 checks failed in 9
+cases, and no case reached locked. Every acquisition ended on the 1000-cycle
+time-out with 27 to 101 ps of phase error left, or, for the channels locking
+below 0.5 V (window_low and the band 9 search of band_edge), on the window
+comparator's low flag 70 to 96 cycles into acquisition at 0.367 to 0.378 V.
+The run took 71 CPU-seconds with the reset test. The design notes give the
+causes.

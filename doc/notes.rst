@@ -799,9 +799,9 @@ finds zero net charge, and the row stays at tt with its mismatch samples.
 
 The runs in this section are of the closed-loop logic bench
 (``signoff sim signoff/pll.toml logic``, Icarus and the model with the
-nominal blocks of rtl/tb/cocotb/blocks_tt.toml, first commit of the bench),
-unless a note names a patched copy. No case reached locked, so all 8 cases
-failed.
+nominal blocks of rtl/tb/cocotb/blocks_tt.toml, before the band_edge case
+was added), unless a note names a patched copy. No case reached locked, and
+every case failed.
 
 **Acquisition time-out before the phase settles.** At the end of the Kvco
 count the divider has run freely, and acquisition starts with nanoseconds of

@@ -32,6 +32,9 @@ KICK_HZ = 30e6
 STEP_HZ = 20e6
 OFFSET_S = 100e-12
 
+# counter phases whose band searches read the edge channel either way
+EDGE_SEEDS = (1, 6)
+
 # sequencer states
 START, ACQUIRE, CALIBRATE, LOCKED = 1, 4, 5, 6
 
@@ -45,10 +48,11 @@ def channel(ratio):
 class Bench:
     """The logic, the plant and the case's checks."""
 
-    def __init__(self, dut, name, **changes):
+    def __init__(self, dut, name, seed=SEED, **changes):
         self.dut = dut
         self.name = name
-        self.plant = Plant(build(TABLE, **changes), TABLE, K, seed=SEED)
+        self.changes = changes
+        self.plant = Plant(build(TABLE, **changes), TABLE, K, seed=seed)
         self.checks = []
         self.notes = []
         self.freq = []
@@ -76,6 +80,13 @@ class Bench:
         dut.rst_n.value = 1
         Clock(dut.clk_ref, PERIOD_NS, unit="ns").start()
         await Timer(1, unit="ns")
+        await self.reset()
+
+    async def reset(self, seed=None):
+        """Reset the logic, with a new plant when SEED is given."""
+        dut = self.dut
+        if seed is not None:
+            self.plant = Plant(build(TABLE, **self.changes), TABLE, K, seed=seed)
         dut.rst_n.value = 0
         for _ in range(3):
             await RisingEdge(dut.clk_ref)
@@ -251,6 +262,29 @@ async def window_high(dut):
     if await bench.lock("high end"):
         bench.check(bench.plant.vtune > 0.63, "high end: lock point %.3f V above 0.63 V"
                     % bench.plant.vtune)
+    bench.finish()
+
+
+@cocotb.test()
+async def band_edge(dut):
+    """Channel midway between bands 8 and 9 at vmid, from two counter phases."""
+    bench = Bench(dut, "band_edge", seed=EDGE_SEEDS[0])
+    await bench.start()
+    mid = TABLE["levels"]["mid"]
+    ratio = round((lock_point_channel(mid, 8) + lock_point_channel(mid, 9)) / 2, 5)
+    picked = []
+    for seed in EDGE_SEEDS:
+        if seed != EDGE_SEEDS[0]:
+            await bench.reset(seed)
+        await bench.program(ratio)
+        label = "counter phase %d" % seed
+        searched = await bench.wait(lambda: int(bench.dut.state.value) > 2, LOCK_LIMIT)
+        band = bench.dut.band.value.to_unsigned()
+        picked.append(band)
+        bench.check(searched is not None and band in (8, 9),
+                    "%s: band search picks band 8 or 9 (band %d)" % (label, band))
+        await bench.lock(label)
+    bench.check(len(set(picked)) == 2, "the two searches read either way (bands %s)" % picked)
     bench.finish()
 
 

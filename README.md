@@ -96,7 +96,7 @@ not built.
 | Worst fractional spur after the LMS (model) | -51.8 dBc | -4.6 dBc (slow), missed; none printed at fast | at most -40 dBc | model (CI) |
 | Lock from reset with band search (model) | no channel locks in 40 us | | at most 20 us | model (CI) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
-| Logic bench closed around the model, nominal blocks: failed checks in 8 cases (none reached locked) | 8, missed | | 0 | logic (`signoff sim`, first commit of the bench) |
+| Logic bench closed around the model, nominal blocks: failed checks in 9 cases (none reached locked) | 10, missed | | 0 | logic (`signoff sim` at tt, branch of the bench) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
 be run to lock in CI. The whole transistor deck took 4.8 s of CPU time an

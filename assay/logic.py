@@ -3,9 +3,14 @@
 # =============================================================================
 """Compile the logic with a testbench in Icarus, run it and read its verdict."""
 
+import json
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import xml.etree.ElementTree as tree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,7 +97,6 @@ def reset_test(folder, sources=None):
     return unknown_outputs(output)
 
 
-
 # =============================================================================
 # closed-loop bench around the model (cocotb)
 # =============================================================================
@@ -105,7 +109,8 @@ LOOP_TIMEOUT = 600
 DRIVER = """
 import sys
 from cocotb_tools.runner import get_runner
-folder, module, top, sources, cases = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5:]
+folder, module, top, sources = sys.argv[1:5]
+cases = sys.argv[5:]
 runner = get_runner("icarus")
 runner.build(sources=sources.split(","), hdl_toplevel=top, build_dir=folder,
              timescale=("1ns", "1ps"), always=True)
@@ -127,9 +132,6 @@ def loop_verdict(results_xml, records, expected):
     failed check of its own (a crash) or that is missing from the results.
     An unreadable results file or record raises LogicError.
     """
-    import json
-    import xml.etree.ElementTree as tree
-
     try:
         root = tree.fromstring(results_xml)
     except tree.ParseError as error:
@@ -166,9 +168,6 @@ def loop_verdict(results_xml, records, expected):
 
 def loop_bench(folder, cases=None, sources=None, timeout=LOOP_TIMEOUT):
     """Run the closed-loop cases in FOLDER; returns (cases, failures, log)."""
-    import os
-    import sys
-
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise LogicError("%s not found" % tool)
@@ -183,28 +182,31 @@ def loop_bench(folder, cases=None, sources=None, timeout=LOOP_TIMEOUT):
     records.write_text("")
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
+
     # cocotb's runner behaves otherwise when it finds itself under pytest
     env = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
-    env.update(LOGIC_RECORDS=str(records),
-               PYTHONPATH=os.pathsep.join([str(LOOP_BENCH), str(ROOT)]
-                                          + [os.environ.get("PYTHONPATH", "")]).rstrip(os.pathsep))
-    try:
-        run = subprocess.run([sys.executable, "-c", DRIVER, str(folder), LOOP_MODULE, TOP,
-                              ",".join(str(Path(path).resolve()) for path in sources)] + list(cases or []),
-                             cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LogicError("closed-loop bench ran past %d s" % timeout)
+    paths = [str(LOOP_BENCH), str(ROOT)] + ([env["PYTHONPATH"]] if env.get("PYTHONPATH") else [])
+    env.update(LOGIC_RECORDS=str(records), PYTHONPATH=os.pathsep.join(paths))
+    command = [sys.executable, "-c", DRIVER, str(folder), LOOP_MODULE, TOP,
+               ",".join(str(Path(path).resolve()) for path in sources)] + list(cases or [])
+
+    # vvp runs below the runner, so a time-out ends the whole group
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, start_new_session=True) as run:
+        try:
+            log, _ = run.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(run.pid, signal.SIGKILL)
+            run.communicate()
+            raise LogicError("closed-loop bench ran past %d s" % timeout)
     if not results.exists():
-        raise LogicError("closed-loop bench gave no results:\n%s" % run.stdout[-3000:])
+        raise LogicError("closed-loop bench gave no results:\n%s" % log[-3000:])
     count, failures = loop_verdict(results.read_text(), records.read_text(), expected)
-    return count, failures, run.stdout
+    return count, failures, log
 
 
 def loop_lines(records):
     """Readable lines of the cases' checks and notes."""
-    import json
-
     lines = []
     for line in records.splitlines():
         if not line.strip():

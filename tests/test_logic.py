@@ -207,6 +207,11 @@ def test_loop_bench_fails_on_missing_source_or_failed_build(tmp_path):
         logic.loop_bench(tmp_path / "b", ["range_low"], logic.design()[:-1])
 
 
+def test_loop_bench_fails_on_time_out(tmp_path):
+    with pytest.raises(LogicError, match="ran past"):
+        logic.loop_bench(tmp_path, ["range_low"], timeout=3)
+
+
 # plant of the closed-loop bench
 
 sys.path.insert(0, str(RTL / "tb" / "cocotb"))

@@ -40,7 +40,7 @@ class ShiftedTank:
 
 def build(table, dtc_step=None, sampler_offset=None):
     """Blocks of the table, with the DTC step or the sampler offset replaced."""
-    filter_values = {key: table["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "rv", "cv")}
+    network = {key: table["filter"][key] for key in ("r1", "c1", "c2", "r3", "c3", "rv", "cv")}
 
     # DTC
     dtc = table["dtc"]
@@ -75,7 +75,7 @@ def build(table, dtc_step=None, sampler_offset=None):
         blocks.Dtc(codes, delays),
         blocks.Pump(vtune, source, sink, 14, icp_codes, currents),
         blocks.Sampler(sampler["balance"] + offset, sampler["balance"], sampler["reset"]),
-        LoopFilter(**filter_values), blocks.Tank(points), fref=125e6,
+        LoopFilter(**network), blocks.Tank(points), fref=125e6,
         levels={"low": levels["low"], "mid": levels["mid"], "high": levels["high"]},
         window=(table["window_comparator"]["low"], table["window_comparator"]["high"]))
 

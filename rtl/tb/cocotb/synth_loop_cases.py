@@ -4,7 +4,6 @@
 
 import json
 import os
-from pathlib import Path
 
 import numpy as np
 
@@ -22,7 +21,7 @@ PERIOD_NS = 8
 SEED = 1
 
 # criteria
-LOCK_LIMIT = 6000          # cycles from enable or from a restart to locked
+LOCK_LIMIT = 6000          # cycles from enable or a channel write to locked
 ON_CHANNEL_PPM = 10.0      # mean over the cycles after locked
 MEAN_CYCLES = 256
 HOLD_CYCLES = 512          # locked must hold, with cal_fail low
@@ -102,8 +101,9 @@ class Bench:
         await Timer(1, unit="ns")
         plant = self.plant
         plant.advance(dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
-                      dut.trim.value.to_unsigned(), int(dut.preset.value), int(dut.preset_low.value),
-                      int(dut.preset_high.value), int(dut.window.value), dut.s.value.to_unsigned(),
+                      dut.trim.value.to_unsigned(), int(dut.preset.value),
+                      int(dut.preset_low.value), int(dut.preset_high.value),
+                      int(dut.window.value), dut.s.value.to_unsigned(),
                       dut.code.value.to_unsigned())
         dut.early.value = int(plant.early)
         dut.count.value = plant.count
@@ -112,10 +112,11 @@ class Bench:
         self.freq.append(plant.freq)
         state = int(dut.state.value)
         if not self.states or self.states[-1][1] != state:
-            if self.states and self.states[-1][1] in (ACQUIRE, CALIBRATE, LOCKED) and state == START:
+            since, last = self.states[-1] if self.states else (0, None)
+            if last in (ACQUIRE, CALIBRATE, LOCKED) and state == START:
                 self.note("restart from state %d after %d cycles in it, vtune %.3f V, flags %d%d,"
-                          " error %.1f ps" % (self.states[-1][1], plant.cycle - self.states[-1][0],
-                                               plant.vtune, *plant.flags, plant.error * 1e12))
+                          " error %.1f ps" % (last, plant.cycle - since, plant.vtune,
+                                               *plant.flags, plant.error * 1e12))
             self.states.append((plant.cycle, state))
         if self.trace:
             self.trace.write("%d %d %d %d %d %.4f %.6e %.3e %d\n" % (
@@ -203,7 +204,10 @@ class Bench:
         return held is None
 
     def finish(self):
-        self.notes.append("states " + " ".join("%d@%d" % (state, cycle) for cycle, state in self.states))
+        self.notes.append("states " + " ".join("%d@%d" % (state, cycle)
+                                               for cycle, state in self.states))
+        if self.trace:
+            self.trace.close()
         record = {"case": self.name, "checks": self.checks, "notes": self.notes}
         with open(os.environ["LOGIC_RECORDS"], "a") as handle:
             handle.write(json.dumps(record) + "\n")

@@ -838,8 +838,12 @@ was asserted, on a run of 64 early decisions (range_high held it).
 In the trace of frequency_kick the detector's error then stayed within about
 1 ps of zero, the trim stepped from 32 to 31 as LOCKED began, and every
 decision was early from then on, since one step (2.74 ps) moved the decision
-point out of the error's spread. The trim's step must stay under the error's
-spread, or the run rule must allow for a trim step.
+point out of the error's spread. With the plant's trim step also cut to
+0.5 ps (a second copy, not committed), LOCKED held for the 768 cycles of the
+check in range_high, window_high, band_edge (band 8), channel_step at both
+channels and frequency_kick up to the kick, and 5 checks failed in all. The
+trim's step must stay under the error's spread, or the run rule must allow
+for a trim step.
 
 2. Recorded runs of make targets
 ================================

@@ -85,7 +85,7 @@ The top level has the ports below.
      - capacitor bank code, a higher code gives a lower frequency
    * - icp[4:0]
      - out
-     - pump current code, (15 + icp) units
+     - pump current code, 1.25 uA x (21 + icp[3:0]), x 32/18 with icp[4]
    * - trim[5:0]
      - out
      - balance trim on the arbiter's div input, a higher code delays div
@@ -229,6 +229,10 @@ below (failures and cases).
    * - band_search_tb
      - nearest band in 55 searches, band ends, either count reading at band
        edges, clear during a search
+   * - loop_gain_tb
+     - icp code against the pump's current law at 113 pairs of N and Kvco
+       count, both sides of the range change, both ends, and the reset code
+       kept on a zero or reversed difference
    * - lock_detect_tb
      - lock at 16 sign changes a window and none at 14, slip at exactly 64
        equal signs, window flags
@@ -253,7 +257,7 @@ PROGRAM_COUNT prescaler cycles a divider cycle while the window is open.
 
 The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml
 (not a run of the model bench): the loop filter of circuits/filter.sp, a
-matched pump of (15 + icp) units of 1.6 uA, a DTC of 1.19 ps steps and
+matched pump with the current law of circuits/cp.sp, a DTC of 1.19 ps steps and
 0.39 ps bow, a trim step of 2.74 ps, 0.45 ps rms reference jitter, and 16
 bands 36.5 MHz apart from 3.925 GHz with one local Kvco shape of 57 to
 221 MHz/V over 0.35 to 0.80 V. The cases and their criteria are listed below.

@@ -12,8 +12,8 @@ NAMES = (
     "BAND_BITS", "BAND_START", "BAND_STEPS", "BAND_COARSE_STEPS", "BAND_COARSE_WINDOW",
     "BAND_FINE_WINDOW", "BAND_SETTLE",
     "KVCO_WINDOW", "KVCO_SETTLE", "KVCO_LOW_FRACTION", "KVCO_HIGH_FRACTION",
-    "ICP_CODE_MIN", "ICP_CODE_MAX", "ICP_CODE_OFFSET", "ICP_LOOP_PRODUCT_X16",
-    "ICP_LOOP_FRACTION",
+    "ICP_BITS", "ICP_CODE_MIN", "ICP_CODE_MAX", "ICP_CODE_RESET", "ICP_UNIT_UA", "ICP_BASE_UNITS",
+    "ICP_RANGE_LOW", "ICP_RANGE_HIGH", "ICP_LOOP_PRODUCT_X16", "ICP_LOOP_FRACTION",
     "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_WINDOW", "LOCK_MIN_CHANGES", "LOCK_RUN",
     "SAMPLER_LATENCY",
     "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
@@ -187,15 +187,38 @@ def band_search(counter, ratio, k):
     return band, steps
 
 
+def pump_units(code, k):
+    """Pump current of an icp code in fine units of ICP_UNIT_UA / ICP_RANGE_LOW."""
+    top = 1 << (k["ICP_BITS"] - 1)
+    scale = k["ICP_RANGE_HIGH"] if code >= top else k["ICP_RANGE_LOW"]
+    return (k["ICP_BASE_UNITS"] + code % top) * scale
+
+
+def pump_current(code, k):
+    """Nominal pump current of an icp code in amperes."""
+    return pump_units(code, k) * k["ICP_UNIT_UA"] * 1e-6 / k["ICP_RANGE_LOW"]
+
+
 def icp_code(count_low, count_high, ratio, k):
-    """icp code that holds Icp x Kvco / N from the two Kvco counts."""
+    """icp code that holds Icp x Kvco / N from the two Kvco counts.
+
+    The target current is ICP_LOOP_PRODUCT x N / kvco_count in fine units,
+    with N cut to 10 fraction bits and the quotient cut to whole units as in
+    the logic's division, and the code nearest to it in current is taken. A
+    difference of zero or less keeps the reset code.
+    """
     kvco_count = count_low - count_high
     if kvco_count <= 0:
-        return k["ICP_CODE_MAX"], kvco_count
-    product = k["ICP_LOOP_PRODUCT_X16"] / (1 << k["ICP_LOOP_FRACTION"])
-    units = int(round(product * ratio / kvco_count))
-    code = units - k["ICP_CODE_OFFSET"]
-    return min(max(code, k["ICP_CODE_MIN"]), k["ICP_CODE_MAX"]), kvco_count
+        return k["ICP_CODE_RESET"], kvco_count
+    nint, frac = channel(ratio, k)
+    ratio_q10 = (nint << 10) + (frac >> (k["FRACTION_BITS"] - 10))
+    shift = k["ICP_LOOP_FRACTION"] + 10
+    target = (k["ICP_LOOP_PRODUCT_X16"] * ratio_q10 // kvco_count) >> shift
+    code = k["ICP_CODE_MIN"]
+    for step in range(k["ICP_CODE_MIN"], k["ICP_CODE_MAX"]):
+        if target >= (pump_units(step, k) + pump_units(step + 1, k)) // 2:
+            code = step + 1
+    return code, kvco_count
 
 
 class LockDetector:

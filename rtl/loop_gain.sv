@@ -31,7 +31,7 @@ module loop_gain
 
     typedef enum logic [2:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, DIVIDE, SET} phase_t;
 
-    localparam int NUMERATOR_BITS = 24;
+    localparam int NUMERATOR_BITS = 28;
     localparam int QUOTIENT_SHIFT = ICP_LOOP_FRACTION + 10;
 
     phase_t                      phase;
@@ -43,7 +43,7 @@ module loop_gain
     logic [NUMERATOR_BITS-1:0]   numerator;
     logic [NUMERATOR_BITS-1:0]   dividend;
     logic [COUNT_BITS:0]         trial;
-    logic [NUMERATOR_BITS-1:0]   units;
+    logic [NUMERATOR_BITS-1:0]   target;
 
     assign count_length = 9'(KVCO_WINDOW);
     assign busy         = phase != IDLE;
@@ -56,7 +56,30 @@ module loop_gain
     // ------------------------------------------------------------------------
 
     assign trial = {remainder[COUNT_BITS-1:0], dividend[NUMERATOR_BITS-1]} - {1'b0, kvco_count};
-    assign units = (quotient + (NUMERATOR_BITS'(1) << (QUOTIENT_SHIFT - 1))) >> QUOTIENT_SHIFT;
+    assign target = quotient >> QUOTIENT_SHIFT;
+
+    // ------------------------------------------------------------------------
+    // pump law
+    // ------------------------------------------------------------------------
+
+    // Pump current of a code, in fine units of ICP_UNIT_UA / ICP_RANGE_LOW.
+    // icp[4] moves the whole scale, so the code is not linear in current.
+    function automatic int fine_units(input int code);
+        int scale;
+        scale = (code >> (ICP_BITS - 1)) != 0 ? ICP_RANGE_HIGH : ICP_RANGE_LOW;
+        return (ICP_BASE_UNITS + code % (1 << (ICP_BITS - 1))) * scale;
+    endfunction
+
+    // The current rises with the code, so the nearest code is the number of
+    // midpoints between neighbouring codes that the target reaches.
+    function automatic logic [ICP_BITS-1:0] nearest_code(input logic [NUMERATOR_BITS-1:0] fine);
+        logic [ICP_BITS-1:0] code;
+        code = ICP_BITS'(ICP_CODE_MIN);
+        for (int step = ICP_CODE_MIN; step < ICP_CODE_MAX; step++)
+            if (fine >= NUMERATOR_BITS'((fine_units(step) + fine_units(step + 1)) / 2))
+                code = ICP_BITS'(step + 1);
+        return code;
+    endfunction
 
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
@@ -147,12 +170,7 @@ module loop_gain
                 end
 
                 SET: begin
-                    if (units < NUMERATOR_BITS'(ICP_CODE_OFFSET + ICP_CODE_MIN))
-                        icp <= ICP_BITS'(ICP_CODE_MIN);
-                    else if (units > NUMERATOR_BITS'(ICP_CODE_OFFSET + ICP_CODE_MAX))
-                        icp <= ICP_BITS'(ICP_CODE_MAX);
-                    else
-                        icp <= ICP_BITS'(units - NUMERATOR_BITS'(ICP_CODE_OFFSET));
+                    icp   <= nearest_code(target);
                     phase <= IDLE;
                     done  <= 1'b1;
                 end

@@ -64,17 +64,20 @@ package synth_pkg;
     localparam real KVCO_LOW_FRACTION     = 0.333;
     localparam real KVCO_HIGH_FRACTION    = 0.625;
 
-    // The pump gives (ICP_CODE_OFFSET + icp) units of ICP_UNIT_UA. The units
-    // are ICP_LOOP_PRODUCT x N / kvco_count, rounded and clamped to the code
-    // range, which holds Icp x Kvco / N.
+    // The pump gives ICP_UNIT_UA x (ICP_BASE_UNITS + icp[3:0]), raised by
+    // ICP_RANGE_HIGH / ICP_RANGE_LOW when icp[4] is set. The target current is
+    // ICP_LOOP_PRODUCT x N / kvco_count in fine units of ICP_UNIT_UA /
+    // ICP_RANGE_LOW (33.1 uA x N / kvco_count), which holds Icp x Kvco / N,
+    // and the code nearest to it in current is taken.
     localparam int  ICP_BITS              = 5;
     localparam int  ICP_CODE_MIN          = 0;
     localparam int  ICP_CODE_MAX          = 31;
-    localparam int  ICP_CODE_STEP         = 1;
-    localparam int  ICP_CODE_OFFSET       = 15;
-    localparam int  ICP_CODE_RESET        = 14;
-    localparam real ICP_UNIT_UA           = 1.6;
-    localparam int  ICP_LOOP_PRODUCT_X16  = 331;
+    localparam int  ICP_CODE_RESET        = 16;
+    localparam real ICP_UNIT_UA           = 1.25;
+    localparam int  ICP_BASE_UNITS        = 21;
+    localparam int  ICP_RANGE_LOW         = 18;
+    localparam int  ICP_RANGE_HIGH        = 32;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 7626;
     localparam int  ICP_LOOP_FRACTION     = 4;
 
     // ------------------------------------------------------------------------

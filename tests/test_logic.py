@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from assay import logic
+from assay import logic, pump
 from assay.logic import LogicError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,6 +126,12 @@ def test_band_search(tmp_path):
                                        ["synchroniser.sv", "freq_count.sv", "band_search.sv"])
     assert failures == 0, output[-4000:]
     assert output.count("case ") == 55 and checks > 100
+
+
+def test_loop_gain_takes_the_pump_law(tmp_path):
+    (checks, failures), output = bench(tmp_path, "loop_gain_tb", ["loop_gain.sv"])
+    assert failures == 0, output[-4000:]
+    assert output.count("case ") == 114 and checks > 300
 
 
 def test_lock_detector(tmp_path):
@@ -253,6 +259,9 @@ def test_plant_blocks_follow_the_table():
     assert plant.build(table, dtc_step=0.6e-12).dtc.step == pytest.approx(0.6e-12, rel=0.02)
     offset = plant.build(table, sampler_offset=100e-12).sampler
     assert offset.offset - offset.balance == pytest.approx(100e-12)
+    # the pump follows the circuit's law, code by code
+    for code in range(32):
+        assert nominal.pump.scale(code) == pytest.approx(pump.current(code) / pump.current(16))
     # a higher band code and a higher vtune both lower the frequency
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(4, 0.5)
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(3, 0.6)

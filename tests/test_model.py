@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from assay import cosim
+from assay import cosim, pump
 from model import blocks, logic, response, spur
 from model.filter import LoopFilter
 from model.loop import Loop, step_response
@@ -201,12 +201,30 @@ def test_band_search_picks_the_nearer_band():
 
 
 def test_icp_code_from_the_counts():
-    # 115 MHz/V over 0.35 V in 256 cycles of fvco / 4 is about 20.6 counts
+    # 115 MHz/V over 0.35 V in 256 cycles of fvco / 4 is about 20.6 counts;
+    # 45.24 uA lies just below the range change, where code 15 gives 45.0 uA
     code, difference = logic.icp_code(1850, 1829, 28.7, K)
-    assert difference == 21
-    assert code == round(331 / 16 * 28.7 / 21) - K["ICP_CODE_OFFSET"]
-    code, _ = logic.icp_code(1829, 1850, 28.7, K)
-    assert code == K["ICP_CODE_MAX"]
+    assert (code, difference) == (15, 21)
+    assert logic.icp_code(1850, 1837, 29.4, K)[0] == 29
+    assert logic.icp_code(1850, 1820, 28.0, K)[0] == 4
+    assert logic.icp_code(1850, 1800, 28.0, K)[0] == K["ICP_CODE_MIN"]
+    assert logic.icp_code(1850, 1842, 29.4, K)[0] == K["ICP_CODE_MAX"]
+    # a zero or reversed difference keeps the reset code, as in the logic
+    assert logic.icp_code(1829, 1850, 28.7, K)[0] == K["ICP_CODE_RESET"]
+    assert logic.icp_code(1829, 1829, 28.7, K)[0] == K["ICP_CODE_RESET"]
+
+
+def test_icp_law_is_the_circuits():
+    for code in range(32):
+        assert logic.pump_current(code, K) == pytest.approx(pump.current(code), rel=1e-12)
+    # the code is the circuit's nearest, away from midpoints
+    for difference in range(12, 45):
+        for ratio in (28.0, 28.73, 29.4):
+            target = 33.1e-6 * ratio / difference
+            nearest = pump.code_for(target)
+            currents = sorted(abs(pump.current(c) / target - 1) for c in range(32))
+            if currents[1] - currents[0] > 0.004:
+                assert logic.icp_code(1900, 1900 - difference, ratio, K)[0] == nearest
 
 
 # =============================================================================

@@ -200,8 +200,22 @@ module synth_logic_tb;
         return -kvco_mhz * (VHIGH - VLOW) * KVCO_WINDOW / COUNT_PRESCALER / REFERENCE_MHZ;
     endfunction
 
-    function automatic real ideal_units(real ratio, real kvco_mhz);
-        return real'(ICP_LOOP_PRODUCT_X16) / 16.0 * ratio / kvco_counts(kvco_mhz);
+    // target pump current in uA, and the current of a code by the pump's own law
+    function automatic real ideal_current(real ratio, real kvco_mhz);
+        return real'(ICP_LOOP_PRODUCT_X16) / 16.0 * ICP_UNIT_UA / ICP_RANGE_LOW * ratio
+               / kvco_counts(kvco_mhz);
+    endfunction
+
+    function automatic real code_current(int code);
+        return 1.25 * (21 + code % 16) * (code >= 16 ? 32.0 / 18.0 : 1.0);
+    endfunction
+
+    function automatic int nearest_code(real target);
+        int best;
+        best = 0;
+        for (int code = 1; code < 32; code++)
+            if ($abs(code_current(code) - target) < $abs(code_current(best) - target)) best = code;
+        return best;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -209,7 +223,8 @@ module synth_logic_tb;
     // ------------------------------------------------------------------------
 
     task automatic lock_from_start(input string name, input real ratio, input real kvco_mhz);
-        real units;
+        real current;
+        real spread;
         int  value;
         int  start;
 
@@ -238,11 +253,13 @@ module synth_logic_tb;
 
         // Each of the two counts can be one off as the window meets the
         // prescaler's phase, so the Kvco count is good to two counts, and
-        // the code rounds.
-        units = ideal_units(ratio, kvco_mhz);
-        check($abs(real'(icp) + ICP_CODE_OFFSET - $min(units, ICP_CODE_OFFSET + ICP_CODE_MAX))
-              <= 2.0 * units / (kvco_counts(kvco_mhz) - 2.0) + 0.5,
-              $sformatf("%s: icp %0d, ideal %.2f", name, icp, units - ICP_CODE_OFFSET));
+        // the code must lie between the codes for the two extremes.
+        current = ideal_current(ratio, kvco_mhz);
+        spread  = 2.0 / kvco_counts(kvco_mhz);
+        check(icp >= 5'(nearest_code(current / (1.0 + spread)))
+              && icp <= 5'(nearest_code(current / (1.0 - spread))),
+              $sformatf("%s: icp %0d, ideal %.2f uA, nearest code %0d", name, icp, current,
+                        nearest_code(current)));
         check(locked && regulator_en && !preset && !cal_fail, $sformatf("%s: outputs in lock", name));
 
         read_register(ADDRESS_BAND, value);
@@ -252,8 +269,8 @@ module synth_logic_tb;
         read_register(ADDRESS_STATUS, value);
         check(value == 16'h000E, $sformatf("%s: status register %h", name, value));
 
-        $display("case %-14s N %.4f Kvco %4.0f MHz/V band %2d icp %2d (ideal %5.2f) kvco count %0d, locked after %.2f us (search %.2f us, Kvco %.2f us)",
-                 name, ratio, kvco_mhz, band, icp, units - ICP_CODE_OFFSET, dut.kvco_count,
+        $display("case %-14s N %.4f Kvco %4.0f MHz/V band %2d icp %2d (%5.2f uA, ideal %5.2f) kvco count %0d, locked after %.2f us (search %.2f us, Kvco %.2f us)",
+                 name, ratio, kvco_mhz, band, icp, code_current(icp), current, dut.kvco_count,
                  (entered[6] - start) * PERIOD / 1000.0, (entered[3] - entered[2]) * PERIOD / 1000.0,
                  (entered[4] - entered[3]) * PERIOD / 1000.0);
     endtask

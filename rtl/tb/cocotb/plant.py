@@ -14,6 +14,7 @@ from model.loop import Loop
 TABLE = Path(__file__).resolve().parent / "blocks_tt.toml"
 DTC_CODES = (0, 16, 32, 64, 128, 255, 256, 384, 511)
 BANDS = 16
+PUMP_CODE = 16
 
 
 def read_table(path=TABLE):
@@ -52,9 +53,11 @@ def build(table, dtc_step=None, sampler_offset=None):
     # pump, flat over vtune
     pump = table["pump"]
     icp_codes = np.arange(32)
-    currents = pump["unit"] * (15 + icp_codes)
+    low, high = pump["range"]
+    currents = pump["unit"] * (pump["base"] + icp_codes % 16) * np.where(icp_codes >= 16,
+                                                                       high / low, 1.0)
     vtune = np.linspace(0.0, 1.2, 13)
-    at_reset = currents[14]
+    at_reset = currents[PUMP_CODE]
     source = np.full(vtune.size, at_reset * (1 + pump["mismatch"] / 2))
     sink = np.full(vtune.size, at_reset * (1 - pump["mismatch"] / 2))
 
@@ -73,7 +76,7 @@ def build(table, dtc_step=None, sampler_offset=None):
     levels = table["levels"]
     return blocks.Blocks(
         blocks.Dtc(codes, delays),
-        blocks.Pump(vtune, source, sink, 14, icp_codes, currents),
+        blocks.Pump(vtune, source, sink, PUMP_CODE, icp_codes, currents),
         blocks.Sampler(sampler["balance"] + offset, sampler["balance"], sampler["reset"]),
         LoopFilter(**network), blocks.Tank(points), fref=125e6,
         levels={"low": levels["low"], "mid": levels["mid"], "high": levels["high"]},

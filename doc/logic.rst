@@ -92,6 +92,10 @@ The top level has the ports below.
    * - preset, preset_low, preset_high
      - out
      - filter preset to vmid, to the low level and to the high level
+   * - pump_enable
+     - out
+     - pump on, from ACQUIRE on; while it is low the PFD must be held in
+       reset
    * - window, count[9:0]
      - out, in
      - frequency counter window and count
@@ -205,6 +209,11 @@ START. cal_fail is asserted when the gain, the bow or the trim reaches an end
 of its range while they adapt, and it is cleared when the sequence starts
 again.
 
+pump_enable is low from IDLE to the end of KVCO, so that the pump cannot move
+vtune during the presets, the counts and the icp division, and it rises one
+cycle after ACQUIRE is entered. The circuit side, which must hold the PFD in
+reset while pump_enable is low, is not wired in circuits/synth.sp yet.
+
 5. Verification
 ===============
 
@@ -251,8 +260,8 @@ cocotb, with the phase-domain model as its plant. Every rising edge of
 clk_ref advances the model by one reference cycle with the logic's band,
 icp, trim, presets, window, S and DTC code, and the model answers with the
 sampler decision, the window comparator's flags and the frequency counter's
-reading. The logic has no pump enable, so the plant holds the pump idle while
-a preset is asserted, as the model's own sequence does. The counter counts
+reading. The plant runs the pump only while pump_enable is high, and a
+preset holds C1's node through its Thevenin resistance. The counter counts
 PROGRAM_COUNT prescaler cycles a divider cycle while the window is open.
 
 The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml

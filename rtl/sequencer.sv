@@ -22,6 +22,7 @@ module sequencer
     output logic                  clear,
     output logic                  regulator_en,
     output logic                  preset,
+    output logic                  pump_enable,
     output logic                  preset_ready,
     output logic                  search_start,
     output logic                  kvco_start,
@@ -75,15 +76,18 @@ module sequencer
 
     // These leave the logic, so they come from flip-flops: a decode of the
     // state could glitch as several state bits change, and a glitch on the
-    // preset would kick vtune.
+    // preset would kick vtune. The pump stays off through the presets, the
+    // counts and the icp division, which leave vtune to the presets alone.
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             regulator_en <= 1'b0;
             preset       <= 1'b0;
+            pump_enable  <= 1'b0;
             locked       <= 1'b0;
         end else begin
             regulator_en <= state != IDLE;
             preset       <= state == START || state == SEARCH;
+            pump_enable  <= modulator_run;
             locked       <= state == LOCKED;
         end
 

@@ -23,6 +23,7 @@ module synth_logic
     output logic [ICP_BITS-1:0]     icp,
     output logic [TRIM_BITS-1:0]    trim,
     output logic                    preset,
+    output logic                    pump_enable,
     output logic                    preset_low,
     output logic                    preset_high,
     output logic                    window,
@@ -103,7 +104,7 @@ module synth_logic
     sequencer sequence_control (
         .clk_ref, .reset_n, .enable, .apply, .search_done, .kvco_done, .count_done,
         .count_result, .in_lock, .slipped, .railed, .state, .clear, .regulator_en, .preset,
-        .preset_ready, .search_start, .kvco_start, .count_start(lock_count_start),
+        .pump_enable, .preset_ready, .search_start, .kvco_start, .count_start(lock_count_start),
         .count_length(lock_count_length), .modulator_run, .lock_enable, .adapt, .locked
     );
 

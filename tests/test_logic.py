@@ -232,10 +232,10 @@ def test_plant_counts_a_quarter_of_the_oscillator_while_held():
     blocks = plant.build(table)
     bench = plant.Plant(blocks, table, K)
     for _ in range(300):
-        bench.advance(8, 14, 32, 1, 0, 0, 0, 0, 255)
+        bench.advance(8, 14, 32, 1, 0, 0, 0, 0, 0, 255)
     start = bench.count
     for _ in range(128):
-        bench.advance(8, 14, 32, 1, 0, 0, 1, 0, 255)
+        bench.advance(8, 14, 32, 1, 0, 0, 0, 1, 0, 255)
     expected = blocks.tank.frequency(8, table["levels"]["mid"]) * 128 / 125e6 / 4
     assert abs((bench.count - start) % 1024 - expected) <= 1
     assert abs(bench.vtune - table["levels"]["mid"]) < 1e-3
@@ -248,8 +248,23 @@ def test_plant_flags_vtune_outside_the_window():
     for level, flags in (((0, 1, 0), (True, False)), ((0, 0, 1), (False, True)),
                          ((1, 0, 0), (False, False))):
         for _ in range(400):
-            bench.advance(8, 14, 32, *level, 0, 0, 255)
+            bench.advance(8, 14, 32, *level, 0, 0, 0, 255)
         assert bench.flags == flags
+
+
+def test_plant_pump_moves_vtune_only_when_enabled():
+    table = plant.read_table()
+    bench = plant.Plant(plant.build(table), table, K)
+    for _ in range(400):
+        bench.advance(8, 16, 32, 0, 0, 1, 0, 0, 0, 255)
+    held = bench.vtune
+    for _ in range(100):
+        bench.advance(8, 16, 32, 0, 0, 0, 0, 0, 0, 255)
+    assert abs(bench.vtune - held) < 2e-3
+    # the oscillator runs above 28 x fref, so the pump pulls vtune up
+    for _ in range(100):
+        bench.advance(8, 16, 32, 0, 0, 0, 1, 0, 0, 255)
+    assert bench.vtune > held + 0.02
 
 
 def test_plant_blocks_follow_the_table():

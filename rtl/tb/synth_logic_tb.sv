@@ -33,6 +33,7 @@ module synth_logic_tb;
     logic [4:0]  icp;
     logic [5:0]  trim;
     logic        preset;
+    logic        pump_enable;
     logic        preset_low;
     logic        preset_high;
     logic        window;
@@ -125,6 +126,8 @@ module synth_logic_tb;
     int entered [8];
     logic [2:0] last_state = 3'd0;
     int  swallow_during_counts = 0;
+    int  pump_mismatches       = 0;
+    logic [2:0] state_before   = 3'd0;
 
     int edges = 0;
 
@@ -138,6 +141,10 @@ module synth_logic_tb;
         if ($test$plusargs("trace") && dut.count_done && dut.state >= 3'd3)
             $display("%0d: count %0d", edges, dut.count_result);
         if ((dut.state == 3'd2 || dut.state == 3'd3) && s != 2'd0) swallow_during_counts++;
+
+        // pump_enable follows the state of the cycle before, on from ACQUIRE
+        if (pump_enable !== (state_before >= 3'd4 && state_before <= 3'd6)) pump_mismatches++;
+        state_before = dut.state;
     end
 
     // ------------------------------------------------------------------------
@@ -231,6 +238,7 @@ module synth_logic_tb;
         kvco = kvco_mhz;
         for (int k = 0; k < 8; k++) entered[k] = -1;
         swallow_during_counts = 0;
+        pump_mismatches       = 0;
         start = edges;
         set_channel(ratio);
         wait_state(6, 6000, {name, ": lock"});
@@ -248,6 +256,8 @@ module synth_logic_tb;
         check(entered[6] - entered[5] == CALIBRATE_CYCLES,
               $sformatf("%s: calibration %0d cycles", name, entered[6] - entered[5]));
         check(swallow_during_counts == 0, $sformatf("%s: S not held at 0 while counting", name));
+        check(pump_mismatches == 0, $sformatf("%s: pump_enable off the state %0d times", name,
+                                              pump_mismatches));
         check(band == 4'(nearest_band(channel_mhz)),
               $sformatf("%s: band %0d, nearest %0d", name, band, nearest_band(channel_mhz)));
 
@@ -260,7 +270,8 @@ module synth_logic_tb;
               && icp <= 5'(nearest_code(current / (1.0 - spread))),
               $sformatf("%s: icp %0d, ideal %.2f uA, nearest code %0d", name, icp, current,
                         nearest_code(current)));
-        check(locked && regulator_en && !preset && !cal_fail, $sformatf("%s: outputs in lock", name));
+        check(locked && regulator_en && pump_enable && !preset && !cal_fail,
+              $sformatf("%s: outputs in lock", name));
 
         read_register(ADDRESS_BAND, value);
         check(value == band, $sformatf("%s: band register %0d", name, value));

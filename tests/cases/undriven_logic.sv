@@ -19,6 +19,7 @@ module synth_logic (
     output logic [4:0]  icp,
     output logic [5:0]  trim,
     output logic        preset,
+    output logic        pump_enable,
     output logic        preset_low,
     output logic        preset_high,
     output logic        window,
@@ -32,7 +33,7 @@ module synth_logic (
 
     // every output but the code is held at zero, and three code bits float
     assign {read_data, locked, cal_fail, regulator_en, band, icp, trim} = '0;
-    assign {preset, preset_low, preset_high, window, s} = '0;
+    assign {preset, pump_enable, preset_low, preset_high, window, s} = '0;
     assign code[8:3] = '0;
 
 endmodule

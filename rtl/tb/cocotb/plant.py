@@ -99,10 +99,10 @@ class LogicCodes:
 class Plant:
     """The analog blocks around the logic, one reference cycle a call.
 
-    The logic has no pump enable, so the pump is held idle while any preset
-    is asserted, as in the model's own sequence. The counter counts the
-    prescaler's cycles while the window is open: PROGRAM_COUNT of them in
-    each divider cycle.
+    The pump runs only while the logic's pump_enable is high; otherwise the
+    detector is held in reset and vtune is left to a preset or to the
+    filter. The counter counts the prescaler's cycles while the window is
+    open: PROGRAM_COUNT of them in each divider cycle.
     """
 
     def __init__(self, blocks_now, table, k, seed=1):
@@ -155,11 +155,27 @@ class Plant:
         self.vtune, self.early, self.error = vtune, False, 0.0
         return cycles
 
+    def _idle(self):
+        """One cycle with the pump off and no preset; oscillator cycles counted."""
+        loop = self.loop
+        vtune = float(loop.filter.output(loop.xi))
+        freq = float(self.tank.frequency(loop.band, vtune))
+        kvco = float(self.tank.kvco(loop.band, vtune))
+        loop.xi, area = loop.filter.propagate(loop.xi, self.period, [], [], [])
+        cycles = freq * self.period + kvco * (area - vtune * self.period)
+        loop.left -= cycles
+        while loop.left < 0:
+            loop.left += self.codes.modulus
+        loop.state, loop.reset_left = 0, 0.0
+        self.vtune, self.early, self.error = vtune, False, 0.0
+        return cycles
+
     # ------------------------------------------------------------------------
     # one reference cycle
     # ------------------------------------------------------------------------
 
-    def advance(self, band, icp, trim, preset, preset_low, preset_high, window, s, code):
+    def advance(self, band, icp, trim, preset, preset_low, preset_high, pump_enable, window, s,
+                code):
         """Step the blocks with the logic's outputs of this cycle."""
         loop = self.loop
         levels = self.blocks.levels
@@ -171,6 +187,8 @@ class Plant:
         if preset or preset_low or preset_high:
             level = levels["mid"] if preset else levels["low"] if preset_low else levels["high"]
             cycles = self._hold(level)
+        elif not pump_enable:
+            cycles = self._idle()
         else:
             result = loop.step()
             cycles = result["freq"] * self.period

@@ -103,7 +103,7 @@ class Bench:
         plant.advance(dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
                       dut.trim.value.to_unsigned(), int(dut.preset.value),
                       int(dut.preset_low.value), int(dut.preset_high.value),
-                      int(dut.window.value), dut.s.value.to_unsigned(),
+                      int(dut.pump_enable.value), int(dut.window.value), dut.s.value.to_unsigned(),
                       dut.code.value.to_unsigned())
         dut.early.value = int(plant.early)
         dut.count.value = plant.count

@@ -7,10 +7,12 @@ assay-tank logic
 
 The logic runs on clk_ref (125 MHz) with one asynchronous reset, rst_n, which
 is synchronised inside. The sequencer starts the regulators, presets vtune,
-runs band search and the Kvco count, sets icp, and then lets the modulator
-run while the lock detector watches the sampler and the window comparator.
-Once lock is seen, the sign-sign LMS of DTC gain and bow and the balance trim
-adapt, and locked is asserted after the calibration time. The modulator and
+runs band search and the Kvco count, sets icp, presets vtune back to vmid,
+and then starts the pump and lets the modulator run while the lock detector
+watches the sampler and the window comparator. The balance trim adapts with
+the lock detector from early in acquisition. Once lock is seen, the
+sign-sign LMS of DTC gain and bow adapts too, and locked is asserted after
+the calibration time. The modulator and
 its DTC code run on the falling edge of clk_ref. Every constant that the
 phase-domain model also needs is held in the package synth_pkg, one literal
 a line.
@@ -188,12 +190,14 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      - 575 cycles (4.60 us)
    * - 3
      - KVCO
-     - counts at the low and high preset levels, icp set
-     - 858 cycles (6.86 us)
+     - counts at the low and high preset levels, icp set while vtune is
+       preset back to vmid
+     - 982 cycles (7.86 us)
    * - 4
      - ACQUIRE
-     - modulator runs, lock on sign changes and two good counts
-     - at most 1000 cycles
+     - pump and modulator run, trim adapts from 64 cycles on, lock on sign
+       changes and two good counts
+     - at most 3000 cycles
    * - 5
      - CALIBRATE
      - LMS and trim adapt, count and sign checks
@@ -203,11 +207,22 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      - locked asserted, counter off
      -
 
-A run of 64 equal sampler signs (from CALIBRATE on), a window flag, a count
+A run of 128 equal sampler signs (from CALIBRATE on), a window flag, a count
 error in CALIBRATE, an acquisition time-out or a channel apply goes back to
-START. cal_fail is asserted when the gain, the bow or the trim reaches an end
-of its range while they adapt, and it is cleared when the sequence starts
-again.
+START. The run is two trim blocks long, because one trim step of 2.74 ps can
+move the decision point past the whole spread of the phase error until the
+next block steps it back. cal_fail is asserted when the gain or the bow
+reaches an end of its range from CALIBRATE on, or the trim reaches an end
+while it adapts, and it is cleared when the sequence starts again. The trim
+keeps its code through a restart, so a sampler offset beyond its reach drives
+it to an end over one or more attempts.
+
+The phase error at the start of acquisition is set by the divider's free
+phase and decays with the filter's slow pole (R1 C1, 2.3 us). In the
+closed-loop bench lock was taken 339 to 1985 cycles into acquisition. The trim
+follows this tail while it adapts, and comes back at one step a block (64
+cycles) as the tail dies, so lock can be taken while the trim still holds
+part of the tail.
 
 pump_enable is low from IDLE to the end of KVCO, so that the pump cannot move
 vtune during the presets, the counts and the icp division, and it rises one

@@ -18,7 +18,9 @@ module lock_detect
     output logic railed
 );
 
-    logic [6:0] run;
+    localparam int RUN_BITS = $clog2(LOCK_RUN + 1);
+
+    logic [RUN_BITS-1:0] run;
     logic [7:0] cycle;
     logic [7:0] changes;
     logic       last;
@@ -29,7 +31,7 @@ module lock_detect
 
     assign change     = early != last;
     assign window_end = cycle == 8'(LOCK_WINDOW - 1);
-    assign slipped    = run == 7'(LOCK_RUN);
+    assign slipped    = run == RUN_BITS'(LOCK_RUN);
     assign railed     = vtune_low | vtune_high;
 
     // ------------------------------------------------------------------------
@@ -45,8 +47,8 @@ module lock_detect
             run  <= '0;
         end else begin
             last <= early;
-            if (change)        run <= 7'd1;
-            else if (!slipped) run <= run + 7'd1;
+            if (change)        run <= RUN_BITS'(1);
+            else if (!slipped) run <= run + RUN_BITS'(1);
         end
 
     // ------------------------------------------------------------------------

@@ -15,6 +15,7 @@ module loop_gain
     input  logic [FRACTION_BITS-1:0] frac,
     output logic                     preset_low,
     output logic                     preset_high,
+    output logic                     preset_mid,
     output logic                     count_start,
     output logic [8:0]               count_length,
     input  logic                     count_done,
@@ -29,7 +30,7 @@ module loop_gain
     // sequence
     // ------------------------------------------------------------------------
 
-    typedef enum logic [2:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, DIVIDE, SET} phase_t;
+    typedef enum logic [2:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, DIVIDE, SET, CENTRE} phase_t;
 
     localparam int NUMERATOR_BITS = 28;
     localparam int QUOTIENT_SHIFT = ICP_LOOP_FRACTION + 10;
@@ -94,12 +95,14 @@ module loop_gain
             icp         <= ICP_BITS'(ICP_CODE_RESET);
             preset_low  <= 1'b0;
             preset_high <= 1'b0;
+            preset_mid  <= 1'b0;
             count_start <= 1'b0;
             done        <= 1'b0;
         end else if (clear) begin
             phase       <= IDLE;
             preset_low  <= 1'b0;
             preset_high <= 1'b0;
+            preset_mid  <= 1'b0;
             count_start <= 1'b0;
             done        <= 1'b0;
         end else begin
@@ -139,14 +142,20 @@ module loop_gain
                 // Frequency falls as vtune rises, so the low level gives the
                 // larger count. A difference that is zero or wraps past half
                 // the counter keeps the reset code, since no gain can follow.
+                // vtune goes back to vmid during the division, so that
+                // acquisition starts near the middle of the lock points: the
+                // slow phase tail grows with C1's distance from its final
+                // voltage, and a start at the high level overshoots below
+                // the window for lock points near 0.45 V.
                 COUNT_HIGH:
                     if (count_done) begin
                         preset_high <= 1'b0;
+                        preset_mid  <= 1'b1;
+                        settle      <= 8'(KVCO_SETTLE - 1);
                         kvco_count  <= count_low - count_result;
                         if (count_low - count_result == '0 || (count_low - count_result) >> (COUNT_BITS - 1) != 0) begin
                             icp   <= ICP_BITS'(ICP_CODE_RESET);
-                            phase <= IDLE;
-                            done  <= 1'b1;
+                            phase <= CENTRE;
                         end else begin
                             remainder <= '0;
                             quotient  <= '0;
@@ -157,6 +166,7 @@ module loop_gain
                     end
 
                 DIVIDE: begin
+                    if (settle != 0) settle <= settle - 8'd1;
                     if (trial[COUNT_BITS]) begin
                         remainder <= {remainder[NUMERATOR_BITS-2:0], dividend[NUMERATOR_BITS-1]};
                         quotient  <= {quotient[NUMERATOR_BITS-2:0], 1'b0};
@@ -170,10 +180,18 @@ module loop_gain
                 end
 
                 SET: begin
+                    if (settle != 0) settle <= settle - 8'd1;
                     icp   <= nearest_code(target);
-                    phase <= IDLE;
-                    done  <= 1'b1;
+                    phase <= CENTRE;
                 end
+
+                CENTRE:
+                    if (settle != 0) settle <= settle - 8'd1;
+                    else begin
+                        preset_mid <= 1'b0;
+                        phase      <= IDLE;
+                        done       <= 1'b1;
+                    end
 
                 default:
                     phase <= IDLE;

@@ -13,6 +13,7 @@ module sequencer
     input  logic                  apply,
     input  logic                  search_done,
     input  logic                  kvco_done,
+    input  logic                  preset_mid,
     input  logic                  count_done,
     input  logic [COUNT_BITS-1:0] count_result,
     input  logic                  in_lock,
@@ -50,7 +51,7 @@ module sequencer
     // whatever the swallow count, so a fine window must count this.
     localparam int LOCK_COUNT = PROGRAM_COUNT * BAND_FINE_WINDOW;
 
-    logic [10:0] timer;
+    logic [11:0] timer;
     logic [8:0]  preset_time;
     logic [6:0]  settle;
     logic        count_good;
@@ -86,7 +87,7 @@ module sequencer
             locked       <= 1'b0;
         end else begin
             regulator_en <= state != IDLE;
-            preset       <= state == START || state == SEARCH;
+            preset       <= state == START || state == SEARCH || preset_mid;
             pump_enable  <= modulator_run;
             locked       <= state == LOCKED;
         end
@@ -129,12 +130,12 @@ module sequencer
                 lock_enable <= 1'b0;
             end else if (apply || (state == IDLE)) begin
                 state       <= START;
-                timer       <= 11'(REGULATOR_START - 1);
+                timer       <= 12'(REGULATOR_START - 1);
                 lock_enable <= 1'b0;
             end else
                 case (state)
                     START:
-                        if (timer != 0) timer <= timer - 11'd1;
+                        if (timer != 0) timer <= timer - 12'd1;
                         else begin
                             search_start <= 1'b1;
                             state        <= SEARCH;
@@ -148,7 +149,7 @@ module sequencer
 
                     KVCO:
                         if (kvco_done) begin
-                            timer      <= 11'(ACQUIRE_TIMEOUT - 1);
+                            timer      <= 12'(ACQUIRE_TIMEOUT - 1);
                             settle     <= 7'(ACQUIRE_SETTLE - 1);
                             count_good   <= 1'b0;
                             count_passed <= 1'b0;
@@ -171,31 +172,31 @@ module sequencer
 
                         if (railed_early || timer == 0) begin
                             state       <= START;
-                            timer       <= 11'(REGULATOR_START - 1);
+                            timer       <= 12'(REGULATOR_START - 1);
                             lock_enable <= 1'b0;
                         end else if (in_lock && count_good) begin
-                            timer <= 11'(CALIBRATE_CYCLES - 1);
+                            timer <= 12'(CALIBRATE_CYCLES - 1);
                             state <= CALIBRATE;
                         end else
-                            timer <= timer - 11'd1;
+                            timer <= timer - 12'd1;
                     end
 
                     CALIBRATE: begin
                         if (count_done) count_start <= 1'b1;
                         if (lost || (count_done && count_error)) begin
                             state       <= START;
-                            timer       <= 11'(REGULATOR_START - 1);
+                            timer       <= 12'(REGULATOR_START - 1);
                             lock_enable <= 1'b0;
                         end else if (timer == 0)
                             state <= LOCKED;
                         else
-                            timer <= timer - 11'd1;
+                            timer <= timer - 12'd1;
                     end
 
                     LOCKED:
                         if (lost) begin
                             state       <= START;
-                            timer       <= 11'(REGULATOR_START - 1);
+                            timer       <= 12'(REGULATOR_START - 1);
                             lock_enable <= 1'b0;
                         end
 

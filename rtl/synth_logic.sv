@@ -88,6 +88,7 @@ module synth_logic
     logic                  search_done;
     logic                  kvco_start;
     logic                  kvco_done;
+    logic                  preset_mid;
     logic                  in_lock;
     logic                  slipped;
     logic                  railed;
@@ -102,7 +103,7 @@ module synth_logic
     logic [8:0]            count_length;
 
     sequencer sequence_control (
-        .clk_ref, .reset_n, .enable, .apply, .search_done, .kvco_done, .count_done,
+        .clk_ref, .reset_n, .enable, .apply, .search_done, .kvco_done, .preset_mid, .count_done,
         .count_result, .in_lock, .slipped, .railed, .state, .clear, .regulator_en, .preset,
         .pump_enable, .preset_ready, .search_start, .kvco_start, .count_start(lock_count_start),
         .count_length(lock_count_length), .modulator_run, .lock_enable, .adapt, .locked
@@ -130,7 +131,7 @@ module synth_logic
 
     loop_gain gain_setting (
         .clk_ref, .reset_n, .clear, .start(kvco_start), .nint, .frac, .preset_low,
-        .preset_high, .count_start(kvco_count_start), .count_length(kvco_count_length),
+        .preset_high, .preset_mid, .count_start(kvco_count_start), .count_length(kvco_count_length),
         .count_done, .count_result, .kvco_count, .icp, .busy(), .done(kvco_done)
     );
 
@@ -198,8 +199,11 @@ module synth_logic
         .early(early_sync), .code_residue, .gain, .bow, .at_end(lms_end)
     );
 
+    // The trim adapts from the moment the lock detector starts, because an
+    // offset beyond the spread of the phase error leaves every decision on
+    // one side, so lock can never be taken until the trim has moved.
     balance_trim trim_loop (
-        .clk_ref, .reset_n, .adapt, .hold(trim_hold), .early(early_sync), .trim,
+        .clk_ref, .reset_n, .adapt(lock_enable), .hold(trim_hold), .early(early_sync), .trim,
         .at_end(trim_end)
     );
 
@@ -207,6 +211,6 @@ module synth_logic
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n)    cal_fail <= 1'b0;
         else if (clear)  cal_fail <= 1'b0;
-        else if (adapt && (lms_end || trim_end)) cal_fail <= 1'b1;
+        else if ((adapt && lms_end) || trim_end) cal_fail <= 1'b1;
 
 endmodule

@@ -86,12 +86,16 @@ package synth_pkg;
 
     // Lock is taken at the end of a window of LOCK_WINDOW cycles with at
     // least LOCK_MIN_CHANGES sign changes of the sampler, no run of LOCK_RUN
-    // cycles of one sign and vtune inside the window comparator.
+    // cycles of one sign and vtune inside the window comparator. The phase
+    // error decays with R1 C1 (2.3 us) for up to 3000 cycles after the pump
+    // starts, which sets the time-out. One trim step can move the decision
+    // point past the whole spread of the error until the next trim block
+    // steps it back, so LOCK_RUN is two trim blocks.
     localparam int  ACQUIRE_SETTLE        = 64;
-    localparam int  ACQUIRE_TIMEOUT       = 1000;
+    localparam int  ACQUIRE_TIMEOUT       = 3000;
     localparam int  LOCK_WINDOW           = 128;
     localparam int  LOCK_MIN_CHANGES      = 16;
-    localparam int  LOCK_RUN              = 64;
+    localparam int  LOCK_RUN              = 128;
     localparam int  CALIBRATE_CYCLES      = 256;
 
     // Rising edges of clk_ref from the reference edge that the sampler judged
@@ -132,14 +136,17 @@ package synth_pkg;
     // ------------------------------------------------------------------------
 
     // Every TRIM_BLOCK cycles the trim steps by one when early and late
-    // decisions differ by more than TRIM_THRESHOLD. A higher code adds
-    // capacitance on the arbiter's div input and delays div.
+    // decisions differ by more than TRIM_THRESHOLD, twice the spread of a
+    // block of random decisions. A higher code adds capacitance on the
+    // arbiter's div input and delays div. The trim adapts from acquisition
+    // on, and the short block lets it come back within a few hundred cycles
+    // after it has followed the phase tail of acquisition.
     localparam int  TRIM_BITS             = 6;
     localparam int  TRIM_MIN              = 0;
     localparam int  TRIM_MAX              = 63;
     localparam int  TRIM_RESET            = 32;
-    localparam int  TRIM_BLOCK            = 256;
-    localparam int  TRIM_THRESHOLD        = 32;
+    localparam int  TRIM_BLOCK            = 64;
+    localparam int  TRIM_THRESHOLD        = 16;
 
     // ------------------------------------------------------------------------
     // register port

@@ -24,6 +24,7 @@ module loop_gain_tb;
     logic [19:0] frac;
     logic        preset_low;
     logic        preset_high;
+    logic        preset_mid;
     logic        count_start;
     logic [8:0]  count_length;
     logic        count_done   = 1'b0;
@@ -79,6 +80,9 @@ module loop_gain_tb;
 
     // Each count is answered a few cycles after its start, first with LOW,
     // then with HIGH.
+    int centred;
+    int overlaps;
+
     task automatic run(input real ratio, input int low, input int high, output int cycles);
         nint = 5'($rtoi($floor(ratio)));
         frac = 20'($rtoi((ratio - $floor(ratio)) * 1048576.0 + 0.5));
@@ -97,9 +101,11 @@ module loop_gain_tb;
             @(posedge clk_ref);
             #1 count_done = 1'b0;
         end
-        while (!done && cycles < 100) begin
+        while (!done && cycles < 2 * KVCO_SETTLE) begin
             @(posedge clk_ref);
             #1 cycles++;
+            if (preset_mid) centred++;
+            if (preset_mid && (preset_low || preset_high)) overlaps++;
         end
     endtask
 
@@ -109,8 +115,12 @@ module loop_gain_tb;
         int  cycles;
         target   = PRODUCT * ratio / (low - high);
         expected = nearest(target);
+        centred  = 0;
+        overlaps = 0;
         run(ratio, low, high, cycles);
         check(done, $sformatf("N %.4f counts %0d %0d: done after %0d cycles", ratio, low, high, cycles));
+        check(centred == KVCO_SETTLE - 1 && overlaps == 0 && !preset_mid,
+              $sformatf("vmid preset for %0d cycles before done, %0d overlaps", centred, overlaps));
         check(kvco_count == 10'(low - high), $sformatf("kvco count %0d", kvco_count));
         if (known >= 0)
             check(icp == 5'(known) && expected == known,

@@ -67,7 +67,8 @@ module synth_logic_tb;
     // channel: vtune then sits where the band gives the channel, the divider
     // delivers PROGRAM_COUNT prescaler cycles a reference cycle, and the
     // sampler gives random signs, early with probability early_share. Before
-    // that, the sign stays late. A divider that miscounts adds count_offset
+    // that, the sign changes every 20 cycles, too seldom for lock and too
+    // evenly for the trim to move. A divider that miscounts adds count_offset
     // a window whenever the modulator runs.
     real kvco        = -115.0;
     real early_share = 0.5;
@@ -116,7 +117,7 @@ module synth_logic_tb;
         else if (running > acquire_cycles)
             early <= ($itor($random(seed) & 1023) / 1024.0) < early_share;
         else
-            early <= 1'b0;
+            early <= (cycle / 20) % 2 == 1;
     end
 
     // ------------------------------------------------------------------------
@@ -317,7 +318,7 @@ module synth_logic_tb;
         @(posedge clk_ref);
         #1 force_early = 1'b1;
         held = 0;
-        while (locked && held < 200) begin
+        while (locked && held < LOCK_RUN + 100) begin
             @(posedge clk_ref);
             held++;
         end
@@ -381,7 +382,7 @@ module synth_logic_tb;
         check(!cal_fail, "no cal_fail before the offset");
         early_share = 0.75;
         held = 0;
-        while (!cal_fail && held < 12000) begin
+        while (!cal_fail && held < 16000) begin
             @(posedge clk_ref);
             held++;
         end

@@ -30,6 +30,8 @@ CAL_FAIL_LIMIT = 16000     # cycles to cal_fail where calibration cannot succeed
 KICK_HZ = 30e6
 STEP_HZ = 20e6
 OFFSET_S = 100e-12
+TRIMMED_S = 40e-12         # within the trim's reach of 31 steps
+TRIM_SLACK = 2             # steps either side of the offset's own code
 
 # counter phases whose band searches read the edge channel either way
 EDGE_SEEDS = (1, 6)
@@ -336,6 +338,21 @@ async def sampler_offset(dut):
     if spent is not None:
         bench.check(trim in (K["TRIM_MIN"], K["TRIM_MAX"]), "trim %d at an end" % trim)
         bench.check(status >> 4 & 1, "cal_fail in STATUS")
+    bench.finish()
+
+
+@cocotb.test()
+async def sampler_trimmed(dut):
+    """Sampler decision 40 ps off the balance point: the trim takes it out."""
+    bench = Bench(dut, "sampler_trimmed", sampler_offset=TRIMMED_S)
+    await bench.start()
+    await bench.program(28.5)
+    if await bench.lock("N 28.5"):
+        trim = await bench.read(K["ADDRESS_TRIM"])
+        steps = TRIMMED_S / TABLE["sampler"]["trim_step"]
+        expected = K["TRIM_RESET"] + int(round(steps))
+        bench.check(abs(trim - expected) <= TRIM_SLACK, "trim %d within %d of %d (%.1f steps)"
+                    % (trim, TRIM_SLACK, expected, steps))
     bench.finish()
 
 

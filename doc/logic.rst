@@ -195,8 +195,8 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      - 982 cycles (7.86 us)
    * - 4
      - ACQUIRE
-     - pump and modulator run, trim adapts from 64 cycles on, lock on sign
-       changes and two good counts
+     - pump and modulator run, flags seen and trim adapted from 128 cycles
+       on, lock on sign changes and two good counts
      - at most 3000 cycles
    * - 5
      - CALIBRATE

@@ -122,6 +122,10 @@ class Trim:
         self.count = 0
         self.failed = False
 
+    def restart(self):
+        """A new block; the code is kept."""
+        self.balance = self.count = 0
+
     def update(self, early):
         k = self.k
         self.balance += 1 if early else -1

@@ -52,6 +52,7 @@ class Loop:
                 raise ValueError("a fixed DTC code needs an integer ratio")
             self.lms = self.trim = self.modulator = None
         self.adapt = adapt and code is None
+        self.trim_adapt = False
         self.trim_step = trim_step
         self.modulus = int(np.floor(ratio))
         freq = float(blocks.tank.frequency(self.band, vtune))
@@ -153,6 +154,7 @@ class Loop:
         early = error < self.decision()
         if self.adapt:
             self.lms.update(-1 if early else 1, phase)
+        if self.adapt or (self.trim_adapt and self.trim is not None):
             self.trim.update(early)
         self.cycle += 1
         return {"error": error, "freq": cycles / period, "vtune": vtune, "early": early,

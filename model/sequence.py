@@ -7,9 +7,6 @@ import numpy as np
 from model import logic
 from model.loop import Loop
 
-# the loop-gain division, one quotient bit a cycle, and its set cycle
-DIVIDE_CYCLES = 26
-
 
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
@@ -18,15 +15,17 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
 
     The sequence is the logic's: regulators started with vtune preset to
     vmid, band search by frequency count (the fine steps wait for the
-    preset to settle), the Kvco counts at the low and high preset levels
-    and the icp code from them, then acquisition from the high level with
-    the modulator running, and the LMS and the balance trim from lock on.
-    A slip (a run of one sign), vtune beyond the window comparator's
-    THRESHOLDS or the acquisition time-out starts again from the preset.
-    With RESTART false these are ignored, which shows the loop's own
-    acquisition. The pump is held idle while a preset is asserted. The frequency is the
-    mean over AVERAGE reference cycles centred on each instant, and the run
-    ends at STOP. START is vtune at reset.
+    preset to settle), the Kvco counts at the low and high preset levels,
+    then vtune preset back to vmid while the icp code is worked out. The
+    pump is held off until acquisition, which starts with the modulator.
+    The balance trim adapts from ACQUIRE_SETTLE cycles into acquisition and
+    keeps its code through a restart, and the LMS adapts from lock on.
+    vtune beyond the window comparator's THRESHOLDS or the acquisition
+    time-out starts again from the preset, and so does a run of LOCK_RUN
+    signs once lock has been taken. With RESTART false these are ignored,
+    which shows the loop's own acquisition. The frequency is the mean over
+    AVERAGE reference cycles centred on each instant, and the run ends at
+    STOP. START is vtune at reset.
     """
     levels = blocks.levels
     period = 1 / blocks.fref
@@ -77,7 +76,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             hold(level, k["KVCO_SETTLE"])
             counts.append(counted(level, k["KVCO_WINDOW"]))
         icp, kvco_count = logic.icp_code(counts[0], counts[1], ratio, k)
-        hold("high", DIVIDE_CYCLES)
+        hold("mid", k["KVCO_SETTLE"])
         loop.icp = icp
         attempt.update(band=band, steps=steps, counts=counts, icp=icp, kvco_count=kvco_count,
                        released_s=spent * period, locked_s=None)
@@ -86,7 +85,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         attempt["ended"] = None
 
         # acquisition, then calibration and lock
-        loop.adapt = False
+        loop.adapt = loop.trim_adapt = False
+        loop.trim.restart()
         detector = logic.LockDetector(k)
         acquired = 0
         while spent < limit:
@@ -97,10 +97,13 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             vtune = result["vtune"]
             if acquired <= k["ACQUIRE_SETTLE"]:
                 continue
+            loop.trim_adapt = True
             railed = not thresholds[0] <= vtune <= thresholds[1]
             locked = detector.update(result["early"], railed)
-            if restart and (detector.slipped or railed):
-                attempt["ended"] = "slip" if detector.slipped else "vtune at %.3f V" % vtune
+            # a run of one sign is normal while the loop pulls in
+            slipped = detector.slipped and attempt["locked_s"] is not None
+            if restart and (slipped or railed):
+                attempt["ended"] = "slip" if slipped else "vtune at %.3f V" % vtune
                 break
             if attempt["locked_s"] is None:
                 if locked:

@@ -90,8 +90,11 @@ package synth_pkg;
     // error decays with R1 C1 (2.3 us) for up to 3000 cycles after the pump
     // starts, which sets the time-out. One trim step can move the decision
     // point past the whole spread of the error until the next trim block
-    // steps it back, so LOCK_RUN is two trim blocks.
-    localparam int  ACQUIRE_SETTLE        = 64;
+    // steps it back, so LOCK_RUN is two trim blocks. The window flags are
+    // ignored for ACQUIRE_SETTLE cycles, because the divider's free phase can
+    // leave nearly a reference period of error, and the first pump pulses
+    // then swing vtune across a threshold through R1 for up to 100 cycles.
+    localparam int  ACQUIRE_SETTLE        = 128;
     localparam int  ACQUIRE_TIMEOUT       = 3000;
     localparam int  LOCK_WINDOW           = 128;
     localparam int  LOCK_MIN_CHANGES      = 16;

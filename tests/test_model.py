@@ -25,12 +25,14 @@ def synthetic(kvco=-115e6, centre=3.625e9, current=46e-6, mismatch=0.0, network=
     codes = np.array(blocks_codes())
     delays = 400e-12 + step * codes + bow * 4 * (codes / 511) * (1 - codes / 511)
     vtune = np.linspace(0.3, 0.85, 12)
-    pump = blocks.Pump(vtune, np.full(12, current * (1 + mismatch / 2)),
-                       np.full(12, current * (1 - mismatch / 2)), 14, np.arange(32),
-                       1.6e-6 * (15 + np.arange(32)) * current / 46.4e-6)
+    law = np.array([pump.current(code) for code in range(32)])
+    charge_pump = blocks.Pump(vtune, np.full(12, current * (1 + mismatch / 2)),
+                              np.full(12, current * (1 - mismatch / 2)), 14, np.arange(32),
+                              law * current / law[14])
     points = {(band, v): centre - 40e6 * (band - 8) + kvco * (v - 0.575)
               for band in range(16) for v in (0.35, 0.4, 0.575, 0.75, 0.8)}
-    return blocks.Blocks(blocks.Dtc(codes, delays), pump, blocks.Sampler(0.0, 0.0, 535e-12),
+    return blocks.Blocks(blocks.Dtc(codes, delays), charge_pump,
+                         blocks.Sampler(0.0, 0.0, 535e-12),
                          LoopFilter(**network), blocks.Tank(points))
 
 
@@ -312,3 +314,24 @@ def test_sequence_finds_the_band_and_settles():
     assert result["band"] == 10
     assert np.isfinite(result["lock_s"]) and result["lock_s"] > result["released_s"]
     assert abs(np.mean(result["freq"][-500:]) / (28.25 * FREF) - 1) < 1e-6
+
+
+def test_sequence_rides_out_sign_runs_in_acquisition():
+    # the phase tail of acquisition gives runs far longer than LOCK_RUN,
+    # which the logic ignores until lock is taken
+    from model.sequence import lock_from_reset
+    result = lock_from_reset(synthetic(), 28.25, K, 3e3, stop=40e-6, reference_noise=0.3e-12)
+    first = result["attempts"][0]
+    assert first["ended"] is None and first["locked_s"] is not None
+    assert first["locked_s"] - first["released_s"] > K["LOCK_RUN"] / FREF
+    assert not result["cal_fail"]
+
+
+def test_sequence_drives_the_trim_to_its_end_on_a_far_offset():
+    from model.sequence import lock_from_reset
+    model = synthetic()
+    model.sampler = blocks.Sampler(100e-12, 0.0, 535e-12)
+    result = lock_from_reset(model, 28.25, K, 3e3, stop=40e-6, reference_noise=0.3e-12,
+                             trim_step=2.74e-12)
+    assert result["cal_fail"] and result["loop"].trim.code == K["TRIM_MAX"]
+    assert all(attempt["locked_s"] is None for attempt in result["attempts"])

@@ -210,7 +210,7 @@ def _code_bits(name, node, width, vdd_param="vdd"):
     return lines
 
 
-def pump_deck(corner, code, trim, source_on, sink_on):
+def pump_deck(corner, code, source_on, sink_on):
     return "\n".join([
         "pump currents", spice.includes(corner).rstrip(), _kit(corner).rstrip(),
         "Vdd vdd 0 {vdd}", "Iref vdd iref %g" % BIAS_CURRENT,
@@ -221,10 +221,8 @@ def pump_deck(corner, code, trim, source_on, sink_on):
         "Vdn dni 0 {vdd*%d}" % sink_on, "Vdnb dnbi 0 {vdd*%d}" % (1 - sink_on),
         "Xbup up upi vdd 0 sg13g2_buf_2", "Xbupb upb upbi vdd 0 sg13g2_buf_2",
         "Xbdn dn dni vdd 0 sg13g2_buf_2", "Xbdnb dnb dnbi vdd 0 sg13g2_buf_2",
-        "Vcode code 0 %d" % code, "Vtcode tcode 0 %d" % trim,
-        *_code_bits("icp", "code", 5), *_code_bits("trim", "tcode", 5),
-        "Xdut up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4"
-        " vdd 0 cp",
+        "Vcode code 0 %d" % code, *_code_bits("icp", "code", 5),
+        "Xdut up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 vdd 0 cp",
         "Vout out 0 0.575",
         ".options reltol=1e-5",
         ".control",
@@ -236,7 +234,7 @@ def pump_deck(corner, code, trim, source_on, sink_on):
         ".endc", ".end", ""])
 
 
-def pump_currents(corner, folder, code, trim):
+def pump_currents(corner, folder, code):
     """Source and sink currents from 0 V to vdd at icp CODE, and both at
     every icp code at 0.575 V. Positive current leaves the pump.
 
@@ -247,7 +245,7 @@ def pump_currents(corner, folder, code, trim):
     result = {}
     for name, on in (("source", (1, 0)), ("sink", (0, 1))):
         sub = folder / name
-        spice.run(pump_deck(corner, code, trim, *on), sub, name)
+        spice.run(pump_deck(corner, code, *on), sub, name)
         vtune, current = spice.wrdata(sub / "window.dat", 1)
         codes, by_code = spice.wrdata(sub / "codes.dat", 1)
         sign = 1 if name == "source" else -1

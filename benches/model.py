@@ -53,7 +53,6 @@ REFERENCE_JITTER = np.sqrt(2 * 10 ** (REFERENCE_FLOOR / 10) * FREF / 2) / (2 * n
 # first-cut value (+35/-28 ps over 64 codes).
 TRIM_STEP = 1.0e-12
 
-PUMP_TRIM = 16
 SEED = 1
 
 CPU = {}
@@ -104,7 +103,7 @@ def measure(corner, k):
          % (levels["low"], levels["mid"], levels["high"], preset_ohm / 1e3))
 
     pump = timed("pump", measure_blocks.pump_currents, corner, folder / "pump",
-                 k["ICP_CODE_RESET"], PUMP_TRIM)
+                 k["ICP_CODE_RESET"])
     pump_model = blocks.Pump(pump["vtune"], pump["source"], pump["sink"], k["ICP_CODE_RESET"],
                              pump["codes"], 0.5 * (pump["source_codes"] + pump["sink_codes"]))
     note("pump at icp %d: source %.2f uA, sink %.2f uA at %.3f V, mismatch %.2f %% over the window"

@@ -2,6 +2,8 @@
 # test_blocks.py  netlist reading of the model's block measurements
 # =============================================================================
 
+import re
+
 import pytest
 
 from assay import blocks
@@ -41,3 +43,17 @@ def test_spice_values():
 def test_missing_subcircuit_fails():
     with pytest.raises(blocks.BlockError):
         blocks.subckt(NETLIST, "pump")
+
+
+def test_pump_deck_wires_every_port_of_the_pump(tmp_path):
+    # the corner's netlist holds the kit buffer, so no cell file is added
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    corner = {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": 1.2}
+    deck = blocks.pump_deck(corner, 16, 1, 0)
+    instance = [line.split() for line in deck.splitlines() if line.startswith("Xdut")]
+    pump = (blocks.ROOT / "circuits/cp.sp").read_text()
+    declared = re.search(r"^\.subckt\s+cp\s+(.*)$", pump, re.MULTILINE).group(1).split()
+    assert len(instance) == 1 and instance[0][-1] == "cp"
+    assert len(instance[0]) - 2 == len(declared)
+    assert "Vcode code 0 16" in deck

@@ -219,7 +219,7 @@ it to an end over one or more attempts.
 
 The phase error at the start of acquisition is set by the divider's free
 phase and decays with the filter's slow pole (R1 C1, 2.3 us). In the
-closed-loop bench lock was taken 339 to 1985 cycles into acquisition. The trim
+closed-loop bench lock was taken 403 to 1921 cycles into acquisition. The trim
 follows this tail while it adapts, and comes back at one step a block (64
 cycles) as the tail dies, so lock can be taken while the trim still holds
 part of the tail.
@@ -247,19 +247,20 @@ below (failures and cases).
      - every output bit known while reset is held, after its release and
        through a second reset
    * - synth_logic_tb
-     - state order and lengths, band, icp at five pairs of N and Kvco, sign
-       run, window flag, channel write, time-out, count errors, cal_fail
-       from a sampler offset, register reads
+     - state order and lengths, band, icp at five pairs of N and Kvco,
+       pump_enable against the state, sign run, window flag, channel write,
+       time-out, count errors, cal_fail from a sampler offset, register reads
    * - band_search_tb
      - nearest band in 55 searches, band ends, either count reading at band
        edges, clear during a search
    * - loop_gain_tb
      - icp code against the pump's current law at 113 pairs of N and Kvco
        count, both sides of the range change, both ends, and the reset code
-       kept on a zero or reversed difference
+       kept on a zero or reversed difference, vmid preset for KVCO_SETTLE
+       cycles after the counts with no overlap of presets
    * - lock_detect_tb
-     - lock at 16 sign changes a window and none at 14, slip at exactly 64
-       equal signs, window flags
+     - lock at 16 sign changes a window and none at 14, slip at exactly
+       LOCK_RUN (128) equal signs, window flags
    * - dtc_lms_tb
      - gain and bow to within 0.25 codes, coefficient ends, hold, and no
        convergence with decisions paired one edge off
@@ -313,18 +314,23 @@ A case fails when any of its checks fails, and it stays in the bench.
      - N 28.5 as above, then, while locked holds, every band moved by
        +30 MHz: locked falls within 2000 cycles, then the lock checks again
    * - sampler_offset
-     - sampler decision 100 ps off the PFD's balance point: cal_fail within
-       16000 cycles of enable, trim at an end, cal_fail in STATUS
+     - sampler decision 100 ps off the PFD's balance point, beyond the
+       trim's reach of 31 steps: cal_fail within 16000 cycles of enable,
+       trim at an end, cal_fail in STATUS
+   * - sampler_trimmed
+     - sampler decision 40 ps off, within reach: the lock checks at N 28.5,
+       then the trim within 2 codes of 32 + 40 / 2.74
    * - gain_range
      - DTC at half its step, so the gain needed lies above GAIN_MAX: locked
        within 6000 cycles, then cal_fail within 16000 cycles, GAIN_NOW at
        GAIN_MAX, cal_fail in STATUS
 
-In the bench's run (``signoff sim signoff/pll.toml logic``, logic with the
-nominal blocks, at the commit that added band_edge) 10 checks failed in 9
-cases, and no case reached locked. Every acquisition ended on the 1000-cycle
-time-out with 27 to 101 ps of phase error left, or, for the channels locking
-below 0.5 V (window_low and the band 9 search of band_edge), on the window
-comparator's low flag 70 to 96 cycles into acquisition at 0.367 to 0.378 V.
-The run took 71 CPU-seconds with the reset test. The design notes give the
-causes.
+In the bench's run (``signoff sim signoff/pll.toml logic`` at edfa198, logic
+with the nominal blocks) every check of the 10 cases passed and no output bit
+was unknown. Each lock was taken in the first attempt, 2709 to 3861 cycles
+(21.7 to 30.9 us) after the channel write, at lock points of 0.426 to
+0.675 V. The kick was seen on the window comparator's high flag 44 cycles
+after it, the 100 ps offset drove the trim to 63 and raised cal_fail 3796
+cycles after enable, and the 40 ps offset was trimmed to code 47. The run took
+65 CPU-seconds with the reset test. Lock from reset in this bench lies above
+the 20 us of the specification, which is judged on the model.

@@ -802,8 +802,10 @@ finds zero net charge, and the row stays at tt with its mismatch samples.
 The runs in this section are of the closed-loop logic bench
 (``signoff sim signoff/pll.toml logic``, Icarus and the model with the
 nominal blocks of rtl/tb/cocotb/blocks_tt.toml, before the band_edge case
-was added), unless a note names a patched copy. No case reached locked, and
-every case failed.
+was added), unless a note names a patched copy or a later commit. No case
+reached locked, and every case failed. After the fixes below, the run of
+edfa198 passed every check of its 10 cases, with locks 2709 to 3861 cycles
+after the channel write.
 
 **Acquisition time-out before the phase settles.** At the end of the Kvco
 count the divider has run freely, and acquisition starts with nanoseconds of
@@ -817,7 +819,11 @@ window_high, channel_step, frequency_kick and gain_range reached locked 2900
 to 3800 cycles after enable, within 0.6 ppm of the channel, while range_low
 (time-out with 0.3 ps of error left), window_low and sampler_offset still did
 not. The acquisition must start from an aligned divider phase, or its
-time-out must cover the phase tail.
+time-out must cover the phase tail. The logic has no way to align the
+divider, so ACQUIRE_TIMEOUT is now 3000 cycles on a 12-bit timer, and vtune
+is preset back to vmid while icp is worked out, which brings C1 nearer its
+final voltage (the tail's size grows with that distance, about 1 ns for
+0.1 V at 35 uA).
 
 **Pump free during the Kvco division.** For the 26 cycles of the icp
 division no preset is asserted and the modulator is held, and the logic has
@@ -825,14 +831,18 @@ no pump enable, so the detector drives vtune from the high preset level to
 1.05 V (window_low, channel of band 9 at 0.46 V). The pull-back then
 overshoots to 0.374 V, 79 cycles into acquisition, and the window flag
 restarts the sequence. The pump needs an enable from the logic, held off
-until the modulator runs.
+until the modulator runs. The sequencer now drives pump_enable from a
+flip-flop, high from ACQUIRE on, and the plant runs the pump only with it.
+The PFD reset that it must drive is not wired in circuits/synth.sp yet.
 
 **Sampler offset never reaches cal_fail.** With the sampler's decision
 100 ps off the balance point, every decision is early, the lock detector sees
 no sign change, and the balance trim, which adapts only from CALIBRATE on,
 never moves. The sequence restarts on every time-out and cal_fail stays low
 (16000 cycles, trim 32). The trim must adapt, or its end be judged, before
-lock is taken from the sampler's signs.
+lock is taken from the sampler's signs. It now adapts with the lock detector
+from ACQUIRE_SETTLE cycles into acquisition, keeps its code through a
+restart, and raises cal_fail at either end.
 
 **Loss of lock after a trim step.** On the copy with ACQUIRE_TIMEOUT 2047,
 window_high, channel_step and frequency_kick lost LOCKED 67 cycles after it
@@ -845,7 +855,44 @@ point out of the error's spread. With the plant's trim step also cut to
 check in range_high, window_high, band_edge (band 8), channel_step at both
 channels and frequency_kick up to the kick, and 5 checks failed in all. The
 trim's step must stay under the error's spread, or the run rule must allow
-for a trim step.
+for a trim step. After a step that overshoots, the next trim block sees one
+sign throughout and steps back, so a run of one sign caused by the trim ends
+within about one block. LOCK_RUN is now two trim blocks. A restart of the
+run count on every trim step was not taken, because the trim also steps
+every block during a real loss of lock and would then hide it.
+
+**Trim following the acquisition tail.** With the trim adapting from
+acquisition and blocks of 256 cycles (a copy before the present commit), the
+100 ps offset case still ended at trim 46 after 16000 cycles. During the
+first 500 to 700 cycles of each attempt the phase error lay above the
+decision point, so the trim walked down by two or three steps before it
+turned, and each attempt gained only about five steps. In frequency_kick the
+trim followed the tail after the relock down to code 26 and returned at one
+step in 256 cycles, so the sampler saw only early decisions until the
+3000-cycle time-out. TRIM_BLOCK is now 64 cycles with a threshold of 16,
+twice the spread of 64 random decisions, and the 100 ps case reached trim 63
+within the first attempt.
+
+**Pump's first kicks across the window.** In the model's sequence (test
+blocks with straight tuning curves, lock point 0.695 V) the first pump pulses
+after release, with nearly a reference period of divider error, drove vtune
+to 0.87 V through R1 for 60 to 90 cycles, and the window flag ended every
+attempt. ACQUIRE_SETTLE, during which the flags and the trim are ignored, is
+now 128 cycles.
+
+**Pump law.** The logic took the pump as (15 + icp) units of 1.6 uA, while
+circuits/cp.sp gives 1.25 uA x (21 + icp[3:0]), raised by 32/18 with icp[4].
+loop_gain now works out the target current in units of 1.25/18 uA and takes
+the code nearest to it in current, from a table of midpoints made from the
+package's law, and the model's icp_code does the same. The reset code is now
+16 (46.7 uA), nearest the former reset current.
+
+**Model's sequence behind the logic.** model/sequence.py still ended
+acquisition on a run of LOCK_RUN signs, which the logic had stopped doing,
+held the high preset through the icp division and adapted the trim only from
+lock. It now follows the logic in each of these, with a test that the first
+attempt rides out the sign runs of the phase tail and one that a 100 ps
+offset drives the trim to its end.
 
 2. Recorded runs of make targets
 ================================

@@ -20,6 +20,7 @@ SEARCH_SPAN = 0.4
 STEPS = 4
 HARMONICS = 5
 SCHEDULE = [1, 2, 0, 2, 1, 0, 1]
+STEPS_PER_CYCLE = 25
 SOURCE_OHM = 25
 GUARD = 1.0e-9
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
@@ -93,7 +94,7 @@ def drive(mean_v, phasors, f_in):
 
 
 def deck(c, f_in, stop, changes, values, name, start):
-    step = 1.0 / f_in / 50
+    step = 1.0 / f_in / STEPS_PER_CYCLE
     initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(start.items()))
     netlist = c["netlist"].read_text()
     logic = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC

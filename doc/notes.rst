@@ -794,6 +794,19 @@ pump in the deck, a nominal run of the sampler bench takes about 20
 CPU-minutes at tt. The pump is therefore simulated only in the sweep that
 finds zero net charge, and the row stays at tt with its mismatch samples.
 
+1.16 Divider and frequency counter bench time
+---------------------------------------------
+
+**Divider trials on a 5 ps step.** Every divider trial ran at 50 points an
+input cycle, and almost every internal step sat at that limit, so the bench
+took 13.3 CPU-minutes at tt and 11.7 at slow. At 25 points an input cycle the
+top trial's div edges moved by 1.4 ps and the prescaler's power by 0.2 %
+against the run at 50. The bench now runs at 25 points. In signoff sim runs
+of the divider bench on the working copy of d9f47b4 (schematic), the margin
+stayed at 37.5 % at tt and 5 % at slow, with the same frequencies and search
+steps, and the power moved from 1.939 to 1.942 mW at tt and not at all at
+slow. The bench took 8.4 CPU-minutes at tt and 6.8 at slow.
+
 2. Recorded runs of make targets
 ================================
 

@@ -807,6 +807,31 @@ stayed at 37.5 % at tt and 5 % at slow, with the same frequencies and search
 steps, and the power moved from 1.939 to 1.942 mW at tt and not at all at
 slow. The bench took 8.4 CPU-minutes at tt and 6.8 at slow.
 
+**Counter bench on a coarser step.** At 25 points an oscillator cycle in
+place of 40, the fcounter bench stopped at tt on "timestep too small" at
+1.99 ns in its high case, as the tank started, and its channel frequency
+had moved from 3.6102 to 3.6055 GHz. The bench keeps 40 points, and its
+5.1 CPU-minutes at tt (signoff sim run on the working copy of c1c35b6) are
+unchanged.
+
+**Prescaler limit at slow.** At slow the prescaler divides by 6 in place of
+4 at 4.322 GHz (1.1 times the oscillator's top), while its clock is still
+rail to rail (0 to 1.11 V, high for 51.6 % of the period) and the CML
+output swings 0.465 to 1.056 V, so the CML buffer is not the limit. The
+falling output of the shift flip-flop (q2) does not complete within the
+clock's high half through its two series 1.5 um NMOS, floats near 0.5 V
+through the low half, and the modulus flip-flop then samples its old
+state. Those devices are kept at half of stage 2 against the output
+glitch. Widening them with stage 2, the precharge PMOS, the stage-1 PMOS,
+q2's pull-up and its inverter, in five steps up to twice the present
+widths, moved the slow edge from one node of the loop to the next (q1b's
+fall, x2's rise, y2's precharge, x1's rise) and shrank the clock's swing
+to 0.02 to 1.05 V, and every step still miscounted at 1.1 and 1.15 times
+the top. These were single trials of the divider bench at slow on copies
+of the prescaler (schematic, working copy of c1c35b6). The margin needs a
+flip-flop whose output stage does not trade its falling edge against the
+glitch, and the case stays open in signoff/pending.
+
 2. Recorded runs of make targets
 ================================
 

@@ -799,7 +799,7 @@ finds zero net charge, and the row stays at tt with its mismatch samples.
 
 **Divider trials on a 5 ps step.** Every divider trial ran at 50 points an
 input cycle, and almost every internal step sat at that limit, so the bench
-took 13.3 CPU-minutes at tt and 11.7 at slow. At 25 points an input cycle the
+took 13.3 CPU-minutes at tt and 11.8 at slow. At 25 points an input cycle the
 top trial's div edges moved by 1.4 ps and the prescaler's power by 0.2 %
 against the run at 50. The bench now runs at 25 points. In signoff sim runs
 of the divider bench on the working copy of d9f47b4 (schematic), the margin
@@ -811,7 +811,7 @@ slow. The bench took 8.4 CPU-minutes at tt and 6.8 at slow.
 place of 40, the fcounter bench stopped at tt on "timestep too small" at
 1.99 ns in its high case, as the tank started, and its channel frequency
 had moved from 3.6102 to 3.6055 GHz. The bench keeps 40 points, and its
-5.1 CPU-minutes at tt (signoff sim run on the working copy of c1c35b6) are
+5.2 CPU-minutes at tt (signoff sim run on the working copy of c1c35b6) are
 unchanged.
 
 **Prescaler limit at slow.** At slow the prescaler divides by 6 in place of

@@ -827,7 +827,9 @@ q2's pull-up and its inverter, in five steps up to twice the present
 widths, moved the slow edge from one node of the loop to the next (q1b's
 fall, x2's rise, y2's precharge, x1's rise) and shrank the clock's swing
 to 0.02 to 1.05 V, and every step still miscounted at 1.1 and 1.15 times
-the top. These were single trials of the divider bench at slow on copies
+the top. With the last step's flip-flops and the clock inverters after the
+first widened to 8/16 and 14/28 um, the clock swung only 0.38 to 1.17 V and
+no div edge came. These were single trials of the divider bench at slow on copies
 of the prescaler (schematic, working copy of c1c35b6). The margin needs a
 flip-flop whose output stage does not trade its falling edge against the
 glitch, and the case stays open in signoff/pending.

@@ -805,7 +805,8 @@ against the run at 50. The bench now runs at 25 points. In signoff sim runs
 of the divider bench on the working copy of d9f47b4 (schematic), the margin
 stayed at 37.5 % at tt and 5 % at slow, with the same frequencies and search
 steps, and the power moved from 1.939 to 1.942 mW at tt and not at all at
-slow. The bench took 8.4 CPU-minutes at tt and 6.8 at slow.
+slow. The bench took 8.4 CPU-minutes at tt and 6.8 at slow. At fast, with no
+run before the change, it gave 37.5 % in 9.1 CPU-minutes.
 
 **Counter bench on a coarser step.** At 25 points an oscillator cycle in
 place of 40, the fcounter bench stopped at tt on "timestep too small" at
@@ -829,10 +830,10 @@ fall, x2's rise, y2's precharge, x1's rise) and shrank the clock's swing
 to 0.02 to 1.05 V, and every step still miscounted at 1.1 and 1.15 times
 the top. With the last step's flip-flops and the clock inverters after the
 first widened to 8/16 and 14/28 um, the clock swung only 0.38 to 1.17 V and
-no div edge came. These were single trials of the divider bench at slow on copies
-of the prescaler (schematic, working copy of c1c35b6). The margin needs a
-flip-flop whose output stage does not trade its falling edge against the
-glitch, and the case stays open in signoff/pending.
+no div edge came. These were single trials of the divider bench at slow on
+copies of the prescaler (schematic, working copy of c1c35b6). The margin
+needs a flip-flop whose output stage does not trade its falling edge against
+the glitch, and the case stays open in signoff/pending.
 
 2. Recorded runs of make targets
 ================================

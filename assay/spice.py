@@ -106,6 +106,105 @@ def run(deck, folder, name="run", timeout=1800, cpu=None):
     return text
 
 
+# steered run
+STEERED_FAILURES = tuple(p for p in FAILURES if p != r"simulation interrupted")
+
+
+class Session:
+    """One ngspice transient that the bench steers between stops.
+
+    Commands go to ngspice's standard input. Its output to the log is
+    block-buffered, so every batch of commands ends by writing a marker
+    file, and the bench waits for that file. The checks of run() apply
+    to the log of every batch and to the exit, except for the lines that
+    report a stop. ngspice reports a stop as an interrupted run, with the
+    last error message of its operating point (often "too many iterations"
+    from a gmin step that failed before source stepping succeeded), so the
+    bench checks how far each run came instead.
+    """
+
+    def __init__(self, deck, folder, name="run", timeout=1800, cpu=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(self.folder)
+        self.name = name
+        self.cpu = cpu
+        self.path = self.folder / (name + ".sp")
+        self.path.write_text(deck)
+        self.log = self.folder / (name + ".log")
+        self.batches = 0
+        self.deadline = time.monotonic() + timeout
+        self.timeout = timeout
+        env = dict(os.environ, HOME=str(self.folder))
+        self.out = open(self.log, "wb")
+        self.proc = subprocess.Popen(["ngspice", "-i", self.path.name], cwd=self.folder, env=env,
+                                     stdin=subprocess.PIPE, stdout=self.out,
+                                     stderr=subprocess.STDOUT)
+        self.command("set noaskquit")
+
+    def command(self, *lines):
+        """Send LINES and wait until ngspice has carried them out."""
+        self.batches += 1
+        marker = self.folder / ("%s.done%d" % (self.name, self.batches))
+        if marker.exists():
+            marker.unlink()
+        text = "\n".join(list(lines) + ["echo done > %s" % marker.name]) + "\n"
+        try:
+            self.proc.stdin.write(text.encode())
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            self._fail("ngspice left before '%s'" % lines[0])
+        while not (marker.exists() and marker.stat().st_size > 0):
+            if self.proc.poll() is not None:
+                self._fail("ngspice exit %d during '%s'" % (self.proc.returncode, lines[0]))
+            if time.monotonic() > self.deadline:
+                self._fail("time-out after %d s" % self.timeout)
+            time.sleep(0.02)
+        marker.unlink()
+        self._check()
+
+    def close(self):
+        """Quit ngspice and add its CPU seconds to the bench's list."""
+        try:
+            self.proc.stdin.write(b"quit\n")
+            self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        left = max(self.deadline - time.monotonic(), 1.0)
+        end = time.monotonic() + left
+        while True:
+            pid, status, usage = os.wait4(self.proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > end:
+                self._fail("time-out after %d s" % self.timeout)
+            time.sleep(0.05)
+        self.proc.returncode = os.waitstatus_to_exitcode(status)
+        self.out.close()
+        if self.cpu is not None:
+            self.cpu.append(usage.ru_utime + usage.ru_stime)
+        if self.proc.returncode != 0:
+            raise SimError("%s: ngspice exit %d, see %s"
+                           % (self.path, self.proc.returncode, self.log))
+        self._check()
+
+    def _check(self):
+        text = self.log.read_bytes().decode(errors="replace")
+        text = re.sub(r"^doAnalyses:.*$", "", text, flags=re.MULTILINE)
+        for pattern in STEERED_FAILURES:
+            hit = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+            if hit:
+                line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+                self._fail("%s (see %s)" % (line.strip(), self.log))
+
+    def _fail(self, message):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.out.close()
+        raise SimError("%s: %s" % (self.path, message))
+
+
 def includes(c):
     """Header and cells of the corner, as deck lines."""
     return ".include %s\n.include %s\n" % (c["header"], c["netlist"])

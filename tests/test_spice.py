@@ -67,3 +67,31 @@ def test_run_times_out(tmp_path):
             "tran 0.1p 1m\n.endc\n.end\n")
     with pytest.raises(spice.SimError, match="time-out after 1 s"):
         spice.run(deck, tmp_path, timeout=1)
+
+
+STEERED = ("steered\nV1 a 0 PWL(0 0 1n 0 1.1n 1 3n 1 3.1n 0)\nR1 a b 1k\nC1 b 0 10f\n"
+           ".tran 1p 10n 0 10p\n.end\n")
+
+
+def rises(path):
+    time, a = spice.wrdata(path, 1)
+    above = a > 0.5
+    return time[1:][~above[:-1] & above[1:]]
+
+
+def test_session_moves_a_later_edge(tmp_path):
+    used = []
+    session = spice.Session(STEERED, tmp_path, "steer", cpu=used)
+    session.command("stop when time = 4n", "run")
+    session.command("delete all", "alter @v1[pwl] = [ 0 0 6.5n 0 6.6n 1 ]",
+                    "stop when time = 8n", "resume")
+    session.command("wrdata a.dat v(a)")
+    session.close()
+    assert np.allclose(rises(tmp_path / "a.dat") / 1e-9, [1.05, 6.55], atol=0.01)
+    assert len(used) == 1 and 0 <= used[0] < 10
+
+
+def test_session_reports_errors(tmp_path):
+    session = spice.Session(STEERED, tmp_path, "steer")
+    with pytest.raises(spice.SimError):
+        session.command("alter @nosuchsource[pwl] = [ 0 0 ]")

@@ -85,6 +85,34 @@ def decision_point(skew, bit):
     return 0.5 * (high + low), high - low
 
 
+def next_skew(skew, bit, resolution, centre=0.0, reach=np.inf):
+    """Next skew of a search for the decision point, or None once the
+    cycles read so far bracket it within RESOLUTION.
+
+    The next skew splits the bracket. While every bit reads the same, the
+    search steps past the skews read by their spread, so the span doubles,
+    and fails beyond REACH from CENTRE.
+    """
+    skew = np.asarray(skew, dtype=float)
+    bit = np.asarray(bit)
+    if skew.size == 0 or skew.shape != bit.shape or not np.all(np.isfinite(skew)):
+        raise MeasureError("skews and bits do not match")
+    if not resolution > 0:
+        raise MeasureError("resolution must be positive, got %r" % resolution)
+    if np.any(bit == 1) and np.any(bit == 0):
+        point, region = decision_point(skew, bit)
+        return None if region >= -resolution else point
+    if not np.all((bit == 0) | (bit == 1)):
+        raise MeasureError("bits other than 0 and 1")
+    span = max(np.ptp(skew), resolution)
+    target = skew.max() + span if bit[0] == 1 else skew.min() - span
+    if abs(target - centre) > reach:
+        raise MeasureError("the bit reads %d from %.4g s to %.4g s, and the search may not go"
+                           " beyond %.4g s" % (bit[0], skew.min(), skew.max(),
+                                                 centre + np.sign(target - centre) * reach))
+    return float(target)
+
+
 # balance point
 def balance_point(skew, up, dn, span=None):
     """Skew at which the up and dn pulses are equally wide.

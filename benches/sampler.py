@@ -23,17 +23,28 @@ EDGE         = 100e-12   # reference source edges
 CLOCK_EDGE   = 50e-12    # prescaler output edges into the counters
 DIVISION     = 7         # program count with the swallow count at zero
 FIRST        = 6e-9
-WARMUP       = 1         # cycles dropped before reading
 READ_AFTER   = 3.5e-9    # early read just before ref falls
 CHARGE_FROM  = -1.5e-9   # cycle window for the net charge, from the ref edge
 TMAX         = 100e-12
+CYCLES       = 48        # transient length in cycles; the bench stops it earlier
 
-SWEEP        = np.arange(-64e-12, 64.5e-12, 8e-12)
-FINE         = np.arange(-3.5e-12, 3.6e-12, 1e-12)
-CHECK        = np.arange(-2e-12, 2.5e-12, 1e-12)
+# The search reads each cycle this long after its source edge, before the
+# next cycle's trim code is switched in, so the code can follow the read.
+STOP_AFTER   = 3e-9
+PLACE_STOP   = 5.5e-9    # div edges within half a period of the place cycle's ref
+FINISH       = 5.5e-9    # last cycle's read with up to 2 ns from source to ref
+LATE         = 1e-12     # a stop may fall this much short of its time
+
 TRIM_CODES   = (32, 0, 16, 24, 40, 48, 63)
 TRIM_MID     = 32
 TRIM_SWITCH  = 4e-9      # trim code changes this long after its cycle's ref edge
+
+SPAN         = 64e-12    # reach of the decision search at mid code
+CHARGE       = (-64e-12, 64e-12)   # skews for the net-charge line, with the probe's zero
+RESOLVE      = 0.7e-12   # 64 ps halved 7 times, with room for skews off their targets
+CHECK_HALF   = 0.5e-12   # first bracket around the predicted point at the nulling code
+CHECK_RESOLVE = 1.2e-12  # the old 1 ps grid's brackets came out 1.08 ps wide
+CHECK_REACH  = 16e-12
 
 DTC_CODE     = 256
 ICP_CODE     = 16        # nominal pump current, 46.7 uA
@@ -52,28 +63,34 @@ WIRE_DIV     = "8f"
 WIRE_PULSE   = "3f"
 WIRE_EARLY   = "2f"
 
-# Runs that read only the sampler leave the pump out, since it does not
-# touch ref or div, and load the detector with its switch gates instead.
-SWITCH_N     = "6f"      # 4u NMOS steering pair, the detector's up side
-SWITCH_P     = "11f"     # 8u PMOS steering pair, the detector's dn side
 
-
-def pwl(rises, high, vdd, edge=EDGE):
-    points = ["0 0"]
+def ref_points(rises, vdd):
+    points = [0.0, 0.0]
     for rise in rises:
-        points += ["%.6e 0" % rise, "%.6e %g" % (rise + edge, vdd),
-                   "%.6e %g" % (rise + high, vdd), "%.6e 0" % (rise + high + edge)]
-    return "PWL(" + " ".join(points) + ")"
+        points += [rise, 0.0, rise + EDGE, vdd, rise + REF_HIGH, vdd,
+                   rise + REF_HIGH + EDGE, 0.0]
+    return points
 
 
-def levels_pwl(changes, first, vdd):
-    """A logic level that starts at FIRST and steps at each (time, level) pair."""
-    level = vdd * first
-    points = ["0 %g" % level]
-    for when, value in changes:
-        points += ["%.6e %g" % (when, level), "%.6e %g" % (when + EDGE, vdd * value)]
-        level = vdd * value
-    return "PWL(" + " ".join(points) + ")"
+def trim_points(rises, codes, bit, vdd):
+    """One trim bit's source, switched TRIM_SWITCH after the ref edge
+    ahead of each cycle whose code differs from the one before."""
+    level = vdd * ((codes[0] >> bit) & 1)
+    points = [0.0, level]
+    for rise, after in zip(rises, codes[1:]):
+        value = vdd * ((after >> bit) & 1)
+        if value != level:
+            points += [rise + TRIM_SWITCH, level, rise + TRIM_SWITCH + EDGE, value]
+            level = value
+    return points
+
+
+def numbers(points):
+    return " ".join("%.9e" % x for x in points)
+
+
+def pwl(points):
+    return "PWL(" + " ".join("%.9e %g" % pair for pair in zip(points[::2], points[1::2])) + ")"
 
 
 def static(value, width):
@@ -88,37 +105,18 @@ KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-def deck(corner, shifts, trims, data, with_pump):
-    """SHIFTS move each reference edge from its place on the divider's grid,
-    TRIMS holds the trim code of each cycle, warm-up cycles included."""
+def deck(corner, rises, codes):
+    """Deck for the cycles planned so far, which start at RISES with the
+    trim CODES; the session adds later cycles by altering the sources."""
     vdd = corner["vdd"]
-    cycles = len(shifts)
-    ref_rises = FIRST + PERIOD * np.arange(cycles) + np.asarray(shifts)
-    stop = FIRST + PERIOD * cycles
     clock = PERIOD / DIVISION
-
     trim_lines = []
     for bit in range(6):
-        changes = [(ref_rises[k] + TRIM_SWITCH, (trims[k + 1] >> bit) & 1)
-                   for k in range(cycles - 1) if trims[k + 1] != trims[k]]
-        trim_lines += ["Vt%d tsrc%d 0 %s" % (bit, bit, levels_pwl(changes, (trims[0] >> bit) & 1, vdd)),
+        trim_lines += ["Vt%d tsrc%d 0 %s" % (bit, bit, pwl(trim_points(rises, codes, bit, vdd))),
                        "Xbt%d trim%d tsrc%d vdd 0 sg13g2_buf_2" % (bit, bit, bit)]
-    pump = [
-        "",
-        "* detector into the pump, output held at vtune",
-        "Xcp  dn  dnb  up  upb  pump  ibias_cp  %s  vdd  0  cp" % static(ICP_CODE, 5),
-        "Vpump  pump  0  %g" % VTUNE,
-        "Iref  vdd  iref  20u",
-        "Xbias  iref  ibias_cp  icml1  icml2  vdd  0  bias",
-        "XMl1  icml1  icml1  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
-        "XMl2  icml2  icml2  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
-    ] if with_pump else [
-        "",
-        "* pump switch gates as the detector's load, from the cp netlist",
-        "Cup  up  0  %s" % SWITCH_N, "Cupb  upb  0  %s" % SWITCH_N,
-        "Cdn  dn  0  %s" % SWITCH_P, "Cdnb  dnb  0  %s" % SWITCH_P,
-    ]
 
+    # The pump comes last, so that a mismatch sample draws the same
+    # values for every other device as the decks without it.
     return "\n".join([
         "* sampler against zero net pump charge",
         spice.includes(corner) + ".include %s" % KIT_CELLS,
@@ -132,7 +130,7 @@ def deck(corner, shifts, trims, data, with_pump):
         "Xzero  zero  lo  vdd  0  sg13g2_buf_2",
         "",
         "* reference: 50 ohm source, refbuf, logic clock root, dtc at mid code",
-        "Vref  refsrc  0  %s" % pwl(ref_rises, REF_HIGH, vdd),
+        "Vref  refsrc  0  %s" % pwl(ref_points(rises, vdd)),
         "Rref  refsrc  refin  50",
         "Xrefbuf  refin  clk_ref  vdd  0  refbuf",
         "Xclock  clk_logic  clk_ref  vdd  0  sg13g2_buf_2",
@@ -153,7 +151,6 @@ def deck(corner, shifts, trims, data, with_pump):
         "Cw_upb  upb  0  %s" % WIRE_PULSE,
         "Cw_dn  dn  0  %s" % WIRE_PULSE,
         "Cw_dnb  dnb  0  %s" % WIRE_PULSE,
-        ] + pump + [
         "",
         "* sampler with its trim code, and the logic input it drives",
         "Xsam  ref  div  early  trim0 trim1 trim2 trim3 trim4 trim5  vdd  0  sampler",
@@ -161,55 +158,140 @@ def deck(corner, shifts, trims, data, with_pump):
         "Xlogic  earlyl  early  vdd  0  sg13g2_inv_1",
         "Cw_early  early  0  %s" % WIRE_EARLY,
         "",
+        "* detector into the pump, output held at vtune",
+        "Xcp  dn  dnb  up  upb  pump  ibias_cp  %s  vdd  0  cp" % static(ICP_CODE, 5),
+        "Vpump  pump  0  %g" % VTUNE,
+        "Iref  vdd  iref  20u",
+        "Xbias  iref  ibias_cp  icml1  icml2  vdd  0  bias",
+        "XMl1  icml1  icml1  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
+        "XMl2  icml2  icml2  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
+        "",
         ".options method=trap chgtol=%g" % CHGTOL,
-        ".tran 1p %.6e 0 %g" % (stop, TMAX),
-        ".control",
-        "run",
-        "rusage time",
-        "wrdata %s v(ref) v(div) v(early) v(xsam.diva) v(up) v(dn)%s"
-        % (data, " i(vpump)" if with_pump else ""),
-        ".endc",
+        ".tran 1p %.6e 0 %g" % (FIRST + PERIOD * CYCLES, TMAX),
         ".end", ""])
 
 
 # -----------------------------------------------------------------------------
-# one run
+# steered run
 # -----------------------------------------------------------------------------
 CPU = []
+COLUMNS = ("v(ref)", "v(div)", "v(early)", "v(xsam.diva)", "v(up)", "v(dn)", "i(vpump)")
 
 
-def run(corner, shifts, trims, name, pulses=True, with_pump=False):
-    shifts = np.concatenate((np.zeros(WARMUP), shifts))
-    trims = [trims[0]] * WARMUP + list(trims)
-    data = corner["dir"] / (name + ".dat")
-    spice.run(deck(corner, shifts, trims, data.name, with_pump), corner["dir"], name, cpu=CPU)
-    columns = spice.wrdata(data, 7 if with_pump else 6)
-    t, ref, div, early, diva, up, dn = columns[:7]
-    half = corner["vdd"] / 2
-    count = len(shifts) - WARMUP
+class Run:
+    """One transient whose cycles are planned while it runs.
 
-    ref_edges = edges(t, ref, half, least=len(shifts))[WARMUP:]
-    div_edges = edges(t, div, half, least=len(shifts))
+    Cycle 0 warms up, and cycle 1 places div against ref with no shift.
+    Every later cycle asks for a skew of div against ref and a trim code.
+    """
+
+    def __init__(self, corner, name):
+        self.corner = corner
+        self.name = name
+        self.half = corner["vdd"] / 2
+        self.rises = [FIRST, FIRST + PERIOD]
+        self.codes = [TRIM_MID, TRIM_MID]
+        self.read_bits = []
+        self.now = 0.0
+        self.data = corner["dir"] / (name + ".dat")
+        self.session = spice.Session(deck(corner, self.rises, self.codes),
+                                     corner["dir"], name, cpu=CPU)
+        self.session.command("stop when time = %.9e" % (FIRST + PERIOD + PLACE_STOP), "run")
+        self.inherent = self.skews(least=2)[1]
+
+    # waveforms so far
+    def trace(self):
+        self.session.command("wrdata %s %s" % (self.data.name, " ".join(COLUMNS)))
+        columns = spice.wrdata(self.data, len(COLUMNS))
+        self.now = columns[0][-1]
+        return columns
+
+    def skews(self, least, columns=None):
+        t, ref, div = (columns or self.trace())[:3]
+        ref_edges = edges(t, ref, self.half, least=least)[:least]
+        div_edges = edges(t, div, self.half, least=1)
+        return sampler.skews(ref_edges, div_edges, PERIOD / 2)
+
+    # planning
+    def plan(self, targets, codes):
+        """Add cycles at skews TARGETS and trim CODES, and run on to the
+        search's read of the last of them. Returns the skews and bits of
+        the cycles after the place cycle; the last bit is read at the stop."""
+        shift = self.inherent % PERIOD
+        for target, code in zip(targets, codes):
+            self.rises.append(FIRST + PERIOD * len(self.rises) + shift - target)
+            self.codes.append(int(code))
+        self.steer(self.rises[-1] + STOP_AFTER)
+
+        columns = self.trace()
+        if self.now < self.rises[-1] + STOP_AFTER - LATE:
+            raise MeasureError("%s: ended at %.6g s, before the read at %.6g s"
+                               % (self.name, self.now, self.rises[-1] + STOP_AFTER))
+        t, ref, early = columns[0], columns[1], columns[3]
+        count = len(self.rises)
+        ref_edges = edges(t, ref, self.half, least=count)[2:count]
+        skew = self.skews(count, columns)[2:]
+        bit = sampler.levels(t, early, self.half, np.minimum(ref_edges + READ_AFTER, t[-1]))
+        self.read_bits.append(bit)
+        return skew, bit
+
+    def steer(self, stop):
+        """Hand ngspice the sources from the present cycle on, and resume."""
+        now = self.now
+        first = max(k for k, rise in enumerate(self.rises) if rise <= now)
+        rises = self.rises[first:]
+        codes = self.codes[first:] + self.codes[-1:]
+        for rise, before, after in zip(rises, codes[:-1], codes[1:]):
+            if before != after and rise + TRIM_SWITCH <= now:
+                raise MeasureError("%s: trim code %d asked for after its switch time"
+                                   % (self.name, after))
+        vdd = self.corner["vdd"]
+        lines = ["delete all", "alter @vref[pwl] = [ %s ]" % numbers(ref_points(rises, vdd))]
+        lines += ["alter @vt%d[pwl] = [ %s ]" % (bit, numbers(trim_points(rises, codes, bit, vdd)))
+                  for bit in range(6)]
+        lines += ["stop when time = %.9e" % stop, "resume"]
+        self.session.command(*lines)
+
+    def finish(self):
+        """Run on to the last cycle's own read and close the session."""
+        self.session.command("delete all", "stop when time = %.9e" % (self.rises[-1] + FINISH),
+                             "resume")
+        columns = self.trace()
+        self.session.close()
+        if self.now < self.rises[-1] + FINISH - LATE:
+            raise MeasureError("%s: ended at %.6g s, before the last read" % (self.name, self.now))
+        return columns
+
+    def kill(self):
+        if self.session.proc.poll() is None:
+            self.session.proc.kill()
+            self.session.proc.wait()
+
+
+# -----------------------------------------------------------------------------
+# cycle measures
+# -----------------------------------------------------------------------------
+def cycles(columns, count, half):
+    """Skew, bit, div path delay, net charge and pulse widths of cycles 2
+    to COUNT - 1. A cycle whose charge window is not yet over gets nan."""
+    t, ref, div, early, diva, up, dn, current = columns
+    ref_edges = edges(t, ref, half, least=count)[2:count]
+    div_edges = edges(t, div, half, least=count)
     skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
-    if skew.size != count:
-        raise MeasureError("%s: %d cycles read, %d run" % (name, skew.size, count))
 
-    if not pulses:
-        return {"skew": skew, "delay": div_path(t, diva, half, ref_edges, skew, div_edges)}
-
-    current = columns[7] if with_pump else np.zeros_like(t)
-    bounds = np.concatenate((ref_edges + CHARGE_FROM, [ref_edges[-1] + CHARGE_FROM + PERIOD]))
-    if bounds[-1] > t[-1]:
-        bounds[-1] = t[-1]
-        if bounds[-1] - bounds[-2] < PERIOD - 1e-9:
-            raise MeasureError("%s: last cycle cut short" % name)
-    charge = measure.charge(t, current, bounds)
-
-    bit = sampler.levels(t, early, half, ref_edges + READ_AFTER)
+    bit = sampler.levels(t, early, half, np.minimum(ref_edges + READ_AFTER, t[-1]))
     delay = div_path(t, diva, half, ref_edges, skew, div_edges)
     _, up_width = sampler.pulses(t, up, half, ref_edges, 1e-9)
     _, dn_width = sampler.pulses(t, dn, half, ref_edges + skew, 1e-9)
-    return {"skew": skew, "charge": charge, "bit": bit, "delay": delay,
+
+    starts = ref_edges + CHARGE_FROM
+    ends = np.append(starts[1:], ref_edges[-1] + CHARGE_FROM + PERIOD)
+    charge = np.full(ref_edges.size, np.nan)
+    done = ends <= t[-1]
+    if np.any(done):
+        charge[done] = [measure.charge(t, current, [a, b])[0]
+                        for a, b in zip(starts[done], ends[done])]
+    return {"skew": skew, "bit": bit, "delay": delay, "charge": charge,
             "up": up_width, "dn": dn_width}
 
 
@@ -223,46 +305,90 @@ def div_path(t, diva, half, ref_edges, skew, div_edges):
     return sampler.delays_after(starts, arbiter[later])
 
 
-def decision(corner, centre, targets, inherent, name, code=TRIM_MID, with_pump=False):
-    result = run(corner, inherent - (centre + targets), [code] * len(targets), name,
-                 with_pump=with_pump)
-    point, region = sampler.decision_point(result["skew"], result["bit"])
-    return point, region, result
+# -----------------------------------------------------------------------------
+# searches
+# -----------------------------------------------------------------------------
+def search(run, code, skew, bit, resolution, centre, reach):
+    """Cycles at CODE until the decision point is bracketed within
+    RESOLUTION; SKEW and BIT hold what was read at CODE so far."""
+    skew, bit = list(skew), list(bit)
+    while True:
+        target = sampler.next_skew(skew, bit, resolution, centre, reach)
+        if target is None:
+            return np.array(skew), np.array(bit)
+        skews, bits = run.plan([target], [code])
+        skew.append(skews[-1])
+        bit.append(bits[-1])
 
 
 def main():
     corner = spice.corner()
+    run = Run(corner, "search")
+    try:
+        figures(run)
+    finally:
+        run.kill()
 
-    # where div falls against ref, then the div path at each trim code
-    place = run(corner, np.zeros(1), [TRIM_MID], "place", pulses=False)
-    inherent = (place["skew"][0] + PERIOD / 2) % PERIOD - PERIOD / 2
-    probe = run(corner, np.full(len(TRIM_CODES), inherent), TRIM_CODES, "probe", pulses=False)
-    if np.max(np.abs(probe["skew"])) > 2e-12:
-        raise MeasureError("div moves %.3g s from ref over the probe"
-                           % worst(probe["skew"]))
-    codes, shifts = sampler.trim_shifts(TRIM_CODES, probe["delay"], TRIM_MID)
+
+def figures(run):
+    half = run.half
+
+    # probe the trim codes at aligned edges, then the net charge's line
+    # The cycle after the place cycle follows its 1.1 ns up pulse, which
+    # leaves 0.03 fC more net charge than the later probe cycles at tt, so
+    # the line starts with the second probe cycle.
+    probe = np.arange(len(TRIM_CODES))
+    lined = np.arange(1, len(TRIM_CODES) + len(CHARGE))
+    run.plan([0.0] * len(TRIM_CODES) + list(CHARGE),
+             list(TRIM_CODES) + [TRIM_MID] * len(CHARGE))
+
+    # decision point at mid code
+    first = cycles(run.trace(), len(run.rises), half)
+    mid = [k for k, code in enumerate(run.codes[2:]) if code == TRIM_MID]
+    search(run, TRIM_MID, first["skew"][mid], first["bit"][mid], RESOLVE, 0.0, SPAN)
+    mid = [k for k, code in enumerate(run.codes[2:]) if code == TRIM_MID]
+    so_far = cycles(run.trace(), len(run.rises), half)
+
+    if np.max(np.abs(so_far["skew"][probe])) > 2e-12:
+        raise MeasureError("div moves %.3g s from ref over the probe" % worst(so_far["skew"][probe]))
+    codes, shifts = sampler.trim_shifts(TRIM_CODES, so_far["delay"][probe], TRIM_MID)
     print("# trim shifts (ps) at codes %s: %s" % (
         " ".join(str(c) for c in codes), " ".join("%.2f" % (x * 1e12) for x in shifts)))
 
-    # sweep at mid code: bits and net charge over +/-64 ps
-    point, region, sweep = decision(corner, 0.0, SWEEP, inherent, "sweep", with_pump=True)
-    zero, slope = sampler.zero_charge_point(sweep["skew"], sweep["charge"], POLARITY)
-    fitted = slope * (sweep["skew"] - zero)
-    print("# sweep decision point %.2f ps, region %.2f ps" % (point * 1e12, region * 1e12))
+    zero, slope = sampler.zero_charge_point(so_far["skew"][lined], so_far["charge"][lined], POLARITY)
+    fitted = slope * (so_far["skew"][lined] - zero)
     print("# net charge slope %.2f uA, largest residue %.4f fC"
-          % (-slope * 1e6, np.max(np.abs(sweep["charge"] - fitted)) * 1e15))
-
-    # fine: 1 ps steps across the sweep's step
-    _, _, fine = decision(corner, point, FINE, inherent, "fine")
-    offset, region = sampler.decision_point(np.concatenate((sweep["skew"], fine["skew"])),
-                                            np.concatenate((sweep["bit"], fine["bit"])))
+          % (-slope * 1e6, np.max(np.abs(so_far["charge"][lined] - fitted)) * 1e15))
+    offset, region = sampler.decision_point(so_far["skew"][mid], so_far["bit"][mid])
     gap = offset - zero
-    print("# decision point %.2f ps, region %.2f ps (negative: clean step)"
-          % (offset * 1e12, region * 1e12))
+    print("# decision point %.2f ps, region %.2f ps (negative: clean step) over %d cycles"
+          % (offset * 1e12, region * 1e12, len(mid)))
 
     code, left = sampler.null_code(codes, shifts, gap)
     margin = min(shifts[-1] + gap, -gap - shifts[0])
-    reset = sampler.value_at(sweep["skew"], sweep["up"], 0.0)
+    reset = sampler.value_at(so_far["skew"][lined], so_far["up"][lined], 0.0)
+
+    # decision point at the nulling code
+    searched = len(run.rises) - 2
+    if margin < 0:
+        print("# gap beyond the trim's reach: no cycles at the nulling code")
+    else:
+        print("# nulling code %d, predicted gap left %.2f ps" % (code, left * 1e12))
+        predicted = zero + left
+        skews, bits = run.plan([predicted - CHECK_HALF, predicted + CHECK_HALF], [code, code])
+        search(run, code, skews[-2:], bits[-2:], CHECK_RESOLVE, predicted, CHECK_REACH)
+
+    # every cycle again from the whole trace, as the search read it
+    final = cycles(run.finish(), len(run.rises), half)
+    for read in run.read_bits:
+        if np.any(read != final["bit"][:read.size]):
+            raise MeasureError("a bit changed after the search read it")
+    for name in ("skew", "charge", "delay"):
+        early = so_far[name]
+        read = np.isfinite(early)
+        if not np.allclose(final[name][:early.size][read], early[read], rtol=1e-9, atol=0):
+            raise MeasureError("%s of an early cycle changed as the run went on" % name)
+
     spice.figure("offset_ps", offset * 1e12)
     spice.figure("zero_charge_ps", zero * 1e12)
     spice.figure("offset_gap_ps", gap * 1e12)
@@ -273,16 +399,13 @@ def main():
     spice.figure("trim_late_ps", shifts[0] * 1e12)
     spice.figure("trim_lsb_ps", (shifts[-1] - shifts[0]) / (codes[-1] - codes[0]) * 1e12)
     spice.figure("trim_margin_ps", margin * 1e12)
-
-    # decision point measured at the nulling code
-    if margin < 0:
-        print("# gap beyond the trim's reach: no run at the nulling code")
-    else:
-        print("# nulling code %d, predicted gap left %.2f ps" % (code, left * 1e12))
-        point, region, _ = decision(corner, zero + left, CHECK, inherent, "trimmed", code=code)
+    if margin >= 0:
+        checked = np.arange(searched, len(run.rises) - 2)
+        point, region = sampler.decision_point(final["skew"][checked], final["bit"][checked])
         spice.figure("trimmed_gap_ps", (point - zero) * 1e12)
         spice.figure("trimmed_region_ps", region * 1e12)
     spice.figure("cpu_s", sum(CPU))
+    print("# %d cycles in one run" % (len(run.rises) - 2))
 
 
 if __name__ == "__main__":

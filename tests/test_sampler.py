@@ -2,6 +2,9 @@
 # test_sampler.py  sampler and PFD measures
 # =============================================================================
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -111,6 +114,52 @@ def test_decision_point_without_change_fails():
 def test_decision_point_garbled_bits_fail():
     with pytest.raises(MeasureError):
         sampler.decision_point(np.array([0, 1]) * PS, np.array([1, 2]))
+
+
+def test_next_skew_splits_the_bracket():
+    skew = np.array([-64, 0, 64]) * PS
+    assert sampler.next_skew(skew, [1, 1, 0], 0.5 * PS) / PS == pytest.approx(32)
+    assert sampler.next_skew(skew[::-1], [0, 1, 1], 0.5 * PS) / PS == pytest.approx(32)
+    assert sampler.next_skew(skew, [1, 0, 0], 0.5 * PS) / PS == pytest.approx(-32)
+
+
+def test_next_skew_bisects_to_a_known_point():
+    skew, bit = [-64 * PS, 64 * PS], [1, 0]
+    while True:
+        target = sampler.next_skew(skew, bit, 0.6 * PS)
+        if target is None:
+            break
+        skew.append(target)
+        bit.append(int(target < 27.3 * PS))
+    point, region = sampler.decision_point(np.array(skew), np.array(bit))
+    assert len(skew) == 2 + 8
+    assert -0.6 * PS <= region < 0
+    assert point / PS == pytest.approx(27.3, abs=0.25)
+
+
+def test_next_skew_steps_outward_both_ways():
+    skew = np.array([-2, 2]) * PS
+    assert sampler.next_skew(skew, [1, 1], 1 * PS, 0, 16 * PS) / PS == pytest.approx(6)
+    assert sampler.next_skew(skew, [0, 0], 1 * PS, 0, 16 * PS) / PS == pytest.approx(-6)
+
+
+def test_next_skew_beyond_reach_fails():
+    skew = np.array([-64, 0, 64]) * PS
+    with pytest.raises(MeasureError):
+        sampler.next_skew(skew, [1, 1, 1], 0.5 * PS, 0, 64 * PS)
+    with pytest.raises(MeasureError):
+        sampler.next_skew(skew, [0, 0, 0], 0.5 * PS, 0, 64 * PS)
+
+
+def test_next_skew_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        sampler.next_skew(np.array([0, 1]) * PS, [1, 2], 0.5 * PS)
+    with pytest.raises(MeasureError):
+        sampler.next_skew(np.array([0, np.nan]) * PS, [1, 0], 0.5 * PS)
+    with pytest.raises(MeasureError):
+        sampler.next_skew(np.array([0, 1]) * PS, [1], 0.5 * PS)
+    with pytest.raises(MeasureError):
+        sampler.next_skew(np.array([0, 1]) * PS, [0, 1], 0.5 * PS)
 
 
 # balance point
@@ -228,3 +277,65 @@ def test_null_code_beyond_reach_gives_end_and_residue():
 def test_null_code_garbled_gap_fails():
     with pytest.raises(MeasureError):
         sampler.null_code([0, 31], np.array([-40, 30]) * PS, np.nan)
+
+
+# the bench's cycle reader and trim sources
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("sampler_bench", ROOT / "benches/sampler.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def edge_trace(t, pulses, vdd=1.2, edge=20 * PS):
+    v = np.zeros_like(t)
+    for start, width in pulses:
+        v += np.clip((t - start) / edge, 0, 1) - np.clip((t - start - width) / edge, 0, 1)
+    return vdd * v
+
+
+def synthetic(skews, bits, stop):
+    """Place and warm-up cycles, then one cycle for each of SKEWS."""
+    t = np.arange(0.0, stop, 2 * PS)
+    refs = 6 * NS + 8 * NS * np.arange(2 + len(skews)) + 0.9 * NS
+    divs = refs + np.concatenate(([620 * PS, 620 * PS], skews))
+    ref = edge_trace(t, [(r, 4 * NS) for r in refs])
+    div = edge_trace(t, [(d, 3 * NS) for d in divs])
+    diva = edge_trace(t, [(d + 175 * PS, 3 * NS) for d in divs])
+    up = edge_trace(t, [(r, 530 * PS) for r in refs])
+    dn = edge_trace(t, [(d, 540 * PS) for d in divs])
+    early = edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[2:], bits) if b])
+    current = np.zeros_like(t)
+    for r, width in zip(refs, 50 * PS + np.concatenate(([0, 0], skews))):
+        current[(t >= r) & (t < r + width)] = -40e-6
+    return [t, ref, div, early, diva, up, dn, current], refs.size
+
+
+def test_cycles_reads_known_cycles():
+    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 40 * NS)
+    read = bench.cycles(columns, count, 0.6)
+    assert np.allclose(read["skew"] / PS, [-20, 30], atol=0.05)
+    assert list(read["bit"]) == [1, 0]
+    assert np.allclose(read["delay"] / PS, [175, 175], atol=0.05)
+    assert np.allclose(read["up"] / PS, [530, 530], atol=0.05)
+    assert np.allclose(read["dn"] / PS, [540, 540], atol=0.05)
+    assert np.allclose(read["charge"] / 1e-15, [-1.2, -3.2], atol=0.01)
+
+
+def test_cycles_reads_the_last_bit_at_the_stop():
+    columns, count = synthetic(np.array([5]) * PS, [1], 25 * NS)
+    read = bench.cycles(columns, count, 0.6)
+    assert list(read["bit"]) == [1]
+    assert np.isnan(read["charge"][0])
+
+
+def test_cycles_missing_edge_fails():
+    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 40 * NS)
+    with pytest.raises(MeasureError):
+        bench.cycles(columns, count + 1, 0.6)
+
+
+def test_trim_sources_switch_ahead_of_each_new_code():
+    rises = [6 * NS, 14 * NS, 22 * NS]
+    assert bench.trim_points(rises, [32, 0, 0, 63], 5, 1.2) == pytest.approx(
+        [0, 1.2, 10 * NS, 1.2, 10.1 * NS, 0, 26 * NS, 0, 26.1 * NS, 1.2])
+    assert bench.trim_points(rises, [32, 32, 32, 32], 0, 1.2) == [0.0, 0.0]

@@ -196,8 +196,12 @@ class Run:
         self.data = corner["dir"] / (name + ".dat")
         self.session = spice.Session(deck(corner, self.rises, self.codes),
                                      corner["dir"], name, cpu=CPU)
-        self.session.command("stop when time = %.9e" % (FIRST + PERIOD + PLACE_STOP), "run")
-        self.inherent = self.skews(least=2)[1]
+        try:
+            self.session.command("stop when time = %.9e" % (FIRST + PERIOD + PLACE_STOP), "run")
+            self.inherent = self.skews(least=2)[1]
+        except MeasureError:
+            self.kill()
+            raise
 
     # waveforms so far
     def trace(self):

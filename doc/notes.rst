@@ -794,6 +794,135 @@ pump in the deck, a nominal run of the sampler bench takes about 20
 CPU-minutes at tt. The pump is therefore simulated only in the sweep that
 finds zero net charge, and the row stays at tt with its mismatch samples.
 
+1.16 Sampler bench in one steered run
+-------------------------------------
+
+**Five runs for one sample.** The sampler bench placed div, probed the trim
+codes, swept the skew over +/-64 ps in 8 ps steps with the pump, stepped by
+1 ps across the decision without it, and checked the nulling code, each in a
+run of its own. Every run repeated the 6 ns start and a warm-up cycle, and
+most of the 43 cycles served one figure, so a nominal run at tt took 1390
+CPU-seconds (run of d9f47b4). The bench now steers one transient. ngspice
+stops 3 ns after each reference source edge, the bench reads the cycles so
+far and alters the reference and trim sources from that cycle on, and the
+run resumes. The cycles are placed as listed below.
+
+- One warm-up cycle, and one cycle that places div against ref.
+- The seven trim codes at aligned edges, as before.
+- Two cycles at -64 and +64 ps, which with the probe cycles give the line of
+  net charge against skew and the first bracket of the decision point.
+- A bisection at mid code until the bracket is at most 0.7 ps wide (seven
+  cycles, eight when the skews land off their targets).
+- Two cycles 0.5 ps either side of the predicted point at the nulling code,
+  and more until the bracket is at most 1.2 ps wide.
+
+The figures of the nominal runs at tt are listed below (schematic, the
+steered run of 7a98cf1). The figures of both rows agree within 0.07 ps. The
+old decision point came from a 1.01 ps bracket, and the new one from a
+0.60 ps bracket inside it. An earlier nominal run of nearly the same bench
+(with the first probe cycle in the charge line and brackets of 0.6 and 1 ps)
+took 662 CPU-seconds for 19 cycles, so the machine's load moves the CPU time
+by about 15 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Five runs (d9f47b4)
+     - One steered run
+   * - Decision point at mid trim (offset_ps)
+     - 27.08 ps
+     - 27.01 ps
+   * - Zero net charge (zero_charge_ps)
+     - -40.89 ps
+     - -40.92 ps
+   * - Gap at mid trim (offset_gap_ps, row sampler_gap)
+     - 67.97 ps
+     - 67.93 ps
+   * - Reach left beyond the gap (trim_margin_ps, row sampler_trim_reach)
+     - 23.56 ps
+     - 23.63 ps
+   * - Trim shifts at codes 0 and 63
+     - -91.54, +80.91 ps
+     - -91.56, +80.92 ps
+   * - Nulling code, gap measured there
+     - 8, -0.72 ps
+     - 8, -0.71 ps
+   * - PFD reset with aligned inputs
+     - 527.0 ps
+     - 526.9 ps
+   * - Cycles, CPU time
+     - 43, 1390 s
+     - 19, 776 s
+
+The two mismatch samples run at tt are listed below (schematic, one run of
+`signoff sim` with two samples, on the working copy before the bracket at the
+nulling code was widened from 1 to 1.2 ps). Each took 19 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1
+     - Sample 2
+   * - Decision point at mid trim
+     - +19.31 ps
+     - +32.93 ps
+   * - Zero net charge
+     - -37.95 ps
+     - -38.20 ps
+   * - Gap at mid trim (row sampler_gap)
+     - +57.26 ps
+     - +71.14 ps
+   * - Trim shifts at codes 0 and 63
+     - -93.30, +82.49 ps
+     - -87.15, +77.10 ps
+   * - Reach left beyond the gap (row sampler_trim_reach)
+     - 36.04 ps
+     - 16.01 ps
+   * - Nulling code, gap measured there
+     - 12, -0.73 ps
+     - 6, +0.97 ps
+   * - CPU time
+     - 780 s
+     - 680 s
+
+**Charge line from fewer cycles.** Fitted to the old bench's own 17 sweep
+values, the line through -64 ps, +64 ps and seven copies of the value at
+zero skew puts zero net charge at -41.00 ps, against -40.89 ps through all 17.
+The values scatter by up to 17 aF about a cubic, and at 50 uA a 0.1 fC error
+moves the zero by 2 ps, so the line keeps its ends at +/-64 ps, and the
+steered run puts the zero at -40.92 ps. The first
+probe cycle follows the place cycle's 1.1 ns up pulse and leaves 0.03 fC
+more charge than the other six (nominal run and sample 2), so it is left out
+of the line.
+
+**Mismatch drawn twice.** The pump stood ahead of the sampler in the sweep's
+deck and was left out of the other decks. The kit draws every device's
+mismatch in deck order, so in a mismatch sample the sweep's sampler was not
+the sampler of the fine run, although the bits of both runs made one
+decision point. This was found by reading the decks, not by a run. The pump
+now comes last in the deck, and every cycle is in one transient.
+
+**A stop read as a failure.** At each stop ngspice reports an interrupted run
+together with the last message of its operating point, here "too many
+iterations without convergence" from the gmin steps that failed before source
+stepping found the point. The steered run skips those lines and instead
+checks that every stop was reached and that no bit, skew, delay or charge
+read at a stop changed by the end of the run.
+
+**KLU at the operating point.** With the KLU solver the operating point of
+the deck with the pump fails (singular matrix at an internal node of a bias
+resistor), while the default solver finds it, so the bench keeps the default.
+On the place deck alone, KLU was 12 % faster and chgtol 1e-17 18 % faster
+with crossings moved by up to 0.2 ps, so neither is used.
+
+**Still short of the CPU aim.** At about 3.9 CPU-seconds per simulated
+nanosecond, 3 CPU-minutes hold about 45 ns, or five reference cycles after
+the start. The probe, the charge line and the two bisections need 17 to 19
+cycles, so a sample takes 11 to 13 CPU-minutes and the 10 samples about 120,
+against about 230 before.
+
 2. Recorded runs of make targets
 ================================
 

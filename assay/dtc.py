@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,14 @@ EDGE_PS = 100.0
 # and 0.099 ps at slow (code 1 after 510) in schematic runs of these decks.
 CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
 FINE_BLOCKS = ((0, 2), (254, 256))
+FINE = {"tmax_ps": 1.0, "reltol": 1e-6, "trtol": 0.5, "vntol": 1e-7}
+
+# Four parts of the sweep, the last one short since it waits for the reruns.
+# The first code after a warm-up cycle from the operating point read 0.16 ps
+# off at slow, the third 0.0001 ps, so each part starts two codes early.
+CHUNK_STARTS = (0, 148, 296, 444)
+LEAD_IN = 2
+WORKERS = 4
 
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -51,22 +60,25 @@ def code_waveform(codes, bit, vdd):
     return " ".join("%.4fn %.4g" % point for point in points)
 
 
-def deck(corner, codes, tmax_ps=1000.0, reltol=1e-3, trtol=0.01, vntol=1e-6):
+def deck(corner, codes, tmax_ps=1000.0, reltol=1e-3, trtol=0.01, vntol=1e-6,
+         warmup=None, skip=0):
     """Transient of the reference buffer and DTC stepping through CODES.
 
-    The first code is held for a warm-up cycle, and every code then takes
-    one reference cycle. Newton's iterations stop at RELTOL, and the
-    truncation limit goes with RELTOL x TRTOL. Twice the default limit
-    puts the low codes' output edges up to 0.06 ps late.
+    WARMUP (the first code unless given) is held for a warm-up cycle, and
+    every code then takes one reference cycle. Newton's iterations stop at
+    RELTOL, and the truncation limit goes with RELTOL x TRTOL. Twice the
+    default limit puts the low codes' output edges up to 0.06 ps late.
+    The mean supply current leaves out the first SKIP codes.
     """
     codes = [int(code) for code in codes]
-    if not codes or min(codes) < 0 or max(codes) >= CODES:
+    warmup = codes[0] if warmup is None and codes else warmup
+    if not codes or min(codes + [warmup]) < 0 or max(codes + [warmup]) >= CODES:
         raise DtcError("codes must lie in 0..%d" % (CODES - 1))
-    codes = [codes[0]] + codes
+    codes = [int(warmup)] + codes
     vdd = corner["vdd"]
     stop = rise_time_ns(len(codes) - 1) + 3.0
-    start = rise_time_ns(1) - 0.05
-    end = start + (len(codes) - 1) * PERIOD_NS
+    end = rise_time_ns(1) - 0.05 + (len(codes) - 1) * PERIOD_NS
+    start = rise_time_ns(1 + skip) - 0.05
 
     kit = "" if "sg13g2_buf_2" in Path(corner["netlist"]).read_text() else \
         ".include %s\n" % KIT_CELLS
@@ -277,38 +289,82 @@ def fine_order(blocks):
     return codes, np.array(compared)
 
 
-def resolution(corner, folder, table, blocks=FINE_BLOCKS, cpu=None):
-    """Largest change of the delays of BLOCKS when rerun with a 1 ps step cap.
+def chunks(starts=CHUNK_STARTS, lead_in=LEAD_IN):
+    """Warm-up code, codes run and codes kept of each part of the sweep.
 
-    Only the time step and the tolerances differ from the sweep, since every
-    compared code follows the same code as there.
+    A part that starts above code 0 first runs the LEAD_IN codes below its
+    own, warmed up at the code below those, and drops their delays. Every
+    kept code then follows the same codes as in one transient over all
+    codes, and sits far enough from the operating point it started from.
     """
-    codes, compared = fine_order(blocks)
-    fine, _, _ = sweep(corner, folder, codes, name="fine", cpu=cpu, tmax_ps=1.0,
-                       reltol=1e-6, trtol=0.5, vntol=1e-7)
-    codes = np.array(codes)[compared]
-    return float(np.max(np.abs(fine[compared] - np.asarray(table)[codes])))
+    bounds = [int(start) for start in starts] + [CODES]
+    if bounds[0] != 0 or np.any(np.diff(bounds) <= 0):
+        raise DtcError("parts must start at 0 and rise within 0..%d" % (CODES - 1))
+    parts = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        start = max(first - lead_in, 0)
+        parts.append((max(start - 1, 0), list(range(start, last)), list(range(first, last))))
+    return parts
 
 
-def predecessors(corner, folder, table, codes=CHECK_CODES, cpu=None):
-    """Largest change of the delays of CODES when each follows another code.
-
-    In the sweep every code follows the one below it. Here the ends and the
-    major carries follow a code far from them (mostly their complement), at
-    the sweep's own settings, so any memory of the previous code shows.
-    """
-    check, _, _ = sweep(corner, folder, codes, name="order", cpu=cpu)
-    return predecessor_change(table, codes, check)
+def join(parts):
+    """Table of every code's delay from PARTS, each (codes, delays), in any order."""
+    codes, table = [], []
+    for part_codes, part_delays in parts:
+        if len(part_codes) != len(part_delays):
+            raise DtcError("a part has %d codes and %d delays"
+                           % (len(part_codes), len(part_delays)))
+        codes += [int(code) for code in part_codes]
+        table += [float(delay) for delay in part_delays]
+    if sorted(codes) != list(range(CODES)):
+        missing = sorted(set(range(CODES)) - set(codes))
+        raise DtcError("parts miss codes %s or repeat some" % missing[:8])
+    result = np.empty(CODES)
+    result[codes] = table
+    return result
 
 
 def characterise(corner, folder, cpu=None):
-    """Every code at CORNER (a dict from assay.spice.corner()).
+    """Every code, the reordered codes and the fine blocks at CORNER.
 
-    Returns step_ps (mean step), delay0_ps, range_ps, bow_ps and delays
-    (ps, index = code), plus step_max_ps, inl_ps, power_mw and
-    edge_step_ps (largest time step across an output crossing).
+    The parts of the sweep and the two reruns run side by side. Returns
+    the figures of the table, delays (ps, index = code), power_mw,
+    edge_step_ps (largest time step across an output crossing),
+    predecessor_ps and resolution_ps. CPU, a dict, collects each run's
+    CPU seconds under sweep, order and fine.
     """
-    table, power_mw, edge_step_ps = sweep(corner, folder, range(CODES), cpu=cpu)
+    folder = Path(folder)
+    cpu = {} if cpu is None else cpu
+    for part in ("sweep", "order", "fine"):
+        cpu.setdefault(part, [])
+    fine_codes, compared = fine_order(FINE_BLOCKS)
+
+    # The fine rerun differs from the sweep only in its time step and
+    # tolerances. The order rerun puts the ends and the major carries after
+    # a code far from them, at the sweep's settings. Both go first, so the
+    # shortest part of the sweep comes last.
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        fine = pool.submit(sweep, corner, folder / "fine", fine_codes, name="fine",
+                           cpu=cpu["fine"], **FINE)
+        order = pool.submit(sweep, corner, folder / "order", CHECK_CODES, name="order",
+                            cpu=cpu["order"])
+        parts = [(kept, pool.submit(sweep, corner, folder / "sweep" / ("from_%03d" % kept[0]),
+                                    codes, warmup=warmup, skip=len(codes) - len(kept),
+                                    cpu=cpu["sweep"]))
+                 for warmup, codes, kept in chunks()]
+        runs = [(codes, job.result()) for codes, job in parts]
+        order, fine = order.result()[0], fine.result()[0]
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    table = join((codes, run[0][-len(codes):]) for codes, run in runs)
     result = figures(table)
-    result.update(delays=table, power_mw=power_mw, edge_step_ps=edge_step_ps)
+    fine_codes = np.array(fine_codes)[compared]
+    result.update(
+        delays=table,
+        power_mw=sum(run[1] * len(codes) for codes, run in runs) / CODES,
+        edge_step_ps=max(run[2] for _, run in runs),
+        predecessor_ps=predecessor_change(table, CHECK_CODES, order),
+        resolution_ps=predecessor_change(table, fine_codes, fine[compared]))
     return result

@@ -2,6 +2,7 @@
 # test_dtc.py  DTC sweep stimulus and linearity figures
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -369,3 +370,126 @@ def test_codes_out_of_range_fail(tmp_path):
         dtc.deck(corner, [0, 512])
     with pytest.raises(dtc.DtcError):
         dtc.deck(corner, [])
+
+
+# -----------------------------------------------------------------------------
+# sweep in parts
+# -----------------------------------------------------------------------------
+
+def sweep_lag(code, previous):
+    """Known delay in ps that also remembers a predecessor other than CODE - 1."""
+    lag = 400.0 + 1.2 * code + 0.3 * np.sin(code)
+    return lag + (0.2 if previous != code - 1 and code > 0 else 0.0)
+
+
+def deck_codes(text):
+    """Warm-up code and codes of a deck, read back from its code bits."""
+    stop = float(re.search(r"tran 0\.1p ([0-9.]+)n", text).group(1))
+    cycles = int(round((stop - 3.0 - dtc.FIRST_EDGE_NS) / dtc.PERIOD_NS)) + 1
+    times = [dtc.rise_time_ns(cycle) for cycle in range(cycles)]
+    codes = np.zeros(cycles, dtype=int)
+    for bit in range(dtc.BITS):
+        points = re.search(r"Vbit%d \S+ 0 pwl\(([^)]*)\)" % bit, text).group(1).split()
+        time = [float(word.rstrip("n")) for word in points[0::2]]
+        level = [float(word) for word in points[1::2]]
+        codes += (np.interp(times, time, level) > 0.6).astype(int) << bit
+    return list(codes)
+
+
+# the first cycle after the warm-up still remembers the operating point
+START_PS = 0.16
+
+
+def corner_trace(codes, lag):
+    """Trapezoid ref and out edges sampled at their corners only."""
+    rise = dtc.EDGE_PS * 1e-12
+    starts = np.array([dtc.rise_time_ns(cycle) for cycle in range(len(codes))]) * 1e-9
+    lags = np.array([lag(code, previous) for previous, code
+                     in zip(codes[:1] + codes[:-1], codes)])
+    lags[1] += START_PS
+    edges = starts + lags * 1e-12
+    corners = [0.0]
+    for start, edge in zip(starts, edges):
+        corners += [start - 0.2e-9, start, start + rise, start + 4e-9, start + 4e-9 + rise,
+                    edge, edge + 30e-12, edge + 4e-9, edge + 4e-9 + 30e-12]
+    time = np.unique(corners)
+    return time, square(time, starts, 4e-9, rise), square(time, edges, 4e-9, 30e-12)
+
+
+def fake_run(garble=None):
+    """Stand-in for ngspice that writes the edges of sweep_lag for a deck's codes."""
+    def run(text, folder, name="run", timeout=0, cpu=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        path = write_edges(folder / "edges.txt", *corner_trace(deck_codes(text), sweep_lag))
+        if garble and garble in str(folder):
+            path.write_text(path.read_text().replace("e", "x", 5))
+        if cpu is not None:
+            cpu.append(1.0)
+        return "idut = -1.0e-03\n"
+    return run
+
+
+def table_of(lag):
+    table = np.array([lag(code, max(code - 1, 0)) for code in range(dtc.CODES)])
+    table[0] += START_PS
+    return table
+
+
+def test_parts_start_early_from_the_codes_below():
+    parts = dtc.chunks((0, 148, 296, 444), lead_in=2)
+    assert [warmup for warmup, _, _ in parts] == [0, 145, 293, 441]
+    assert [codes[:3] for _, codes, _ in parts] == [[0, 1, 2], [146, 147, 148],
+                                                    [294, 295, 296], [442, 443, 444]]
+    assert all(codes[-len(kept):] == kept for _, codes, kept in parts)
+    assert sum((kept for _, _, kept in parts), []) == list(range(dtc.CODES))
+    warmup, codes, kept = dtc.chunks((0, 1), lead_in=2)[1]
+    assert (warmup, codes[:2], kept[0]) == (0, [0, 1], 1)
+
+
+def test_bad_parts_fail():
+    with pytest.raises(dtc.DtcError):
+        dtc.chunks((1, 148))
+    with pytest.raises(dtc.DtcError):
+        dtc.chunks((0, 296, 148))
+    with pytest.raises(dtc.DtcError):
+        dtc.chunks((0, 148, 148))
+
+
+def test_parts_join_to_the_known_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run())
+    cpu = {}
+    corner = {"header": tmp_path / "h.sp", "netlist": tmp_path / "cells.sp", "vdd": 1.2}
+    corner["netlist"].write_text("")
+    result = dtc.characterise(corner, tmp_path, cpu=cpu)
+    offset_ps = 15.0 - dtc.EDGE_PS / 2
+    assert result["delays"] == pytest.approx(table_of(sweep_lag) + offset_ps, abs=1e-3)
+    assert result["predecessor_ps"] == pytest.approx(0.2 + START_PS, abs=1e-3)
+    assert result["resolution_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(1.2)
+    assert len(cpu["sweep"]) == 4 and len(cpu["order"]) == len(cpu["fine"]) == 1
+
+
+def test_garbled_part_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(garble="from_296"))
+    corner = {"header": tmp_path / "h.sp", "netlist": tmp_path / "cells.sp", "vdd": 1.2}
+    corner["netlist"].write_text("")
+    with pytest.raises((dtc.DtcError, spice.SimError)):
+        dtc.characterise(corner, tmp_path)
+
+
+def test_join_puts_parts_in_order():
+    table = linear_table()
+    parts = [(kept, table[kept]) for _, _, kept in dtc.chunks()]
+    assert np.array_equal(dtc.join(parts[::-1]), table)
+    assert np.array_equal(dtc.join([parts[2], parts[0], parts[3], parts[1]]), table)
+
+
+def test_join_of_a_missing_or_repeated_part_fails():
+    table = linear_table()
+    parts = [(kept, table[kept]) for _, _, kept in dtc.chunks()]
+    with pytest.raises(dtc.DtcError):
+        dtc.join(parts[:2] + parts[3:])
+    with pytest.raises(dtc.DtcError):
+        dtc.join(parts + parts[1:2])
+    with pytest.raises(dtc.DtcError):
+        dtc.join(parts[:1] + [(parts[1][0], parts[1][1][:-1])] + parts[2:])

@@ -23,10 +23,10 @@ FINE_BLOCKS = ((0, 2), (254, 256))
 FINE = {"tmax_ps": 1.0, "reltol": 1e-6, "trtol": 0.5, "vntol": 1e-7}
 
 # Four parts of the sweep, the last one short since it waits for the reruns.
-# The first code after a warm-up cycle from the operating point read 0.16 ps
-# off at slow, the third 0.0001 ps, so each part starts two codes early.
+# A part's first code after the warm-up read 0.16 ps off at slow, the third
+# 0.0001 ps, so each part starts four codes early.
 CHUNK_STARTS = (0, 148, 296, 444)
-LEAD_IN = 2
+LEAD_IN = 4
 WORKERS = 4
 
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -292,10 +292,11 @@ def fine_order(blocks):
 def chunks(starts=CHUNK_STARTS, lead_in=LEAD_IN):
     """Warm-up code, codes run and codes kept of each part of the sweep.
 
-    A part that starts above code 0 first runs the LEAD_IN codes below its
-    own, warmed up at the code below those, and drops their delays. Every
-    kept code then follows the same codes as in one transient over all
-    codes, and sits far enough from the operating point it started from.
+    Every part is warmed up at code 0 as the whole sweep is, then runs at
+    least LEAD_IN codes below its own from an even code, and drops their
+    delays. The pfd flip-flop load toggles on every output edge, so at
+    each kept code it holds the same state as in one transient over all
+    codes, and every kept code follows the same codes as there.
     """
     bounds = [int(start) for start in starts] + [CODES]
     if bounds[0] != 0 or np.any(np.diff(bounds) <= 0):
@@ -303,7 +304,8 @@ def chunks(starts=CHUNK_STARTS, lead_in=LEAD_IN):
     parts = []
     for first, last in zip(bounds[:-1], bounds[1:]):
         start = max(first - lead_in, 0)
-        parts.append((max(start - 1, 0), list(range(start, last)), list(range(first, last))))
+        start -= start % 2
+        parts.append((0, list(range(start, last)), list(range(first, last))))
     return parts
 
 

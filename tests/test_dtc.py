@@ -396,8 +396,10 @@ def deck_codes(text):
     return list(codes)
 
 
-# the first cycle after the warm-up still remembers the operating point
+# the first cycle after the warm-up still remembers the operating point, and
+# the load on the output toggles its state on every output edge
 START_PS = 0.16
+TOGGLE_PS = 0.01
 
 
 def corner_trace(codes, lag):
@@ -407,6 +409,7 @@ def corner_trace(codes, lag):
     lags = np.array([lag(code, previous) for previous, code
                      in zip(codes[:1] + codes[:-1], codes)])
     lags[1] += START_PS
+    lags += TOGGLE_PS * (np.arange(len(codes)) % 2)
     edges = starts + lags * 1e-12
     corners = [0.0]
     for start, edge in zip(starts, edges):
@@ -432,18 +435,16 @@ def fake_run(garble=None):
 def table_of(lag):
     table = np.array([lag(code, max(code - 1, 0)) for code in range(dtc.CODES)])
     table[0] += START_PS
-    return table
+    return table + TOGGLE_PS * ((np.arange(dtc.CODES) + 1) % 2)
 
 
-def test_parts_start_early_from_the_codes_below():
-    parts = dtc.chunks((0, 148, 296, 444), lead_in=2)
-    assert [warmup for warmup, _, _ in parts] == [0, 145, 293, 441]
-    assert [codes[:3] for _, codes, _ in parts] == [[0, 1, 2], [146, 147, 148],
-                                                    [294, 295, 296], [442, 443, 444]]
+def test_parts_start_early_from_an_even_code():
+    parts = dtc.chunks((0, 148, 297, 444), lead_in=4)
+    assert [warmup for warmup, _, _ in parts] == [0, 0, 0, 0]
+    assert [codes[0] for _, codes, _ in parts] == [0, 144, 292, 440]
     assert all(codes[-len(kept):] == kept for _, codes, kept in parts)
     assert sum((kept for _, _, kept in parts), []) == list(range(dtc.CODES))
-    warmup, codes, kept = dtc.chunks((0, 1), lead_in=2)[1]
-    assert (warmup, codes[:2], kept[0]) == (0, [0, 1], 1)
+    assert dtc.chunks((0, 3), lead_in=4)[1][1][:4] == [0, 1, 2, 3]
 
 
 def test_bad_parts_fail():
@@ -463,7 +464,7 @@ def test_parts_join_to_the_known_table(tmp_path, monkeypatch):
     result = dtc.characterise(corner, tmp_path, cpu=cpu)
     offset_ps = 15.0 - dtc.EDGE_PS / 2
     assert result["delays"] == pytest.approx(table_of(sweep_lag) + offset_ps, abs=1e-3)
-    assert result["predecessor_ps"] == pytest.approx(0.2 + START_PS, abs=1e-3)
+    assert result["predecessor_ps"] == pytest.approx(0.2 + START_PS + TOGGLE_PS, abs=1e-3)
     assert result["resolution_ps"] == pytest.approx(0.0, abs=1e-3)
     assert result["power_mw"] == pytest.approx(1.2)
     assert len(cpu["sweep"]) == 4 and len(cpu["order"]) == len(cpu["fine"]) == 1

@@ -519,6 +519,115 @@ points at a large bank's ramp still above ground when the pull-up starts,
 which would leave the next code's floating plates higher, but that has not
 been checked, and the row dtc_memory stays open at slow.
 
+**Sweep split into parts.** The sweep ran 50 to 51 minutes in the whole
+sign-off run against the bench's 60-minute limit. It now runs as four
+transients side by side (codes 0 to 147, 148 to 295, 296 to 443 and 444 to
+511), next to the order and fine reruns, with at most four ngspice runs at a
+time. The first cut warmed each part up for one cycle at the code below its
+first, and two things went wrong, both seen in trial runs at slow
+(schematic). The first code after a warm-up from the operating point read
+0.16 ps off (code 8 after a warm-up at 7, against the same code in one run
+over codes 0 to 15), the second 0.0012 ps and the third 0.0001 ps. The pfd
+flip-flop load also toggles on every output edge, and its state moves the
+delay. The warm-up at code 0 gives two output edges at slow (a start-up
+glitch at 2.0 ns and the edge at 2.8 ns), while warm-ups at codes 145, 293,
+441 and 511 give one, so those parts ran with the flip-flop in the other
+state. Against the single sweep, their even codes then read 0.008 ps late
+and their odd codes 0.0075 ps early on average, 0.0265 ps at worst. Every
+part is now warmed up at code 0 as the single sweep is, then runs from an
+even code at least four codes below its own, and drops those delays. In
+trial runs of 18 to 22 codes after that fix, most codes matched the single
+sweep to 0.0001 ps, but single codes still moved by up to 0.013 ps and then
+matched again. Those codes differ between trials with two and with four
+lead-in codes, so they are taken to be time-step noise. Trials that also
+held every cycle at its time in the single sweep, with the part resting at
+its operating point until then, moved single codes by up to 0.018 ps, so
+that was not kept. The whole bench's figures with the parts are in the last
+note of this section.
+
+**Order rerun and the flip-flop load.** The order rerun is warmed up at code
+511, which gives one output edge at slow against two for the sweep's warm-up
+at code 0. Codes 510, 1, 384, 127, 256 and 255 of the rerun are therefore
+read with the pfd flip-flop in the other state than in the sweep, which by
+the note above can move them by about 0.01 ps. Code 1 after 510, the largest
+change at slow, is one of them. The rerun has not been changed.
+
+**Quiet parts at a looser limit not kept.** ngspice-45 applies an option
+changed during a pause only to a run started by the deck's own .tran line.
+After a pause in a run started by tran in the control block, the old
+tolerances still held (an RC deck kept its point count). A deck was
+therefore tried that keeps the sweep's limit from 0.2 ns before each rising
+edge to 2.0 ns after it and pauses to loosen trtol between. On 19 codes at
+slow (0 to 7, 254 to 257, 509 to 511, then 0, 1, 384 and 127), trtol 1
+cut the accepted points by 44 % and the analysis time by 31 %, but moved
+the delays by up to 0.070 ps. With trtol 0.1 the points fell by 29 % and
+the delays moved by up to 0.018 ps. Loosening only from 2.0 to 3.9 ns
+after the edge saved 2 % of the points and still moved a code by 0.026 ps.
+The pauses alone, with no change of tolerance, moved codes 0 to 15 by up
+to 0.004 ps. The first pause of such a run is also logged as "Too many
+iterations without convergence", which the run checks could not tell from
+a real failure. The sweep keeps one limit throughout.
+
+**No other saving found.** In the 19-code run at the sweep's settings at
+slow, ngspice's rusage gave 615 accepted points a cycle, a quarter of the
+points rejected and three Newton iterations a point. Device loading took
+82 % of the analysis time, factoring 4 % and the truncation check 4 %. The
+code bits' kit buffers already switch only when their bit changes. The
+loads and code buffers stay, so the sweep's CPU time is not cut, and the
+parts add 15 cycles to the 513 of one sweep.
+
+**Runs of the bench in parts.** The table below compares the dtc bench
+(``signoff sim signoff/pll.toml dtc``, schematic) in parts on commit 2cdbd70
+with the single sweep of d9f47b4 at slow. The single-sweep run was stopped
+after its order rerun, so its resolution figure was computed from its table
+and the fine rerun of the parts run, which uses the same deck. In the parts
+run, 304 of the 512 codes matched the single sweep to 0.0001 ps, 26 moved by
+more than 0.01 ps and the largest moved by 0.029 ps (code 218), at 0.004 ps
+rms. The even and the odd codes of each part moved by less than 0.001 ps on
+average. These moves are larger than the 0.01 ps aimed at, but the figures
+stay close, and the largest step moved by 1.1 % of its margin to 3 ps. At
+fast the range of the parts run equals that of the last whole sign-off
+run (385.55 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, single sweep
+     - slow, parts
+     - fast, parts
+   * - Largest step (step_max_ps)
+     - 2.3994 ps
+     - 2.4062 ps
+     - 0.9603 ps
+   * - Range (range_ps)
+     - 1002.44 ps
+     - 1002.44 ps
+     - 385.55 ps
+   * - Mean step and bow
+     - 1.9617 and 0.3810 ps
+     - 1.9617 and 0.3809 ps
+     - 0.7545 and 0.6531 ps
+   * - Change after a far predecessor (predecessor_ps)
+     - 0.0987 ps
+     - 0.0987 ps
+     - 0.0117 ps
+   * - Change with a 1 ps step cap (resolution_ps)
+     - 0.0498 ps
+     - 0.0498 ps
+     - 0.0220 ps
+   * - Sweep, order and fine CPU time
+     - not read
+     - 2266, 47 and 275 s
+     - 2324, 53 and 299 s
+   * - Wall time of the bench
+     - 52 min to the end of the order rerun
+     - 15.9 min
+     - 14.7 min
+
+The machine was shared with other runs throughout, so the wall and CPU
+times are only a guide.
+
 1.12 Window comparator and frequency counter
 --------------------------------------------
 

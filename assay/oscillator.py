@@ -299,19 +299,19 @@ PROBE = (2e-9, 4e-9)        # window of the first run's bias means
 MEASURE = (5e-9, 9e-9)      # window of the second run's measures
 
 
-def _simulate(corner, band, vtune, folder, name, load, stop, held=None):
+def _simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
     """One transient of the tank, as a dict of its probed vectors."""
     make = lambda reltol=None: deck(corner, band, vtune, load=load, stop=stop,
                                     data=name + ".dat", held=held, reltol=reltol)
     try:
-        spice.run(make(), folder, name=name)
+        spice.run(make(), folder, name=name, cpu=cpu)
     except spice.SimError:
         # ff at 105 C and 1.14 V stalls on the first steps after the kick at
         # the default reltol. Retry once at 1e-4, which runs 1.7 times longer.
         log = Path(folder) / (name + ".log")
         if not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
-        spice.run(make(1e-4), folder, name=name)
+        spice.run(make(1e-4), folder, name=name, cpu=cpu)
     columns = spice.wrdata(Path(folder) / (name + ".dat"), len(PROBED))
     return dict(zip(("time",) + PROBED, columns))
 
@@ -365,35 +365,240 @@ def frequency(corner, band, vtune, folder, load="auto"):
     first = _simulate(corner, band, vtune, folder, name + "_probe", load, PROBE[1])
     held = settled_start(first, vtune)
     run = _simulate(corner, band, vtune, folder, name, load, MEASURE[1], held)
+    result = read(run, vtune, held["vbias"], MEASURE)
+    result["data"] = Path(folder) / (name + ".dat")
+    return result
+
+
+def read(run, vtune, vbias, window):
+    """Frequency, swing and bias measures of one RUN over WINDOW."""
     t, va, vb = run["time"], run["v(a)"], run["v(b)"]
-    start = MEASURE[0]
-    middle = 0.5 * (MEASURE[0] + MEASURE[1])
+    start = window[0]
+    keep = t <= window[1] + 1e-15
+    middle = 0.5 * (window[0] + window[1])
     diff = va - vb
     early = frequency_of(t[t <= middle], diff[t <= middle], start, least=4)
-    late = frequency_of(t, diff, middle, least=4)
-    vbias = held["vbias"]
+    late = frequency_of(t[keep], diff[keep], middle, least=4)
     gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
-    errors = [mean(t, gate, start) - vbias, mean(t, run["v(xcore.nvar)"], start) - vtune]
+    errors = [mean(t[keep], gate[keep], start) - vbias,
+              mean(t[keep], run["v(xcore.nvar)"][keep], start) - vtune]
     return {
-        "f_hz": frequency_of(t, diff, start),
+        "f_hz": frequency_of(t[keep], diff[keep], start),
         "drift_hz": late - early,
-        "drain_peak_v": max(peak(t, va, start), peak(t, vb, start)),
-        "amplitude_v": amplitude(t, diff, start),
-        "coupling": coupling(t, va, vb, run["v(xcore.g1)"], run["v(xcore.g2)"], start),
-        "dc_v": 0.5 * (mean(t, va, start) + mean(t, vb, start)),
+        "drain_peak_v": max(peak(t[keep], va[keep], start), peak(t[keep], vb[keep], start)),
+        "amplitude_v": amplitude(t[keep], diff[keep], start),
+        "coupling": coupling(t[keep], va[keep], vb[keep], run["v(xcore.g1)"][keep],
+                             run["v(xcore.g2)"][keep], start),
+        "dc_v": 0.5 * (mean(t[keep], va[keep], start) + mean(t[keep], vb[keep], start)),
         "bias_error_v": max(errors, key=abs),
-        "core_ma": -1e3 * mean(t, run["i(Vcore)"], start),
-        "data": Path(folder) / (name + ".dat"),
+        "core_ma": -1e3 * mean(t[keep], run["i(Vcore)"][keep], start),
     }
 
 
-def resonances(corner, band, vtune, folder, load="auto"):
+# =============================================================================
+# chained runs
+# =============================================================================
+
+CHAIN_STOP = 4.5e-9         # length of one chained run
+CHAIN_WINDOW = (1.5e-9, 4.5e-9)  # window of its measures
+FIT_START = 1e-9            # the swing has settled by then
+TOLERANCE = {"gate": 0.2e-3, "common": 1e-3, "tune": 0.5e-3}
+CHAIN_RUNS = 6
+
+
+def period_means(t, v, edges):
+    """Mean of V over each period between successive EDGES."""
+    t, v = _trace(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("edges outside the trace")
+    at = np.interp(edges, t, running_integral(t, v))
+    return np.diff(at) / np.diff(edges)
+
+
+def running_integral(t, v):
+    """Integral of V from the first sample to each sample, trapezoidal."""
+    t, v = _trace(t, v)
+    return np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+
+
+def _slope_fit(columns, y, slopes):
+    """Least-squares slopes of Y on COLUMNS, or the SLOPES given."""
+    if slopes is not None:
+        return np.asarray(slopes, dtype=float)
+    return np.linalg.lstsq(np.vstack(columns).T, y, rcond=None)[0]
+
+
+def fed_node(t, node, source, level, edges, slope=None):
+    """Where NODE would sit with no charge from SOURCE, and its charge slope.
+
+    NODE is fed from SOURCE through a resistor alone, so once the tank
+    swings its period means follow  level + b + k * integral(source - node) dt.
+    Returns b, k and how far the fed charge moved the node over the fit.
+    With SLOPE given, k is taken as known, which avoids a fit with no
+    spread in the integral when the node hardly moves.
+    """
+    t, node = _trace(t, node)
+    source = np.asarray(source, dtype=float)
+    if source.shape != t.shape or not np.all(np.isfinite(source)):
+        raise MeasureError("source trace does not match its node")
+    x = np.interp(0.5 * (edges[1:] + edges[:-1]), t, running_integral(t, source - node))
+    y = period_means(t, node, edges) - level
+    if slope is None:
+        slope, offset = np.polyfit(x, y, 1)
+    else:
+        offset = np.mean(y - slope * x)
+    return float(offset), float(slope), float(abs(slope) * np.ptp(x))
+
+
+def start_offsets(run, vtune, vbias, start, slopes=None):
+    """Start offsets of the bias nodes that leave them settled, from one RUN.
+
+    RUN started with the gates START["gate"] above VBIAS, the varactor's
+    common node START["common"] and the tuning node START["tune"] above
+    VTUNE. Once the tank swings, the gates and the common node rectify and
+    their charge must come back through their feed resistors. Each is
+    started where its period means would sit if none had flowed, and the
+    common node and the tuning node are moved apart by what passes between
+    them while the swing builds up, so both sit at VTUNE by FIT_START with
+    the charge of the common node's drop in hand. Returns the offsets and
+    the slopes of the fits, which SLOPES (from an earlier run) replace
+    where this run's nodes moved too little to fit them.
+    """
+    missing = [name for name in ("time",) + PROBED if name not in run]
+    if missing:
+        raise MeasureError("run lacks %s" % ", ".join(missing))
+    t = run["time"]
+    edges = rising_zeros(t, run["v(a)"] - run["v(b)"], FIT_START)
+    if edges.size < 5:
+        raise MeasureError("%d rising zero crossings after %g s, need 5"
+                           % (edges.size, FIT_START))
+    slopes = dict(slopes or {})
+    found = {}
+
+    # gates and common node, fed through their resistors
+    gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
+    fits = {}
+    for key, node, source, level in (("gate", gate, run["v(vbias)"], vbias),
+                                     ("common", run["v(xcore.nvar)"], run["v(vtune)"], vtune)):
+        fits[key] = fed_node(t, node, source, level, edges)
+        if key in slopes and fits[key][2] < 3 * TOLERANCE[key]:
+            fits[key] = fed_node(t, node, source, level, edges, slopes[key])
+        found[key] = start[key] - fits[key][0]
+        slopes[key] = fits[key][1]
+
+    # tuning node, drained into the common node and fed from its source
+    into_common = running_integral(t, run["v(vtune)"] - run["v(xcore.nvar)"])
+    from_source = running_integral(t, vtune - run["v(vtune)"])
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    columns = [-np.interp(middle, t, into_common), np.interp(middle, t, from_source)]
+    moved = period_means(t, run["v(vtune)"], edges) - vtune - start["tune"]
+    spread = np.ptp(columns[0]) * abs(slopes.get("tune", (0.0, 0.0))[0])
+    fit = _slope_fit(columns, moved, slopes.get("tune") if spread < TOLERANCE["tune"] else None)
+    slopes["tune"] = (float(fit[0]), float(fit[1]))
+
+    # Flow between the two while the swing builds up, had they started
+    # settled: x' = q(t) - (a + k) x from 0 to FIT_START, with q the
+    # common node's drop so far and x its charge from the tuning node.
+    drain, feed = slopes["tune"][0], slopes["common"]
+    rate = drain + feed
+    drop = found["common"]
+    early = t <= FIT_START
+    building = (start["common"] - (run["v(xcore.nvar)"][early] - vtune)
+                + feed * into_common[early])
+    weight = np.exp(-rate * (FIT_START - t[early]))
+    flowing = (float(np.trapezoid(weight * building, t[early]))
+               - drop * (1 - np.exp(-rate * FIT_START)) / rate) * np.exp(rate * FIT_START)
+    found["common"] = float(drop - feed * flowing)
+    found["tune"] = float(drain * flowing)
+    return found, slopes
+
+
+def held_nodes(vbias, vtune, offsets):
+    """Initial conditions of the bias nodes for start OFFSETS."""
+    gate = vbias + offsets["gate"]
+    return {"vbias": vbias, "xcore.g1": gate, "xcore.g2": gate,
+            "xcore.nvar": vtune + offsets["common"], "vtune": vtune + offsets["tune"]}
+
+
+def next_start(tried):
+    """Next start offsets from the (start, found) pairs tried so far.
+
+    At the top of the window the common node's estimate overshoots, with a
+    gain near -1 against its start, so the plain step can cycle between two
+    starts. Each offset takes a secant step through the last two tries
+    instead, and the plain step where the gain is 0.5 or more.
+    """
+    start, found = tried[-1]
+    if len(tried) < 2:
+        return dict(found)
+    before, found_before = tried[-2]
+    step = {}
+    for key in found:
+        moved = start[key] - before[key]
+        gain = (found[key] - found_before[key]) / moved if abs(moved) > 1e-9 else 1.0
+        step[key] = (start[key] + (found[key] - start[key]) / (1 - gain) if gain < 0.5
+                     else found[key])
+    return step
+
+
+def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
+    """Settled reads of BANDS at one VTUNE, each started from the points before.
+
+    A point's run starts the bias nodes at offsets extrapolated from the
+    two points before it in this sweep, or from CARRIED (what an earlier
+    sweep returned) for the first. The run is repeated from its own estimate until that
+    moves by less than TOLERANCE, so every read comes from a run whose
+    start agrees with its own settled offsets. With nothing carried the
+    first run starts from the operating point. Returns the reads by band,
+    each with its runs and offsets, and what the next sweep carries.
+    """
+    carried = dict(carried or {})
+    vbias = carried.get("vbias")
+    slopes = carried.get("slopes")
+    history = []
+    results = {}
+    for band in bands:
+        if len(history) >= 2:
+            guess = {key: 2 * history[-1][key] - history[-2][key] for key in TOLERANCE}
+        elif history:
+            guess = dict(history[-1])
+        else:
+            guess = carried.get("offsets")
+        tried = []
+        for count in range(1, CHAIN_RUNS + 1):
+            name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
+            held = None if guess is None else held_nodes(vbias, vtune, guess)
+            run = _simulate(corner, band, vtune, folder, name, load, CHAIN_STOP, held, cpu)
+            if vbias is None:
+                vbias = float(run["v(vbias)"][0])
+            start = guess or {key: 0.0 for key in TOLERANCE}
+            found, slopes = start_offsets(run, vtune, vbias, start, slopes)
+            if guess is not None and all(abs(found[key] - guess[key]) <= TOLERANCE[key]
+                                         for key in TOLERANCE):
+                break
+            tried.append((start, found))
+            guess = next_start(tried)
+        else:
+            raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs"
+                               " (gate %+.2f mV, common %+.2f mV, tune %+.2f mV)"
+                               % (band, vtune, CHAIN_RUNS, *(1e3 * (found[key] - start[key])
+                                                           for key in ("gate", "common", "tune"))))
+        result = read(run, vtune, vbias, CHAIN_WINDOW)
+        result.update(runs=count, offsets=found, data=Path(folder) / (name + ".dat"))
+        results[band] = result
+        history.append(found)
+    return results, {"vbias": vbias, "slopes": slopes, "offsets": history[-1]}
+
+
+def resonances(corner, band, vtune, folder, load="auto", cpu=None):
     """Common-mode and differential resonances of the tank with the pair biased.
 
     Returns cm_hz and dm_hz from an AC run at the operating point.
     """
     name = "ac_b%02d_v%03d" % (band, round(vtune * 1000))
-    spice.run(ac_deck(corner, band, vtune, load=load, data=name + ".dat"), folder, name=name)
+    spice.run(ac_deck(corner, band, vtune, load=load, data=name + ".dat"), folder, name=name,
+              cpu=cpu)
     f, a_real, a_imag, b_real, b_imag = spice.wrdata(Path(folder) / (name + ".dat"), 4)
     va = a_real + 1j * a_imag
     vb = b_real + 1j * b_imag

@@ -20,23 +20,26 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
 
-    # every band at both window ends
+    # every band at both window ends and both thresholds, snaking over the bands
     results = {}
-    for band in BANDS:
-        for vtune in WINDOW + THRESHOLDS:
-            result = oscillator.frequency(corner, band, vtune, folder)
-            results[band, vtune] = result
+    carried = None
+    cpu = []
+    for level, vtune in enumerate(sorted(WINDOW + THRESHOLDS)):
+        bands = list(BANDS) if level % 2 == 0 else list(BANDS)[::-1]
+        reads, carried = oscillator.sweep(corner, bands, vtune, folder, carried=carried, cpu=cpu)
+        for band in bands:
+            result = results[band, vtune] = reads[band]
             print("# band %2d  vtune %.2f V  %.4f GHz  drift %+.3f MHz  peak %.3f V"
-                  "  coupling %.3f  bias %+.1f mV  %.2f mA"
+                  "  coupling %.3f  bias %+.1f mV  %.2f mA  runs %d"
                   % (band, vtune, result["f_hz"] / 1e9, result["drift_hz"] / 1e6,
                      result["drain_peak_v"], result["coupling"], 1e3 * result["bias_error_v"],
-                     result["core_ma"]), flush=True)
+                     result["core_ma"], result["runs"]), flush=True)
 
     # common-mode resonance against the carrier
     ratios = []
     for band in TRAP_BANDS:
         for vtune in WINDOW:
-            tank = oscillator.resonances(corner, band, vtune, folder)
+            tank = oscillator.resonances(corner, band, vtune, folder, cpu=cpu)
             ratio = tank["cm_hz"] / results[band, vtune]["f_hz"]
             ratios.append(ratio)
             print("# band %2d  vtune %.2f V  common mode %.4f GHz  differential %.4f GHz"
@@ -75,6 +78,8 @@ def main():
     spice.figure("coupling_min", min(r["coupling"] for r in results.values()))
     spice.figure("drift_max_mhz", max(abs(r["drift_hz"]) for r in results.values()) / 1e6)
     spice.figure("bias_error_max_mv", 1e3 * max(abs(r["bias_error_v"]) for r in results.values()))
+    print("# %d transient runs for %d points, %.0f CPU s in all"
+          % (sum(r["runs"] for r in results.values()), len(results), sum(cpu)))
 
 
 if __name__ == "__main__":

@@ -305,3 +305,162 @@ def test_settled_start_needs_its_vectors():
         osc.settled_start(run, 0.55)
     with pytest.raises(osc.MeasureError):
         osc.settled_start(first_run(stop=2.5e-9), 0.55)
+
+
+# =============================================================================
+# chained runs
+# =============================================================================
+
+def fed_run(held=None, vtune=0.6, vbias=0.47, gate_charge=6e-3, common_charge=0.1,
+            stop=5e-9, f=3.8e9):
+    """Tank run of a linear model of the fed bias nodes.
+
+    Once the swing builds up (0.2 ns), the gates lose GATE_CHARGE and the
+    common node COMMON_CHARGE of level, which flows back through their feed
+    resistors, so the settled starts are those charges.
+    """
+    held = held or {"vbias": vbias, "xcore.g1": vbias, "xcore.g2": vbias,
+                    "xcore.nvar": vtune, "vtune": vtune}
+    dt = 1e-12
+    t = np.arange(int(round(stop / dt)) + 1) * dt
+    onset = 1 - np.exp(-t / 0.2e-9)
+    gate, common, tune = (np.empty_like(t) for _ in range(3))
+    gate[0], common[0], tune[0] = held["xcore.g1"], held["xcore.nvar"], held["vtune"]
+    fed_gate = fed_common = 0.0
+    for k in range(1, t.size):
+        fed_gate += 1.8e7 * (vbias - gate[k - 1]) * dt
+        into_common = (tune[k - 1] - common[k - 1]) * dt
+        fed_common += 6e8 * into_common
+        tune[k] = tune[k - 1] - 1.2e8 * into_common + 4.7e7 * (vtune - tune[k - 1]) * dt
+        gate[k] = held["xcore.g1"] - gate_charge * onset[k] + fed_gate
+        common[k] = held["xcore.nvar"] - common_charge * onset[k] + fed_common
+    swing = 0.8 * np.sin(2 * np.pi * f * t)
+    ripple = 5e-4 * np.cos(4 * np.pi * f * t)
+    return {"time": t, "v(a)": 0.4 + swing / 2, "v(b)": 0.4 - swing / 2,
+            "i(Vcore)": np.full_like(t, -4e-3),
+            "v(xcore.g1)": gate + ripple - 0.4 * swing, "v(xcore.g2)": gate + ripple + 0.4 * swing,
+            "v(xcore.nvar)": common, "v(vbias)": np.full_like(t, vbias), "v(vtune)": tune}
+
+
+ZERO = {"gate": 0.0, "common": 0.0, "tune": 0.0}
+
+
+def test_period_means_of_offset_sine():
+    t, v = sine(offset=0.25, cycles=20, steps=200)
+    edges = osc.rising_zeros(t, v - 0.25)
+    assert np.allclose(osc.period_means(t, v, edges), 0.25, atol=1e-5)
+    with pytest.raises(osc.MeasureError):
+        osc.period_means(t, v, [t[0] - 1e-9, t[-1]])
+
+
+def settled_levels(run, vtune=0.6, vbias=0.47, start=1e-9):
+    """Largest distance of the bias nodes' means from their levels, per ns after START."""
+    t = run["time"]
+    gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
+    worst = 0.0
+    for first in np.arange(start, t[-1] - 0.5e-9, 1e-9):
+        keep = (t >= first) & (t <= first + 1e-9)
+        worst = max(worst, abs(gate[keep].mean() - vbias),
+                    abs(run["v(xcore.nvar)"][keep].mean() - vtune),
+                    abs(run["v(vtune)"][keep].mean() - vtune))
+    return worst
+
+
+def test_start_offsets_from_the_operating_point():
+    run = fed_run()
+    assert settled_levels(run) > 0.01
+    found, slopes = osc.start_offsets(run, 0.6, 0.47, ZERO)
+    assert found["gate"] == pytest.approx(6e-3, rel=0.02)
+    assert found["common"] == pytest.approx(0.113, rel=0.03)
+    assert slopes["gate"] == pytest.approx(1.8e7, rel=0.1)
+    assert slopes["common"] == pytest.approx(6e8, rel=0.05)
+    assert slopes["tune"][0] == pytest.approx(1.2e8, rel=0.05)
+    assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found))) < 2e-4
+
+
+def test_start_offsets_follow_the_sign_of_the_charge():
+    found, slopes = osc.start_offsets(fed_run(gate_charge=-2e-3, common_charge=-0.03),
+                                      0.6, 0.47, ZERO)
+    assert found["gate"] == pytest.approx(-2e-3, rel=0.02)
+    assert -0.036 < found["common"] < -0.03
+    assert found["tune"] > 0
+    run = fed_run(osc.held_nodes(0.47, 0.6, found), gate_charge=-2e-3, common_charge=-0.03)
+    assert settled_levels(run) < 2e-4
+
+
+def test_start_offsets_hold_at_their_own_start():
+    found, slopes = osc.start_offsets(fed_run(), 0.6, 0.47, ZERO)
+    run = fed_run(osc.held_nodes(0.47, 0.6, found))
+    again, _ = osc.start_offsets(run, 0.6, 0.47, found, slopes)
+    assert all(abs(again[key] - found[key]) <= osc.TOLERANCE[key] for key in found)
+    read = osc.read(run, 0.6, 0.47, osc.CHAIN_WINDOW)
+    assert abs(read["bias_error_v"]) < 2e-4
+    assert read["f_hz"] == pytest.approx(3.8e9, rel=1e-4)
+
+
+def test_start_offsets_need_their_vectors():
+    run = fed_run()
+    del run["v(xcore.nvar)"]
+    with pytest.raises(osc.MeasureError):
+        osc.start_offsets(run, 0.6, 0.47, ZERO)
+    with pytest.raises(osc.MeasureError):
+        osc.start_offsets(fed_run(stop=1.5e-9), 0.6, 0.47, ZERO)
+
+
+def test_read_stays_in_its_window():
+    run = fed_run(stop=7e-9)
+    t = run["time"]
+    late = t > 5e-9
+    run["v(a)"] = np.where(late, 0.4, run["v(a)"])
+    run["v(b)"] = np.where(late, 0.4, run["v(b)"])
+    read = osc.read(run, 0.6, 0.47, (2e-9, 5e-9))
+    assert read["f_hz"] == pytest.approx(3.8e9, rel=1e-4)
+    assert read["amplitude_v"] == pytest.approx(0.8, rel=1e-3)
+    assert read["core_ma"] == pytest.approx(4.0)
+
+
+def chained(monkeypatch, charges):
+    calls = []
+
+    def simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
+        calls.append((band, vtune))
+        gate, common = charges(band, len(calls))
+        return fed_run(held, vtune, gate_charge=gate, common_charge=common, stop=stop)
+
+    monkeypatch.setattr(osc, "_simulate", simulate)
+    return calls
+
+
+def test_sweep_carries_offsets_between_bands(monkeypatch, tmp_path):
+    calls = chained(monkeypatch, lambda band, _: (6e-3 + 1e-4 * band, 0.1 + 2e-3 * band))
+    reads, carried = osc.sweep({}, range(6), 0.6, tmp_path)
+    runs = [reads[band]["runs"] for band in range(6)]
+    assert runs[0] >= 2 and runs[-1] == 1
+    assert len(calls) == sum(runs)
+    assert reads[5]["offsets"]["common"] == pytest.approx(1.13 * 0.11, rel=0.03)
+    assert all(abs(reads[band]["bias_error_v"]) < 2e-4 for band in range(6))
+    assert carried["vbias"] == pytest.approx(0.47)
+
+    more, _ = osc.sweep({}, [5, 4], 0.6, tmp_path, carried=carried)
+    assert more[5]["runs"] == 1
+
+
+def test_sweep_that_never_settles_raises(monkeypatch, tmp_path):
+    chained(monkeypatch, lambda band, count: (6e-3, 0.02 * count))
+    with pytest.raises(osc.MeasureError):
+        osc.sweep({}, [0], 0.6, tmp_path)
+
+
+def test_next_start_breaks_a_cycle():
+    # found = 0.1 - 1.3 (start - 0.1): the plain step grows around 0.1
+    estimate = lambda start: {"common": 0.1 - 1.3 * (start - 0.1)}
+    tried = [({"common": 0.0}, estimate(0.0))]
+    step = osc.next_start(tried)
+    assert step["common"] == pytest.approx(0.23)
+    tried.append(({"common": step["common"]}, estimate(step["common"])))
+    assert osc.next_start(tried)["common"] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_next_start_takes_the_plain_step_on_a_rising_gain():
+    tried = [({"gate": 0.0}, {"gate": 0.004}), ({"gate": 0.004}, {"gate": 0.0072})]
+    assert osc.next_start(tried)["gate"] == pytest.approx(0.0072)

@@ -220,6 +220,22 @@ def grouped(path, nodes, at=None):
     return frequency, sources
 
 
+def kick_cycles(phases):
+    """Rising crossing after FIRST_KICK that each kick at PHASES follows.
+
+    Kicks go CYCLES_APART cycles apart. A kick whose phase falls below the
+    one before it goes one cycle later, or the settled stretch between the
+    two would be under a period long.
+    """
+    cycles = []
+    for k, x in enumerate(phases):
+        if not 0 <= x < 1:
+            raise ValueError("kick phase %r outside one cycle" % x)
+        cycles.append(CYCLES_APART if k == 0
+                      else cycles[-1] + CYCLES_APART + (x < phases[k - 1]))
+    return cycles
+
+
 # =============================================================================
 # one band
 # =============================================================================
@@ -353,17 +369,15 @@ def band_noise(corner, band, folder, cpu):
         kicks.append(("a", m / KICKS_PER_NODE, 1.0))
         kicks.append(("b", (m + 0.5) / KICKS_PER_NODE, 1.0))
     kicks += LINEARITY
+    cycles = kick_cycles([x for _, x, _ in kicks])
     step = period / STEPS_PER_CYCLE
-    stop = FIRST_KICK + ((len(kicks) + 2) * CYCLES_APART + 2) * period
+    stop = FIRST_KICK + (cycles[-1] + 2 * CYCLES_APART + 2) * period
     name = tag + "_plain"
     spice.run(transient(corner, band, VTUNE, ["a", "b"], name + ".dat", stop, step),
               folder, name, cpu=cpu)
     tp, vp = waveform(folder, name, ["a", "b"])
     rises = oscillator.rising_zeros(tp, vp["a"] - vp["b"], FIRST_KICK)
-    times = []
-    for k, (_, x, _) in enumerate(kicks):
-        j = (k + 1) * CYCLES_APART
-        times.append(rises[j] + x * (rises[j + 1] - rises[j]))
+    times = [rises[j] + x * (rises[j + 1] - rises[j]) for j, (_, x, _) in zip(cycles, kicks)]
     extra = "\n* charge kicks, measurement stimulus only\n"
     for node in ("a", "b"):
         extra += "Ik%s 0 %s %s\n" % (node, node, pulses(

@@ -402,7 +402,7 @@ def read(run, vtune, vbias, window):
 CHAIN_STOP = 4.5e-9         # length of one chained run
 CHAIN_WINDOW = (1.5e-9, 4.5e-9)  # window of its measures
 FIT_START = 1e-9            # the swing has settled by then
-TOLERANCE = {"gate": 0.2e-3, "common": 1e-3, "tune": 0.5e-3}
+TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3}
 CHAIN_RUNS = 6
 
 
@@ -521,50 +521,57 @@ def held_nodes(vbias, vtune, offsets):
             "xcore.nvar": vtune + offsets["common"], "vtune": vtune + offsets["tune"]}
 
 
-def next_start(tried):
+def next_start(tried, gains):
     """Next start offsets from the (start, found) pairs tried so far.
 
     At the top of the window the common node's estimate overshoots, with a
-    gain near -1 against its start, so the plain step can cycle between two
-    starts. Each offset takes a secant step through the last two tries
-    instead, and the plain step where the gain is 0.5 or more.
+    gain near -1.3 against its start, so the plain step can cycle between
+    two starts. Each offset takes a secant step through the last two tries
+    instead, and the plain step where the gain is 0.5 or more. A gain
+    measured over a move of more than three tolerances is kept in GAINS.
     """
     start, found = tried[-1]
     if len(tried) < 2:
-        return dict(found)
+        return settled(start, found, gains)
     before, found_before = tried[-2]
     step = {}
     for key in found:
         moved = start[key] - before[key]
         gain = (found[key] - found_before[key]) / moved if abs(moved) > 1e-9 else 1.0
+        if gain < 0.5 and abs(moved) > 3 * TOLERANCE[key]:
+            gains[key] = gain
         step[key] = (start[key] + (found[key] - start[key]) / (1 - gain) if gain < 0.5
                      else found[key])
     return step
 
 
+def settled(start, found, gains):
+    """Offsets where the estimate would meet its start, for the GAINS known."""
+    return {key: start[key] + (found[key] - start[key]) / (1 - gains.get(key, 0.0))
+            for key in found}
+
+
 def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     """Settled reads of BANDS at one VTUNE, each started from the points before.
 
-    A point's run starts the bias nodes at offsets extrapolated from the
-    two points before it in this sweep, or from CARRIED (what an earlier
-    sweep returned) for the first. The run is repeated from its own estimate until that
-    moves by less than TOLERANCE, so every read comes from a run whose
-    start agrees with its own settled offsets. With nothing carried the
+    A point's run starts the bias nodes where the last run of the point
+    before it puts their settled offsets, or at CARRIED (what an earlier
+    sweep returned) for the first. The run is repeated from its own estimate
+    until that moves by less than TOLERANCE, so every read comes from a run
+    whose start agrees with its own settled offsets. The settled offsets
+    take the estimate's gain against its start into account, as measured
+    by the secant steps of this sweep. Extrapolating over two points
+    instead only doubled the estimates' scatter. With nothing carried the
     first run starts from the operating point. Returns the reads by band,
     each with its runs and offsets, and what the next sweep carries.
     """
     carried = dict(carried or {})
     vbias = carried.get("vbias")
     slopes = carried.get("slopes")
-    history = []
+    guess = carried.get("offsets")
+    gains = {}
     results = {}
     for band in bands:
-        if len(history) >= 2:
-            guess = {key: 2 * history[-1][key] - history[-2][key] for key in TOLERANCE}
-        elif history:
-            guess = dict(history[-1])
-        else:
-            guess = carried.get("offsets")
         tried = []
         for count in range(1, CHAIN_RUNS + 1):
             name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
@@ -578,7 +585,7 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
                                          for key in TOLERANCE):
                 break
             tried.append((start, found))
-            guess = next_start(tried)
+            guess = next_start(tried, gains)
         else:
             raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs"
                                " (gate %+.2f mV, common %+.2f mV, tune %+.2f mV)"
@@ -587,8 +594,8 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
         result = read(run, vtune, vbias, CHAIN_WINDOW)
         result.update(runs=count, offsets=found, data=Path(folder) / (name + ".dat"))
         results[band] = result
-        history.append(found)
-    return results, {"vbias": vbias, "slopes": slopes, "offsets": history[-1]}
+        guess = settled(start, found, gains)
+    return results, {"vbias": vbias, "slopes": slopes, "offsets": guess}
 
 
 def resonances(corner, band, vtune, folder, load="auto", cpu=None):

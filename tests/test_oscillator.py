@@ -432,12 +432,12 @@ def chained(monkeypatch, charges):
 
 
 def test_sweep_carries_offsets_between_bands(monkeypatch, tmp_path):
-    calls = chained(monkeypatch, lambda band, _: (6e-3 + 1e-4 * band, 0.1 + 2e-3 * band))
+    calls = chained(monkeypatch, lambda band, _: (6e-3 + 2e-5 * band, 0.1 + 5e-4 * band))
     reads, carried = osc.sweep({}, range(6), 0.6, tmp_path)
     runs = [reads[band]["runs"] for band in range(6)]
-    assert runs[0] >= 2 and runs[-1] == 1
+    assert runs[0] >= 2 and runs[1:] == [1] * 5
     assert len(calls) == sum(runs)
-    assert reads[5]["offsets"]["common"] == pytest.approx(1.13 * 0.11, rel=0.03)
+    assert reads[5]["offsets"]["common"] == pytest.approx(1.13 * 0.1025, rel=0.03)
     assert all(abs(reads[band]["bias_error_v"]) < 2e-4 for band in range(6))
     assert carried["vbias"] == pytest.approx(0.47)
 
@@ -454,13 +454,26 @@ def test_sweep_that_never_settles_raises(monkeypatch, tmp_path):
 def test_next_start_breaks_a_cycle():
     # found = 0.1 - 1.3 (start - 0.1): the plain step grows around 0.1
     estimate = lambda start: {"common": 0.1 - 1.3 * (start - 0.1)}
+    gains = {}
     tried = [({"common": 0.0}, estimate(0.0))]
-    step = osc.next_start(tried)
+    step = osc.next_start(tried, gains)
     assert step["common"] == pytest.approx(0.23)
     tried.append(({"common": step["common"]}, estimate(step["common"])))
-    assert osc.next_start(tried)["common"] == pytest.approx(0.1, abs=1e-9)
+    assert osc.next_start(tried, gains)["common"] == pytest.approx(0.1, abs=1e-9)
+    assert gains["common"] == pytest.approx(-1.3)
+    assert osc.settled({"common": 0.11}, estimate(0.11), gains)["common"] == pytest.approx(0.1)
 
 
 def test_next_start_takes_the_plain_step_on_a_rising_gain():
+    gains = {}
     tried = [({"gate": 0.0}, {"gate": 0.004}), ({"gate": 0.004}, {"gate": 0.0072})]
-    assert osc.next_start(tried)["gate"] == pytest.approx(0.0072)
+    assert osc.next_start(tried, gains)["gate"] == pytest.approx(0.0072)
+    assert gains == {}
+
+
+def test_small_moves_leave_the_gain_unknown():
+    gains = {}
+    tried = [({"common": 0.1}, {"common": 0.1004}), ({"common": 0.1004}, {"common": 0.1002})]
+    osc.next_start(tried, gains)
+    assert gains == {}
+    assert osc.settled({"common": 0.1}, {"common": 0.101}, gains)["common"] == pytest.approx(0.101)

@@ -399,9 +399,10 @@ def read(run, vtune, vbias, window):
 # chained runs
 # =============================================================================
 
-CHAIN_STOP = 4.5e-9         # length of one chained run
-CHAIN_WINDOW = (1.5e-9, 4.5e-9)  # window of its measures
-FIT_START = 1e-9            # the swing has settled by then
+FIT_START = 1e-9            # earliest start of the offset fit
+READ_START = 1.5e-9         # earliest start of the measures
+READ_LENGTH = 3e-9          # window of the measures
+SETTLE_SHARE = 0.01         # swing within 1 % of its last cycle
 TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3}
 CHAIN_RUNS = 6
 
@@ -451,7 +452,28 @@ def fed_node(t, node, source, level, edges, slope=None):
     return float(offset), float(slope), float(abs(slope) * np.ptp(x))
 
 
-def start_offsets(run, vtune, vbias, start, slopes=None):
+def settle_time(t, v, share=SETTLE_SHARE):
+    """Rising crossing of V after which every cycle's swing stays within SHARE of the last."""
+    zeros = rising_zeros(t, v)
+    if zeros.size < 4:
+        raise MeasureError("%d rising zero crossings, need 4" % zeros.size)
+    t, v = _trace(t, v)
+    swings = []
+    for first, last in zip(zeros[:-1], zeros[1:]):
+        cycle = v[(t >= first) & (t <= last)]
+        swings.append(0.5 * (cycle.max() - cycle.min()) if cycle.size else 0.0)
+    swings = np.array(swings)
+    away = np.nonzero(np.abs(swings - swings[-1]) > share * swings[-1])[0]
+    return float(zeros[away[-1] + 1] if away.size else zeros[0])
+
+
+def chain_window(settle):
+    """Offset fit start and measure window of a chained run whose swing settles at SETTLE."""
+    first = max(READ_START, settle + READ_START - FIT_START)
+    return max(FIT_START, settle), (first, first + READ_LENGTH)
+
+
+def start_offsets(run, vtune, vbias, start, slopes=None, fit_start=FIT_START):
     """Start offsets of the bias nodes that leave them settled, from one RUN.
 
     RUN started with the gates START["gate"] above VBIAS, the varactor's
@@ -460,8 +482,8 @@ def start_offsets(run, vtune, vbias, start, slopes=None):
     their charge must come back through their feed resistors. Each is
     started where its period means would sit if none had flowed, and the
     common node and the tuning node are moved apart by what passes between
-    them while the swing builds up, so both sit at VTUNE by FIT_START with
-    the charge of the common node's drop in hand. Returns the offsets and
+    them while the swing builds up, so both sit at VTUNE by FIT_START (the
+    swing's settling) with the charge of the common node's drop in hand. Returns the offsets and
     the slopes of the fits, which SLOPES (from an earlier run) replace
     where this run's nodes moved too little to fit them.
     """
@@ -469,10 +491,10 @@ def start_offsets(run, vtune, vbias, start, slopes=None):
     if missing:
         raise MeasureError("run lacks %s" % ", ".join(missing))
     t = run["time"]
-    edges = rising_zeros(t, run["v(a)"] - run["v(b)"], FIT_START)
+    edges = rising_zeros(t, run["v(a)"] - run["v(b)"], fit_start)
     if edges.size < 5:
         raise MeasureError("%d rising zero crossings after %g s, need 5"
-                           % (edges.size, FIT_START))
+                           % (edges.size, fit_start))
     slopes = dict(slopes or {})
     found = {}
 
@@ -498,17 +520,17 @@ def start_offsets(run, vtune, vbias, start, slopes=None):
     slopes["tune"] = (float(fit[0]), float(fit[1]))
 
     # Flow between the two while the swing builds up, had they started
-    # settled: x' = q(t) - (a + k) x from 0 to FIT_START, with q the
+    # settled: x' = q(t) - (a + k) x from 0 to the fit's start, with q the
     # common node's drop so far and x its charge from the tuning node.
     drain, feed = slopes["tune"][0], slopes["common"]
     rate = drain + feed
     drop = found["common"]
-    early = t <= FIT_START
+    early = t <= fit_start
     building = (start["common"] - (run["v(xcore.nvar)"][early] - vtune)
                 + feed * into_common[early])
-    weight = np.exp(-rate * (FIT_START - t[early]))
+    weight = np.exp(-rate * (fit_start - t[early]))
     flowing = (float(np.trapezoid(weight * building, t[early]))
-               - drop * (1 - np.exp(-rate * FIT_START)) / rate) * np.exp(rate * FIT_START)
+               - drop * (1 - np.exp(-rate * fit_start)) / rate) * np.exp(rate * fit_start)
     found["common"] = float(drop - feed * flowing)
     found["tune"] = float(drain * flowing)
     return found, slopes
@@ -569,33 +591,45 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     vbias = carried.get("vbias")
     slopes = carried.get("slopes")
     guess = carried.get("offsets")
+    settle = carried.get("settle", FIT_START)
     gains = {}
     results = {}
     for band in bands:
-        tried = []
+        tried, found = [], None
         for count in range(1, CHAIN_RUNS + 1):
             name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
             held = None if guess is None else held_nodes(vbias, vtune, guess)
-            run = _simulate(corner, band, vtune, folder, name, load, CHAIN_STOP, held, cpu)
+            fit_start, window = chain_window(settle)
+            run = _simulate(corner, band, vtune, folder, name, load, window[1], held, cpu)
             if vbias is None:
                 vbias = float(run["v(vbias)"][0])
             start = guess or {key: 0.0 for key in TOLERANCE}
-            found, slopes = start_offsets(run, vtune, vbias, start, slopes)
+            swung = settle_time(run["time"], run["v(a)"] - run["v(b)"])
+            if swung > fit_start + 0.1e-9:
+                # swing settled later than planned: run again with the later window
+                settle = swung
+                continue
+            found, slopes = start_offsets(run, vtune, vbias, start, slopes, fit_start)
+            settle = swung
             if guess is not None and all(abs(found[key] - guess[key]) <= TOLERANCE[key]
                                          for key in TOLERANCE):
                 break
             tried.append((start, found))
             guess = next_start(tried, gains)
         else:
+            if found is None:
+                raise MeasureError("band %d at %.3f V: swing still settling at %g s after %d runs"
+                                   % (band, vtune, settle, CHAIN_RUNS))
             raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs"
                                " (gate %+.2f mV, common %+.2f mV, tune %+.2f mV)"
                                % (band, vtune, CHAIN_RUNS, *(1e3 * (found[key] - start[key])
                                                            for key in ("gate", "common", "tune"))))
-        result = read(run, vtune, vbias, CHAIN_WINDOW)
-        result.update(runs=count, offsets=found, data=Path(folder) / (name + ".dat"))
+        result = read(run, vtune, vbias, window)
+        result.update(runs=count, offsets=found, window=window,
+                      data=Path(folder) / (name + ".dat"))
         results[band] = result
         guess = settled(start, found, gains)
-    return results, {"vbias": vbias, "slopes": slopes, "offsets": guess}
+    return results, {"vbias": vbias, "slopes": slopes, "offsets": guess, "settle": settle}
 
 
 def resonances(corner, band, vtune, folder, load="auto", cpu=None):

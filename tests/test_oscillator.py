@@ -393,7 +393,7 @@ def test_start_offsets_hold_at_their_own_start():
     run = fed_run(osc.held_nodes(0.47, 0.6, found))
     again, _ = osc.start_offsets(run, 0.6, 0.47, found, slopes)
     assert all(abs(again[key] - found[key]) <= osc.TOLERANCE[key] for key in found)
-    read = osc.read(run, 0.6, 0.47, osc.CHAIN_WINDOW)
+    read = osc.read(run, 0.6, 0.47, osc.chain_window(1e-9)[1])
     assert abs(read["bias_error_v"]) < 2e-4
     assert read["f_hz"] == pytest.approx(3.8e9, rel=1e-4)
 
@@ -477,3 +477,41 @@ def test_small_moves_leave_the_gain_unknown():
     osc.next_start(tried, gains)
     assert gains == {}
     assert osc.settled({"common": 0.1}, {"common": 0.101}, gains)["common"] == pytest.approx(0.101)
+
+
+def test_settle_time_of_a_growing_swing():
+    t = np.arange(0, 6e-9, 1e-12)
+    grown = 0.8 * (1 - np.exp(-t / 0.5e-9))
+    v = grown * np.sin(2 * np.pi * 3.6e9 * t)
+    settle = osc.settle_time(t, v)
+    assert 0.5e-9 * np.log(100) - 0.3e-9 < settle < 0.5e-9 * np.log(100) + 0.3e-9
+    assert osc.settle_time(t, 0.8 * np.sin(2 * np.pi * 3.6e9 * t)) < 0.3e-9
+    with pytest.raises(osc.MeasureError):
+        osc.settle_time(t[:500], v[:500])
+
+
+def test_chain_window_moves_with_a_late_swing():
+    assert osc.chain_window(0.7e-9) == (1e-9, (1.5e-9, 4.5e-9))
+    fit, window = osc.chain_window(2.2e-9)
+    assert fit == pytest.approx(2.2e-9)
+    assert window == pytest.approx((2.7e-9, 5.7e-9))
+
+
+def test_sweep_reruns_a_swing_that_settles_late(monkeypatch, tmp_path):
+    stops = []
+
+    def simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
+        stops.append(stop)
+        run = fed_run(held, vtune, stop=stop)
+        grown = 1 - np.exp(-run["time"] / 0.45e-9)
+        middle = 0.5 * (run["v(a)"] + run["v(b)"])
+        half = 0.5 * (run["v(a)"] - run["v(b)"]) * grown
+        run["v(a)"], run["v(b)"] = middle + half, middle - half
+        return run
+
+    monkeypatch.setattr(osc, "_simulate", simulate)
+    reads, carried = osc.sweep({}, [0, 1], 0.6, tmp_path)
+    assert stops[0] == pytest.approx(4.5e-9)
+    assert max(stops) > 5e-9
+    assert reads[1]["window"][0] > 2e-9
+    assert carried["settle"] > 1.5e-9

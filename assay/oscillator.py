@@ -403,6 +403,7 @@ FIT_START = 1e-9            # earliest start of the offset fit
 READ_START = 1.5e-9         # earliest start of the measures
 READ_LENGTH = 3e-9          # window of the measures
 SETTLE_SHARE = 0.01         # swing within 1 % of its last cycle
+SETTLE_LATE = 0.3e-9        # later settling that a run's window still covers
 TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3}
 CHAIN_RUNS = 6
 
@@ -605,11 +606,12 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
                 vbias = float(run["v(vbias)"][0])
             start = guess or {key: 0.0 for key in TOLERANCE}
             swung = settle_time(run["time"], run["v(a)"] - run["v(b)"])
-            if swung > fit_start + 0.1e-9:
+            if swung > fit_start + SETTLE_LATE:
                 # swing settled later than planned: run again with the later window
                 settle = swung
                 continue
-            found, slopes = start_offsets(run, vtune, vbias, start, slopes, fit_start)
+            found, slopes = start_offsets(run, vtune, vbias, start, slopes,
+                                          max(fit_start, swung))
             settle = swung
             if guess is not None and all(abs(found[key] - guess[key]) <= TOLERANCE[key]
                                          for key in TOLERANCE):

@@ -794,6 +794,183 @@ pump in the deck, a nominal run of the sampler bench takes about 20
 CPU-minutes at tt. The pump is therefore simulated only in the sweep that
 finds zero net charge, and the row stays at tt with its mismatch samples.
 
+1.16 Oscillator bench run time
+------------------------------
+
+Each point of the vco bench (16 bands at 0.35, 0.38, 0.77 and 0.80 V) is now
+one transient read over 3 ns from 0.5 ns after its swing settles, but never
+before 1.5 ns (a 4.5 ns run at tt), in place of a 4 ns probe and a 9 ns run
+read from 5 to 9 ns. The bands are swept at one tuning voltage at a
+time, in alternate directions, and each run starts the gates, the varactor's
+common node and the tuning node at offsets taken from the run before. The
+gates and the common node are fed through resistors alone, so once the tank
+swings their period means follow the DC level, less the rectified drop, plus
+a slope times the charge that has come through the feed resistor. A straight
+line through the means against that charge gives the drop, and the node is
+started that far above its level. The common node also passes charge to the
+tuning node while the swing builds up, so the two are started apart by that
+charge. A run is repeated from its own estimate until its start lies within
+0.2 mV (gates), 1.5 mV (common node) and 0.5 mV (tuning node) of it, which
+took 72 to 74 runs for the 64 points at tt. The divider and loop benches
+still read their points with the probe and the 9 ns run.
+
+**Gate start scattered in the probe.** The probe took the gates' drop from
+their mean over 2 to 4 ns, which is not a whole number of periods, and the
+start moved by up to 1.5 mV between neighbouring bands. With a gate pushing
+of -915 MHz/V (vco_noise bench at tt, band 0) the frequencies scattered about
+a smooth curve over the bands by 0.16 to 0.29 MHz rms at tt. The fitted start
+uses whole periods, and the scatter is now 0.059 to 0.078 MHz rms. Most of
+the point differences between the two benches (up to 0.8 MHz) are the former
+scatter.
+
+**Common node not settled at the top of the window.** The probe's start left
+the common node up to 2.6 mV high in the 5 to 9 ns window at 0.77 and 0.80 V
+(1.5 to 2.6 mV at 105 C), still falling, and with Kvco negative the read was
+low. At 105 C the chained reads of 37d17bb there lie 0.2 to 1.3 MHz above the
+former ones (0.5 MHz on average), with the common node within 1 mV of vtune.
+
+**Estimate cycled at the top of the window.** At 0.77 and 0.80 V the common
+node's estimate moved by about -1.3 times its start's error, so the plain
+update alternated between two starts 15 mV apart, and band 15 at 0.80 V
+stopped after five runs at tt. A repeated run now takes a secant step through
+the last two tries, and the gain found there sets the start of the next band.
+
+**Swing still building at ss and -40 C.** With the window fixed at 1.5 to
+4.5 ns, the bench at slow and -40 C stopped in band 6 at 0.77 V after six
+runs. The swing took about 2 ns to come within 1 % of its last cycle, against
+1 ns at tt, the frequency still moved by 4 MHz within the window, and the
+offset fit, which takes the swing as settled from 1 ns on, jumped between
+starts 400 mV apart. Each run now finds the crossing after which its swing
+stays within 1 % of its last cycle. The fit starts there and the window
+0.5 ns later, and a run whose swing settles later than planned is repeated
+with the later window.
+
+**Extrapolated starts.** A start extrapolated from the two bands before
+doubled the estimates' scatter and took more repeats, and across a change of
+tuning voltage it used a point of the other voltage. Each band now starts
+where the last run of the band before puts the settled offsets.
+
+**Kicks closer than their settling.** With the retuned tank the vco_noise
+bench stopped in band 15 at tt with fewer than two settled crossings after a
+kick. Kicks go four cycles apart, and a kick at phase 0.98 followed by one at
+phase 0 left 0.97 of a period between the end of the first kick's two
+settling cycles and the next kick, which can hold a single crossing. A kick
+whose phase falls below the one before it now goes one cycle later.
+
+**Runs.** The vco bench at tt (``signoff sim``, schematic) gave the figures
+below, before on d9f47b4 and after on 2408aa6. Each change is under 2.5 %
+of its row's margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Change over margin
+   * - Lowest frequency (27 C)
+     - 3.31916 GHz
+     - 3.31955 GHz
+     - 0.22 %
+   * - Highest frequency (27 C)
+     - 3.94175 GHz
+     - 3.94131 GHz
+     - 0.16 %
+   * - Least band overlap (27 C)
+     - 39.62 %
+     - 39.22 %
+     - 1.4 %
+   * - Least band overlap (-40 C, 105 C)
+     - 35.83 %, 44.41 %
+     - 36.06 %, 43.64 %
+     - 0.9 %, 2.2 %
+   * - Overlap between the thresholds (-40 C, 105 C)
+     - 14.61, 21.97 MHz
+     - 14.51, 21.82 MHz
+     - 0.9 %, 0.8 %
+   * - Drain peak (27 C)
+     - 0.9052 V
+     - 0.9055 V
+     - 0.08 %
+   * - Common-mode ratio, least (-40 C, 105 C)
+     - 1.8913, 1.8976
+     - 1.8913, 1.8974
+     - 0.3 % at most
+   * - Common-mode ratio, largest (-40 C, 105 C)
+     - 2.0984, 2.1204
+     - 2.0986, 2.1197
+     - 0.8 % at most
+   * - Gate coupling, least (27 C)
+     - 0.92613
+     - 0.92609
+     - 0.13 %
+   * - Bias node off its DC level, largest (27 C)
+     - 2.31 mV
+     - 0.60 mV
+     -
+   * - Frequency drift within the window, largest (27 C)
+     - 0.48 MHz
+     - 0.10 MHz
+     -
+
+The drift is now read over a 3 ns window in place of 4 ns. The bench's
+ngspice runs took 3.9, 4.3 and 3.9 CPU minutes at 27, -40 and 105 C (72 to 74
+runs), and the whole tt corner 12.3 CPU minutes, against 9.4 CPU minutes a
+temperature before (27 and 105 C).
+
+At slow and -40 C (f3a7823, which repeated a run settling 0.1 ns late) the
+bench gave 3.32 MHz of overlap between the thresholds, against 3.50 MHz
+before (row threshold_overlap, a listed miss), 19.50 % of band overlap, a
+drain peak of 0.818 V, common-mode ratios of 1.815 to 2.016 and a gate
+coupling of 0.941. It took 148 runs and 10.8 CPU minutes, more than the probe
+reads. Only 5 of the 84 repeats came from a late swing. The others came from
+estimates outside the 1.5 mV tolerance of their start. In the points
+examined (bands 5 to 7 at 0.80 V) a free fit of the first run already agreed
+with its start, so the charge slopes carried from run to run are the likely
+cause. This remains open (vco_reruns).
+
+**Phase noise on the retuned tank.** The vco_noise bench at tt (``signoff
+sim``, schematic, 37d17bb) estimates -111.1 dBc/Hz at 1 MHz in band 0 and
+-112.3 dBc/Hz in band 15, against -114 dBc/Hz, with the kick linearity at
+1.098 (band 0) and the 1/f3 corner at 0.21 kHz (band 15). The gate bias
+pushes the frequency by -915 MHz/V in band 0 (-806 MHz/V in band 15), and
+Kvco at 0.575 V is -184 and -126 MHz/V. The sources in band 0 at 1 MHz, from
+the same run, are listed below. These figures are estimates from simulated
+sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - dBc/Hz at 1 MHz
+     - Share
+   * - vcobias source, through the gates
+     - -116.3
+     - 30.1 %
+   * - Varactor feed (5 k), through vtune
+     - -118.5
+     - 17.8 %
+   * - Gate resistors (8 k each), through the gates
+     - -119.2 each
+     - 30.8 %
+   * - Pair, at the tank nodes
+     - -121.5
+     - 10.2 %
+   * - Coil
+     - -121.7
+     - 8.6 %
+   * - Others
+     -
+     - 2.5 %
+
+The bias resistors now make up 79 % of the total, against 96 % before the
+retune. The vcobias share stays flat below the filter's 146 kHz pole, so it
+sets the close-in noise and pulls the 1/f3 corner down to a fraction of a
+kHz, where the flicker of the pair (its own corner 134 kHz) is far below it.
+The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
+4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
+part of it was cut.
+
 2. Recorded runs of make targets
 ================================
 

@@ -927,7 +927,9 @@ reads. Only 5 of the 84 repeats came from a late swing. The others came from
 estimates outside the 1.5 mV tolerance of their start. In the points
 examined (bands 5 to 7 at 0.80 V) a free fit of the first run already agreed
 with its start, so the charge slopes carried from run to run are the likely
-cause. This remains open (vco_reruns).
+cause. On 2408aa6 the same corner took 124 runs and 7.9 CPU minutes, with
+3.34 MHz between the thresholds and 19.57 % of band overlap. This remains
+open (vco_reruns).
 
 **Phase noise on the retuned tank.** The vco_noise bench at tt (``signoff
 sim``, schematic, 37d17bb) estimates -111.1 dBc/Hz at 1 MHz in band 0 and

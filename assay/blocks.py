@@ -264,9 +264,8 @@ def pump_currents(corner, folder, code):
 # detector, DTC and oscillator
 # =============================================================================
 
-SAMPLER_SPAN = 6e-12
-SAMPLER_STEP = 2e-12
-BALANCE_SPAN = 5e-12
+MODEL_TRIM_CODES = (32, 0, 63)
+SAMPLER_RESOLVE = 1e-12
 
 
 def _sampler_bench():
@@ -277,22 +276,49 @@ def _sampler_bench():
 
 
 def sampler_points(corner, folder):
-    """Sampler decision point, PFD balance point and reset width, from one
-    skew sweep of the sampler bench's deck in 2 ps steps (the decision
-    point within 1 ps)."""
+    """Sampler decision point at mid trim, PFD balance point (equal up and
+    dn pulses) and reset width, from one steered run of the sampler
+    bench's deck (DTC and counters as drivers, pump behind the PFD).
+
+    The run is the sampler bench's own in short: the trim's end codes at
+    aligned edges, the net charge's line and the decision point at mid
+    code within 1 ps, with no search at the nulling code. The skew of zero
+    net charge and the trim step are returned as well; the model makes its
+    own net charge from the pump's currents and the balance point.
+    """
     from assay import sampler
     bench = _sampler_bench()
     local = dict(corner, dir=Path(folder))
     Path(folder).mkdir(parents=True, exist_ok=True)
-    probe = bench.sweep(local, np.zeros(1), "probe")
-    inherent = probe["skew"][0]
-    targets = np.arange(-SAMPLER_SPAN, SAMPLER_SPAN + SAMPLER_STEP / 2, SAMPLER_STEP)
-    run = bench.sweep(local, bench.interleaved(targets - inherent), "sweep")
-    offset, _ = sampler.decision_point(run["skew"], run["bit"])
-    balance, _ = sampler.balance_point(run["skew"], run["up"], run["dn"], span=BALANCE_SPAN)
-    reset = 0.5 * (sampler.value_at(run["skew"], run["up"], balance)
-                   + sampler.value_at(run["skew"], run["dn"], balance))
-    return {"offset": offset, "balance": balance, "reset": reset}
+    run = bench.Run(local, "model")
+    try:
+        codes = list(MODEL_TRIM_CODES) + [bench.TRIM_MID] * len(bench.CHARGE)
+        run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes)
+
+        # the first cycle follows the place cycle's long pulse, so the
+        # charge line starts at the second; trim leaves the pump alone
+        first = bench.cycles(run.trace(), len(run.rises), run.half)
+        mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
+        bench.search(run, bench.TRIM_MID, first["skew"][mid], first["bit"][mid],
+                     SAMPLER_RESOLVE, 0.0, bench.SPAN)
+        final = bench.cycles(run.finish(), len(run.rises), run.half)
+    finally:
+        run.kill()
+
+    probe = np.arange(len(MODEL_TRIM_CODES))
+    lined = np.arange(1, len(codes))
+    mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
+    ends, shifts = sampler.trim_shifts(MODEL_TRIM_CODES, final["delay"][probe], bench.TRIM_MID)
+    zero, _ = sampler.zero_charge_point(final["skew"][lined], final["charge"][lined],
+                                        bench.POLARITY)
+    balance, _ = sampler.balance_point(final["skew"][lined], final["up"][lined],
+                                       final["dn"][lined])
+    offset, _ = sampler.decision_point(final["skew"][mid], final["bit"][mid])
+    reset = 0.5 * (sampler.value_at(final["skew"][lined], final["up"][lined], balance)
+                   + sampler.value_at(final["skew"][lined], final["dn"][lined], balance))
+    step = (shifts[-1] - shifts[0]) / (ends[-1] - ends[0])
+    return {"offset": offset, "balance": balance, "reset": reset, "zero_charge": zero,
+            "trim_step": step}
 
 
 # the upper single bits give their weights and the carries, the others the

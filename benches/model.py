@@ -115,6 +115,8 @@ def measure(corner, k):
     sampler = blocks.Sampler(points["offset"], points["balance"], points["reset"])
     note("sampler decision %.2f ps, PFD balance %.2f ps, reset %.1f ps"
          % (sampler.offset * 1e12, sampler.balance * 1e12, sampler.reset * 1e12))
+    note("zero net charge at %.2f ps, balance trim %.2f ps a code (the model takes %.2f)"
+         % (points["zero_charge"] * 1e12, points["trim_step"] * 1e12, TRIM_STEP * 1e12))
 
     codes, delays = timed("dtc", measure_blocks.dtc_points, corner, folder / "dtc")
     dtc_model = blocks.Dtc(codes, delays)

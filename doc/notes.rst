@@ -395,26 +395,21 @@ the starting point with the bias and buffer nodes held at their rest values
 and every prescaler and counter node at 0 V, and the tail current is flat to
 under 1 %.
 
-**Settling run too slow for CI.** The settling run took about 30 CPU-minutes
+**Settling run too slow for CI.** The settling run takes about 30 CPU-minutes
 at each of the three corners. Nearly every step is held at the 20 ps maximum
 (105,030 steps in 2 us, three Newton iterations each), and device evaluation
 is 85 % of the CPU. A longer step with a tighter truncation limit did not pay.
 With a 200 ps maximum and trtol 1 the first 0.3 us took 23 % more CPU than at
 20 ps, and the period of the delayed reference spread by 0.42 ps rms against
-0.15 ps. The settling run reads no sampler decision, so its sampler is now
-cut down to the input buffers and trim banks, taken from the netlist as
-drawn. The arbiter, its filter and the capture flip-flops with their delay
-cells are left out, each arbiter input carries an estimated 6 fF, and early is
-held low. Over the whole 2 us at tt (schematic, the loop bench's settling deck
-run alone on the working copy of d9f47b4) the run took 1288 s of CPU against
-1803 s for the full sampler in the bench's own run at tt. settle_us stayed at
-1.5298 us, settle_final_ps moved from -39.070 to -39.075 ps, and no cycle's
-error moved by more than 0.005 ps. The same deck for 0.3 us with the slow
-models took 237 s against 297 s, and its cycle errors moved by at most
-0.003 ps. With the fast models it took 223 s against 307 s, but the errors
-parted by up to 0.47 ps. At fast the solver alone moves single reference
-edges by 0.3 to 0.6 ps in either deck, and the loop carries such a step for
-a microsecond, so a 0.3 us run cannot tell the cut from that noise.
+0.15 ps. A sampler cut down to its input buffers and trim banks (arbiter,
+filter and capture left out, 6 fF on each arbiter input) took 29 % off the run
+at tt (1288 s against 1803 s over 2 us, settling deck alone on the working
+copy of d9f47b4), with settle_us unchanged at 1.5298 us and settle_final_ps
+0.005 ps off. With the fast models, however, the same pair of 2 us decks gave
+settle_us 1.6016 and 1.7696 us and final errors 0.45 ps apart, because the
+solver alone moves single reference edges by 0.3 to 0.6 ps at fast and the
+loop carries such a step for a microsecond. The cut was therefore not taken,
+and the settling run still holds the whole sampler.
 
 1.9 Synthesizer logic
 ---------------------

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from assay import behave, blocks, cosim, dtc, measure, oscillator, pump, spice  # noqa: E402
+from assay import behave, cosim, dtc, measure, oscillator, pump, spice  # noqa: E402
 
 SYNTH = ROOT / "circuits" / "synth.sp"
 
@@ -129,15 +129,13 @@ TRAP = ".options method=trap\n"
 GEAR = ".options method=gear\n"
 
 
-def prologue(corner, title, rest=False, method=TRAP, cells=""):
-    """Title, models and cells; REST puts in the divider's rest-point stand-in,
-    and CELLS goes ahead of the netlist so that its subcircuits take the place
-    of the netlist's own."""
+def prologue(corner, title, rest=False, method=TRAP):
+    """Title, models and cells; REST puts in the divider's rest-point stand-in."""
     netlist = corner["netlist"].read_text()
     kit = "" if re.search(r"^\s*\.subckt\s+sg13g2_buf_2\b", netlist, re.IGNORECASE | re.MULTILINE) \
         else ".include %s\n" % dtc.KIT_CELLS
-    return "%s\n%s%s%s%s.include %s\n%s" % (
-        title, REST_DIVIDER if rest else "", cells, spice.includes(corner), kit, SYNTH, method)
+    return "%s\n%s%s%s.include %s\n%s" % (
+        title, REST_DIVIDER if rest else "", spice.includes(corner), kit, SYNTH, method)
 
 
 # The TSPC prescaler and counters have no operating point, so rest points
@@ -152,56 +150,6 @@ Rrest_mc mc vss 1g
 Rrest_div div vss 1g
 .ends counters
 """
-
-
-# sampler input stage for the settling run
-FRONT_NODES = re.compile(r"(ref|div|refn|divn|refa|diva|trim\d|dx\d|rx\d|vdd|vss)", re.IGNORECASE)
-ARBITER_LOAD = 6e-15
-
-
-def element_nodes(line):
-    """Nodes of a device line: an X line's ahead of its model, a C or R line's two."""
-    words = line.split()
-    if words[0][0] in "Xx":
-        return [word for word in words[1:] if "=" not in word][:-1]
-    if words[0][0] in "CcRr" and len(words) >= 4:
-        return words[1:3]
-    raise LoopError("sampler: cannot read the nodes of '%s'" % line)
-
-
-def sampler_front(netlist):
-    """The sampler with its input buffers and trim banks alone.
-
-    The settling run reads no sampler decision, and the arbiter, its
-    filter and the capture flip-flops were a quarter of that run's CPU.
-    The buffers and banks stay as drawn, so ref_d and div keep their own
-    load; refa and diva carry the arbiter and delay-cell inputs as an
-    estimate, and early is held low.
-    """
-    head = re.search(r"^[ \t]*(\.subckt[ \t]+sampler\b.*(?:\n[ \t]*\+.*)*)", netlist,
-                     re.IGNORECASE | re.MULTILINE)
-    if not head:
-        raise LoopError("netlist has no sampler subcircuit")
-    try:
-        lines = blocks.subckt(netlist, "sampler")
-    except blocks.BlockError as error:
-        raise LoopError(str(error))
-    # continuation of the port list
-    lines = [line for line in lines if not line.startswith("+")]
-    ports = head.group(1).replace("+", " ").split()[2:]
-    if not {"ref", "div", "early"} <= set(ports):
-        raise LoopError("sampler ports %s lack ref, div or early" % " ".join(ports))
-    kept = [line for line in lines
-            if all(FRONT_NODES.fullmatch(node) for node in element_nodes(line))]
-    for port in ("ref", "div"):
-        if not any(port in element_nodes(line)[1:2] for line in kept):
-            raise LoopError("sampler front: no input gate on %s" % port)
-    return "\n".join(["", "* sampler front, arbiter and capture left out",
-                      " ".join([".subckt sampler"] + ports)] + kept + [
-        "Rearly early vss 1g",
-        "Cload_refa refa vss %g" % ARBITER_LOAD,
-        "Cload_diva diva vss %g" % ARBITER_LOAD,
-        ".ends sampler", ""])
 
 
 def rest_point(text, folder, group):
@@ -363,7 +311,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
     # No resonator here, so gear's damping costs nothing, and trap rang on the
     # static logic nodes until its step collapsed.
     lines = [prologue(corner, "loop settling run: transistor detector, behavioural oscillator",
-                      method=GEAR, cells=sampler_front(corner["netlist"].read_text()))]
+                      method=GEAR)]
     lines += supplies()
     lines += reference(1e-9)
     lines += static_rails()

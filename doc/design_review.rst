@@ -237,7 +237,8 @@ The table keeps its findings with the part that answers each.
      - A varactor in slices on staggered bias (local Kvco within 1.5:1), an
        icp range of at least 3:1, and icp set from the Kvco at the lock point.
      - Pending with the varactor and the model: bandwidth and peaking at lock
-       points across the window, and a logic-bench case at each window end.
+       points across the window. The closed-loop logic bench locks a channel
+       at each window end (cases window_low and window_high).
        The icp range is judged by the cp bench (rows cp_icp_range and
        cp_icp_step): 3.02 to 3.04:1 in steps of at most 4.77 % over the
        corners.
@@ -283,8 +284,9 @@ The table keeps its findings with the part that answers each.
        at tt. The sampler bench drives ref from the DTC and div from the
        counters and finds zero net charge from the pump behind the PFD. At tt
        (nominal) the gap at mid trim is +68.0 ps, and code 8 nulls it to
-       -0.72 ps. The logic-bench case with a 100 ps offset is pending with the
-       logic.
+       -0.72 ps. In the closed-loop logic bench a 100 ps sampler offset
+       drives the trim to its end and raises cal_fail (case sampler_offset),
+       and a 40 ps offset is trimmed out (case sampler_trimmed).
    * - 15
      - The divider and outbuf benches drive from an ideal half-sine, the vco
        bench reads frequency before the bias settles, the DTC code is rounded

@@ -97,9 +97,11 @@ The table lists the findings in the order of the review.
        0.3 %, peaking under 1.5 dB, tones added coherently in the model.
      - The dtc bench prints the bow after the quadratic term. The model
        bench's spur row adds every tone coherently over channels that include
-       near-integer ones, after the LMS (met at tt with -51.5 dBc, missed at
+       near-integer ones, after the LMS (met at tt with -49.7 dBc, missed at
        slow). The planted fault dtc_msb_group, a missing quarter of the DTC's
-       top bit, must fail that row at tt.
+       top bit, moved that row to -11.7 dBc at tt in a run of the patched
+       copy; it is kept out of the sign-off configuration until the row
+       passes at every corner (signoff/pending, faults).
    * - 7
      - An NMOS preset switch is off at ss, -40 C and 1.14 V, so vtune cannot be
        pulled back from a rail during a relock.

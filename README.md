@@ -43,7 +43,7 @@ modulator so far, with static registers. The regulators come later.
 
 Every figure below is from the schematic; no block is drawn or extracted yet.
 Unless the Run column says otherwise, it comes from the whole sign-off run
-(`.ci/run`) of commit 3ce889c on a clean clone on 2026-12-21, with the
+(`.ci/run`) of commit 657ee79 on a clean clone on 2026-12-21, with the
 typical-corner value and the worst over the corners that the row is judged
 at. Loop figures marked model come from the phase-domain model fed by block
 runs on the schematic. Random jitter is not estimated yet. The oscillator's
@@ -53,23 +53,27 @@ not built.
 
 | Figure | At tt | Worst (where) | Limit | Bench (run) |
 |---|---|---|---|---|
-| Lowest frequency reached | 3.309 GHz | 3.379 GHz (fast) | at most 3.50 GHz | vco (CI) |
-| Highest frequency reached | 3.925 GHz | 3.876 GHz (slow) | at least 3.675 GHz | vco (CI) |
-| Least band overlap | 43.9 % | 36.7 % (slow) | at least 10 % | vco (CI) |
-| Least band overlap at both temperature ends | 39.5 % (-40 C) | 19.3 % (slow, -40 C) | at least 10 % | vco (CI) |
-| Least overlap between the window thresholds | 14.2 MHz (-40 C) | 2.45 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
-| Drain peak of the core pair | 0.86 V | 0.94 V (fast) | at most 1.32 V | vco (CI) |
-| Kvco over the bands | -120 to -182 MHz/V | | | vco (CI) |
-| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -102.0 dBc/Hz (band 0) | -101.1 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
-| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.67 kHz | 1.28 kHz (fast) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
+| Lowest frequency reached | 3.320 GHz | 3.355 GHz (fast) | at most 3.50 GHz | vco (CI) |
+| Highest frequency reached | 3.941 GHz | 3.929 GHz (slow) | at least 3.675 GHz | vco (CI) |
+| Least band overlap | 39.2 % | 33.8 % (slow) | at least 10 % | vco (CI) |
+| Least band overlap at both temperature ends | 36.1 % (-40 C) | 19.6 % (slow, -40 C) | at least 10 % | vco (CI) |
+| Least overlap between the window thresholds | 14.5 MHz (-40 C) | 3.34 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
+| Drain peak of the core pair | 0.91 V | 0.99 V (fast) | at most 1.32 V | vco (CI) |
+| Common-mode resonance over the carrier with the pair biased, bands 0 and 15 at both window ends | 1.90 to 2.11 | 1.815 (slow, -40 C), 2.198 (fast, 105 C) | 1.8 to 2.2 | vco (CI) |
+| Gate swing over drain swing of the core pair, least | 0.926 | 0.909 (fast, 105 C) | at least 0.9 | vco (CI) |
+| Kvco over the bands | -117 to -173 MHz/V | -86 to -196 MHz/V over the corners and temperatures | | vco (CI) |
+| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -111.1 dBc/Hz (band 0) | -109.6 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
+| Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 1.098 | 1.109 (fast), missed | 0.9 to 1.1 | vco_noise (CI) |
+| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.21 kHz | 0.22 kHz (slow) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
 | Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
 | Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 5 % (slow), missed | at least 10 % | divider (CI) |
-| DTC largest step | | 2.40 ps (slow) | at most 3 ps | dtc (CI) |
-| DTC range over 511 steps | | 385.6 ps (fast) | at least 315 ps | dtc (CI) |
-| DTC mean step and bow | 1.19 ps and 0.39 ps | | bow 1.2 ps | dtc (`signoff sim` at tt with this version's sweep) |
+| DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
+| DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
+| DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
 | Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps, missed | +47.3 ps (fast), missed | within +/-10 ps | sampler (`signoff sim` at tt and fast, nominal) |
+| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps (nominal), missed | +49.6 to +92.0 ps over 10 mismatch samples at tt (CI), missed; +47.3 ps (fast, nominal) | within +/-10 ps | sampler (CI; nominal runs by `signoff sim` at tt and fast) |
+| Balance trim's reach left beyond the gap, 10 mismatch samples | 23.6 ps (nominal) | -1.6 ps (sample 9), missed | at least 0 | sampler (CI) |
 | Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | -74.1 and +66.0 ps, 2.22 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
 | Trim code that nulls the gap, reach left beyond the gap | 8, 23.6 ps | 12, 26.8 ps (fast) | reach left at least 0 | sampler (`signoff sim` at tt and fast, nominal) |
 | Gap measured at the nulling code | -0.72 ps | +1.06 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
@@ -80,30 +84,31 @@ not built.
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.38 counts (fast) | at most 1 count | fcounter (CI) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.50 us | 1.73 us (fast) | at most 10 us | loop (CI) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.31 counts (fast) | at most 1 count | fcounter (CI) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.53 us | 1.72 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 3.20 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 2.91 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
 | lock_misses | 0 | | 0 | loop (CI) |
-| Static phase offset (zero net pump charge, whole deck) | -41.7 ps | | | loop (CI) |
-| Oscillator off the channel in the first counted cycle | 7.1 ppm | | at most 10 ppm | loop (CI) |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.5 mW | | at most 85 mW | loop (CI) |
+| Static phase offset (zero net pump charge, whole deck) | -34.0 ps | | | loop (CI) |
+| Oscillator off the channel in the first counted cycle | 9.8 ppm | | at most 10 ppm | loop (CI) |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | | at most 85 mW | loop (CI) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm; fast 2 (missed), 2.61 ps of 2.27 ps, 12.9 ppm | 0, 3 DTC steps, 10 ppm | loop (make lock-corners, first attempt) |
-| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.31 to 1.93 MHz | 0.21 to 2.29 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
-| Loop peaking (model) | 2.13 dB | 5.10 dB (slow), missed | at most 2 dB | model (CI) |
-| Worst fractional spur after the LMS (model) | -51.8 dBc | -4.6 dBc (slow), missed; none printed at fast | at most -40 dBc | model (CI) |
-| Lock from reset with band search (model) | no channel locks in 40 us | | at most 20 us | model (CI) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.37 to 1.51 MHz | 0.27 to 2.03 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
+| Loop peaking (model) | 1.58 dB | 3.05 dB (slow), missed | at most 2 dB | model (CI) |
+| Worst fractional spur after the LMS (model) | -49.7 dBc | -38.7 dBc (slow), missed | at most -40 dBc | model (CI) |
+| Lock from reset with band search (model) | not printed by the model bench | | at most 20 us | model (CI) |
+| Lock after a channel write, closed-loop logic bench with nominal blocks | 21.7 to 30.9 us | | at most 20 us | logic (`signoff sim`, design notes section 1.16) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
-| Logic bench closed around the model, nominal blocks: failed checks in 9 cases (none reached locked) | 10, missed | | 0 | logic (`signoff sim` at tt, branch of the bench) |
+| Logic bench closed around the model, nominal blocks: failed checks in 10 cases | 0 | | 0 | logic (CI) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
-be run to lock in CI. The whole transistor deck took 4.8 s of CPU time an
+be run to lock in CI. The whole transistor deck took 5.4 s of CPU time an
 oscillator cycle in the ten-cycle runs of the CI run above (two such runs side
-by side), and the settling run at tt settles in 1.50 us, about 5,400
+by side), and the settling run at tt settles in 1.53 us, about 5,500
 oscillator cycles, so one settling run on transistors alone would need about
-7.2 hours a corner (about 48 hours for the 10 us that the settle row allows).
+8.3 hours a corner (about 54 hours for the 10 us that the settle row allows).
 The settling run therefore uses a behavioural oscillator and divider fitted at
 its corner to the vco bench's tank (the divider counts ideally and takes no
 clock-to-div delay yet, see signoff/pending), with the DTC, PFD, sampler,
@@ -134,16 +139,17 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-The CI run above took 105 minutes of wall time and 572 CPU-minutes (user plus
-system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, with
-four runs of make crossings beside it for its last 32 minutes. The earlier
-run of 282b831 took 75 minutes and 457 CPU-minutes. Most of the time is the
-loop bench (at tt the settling run took 31 CPU-minutes and the two
-ten-cycle runs 57, and the settling runs at slow and fast about 34 and 31),
-the DTC's full sweeps at slow and fast (about 38 each), the ten sampler
-samples and the vco bench. This is far over the 200 CPU-minutes that would
-keep a 2-core machine within the 120-minute limit of a CI run: on 2 cores it
-would take about 5 hours, so the run must still be made shorter.
+The CI run above took WALL minutes of wall time and CPU CPU-minutes (user plus
+system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores. The
+run of 3ce889c took 105 minutes and 572 CPU-minutes. Most of the time is the
+loop bench (at tt about 130 CPU-minutes, of which the settling run is 31 and
+the two ten-cycle runs 61, and the settling runs at slow and fast about 31
+each), the DTC's full sweeps at slow and fast (about 44 each, now in four
+parts side by side, so each takes about 15 minutes of wall time), the ten
+sampler samples (about 12 each) and the model bench (about 13 a corner). This
+is still far over the 200 CPU-minutes that would keep a 2-core machine
+within the 120-minute limit of a CI run, so the run must still be made
+shorter.
 
 ## 3. Use
 

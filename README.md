@@ -65,12 +65,12 @@ not built.
 | Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -111.1 dBc/Hz (band 0) | -109.6 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
 | Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 1.098 | 1.109 (fast), missed | 0.9 to 1.1 | vco_noise (CI) |
 | Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.21 kHz | 0.22 kHz (slow) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
-| Start-up from rest | 2.3 ns (-40 C), 2.9 ns (105 C) | 16.8 ns (slow, -40 C) | at most 50 ns | vco_start (CI) |
+| Start-up from rest | | 7.6 ns (slow, -40 C); 1.1 ns the quickest | at most 50 ns | vco_start (CI) |
 | Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 5 % (slow), missed | at least 10 % | divider (CI) |
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
-| Pump up/down mismatch over the window, 10 mismatch samples | | 2.85 % (sample 4) | at most 5 % | cp (CI) |
+| Pump up/down mismatch over the window, 10 mismatch samples | | 2.02 % (sample 1) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
 | Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps (nominal), missed | +49.6 to +92.0 ps over 10 mismatch samples at tt (CI), missed; +47.3 ps (fast, nominal) | within +/-10 ps | sampler (CI; nominal runs by `signoff sim` at tt and fast) |
 | Balance trim's reach left beyond the gap, 10 mismatch samples | 23.6 ps (nominal) | -1.6 ps (sample 9), missed | at least 0 | sampler (CI) |
@@ -79,7 +79,7 @@ not built.
 | Gap measured at the nulling code | -0.72 ps | +1.06 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
 | PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
 | Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
-| Pump current range over the icp codes, largest step | 3.03:1, 4.75 % | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (`signoff sim` at every corner, nominal) |
+| Pump current range over the icp codes, largest step | | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (CI) |
 | Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at every corner, nominal) |
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
@@ -139,9 +139,14 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-The CI run above took WALL minutes of wall time and CPU CPU-minutes (user plus
-system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores. The
-run of 3ce889c took 105 minutes and 572 CPU-minutes. Most of the time is the
+The CI run above took 120 minutes of wall time and 628 CPU-minutes (user plus
+system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, and
+ended SIGNOFF FAIL on one row not yet in the pending list (sampler_trim_reach,
+listed since). Its last 20 minutes were the planted DTC top-bit fault's three
+reruns of the model bench, and that fault is now out of the configuration
+(signoff/pending, faults), so a run of the present commit is estimated at
+about 100 minutes; it has not been run here. The run of 3ce889c took 105
+minutes and 572 CPU-minutes. Most of the time is the
 loop bench (at tt about 130 CPU-minutes, of which the settling run is 31 and
 the two ten-cycle runs 61, and the settling runs at slow and fast about 31
 each), the DTC's full sweeps at slow and fast (about 44 each, now in four

@@ -774,6 +774,19 @@ NumPy on its four modes, because every call's overhead outweighs the
 arithmetic. The step is now written in plain floats on the modal state
 (65 us) and checked against the augmented exponential.
 
+**Sampler measurement lost in a merge.** Once the sampler bench was rewritten
+around zero net pump charge, the model bench's sampler measurement still
+called the former bench's sweep, so the model bench stopped at every corner.
+It now takes the decision point at mid trim, the PFD balance point (equal up
+and dn pulses) and the reset width from a short steered run of the new
+bench's deck: the trim's end codes and mid code at aligned edges, the charge
+line at -64 and +64 ps and a bisection to 1 ps. At tt that gave a decision
+point of 26.6 ps, a balance of 19.1 ps and a 541 ps reset, against 27.0 ps
+for the decision point in the sampler bench itself (``signoff sim`` of the
+model bench at tt on the working copy of 7845f97). The run costs about 8
+CPU-minutes a corner. Under the whole sign-off run's load (657ee79) the model
+bench at fast then ran past its 30-minute limit, so the limit is now 60.
+
 1.14 Oscillator trap, gate drive and bias
 ----------------------------------------
 

@@ -783,7 +783,7 @@ bench's deck: the trim's end codes and mid code at aligned edges, the charge
 line at -64 and +64 ps and a bisection to 1 ps. At tt that gave a decision
 point of 26.6 ps, a balance of 19.1 ps and a 541 ps reset, against 27.0 ps
 for the decision point in the sampler bench itself (``signoff sim`` of the
-model bench at tt on the working copy of 7845f97). The run costs about 8
+model bench at tt on the working copy of 2cf94d5, whose sampler code is that of f670a40). The run costs about 8
 CPU-minutes a corner. Under the whole sign-off run's load (657ee79) the model
 bench at fast then ran past its 30-minute limit, so the limit is now 60.
 

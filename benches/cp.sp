@@ -78,7 +78,7 @@ XMl4    icml4 icml4 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 Vclk    clk   0     pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
 Xbref   pref  clk   vdd vss sg13g2_buf_2
 Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
-Xpfd    pref  pdiv  pup pupb pdn pdnb vdd vss pfd
+Xpfd    pref  pdiv  pup pupb pdn pdnb vdd vdd vss pfd
 
 Xdut2   pdn pdnb pup pupb out2 ibias2 icp0 icp1 icp2 icp3 icp4 vddcp2 vss cp
 Vout2   out2  0     {vt}
@@ -87,6 +87,31 @@ Cw_pup  pup   vss   3f   $ est. wire
 Cw_pupb pupb  vss   3f   $ est. wire
 Cw_pdn  pdn   vss   3f   $ est. wire
 Cw_pdnb pdnb  vss   3f   $ est. wire
+
+*-----------------------------------------------------------------------
+* third pump behind a pfd held off by pump_enable
+*-----------------------------------------------------------------------
+
+* div 1 ns after ref, about 47 fC a cycle were the detector enabled
+Iref3   vdd   iref3 20u
+Xbias3  iref3 ibias3 icml5 icml6 vdd vss bias
+XMl5    icml5 icml5 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMl6    icml6 icml6 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+Vlate   late  0     pulse(0 {vdd} 3n 100p 100p 3.9n 8n)
+Xbref3  qref  clk   vdd vss sg13g2_buf_2
+Xbdiv3  qdiv  late  vdd vss sg13g2_buf_2
+Venin   enin  0     0
+Xben    qen   enin  vdd vss sg13g2_buf_2
+Xpfd3   qref  qdiv  qup qupb qdn qdnb qen vdd vss pfd
+
+Xdut3   qdn qdnb qup qupb out3 ibias3 icp0 icp1 icp2 icp3 icp4 vddcp3 vss cp
+Vout3   out3  0     {vt}
+Vddcp3  vddcp3 0    {vdd}
+Cw_qup  qup   vss   3f   $ est. wire
+Cw_qupb qupb  vss   3f   $ est. wire
+Cw_qdn  qdn   vss   3f   $ est. wire
+Cw_qdnb qdnb  vss   3f   $ est. wire
 
 .options reltol=1e-5
 
@@ -166,6 +191,11 @@ let net_charge_fc = 1e15*q_last
 let net_charge_drift_fc = 1e15*(q_last - q_prev)
 let pump2_supply_ua = -1e6*i_pump2
 print pump_reset_ps net_charge_fc net_charge_drift_fc pump2_supply_ua
+
+* charge a cycle with the detector held off, either sign
+meas tran q_off integ i(vout3) from=41n to=49n
+let disabled_charge_fc = 1e15*abs(q_off)
+print disabled_charge_fc
 .endc
 
 .end

@@ -146,7 +146,7 @@ def deck(corner, rises, codes):
         "Cw_div  div  0  %s" % WIRE_DIV,
         "",
         "* detector",
-        "Xpfd  ref  div  up  upb  dn  dnb  vdd  0  pfd",
+        "Xpfd  ref  div  up  upb  dn  dnb  vdd  vdd  0  pfd",
         "Cw_up  up  0  %s" % WIRE_PULSE,
         "Cw_upb  upb  0  %s" % WIRE_PULSE,
         "Cw_dn  dn  0  %s" % WIRE_PULSE,

@@ -2,7 +2,7 @@
 * pfd.sp  tristate phase-frequency detector
 *=======================================================================
 
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div up upb dn dnb enable vdd vss
 
 *-----------------------------------------------------------------------
 * detector flip-flops
@@ -21,12 +21,21 @@ Xffdn  qdn  qdnn  ckdn  vdd  rstb  vdd  vss  sg13g2_dfrbp_1
 *-----------------------------------------------------------------------
 * Each input drives the top of one NAND stack and the bottom of the
 * other, so qup and qdn see the same load whichever edge comes first.
-XMrsp1  rst   qup  vdd   vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ nand2_1 pull-up
-XMrsp2  rst   qdn  vdd   vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ nand2_1 pull-up
+XMrsp1  rst   qup  rsp   vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ nand2_1 pull-up
+XMrsp2  rst   qdn  rsp   vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ nand2_1 pull-up
 XMrsa1  rst   qup  rsa   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ two stacks share nand2_1 drive
 XMrsa2  rsa   qdn  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ two stacks share nand2_1 drive
 XMrsb1  rst   qdn  rsb   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ mirror stack
 XMrsb2  rsb   qup  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ mirror stack
+
+* enable low holds rst low, so both flip-flops stay reset and the pump
+* stays off through the presets and band search
+XMenp   enb   enable vdd  vdd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  as=0.286p  ad=0.286p  ps=2.36u  pd=2.36u  $ 2x nmos, static input
+XMenn   enb   enable vss  vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.143p  ad=0.143p  ps=1.52u  pd=1.52u  $ light, static input
+XMrse   rsp   enb  vdd   vdd  sg13_lv_pmos  w=4.48u  l=0.13u  ng=2  as=1.523p  ad=0.762p  ps=10.32u pd=5.16u  $ 4x the pull-ups it feeds, in series
+XMrsz   rst   enb  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ holds rst low, off in lock
+Cw_enb   enb   vss  1f  $ est. wire
+Cw_rsp   rsp   vss  1f  $ est. wire
 
 * 188 ps kit delay at tt keeps both pump switches fully on when aligned
 Xdly   rstb  rst  vdd  vss  sg13g2_dlygate4sd2_1

@@ -14,6 +14,8 @@ NAMES = (
     "KVCO_WINDOW", "KVCO_SETTLE", "KVCO_LOW_FRACTION", "KVCO_HIGH_FRACTION",
     "ICP_BITS", "ICP_CODE_MIN", "ICP_CODE_MAX", "ICP_CODE_RESET", "ICP_UNIT_UA", "ICP_BASE_UNITS",
     "ICP_RANGE_LOW", "ICP_RANGE_HIGH", "ICP_LOOP_PRODUCT_X16", "ICP_LOOP_FRACTION",
+    "COUNT_BITS", "KVCO_PLACE_BITS", "KVCO_SHAPE_POINTS", "KVCO_SHAPE_FRACTION", "KVCO_SHAPE_BITS",
+) + tuple("KVCO_SHAPE_%d" % index for index in range(9)) + (
     "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_WINDOW", "LOCK_MIN_CHANGES", "LOCK_RUN",
     "SAMPLER_LATENCY",
     "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
@@ -203,13 +205,53 @@ def pump_current(code, k):
     return pump_units(code, k) * k["ICP_UNIT_UA"] * 1e-6 / k["ICP_RANGE_LOW"]
 
 
-def icp_code(count_low, count_high, ratio, k):
-    """icp code that holds Icp x Kvco / N from the two Kvco counts.
+def shape_table(k):
+    """Local Kvco over the chord's at x = 0, 1/8, .. 1, fixed point."""
+    if k["KVCO_SHAPE_POINTS"] != 9 or k["KVCO_PLACE_BITS"] < 3:
+        raise ValueError("the logic interpolates 9 shape points over at least 3 place bits")
+    return [k["KVCO_SHAPE_%d" % index] for index in range(9)]
 
-    The target current is ICP_LOOP_PRODUCT x N / kvco_count in fine units,
-    with N cut to 10 fraction bits and the quotient cut to whole units as in
-    the logic's division, and the code nearest to it in current is taken. A
-    difference of zero or less keeps the reset code.
+
+def lock_place(count_low, kvco_count, ratio, k):
+    """Place of the lock point in the chord, 0 at the low level and
+    1 << KVCO_PLACE_BITS at the high level, as the logic works it out.
+
+    The counts are taken modulo the counter and kept with 4 fraction bits,
+    and the target count is N x KVCO_WINDOW / COUNT_PRESCALER cut to them.
+    """
+    fraction = 4
+    width = k["COUNT_BITS"] + fraction
+    nint, frac = channel(ratio, k)
+    shift = k["FRACTION_BITS"] - fraction - int(np.log2(k["KVCO_WINDOW"] // k["COUNT_PRESCALER"]))
+    target = (((nint << k["FRACTION_BITS"]) + frac) >> shift) % (1 << width)
+    place = ((count_low << fraction) - target) % (1 << width)
+    chord = kvco_count << fraction
+    if place >> (width - 1):
+        return 0
+    if place >= chord:
+        return 1 << k["KVCO_PLACE_BITS"]
+    return (place << k["KVCO_PLACE_BITS"]) // chord
+
+
+def local_shape(place, k):
+    """Shape at a place, interpolated between the table's points."""
+    table = shape_table(k)
+    step_bits = k["KVCO_PLACE_BITS"] - 3
+    index, step = place >> step_bits, place & ((1 << step_bits) - 1)
+    above = table[min(index + 1, 8)]
+    return (table[index] * ((1 << step_bits) - step) + above * step) >> step_bits
+
+
+def icp_code(count_low, count_high, ratio, k):
+    """icp code that holds Icp x Kvco / N at the lock point from the two
+    Kvco counts.
+
+    The target current is ICP_LOOP_PRODUCT x N / (kvco_count x shape) in
+    fine units, where the shape is the local Kvco over the chord's at the
+    lock point's place in the chord, with N cut to 10 fraction bits and the
+    quotient cut to whole units as in the logic's division, and the code
+    nearest to it in current is taken. A difference of zero or less keeps
+    the reset code.
     """
     kvco_count = count_low - count_high
     if kvco_count <= 0:
@@ -217,7 +259,10 @@ def icp_code(count_low, count_high, ratio, k):
     nint, frac = channel(ratio, k)
     ratio_q10 = (nint << 10) + (frac >> (k["FRACTION_BITS"] - 10))
     shift = k["ICP_LOOP_FRACTION"] + 10
-    target = (k["ICP_LOOP_PRODUCT_X16"] * ratio_q10 // kvco_count) >> shift
+    place = lock_place(count_low % (1 << k["COUNT_BITS"]), kvco_count, ratio, k)
+    divisor = kvco_count * local_shape(place, k)
+    numerator = (k["ICP_LOOP_PRODUCT_X16"] * ratio_q10) << k["KVCO_SHAPE_FRACTION"]
+    target = (numerator // divisor) >> shift
     code = k["ICP_CODE_MIN"]
     for step in range(k["ICP_CODE_MIN"], k["ICP_CODE_MAX"]):
         if target >= (pump_units(step, k) + pump_units(step + 1, k)) // 2:

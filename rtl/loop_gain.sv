@@ -30,33 +30,99 @@ module loop_gain
     // sequence
     // ------------------------------------------------------------------------
 
-    typedef enum logic [2:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, DIVIDE, SET, CENTRE} phase_t;
+    typedef enum logic [3:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, LOCATE, SCALE, DIVIDE, SET,
+                              CENTRE} phase_t;
 
-    localparam int NUMERATOR_BITS = 28;
+    localparam int NUMERATOR_BITS = 28 + KVCO_SHAPE_FRACTION;
+    localparam int DIVISOR_BITS   = COUNT_BITS + KVCO_SHAPE_BITS;
     localparam int QUOTIENT_SHIFT = ICP_LOOP_FRACTION + 10;
+    localparam int PLACE_FRACTION = 4;
+    localparam int PLACE_WIDTH    = COUNT_BITS + PLACE_FRACTION;
+    localparam int STEP_BITS      = KVCO_PLACE_BITS - 3;
 
     phase_t                      phase;
     logic [7:0]                  settle;
     logic [COUNT_BITS-1:0]       count_low;
-    logic [4:0]                  bit_index;
+    logic [COUNT_BITS-1:0]       difference;
+    logic [5:0]                  bit_index;
     logic [NUMERATOR_BITS-1:0]   remainder;
     logic [NUMERATOR_BITS-1:0]   quotient;
     logic [NUMERATOR_BITS-1:0]   numerator;
     logic [NUMERATOR_BITS-1:0]   dividend;
-    logic [COUNT_BITS:0]         trial;
+    logic [DIVISOR_BITS-1:0]     divisor;
+    logic [DIVISOR_BITS:0]       trial;
     logic [NUMERATOR_BITS-1:0]   target;
 
     assign count_length = 9'(KVCO_WINDOW);
     assign busy         = phase != IDLE;
+    assign difference   = count_low - count_result;
 
-    // ICP_LOOP_PRODUCT x N, with N taken to 10 fraction bits
-    assign numerator = NUMERATOR_BITS'(ICP_LOOP_PRODUCT_X16) * NUMERATOR_BITS'({nint, frac[FRACTION_BITS-1 -: 10]});
+    // ICP_LOOP_PRODUCT x N, with N taken to 10 fraction bits, scaled up by
+    // the shape's fraction bits
+    assign numerator = (NUMERATOR_BITS'(ICP_LOOP_PRODUCT_X16) * NUMERATOR_BITS'({nint, frac[FRACTION_BITS-1 -: 10]}))
+                       << KVCO_SHAPE_FRACTION;
+
+    // ------------------------------------------------------------------------
+    // lock point's place in the chord
+    // ------------------------------------------------------------------------
+
+    // Counts are kept with PLACE_FRACTION bits. They wrap with the counter,
+    // so the place is a difference modulo the counter read as signed: a
+    // negative place lies above the low level's frequency.
+    localparam int TARGET_SHIFT = FRACTION_BITS - PLACE_FRACTION - $clog2(KVCO_WINDOW / COUNT_PRESCALER);
+
+    logic [PLACE_WIDTH-1:0]     target_count;
+    logic [PLACE_WIDTH-1:0]     place;
+    logic [PLACE_WIDTH-1:0]     chord;
+    logic [PLACE_WIDTH:0]       place_trial;
+    logic [PLACE_WIDTH-1:0]     place_left;
+    logic [KVCO_PLACE_BITS:0]   place_code;
+
+    assign target_count = PLACE_WIDTH'({nint, frac} >> TARGET_SHIFT);
+    assign place        = {count_low, PLACE_FRACTION'(0)} - target_count;
+    assign chord        = {difference, PLACE_FRACTION'(0)};
+    assign place_trial  = {place_left, 1'b0} - {1'b0, kvco_count, PLACE_FRACTION'(0)};
+
+    // ------------------------------------------------------------------------
+    // shape at the place, interpolated
+    // ------------------------------------------------------------------------
+
+    function automatic int shape_point(input int index);
+        case (index)
+            0:       return KVCO_SHAPE_0;
+            1:       return KVCO_SHAPE_1;
+            2:       return KVCO_SHAPE_2;
+            3:       return KVCO_SHAPE_3;
+            4:       return KVCO_SHAPE_4;
+            5:       return KVCO_SHAPE_5;
+            6:       return KVCO_SHAPE_6;
+            7:       return KVCO_SHAPE_7;
+            default: return KVCO_SHAPE_8;
+        endcase
+    endfunction
+
+    localparam int SPAN = 1 << STEP_BITS;
+
+    logic [3:0]                           shape_index;
+    logic [STEP_BITS-1:0]                 shape_step;
+    logic [KVCO_SHAPE_BITS-1:0]           shape_below;
+    logic [KVCO_SHAPE_BITS-1:0]           shape_above;
+    logic [KVCO_SHAPE_BITS+STEP_BITS-1:0] shape_sum;
+    logic [KVCO_SHAPE_BITS-1:0]           shape;
+
+    assign shape_index = 4'(place_code >> STEP_BITS);
+    assign shape_step  = place_code[STEP_BITS-1:0];
+    assign shape_below = KVCO_SHAPE_BITS'(shape_point(int'(shape_index)));
+    assign shape_above = KVCO_SHAPE_BITS'(shape_point(int'(shape_index) + 1));
+    assign shape_sum   = (KVCO_SHAPE_BITS + STEP_BITS)'(int'(shape_below) * (SPAN - int'(shape_step))
+                                                      + int'(shape_above) * int'(shape_step));
+    assign shape       = KVCO_SHAPE_BITS'(shape_sum >> STEP_BITS);
 
     // ------------------------------------------------------------------------
     // restoring division, one quotient bit a cycle
     // ------------------------------------------------------------------------
 
-    assign trial = {remainder[COUNT_BITS-1:0], dividend[NUMERATOR_BITS-1]} - {1'b0, kvco_count};
+    assign trial = {remainder[DIVISOR_BITS-1:0], dividend[NUMERATOR_BITS-1]} - {1'b0, divisor};
     assign target = quotient >> QUOTIENT_SHIFT;
 
     // ------------------------------------------------------------------------
@@ -92,6 +158,9 @@ module loop_gain
             remainder   <= '0;
             quotient    <= '0;
             dividend    <= '0;
+            divisor     <= '0;
+            place_left  <= '0;
+            place_code  <= '0;
             icp         <= ICP_BITS'(ICP_CODE_RESET);
             preset_low  <= 1'b0;
             preset_high <= 1'b0;
@@ -142,6 +211,7 @@ module loop_gain
                 // Frequency falls as vtune rises, so the low level gives the
                 // larger count. A difference that is zero or wraps past half
                 // the counter keeps the reset code, since no gain can follow.
+                // A lock point outside the chord takes the shape at its end.
                 // vtune goes back to vmid during the division, so that
                 // acquisition starts near the middle of the lock points: the
                 // slow phase tail grows with C1's distance from its final
@@ -152,31 +222,61 @@ module loop_gain
                         preset_high <= 1'b0;
                         preset_mid  <= 1'b1;
                         settle      <= 8'(KVCO_SETTLE - 1);
-                        kvco_count  <= count_low - count_result;
-                        if (count_low - count_result == '0 || (count_low - count_result) >> (COUNT_BITS - 1) != 0) begin
+                        kvco_count  <= difference;
+                        place_left  <= place;
+                        bit_index   <= 6'(KVCO_PLACE_BITS - 1);
+                        if (difference == '0 || difference[COUNT_BITS-1]) begin
                             icp   <= ICP_BITS'(ICP_CODE_RESET);
                             phase <= CENTRE;
+                        end else if (place[PLACE_WIDTH-1]) begin
+                            place_code <= '0;
+                            phase      <= SCALE;
+                        end else if (place >= chord) begin
+                            place_code <= (KVCO_PLACE_BITS + 1)'(1 << KVCO_PLACE_BITS);
+                            phase      <= SCALE;
                         end else begin
-                            remainder <= '0;
-                            quotient  <= '0;
-                            dividend  <= numerator;
-                            bit_index <= 5'(NUMERATOR_BITS - 1);
-                            phase     <= DIVIDE;
+                            place_code <= '0;
+                            phase      <= LOCATE;
                         end
                     end
 
+                // place / kvco_count, one bit a cycle
+                LOCATE: begin
+                    if (settle != 0) settle <= settle - 8'd1;
+                    if (place_trial[PLACE_WIDTH]) begin
+                        place_left <= {place_left[PLACE_WIDTH-2:0], 1'b0};
+                        place_code <= {place_code[KVCO_PLACE_BITS-1:0], 1'b0};
+                    end else begin
+                        place_left <= place_trial[PLACE_WIDTH-1:0];
+                        place_code <= {place_code[KVCO_PLACE_BITS-1:0], 1'b1};
+                    end
+                    if (bit_index == 0) phase <= SCALE;
+                    else                bit_index <= bit_index - 6'd1;
+                end
+
+                // local Kvco in counts, with the shape's fraction bits
+                SCALE: begin
+                    if (settle != 0) settle <= settle - 8'd1;
+                    divisor   <= DIVISOR_BITS'(kvco_count) * DIVISOR_BITS'(shape);
+                    remainder <= '0;
+                    quotient  <= '0;
+                    dividend  <= numerator;
+                    bit_index <= 6'(NUMERATOR_BITS - 1);
+                    phase     <= DIVIDE;
+                end
+
                 DIVIDE: begin
                     if (settle != 0) settle <= settle - 8'd1;
-                    if (trial[COUNT_BITS]) begin
+                    if (trial[DIVISOR_BITS]) begin
                         remainder <= {remainder[NUMERATOR_BITS-2:0], dividend[NUMERATOR_BITS-1]};
                         quotient  <= {quotient[NUMERATOR_BITS-2:0], 1'b0};
                     end else begin
-                        remainder <= NUMERATOR_BITS'(trial[COUNT_BITS-1:0]);
+                        remainder <= NUMERATOR_BITS'(trial[DIVISOR_BITS-1:0]);
                         quotient  <= {quotient[NUMERATOR_BITS-2:0], 1'b1};
                     end
                     dividend <= dividend << 1;
                     if (bit_index == 0) phase <= SET;
-                    else                bit_index <= bit_index - 5'd1;
+                    else                bit_index <= bit_index - 6'd1;
                 end
 
                 SET: begin

@@ -13,17 +13,23 @@ from pathlib import Path
 
 import pytest
 
+import numpy as np
+
 from assay import logic, pump
 from assay.logic import LogicError
+from model import logic as model_logic
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests/cases"
 
+sys.path.insert(0, str(ROOT / "tools"))
+import kvco_shape  # noqa: E402
 
-def bench(folder, top, modules, plusargs=()):
+
+def bench(folder, top, modules, plusargs=(), package=RTL / "synth_pkg.sv"):
     """Run a unit testbench of rtl/tb over the package and MODULES; returns its verdict."""
-    sources = [RTL / "synth_pkg.sv"] + [RTL / name for name in modules] + [RTL / "tb" / (top + ".sv")]
+    sources = [package] + [RTL / name for name in modules] + [RTL / "tb" / (top + ".sv")]
     output = logic.simulate(folder, top, sources, plusargs)
     return logic.verdict(output, top), output
 
@@ -128,10 +134,67 @@ def test_band_search(tmp_path):
     assert output.count("case ") == 55 and checks > 100
 
 
-def test_loop_gain_takes_the_pump_law(tmp_path):
-    (checks, failures), output = bench(tmp_path, "loop_gain_tb", ["loop_gain.sv"])
+def shaped_package(folder, table):
+    """Copy of the package with its Kvco shape block replaced by TABLE."""
+    path = Path(folder) / "synth_pkg.sv"
+    shutil.copy(RTL / "synth_pkg.sv", path)
+    kvco_shape.write_block(path, table, "test table")
+    return path
+
+
+@pytest.mark.parametrize("shape", ["package", "flat"])
+def test_loop_gain_takes_the_pump_law(tmp_path, shape):
+    # the known answers are checked with the flat shape only
+    package = RTL / "synth_pkg.sv" if shape == "package" else shaped_package(tmp_path, [256] * 9)
+    (checks, failures), output = bench(tmp_path, "loop_gain_tb", ["loop_gain.sv"], package=package)
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 114 and checks > 300
+    assert output.count("case ") == 147 and checks > 500
+
+
+def sweep_cases():
+    """(ratio, count_low, count_high) around each channel's target count,
+    from beyond the low level to beyond the high level."""
+    cases = []
+    for ratio in (28.0, 28.2001, 28.37, 28.73, 29.1129, 29.4, 29.87):
+        target = ratio * 64
+        for kvco in (10, 17, 26, 33, 45):
+            for offset in np.linspace(-3, kvco + 3, 9):
+                low = int(round(target + offset))
+                cases.append((ratio, low, low - kvco))
+    return cases
+
+
+# unequal, partly falling and with a step at the end, to reach every branch
+# of the interpolation
+STEEP = [60, 120, 200, 260, 300, 330, 320, 360, 900]
+
+
+@pytest.mark.parametrize("shape", ["package", "steep"])
+def test_loop_gain_matches_the_model(tmp_path, shape):
+    package = RTL / "synth_pkg.sv" if shape == "package" else shaped_package(tmp_path, STEEP)
+    k = model_logic.constants(package)
+    cases = sweep_cases()
+    lines = []
+    for ratio, low, high in cases:
+        nint, frac = model_logic.channel(ratio, k)
+        lines.append("%d %d %d %d" % (nint, frac, low % 1024, high % 1024))
+    (tmp_path / "cases.txt").write_text("\n".join(lines) + "\n")
+    (checks, failures), output = bench(tmp_path, "loop_gain_sweep_tb", ["loop_gain.sv"],
+                                       package=package)
+    assert failures == 0 and checks == len(cases), output[-4000:]
+    codes = [int(hit) for hit in re.findall(r"^case .* icp (\d+) kvco", output, re.MULTILINE)]
+    assert len(codes) == len(cases)
+    expected = [model_logic.icp_code(low, high, ratio, k)[0] for ratio, low, high in cases]
+    misses = [(case, got, want) for case, got, want in zip(cases, codes, expected) if got != want]
+    assert not misses, misses[:10]
+    # the sweep must move the code with the place, not only with the Kvco count
+    assert len(set(expected)) > 20
+
+
+def test_loop_gain_sweep_refuses_a_garbled_case_list(tmp_path):
+    (tmp_path / "cases.txt").write_text("28 0 1850 x\n")
+    (checks, failures), output = bench(tmp_path, "loop_gain_sweep_tb", ["loop_gain.sv"])
+    assert failures > 0, output
 
 
 def test_lock_detector(tmp_path):

@@ -202,18 +202,40 @@ def test_band_search_picks_the_nearer_band():
         assert len(steps) == K["BAND_STEPS"]
 
 
+# the package with a flat Kvco shape, where icp follows the chord alone
+FLAT = dict(K, **{"KVCO_SHAPE_%d" % index: 256 for index in range(9)})
+
+
 def test_icp_code_from_the_counts():
     # 115 MHz/V over 0.35 V in 256 cycles of fvco / 4 is about 20.6 counts;
     # 45.24 uA lies just below the range change, where code 15 gives 45.0 uA
-    code, difference = logic.icp_code(1850, 1829, 28.7, K)
+    code, difference = logic.icp_code(1850, 1829, 28.7, FLAT)
     assert (code, difference) == (15, 21)
-    assert logic.icp_code(1850, 1837, 29.4, K)[0] == 29
-    assert logic.icp_code(1850, 1820, 28.0, K)[0] == 4
-    assert logic.icp_code(1850, 1800, 28.0, K)[0] == K["ICP_CODE_MIN"]
-    assert logic.icp_code(1850, 1842, 29.4, K)[0] == K["ICP_CODE_MAX"]
+    assert logic.icp_code(1850, 1837, 29.4, FLAT)[0] == 29
+    assert logic.icp_code(1850, 1820, 28.0, FLAT)[0] == 4
+    assert logic.icp_code(1850, 1800, 28.0, FLAT)[0] == K["ICP_CODE_MIN"]
+    assert logic.icp_code(1850, 1842, 29.4, FLAT)[0] == K["ICP_CODE_MAX"]
     # a zero or reversed difference keeps the reset code, as in the logic
     assert logic.icp_code(1829, 1850, 28.7, K)[0] == K["ICP_CODE_RESET"]
     assert logic.icp_code(1829, 1829, 28.7, K)[0] == K["ICP_CODE_RESET"]
+
+
+def test_icp_code_follows_the_shape_at_the_lock_point():
+    # target count 28.5 x 64 = 1824, chord of 16 counts from 1832 down to 1816
+    shaped = dict(FLAT, KVCO_SHAPE_4=512)
+    assert logic.lock_place(1832, 16, 28.5, K) == 64
+    assert logic.lock_place(1822, 16, 28.5, K) == 0
+    assert logic.lock_place(1850, 16, 28.5, K) == 128
+    assert logic.lock_place(1829, 16, 28.5, K) == 40
+    assert logic.local_shape(64, shaped) == 512
+    assert logic.local_shape(56, shaped) == 384
+    assert logic.local_shape(72, shaped) == 384
+    assert logic.local_shape(128, shaped) == 256
+    # twice the local Kvco halves the target: 29.48 uA where the chord gives 58.97 uA
+    assert logic.icp_code(1832, 1816, 28.5, FLAT)[0] == 22
+    assert logic.icp_code(1832, 1816, 28.5, shaped)[0] == 3
+    # the place is taken modulo the counter, as the logic reads it
+    assert logic.lock_place(1832 - 1024, 16, 28.5, K) == 64
 
 
 def test_icp_law_is_the_circuits():
@@ -226,7 +248,7 @@ def test_icp_law_is_the_circuits():
             nearest = pump.code_for(target)
             currents = sorted(abs(pump.current(c) / target - 1) for c in range(32))
             if currents[1] - currents[0] > 0.004:
-                assert logic.icp_code(1900, 1900 - difference, ratio, K)[0] == nearest
+                assert logic.icp_code(1900, 1900 - difference, ratio, FLAT)[0] == nearest
 
 
 # =============================================================================

@@ -65,12 +65,68 @@ module loop_gain_tb;
         return best;
     endfunction
 
+    // ------------------------------------------------------------------------
+    // local Kvco shape of the package
+    // ------------------------------------------------------------------------
+
+    function automatic int shape_point(int index);
+        case (index)
+            0:       return KVCO_SHAPE_0;
+            1:       return KVCO_SHAPE_1;
+            2:       return KVCO_SHAPE_2;
+            3:       return KVCO_SHAPE_3;
+            4:       return KVCO_SHAPE_4;
+            5:       return KVCO_SHAPE_5;
+            6:       return KVCO_SHAPE_6;
+            7:       return KVCO_SHAPE_7;
+            default: return KVCO_SHAPE_8;
+        endcase
+    endfunction
+
+    function automatic bit flat_shape();
+        for (int index = 0; index < 9; index++)
+            if (shape_point(index) != 1 << KVCO_SHAPE_FRACTION) return 1'b0;
+        return 1'b1;
+    endfunction
+
+    // lock point's place in the chord, clamped
+    function automatic real place_of(real ratio, int low, int high);
+        real place;
+        place = (low - ratio * KVCO_WINDOW / COUNT_PRESCALER) / (low - high);
+        return place < 0.0 ? 0.0 : place > 1.0 ? 1.0 : place;
+    endfunction
+
+    function automatic real shape_at(real place);
+        int  index;
+        real step;
+        index = $rtoi($floor(place * 8.0));
+        if (index >= 8) return real'(shape_point(8)) / (1 << KVCO_SHAPE_FRACTION);
+        step = place * 8.0 - index;
+        return ((1.0 - step) * shape_point(index) + step * shape_point(index + 1))
+               / (1 << KVCO_SHAPE_FRACTION);
+    endfunction
+
+    // The logic cuts the place to KVCO_PLACE_BITS bits and the target count
+    // to a sixteenth, so the shape may be taken from a place up to that much
+    // below the exact one.
+    function automatic real target_ua(real ratio, int low, int high, real below);
+        real place;
+        place = place_of(ratio, low, high) - below;
+        return PRODUCT * ratio / (low - high) / shape_at(place < 0.0 ? 0.0 : place);
+    endfunction
+
+    function automatic real place_cut(int low, int high);
+        return 1.0 / (1 << KVCO_PLACE_BITS) + 1.0 / 16.0 / (low - high);
+    endfunction
+
     // A target this close to a midpoint may go either way, since the logic
-    // cuts N and the quotient.
-    function automatic bit near_midpoint(real target);
-        for (int code = 0; code < 31; code++)
-            if ($abs(target - (current_ua(code) + current_ua(code + 1)) / 2.0) < 0.002 * target)
-                return 1'b1;
+    // cuts N, the place, the shape and the quotient.
+    function automatic bit near_midpoint(real least, real most);
+        real middle;
+        for (int code = 0; code < 31; code++) begin
+            middle = (current_ua(code) + current_ua(code + 1)) / 2.0;
+            if (middle > 0.998 * least && middle < 1.002 * most) return 1'b1;
+        end
         return 1'b0;
     endfunction
 
@@ -111,9 +167,11 @@ module loop_gain_tb;
 
     task automatic case_code(input real ratio, input int low, input int high, input int known);
         real target;
+        real other;
         int  expected;
         int  cycles;
-        target   = PRODUCT * ratio / (low - high);
+        target   = target_ua(ratio, low, high, 0.0);
+        other    = target_ua(ratio, low, high, place_cut(low, high));
         expected = nearest(target);
         centred  = 0;
         overlaps = 0;
@@ -122,16 +180,18 @@ module loop_gain_tb;
         check(centred == KVCO_SETTLE - 1 && overlaps == 0 && !preset_mid,
               $sformatf("vmid preset for %0d cycles before done, %0d overlaps", centred, overlaps));
         check(kvco_count == 10'(low - high), $sformatf("kvco count %0d", kvco_count));
-        if (known >= 0)
+        // the known answers hold for a flat shape
+        if (known >= 0 && flat_shape())
             check(icp == 5'(known) && expected == known,
                   $sformatf("N %.4f counts %0d %0d: icp %0d, circuit's nearest %0d, known %0d",
                             ratio, low, high, icp, expected, known));
         else
-            check(icp == 5'(expected) || near_midpoint(target),
+            check(icp == 5'(expected) || icp == 5'(nearest(other))
+                  || near_midpoint(target < other ? target : other, target < other ? other : target),
                   $sformatf("N %.4f counts %0d %0d: icp %0d, circuit's nearest %0d to %.2f uA",
                             ratio, low, high, icp, expected, target));
-        $display("case N %.4f kvco count %3d target %6.2f uA icp %2d (%.2f uA)", ratio, low - high,
-                 target, icp, current_ua(icp));
+        $display("case N %.4f kvco count %3d place %.3f target %6.2f uA icp %2d (%.2f uA)", ratio,
+                 low - high, place_of(ratio, low, high), target, icp, current_ua(icp));
     endtask
 
     int value_cycles;
@@ -153,6 +213,10 @@ module loop_gain_tb;
             case_code(28.73, 1900, 1900 - difference, -1);
             case_code(29.4, 1900, 1900 - difference, -1);
         end
+
+        // lock points across the chord and past both ends (target count 1815.7)
+        for (int offset = -3; offset <= 29; offset++)
+            case_code(28.37, 1816 + offset, 1816 + offset - 26, -1);
 
         // no gain can follow from a zero or reversed difference
         case_code(28.5, 1850, 1800, -1);

@@ -214,6 +214,32 @@ module synth_logic_tb;
                / kvco_counts(kvco_mhz);
     endfunction
 
+    // local Kvco over the chord's at a place in the chord, from the package
+    function automatic int shape_point(int index);
+        case (index)
+            0:       return KVCO_SHAPE_0;
+            1:       return KVCO_SHAPE_1;
+            2:       return KVCO_SHAPE_2;
+            3:       return KVCO_SHAPE_3;
+            4:       return KVCO_SHAPE_4;
+            5:       return KVCO_SHAPE_5;
+            6:       return KVCO_SHAPE_6;
+            7:       return KVCO_SHAPE_7;
+            default: return KVCO_SHAPE_8;
+        endcase
+    endfunction
+
+    function automatic real shape_at(real place);
+        int  index;
+        real step;
+        place = place < 0.0 ? 0.0 : place > 1.0 ? 1.0 : place;
+        index = $rtoi($floor(place * 8.0));
+        if (index >= 8) return real'(shape_point(8)) / (1 << KVCO_SHAPE_FRACTION);
+        step = place * 8.0 - index;
+        return ((1.0 - step) * shape_point(index) + step * shape_point(index + 1))
+               / (1 << KVCO_SHAPE_FRACTION);
+    endfunction
+
     function automatic real code_current(int code);
         return 1.25 * (21 + code % 16) * (code >= 16 ? 32.0 / 18.0 : 1.0);
     endfunction
@@ -233,6 +259,9 @@ module synth_logic_tb;
     task automatic lock_from_start(input string name, input real ratio, input real kvco_mhz);
         real current;
         real spread;
+        real place;
+        real least;
+        real most;
         int  value;
         int  start;
 
@@ -263,14 +292,24 @@ module synth_logic_tb;
               $sformatf("%s: band %0d, nearest %0d", name, band, nearest_band(channel_mhz)));
 
         // Each of the two counts can be one off as the window meets the
-        // prescaler's phase, so the Kvco count is good to two counts, and
-        // the code must lie between the codes for the two extremes.
-        current = ideal_current(ratio, kvco_mhz);
+        // prescaler's phase, so the Kvco count is good to two counts, the
+        // lock point's place in the chord to two counts and the logic's cut,
+        // and the code must lie between the codes for the extremes.
+        place   = (VMID + (channel_mhz - band_mhz(band)) / kvco_mhz - VLOW) / (VHIGH - VLOW);
         spread  = 2.0 / kvco_counts(kvco_mhz);
-        check(icp >= 5'(nearest_code(current / (1.0 + spread)))
-              && icp <= 5'(nearest_code(current / (1.0 - spread))),
-              $sformatf("%s: icp %0d, ideal %.2f uA, nearest code %0d", name, icp, current,
-                        nearest_code(current)));
+        least   = shape_at(place);
+        most    = shape_at(place);
+        for (int side = -1; side <= 1; side += 2) begin
+            real other;
+            other = shape_at(place + side * (spread + 1.0 / (1 << KVCO_PLACE_BITS)));
+            if (other < least) least = other;
+            if (other > most)  most  = other;
+        end
+        current = ideal_current(ratio, kvco_mhz) / shape_at(place);
+        check(icp >= 5'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 + spread) / most))
+              && icp <= 5'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 - spread) / least)),
+              $sformatf("%s: icp %0d, ideal %.2f uA at place %.3f, nearest code %0d", name, icp,
+                        current, place, nearest_code(current)));
         check(locked && regulator_en && pump_enable && !preset && !cal_fail,
               $sformatf("%s: outputs in lock", name));
 

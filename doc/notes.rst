@@ -1383,6 +1383,30 @@ The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
 4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
 part of it was cut.
 
+1.20 Pump current from the Kvco at the lock point
+-------------------------------------------------
+
+icp was set from the chord's slope between the preset levels, while the
+local Kvco of one band runs about 3.9:1 over the window, so the bandwidth
+followed the lock point (design review, finding 11). With band 7 of the vco
+bench at tt (``signoff sim`` of 8fca92f, schematic, 49.5 MHz/V at 0.35 V and
+194 MHz/V at 0.80 V on a cubic through its four points) and the nominal
+blocks of the closed-loop bench, the model's linearised response gave 0.36 MHz
+at a lock point of 0.35 V (icp 9) and 1.46 MHz at 0.80 V (icp 8).
+
+loop_gain now finds the lock point's place in the chord from the two counts
+and the channel's count, and divides the target current by the local Kvco
+over the chord's at that place, from a 9-point table in the package that
+tools/kvco_shape.py generates from the vco bench's tuning curves. The model's
+icp_code follows it bit for bit. On the same curves and blocks the bandwidth
+is 0.69 MHz at 0.35 V (icp 26), 0.95 to 1.13 MHz from 0.38 to 0.77 V and
+1.13 MHz at 0.80 V (icp 1), and the peaking at most 1.13 dB, against
+1.68 dB. These figures come from the model's functions, not from a run of
+the model bench, whose sweep across the window still holds each channel's own
+icp (signoff/pending, bandwidth_sweep). The closed-loop logic bench (run of
+0d864dc) passed its 10 cases. The table must be regenerated once the sliced
+varactor lands.
+
 2. Recorded runs of make targets
 ================================
 

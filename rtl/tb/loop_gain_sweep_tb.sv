@@ -88,7 +88,7 @@ module loop_gain_sweep_tb;
             while (!$feof(file)) begin
                 read = $fscanf(file, "%d %d %d %d\n", case_nint, case_frac, low, high);
                 // %d reads x and z too, which would pass as codes
-                if (read != 4 || $isunknown({case_nint, case_frac, low, high})) begin
+                if (read != 4 || ^{case_nint, case_frac, low, high} === 1'bx) begin
                     if (read > 0) begin
                         $display("FAIL unreadable case line");
                         failures++;

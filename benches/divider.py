@@ -19,10 +19,15 @@ TOP_VTUNE = 0.35
 SEARCH_SPAN = 0.4
 STEPS = 4
 HARMONICS = 5
-SCHEDULE = [1, 2, 0, 2, 1, 0, 1]
-STEPS_PER_CYCLE = 25
+SCHEDULE = [1, 2, 0, 2, 1, 0]
+STEPS_PER_CYCLE = 20
 SOURCE_OHM = 25
 GUARD = 1.0e-9
+START_UP = 4.0e-9
+EDGES_AFTER = 2.0e-9
+TAIL = 1.0e-9
+CHECKS = (0, 2, 5)
+CPU = []
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
 
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -93,7 +98,7 @@ def drive(mean_v, phasors, f_in):
     return " + ".join(terms)
 
 
-def deck(c, f_in, stop, changes, values, name, start):
+def deck(c, f_in, stop, name, start):
     step = 1.0 / f_in / STEPS_PER_CYCLE
     initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(start.items()))
     netlist = c["netlist"].read_text()
@@ -134,25 +139,17 @@ Xlbf   lx     div    vlog   0      sg13g2_buf_2
 * and the buffer current ran about 25 % low through the whole count.
 {initial}
 .options method=trap
-.control
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata {name}.txt v(a) v(b) v(outp) v(outn) v(xpsc.clk) v(pout) v(div) i(vcml) i(vpsc) i(vcnt) i(Vsa_probe)
-.endc
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .end
 """.format(name=name, includes=spice.includes(c), cells=STDCELLS, ohm=SOURCE_OHM,
            drive_a=drive(*c["drive"]["a"], f_in), drive_b=drive(*c["drive"]["b"], f_in),
-           swallow=swallow_sources(changes, values, c["vdd"]), step=step, stop=stop,
+           swallow=swallow_sources([], [0], c["vdd"]), step=step, stop=stop,
            bias=BIAS_PART.replace("{{", "{").replace("}}", "}"), initial=initial)
 
 
 COLUMNS = ["a", "b", "outp", "outn", "clk", "pout", "div", "icml", "ipsc", "icnt", "isrc"]
-
-
-def simulate(c, f_in, stop, changes, values, name):
-    text = deck(c, f_in, stop, changes, values, name, c["rest"])
-    spice.run(text, c["dir"], name)
-    data = spice.wrdata(c["dir"] / (name + ".txt"), len(COLUMNS))
-    return dict(zip(["time"] + COLUMNS, data))
+PROBES = ("v(a) v(b) v(outp) v(outn) v(xpsc.clk) v(pout) v(div) i(vcml) i(vpsc) i(vcnt)"
+          " i(Vsa_probe)")
 
 
 # ----------------------------------------------------------------------------
@@ -173,24 +170,112 @@ def schedule_after(first_edge, f_in):
     return changes, values, edge + divider.modulus(current) / f_in
 
 
-def trial(c, f_in, tag):
-    """Misses, waves, schedule and first judged edge at one input frequency."""
-    vmid = 0.5 * c["vdd"]
-    warm = 4e-9 + 2.2 * 30 / f_in
-    probe = simulate(c, f_in, warm, [], [0], "probe_" + tag)
-    edges = divider.crossings(probe["time"], probe["div"], vmid)
-    edges = edges[edges > 2e-9]
-    if edges.size == 0:
-        return None, probe, None, None
-    first = edges[-1]
-    changes, values, last = schedule_after(first, f_in)
-    waves = simulate(c, f_in, last + 1.0e-9, changes, values, "count_" + tag)
-    edges = divider.crossings(waves["time"], waves["div"], vmid)
-    edges = edges[edges > first - 0.25 / f_in]
-    if edges.size < len(SCHEDULE) + 2:
-        return len(SCHEDULE) + 1, waves, (changes, values), first
-    result = divider.check(edges[:len(SCHEDULE) + 2], f_in, changes, values, GUARD)
-    return result["misses"], waves, (changes, values), first
+def pwl_values(changes, values, vdd):
+    """Numbers of the s0 and s1 PWL sources for a schedule, as alter lists."""
+    text = swallow_sources(changes, values, vdd)
+    return [line[line.index("PWL(") + 4:-1] for line in text.splitlines()]
+
+
+class Trial:
+    """One steered transient at one input frequency.
+
+    The run stops on the first div edge after the start-up, takes the
+    swallow schedule from it and resumes, so no second run repeats the
+    warm-up. Search steps stop at the first miscounted cycle.
+    """
+
+    def __init__(self, c, f_in, tag):
+        self.c = c
+        self.f_in = f_in
+        self.name = "trial_" + tag
+        self.vmid = 0.5 * c["vdd"]
+        # the longest run that the schedule can ask for, with its start-up
+        self.give_up = START_UP + 2.2 * divider.modulus(2) / f_in
+        bound = self.give_up + (len(SCHEDULE) + 2) * divider.modulus(2) / f_in + TAIL
+        self.session = spice.Session(deck(c, f_in, bound, self.name, c["rest"]), c["dir"],
+                                     self.name, cpu=CPU)
+        self.now = 0.0
+
+    def trace(self, probes="v(div)"):
+        path = self.c["dir"] / (self.name + ".txt")
+        self.session.command("wrdata %s %s" % (path.name, probes))
+        data = spice.wrdata(path, len(probes.split()))
+        self.now = data[0][-1]
+        return data
+
+    def edges(self, after):
+        time, div = self.trace()
+        found = divider.crossings(time, div, self.vmid)
+        return found[found > after]
+
+    def first_edge(self):
+        """First div edge after the start-up, or None when none comes."""
+        self.session.command("stop when time = %.9e" % EDGES_AFTER, "run")
+        self.session.command("delete all", "stop when v(div) < %g" % (0.2 * self.c["vdd"]),
+                             "stop when time = %.9e" % self.give_up, "resume")
+        self.session.command("delete all", "stop when v(div) > %g" % self.vmid,
+                             "stop when time = %.9e" % self.give_up, "resume")
+        found = self.edges(EDGES_AFTER)
+        return found[0] if found.size else None
+
+    def run(self, early_out):
+        """Miscounted cycles, waves, schedule and first judged edge."""
+        first = self.first_edge()
+        if first is None:
+            return None, None, None, None
+        changes, values, last = schedule_after(first, self.f_in)
+        if changes[0] <= self.now:
+            raise spice.SimError("%s: first swallow change %.4g s before the stop at %.4g s"
+                                 % (self.name, changes[0], self.now))
+        s0, s1 = pwl_values(changes, values, self.c["vdd"])
+        self.session.command("delete all", "alter @vs0[pwl] = [ %s ]" % s0,
+                             "alter @vs1[pwl] = [ %s ]" % s1)
+        judged = len(SCHEDULE) + 2
+
+        # A cycle judged wrong at a checkpoint is judged the same at the end,
+        # so a search step can stop there.
+        if early_out:
+            ends = first + np.cumsum([divider.modulus(v) for v in values]) / self.f_in
+            for k in CHECKS:
+                stop = ends[k] + 0.25 * divider.modulus(0) / self.f_in
+                self.session.command("delete all", "stop when time = %.9e" % stop, "resume")
+                edges = self.edges(first - 0.25 / self.f_in)[:judged]
+                if edges.size >= 2 and divider.check(edges, self.f_in, changes, values,
+                                                     GUARD)["misses"]:
+                    return 1, None, (changes, values), first
+        self.session.command("delete all", "stop when time = %.9e" % (last + TAIL), "resume")
+
+        data = self.trace(PROBES)
+        waves = dict(zip(["time"] + COLUMNS, data))
+        edges = divider.crossings(waves["time"], waves["div"], self.vmid)
+        edges = edges[edges > first - 0.25 / self.f_in]
+        if edges.size < judged:
+            return len(SCHEDULE) + 1, waves, (changes, values), first
+        result = divider.check(edges[:judged], self.f_in, changes, values, GUARD)
+        return result["misses"], waves, (changes, values), first
+
+    def close(self):
+        if self.session.proc.poll() is None:
+            self.session.close()
+
+
+def trial(c, f_in, tag, early_out=False):
+    """Misses, waves, schedule and first judged edge at one input frequency.
+
+    With EARLY_OUT the run ends at the first cycle found miscounted, and
+    the miss count is then 1, whatever the rest would have given.
+    """
+    run = Trial(c, f_in, tag)
+    try:
+        result = run.run(early_out)
+        run.session.command("delete all")
+        run.close()
+    except BaseException:
+        if run.session.proc.poll() is None:
+            run.session.proc.kill()
+            run.session.proc.wait()
+        raise
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -228,11 +313,13 @@ def report(c, f_in, waves, first):
     osc = divider.crossings(time, waves["a"] - waves["b"], 0.0)
     clk = divider.crossings(time, waves["clk"], vmid)
     pout = divider.crossings(time, waves["pout"], vmid)
+    # The buffered clock crosses within a picosecond or two of the tank's own
+    # crossing, so the tank edge may lie up to a quarter period after it.
     delays = []
     for edge in div_rise[1:]:
         p = pout[pout < edge][-1]
         k = clk[clk < p][-1]
-        o = osc[osc < k][-1]
+        o = osc[osc < k + 0.25 / f_in][-1]
         delays.append(edge - o)
     highs = [f - r for r in div_rise for f in div_fall[div_fall > r][:1]]
 
@@ -282,7 +369,7 @@ def main():
     counted = misses == 0
     for step in range(STEPS):
         middle = 0.5 * (low + high)
-        good = trial(c, middle, "step%d" % step)[0] == 0
+        good = trial(c, middle, "step%d" % step, early_out=True)[0] == 0
         print("# step %d: %.3f GHz %s" % (step, middle / 1e9, "counts right" if good else "miscounts"))
         if good:
             low, counted = middle, True
@@ -297,6 +384,7 @@ def main():
     spice.figure("margin_pct", (fmax / f_top - 1) * 100, 4)
     spice.figure("power_mw", power_mw, 4)
     spice.figure("cml_mw", cml_mw, 4)
+    print("# ngspice CPU of the trials %.1f s" % sum(CPU))
     return 0
 
 

@@ -2,6 +2,9 @@
 # test_divider.py  divider cycle counting
 # =============================================================================
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -120,3 +123,27 @@ def test_inner_nodes_of_a_missing_cell_fail():
         divider.inner_nodes(NETLIST, "nand")
     with pytest.raises(ValueError):
         divider.inner_nodes(NETLIST.replace(".ends pair", ""), "pair")
+
+
+# swallow sources of the bench's steered trial
+def bench_module():
+    path = Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+    spec = importlib.util.spec_from_file_location("divider_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_swallow_lists_follow_the_schedule():
+    bench = bench_module()
+    changes, values, last = bench.schedule_after(1e-9, F_IN)
+    lists = bench.pwl_values(changes, values, 1.2)
+    for bit, numbers in enumerate(lists):
+        numbers = [float(x) for x in numbers.split()]
+        times, levels = numbers[0::2], numbers[1::2]
+        assert times == sorted(times) and times[0] == 0.0
+        # level after each change's 100 ps edge
+        for when, value in zip(changes, values[1:]):
+            after = levels[times.index(min(t for t in times if t > when + 50e-12))]
+            assert after == pytest.approx(((value >> bit) & 1) * 1.2)
+    assert last == pytest.approx(1e-9 + sum(divider.modulus(v) for v in values) / F_IN)

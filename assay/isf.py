@@ -71,7 +71,12 @@ def kick_shifts(t, v, t_plain, v_plain, kicks, settle=2.0, guard=0.05):
     if count < 8 or kicks[0] <= times[2] or kicks[-1] >= times[-4]:
         raise IsfError("kicks at %.3g to %.3g s not inside the %d crossings of the runs"
                        % (kicks[0], kicks[-1], count))
-    period = 2 * np.median(np.diff(plain[plain < kicks[0]]))
+    # Full periods between rising crossings, because the two half periods of
+    # a tank node are unequal and a median of half periods picks one of them.
+    before = plain[plain_rising[:count] & (plain < kicks[0])]
+    if before.size < 3:
+        raise IsfError("fewer than three rising crossings before the first kick")
+    period = np.median(np.diff(before))
     offset = times - plain
     if np.max(np.abs(offset)) > period / 4:
         raise IsfError("kicked run is %.3g s off the plain run, too far to pair crossings"

@@ -48,6 +48,15 @@ def test_kick_shifts_known_isf():
     assert abs(isf.dc(shifts)) < 1e-4
 
 
+def test_period_of_unequal_half_cycles():
+    # a 45 % duty cycle at either parity of the crossings before the first kick
+    for first in (0.2, 0.7):
+        t, _, plain, times = kicked([first, first + 0.1], [0.0, 0.0])
+        skewed = np.sin(2 * np.pi * F0 * t) + 0.156
+        _, _, period, _ = isf.kick_shifts(t, skewed, t, skewed, times)
+        assert period == pytest.approx(1 / F0, rel=1e-4)
+
+
 def test_kick_on_a_crossing():
     t, v, plain, times = kicked([0.0, 0.5, 0.0], [0.002, -0.003, 0.001])
     shifts, *_ = isf.kick_shifts(t, v, t, plain, times)

@@ -212,9 +212,13 @@ def main():
         result = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
                                           trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
                                           stop=LOCK_STOP)
-        own = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
-                                       trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
-                                       stop=LOCK_STOP, restart=False)
+        # A run that never restarted is the run without restarts, cycle for cycle.
+        if len(result["attempts"]) == 1 and result["attempts"][0]["ended"] in (None, "stop"):
+            own = result
+        else:
+            own = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
+                                           trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
+                                           stop=LOCK_STOP, restart=False)
         locks[ratio], loop_only[ratio] = result, own
         ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
                          for attempt in result["attempts"])

@@ -2,6 +2,7 @@
 # blocks.py  measured blocks that the model is built from
 # =============================================================================
 
+import bisect
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -183,15 +184,23 @@ class Tank:
         if not self.curves:
             raise ValueError("no band has a tuning curve")
 
+        # bounds and slopes kept, as the loop asks for them every cycle
+        measured = [table for table in self.points.values() if len(table) >= 3]
+        self._low = min(min(table) for table in measured) - self.REACH
+        self._high = max(max(table) for table in measured) + self.REACH
+        self._slopes = {band: curve.derivative() for band, curve in self.curves.items()}
+        self._tables = {band: (_table(self.curves[band]), _table(self._slopes[band]))
+                        for band in self.curves}
+
     # how far past its measured points a curve is carried on
     REACH = 0.15
 
     def _clip(self, vtune):
-        low = min(min(table) for table in self.points.values() if len(table) >= 3)
-        high = max(max(table) for table in self.points.values() if len(table) >= 3)
-        return np.clip(np.asarray(vtune, dtype=float), low - self.REACH, high + self.REACH)
+        return np.clip(np.asarray(vtune, dtype=float), self._low, self._high)
 
     def _inverse_square(self, band, vtune):
+        if np.ndim(vtune) == 0:
+            return self._inverse_square_at(band, float(vtune))
         vtune = self._clip(vtune)
         if band in self.curves:
             return self.curves[band](vtune)
@@ -204,22 +213,70 @@ class Tank:
         shape = self.curves[nearest]
         return 1 / own[1] ** 2 + shape(vtune) - shape(own[0])
 
+    def _inverse_square_at(self, band, vtune):
+        vtune = min(max(vtune, self._low), self._high)
+        if band in self._tables:
+            return _evaluate(self._tables[band][0], vtune)
+        if band not in self.points:
+            if self.measure is None:
+                raise KeyError("band %d not measured" % band)
+            self.points[band] = {round(self.level, 6): float(self.measure(band, self.level))}
+        own = next(iter(self.points[band].items()))
+        nearest = min(self.curves, key=lambda other: (abs(other - band), other))
+        shape = self._tables[nearest][0]
+        return 1 / own[1] ** 2 + _evaluate(shape, vtune) - _evaluate(shape, own[0])
+
     def frequency(self, band, vtune):
         return 1 / np.sqrt(self._inverse_square(band, vtune))
 
     def kvco(self, band, vtune):
         """Local slope in Hz/V."""
+        if np.ndim(vtune) == 0:
+            vtune = float(vtune)
+            clipped = min(max(vtune, self._low), self._high)
+            if clipped != vtune:
+                return 0.0
+            nearest = band if band in self.curves else \
+                min(self.curves, key=lambda other: (abs(other - band), other))
+            slope = _evaluate(self._tables[nearest][1], clipped)
+            return -0.5 * self.frequency(band, clipped) ** 3 * slope
         outside = np.asarray(vtune, dtype=float) != self._clip(vtune)
         vtune = self._clip(vtune)
         nearest = band if band in self.curves else \
             min(self.curves, key=lambda other: (abs(other - band), other))
-        slope = self.curves[nearest].derivative()(vtune)
+        slope = self._slopes[nearest](vtune)
         return np.where(outside, 0.0, -0.5 * self.frequency(band, vtune) ** 3 * slope)
 
     def has(self, band, vtune=None):
         if band not in self.points:
             return False
         return vtune is None or round(float(vtune), 6) in self.points[band]
+
+
+def _table(curve):
+    """Breakpoints and per-interval coefficients of a piecewise polynomial."""
+    return list(curve.x), curve.c.T.tolist()
+
+
+def _evaluate(table, x):
+    """A piecewise polynomial at one point, in plain floats.
+
+    The loop asks for a point at a time, where scipy's call costs far more
+    than the sum. The interval search and the sum of powers follow scipy's
+    own PPoly evaluation, ends extrapolated, so the values agree to the bit.
+    """
+    breaks, coefficients = table
+    last = len(breaks) - 2
+    interval = min(max(bisect.bisect_right(breaks, x) - 1, 0), last)
+    offset = x - breaks[interval]
+    row = coefficients[interval]
+    order = len(row)
+    total, power = 0.0, 1.0
+    for k in range(order):
+        total = total + row[order - 1 - k] * power
+        if k < order - 1:
+            power *= offset
+    return total
 
 
 # =============================================================================

@@ -289,6 +289,18 @@ def test_tank_borrows_the_varactor_shape():
         tank.frequency(9, 0.5)
 
 
+def test_tank_point_reads_match_the_interpolator_exactly():
+    curve = {(3, v): 3.7e9 - 90e6 * (v - 0.35) - 60e6 * (v - 0.35) ** 2
+             for v in (0.35, 0.3976, 0.5754, 0.7534, 0.8)}
+    tank = blocks.Tank({**curve, (4, 0.5754): 3.66e9})
+    # inside, on a measured point, both reaches and beyond them
+    for vtune in (0.1, 0.2, 0.35, 0.41, 0.5754, 0.79, 0.95, 1.2):
+        for band in (3, 4):
+            assert tank.frequency(band, vtune) == tank.frequency(band, np.array([vtune]))[0]
+            assert tank.kvco(band, vtune) == tank.kvco(band, np.array([vtune]))[0]
+    assert tank.kvco(3, 1.2) == 0.0 and tank.kvco(3, 0.6) < 0
+
+
 def test_tank_refuses_a_folded_curve():
     with pytest.raises(ValueError):
         blocks.Tank({(2, 0.35): 3.6e9, (2, 0.5): 3.62e9, (2, 0.8): 3.58e9})

@@ -1383,6 +1383,120 @@ The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
 4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
 part of it was cut.
 
+1.20 Bench time of the divider, counter, oscillator noise and model benches
+---------------------------------------------------------------------------
+
+**Divider warm-up simulated twice.** Every divider trial ran a probe of 4 ns
+and 2.2 divider cycles to find a div edge, and then a count run that repeated
+the probe's span before its eight judged cycles. At 25 points an input cycle
+the step cap set almost every step, so the cost followed the simulated time.
+A trial is now one steered run. It stops on the first div edge after 2 ns,
+after which the divider's cycles repeat to 0.2 ps, sets the swallow schedule
+from that edge and resumes. The schedule's last change (0 to 1)
+repeated its first and is dropped, so each of the six transitions between
+swallow counts still runs once, in seven judged cycles. The step is now 20
+points an input cycle, and a search step stops at a checkpoint after its first,
+third or sixth cycle once a cycle is miscounted. The runs below are
+``signoff sim`` runs of the divider bench (schematic), before on 8fca92f and
+after on the cost3 branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin, search steps
+     - Prescaler and counters, cmlbuf
+     - Time points of the trials
+     - CPU time
+   * - tt before
+     - 37.5 %, all four count right
+     - 1.942 mW, 2.047 mW
+     - 50418
+     - 202 s
+   * - tt after
+     - 37.5 %, all four count right
+     - 1.943 mW, 2.048 mW
+     - 23694
+     - 93 s (113 s in an earlier run of the same code)
+   * - slow before
+     - 5 %, 4.715 and 4.322 GHz miscount, 4.125 counts right, 4.224 miscounts
+     - 1.404 mW, 1.673 mW
+     - 48043
+     - 191 s
+   * - slow after
+     - the same
+     - 1.403 mW, 1.673 mW
+     - 16508
+     - 71 s
+
+At 20 points the div edges of the top trial moved by 1.2 ps. The bench's
+report line of the delay from the tank's edge to the div edge read 607 ps
+before and 463 ps after, because the buffered clock crosses within 0.3 ps of
+the tank's zero crossing and the edge chain took the tank edge a period
+earlier in four of the seven cycles. The tank edge may now lie up to a
+quarter period after the clock edge, and the line reads 354 ps at tt.
+
+**Counter bench not cut.** The fcounter bench took 128 CPU seconds at tt
+(``signoff sim`` on 8fca92f), 42 s a case. Its steps are set by the
+truncation error, with a median of 3.8 ps against the 6.9 ps cap, and a
+25-point cap stopped on "timestep too small" before (section 1.17). The
+expected count comes from the oscillator cycles of the same run, so any
+change of the run before the window closes moves count_err_max. The count
+bits settle 2.5 ns after the window closes (14.1 ns in the channel case),
+but the counter still draws 76 uW at 14 ns and 15 uW from 15 ns on, so the
+read and the idle power window were left where they are.
+
+**Oscillator noise bench not cut.** At tt each band took 4 s in each of
+the cycle, gate and tune runs, 19 s in the unkicked run, 20 s in the kicked
+run and 4 s in the noise runs (118 CPU seconds in all, ``signoff sim`` on
+8fca92f). With 50 points a cycle in the kick runs and a 5 ps cap in the short
+runs the bench took 97 s, since the truncation error then set the step in
+the kick runs (15228 time points against 23229). The phase noise moved from
+-111.1 and -112.3 to -111.0 and -112.1 dBc/Hz, the corner from 0.2066 to
+0.2456 kHz and kick_linearity from 1.098 to 1.233, so the change was not
+kept. The kick runs cannot change at all without moving kick_linearity by
+several hundredths (see below), and the corner, set by a Gamma_dc of about
+1 % of Gamma_rms, moves by tens of per cent with any change of the kick
+runs' numerics.
+
+**Kick period from half cycles.** The ISF reading took the period as twice
+the median of the half periods before the first kick. The tank's half
+periods are unequal (131.1 and 124.6 ps in band 0 at tt), so the period came
+out 2.5 % long or short with the parity of the crossings, and every ISF value
+and phase with it. It is now the median of whole periods. Read again on the
+runs of 8fca92f at tt, the ISF's rms in band 15 rose from 0.356 and 0.404 to
+0.358 and 0.406 rad/pC, the phase noise stayed at -111.1 and -112.3 dBc/Hz and
+the corner moved from 0.2066 to 0.1681 kHz, while band 0 had the right parity.
+
+**Kick linearity read in the kick's own transient.** The shifts that the
+ratio compares are read 2 to 4 cycles after each kick. A single 10 fC kick
+on a at phase 0.5 (band 15 at fast, 100 points a cycle, schematic) moved the
+crossings by 102 to 108 fs in that span and by 110 to 114 fs from 6 to 8.5
+cycles, while 20 fC gave 226 to 231 fs and then 225 fs. The ratio is 1.06 to
+1.10 where the bench reads it and 0.99 to 1.02 three cycles later. In the
+bench's own kick sequence the ratio at that phase and corner was 1.109, and
+1.093 with 200 points a cycle, 1.128 with 5 fC kicks, 1.133 with 20 ps kicks
+and 1.117 with the base kick's ISF interpolated to the double kick's measured
+phase. In band 0 at tt it went from 1.098 to 1.069 with an unkicked run that
+carries zero-charge copies of the kicks (the same breakpoints) and to 1.079
+with cubic crossings. The ratio's excess is therefore not the read noise of
+the crossings. A read after the transient needs kicks about eight cycles
+apart, which doubles the kick runs, so it was not made. The same early read
+may leave the ISF itself a few per cent off.
+
+**Model bench.** The model's own Python took 32.6 CPU seconds at tt, most of
+it in scipy calls on one vtune at a time (the tank's curve, its derivative
+rebuilt on every call and the clip bounds searched on every call). These
+are now read point by point in plain floats, with the same interval search
+and sum of powers as scipy's, and a lock run without restarts reuses the
+run with them when that run never restarted. Every figure and note of the
+``signoff sim`` run at tt on 8fca92f came out the same, and the Python took
+14.4 s. The bench's block runs were not cut: the 17 tank points (probe and
+settled run each, 60 to 64 s), the DTC's nine codes (15 to 18 s), the pump
+(8 s) and the passives (1 s) give the model its inputs, and the sampler
+measurement (188 to 190 s) belongs to the sampler's own code. The bench took
+315 CPU seconds before and 290 after, 123 and 99 s without the sampler.
+
 2. Recorded runs of make targets
 ================================
 

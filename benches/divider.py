@@ -189,7 +189,7 @@ class Trial:
         self.f_in = f_in
         self.name = "trial_" + tag
         self.vmid = 0.5 * c["vdd"]
-        # the longest run that the schedule can ask for, with its start-up
+        # no div edge within 4 ns and 2.2 of the longest cycles means none comes
         self.give_up = START_UP + 2.2 * divider.modulus(2) / f_in
         bound = self.give_up + (len(SCHEDULE) + 2) * divider.modulus(2) / f_in + TAIL
         self.session = spice.Session(deck(c, f_in, bound, self.name, c["rest"]), c["dir"],

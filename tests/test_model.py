@@ -339,6 +339,17 @@ def test_sequence_rides_out_sign_runs_in_acquisition():
     assert not result["cal_fail"]
 
 
+def test_sequence_without_a_restart_is_the_run_without_restarts():
+    # the model bench reuses such a run in place of its restart=False run
+    from model.sequence import lock_from_reset
+    runs = [lock_from_reset(synthetic(), 28.25, K, 3e3, stop=30e-6, reference_noise=0.3e-12,
+                            restart=restart) for restart in (True, False)]
+    assert len(runs[0]["attempts"]) == 1 and runs[0]["attempts"][0]["ended"] is None
+    assert np.array_equal(runs[0]["freq"], runs[1]["freq"])
+    for key in ("lock_s", "band", "icp", "counts", "released_s", "locked_s"):
+        assert runs[0][key] == runs[1][key]
+
+
 def test_sequence_drives_the_trim_to_its_end_on_a_far_offset():
     from model.sequence import lock_from_reset
     model = synthetic()

@@ -1428,13 +1428,24 @@ after on the cost3 branch.
      - 1.403 mW, 1.673 mW
      - 16508
      - 71 s
+   * - fast before
+     - 37.5 %, all four count right
+     - 2.464 mW, 2.320 mW
+     - 50612
+     - 229 s
+   * - fast after
+     - 37.5 %, all four count right
+     - 2.464 mW, 2.321 mW
+     - 23284
+     - 106 s
 
 At 20 points the div edges of the top trial moved by 1.2 ps. The bench's
 report line of the delay from the tank's edge to the div edge read 607 ps
 before and 463 ps after, because the buffered clock crosses within 0.3 ps of
 the tank's zero crossing and the edge chain took the tank edge a period
 earlier in four of the seven cycles. The tank edge may now lie up to a
-quarter period after the clock edge, and the line reads 354 ps at tt.
+quarter period after the clock edge, and the line reads 354 ps at tt and
+234 ps at fast (486 ps before, a period more).
 
 **Counter bench not cut.** The fcounter bench took 128 CPU seconds at tt
 (``signoff sim`` on 8fca92f), 42 s a case. Its steps are set by the

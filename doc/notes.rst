@@ -1447,7 +1447,7 @@ earlier in four of the seven cycles. The tank edge may now lie up to a
 quarter period after the clock edge, and the line reads 354 ps at tt and
 234 ps at fast (486 ps before, a period more).
 
-**Counter bench not cut.** The fcounter bench took 128 CPU seconds at tt
+**Counter bench not cut.** The fcounter bench took 129 CPU seconds at tt
 (``signoff sim`` on 8fca92f), 42 s a case. Its steps are set by the
 truncation error, with a median of 3.8 ps against the 6.9 ps cap, and a
 25-point cap stopped on "timestep too small" before (section 1.17). The
@@ -1506,7 +1506,7 @@ run with them when that run never restarted. Every figure and note of the
 settled run each, 60 to 64 s), the DTC's nine codes (15 to 18 s), the pump
 (8 s) and the passives (1 s) give the model its inputs, and the sampler
 measurement (188 to 190 s) belongs to the sampler's own code. The bench took
-315 CPU seconds before and 290 after, 123 and 99 s without the sampler.
+315 CPU seconds before and 290 after, 125 and 102 s without the sampler.
 
 2. Recorded runs of make targets
 ================================

@@ -311,6 +311,18 @@ def test_tank_borrows_the_varactor_shape():
         tank.frequency(9, 0.5)
 
 
+def test_tank_point_reads_match_the_interpolator_exactly():
+    curve = {(3, v): 3.7e9 - 90e6 * (v - 0.35) - 60e6 * (v - 0.35) ** 2
+             for v in (0.35, 0.3976, 0.5754, 0.7534, 0.8)}
+    tank = blocks.Tank({**curve, (4, 0.5754): 3.66e9})
+    # inside, on a measured point, both reaches and beyond them
+    for vtune in (0.1, 0.2, 0.35, 0.41, 0.5754, 0.79, 0.95, 1.2):
+        for band in (3, 4):
+            assert tank.frequency(band, vtune) == tank.frequency(band, np.array([vtune]))[0]
+            assert tank.kvco(band, vtune) == tank.kvco(band, np.array([vtune]))[0]
+    assert tank.kvco(3, 1.2) == 0.0 and tank.kvco(3, 0.6) < 0
+
+
 def test_tank_refuses_a_folded_curve():
     with pytest.raises(ValueError):
         blocks.Tank({(2, 0.35): 3.6e9, (2, 0.5): 3.62e9, (2, 0.8): 3.58e9})
@@ -347,6 +359,17 @@ def test_sequence_rides_out_sign_runs_in_acquisition():
     assert first["ended"] is None and first["locked_s"] is not None
     assert first["locked_s"] - first["released_s"] > K["LOCK_RUN"] / FREF
     assert not result["cal_fail"]
+
+
+def test_sequence_without_a_restart_is_the_run_without_restarts():
+    # the model bench reuses such a run in place of its restart=False run
+    from model.sequence import lock_from_reset
+    runs = [lock_from_reset(synthetic(), 28.25, K, 3e3, stop=30e-6, reference_noise=0.3e-12,
+                            restart=restart) for restart in (True, False)]
+    assert len(runs[0]["attempts"]) == 1 and runs[0]["attempts"][0]["ended"] is None
+    assert np.array_equal(runs[0]["freq"], runs[1]["freq"])
+    for key in ("lock_s", "band", "icp", "counts", "released_s", "locked_s"):
+        assert runs[0][key] == runs[1][key]
 
 
 def test_sequence_drives_the_trim_to_its_end_on_a_far_offset():

@@ -229,15 +229,23 @@ def main():
                  microseconds(own["locked_s"])))
 
     # bandwidth and peaking at lock points across the window, both ends of N
+    # The band's curve is moved in frequency until N locks at each point, as
+    # a corner or temperature would move it, and the logic's Kvco counts and
+    # icp are taken on the moved curve.
     loops = []
     for ratio in ENDS:
-        band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
+        band = loop_only[ratio]["band"]
         for vtune in np.linspace(WINDOW[0], WINDOW[1], LOCK_POINTS):
+            shift = ratio * FREF - model.tank.frequency(band, vtune)
+            counts = [logic.count(model.tank.frequency(band, model.levels[level]) + shift,
+                                  k["KVCO_WINDOW"], k) for level in ("low", "high")]
+            icp, _ = logic.icp_code(counts[0], counts[1], ratio, k)
             result = response.closed_loop(model, ratio, band, vtune, icp)
             loops.append((ratio, band, vtune, result))
-            note("N %.1f band %d, lock at %.3f V: Kvco %.1f MHz/V, Icp %.1f uA, bandwidth %.3f MHz,"
-                 " peaking %.2f dB" % (ratio, band, vtune, result["kvco"] / 1e6, result["icp"] * 1e6,
-                                       result["bandwidth"] / 1e6, result["peaking_db"]))
+            note("N %.1f band %d, lock at %.3f V: Kvco %.1f MHz/V, icp %d, Icp %.1f uA,"
+                 " bandwidth %.3f MHz, peaking %.2f dB" % (
+                     ratio, band, vtune, result["kvco"] / 1e6, icp, result["icp"] * 1e6,
+                     result["bandwidth"] / 1e6, result["peaking_db"]))
 
     # spurs after calibration
     spurs, unlockable = [], []

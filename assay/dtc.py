@@ -16,8 +16,9 @@ PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
 
-# Far predecessors moved a code by at most 0.014 ps at tt, 0.012 ps at fast
-# and 0.099 ps at slow (code 1 after 510) in schematic runs of these decks.
+# Far predecessors moved a code by at most 0.011 ps at slow and 0.005 ps at
+# fast in schematic runs of the bench, against 0.099 ps at slow (code 1
+# after 510) before the reset was made to end ahead of the pull-up.
 CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
 FINE_BLOCKS = ((0, 2), (254, 256))
 FINE = {"tmax_ps": 1.0, "reltol": 1e-6, "trtol": 0.5, "vntol": 1e-7}

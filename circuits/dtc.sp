@@ -96,9 +96,9 @@ XMPG8b g8  gb8   vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4 as=1.74p  ad=1.16p  ps
 * rst is high from the output edge until nd1 falls, one delay stage before
 * the ramp pull-up turns on. It holds the ramp and every floating plate at
 * ground, so each plate starts the pull-up with the same charge and its
-* level at the next edge does not depend on the codes before. Ending rst on pg let
-* it fall while the ramp was already rising, and the plates then kept a
-* charge set by that race and by the ramp left over from the previous code.
+* level at the next edge does not depend on the codes before. Ending rst
+* on pg let it fall while the ramp was already rising, and the plates then
+* kept a charge set by that race and by the ramp left from the last code.
 XMNQ1 rstb out  np2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ series pair
 XMNQ2 np2  nd1  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ series pair
 XMPQ1 rstb out  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ 2 fF on the output

@@ -1383,6 +1383,137 @@ The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
 4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
 part of it was cut.
 
+1.20 DTC memory and sweep cost
+------------------------------
+
+The runs of this section are schematic runs at slow unless stated. The
+diagnostic runs step the sweep deck through codes 0, 1, 510, 1, 0, 511 and
+0 and save the ramp, the plates and the reset. The runs of 23 codes use the
+list 0 to 7, 254 to 257, 509 to 511, 0, 1, 510, 1, 384, 127, 383 and 128.
+After the fix, both kinds of run used a draft of the clamp below with
+smaller drain areas, so their delays differ from the final netlist by
+about 0.5 ps but agree among themselves.
+
+**Plate charge set by a race.** The reset that grounds the floating plates
+ended a gate delay after pg fell, 0.41 ns at slow, when the pull-up had
+already lifted the ramp past mid-rail. Each floating plate therefore kept a
+charge set by the ramp's level at that moment, and that level depended on
+the ramp left over from the previous code. The large bank discharges slowly
+through the ramp nmos, so after code 510 the ramp was still 6.8 mV up at the
+falling edge, against 1.4 mV after code 0. Code 1 then found its floating
+plates 2.2 mV lower before its edge (0.4491 against 0.4513 V on bit 8) and
+read 0.111 ps later in the diagnostic run.
+
+**Fix.** rst now ends when nd1 falls, one delay stage before pg, and an 8 um
+clamp holds the ramp at ground while rst is high. The ramp is back at ground
+within a microvolt by the falling edge, and every floating plate starts the
+pull-up with the same small charge, left by the fall of rst (about -1.7 mV),
+whatever the previous code. In the diagnostic runs the change of code 1 after
+code 510 fell to 0.0024 ps at slow and 0.0010 ps at fast, and that of code 0
+after 511 to 0.0003 and 0.0037 ps (0.111, 0.013, 0.110 and 0.009 ps before).
+The floating plates now rest near 0.98 V before an edge instead of 0.45 V
+and no longer go below ground as the ramp falls, which changes the load of
+their junctions on the ramp. The delay at code 0 fell by about 20 ps at
+slow, the range grew, and the bow rose at slow and fell at fast. The bench
+figures are in the last note of this section.
+
+**Resolution check missed at the former limit.** With the new reset the
+bench at slow stopped on its own check, since codes 0 to 2 read 0.053 ps
+later than with the 1 ps step cap (signoff sim of dtc on eef879c). The
+sweep and the order rerun now run at trtol 0.005, for about a fifth more time
+points (25717 against 21203 in runs of 23 codes), and the check then reads
+0.0287 ps (last note).
+
+**Sweep cost not cut.** The table compares runs of 23 codes at other
+settings with a run at a 1 ps step cap, reltol 1e-6 and trtol 0.5 (189702
+time points). Every run has 24 cycles, and its time points include the
+rejected ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points
+     - Largest change from the 1 ps step cap
+   * - trtol 0.003
+     - 29712
+     - 0.023 ps
+   * - trtol 0.01 (former sweep)
+     - 21203
+     - 0.058 ps
+   * - trtol 0.03
+     - 15380
+     - 0.145 ps
+   * - trtol 0.1
+     - 10550
+     - 0.352 ps
+   * - trtol 1
+     - 4605
+     - 5.79 ps
+   * - trtol 0.01, chgtol 1e-13
+     - 11152
+     - 0.278 ps
+   * - trtol 1, chgtol 1e-18
+     - 22111
+     - 0.241 ps
+   * - reltol 1e-2, trtol 1e-3
+     - 21211
+     - 0.067 ps
+
+The error is a lag that falls from about 0.05 ps at the low codes to 0.03
+ps at the high ones, with about 0.005 ps of scatter at trtol 0.01. At trtol
+0.1 the reference buffer's output (clk_ref) is already 0.01 to 0.25 ps off
+and each later stage (nb, ramp, n3, n4, ref_d) adds as much again, so no one
+edge or window sets it. Reading the crossings is not the limit, because the
+1 ps run resampled at 10 ps moves its output crossings by at most 0.006 ps.
+A tight limit only around each rising edge would need the limit changed
+within the run, but in these runs an option command followed by resume
+restarted the transient from its operating point, both in a batch deck with
+its own .tran line and in a steered interactive run. That was not taken
+further, and the sweep keeps one limit throughout.
+
+**Bench runs.** The table below compares the dtc bench (signoff sim,
+schematic, four parts and two ngspice runs at a time) before the fix on
+8fca92f with the fixed DTC on df832f0. CPU seconds are those of this
+machine, on which the bench before the fix took 1002 s at slow against
+about 44 minutes in the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, after
+     - fast, after
+   * - Largest step (step_max_ps)
+     - 2.4062 ps
+     - 2.4714 ps
+     - 0.9952 ps
+   * - Range (range_ps)
+     - 1002.44 ps
+     - 1024.81 ps
+     - 399.91 ps
+   * - Mean step and bow
+     - 1.9617 and 0.3809 ps
+     - 2.0055 and 0.9322 ps
+     - 0.7826 and 0.2768 ps
+   * - Delay at code 0 (delay0_ps)
+     - 669.45 ps
+     - 649.78 ps
+     - 336.40 ps
+   * - Change after a far predecessor (predecessor_ps)
+     - 0.0987 ps
+     - 0.0111 ps
+     - 0.0049 ps
+   * - Change with a 1 ps step cap (resolution_ps)
+     - 0.0498 ps
+     - 0.0287 ps
+     - 0.0118 ps
+   * - Sweep, order and fine CPU time
+     - 858, 18 and 126 s
+     - 1073, 28 and 118 s
+     - 1102, 30 and 99 s
+
 2. Recorded runs of make targets
 ================================
 

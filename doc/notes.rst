@@ -535,7 +535,8 @@ predecessor's switched capacitance: 0.006 ps after 256, 0.068 ps after 448,
 0.089 ps after 496 and 0.099 ps after 510, at the sweep's settings. This
 points at a large bank's ramp still above ground when the pull-up starts,
 which would leave the next code's floating plates higher, but that has not
-been checked, and the row dtc_memory stays open at slow.
+been checked, and the row dtc_memory stayed open at slow until the reset
+change of section 1.20.
 
 **Sweep split into parts.** The sweep ran 50 to 51 minutes in the whole
 sign-off run against the bench's 60-minute limit. It now runs as four
@@ -1473,10 +1474,14 @@ its own .tran line and in a steered interactive run. That was not taken
 further, and the sweep keeps one limit throughout.
 
 **Bench runs.** The table below compares the dtc bench (signoff sim,
-schematic, four parts and two ngspice runs at a time) before the fix on
+schematic, four parts, one or two ngspice runs at a time) before the fix on
 8fca92f with the fixed DTC on df832f0. CPU seconds are those of this
 machine, on which the bench before the fix took 1002 s at slow against
-about 44 minutes in the whole sign-off run.
+about 44 minutes in the whole sign-off run. One transient over every code
+at slow on df832f0 (1184 CPU seconds) matched the parts to 0.0001 ps at 208
+codes, and 6 codes moved by more than 0.01 ps (largest 0.0175 ps at code
+307, 0.003 ps rms), against 26 codes and 0.029 ps before the fix. Its
+largest step and range differ from the parts by 0.0088 and 0.0074 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1484,34 +1489,42 @@ about 44 minutes in the whole sign-off run.
    * - Figure
      - slow, before
      - slow, after
+     - fast, before
      - fast, after
    * - Largest step (step_max_ps)
      - 2.4062 ps
      - 2.4714 ps
+     - 0.9603 ps
      - 0.9952 ps
    * - Range (range_ps)
      - 1002.44 ps
      - 1024.81 ps
+     - 385.55 ps
      - 399.91 ps
    * - Mean step and bow
      - 1.9617 and 0.3809 ps
      - 2.0055 and 0.9322 ps
+     - 0.7545 and 0.6531 ps
      - 0.7826 and 0.2768 ps
    * - Delay at code 0 (delay0_ps)
      - 669.45 ps
      - 649.78 ps
+     - 349.93 ps
      - 336.40 ps
    * - Change after a far predecessor (predecessor_ps)
      - 0.0987 ps
      - 0.0111 ps
+     - 0.0117 ps
      - 0.0049 ps
    * - Change with a 1 ps step cap (resolution_ps)
      - 0.0498 ps
      - 0.0287 ps
+     - 0.0220 ps
      - 0.0118 ps
    * - Sweep, order and fine CPU time
      - 858, 18 and 126 s
      - 1073, 28 and 118 s
+     - 959, 21 and 112 s
      - 1102, 30 and 99 s
 
 2. Recorded runs of make targets

@@ -1402,11 +1402,18 @@ tools/kvco_shape.py generates from the vco bench's tuning curves. The model's
 icp_code follows it bit for bit. On the same curves and blocks the bandwidth
 is 0.69 MHz at 0.35 V (icp 26), 0.95 to 1.13 MHz from 0.38 to 0.77 V and
 1.13 MHz at 0.80 V (icp 1), and the peaking at most 1.13 dB, against
-1.68 dB. These figures come from the model's functions, not from a run of
-the model bench, whose sweep across the window still holds each channel's own
-icp (signoff/pending, bandwidth_sweep). The closed-loop logic bench (run of
-0d864dc) passed its 10 cases. The table must be regenerated once the sliced
-varactor lands.
+1.68 dB. These figures come from the model's functions. The model bench's
+sweep across the window held each channel's own icp at every lock point, so
+it now moves the band's curve in frequency until N locks at each point and
+takes the counts and icp on the moved curve, as a corner or temperature would
+move it. The closed-loop logic bench (run of 0d864dc) passed its 10 cases.
+The table must be regenerated once the sliced varactor lands.
+
+The tank curves of the model were cubics carried 0.15 V past their points,
+and at fast band 11's curve folded back above 0.80 V (3.521 GHz at 0.95 V
+against 3.471 GHz at 0.80 V), so the bisection for a lock point saw no
+crossing and no spur was run. The curves are now carried on along their end
+slopes.
 
 1.21 Bench time of the divider, counter, oscillator noise and model benches
 ---------------------------------------------------------------------------

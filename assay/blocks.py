@@ -297,23 +297,18 @@ def sampler_points(corner, folder):
 
         # the first cycle follows the place cycle's long pulse, so the
         # charge line starts at the second; trim leaves the pump alone
-        first = bench.cycles(run.trace(), len(run.rises), run.half)
-        mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
-        bench.search(run, bench.TRIM_MID, first["skew"][mid], first["bit"][mid],
-                     SAMPLER_RESOLVE, 0.0, bench.SPAN)
-        final = bench.cycles(run.finish(), len(run.rises), run.half)
+        offset, _ = bench.locate(run, bench.TRIM_MID, SAMPLER_RESOLVE, bench.SPAN)
+        final = bench.cycles(run.finish(), run.count, run.half)
     finally:
         run.kill()
 
     probe = np.arange(len(MODEL_TRIM_CODES))
     lined = np.arange(1, len(codes))
-    mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
     ends, shifts = sampler.trim_shifts(MODEL_TRIM_CODES, final["delay"][probe], bench.TRIM_MID)
     zero, _ = sampler.zero_charge_point(final["skew"][lined], final["charge"][lined],
                                         bench.POLARITY)
     balance, _ = sampler.balance_point(final["skew"][lined], final["up"][lined],
                                        final["dn"][lined])
-    offset, _ = sampler.decision_point(final["skew"][mid], final["bit"][mid])
     reset = 0.5 * (sampler.value_at(final["skew"][lined], final["up"][lined], balance)
                    + sampler.value_at(final["skew"][lined], final["dn"][lined], balance))
     step = (shifts[-1] - shifts[0]) / (ends[-1] - ends[0])

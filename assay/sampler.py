@@ -113,6 +113,44 @@ def next_skew(skew, bit, resolution, centre=0.0, reach=np.inf):
     return float(target)
 
 
+# arbiter imbalance
+def imbalance(t, low, high, times, after):
+    """HIGH - LOW at each of TIMES plus each of AFTER, one row a time."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    after = np.asarray(after, dtype=float)
+    at = times[:, None] + after[None, :]
+    if times.size == 0 or at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError("imbalance read times fall outside the trace")
+    return np.interp(at, t, high) - np.interp(at, t, low)
+
+
+def crossing(early, late, limit, nearest=False):
+    """Where the imbalance crosses zero between two cycles.
+
+    EARLY and LATE are (position, imbalance row) of a cycle that read 1
+    and one that read 0; the row of the first must be negative and that of
+    the second positive. The latest read at which both lie within LIMIT is
+    interpolated, since the latch's gain grows with time and its own
+    offset counts for less there. Returns None when no read qualifies,
+    or with NEAREST the interpolation at the read whose larger magnitude
+    is least, which still places a search well when one side is saturated.
+    """
+    (x0, v0), (x1, v1) = early, late
+    v0, v1 = np.asarray(v0, dtype=float), np.asarray(v1, dtype=float)
+    if v0.shape != v1.shape or not (np.all(np.isfinite(v0)) and np.all(np.isfinite(v1))):
+        raise MeasureError("imbalance rows do not match")
+    signed = (v0 < 0) & (v1 > 0)
+    usable = np.nonzero(signed & (np.maximum(-v0, v1) <= limit))[0]
+    if usable.size:
+        k = usable[-1]
+    elif nearest and np.any(signed):
+        k = np.nonzero(signed)[0][np.argmin(np.maximum(-v0, v1)[signed])]
+    else:
+        return None
+    return float(x0 + (x1 - x0) * -v0[k] / (v1[k] - v0[k]))
+
+
 # balance point
 def balance_point(skew, up, dn, span=None):
     """Skew at which the up and dn pulses are equally wide.

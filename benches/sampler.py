@@ -23,6 +23,7 @@ EDGE         = 100e-12   # reference source edges
 CLOCK_EDGE   = 50e-12    # prescaler output edges into the counters
 DIVISION     = 7         # program count with the swallow count at zero
 FIRST        = 6e-9
+WARM         = (1e-9, 2e-9)   # ref pulse ahead of the first cycle, start and width
 READ_AFTER   = 3.5e-9    # early read just before ref falls
 CHARGE_FROM  = -1.5e-9   # cycle window for the net charge, from the ref edge
 TMAX         = 100e-12
@@ -46,6 +47,14 @@ CHECK_HALF   = 0.5e-12   # first bracket around the predicted point at the nulli
 CHECK_RESOLVE = 1.2e-12  # the old 1 ps grid's brackets came out 1.08 ps wide
 CHECK_REACH  = 16e-12
 
+# The arbiter's imbalance (gdiv - gref) is read this long after the mean of
+# its two input crossings, and a pair of cycles is interpolated at the
+# latest of these times at which both still lie within IMBALANCE_LINEAR.
+IMBALANCE_AFTER  = np.arange(0.0, 81e-12, 5e-12)
+IMBALANCE_LINEAR = 0.25
+IMBALANCE_STEP   = 0.4   # cycles are placed this fraction of the resolution off the estimate
+SEARCH_CYCLES    = 16
+
 DTC_CODE     = 256
 ICP_CODE     = 16        # nominal pump current, 46.7 uA
 VTUNE        = 0.57
@@ -64,8 +73,11 @@ WIRE_PULSE   = "3f"
 WIRE_EARLY   = "2f"
 
 
-def ref_points(rises, vdd):
+def ref_points(rises, vdd, warm=False):
     points = [0.0, 0.0]
+    if warm:
+        start, width = WARM
+        points += [start, 0.0, start + EDGE, vdd, start + width, vdd, start + width + EDGE, 0.0]
     for rise in rises:
         points += [rise, 0.0, rise + EDGE, vdd, rise + REF_HIGH, vdd,
                    rise + REF_HIGH + EDGE, 0.0]
@@ -130,7 +142,7 @@ def deck(corner, rises, codes):
         "Xzero  zero  lo  vdd  0  sg13g2_buf_2",
         "",
         "* reference: 50 ohm source, refbuf, logic clock root, dtc at mid code",
-        "Vref  refsrc  0  %s" % pwl(ref_points(rises, vdd)),
+        "Vref  refsrc  0  %s" % pwl(ref_points(rises, vdd, warm=True)),
         "Rref  refsrc  refin  50",
         "Xrefbuf  refin  clk_ref  vdd  0  refbuf",
         "Xclock  clk_logic  clk_ref  vdd  0  sg13g2_buf_2",
@@ -175,33 +187,46 @@ def deck(corner, rises, codes):
 # steered run
 # -----------------------------------------------------------------------------
 CPU = []
-COLUMNS = ("v(ref)", "v(div)", "v(early)", "v(xsam.diva)", "v(up)", "v(dn)", "i(vpump)")
+COLUMNS = ("v(ref)", "v(div)", "v(early)", "v(xsam.diva)", "v(up)", "v(dn)", "i(vpump)",
+           "v(xsam.refa)", "v(xsam.gref)", "v(xsam.gdiv)")
 
 
 class Run:
     """One transient whose cycles are planned while it runs.
 
-    Cycle 0 warms up, and cycle 1 places div against ref with no shift.
-    Every later cycle asks for a skew of div against ref and a trim code.
+    A ref pulse in the start settles the reference path, so cycle 0 both
+    warms up and places div against ref. Every later cycle asks for a skew
+    of div against ref and a trim code; cycle 1 keeps cycle 0's code,
+    because its code switches before the place is read.
     """
 
     def __init__(self, corner, name):
         self.corner = corner
         self.name = name
         self.half = corner["vdd"] / 2
-        self.rises = [FIRST, FIRST + PERIOD]
-        self.codes = [TRIM_MID, TRIM_MID]
+        self.rises = [FIRST]
+        self.codes = [TRIM_MID]
         self.read_bits = []
         self.now = 0.0
         self.data = corner["dir"] / (name + ".dat")
         self.session = spice.Session(deck(corner, self.rises, self.codes),
                                      corner["dir"], name, cpu=CPU)
         try:
-            self.session.command("stop when time = %.9e" % (FIRST + PERIOD + PLACE_STOP), "run")
-            self.inherent = self.skews(least=2)[1]
+            self.session.command("stop when time = %.9e" % (FIRST + PLACE_STOP), "run")
+            self.inherent = self.skews(2)[0]
         except MeasureError:
             self.kill()
             raise
+
+    @property
+    def count(self):
+        """Ref edges in the trace once every planned cycle has run."""
+        return len(self.rises) + 1
+
+    @property
+    def measured(self):
+        """Trim codes of the cycles after the place cycle."""
+        return self.codes[1:]
 
     # waveforms so far
     def trace(self):
@@ -210,9 +235,10 @@ class Run:
         self.now = columns[0][-1]
         return columns
 
-    def skews(self, least, columns=None):
+    def skews(self, count, columns=None):
+        """Skews of cycle 0 on; the warm-up pulse has no div edge."""
         t, ref, div = (columns or self.trace())[:3]
-        ref_edges = edges(t, ref, self.half, least=least)[:least]
+        ref_edges = edges(t, ref, self.half, least=count)[1:count]
         div_edges = edges(t, div, self.half, least=1)
         return sampler.skews(ref_edges, div_edges, PERIOD / 2)
 
@@ -232,9 +258,9 @@ class Run:
             raise MeasureError("%s: ended at %.6g s, before the read at %.6g s"
                                % (self.name, self.now, self.rises[-1] + STOP_AFTER))
         t, ref, early = columns[0], columns[1], columns[3]
-        count = len(self.rises)
+        count = self.count
         ref_edges = edges(t, ref, self.half, least=count)[2:count]
-        skew = self.skews(count, columns)[2:]
+        skew = self.skews(count, columns)[1:]
         bit = sampler.levels(t, early, self.half, np.minimum(ref_edges + READ_AFTER, t[-1]))
         self.read_bits.append(bit)
         return skew, bit
@@ -261,6 +287,7 @@ class Run:
         self.session.command("delete all", "stop when time = %.9e" % (self.rises[-1] + FINISH),
                              "resume")
         columns = self.trace()
+        self.session.command("rusage all")
         self.session.close()
         if self.now < self.rises[-1] + FINISH - LATE:
             raise MeasureError("%s: ended at %.6g s, before the last read" % (self.name, self.now))
@@ -278,9 +305,9 @@ class Run:
 def cycles(columns, count, half):
     """Skew, bit, div path delay, net charge and pulse widths of cycles 2
     to COUNT - 1. A cycle whose charge window is not yet over gets nan."""
-    t, ref, div, early, diva, up, dn, current = columns
+    t, ref, div, early, diva, up, dn, current = columns[:8]
     ref_edges = edges(t, ref, half, least=count)[2:count]
-    div_edges = edges(t, div, half, least=count)
+    div_edges = edges(t, div, half, least=count - 1)
     skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
 
     bit = sampler.levels(t, early, half, np.minimum(ref_edges + READ_AFTER, t[-1]))
@@ -309,9 +336,94 @@ def div_path(t, diva, half, ref_edges, skew, div_edges):
     return sampler.delays_after(starts, arbiter[later])
 
 
+def arbiter(columns, count, half):
+    """Input skew at the arbiter (diva less refa) and the latch's imbalance
+    rows of cycles 2 to COUNT - 1."""
+    t, ref, div, diva, refa, gref, gdiv = (columns[k] for k in (0, 1, 2, 4, 8, 9, 10))
+    ref_edges = edges(t, ref, half, least=count)[2:count]
+    div_edges = edges(t, div, half, least=count - 1)
+    skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
+    starts = div_edges[np.searchsorted(div_edges, ref_edges + skew - 1e-12)]
+    ref_inputs = edges(t, refa, half, least=ref_edges.size)
+    div_inputs = edges(t, diva, half, least=ref_edges.size)
+    later_ref = np.searchsorted(ref_inputs, ref_edges)
+    later_div = np.searchsorted(div_inputs, starts)
+    if np.any(later_ref >= ref_inputs.size) or np.any(later_div >= div_inputs.size):
+        raise MeasureError("an edge never reaches the arbiter")
+    ref_in, div_in = ref_inputs[later_ref], div_inputs[later_div]
+    rows = sampler.imbalance(t, gref, gdiv, 0.5 * (ref_in + div_in), IMBALANCE_AFTER)
+    return div_in - ref_in, rows
+
+
 # -----------------------------------------------------------------------------
 # searches
 # -----------------------------------------------------------------------------
+def estimate(arrival, bit, rows, offset, code, codes):
+    """Skew at CODE where the arbiter balances, from the nearest pair of
+    cycles either side of it in arrival skew; cycles at every code count,
+    since trim acts before the arbiter. OFFSET is the arrival skew at zero
+    skew at CODE. Falls back to the pair at CODE."""
+    pairs = [np.ones(arrival.size, dtype=bool), codes == code]
+    for chosen in pairs:
+        ones = np.nonzero(chosen & (bit == 1))[0]
+        zeros = np.nonzero(chosen & (bit == 0))[0]
+        if ones.size == 0 or zeros.size == 0:
+            continue
+        low = ones[np.argmax(arrival[ones])]
+        high = zeros[np.argmin(arrival[zeros])]
+        if arrival[low] >= arrival[high]:
+            continue
+        point = sampler.crossing((arrival[low], rows[low]), (arrival[high], rows[high]),
+                                 IMBALANCE_LINEAR, nearest=True)
+        if point is not None:
+            return point - offset
+    return None
+
+
+def locate(run, code, resolution, reach):
+    """Cycles at CODE until its decision point is bracketed within
+    RESOLUTION. Each cycle is placed a little off the point estimated from
+    the arbiter's imbalance, on the side of the wider part of the bracket,
+    so the bracket closes in two or three cycles where halving it took
+    seven. Returns the point, interpolated between the bracket's ends, and
+    the bracket's region as decision_point gives it."""
+    for _ in range(SEARCH_CYCLES):
+        columns = run.trace()
+        read = cycles(columns, run.count, run.half)
+        arrival, rows = arbiter(columns, run.count, run.half)
+        codes = np.array(run.measured)
+        at = codes == code
+        skew, bit = read["skew"][at], read["bit"][at]
+        if not (np.any(bit == 1) and np.any(bit == 0)):
+            target = sampler.next_skew(skew, bit, resolution, 0.0, reach)
+            run.plan([target], [code])
+            continue
+        point, region = sampler.decision_point(skew, bit)
+        ones = np.nonzero(at & (read["bit"] == 1))[0]
+        zeros = np.nonzero(at & (read["bit"] == 0))[0]
+        early = ones[np.argmax(read["skew"][ones])]
+        late = zeros[np.argmin(read["skew"][zeros])]
+        low, high = read["skew"][early], read["skew"][late]
+        if region >= -resolution:
+            inside = None
+            if region < 0:
+                inside = sampler.crossing((read["skew"][early], rows[early]),
+                                          (read["skew"][late], rows[late]), IMBALANCE_LINEAR)
+            return (point if inside is None else inside), region
+        offset = 0.5 * (arrival[early] - read["skew"][early] + arrival[late] - read["skew"][late])
+        guess = estimate(arrival, read["bit"], rows, offset, code, codes)
+        if guess is None or not low < guess < high:
+            guess = point
+        step = IMBALANCE_STEP * resolution
+        if guess - low > high - guess:
+            target = max(guess - step, 0.5 * (low + guess))
+        else:
+            target = min(guess + step, 0.5 * (guess + high))
+        run.plan([target], [code])
+    raise MeasureError("decision point at code %d not bracketed within %.3g s in %d cycles"
+                       % (code, resolution, SEARCH_CYCLES))
+
+
 def search(run, code, skew, bit, resolution, centre, reach):
     """Cycles at CODE until the decision point is bracketed within
     RESOLUTION; SKEW and BIT hold what was read at CODE so far."""
@@ -338,20 +450,18 @@ def figures(run):
     half = run.half
 
     # probe the trim codes at aligned edges, then the net charge's line
-    # The cycle after the place cycle follows its 1.1 ns up pulse, which
-    # leaves 0.03 fC more net charge than the later probe cycles at tt, so
-    # the line starts with the second probe cycle.
+    # The first probe cycle follows the place cycle's long up pulse, which
+    # leaves more net charge than the later probe cycles, so the line starts
+    # with the second probe cycle.
     probe = np.arange(len(TRIM_CODES))
     lined = np.arange(1, len(TRIM_CODES) + len(CHARGE))
     run.plan([0.0] * len(TRIM_CODES) + list(CHARGE),
              list(TRIM_CODES) + [TRIM_MID] * len(CHARGE))
 
     # decision point at mid code
-    first = cycles(run.trace(), len(run.rises), half)
-    mid = [k for k, code in enumerate(run.codes[2:]) if code == TRIM_MID]
-    search(run, TRIM_MID, first["skew"][mid], first["bit"][mid], RESOLVE, 0.0, SPAN)
-    mid = [k for k, code in enumerate(run.codes[2:]) if code == TRIM_MID]
-    so_far = cycles(run.trace(), len(run.rises), half)
+    offset, region = locate(run, TRIM_MID, RESOLVE, SPAN)
+    mid = [k for k, code in enumerate(run.measured) if code == TRIM_MID]
+    so_far = cycles(run.trace(), run.count, half)
 
     if np.max(np.abs(so_far["skew"][probe])) > 2e-12:
         raise MeasureError("div moves %.3g s from ref over the probe" % worst(so_far["skew"][probe]))
@@ -363,7 +473,6 @@ def figures(run):
     fitted = slope * (so_far["skew"][lined] - zero)
     print("# net charge slope %.2f uA, largest residue %.4f fC"
           % (-slope * 1e6, np.max(np.abs(so_far["charge"][lined] - fitted)) * 1e15))
-    offset, region = sampler.decision_point(so_far["skew"][mid], so_far["bit"][mid])
     gap = offset - zero
     print("# decision point %.2f ps, region %.2f ps (negative: clean step) over %d cycles"
           % (offset * 1e12, region * 1e12, len(mid)))
@@ -373,7 +482,7 @@ def figures(run):
     reset = sampler.value_at(so_far["skew"][lined], so_far["up"][lined], 0.0)
 
     # decision point at the nulling code
-    searched = len(run.rises) - 2
+    searched = len(run.measured)
     if margin < 0:
         print("# gap beyond the trim's reach: no cycles at the nulling code")
     else:
@@ -383,7 +492,7 @@ def figures(run):
         search(run, code, skews[-2:], bits[-2:], CHECK_RESOLVE, predicted, CHECK_REACH)
 
     # every cycle again from the whole trace, as the search read it
-    final = cycles(run.finish(), len(run.rises), half)
+    final = cycles(run.finish(), run.count, half)
     for read in run.read_bits:
         if np.any(read != final["bit"][:read.size]):
             raise MeasureError("a bit changed after the search read it")
@@ -404,12 +513,12 @@ def figures(run):
     spice.figure("trim_lsb_ps", (shifts[-1] - shifts[0]) / (codes[-1] - codes[0]) * 1e12)
     spice.figure("trim_margin_ps", margin * 1e12)
     if margin >= 0:
-        checked = np.arange(searched, len(run.rises) - 2)
+        checked = np.arange(searched, len(run.measured))
         point, region = sampler.decision_point(final["skew"][checked], final["bit"][checked])
         spice.figure("trimmed_gap_ps", (point - zero) * 1e12)
         spice.figure("trimmed_region_ps", region * 1e12)
     spice.figure("cpu_s", sum(CPU))
-    print("# %d cycles in one run" % (len(run.rises) - 2))
+    print("# %d cycles after the place cycle" % len(run.measured))
 
 
 if __name__ == "__main__":

@@ -339,3 +339,111 @@ def test_trim_sources_switch_ahead_of_each_new_code():
     assert bench.trim_points(rises, [32, 0, 0, 63], 5, 1.2) == pytest.approx(
         [0, 1.2, 10 * NS, 1.2, 10.1 * NS, 0, 26 * NS, 0, 26.1 * NS, 1.2])
     assert bench.trim_points(rises, [32, 32, 32, 32], 0, 1.2) == [0.0, 0.0]
+
+
+# arbiter imbalance
+def test_imbalance_reads_after_each_time():
+    t = np.arange(0.0, 10 * NS, 1 * PS)
+    low = np.zeros_like(t)
+    high = t / NS
+    rows = sampler.imbalance(t, low, high, [1 * NS, 4 * NS], [0, 50 * PS])
+    assert np.allclose(rows, [[1, 1.05], [4, 4.05]])
+    assert np.allclose(sampler.imbalance(t, high, low, [1 * NS], [0]), [[-1]])
+
+
+def test_imbalance_outside_trace_fails():
+    t = np.arange(0.0, 1 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        sampler.imbalance(t, t, t, [0.99 * NS], [50 * PS])
+
+
+def test_crossing_takes_latest_read_within_limit():
+    gain = np.array([0.01, 0.02, 0.04, 0.08, 0.16])
+    early = (10 * PS, -2 * gain)
+    late = (16 * PS, 4 * gain)
+    # the last read exceeds the limit on the late side, so the fourth is used
+    assert sampler.crossing(early, late, 0.5) / PS == pytest.approx(12)
+    assert sampler.crossing(late, early, 0.5) is None
+
+
+def test_crossing_skips_reads_of_one_sign():
+    early = (0.0, np.array([0.003, -0.01, -0.02]))
+    late = (1 * PS, np.array([0.003, 0.03, 0.06]))
+    assert sampler.crossing(early, late, 0.5) / PS == pytest.approx(0.25)
+
+
+def test_crossing_garbled_rows_fail():
+    with pytest.raises(MeasureError):
+        sampler.crossing((0.0, np.array([-1.0, np.nan])), (1.0, np.array([1.0, 1.0])), 0.5)
+    with pytest.raises(MeasureError):
+        sampler.crossing((0.0, np.array([-1.0])), (1.0, np.array([1.0, 1.0])), 0.5)
+
+
+class FakeRun:
+    """Bench run stand-in: an arbiter that decides at arrival skew DELTA and
+    regenerates with a time constant of 20 ps, and a div path whose delay
+    falls by 2.7 ps a trim code."""
+
+    def __init__(self, delta, codes=(32, 0, 63), skews=(0, 0, 0)):
+        self.delta = delta
+        self.half = 0.6
+        self.rises = [bench.FIRST]
+        self.codes = [bench.TRIM_MID]
+        self.plan(list(skews) + list(bench.CHARGE), list(codes) + [bench.TRIM_MID] * 2)
+
+    count = property(lambda self: len(self.rises) + 1)
+    measured = property(lambda self: self.codes[1:])
+
+    def plan(self, targets, codes):
+        for target, code in zip(targets, codes):
+            self.rises.append(bench.FIRST + bench.PERIOD * len(self.rises) - target)
+            self.codes.append(code)
+
+    def trace(self):
+        t = np.arange(0.0, self.rises[-1] + bench.STOP_AFTER, 1 * PS)
+        refs = np.array([bench.WARM[0]] + self.rises) + 0.84 * NS
+        divs = np.array(self.rises) + 0.84 * NS + np.array([0.62 * NS] + [0.0] * (len(self.rises) - 1))
+        divs = bench.FIRST + 0.84 * NS + bench.PERIOD * np.arange(len(self.rises))
+        divs[0] += 0.62 * NS
+        refa = refs[1:] + 198 * PS
+        diva = divs + (270 - 2.7 * np.array(self.codes)) * PS
+        arrival = diva - refa
+        bits = (arrival < self.delta)[1:]
+        middle = 0.5 * (refa + diva)
+        difference = np.zeros_like(t)
+        for start, skew in zip(middle, arrival - self.delta):
+            later = (t >= start) & (t < start + 300 * PS)
+            difference[later] = np.clip(0.01 * skew / PS * np.exp((t[later] - start) / (20 * PS)), -0.6, 0.6)
+        ref = edge_trace(t, [(r - 10 * PS, 2 * NS) for r in refs])
+        div = edge_trace(t, [(d - 10 * PS, 2 * NS) for d in divs])
+        columns = [t, ref, div,
+                   edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[2:], bits) if b]),
+                   edge_trace(t, [(d - 10 * PS, 2 * NS) for d in diva]),
+                   edge_trace(t, [(r, 530 * PS) for r in refs[1:]]),
+                   edge_trace(t, [(d, 540 * PS) for d in divs]),
+                   np.zeros_like(t),
+                   edge_trace(t, [(r - 10 * PS, 2 * NS) for r in refa]),
+                   0.6 - difference / 2, 0.6 + difference / 2]
+        return columns
+
+
+def test_locate_brackets_the_decision_point_in_few_cycles():
+    run = FakeRun(-1.5 * PS)
+    point, region = bench.locate(run, 32, 0.7 * PS, 64 * PS)
+    truth = -1.5 + 198 - (270 - 2.7 * 32)
+    assert point / PS == pytest.approx(truth, abs=0.1)
+    assert -0.7 <= region / PS < 0
+    assert len(run.measured) - 5 <= 3
+
+
+def test_locate_without_a_change_of_bit_fails():
+    run = FakeRun(-500 * PS)
+    with pytest.raises(MeasureError):
+        bench.locate(run, 32, 0.7 * PS, 64 * PS)
+
+
+def test_crossing_nearest_read_when_every_read_saturates():
+    early = (0.0, np.array([-0.1, -0.6]))
+    late = (10 * PS, np.array([0.6, 0.6]))
+    assert sampler.crossing(early, late, 0.25) is None
+    assert sampler.crossing(early, late, 0.25, nearest=True) / PS == pytest.approx(10 / 7)

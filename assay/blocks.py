@@ -292,18 +292,19 @@ def sampler_points(corner, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     run = bench.Run(local, "model")
     try:
-        codes = list(MODEL_TRIM_CODES) + [bench.TRIM_MID] * len(bench.CHARGE)
-        run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes)
+        codes = [bench.TRIM_MID] + list(MODEL_TRIM_CODES) + [bench.TRIM_MID] * len(bench.CHARGE)
+        run.plan([0.0], codes[:1])
+        run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes[1:])
 
-        # the first cycle follows the place cycle's long pulse, so the
-        # charge line starts at the second; trim leaves the pump alone
-        offset, _ = bench.locate(run, bench.TRIM_MID, SAMPLER_RESOLVE, bench.SPAN)
+        # the two cycles after the warm-up pulse still carry its charge, so
+        # the line starts at the third; trim leaves the pump alone
+        offset, _ = bench.locate(run, bench.TRIM_MID, SAMPLER_RESOLVE, 0.0, bench.SPAN)
         final = bench.cycles(run.finish(), run.count, run.half)
     finally:
         run.kill()
 
-    probe = np.arange(len(MODEL_TRIM_CODES))
-    lined = np.arange(1, len(codes))
+    probe = np.arange(1, 1 + len(MODEL_TRIM_CODES))
+    lined = np.arange(2, len(codes))
     ends, shifts = sampler.trim_shifts(MODEL_TRIM_CODES, final["delay"][probe], bench.TRIM_MID)
     zero, _ = sampler.zero_charge_point(final["skew"][lined], final["charge"][lined],
                                         bench.POLARITY)

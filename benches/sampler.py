@@ -263,6 +263,10 @@ class Run:
         skew = self.skews(count, columns)[1:]
         bit = sampler.levels(t, early, self.half, np.minimum(ref_edges + READ_AFTER, t[-1]))
         self.read_bits.append(bit)
+
+        # The place cycle's ref path still remembers the warm-up pulse
+        # (about 0.7 ps at tt), so later cycles are placed from the last one.
+        self.inherent += skew[-1] - targets[-1]
         return skew, bit
 
     def steer(self, stop):
@@ -358,13 +362,11 @@ def arbiter(columns, count, half):
 # -----------------------------------------------------------------------------
 # searches
 # -----------------------------------------------------------------------------
-def estimate(arrival, bit, rows, offset, code, codes):
-    """Skew at CODE where the arbiter balances, from the nearest pair of
-    cycles either side of it in arrival skew; cycles at every code count,
-    since trim acts before the arbiter. OFFSET is the arrival skew at zero
-    skew at CODE. Falls back to the pair at CODE."""
-    pairs = [np.ones(arrival.size, dtype=bool), codes == code]
-    for chosen in pairs:
+def estimate(arrival, bit, rows, code, codes):
+    """Arrival skew at which the arbiter balances, from the nearest pair of
+    cycles either side of it; cycles at every code count, since trim acts
+    before the arbiter. Falls back to the pair at CODE."""
+    for chosen in (np.ones(arrival.size, dtype=bool), codes == code):
         ones = np.nonzero(chosen & (bit == 1))[0]
         zeros = np.nonzero(chosen & (bit == 0))[0]
         if ones.size == 0 or zeros.size == 0:
@@ -376,17 +378,19 @@ def estimate(arrival, bit, rows, offset, code, codes):
         point = sampler.crossing((arrival[low], rows[low]), (arrival[high], rows[high]),
                                  IMBALANCE_LINEAR, nearest=True)
         if point is not None:
-            return point - offset
+            return point
     return None
 
 
-def locate(run, code, resolution, reach):
+def locate(run, code, resolution, centre, reach):
     """Cycles at CODE until its decision point is bracketed within
     RESOLUTION. Each cycle is placed a little off the point estimated from
     the arbiter's imbalance, on the side of the wider part of the bracket,
     so the bracket closes in two or three cycles where halving it took
     seven. Returns the point, interpolated between the bracket's ends, and
     the bracket's region as decision_point gives it."""
+    step = IMBALANCE_STEP * resolution
+    placed = []
     for _ in range(SEARCH_CYCLES):
         columns = run.trace()
         read = cycles(columns, run.count, run.half)
@@ -395,7 +399,7 @@ def locate(run, code, resolution, reach):
         at = codes == code
         skew, bit = read["skew"][at], read["bit"][at]
         if not (np.any(bit == 1) and np.any(bit == 0)):
-            target = sampler.next_skew(skew, bit, resolution, 0.0, reach)
+            target = sampler.next_skew(skew, bit, resolution, centre, reach)
             run.plan([target], [code])
             continue
         point, region = sampler.decision_point(skew, bit)
@@ -410,31 +414,29 @@ def locate(run, code, resolution, reach):
                 inside = sampler.crossing((read["skew"][early], rows[early]),
                                           (read["skew"][late], rows[late]), IMBALANCE_LINEAR)
             return (point if inside is None else inside), region
-        offset = 0.5 * (arrival[early] - read["skew"][early] + arrival[late] - read["skew"][late])
-        guess = estimate(arrival, read["bit"], rows, offset, code, codes)
+        # Skew maps to arrival skew through the cycle at CODE nearest the
+        # estimate, because a div edge that comes long after ref reaches
+        # the arbiter about 1 ps later.
+        guess = estimate(arrival, read["bit"], rows, code, codes)
+        if guess is not None:
+            near = np.nonzero(at)[0][np.argmin(np.abs(arrival[at] - guess))]
+            guess -= arrival[near] - read["skew"][near]
         if guess is None or not low < guess < high:
             guess = point
-        step = IMBALANCE_STEP * resolution
+
+        # the step doubles while the cycles land on one side of the point
+        if placed:
+            placed[-1] = read["bit"][-1]
+            if len(placed) > 1 and placed[-1] == placed[-2]:
+                step *= 2
         if guess - low > high - guess:
             target = max(guess - step, 0.5 * (low + guess))
         else:
             target = min(guess + step, 0.5 * (guess + high))
         run.plan([target], [code])
+        placed.append(None)
     raise MeasureError("decision point at code %d not bracketed within %.3g s in %d cycles"
                        % (code, resolution, SEARCH_CYCLES))
-
-
-def search(run, code, skew, bit, resolution, centre, reach):
-    """Cycles at CODE until the decision point is bracketed within
-    RESOLUTION; SKEW and BIT hold what was read at CODE so far."""
-    skew, bit = list(skew), list(bit)
-    while True:
-        target = sampler.next_skew(skew, bit, resolution, centre, reach)
-        if target is None:
-            return np.array(skew), np.array(bit)
-        skews, bits = run.plan([target], [code])
-        skew.append(skews[-1])
-        bit.append(bits[-1])
 
 
 def main():
@@ -450,16 +452,17 @@ def figures(run):
     half = run.half
 
     # probe the trim codes at aligned edges, then the net charge's line
-    # The first probe cycle follows the place cycle's long up pulse, which
-    # leaves more net charge than the later probe cycles, so the line starts
-    # with the second probe cycle.
+    # The warm-up pulse holds up high until the place cycle's div edge, and
+    # the pump still leaves 0.18 and 0.04 fC more net charge in the next two
+    # cycles at tt, so the line starts with the third probe cycle.
     probe = np.arange(len(TRIM_CODES))
-    lined = np.arange(1, len(TRIM_CODES) + len(CHARGE))
-    run.plan([0.0] * len(TRIM_CODES) + list(CHARGE),
-             list(TRIM_CODES) + [TRIM_MID] * len(CHARGE))
+    lined = np.arange(2, len(TRIM_CODES) + len(CHARGE))
+    run.plan([0.0], TRIM_CODES[:1])
+    run.plan([0.0] * (len(TRIM_CODES) - 1) + list(CHARGE),
+             list(TRIM_CODES[1:]) + [TRIM_MID] * len(CHARGE))
 
     # decision point at mid code
-    offset, region = locate(run, TRIM_MID, RESOLVE, SPAN)
+    offset, region = locate(run, TRIM_MID, RESOLVE, 0.0, SPAN)
     mid = [k for k, code in enumerate(run.measured) if code == TRIM_MID]
     so_far = cycles(run.trace(), run.count, half)
 
@@ -482,14 +485,13 @@ def figures(run):
     reset = sampler.value_at(so_far["skew"][lined], so_far["up"][lined], 0.0)
 
     # decision point at the nulling code
-    searched = len(run.measured)
     if margin < 0:
         print("# gap beyond the trim's reach: no cycles at the nulling code")
     else:
         print("# nulling code %d, predicted gap left %.2f ps" % (code, left * 1e12))
         predicted = zero + left
-        skews, bits = run.plan([predicted - CHECK_HALF, predicted + CHECK_HALF], [code, code])
-        search(run, code, skews[-2:], bits[-2:], CHECK_RESOLVE, predicted, CHECK_REACH)
+        run.plan([predicted - CHECK_HALF, predicted + CHECK_HALF], [code, code])
+        point, trimmed_region = locate(run, code, CHECK_RESOLVE, predicted, CHECK_REACH)
 
     # every cycle again from the whole trace, as the search read it
     final = cycles(run.finish(), run.count, half)
@@ -513,10 +515,8 @@ def figures(run):
     spice.figure("trim_lsb_ps", (shifts[-1] - shifts[0]) / (codes[-1] - codes[0]) * 1e12)
     spice.figure("trim_margin_ps", margin * 1e12)
     if margin >= 0:
-        checked = np.arange(searched, len(run.measured))
-        point, region = sampler.decision_point(final["skew"][checked], final["bit"][checked])
         spice.figure("trimmed_gap_ps", (point - zero) * 1e12)
-        spice.figure("trimmed_region_ps", region * 1e12)
+        spice.figure("trimmed_region_ps", trimmed_region * 1e12)
     spice.figure("cpu_s", sum(CPU))
     print("# %d cycles after the place cycle" % len(run.measured))
 

@@ -429,7 +429,7 @@ class FakeRun:
 
 def test_locate_brackets_the_decision_point_in_few_cycles():
     run = FakeRun(-1.5 * PS)
-    point, region = bench.locate(run, 32, 0.7 * PS, 64 * PS)
+    point, region = bench.locate(run, 32, 0.7 * PS, 0.0, 64 * PS)
     truth = -1.5 + 198 - (270 - 2.7 * 32)
     assert point / PS == pytest.approx(truth, abs=0.1)
     assert -0.7 <= region / PS < 0
@@ -439,7 +439,7 @@ def test_locate_brackets_the_decision_point_in_few_cycles():
 def test_locate_without_a_change_of_bit_fails():
     run = FakeRun(-500 * PS)
     with pytest.raises(MeasureError):
-        bench.locate(run, 32, 0.7 * PS, 64 * PS)
+        bench.locate(run, 32, 0.7 * PS, 0.0, 64 * PS)
 
 
 def test_crossing_nearest_read_when_every_read_saturates():

@@ -400,6 +400,17 @@ def locate(run, code, resolution, centre, reach):
         skew, bit = read["skew"][at], read["bit"][at]
         if not (np.any(bit == 1) and np.any(bit == 0)):
             target = sampler.next_skew(skew, bit, resolution, centre, reach)
+
+            # a point estimated beyond the cycles at CODE is stepped past
+            guess = estimate(arrival, read["bit"], rows, code, codes)
+            if guess is not None:
+                near = np.nonzero(at)[0][np.argmin(np.abs(arrival[at] - guess))]
+                guess -= arrival[near] - read["skew"][near]
+                step = IMBALANCE_STEP * resolution
+                if bit[0] == 1 and skew.max() < guess < target:
+                    target = min(guess + step, max(guess + 0.5 * step, skew.max() + 0.95 * resolution))
+                elif bit[0] == 0 and target < guess < skew.min():
+                    target = max(guess - step, min(guess - 0.5 * step, skew.min() - 0.95 * resolution))
             run.plan([target], [code])
             continue
         point, region = sampler.decision_point(skew, bit)

@@ -447,3 +447,15 @@ def test_crossing_nearest_read_when_every_read_saturates():
     late = (10 * PS, np.array([0.6, 0.6]))
     assert sampler.crossing(early, late, 0.25) is None
     assert sampler.crossing(early, late, 0.25, nearest=True) / PS == pytest.approx(10 / 7)
+
+
+def test_locate_at_a_second_code_steps_past_a_one_sided_pair():
+    run = FakeRun(-1.5 * PS)
+    bench.locate(run, 32, 0.7 * PS, 0.0, 64 * PS)
+    truth = -1.5 + 198 - (270 - 2.7 * 40)
+    predicted = truth + 1.0
+    run.plan([(predicted - 0.5) * PS, (predicted + 0.5) * PS], [40, 40])
+    before = len(run.measured)
+    point, region = bench.locate(run, 40, 1.2 * PS, predicted * PS, 16 * PS)
+    assert point / PS == pytest.approx(truth, abs=0.1)
+    assert len(run.measured) - before == 1

@@ -312,7 +312,7 @@ def sampler_points(corner, folder):
                                        final["dn"][lined])
     reset = 0.5 * (sampler.value_at(final["skew"][lined], final["up"][lined], balance)
                    + sampler.value_at(final["skew"][lined], final["dn"][lined], balance))
-    step = (shifts[-1] - shifts[0]) / (ends[-1] - ends[0])
+    step = (shifts[0] - shifts[-1]) / (ends[-1] - ends[0])
     return {"offset": offset, "balance": balance, "reset": reset, "zero_charge": zero,
             "trim_step": step}
 

@@ -229,8 +229,8 @@ def trim_shifts(codes, delays, mid):
 
     DELAYS are the div path's delays to the arbiter. A longer div path
     moves the decision point to earlier div edges, so the shift is the
-    delay at MID less the delay at the code. The shifts must rise with
-    the code, since each step takes load off the div side.
+    delay at MID less the delay at the code. The shifts must fall as the
+    code rises, since each step adds load on the div side.
     """
     codes = np.asarray(codes, dtype=int)
     delays = np.asarray(delays, dtype=float)
@@ -243,10 +243,19 @@ def trim_shifts(codes, delays, mid):
     order = np.argsort(codes)
     codes, delays = codes[order], delays[order]
     shifts = delays[codes == mid][0] - delays
-    if np.any(np.diff(shifts) <= 0):
-        bad = codes[1:][np.diff(shifts) <= 0][0]
+    if np.any(np.diff(shifts) >= 0):
+        bad = codes[1:][np.diff(shifts) >= 0][0]
         raise MeasureError("trim is not monotonic at code %d" % bad)
     return codes, shifts
+
+
+def trim_reach(shifts, gap):
+    """Reach left beyond GAP in the nearer direction; negative once the
+    trim cannot cancel it."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size < 2 or not np.all(np.isfinite(shifts)) or not np.isfinite(gap):
+        raise MeasureError("trim table or gap unusable")
+    return float(min(shifts.max() + gap, -gap - shifts.min()))
 
 
 def null_code(codes, shifts, gap):

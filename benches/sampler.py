@@ -492,7 +492,7 @@ def figures(run):
           % (offset * 1e12, region * 1e12, len(mid)))
 
     code, left = sampler.null_code(codes, shifts, gap)
-    margin = min(shifts[-1] + gap, -gap - shifts[0])
+    margin = sampler.trim_reach(shifts, gap)
     reset = sampler.value_at(so_far["skew"][lined], so_far["up"][lined], 0.0)
 
     # decision point at the nulling code
@@ -521,9 +521,9 @@ def figures(run):
     spice.figure("charge_at_zero_skew_fc", -slope * zero * 1e15)
     spice.figure("pfd_reset_ps", reset * 1e12)
     spice.figure("trim_code", code)
-    spice.figure("trim_early_ps", shifts[-1] * 1e12)
-    spice.figure("trim_late_ps", shifts[0] * 1e12)
-    spice.figure("trim_lsb_ps", (shifts[-1] - shifts[0]) / (codes[-1] - codes[0]) * 1e12)
+    spice.figure("trim_early_ps", shifts.max() * 1e12)
+    spice.figure("trim_late_ps", shifts.min() * 1e12)
+    spice.figure("trim_lsb_ps", (shifts[0] - shifts[-1]) / (codes[-1] - codes[0]) * 1e12)
     spice.figure("trim_margin_ps", margin * 1e12)
     if margin >= 0:
         spice.figure("trimmed_gap_ps", (point - zero) * 1e12)

@@ -21,33 +21,37 @@ XMdi2p  diva  divn  vdd  vdd  sg13_lv_pmos  w=2.24u  l=0.13u  ng=2  as=0.762p  a
 * balance trim
 *-----------------------------------------------------------------------
 * Binary MOS capacitors on divn, each behind a PMOS switch, and every bit
-* built of whole units. A bit at zero switches its load on, so each code
-* step takes about 2.6 ps (tt) off the div path, and code 32 matches the
-* fixed copy on refn. The units load divn during its fall, where the
-* plate stays above threshold and in inversion.
-XMds0   divn  trim0 dx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ minimum width, one unit switch
+* built of whole units. Each bit drives its switch through an inverter, so
+* a bit at one switches its load on and each code step adds about 2.7 ps
+* (tt) to the div path, the sense the logic's trim loop steps in. The
+* units load divn during its fall, where the plate stays above threshold
+* and in inversion.
+XMds0   divn  trimb0 dx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ minimum width, one unit switch
 XMdc0   vss   dx0   vss   vss  sg13_lv_nmos  w=0.30u  l=0.30u  ng=1  as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ unit plate, 2.2 ps on divn at tt
-XMds1   divn  trim1 dx1   vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=2  as=0.087p  ad=0.087p  ps=1.76u  pd=1.76u  $ 2 unit switches
+XMds1   divn  trimb1 dx1   vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=2  as=0.087p  ad=0.087p  ps=1.76u  pd=1.76u  $ 2 unit switches
 XMdc1   vss   dx1   vss   vss  sg13_lv_nmos  w=0.60u  l=0.30u  ng=2  as=0.174p  ad=0.174p  ps=2.36u  pd=2.36u  $ 2 unit plates
-XMds2   divn  trim2 dx2   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  ng=4  as=0.174p  ad=0.174p  ps=3.52u  pd=3.52u  $ 4 unit switches
+XMds2   divn  trimb2 dx2   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  ng=4  as=0.174p  ad=0.174p  ps=3.52u  pd=3.52u  $ 4 unit switches
 XMdc2   vss   dx2   vss   vss  sg13_lv_nmos  w=1.20u  l=0.30u  ng=4  as=0.348p  ad=0.348p  ps=4.72u  pd=4.72u  $ 4 unit plates
-XMds3   divn  trim3 dx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ 8 unit switches
+XMds3   divn  trimb3 dx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ 8 unit switches
 XMdc3   vss   dx3   vss   vss  sg13_lv_nmos  w=2.40u  l=0.30u  ng=8  as=0.696p  ad=0.696p  ps=9.44u  pd=9.44u  $ 8 unit plates
-XMds4   divn  trim4 dx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ 16 unit switches
+XMds4   divn  trimb4 dx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ 16 unit switches
 XMdc4   vss   dx4   vss   vss  sg13_lv_nmos  w=4.80u  l=0.30u  ng=16 as=1.392p  ad=1.392p  ps=18.88u  pd=18.88u  $ 16 unit plates
-XMds5   divn  trim5 dx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ 32 unit switches
+XMds5   divn  trimb5 dx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ 32 unit switches
 XMdc5   vss   dx5   vss   vss  sg13_lv_nmos  w=9.60u  l=0.30u  ng=32 as=2.784p  ad=2.784p  ps=37.76u  pd=37.76u  $ 32 unit plates
 
-* fixed copy of code 32 on the ref side
-XMrs0   refn  vss   rx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ as div side
+* Fixed copy on the ref side, with 6 of its 63 units switched on where
+* code 32 holds 32 on divn. The 26 units left off take about 71 ps off
+* the ref path, which centres the trim on the gap between the decision
+* point and zero net pump charge seen over the mismatch samples at tt.
+XMrs0   refn  vdd   rx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ as div side
 XMrc0   vss   rx0   vss   vss  sg13_lv_nmos  w=0.30u  l=0.30u  ng=1  as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ as div side
 XMrs1   refn  vss   rx1   vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=2  as=0.087p  ad=0.087p  ps=1.76u  pd=1.76u  $ as div side
 XMrc1   vss   rx1   vss   vss  sg13_lv_nmos  w=0.60u  l=0.30u  ng=2  as=0.174p  ad=0.174p  ps=2.36u  pd=2.36u  $ as div side
 XMrs2   refn  vss   rx2   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  ng=4  as=0.174p  ad=0.174p  ps=3.52u  pd=3.52u  $ as div side
 XMrc2   vss   rx2   vss   vss  sg13_lv_nmos  w=1.20u  l=0.30u  ng=4  as=0.348p  ad=0.348p  ps=4.72u  pd=4.72u  $ as div side
-XMrs3   refn  vss   rx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ as div side
+XMrs3   refn  vdd   rx3   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=8  as=0.348p  ad=0.348p  ps=7.04u  pd=7.04u  $ as div side
 XMrc3   vss   rx3   vss   vss  sg13_lv_nmos  w=2.40u  l=0.30u  ng=8  as=0.696p  ad=0.696p  ps=9.44u  pd=9.44u  $ as div side
-XMrs4   refn  vss   rx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ as div side
+XMrs4   refn  vdd   rx4   vdd  sg13_lv_pmos  w=2.40u  l=0.13u  ng=16 as=0.696p  ad=0.696p  ps=14.08u  pd=14.08u  $ as div side
 XMrc4   vss   rx4   vss   vss  sg13_lv_nmos  w=4.80u  l=0.30u  ng=16 as=1.392p  ad=1.392p  ps=18.88u  pd=18.88u  $ as div side
 XMrs5   refn  vdd   rx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ as div side
 XMrc5   vss   rx5   vss   vss  sg13_lv_nmos  w=9.60u  l=0.30u  ng=32 as=2.784p  ad=2.784p  ps=37.76u  pd=37.76u  $ as div side
@@ -91,5 +95,15 @@ Xcap    early  earlyn  clkd  fdiv  vdd  vdd  vss  sg13g2_dfrbp_1
 * matched dummy loads
 Xclkm   clkm   diva  vdd  vss  sg13g2_dlygate4sd3_1
 Xcapm   late   laten   clkd  fref  vdd  vdd  vss  sg13g2_dfrbp_1
+
+* trim bit inverters, last in the cell so that every device above keeps
+* its mismatch draw
+Xti0    trimb0  trim0  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Xti1    trimb1  trim1  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Xti2    trimb2  trim2  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Xti3    trimb3  trim3  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Xti4    trimb4  trim4  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Xti5    trimb5  trim5  vdd  vss  sg13g2_inv_1  $ static level, smallest kit inverter
+Cw_trimb trimb5 vss  1f  $ est. wire, widest switch gate
 
 .ends sampler

@@ -242,36 +242,52 @@ def test_zero_charge_point_garbled_input_fails():
 # balance trim
 def test_trim_shifts_relative_to_mid_code():
     codes = [16, 0, 31]
-    delays = np.array([105, 146, 67]) * PS
+    delays = np.array([146, 105, 184]) * PS
     ordered, shifts = sampler.trim_shifts(codes, delays, 16)
     assert list(ordered) == [0, 16, 31]
-    assert np.allclose(shifts / PS, [-41, 0, 38])
+    assert np.allclose(shifts / PS, [41, 0, -38])
 
 
 def test_trim_shifts_non_monotonic_fails():
     with pytest.raises(MeasureError):
-        sampler.trim_shifts([0, 16, 31], np.array([146, 105, 110]) * PS, 16)
+        sampler.trim_shifts([0, 16, 31], np.array([105, 146, 140]) * PS, 16)
+    with pytest.raises(MeasureError):
+        sampler.trim_shifts([0, 16, 31], np.array([146, 105, 67]) * PS, 16)
 
 
 def test_trim_shifts_missing_mid_code_fails():
     with pytest.raises(MeasureError):
-        sampler.trim_shifts([0, 31], np.array([146, 67]) * PS, 16)
+        sampler.trim_shifts([0, 31], np.array([105, 184]) * PS, 16)
 
 
 def test_null_code_cancels_gap_both_signs():
     codes = np.array([0, 16, 31])
-    shifts = np.array([-40, 0, 30]) * PS
+    shifts = np.array([40, 0, -30]) * PS
     code, left = sampler.null_code(codes, shifts, 10 * PS)
-    assert code == 12 and left / PS == pytest.approx(0)
+    assert code == 21 and left / PS == pytest.approx(0)
     code, left = sampler.null_code(codes, shifts, -6 * PS)
-    assert code == 19 and left / PS == pytest.approx(0)
+    assert code == 14 and left / PS == pytest.approx(-1)
 
 
 def test_null_code_beyond_reach_gives_end_and_residue():
     codes = np.array([0, 16, 31])
-    shifts = np.array([-40, 0, 30]) * PS
+    shifts = np.array([40, 0, -30]) * PS
     code, left = sampler.null_code(codes, shifts, 64 * PS)
-    assert code == 0 and left / PS == pytest.approx(24)
+    assert code == 31 and left / PS == pytest.approx(34)
+
+
+def test_trim_reach_takes_the_nearer_end():
+    shifts = np.array([40, 0, -30]) * PS
+    assert sampler.trim_reach(shifts, 10 * PS) / PS == pytest.approx(20)
+    assert sampler.trim_reach(shifts, -6 * PS) / PS == pytest.approx(34)
+    assert sampler.trim_reach(shifts, 35 * PS) / PS == pytest.approx(-5)
+
+
+def test_trim_reach_garbled_fails():
+    with pytest.raises(MeasureError):
+        sampler.trim_reach(np.array([40 * PS]), 0.0)
+    with pytest.raises(MeasureError):
+        sampler.trim_reach(np.array([40, -30]) * PS, np.nan)
 
 
 def test_null_code_garbled_gap_fails():

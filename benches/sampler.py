@@ -432,8 +432,7 @@ def locate(run, code, resolution, centre, reach):
         if guess is not None:
             near = np.nonzero(at)[0][np.argmin(np.abs(arrival[at] - guess))]
             guess -= arrival[near] - read["skew"][near]
-        if guess is None or not low < guess < high:
-            guess = point
+        guess = point if guess is None else min(max(guess, low), high)
 
         # the step doubles while the cycles land on one side of the point
         if placed:

@@ -379,6 +379,10 @@ def estimate(arrival, bit, rows, code, codes):
                                  IMBALANCE_LINEAR, nearest=True)
         if point is not None:
             return point
+
+        # A cycle whose latch is still balanced at the last read has not
+        # taken the sign of its bit yet and lies within a fraction of a ps.
+        return arrival[low] if abs(rows[low][-1]) < abs(rows[high][-1]) else arrival[high]
     return None
 
 

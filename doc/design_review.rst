@@ -284,11 +284,16 @@ The table keeps its findings with the part that answers each.
        measured against zero net charge with the real drivers.
      - Rows sampler_gap and sampler_trim_reach over the 10 mismatch samples
        at tt. The sampler bench drives ref from the DTC and div from the
-       counters and finds zero net charge from the pump behind the PFD. At tt
-       (nominal) the gap at mid trim is +68.0 ps, and code 8 nulls it to
-       -0.72 ps. In the closed-loop logic bench a 100 ps sampler offset
-       drives the trim to its end and raises cal_fail (case sampler_offset),
-       and a 40 ps offset is trimmed out (case sampler_trimmed).
+       counters and finds zero net charge from the pump behind the PFD. A
+       higher trim code now adds load on div, as the logic's trim loop
+       expects, and the fixed copy on refn centres the trim. Over the 10
+       samples (signoff sim of ae7dfe9, schematic) the gap at mid trim is
+       -39.0 to +15.8 ps, 5 samples outside +/-10 ps, and every sample keeps
+       48.1 ps or more of reach (row sampler_trim_reach met). The spread is
+       mostly that of zero net pump charge (-60.3 to -16.4 ps). In the
+       closed-loop logic bench a 100 ps sampler offset drives the trim to
+       its end and raises cal_fail (case sampler_offset), and a 40 ps offset
+       is trimmed out (case sampler_trimmed).
    * - 15
      - The divider and outbuf benches drive from an ideal half-sine, the vco
        bench reads frequency before the bias settles, the DTC code is rounded

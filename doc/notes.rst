@@ -1383,6 +1383,227 @@ The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
 4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
 part of it was cut.
 
+1.20 Sampler bench cost
+-----------------------
+
+**Where the time goes.** One mismatch sample at tt (sample 1, steered run of
+8fca92f) simulated 20 reference cycles over 164 ns: the warm-up and place
+cycles, seven trim probes, two charge cycles at -64 and +64 ps, seven halvings
+at mid code and two cycles at the nulling code. It took 23142 accepted and
+7366 rejected time points (24 %) and 95858 Newton iterations, and 240 of its
+274 CPU-seconds went to device evaluation. The step lies between 3 and 10 ps
+almost everywhere. The prescaler-rate clock's 14 edges a cycle and the
+counters' settling after each one set about 85 % of the time points: over
+30 ns, a copy of the deck with the reference held still took 3344 points and
+one with the clock held still 1141. The cost therefore follows the number of
+cycles, about 13 CPU-seconds each on this machine.
+
+**Tolerances tried.** On a 46 ns copy of the deck (sample 1), chgtol 1e-17 saved
+10 % and moved skews by 0.1 ps and pulse widths by 0.3 ps, reltol 2e-3 saved
+16 % and moved skews by 0.36 ps and widths by 0.9 ps, abstol 1e-9 saved 8 %
+and moved widths by 0.6 ps, and gear integration took 38 % longer. None is
+used.
+
+**Place from the warm-up cycle.** The reference path's first edge after the
+operating point is 79 ps slower than later ones, which is why a place cycle
+followed the warm-up cycle. A ref pulse at 1 ns in the start now settles the
+path, so the warm-up cycle places div. Its edge is still about 0.7 ps slow,
+and every later cycle is placed from the skew of the one before. The pulse
+holds up high until the first div edge, and the pump then leaves 0.18 and
+0.04 fC more net charge in the next two cycles, so the charge line starts with
+the third probe cycle (the model bench's run adds one cycle at mid code for
+the same reason).
+
+**Search from the arbiter's imbalance.** Within a few ps of the balance point,
+gdiv - gref read 0 to 80 ps after the mean of the arbiter's two input
+crossings is a straight line in the input skew at the arbiter (diva - refa),
+and its zero is where the bit changes. Since the trim acts ahead of the
+arbiter, that zero lies at nearly the same input skew for every code (about
+1 ps apart at codes 12 and 32 in sample 1), so the probe cycles at other
+codes help to place the first search cycle. Each search
+cycle is placed 0.28 ps (0.4 of the resolution) beyond the point interpolated
+between the nearest cycles either side, on the side of the wider part of the
+bracket, and the step doubles while cycles land on one side. The decision
+point is then interpolated between the bracket's ends, which hold it within
+0.7 ps at mid code and 1.2 ps at the nulling code, as before.
+
+**Result.** The figures of two samples of the old circuit are listed below
+(schematic, tt, `signoff sim` with two samples; before: 8fca92f, after: the
+bench of 25ad682). Every figure in ps lies within 0.5 ps of the one before.
+The largest moves follow the decision point, which moved by 0.40 ps in
+sample 1, where the old bisection's 0.50 ps bracket ended at 19.56 ps and
+the new run's bits and imbalance put the point at 19.71 ps. Between two runs
+whose cycles differ, the time steps differ and edges move by 0.1 to 0.3 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Decision point at mid trim (offset_ps)
+     - 19.31 ps
+     - 19.71 ps
+     - 32.93 ps
+     - 32.90 ps
+   * - Zero net charge (zero_charge_ps)
+     - -37.95 ps
+     - -37.97 ps
+     - -38.20 ps
+     - -38.24 ps
+   * - Gap at mid trim (offset_gap_ps)
+     - 57.26 ps
+     - 57.68 ps
+     - 71.14 ps
+     - 71.14 ps
+   * - Trim shifts at codes 0 and 63
+     - -93.30, +82.49 ps
+     - -93.23, +82.50 ps
+     - -87.15, +77.10 ps
+     - -87.16, +77.09 ps
+   * - Reach left beyond the gap (trim_margin_ps)
+     - 36.04 ps
+     - 35.55 ps
+     - 16.01 ps
+     - 16.02 ps
+   * - Nulling code, gap measured there
+     - 12, -0.47 ps
+     - 12, -0.77 ps
+     - 6, +0.74 ps
+     - 6, +0.90 ps
+   * - PFD reset with aligned inputs
+     - 527.83 ps
+     - 527.71 ps
+     - 527.66 ps
+     - 527.68 ps
+   * - Cycles after the place cycle
+     - 18
+     - 16
+     - 18
+     - 14
+   * - CPU time
+     - 276 s
+     - 233 s
+     - 274 s
+     - 200 s
+
+**Still short of the aim.** The seven probes and two charge cycles are nine of
+the 15 to 17 cycles that remain, and each costs about 13 CPU-seconds here,
+so a sample takes 3.3 to 4 CPU-minutes on this machine against 4.6 before.
+The aim of about 3 CPU-minutes under the whole sign-off run's load (where the
+old bench took about 12) is not met. Fewer probe codes would move the nulling
+code and the gap measured there, and the charge line's ends at +/-64 ps set
+its zero, so neither was cut.
+
+1.21 Balance trim sense and centre
+----------------------------------
+
+**Trim sense against the logic.** A bit at zero switched its unit's load onto
+divn, so a higher code took load off the div path and moved the decision
+point to later div edges. The logic's trim loop steps the code up on a
+surplus of early decisions and expects a higher code to delay div (logic
+package and logic description), so the loop would have run the code to an
+end on the circuit. This was found by reading the RTL against the schematic,
+not in a run, because the closed-loop logic bench runs on the model, whose
+trim has the logic's sense. Each bit now drives its switch through a kit
+inverter placed last in the cell, so a higher code adds load and code 32
+holds 32 units. The inverters come ahead of the trim buffers and the pump in
+the bench's deck, so every mismatch sample now draws new values for the pump.
+
+**Trim not centred on the gap.** With the fixed copy of code 32 on refn, mid
+code left the whole gap (+68.0 ps nominal, +49.6 to +92.0 ps over the
+samples in the whole sign-off run of 657ee79), and code 0 fell short in two
+samples. The copy now holds 6 of its 63 units, which takes about 71 ps off the
+ref path at tt. A first try with 4 units on and the trim's old sense moved
+samples 1 and 2 from +57.7 and +71.1 ps to -16.5 and -4.1 ps (27 units, about
+2.7 ps each).
+
+The ten mismatch samples at tt of the new cell are listed below (schematic,
+`signoff sim` with ten samples on ae7dfe9). Every sample keeps 48 ps or more
+of reach, so row sampler_trim_reach is met. The gap at mid trim runs from
+-39.0 to +15.8 ps (mean -7.2 ps), and five samples lie outside +/-10 ps. The
+decision point spreads over 17.7 ps, but zero net pump charge spreads over
+43.9 ps, so row sampler_gap waits for the pump and the PFD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Decision point
+     - Zero net charge
+     - Gap at mid trim
+     - Reach left
+     - Nulling code, gap there
+   * - 1
+     - -52.10 ps
+     - -51.26 ps
+     - -0.83 ps
+     - 86.6 ps
+     - 32, -0.84 ps
+   * - 2
+     - -39.67 ps
+     - -32.07 ps
+     - -7.60 ps
+     - 73.6 ps
+     - 29, +0.54 ps
+   * - 3
+     - -50.35 ps
+     - -16.38 ps
+     - -33.97 ps
+     - 54.4 ps
+     - 21, -1.67 ps
+   * - 4
+     - -44.71 ps
+     - -44.98 ps
+     - +0.27 ps
+     - 84.6 ps
+     - 32, +0.27 ps
+   * - 5
+     - -49.21 ps
+     - -31.93 ps
+     - -17.28 ps
+     - 71.9 ps
+     - 26, +1.00 ps
+   * - 6
+     - -57.39 ps
+     - -18.37 ps
+     - -39.01 ps
+     - 48.1 ps
+     - 19, -1.58 ps
+   * - 7
+     - -41.19 ps
+     - -32.06 ps
+     - -9.13 ps
+     - 73.9 ps
+     - 29, -1.22 ps
+   * - 8
+     - -42.99 ps
+     - -49.89 ps
+     - +6.90 ps
+     - 76.2 ps
+     - 35, -1.74 ps
+   * - 9
+     - -44.47 ps
+     - -60.32 ps
+     - +15.85 ps
+     - 67.6 ps
+     - 38, -0.49 ps
+   * - 10
+     - -41.27 ps
+     - -54.23 ps
+     - +12.96 ps
+     - 69.3 ps
+     - 37, -0.52 ps
+
+The trim's step is 2.58 to 2.81 ps a code over the samples, so the logic's
+constants are unchanged. Note that a div edge that reaches the arbiter
+40 ps or more after ref is itself delayed by about 1 ps (178.35 against
+177.31 ps at code 32 with div 64 ps late, sample 1 of the old cell). At zero
+skew this now holds for codes 32 and above, so the shift at code 0 reads
+about 1 ps high, where the old cell's code 0 read about 1 ps low.
+
 2. Recorded runs of make targets
 ================================
 

@@ -125,22 +125,22 @@ def imbalance(t, low, high, times, after):
     return np.interp(at, t, high) - np.interp(at, t, low)
 
 
-def crossing(early, late, limit, nearest=False):
+def crossing(early, late, limit, nearest=False, earliest=0):
     """Where the imbalance crosses zero between two cycles.
 
     EARLY and LATE are (position, imbalance row) of a cycle that read 1
     and one that read 0; the row of the first must be negative and that of
     the second positive. The latest read at which both lie within LIMIT is
     interpolated, since the latch's gain grows with time and its own
-    offset counts for less there. Returns None when no read qualifies,
-    or with NEAREST the interpolation at the read whose larger magnitude
-    is least, which still places a search well when one side is saturated.
+    offset counts for less there. Reads before index EARLIEST are left
+    out. Returns None when no read qualifies, or with NEAREST the
+    interpolation at the read whose larger magnitude is least.
     """
     (x0, v0), (x1, v1) = early, late
     v0, v1 = np.asarray(v0, dtype=float), np.asarray(v1, dtype=float)
     if v0.shape != v1.shape or not (np.all(np.isfinite(v0)) and np.all(np.isfinite(v1))):
         raise MeasureError("imbalance rows do not match")
-    signed = (v0 < 0) & (v1 > 0)
+    signed = (v0 < 0) & (v1 > 0) & (np.arange(v0.size) >= earliest)
     usable = np.nonzero(signed & (np.maximum(-v0, v1) <= limit))[0]
     if usable.size:
         k = usable[-1]

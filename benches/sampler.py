@@ -375,13 +375,18 @@ def estimate(arrival, bit, rows, code, codes):
         high = zeros[np.argmin(arrival[zeros])]
         if arrival[low] >= arrival[high]:
             continue
+        # At the mean input crossing itself the reads of a distant pair are
+        # far from a straight line, so the pair must stay within the limit
+        # 5 ps later.
         point = sampler.crossing((arrival[low], rows[low]), (arrival[high], rows[high]),
-                                 IMBALANCE_LINEAR, nearest=True)
+                                 IMBALANCE_LINEAR, earliest=1)
         if point is not None:
             return point
 
         # A cycle whose latch is still balanced at the last read has not
         # taken the sign of its bit yet and lies within a fraction of a ps.
+        if not (np.any(rows[low] > 0) or np.any(rows[high] < 0)):
+            continue
         return arrival[low] if abs(rows[low][-1]) < abs(rows[high][-1]) else arrival[high]
     return None
 

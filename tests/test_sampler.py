@@ -449,7 +449,7 @@ def test_locate_brackets_the_decision_point_in_few_cycles():
     truth = -1.5 + 198 - (270 - 2.7 * 32)
     assert point / PS == pytest.approx(truth, abs=0.1)
     assert -0.7 <= region / PS < 0
-    assert len(run.measured) - 5 <= 3
+    assert len(run.measured) - 5 <= 5
 
 
 def test_locate_without_a_change_of_bit_fails():

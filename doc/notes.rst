@@ -1417,15 +1417,21 @@ the same reason).
 **Search from the arbiter's imbalance.** Within a few ps of the balance point,
 gdiv - gref read 0 to 80 ps after the mean of the arbiter's two input
 crossings is a straight line in the input skew at the arbiter (diva - refa),
-and its zero is where the bit changes. Since the trim acts ahead of the
+and its zero lies within a few tenths of a ps of where the bit changes (a
+cycle that close may still be balanced at 80 ps). Since the trim acts ahead of the
 arbiter, that zero lies at nearly the same input skew for every code (about
 1 ps apart at codes 12 and 32 in sample 1), so the probe cycles at other
 codes help to place the first search cycle. Each search
 cycle is placed 0.28 ps (0.4 of the resolution) beyond the point interpolated
 between the nearest cycles either side, on the side of the wider part of the
-bracket, and the step doubles while cycles land on one side. The decision
-point is then interpolated between the bracket's ends, which hold it within
-0.7 ps at mid code and 1.2 ps at the nulling code, as before.
+bracket, and the step doubles while cycles land on one side. A pair is
+interpolated at the latest read at which both stay within 0.25 V, and only if
+that holds 5 ps after the mean crossing or later, since pairs tens of ps apart
+are far from a straight line there (the model bench's run of ae7dfe9 crept
+through ten search cycles from such a pair). Otherwise the bracket is halved. The decision
+point is then interpolated between the bracket's ends, or taken at the
+bracket's centre where their reads do not change sign, and the bracket holds
+it within 0.7 ps at mid code and 1.2 ps at the nulling code, as before.
 
 **Result.** The figures of two samples of the old circuit are listed below
 (schematic, tt, `signoff sim` with two samples; before: 8fca92f, after: the
@@ -1489,13 +1495,32 @@ whose cycles differ, the time steps differ and edges move by 0.1 to 0.3 ps.
      - 274 s
      - 200 s
 
+Four later changes (27a5b72, fa54943, ae7dfe9 and 95b49f9) move only where
+search cycles are placed. With the trim's sense reversed (section 1.21) the bench no
+longer runs on the old cell, so they were not rerun on it. Over the ten
+samples of the new cell (ae7dfe9) a sample took 14 to 18 cycles after the
+place cycle and 72776 to 91971 Newton iterations (mean 81000, against 95858
+and 95966 before), or 216 to 330 CPU-seconds with the machine more loaded.
+
+**Model bench's run.** The model bench's short run (decision point at mid
+code within 1 ps, PFD balance, reset, zero net charge and trim step) was
+read from `signoff sim` of the model bench at tt, stopped once those figures
+were printed. Before (8fca92f) it gave 26.62, 19.11, 541.1 and -41.12 ps and
+2.74 ps a code over 14 cycles in 178 s of wall time. With the bench of 25ad682
+on the old cell it gave 27.02, 19.12, 541.1 and -41.07 ps and 2.74 ps a code
+over 10 cycles in 150 s (53773 Newton iterations). On the new cell (ae7dfe9)
+it gave -46.30, 19.36, 541.2 and -40.79 ps and 2.71 ps a code, but crept
+through ten search cycles (81724 iterations). With 95b49f9 the same figures
+(a decision point of -46.31 ps) came from four search cycles, 10 cycles in
+all, in 147 s (53868 iterations).
+
 **Still short of the aim.** The seven probes and two charge cycles are nine of
-the 15 to 17 cycles that remain, and each costs about 13 CPU-seconds here,
-so a sample takes 3.3 to 4 CPU-minutes on this machine against 4.6 before.
-The aim of about 3 CPU-minutes under the whole sign-off run's load (where the
-old bench took about 12) is not met. Fewer probe codes would move the nulling
-code and the gap measured there, and the charge line's ends at +/-64 ps set
-its zero, so neither was cut.
+the 15 to 19 cycles that remain, and each costs about 13 CPU-seconds on a
+lightly loaded machine, so the cost fell by about 15 % on average, not to a
+quarter. The aim of about 3 CPU-minutes a sample under the whole sign-off
+run's load (where the old bench took about 12) is not met. Fewer probe codes
+would move the nulling code and the gap measured there, and the charge
+line's ends at +/-64 ps set its zero, so neither was cut.
 
 1.21 Balance trim sense and centre
 ----------------------------------

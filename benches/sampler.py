@@ -291,6 +291,8 @@ class Run:
         self.session.command("delete all", "stop when time = %.9e" % (self.rises[-1] + FINISH),
                              "resume")
         columns = self.trace()
+
+        # time points and iterations into the log
         self.session.command("rusage all")
         self.session.close()
         if self.now < self.rises[-1] + FINISH - LATE:

@@ -39,8 +39,8 @@ XMdc4   vss   dx4   vss   vss  sg13_lv_nmos  w=4.80u  l=0.30u  ng=16 as=1.392p  
 XMds5   divn  trimb5 dx5   vdd  sg13_lv_pmos  w=4.80u  l=0.13u  ng=32 as=1.392p  ad=1.392p  ps=28.16u  pd=28.16u  $ 32 unit switches
 XMdc5   vss   dx5   vss   vss  sg13_lv_nmos  w=9.60u  l=0.30u  ng=32 as=2.784p  ad=2.784p  ps=37.76u  pd=37.76u  $ 32 unit plates
 
-* Fixed copy on the ref side, with 6 of its 63 units switched on where
-* code 32 holds 32 on divn. The 26 units left off take about 71 ps off
+* Fixed copy on the ref side, with 6 of its 63 units switched on, 26
+* fewer than code 32 holds on divn. The difference takes about 71 ps off
 * the ref path, which centres the trim on the gap between the decision
 * point and zero net pump charge seen over the mismatch samples at tt.
 XMrs0   refn  vdd   rx0   vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1  as=0.043p  ad=0.043p  ps=0.88u  pd=0.88u  $ as div side

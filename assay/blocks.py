@@ -292,31 +292,27 @@ def sampler_points(corner, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     run = bench.Run(local, "model")
     try:
-        codes = list(MODEL_TRIM_CODES) + [bench.TRIM_MID] * len(bench.CHARGE)
-        run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes)
+        codes = [bench.TRIM_MID] + list(MODEL_TRIM_CODES) + [bench.TRIM_MID] * len(bench.CHARGE)
+        run.plan([0.0], codes[:1])
+        run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes[1:])
 
-        # the first cycle follows the place cycle's long pulse, so the
-        # charge line starts at the second; trim leaves the pump alone
-        first = bench.cycles(run.trace(), len(run.rises), run.half)
-        mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
-        bench.search(run, bench.TRIM_MID, first["skew"][mid], first["bit"][mid],
-                     SAMPLER_RESOLVE, 0.0, bench.SPAN)
-        final = bench.cycles(run.finish(), len(run.rises), run.half)
+        # the two cycles after the warm-up pulse still carry its charge, so
+        # the line starts at the third; trim leaves the pump alone
+        offset, _ = bench.locate(run, bench.TRIM_MID, SAMPLER_RESOLVE, 0.0, bench.SPAN)
+        final = bench.cycles(run.finish(), run.count, run.half)
     finally:
         run.kill()
 
-    probe = np.arange(len(MODEL_TRIM_CODES))
-    lined = np.arange(1, len(codes))
-    mid = [k for k, code in enumerate(run.codes[2:]) if code == bench.TRIM_MID]
+    probe = np.arange(1, 1 + len(MODEL_TRIM_CODES))
+    lined = np.arange(2, len(codes))
     ends, shifts = sampler.trim_shifts(MODEL_TRIM_CODES, final["delay"][probe], bench.TRIM_MID)
     zero, _ = sampler.zero_charge_point(final["skew"][lined], final["charge"][lined],
                                         bench.POLARITY)
     balance, _ = sampler.balance_point(final["skew"][lined], final["up"][lined],
                                        final["dn"][lined])
-    offset, _ = sampler.decision_point(final["skew"][mid], final["bit"][mid])
     reset = 0.5 * (sampler.value_at(final["skew"][lined], final["up"][lined], balance)
                    + sampler.value_at(final["skew"][lined], final["dn"][lined], balance))
-    step = (shifts[-1] - shifts[0]) / (ends[-1] - ends[0])
+    step = (shifts[0] - shifts[-1]) / (ends[-1] - ends[0])
     return {"offset": offset, "balance": balance, "reset": reset, "zero_charge": zero,
             "trim_step": step}
 

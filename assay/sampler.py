@@ -113,6 +113,44 @@ def next_skew(skew, bit, resolution, centre=0.0, reach=np.inf):
     return float(target)
 
 
+# arbiter imbalance
+def imbalance(t, low, high, times, after):
+    """HIGH - LOW at each of TIMES plus each of AFTER, one row a time."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    after = np.asarray(after, dtype=float)
+    at = times[:, None] + after[None, :]
+    if times.size == 0 or at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError("imbalance read times fall outside the trace")
+    return np.interp(at, t, high) - np.interp(at, t, low)
+
+
+def crossing(early, late, limit, nearest=False, earliest=0):
+    """Where the imbalance crosses zero between two cycles.
+
+    EARLY and LATE are (position, imbalance row) of a cycle that read 1
+    and one that read 0; the row of the first must be negative and that of
+    the second positive. The latest read at which both lie within LIMIT is
+    interpolated, since the latch's gain grows with time and its own
+    offset counts for less there. Reads before index EARLIEST are left
+    out. Returns None when no read qualifies, or with NEAREST the
+    interpolation at the read whose larger magnitude is least.
+    """
+    (x0, v0), (x1, v1) = early, late
+    v0, v1 = np.asarray(v0, dtype=float), np.asarray(v1, dtype=float)
+    if v0.shape != v1.shape or not (np.all(np.isfinite(v0)) and np.all(np.isfinite(v1))):
+        raise MeasureError("imbalance rows do not match")
+    signed = (v0 < 0) & (v1 > 0) & (np.arange(v0.size) >= earliest)
+    usable = np.nonzero(signed & (np.maximum(-v0, v1) <= limit))[0]
+    if usable.size:
+        k = usable[-1]
+    elif nearest and np.any(signed):
+        k = np.nonzero(signed)[0][np.argmin(np.maximum(-v0, v1)[signed])]
+    else:
+        return None
+    return float(x0 + (x1 - x0) * -v0[k] / (v1[k] - v0[k]))
+
+
 # balance point
 def balance_point(skew, up, dn, span=None):
     """Skew at which the up and dn pulses are equally wide.
@@ -191,8 +229,8 @@ def trim_shifts(codes, delays, mid):
 
     DELAYS are the div path's delays to the arbiter. A longer div path
     moves the decision point to earlier div edges, so the shift is the
-    delay at MID less the delay at the code. The shifts must rise with
-    the code, since each step takes load off the div side.
+    delay at MID less the delay at the code. The shifts must fall as the
+    code rises, since each step adds load on the div side.
     """
     codes = np.asarray(codes, dtype=int)
     delays = np.asarray(delays, dtype=float)
@@ -205,10 +243,19 @@ def trim_shifts(codes, delays, mid):
     order = np.argsort(codes)
     codes, delays = codes[order], delays[order]
     shifts = delays[codes == mid][0] - delays
-    if np.any(np.diff(shifts) <= 0):
-        bad = codes[1:][np.diff(shifts) <= 0][0]
+    if np.any(np.diff(shifts) >= 0):
+        bad = codes[1:][np.diff(shifts) >= 0][0]
         raise MeasureError("trim is not monotonic at code %d" % bad)
     return codes, shifts
+
+
+def trim_reach(shifts, gap):
+    """Reach left beyond GAP in the nearer direction; negative once the
+    trim cannot cancel it."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size < 2 or not np.all(np.isfinite(shifts)) or not np.isfinite(gap):
+        raise MeasureError("trim table or gap unusable")
+    return float(min(shifts.max() + gap, -gap - shifts.min()))
 
 
 def null_code(codes, shifts, gap):

@@ -110,7 +110,37 @@ def simulate(deck, folder, name, group):
         log = spice.run(deck.replace(TRAP, GEAR), folder, name, timeout=TIMEOUT, cpu=used)
     with CPU_LOCK:
         CPU[group] = CPU.get(group, 0.0) + sum(used)
+    if "Accepted timepoints" in log:
+        note_effort(name, log, sum(used))
     return log, sum(used)
+
+
+# labels of ngspice's rusage report
+EFFORT = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+          "load_s": "Transient load time", "analysis_s": "Transient analysis time"}
+
+
+def effort(log):
+    """Timepoints, iterations and load time from the last rusage report in LOG."""
+    found = {}
+    for key, label in EFFORT.items():
+        hits = re.findall(r"^%s\s*=\s*(%s)\s*$" % (re.escape(label), spice.NUMBER), log,
+                          re.MULTILINE)
+        if not hits:
+            raise LoopError("no '%s' in the run's rusage report" % label)
+        found[key] = float(hits[-1])
+    if not found["points"] > 0 or found["analysis_s"] < 0:
+        raise LoopError("rusage report holds no transient")
+    return found
+
+
+def note_effort(name, log, used):
+    figures = effort(log)
+    note("%s: %d timepoints, %.1f %% rejected, %.2f iterations a point, load %.0f %% of %.0f s"
+         % (name, figures["points"], 100 * figures["rejected"] / figures["points"],
+            figures["iterations"] / figures["points"],
+            100 * figures["load_s"] / max(figures["analysis_s"], 1e-9), used))
 
 
 def note(text):
@@ -186,7 +216,7 @@ def ending(rest, stop, keep, tmax, command, uic=True):
         return [".tran 1p 2p 0 1p", ".control", "run", "write rest.raw", ".endc", ".end", ""]
     return [".tran 1p %.6gn %.6gn %.6gp%s" % (stop * 1e9, max(stop - keep, 0) * 1e9, tmax * 1e12,
                                              " uic" if uic else ""),
-            ".control", "run", command, ".endc", ".end", ""]
+            ".control", "run", command, "rusage all", ".endc", ".end", ""]
 
 
 def supplies(core=False):
@@ -343,6 +373,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
               ".control",
               "run",
               "wrdata %s v(xdetect.ref_d) v(div) v(vtune) v(x)" % data,
+              "rusage all",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -752,7 +783,17 @@ def filter_current(corner):
     return (".save all " + " ".join(probes), "let ifilter = " + " + ".join(probes))
 
 
-def cycles_deck(corner, logic, regs, ics, first, stop):
+WAVES = ("wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
+         " v(xsynth.xdetect.ref_d) ifilter i(vdd) i(vrail) v(xsynth.vtune)")
+
+
+def cycles_stop(first):
+    """End of a ten-cycle run whose reference starts at FIRST."""
+    return first + (PLACE_SKIP + CYCLES + 0.5) * TREF + 1.5e-9
+
+
+def cycles_deck(corner, logic, regs, ics, first, stop, steered=False):
+    """Whole deck; STEERED leaves out the .control block for a session."""
     save, current = filter_current(corner)
     lines = [prologue(corner, "loop ten cycles on transistors, modulator in Icarus")]
     lines += supplies(core=True)
@@ -772,11 +813,10 @@ def cycles_deck(corner, logic, regs, ics, first, stop):
               "Cearly early 0 %g" % EARLY_LOAD,
               "", save, ""]
     lines += ics
-    lines += [".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, CYCLE_TMAX * 1e12),
-              ".control", "run", current,
-              "wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
-              " v(xsynth.xdetect.ref_d) ifilter i(vdd) i(vrail) v(xsynth.vtune)",
-              ".endc", ".end", ""]
+    lines += [".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, CYCLE_TMAX * 1e12)]
+    if not steered:
+        lines += [".control", "run", current, WAVES, "rusage all", ".endc"]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -810,9 +850,79 @@ def channel_logic(ratio, band, kvco, step, vvp):
     return regs, logic, first_code
 
 
+def child_cpu(pid):
+    """CPU seconds so far of a running child, from /proc."""
+    fields = Path("/proc/%d/stat" % pid).read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Opened:
+    """Ten-cycle deck as a steered run, stopped at STOP for a start run's reading.
+
+    A start run that meets its criteria is exactly the first part of the
+    ten-cycle run at its vtune and reference, so that run goes on from the
+    stop instead of being made again from the beginning.
+    """
+
+    def __init__(self, corner, logic, regs, ics, first, stop, folder):
+        self.folder = folder
+        self.used = []
+        _, self.current = filter_current(corner)
+        deck = cycles_deck(corner, logic, regs, ics, first, cycles_stop(first), steered=True)
+        self.session = spice.Session(deck, folder, "cycles", timeout=TIMEOUT, cpu=self.used)
+        try:
+            self.session.command("stop when time = %.9e" % stop, "run", self.current, WAVES,
+                                 "rusage all")
+            self.paused = child_cpu(self.session.proc.pid)
+        except (spice.SimError, OSError):
+            self.kill()
+            raise
+
+    def kill(self):
+        if self.session.proc.poll() is None:
+            self.session.proc.kill()
+            self.session.proc.wait()
+
+    def close(self):
+        """End the run at its stop; its CPU goes to the start runs."""
+        self.session.close()
+        with CPU_LOCK:
+            CPU["start"] = CPU.get("start", 0.0) + sum(self.used)
+        note_effort(self.folder.name, self.session.log.read_text(errors="replace"), sum(self.used))
+
+    def finish(self):
+        """Run on to the end of the ten cycles; returns the CPU after the stop."""
+        try:
+            self.session.command("delete all", "resume")
+            self.session.command(self.current, WAVES, "rusage all")
+            self.session.close()
+        except (spice.SimError, OSError):
+            self.kill()
+            raise
+        rest = sum(self.used) - self.paused
+        with CPU_LOCK:
+            CPU["start"] = CPU.get("start", 0.0) + self.paused
+            CPU["cycles"] = CPU.get("cycles", 0.0) + rest
+        note_effort(self.folder.name, self.session.log.read_text(errors="replace"), sum(self.used))
+        return rest
+
+
+def start_run(corner, logic, regs, ics, first, stop, folder):
+    """One start run, opened to run on; a run whose step collapses is made
+    apart with gear and cannot run on."""
+    try:
+        return Opened(corner, logic, regs, ics, first, stop, folder)
+    except spice.SimError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        note("%s: %s, made again apart" % (folder.name, str(error).split("(see")[0].strip()))
+    cycles_run(corner, logic, regs, ics, first, stop, folder, "start")
+    return None
+
+
 def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, tag):
     """vtune and reference start that put the whole deck on the channel at
-    zero net pump charge.
+    zero net pump charge, and the start run that can run on.
 
     Each run goes to the end of the first cycle counted. vtune follows a
     secant on the oscillator's frequency in that run, because the time step
@@ -830,22 +940,29 @@ def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, t
             missed = calibrate(corner, state, vtune, folder / "warm", tag)
         folder_run = folder / ("start_%s_%d" % (tag, run))
         stop = state.lead + (PLACE_SKIP + 0.5) * TREF + 1e-9
-        cycles_run(corner, logic, regs, state.synth_ics(vtune, vdd), first, stop, folder_run, "start")
-        wave = read_cycles(folder_run)
-        crossings = measure.edges(wave["t"], wave["tank"], 0.0, least=20, after=START_SKIP)
-        freq = measure.edge_frequency(crossings)
-        ppm = (freq / target - 1) * 1e6
-        div = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
-        ref = measure.edges(wave["t"], wave["ref_d"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
-        errors.append(div - ref)
-        charges.append(measure.charge(wave["t"], wave["pump"], [ref - TREF / 2, ref + TREF / 2])[0])
+        opened = start_run(corner, logic, regs, state.synth_ics(vtune, vdd), first, stop, folder_run)
+        try:
+            wave = read_cycles(folder_run)
+            crossings = measure.edges(wave["t"], wave["tank"], 0.0, least=20, after=START_SKIP)
+            freq = measure.edge_frequency(crossings)
+            ppm = (freq / target - 1) * 1e6
+            div = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
+            ref = measure.edges(wave["t"], wave["ref_d"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
+            errors.append(div - ref)
+            charges.append(measure.charge(wave["t"], wave["pump"], [ref - TREF / 2, ref + TREF / 2])[0])
+        except (measure.MeasureError, ValueError, OSError):
+            if opened is not None:
+                opened.kill()
+            raise
         static = measure.balance(errors[-2:], charges[-2:], gain)
         note("%s start %d: vtune %.6f V, %.1f ppm off the channel, error %.2f ps, pump charge"
              " %.3f fC, zero charge at %.2f ps" % (tag, run, vtune, ppm, errors[-1] * 1e12,
                                                    charges[-1] * 1e15, static * 1e12))
         tried.append((vtune, freq))
         if abs(ppm) <= TUNE_PPM and abs(errors[-1] - static) <= PLACE_TOLERANCE:
-            break
+            return vtune, static, first, missed, opened
+        if opened is not None:
+            opened.close()
         first += errors[-1] - static
         slope = kvco
         if len(tried) > 1:
@@ -854,9 +971,8 @@ def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, t
                 slope = (f2 - f1) / (v2 - v1)
         if abs(ppm) > TUNE_PPM:
             vtune -= (freq - target) / slope
-    else:
-        note("%s: start runs ended %.1f ppm and %.2f ps off" % (tag, ppm, (errors[-1] - static) * 1e12))
-    return vtune, static, first, missed
+    note("%s: start runs ended %.1f ppm and %.2f ps off" % (tag, ppm, (errors[-1] - static) * 1e12))
+    return vtune, static, first, missed, None
 
 
 def modulator_log(run):
@@ -875,12 +991,23 @@ def modulator_log(run):
         return cosim.read_log(clean)
 
 
-def ten_cycles(corner, logic, regs, ics, first, ratio, folder, tag):
-    """Ten reference cycles of the whole deck; counts, errors, charges and power."""
+def ten_cycles(corner, logic, regs, ics, first, ratio, folder, tag, opened=None):
+    """Ten reference cycles of the whole deck, made afresh or run on from
+    the start run OPENED; counts, errors, charges and power."""
     vdd = corner["vdd"]
-    stop = first + (PLACE_SKIP + CYCLES + 0.5) * TREF + 1.5e-9
     run = folder / ("cycles_%s" % tag)
-    used = cycles_run(corner, logic, regs, ics, first, stop, run, "cycles")
+    if opened is not None:
+        try:
+            used = opened.finish()
+            run = opened.folder
+        except spice.SimError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            note("%s: %s, made again from the beginning"
+                 % (opened.folder.name, str(error).split("(see")[0].strip()))
+            opened = None
+    if opened is None:
+        used = cycles_run(corner, logic, regs, ics, first, cycles_stop(first), run, "cycles")
 
     target = ratio * FREF
     wave = read_cycles(run)
@@ -966,14 +1093,15 @@ def main():
             state = warm_up(corner, split_band, split_fit.v0, target, split_fit.kvco, coil,
                             folder / "warm")
             path = paths.get(first_code, np.mean(list(paths.values())))
-            vtune, static, first, held = start(corner, logic, regs, state, STATIC_GUESS, path,
-                                               polarity * current, target, split_fit.kvco,
-                                               folder, "split")
+            vtune, static, first, held, opened = start(corner, logic, regs, state, STATIC_GUESS,
+                                                       path, polarity * current, target,
+                                                       split_fit.kvco, folder, "split")
             ics = state.synth_ics(vtune, vdd)
 
-            # the two runs side by side: in lock, and SIGN_OFFSET beyond it
+            # the two runs side by side: in lock, run on from the last start
+            # run where it met the criteria, and SIGN_OFFSET beyond lock
             split_run = pool.submit(ten_cycles, corner, logic, regs, ics, first, SPLIT_RATIO,
-                                    folder, "split")
+                                    folder, "split", opened)
             sign_run = pool.submit(ten_cycles, corner, logic, regs, ics, first - SIGN_OFFSET,
                                    SPLIT_RATIO, folder, "sign")
         result = settling.result()

@@ -783,8 +783,19 @@ def filter_current(corner):
     return (".save all " + " ".join(probes), "let ifilter = " + " + ".join(probes))
 
 
+# ngspice cuts the truncation limit from 7 to 1 in any deck with an XSPICE
+# device (here the modulator's bridges), which halved the whole deck's step.
+# The limit is set back to the default that the oscillator's own decks run at.
+TRUNCATION = "set xtrtol=7"
+
 WAVES = ("wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
          " v(xsynth.xdetect.ref_d) ifilter i(vdd) i(vrail) v(xsynth.vtune)")
+
+
+def check_truncation(log, name):
+    """Refuse a whole-deck run that ngspice ran at its reduced truncation limit."""
+    if "Override trtol to 7" not in log:
+        raise LoopError("%s: ngspice did not take the truncation limit of 7" % name)
 
 
 def cycles_stop(first):
@@ -815,14 +826,15 @@ def cycles_deck(corner, logic, regs, ics, first, stop, steered=False):
     lines += ics
     lines += [".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, CYCLE_TMAX * 1e12)]
     if not steered:
-        lines += [".control", "run", current, WAVES, "rusage all", ".endc"]
+        lines += [".control", TRUNCATION, "run", current, WAVES, "rusage all", ".endc"]
     lines += [".end", ""]
     return "\n".join(lines)
 
 
 def cycles_run(corner, logic, regs, ics, first, stop, folder, group):
     """Whole deck from the held state: the operating point rebuilds every other node."""
-    _, used = simulate(cycles_deck(corner, logic, regs, ics, first, stop), folder, "cycles", group)
+    log, used = simulate(cycles_deck(corner, logic, regs, ics, first, stop), folder, "cycles", group)
+    check_truncation(log, folder.name)
     return used
 
 
@@ -871,8 +883,8 @@ class Opened:
         deck = cycles_deck(corner, logic, regs, ics, first, cycles_stop(first), steered=True)
         self.session = spice.Session(deck, folder, "cycles", timeout=TIMEOUT, cpu=self.used)
         try:
-            self.session.command("stop when time = %.9e" % stop, "run", self.current, WAVES,
-                                 "rusage all")
+            self.session.command(TRUNCATION, "stop when time = %.9e" % stop, "run", self.current,
+                                 WAVES, "rusage all")
             self.paused = child_cpu(self.session.proc.pid)
         except (spice.SimError, OSError):
             self.kill()
@@ -888,7 +900,9 @@ class Opened:
         self.session.close()
         with CPU_LOCK:
             CPU["start"] = CPU.get("start", 0.0) + sum(self.used)
-        note_effort(self.folder.name, self.session.log.read_text(errors="replace"), sum(self.used))
+        log = self.session.log.read_text(errors="replace")
+        check_truncation(log, self.folder.name)
+        note_effort(self.folder.name, log, sum(self.used))
 
     def finish(self):
         """Run on to the end of the ten cycles; returns the CPU after the stop."""
@@ -903,7 +917,9 @@ class Opened:
         with CPU_LOCK:
             CPU["start"] = CPU.get("start", 0.0) + self.paused
             CPU["cycles"] = CPU.get("cycles", 0.0) + rest
-        note_effort(self.folder.name, self.session.log.read_text(errors="replace"), sum(self.used))
+        log = self.session.log.read_text(errors="replace")
+        check_truncation(log, self.folder.name)
+        note_effort(self.folder.name, log, sum(self.used))
         return rest
 
 

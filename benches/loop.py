@@ -55,7 +55,6 @@ PLACE_TOLERANCE = 2e-12
 # runs of the schematic at typical put it at -41 to -44 ps, and they find it
 STATIC_GUESS = -45e-12
 START_RUNS = 4
-START_SKIP = 3e-9
 TUNE_PPM = 5.0
 
 # oscillator warm-up
@@ -784,18 +783,20 @@ def filter_current(corner):
 
 
 # ngspice cuts the truncation limit from 7 to 1 in any deck with an XSPICE
-# device (here the modulator's bridges), which halved the whole deck's step.
-# The limit is set back to the default that the oscillator's own decks run at.
-TRUNCATION = "set xtrtol=7"
+# device (here the modulator's bridges), so the whole deck takes about half
+# the step of the oscillator's own decks. Setting it back to 7 halved the
+# runs' CPU but moved the static offset by 2.6 ps, so the limit stays at 1.
+TRUNCATION = "Reducing trtol to 1 for xspice 'A' devices"
 
 WAVES = ("wrdata cycles.dat v(xsynth.xosc.a) v(xsynth.xosc.b) v(xsynth.div)"
          " v(xsynth.xdetect.ref_d) ifilter i(vdd) i(vrail) v(xsynth.vtune)")
 
 
 def check_truncation(log, name):
-    """Refuse a whole-deck run that ngspice ran at its reduced truncation limit."""
-    if "Override trtol to 7" not in log:
-        raise LoopError("%s: ngspice did not take the truncation limit of 7" % name)
+    """Refuse a whole-deck run made at any truncation limit but the one its
+    figures were taken at."""
+    if TRUNCATION not in log:
+        raise LoopError("%s: ngspice did not report the truncation limit of 1" % name)
 
 
 def cycles_stop(first):
@@ -826,7 +827,7 @@ def cycles_deck(corner, logic, regs, ics, first, stop, steered=False):
     lines += ics
     lines += [".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, CYCLE_TMAX * 1e12)]
     if not steered:
-        lines += [".control", TRUNCATION, "run", current, WAVES, "rusage all", ".endc"]
+        lines += [".control", "run", current, WAVES, "rusage all", ".endc"]
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -883,8 +884,8 @@ class Opened:
         deck = cycles_deck(corner, logic, regs, ics, first, cycles_stop(first), steered=True)
         self.session = spice.Session(deck, folder, "cycles", timeout=TIMEOUT, cpu=self.used)
         try:
-            self.session.command(TRUNCATION, "stop when time = %.9e" % stop, "run", self.current,
-                                 WAVES, "rusage all")
+            self.session.command("stop when time = %.9e" % stop, "run", self.current, WAVES,
+                                 "rusage all")
             self.paused = child_cpu(self.session.proc.pid)
         except (spice.SimError, OSError):
             self.kill()
@@ -940,11 +941,14 @@ def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, t
     """vtune and reference start that put the whole deck on the channel at
     zero net pump charge, and the start run that can run on.
 
-    Each run goes to the end of the first cycle counted. vtune follows a
-    secant on the oscillator's frequency in that run, because the time step
-    of the whole deck moves the frequency by some hundred ppm against the
-    oscillator's own deck. The zero of the pump's net charge is the line
-    through the last two runs' (error, charge), or GAIN for the first.
+    Each run goes to the end of the first cycle counted and reads the
+    oscillator's frequency over that cycle, where the ten-cycle runs read
+    start_ppm; the oscillator still drifts by about 10 ppm between the
+    first nanoseconds and that cycle. vtune follows a secant on that
+    frequency, because the time step of the whole deck moves the frequency
+    by some hundred ppm against the oscillator's own deck. The zero of the
+    pump's net charge is the line through the last two runs' (error,
+    charge), or GAIN for the first.
     """
     vdd = corner["vdd"]
     vtune = state.vtune - (state.freq - target) / kvco
@@ -955,16 +959,17 @@ def start(corner, logic, regs, state, guess, path, gain, target, kvco, folder, t
         if state.calibrated is None or abs(vtune - state.calibrated) > CALIBRATE_SPAN:
             missed = calibrate(corner, state, vtune, folder / "warm", tag)
         folder_run = folder / ("start_%s_%d" % (tag, run))
-        stop = state.lead + (PLACE_SKIP + 0.5) * TREF + 1e-9
+        stop = state.lead + (PLACE_SKIP + 1) * TREF + 1e-9
         opened = start_run(corner, logic, regs, state.synth_ics(vtune, vdd), first, stop, folder_run)
         try:
             wave = read_cycles(folder_run)
-            crossings = measure.edges(wave["t"], wave["tank"], 0.0, least=20, after=START_SKIP)
-            freq = measure.edge_frequency(crossings)
+            divs = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 2)
+            crossings = measure.edges(wave["t"], wave["tank"], 0.0, least=20,
+                                      after=divs[PLACE_SKIP])
+            freq = measure.edge_frequency(crossings[crossings <= divs[PLACE_SKIP + 1]])
             ppm = (freq / target - 1) * 1e6
-            div = measure.edges(wave["t"], wave["div"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
             ref = measure.edges(wave["t"], wave["ref_d"], vdd / 2, least=PLACE_SKIP + 1)[PLACE_SKIP]
-            errors.append(div - ref)
+            errors.append(divs[PLACE_SKIP] - ref)
             charges.append(measure.charge(wave["t"], wave["pump"], [ref - TREF / 2, ref + TREF / 2])[0])
         except (measure.MeasureError, ValueError, OSError):
             if opened is not None:

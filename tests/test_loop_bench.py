@@ -65,18 +65,17 @@ def test_child_cpu_fails_for_no_process():
 
 
 # truncation limit of the whole deck
-def test_truncation_override_is_required():
-    loop.check_truncation("Override trtol to 7 for xspice 'A' devices\n", "cycles")
+def test_truncation_of_one_is_required():
+    loop.check_truncation("Reducing trtol to 1 for xspice 'A' devices\n", "cycles")
     with pytest.raises(loop.LoopError):
-        loop.check_truncation("Reducing trtol to 1 for xspice 'A' devices\n", "cycles")
+        loop.check_truncation("Override trtol to 7 for xspice 'A' devices\n", "cycles")
     with pytest.raises(loop.LoopError):
         loop.check_truncation("", "cycles")
 
 
-def test_truncation_override_reaches_ngspice(tmp_path):
+def test_truncation_report_of_a_bridged_deck(tmp_path):
     deck = "\n".join(["bridged", "V1 a 0 pulse(0 1 1n 100p 100p 2n 4n)",
                       "abridge [a] [d] bridge",
                       ".model bridge adc_bridge in_low=0.5 in_high=0.5",
-                      "R1 a 0 1k", ".tran 1p 5n", ".control", loop.TRUNCATION, "run",
-                      ".endc", ".end", ""])
+                      "R1 a 0 1k", ".tran 1p 5n", ".control", "run", ".endc", ".end", ""])
     loop.check_truncation(loop.spice.run(deck, tmp_path), "bridged")

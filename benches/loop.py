@@ -40,8 +40,9 @@ SETTLE_BAND = 1e-12
 SETTLE_TAIL = 20
 
 # ten-cycle runs
-# The ten-cycle runs cost about 75 CPU minutes a corner, so CI makes them at
-# typical alone; make lock-corners names the others here.
+# The ten-cycle runs with their warm-up and start cost 95 to 130 CPU minutes
+# a corner under a whole CI run's load, so CI makes them at typical alone;
+# make lock-corners names the others here.
 CYCLE_CORNERS = tuple(os.environ.get("LOOP_CYCLE_CORNERS", "tt").split(","))
 SPLIT_RATIO = 28.5
 SIGN_OFFSET = 20e-12
@@ -1144,10 +1145,8 @@ def main():
     spice.figure("settle_final_ps", result["final_s"] * 1e12)
     spice.figure("settle_cpu_s", CPU.get("settle", 0.0))
 
-    # The ten-cycle runs with their warm-up and start take about 75 CPU
-    # minutes a corner, and only the typical corner's start has been brought
-    # up, so elsewhere the bench ends here and prints no lock_misses, which
-    # leaves the lock row unmet.
+    # Elsewhere the bench ends here and prints no lock_misses, which leaves
+    # the lock row unmet.
     if not cycles:
         note("ten-cycle runs are made at %s only; none at %s"
              % (", ".join(CYCLE_CORNERS), corner["name"]))

@@ -52,7 +52,9 @@ fault-slip:
 	cd build/fault_slip && patch -p1 < tests/faults/dtc_slip.patch
 	cd build/fault_slip && $(SIGNOFF) sim signoff/pll.toml loop --corner tt | tee ../fault_slip.log
 
-# ten transistor cycles at slow and fast, which CI leaves out for their CPU
+# ten transistor cycles at slow and fast, which CI leaves out: with their
+# warm-up and start the bench took 94 CPU-minutes at slow and 128 at fast
+# with other benches on the machine (design notes, loop bench run time)
 lock-corners:
 	mkdir -p build/lock_corners
 	for corner in slow fast; do \

@@ -40,9 +40,9 @@ SETTLE_BAND = 1e-12
 SETTLE_TAIL = 20
 
 # ten-cycle runs
-# The ten-cycle runs with their warm-up and start cost 95 to 130 CPU minutes
-# a corner under a whole CI run's load, so CI makes them at typical alone;
-# make lock-corners names the others here.
+# With the ten-cycle runs, their warm-up and start the bench took 94 CPU
+# minutes at slow and 128 at fast with other benches on the machine, so CI
+# makes them at typical alone; make lock-corners names the others here.
 CYCLE_CORNERS = tuple(os.environ.get("LOOP_CYCLE_CORNERS", "tt").split(","))
 SPLIT_RATIO = 28.5
 SIGN_OFFSET = 20e-12

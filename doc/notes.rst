@@ -1383,6 +1383,133 @@ The tank-node sources alone give -117.8 dBc/Hz. The bench's ngspice runs took
 4.8 CPU minutes at tt, 70 % of it in the unkicked and kicked runs, and no
 part of it was cut.
 
+1.20 Loop bench run time
+------------------------
+
+**Where the time goes.** Every whole-deck run of the loop bench is limited by
+its truncation error, not by its maximum step. ngspice cuts the truncation
+limit (trtol) from 7 to 1 in any deck that holds an XSPICE device ("Reducing
+trtol to 1 for xspice 'A' devices" in each log), and the modulator's bridges
+and d_cosim are such devices. The whole deck therefore takes about 148 points
+an oscillator period (mean step 1.89 ps, 98.6 % of the steps under 3 ps),
+spread nearly evenly over the period, while the oscillator's own decks, which
+hold no XSPICE device, take about 74. Only 5 % of the points lie within
+100 ps of a divider or ref_d edge, and device evaluation is 83 to 85 % of the
+CPU. The settling run holds its 20 ps maximum step nearly throughout
+(see 1.8). The following table gives ngspice's rusage figures (`rusage all`,
+now in every transient of the bench) from the signoff sim run of the loop
+bench at tt on 42de278 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Span
+     - Timepoints
+     - Rejected
+     - Iterations a point
+     - CPU
+   * - Whole deck, one start run
+     - 19 ns
+     - 11118
+     - 9.2 %
+     - 3.05
+     - 155 s
+   * - Whole deck, ten-cycle run (sign)
+     - 98 ns
+     - 57402
+     - 8.9 %
+     - 3.05
+     - 819 s
+   * - Oscillator, divider and output buffer (first warm-up run)
+     - 60 ns
+     - 15784
+     - 8.6 %
+     - 3.28
+     - 45 s
+   * - Detector on the behavioural oscillator (settling run)
+     - 2 us
+     - 106847
+     - 1.7 %
+     - 3.07
+     - 712 s
+
+Short runs of the same deck over its first 7 ns, from the held state of that
+run's first start run, show what sets the step. They are listed in the next
+table with ngspice's transient analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Timepoints
+     - Rejected
+     - Analysis time
+   * - Whole deck as run
+     - 4149
+     - 9.1 %
+     - 58 s
+   * - Maximum step 10 ps in place of 5 ps
+     - 4149
+     - 9.1 %
+     - 50 s
+   * - Modulator and bridges left out, static code levels
+     - 1958
+     - 11.2 %
+     - 30 s
+   * - Modulator's outputs unloaded
+     - 4149
+     - 9.1 %
+     - 45 s
+   * - Modulator's inputs from ideal sources
+     - 4157
+     - 9.1 %
+     - 57 s
+   * - Whole deck with `set xtrtol=7`
+     - 2020
+     - 12.2 %
+     - 31 s
+
+**Truncation limit of 7 moved the figures.** With `set xtrtol=7` in the
+whole-deck runs (signoff sim at tt on 944667c) the start runs, the ten-cycle
+runs and the whole bench took 189, 714 and 1899 CPU-seconds, against 612,
+1492 and 3102 at the limit of 1 (42de278). The oscillator then ran about
+710 ppm slower at the same vtune, so the loop locked 14.6 mV lower (0.6765
+against 0.6910 V), and the figures moved by more than a cut may move them:
+static_offset_ps -36.65 against -34.01 ps, split_worst_ps 2.32 against
+2.89 ps and start_ppm 8.39 against 9.87 ppm. Counts, pump signs,
+lock_misses (0) and power (14.42 against 14.43 mW) held. The limit stays at
+1, and the bench now fails a whole-deck run whose log does not report it.
+
+**Last start run runs on.** The start run that meets its criteria is exactly
+the first part of the ten-cycle run at N 28.5, so each start run is now a
+steered ngspice run that stops for the start's reading, and the one that
+meets the criteria runs on to the end of the ten cycles. This saves one
+start run (155 CPU-seconds at tt). The stop added 3 timepoints to a 200 ns
+test deck, and at tt (42de278) the run gave split_worst_ps 2.89 ps,
+static_offset_ps -34.01 ps and start_ppm 9.87 ppm, against 2.91 ps, -34.0 ps
+and 9.8 ppm in the whole sign-off run of 657ee79.
+
+**Start read over the counted cycle.** The start runs read the oscillator's
+frequency from 3 ns to their end, while start_ppm is read over the first
+counted cycle, and the oscillator still drifts by about 10 ppm between the
+two (at tt the last start run read -0.1 ppm and the first counted cycle
+-9.9 ppm). The start runs now go on to the end of that cycle and read it
+there, which makes each run about 20 % longer. At tt (signoff sim on
+37877a7) four start runs were needed as before, the split run started
+0.5 ppm off and the sign run 5.4 ppm, and the figures were lock_misses 0,
+split_worst_ps 2.03 ps, static_offset_ps -33.84 ps and power 14.43 mW. The
+bench took 3263 CPU-seconds (settling run 721, ten-cycle runs 1509, start
+748, warm-up 211, fits 74), against 3102 on 42de278, so the CI cost of the
+loop bench is not cut.
+
+**Settling run not stopped early.** The settling run's error still drifts by
+about 2.5 ps a microsecond at its end (-38.27 ps at 1.6 us and -39.20 ps at
+1.97 us, tt), and settle_us is taken against the mean of the last 20 cycles,
+so a shorter run moves it. Cut at 1.95 us the same run gives 1.482 us, and
+at 1.7 us 1.274 us, against 1.530 us over 2 us. The run keeps its length,
+and the drift stands in signoff/pending (settle_drift).
+
 2. Recorded runs of make targets
 ================================
 

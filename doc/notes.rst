@@ -1554,6 +1554,18 @@ match the first counted cycle's by about 10 ppm at fast. The start's
 criterion must be read over the counted cycle itself before the fast corner
 can pass.
 
+A second run at fast was made with `signoff sim` on 37877a7, after the start
+runs began to read the oscillator over the first counted cycle (section 1.20).
+Three start runs were needed, and the loop met every check: lock_misses 0,
+no miscount in 20 cycles, no wrong-sign charge in 10, and at N 28.5 the
+error stayed within 1.29 ps of the static offset (-25.48 ps) against 3 DTC
+steps of 0.757 ps (2.27 ps). The first counted cycle was 2.7 ppm off the
+channel in the run in lock and 3.9 ppm in the run started 20 ps off. Power
+was 17.05 mW and settle_us 1.7216 us. The bench took 3028 CPU-seconds
+(settling run 743, ten-cycle runs 1389, start 590, warm-up 241, fits 65),
+with about five other ngspice runs on the machine, where the bench at tt took
+3263. Slow was not run on this version.
+
 **make crossings** (each block's shortest bench once at ss, -40 C, 1.14 V and
 at ff, 105 C, 1.14 V, schematic, no mismatch samples; their table is the
 crossing runs' table). The first run, on the working copy of 3ce889c, found

@@ -94,7 +94,7 @@ not built.
 | Oscillator off the channel in the first counted cycle | 9.8 ppm | | at most 10 ppm | loop (CI) |
 | Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | | at most 85 mW | loop (CI) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
-| Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm; fast 2 (missed), 2.61 ps of 2.27 ps, 12.9 ppm | 0, 3 DTC steps, 10 ppm | loop (make lock-corners, first attempt) |
+| Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7) | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
 | Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.37 to 1.51 MHz | 0.27 to 2.03 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
 | Loop peaking (model) | 1.58 dB | 3.05 dB (slow), missed | at most 2 dB | model (CI) |
 | Worst fractional spur after the LMS (model) | -49.7 dBc | -38.7 dBc (slow), missed | at most -40 dBc | model (CI) |
@@ -122,9 +122,10 @@ restarted on the whole deck with its coil currents held, and put on the
 channel and at zero net pump charge by up to four short start runs. CI makes
 these ten-cycle runs at tt alone, for their CPU time. `make lock-corners`
 makes them at slow and fast. Its first attempt (design notes, section 2) met
-every check at slow and missed twice at fast, where two cycles at N 28.5 lay
-2.61 and 2.46 ps from the static offset against 3 DTC steps of 2.27 ps, after
-a start 12.9 ppm off the channel.
+every check at slow and missed twice at fast, after a start 12.9 ppm off the
+channel. The start runs now read the oscillator over the first counted
+cycle, and a run at fast then met every check, with the N 28.5 errors within
+1.29 ps of the static offset against 3 DTC steps of 2.27 ps.
 
 The phase-domain model (model/) advances one reference cycle at a time with
 blocks measured at its corner by short runs of the model bench, and runs the

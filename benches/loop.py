@@ -873,9 +873,10 @@ def child_cpu(pid):
 class Opened:
     """Ten-cycle deck as a steered run, stopped at STOP for a start run's reading.
 
-    A start run that meets its criteria is exactly the first part of the
-    ten-cycle run at its vtune and reference, so that run goes on from the
-    stop instead of being made again from the beginning.
+    A start run that meets its criteria is the first part of the ten-cycle
+    run at its vtune and reference, so that run goes on from the stop
+    instead of being made again from the beginning. The stop adds a few
+    timepoints.
     """
 
     def __init__(self, corner, logic, regs, ics, first, stop, folder):

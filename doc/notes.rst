@@ -1481,8 +1481,8 @@ static_offset_ps -36.65 against -34.01 ps, split_worst_ps 2.32 against
 lock_misses (0) and power (14.42 against 14.43 mW) held. The limit stays at
 1, and the bench now fails a whole-deck run whose log does not report it.
 
-**Last start run runs on.** The start run that meets its criteria is exactly
-the first part of the ten-cycle run at N 28.5, so each start run is now a
+**Last start run runs on.** The start run that meets its criteria is the
+first part of the ten-cycle run at N 28.5, so each start run is now a
 steered ngspice run that stops for the start's reading, and the one that
 meets the criteria runs on to the end of the ten cycles. This saves one
 start run (155 CPU-seconds at tt). The stop added 3 timepoints to a 200 ns

@@ -1564,7 +1564,8 @@ channel in the run in lock and 3.9 ppm in the run started 20 ps off. Power
 was 17.05 mW and settle_us 1.7216 us. The bench took 3028 CPU-seconds
 (settling run 743, ten-cycle runs 1389, start 590, warm-up 241, fits 65),
 with about five other ngspice runs on the machine, where the bench at tt took
-3263. Slow was not run on this version.
+3263. At slow only the settling run was made on this version (CI
+configuration, signoff sim on 7614224): settle_us 1.1222 us in 848 CPU-seconds.
 
 **make crossings** (each block's shortest bench once at ss, -40 C, 1.14 V and
 at ff, 105 C, 1.14 V, schematic, no mismatch samples; their table is the

@@ -112,7 +112,8 @@ def measure(corner, k):
             100 * pump_model.mismatch()))
 
     points = timed("sampler", measure_blocks.sampler_points, corner, folder / "sampler")
-    sampler = blocks.Sampler(points["offset"], points["balance"], points["reset"])
+    sampler = blocks.Sampler(points["offset"], points["balance"], points["reset"],
+                             points["zero_charge"])
     note("sampler decision %.2f ps, PFD balance %.2f ps, reset %.1f ps"
          % (sampler.offset * 1e12, sampler.balance * 1e12, sampler.reset * 1e12))
     note("zero net charge at %.2f ps, balance trim %.2f ps a code (the model takes %.2f)"

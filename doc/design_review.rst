@@ -238,9 +238,17 @@ The table keeps its findings with the part that answers each.
      - high
      - A varactor in slices on staggered bias (local Kvco within 1.5:1), an
        icp range of at least 3:1, and icp set from the Kvco at the lock point.
-     - Pending with the varactor and the model: bandwidth and peaking at lock
-       points across the window. The closed-loop logic bench locks a channel
-       at each window end (cases window_low and window_high).
+     - The model bench's rows bandwidth and peaking at lock points across the
+       window at N 28.0 and 29.4, every corner. icp is now set from the local
+       Kvco at the lock point's place between the two Kvco counts, through a
+       shape table generated from the vco bench (logic document, pump current).
+       In signoff sim runs of the model bench on that law the bandwidth is
+       0.667 to 1.181 MHz at tt, 0.446 to 1.603 MHz at slow and 0.719 to 1.021
+       MHz at fast, and the peaking at most 1.70 dB (slow), so peaking is met
+       and bandwidth stays pending. A four-slice varactor met 1.38:1 at tt in
+       the vco bench but missed 1.5:1 at the cold corners and is not in this
+       version (design notes, four-slice varactor). The closed-loop logic bench
+       locks a channel at each window end (cases window_low and window_high).
        The icp range is judged by the cp bench (rows cp_icp_range and
        cp_icp_step): 3.02 to 3.04:1 in steps of at most 4.77 % over the
        corners.

@@ -2053,6 +2053,68 @@ so a shorter run moves it. Cut at 1.95 us the same run gives 1.482 us, and
 at 1.7 us 1.274 us, against 1.530 us over 2 us. The run keeps its length,
 and the drift stands in signoff/pending (settle_drift).
 
+1.26 Four-slice varactor, not in this version
+---------------------------------------------
+
+The single varactor pair has its channels on the tank at the core rail, so
+its inversion edge lies above the window and the window runs up its lower
+flank (band 7 at tt: 57 to 221 MHz/V over 0.35 to 0.80 V, design review,
+finding 11). A varactor of four inversion-mode pairs was designed in its
+place and run in the vco bench alone. The pairs share the gate node nvar,
+fed from vtune through the 5 k resistor as before. Each pair's channels are
+coupled to the tank through MIM capacitors about 2.5 times the pair's largest
+capacitance and biased through 20 k rppd from a tap at vss, a third and two
+thirds of vcore, and vcore (a ladder of three 3.1 k sections, 0.6 pF on each
+tap). The slices are 34 um at 0.4 um (tap vss), 10 um, 14 um and 56 um at
+0.25 um a side, the end slices being largest because the swing spreads
+every edge over about 0.5 V. The fixed capacitors went from 0.615 to 0.54 pF
+a side to keep band 7 in place.
+
+The table gives the vco bench's figures on the four slices (signoff sim at
+tt, slow and fast, both temperature ends, schematic) against the single pair
+in the whole sign-off run of 657ee79.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Single pair, worst
+     - Four slices, tt 27 C
+     - Four slices, worst
+   * - Local Kvco ratio over the window, bands 0 and 15
+     - 3.9 (band 7, tt)
+     - 1.38
+     - 1.57 (slow, -40 C), 1.53 (fast, -40 C)
+   * - Least overlap between the window thresholds
+     - 3.34 MHz (slow, -40 C)
+     - 26.2 MHz
+     - 23.4 MHz (fast, 105 C)
+   * - Common-mode ratio
+     - 1.815 to 2.198
+     - 1.906 to 2.139
+     - 1.823 to 2.216 (fast, 105 C)
+   * - Kvco between the window ends
+     - 86 to 196 MHz/V
+     - 139 to 211 MHz/V
+     - 128 to 229 MHz/V
+
+The sum of the slices humps at 0.55 to 0.60 V, and at the cold corners the
+bottom of the window falls further below the hump, so the ratio misses 1.5
+there. Band 0 spans about 15 % more than before and the smaller fixed
+capacitors leave the common mode less, which puts the common-mode ratio over
+2.2 at fast. A varactor about 15 % smaller with part of the fixed capacitance
+restored, and more weight at the window ends, is the next step. The bias
+resistors load each side of the tank by about 10 k against about 230 ohm of
+coil loss, and a hand estimate from the former noise breakdown puts the
+phase noise in band 0 at tt about 1.4 dB worse, mostly from the higher
+mid-window Kvco; no vco_noise run was made. The vco bench had to hold every
+slice's channel nodes in its chained reads, and ngspice stalled with slice
+1's channels held 8.0 to 9.7 mV above vss until a stalled run moved them by
+2 mV. The four slices are not in circuits/vcocore.sp because the loop,
+vco_noise, divider, fcounter, vco_start and model benches have not run on
+them, and the loop bench's warm-up does not yet carry the slices' channel
+nodes, which settle through 20 k in 5 to 10 ns.
+
 2. Recorded runs of make targets
 ================================
 

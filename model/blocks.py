@@ -139,15 +139,19 @@ class Pump:
 
 @dataclass
 class Sampler:
-    """Sampler decision point and PFD balance point (div less ref), reset width."""
+    """Sampler decision point and PFD balance point (div less ref), reset
+    width, and the skew of zero net pump charge where it was measured."""
     offset: float
     balance: float
     reset: float
+    zero_charge: float = None
 
     def __post_init__(self):
         for name in ("offset", "balance", "reset"):
             if not np.isfinite(getattr(self, name)):
                 raise ValueError("sampler %s is not finite" % name)
+        if self.zero_charge is not None and not np.isfinite(self.zero_charge):
+            raise ValueError("sampler zero_charge is not finite")
         if not 0 < self.reset < 4e-9:
             raise ValueError("PFD reset %.3g s outside 0 to 4 ns" % self.reset)
 
@@ -199,18 +203,22 @@ class Tank:
     def _clip(self, vtune):
         return np.clip(np.asarray(vtune, dtype=float), self._low, self._high)
 
+    def _borrowed(self, band):
+        """A band without a curve: its one point and the nearest band with one."""
+        if band not in self.points:
+            if self.measure is None:
+                raise KeyError("band %d not measured" % band)
+            self.points[band] = {round(self.level, 6): float(self.measure(band, self.level))}
+        own = next(iter(self.points[band].items()))
+        return own, min(self.curves, key=lambda other: (abs(other - band), other))
+
     def _inverse_square(self, band, vtune):
         if np.ndim(vtune) == 0:
             return self._inverse_square_at(band, float(vtune))
         vtune = self._clip(vtune)
         if band in self.curves:
             return self.curves[band](vtune)
-        if band not in self.points:
-            if self.measure is None:
-                raise KeyError("band %d not measured" % band)
-            self.points[band] = {round(self.level, 6): float(self.measure(band, self.level))}
-        own = next(iter(self.points[band].items()))
-        nearest = min(self.curves, key=lambda other: (abs(other - band), other))
+        own, nearest = self._borrowed(band)
         shape = self.curves[nearest]
         return 1 / own[1] ** 2 + shape(vtune) - shape(own[0])
 
@@ -218,12 +226,7 @@ class Tank:
         vtune = min(max(vtune, self._low), self._high)
         if band in self._tables:
             return _evaluate(self._tables[band][0], vtune)
-        if band not in self.points:
-            if self.measure is None:
-                raise KeyError("band %d not measured" % band)
-            self.points[band] = {round(self.level, 6): float(self.measure(band, self.level))}
-        own = next(iter(self.points[band].items()))
-        nearest = min(self.curves, key=lambda other: (abs(other - band), other))
+        own, nearest = self._borrowed(band)
         shape = self._tables[nearest][0]
         return 1 / own[1] ** 2 + _evaluate(shape, vtune) - _evaluate(shape, own[0])
 

@@ -75,6 +75,21 @@ class Loop:
     def reference_delay(self, code):
         return float(self.blocks.dtc.delay(code))
 
+    def injected(self, source, sink):
+        """Charge a cycle that the pulses alone leave out, so that the net
+        charge is zero at the measured skew.
+
+        The circuit's switches inject charge that the pulse widths do not
+        carry, which put zero net charge 60 ps from the PFD's balance point
+        at tt. Without a measured skew nothing is added.
+        """
+        sampler = self.blocks.sampler
+        if sampler.zero_charge is None:
+            return 0.0
+        lead = sampler.balance - sampler.zero_charge
+        pulse = source * lead if lead > 0 else sink * lead
+        return -pulse - (source - sink) * sampler.reset
+
     def decision(self):
         """Sampler decision point, div less ref, after the balance trim."""
         sampler = self.blocks.sampler
@@ -94,6 +109,7 @@ class Loop:
         kvco = float(blocks.tank.kvco(self.band, vtune))
         source, sink = blocks.pump.at(vtune, self.icp)
         reset = blocks.sampler.reset
+        overlap = source - sink + self.injected(source, sink) / reset
 
         # modulator step at the window's start
         if self.modulator is not None:
@@ -121,7 +137,7 @@ class Loop:
         state, reset_left = self.state, self.reset_left
         if reset_left > 0:
             width = min(reset_left, period)
-            pulses.append((0.0, width, source - sink))
+            pulses.append((0.0, width, overlap))
             reset_left -= width
             time = width
             state = IDLE
@@ -135,7 +151,7 @@ class Loop:
             elif (state == UP and kind == "div") or (state == DOWN and kind == "ref"):
                 pulses.append((time, at - time, -sink if state == UP else source))
                 width = min(reset, period - at)
-                pulses.append((at, width, source - sink))
+                pulses.append((at, width, overlap))
                 reset_left = reset - width
                 time = at + width
                 state = IDLE

@@ -127,6 +127,25 @@ def test_step_response_settles_from_half_a_period():
     assert mirror[:100] == pytest.approx(-error[:100], abs=1.5e-12)
 
 
+def test_loop_settles_at_the_measured_zero_charge_skew():
+    # both sides of the balance point, with a pump mismatch that the reset
+    # overlap would otherwise turn into an offset of its own
+    for zero in (-40e-12, 30e-12):
+        model = synthetic(mismatch=0.02)
+        model.sampler = blocks.Sampler(0.0, 10e-12, 535e-12, zero)
+        error = step_response(model, 29, 8, 0.575, 0.0, 1500, icp=14)
+        assert np.mean(error[-100:]) == pytest.approx(zero, abs=0.5e-12)
+
+
+def test_loop_without_a_zero_charge_skew_adds_nothing():
+    model = synthetic()
+    plain = step_response(model, 29, 8, 0.575, 0.0, 300, icp=14)
+    model.sampler = blocks.Sampler(0.0, 0.0, 535e-12, None)
+    assert np.array_equal(step_response(model, 29, 8, 0.575, 0.0, 300, icp=14), plain)
+    with pytest.raises(ValueError):
+        blocks.Sampler(0.0, 0.0, 535e-12, float("nan"))
+
+
 def test_step_response_refuses_no_cycles():
     with pytest.raises(ValueError):
         step_response(synthetic(), 29, 8, 0.575, 0.0, 0, icp=14)

@@ -27,7 +27,7 @@ modulator so far, with static registers. The regulators come later.
                              | ref_d                                  |
                   +----------+----------+                             |
               [pfd, reset delay]   [arbiter, trim[5:0]]   --> early --+--[modulator,
-                  | up dn                ^ div                        |   registers]
+   pump_enable -->| up dn                ^ div                        |   registers]
                [cp, icp[4:0]]            |                            |
                   |                      |                            |
               [filter, preset] -- vtune  |                            |

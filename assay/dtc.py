@@ -16,18 +16,11 @@ PERIOD_NS = 8.0
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 100.0
 
-# Far predecessors moved a code by at most 0.011 ps at slow and 0.005 ps at
-# fast in schematic runs of the bench, against 0.099 ps at slow (code 1
-# after 510) before the reset was made to end ahead of the pull-up.
+# Far predecessors moved a code by at most 0.014 ps at tt, 0.012 ps at fast
+# and 0.099 ps at slow (code 1 after 510) in schematic runs of these decks.
 CHECK_CODES = (511, 0, 510, 1, 384, 127, 383, 128, 256, 255)
 FINE_BLOCKS = ((0, 2), (254, 256))
 FINE = {"tmax_ps": 1.0, "reltol": 1e-6, "trtol": 0.5, "vntol": 1e-7}
-
-# The bench's sweep and order rerun halve the deck's truncation limit. At
-# trtol 0.01 codes 0 to 2 read 0.053 ps later at slow than with the 1 ps
-# step cap, over the resolution limit, and at 0.005 0.029 ps later in a
-# run of 23 codes, for a fifth more time points.
-SWEEP = {"trtol": 0.005}
 
 # Four parts of the sweep, the last one short since it waits for the reruns.
 # A part's first code after the warm-up read 0.16 ps off at slow, the third
@@ -357,10 +350,10 @@ def characterise(corner, folder, cpu=None):
         fine = pool.submit(sweep, corner, folder / "fine", fine_codes, name="fine",
                            cpu=cpu["fine"], **FINE)
         order = pool.submit(sweep, corner, folder / "order", CHECK_CODES, name="order",
-                            cpu=cpu["order"], **SWEEP)
+                            cpu=cpu["order"])
         parts = [(kept, pool.submit(sweep, corner, folder / "sweep" / ("from_%03d" % kept[0]),
                                     codes, warmup=warmup, skip=len(codes) - len(kept),
-                                    cpu=cpu["sweep"], **SWEEP))
+                                    cpu=cpu["sweep"]))
                  for warmup, codes, kept in chunks()]
         runs = [(codes, job.result()) for codes, job in parts]
         order, fine = order.result()[0], fine.result()[0]

@@ -169,9 +169,17 @@ def lock_vtune(model, band, target):
     A lock point outside the tuning window is noted, since the window
     comparator would restart the sequence there.
     """
-    low, high = WINDOW[0] - blocks.Tank.REACH, WINDOW[1] + blocks.Tank.REACH
-    if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, high) - target) > 0:
-        raise ModelError("band %d does not reach %.4f GHz" % (band, target / 1e9))
+    # The window is bracketed first, because a curve carried on past its
+    # points can fold back and hide a crossing inside it.
+    def crosses(low, high):
+        return (model.tank.frequency(band, low) - target) \
+            * (model.tank.frequency(band, high) - target) <= 0
+
+    low, high = WINDOW
+    if not crosses(low, high):
+        low, high = WINDOW[0] - blocks.Tank.REACH, WINDOW[1] + blocks.Tank.REACH
+        if not crosses(low, high):
+            raise ModelError("band %d does not reach %.4f GHz" % (band, target / 1e9))
     for _ in range(60):
         middle = 0.5 * (low + high)
         if (model.tank.frequency(band, low) - target) * (model.tank.frequency(band, middle) - target) <= 0:

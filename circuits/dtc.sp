@@ -93,19 +93,15 @@ XMNG8b g8  gb8   vss vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=1.74p  ad=1.16p  ps
 XMPG8b g8  gb8   vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=4 as=1.74p  ad=1.16p  ps=13.74u pd=9.16u  $ turn-on speed only
 
 * plate reset
-* rst is high from the output edge until nd1 falls, one delay stage before
-* the ramp pull-up turns on. It holds the ramp and every floating plate at
-* ground, so each plate starts the pull-up with the same charge and its
-* level at the next edge does not depend on the codes before. Ending rst
-* on pg let it fall while the ramp was already rising, and the plates then
-* kept a charge set by that race and by the ramp left from the last code.
+* rst is high from the output edge until the ramp pull-up turns on. It
+* grounds the floating plates while the ramp is low, so a plate never
+* starts an edge below ground whatever the previous codes were.
 XMNQ1 rstb out  np2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ series pair
-XMNQ2 np2  nd1  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ series pair
+XMNQ2 np2  pg   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ series pair
 XMPQ1 rstb out  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ 2 fF on the output
-XMPQ2 rstb nd1  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ ends rst before pg falls
+XMPQ2 rstb pg   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ ends rst a gate delay after pg
 XMNQ  rst  rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u  $ 100 fF of reset gates
 XMPQ  rst  rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u  $ 100 fF of reset gates
-XMNK  ramp rst  vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u  $ ramp clamp, 1.1 pF to ground well within the reset
 
 * switched bank, binary in units
 XC0  ramp b0 cap_cmim   w=1.14u l=1.14u  $ one unit

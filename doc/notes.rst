@@ -535,8 +535,8 @@ predecessor's switched capacitance: 0.006 ps after 256, 0.068 ps after 448,
 0.089 ps after 496 and 0.099 ps after 510, at the sweep's settings. This
 points at a large bank's ramp still above ground when the pull-up starts,
 which would leave the next code's floating plates higher, but that has not
-been checked, and the row dtc_memory stayed open at slow until the reset
-change of section 1.22.
+been checked. The reset change of section 1.22 met the row, but was taken
+out again, so dtc_memory stays open at slow.
 
 **Sweep split into parts.** The sweep ran 50 to 51 minutes in the whole
 sign-off run against the bench's 60-minute limit. It now runs as four
@@ -1409,11 +1409,13 @@ takes the counts and icp on the moved curve, as a corner or temperature would
 move it. The closed-loop logic bench (run of 0d864dc) passed its 10 cases.
 The table must be regenerated once the sliced varactor lands.
 
-The tank curves of the model were cubics carried 0.15 V past their points,
+The tank curves of the model are cubics carried 0.15 V past their points,
 and at fast band 11's curve folded back above 0.80 V (3.521 GHz at 0.95 V
-against 3.471 GHz at 0.80 V), so the bisection for a lock point saw no
-crossing and no spur was run. The curves are now carried on along their end
-slopes.
+against 3.471 GHz at 0.80 V), so the bisection for a lock point over the
+window and its reach saw no crossing and no spur was run. Carrying the
+curves on along their end slopes fixed that, but moved the closed-loop logic
+bench's gain_range case (cal_fail at gain 48980 rather than at GAIN_MAX), so
+the curves stay as they were and the bisection brackets the window first.
 
 1.21 Bench time of the divider, counter, oscillator noise and model benches
 ---------------------------------------------------------------------------
@@ -1432,56 +1434,9 @@ third or sixth cycle once a cycle is miscounted. The runs below are
 ``signoff sim`` runs of the divider bench (schematic), before on 8fca92f and
 after on the cost3 branch.
 
-1.22 DTC memory and sweep cost
-------------------------------
-
-The runs of this section are schematic runs at slow unless stated. The
-diagnostic runs step the sweep deck through codes 0, 1, 510, 1, 0, 511 and
-0 and save the ramp, the plates and the reset. The runs of 23 codes use the
-list 0 to 7, 254 to 257, 509 to 511, 0, 1, 510, 1, 384, 127, 383 and 128.
-After the fix, both kinds of run used a draft of the clamp below with
-smaller drain areas, so their delays differ from the final netlist by
-about 0.5 ps but agree among themselves.
-
-**Plate charge set by a race.** The reset that grounds the floating plates
-ended a gate delay after pg fell, 0.41 ns at slow, when the pull-up had
-already lifted the ramp past mid-rail. Each floating plate therefore kept a
-charge set by the ramp's level at that moment, and that level depended on
-the ramp left over from the previous code. The large bank discharges slowly
-through the ramp nmos, so after code 510 the ramp was still 6.8 mV up at the
-falling edge, against 1.4 mV after code 0. Code 1 then found its floating
-plates 2.2 mV lower before its edge (0.4491 against 0.4513 V on bit 8) and
-read 0.111 ps later in the diagnostic run.
-
-**Fix.** rst now ends when nd1 falls, one delay stage before pg, and an 8 um
-clamp holds the ramp at ground while rst is high. The ramp is back at ground
-within a microvolt by the falling edge, and every floating plate starts the
-pull-up with the same small charge, left by the fall of rst (about -1.7 mV),
-whatever the previous code. In the diagnostic runs the change of code 1 after
-code 510 fell to 0.0024 ps at slow and 0.0010 ps at fast, and that of code 0
-after 511 to 0.0003 and 0.0037 ps (0.111, 0.013, 0.110 and 0.009 ps before).
-The floating plates now rest near 0.98 V before an edge instead of 0.45 V
-and no longer go below ground as the ramp falls, which changes the load of
-their junctions on the ramp. The delay at code 0 fell by about 20 ps at
-slow, the range grew, and the bow rose at slow and fell at fast. The bench
-figures are in the last note of this section.
-
-**Resolution check missed at the former limit.** With the new reset the
-bench at slow stopped on its own check, since codes 0 to 2 read 0.053 ps
-later than with the 1 ps step cap (signoff sim of dtc on eef879c). The
-sweep and the order rerun now run at trtol 0.005, for about a fifth more time
-points (25717 against 21203 in runs of 23 codes), and the check then reads
-0.0287 ps (last note).
-
-**Sweep cost not cut.** The table compares runs of 23 codes at other
-settings with a run at a 1 ps step cap, reltol 1e-6 and trtol 0.5 (189702
-time points). Every run has 24 cycles, and its time points include the
-rejected ones.
-
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - Corner
      - Margin, search steps
      - Prescaler and counters, cmlbuf
@@ -1587,6 +1542,55 @@ settled run each, 60 to 64 s), the DTC's nine codes (15 to 18 s), the pump
 measurement (188 to 190 s) belongs to the sampler's own code. The bench took
 315 CPU seconds before and 290 after, 125 and 102 s without the sampler.
 
+1.22 DTC memory and sweep cost
+------------------------------
+
+The runs of this section are schematic runs at slow unless stated. The
+diagnostic runs step the sweep deck through codes 0, 1, 510, 1, 0, 511 and
+0 and save the ramp, the plates and the reset. The runs of 23 codes use the
+list 0 to 7, 254 to 257, 509 to 511, 0, 1, 510, 1, 384, 127, 383 and 128.
+After the fix, both kinds of run used a draft of the clamp below with
+smaller drain areas, so their delays differ from the final netlist by
+about 0.5 ps but agree among themselves.
+
+**Plate charge set by a race.** The reset that grounds the floating plates
+ended a gate delay after pg fell, 0.41 ns at slow, when the pull-up had
+already lifted the ramp past mid-rail. Each floating plate therefore kept a
+charge set by the ramp's level at that moment, and that level depended on
+the ramp left over from the previous code. The large bank discharges slowly
+through the ramp nmos, so after code 510 the ramp was still 6.8 mV up at the
+falling edge, against 1.4 mV after code 0. Code 1 then found its floating
+plates 2.2 mV lower before its edge (0.4491 against 0.4513 V on bit 8) and
+read 0.111 ps later in the diagnostic run.
+
+**Fix.** rst now ends when nd1 falls, one delay stage before pg, and an 8 um
+clamp holds the ramp at ground while rst is high. The ramp is back at ground
+within a microvolt by the falling edge, and every floating plate starts the
+pull-up with the same small charge, left by the fall of rst (about -1.7 mV),
+whatever the previous code. In the diagnostic runs the change of code 1 after
+code 510 fell to 0.0024 ps at slow and 0.0010 ps at fast, and that of code 0
+after 511 to 0.0003 and 0.0037 ps (0.111, 0.013, 0.110 and 0.009 ps before).
+The floating plates now rest near 0.98 V before an edge instead of 0.45 V
+and no longer go below ground as the ramp falls, which changes the load of
+their junctions on the ramp. The delay at code 0 fell by about 20 ps at
+slow, the range grew, and the bow rose at slow and fell at fast. The bench
+figures are in the last note of this section.
+
+**Resolution check missed at the former limit.** With the new reset the
+bench at slow stopped on its own check, since codes 0 to 2 read 0.053 ps
+later than with the 1 ps step cap (signoff sim of dtc on eef879c). The
+sweep and the order rerun now run at trtol 0.005, for about a fifth more time
+points (25717 against 21203 in runs of 23 codes), and the check then reads
+0.0287 ps (last note).
+
+**Sweep cost not cut.** The table compares runs of 23 codes at other
+settings with a run at a 1 ps step cap, reltol 1e-6 and trtol 0.5 (189702
+time points). Every run has 24 cycles, and its time points include the
+rejected ones.
+
+.. list-table::
+   :header-rows: 1
+
    * - Settings
      - Time points
      - Largest change from the 1 ps step cap
@@ -1636,7 +1640,63 @@ at slow on df832f0 (1184 CPU seconds) matched the parts to 0.0001 ps at 208
 codes, and 6 codes moved by more than 0.01 ps (largest 0.0175 ps at code
 307, 0.003 ps rms), against 26 codes and 0.029 ps before the fix. Its
 largest step and range differ from the parts by 0.0088 and 0.0074 ps.
-=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - Largest step (step_max_ps)
+     - 2.4062 ps
+     - 2.4714 ps
+     - 0.9603 ps
+     - 0.9952 ps
+   * - Range (range_ps)
+     - 1002.44 ps
+     - 1024.81 ps
+     - 385.55 ps
+     - 399.91 ps
+   * - Mean step and bow
+     - 1.9617 and 0.3809 ps
+     - 2.0055 and 0.9322 ps
+     - 0.7545 and 0.6531 ps
+     - 0.7826 and 0.2768 ps
+   * - Delay at code 0 (delay0_ps)
+     - 669.45 ps
+     - 649.78 ps
+     - 349.93 ps
+     - 336.40 ps
+   * - Change after a far predecessor (predecessor_ps)
+     - 0.0987 ps
+     - 0.0111 ps
+     - 0.0117 ps
+     - 0.0049 ps
+   * - Change with a 1 ps step cap (resolution_ps)
+     - 0.0498 ps
+     - 0.0287 ps
+     - 0.0220 ps
+     - 0.0118 ps
+   * - Sweep, order and fine CPU time
+     - 858, 18 and 126 s
+     - 1073, 28 and 118 s
+     - 959, 21 and 112 s
+     - 1102, 30 and 99 s
+
+**Reset change taken out.** In the whole sign-off run of 10d82fe (clean
+clone) the sampler bench's operating point failed in 3 of its 10 mismatch
+samples at tt (samples 6, 8 and 9: gmin and source stepping failed, "timestep
+too small" at the first time point). The same deck of sample 6 found its
+operating point with the former DTC and failed with the new one, whatever the
+PFD held. The clamp and the reset taken from nd1 close a loop from the ramp
+through the output stages and rstb back to the ramp, which gives the operating
+point more than one solution. The DTC is back to the former reset and the sweep to
+its former limit (trtol 0.01), so dtc_memory stands open at slow again (0.099 ps) until the reset is made
+without that loop, for example with the clamp released from a node that the
+ramp does not drive, or with an operating point the benches set by .nodeset.
+
 1.23 Sampler bench cost
 -----------------------
 

@@ -184,8 +184,7 @@ class Tank:
                 f = np.array([table[x] for x in v])
                 if np.any(np.diff(f) * np.sign(f[-1] - f[0]) <= 0):
                     raise ValueError("band %d tuning curve is not monotonic" % band)
-                self.curves[band] = _linear_ends(
-                    scipy.interpolate.PchipInterpolator(v, 1 / f ** 2), self.REACH)
+                self.curves[band] = scipy.interpolate.PchipInterpolator(v, 1 / f ** 2)
         if not self.curves:
             raise ValueError("no band has a tuning curve")
 
@@ -255,24 +254,6 @@ class Tank:
         if band not in self.points:
             return False
         return vtune is None or round(float(vtune), 6) in self.points[band]
-
-
-def _linear_ends(curve, reach):
-    """CURVE carried on REACH past its ends along its end slopes.
-
-    A cubic carried past its last points can fold back, and a band then
-    seems to miss a frequency that it reaches.
-    """
-    order = curve.c.shape[0]
-    slope = curve.derivative()
-    first, last = curve.x[0], curve.x[-1]
-    left = np.zeros(order)
-    left[-1], left[-2] = curve(first) - slope(first) * reach, slope(first)
-    right = np.zeros(order)
-    right[-1], right[-2] = curve(last), slope(last)
-    breaks = np.concatenate(([first - reach], curve.x, [last + reach]))
-    return scipy.interpolate.PPoly(np.column_stack((left, curve.c, right)), breaks,
-                                   extrapolate=True)
 
 
 def _table(curve):

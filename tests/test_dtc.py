@@ -470,25 +470,6 @@ def test_parts_join_to_the_known_table(tmp_path, monkeypatch):
     assert len(cpu["sweep"]) == 4 and len(cpu["order"]) == len(cpu["fine"]) == 1
 
 
-def test_sweep_and_order_run_at_the_bench_limit(tmp_path, monkeypatch):
-    decks = {}
-    edges = fake_run()
-
-    def run(text, folder, name="run", timeout=0, cpu=None):
-        decks[Path(folder).name] = text
-        return edges(text, folder, name, timeout, cpu)
-
-    monkeypatch.setattr(spice, "run", run)
-    corner = {"header": tmp_path / "h.sp", "netlist": tmp_path / "cells.sp", "vdd": 1.2}
-    corner["netlist"].write_text("")
-    dtc.characterise(corner, tmp_path)
-    limit = " trtol=%g\n" % dtc.SWEEP["trtol"]
-    assert limit in decks["order"]
-    assert all(limit in decks["from_%03d" % kept[0]] for _, _, kept in dtc.chunks())
-    assert " trtol=0.5\n" in decks["fine"] and re.search(r"tran 0.1p \S+ 0 1p\n", decks["fine"])
-    assert " trtol=0.01\n" in dtc.deck(corner, [0, 1])
-
-
 def test_garbled_part_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(garble="from_296"))
     corner = {"header": tmp_path / "h.sp", "netlist": tmp_path / "cells.sp", "vdd": 1.2}

@@ -43,7 +43,7 @@ modulator so far, with static registers. The regulators come later.
 
 Every figure below is from the schematic; no block is drawn or extracted yet.
 Unless the Run column says otherwise, it comes from the whole sign-off run
-(`.ci/run`) of commit 657ee79 on a clean clone on 2026-12-21, with the
+(`.ci/run`) of commit ecc3a96 on a clean clone on 2026-12-22, with the
 typical-corner value and the worst over the corners that the row is judged
 at. Loop figures marked model come from the phase-domain model fed by block
 runs on the schematic. Random jitter is not estimated yet. The oscillator's
@@ -64,7 +64,7 @@ not built.
 | Kvco over the bands | -117 to -173 MHz/V | -86 to -196 MHz/V over the corners and temperatures | | vco (CI) |
 | Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -111.1 dBc/Hz (band 0) | -109.6 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
 | Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 1.098 | 1.109 (fast), missed | 0.9 to 1.1 | vco_noise (CI) |
-| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.21 kHz | 0.22 kHz (slow) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
+| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.17 kHz | 0.17 kHz (tt) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
 | Start-up from rest | | 7.6 ns (slow, -40 C); 1.1 ns the quickest | at most 50 ns | vco_start (CI) |
 | Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 5 % (slow), missed | at least 10 % | divider (CI) |
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
@@ -72,43 +72,42 @@ not built.
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
 | Pump up/down mismatch over the window, 10 mismatch samples | | 2.02 % (sample 1) | at most 5 % | cp (CI) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point at mid trim less the skew of zero net pump charge | +68.0 ps (nominal), missed | +49.6 to +92.0 ps over 10 mismatch samples at tt (CI), missed; +47.3 ps (fast, nominal) | within +/-10 ps | sampler (CI; nominal runs by `signoff sim` at tt and fast) |
-| Balance trim's reach left beyond the gap, 10 mismatch samples | 23.6 ps (nominal) | -1.6 ps (sample 9), missed | at least 0 | sampler (CI) |
-| Balance trim's reach from mid code (codes 0 and 63), mean step | -91.5 and +80.9 ps, 2.74 ps | -74.1 and +66.0 ps, 2.22 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
-| Trim code that nulls the gap, reach left beyond the gap | 8, 23.6 ps | 12, 26.8 ps (fast) | reach left at least 0 | sampler (`signoff sim` at tt and fast, nominal) |
-| Gap measured at the nulling code | -0.72 ps | +1.06 ps (fast) | | sampler (`signoff sim` at tt and fast, nominal) |
-| PFD reset pulse with aligned inputs | 527 ps | | | sampler (`signoff sim` at tt, nominal) |
+| Sampler decision point at mid trim less the skew of zero net pump charge, 10 mismatch samples | | -33.1 to +17.5 ps, 5 samples outside, missed | within +/-10 ps | sampler (CI) |
+| Balance trim's reach left beyond the gap, 10 mismatch samples | | 53.4 ps (least) | at least 0 | sampler (CI) |
+| Balance trim's mean step, from the model bench's sampler run | 2.71 ps | 3.56 ps (slow), 2.20 ps (fast) | | model (CI) |
+| PFD reset pulse with aligned inputs | 537 ps | 753 ps (slow) | | cp (CI) |
 | Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
 | Pump current range over the icp codes, largest step | | 3.02:1 (slow), 4.77 % (fast) | at least 3:1, at most 5 % | cp (CI) |
-| Pump's net charge a cycle behind the PFD, aligned inputs | -3.02 fC (534 ps reset) | -4.26 fC (slow, 748 ps reset) | | cp (`signoff sim` at every corner, nominal) |
+| Pump's net charge a cycle behind the PFD, aligned inputs | -3.00 fC | -4.23 fC (slow) | | cp (CI) |
+| Pump charge a cycle with pump_enable low, div 1 ns after ref | 0.0004 fC | 0.005 fC (fast) | at most 0.1 fC | cp (CI) |
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
 | Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.31 counts (fast) | at most 1 count | fcounter (CI) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.53 us | 1.72 us (fast) | at most 10 us | loop (CI) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.54 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 2.91 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 1.78 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
 | lock_misses | 0 | | 0 | loop (CI) |
-| Static phase offset (zero net pump charge, whole deck) | -34.0 ps | | | loop (CI) |
-| Oscillator off the channel in the first counted cycle | 9.8 ppm | | at most 10 ppm | loop (CI) |
+| Static phase offset (zero net pump charge, whole deck) | -31.95 ps | | | loop (CI) |
+| Oscillator off the channel in the first counted cycle | 6.6 ppm | | at most 10 ppm | loop (CI) |
 | Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | | at most 85 mW | loop (CI) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7) | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
-| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.37 to 1.51 MHz | 0.27 to 2.03 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
-| Loop peaking (model) | 1.58 dB | 3.05 dB (slow), missed | at most 2 dB | model (CI) |
-| Worst fractional spur after the LMS (model) | -49.7 dBc | -38.7 dBc (slow), missed | at most -40 dBc | model (CI) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.667 to 1.181 MHz | 0.446 to 1.603 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
+| Loop peaking (model) | 1.07 dB | 1.70 dB (slow) | at most 2 dB | model (CI) |
+| Worst fractional spur after the LMS (model) | -49.3 dBc | -39.5 dBc (slow), missed | at most -40 dBc | model (CI) |
 | Lock from reset with band search (model) | not printed by the model bench | | at most 20 us | model (CI) |
 | Lock after a channel write, closed-loop logic bench with nominal blocks | 21.7 to 30.9 us | | at most 20 us | logic (`signoff sim`, design notes section 1.16) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
 | Logic bench closed around the model, nominal blocks: failed checks in 10 cases | 0 | | 0 | logic (CI) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
-be run to lock in CI. The whole transistor deck took 5.4 s of CPU time an
+be run to lock in CI. The whole transistor deck took 2.4 s of CPU time an
 oscillator cycle in the ten-cycle runs of the CI run above (two such runs side
-by side), and the settling run at tt settles in 1.53 us, about 5,500
+by side), and the settling run at tt settles in 1.54 us, about 5,600
 oscillator cycles, so one settling run on transistors alone would need about
-8.3 hours a corner (about 54 hours for the 10 us that the settle row allows).
+3.7 hours a corner (about 24 hours for the 10 us that the settle row allows).
 The settling run therefore uses a behavioural oscillator and divider fitted at
 its corner to the vco bench's tank (the divider counts ideally and takes no
 clock-to-div delay yet, see signoff/pending), with the DTC, PFD, sampler,
@@ -140,21 +139,18 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-The CI run above took 120 minutes of wall time and 628 CPU-minutes (user plus
-system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, and
-ended SIGNOFF FAIL on one row not yet in the pending list (sampler_trim_reach,
-listed since). Its last 20 minutes were the planted DTC top-bit fault's three
-reruns of the model bench, and that fault is now out of the configuration
-(signoff/pending, faults), so a run of the present commit is estimated at
-about 100 minutes; it has not been run here. The run of 3ce889c took 105
-minutes and 572 CPU-minutes. Most of the time is the
-loop bench (at tt about 130 CPU-minutes, of which the settling run is 31 and
-the two ten-cycle runs 61, and the settling runs at slow and fast about 31
-each), the DTC's full sweeps at slow and fast (about 44 each, now in four
-parts side by side, so each takes about 15 minutes of wall time), the ten
-sampler samples (about 12 each) and the model bench (about 13 a corner). This
-is still far over the 200 CPU-minutes that would keep a 2-core machine
-within the 120-minute limit of a CI run, so the run must still be made
+The CI run above took 47 minutes of wall time and 264 CPU-minutes (user plus
+system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, and ended
+SIGNOFF OPEN. The run of 657ee79 took 120 minutes and 628 CPU-minutes with
+nearly the same benches. The runs of this version were cut only in part (the
+divider bench takes one steered run a trial, and the loop bench's last start
+run continues into its ten-cycle run). Most of the difference is the load on
+the machine: the loop and DTC benches, run alone, took about 2.5 times less CPU time
+than in that run. The largest parts are the loop bench at tt (settling run 14,
+ten-cycle runs 24, start runs 14, warm-up 4 CPU-minutes in this run), the ten
+sampler samples, the DTC's full sweeps at slow and fast, and the model bench
+at each corner. At 264 CPU-minutes a 2-core machine would need about 130
+minutes, over the 120-minute limit of a CI run, so the run must still be made
 shorter.
 
 ## 3. Use

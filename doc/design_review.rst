@@ -1,6 +1,6 @@
-=============================
+==============================
 assay-tank design review table
-=============================
+==============================
 
 1. Scope
 ========
@@ -12,6 +12,8 @@ entry below gives the failing case, its severity, the fix taken into the plan
 and the test or run that covers it. Where the covering part is not built yet,
 the entry names the part that will bring the test, and the item stands in
 signoff/pending.
+Sections 4 and 5 hold the findings of later reviews, of the first landing
+and of the logic, the model and the corners.
 
 2. Findings of the first review
 ===============================
@@ -36,9 +38,11 @@ The table lists the findings in the order of the review.
        within 10 % in steps of 5 % or less. The filter is sized with C3's
        loading for 60 deg nominal margin and under 1.5 dB over corners.
      - The model bench's rows bandwidth and peaking, at lock points across the
-       window at N 28.0 and 29.4, at every corner. Both are missed (0.21 to
-       2.29 MHz and up to 5.1 dB over the corners), because the varactor is
-       still one slice, so they stand in signoff/pending. The pump's code
+       window at N 28.0 and 29.4, at every corner. In the whole sign-off run
+       of ecc3a96 (model fed by the schematic) the bandwidth is 0.667 to
+       1.181 MHz at tt, 0.446 to 1.603 MHz at slow and 0.719 to 1.021 MHz at
+       fast, and the peaking at most 1.70 dB (slow). The bandwidth is still
+       missed at slow and tt and stands in signoff/pending. The pump's code
        steps are measured by the cp bench. A logic-bench case for the icp
        setting is pending.
    * - 2
@@ -80,7 +84,7 @@ The table lists the findings in the order of the review.
      - Pending with the regulators: the supply bench at every corner. The
        gate bias now sits 1/11 of (vdd - vcore) above the core rail through
        1.1 us, since a divider of the core rail alone is too low for the
-       start at ss and -40 C (design notes, section 1.14). The
+       start at ss and -40 C (design notes, section 1.7). The
        outbuf bench prints the buffer's delay per volt of its rail now.
    * - 5
      - With its gates at vcore the core pair does not start at ss, -40 C and
@@ -262,7 +266,7 @@ The table keeps its findings with the part that answers each.
      - Pending with the regulators: the supply bench at every corner. The
        gate bias now sits 1/11 of (vdd - vcore) above the core rail through
        1.1 us, since a divider of the core rail alone is too low for the
-       start at ss and -40 C (design notes, section 1.14).
+       start at ss and -40 C (design notes, section 1.7).
    * - 13
      - The ten transistor cycles restart the oscillator from node voltages
        alone, 1807 ppm off the channel, and the detrended check at N 28.5
@@ -320,3 +324,157 @@ The table keeps its findings with the part that answers each.
        (running error sum within half a code) and by the reference's
        in-band error at N 28.01. The model's spur row is pending.
 
+5. Findings of the review of the logic, model and corners
+=========================================================
+
+The landing of the logic, the model and the corners (04393d3) was read as a
+design review, with runs of the vco_noise bench at tt, oscillator runs with a
+source at one pair device's gate, and a .noise run of one pair device. The
+table keeps its findings with the part that answers each. A test that is not
+built yet is marked pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The vco_noise bench takes the 1/f3 corner against a white floor that
+       holds the bias network's thermal noise, flat below its 146 kHz pole,
+       so a noisier oscillator passes the corner row more easily (0.08 and
+       0.17 kHz printed, against 60 and 118 kHz from the tank nodes alone).
+       The pair's flicker is counted only as drain current. Taken as a
+       threshold fluctuation through about -496 MHz/V a device, it gives
+       about -120 dBc/Hz at 1 MHz and a corner near 0.7 MHz. The bias
+       network costs about 8 dB of the oscillator's FoM.
+     - high
+     - The corner is taken against the 1/f^2 floor of the tank nodes and the
+       pair, and the bias network's share at 1 MHz becomes a row of its own,
+       at most 10 %. The pair's flicker is counted both as drain current
+       through the ISF and as threshold fluctuation through each device's
+       gate pushing, and the worse of the two counts. The gate bias moves to
+       where the pushing is small and is fed from a low-noise node that
+       tracks the core rail.
+     - The vco_noise bench at every corner, with the 1/f3 corner taken
+       against the tank and pair's own floor and the pair's flicker counted
+       as drain current and as threshold fluctuation, the worse of the two
+       in rows flicker_corner and oscillator_pn. Project row bias_share holds
+       the bias network's share at 1 MHz to at most 10 %, and the gate-bias
+       sweep has its own make target. All of these are pending.
+   * - 17
+     - The pump spans 26.25 to 80 uA (3.05:1), while the icp law needs about
+       5.9:1 over the chord Kvco (86 to 196 MHz/V), the shape table (0.531 to
+       1.309) and N. With icp clamped at its ends the loop gain is 30 to 34 %
+       low at the window's bottom and 22 to 29 % high at its top. One count
+       of the Kvco difference adds 5 to 10 %, and the shape comes from tt
+       alone.
+     - high
+     - The four-slice varactor in the oscillator, icp over at least 5:1 in
+       steps of 5 % or less, a Kvco count of twice the resolution, and the
+       shape measured per corner or replaced by a background loop-gain
+       calibration.
+     - The four-slice varactor with project row kvco_ratio on the vco bench,
+       pending. The model bench's rows bandwidth and peaking at every corner
+       (0.446 to 1.603 MHz and 1.70 dB at slow in the whole sign-off run of
+       ecc3a96). The wider pump and the finer Kvco count are pending.
+   * - 18
+     - The sequence spends about 13.2 us before the pump is enabled (START
+       1.0 us, band search 4.4 us, Kvco count about 7.86 us), so the earliest
+       lock is about 18.4 us with no settling at all. The loop then closes
+       with the divider's free-running phase, and the tail through the
+       filter's 69 kHz zero takes about 12 us to bring an 8 ns phase offset
+       to 1 ppm (about 15 us for a 1 % frequency offset). The closed-loop logic
+       bench locks in 21.7 to 30.9 us, and every channel write goes back to
+       START.
+     - high
+     - The counters are held and released on the ref_d edge that enables the
+       pump. The Kvco count is cut to about 2 us and vtune preset near the
+       expected lock point. Each band's Kvco is kept from power-up, so a
+       channel write within reach of the band skips START and the count.
+     - The model's lock_time at every corner on the worst channel, and a
+       logic-bench channel write to an adjacent band that must lock within
+       20 us. Both are pending.
+   * - 19
+     - The model assumes a balance-trim step of 1 ps, while the sampler bench
+       measures 2.71 ps at tt, 3.56 ps at slow and 2.20 ps at fast. Where the
+       balance falls between two codes the sampler's sign stays fixed for a
+       whole trim block, and with 0.45 ps rms of noise the lock detector
+       never asserts for 58 % of balance positions at 2.71 ps and 75 % at
+       3.56 ps. The closed-loop logic bench locks at N 28.0 only with its
+       plant's 0.45 ps of reference jitter.
+     - high
+     - A trim step of at most 1 ps at every corner, or lock judged from the
+       trim code holding within one step for several blocks, vtune inside the
+       window and two passing counts. The model takes the measured step.
+     - Pending: a logic-bench case with the balance half a trim step off,
+       which must lock.
+   * - 20
+     - The vco_noise bench's initial condition charges the coupling
+       capacitors, and through the 56 ns gate time constant the gates sit at
+       0.62 and 0.30 V in place of 0.467 V for the whole run. Started at
+       their settled charge (band 0, tt), the frequency moves from 3.9115 to
+       3.9192 GHz, the core current from 4.17 to 3.55 mA, the gate pushing
+       from -915 to -1001 MHz/V and the kick linearity from 1.098 to 1.024.
+     - medium
+     - The gates are started at their settled charge, as in the vco bench,
+       their means are printed, and the noise rows are run again.
+     - The vco_noise bench with the gates started settled, and project row
+       gate_settle (gate_offset_mv at most 2 mV). Both are pending.
+   * - 21
+     - The settling run lasts 2 us and reads settle_us against the mean of its
+       own last 20 cycles while its error still drifts by about 2.5 ps a
+       microsecond, so the figure follows the run's length (1.27, 1.48 and
+       1.53 us for runs cut at 1.7, 1.95 and 2 us at tt). The model's own
+       half-period step comes within 1 ps of its final error only after
+       4.78 us at tt.
+     - medium
+     - The settling run goes on until the error's drift over its last
+       microsecond is under 1 ps (about 5 to 6 us), and settle_us is read
+       against the final value. The model is compared with the run cycle by
+       cycle over its whole length.
+     - The loop bench's settle row with the tail's drift printed, and row
+       model_agreement from the same run. Both are pending.
+   * - 22a
+     - The design notes carried merge markers and ran mostly to bench
+       run-time accounts.
+     - low
+     - Each design failure kept short with its cause and fix, and the run
+       times in a section of their own.
+     - The design notes, rewritten.
+   * - 22b
+     - Entry 1 of this table quoted superseded bandwidth and peaking figures.
+     - low
+     - The figures of the current model bench.
+     - Entry 1 of section 2, from the whole sign-off run of ecc3a96.
+   * - 22c
+     - The gate and varactor-feed rppd resistors carry no flicker in the
+       vco_noise bench, so poly 1/f through about 1000 MHz/V of pushing is
+       not counted.
+     - low
+     - The rppd flicker counted with the other bias-network sources.
+     - The vco_noise bench, pending.
+   * - 22d
+     - The model's tank has five points a band and is carried 0.15 V past
+       them, so the local Kvco near the window ends is interpolated, not
+       measured.
+     - low
+     - Pending: tank points measured up to the window ends.
+     - The model bench's tank points, pending.
+   * - 22e
+     - At slow the model reads the DTC with 3.7 ps of INL, most of it beyond
+       the LMS's gain and quadratic terms, and the near-integer channels'
+       tones at 0.504 MHz (-39.5 to -41.7 dBc) miss the spur row.
+     - low
+     - Pending: thermometer-coded upper bits in the DTC, or a calibration of
+       the residual INL by segment.
+     - The model bench's spur row, missed at slow and in signoff/pending.
+   * - 22f
+     - The whole sign-off run took 278 CPU-minutes on 8 cores, and a 2-core
+       machine finishes about 210 in its 120 minutes.
+     - low
+     - Pending. The loop bench at tt (59 CPU-minutes) is the largest part.
+     - The CI time, pending.

@@ -106,8 +106,8 @@ no preset is asserted and the modulator is held, and the logic had no pump
 enable, so in case window_low the detector drove vtune from the high preset
 level to 1.05 V. The pull-back overshot to 0.374 V and the window flag
 restarted the sequence. The sequencer now drives pump_enable from a
-flip-flop, high from ACQUIRE on, and pump_enable holds the PFD in reset in the
-synthesizer deck.
+flip-flop, high from ACQUIRE on, and the synthesizer deck holds the PFD in
+reset while pump_enable is low.
 
 **Sampler offset never reaches cal_fail.** With the decision 100 ps off the
 balance point every decision was early, the lock detector saw no sign change,

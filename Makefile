@@ -54,7 +54,7 @@ fault-slip:
 
 # ten transistor cycles at slow and fast, which CI leaves out: with their
 # warm-up and start the bench took 94 CPU-minutes at slow and 128 at fast
-# with other benches on the machine (design notes, loop bench run time)
+# with other benches on the machine (design notes, section 2)
 lock-corners:
 	mkdir -p build/lock_corners
 	for corner in slow fast; do \

@@ -98,7 +98,7 @@ not built.
 | Loop peaking (model) | 1.07 dB | 1.70 dB (slow) | at most 2 dB | model (CI) |
 | Worst fractional spur after the LMS (model) | -49.3 dBc | -39.5 dBc (slow), missed | at most -40 dBc | model (CI) |
 | Lock from reset with band search (model) | not printed by the model bench | | at most 20 us | model (CI) |
-| Lock after a channel write, closed-loop logic bench with nominal blocks | 21.7 to 30.9 us | | at most 20 us | logic (`signoff sim`, design notes section 1.16) |
+| Lock after a channel write, closed-loop logic bench with nominal blocks | 21.7 to 30.9 us | | at most 20 us | logic (`signoff sim`, design notes section 1.3) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
 | Logic bench closed around the model, nominal blocks: failed checks in 10 cases | 0 | | 0 | logic (CI) |
 

@@ -132,9 +132,8 @@ With the circuit's trim step the lock detector can still fail to assert
 offset case still ended at trim 46 after 16000 cycles, because the phase
 error lay above the decision point for the first 500 to 700 cycles of each
 attempt, so the trim walked down two or three steps before it turned. In
-frequency_kick the trim
-followed the tail after the relock down to code 26 and came back at one step
-in 256 cycles. TRIM_BLOCK is now 64 cycles with a threshold of 16, twice the
+frequency_kick the trim followed the tail after the relock down to code 26
+and came back at one step in 256 cycles. TRIM_BLOCK is now 64 cycles with a threshold of 16, twice the
 spread of 64 random decisions, and the 100 ps case reaches trim 63 within its
 first attempt.
 

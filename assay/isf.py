@@ -203,12 +203,87 @@ def fit_corner(frequency, density):
     return float(flicker / white)
 
 
+def least(values):
+    """Smallest entry of a {name: value} map, as (name, value)."""
+    if not values:
+        raise IsfError("no values to compare")
+    name = min(values, key=lambda key: values[key])
+    return name, values[name]
+
+
 def worst(corners):
     """Largest corner of a {name: corner} map, as (name, corner)."""
     if not corners:
         raise IsfError("no corners to compare")
     name = max(corners, key=lambda key: corners[key])
     return name, corners[name]
+
+
+# =============================================================================
+# threshold flicker, pushing and figure of merit
+# =============================================================================
+
+def gate_referred(flicker, gm, least=0.1):
+    """Gate-referred flicker density of one device over the cycle.
+
+    FLICKER is the drain-current flicker density (points, offsets) in
+    A^2/Hz at the cycle's bias points and GM the transconductance (points)
+    in S. Points where gm is under LEAST of its largest are left out,
+    because the device does not conduct there. Returns the density as the
+    ratio of the sums over the points kept, which weights the points by
+    gm^2, and the smallest and largest ratio of a single point, each an
+    array over the offsets.
+    """
+    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
+    gm = np.asarray(gm, dtype=float)
+    if gm.ndim != 1 or flicker.shape[0] != gm.size or gm.size == 0:
+        raise IsfError("flicker of %s points against gm of %s" % (flicker.shape[:1], gm.shape))
+    if not (np.all(np.isfinite(flicker)) and np.all(np.isfinite(gm))) or np.any(flicker < 0):
+        raise IsfError("flicker and gm must be finite and the flicker not negative")
+    if np.max(gm) <= 0:
+        raise IsfError("the device never conducts (largest gm %g S)" % np.max(gm))
+    keep = gm >= least * np.max(gm)
+    ratio = flicker[keep] / gm[keep, None] ** 2
+    density = flicker[keep].sum(axis=0) / np.sum(gm[keep] ** 2)
+    return density, ratio.min(axis=0), ratio.max(axis=0)
+
+
+def fit_pushing(shifts, frequencies):
+    """Frequency pushing of each gate from runs with known gate shifts.
+
+    SHIFTS is (runs, gates) in V and FREQUENCIES (runs) in Hz. The fit
+    f = f0 + shifts . k is made by least squares, so it needs more runs
+    than gates plus one. Returns k (Hz/V, one a gate), f0 and the rms
+    residual in Hz.
+    """
+    shifts = np.atleast_2d(np.asarray(shifts, dtype=float))
+    frequencies = np.asarray(frequencies, dtype=float)
+    runs, gates = shifts.shape
+    if frequencies.shape != (runs,) or runs < gates + 2:
+        raise IsfError("%d runs of %d gates against %d frequencies, need %d runs or more"
+                       % (runs, gates, frequencies.size, gates + 2))
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(frequencies))):
+        raise IsfError("shifts and frequencies must be finite")
+    basis = np.column_stack([np.ones(runs), shifts])
+    if np.linalg.matrix_rank(basis) < gates + 1:
+        raise IsfError("the runs do not move every gate on its own")
+    solution, *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+    residual = frequencies - basis @ solution
+    return solution[1:], float(solution[0]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fom(pn_dbc, f0, power, offset=1e6):
+    """Oscillator figure of merit in dB from L(OFFSET), carrier and power in W."""
+    if not (np.isfinite(pn_dbc) and f0 > 0 and power > 0 and offset > 0):
+        raise IsfError("figure of merit needs a finite L, a carrier and a power above zero")
+    return float(-pn_dbc + 20 * np.log10(f0 / offset) - 10 * np.log10(power / 1e-3))
+
+
+def share_pct(part, total):
+    """PART of TOTAL in percent, both phase rates at one offset."""
+    if not (np.isfinite(part) and np.isfinite(total)) or part < 0 or total <= 0 or part > total * (1 + 1e-9):
+        raise IsfError("share of %g in a total of %g" % (part, total))
+    return float(100 * part / total)
 
 
 # =============================================================================

@@ -18,22 +18,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from assay import isf
 
 ROOT = Path(__file__).resolve().parent.parent
-SHOWN = 6                   # largest sources drawn on their own
+COLUMNS = {"band", "group", "source", "path", "offset_hz", "white", "flicker"}
+GROUPS = {"tank": "tank", "bias": "bias network", "tune": "tuning path"}
 
 
 def read(path, band):
-    sources = {}
+    """Offsets and rows of one band: (group, source, path) to (white, flicker)."""
+    rows = {}
     with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or set(rows[0]) != {"band", "source", "offset_hz", "white", "flicker"}:
-        raise ValueError("%s: expected columns band, source, offset_hz, white, flicker" % path)
-    for row in rows:
+        table = list(csv.DictReader(handle))
+    if not table or set(table[0]) != COLUMNS:
+        raise ValueError("%s: expected columns %s" % (path, ", ".join(sorted(COLUMNS))))
+    for row in table:
         if int(row["band"]) == band:
-            sources.setdefault(row["source"], []).append(
+            rows.setdefault((row["group"], row["source"], row["path"]), []).append(
                 (float(row["offset_hz"]), float(row["white"]), float(row["flicker"])))
-    if not sources:
+    if not rows:
         raise ValueError("%s: no rows for band %d" % (path, band))
-    return {name: np.array(sorted(points)).T for name, points in sources.items()}
+    rows = {key: np.array(sorted(points)).T for key, points in rows.items()}
+    offset = next(iter(rows.values()))[0]
+    if any(points.shape != (3, offset.size) or np.any(points[0] != offset)
+           for points in rows.values()):
+        raise ValueError("%s: sources of band %d differ in their offsets" % (path, band))
+    if ("pair", "threshold", "threshold") not in rows:
+        raise ValueError("%s: no threshold count of the pair in band %d" % (path, band))
+    return offset, {key: (points[1], points[2]) for key, points in rows.items()}
+
+
+def curves(rows):
+    """Group curves, the pair by both counts, and the total of the worse count."""
+    zero = 0 * next(iter(rows.values()))[0]
+    group = {name: zero.copy() for name in GROUPS}
+    drain, threshold = zero.copy(), zero.copy()
+    for (name, source, path), (white, flicker) in rows.items():
+        if name == "pair":
+            if path == "threshold":
+                threshold = threshold + flicker
+                continue
+            drain = drain + white + flicker
+            threshold = threshold + white + (0 if path == "tank nodes" else flicker)
+        elif name in group:
+            group[name] = group[name] + white + flicker
+        else:
+            raise ValueError("unknown group %r" % name)
+    rest = sum(group.values())
+    return {"tank": group["tank"], "pair, drain current": drain, "pair, threshold": threshold,
+            "bias network": group["bias"], "tuning path": group["tune"],
+            "total": rest + np.maximum(drain, threshold)}
 
 
 def main():
@@ -44,29 +75,18 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc/img/phase_noise.png"))
     args = parser.parse_args()
 
-    sources = read(args.csv, args.band)
-    offset = next(iter(sources.values()))[0]
-    rate = {name: white + flicker for name, (_, white, flicker) in sources.items()}
-    total = sum(rate.values())
-    order = sorted(rate, key=lambda name: -np.max(rate[name] / total))
+    offset, rows = read(args.csv, args.band)
+    lines = curves(rows)
 
     figure, axes = plt.subplots(figsize=(5.2, 3.8), dpi=100)
-    axes.semilogx(offset, isf.dbc(total, offset), color="black", linewidth=1.6, label="total")
-    for k, name in enumerate(order[:SHOWN]):
-        axes.semilogx(offset, isf.dbc(rate[name], offset), linewidth=1,
-                      color=plt.cm.tab10(k), label=name)
-    rest = sum(rate[name] for name in order[SHOWN:]) if len(order) > SHOWN else None
-    if rest is not None:
-        axes.semilogx(offset, isf.dbc(rest, offset), linewidth=0.8, linestyle=":",
-                      color="0.4", label="others")
-    white = sum(w for _, w, _ in sources.values())
-    flicker = sum(f for _, _, f in sources.values())
-    corner = isf.corner(offset, white, flicker)
-    # a corner below the offsets simulated is carried on as 1/f
-    note = "" if corner >= offset[0] else ", extrapolated"
-    axes.axvline(corner, color="0.5", linewidth=0.6, linestyle="--")
-    axes.annotate("1/f3 corner %.2g kHz%s" % (corner / 1e3, note), (corner, axes.get_ylim()[1]),
-                  fontsize=6, xytext=(3, -10), textcoords="offset points")
+    styles = {"total": ("black", "-", 1.6), "tank": ("tab:blue", "-", 1),
+              "pair, drain current": ("tab:orange", "--", 1), "pair, threshold": ("tab:orange", "-", 1),
+              "bias network": ("tab:red", "-", 1), "tuning path": ("tab:green", "-", 1)}
+    for name, (color, style, width) in styles.items():
+        if np.any(lines[name] > 0):
+            axes.semilogx(offset, isf.dbc(np.maximum(lines[name], 1e-300), offset), color=color,
+                          linestyle=style, linewidth=width, label=name)
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], float(np.min(isf.dbc(lines["total"], offset))) - 50))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Band %d, %s\nestimate from ISF and .noise on the schematic"

@@ -240,3 +240,83 @@ def test_garbled_noise_file_fails(case, tmp_path):
     (tmp_path / "bad.raw").write_text("\n".join(l.replace("e-", "x-") for l in text) + "\n")
     with pytest.raises(isf.IsfError):
         isf.device_noise(tmp_path / "bad.raw")
+
+
+# =============================================================================
+# threshold flicker, pushing and figure of merit
+# =============================================================================
+
+def test_gate_referred_of_known_density():
+    gm = np.array([0.0, 1e-4, 0.01, 0.02, 0.03])
+    offsets = np.array([1e3, 1e6])
+    s_v = 4e-12 / offsets
+    flicker = np.outer(gm ** 2, s_v)
+    # a point that hardly conducts, with a ratio far off, is left out
+    flicker[1] = 1e3 * gm[1] ** 2 * s_v
+    density, low, high = isf.gate_referred(flicker, gm)
+    assert density == pytest.approx(s_v, rel=1e-12)
+    assert low == pytest.approx(s_v) and high == pytest.approx(s_v)
+    flicker[2] *= 2
+    density, low, high = isf.gate_referred(flicker, gm)
+    assert high == pytest.approx(2 * s_v)
+    assert density == pytest.approx(s_v * (2 * 1e-4 + 4e-4 + 9e-4) / 14e-4)
+
+
+def test_gate_referred_needs_conduction_and_clean_input():
+    with pytest.raises(isf.IsfError):
+        isf.gate_referred(np.ones((3, 2)), np.zeros(3))
+    with pytest.raises(isf.IsfError):
+        isf.gate_referred(np.ones((3, 2)), np.ones(4))
+    with pytest.raises(isf.IsfError):
+        isf.gate_referred(np.full((3, 2), np.nan), np.ones(3))
+
+
+def test_fit_pushing_of_each_gate():
+    # nominal and +/-10 mV at each device, with the gate means a little off
+    shifts = np.array([[0.4e-3, -0.3e-3], [10.2e-3, -0.2e-3], [-9.9e-3, -0.4e-3],
+                       [0.5e-3, 10.1e-3], [0.3e-3, -10.3e-3]])
+    k = np.array([-5.0e8, -4.6e8])
+    frequencies = 3.9e9 + shifts @ k
+    found, f0, residual = isf.fit_pushing(shifts, frequencies)
+    assert found == pytest.approx(k, rel=1e-9)
+    assert f0 == pytest.approx(3.9e9)
+    assert residual < 1.0
+    found, *_ = isf.fit_pushing(shifts[:, ::-1], frequencies)
+    assert found == pytest.approx(k[::-1], rel=1e-9)
+
+
+def test_fit_pushing_needs_runs_that_move_each_gate():
+    shifts = np.array([[0, 0], [0.01, 0.01], [-0.01, -0.01], [0.02, 0.02]])
+    with pytest.raises(isf.IsfError):
+        isf.fit_pushing(shifts, 3.9e9 + shifts.sum(axis=1) * 1e8)
+    with pytest.raises(isf.IsfError):
+        isf.fit_pushing(shifts[:3], np.ones(3))
+    with pytest.raises(isf.IsfError):
+        isf.fit_pushing([[0, 0], [1, 0], [0, 1], [np.nan, 0]], np.ones(4))
+
+
+def test_fom_of_known_oscillator():
+    assert isf.fom(-110.0, 3.9e9, 1.4e-3) == pytest.approx(
+        110 + 20 * np.log10(3900) - 10 * np.log10(1.4))
+    assert isf.fom(-110.0, 3.9e9, 2.8e-3) == pytest.approx(isf.fom(-110.0, 3.9e9, 1.4e-3) - 3.0103,
+                                                          abs=1e-3)
+    with pytest.raises(isf.IsfError):
+        isf.fom(-110.0, 3.9e9, 0.0)
+    with pytest.raises(isf.IsfError):
+        isf.fom(float("nan"), 3.9e9, 1e-3)
+
+
+def test_share_pct():
+    assert isf.share_pct(25.0, 100.0) == pytest.approx(25.0)
+    with pytest.raises(isf.IsfError):
+        isf.share_pct(1.0, 0.0)
+    with pytest.raises(isf.IsfError):
+        isf.share_pct(2.0, 1.0)
+
+
+def test_least_picks_smallest_in_either_order():
+    assert isf.least({0: 180.5, 15: 179.0}) == (15, 179.0)
+    assert isf.least({15: 179.0, 0: 180.5}) == (15, 179.0)
+    assert isf.least({0: 178.0, 15: 179.0}) == (0, 178.0)
+    with pytest.raises(isf.IsfError):
+        isf.least({})

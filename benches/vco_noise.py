@@ -730,7 +730,7 @@ def band_noise(corner, band, folder, cpu, nodes, carried, runs):
 
 def level(rate):
     """dBc/Hz of a phase rate at OFFSET, or a dash where there is none."""
-    return "%7.1f" % isf.dbc(rate, OFFSET) if rate > 0 else "      -"
+    return "%7.1f" % isf.dbc(rate, OFFSET) if rate > 1e-200 else "      -"
 
 
 def at_offset(values):

@@ -552,6 +552,9 @@ def pushed_rates(corner, band, folder, cpu, nodes, gate_pushing, tune_pushing, r
     """Add the phase rates that the gate and control nodes cause by pushing."""
     name = "b%02d_slow" % band
     deck, outputs = slow(corner, band, VTUNE, nodes, gate_pushing, tune_pushing, name)
+    if not outputs:
+        print("# band %2d  no gate or control node inside vcocore pushes the frequency" % band)
+        return []
     spice.run(deck, folder, name, cpu=cpu)
     for _, tag in outputs:
         frequency_axis, devices = grouped(Path(folder) / ("%s_%s.raw" % (name, tag)), nodes, skipped)

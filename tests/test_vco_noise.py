@@ -243,3 +243,36 @@ def test_plot_rejects_garbled_table(plot, tmp_path):
     path.write_text("band,group,source,path,offset_hz,white,flicker\n0,tank,coil,tank nodes,1e3,1,0\n")
     with pytest.raises(ValueError):
         plot.read(path, 0)
+
+
+# =============================================================================
+# decks
+# =============================================================================
+
+@pytest.fixture
+def corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return {"header": header, "netlist": netlist}
+
+
+def test_held_deck_adds_each_gate_to_its_tank_node(bench, corner):
+    nodes = bench.core_nodes(CORE)
+    points = [{"a": 0.3, "b": 0.5, "g1": 0.6, "g2": 0.3}]
+    deck = bench.held(corner, 0, 0.575, nodes, points, "h", {"g1": 0.9, "g2": 0.8})
+    lines = deck.splitlines()
+    assert "Ha0 sa0 0 Va 1" in lines and "Ha1 sa sa0 Vg1 0.8" in lines
+    assert "Hb0 sb0 0 Vb 1" in lines and "Hb1 sb sb0 Vg0 0.9" in lines
+    assert "alter Vg0 dc=0.600000" in lines and "alter Vg1 dc=0.300000" in lines
+    assert "print @n.xcore.xm2.nsg13_lv_nmos[gm]" in lines
+
+
+def test_slow_deck_weights_by_pushing(bench, corner):
+    nodes = bench.core_nodes(CORE)
+    deck, outputs = bench.slow(corner, 0, 0.575, nodes, {"g1": -5e8, "g2": -4e8}, {"nvar": -1.8e8}, "s")
+    assert outputs == [("v(gsum1)", "gates"), ("v(tsum0)", "tuning")]
+    assert "Etsum0 tsum0 0 xcore.nvar 0 -180000000" in deck.splitlines()
+    deck, outputs = bench.slow(corner, 0, 0.575, nodes, {}, {"nvar": 0.0}, "s")
+    assert outputs == []

@@ -320,3 +320,29 @@ def test_least_picks_smallest_in_either_order():
     assert isf.least({0: 178.0, 15: 179.0}) == (0, 178.0)
     with pytest.raises(isf.IsfError):
         isf.least({})
+
+
+def test_device_noise_splits_rppd_flicker(tmp_path):
+    # r3_cmc names its sources with spaces, one of them "body 1/f noise"
+    names = ["frequency", "inoise_spectrum", "onoise_n.xcore.xrg1.nr1",
+             "onoise_n.xcore.xrg1.nr1_body 1/f noise", "onoise_n.xcore.xrg1.nr1_body thermal noise",
+             "onoise_n.xcore.xrg1.nr1_end 1 parasitic shot noise",
+             "onoise_n.xcore.xrg1.nr1_end 1 resistance thermal noise", "onoise_spectrum"]
+    rows = [[1e3, 1.0, np.sqrt(5.3e-23 + 2.1e-24), np.sqrt(5.3e-23), np.sqrt(2.0e-24), 0.0,
+             np.sqrt(1e-25), 1.0],
+            [1e6, 1.0, np.sqrt(5.3e-26 + 2.1e-24), np.sqrt(5.3e-26), np.sqrt(2.0e-24), 0.0,
+             np.sqrt(1e-25), 1.0]]
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: 2", "Variables:"]
+    lines += ["\t%d\t%s\tvoltage-density" % (k, name) for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(" %d\t%.12e" % (k, row[0]))
+        lines += ["\t%.12e" % value for value in row[1:]]
+        lines.append("")
+    path = tmp_path / "rppd.raw"
+    path.write_text("\n".join(lines) + "\n")
+    _, devices = isf.device_noise(path)
+    white, flicker = devices["n.xcore.xrg1.nr1"]
+    assert flicker == pytest.approx([5.3e-23, 5.3e-26])
+    assert white == pytest.approx([2.1e-24, 2.1e-24])

@@ -42,10 +42,10 @@ GROUP_NAMES = {"tank": "tank", "pair": "pair", "bias": "bias network", "tune": "
 
 # cells of the bench around vcocore, by instance
 CELLS = {"xcoil": ("tank", "coil"), "xbank": ("tank", "bank"), "xvbias": ("bias", "vcobias"),
-         "xload1": ("tank", "loads"), "xload2": ("tank", "loads"), "xbias": ("tank", "loads"),
-         "xmcp": ("tank", "loads")}
-BIT_DRIVERS = re.compile(r"^xbit\d+$")
+         "xbias": ("tank", "loads"), "xmcp": ("tank", "loads")}
+BUFFERS = re.compile(r"^xbuf\d+$")     # band bit drivers and cmlbuf loads of the vco bench's deck
 BENCH = {"rtune": "filter output resistance (R3), counted with the loop filter",
+         "rcore": "core rail source resistance, counted with the regulator",
          "rin": "noise input of the analysis"}
 
 ESTIMATE = "# estimate from simulated ISF and .noise at the cycle's bias points (schematic)"
@@ -196,8 +196,8 @@ def source_of(device, nodes):
         return nodes["groups"][instance], "core " + instance
     if cell in CELLS:
         return CELLS[cell]
-    if BIT_DRIVERS.match(cell):
-        return "tank", "band drivers"
+    if BUFFERS.match(cell):
+        return "tank", "drivers, loads"
     raise BenchError("noise source %s in cell instance %s has no group" % (device, cell))
 
 
@@ -224,33 +224,21 @@ def pushed_core(nodes, device, step):
 # decks
 # =============================================================================
 
-RAIL = "Vcore rail 0 {vcore}\nRcore rail vcore %g\n" % oscillator.VCORE_SOURCE
-
-
-def circuit(corner, band, vtune, core_rail, core=""):
-    """Oscillator at BAND and VTUNE with its tank load, as deck lines.
+def circuit(corner, band, vtune, core=""):
+    """The vco bench's oscillator at BAND and VTUNE, as deck lines.
 
     CORE holds a changed copy of vcocore named vcocore_push, used instead
-    of the cell when given.
+    of the cell when given. The deck is the vco bench's own, so the
+    settled start that its sweep finds holds here.
     """
-    bits = "".join("Vb%d bit%d 0 {%s}\nXbit%d band%d bit%d vdd 0 sg13g2_buf_2\n"
-                   % (k, k, "vdd" if (band >> k) & 1 else "0", k, k, k) for k in range(4))
-    load = oscillator._load(corner, "auto").replace("Xbuf", "Xload")
-    cell = "vcocore_push" if core else "vcocore"
-    return (spice.includes(corner) + oscillator._cells(corner)
-            + ("\n* measurement copy of the core\n" + core if core else "")
-            + "\n* supplies\nVdd vdd 0 {vdd}\n" + core_rail
-            + "\n* tuning voltage through the filter output\n"
-            + "Vtune tune 0 %.6g\n" % vtune
-            + "Rtune tune vtune %g\n" % oscillator.VTUNE_SOURCE
-            + "Ctune vtune 0 %g\n" % oscillator.VTUNE_CAP
-            + "\n* band bits through kit buffers\n" + bits
-            + "\n* oscillator\n"
-            + "Xcoil a b vcore coil\n"
-            + "Xcore a b vtune vcore vbias 0 %s\n" % cell
-            + "Xvbias vbias vcore vdd 0 vcobias\n"
-            + "Xbank a b band0 band1 band2 band3 0 capbank\n"
-            + "\n" + load)
+    text = oscillator.tank(corner, band, vtune)
+    if not core:
+        return text
+    text, count = re.subn(r"^(Xcore\s.*\s)vcocore\s*$", r"\1vcocore_push", text,
+                          flags=re.IGNORECASE | re.MULTILINE)
+    if count != 1:
+        raise BenchError("the oscillator deck holds %d vcocore instances named Xcore" % count)
+    return text + "\n* measurement copy of the core\n" + core
 
 
 def transient(corner, band, vtune, held, probes, data, stop, step, extra="", core="",
@@ -263,7 +251,7 @@ def transient(corner, band, vtune, held, probes, data, stop, step, extra="", cor
     options = "method=trap" + (" reltol=%g" % reltol if reltol else "")
     ics = "".join(".ic v(%s)=%.9g\n" % item for item in sorted(held.items()))
     return ("* oscillator noise bench, band %d, vtune %.3f V\n" % (band, vtune)
-            + circuit(corner, band, vtune, RAIL, core) + extra
+            + circuit(corner, band, vtune, core) + extra
             + "\n* start\nIkick a b pulse(0 %g 50p 20p 20p %g 1)\n" % oscillator.KICK
             + ics + ".options %s\n" % options
             + ".tran %g %g 0 %g\n" % (step, stop, step)
@@ -312,7 +300,6 @@ def held(corner, band, vtune, nodes, points, name, coupling):
     swing), which is the share of a charge on the gate that reaches the
     tank. The pair's gm is printed at each point.
     """
-    rail = "Vcore vcore 0 {vcore}\n"
     holds = ["Va a 0 0", "Vb b 0 0", "Vin nin 0 dc 0 ac 1", "Rin nin 0 1k"]
     holds += ["Vg%d xcore.%s 0 0" % (k, gate) for k, gate in enumerate(nodes["gates"])]
     for port in ("a", "b"):
@@ -334,7 +321,7 @@ def held(corner, band, vtune, nodes, points, name, coupling):
         lines += ["print @%s[gm]" % gm_name(nodes, device["name"]) for device in nodes["pair"]]
     lines += [".endc", ".end"]
     return ("* oscillator noise at the cycle's bias points, band %d\n" % band
-            + circuit(corner, band, vtune, rail) + "\n* holding sources\n"
+            + circuit(corner, band, vtune) + "\n* holding sources\n"
             + "\n".join(holds) + "\n\n" + "\n".join(lines) + "\n")
 
 
@@ -385,7 +372,6 @@ def slow(corner, band, vtune, nodes, gate_pushing, tune_pushing, name):
     measured pushing, so its density is that of the frequency in Hz^2/Hz
     with every correlation between the nodes kept.
     """
-    rail = "Vcore vcore 0 {vcore}\n"
     sums, outputs = [], []
     for tag, weights in (("gates", gate_pushing), ("tuning", tune_pushing)):
         weights = {node: k for node, k in weights.items() if k != 0}
@@ -399,7 +385,7 @@ def slow(corner, band, vtune, nodes, gate_pushing, tune_pushing, name):
                   "write %s_%s.raw all" % (name, tag), "destroy all"]
     lines += [".endc", ".end"]
     return ("* frequency shift from the gate and control nodes at DC, band %d\n" % band
-            + circuit(corner, band, vtune, rail)
+            + circuit(corner, band, vtune)
             + "\n* weighted sums, measurement only\n" + "\n".join(sums)
             + "\nVin nin 0 dc 0 ac 1\nRin nin 0 1k\n\n" + "\n".join(lines) + "\n"), outputs
 
@@ -638,13 +624,13 @@ def band_noise(corner, band, folder, cpu, nodes, carried, runs):
     tuned, _ = oscillator.sweep(corner, [band], VTUNE + TUNE_PUSH, folder, carried=carried, cpu=cpu)
     start_tuned = oscillator.held_nodes(vbias, VTUNE + TUNE_PUSH, tuned[band]["offsets"])
     name = tag + "_tune"
-    tt_, vt = simulate(corner, band, VTUNE + TUNE_PUSH, start_tuned, probes, folder, name,
-                       CYCLE_STOP, STEP, cpu)
-    moved = record(name, tt_, vt)
+    tu, vu = simulate(corner, band, VTUNE + TUNE_PUSH, start_tuned, probes, folder, name,
+                      CYCLE_STOP, STEP, cpu)
+    moved = record(name, tu, vu)
     gate_shift = sum(k_pair[p["name"]] * (m - m0) for p in nodes["pair"]
                      for g, m, m0 in zip(nodes["gates"], moved, means) if g == p["gate"])
-    tuning = whole_mean(tt_, vt, vt["v(vtune)"]) - whole_mean(t, v, v["v(vtune)"])
-    k_tune = (frequency(tt_, vt) - f0 - gate_shift) / tuning
+    tuning = whole_mean(tu, vu, vu["v(vtune)"]) - whole_mean(t, v, v["v(vtune)"])
+    k_tune = (frequency(tu, vu) - f0 - gate_shift) / tuning
     print("# band %2d  Kvco %.0f MHz/V at vtune %.3f V (tuning node moved %.2f mV)"
           % (band, k_tune / 1e6, VTUNE, tuning * 1e3), flush=True)
 

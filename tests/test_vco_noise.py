@@ -124,7 +124,8 @@ def test_source_of_places_or_fails(bench):
     assert bench.source_of("n.xcore.xm1.nsg13_lv_nmos", nodes) == ("pair", "core xm1")
     assert bench.source_of("n.xcore.xrg2.nr1", nodes) == ("bias", "core xrg2")
     assert bench.source_of("n.xvbias.xrt3.nr1", nodes) == ("bias", "vcobias")
-    assert bench.source_of("n.xbit2.xx1", nodes) == ("tank", "band drivers")
+    assert bench.source_of("n.xbuf2.xx1", nodes) == ("tank", "drivers, loads")
+    assert bench.source_of("rcore", nodes) is None
     assert bench.source_of("rtune", nodes) is None
     for device in ("n.xcore.xq9.nr1", "n.xother.xm1.nsg13_lv_nmos", "rfoo"):
         with pytest.raises(bench.BenchError):
@@ -276,3 +277,12 @@ def test_slow_deck_weights_by_pushing(bench, corner):
     assert "Etsum0 tsum0 0 xcore.nvar 0 -180000000" in deck.splitlines()
     deck, outputs = bench.slow(corner, 0, 0.575, nodes, {}, {"nvar": 0.0}, "s")
     assert outputs == []
+
+
+def test_circuit_swaps_in_the_pushed_core(bench, corner):
+    nodes = bench.core_nodes(CORE)
+    plain = bench.circuit(corner, 3, 0.575)
+    assert "Xcore a b vtune vcore vbias 0 vcocore\n" in plain
+    pushed = bench.circuit(corner, 3, 0.575, bench.pushed_core(nodes, "xm1", 0.01))
+    assert "Xcore a b vtune vcore vbias 0 vcocore_push\n" in pushed
+    assert pushed.count(".subckt vcocore_push") == 1

@@ -2,6 +2,8 @@
 # vco_noise.py  oscillator phase noise and 1/f3 corner
 # =============================================================================
 
+import csv
+import io
 import re
 import sys
 from pathlib import Path
@@ -197,7 +199,7 @@ def source_of(device, nodes):
     if cell in CELLS:
         return CELLS[cell]
     if BUFFERS.match(cell):
-        return "tank", "drivers, loads"
+        return "tank", "drivers and loads"
     raise BenchError("noise source %s in cell instance %s has no group" % (device, cell))
 
 
@@ -796,15 +798,18 @@ def report(band, result):
 
 
 def table(results):
-    lines = ["band,group,source,path,offset_hz,white,flicker"]
+    """phase_noise.csv of every band, source and offset."""
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(["band", "group", "source", "path", "offset_hz", "white", "flicker"])
     for band, result in results.items():
-        entries = [(key, value) for key, value in result["rates"].items()]
+        entries = list(result["rates"].items())
         entries.append((("pair", "threshold", "threshold"), (0.0 * OFFSETS, result["threshold"])))
         for (group, label, path), (white, flicker) in entries:
             for k, offset in enumerate(OFFSETS):
-                lines.append("%d,%s,%s,%s,%.6e,%.6e,%.6e" % (band, group, label, path, offset,
-                                                             white[k], flicker[k]))
-    return "\n".join(lines) + "\n"
+                writer.writerow([band, group, label, path, "%.6e" % offset, "%.6e" % white[k],
+                                 "%.6e" % flicker[k]])
+    return text.getvalue()
 
 
 def main():

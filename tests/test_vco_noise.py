@@ -124,7 +124,7 @@ def test_source_of_places_or_fails(bench):
     assert bench.source_of("n.xcore.xm1.nsg13_lv_nmos", nodes) == ("pair", "core xm1")
     assert bench.source_of("n.xcore.xrg2.nr1", nodes) == ("bias", "core xrg2")
     assert bench.source_of("n.xvbias.xrt3.nr1", nodes) == ("bias", "vcobias")
-    assert bench.source_of("n.xbuf2.xx1", nodes) == ("tank", "drivers, loads")
+    assert bench.source_of("n.xbuf2.xx1", nodes) == ("tank", "drivers and loads")
     assert bench.source_of("rcore", nodes) is None
     assert bench.source_of("rtune", nodes) is None
     for device in ("n.xcore.xq9.nr1", "n.xother.xm1.nsg13_lv_nmos", "rfoo"):
@@ -223,6 +223,7 @@ def test_threshold_count_replaces_drain_flicker(bench):
 
 def test_table_reads_back_in_the_plot(bench, plot, tmp_path):
     entries, threshold = rates(bench, bias_white=3.0, pair_flicker=1e5, threshold=4e5)
+    entries[("tank", "drivers, loads", "tank nodes")] = [0 * threshold, 0 * threshold]
     result = {"rates": {k: tuple(v) for k, v in entries.items()}, "threshold": threshold}
     path = tmp_path / "phase_noise.csv"
     path.write_text(bench.table({0: result}))

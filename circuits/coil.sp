@@ -8,10 +8,10 @@
 * half a, two pi sections
 *-----------------------------------------------------------------------
 
-* 0.654 nH a half, 0.93 nH with the mutual, Q 11 at 3.6 GHz
-L1a     a     ma1   0.327n
+* 0.628 nH a half, 0.93 nH with the mutual, Q 11 at 3.6 GHz
+L1a     a     ma1   0.314n
 R1a     ma1   m1a   0.954
-L2a     m1a   ma2   0.327n
+L2a     m1a   ma2   0.314n
 R2a     ma2   ct    0.954
 
 *-----------------------------------------------------------------------
@@ -21,19 +21,20 @@ R2a     ma2   ct    0.954
 * Written from the tap outwards, in the direction of the differential
 * current, so the mutual adds in the differential mode.
 R2b     ct    mb2   0.954
-L2b     mb2   m1b   0.327n
+L2b     mb2   m1b   0.314n
 R1b     m1b   mb1   0.954
-L1b     mb1   b     0.327n
+L1b     mb1   b     0.314n
 
 *-----------------------------------------------------------------------
 * coupling
 *-----------------------------------------------------------------------
 
-* k 0.42 alone gives sqrt((1+k)/(1-k)) = 1.56. The biased pair and the
+* k 0.48 alone gives sqrt((1+k)/(1-k)) = 1.69. The biased pair and the
 * varactor add capacitance that the common mode does not see, which
-* lifts the ratio to about 2 in the tank.
-K1      L1a   L1b   0.42
-K2      L2a   L2b   0.42
+* lifts the ratio to about 2 in the tank. L(1+k) is kept from k 0.42,
+* so the differential inductance and band 7 stay in place.
+K1      L1a   L1b   0.48
+K2      L2a   L2b   0.48
 
 *-----------------------------------------------------------------------
 * winding capacitance

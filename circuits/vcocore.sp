@@ -1,5 +1,5 @@
 *=======================================================================
-* vcocore.sp  Class-D/F2 oscillator core
+* vcocore.sp  Class-D/F2 oscillator core, four-slice varactor
 *=======================================================================
 
 .subckt vcocore a b vtune vcore vbias vss
@@ -8,44 +8,94 @@
 * cross-coupled pair
 *-----------------------------------------------------------------------
 
-* 2.3x min L lowers Vt by the reverse short-channel effect. At 0.46 V
-* in ss at -40 C this gives 85 uS/um, so 160u holds 13 mS against the
-* 6 mS that the loaded tank needs in band 15. 128u failed to start there.
-XM1     a     g1    vss   vss   sg13_lv_nmos w=160u l=0.3u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-XM2     b     g2    vss   vss   sg13_lv_nmos w=160u l=0.3u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+* With the gates near 0.78 V the pair has 0.35 V more drive than at the
+* old 0.47 V bias, so 60u holds the start margin of the old 160u with a
+* third of its gate capacitance. Less gate capacitance near the C-V
+* edge also lowers the gate pushing.
+XM1     a     g1    vss   vss   sg13_lv_nmos w=60u l=0.3u ng=16 as=12.53p ad=11.4p ps=74.18u pd=66.08u
+XM2     b     g2    vss   vss   sg13_lv_nmos w=60u l=0.3u ng=16 as=12.53p ad=11.4p ps=74.18u pd=66.08u
 
-* 6.5 pF against about 0.57 pF of gate passes 92 % of the drain swing,
+* 3 pF against about 0.25 pF of gate passes 92 % of the drain swing,
 * and 0.9 at ff with cap_cmim 10 % low
-XCc1    b     g1    cap_cmim w=65.8u l=65.8u
-XCc2    a     g2    cap_cmim w=65.8u l=65.8u
+XCc1    b     g1    cap_cmim w=44.7u l=44.7u
+XCc2    a     g2    cap_cmim w=44.7u l=44.7u
 
-* 8k with 7 pF, 56 ns, far below the carrier
-XRg1    g1    vbias vss   rppd w=0.5u l=15.2u
-XRg2    g2    vbias vss   rppd w=0.5u l=15.2u
+* 1.2k for noise. With 3 pF the pole is at 44 MHz, far below the carrier.
+XRg1    g1    vbias vss   rppd w=1u l=4.35u
+XRg2    g2    vbias vss   rppd w=1u l=4.35u
 
 *-----------------------------------------------------------------------
-* differential varactor
+* varactor bias ladder
 *-----------------------------------------------------------------------
 
-* Gates at the common node and channels on the tank, so the device sees
-* vtune - vcore and its inversion edge falls inside the 0.35 to 0.80 V
-* window. Capacitance rises with vtune, so Kvco is negative.
-* 96u x 0.25u gives 54 to 82 MHz of span, band 15 to band 0, at tt,
-* and 39 MHz at least in ss at -40 C, where the edge moves up.
-XMV1    a     nvar  a     vss   sg13_lv_nmos w=96u l=0.25u ng=32 rfmode=1 as=19.1p ad=18.2p ps=114.8u pd=108.2u
-XMV2    b     nvar  b     vss   sg13_lv_nmos w=96u l=0.25u ng=32 rfmode=1 as=19.1p ad=18.2p ps=114.8u pd=108.2u
+* Taps at about 18 mV, vcore/3 and 2 vcore/3, plus vcore itself. The
+* bottom tap stays off 0 V because ngspice stalls in the channel charge
+* of slice 1 when its channels are held at exactly 0 V.
+XRl1    vcore tap3  vss   rppd w=1u l=11.8u
+XRl2    tap3  tap2  vss   rppd w=1u l=11.8u
+XRl3    tap2  tap1  vss   rppd w=1u l=11.8u
+XRl4    tap1  vss   vss   rppd w=1u l=1.48u
+
+* 0.6 pF a tap, 2 ns against the ladder
+XCt1    tap1  vss   cap_cmim w=19.95u l=19.95u
+XCt2    tap2  vss   cap_cmim w=19.95u l=19.95u
+XCt3    tap3  vss   cap_cmim w=19.95u l=19.95u
+
+*-----------------------------------------------------------------------
+* four-slice varactor
+*-----------------------------------------------------------------------
+
+* Every slice's gates sit on the common node and its channels on a
+* ladder tap, coupled to the tank. Each slice's inversion edge then
+* falls near vtune = tap + Vt, about 0.30, 0.48, 0.65 and 0.84 V at tt.
+* Longer channels go on the lower taps, where the reverse short-channel
+* effect lowers Vt. The end slices are largest because the swing spreads
+* every edge over about 0.5 V. Capacitance rises with vtune, so Kvco is
+* negative.
+
+* slice 1, tap1, 20 to 112 fF a side
+XMV1a   c1a   nvar  c1a   vss   sg13_lv_nmos w=14u l=0.5u ng=4 rfmode=1 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XMV1b   c1b   nvar  c1b   vss   sg13_lv_nmos w=14u l=0.5u ng=4 rfmode=1 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XCv1a   a     c1a   cap_cmim w=9.43u l=9.43u
+XCv1b   b     c1b   cap_cmim w=9.43u l=9.43u
+XRv1a   c1a   tap1  vss   rppd w=0.5u l=9.6u
+XRv1b   c1b   tap1  vss   rppd w=0.5u l=9.6u
+
+* slice 2, tap2, 19 to 83 fF a side
+XMV2a   c2a   nvar  c2a   vss   sg13_lv_nmos w=13u l=0.4u ng=4 rfmode=1 as=3.445p ad=2.47p ps=21.62u pd=14.52u
+XMV2b   c2b   nvar  c2b   vss   sg13_lv_nmos w=13u l=0.4u ng=4 rfmode=1 as=3.445p ad=2.47p ps=21.62u pd=14.52u
+XCv2a   a     c2a   cap_cmim w=8.11u l=8.11u
+XCv2b   b     c2b   cap_cmim w=8.11u l=8.11u
+XRv2a   c2a   tap2  vss   rppd w=0.5u l=9.6u
+XRv2b   c2b   tap2  vss   rppd w=0.5u l=9.6u
+
+* slice 3, tap3, 10 to 32 fF a side
+XMV3a   c3a   nvar  c3a   vss   sg13_lv_nmos w=7u l=0.25u ng=2 rfmode=1 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+XMV3b   c3b   nvar  c3b   vss   sg13_lv_nmos w=7u l=0.25u ng=2 rfmode=1 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+XCv3a   a     c3a   cap_cmim w=5.05u l=5.05u
+XCv3b   b     c3b   cap_cmim w=5.05u l=5.05u
+XRv3a   c3a   tap3  vss   rppd w=0.5u l=9.6u
+XRv3b   c3b   tap3  vss   rppd w=0.5u l=9.6u
+
+* slice 4, vcore, 122 to 260 fF a side
+XMV4a   c4a   nvar  c4a   vss   sg13_lv_nmos w=96u l=0.18u ng=32 rfmode=1 as=19.14p ad=18.24p ps=114.8u pd=108.2u
+XMV4b   c4b   nvar  c4b   vss   sg13_lv_nmos w=96u l=0.18u ng=32 rfmode=1 as=19.14p ad=18.24p ps=114.8u pd=108.2u
+XCv4a   a     c4a   cap_cmim w=14.32u l=14.32u
+XCv4b   b     c4b   cap_cmim w=14.32u l=14.32u
+XRv4a   c4a   vcore vss   rppd w=0.5u l=9.6u
+XRv4b   c4b   vcore vss   rppd w=0.5u l=9.6u
 
 * The common node is a virtual ground in the differential mode, so its
-* feed costs no Q. 5k keeps its noise and its pole (about 2 ns) small.
+* feed costs no Q. 5k keeps its noise and its pole small.
 XRv     nvar  vtune vss   rppd w=0.5u l=9.6u
 
 *-----------------------------------------------------------------------
 * fixed single-ended capacitance
 *-----------------------------------------------------------------------
 
-* 0.615 pF sets band 0 to 3.92 GHz at vtune 0.35 V
-XCf1    a     vss   cap_cmim w=20.25u l=20.25u
-XCf2    b     vss   cap_cmim w=20.25u l=20.25u
+* 0.95 pF holds band 7 in place with the smaller pair and the slices
+XCf1    a     vss   cap_cmim w=25.11u l=25.11u
+XCf2    b     vss   cap_cmim w=25.11u l=25.11u
 
 *-----------------------------------------------------------------------
 * core rail decoupling
@@ -62,6 +112,15 @@ Cw_a    a     vss   10f
 Cw_b    b     vss   10f
 Cw_g1   g1    vss   4f
 Cw_g2   g2    vss   4f
-Cw_nvar nvar  vss   3f
+Cw_nvar nvar  vss   6f
+Cw_c1a  c1a   vss   1f
+Cw_c1b  c1b   vss   1f
+Cw_c2a  c2a   vss   1f
+Cw_c2b  c2b   vss   1f
+Cw_c3a  c3a   vss   1f
+Cw_c3b  c3b   vss   1f
+Cw_c4a  c4a   vss   2f
+Cw_c4b  c4b   vss   2f
+Cw_tap  tap1  vss   2f
 
 .ends vcocore

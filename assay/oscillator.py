@@ -124,6 +124,45 @@ def coupling(t, va, vb, g1, g2, start=0.0):
     return amplitude(t, np.asarray(g2) - np.asarray(g1), start) / drains
 
 
+def local_slopes(vtunes, f_hz):
+    """Slopes of a tuning curve between successive points, in Hz/V.
+
+    The points may come in any order and are sorted by VTUNES first.
+    """
+    vtunes = np.asarray(vtunes, dtype=float)
+    f_hz = np.asarray(f_hz, dtype=float)
+    if vtunes.ndim != 1 or f_hz.shape != vtunes.shape:
+        raise MeasureError("tuning points differ in shape: %s, %s" % (vtunes.shape, f_hz.shape))
+    if vtunes.size < 3:
+        raise MeasureError("%d tuning points, need 3" % vtunes.size)
+    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(f_hz))):
+        raise MeasureError("tuning points hold nan or inf")
+    order = np.argsort(vtunes)
+    vtunes, f_hz = vtunes[order], f_hz[order]
+    if np.any(np.diff(vtunes) <= 0):
+        raise MeasureError("tuning voltage repeats")
+    return np.diff(f_hz) / np.diff(vtunes)
+
+
+def kvco_ratio(curves):
+    """Largest over smallest local Kvco, worst of the tuning CURVES.
+
+    CURVES is a list of (vtunes, f_hz) pairs, one a band. A curve whose
+    slope changes sign or reaches zero has no ratio and raises.
+    """
+    if not curves:
+        raise MeasureError("no tuning curves")
+    worst = 0.0
+    for vtunes, f_hz in curves:
+        slopes = local_slopes(vtunes, f_hz)
+        if not (np.all(slopes > 0) or np.all(slopes < 0)):
+            raise MeasureError("tuning curve is not monotonic: slopes %s MHz/V"
+                               % ", ".join("%.0f" % (slope / 1e6) for slope in slopes))
+        slopes = np.abs(slopes)
+        worst = max(worst, float(slopes.max() / slopes.min()))
+    return worst
+
+
 def _adjacent(bands):
     """Pairs of adjacent bands, sorted by centre, each band checked."""
     bands = [tuple(float(f) for f in band) for band in bands]
@@ -215,7 +254,8 @@ def tank(corner, band, vtune, load="auto"):
     """Deck lines of the oscillator at BAND and VTUNE with its loads."""
     if not 0 <= int(band) <= 15:
         raise ValueError("band %r outside 0 to 15" % band)
-    bits = "".join("Vb%d bit%d 0 {%s}\nXbuf%d band%d bit%d vdd 0 sg13g2_buf_2\n"
+    # Xbit, not Xbuf, because the cmlbuf loads are Xbuf1 and Xbuf2
+    bits = "".join("Vb%d bit%d 0 {%s}\nXbit%d band%d bit%d vdd 0 sg13g2_buf_2\n"
                    % (k, k, "vdd" if (int(band) >> k) & 1 else "0", k, k, k)
                    for k in range(4))
     return (
@@ -241,8 +281,15 @@ def tank(corner, band, vtune, load="auto"):
 
 
 KICK = (4e-3, 200e-12)      # differential current pulse that starts the tank
-PROBED = ("v(a)", "v(b)", "i(Vcore)", "v(xcore.g1)", "v(xcore.g2)", "v(xcore.nvar)",
-          "v(vbias)", "v(vtune)")
+SLICES = (("slice1", "xcore.c1a", "xcore.c1b", "xcore.tap1"),
+          ("slice2", "xcore.c2a", "xcore.c2b", "xcore.tap2"),
+          ("slice3", "xcore.c3a", "xcore.c3b", "xcore.tap3"),
+          ("slice4", "xcore.c4a", "xcore.c4b", "vcore"))
+CHANNELS = tuple(node for _, side_a, side_b, _ in SLICES for node in (side_a, side_b))
+TAPS = ("xcore.tap1", "xcore.tap2", "xcore.tap3")
+PROBED = (("v(a)", "v(b)", "i(Vcore)", "v(xcore.g1)", "v(xcore.g2)", "v(xcore.nvar)",
+           "v(vbias)", "v(vtune)", "v(vcore)")
+          + tuple("v(%s)" % node for node in CHANNELS + TAPS))
 
 
 def deck(corner, band, vtune, load="auto", stop=12e-9, step=5e-12, data="tank.dat",
@@ -299,21 +346,65 @@ PROBE = (2e-9, 4e-9)        # window of the first run's bias means
 MEASURE = (5e-9, 9e-9)      # window of the second run's measures
 
 
+STALL_SHIFT = 2e-3          # move of the held channel nodes after a stall
+
+
+def _stalled(folder, name):
+    log = Path(folder) / (name + ".log")
+    return log.exists() and "timestep too small" in log.read_text().lower()
+
+
+def shifted(held, shift):
+    """HELD with every slice channel node moved by SHIFT."""
+    return {node: level + (shift if node in CHANNELS else 0.0)
+            for node, level in held.items()}
+
+
 def _simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
-    """One transient of the tank, as a dict of its probed vectors."""
-    make = lambda reltol=None: deck(corner, band, vtune, load=load, stop=stop,
-                                    data=name + ".dat", held=held, reltol=reltol)
-    try:
-        spice.run(make(), folder, name=name, cpu=cpu)
-    except spice.SimError:
+    """One transient of the tank, as a dict of its probed vectors.
+
+    The dict's "shift" is how far the held channel nodes were moved to get
+    past a stall, zero when the first try ran.
+    """
+    make = lambda start, reltol=None: deck(corner, band, vtune, load=load, stop=stop,
+                                           data=name + ".dat", held=start, reltol=reltol)
+
+    # A run with held slice channels can stall in the first steps after the
+    # kick, in the channel charge of the PSP model. Moving the held channels
+    # by 2 mV either way got past every stall seen, and costs one run.
+    shifts = [0.0]
+    if held and any(node in held for node in CHANNELS):
+        shifts += [STALL_SHIFT, -STALL_SHIFT]
+    for shift in shifts:
+        start = shifted(held, shift) if shift else held
+        try:
+            spice.run(make(start), folder, name=name, cpu=cpu)
+            break
+        except spice.SimError:
+            if not _stalled(folder, name):
+                raise
+    else:
         # ff at 105 C and 1.14 V stalls on the first steps after the kick at
         # the default reltol. Retry once at 1e-4, which runs 1.7 times longer.
-        log = Path(folder) / (name + ".log")
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        spice.run(make(1e-4), folder, name=name, cpu=cpu)
+        shift = 0.0
+        spice.run(make(held, 1e-4), folder, name=name, cpu=cpu)
     columns = spice.wrdata(Path(folder) / (name + ".dat"), len(PROBED))
-    return dict(zip(("time",) + PROBED, columns))
+    run = dict(zip(("time",) + PROBED, columns))
+    run["shift"] = shift
+    return run
+
+
+def levels_of(run):
+    """DC levels of the slice channel nodes and ladder taps, from a RUN that
+    started at the operating point."""
+    missing = ["v(%s)" % node for node in CHANNELS + TAPS if "v(%s)" % node not in run]
+    if missing:
+        raise MeasureError("run lacks %s" % ", ".join(missing))
+    levels = {node: float(run["v(%s)" % node][0]) for node in CHANNELS + TAPS}
+    if not all(np.isfinite(list(levels.values()))):
+        raise MeasureError("channel levels hold nan or inf")
+    return levels
+
 
 
 def settled_start(run, vtune, window=PROBE):
@@ -343,8 +434,18 @@ def settled_start(run, vtune, window=PROBE):
     common = mean(t[keep], run["v(xcore.nvar)"][keep], window[0])
     held_gate = 2 * vbias - gate
     held_tune = vtune + 0.5 * ((vtune - tuning) + (vtune - common))
-    return {"vbias": vbias, "xcore.g1": held_gate, "xcore.g2": held_gate,
+    held = {"vbias": vbias, "xcore.g1": held_gate, "xcore.g2": held_gate,
             "xcore.nvar": held_tune, "vtune": held_tune}
+
+    # slice channels start above their tap by what they dropped, taps at level
+    levels = levels_of(run)
+    for _, side_a, side_b, _ in SLICES:
+        channel = 0.5 * (run["v(%s)" % side_a] + run["v(%s)" % side_b])
+        drop = 0.5 * (levels[side_a] + levels[side_b]) - mean(t[keep], channel[keep], window[0])
+        held[side_a] = levels[side_a] + drop
+        held[side_b] = levels[side_b] + drop
+    held.update({node: levels[node] for node in TAPS})
+    return held
 
 
 def frequency(corner, band, vtune, folder, load="auto"):
@@ -365,13 +466,17 @@ def frequency(corner, band, vtune, folder, load="auto"):
     first = _simulate(corner, band, vtune, folder, name + "_probe", load, PROBE[1])
     held = settled_start(first, vtune)
     run = _simulate(corner, band, vtune, folder, name, load, MEASURE[1], held)
-    result = read(run, vtune, held["vbias"], MEASURE)
+    result = read(run, vtune, held["vbias"], MEASURE, levels_of(first))
     result["data"] = Path(folder) / (name + ".dat")
     return result
 
 
-def read(run, vtune, vbias, window):
-    """Frequency, swing and bias measures of one RUN over WINDOW."""
+def read(run, vtune, vbias, window, levels=None):
+    """Frequency, swing and bias measures of one RUN over WINDOW.
+
+    With LEVELS (channel nodes' DC levels) given, each slice's channel mean
+    is judged against its level in bias_error_v as well.
+    """
     t, va, vb = run["time"], run["v(a)"], run["v(b)"]
     start = window[0]
     keep = t <= window[1] + 1e-15
@@ -382,10 +487,16 @@ def read(run, vtune, vbias, window):
     gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
     errors = [mean(t[keep], gate[keep], start) - vbias,
               mean(t[keep], run["v(xcore.nvar)"][keep], start) - vtune]
+    for _, side_a, side_b, _ in SLICES if levels else ():
+        errors.append(0.5 * (mean(t[keep], run["v(%s)" % side_a][keep], start)
+                             + mean(t[keep], run["v(%s)" % side_b][keep], start))
+                      - 0.5 * (levels[side_a] + levels[side_b]))
     return {
         "f_hz": frequency_of(t[keep], diff[keep], start),
         "drift_hz": late - early,
         "drain_peak_v": max(peak(t[keep], va[keep], start), peak(t[keep], vb[keep], start)),
+        "gate_peak_v": max(peak(t[keep], run["v(xcore.g1)"][keep], start),
+                           peak(t[keep], run["v(xcore.g2)"][keep], start)),
         "amplitude_v": amplitude(t[keep], diff[keep], start),
         "coupling": coupling(t[keep], va[keep], vb[keep], run["v(xcore.g1)"][keep],
                              run["v(xcore.g2)"][keep], start),
@@ -404,8 +515,13 @@ READ_START = 1.5e-9         # earliest start of the measures
 READ_LENGTH = 3e-9          # window of the measures
 SETTLE_SHARE = 0.01         # swing within 1 % of its last cycle
 SETTLE_LATE = 0.3e-9        # later settling that a run's window still covers
-TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3}
-CHAIN_RUNS = 6
+# A start error of the slice channels decays through their own feed (0.7
+# to 2.5 ns, slice 1 fastest) before the read window, which sees a tenth to
+# a third of it, so their tolerances are wider than the estimates' scatter.
+TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
+             "slice1": 3e-3, "slice2": 3e-3, "slice3": 2e-3, "slice4": 1.5e-3}
+CHAIN_RUNS = 8
+STEP_LIMIT = 6              # largest Broyden step, in plain steps
 
 
 def period_means(t, v, edges):
@@ -474,19 +590,38 @@ def chain_window(settle):
     return max(FIT_START, settle), (first, first + READ_LENGTH)
 
 
-def start_offsets(run, vtune, vbias, start, slopes=None, fit_start=FIT_START):
+def build_up(t, offset, fed, start, drop, rate, fit_start):
+    """Start offset of a fed node that puts it at its level by FIT_START.
+
+    OFFSET is the node less its level, FED the integral of its source less
+    the node, START its start offset in this run, DROP its settled drop
+    and RATE its charge slope. The drop grows over the swing's build-up
+    while charge already flows back through the feed, so a node started
+    at DROP ends below its level. The start that leaves none is
+    DROP + RATE * integral of (DROP - drop(s)) exp(RATE s) ds to FIT_START.
+    """
+    early = t <= fit_start
+    drops = start - offset[early] + rate * fed[early]
+    weight = np.exp(rate * (t[early] - fit_start))
+    return float(drop + rate * np.exp(rate * fit_start)
+                 * np.trapezoid((drop - drops) * weight, t[early]))
+
+
+def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_START):
     """Start offsets of the bias nodes that leave them settled, from one RUN.
 
     RUN started with the gates START["gate"] above VBIAS, the varactor's
     common node START["common"] and the tuning node START["tune"] above
-    VTUNE. Once the tank swings, the gates and the common node rectify and
-    their charge must come back through their feed resistors. Each is
-    started where its period means would sit if none had flowed, and the
-    common node and the tuning node are moved apart by what passes between
-    them while the swing builds up, so both sit at VTUNE by FIT_START (the
-    swing's settling) with the charge of the common node's drop in hand. Returns the offsets and
-    the slopes of the fits, which SLOPES (from an earlier run) replace
-    where this run's nodes moved too little to fit them.
+    VTUNE, and each slice's channel nodes START["slice1"] and so on above
+    their LEVELS. Once the tank swings, the gates, the channel nodes and
+    the common node rectify and their charge must come back through their
+    feed resistors. Each is started where its period means would sit if
+    none had flowed, raised by what flows back while the swing builds up,
+    and the common node and the tuning node are moved apart by what
+    passes between them meanwhile, so every node sits at its level by
+    FIT_START (the swing's settling). Returns the offsets and the slopes
+    of the fits, which SLOPES (from an earlier run) replace where this
+    run's nodes moved too little to fit them.
     """
     missing = [name for name in ("time",) + PROBED if name not in run]
     if missing:
@@ -499,16 +634,26 @@ def start_offsets(run, vtune, vbias, start, slopes=None, fit_start=FIT_START):
     slopes = dict(slopes or {})
     found = {}
 
-    # gates and common node, fed through their resistors
-    gate = 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"])
-    fits = {}
-    for key, node, source, level in (("gate", gate, run["v(vbias)"], vbias),
-                                     ("common", run["v(xcore.nvar)"], run["v(vtune)"], vtune)):
-        fits[key] = fed_node(t, node, source, level, edges)
-        if key in slopes and fits[key][2] < 3 * TOLERANCE[key]:
-            fits[key] = fed_node(t, node, source, level, edges, slopes[key])
-        found[key] = start[key] - fits[key][0]
-        slopes[key] = fits[key][1]
+    # gates, slice channels and common node, fed through their resistors
+    fed = [("gate", 0.5 * (run["v(xcore.g1)"] + run["v(xcore.g2)"]), run["v(vbias)"], vbias),
+           ("common", run["v(xcore.nvar)"], run["v(vtune)"], vtune)]
+    for key, side_a, side_b, tap in SLICES:
+        if side_a not in levels or side_b not in levels:
+            raise MeasureError("no level for the channels of %s" % key)
+        fed.append((key, 0.5 * (run["v(%s)" % side_a] + run["v(%s)" % side_b]),
+                    run["v(%s)" % tap], 0.5 * (levels[side_a] + levels[side_b])))
+    for key, node, source, level in fed:
+        fit = fed_node(t, node, source, level, edges)
+        if fit[1] <= 0 or (key in slopes and fit[2] < 3 * TOLERANCE[key]):
+            # A node that hardly moves can fit a negative slope, which no
+            # resistor feed gives. Take the earlier slope, or none.
+            known = slopes.get(key, 0.0)
+            fit = fed_node(t, node, source, level, edges, known if known > 0 else 0.0)
+        found[key] = start[key] - fit[0]
+        slopes[key] = fit[1]
+        if key != "common":
+            found[key] = build_up(t, node - level, running_integral(t, source - node),
+                                  start[key], found[key], fit[1], fit_start)
 
     # tuning node, drained into the common node and fed from its source
     into_common = running_integral(t, run["v(vtune)"] - run["v(xcore.nvar)"])
@@ -537,41 +682,80 @@ def start_offsets(run, vtune, vbias, start, slopes=None, fit_start=FIT_START):
     return found, slopes
 
 
-def held_nodes(vbias, vtune, offsets):
-    """Initial conditions of the bias nodes for start OFFSETS."""
+def held_nodes(vbias, vtune, offsets, levels):
+    """Initial conditions of the bias nodes for start OFFSETS.
+
+    LEVELS holds the DC level of every slice channel node and ladder tap.
+    The taps start at their levels.
+    """
+    missing = [node for node in CHANNELS + TAPS if node not in levels]
+    if missing:
+        raise MeasureError("no level for %s" % ", ".join(missing))
     gate = vbias + offsets["gate"]
-    return {"vbias": vbias, "xcore.g1": gate, "xcore.g2": gate,
+    held = {"vbias": vbias, "xcore.g1": gate, "xcore.g2": gate,
             "xcore.nvar": vtune + offsets["common"], "vtune": vtune + offsets["tune"]}
+    for key, side_a, side_b, _ in SLICES:
+        held[side_a] = levels[side_a] + offsets[key]
+        held[side_b] = levels[side_b] + offsets[key]
+    held.update({node: levels[node] for node in TAPS})
+    return held
 
 
-def next_start(tried, gains):
+def _vector(offsets, keys):
+    return np.array([offsets[key] / TOLERANCE[key] for key in keys])
+
+
+def _matrix(jacobian, keys):
+    if jacobian.get("keys") == keys:
+        return np.array(jacobian["matrix"], dtype=float)
+    return -np.eye(len(keys))
+
+
+def next_start(tried, jacobian):
     """Next start offsets from the (start, found) pairs tried so far.
 
-    At the top of the window the common node's estimate overshoots, with a
-    gain near -1.3 against its start, so the plain step can cycle between
-    two starts. Each offset takes a secant step through the last two tries
-    instead, and the plain step where the gain is 0.5 or more. A gain
-    measured over a move of more than three tolerances is kept in GAINS.
+    The offsets are solved together for found = start by Broyden's method,
+    in units of TOLERANCE. The estimates are coupled (the common node's
+    estimate moves with the tuning node's start, at the top of the window
+    with a gain near -1.3 against its own), and a secant on each offset
+    alone cycled between starts. JACOBIAN (a dict, empty at first) holds
+    the estimate of d(found - start)/d(start), which starts as -1 (found
+    independent of start, the plain step) and takes a rank-one update from
+    the last two tries when they are more than three tolerances apart.
     """
     start, found = tried[-1]
-    if len(tried) < 2:
-        return settled(start, found, gains)
-    before, found_before = tried[-2]
-    step = {}
-    for key in found:
-        moved = start[key] - before[key]
-        gain = (found[key] - found_before[key]) / moved if abs(moved) > 1e-9 else 1.0
-        if gain < 0.5 and abs(moved) > 3 * TOLERANCE[key]:
-            gains[key] = gain
-        step[key] = (start[key] + (found[key] - start[key]) / (1 - gain) if gain < 0.5
-                     else found[key])
-    return step
+    keys = sorted(found)
+    if len(tried) >= 2:
+        before, found_before = tried[-2]
+        moved = _vector(start, keys) - _vector(before, keys)
+        change = ((_vector(found, keys) - _vector(start, keys))
+                  - (_vector(found_before, keys) - _vector(before, keys)))
+        if np.linalg.norm(moved) > 3:
+            matrix = _matrix(jacobian, keys)
+            matrix += np.outer(change - matrix @ moved, moved) / (moved @ moved)
+            jacobian.update(keys=keys, matrix=matrix)
+    return settled(start, found, jacobian)
 
 
-def settled(start, found, gains):
-    """Offsets where the estimate would meet its start, for the GAINS known."""
-    return {key: start[key] + (found[key] - start[key]) / (1 - gains.get(key, 0.0))
-            for key in found}
+def settled(start, found, jacobian):
+    """Offsets where the estimate would meet its start, for the JACOBIAN known.
+
+    The step is held to STEP_LIMIT plain steps, because a rank-one update
+    from two noisy tries can put a gain near 1 into the estimate.
+    """
+    keys = sorted(found)
+    here = _vector(start, keys)
+    residual = _vector(found, keys) - here
+    try:
+        step = -np.linalg.solve(_matrix(jacobian, keys), residual)
+    except np.linalg.LinAlgError:
+        step = residual
+    if not np.all(np.isfinite(step)):
+        step = residual
+    limit = STEP_LIMIT * np.linalg.norm(residual)
+    if np.linalg.norm(step) > limit:
+        step *= limit / np.linalg.norm(step)
+    return {key: float(value) * TOLERANCE[key] for key, value in zip(keys, here + step)}
 
 
 def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
@@ -582,56 +766,66 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     sweep returned) for the first. The run is repeated from its own estimate
     until that moves by less than TOLERANCE, so every read comes from a run
     whose start agrees with its own settled offsets. The settled offsets
-    take the estimate's gain against its start into account, as measured
-    by the secant steps of this sweep. Extrapolating over two points
+    take the estimate's dependence on its start into account, as measured
+    by the Broyden steps of this sweep and those carried. Extrapolating over two points
     instead only doubled the estimates' scatter. With nothing carried the
-    first run starts from the operating point. Returns the reads by band,
-    each with its runs and offsets, and what the next sweep carries.
+    first run starts from the operating point, which gives the channel
+    levels. Returns the reads by band, each with its runs and offsets, and
+    what the next sweep carries (vbias, levels, slopes, offsets, settle,
+    jacobian).
     """
     carried = dict(carried or {})
     vbias = carried.get("vbias")
+    levels = carried.get("levels")
     slopes = carried.get("slopes")
     guess = carried.get("offsets")
     settle = carried.get("settle", FIT_START)
-    gains = {}
+    if guess is not None and levels is None:
+        raise MeasureError("carried offsets without channel levels")
+    jacobian = dict(carried.get("jacobian") or {})
     results = {}
     for band in bands:
         tried, found = [], None
         for count in range(1, CHAIN_RUNS + 1):
             name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
-            held = None if guess is None else held_nodes(vbias, vtune, guess)
+            held = None if guess is None else held_nodes(vbias, vtune, guess, levels)
             fit_start, window = chain_window(settle)
             run = _simulate(corner, band, vtune, folder, name, load, window[1], held, cpu)
             if vbias is None:
                 vbias = float(run["v(vbias)"][0])
-            start = guess or {key: 0.0 for key in TOLERANCE}
+            if levels is None:
+                levels = levels_of(run)
+            start = dict(guess or {key: 0.0 for key in TOLERANCE})
+            for key, _, _, _ in SLICES:
+                start[key] += run.get("shift", 0.0)
             swung = settle_time(run["time"], run["v(a)"] - run["v(b)"])
             if swung > fit_start + SETTLE_LATE:
                 # swing settled later than planned: run again with the later window
                 settle = swung
                 continue
-            found, slopes = start_offsets(run, vtune, vbias, start, slopes,
+            found, slopes = start_offsets(run, vtune, vbias, start, levels, slopes,
                                           max(fit_start, swung))
             settle = swung
-            if guess is not None and all(abs(found[key] - guess[key]) <= TOLERANCE[key]
+            if guess is not None and all(abs(found[key] - start[key]) <= TOLERANCE[key]
                                          for key in TOLERANCE):
                 break
             tried.append((start, found))
-            guess = next_start(tried, gains)
+            guess = next_start(tried, jacobian)
         else:
             if found is None:
                 raise MeasureError("band %d at %.3f V: swing still settling at %g s after %d runs"
                                    % (band, vtune, settle, CHAIN_RUNS))
-            raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs"
-                               " (gate %+.2f mV, common %+.2f mV, tune %+.2f mV)"
-                               % (band, vtune, CHAIN_RUNS, *(1e3 * (found[key] - start[key])
-                                                           for key in ("gate", "common", "tune"))))
-        result = read(run, vtune, vbias, window)
+            raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs (%s)"
+                               % (band, vtune, CHAIN_RUNS, ", ".join(
+                                   "%s %+.2f mV" % (key, 1e3 * (found[key] - start[key]))
+                                   for key in sorted(TOLERANCE))))
+        result = read(run, vtune, vbias, window, levels)
         result.update(runs=count, offsets=found, window=window,
                       data=Path(folder) / (name + ".dat"))
         results[band] = result
-        guess = settled(start, found, gains)
-    return results, {"vbias": vbias, "slopes": slopes, "offsets": guess, "settle": settle}
+        guess = settled(start, found, jacobian)
+    return results, {"vbias": vbias, "levels": levels, "slopes": slopes, "offsets": guess,
+                     "settle": settle, "jacobian": jacobian}
 
 
 def resonances(corner, band, vtune, folder, load="auto", cpu=None):

@@ -268,17 +268,25 @@ def test_coupling_without_swing_raises():
 # settled start
 # =============================================================================
 
-def first_run(gate_drop=0.006, tune_drop=0.004, common_drop=0.012, vbias=0.47, vtune=0.55,
-              stop=4e-9):
+LEVELS = {"xcore.c1a": 0.018, "xcore.c1b": 0.018, "xcore.c2a": 0.146, "xcore.c2b": 0.146,
+          "xcore.c3a": 0.273, "xcore.c3b": 0.273, "xcore.c4a": 0.40, "xcore.c4b": 0.40,
+          "xcore.tap1": 0.018, "xcore.tap2": 0.146, "xcore.tap3": 0.273}
+
+
+def first_run(gate_drop=0.006, tune_drop=0.004, common_drop=0.012, channel_drop=0.02,
+              vbias=0.47, vtune=0.55, stop=4e-9):
     t = np.linspace(0, stop, 801)
     late = t >= 1e-9
     run = {"time": t, "v(a)": np.zeros_like(t), "v(b)": np.zeros_like(t),
-           "i(Vcore)": np.zeros_like(t)}
+           "i(Vcore)": np.zeros_like(t), "v(vcore)": np.full_like(t, 0.4)}
     run["v(vbias)"] = np.full_like(t, vbias)
     run["v(xcore.g1)"] = np.where(late, vbias - gate_drop + 0.01, vbias)
     run["v(xcore.g2)"] = np.where(late, vbias - gate_drop - 0.01, vbias)
     run["v(vtune)"] = np.where(late, vtune - tune_drop, vtune)
     run["v(xcore.nvar)"] = np.where(late, vtune - common_drop, vtune)
+    for node, level in LEVELS.items():
+        drop = channel_drop if node in osc.CHANNELS else 0.0
+        run["v(%s)" % node] = np.where(late, level - drop, level)
     return run
 
 
@@ -289,13 +297,17 @@ def test_settled_start_lifts_by_the_drop():
     assert held["xcore.g2"] == pytest.approx(0.476, abs=1e-6)
     assert held["vtune"] == pytest.approx(0.558, abs=1e-6)
     assert held["xcore.nvar"] == pytest.approx(0.558, abs=1e-6)
+    assert held["xcore.c2a"] == pytest.approx(0.166, abs=1e-6)
+    assert held["xcore.c4b"] == pytest.approx(0.42, abs=1e-6)
+    assert held["xcore.tap2"] == pytest.approx(0.146, abs=1e-9)
 
 
 def test_settled_start_lowers_on_a_rise():
-    held = osc.settled_start(first_run(gate_drop=-0.003, tune_drop=-0.002, common_drop=-0.004),
-                             0.55)
+    held = osc.settled_start(first_run(gate_drop=-0.003, tune_drop=-0.002, common_drop=-0.004,
+                                       channel_drop=-0.01), 0.55)
     assert held["xcore.g1"] == pytest.approx(0.467, abs=1e-6)
     assert held["vtune"] == pytest.approx(0.547, abs=1e-6)
+    assert held["xcore.c1a"] == pytest.approx(0.008, abs=1e-6)
 
 
 def test_settled_start_needs_its_vectors():
@@ -303,30 +315,55 @@ def test_settled_start_needs_its_vectors():
     del run["v(vtune)"]
     with pytest.raises(osc.MeasureError):
         osc.settled_start(run, 0.55)
+    run = first_run()
+    del run["v(xcore.c3b)"]
+    with pytest.raises(osc.MeasureError):
+        osc.settled_start(run, 0.55)
     with pytest.raises(osc.MeasureError):
         osc.settled_start(first_run(stop=2.5e-9), 0.55)
+
+
+def test_levels_of_reads_the_operating_point():
+    run = first_run()
+    run["v(xcore.c2a)"][1:] += 0.05
+    assert osc.levels_of(run) == pytest.approx(LEVELS)
+    run["v(xcore.tap3)"][0] = np.nan
+    with pytest.raises(osc.MeasureError):
+        osc.levels_of(run)
+    del run["v(xcore.tap3)"]
+    with pytest.raises(osc.MeasureError):
+        osc.levels_of(run)
 
 
 # =============================================================================
 # chained runs
 # =============================================================================
 
+SLICE_RATE = 8e8            # channel feed, 5k against about 0.25 pF
+SLICE_CHARGE = {"slice1": 0.03, "slice2": 0.02, "slice3": -0.004, "slice4": 0.006}
+
+
 def fed_run(held=None, vtune=0.6, vbias=0.47, gate_charge=6e-3, common_charge=0.1,
-            stop=5e-9, f=3.8e9):
+            slice_charge=None, stop=5e-9, f=3.8e9):
     """Tank run of a linear model of the fed bias nodes.
 
-    Once the swing builds up (0.2 ns), the gates lose GATE_CHARGE and the
-    common node COMMON_CHARGE of level, which flows back through their feed
-    resistors, so the settled starts are those charges.
+    Once the swing builds up (0.2 ns), the gates lose GATE_CHARGE, the
+    common node COMMON_CHARGE and each slice's channels their SLICE_CHARGE
+    of level, which flows back through their feed resistors, so the settled
+    starts are those charges.
     """
-    held = held or {"vbias": vbias, "xcore.g1": vbias, "xcore.g2": vbias,
-                    "xcore.nvar": vtune, "vtune": vtune}
+    slice_charge = SLICE_CHARGE if slice_charge is None else slice_charge
+    held = held or osc.held_nodes(vbias, vtune, {key: 0.0 for key in osc.TOLERANCE}, LEVELS)
     dt = 1e-12
     t = np.arange(int(round(stop / dt)) + 1) * dt
     onset = 1 - np.exp(-t / 0.2e-9)
     gate, common, tune = (np.empty_like(t) for _ in range(3))
     gate[0], common[0], tune[0] = held["xcore.g1"], held["xcore.nvar"], held["vtune"]
+    channels = {key: np.empty_like(t) for key in slice_charge}
+    for key, side_a, _, _ in osc.SLICES:
+        channels[key][0] = held[side_a]
     fed_gate = fed_common = 0.0
+    fed_channel = {key: 0.0 for key in slice_charge}
     for k in range(1, t.size):
         fed_gate += 1.8e7 * (vbias - gate[k - 1]) * dt
         into_common = (tune[k - 1] - common[k - 1]) * dt
@@ -334,15 +371,24 @@ def fed_run(held=None, vtune=0.6, vbias=0.47, gate_charge=6e-3, common_charge=0.
         tune[k] = tune[k - 1] - 1.2e8 * into_common + 4.7e7 * (vtune - tune[k - 1]) * dt
         gate[k] = held["xcore.g1"] - gate_charge * onset[k] + fed_gate
         common[k] = held["xcore.nvar"] - common_charge * onset[k] + fed_common
+        for key, side_a, _, _ in osc.SLICES:
+            fed_channel[key] += SLICE_RATE * (LEVELS[side_a] - channels[key][k - 1]) * dt
+            channels[key][k] = held[side_a] - slice_charge[key] * onset[k] + fed_channel[key]
     swing = 0.8 * np.sin(2 * np.pi * f * t)
     ripple = 5e-4 * np.cos(4 * np.pi * f * t)
-    return {"time": t, "v(a)": 0.4 + swing / 2, "v(b)": 0.4 - swing / 2,
-            "i(Vcore)": np.full_like(t, -4e-3),
-            "v(xcore.g1)": gate + ripple - 0.4 * swing, "v(xcore.g2)": gate + ripple + 0.4 * swing,
-            "v(xcore.nvar)": common, "v(vbias)": np.full_like(t, vbias), "v(vtune)": tune}
+    run = {"time": t, "v(a)": 0.4 + swing / 2, "v(b)": 0.4 - swing / 2,
+           "i(Vcore)": np.full_like(t, -4e-3), "v(vcore)": np.full_like(t, 0.4),
+           "v(xcore.g1)": gate + ripple - 0.4 * swing, "v(xcore.g2)": gate + ripple + 0.4 * swing,
+           "v(xcore.nvar)": common, "v(vbias)": np.full_like(t, vbias), "v(vtune)": tune}
+    for key, side_a, side_b, _ in osc.SLICES:
+        run["v(%s)" % side_a] = channels[key] + 0.15 * swing
+        run["v(%s)" % side_b] = channels[key] - 0.15 * swing
+    for node in osc.TAPS:
+        run["v(%s)" % node] = np.full_like(t, LEVELS[node])
+    return run
 
 
-ZERO = {"gate": 0.0, "common": 0.0, "tune": 0.0}
+ZERO = {key: 0.0 for key in osc.TOLERANCE}
 
 
 def test_period_means_of_offset_sine():
@@ -363,38 +409,74 @@ def settled_levels(run, vtune=0.6, vbias=0.47, start=1e-9):
         worst = max(worst, abs(gate[keep].mean() - vbias),
                     abs(run["v(xcore.nvar)"][keep].mean() - vtune),
                     abs(run["v(vtune)"][keep].mean() - vtune))
+        for _, side_a, side_b, _ in osc.SLICES:
+            channel = 0.5 * (run["v(%s)" % side_a] + run["v(%s)" % side_b])
+            worst = max(worst, abs(channel[keep].mean() - LEVELS[side_a]))
     return worst
+
+
+def test_build_up_known_answer():
+    # drop grows as D (1 - exp(-s / tau)), node fed at RATE from its level
+    rate, tau, drop, fit_start = 8e8, 0.2e-9, 0.03, 1e-9
+    exact = drop + rate * drop * (np.exp((rate - 1 / tau) * fit_start) - 1) / (rate - 1 / tau)
+    dt = 1e-13
+    t = np.arange(int(round(2e-9 / dt)) + 1) * dt
+    for start in (0.0, exact):
+        offset, fed = np.empty_like(t), 0.0
+        fed_trace = np.empty_like(t)
+        offset[0], fed_trace[0] = start, 0.0
+        for k in range(1, t.size):
+            fed += rate * (-offset[k - 1]) * dt
+            fed_trace[k] = fed_trace[k - 1] - offset[k - 1] * dt
+            offset[k] = start - drop * (1 - np.exp(-t[k] / tau)) + fed
+        found = osc.build_up(t, offset, fed_trace, start, drop, rate, fit_start)
+        assert found == pytest.approx(exact, rel=2e-3)
+    assert exact == pytest.approx(1.188 * drop, rel=2e-3)
+    # above its level at FIT_START by the drop still to come, then level
+    assert np.interp(fit_start, t, offset) == pytest.approx(drop * np.exp(-fit_start / tau),
+                                                            rel=0.02)
+    assert abs(offset[-1]) < 1e-3 * drop
+    # a negative drop gives a negative start, and no feed no correction
+    assert osc.build_up(t, -offset, -fed_trace, -exact, -drop, rate, fit_start) \
+        == pytest.approx(-exact, rel=2e-3)
+    assert osc.build_up(t, offset, fed_trace, exact, drop, 0.0, fit_start) == pytest.approx(drop)
 
 
 def test_start_offsets_from_the_operating_point():
     run = fed_run()
     assert settled_levels(run) > 0.01
-    found, slopes = osc.start_offsets(run, 0.6, 0.47, ZERO)
+    found, slopes = osc.start_offsets(run, 0.6, 0.47, ZERO, LEVELS)
     assert found["gate"] == pytest.approx(6e-3, rel=0.02)
     assert found["common"] == pytest.approx(0.113, rel=0.03)
+    assert found["slice1"] == pytest.approx(1.188 * 0.03, rel=0.02)
+    assert found["slice3"] == pytest.approx(1.188 * -0.004, rel=0.05)
     assert slopes["gate"] == pytest.approx(1.8e7, rel=0.1)
     assert slopes["common"] == pytest.approx(6e8, rel=0.05)
+    assert slopes["slice2"] == pytest.approx(SLICE_RATE, rel=0.05)
     assert slopes["tune"][0] == pytest.approx(1.2e8, rel=0.05)
-    assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found))) < 2e-4
+    assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))) < 3e-4
 
 
 def test_start_offsets_follow_the_sign_of_the_charge():
-    found, slopes = osc.start_offsets(fed_run(gate_charge=-2e-3, common_charge=-0.03),
-                                      0.6, 0.47, ZERO)
+    charges = {key: -value for key, value in SLICE_CHARGE.items()}
+    found, slopes = osc.start_offsets(fed_run(gate_charge=-2e-3, common_charge=-0.03,
+                                              slice_charge=charges), 0.6, 0.47, ZERO, LEVELS)
     assert found["gate"] == pytest.approx(-2e-3, rel=0.02)
     assert -0.036 < found["common"] < -0.03
     assert found["tune"] > 0
-    run = fed_run(osc.held_nodes(0.47, 0.6, found), gate_charge=-2e-3, common_charge=-0.03)
-    assert settled_levels(run) < 2e-4
+    assert found["slice1"] == pytest.approx(1.188 * -0.03, rel=0.02)
+    run = fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS), gate_charge=-2e-3,
+                  common_charge=-0.03, slice_charge=charges)
+    assert settled_levels(run) < 3e-4
 
 
 def test_start_offsets_hold_at_their_own_start():
-    found, slopes = osc.start_offsets(fed_run(), 0.6, 0.47, ZERO)
-    run = fed_run(osc.held_nodes(0.47, 0.6, found))
-    again, _ = osc.start_offsets(run, 0.6, 0.47, found, slopes)
+    found, slopes = osc.start_offsets(fed_run(), 0.6, 0.47, ZERO, LEVELS)
+    run = fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))
+    again, _ = osc.start_offsets(run, 0.6, 0.47, found, LEVELS, slopes)
     assert all(abs(again[key] - found[key]) <= osc.TOLERANCE[key] for key in found)
-    read = osc.read(run, 0.6, 0.47, osc.chain_window(1e-9)[1])
-    assert abs(read["bias_error_v"]) < 2e-4
+    read = osc.read(run, 0.6, 0.47, osc.chain_window(1e-9)[1], LEVELS)
+    assert abs(read["bias_error_v"]) < 3e-4
     assert read["f_hz"] == pytest.approx(3.8e9, rel=1e-4)
 
 
@@ -402,9 +484,27 @@ def test_start_offsets_need_their_vectors():
     run = fed_run()
     del run["v(xcore.nvar)"]
     with pytest.raises(osc.MeasureError):
-        osc.start_offsets(run, 0.6, 0.47, ZERO)
+        osc.start_offsets(run, 0.6, 0.47, ZERO, LEVELS)
     with pytest.raises(osc.MeasureError):
-        osc.start_offsets(fed_run(stop=1.5e-9), 0.6, 0.47, ZERO)
+        osc.start_offsets(fed_run(stop=1.5e-9), 0.6, 0.47, ZERO, LEVELS)
+    levels = dict(LEVELS)
+    del levels["xcore.c4b"]
+    with pytest.raises(osc.MeasureError):
+        osc.start_offsets(fed_run(), 0.6, 0.47, ZERO, levels)
+
+
+def test_held_nodes_put_channels_on_their_levels():
+    offsets = dict(ZERO, gate=0.01, slice2=-0.02, slice4=0.005)
+    held = osc.held_nodes(0.78, 0.5, offsets, LEVELS)
+    assert held["xcore.g1"] == held["xcore.g2"] == pytest.approx(0.79)
+    assert held["xcore.c2a"] == held["xcore.c2b"] == pytest.approx(0.126)
+    assert held["xcore.c4b"] == pytest.approx(0.405)
+    assert held["xcore.c1a"] == pytest.approx(0.018)
+    assert held["xcore.tap2"] == pytest.approx(0.146)
+    levels = dict(LEVELS)
+    del levels["xcore.tap1"]
+    with pytest.raises(osc.MeasureError):
+        osc.held_nodes(0.78, 0.5, offsets, levels)
 
 
 def test_read_stays_in_its_window():
@@ -417,6 +517,20 @@ def test_read_stays_in_its_window():
     assert read["f_hz"] == pytest.approx(3.8e9, rel=1e-4)
     assert read["amplitude_v"] == pytest.approx(0.8, rel=1e-3)
     assert read["core_ma"] == pytest.approx(4.0)
+
+
+def test_read_gate_peak_and_channel_error():
+    found, _ = osc.start_offsets(fed_run(), 0.6, 0.47, ZERO, LEVELS)
+    run = fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))
+    read = osc.read(run, 0.6, 0.47, (2e-9, 5e-9), LEVELS)
+    assert read["gate_peak_v"] == pytest.approx(0.47 + 0.32 + 5e-4, abs=2e-3)
+    assert abs(read["bias_error_v"]) < 1e-3
+    levels = dict(LEVELS, **{"xcore.c3a": 0.283, "xcore.c3b": 0.283})
+    assert osc.read(run, 0.6, 0.47, (2e-9, 5e-9), levels)["bias_error_v"] \
+        == pytest.approx(-0.01, abs=1e-3)
+    run["v(xcore.g2)"] = run["v(xcore.g2)"] + np.where(run["time"] > 3e-9, 0.2, 0.0)
+    assert osc.read(run, 0.6, 0.47, (2e-9, 5e-9), LEVELS)["gate_peak_v"] \
+        == pytest.approx(0.99, abs=3e-3)
 
 
 def chained(monkeypatch, charges):
@@ -438,11 +552,18 @@ def test_sweep_carries_offsets_between_bands(monkeypatch, tmp_path):
     assert runs[0] >= 2 and runs[1:] == [1] * 5
     assert len(calls) == sum(runs)
     assert reads[5]["offsets"]["common"] == pytest.approx(1.13 * 0.1025, rel=0.03)
-    assert all(abs(reads[band]["bias_error_v"]) < 2e-4 for band in range(6))
+    assert all(abs(reads[band]["bias_error_v"]) < 3e-4 for band in range(6))
     assert carried["vbias"] == pytest.approx(0.47)
+    assert carried["levels"] == pytest.approx(LEVELS)
 
     more, _ = osc.sweep({}, [5, 4], 0.6, tmp_path, carried=carried)
     assert more[5]["runs"] == 1
+
+
+def test_sweep_needs_levels_with_offsets(monkeypatch, tmp_path):
+    chained(monkeypatch, lambda band, _: (6e-3, 0.1))
+    with pytest.raises(osc.MeasureError):
+        osc.sweep({}, [0], 0.6, tmp_path, carried={"vbias": 0.47, "offsets": ZERO})
 
 
 def test_sweep_that_never_settles_raises(monkeypatch, tmp_path):
@@ -451,33 +572,138 @@ def test_sweep_that_never_settles_raises(monkeypatch, tmp_path):
         osc.sweep({}, [0], 0.6, tmp_path)
 
 
+def test_sweep_counts_a_stall_shift_in_its_start(monkeypatch, tmp_path):
+    shifts = []
+
+    def simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
+        shift = osc.STALL_SHIFT if held and not shifts[1:] else 0.0
+        run = fed_run(osc.shifted(held, shift) if held else None, vtune, stop=stop)
+        run["shift"] = shift
+        shifts.append(shift)
+        return run
+
+    monkeypatch.setattr(osc, "_simulate", simulate)
+    reads, _ = osc.sweep({}, [0], 0.6, tmp_path)
+    assert shifts[1] == osc.STALL_SHIFT and len(shifts) >= 3
+    assert abs(reads[0]["bias_error_v"]) < 3e-4
+    assert reads[0]["offsets"]["slice1"] == pytest.approx(1.188 * 0.03, rel=0.03)
+
+
+def stalling_run(monkeypatch, tmp_path, stalls, message="timestep too small"):
+    """_simulate against a fake ngspice that stalls on its first STALLS decks."""
+    decks = []
+
+    def run(deck, folder, name="run", timeout=1800, cpu=None):
+        decks.append(deck)
+        if len(decks) <= stalls:
+            (Path(folder) / (name + ".log")).write_text("Error: %s\n" % message)
+            raise osc.spice.SimError("stalled")
+        return ""
+
+    columns = [np.linspace(0, 1e-9, 5)] + [np.zeros(5)] * len(osc.PROBED)
+    monkeypatch.setattr(osc.spice, "run", run)
+    monkeypatch.setattr(osc.spice, "wrdata", lambda path, count: columns[:count + 1])
+    corner = {"header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"}
+    (tmp_path / "n.sp").write_text(".subckt cmlbuf a b outp outn ibias vdd vss\n.ends cmlbuf\n")
+    held = osc.held_nodes(0.78, 0.5, dict(ZERO, slice1=0.01), LEVELS)
+    return decks, lambda: osc._simulate(corner, 0, 0.5, tmp_path, "tank", "auto", 2e-9, held)
+
+
+def test_stalled_run_moves_its_channels(monkeypatch, tmp_path):
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 1)
+    assert simulate()["shift"] == pytest.approx(osc.STALL_SHIFT)
+    assert ".ic v(xcore.c1a)=0.028" in decks[0] and ".ic v(xcore.c1a)=0.03\n" in decks[1]
+    assert ".ic v(xcore.g1)=0.78\n" in decks[1] and ".ic v(xcore.tap1)=0.018\n" in decks[1]
+
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 2)
+    assert simulate()["shift"] == pytest.approx(-osc.STALL_SHIFT)
+    assert ".ic v(xcore.c1a)=0.026\n" in decks[2]
+
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 3)
+    assert simulate()["shift"] == 0.0
+    assert "reltol=0.0001" in decks[3] and ".ic v(xcore.c1a)=0.028\n" in decks[3]
+
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 4)
+    with pytest.raises(osc.spice.SimError):
+        simulate()
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 1, message="singular matrix")
+    with pytest.raises(osc.spice.SimError):
+        simulate()
+    assert len(decks) == 1
+
+
+# =============================================================================
+# Broyden start
+# =============================================================================
+
 def test_next_start_breaks_a_cycle():
     # found = 0.1 - 1.3 (start - 0.1): the plain step grows around 0.1
     estimate = lambda start: {"common": 0.1 - 1.3 * (start - 0.1)}
-    gains = {}
+    jacobian = {}
     tried = [({"common": 0.0}, estimate(0.0))]
-    step = osc.next_start(tried, gains)
+    step = osc.next_start(tried, jacobian)
     assert step["common"] == pytest.approx(0.23)
     tried.append(({"common": step["common"]}, estimate(step["common"])))
-    assert osc.next_start(tried, gains)["common"] == pytest.approx(0.1, abs=1e-9)
-    assert gains["common"] == pytest.approx(-1.3)
-    assert osc.settled({"common": 0.11}, estimate(0.11), gains)["common"] == pytest.approx(0.1)
+    assert osc.next_start(tried, jacobian)["common"] == pytest.approx(0.1, abs=1e-9)
+    assert jacobian["matrix"][0][0] == pytest.approx(-2.3)
+    assert osc.settled({"common": 0.11}, estimate(0.11), jacobian)["common"] \
+        == pytest.approx(0.1)
 
 
-def test_next_start_takes_the_plain_step_on_a_rising_gain():
-    gains = {}
-    tried = [({"gate": 0.0}, {"gate": 0.004}), ({"gate": 0.004}, {"gate": 0.0072})]
-    assert osc.next_start(tried, gains)["gate"] == pytest.approx(0.0072)
-    assert gains == {}
+def coupled(start):
+    """Linear estimate in which the common node follows the tuning node's start."""
+    return {"common": 0.1 - 1.3 * (start["common"] - 0.1) + 2.0 * start["tune"],
+            "tune": -0.004 + 0.4 * start["tune"] - 0.02 * (start["common"] - 0.1),
+            "slice2": -0.05 + 0.8 * (start["slice2"] + 0.05)}
 
 
-def test_small_moves_leave_the_gain_unknown():
-    gains = {}
+def test_next_start_solves_coupled_offsets():
+    start = {"common": 0.0, "tune": 0.0, "slice2": 0.0}
+    jacobian = {}
+    tried = []
+    for _ in range(8):
+        found = coupled(start)
+        if all(abs(found[key] - start[key]) <= osc.TOLERANCE[key] for key in found):
+            break
+        tried.append((start, found))
+        start = osc.next_start(tried, jacobian)
+    else:
+        pytest.fail("no convergence in 8 steps: %s" % start)
+    assert start["slice2"] == pytest.approx(-0.05, abs=osc.TOLERANCE["slice2"] * 5)
+    assert start["tune"] == pytest.approx(-0.00667, abs=osc.TOLERANCE["tune"] * 3)
+
+
+def test_settled_holds_its_step():
+    # a gain of 0.95 asks 20 plain steps, held to STEP_LIMIT
+    jacobian = {"keys": ["slice1"], "matrix": [[-0.05]]}
+    step = osc.settled({"slice1": 0.0}, {"slice1": 0.002}, jacobian)["slice1"]
+    assert step == pytest.approx(osc.STEP_LIMIT * 0.002)
+    jacobian = {"keys": ["slice1"], "matrix": [[-0.5]]}
+    assert osc.settled({"slice1": 0.0}, {"slice1": 0.002}, jacobian)["slice1"] \
+        == pytest.approx(0.004)
+
+
+def test_small_moves_leave_the_jacobian_alone():
+    jacobian = {}
     tried = [({"common": 0.1}, {"common": 0.1004}), ({"common": 0.1004}, {"common": 0.1002})]
-    osc.next_start(tried, gains)
-    assert gains == {}
-    assert osc.settled({"common": 0.1}, {"common": 0.101}, gains)["common"] == pytest.approx(0.101)
+    osc.next_start(tried, jacobian)
+    assert jacobian == {}
+    assert osc.settled({"common": 0.1}, {"common": 0.101}, jacobian)["common"] \
+        == pytest.approx(0.101)
 
+
+def test_jacobian_of_other_keys_is_not_used():
+    jacobian = {"keys": ["common"], "matrix": [[-2.3]]}
+    step = osc.settled({"gate": 0.0}, {"gate": 0.001}, jacobian)
+    assert step["gate"] == pytest.approx(0.001)
+
+
+# =============================================================================
+# settling
+# =============================================================================
 
 def test_settle_time_of_a_growing_swing():
     t = np.arange(0, 6e-9, 1e-12)
@@ -515,3 +741,56 @@ def test_sweep_reruns_a_swing_that_settles_late(monkeypatch, tmp_path):
     assert max(stops) > 5e-9
     assert reads[1]["window"][0] > 2e-9
     assert carried["settle"] > 1.5e-9
+
+
+# =============================================================================
+# local Kvco
+# =============================================================================
+
+VTUNES = np.arange(0.35, 0.8001, 0.05)
+
+
+def test_local_slopes_known():
+    f = 3.9e9 - 150e6 * VTUNES
+    assert np.allclose(osc.local_slopes(VTUNES, f), -150e6)
+    order = np.r_[5:10, 0:5]
+    assert np.allclose(osc.local_slopes(VTUNES[order], f[order]), -150e6)
+
+
+def test_kvco_ratio_known():
+    # slopes 100 and 200 MHz/V in one band: ratio 2, not 0.5
+    f = np.concatenate([3.9e9 - 100e6 * (VTUNES[:5] - 0.35),
+                        3.9e9 - 20e6 - 200e6 * (VTUNES[5:] - 0.55)])
+    flat = 3.4e9 - 120e6 * VTUNES
+    assert osc.kvco_ratio([(VTUNES, f)]) == pytest.approx(2.0, rel=1e-6)
+    assert osc.kvco_ratio([(VTUNES, flat), (VTUNES, f)]) == pytest.approx(2.0, rel=1e-6)
+    assert osc.kvco_ratio([(VTUNES, f), (VTUNES, flat)]) == pytest.approx(2.0, rel=1e-6)
+    assert osc.kvco_ratio([(VTUNES, flat)]) == pytest.approx(1.0)
+    assert osc.kvco_ratio([(VTUNES, -f)]) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_kvco_ratio_is_per_band():
+    # two straight bands of unequal slope have no spread inside either
+    low = 3.4e9 - 100e6 * VTUNES
+    high = 3.9e9 - 160e6 * VTUNES
+    assert osc.kvco_ratio([(VTUNES, low), (VTUNES, high)]) == pytest.approx(1.0)
+
+
+def test_kvco_ratio_rejects_garbled():
+    f = 3.9e9 - 150e6 * VTUNES
+    bent = f.copy()
+    bent[4] = bent[3] + 1e6
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([(VTUNES, bent)])
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([(VTUNES, f[:-1])])
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([(VTUNES[:2], f[:2])])
+    nan = f.copy()
+    nan[2] = np.nan
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([(VTUNES, nan)])
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([(np.r_[VTUNES, 0.8], np.r_[f, f[-1]])])
+    with pytest.raises(osc.MeasureError):
+        osc.kvco_ratio([])

@@ -522,6 +522,8 @@ TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
              "slice1": 3e-3, "slice2": 3e-3, "slice3": 2e-3, "slice4": 1.5e-3}
 CHAIN_RUNS = 8
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
+FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
+CHANNEL_ERROR = 1e-3        # slice channel mean off its level over the read window
 
 
 def period_means(t, v, edges):
@@ -562,6 +564,8 @@ def fed_node(t, node, source, level, edges, slope=None):
         raise MeasureError("source trace does not match its node")
     x = np.interp(0.5 * (edges[1:] + edges[:-1]), t, running_integral(t, source - node))
     y = period_means(t, node, edges) - level
+    if slope is None and not np.ptp(x) > 0:
+        slope = 0.0
     if slope is None:
         slope, offset = np.polyfit(x, y, 1)
     else:
@@ -651,7 +655,14 @@ def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_S
             fit = fed_node(t, node, source, level, edges, known if known > 0 else 0.0)
         found[key] = start[key] - fit[0]
         slopes[key] = fit[1]
-        if key != "common":
+        if key == "common":
+            continue
+        if fit[1] * fit_start > FORGOTTEN:
+            # Slice 3's channels settle through their feed in about 0.3 ns,
+            # so their start is forgotten before the fit, and the build-up
+            # term would only scale the fit's noise by exp(rate * fit_start).
+            found[key] = start[key]
+        else:
             found[key] = build_up(t, node - level, running_integral(t, source - node),
                                   start[key], found[key], fit[1], fit_start)
 
@@ -680,6 +691,18 @@ def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_S
     found["common"] = float(drop - feed * flowing)
     found["tune"] = float(drain * flowing)
     return found, slopes
+
+
+def channel_errors(run, levels, window):
+    """Mean of each slice's channel nodes less their level over WINDOW, by slice."""
+    t = run["time"]
+    keep = t <= window[1] + 1e-15
+    errors = {}
+    for key, side_a, side_b, _ in SLICES:
+        channel = 0.5 * (run["v(%s)" % side_a] + run["v(%s)" % side_b])
+        errors[key] = (mean(t[keep], channel[keep], window[0])
+                       - 0.5 * (levels[side_a] + levels[side_b]))
+    return errors
 
 
 def held_nodes(vbias, vtune, offsets, levels):
@@ -770,7 +793,10 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     by the Broyden steps of this sweep and those carried. Extrapolating over two points
     instead only doubled the estimates' scatter. With nothing carried the
     first run starts from the operating point, which gives the channel
-    levels. Returns the reads by band, each with its runs and offsets, and
+    levels. The slice channels' estimates scatter by a few mV where they
+    sit on their C-V edge, and their start decays through their feed
+    before the read, so a slice also counts as settled when its channel
+    mean over the read window is within CHANNEL_ERROR of its level. Returns the reads by band, each with its runs and offsets, and
     what the next sweep carries (vbias, levels, slopes, offsets, settle,
     jacobian).
     """
@@ -806,7 +832,9 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
             found, slopes = start_offsets(run, vtune, vbias, start, levels, slopes,
                                           max(fit_start, swung))
             settle = swung
+            errors = channel_errors(run, levels, window)
             if guess is not None and all(abs(found[key] - start[key]) <= TOLERANCE[key]
+                                         or abs(errors.get(key, np.inf)) <= CHANNEL_ERROR
                                          for key in TOLERANCE):
                 break
             tried.append((start, found))

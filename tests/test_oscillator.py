@@ -457,6 +457,18 @@ def test_start_offsets_from_the_operating_point():
     assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))) < 3e-4
 
 
+def test_fast_channels_keep_their_start(monkeypatch):
+    # a feed of 4e9/s settles the channels in 0.25 ns, long before the fit
+    monkeypatch.setattr(sys.modules[__name__], "SLICE_RATE", 4e9)
+    start = dict(ZERO, slice3=0.002)
+    found, slopes = osc.start_offsets(fed_run(osc.held_nodes(0.47, 0.6, start, LEVELS)),
+                                      0.6, 0.47, start, LEVELS)
+    assert slopes["slice3"] == pytest.approx(4e9, rel=0.1)
+    assert found["slice3"] == 0.002
+    assert found["slice1"] == 0.0
+    assert found["gate"] == pytest.approx(6e-3, rel=0.02)
+
+
 def test_start_offsets_follow_the_sign_of_the_charge():
     charges = {key: -value for key, value in SLICE_CHARGE.items()}
     found, slopes = osc.start_offsets(fed_run(gate_charge=-2e-3, common_charge=-0.03,
@@ -560,6 +572,38 @@ def test_sweep_carries_offsets_between_bands(monkeypatch, tmp_path):
     assert more[5]["runs"] == 1
 
 
+def test_channel_errors_known():
+    run = fed_run(osc.held_nodes(0.47, 0.6, ZERO, LEVELS),
+                  slice_charge=dict(SLICE_CHARGE, slice2=0.0))
+    errors = osc.channel_errors(run, LEVELS, (2e-9, 5e-9))
+    assert abs(errors["slice2"]) < 1e-5
+    assert -0.03 < errors["slice1"] < -0.001
+    levels = dict(LEVELS, **{"xcore.c2a": 0.156, "xcore.c2b": 0.156})
+    assert osc.channel_errors(run, levels, (2e-9, 5e-9))["slice2"] == pytest.approx(-0.01,
+                                                                                    abs=1e-5)
+
+
+def test_sweep_takes_a_settled_channel_window(monkeypatch, tmp_path):
+    # slice 3's estimate scatters by 4 mV a run, while its channels sit level
+    calls = []
+
+    def simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None):
+        calls.append(held)
+        return fed_run(held, vtune, stop=stop, slice_charge=dict(SLICE_CHARGE, slice3=0.0))
+
+    def scattered(*args, **kwargs):
+        found, slopes = start_offsets(*args, **kwargs)
+        found["slice3"] += 0.004 * (-1) ** len(calls)
+        return found, slopes
+
+    start_offsets = osc.start_offsets
+    monkeypatch.setattr(osc, "_simulate", simulate)
+    monkeypatch.setattr(osc, "start_offsets", scattered)
+    reads, _ = osc.sweep({}, [0], 0.6, tmp_path)
+    assert reads[0]["runs"] <= 3
+    assert abs(reads[0]["bias_error_v"]) < 1e-3
+
+
 def test_sweep_needs_levels_with_offsets(monkeypatch, tmp_path):
     chained(monkeypatch, lambda band, _: (6e-3, 0.1))
     with pytest.raises(osc.MeasureError):
@@ -584,7 +628,7 @@ def test_sweep_counts_a_stall_shift_in_its_start(monkeypatch, tmp_path):
 
     monkeypatch.setattr(osc, "_simulate", simulate)
     reads, _ = osc.sweep({}, [0], 0.6, tmp_path)
-    assert shifts[1] == osc.STALL_SHIFT and len(shifts) >= 3
+    assert shifts[1] == osc.STALL_SHIFT and len(shifts) >= 2
     assert abs(reads[0]["bias_error_v"]) < 3e-4
     assert reads[0]["offsets"]["slice1"] == pytest.approx(1.188 * 0.03, rel=0.03)
 

@@ -523,7 +523,7 @@ TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
 CHAIN_RUNS = 8
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
 FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
-CHANNEL_ERROR = 1e-3        # slice channel mean off its level over the read window
+CHANNEL_ERROR = 1.5e-3      # channel mean off its level in the read window, under 0.25 MHz
 
 
 def period_means(t, v, edges):
@@ -832,9 +832,11 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
             found, slopes = start_offsets(run, vtune, vbias, start, levels, slopes,
                                           max(fit_start, swung))
             settle = swung
-            errors = channel_errors(run, levels, window)
+            # settled channels keep their start, so their scatter stays out of the step
+            for key, error in channel_errors(run, levels, window).items():
+                if abs(error) <= CHANNEL_ERROR:
+                    found[key] = start[key]
             if guess is not None and all(abs(found[key] - start[key]) <= TOLERANCE[key]
-                                         or abs(errors.get(key, np.inf)) <= CHANNEL_ERROR
                                          for key in TOLERANCE):
                 break
             tried.append((start, found))

@@ -14,26 +14,41 @@ WINDOW = (0.35, 0.80)
 THRESHOLDS = (0.38, 0.77)   # window comparators, nominal
 COUNT_ERROR = 3.9e6         # one count of band search, 128 cycles of fvco/4
 TRAP_BANDS = (0, 15)
+KVCO_BANDS = (0, 15)
+KVCO_STEPS = tuple(round(0.35 + 0.05 * step, 2) for step in range(10))
 
 
 def main():
     corner = spice.corner()
     folder = corner["dir"]
 
-    # every band at both window ends and both thresholds, snaking over the bands
+    # Every band at both window ends and both thresholds, snaking over the
+    # bands, and the end bands in 50 mV steps between. Each step chain
+    # starts from the settled offsets of its own band.
     results = {}
-    carried = None
     cpu = []
-    for level, vtune in enumerate(sorted(WINDOW + THRESHOLDS)):
-        bands = list(BANDS) if level % 2 == 0 else list(BANDS)[::-1]
+
+    def run(bands, vtune, carried):
         reads, carried = oscillator.sweep(corner, bands, vtune, folder, carried=carried, cpu=cpu)
         for band in bands:
             result = results[band, vtune] = reads[band]
             print("# band %2d  vtune %.2f V  %.4f GHz  drift %+.3f MHz  peak %.3f V"
-                  "  coupling %.3f  bias %+.1f mV  %.2f mA  runs %d"
+                  "  gate peak %.3f V  coupling %.3f  bias %+.1f mV  %.2f mA  runs %d"
                   % (band, vtune, result["f_hz"] / 1e9, result["drift_hz"] / 1e6,
-                     result["drain_peak_v"], result["coupling"], 1e3 * result["bias_error_v"],
-                     result["core_ma"], result["runs"]), flush=True)
+                     result["drain_peak_v"], result["gate_peak_v"], result["coupling"],
+                     1e3 * result["bias_error_v"], result["core_ma"], result["runs"]), flush=True)
+        return carried
+
+    inner = [v for v in KVCO_STEPS if WINDOW[0] < v < WINDOW[1]]
+    top = run(list(BANDS), WINDOW[0], None)
+    chain = top
+    for vtune in inner:
+        chain = run([BANDS[-1]], vtune, chain)
+    bottom = run(list(BANDS)[::-1], THRESHOLDS[0], top)
+    for vtune in inner:
+        bottom = run([BANDS[0]], vtune, bottom)
+    carried = run(list(BANDS), THRESHOLDS[1], bottom)
+    run(list(BANDS)[::-1], WINDOW[1], carried)
 
     # common-mode resonance against the carrier
     ratios = []
@@ -70,6 +85,12 @@ def main():
     spice.figure("overlap_thresholds_mhz", oscillator.overlap_hz(inside) / 1e6)
     spice.figure("count_error_mhz", COUNT_ERROR / 1e6)
     spice.figure("drain_peak_v", max(r["drain_peak_v"] for r in results.values()))
+    spice.figure("gate_peak_v", max(r["gate_peak_v"] for r in results.values()))
+    curves = [(KVCO_STEPS, [results[band, v]["f_hz"] for v in KVCO_STEPS]) for band in KVCO_BANDS]
+    for band, (vtunes, f_hz) in zip(KVCO_BANDS, curves):
+        print("# band %2d  local Kvco %s MHz/V" % (band, " ".join(
+            "%.0f" % (slope / 1e6) for slope in oscillator.local_slopes(vtunes, f_hz))))
+    spice.figure("kvco_ratio", oscillator.kvco_ratio(curves))
     spice.figure("kvco_min_mhz_per_v", min(kvco))
     spice.figure("kvco_max_mhz_per_v", max(kvco))
     spice.figure("core_ma", max(r["core_ma"] for r in results.values()))

@@ -24,14 +24,16 @@ Ctune   vtune 0     1.6p
 * band bits through kit buffers
 *-----------------------------------------------------------------------
 
+* Xbit, not Xbuf, because the cmlbuf loads below are Xbuf1 and Xbuf2
+
 Vb0     bit0  0     {vdd}
 Vb1     bit1  0     {vdd}
 Vb2     bit2  0     {vdd}
 Vb3     bit3  0     {vdd}
-Xbuf0   band0 bit0  vdd   0     sg13g2_buf_2
-Xbuf1   band1 bit1  vdd   0     sg13g2_buf_2
-Xbuf2   band2 bit2  vdd   0     sg13g2_buf_2
-Xbuf3   band3 bit3  vdd   0     sg13g2_buf_2
+Xbit0   band0 bit0  vdd   0     sg13g2_buf_2
+Xbit1   band1 bit1  vdd   0     sg13g2_buf_2
+Xbit2   band2 bit2  vdd   0     sg13g2_buf_2
+Xbit3   band3 bit3  vdd   0     sg13g2_buf_2
 
 *-----------------------------------------------------------------------
 * oscillator

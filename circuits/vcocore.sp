@@ -31,12 +31,15 @@ XRg2    g2    vbias vss   rppd w=1u l=4.35u
 * Taps at about 18 mV, vcore/3 and 2 vcore/3, plus vcore itself. The
 * bottom tap stays off 0 V because ngspice stalls in the channel charge
 * of slice 1 when its channels are held at exactly 0 V.
-XRl1    vcore tap3  vss   rppd w=1u l=11.8u
-XRl2    tap3  tap2  vss   rppd w=1u l=11.8u
-XRl3    tap2  tap1  vss   rppd w=1u l=11.8u
-XRl4    tap1  vss   vss   rppd w=1u l=1.48u
+* 3 x 620 + 90 ohm draws 205 uA. The channels swing tens of mV off their
+* taps while the tank starts, and a 3.1k ladder let that charge pull the
+* taps by several mV for 2 ns. At 620 ohm they recover in 0.3 ns.
+XRl1    vcore tap3  vss   rppd w=4u l=9.3u
+XRl2    tap3  tap2  vss   rppd w=4u l=9.3u
+XRl3    tap2  tap1  vss   rppd w=4u l=9.3u
+XRl4    tap1  vss   vss   rppd w=4u l=1.12u
 
-* 0.6 pF a tap, 2 ns against the ladder
+* 0.6 pF a tap returns the channels' carrier current
 XCt1    tap1  vss   cap_cmim w=19.95u l=19.95u
 XCt2    tap2  vss   cap_cmim w=19.95u l=19.95u
 XCt3    tap3  vss   cap_cmim w=19.95u l=19.95u
@@ -93,9 +96,9 @@ XRv     nvar  vtune vss   rppd w=0.5u l=9.6u
 * fixed single-ended capacitance
 *-----------------------------------------------------------------------
 
-* 0.95 pF holds band 7 in place with the smaller pair and the slices
-XCf1    a     vss   cap_cmim w=25.11u l=25.11u
-XCf2    b     vss   cap_cmim w=25.11u l=25.11u
+* 1.05 pF centres the range between the fast and slow corners
+XCf1    a     vss   cap_cmim w=26.4u l=26.4u
+XCf2    b     vss   cap_cmim w=26.4u l=26.4u
 
 *-----------------------------------------------------------------------
 * core rail decoupling

@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 TABLE   := build/signoff/pll.sim.loop/spec/table.md
 
-.PHONY: all loop table test unit signoff pending plots fault-slip lock-corners crossings clean
+.PHONY: all loop table test unit signoff pending plots fault-slip lock-corners crossings gate-sweep clean
 
 # loop at typical
 all: loop table
@@ -81,6 +81,20 @@ build/crossings/%.log:
 	cd build/crossings/$*.copy && $(SIGNOFF) sim signoff/pll.toml $(basename $*) \
 	  $(CROSS_$(subst .,,$(suffix $*))) > ../$*.log 2>&1 \
 	  || echo "$(basename $*) at $(subst .,,$(suffix $*)): signoff sim exited non-zero (a row missed or a run failed)" >> ../failed.txt
+
+# gate bias of the oscillator swept at tt, slow and fast, and at slow and
+# -40 C with the start-up; about 10 CPU-minutes a corner, three runs at once
+GATE_RUNS := "tt" "slow" "fast" "slow --at temp=-40"
+
+gate-sweep:
+	rm -rf build/gate_sweep
+	@set -e; for run in $(GATE_RUNS); do \
+	  case "$$run" in *temp=-40*) args=--startup ;; *) args= ;; esac; \
+	  GATE_SWEEP_ARGS="$$args" $(SIGNOFF) sim tools/gate_sweep.toml gate_sweep --corner $$run; \
+	  cat build/signoff/gate_sweep.sim.gate_sweep/spec/gate_sweep/*/command.log \
+	    >> build/gate_sweep/runs.log; \
+	done
+	$(PYTHON) tools/gate_sweep.py --table build/gate_sweep
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -521,6 +521,7 @@ SETTLE_LATE = 0.3e-9        # later settling that a run's window still covers
 TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
              "slice1": 3e-3, "slice2": 3e-3, "slice3": 2e-3, "slice4": 1.5e-3}
 CHAIN_RUNS = 8
+FIRST_RUNS = 12             # runs of a point started from the operating point
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
 FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
 CHANNEL_ERROR = 1.5e-3      # channel mean off its level in the read window, under 0.25 MHz
@@ -812,7 +813,8 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     results = {}
     for band in bands:
         tried, found = [], None
-        for count in range(1, CHAIN_RUNS + 1):
+        limit = CHAIN_RUNS if guess is not None else FIRST_RUNS
+        for count in range(1, limit + 1):
             name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
             held = None if guess is None else held_nodes(vbias, vtune, guess, levels)
             fit_start, window = chain_window(settle)
@@ -844,9 +846,9 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
         else:
             if found is None:
                 raise MeasureError("band %d at %.3f V: swing still settling at %g s after %d runs"
-                                   % (band, vtune, settle, CHAIN_RUNS))
+                                   % (band, vtune, settle, limit))
             raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs (%s)"
-                               % (band, vtune, CHAIN_RUNS, ", ".join(
+                               % (band, vtune, limit, ", ".join(
                                    "%s %+.2f mV" % (key, 1e3 * (found[key] - start[key]))
                                    for key in sorted(TOLERANCE))))
         result = read(run, vtune, vbias, window, levels)

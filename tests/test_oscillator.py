@@ -610,6 +610,17 @@ def test_sweep_needs_levels_with_offsets(monkeypatch, tmp_path):
         osc.sweep({}, [0], 0.6, tmp_path, carried={"vbias": 0.47, "offsets": ZERO})
 
 
+def test_first_point_gets_more_runs(monkeypatch, tmp_path):
+    # the common node's charge keeps moving until run 10, then holds
+    calls = chained(monkeypatch, lambda band, count: (6e-3, 0.1 + 0.01 * min(count, 10)))
+    reads, carried = osc.sweep({}, [0], 0.6, tmp_path)
+    assert 10 < reads[0]["runs"] <= osc.FIRST_RUNS
+    calls = chained(monkeypatch, lambda band, count: (6e-3, 0.02 * count))
+    with pytest.raises(osc.MeasureError):
+        osc.sweep({}, [0], 0.6, tmp_path, carried=carried)
+    assert len(calls) == osc.CHAIN_RUNS
+
+
 def test_sweep_that_never_settles_raises(monkeypatch, tmp_path):
     chained(monkeypatch, lambda band, count: (6e-3, 0.02 * count))
     with pytest.raises(osc.MeasureError):

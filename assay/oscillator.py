@@ -389,7 +389,10 @@ def _simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None
         shift = 0.0
         spice.run(make(held, 1e-4), folder, name=name, cpu=cpu)
     columns = spice.wrdata(Path(folder) / (name + ".dat"), len(PROBED))
-    run = dict(zip(("time",) + PROBED, columns))
+
+    # ngspice can write the stop time twice; keep the later sample
+    keep = np.append(np.diff(columns[0]) != 0, True)
+    run = dict(zip(("time",) + PROBED, (column[keep] for column in columns)))
     run["shift"] = shift
     return run
 
@@ -524,6 +527,9 @@ CHAIN_RUNS = 8
 FIRST_RUNS = 12             # runs of a point started from the operating point
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
 FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
+# 5k against each slice's coupling and mean slice capacitance, the least
+# feed rate a channel can have, for channels that move too little to fit
+FEED_RATE = {"slice1": 0.8e9, "slice2": 1.0e9, "slice3": 3.3e9, "slice4": 0.4e9}
 CHANNEL_ERROR = 1.5e-3      # channel mean off its level in the read window, under 0.25 MHz
 
 
@@ -658,10 +664,12 @@ def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_S
         slopes[key] = fit[1]
         if key == "common":
             continue
-        if fit[1] * fit_start > FORGOTTEN:
+        if max(fit[1], FEED_RATE.get(key, 0.0)) * fit_start > FORGOTTEN:
             # Slice 3's channels settle through their feed in about 0.3 ns,
             # so their start is forgotten before the fit, and the build-up
             # term would only scale the fit's noise by exp(rate * fit_start).
+            # What is left of their error in the read window is their own
+            # settled level, and bias_error_v reports it.
             found[key] = start[key]
         else:
             found[key] = build_up(t, node - level, running_integral(t, source - node),

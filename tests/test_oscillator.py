@@ -372,7 +372,8 @@ def fed_run(held=None, vtune=0.6, vbias=0.47, gate_charge=6e-3, common_charge=0.
         gate[k] = held["xcore.g1"] - gate_charge * onset[k] + fed_gate
         common[k] = held["xcore.nvar"] - common_charge * onset[k] + fed_common
         for key, side_a, _, _ in osc.SLICES:
-            fed_channel[key] += SLICE_RATE * (LEVELS[side_a] - channels[key][k - 1]) * dt
+            rate = osc.FEED_RATE["slice3"] if key == "slice3" else SLICE_RATE
+            fed_channel[key] += rate * (LEVELS[side_a] - channels[key][k - 1]) * dt
             channels[key][k] = held[side_a] - slice_charge[key] * onset[k] + fed_channel[key]
     swing = 0.8 * np.sin(2 * np.pi * f * t)
     ripple = 5e-4 * np.cos(4 * np.pi * f * t)
@@ -449,7 +450,7 @@ def test_start_offsets_from_the_operating_point():
     assert found["gate"] == pytest.approx(6e-3, rel=0.02)
     assert found["common"] == pytest.approx(0.113, rel=0.03)
     assert found["slice1"] == pytest.approx(1.188 * 0.03, rel=0.02)
-    assert found["slice3"] == pytest.approx(1.188 * -0.004, rel=0.05)
+    assert found["slice3"] == 0.0
     assert slopes["gate"] == pytest.approx(1.8e7, rel=0.1)
     assert slopes["common"] == pytest.approx(6e8, rel=0.05)
     assert slopes["slice2"] == pytest.approx(SLICE_RATE, rel=0.05)
@@ -463,10 +464,20 @@ def test_fast_channels_keep_their_start(monkeypatch):
     start = dict(ZERO, slice3=0.002)
     found, slopes = osc.start_offsets(fed_run(osc.held_nodes(0.47, 0.6, start, LEVELS)),
                                       0.6, 0.47, start, LEVELS)
-    assert slopes["slice3"] == pytest.approx(4e9, rel=0.1)
+    assert slopes["slice2"] == pytest.approx(4e9, rel=0.1)
     assert found["slice3"] == 0.002
     assert found["slice1"] == 0.0
     assert found["gate"] == pytest.approx(6e-3, rel=0.02)
+
+
+def test_slice3_keeps_its_start_at_any_fit():
+    # slice 3's own feed (about 0.3 ns) forgets the start even when its fit finds no slope
+    start = dict(ZERO, slice3=-0.003)
+    run = fed_run(osc.held_nodes(0.47, 0.6, start, LEVELS),
+                  slice_charge=dict(SLICE_CHARGE, slice3=0.0))
+    found, _ = osc.start_offsets(run, 0.6, 0.47, start, LEVELS)
+    assert found["slice3"] == -0.003
+    assert found["slice1"] != 0.0
 
 
 def test_start_offsets_follow_the_sign_of_the_charge():
@@ -681,6 +692,16 @@ def test_stalled_run_moves_its_channels(monkeypatch, tmp_path):
     decks, simulate = stalling_run(monkeypatch, tmp_path, 4)
     with pytest.raises(osc.spice.SimError):
         simulate()
+
+
+def test_repeated_stop_time_is_dropped(monkeypatch, tmp_path):
+    decks, simulate = stalling_run(monkeypatch, tmp_path, 0)
+    time = np.array([0.0, 1e-9, 2e-9, 2e-9])
+    values = [np.array([0.4, 0.5, 0.6, 0.7])] * len(osc.PROBED)
+    monkeypatch.setattr(osc.spice, "wrdata", lambda path, count: [time] + values[:count])
+    run = simulate()
+    assert list(run["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(run["v(a)"]) == [0.4, 0.5, 0.7]
 
 
 def test_other_failures_are_not_retried(monkeypatch, tmp_path):

@@ -526,10 +526,10 @@ TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
 CHAIN_RUNS = 8
 FIRST_RUNS = 12             # runs of a point started from the operating point
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
-FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
+FORGOTTEN = 2               # feed rate times fit start of a node that forgets its start
 # 5k against each slice's coupling and mean slice capacitance, the least
 # feed rate a channel can have, for channels that move too little to fit
-FEED_RATE = {"slice1": 0.8e9, "slice2": 1.0e9, "slice3": 3.3e9, "slice4": 0.4e9}
+FEED_RATE = {"slice1": 0.8e9, "slice2": 1.0e9, "slice3": 2.2e9, "slice4": 0.4e9}
 CHANNEL_ERROR = 1.5e-3      # channel mean off its level in the read window, under 0.25 MHz
 
 
@@ -665,7 +665,7 @@ def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_S
         if key == "common":
             continue
         if max(fit[1], FEED_RATE.get(key, 0.0)) * fit_start > FORGOTTEN:
-            # Slice 3's channels settle through their feed in about 0.3 ns,
+            # Slice 3's channels settle through their feed in about 0.45 ns,
             # so their start is forgotten before the fit, and the build-up
             # term would only scale the fit's noise by exp(rate * fit_start).
             # What is left of their error in the read window is their own

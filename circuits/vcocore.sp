@@ -72,12 +72,12 @@ XCv2b   b     c2b   cap_cmim w=8.11u l=8.11u
 XRv2a   c2a   tap2  vss   rppd w=0.5u l=9.6u
 XRv2b   c2b   tap2  vss   rppd w=0.5u l=9.6u
 
-* slice 3, tap3, 13 to 41 fF a side. 9u, not 7u, fills the dip of the
-* sum between the edges of slices 2 and 3, which deepens at 105 C.
-XMV3a   c3a   nvar  c3a   vss   sg13_lv_nmos w=9u l=0.25u ng=2 rfmode=1 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-XMV3b   c3b   nvar  c3b   vss   sg13_lv_nmos w=9u l=0.25u ng=2 rfmode=1 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-XCv3a   a     c3a   cap_cmim w=5.72u l=5.72u
-XCv3b   b     c3b   cap_cmim w=5.72u l=5.72u
+* slice 3, tap3, 16 to 50 fF a side. 11u, not 7u, fills the dip of the
+* sum between the edges of slices 3 and 4, which deepens at 105 C.
+XMV3a   c3a   nvar  c3a   vss   sg13_lv_nmos w=11u l=0.25u ng=2 rfmode=1 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XMV3b   c3b   nvar  c3b   vss   sg13_lv_nmos w=11u l=0.25u ng=2 rfmode=1 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XCv3a   a     c3a   cap_cmim w=6.27u l=6.27u
+XCv3b   b     c3b   cap_cmim w=6.27u l=6.27u
 XRv3a   c3a   tap3  vss   rppd w=0.5u l=9.6u
 XRv3b   c3b   tap3  vss   rppd w=0.5u l=9.6u
 

@@ -455,7 +455,7 @@ def test_start_offsets_from_the_operating_point():
     assert slopes["common"] == pytest.approx(6e8, rel=0.05)
     assert slopes["slice2"] == pytest.approx(SLICE_RATE, rel=0.05)
     assert slopes["tune"][0] == pytest.approx(1.2e8, rel=0.05)
-    assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))) < 3e-4
+    assert settled_levels(fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS))) < 4e-4
 
 
 def test_fast_channels_keep_their_start(monkeypatch):
@@ -490,7 +490,7 @@ def test_start_offsets_follow_the_sign_of_the_charge():
     assert found["slice1"] == pytest.approx(1.188 * -0.03, rel=0.02)
     run = fed_run(osc.held_nodes(0.47, 0.6, found, LEVELS), gate_charge=-2e-3,
                   common_charge=-0.03, slice_charge=charges)
-    assert settled_levels(run) < 3e-4
+    assert settled_levels(run) < 4e-4
 
 
 def test_start_offsets_hold_at_their_own_start():

@@ -51,6 +51,8 @@ XCt3    tap3  vss   cap_cmim w=19.95u l=19.95u
 * Every slice's gates sit on the common node and its channels on a
 * ladder tap, coupled to the tank. Each slice's inversion edge then
 * falls near vtune = tap + Vt, about 0.30, 0.48, 0.65 and 0.84 V at tt.
+* These edges and the slice capacitances below come from a 1 GHz AC
+* C-V sweep of each slice alone at tt and 27 C (schematic).
 * Longer channels go on the lower taps, where the reverse short-channel
 * effect lowers Vt. The end slices are largest because the swing spreads
 * every edge over about 0.5 V. Capacitance rises with vtune, so Kvco is

@@ -45,7 +45,7 @@ GROUP_NAMES = {"tank": "tank", "pair": "pair", "bias": "bias network", "tune": "
 # cells of the bench around vcocore, by instance
 CELLS = {"xcoil": ("tank", "coil"), "xbank": ("tank", "bank"), "xvbias": ("bias", "vcobias"),
          "xbias": ("tank", "loads"), "xmcp": ("tank", "loads")}
-BUFFERS = re.compile(r"^xbuf\d+$")     # band bit drivers and cmlbuf loads of the vco bench's deck
+BUFFERS = re.compile(r"^x(buf|bit)\d+$")   # band bit drivers and cmlbuf loads of the vco bench's deck
 BENCH = {"rtune": "filter output resistance (R3), counted with the loop filter",
          "rcore": "core rail source resistance, counted with the regulator",
          "rin": "noise input of the analysis"}
@@ -569,7 +569,7 @@ def band_noise(corner, band, folder, cpu, nodes, carried, runs):
     # settled start, as the vco bench finds it
     reads, carried = oscillator.sweep(corner, [band], VTUNE, folder, carried=carried, cpu=cpu)
     vbias = carried["vbias"]
-    start = oscillator.held_nodes(vbias, VTUNE, reads[band]["offsets"])
+    start = oscillator.held_nodes(vbias, VTUNE, reads[band]["offsets"], carried["levels"])
     print("# band %2d  settled start after %d runs: %s" % (band, reads[band]["runs"], ", ".join(
         "%s %.4f V" % item for item in sorted(start.items()))), flush=True)
 
@@ -623,8 +623,10 @@ def band_noise(corner, band, folder, cpu, nodes, carried, runs):
         "%s %.0f" % (d, k_pair[d] / 1e6) for d in pair), residual / 1e3), flush=True)
 
     # tuning pushing, from its own settled start
-    tuned, _ = oscillator.sweep(corner, [band], VTUNE + TUNE_PUSH, folder, carried=carried, cpu=cpu)
-    start_tuned = oscillator.held_nodes(vbias, VTUNE + TUNE_PUSH, tuned[band]["offsets"])
+    tuned, moved_carried = oscillator.sweep(corner, [band], VTUNE + TUNE_PUSH, folder,
+                                            carried=carried, cpu=cpu)
+    start_tuned = oscillator.held_nodes(vbias, VTUNE + TUNE_PUSH, tuned[band]["offsets"],
+                                        moved_carried["levels"])
     name = tag + "_tune"
     tu, vu = simulate(corner, band, VTUNE + TUNE_PUSH, start_tuned, probes, folder, name,
                       CYCLE_STOP, STEP, cpu)
@@ -819,6 +821,11 @@ def main():
     print("# vcocore: pair %s on gates %s, varactors %s on control nodes %s" % (
         ", ".join(p["name"] for p in nodes["pair"]), ", ".join(nodes["gates"]) or "-",
         ", ".join(v["name"] for v in nodes["varactors"]) or "-", ", ".join(nodes["controls"]) or "-"))
+    print("# groups: the bias network holds every vcocore element reached from the pair's gates"
+          " or vbias, the tuning path every one reached from the varactors' gate and channel"
+          " nodes or vtune, without passing a tank node or a rail; so the slices' channel"
+          " resistors, the tap ladder and its capacitors are in the tuning path, as part of the"
+          " varactor's feed, and the coupling capacitors and varactor devices in the tank")
     for group in ("bias", "tune"):
         print("# vcocore %s: %s" % (GROUP_NAMES[group], ", ".join(
             sorted(n for n, g in nodes["groups"].items() if g == group)) or "-"))

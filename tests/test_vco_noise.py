@@ -3,6 +3,7 @@
 # =============================================================================
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -106,6 +107,18 @@ def test_core_nodes_of_slices_on_a_ladder(bench):
         assert groups[name] == "tank", name
 
 
+def test_core_nodes_of_the_four_slice_core(bench):
+    nodes = bench.core_nodes((ROOT / "circuits/vcocore.sp").read_text())
+    assert len(nodes["varactors"]) == 8
+    groups = nodes["groups"]
+    feeds = [name for name in groups if re.fullmatch(r"xrv\d[ab]", name)]
+    ladder = [name for name in groups if re.fullmatch(r"xr?l\d|xct\d", name)]
+    assert len(feeds) == 8 and len(ladder) >= 4
+    assert {groups[name] for name in feeds + ladder + ["xrv"]} == {"tune"}
+    assert {groups[name] for name in groups if name.startswith(("xmv", "xcv"))} == {"tank"}
+    assert {groups[name] for name in ("xrg1", "xrg2")} == {"bias"}
+
+
 def test_unplaced_element_fails(bench):
     stray = CORE.replace(".ends vcocore", "XRx n1 n2 vss rppd w=0.5u l=1u\n.ends vcocore")
     with pytest.raises(bench.BenchError):
@@ -124,10 +137,13 @@ def test_source_of_places_or_fails(bench):
     assert bench.source_of("n.xcore.xm1.nsg13_lv_nmos", nodes) == ("pair", "core xm1")
     assert bench.source_of("n.xcore.xrg2.nr1", nodes) == ("bias", "core xrg2")
     assert bench.source_of("n.xvbias.xrt3.nr1", nodes) == ("bias", "vcobias")
+    # band bits through Xbit0 to Xbit3, cmlbuf loads Xbuf1 and Xbuf2
+    assert bench.source_of("n.xbit2.xx1", nodes) == ("tank", "drivers and loads")
     assert bench.source_of("n.xbuf2.xx1", nodes) == ("tank", "drivers and loads")
     assert bench.source_of("rcore", nodes) is None
     assert bench.source_of("rtune", nodes) is None
-    for device in ("n.xcore.xq9.nr1", "n.xother.xm1.nsg13_lv_nmos", "rfoo"):
+    for device in ("n.xcore.xq9.nr1", "n.xother.xm1.nsg13_lv_nmos", "rfoo", "n.xbits2.xx1",
+                   "n.xbit.xx1"):
         with pytest.raises(bench.BenchError):
             bench.source_of(device, nodes)
 

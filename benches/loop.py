@@ -170,7 +170,7 @@ def prologue(corner, title, rest=False, method=TRAP):
 
 # The TSPC prescaler and counters have no operating point, so rest points
 # are found with these empty cells in their place (ngspice keeps the first
-# definition of a subcircuit) and the transients start from them with uic.
+# definition of a subcircuit).
 REST_DIVIDER = """
 .subckt prescaler inp inn mc out vdd vss
 Rrest out vss 1g
@@ -195,27 +195,22 @@ def rest_point(text, folder, group):
     return values
 
 
-def rest_ics(values, skip):
-    """.ic lines for every node of a rest point whose name is not in SKIP."""
-    return [".ic v(%s)=%.9g" % (node, value) for node, value in sorted(values.items())
-            if node not in skip]
+def divider_ics(corner):
+    """.ic lines that hold the warm-up deck's TSPC nodes at zero."""
+    from assay import divider
+    netlist = corner["netlist"].read_text()
+    nodes = ["xosc.%s.%s" % (instance, node) for instance, cell in
+             (("xpre", "prescaler"), ("xcounters", "counters"))
+             for node in divider.inner_nodes(netlist, cell)]
+    nodes += ["xosc.mc", "xosc.pre_out", "div"]
+    return [".ic v(%s)=0" % node for node in nodes]
 
 
-def outside_divider(lines):
-    """.ic lines without the divider's inner nodes, which a rest point lacks."""
-    return [line for line in lines if not re.search(r"\.x(pre|counters)\.", line)]
-
-
-def ic_nodes(lines):
-    return {re.match(r"\.ic v\((.+?)\)=", line).group(1) for line in lines}
-
-
-def ending(rest, stop, keep, tmax, command, uic=True):
-    """Analysis and output of a deck: a rest point or the transient from it."""
+def ending(rest, stop, keep, tmax, command):
+    """Analysis and output of a deck: a rest point or the transient from its .ic."""
     if rest:
         return [".tran 1p 2p 0 1p", ".control", "run", "write rest.raw", ".endc", ".end", ""]
-    return [".tran 1p %.6gn %.6gn %.6gp%s" % (stop * 1e9, max(stop - keep, 0) * 1e9, tmax * 1e12,
-                                             " uic" if uic else ""),
+    return [".tran 1p %.6gn %.6gn %.6gp" % (stop * 1e9, max(stop - keep, 0) * 1e9, tmax * 1e12),
             ".control", "run", command, "rusage all", ".endc", ".end", ""]
 
 
@@ -496,13 +491,16 @@ def coil_halves(corner, folder):
 
 
 # Nodes biased through resistors that carry no DC current. In steady
-# oscillation their means sit near the rest value of the gate bias or at
-# vtune, and they settle there with time constants of 40 to 250 ns that no
-# affordable warm-up outlasts, so the first snapshot puts them there at once.
-# Gate leakage leaves them a fraction of a mV off, which the later runs of
-# the warm-up settle.
-BIASED = ("xosc.vbias", "xosc.xcore.g1", "xosc.xcore.g2", "xosc.xcore.nvar")
+# oscillation their means sit at their rest values (the gate bias, the
+# varactor slices' ladder taps) or at vtune, and the slowest settle there
+# with time constants of 40 to 250 ns that no affordable warm-up outlasts,
+# so the first snapshot puts them all there at once. Gate leakage leaves
+# them a fraction of a mV off, which the later runs of the warm-up settle.
 VARACTOR = "xosc.xcore.nvar"
+GATES = ("xosc.xcore.g1", "xosc.xcore.g2")
+CHANNELS = {"xosc." + node: side for _, side_a, side_b, _ in oscillator.SLICES
+            for node, side in ((side_a, "a"), (side_b, "b"))}
+BIASED = ("xosc.vbias",) + GATES + (VARACTOR,) + tuple(sorted(CHANNELS))
 EARLY = (1.5e-9, 4.5e-9)
 
 # Nodes rebuilt by the operating point: the coil's inner nodes, because DC
@@ -613,15 +611,30 @@ def pfd_reset(div_high, vdd):
     return lines
 
 
+def steady_levels(rest, vtune):
+    """Steady means of the biased nodes, from the node values at REST."""
+    missing = [node for node in ("xosc.vbias",) + tuple(CHANNELS) if node not in rest]
+    if missing:
+        raise LoopError("rest point lacks %s" % ", ".join(missing))
+    levels = {node: rest["xosc.vbias"] for node in ("xosc.vbias",) + GATES}
+    levels[VARACTOR] = vtune
+    levels.update({node: rest[node] for node in CHANNELS})
+    return levels
+
+
 def snapshot(column, coil, band, vtune, vdd, settle=None):
     """Oscillator state near LEAD before the last divider edge of a warm-up run.
 
-    With SETTLE, the rest value of the gate bias, the biased nodes are moved
-    to their steady means first.
+    With SETTLE, the steady means of every biased node, those nodes are
+    moved to them first.
     """
-    for need in ("v(xosc.a)", "v(xosc.b)", "v(div)", "v(vcore)"):
+    for need in ("v(xosc.a)", "v(xosc.b)", "v(div)", "v(vcore)") \
+            + tuple("v(%s)" % node for node in BIASED):
         if need not in column:
             raise LoopError("warm-up: %s not saved" % need)
+    if settle is not None and set(settle) != set(BIASED):
+        raise LoopError("steady means given for %s, expected %s"
+                        % (", ".join(sorted(settle)), ", ".join(BIASED)))
     t = column["time"]
     tank = column["v(xosc.a)"] - column["v(xosc.b)"]
     crossings = measure.edges(t, tank, 0.0, least=40)
@@ -660,16 +673,18 @@ def snapshot(column, coil, band, vtune, vdd, settle=None):
         if (node.startswith("xosc.") and not node.startswith(REBUILT)) or node in TOP:
             values[node] = float(series[k])
 
-    # coil currents, and the varactor charge that goes with them
+    # coil currents, and the varactor charge that goes with them: each slice
+    # channel follows its tank node across the coupling capacitor, the
+    # common node their mean
     values["xosc.a"] -= drop["a"][k]
     values["xosc.b"] -= drop["b"][k]
     values[VARACTOR] -= 0.5 * (drop["a"][k] + drop["b"][k])
+    for node, side in CHANNELS.items():
+        values[node] -= drop[side][k]
 
     means = {node: mean(node) for node in BIASED}
     if settle is not None:
-        steady = {"xosc.vbias": settle, "xosc.xcore.g1": settle, "xosc.xcore.g2": settle,
-                  VARACTOR: vtune}
-        for node, target in steady.items():
+        for node, target in settle.items():
             values[node] += target - means[node]
             means[node] = target
         for bit in range(4):
@@ -684,7 +699,7 @@ def snapshot(column, coil, band, vtune, vdd, settle=None):
     return OscState(values, means, band, vtune, divs[-1] - t[k], freq, t[k])
 
 
-def warm_deck(corner, band, vtune, stop, keep, ics, rest=False, uic=True):
+def warm_deck(corner, band, vtune, stop, keep, ics, rest=False):
     title = "loop oscillator warm-up, band %d, vtune %.5f V" % (band, vtune)
     lines = [prologue(corner, title, rest)]
     lines += supplies(core=True)
@@ -704,33 +719,40 @@ def warm_deck(corner, band, vtune, stop, keep, ics, rest=False, uic=True):
               "Cdiv div 0 %g" % DIV_LOAD,
               ""]
     lines += ics
-    lines += ending(rest, stop, keep, CYCLE_TMAX, "write warm.raw", uic=uic)
+    lines += ending(rest, stop, keep, CYCLE_TMAX, "write warm.raw")
     return "\n".join(lines)
 
 
 def warm_up(corner, band, vtune, target, kvco, coil, folder):
     """Oscillator state near TARGET after a start from rest and two restarts.
 
-    The first run starts from a rest point with the divider left out and a
-    kick on the tank (uic). Each later run starts from the snapshot of the
-    one before with the biased nodes at their steady means, and the last
-    moves vtune by what the second still missed.
+    The first run starts from the operating point with a kick on the tank
+    held by .ic, and a rest point with the divider left out gives the
+    steady means of the biased nodes. Each later run starts from the
+    snapshot of the one before with the biased nodes at their steady
+    means, and the last moves vtune by what the second still missed.
     """
     vdd = corner["vdd"]
     kick = [".ic v(xosc.a)=%.6g v(xosc.b)=%.6g" % (corner["vcore"] + KICK, corner["vcore"] - KICK)]
     run = folder / "first"
     values = rest_point(warm_deck(corner, band, vtune, WARM_RUNS[0], WARM_KEEP,
-                                  outside_divider(kick), rest=True), run, "warm")
-    start = kick + rest_ics(values, ic_nodes(kick))
+                                  kick, rest=True), run, "warm")
+    levels = steady_levels(values, vtune)
+    note("rest point: vbias %.4f V, slice channels %s V" % (values["xosc.vbias"], " ".join(
+        "%.4f" % values[node] for node in sorted(CHANNELS))))
+
+    # A start under uic leaves the MOS capacitors of the gate bias without
+    # their charge, so vbias collapsed (0.32 V) and the tank never started.
+    # The operating point solves them, with the TSPC nodes held at zero.
+    start = kick + divider_ics(corner)
     simulate(warm_deck(corner, band, vtune, WARM_RUNS[0], WARM_KEEP, start), run, "warm", "warm")
-    state = snapshot(read_columns(run / "warm.raw"), coil, band, vtune, vdd,
-                     settle=values["xosc.vbias"])
+    state = snapshot(read_columns(run / "warm.raw"), coil, band, vtune, vdd, settle=levels)
 
     for index, length in enumerate(WARM_RUNS[1:], 1):
         if index == len(WARM_RUNS) - 1:
             vtune = state.vtune - (state.freq - target) / kvco
         run = folder / ("warm%d" % index)
-        simulate(warm_deck(corner, band, vtune, length, WARM_KEEP, state.warm_ics(vtune), uic=False),
+        simulate(warm_deck(corner, band, vtune, length, WARM_KEEP, state.warm_ics(vtune)),
                  run, "warm", "warm")
         state = snapshot(read_columns(run / "warm.raw"), coil, band, vtune, vdd)
         note("warm-up %d: %.6f GHz at %.5f V" % (index, state.freq / 1e9, vtune))
@@ -739,7 +761,7 @@ def warm_up(corner, band, vtune, target, kvco, coil, folder):
 
 def restart(corner, state, vtune, length, folder):
     """Run of the oscillator from STATE at VTUNE, as columns of its raw file."""
-    deck = warm_deck(corner, state.band, vtune, length, length, state.warm_ics(vtune), uic=False)
+    deck = warm_deck(corner, state.band, vtune, length, length, state.warm_ics(vtune))
     simulate(deck, folder, "warm", "tune")
     return read_columns(folder / "warm.raw")
 

@@ -41,7 +41,8 @@ COLUMNS = ["a", "b", "window", "pout", "ifc"] + COUNT
 # deck
 # ----------------------------------------------------------------------------
 
-def deck(c, vtune, swallow, name):
+def deck(c, vtune, swallow, name, start):
+    """Count deck at VTUNE, its oscillator started from the held nodes START."""
     vdd = c["vdd"]
     close = OPEN + WINDOW_CYCLES * TREF
     stop = close + READ
@@ -50,7 +51,8 @@ def deck(c, vtune, swallow, name):
     held = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
             for node in divider.inner_nodes(netlist, cell)]
     held += ["mc", "pout", "div"]
-    initial = "\n".join(".ic v(%s)=0" % node for node in held)
+    initial = "\n".join(".ic v(%s)=%.9g" % item for item in sorted(start.items()))
+    initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in held)
     bits = "".join("Vb%d bit%d 0 %s\nXbb%d band%d bit%d vlog 0 sg13g2_buf_2\n"
                    % (k, k, "{vdd}" if (BAND >> k) & 1 else "0", k, k, k) for k in range(4))
     loads = "".join("Clc%d %s 0 %g\n" % (k, bit, LOGIC_INPUT) for k, bit in enumerate(COUNT))
@@ -106,8 +108,9 @@ Cdiv   div    0      {div_load}
 
 * count loads, one logic input and its wire each
 {loads}
-* tank kicked, TSPC nodes held at zero for the starting point
-.ic v(a)={{vcore+0.2}} v(b)={{vcore-0.2}}
+* bias nodes at their settled start as in the vco bench, TSPC nodes held
+* at zero, and a current pulse to start the tank
+Ikick  a      b      pulse(0 {kick_amp:g} 50p 20p 20p {kick_width:g} 1)
 {initial}
 .options method=trap
 .control
@@ -121,6 +124,7 @@ wrdata {name}.txt v(a) v(b) v(window) v(pout) i(Vfc) {probes}
            s0="{vdd}" if swallow & 1 else "0", s1="{vdd}" if swallow & 2 else "0",
            open=OPEN, open_end=OPEN + 100e-12, close=close, close_end=close + 100e-12,
            loads=loads, div_load=DIV_LOAD, initial=initial, step=step, stop=stop,
+           kick_amp=oscillator.KICK[0], kick_width=oscillator.KICK[1],
            probes=" ".join("v(%s)" % bit for bit in COUNT))
 
 
@@ -128,10 +132,22 @@ wrdata {name}.txt v(a) v(b) v(window) v(pout) i(Vfc) {probes}
 # one case
 # ----------------------------------------------------------------------------
 
-def count_case(c, label, level, swallow, cpu):
+def settled_start(c, vtune, carried, cpu):
+    """Held bias nodes of band BAND at VTUNE from the vco bench's sweep, and
+    what the next sweep carries."""
+    reads, carried = oscillator.sweep(c, [BAND], vtune, c["dir"] / "start", carried=carried,
+                                      cpu=cpu)
+    start = oscillator.held_nodes(carried["vbias"], vtune, reads[BAND]["offsets"],
+                                  carried["levels"])
+    print("# settled start at %.4f V after %d runs: %s" % (vtune, reads[BAND]["runs"], ", ".join(
+        "%s %.4f V" % item for item in sorted(start.items()))), flush=True)
+    return start, carried
+
+
+def count_case(c, label, level, swallow, cpu, start):
     vtune = LEVELS[level] * c["vdd"]
     name = "count_" + label
-    spice.run(deck(c, vtune, swallow, name), c["dir"], name, cpu=cpu)
+    spice.run(deck(c, vtune, swallow, name, start), c["dir"], name, cpu=cpu)
     data = dict(zip(["time"] + COLUMNS, spice.wrdata(c["dir"] / (name + ".txt"), len(COLUMNS))))
     t = data["time"]
 
@@ -161,8 +177,10 @@ def main():
 
     errors = {}
     idle = []
+    carried = None
     for label, level, swallow in CASES:
-        errors[label], freq, idle_uw = count_case(c, label, level, swallow, cpu)
+        start, carried = settled_start(c, LEVELS[level] * c["vdd"], carried, cpu)
+        errors[label], freq, idle_uw = count_case(c, label, level, swallow, cpu, start)
         spice.figure("f_%s_ghz" % label, freq / 1e9, 6)
         spice.figure("count_err_%s" % label, errors[label], 4)
         idle.append(idle_uw)

@@ -16,6 +16,7 @@ from assay import isf, oscillator, spice
 
 BANDS = (0, 15)
 VTUNE = 0.575               # middle of the 0.35 to 0.80 V window
+APPROACH = (0.35, 0.45, 0.55)
 OFFSETS = np.logspace(3, 7, 17)
 OFFSET = 1e6                # phase noise figure
 
@@ -566,7 +567,13 @@ def band_noise(corner, band, folder, cpu, nodes, carried, runs):
               % (band, name, " ".join("%.4f" % m for m in means), vbias), flush=True)
         return means
 
-    # settled start, as the vco bench finds it
+    # settled start, as the vco bench finds it. With nothing carried the start
+    # climbs to VTUNE from the window's end in steps, because the search from
+    # the operating point at VTUNE itself kept moving after 8 runs in band 0
+    # at tt, while each step from the point before settled in 2 to 7.
+    if carried is None:
+        for vtune in APPROACH:
+            _, carried = oscillator.sweep(corner, [band], vtune, folder, carried=carried, cpu=cpu)
     reads, carried = oscillator.sweep(corner, [band], VTUNE, folder, carried=carried, cpu=cpu)
     vbias = carried["vbias"]
     start = oscillator.held_nodes(vbias, VTUNE, reads[band]["offsets"], carried["levels"])

@@ -491,14 +491,23 @@ def coil_halves(corner, folder):
 
 
 # Nodes biased through resistors that carry no DC current. In steady
-# oscillation their means sit at their rest values (the gate bias, the
-# varactor slices' ladder taps) or at vtune, and the slowest settle there
+# oscillation their means sit at the rest value of the gate bias, at vtune
+# or at the mean of their slice's ladder tap, and the slowest settle there
 # with time constants of 40 to 250 ns that no affordable warm-up outlasts,
 # so the first snapshot puts them all there at once. Gate leakage leaves
 # them a fraction of a mV off, which the later runs of the warm-up settle.
 VARACTOR = "xosc.xcore.nvar"
 GATES = ("xosc.xcore.g1", "xosc.xcore.g2")
-CHANNELS = {"xosc." + node: side for _, side_a, side_b, _ in oscillator.SLICES
+
+
+def _warm_name(node):
+    """Warm-up deck name of a node of the vco bench's deck."""
+    return "xosc." + node if node.startswith("xcore.") else node
+
+
+# slice channel nodes, with the tank node each is coupled to and its tap
+CHANNELS = {_warm_name(node): (side, _warm_name(tap))
+            for _, side_a, side_b, tap in oscillator.SLICES
             for node, side in ((side_a, "a"), (side_b, "b"))}
 BIASED = ("xosc.vbias",) + GATES + (VARACTOR,) + tuple(sorted(CHANNELS))
 EARLY = (1.5e-9, 4.5e-9)
@@ -567,7 +576,9 @@ class OscState:
         """Move the biased nodes by what their means missed early in a restart.
 
         A node's miss follows its correction with a gain below one, so each
-        node's next correction is the secant through its last two.
+        node's next correction is the secant through its last two. A slice
+        channel's target is its tap's mean over the same cycles, since the
+        core rail under the ladder sags with the core's current.
         """
         t = column["time"]
         crossings = measure.edges(t, column["v(xosc.a)"] - column["v(xosc.b)"], 0.0, least=2,
@@ -580,9 +591,14 @@ class OscState:
             self.tried = {}
         self.calibrated = vtune
         missed = {}
+
+        def mean(node):
+            return np.trapezoid(column["v(%s)" % node][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
         for node, target in self.targets(vtune).items():
-            mean = np.trapezoid(column["v(%s)" % node][keep], t[keep]) / (t[keep][-1] - t[keep][0])
-            missed[node] = target - mean
+            if node in CHANNELS:
+                target = mean(CHANNELS[node][1])
+            missed[node] = target - mean(node)
             tried = self.tried.setdefault(node, [])
             tried.append((self.corrections[node], missed[node]))
             step = missed[node]
@@ -612,29 +628,31 @@ def pfd_reset(div_high, vdd):
 
 
 def steady_levels(rest, vtune):
-    """Steady means of the biased nodes, from the node values at REST."""
-    missing = [node for node in ("xosc.vbias",) + tuple(CHANNELS) if node not in rest]
-    if missing:
-        raise LoopError("rest point lacks %s" % ", ".join(missing))
+    """Steady means of the gates, the gate bias and the varactor's common
+    node, from the node values at REST."""
+    if "xosc.vbias" not in rest:
+        raise LoopError("rest point lacks xosc.vbias")
     levels = {node: rest["xosc.vbias"] for node in ("xosc.vbias",) + GATES}
     levels[VARACTOR] = vtune
-    levels.update({node: rest[node] for node in CHANNELS})
     return levels
 
 
 def snapshot(column, coil, band, vtune, vdd, settle=None):
     """Oscillator state near LEAD before the last divider edge of a warm-up run.
 
-    With SETTLE, the steady means of every biased node, those nodes are
-    moved to them first.
+    With SETTLE, the steady means of the gates, the gate bias and the
+    varactor's common node, the biased nodes are moved to their steady
+    means first, each slice channel to its tap's mean.
     """
+    taps = tuple(sorted({tap for _, tap in CHANNELS.values()}))
     for need in ("v(xosc.a)", "v(xosc.b)", "v(div)", "v(vcore)") \
-            + tuple("v(%s)" % node for node in BIASED):
+            + tuple("v(%s)" % node for node in BIASED + taps):
         if need not in column:
             raise LoopError("warm-up: %s not saved" % need)
-    if settle is not None and set(settle) != set(BIASED):
+    if settle is not None and set(settle) != set(BIASED) - set(CHANNELS):
         raise LoopError("steady means given for %s, expected %s"
-                        % (", ".join(sorted(settle)), ", ".join(BIASED)))
+                        % (", ".join(sorted(settle)),
+                           ", ".join(node for node in BIASED if node not in CHANNELS)))
     t = column["time"]
     tank = column["v(xosc.a)"] - column["v(xosc.b)"]
     crossings = measure.edges(t, tank, 0.0, least=40)
@@ -679,11 +697,12 @@ def snapshot(column, coil, band, vtune, vdd, settle=None):
     values["xosc.a"] -= drop["a"][k]
     values["xosc.b"] -= drop["b"][k]
     values[VARACTOR] -= 0.5 * (drop["a"][k] + drop["b"][k])
-    for node, side in CHANNELS.items():
+    for node, (side, _) in CHANNELS.items():
         values[node] -= drop[side][k]
 
     means = {node: mean(node) for node in BIASED}
     if settle is not None:
+        settle = dict(settle, **{node: mean(tap) for node, (_, tap) in CHANNELS.items()})
         for node, target in settle.items():
             values[node] += target - means[node]
             means[node] = target
@@ -739,7 +758,7 @@ def warm_up(corner, band, vtune, target, kvco, coil, folder):
                                   kick, rest=True), run, "warm")
     levels = steady_levels(values, vtune)
     note("rest point: vbias %.4f V, slice channels %s V" % (values["xosc.vbias"], " ".join(
-        "%.4f" % values[node] for node in sorted(CHANNELS))))
+        "%.4f" % values.get(node, np.nan) for node in sorted(CHANNELS))))
 
     # A start under uic leaves the MOS capacitors of the gate bias without
     # their charge, so vbias collapsed (0.32 V) and the tank never started.

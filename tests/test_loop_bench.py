@@ -84,10 +84,11 @@ def test_truncation_report_of_a_bridged_deck(tmp_path):
 
 # oscillator snapshot
 FREQ = 3.6e9
-VCORE = 0.4
+VCORE = 0.396
 VBIAS = 0.79
 OHM = 0.6
-LEVELS = {node: 0.02 + 0.1 * k for k, node in enumerate(sorted(loop.CHANNELS))}
+TAPS = {"xosc.xcore.tap1": 0.0183, "xosc.xcore.tap2": 0.1443, "xosc.xcore.tap3": 0.2701,
+        "vcore": VCORE}
 OFFSETS = {node: -0.004 - 0.001 * k for k, node in enumerate(sorted(loop.CHANNELS))}
 COIL = {"a": {"ohm": OHM, "paths": [("l.xosc.xcoil.la", 1.0)]},
         "b": {"ohm": OHM, "paths": [("l.xosc.xcoil.lb", -1.0)]}}
@@ -106,60 +107,66 @@ def running_column():
     swing = 0.3 * np.sin(phase)
     drop = inductive(t)
     a, b = VCORE + swing, VCORE - swing
-    column = {"time": t, "v(xosc.a)": a, "v(xosc.b)": b, "v(vcore)": VCORE + 0 * t,
+    column = {"time": t, "v(xosc.a)": a, "v(xosc.b)": b,
               "v(div)": np.where((t > 5e-9) & (t < 9e-9) | (t > 21e-9), 1.2, 0.0),
               "i(l.xosc.xcoil.la)": (a - VCORE - drop["a"]) / OHM,
               "i(l.xosc.xcoil.lb)": -(b - VCORE - drop["b"]) / OHM,
               "v(xosc.vbias)": VBIAS - 0.001 + 0 * t,
               "v(xosc.xcore.g1)": VBIAS - 0.03 - 0.4 * np.sin(phase),
               "v(xosc.xcore.g2)": VBIAS - 0.03 + 0.4 * np.sin(phase),
-              "v(xosc.xcore.nvar)": 0.55 - 0.002 + 0.01 * np.cos(2 * phase),
-              "v(xosc.xcore.tap1)": 0.018 + 0 * t}
-    for node, side in loop.CHANNELS.items():
+              "v(xosc.xcore.nvar)": 0.55 - 0.002 + 0.01 * np.cos(2 * phase)}
+    for tap, level in TAPS.items():
+        ripple = 0.002 * np.cos(2 * phase) if tap.startswith("xosc.") else 0.0
+        column["v(%s)" % tap] = level + ripple + 0 * t
+    for node, (side, tap) in loop.CHANNELS.items():
         sign = 1 if side == "a" else -1
-        column["v(%s)" % node] = LEVELS[node] + OFFSETS[node] + sign * 0.25 * np.sin(phase)
+        column["v(%s)" % node] = TAPS[tap] + OFFSETS[node] + sign * 0.25 * np.sin(phase)
     return column
 
 
 def test_slice_channels_are_biased_nodes():
     assert len(loop.CHANNELS) == 8
-    assert sorted(loop.CHANNELS.values()) == ["a"] * 4 + ["b"] * 4
+    assert sorted(side for side, _ in loop.CHANNELS.values()) == ["a"] * 4 + ["b"] * 4
+    assert all(loop.CHANNELS[node][0] == node[-1] for node in loop.CHANNELS)
+    assert {tap for _, tap in loop.CHANNELS.values()} == set(TAPS)
+    assert loop.CHANNELS["xosc.xcore.c4b"] == ("b", "vcore")
     assert set(loop.CHANNELS) <= set(loop.BIASED)
     assert {"xosc.vbias", "xosc.xcore.g1", "xosc.xcore.g2", loop.VARACTOR} <= set(loop.BIASED)
-    assert all(loop.CHANNELS[node] == node[-1] for node in loop.CHANNELS)
 
 
-def test_steady_levels_take_each_channel_from_its_own_rest():
-    rest = dict(LEVELS, **{"xosc.vbias": VBIAS, "xosc.xcore.g1": 0.5, loop.VARACTOR: 0.3})
-    levels = loop.steady_levels(rest, 0.55)
-    assert set(levels) == set(loop.BIASED)
+def test_steady_levels_of_the_gates_and_common_node():
+    levels = loop.steady_levels({"xosc.vbias": VBIAS, "xosc.xcore.g1": 0.5,
+                                 loop.VARACTOR: 0.3}, 0.55)
+    assert set(levels) == set(loop.BIASED) - set(loop.CHANNELS)
     assert levels["xosc.xcore.g1"] == levels["xosc.xcore.g2"] == VBIAS
     assert levels[loop.VARACTOR] == 0.55
-    assert {node: levels[node] for node in loop.CHANNELS} == LEVELS
-    del rest[sorted(loop.CHANNELS)[3]]
     with pytest.raises(loop.LoopError):
-        loop.steady_levels(rest, 0.55)
+        loop.steady_levels({"xosc.xcore.g1": 0.5}, 0.55)
 
 
-def test_first_snapshot_settles_the_channels_at_their_levels():
+def first_snapshot(column):
+    levels = loop.steady_levels({"xosc.vbias": VBIAS}, 0.55)
+    return loop.snapshot(column, COIL, 7, 0.55, 1.2, settle=levels)
+
+
+def test_first_snapshot_settles_the_channels_at_their_taps():
     column = running_column()
-    levels = loop.steady_levels(dict(LEVELS, **{"xosc.vbias": VBIAS}), 0.55)
-    state = loop.snapshot(column, COIL, 7, 0.55, 1.2, settle=levels)
+    state = first_snapshot(column)
     k = int(np.argmin(np.abs(column["time"] - state.instant)))
     drop = {side: value[k] for side, value in inductive(column["time"]).items()}
 
     # a channel keeps its coupling capacitor's charge across the restart and
-    # loses exactly what its mean was off its level
-    for node, side in loop.CHANNELS.items():
+    # loses exactly what its mean was off its tap's
+    for node, (side, tap) in loop.CHANNELS.items():
         expected = column["v(%s)" % node][k] - drop[side] - OFFSETS[node]
         assert state.values[node] == pytest.approx(expected, abs=2e-5)
-        assert state.means[node] == LEVELS[node]
+        assert state.means[node] == pytest.approx(TAPS[tap], abs=2e-5)
     assert state.values["xosc.a"] == pytest.approx(column["v(xosc.a)"][k] - drop["a"], abs=1e-9)
     assert state.values["xosc.xcore.g1"] == pytest.approx(
         column["v(xosc.xcore.g1)"][k] + 0.03, abs=2e-5)
     assert state.values[loop.VARACTOR] == pytest.approx(
         column["v(xosc.xcore.nvar)"][k] - 0.5 * (drop["a"] + drop["b"]) + 0.002, abs=2e-5)
-    assert state.values["xosc.xcore.tap1"] == 0.018
+    assert state.values["xosc.xcore.tap1"] == column["v(xosc.xcore.tap1)"][k]
 
     # carried into the whole deck, and corrected with the other biased nodes
     lines = state.synth_ics(0.55, 1.2)
@@ -172,19 +179,33 @@ def test_later_snapshot_keeps_the_channel_means():
     column = running_column()
     state = loop.snapshot(column, COIL, 7, 0.55, 1.2)
     k = int(np.argmin(np.abs(column["time"] - state.instant)))
-    side_a = next(node for node, side in loop.CHANNELS.items() if side == "a")
-    assert state.means[side_a] == pytest.approx(LEVELS[side_a] + OFFSETS[side_a], abs=2e-5)
+    side_a = next(node for node, (side, _) in loop.CHANNELS.items() if side == "a")
+    tap = loop.CHANNELS[side_a][1]
+    assert state.means[side_a] == pytest.approx(TAPS[tap] + OFFSETS[side_a], abs=2e-5)
     assert state.values[side_a] == pytest.approx(
         column["v(%s)" % side_a][k] - inductive(column["time"])["a"][k], abs=1e-9)
 
 
-def test_snapshot_without_a_channel_or_a_level_fails():
+def test_calibration_aims_each_channel_at_its_tap():
     column = running_column()
-    levels = loop.steady_levels(dict(LEVELS, **{"xosc.vbias": VBIAS}), 0.55)
-    short = dict(levels)
-    del short[sorted(loop.CHANNELS)[0]]
+    state = first_snapshot(column)
+    restart = running_column()
+    restart["v(xosc.xcore.tap2)"] = restart["v(xosc.xcore.tap2)"] - 0.003
+    missed = state.correct(restart, 0.55)
+    for node, (_, tap) in loop.CHANNELS.items():
+        shift = -0.003 if tap == "xosc.xcore.tap2" else 0.0
+        assert missed[node] == pytest.approx(shift - OFFSETS[node], abs=2e-5)
+        assert state.corrections[node] == pytest.approx(missed[node], abs=1e-12)
+    assert missed["xosc.xcore.g1"] == pytest.approx(0.03, abs=2e-5)
+
+
+def test_snapshot_without_a_channel_or_a_tap_fails():
+    levels = loop.steady_levels({"xosc.vbias": VBIAS}, 0.55)
+    for gone in (sorted(loop.CHANNELS)[-1], "xosc.xcore.tap3"):
+        column = running_column()
+        del column["v(%s)" % gone]
+        with pytest.raises(loop.LoopError):
+            loop.snapshot(column, COIL, 7, 0.55, 1.2, settle=levels)
     with pytest.raises(loop.LoopError):
-        loop.snapshot(column, COIL, 7, 0.55, 1.2, settle=short)
-    del column["v(%s)" % sorted(loop.CHANNELS)[-1]]
-    with pytest.raises(loop.LoopError):
-        loop.snapshot(column, COIL, 7, 0.55, 1.2, settle=levels)
+        loop.snapshot(running_column(), COIL, 7, 0.55, 1.2,
+                      settle=dict(levels, **{sorted(loop.CHANNELS)[0]: 0.1}))

@@ -147,3 +147,75 @@ def test_command_writes_the_package(tmp_path):
     assert {values["KVCO_SHAPE_%d" % index] for index in range(9)} == {256}
     with pytest.raises(ShapeError):
         kvco_shape.main([str(tmp_path / "none.csv"), "--run", "test run", "--package", str(package)])
+
+
+# corners
+def test_one_table_sits_in_the_middle_of_the_corners():
+    shapes = {"slow": np.full(9, 1.1), "tt": np.full(9, 1.0), "fast": np.full(9, 0.9)}
+    table, middle, errors = kvco_shape.corner_table(shapes, K)
+    assert table == [256] * 9
+    assert middle == pytest.approx(np.ones(9))
+    assert errors == pytest.approx({"slow": 0.1, "tt": 0.0, "fast": 0.1})
+    # a corner's error is taken against the coded table, either side of it
+    shapes = {"fast": np.array([0.5] + [1.0] * 8), "slow": np.array([1.5] + [1.0] * 8)}
+    table, _, errors = kvco_shape.corner_table(shapes, K)
+    assert table[0] == 256
+    assert errors == pytest.approx({"fast": 0.5, "slow": 0.5})
+    assert kvco_shape.corner_table(dict(reversed(list(shapes.items()))), K)[0] == table
+    with pytest.raises(ShapeError):
+        kvco_shape.corner_table({}, K)
+
+
+def test_corner_names_of_the_arguments():
+    assert kvco_shape.corner_of("slow=a/b.csv") == ("slow", Path("a/b.csv"))
+    assert kvco_shape.corner_of("build/vco/fast/tuning.csv") == (
+        "fast", Path("build/vco/fast/tuning.csv"))
+    for garbled in ("=a.csv", "slow="):
+        with pytest.raises(ShapeError):
+            kvco_shape.corner_of(garbled)
+
+
+def humped(tmp_path, depth):
+    """Tuning csv of bands 0 to 15 in 50 mV steps, whose slope dips in the
+    middle of the window by DEPTH of its mean."""
+    rows = ["band,vtune,f"]
+    for band in range(16):
+        for step in range(10):
+            v = 0.35 + 0.05 * step
+            drop = (v - 0.35) - depth * 0.45 / (2 * np.pi) * np.sin(2 * np.pi * (v - 0.35) / 0.45)
+            rows.append("%d,%.3f,%.6e" % (band, v, 3.9e9 - band * 36.5e6 - 150e6 * drop))
+    path = tmp_path / ("hump_%g.csv" % depth)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_a_hump_between_the_edges_takes_a_higher_degree(tmp_path):
+    curves = kvco_shape.read_tuning(humped(tmp_path, 0.3))
+    _, mean, _ = kvco_shape.shape_table(curves, K, 1.2, bands=[0, 15])
+    # slope 1 - 0.3 cos(2 pi u): lowest where u = 0 and 1, highest in the middle
+    assert np.argmax(mean) == 4
+    assert 0.65 < mean[0] < 0.8 and 1.1 < mean[4] < 1.2
+
+
+def test_corners_within_the_error_write_one_table(tmp_path):
+    package = tmp_path / "synth_pkg.sv"
+    shutil.copy(ROOT / "rtl/synth_pkg.sv", package)
+    arguments = ["tt=%s" % (CASES / "tuning_straight.csv"), "slow=%s" % humped(tmp_path, 0.02),
+                 "--run", "test runs", "--package", str(package), "--bands", "0,15"]
+    assert kvco_shape.main(arguments) == 0
+    values = read_package(None, package)
+    assert {values["KVCO_SHAPE_%d" % index] for index in range(9)} <= set(range(250, 263))
+    assert "test runs" in package.read_text()
+
+
+def test_corners_beyond_the_error_write_nothing(tmp_path):
+    package = tmp_path / "synth_pkg.sv"
+    shutil.copy(ROOT / "rtl/synth_pkg.sv", package)
+    before = package.read_text()
+    arguments = ["tt=%s" % (CASES / "tuning_straight.csv"), "slow=%s" % humped(tmp_path, 0.3),
+                 "--run", "test runs", "--package", str(package), "--bands", "0,15"]
+    with pytest.raises(ShapeError, match="misses (tt|slow) by 1[56]"):
+        kvco_shape.main(arguments)
+    assert package.read_text() == before
+    with pytest.raises(ShapeError):
+        kvco_shape.main(arguments[:1] + ["tt=%s" % humped(tmp_path, 0.0)] + arguments[2:])

@@ -25,9 +25,13 @@ END = "// kvco_shape end"
 NAMES = ("KVCO_LOW_FRACTION", "KVCO_HIGH_FRACTION", "KVCO_SHAPE_POINTS",
          "KVCO_SHAPE_FRACTION", "KVCO_SHAPE_BITS")
 
-# A cubic must follow each band's points to this share of its chord's span,
-# or the shape between them is not to be trusted.
+# A polynomial of degree 3 to 5 must follow each band's points to this share
+# of its chord's span, or the shape between them is not to be trusted.
 FIT_TOLERANCE = 0.02
+DEGREES = (3, 4, 5)
+
+# largest share by which one corner's shape may differ from the one table
+CORNER_ERROR = 0.05
 
 
 class ShapeError(ValueError):
@@ -62,7 +66,12 @@ def read_tuning(path):
 
 
 def fit(points, low, high):
-    """Cubic through a band's points, checked over the chord LOW to HIGH."""
+    """Polynomial through a band's points, checked over the chord LOW to HIGH.
+
+    The lowest degree from DEGREES that follows the points is taken, and
+    never one with fewer than two points to spare, so a hump between the
+    slices' edges is followed where the points resolve it.
+    """
     vtune = np.array([v for v, _ in points])
     freq = np.array([f for _, f in points])
     if len(set(vtune)) < 4:
@@ -70,12 +79,16 @@ def fit(points, low, high):
     if vtune.min() > low + 1e-9 or vtune.max() < high - 1e-9:
         raise ShapeError("points span %.3f to %.3f V, short of the chord %.4f to %.4f V"
                          % (vtune.min(), vtune.max(), low, high))
-    curve = np.polynomial.Polynomial.fit(vtune, freq, 3)
-    span = abs(curve(high) - curve(low))
-    miss = np.max(np.abs(curve(vtune) - freq))
-    if span <= 0 or miss > FIT_TOLERANCE * span:
-        raise ShapeError("a cubic misses the points by %.3g Hz against a chord of %.3g Hz"
-                         % (miss, span))
+    degrees = [d for d in DEGREES if d == DEGREES[0] or d <= len(set(vtune)) - 3]
+    for degree in degrees:
+        curve = np.polynomial.Polynomial.fit(vtune, freq, degree)
+        span = abs(curve(high) - curve(low))
+        miss = np.max(np.abs(curve(vtune) - freq))
+        if span > 0 and miss <= FIT_TOLERANCE * span:
+            break
+    else:
+        raise ShapeError("a polynomial of degree %d misses the points by %.3g Hz against a"
+                         " chord of %.3g Hz" % (degree, miss, span))
     slope = curve.deriv()(np.linspace(low, high, 201))
     if np.any(slope == 0) or np.any(np.sign(slope) != np.sign(slope[0])):
         raise ShapeError("the curve turns inside the chord")
@@ -140,6 +153,38 @@ def shape_table(curves, k, vdd, bands=None):
     return table, mean, list(bands)
 
 
+def corner_table(shapes, k):
+    """One table for the mean shapes of several corners, and its error.
+
+    SHAPES maps a corner to its mean shape. The table is the middle of the
+    corners' spread at each place, which halves the largest error. The
+    error of a corner is its largest relative distance from the table.
+    """
+    if not shapes:
+        raise ShapeError("no corner to make the table from")
+    stack = np.array(list(shapes.values()))
+    middle = 0.5 * (stack.min(axis=0) + stack.max(axis=0))
+    scale = 1 << k["KVCO_SHAPE_FRACTION"]
+    table = [int(round(value * scale)) for value in middle]
+    if min(table) <= 0 or max(table) >= 1 << k["KVCO_SHAPE_BITS"]:
+        raise ShapeError("shape %s does not fit %d bits" % (table, k["KVCO_SHAPE_BITS"]))
+    coded = np.array(table) / scale
+    errors = {corner: float(np.max(np.abs(shape / coded - 1))) for corner, shape in shapes.items()}
+    return table, middle, errors
+
+
+def corner_of(argument):
+    """Corner name and path of one csv argument, CORNER=PATH or a path under
+    the vco bench's folder of the corner."""
+    if "=" in argument:
+        corner, path = argument.split("=", 1)
+        if not corner or not path:
+            raise ShapeError("%r: expected CORNER=PATH" % argument)
+        return corner, Path(path)
+    path = Path(argument)
+    return path.parent.name, path
+
+
 # =============================================================================
 # package block
 # =============================================================================
@@ -177,27 +222,52 @@ def parse_bands(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the local Kvco shape into the package")
-    parser.add_argument("csv", nargs="?", default=str(TUNING), help="tuning.csv of a vco run at tt")
-    parser.add_argument("--run", required=True, help="run that made the csv, e.g. 'vco bench, tt, 8fca92f'")
+    parser.add_argument("csv", nargs="*", default=[str(TUNING)],
+                        help="tuning.csv of a vco run at each corner, as CORNER=PATH or a path"
+                             " in the corner's folder (default: the run at tt)")
+    parser.add_argument("--run", required=True, help="runs that made the csv, e.g. 'vco bench, tt, 8fca92f'")
     parser.add_argument("--package", default=str(PACKAGE))
     parser.add_argument("--bands", help="bands to average, e.g. 5-9 (default: the bands that reach"
                                         " the output range between the preset levels)")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--error", type=float, default=CORNER_ERROR,
+                        help="largest share by which one corner may differ from the table")
     parser.add_argument("--dry-run", action="store_true", help="print the block, write nothing")
     args = parser.parse_args(argv)
 
     k = read_package(NAMES, args.package)
-    curves = read_tuning(args.csv)
     bands = parse_bands(args.bands) if args.bands else None
-    table, mean, used = shape_table(curves, k, args.vdd, bands)
-    source = "from %s, mean of bands %s" % (args.run, ", ".join(str(b) for b in used))
-    for index, (value, exact) in enumerate(zip(table, mean)):
-        print("x %.3f  shape %.4f  code %d" % (index / (len(table) - 1), exact, value))
+    shapes, used = {}, {}
+    for argument in args.csv:
+        corner, path = corner_of(argument)
+        if corner in shapes:
+            raise ShapeError("corner %s given twice" % corner)
+        _, shapes[corner], used[corner] = shape_table(read_tuning(path), k, args.vdd, bands)
+    table, middle, errors = corner_table(shapes, k)
+
+    places = ["%.3f" % (index / (len(table) - 1)) for index in range(len(table))]
+    print("x       %s" % "  ".join(places))
+    for corner, shape in shapes.items():
+        print("%-7s %s  bands %s, %.1f %% off the table at most"
+              % (corner, "  ".join("%5.3f" % value for value in shape),
+                 ",".join(str(b) for b in used[corner]), 100 * errors[corner]))
+    print("table   %s" % "  ".join("%5.3f" % (value / (1 << k["KVCO_SHAPE_FRACTION"]))
+                                   for value in table))
+    print("code    %s" % "  ".join("%5d" % value for value in table))
+    worst = max(errors, key=errors.get)
+    if errors[worst] > args.error:
+        raise ShapeError("one table misses %s by %.1f %%, over the %.1f %% allowed: the shape"
+                         " needs a table per corner, or a corner's own Kvco count to pick one"
+                         % (worst, 100 * errors[worst], 100 * args.error))
+    bands_text = "; ".join("%s bands %s" % (corner, ",".join(str(b) for b in used[corner]))
+                           for corner in shapes)
+    source = "from %s (%s), middle of the corners' shapes, each within %.1f %%" % (
+        args.run, bands_text, 100 * errors[worst])
     if args.dry_run:
         print("\n".join(block(table, source)))
     else:
         write_block(args.package, table, source)
-        print("kvco_shape: %s written, bands %s" % (args.package, used))
+        print("kvco_shape: %s written" % args.package)
     return 0
 
 

@@ -7,8 +7,6 @@ import sys
 import time as clock
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from assay import divider, fcount, oscillator, spice  # noqa: E402
 
@@ -29,15 +27,8 @@ STEPS_PER_CYCLE = 40
 # filter ladder taps (vmid, low and high preset levels) as fractions of vdd
 LEVELS = {"mid": 22.02 / 45.97, "low": 15.32 / 45.97, "high": 28.73 / 45.97}
 
-# the two Kvco counts with S held at 0, and channel N 29 (S 1) at vmid,
-# in order of vtune for the settled starts
-CASES = (("low", "low", 0), ("channel", "mid", 1), ("high", "high", 0))
-
-# The settled start climbs from the window's end in steps of at most 0.1 V,
-# because a step of 0.35 V from the low level to the high one in band 7
-# still moved after 8 runs, while the vco bench's 50 mV steps settle.
-WINDOW_END = 0.35
-START_STEP = 0.1
+# channel N 29 (S 1) at vmid, and the two Kvco counts with S held at 0
+CASES = (("channel", "mid", 1), ("low", "low", 0), ("high", "high", 0))
 
 LOGIC_INPUT = 4e-15
 DIV_LOAD = 15e-15
@@ -141,23 +132,27 @@ wrdata {name}.txt v(a) v(b) v(window) v(pout) i(Vfc) {probes}
 # one case
 # ----------------------------------------------------------------------------
 
-def climb(before, vtune):
-    """vtune points of the settled starts from BEFORE to VTUNE, each at most
-    START_STEP from the one before; from the window's end when BEFORE is None."""
-    points = [WINDOW_END] if before is None else []
-    before = WINDOW_END if before is None else before
-    count = int(np.ceil(abs(vtune - before) / START_STEP - 1e-9))
-    points += [before + (vtune - before) * step / count for step in range(1, count)]
-    return points + [vtune] if count or not points else points
-
-
 def settled_start(c, vtune, carried, cpu):
     """Held bias nodes of band BAND at VTUNE from the vco bench's sweep, and
-    what the next sweep carries."""
-    for point in climb(carried["vtune"] if carried else None, vtune):
-        reads, carried = oscillator.sweep(c, [BAND], point, c["dir"] / "start",
-                                          carried=carried, cpu=cpu)
-    carried = dict(carried, vtune=vtune)
+    what the next sweep carries.
+
+    The sweep starts from what the case before carried, and from the
+    operating point when that does not settle. In band 7 at tt the search
+    from the low level's start to the high level still moved after 8 runs,
+    as did a climb in steps of 0.1 V to vmid, while the operating point
+    settled at vmid.
+    """
+    for attempt in ([carried] if carried else []) + [None]:
+        try:
+            reads, carried = oscillator.sweep(c, [BAND], vtune, c["dir"] / "start",
+                                              carried=attempt, cpu=cpu)
+            break
+        except oscillator.MeasureError as error:
+            print("# settled start at %.4f V from %s: %s"
+                  % (vtune, "the case before" if attempt else "the operating point", error),
+                  flush=True)
+    else:
+        raise oscillator.MeasureError("no settled start at %.4f V" % vtune)
     start = oscillator.held_nodes(carried["vbias"], vtune, reads[BAND]["offsets"],
                                   carried["levels"])
     print("# settled start at %.4f V after %d runs: %s" % (vtune, reads[BAND]["runs"], ", ".join(
@@ -213,4 +208,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimError, oscillator.MeasureError, ValueError) as error:
+        print("# fcounter bench failed: %s" % error, flush=True)
+        sys.exit(1)

@@ -2,15 +2,10 @@
 # test_fcount.py  frequency counter readout and expected count
 # =============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from assay import fcount
-
-ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.2
 
@@ -90,22 +85,3 @@ def test_window_of_two_pulses_or_none_fails():
     inverted = np.where((time > 2e-9) & (time < 7e-9), 0.0, VDD)
     with pytest.raises(ValueError):
         fcount.window_edges(time, inverted, VDD)
-
-
-# settled starts of the bench
-def bench():
-    spec = importlib.util.spec_from_file_location("fcounter_bench", ROOT / "benches/fcounter.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_settled_starts_climb_in_steps():
-    climb = bench().climb
-    assert climb(None, 0.35) == [0.35]
-    assert climb(None, 0.4) == [0.35, 0.4]
-    assert climb(None, 0.575) == pytest.approx([0.35, 0.425, 0.5, 0.575])
-    assert climb(0.4, 0.75) == pytest.approx([0.4 + 0.35 * k / 4 for k in range(1, 5)])
-    assert climb(0.75, 0.4) == pytest.approx([0.75 - 0.35 * k / 4 for k in range(1, 5)])
-    assert climb(0.5, 0.5) == [0.5]
-    assert climb(0.5, 0.6)[-1] == 0.6

@@ -389,7 +389,10 @@ def _simulate(corner, band, vtune, folder, name, load, stop, held=None, cpu=None
         shift = 0.0
         spice.run(make(held, 1e-4), folder, name=name, cpu=cpu)
     columns = spice.wrdata(Path(folder) / (name + ".dat"), len(PROBED))
-    run = dict(zip(("time",) + PROBED, columns))
+
+    # ngspice can write the stop time twice; keep the later sample
+    keep = np.append(np.diff(columns[0]) != 0, True)
+    run = dict(zip(("time",) + PROBED, (column[keep] for column in columns)))
     run["shift"] = shift
     return run
 
@@ -521,8 +524,12 @@ SETTLE_LATE = 0.3e-9        # later settling that a run's window still covers
 TOLERANCE = {"gate": 0.2e-3, "common": 1.5e-3, "tune": 0.5e-3,
              "slice1": 3e-3, "slice2": 3e-3, "slice3": 2e-3, "slice4": 1.5e-3}
 CHAIN_RUNS = 8
+FIRST_RUNS = 12             # runs of a point started from the operating point
 STEP_LIMIT = 6              # largest Broyden step, in plain steps
 FORGOTTEN = 3               # feed rate times fit start of a node that forgets its start
+# 5k against each slice's coupling and mean slice capacitance, the least
+# feed rate a channel can have, for channels that move too little to fit
+FEED_RATE = {"slice1": 0.8e9, "slice2": 1.0e9, "slice3": 3.3e9, "slice4": 0.4e9}
 CHANNEL_ERROR = 1.5e-3      # channel mean off its level in the read window, under 0.25 MHz
 
 
@@ -657,10 +664,12 @@ def start_offsets(run, vtune, vbias, start, levels, slopes=None, fit_start=FIT_S
         slopes[key] = fit[1]
         if key == "common":
             continue
-        if fit[1] * fit_start > FORGOTTEN:
+        if max(fit[1], FEED_RATE.get(key, 0.0)) * fit_start > FORGOTTEN:
             # Slice 3's channels settle through their feed in about 0.3 ns,
             # so their start is forgotten before the fit, and the build-up
             # term would only scale the fit's noise by exp(rate * fit_start).
+            # What is left of their error in the read window is their own
+            # settled level, and bias_error_v reports it.
             found[key] = start[key]
         else:
             found[key] = build_up(t, node - level, running_integral(t, source - node),
@@ -812,7 +821,8 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
     results = {}
     for band in bands:
         tried, found = [], None
-        for count in range(1, CHAIN_RUNS + 1):
+        limit = CHAIN_RUNS if guess is not None else FIRST_RUNS
+        for count in range(1, limit + 1):
             name = "tank_b%02d_v%03d_%d" % (band, round(vtune * 1000), count)
             held = None if guess is None else held_nodes(vbias, vtune, guess, levels)
             fit_start, window = chain_window(settle)
@@ -844,9 +854,9 @@ def sweep(corner, bands, vtune, folder, load="auto", carried=None, cpu=None):
         else:
             if found is None:
                 raise MeasureError("band %d at %.3f V: swing still settling at %g s after %d runs"
-                                   % (band, vtune, settle, CHAIN_RUNS))
+                                   % (band, vtune, settle, limit))
             raise MeasureError("band %d at %.3f V: bias offsets still moving after %d runs (%s)"
-                               % (band, vtune, CHAIN_RUNS, ", ".join(
+                               % (band, vtune, limit, ", ".join(
                                    "%s %+.2f mV" % (key, 1e3 * (found[key] - start[key]))
                                    for key in sorted(TOLERANCE))))
         result = read(run, vtune, vbias, window, levels)

@@ -256,9 +256,8 @@ def main(argv=None):
     print("code    %s" % "  ".join("%5d" % value for value in table))
     worst = max(errors, key=errors.get)
     if errors[worst] > args.error:
-        raise ShapeError("one table misses %s by %.1f %%, over the %.1f %% allowed: the shape"
-                         " needs a table per corner, or a corner's own Kvco count to pick one"
-                         % (worst, 100 * errors[worst], 100 * args.error))
+        raise ShapeError("one table misses %s by %.1f %%, over the %.1f %% allowed, so none"
+                         " is written" % (worst, 100 * errors[worst], 100 * args.error))
     bands_text = "; ".join("%s bands %s" % (corner, ",".join(str(b) for b in used[corner]))
                            for corner in shapes)
     source = "from %s (%s), middle of the corners' shapes, each within %.1f %%" % (

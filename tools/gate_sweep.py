@@ -24,7 +24,7 @@ from assay import oscillator, spice
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gate_sweep"
 
-GATES = tuple(round(0.40 + 0.05 * k, 3) for k in range(10))
+GATES = tuple(round(0.40 + 0.05 * k, 3) for k in range(12))
 BANDS = (0, 15)
 VTUNE = 0.575               # middle of the 0.35 to 0.80 V window
 BIAS_STEP = 0.010           # either side of each gate bias
@@ -185,6 +185,15 @@ def read_table(path):
     if not rows:
         raise SweepError("%s: table has no rows" % path)
     return rows
+
+
+def merged(path, rows):
+    """ROWS with the rows of PATH at other gate biases, sorted by bias and band."""
+    kept = []
+    if Path(path).exists():
+        taken = {row["vgate"] for row in rows}
+        kept = [row for row in read_table(path) if row["vgate"] not in taken]
+    return sorted(kept + list(rows), key=lambda row: (row["vgate"], row["band"]))
 
 
 def markdown(tables, limit):
@@ -415,7 +424,7 @@ def main():
     rows, cpu = sweep(corner, args.gates, args.startup)
     name = "%s_%d" % (corner["name"], round(corner["temp"]))
     path = OUTPUT / (name + ".csv")
-    write_table(rows, path)
+    write_table(merged(path, rows), path)
     print(markdown([read_table(path)], args.limit), end="")
     print("# %s written, %.0f CPU s" % (path, cpu))
     spice.figure("points", len(rows))

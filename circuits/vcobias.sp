@@ -37,7 +37,7 @@ XMt     nt    ng    vdd   vdd   sg13_lv_pmos w=48u l=4u ng=4 as=10.4p ad=6.96p p
 XMp1    nx    ng    vdd   vdd   sg13_lv_pmos w=60u l=4u ng=5 as=10.4p ad=10.4p ps=73.74u pd=73.74u
 XMp2    nd    ng    vdd   vdd   sg13_lv_pmos w=168u l=4u ng=14 as=27.8p ad=24.4p ps=196.6u pd=172.1u
 
-* 70 pF to vdd holds the mirror's gate-source voltage against ripple and
+* 67 pF to vdd holds the mirror's gate-source voltage against ripple and
 * sets the loop's dominant pole
 XCg     vdd   ng    vdd   vdd   sg13_lv_pmos w=580u l=10u ng=58 as=87p ad=84.1p ps=617.4u pd=596.8u
 
@@ -70,8 +70,8 @@ XCf4    vss   vbias vss   vss   sg13_lv_nmos w=600u l=10u ng=60 as=89.9p ad=87p 
 
 * The amplifier's tail comes from the mirror, so the loop has a state
 * with no current. There nx sits at vss, XMpu lifts ns and XMs pulls
-* the mirror gate down. Once nx passes about 0.25 V, XMd holds ns near
-* 7 mV and XMs is off. XMpu draws about 0.3 uA.
+* the mirror gate down. Once nx passes about 0.23 V (0.31 V at ss and
+* -40 C), XMd holds ns near 7 mV and XMs is off. XMpu draws 0.8 uA.
 XMpu    ns    vss   vdd   vdd   sg13_lv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMd     ns    nx    vss   vss   sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMs     ng    ns    vss   vss   sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u

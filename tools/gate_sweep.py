@@ -1,15 +1,10 @@
 # =============================================================================
 # gate_sweep.py  oscillator pushing, peaks and start-up against gate bias
 # =============================================================================
-"""Sweep the core pair's gate bias at one corner, or print the swept table.
-
-    signoff sim tools/gate_sweep.toml gate_sweep --corner tt
-    python3 tools/gate_sweep.py --table build/gate_sweep
-"""
+"""Sweep the core pair's gate bias at one corner, or print the swept table."""
 
 import argparse
 import csv
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -83,8 +83,8 @@ build/crossings/%.log:
 	  || echo "$(basename $*) at $(subst .,,$(suffix $*)): signoff sim exited non-zero (a row missed or a run failed)" >> ../failed.txt
 
 # gate bias of the oscillator swept at tt, slow and fast, and at slow and
-# -40 C with the start-up: 9 to 14 CPU-minutes a corner and 29 at slow and
-# -40 C, three runs at once
+# -40 C with the start-up: 10 to 16 CPU-minutes a corner and 29 at slow
+# and -40 C, three runs at once
 GATE_RUNS := "tt" "slow" "fast" "slow --at temp=-40"
 
 gate-sweep:

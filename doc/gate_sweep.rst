@@ -121,7 +121,8 @@ gate peaks as their mean), and a series source of -10 and +10 mV at the gate
 of XM1 alone (pushing of one device). At ss and -40 C it also times the
 start-up from a 1 mV imbalance to 90 % of the final swing, as vco_start does,
 in both bands at mid window and in band 15 at 0.80 V. A bias at which the tank
-does not swing or settle within the bench's six chained runs has no read.
+does not swing or settle within six chained runs, or whose runs do not agree
+on their start, has no read.
 
 The rows below are band 0, the worse band for pushing and gate peak at every
 corner, from make gate-sweep started on 2105076 (schematic). The table in
@@ -242,11 +243,14 @@ and then flattens. Its least in band 0 lies near 0.85 V at tt and fast and near
 0.90 V at slow, while at ss and -40 C it still falls at 0.95 V. One gate's
 pushing is about half of the bias pushing throughout. The start-up holds from
 0.55 V at ss and -40 C (24.8 ns in band 15, against 50 ns) and is under 6 ns
-from 0.60 V. Band 15 gives no read at 0.55 and 0.60 V at slow and 105 C, and
-no bias below 0.50 V reads at any corner. The gate peak rises by 0.6 to
-1.1 V for each volt of bias and is highest at -40 C. It passes 1.30 V near 0.85 V at
-both cold corners and 1.32 V near 0.87 V at ss and -40 C, while at ff and
--40 C it stays at or under 1.318 V up to 0.95 V.
+from 0.60 V. No corner reads at 0.40 V, and 0.45 V reads at fast alone.
+Band 15 reads from 0.55 V at tt, 0.60 V at ss and -40 C and 0.65 V at slow and
+105 C, where its chained runs at 0.95 V also never agreed on their start.
+
+The gate peak rises by 0.6 to 1.1 V for each volt of bias and is highest at
+-40 C. It passes 1.30 V near 0.85 V at both cold corners and 1.32 V near
+0.87 V at ss and -40 C, while at ff and -40 C it stays at or under 1.318 V up
+to 0.95 V, where the swing falls.
 
 4. Choice of bias
 =================

@@ -104,11 +104,35 @@ In a .noise run of the cell alone at tt, the filter resistor made half of the
 output noise power at 1 MHz, and the mirror and the offset device most of the
 rest.
 
-The oscillator noise bench with this bias (signoff sim vco_noise at tt on
-bfc8a23, whose circuits differ from 2105076 in comments alone, estimate from
-ISF and .noise, schematic) puts the gate-bias network at 5.6 % of the phase
-noise at 1 MHz in band 0 and 4.6 % in band 15. Of the 5.6 %, the two gate
-resistors make 5.0 % and vcobias 0.6 %.
+The oscillator noise bench with this bias gives the shares below of the phase
+noise at 1 MHz in the worse band (band 0), from signoff sim vco_noise at tt on
+bfc8a23 and at slow and fast on 92e8214, whose circuits differ from 2105076 in
+comments alone (estimate from ISF and .noise, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Bias network (%)
+     - Gate resistors (%)
+     - vcobias (%)
+     - Phase noise (dBc/Hz)
+   * - tt, 27 C
+     - 5.6
+     - 5.0
+     - 0.6
+     - -113.6
+   * - slow, 105 C
+     - 6.8
+     - 6.2
+     - 0.6
+     - -111.9
+   * - fast, -40 C
+     - 4.6
+     - 4.1
+     - 0.6
+     - -114.9
 
 3. Gate-bias sweep
 ==================

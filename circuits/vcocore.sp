@@ -31,12 +31,15 @@ XRg2    g2    vbias vss   rppd w=1u l=4.35u
 * Taps at about 18 mV, vcore/3 and 2 vcore/3, plus vcore itself. The
 * bottom tap stays off 0 V because ngspice stalls in the channel charge
 * of slice 1 when its channels are held at exactly 0 V.
-XRl1    vcore tap3  vss   rppd w=1u l=11.8u
-XRl2    tap3  tap2  vss   rppd w=1u l=11.8u
-XRl3    tap2  tap1  vss   rppd w=1u l=11.8u
-XRl4    tap1  vss   vss   rppd w=1u l=1.48u
+* 3 x 620 + 90 ohm draws 205 uA. The channels swing tens of mV off their
+* taps while the tank starts, and a 3.1k ladder let that charge pull the
+* taps by several mV for 2 ns. At 620 ohm they recover in 0.3 ns.
+XRl1    vcore tap3  vss   rppd w=4u l=9.3u
+XRl2    tap3  tap2  vss   rppd w=4u l=9.3u
+XRl3    tap2  tap1  vss   rppd w=4u l=9.3u
+XRl4    tap1  vss   vss   rppd w=4u l=1.12u
 
-* 0.6 pF a tap, 2 ns against the ladder
+* 0.6 pF a tap returns the channels' carrier current
 XCt1    tap1  vss   cap_cmim w=19.95u l=19.95u
 XCt2    tap2  vss   cap_cmim w=19.95u l=19.95u
 XCt3    tap3  vss   cap_cmim w=19.95u l=19.95u
@@ -48,6 +51,8 @@ XCt3    tap3  vss   cap_cmim w=19.95u l=19.95u
 * Every slice's gates sit on the common node and its channels on a
 * ladder tap, coupled to the tank. Each slice's inversion edge then
 * falls near vtune = tap + Vt, about 0.30, 0.48, 0.65 and 0.84 V at tt.
+* These edges and the slice capacitances below come from a 1 GHz AC
+* C-V sweep of each slice alone at tt and 27 C (schematic).
 * Longer channels go on the lower taps, where the reverse short-channel
 * effect lowers Vt. The end slices are largest because the swing spreads
 * every edge over about 0.5 V. Capacitance rises with vtune, so Kvco is
@@ -69,11 +74,12 @@ XCv2b   b     c2b   cap_cmim w=8.11u l=8.11u
 XRv2a   c2a   tap2  vss   rppd w=0.5u l=9.6u
 XRv2b   c2b   tap2  vss   rppd w=0.5u l=9.6u
 
-* slice 3, tap3, 10 to 32 fF a side
-XMV3a   c3a   nvar  c3a   vss   sg13_lv_nmos w=7u l=0.25u ng=2 rfmode=1 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-XMV3b   c3b   nvar  c3b   vss   sg13_lv_nmos w=7u l=0.25u ng=2 rfmode=1 as=2.38p ad=1.33p ps=15.36u pd=7.76u
-XCv3a   a     c3a   cap_cmim w=5.05u l=5.05u
-XCv3b   b     c3b   cap_cmim w=5.05u l=5.05u
+* slice 3, tap3, 16 to 50 fF a side. 11u, not 7u, fills the dip of the
+* sum between the edges of slices 3 and 4, which deepens at 105 C.
+XMV3a   c3a   nvar  c3a   vss   sg13_lv_nmos w=11u l=0.25u ng=2 rfmode=1 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XMV3b   c3b   nvar  c3b   vss   sg13_lv_nmos w=11u l=0.25u ng=2 rfmode=1 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XCv3a   a     c3a   cap_cmim w=6.27u l=6.27u
+XCv3b   b     c3b   cap_cmim w=6.27u l=6.27u
 XRv3a   c3a   tap3  vss   rppd w=0.5u l=9.6u
 XRv3b   c3b   tap3  vss   rppd w=0.5u l=9.6u
 
@@ -93,9 +99,9 @@ XRv     nvar  vtune vss   rppd w=0.5u l=9.6u
 * fixed single-ended capacitance
 *-----------------------------------------------------------------------
 
-* 0.95 pF holds band 7 in place with the smaller pair and the slices
-XCf1    a     vss   cap_cmim w=25.11u l=25.11u
-XCf2    b     vss   cap_cmim w=25.11u l=25.11u
+* 1.05 pF centres the range between the fast and slow corners
+XCf1    a     vss   cap_cmim w=26.4u l=26.4u
+XCf2    b     vss   cap_cmim w=26.4u l=26.4u
 
 *-----------------------------------------------------------------------
 * core rail decoupling

@@ -300,8 +300,8 @@ because XMo works below its zero-temperature point.
 
 The sweep above ran on the core of 9d77a08. The core of 1775b68, whose
 varactor slices changed, was spot-checked at 0.80 and 0.85 V on b377313 (the
-sweep with --gates, schematic). Its band 0 frequencies are about 115 MHz
-lower, its gates peak 6 to 10 mV lower and its bias pushing is 3 to 21 % less
+sweep with --gates, schematic). Its band 0 frequencies are 115 to 120 MHz
+lower, its gates peak 8 to 10 mV lower and its bias pushing is 3 to 21 % less
 (tt 0.80 V: -155 MHz/V, 1.199 V; ff -40 C 0.85 V: -103 MHz/V, 1.300 V; ss
 -40 C 0.85 V: -135 MHz/V, 1.289 V). Band 15 at 0.55 V at ss and -40 C starts in
 33.1 ns against 24.8 ns before. The choice of bias is unchanged.

@@ -346,6 +346,30 @@ divider into 6 pF (1.1 us), which passes about 1/760 of vdd's ripple at
 10 MHz by hand calculation. It sits at 0.473 V at tt and 0.458 V at ss and
 1.14 V, against 0.480 and 0.456 V before.
 
+**Gate bias at the pair's C-V edge.** At 0.47 V the 160u pair's gates sat
+near its C-V edge, the gate bias pushed the frequency by about -915 MHz/V, and
+the bias network made 79 % of the phase noise at 1 MHz. A sweep of a forced
+bias (gate bias datasheet, section 3) showed the pushing falling 2.5 to 3.7
+times from 0.55 to 0.80 V and flattening above, while the gate's peak rose
+towards the 1.32 V rating at the cold corners. The pair is now 60u with 1.2 k
+gate resistors, and vcobias holds the gates one diode drop above the core
+rail (0.800 V at tt), fed by a PMOS mirror whose reference is vcore across
+8 k, behind 3.4 k and 294 pF of NMOS gate. The gates peak at 1.263 V at most
+(vco bench, tt at -40 C), and one device's gate pushes -78 MHz/V in band 0 at
+tt (vco_noise bench).
+
+**Bias mirror in triode.** With 4 um mirror fingers the output device sat at
+the edge of triode at ss and 1.14 V, and vbias followed vdd at -20 dB at DC.
+The fingers are now 12 um; 16 um lifted the mirror gate into the pair's drain
+range at ff and 105 C. The amplifier's load went from 4 to 10 um long, which
+raised its gain from 35 to 62, and its PMOS pair from 10 to 40 um, because the
+narrow pair pushed the tail out of saturation.
+
+**Bias testbench traps.** ngspice's .noise stops when its input source has no
+AC value, and meas does not work on noise plots, so the testbench takes vdd as
+the input and reads two points of the spectrum. A PWL source's DC value sets
+the transient's operating point, so the power-up sets it to zero first.
+
 **Tuning read before the bias settled.** Once the tank swings, the gates and
 the varactor node rectify. At tt in band 7 the gates' common mean fell about
 5 mV below the DC bias and vtune 4 to 6 mV below its source, and that charge
@@ -516,6 +540,30 @@ down to 0.21 kHz (band 15), far below the pair's own corner of 134 kHz.
 Row oscillator_pn is open until the gates get a lower-impedance bias or far
 less pushing (design review, finding 16).
 
+**Pair and tuning path after the new bias.** With the 60u pair at the new
+bias, the bias network makes 4.2 to 6.4 % of the phase noise at 1 MHz and the
+1/f3 corner lies at 28 to 52 kHz under the threshold count, but the estimate
+misses -114 dBc/Hz at slow (-112.0 dBc/Hz) by 2 dB (vco_noise, ``signoff sim``
+at each corner on f014fcf). The sources in band 0 at tt are listed below.
+
+=============================================  ===============  =======
+Source                                         dBc/Hz at 1 MHz  Share
+=============================================  ===============  =======
+Pair (60u each), threshold count               -116.7           52.9 %
+Varactor feed (5 k), through vtune             -120.5           22.4 %
+Coil                                           -122.7           13.5 %
+Gate resistors (1.2 k each), gates and tank    -127.2            4.9 %
+vcobias, through the gates                     -136.4            0.6 %
+Others                                                           5.7 %
+=============================================  ===============  =======
+
+The pair's own noise now sets the phase noise, and the FoM is 177.5 to
+181.7 dB over the corners (2.9 to 3.4 mW of core power at tt), against the 185 dB of the plan.
+The varactor feed's share grew with the four slices, whose mid-window Kvco is
+higher than the single pair's. The 5 k feed can go lower only with the pole
+it sets in the loop in view, and the pair's share needs a larger swing for
+its current or a higher tank Q.
+
 **Kick linearity read in the kick's own transient.** The shifts that the
 ratio compares are read 2 to 4 cycles after each kick. A single 10 fC kick on
 a at phase 0.5 (band 15 at fast, 100 points a cycle) gave a ratio of 1.06 to
@@ -525,72 +573,79 @@ points a cycle, 5 fC or 20 ps kicks, zero-charge copies of the kicks in the
 unkicked run nor cubic crossings took it below 1.069 (band 0 at tt), so it is
 not the read noise of the crossings. A read after the transient needs kicks
 about eight cycles apart, which doubles the kick runs, and the same early
-read may leave the ISF itself a few per cent off. The bench also starts its
-gates unsettled, and with the gates started at their settled charge the ratio
-in band 0 at tt fell from 1.098 to 1.024 (design review, finding 20). Row
-kick_linearity is open at fast (1.109 against 0.9 to 1.1).
+read may leave the ISF itself a few per cent off. The bench also started its
+gates unsettled. It now starts them at their settled charge (gate means within
+0.15 mV of vbias), and the ratio is 0.991 to 1.014 over the corners on the
+four-slice core (vco_noise, ``signoff sim`` at each corner on f014fcf),
+within 0.9 to 1.1.
 
-1.10 Four-slice varactor, not in this version
----------------------------------------------
+1.10 Four-slice varactor
+------------------------
 
-The single varactor pair has its channels on the tank at the core rail, so its
-inversion edge lies above the window and the window runs up its lower flank
-(band 7 at tt: 57 to 221 MHz/V over 0.35 to 0.80 V, design review,
-finding 11). A varactor of four inversion-mode pairs was designed in its place
-and run in the vco bench alone. The pairs share the gate node nvar, fed from
-vtune through the 5 k resistor as before. Each pair's channels are coupled to
-the tank through MIM capacitors about 2.5 times the pair's largest capacitance
-and biased through 20 k rppd from a tap at vss, a third and two thirds of
-vcore, and vcore (a ladder of three 3.1 k sections, 0.6 pF on each tap). The
-slices are 34 um at 0.4 um (tap vss), 10 um, 14 um and 56 um at 0.25 um a
-side, the end slices being largest because the swing spreads every edge over
-about 0.5 V. The fixed capacitors went from 0.615 to 0.54 pF a side to keep
-band 7 in place.
+The single varactor pair had its channels on the tank at the core rail, so
+its inversion edge lay above the window and the window ran up its lower flank
+(band 7 at tt: 57 to 221 MHz/V over 0.35 to 0.80 V, design review, finding
+11). The core now holds four inversion-mode pairs on the shared gate node
+nvar, fed from vtune through 5 k. Each pair's channels are coupled to the tank
+through MIM capacitors about 1.2 times the pair's largest capacitance and
+biased through 5 k rppd from a tap of a ladder on the core rail (about 18 mV,
+vcore/3, 2 vcore/3 and vcore). A C-V sweep of each slice alone at 1 GHz at tt
+puts their edges at 0.30, 0.48, 0.65 and 0.84 V.
 
-The table gives the vco bench's figures on the four slices (tt, slow and fast,
-both temperature ends) against the single pair in the whole sign-off run of
-657ee79.
+**Held channels pulled the ladder.** With 3.1 k ladder sections, the channels
+held by the settled start pulled the taps by about 4 mV for about 2 ns, the
+channels then sat 5 to 6 mV low, and the start's estimate never converged.
+The ladder is now 3 x 620 ohm over a 90 ohm bottom section (205 uA), with
+0.6 pF on each tap.
 
-.. list-table::
-   :header-rows: 1
+**Slice at vss stalled ngspice.** With slice 1's channels held at vss the
+transient stalled in the device's non-quasi-static charge. The bottom tap now
+sits about 18 mV above vss.
 
-   * - Figure
-     - Single pair, worst
-     - Four slices, tt 27 C
-     - Four slices, worst
-   * - Local Kvco ratio over the window, bands 0 and 15
-     - 3.9 (band 7, tt)
-     - 1.38
-     - 1.57 (slow, -40 C), 1.53 (fast, -40 C)
-   * - Least overlap between the window thresholds
-     - 3.34 MHz (slow, -40 C)
-     - 26.2 MHz
-     - 23.4 MHz (fast, 105 C)
-   * - Common-mode ratio
-     - 1.815 to 2.198
-     - 1.906 to 2.139
-     - 1.823 to 2.216 (fast, 105 C)
-   * - Kvco between the window ends
-     - 86 to 196 MHz/V
-     - 139 to 211 MHz/V
-     - 128 to 229 MHz/V
+**Start estimate cycled.** A secant for each held node apart cycled once the
+channels were held too, because each node's drop depends on the others. The
+start is now one Broyden update over every held node. Estimates of a channel
+on its C-V edge still scattered by a few mV with a gain near one, so a slice
+whose channel mean over the read window lies within 1.5 mV of its level
+counts as settled and keeps its start, and a node that forgets its start
+before the fit (slice 3's channels, 0.45 ns) keeps it.
 
-The sum of the slices humps at 0.55 to 0.60 V, and at the cold corners the
-bottom of the window falls further below the hump, so the ratio misses 1.5
-there. Band 0 spans about 15 % more than before, and the smaller fixed
-capacitors leave the common mode less, which puts the common-mode ratio over
-2.2 at fast. A varactor about 15 % smaller, with part of the fixed capacitance
-restored and more weight at the window ends, is the next step. The bias
-resistors load each side of the tank by about 10 k against about 230 ohm of
-coil loss, and a hand estimate from the noise breakdown of section 1.9 puts
-the phase noise in band 0 at tt about 1.4 dB worse, mostly from the higher
-mid-window Kvco. No vco_noise run was made. The bench had to hold every
-slice's channel nodes in its chained reads, and ngspice stalled with slice 1's
-channels held 8.0 to 9.7 mV above vss until a stalled run moved them by 2 mV.
-The slices are not in circuits/vcocore.sp, because the loop, vco_noise,
-divider, fcounter, vco_start and model benches have not run on them, and the
-loop bench's warm-up does not yet carry the slices' channel nodes, which
-settle through 20 k in 5 to 10 ns.
+**Drop built up during the start.** With 1.2 k gate resistors and 5 k channel
+feeds, a node started at its settled drop ended below its level, because of
+the charge that flows while the swing builds up. The start adds that charge
+(build_up in assay/oscillator.py). A point started from the operating point
+needed 7 to 11 runs, and at tt and -40 C one stopped at 8, so such a point
+now gets 12. ngspice sometimes wrote the stop time twice, and the repeated
+sample is dropped.
+
+**Duplicate instance names.** The band-bit buffers that the vco bench's deck
+writes and the cmlbuf loads were both named Xbuf1 and Xbuf2, in the bench's
+deck and in benches/vco_start.sp. The band-bit buffers are now Xbit.
+
+**Kvco dip at 105 C.** With slice 3 at 7 um, then 9 um, the sum of the slices
+dipped between the edges of slices 3 and 4 at 105 C, and the local Kvco ratio
+was 1.524 at slow and 105 C. Slice 3 is now 11 um (1.450). The fixed
+capacitors went from 0.95 to 1.05 pF a side, because band 15 at fast and
+105 C sat only 24 MHz inside range_low.
+
+The vco bench (``signoff sim`` of e603ee7 at each corner, schematic) then
+gave the figures below over both temperature ends and 27 C.
+
+======================================  ==============  ==============  ==============
+Figure                                  tt              slow            fast
+======================================  ==============  ==============  ==============
+Local Kvco ratio, bands 0 and 15        1.170 to 1.344  1.366 to 1.450  1.159 to 1.286
+Least overlap between the thresholds    9.08 MHz        7.10 MHz        11.49 MHz
+Common-mode ratio                       1.895 to 2.054  1.872 to 2.021  1.918 to 2.086
+Kvco between the window ends            96 to 150       92 to 143       101 to 154
+Drain peak, largest                     0.890 V         0.851 V         0.919 V
+Gate peak, largest                      1.263 V         1.257 V         1.257 V
+======================================  ==============  ==============  ==============
+
+The Kvco figures are in MHz/V. The local Kvco shape bends the other way
+between the temperature ends, because the slices' edges move, so the logic's
+one shape table misses the slow corner's by up to 15.6 % (logic datasheet,
+Kvco shape).
 
 1.11 Phase detector and sampler
 -------------------------------
@@ -1239,6 +1294,32 @@ about 2.5 ps a microsecond at its end (-38.27 ps at 1.6 us and -39.20 ps at
 cycles, so the run's length moves it (1.274 us cut at 1.7 us, 1.482 us at
 1.95 us and 1.530 us over 2 us). The figure is therefore not the settling
 time, and the case is open (settle_drift, design review, finding 21).
+
+**Gate bias collapsed under uic.** The new gate bias holds vbias on 294 pF
+of NMOS gate. The first warm-up run started with uic, which starts the kit
+models' internal nodes at zero, and vbias fell to 0.32 V, so the tank never
+started (no divider edge in the run). The first run now starts from the
+operating point with the tank's kick held by .ic and the prescaler and
+counter nodes held at 0, and vbias sits at 0.7995 V at tt.
+
+**Channel levels taken at rest.** The slices' channel nodes were first
+carried to the levels of their ladder taps at the rest point, up to 4 mV off,
+because the core rail sags by about 0.5 ohm times the 8 mA that the running
+core draws. The first snapshot and the calibration now aim each channel at
+the running mean of its own tap.
+
+**Fast channels in the restart's correction.** The channels of the slices
+forget their start within about 1 ns, so the restart's correction of them
+changes nothing, and in the loop bench at tt (febb568) one channel stayed
+1.1 mV off its tap and the varactor's common node 0.3 mV after six restarts,
+against the 0.05 mV aim. The lock checks were met. Leaving the fast channels
+out of the correction is the next step.
+
+**Start runs placed from runs still moving.** In the same run the first start
+run was 517 ppm off the channel, and the zero of net pump charge came from
+runs whose frequency was still moving, so the start runs ended 10.63 ps off
+it and the ten-cycle runs were placed afresh. The checks were met. Taking the
+zero only from runs within 5 ppm of the channel is the next step.
 
 2. Recorded runs of make targets
 ================================

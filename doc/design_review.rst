@@ -38,11 +38,12 @@ The table lists the findings in the order of the review.
        within 10 % in steps of 5 % or less. The filter is sized with C3's
        loading for 60 deg nominal margin and under 1.5 dB over corners.
      - The model bench's rows bandwidth and peaking, at lock points across the
-       window at N 28.0 and 29.4, at every corner. In the whole sign-off run
-       of ecc3a96 (model fed by the schematic) the bandwidth is 0.667 to
-       1.181 MHz at tt, 0.446 to 1.603 MHz at slow and 0.719 to 1.021 MHz at
-       fast, and the peaking at most 1.70 dB (slow). The bandwidth is still
-       missed at slow and tt and stands in signoff/pending. The pump's code
+       window at N 28.0 and 29.4, at every corner. On the four-slice core
+       (``signoff sim`` of the model bench at each corner on f014fcf, model
+       fed by the schematic) the bandwidth is 1.014 to 1.132 MHz at tt, 1.147
+       to 1.353 MHz at slow and 0.839 to 0.947 MHz at fast, and the peaking at
+       most 1.45 dB (slow). The bandwidth is still missed at slow and stands
+       in signoff/pending. The pump's code
        steps are measured by the cp bench. A logic-bench case for the icp
        setting is pending.
    * - 2
@@ -364,7 +365,10 @@ built yet is marked pending.
        as drain current and as threshold fluctuation, the worse of the two
        in rows flicker_corner and oscillator_pn. Project row bias_share holds
        the bias network's share at 1 MHz to at most 10 %, and the gate-bias
-       sweep has its own make target. All of these are pending.
+       sweep has its own make target (gate bias datasheet). On the four-slice
+       core with the diode bias (``signoff sim`` of vco_noise at each corner
+       on f014fcf) the corner is 27.9 to 52.2 kHz and the share 4.2 to 6.4 %,
+       while oscillator_pn misses at slow (-112.0 dBc/Hz).
    * - 17
      - The pump spans 26.25 to 80 uA (3.05:1), while the icp law needs about
        5.9:1 over the chord Kvco (86 to 196 MHz/V), the shape table (0.531 to
@@ -377,10 +381,10 @@ built yet is marked pending.
        steps of 5 % or less, a Kvco count of twice the resolution, and the
        shape measured per corner or replaced by a background loop-gain
        calibration.
-     - The four-slice varactor with project row kvco_ratio on the vco bench,
-       pending. The model bench's rows bandwidth and peaking at every corner
-       (0.446 to 1.603 MHz and 1.70 dB at slow in the whole sign-off run of
-       ecc3a96). The wider pump and the finer Kvco count are pending.
+     - The four-slice varactor with project row kvco_ratio on the vco bench
+       (1.159 to 1.450 over every corner and temperature end, ``signoff sim``
+       of e603ee7). The model bench's rows bandwidth and peaking at every corner
+       (1.147 to 1.353 MHz and 1.45 dB at slow on f014fcf). The wider pump and the finer Kvco count are pending.
    * - 18
      - The sequence spends about 13.2 us before the pump is enabled (START
        1.0 us, band search 4.4 us, Kvco count about 7.86 us), so the earliest
@@ -423,7 +427,8 @@ built yet is marked pending.
      - The gates are started at their settled charge, as in the vco bench,
        their means are printed, and the noise rows are run again.
      - The vco_noise bench with the gates started settled, and project row
-       gate_settle (gate_offset_mv at most 2 mV). Both are pending.
+       gate_settle (gate_offset_mv at most 2 mV), 0.12 to 0.14 mV at every
+       corner (f014fcf). Row kick_linearity reads 0.991 to 1.014.
    * - 21
      - The settling run lasts 2 us and reads settle_us against the mean of its
        own last 20 cycles while its error still drifts by about 2.5 ps a
@@ -456,7 +461,8 @@ built yet is marked pending.
        not counted.
      - low
      - The rppd flicker counted with the other bias-network sources.
-     - The vco_noise bench, pending.
+     - The vco_noise bench counts the flicker of every rppd that carries a DC
+       current and prints which carry none.
    * - 22d
      - The model's tank has five points a band and is carried 0.15 V past
        them, so the local Kvco near the window ends is interpolated, not
@@ -471,7 +477,9 @@ built yet is marked pending.
      - low
      - Pending: thermometer-coded upper bits in the DTC, or a calibration of
        the residual INL by segment.
-     - The model bench's spur row, missed at slow and in signoff/pending.
+     - The model bench's spur row, met at every corner on the four-slice
+       core (-40.19 dBc at slow, f014fcf), with the planted fault
+       dtc_msb_group aimed at it.
    * - 22f
      - The whole sign-off run took 278 CPU-minutes on 8 cores, and a 2-core
        machine finishes about 210 in its 120 minutes.

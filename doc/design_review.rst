@@ -83,9 +83,11 @@ The table lists the findings in the order of the review.
      - The output buffer runs on a 1.0 V regulator with at least 20 dB of
        rejection at 10 MHz, and the core regulator needs at least 32 dB.
      - Pending with the regulators: the supply bench at every corner. The
-       gate bias now sits 1/11 of (vdd - vcore) above the core rail through
-       1.1 us, since a divider of the core rail alone is too low for the
-       start at ss and -40 C (design notes, section 1.7). The
+       gate bias is now one diode drop above the core rail, from a mirror
+       whose reference is vcore across 8 k, through a 1.2 us filter of
+       294 pF NMOS gate; vdd reaches vbias at -70.7 to -81.1 dB at 10 MHz
+       (``signoff sim`` of the vcobias testbench at each corner on 2105076,
+       gate bias datasheet, section 2). The
        outbuf bench prints the buffer's delay per volt of its rail now.
    * - 5
      - With its gates at vcore the core pair does not start at ss, -40 C and
@@ -247,12 +249,13 @@ The table keeps its findings with the part that answers each.
        window at N 28.0 and 29.4, every corner. icp is now set from the local
        Kvco at the lock point's place between the two Kvco counts, through a
        shape table generated from the vco bench (logic document, pump current).
-       In signoff sim runs of the model bench on that law the bandwidth is
-       0.667 to 1.181 MHz at tt, 0.446 to 1.603 MHz at slow and 0.719 to 1.021
-       MHz at fast, and the peaking at most 1.70 dB (slow), so peaking is met
-       and bandwidth stays pending. A four-slice varactor met 1.38:1 at tt in
-       the vco bench but missed 1.5:1 at the cold corners and is not in this
-       version (design notes, four-slice varactor). The closed-loop logic bench
+       The core now holds a four-slice varactor, whose local Kvco ratio is
+       1.159 to 1.450 over every corner and temperature end (project row
+       kvco_ratio, ``signoff sim`` of the vco bench on e603ee7). In signoff
+       sim runs of the model bench on it (f014fcf) the bandwidth is 1.014 to
+       1.132 MHz at tt, 1.147 to 1.353 MHz at slow and 0.839 to 0.947 MHz at
+       fast, and the peaking at most 1.45 dB (slow), so peaking is met and
+       bandwidth stays pending at slow. The closed-loop logic bench
        locks a channel at each window end (cases window_low and window_high).
        The icp range is judged by the cp bench (rows cp_icp_range and
        cp_icp_step): 3.02 to 3.04:1 in steps of at most 4.77 % over the
@@ -265,9 +268,11 @@ The table keeps its findings with the part that answers each.
      - Gate bias from the core rail or vref through at least 1 us; a buffer
        that works at 0.95 V or below, or an NMOS follower rail.
      - Pending with the regulators: the supply bench at every corner. The
-       gate bias now sits 1/11 of (vdd - vcore) above the core rail through
-       1.1 us, since a divider of the core rail alone is too low for the
-       start at ss and -40 C (design notes, section 1.7).
+       gate bias is now one diode drop above the core rail, from a mirror
+       whose reference is vcore across 8 k, through a 1.2 us filter of
+       294 pF NMOS gate; vdd reaches vbias at -70.7 to -81.1 dB at 10 MHz
+       (``signoff sim`` of the vcobias testbench at each corner on 2105076,
+       gate bias datasheet, section 2).
    * - 13
      - The ten transistor cycles restart the oscillator from node voltages
        alone, 1807 ppm off the channel, and the detrended check at N 28.5

@@ -53,20 +53,24 @@ not built.
 
 | Figure | At tt | Worst (where) | Limit | Bench (run) |
 |---|---|---|---|---|
-| Lowest frequency reached | 3.320 GHz | 3.355 GHz (fast) | at most 3.50 GHz | vco (CI) |
-| Highest frequency reached | 3.941 GHz | 3.929 GHz (slow) | at least 3.675 GHz | vco (CI) |
-| Least band overlap | 39.2 % | 33.8 % (slow) | at least 10 % | vco (CI) |
-| Least band overlap at both temperature ends | 36.1 % (-40 C) | 19.6 % (slow, -40 C) | at least 10 % | vco (CI) |
-| Least overlap between the window thresholds | 14.5 MHz (-40 C) | 3.34 MHz (slow, -40 C), missed | at least 3.9 MHz | vco (CI) |
-| Drain peak of the core pair | 0.91 V | 0.99 V (fast) | at most 1.32 V | vco (CI) |
-| Common-mode resonance over the carrier with the pair biased, bands 0 and 15 at both window ends | 1.90 to 2.11 | 1.815 (slow, -40 C), 2.198 (fast, 105 C) | 1.8 to 2.2 | vco (CI) |
-| Gate swing over drain swing of the core pair, least | 0.926 | 0.909 (fast, 105 C) | at least 0.9 | vco (CI) |
-| Kvco over the bands | -117 to -173 MHz/V | -86 to -196 MHz/V over the corners and temperatures | | vco (CI) |
-| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -111.1 dBc/Hz (band 0) | -109.6 dBc/Hz (slow, band 0), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (CI) |
-| Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 1.098 | 1.109 (fast), missed | 0.9 to 1.1 | vco_noise (CI) |
-| Oscillator 1/f3 corner, worse of bands 0 and 15 (estimate from ISF and .noise) | 0.17 kHz | 0.17 kHz (tt) | at most 300 kHz (stretch 150 kHz) | vco_noise (CI) |
-| Start-up from rest | | 7.6 ns (slow, -40 C); 1.1 ns the quickest | at most 50 ns | vco_start (CI) |
-| Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 5 % (slow), missed | at least 10 % | divider (CI) |
+| Lowest frequency reached | 3.279 GHz | 3.388 GHz (fast) | at most 3.50 GHz | vco (`signoff sim` of e603ee7) |
+| Highest frequency reached | 3.856 GHz | 3.763 GHz (slow) | at least 3.675 GHz | vco (`signoff sim` of e603ee7) |
+| Least band overlap | 35.9 % | 31.6 % (slow) | at least 10 % | vco (`signoff sim` of e603ee7) |
+| Least band overlap at both temperature ends | 34.1 % (-40 C) | 29.2 % (slow, -40 C) | at least 10 % | vco (`signoff sim` of e603ee7) |
+| Least overlap between the window thresholds | 9.08 MHz (105 C) | 7.10 MHz (slow, 105 C) | at least 3.9 MHz | vco (`signoff sim` of e603ee7) |
+| Drain peak of the core pair | 0.82 V | 0.92 V (fast) | at most 1.32 V | vco (`signoff sim` of e603ee7) |
+| Gate peak of the core pair | 1.19 V | 1.26 V (tt and slow, -40 C) | 1.32 V device rating, no row | vco (`signoff sim` of e603ee7) |
+| Common-mode resonance over the carrier with the pair biased, bands 0 and 15 at both window ends | 1.911 to 2.038 | 1.872 (slow, 105 C), 2.086 (fast, -40 C) | 1.8 to 2.2 | vco (`signoff sim` of e603ee7) |
+| Gate swing over drain swing of the core pair, least | 0.924 | 0.911 (fast, -40 C) | at least 0.9 | vco (`signoff sim` of e603ee7) |
+| Kvco over the bands, between the window ends | -99.5 to -150 MHz/V | -92.5 to -154 MHz/V over the corners and temperatures | | vco (`signoff sim` of e603ee7) |
+| Local Kvco over 0.35 to 0.80 V, largest over smallest 50 mV slope, bands 0 and 15 | 1.170 | 1.450 (slow, 105 C) | at most 1.5 (project row) | vco (`signoff sim` of e603ee7) |
+| Oscillator phase noise at 1 MHz, worse of bands 0 and 15 (estimate from ISF and .noise) | -114.0 dBc/Hz (band 0) | -112.0 dBc/Hz (slow, band 15), missed | at most -114 dBc/Hz (project row, jitter budget) | vco_noise (`signoff sim` of f014fcf) |
+| Gate bias network's share of the phase noise at 1 MHz (estimate) | 5.4 % | 6.4 % (slow) | at most 10 % (project row) | vco_noise (`signoff sim` of f014fcf) |
+| Oscillator FoM, worse band (estimate) | 180.3 dB | 177.5 dB (slow) | at least 185 dB in the plan, no row | vco_noise (`signoff sim` of f014fcf) |
+| Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 0.991 | 1.014 (fast) | 0.9 to 1.1 | vco_noise (`signoff sim` of f014fcf) |
+| Oscillator 1/f3 corner against the tank and pair floor, pair flicker by the worse count (estimate) | 43.2 kHz | 52.2 kHz (slow) | at most 300 kHz (stretch 150 kHz) | vco_noise (`signoff sim` of f014fcf) |
+| Start-up from rest | 6.00 ns (105 C) | 7.76 ns (slow, 105 C); 1.70 ns the quickest | at most 50 ns | vco_start (`signoff sim` of e603ee7) |
+| Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 2.5 % (slow), missed | at least 10 % | divider (`signoff sim` of f014fcf) |
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
@@ -83,7 +87,7 @@ not built.
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.26 counts | 0.31 counts (fast) | at most 1 count | fcounter (CI) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.15 counts | 0.95 counts (slow) | at most 1 count | fcounter (`signoff sim` of f014fcf) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.54 us | 1.73 us (fast) | at most 10 us | loop (CI) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
@@ -94,9 +98,9 @@ not built.
 | Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | | at most 85 mW | loop (CI) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7) | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
-| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 0.667 to 1.181 MHz | 0.446 to 1.603 MHz (slow), missed | 0.7 to 1.3 MHz | model (CI) |
-| Loop peaking (model) | 1.07 dB | 1.70 dB (slow) | at most 2 dB | model (CI) |
-| Worst fractional spur after the LMS (model) | -49.3 dBc | -39.5 dBc (slow), missed | at most -40 dBc | model (CI) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 1.014 to 1.132 MHz | 1.147 to 1.353 MHz (slow), missed | 0.7 to 1.3 MHz | model (`signoff sim` of f014fcf) |
+| Loop peaking (model) | 0.90 dB | 1.45 dB (slow) | at most 2 dB | model (`signoff sim` of f014fcf) |
+| Worst fractional spur after the LMS (model) | -52.5 dBc | -40.2 dBc (slow) | at most -40 dBc | model (`signoff sim` of f014fcf) |
 | Lock from reset with band search (model) | not printed by the model bench | | at most 20 us | model (CI) |
 | Lock after a channel write, closed-loop logic bench with nominal blocks | 21.7 to 30.9 us | | at most 20 us | logic (`signoff sim`, design notes section 1.3) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
@@ -168,7 +172,9 @@ ten-cycle runs at slow and fast. `make -j4 crossings` runs each block's
 shortest bench once at the crossings of the specification's ranges (ss at
 -40 C, ff at 105 C and 1.14 V) and writes doc/crossings.rst. `make fault-slip` runs the loop bench at typical on a copy of the
 project with the planted fault tests/faults/dtc_slip.patch applied (the DTC
-code one cycle early), whose N 28.5 check must then fail. `.ci/run` installs
+code one cycle early), whose N 28.5 check must then fail. `make gate-sweep`
+sweeps a forced gate bias of the oscillator at each corner and writes its
+table to build/gate_sweep (gate bias datasheet, doc/gate_sweep.rst). `.ci/run` installs
 what the project uses and calls `make test`.
 
 ## 4. Sign-off
@@ -197,5 +203,5 @@ Matplotlib and pytest (requirements.txt).
 | assay/ | ngspice runner, measurement code, the co-simulation helper and the Icarus runner of the logic |
 | tests/ | pytest tests of the measurement code, the logic and the runner |
 | tools/ | plots and the loop's hand calculation |
-| doc/ | the design review table, design notes, the logic's datasheet and plots |
+| doc/ | the design review table, design notes, the logic's and the gate bias's datasheets, and plots |
 | signoff/ | sign-off configuration, locked limits and the pending list |

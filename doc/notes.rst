@@ -1447,14 +1447,16 @@ times are a guide only.
        prescaler-rate clock's 14 edges a cycle and the counters' settling set
        about 85 % of the time points.
    * - vco
-     - tt, 2408aa6
-     - 12.3 min (3.9, 4.3 and 3.9 min at 27, -40 and 105 C)
-     - 72 to 74 chained runs for the 64 points of a temperature. At slow and
-       -40 C 124 runs took 7.9 min.
+     - tt, slow and fast, e603ee7
+     - 343 to 398 s a temperature
+     - 132 to 166 chained runs for the 80 points of a temperature, 16 of
+       them the local Kvco points of bands 0 and 15. The slices' channel
+       nodes lengthen the chained start.
    * - vco_noise
-     - tt, 8fca92f
-     - 118 s
-     - The unkicked and kicked runs, 19 and 20 s a band.
+     - tt, f014fcf
+     - 266 s
+     - The settled starts, the four runs of one device's gate source, and
+       the unkicked and kicked runs, 154 s in band 0 and 112 s in band 15.
    * - divider
      - tt, slow and fast, cost3 branch
      - 93, 71 and 106 s

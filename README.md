@@ -88,16 +88,16 @@ not built.
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
 | Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.15 counts | 0.95 counts (slow) | at most 1 count | fcounter (`signoff sim` of f014fcf) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.54 us | 1.73 us (fast) | at most 10 us | loop (CI) |
-| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (CI) |
-| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (CI) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 1.78 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (CI) |
-| lock_misses | 0 | | 0 | loop (CI) |
-| Static phase offset (zero net pump charge, whole deck) | -31.95 ps | | | loop (CI) |
-| Oscillator off the channel in the first counted cycle | 6.6 ppm | | at most 10 ppm | loop (CI) |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 14.4 mW | | at most 85 mW | loop (CI) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.53 us | | at most 10 us | loop (`signoff sim` of 99e803f) |
+| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of 99e803f) |
+| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of 99e803f) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 1.81 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (`signoff sim` of 99e803f) |
+| lock_misses | 0 | | 0 | loop (`signoff sim` of 99e803f) |
+| Static phase offset (zero net pump charge, whole deck) | -43.54 ps | | | loop (`signoff sim` of 99e803f) |
+| Oscillator off the channel in the first counted cycle | 5.8 ppm | | at most 10 ppm | loop (`signoff sim` of 99e803f) |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 19.4 mW | | at most 85 mW | loop (`signoff sim` of 99e803f) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
-| Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7) | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
+| Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7), both on the single-varactor core | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
 | Loop bandwidth over lock points across the window at N 28.0 and 29.4 (model) | 1.014 to 1.132 MHz | 1.147 to 1.353 MHz (slow), missed | 0.7 to 1.3 MHz | model (`signoff sim` of f014fcf) |
 | Loop peaking (model) | 0.90 dB | 1.45 dB (slow) | at most 2 dB | model (`signoff sim` of f014fcf) |
 | Worst fractional spur after the LMS (model) | -52.5 dBc | -40.2 dBc (slow) | at most -40 dBc | model (`signoff sim` of f014fcf) |
@@ -107,11 +107,11 @@ not built.
 | Logic bench closed around the model, nominal blocks: failed checks in 10 cases | 0 | | 0 | logic (CI) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
-be run to lock in CI. The whole transistor deck took 2.4 s of CPU time an
-oscillator cycle in the ten-cycle runs of the CI run above (two such runs side
-by side), and the settling run at tt settles in 1.54 us, about 5,600
-oscillator cycles, so one settling run on transistors alone would need about
-3.7 hours a corner (about 24 hours for the 10 us that the settle row allows).
+be run to lock in CI. The whole transistor deck took 1.6 s of CPU time an
+oscillator cycle in the ten-cycle runs of the loop bench's run of 99e803f (two
+such runs side by side), and the settling run at tt settles in 1.53 us, about
+5,600 oscillator cycles, so one settling run on transistors alone would need
+about 2.5 hours a corner (about 16 hours for the 10 us that the settle row allows).
 The settling run therefore uses a behavioural oscillator and divider fitted at
 its corner to the vco bench's tank (the divider counts ideally and takes no
 clock-to-div delay yet, see signoff/pending), with the DTC, PFD, sampler,

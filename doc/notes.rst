@@ -564,6 +564,15 @@ higher than the single pair's. The 5 k feed can go lower only with the pole
 it sets in the loop in view, and the pair's share needs a larger swing for
 its current or a higher tank Q.
 
+**Swing at slow and 105 C.** The miss at slow comes from the swing: band 15
+swings 0.41 V differential at slow and 105 C against 0.64 V at tt, which is
+3.9 dB of the 3.3 dB between the two. A 75u pair in a working copy of 8f25762
+swung 0.50 V there and gave -112.8 dBc/Hz at slow in band 0 and -113.3 in
+band 15 (``signoff sim`` of vco_noise at slow), with the gates peaking at
+1.286 V at fast and -40 C (gate sweep at 0.80 V), but its capacitance lowers
+the range by about 2 %, which leaves f_high at slow near 3.675 GHz. It was
+not taken into the design.
+
 **Kick linearity read in the kick's own transient.** The shifts that the
 ratio compares are read 2 to 4 cycles after each kick. A single 10 fC kick on
 a at phase 0.5 (band 15 at fast, 100 points a cycle) gave a ratio of 1.06 to

@@ -565,8 +565,8 @@ it sets in the loop in view, and the pair's share needs a larger swing for
 its current or a higher tank Q.
 
 **Swing at slow and 105 C.** The miss at slow comes from the swing: band 15
-swings 0.41 V differential at slow and 105 C against 0.64 V at tt, which is
-3.9 dB of the 3.3 dB between the two. A 75u pair in a working copy of 8f25762
+swings 0.41 V differential at slow and 105 C against 0.64 V at tt, a ratio
+worth 3.9 dB, more than the 3.3 dB between the two estimates. A 75u pair in a working copy of 8f25762
 swung 0.50 V there and gave -112.8 dBc/Hz at slow in band 0 and -113.3 in
 band 15 (``signoff sim`` of vco_noise at slow), with the gates peaking at
 1.286 V at fast and -40 C (gate sweep at 0.80 V), but its capacitance lowers

@@ -88,7 +88,7 @@ not built.
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
 | Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.15 counts | 0.95 counts (slow) | at most 1 count | fcounter (`signoff sim` of f014fcf) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.53 us | | at most 10 us | loop (`signoff sim` of 99e803f) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.53 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of 99e803f at tt, `.ci/run` of 8f25762 at slow and fast) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of 99e803f) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of 99e803f) |
 | Detector error less the static offset at N 28.5, largest of ten cycles | 1.81 ps (3 DTC steps: 3.57 ps) | | within 3 DTC steps | loop (`signoff sim` of 99e803f) |
@@ -143,19 +143,18 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-The CI run above took 47 minutes of wall time and 264 CPU-minutes (user plus
-system time of `.ci/run`, measured with `/usr/bin/time`) on 8 cores, and ended
-SIGNOFF OPEN. The run of 657ee79 took 120 minutes and 628 CPU-minutes with
-nearly the same benches. The runs of this version were cut only in part (the
-divider bench takes one steered run a trial, and the loop bench's last start
-run continues into its ten-cycle run). Most of the difference is the load on
-the machine: the loop and DTC benches, run alone, took about 2.5 times less CPU time
-than in that run. The largest parts are the loop bench at tt (settling run 14,
-ten-cycle runs 24, start runs 14, warm-up 4 CPU-minutes in this run), the ten
-sampler samples, the DTC's full sweeps at slow and fast, and the model bench
-at each corner. At 264 CPU-minutes a 2-core machine would need about 130
-minutes, over the 120-minute limit of a CI run, so the run must still be made
-shorter.
+`.ci/run` on a clean clone of 8f25762 took 52 minutes of wall time and
+311 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
+8 cores, and ended SIGNOFF OPEN with every failed row in signoff/pending.
+Other simulations shared the machine for its first 10 minutes. The largest
+parts are the loop bench (about 79 CPU-minutes: the ten-cycle runs, start
+runs and warm-up at tt and the settling run at every corner), the vco bench
+(60 CPU-minutes for nine runs of 6 to 7.5 minutes, two of which repeat a
+corner's own temperature under the rows held at -40 and 105 C), the ten
+sampler samples (38), the DTC's full sweeps at slow and fast, and the model
+bench at each corner with its three reruns for the planted DTC fault. At
+311 CPU-minutes a 2-core machine would need about 160 minutes, over the
+120-minute limit of a CI run, so the run must still be made shorter.
 
 ## 3. Use
 

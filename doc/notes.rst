@@ -627,6 +627,15 @@ needed 7 to 11 runs, and at tt and -40 C one stopped at 8, so such a point
 now gets 12. ngspice sometimes wrote the stop time twice, and the repeated
 sample is dropped.
 
+**Settled start lost in mid window.** Started from the operating point, the
+settled start kept moving after eight runs at band 0 and 0.575 V, at band 15
+and 0.35 V, and in band 7 from 0.40 to 0.75 V. The vco_noise bench now climbs
+to 0.575 V through settled starts at 0.35, 0.45 and 0.55 V, and the fcounter
+bench climbs from the window's end in steps of at most 0.1 V and falls back
+to the operating point when a carried start fails. With the settled start the
+fcounter's largest count error rose from 0.31 to 0.95 counts (slow, f014fcf),
+inside the 1 count of its row.
+
 **Duplicate instance names.** The band-bit buffers that the vco bench's deck
 writes and the cmlbuf loads were both named Xbuf1 and Xbuf2, in the bench's
 deck and in benches/vco_start.sp. The band-bit buffers are now Xbit.

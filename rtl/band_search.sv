@@ -87,11 +87,12 @@ module band_search
                         phase  <= SETTLE;
                     end
 
-                // fine steps also wait for vtune's preset to settle
+                // Every step also waits for vtune's preset to settle, since a
+                // restart from lock leaves vtune at the old lock point.
                 SETTLE:
                     if (settle != 0)
                         settle <= settle - 5'd1;
-                    else if (coarse || preset_ready) begin
+                    else if (preset_ready) begin
                         count_start <= 1'b1;
                         phase       <= COUNT;
                     end

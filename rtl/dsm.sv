@@ -23,7 +23,8 @@ module dsm #(
     output logic [1:0]                 s,
     output logic [CODE_BITS-1:0]       code,
     output logic [RESIDUE_BITS-1:0]    code_residue,
-    output logic [FRACTION_BITS-1:0]   residue
+    output logic [FRACTION_BITS-1:0]   residue,
+    output logic                       running
 );
 
     localparam int SHIFT   = RESIDUE_BITS + GAIN_FRACTION;
@@ -34,7 +35,6 @@ module dsm #(
     // ------------------------------------------------------------------------
 
     logic [1:0] reset_sync;
-    logic       running;
 
     always_ff @(negedge clk_ref or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;

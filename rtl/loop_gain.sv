@@ -1,5 +1,5 @@
 // =============================================================================
-// loop_gain.sv  Kvco count and pump current setting
+// loop_gain.sv  Kvco count, pump current and lock-point preset
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -11,17 +11,18 @@ module loop_gain
     input  logic                     reset_n,
     input  logic                     clear,
     input  logic                     start,
+    input  logic [BAND_BITS-1:0]     band,
     input  logic [4:0]               nint,
     input  logic [FRACTION_BITS-1:0] frac,
-    output logic                     preset_low,
-    output logic                     preset_high,
-    output logic                     preset_mid,
+    output logic                     preset,
+    output logic [PRESET_BITS-1:0]   preset_code,
     output logic                     count_start,
     output logic [8:0]               count_length,
     input  logic                     count_done,
     input  logic [COUNT_BITS-1:0]    count_result,
     output logic [COUNT_BITS-1:0]    kvco_count,
     output logic [ICP_BITS-1:0]      icp,
+    output logic                     in_chord,
     output logic                     busy,
     output logic                     done
 );
@@ -30,19 +31,24 @@ module loop_gain
     // sequence
     // ------------------------------------------------------------------------
 
-    typedef enum logic [3:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, LOCATE, SCALE, DIVIDE, SET,
-                              CENTRE} phase_t;
+    typedef enum logic [3:0] {IDLE, LOW, COUNT_LOW, HIGH, COUNT_HIGH, CHORD, LOCATE, SCALE,
+                              DIVIDE, SET, PLACE} phase_t;
 
-    localparam int NUMERATOR_BITS = 28 + KVCO_SHAPE_FRACTION;
+    localparam int BANDS          = 1 << BAND_BITS;
+    localparam int PRODUCT_BITS   = $clog2(ICP_LOOP_PRODUCT_X16 + 1);
+    localparam int NUMERATOR_BITS = PRODUCT_BITS + 15 + KVCO_SHAPE_FRACTION;
     localparam int DIVISOR_BITS   = COUNT_BITS + KVCO_SHAPE_BITS;
     localparam int QUOTIENT_SHIFT = ICP_LOOP_FRACTION + 10;
     localparam int PLACE_FRACTION = 4;
     localparam int PLACE_WIDTH    = COUNT_BITS + PLACE_FRACTION;
     localparam int STEP_BITS      = KVCO_PLACE_BITS - 3;
+    localparam int FINE_BITS      = ICP_BITS - 1;
+    localparam int PRESET_TOP     = (1 << PRESET_BITS) - 1;
 
     phase_t                      phase;
     logic [7:0]                  settle;
     logic [COUNT_BITS-1:0]       count_low;
+    logic [COUNT_BITS-1:0]       count_high;
     logic [COUNT_BITS-1:0]       difference;
     logic [5:0]                  bit_index;
     logic [NUMERATOR_BITS-1:0]   remainder;
@@ -55,12 +61,25 @@ module loop_gain
 
     assign count_length = 9'(KVCO_WINDOW);
     assign busy         = phase != IDLE;
-    assign difference   = count_low - count_result;
+    assign difference   = count_low - count_high;
 
     // ICP_LOOP_PRODUCT x N, with N taken to 10 fraction bits, scaled up by
     // the shape's fraction bits
     assign numerator = (NUMERATOR_BITS'(ICP_LOOP_PRODUCT_X16) * NUMERATOR_BITS'({nint, frac[FRACTION_BITS-1 -: 10]}))
                        << KVCO_SHAPE_FRACTION;
+
+    // ------------------------------------------------------------------------
+    // kept counts, one pair a band
+    // ------------------------------------------------------------------------
+
+    // Only a pair whose difference is positive is kept. The pairs are
+    // cleared by reset alone, so a band counted once is never counted again.
+    logic [BANDS-1:0]      kept;
+    logic [COUNT_BITS-1:0] kept_low  [BANDS];
+    logic [COUNT_BITS-1:0] kept_high [BANDS];
+    logic [COUNT_BITS-1:0] new_difference;
+
+    assign new_difference = count_low - count_result;
 
     // ------------------------------------------------------------------------
     // lock point's place in the chord
@@ -77,11 +96,26 @@ module loop_gain
     logic [PLACE_WIDTH:0]       place_trial;
     logic [PLACE_WIDTH-1:0]     place_left;
     logic [KVCO_PLACE_BITS:0]   place_code;
+    logic [PLACE_WIDTH-1:0]     band_place;
+    logic [PLACE_WIDTH-1:0]     band_chord;
 
     assign target_count = PLACE_WIDTH'({nint, frac} >> TARGET_SHIFT);
     assign place        = {count_low, PLACE_FRACTION'(0)} - target_count;
     assign chord        = {difference, PLACE_FRACTION'(0)};
     assign place_trial  = {place_left, 1'b0} - {1'b0, kvco_count, PLACE_FRACTION'(0)};
+
+    // the channel's target against the kept chord of the band in use
+    assign band_place = {kept_low[band], PLACE_FRACTION'(0)} - target_count;
+    assign band_chord = {kept_low[band] - kept_high[band], PLACE_FRACTION'(0)};
+    assign in_chord     = kept[band] && !band_place[PLACE_WIDTH-1] && band_place <= band_chord;
+
+    // lock-point preset code, 15 x place rounded
+    logic [KVCO_PLACE_BITS+PRESET_BITS:0] place_scaled;
+    logic [PRESET_BITS-1:0]               place_preset;
+
+    assign place_scaled = (KVCO_PLACE_BITS + PRESET_BITS + 1)'(PRESET_TOP) * place_code
+                        + (KVCO_PLACE_BITS + PRESET_BITS + 1)'(1 << (KVCO_PLACE_BITS - 1));
+    assign place_preset = PRESET_BITS'(place_scaled >> KVCO_PLACE_BITS);
 
     // ------------------------------------------------------------------------
     // shape at the place, interpolated
@@ -130,29 +164,66 @@ module loop_gain
     // ------------------------------------------------------------------------
 
     // Pump current of a code, in fine units of ICP_UNIT_UA / ICP_RANGE_LOW.
-    // icp[4] moves the whole scale, so the code is not linear in current.
+    // The top bit moves the whole scale, so the code is not linear in current.
     function automatic int fine_units(input int code);
         int scale;
-        scale = (code >> (ICP_BITS - 1)) != 0 ? ICP_RANGE_HIGH : ICP_RANGE_LOW;
-        return (ICP_BASE_UNITS + code % (1 << (ICP_BITS - 1))) * scale;
+        scale = (code >> FINE_BITS) != 0 ? ICP_RANGE_HIGH : ICP_RANGE_LOW;
+        return (ICP_BASE_UNITS + code % (1 << FINE_BITS)) * scale;
     endfunction
 
-    // The current rises with the code, so the nearest code is the number of
-    // midpoints between neighbouring codes that the target reaches.
-    function automatic logic [ICP_BITS-1:0] nearest_code(input logic [NUMERATOR_BITS-1:0] fine);
+    // Within one range the current rises with the code, so the nearest code
+    // is the number of midpoints that the target reaches.
+    function automatic logic [ICP_BITS-1:0] nearest_in(input logic [NUMERATOR_BITS-1:0] fine,
+                                                        input int first);
         logic [ICP_BITS-1:0] code;
-        code = ICP_BITS'(ICP_CODE_MIN);
-        for (int step = ICP_CODE_MIN; step < ICP_CODE_MAX; step++)
+        code = ICP_BITS'(first);
+        for (int step = first; step < first + (1 << FINE_BITS) - 1; step++)
             if (fine >= NUMERATOR_BITS'((fine_units(step) + fine_units(step + 1)) / 2))
                 code = ICP_BITS'(step + 1);
         return code;
     endfunction
+
+    // The nearer of the two ranges' best codes, so the ranges may overlap or
+    // leave a gap and every one of the 64 codes still competes.
+    logic [ICP_BITS-1:0]       low_pick;
+    logic [ICP_BITS-1:0]       high_pick;
+    logic [NUMERATOR_BITS-1:0] low_units;
+    logic [NUMERATOR_BITS-1:0] high_units;
+    logic [NUMERATOR_BITS:0]   pick_sum;
+    logic                      upper;
+    logic [ICP_BITS-1:0]       nearest;
+
+    assign low_pick   = nearest_in(target, 0);
+    assign high_pick  = nearest_in(target, 1 << FINE_BITS);
+    assign low_units  = NUMERATOR_BITS'((ICP_BASE_UNITS + low_pick[FINE_BITS-1:0]) * ICP_RANGE_LOW);
+    assign high_units = NUMERATOR_BITS'((ICP_BASE_UNITS + high_pick[FINE_BITS-1:0]) * ICP_RANGE_HIGH);
+    assign pick_sum   = {1'b0, low_units} + {1'b0, high_units};
+    assign upper      = {1'b0, target} >= (pick_sum >> 1);
+    assign nearest    = (high_units >= low_units) == upper ? high_pick : low_pick;
+
+    // ------------------------------------------------------------------------
+    // phases
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n) begin
+            kept <= '0;
+            for (int index = 0; index < BANDS; index++) begin
+                kept_low[index]  <= '0;
+                kept_high[index] <= '0;
+            end
+        end else if (phase == COUNT_HIGH && count_done && !clear) begin
+            kept[band]      <= new_difference != '0 && !new_difference[COUNT_BITS-1];
+            kept_low[band]  <= count_low;
+            kept_high[band] <= count_result;
+        end
 
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             phase       <= IDLE;
             settle      <= '0;
             count_low   <= '0;
+            count_high  <= '0;
             kvco_count  <= '0;
             bit_index   <= '0;
             remainder   <= '0;
@@ -162,27 +233,30 @@ module loop_gain
             place_left  <= '0;
             place_code  <= '0;
             icp         <= ICP_BITS'(ICP_CODE_RESET);
-            preset_low  <= 1'b0;
-            preset_high <= 1'b0;
-            preset_mid  <= 1'b0;
+            preset      <= 1'b0;
+            preset_code <= PRESET_BITS'(PRESET_START_CODE);
             count_start <= 1'b0;
             done        <= 1'b0;
         end else if (clear) begin
             phase       <= IDLE;
-            preset_low  <= 1'b0;
-            preset_high <= 1'b0;
-            preset_mid  <= 1'b0;
+            preset      <= 1'b0;
             count_start <= 1'b0;
             done        <= 1'b0;
         end else begin
             count_start <= 1'b0;
             done        <= 1'b0;
             case (phase)
+                // a band with kept counts goes straight to the chord
                 IDLE:
-                    if (start) begin
-                        preset_low <= 1'b1;
-                        settle     <= 8'(KVCO_SETTLE - 1);
-                        phase      <= LOW;
+                    if (start && kept[band]) begin
+                        count_low  <= kept_low[band];
+                        count_high <= kept_high[band];
+                        phase      <= CHORD;
+                    end else if (start) begin
+                        preset      <= 1'b1;
+                        preset_code <= '0;
+                        settle      <= 8'(KVCO_SETTLE - 1);
+                        phase       <= LOW;
                     end
 
                 LOW:
@@ -195,8 +269,7 @@ module loop_gain
                 COUNT_LOW:
                     if (count_done) begin
                         count_low   <= count_result;
-                        preset_low  <= 1'b0;
-                        preset_high <= 1'b1;
+                        preset_code <= PRESET_BITS'(PRESET_TOP);
                         settle      <= 8'(KVCO_SETTLE - 1);
                         phase       <= HIGH;
                     end
@@ -208,41 +281,41 @@ module loop_gain
                         phase       <= COUNT_HIGH;
                     end
 
-                // Frequency falls as vtune rises, so the low level gives the
-                // larger count. A difference that is zero or wraps past half
-                // the counter keeps the reset code, since no gain can follow.
-                // A lock point outside the chord takes the shape at its end.
-                // vtune goes back to vmid during the division, so that
-                // acquisition starts near the middle of the lock points: the
-                // slow phase tail grows with C1's distance from its final
-                // voltage, and a start at the high level overshoots below
-                // the window for lock points near 0.45 V.
                 COUNT_HIGH:
                     if (count_done) begin
-                        preset_high <= 1'b0;
-                        preset_mid  <= 1'b1;
-                        settle      <= 8'(KVCO_SETTLE - 1);
-                        kvco_count  <= difference;
-                        place_left  <= place;
-                        bit_index   <= 6'(KVCO_PLACE_BITS - 1);
-                        if (difference == '0 || difference[COUNT_BITS-1]) begin
-                            icp   <= ICP_BITS'(ICP_CODE_RESET);
-                            phase <= CENTRE;
-                        end else if (place[PLACE_WIDTH-1]) begin
-                            place_code <= '0;
-                            phase      <= SCALE;
-                        end else if (place >= chord) begin
-                            place_code <= (KVCO_PLACE_BITS + 1)'(1 << KVCO_PLACE_BITS);
-                            phase      <= SCALE;
-                        end else begin
-                            place_code <= '0;
-                            phase      <= LOCATE;
-                        end
+                        count_high <= count_result;
+                        phase      <= CHORD;
                     end
+
+                // Frequency falls as vtune rises, so the low level gives the
+                // larger count. A difference that is zero or wraps past half
+                // the counter keeps the reset code and the start level, since
+                // no gain and no lock point can follow. A lock point outside
+                // the chord takes the shape and the preset of its end.
+                CHORD: begin
+                    kvco_count <= difference;
+                    place_left <= place;
+                    bit_index  <= 6'(KVCO_PLACE_BITS - 1);
+                    if (difference == '0 || difference[COUNT_BITS-1]) begin
+                        icp         <= ICP_BITS'(ICP_CODE_RESET);
+                        preset      <= 1'b1;
+                        preset_code <= PRESET_BITS'(PRESET_START_CODE);
+                        settle      <= 8'(PRESET_SETTLE_ACQ - 1);
+                        phase       <= PLACE;
+                    end else if (place[PLACE_WIDTH-1]) begin
+                        place_code <= '0;
+                        phase      <= SCALE;
+                    end else if (place >= chord) begin
+                        place_code <= (KVCO_PLACE_BITS + 1)'(1 << KVCO_PLACE_BITS);
+                        phase      <= SCALE;
+                    end else begin
+                        place_code <= '0;
+                        phase      <= LOCATE;
+                    end
+                end
 
                 // place / kvco_count, one bit a cycle
                 LOCATE: begin
-                    if (settle != 0) settle <= settle - 8'd1;
                     if (place_trial[PLACE_WIDTH]) begin
                         place_left <= {place_left[PLACE_WIDTH-2:0], 1'b0};
                         place_code <= {place_code[KVCO_PLACE_BITS-1:0], 1'b0};
@@ -254,15 +327,18 @@ module loop_gain
                     else                bit_index <= bit_index - 6'd1;
                 end
 
-                // local Kvco in counts, with the shape's fraction bits
+                // The preset moves to the lock point as soon as the place is
+                // known, and settles while the division runs.
                 SCALE: begin
-                    if (settle != 0) settle <= settle - 8'd1;
-                    divisor   <= DIVISOR_BITS'(kvco_count) * DIVISOR_BITS'(shape);
-                    remainder <= '0;
-                    quotient  <= '0;
-                    dividend  <= numerator;
-                    bit_index <= 6'(NUMERATOR_BITS - 1);
-                    phase     <= DIVIDE;
+                    preset      <= 1'b1;
+                    preset_code <= place_preset;
+                    settle      <= 8'(PRESET_SETTLE_ACQ - 1);
+                    divisor     <= DIVISOR_BITS'(kvco_count) * DIVISOR_BITS'(shape);
+                    remainder   <= '0;
+                    quotient    <= '0;
+                    dividend    <= numerator;
+                    bit_index   <= 6'(NUMERATOR_BITS - 1);
+                    phase       <= DIVIDE;
                 end
 
                 DIVIDE: begin
@@ -281,16 +357,16 @@ module loop_gain
 
                 SET: begin
                     if (settle != 0) settle <= settle - 8'd1;
-                    icp   <= nearest_code(target);
-                    phase <= CENTRE;
+                    icp   <= nearest;
+                    phase <= PLACE;
                 end
 
-                CENTRE:
+                PLACE:
                     if (settle != 0) settle <= settle - 8'd1;
                     else begin
-                        preset_mid <= 1'b0;
-                        phase      <= IDLE;
-                        done       <= 1'b1;
+                        preset <= 1'b0;
+                        phase  <= IDLE;
+                        done   <= 1'b1;
                     end
 
                 default:

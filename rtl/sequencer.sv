@@ -7,32 +7,34 @@
 module sequencer
     import synth_pkg::*;
 (
-    input  logic                  clk_ref,
-    input  logic                  reset_n,
-    input  logic                  enable,
-    input  logic                  apply,
-    input  logic                  search_done,
-    input  logic                  kvco_done,
-    input  logic                  preset_mid,
-    input  logic                  count_done,
-    input  logic [COUNT_BITS-1:0] count_result,
-    input  logic                  in_lock,
-    input  logic                  slipped,
-    input  logic                  railed,
-    output logic [2:0]            state,
-    output logic                  clear,
-    output logic                  regulator_en,
-    output logic                  preset,
-    output logic                  pump_enable,
-    output logic                  preset_ready,
-    output logic                  search_start,
-    output logic                  kvco_start,
-    output logic                  count_start,
-    output logic [8:0]            count_length,
-    output logic                  modulator_run,
-    output logic                  lock_enable,
-    output logic                  adapt,
-    output logic                  locked
+    input  logic                   clk_ref,
+    input  logic                   reset_n,
+    input  logic                   enable,
+    input  logic                   apply,
+    input  logic                   in_chord,
+    input  logic                   search_done,
+    input  logic                   kvco_done,
+    input  logic                   gain_preset,
+    input  logic [PRESET_BITS-1:0] gain_preset_code,
+    input  logic                   count_done,
+    input  logic [COUNT_BITS-1:0]  count_result,
+    input  logic                   in_lock,
+    input  logic                   slipped,
+    input  logic                   railed,
+    output logic [2:0]             state,
+    output logic                   clear,
+    output logic                   regulator_en,
+    output logic                   preset,
+    output logic [PRESET_BITS-1:0] preset_code,
+    output logic                   preset_ready,
+    output logic                   search_start,
+    output logic                   kvco_start,
+    output logic                   count_start,
+    output logic [8:0]             count_length,
+    output logic                   modulator_run,
+    output logic                   lock_enable,
+    output logic                   adapt,
+    output logic                   locked
 );
 
     // ------------------------------------------------------------------------
@@ -51,20 +53,28 @@ module sequencer
     // whatever the swallow count, so a fine window must count this.
     localparam int LOCK_COUNT = PROGRAM_COUNT * BAND_FINE_WINDOW;
 
-    logic [11:0] timer;
-    logic [8:0]  preset_time;
-    logic [6:0]  settle;
-    logic        count_good;
-    logic        count_passed;
-    logic        count_error;
-    logic        lost;
-    logic        railed_early;
+    logic [11:0]            timer;
+    logic [8:0]             preset_time;
+    logic [6:0]             settle;
+    logic                   count_good;
+    logic                   count_passed;
+    logic                   count_error;
+    logic                   lost;
+    logic                   railed_early;
+    logic                   flush;
+    logic                   search_pending;
+    logic                   gain_pending;
+    logic                   start_level;
+    logic                   preset_next;
+    logic [PRESET_BITS-1:0] preset_code_next;
 
     assign count_error  = count_result > COUNT_BITS'(LOCK_COUNT + COUNT_TOLERANCE)
                        || count_result < COUNT_BITS'(LOCK_COUNT - COUNT_TOLERANCE);
     assign count_length = 9'(BAND_FINE_WINDOW);
 
-    assign clear         = state == IDLE || state == START;
+    // A restart without START clears the counter, the search and the Kvco
+    // count for one cycle, and their start pulses follow in the next.
+    assign clear         = state == IDLE || state == START || flush;
     assign preset_ready  = preset_time == 9'(PRESET_SETTLE);
     assign modulator_run = state == ACQUIRE || state == CALIBRATE || state == LOCKED;
     assign adapt         = state == CALIBRATE || state == LOCKED;
@@ -79,16 +89,20 @@ module sequencer
     // state could glitch as several state bits change, and a glitch on the
     // preset would kick vtune. The pump stays off through the presets, the
     // counts and the icp division, which leave vtune to the presets alone.
+    assign start_level      = state == START || state == SEARCH;
+    assign preset_next      = start_level || gain_preset;
+    assign preset_code_next = start_level ? PRESET_BITS'(PRESET_START_CODE) : gain_preset_code;
+
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             regulator_en <= 1'b0;
             preset       <= 1'b0;
-            pump_enable  <= 1'b0;
+            preset_code  <= PRESET_BITS'(PRESET_START_CODE);
             locked       <= 1'b0;
         end else begin
             regulator_en <= state != IDLE;
-            preset       <= state == START || state == SEARCH || preset_mid;
-            pump_enable  <= modulator_run;
+            preset       <= preset_next;
+            preset_code  <= preset_code_next;
             locked       <= state == LOCKED;
         end
 
@@ -96,42 +110,61 @@ module sequencer
     // preset time
     // ------------------------------------------------------------------------
 
+    // counted from the pins' last change of level
     always_ff @(posedge clk_ref or negedge reset_n)
-        if (!reset_n)             preset_time <= '0;
-        else if (!preset)         preset_time <= '0;
-        else if (!preset_ready)   preset_time <= preset_time + 9'd1;
+        if (!reset_n)                            preset_time <= '0;
+        else if (!preset || !preset_next)        preset_time <= '0;
+        else if (preset_code != preset_code_next) preset_time <= '0;
+        else if (!preset_ready)                  preset_time <= preset_time + 9'd1;
 
     // ------------------------------------------------------------------------
     // sequence
     // ------------------------------------------------------------------------
 
-    // A loss of lock, a time-out or a count error goes back to START, which
-    // presets vtune again before band search. Long runs of one sign are
-    // normal while the loop pulls in, so acquisition ends early only on a
-    // window flag.
+    // A loss of lock, a time-out or a count error goes back to band search
+    // with the regulators left on. A channel write goes straight to the
+    // lock-point preset when the band's kept chord holds the new channel,
+    // and to band search otherwise. Long runs of one sign are normal while
+    // the loop pulls in, so acquisition ends early only on a window flag.
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            settle       <= '0;
-            count_good   <= 1'b0;
-            count_passed <= 1'b0;
-            lock_enable  <= 1'b0;
-            search_start <= 1'b0;
-            kvco_start   <= 1'b0;
-            count_start  <= 1'b0;
+            state          <= IDLE;
+            timer          <= '0;
+            settle         <= '0;
+            count_good     <= 1'b0;
+            count_passed   <= 1'b0;
+            lock_enable    <= 1'b0;
+            search_start   <= 1'b0;
+            kvco_start     <= 1'b0;
+            count_start    <= 1'b0;
+            flush          <= 1'b0;
+            search_pending <= 1'b0;
+            gain_pending   <= 1'b0;
         end else begin
-            search_start <= 1'b0;
-            kvco_start   <= 1'b0;
-            count_start  <= 1'b0;
+            search_start   <= search_pending;
+            kvco_start     <= gain_pending;
+            count_start    <= 1'b0;
+            flush          <= 1'b0;
+            search_pending <= 1'b0;
+            gain_pending   <= 1'b0;
 
             if (!enable) begin
                 state       <= IDLE;
                 lock_enable <= 1'b0;
-            end else if (apply || (state == IDLE)) begin
+            end else if (state == IDLE) begin
                 state       <= START;
                 timer       <= 12'(REGULATOR_START - 1);
                 lock_enable <= 1'b0;
+            end else if (apply && state != START) begin
+                lock_enable <= 1'b0;
+                flush       <= 1'b1;
+                if (in_chord && state != SEARCH) begin
+                    state        <= KVCO;
+                    gain_pending <= 1'b1;
+                end else begin
+                    state          <= SEARCH;
+                    search_pending <= 1'b1;
+                end
             end else
                 case (state)
                     START:
@@ -149,8 +182,8 @@ module sequencer
 
                     KVCO:
                         if (kvco_done) begin
-                            timer      <= 12'(ACQUIRE_TIMEOUT - 1);
-                            settle     <= 7'(ACQUIRE_SETTLE - 1);
+                            timer        <= 12'(ACQUIRE_TIMEOUT - 1);
+                            settle       <= 7'(ACQUIRE_SETTLE - 1);
                             count_good   <= 1'b0;
                             count_passed <= 1'b0;
                             state        <= ACQUIRE;
@@ -171,9 +204,10 @@ module sequencer
                         end
 
                         if (railed_early || timer == 0) begin
-                            state       <= START;
-                            timer       <= 12'(REGULATOR_START - 1);
-                            lock_enable <= 1'b0;
+                            state          <= SEARCH;
+                            flush          <= 1'b1;
+                            search_pending <= 1'b1;
+                            lock_enable    <= 1'b0;
                         end else if (in_lock && count_good) begin
                             timer <= 12'(CALIBRATE_CYCLES - 1);
                             state <= CALIBRATE;
@@ -184,9 +218,10 @@ module sequencer
                     CALIBRATE: begin
                         if (count_done) count_start <= 1'b1;
                         if (lost || (count_done && count_error)) begin
-                            state       <= START;
-                            timer       <= 12'(REGULATOR_START - 1);
-                            lock_enable <= 1'b0;
+                            state          <= SEARCH;
+                            flush          <= 1'b1;
+                            search_pending <= 1'b1;
+                            lock_enable    <= 1'b0;
                         end else if (timer == 0)
                             state <= LOCKED;
                         else
@@ -195,9 +230,10 @@ module sequencer
 
                     LOCKED:
                         if (lost) begin
-                            state       <= START;
-                            timer       <= 12'(REGULATOR_START - 1);
-                            lock_enable <= 1'b0;
+                            state          <= SEARCH;
+                            flush          <= 1'b1;
+                            search_pending <= 1'b1;
+                            lock_enable    <= 1'b0;
                         end
 
                     default:

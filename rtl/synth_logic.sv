@@ -23,9 +23,8 @@ module synth_logic
     output logic [ICP_BITS-1:0]     icp,
     output logic [TRIM_BITS-1:0]    trim,
     output logic                    preset,
+    output logic [PRESET_BITS-1:0]  preset_code,
     output logic                    pump_enable,
-    output logic                    preset_low,
-    output logic                    preset_high,
     output logic                    window,
     input  logic [COUNT_BITS-1:0]   count,
     input  logic                    early,
@@ -88,7 +87,9 @@ module synth_logic
     logic                  search_done;
     logic                  kvco_start;
     logic                  kvco_done;
-    logic                  preset_mid;
+    logic                  in_chord;
+    logic                  gain_preset;
+    logic [PRESET_BITS-1:0] gain_preset_code;
     logic                  in_lock;
     logic                  slipped;
     logic                  railed;
@@ -103,10 +104,11 @@ module synth_logic
     logic [8:0]            count_length;
 
     sequencer sequence_control (
-        .clk_ref, .reset_n, .enable, .apply, .search_done, .kvco_done, .preset_mid, .count_done,
-        .count_result, .in_lock, .slipped, .railed, .state, .clear, .regulator_en, .preset,
-        .pump_enable, .preset_ready, .search_start, .kvco_start, .count_start(lock_count_start),
-        .count_length(lock_count_length), .modulator_run, .lock_enable, .adapt, .locked
+        .clk_ref, .reset_n, .enable, .apply, .in_chord, .search_done, .kvco_done, .gain_preset,
+        .gain_preset_code, .count_done, .count_result, .in_lock, .slipped, .railed, .state, .clear,
+        .regulator_en, .preset, .preset_code, .preset_ready, .search_start, .kvco_start,
+        .count_start(lock_count_start), .count_length(lock_count_length), .modulator_run,
+        .lock_enable, .adapt, .locked
     );
 
     // only one client opens a window at a time
@@ -130,9 +132,10 @@ module synth_logic
     );
 
     loop_gain gain_setting (
-        .clk_ref, .reset_n, .clear, .start(kvco_start), .nint, .frac, .preset_low,
-        .preset_high, .preset_mid, .count_start(kvco_count_start), .count_length(kvco_count_length),
-        .count_done, .count_result, .kvco_count, .icp, .busy(), .done(kvco_done)
+        .clk_ref, .reset_n, .clear, .start(kvco_start), .band, .nint, .frac, .preset(gain_preset),
+        .preset_code(gain_preset_code), .count_start(kvco_count_start),
+        .count_length(kvco_count_length), .count_done, .count_result, .kvco_count, .icp, .in_chord,
+        .busy(), .done(kvco_done)
     );
 
     // ------------------------------------------------------------------------
@@ -150,8 +153,10 @@ module synth_logic
 
     // The modulator's reset comes from a flip-flop, and its own synchroniser
     // on the falling edge releases it, so S stays 0 through band search and
-    // the Kvco count, as the count at a fixed modulus of 4 needs.
+    // the Kvco count, as the count at a fixed modulus of 4 needs. The
+    // residue stays 0 until the first step.
     logic                    modulator_reset_n;
+    logic                    modulator_running;
     logic [CODE_BITS-1:0]    offset;
     logic [RESIDUE_BITS-1:0] code_residue;
     logic                    lms_end;
@@ -160,6 +165,14 @@ module synth_logic
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) modulator_reset_n <= 1'b0;
         else          modulator_reset_n <= modulator_run;
+
+    // pump_enable rises on the falling edge of the modulator's first step,
+    // half a period before the ref_d edge that samples it, so that edge
+    // releases the counters with the first step's S and code and no race
+    // with the DTC's delay. It falls with the modulator's reset.
+    always_ff @(negedge clk_ref or negedge modulator_reset_n)
+        if (!modulator_reset_n) pump_enable <= 1'b0;
+        else                    pump_enable <= modulator_running;
 
     // The modulator's inputs are taken over on the falling edge, so that its
     // multipliers have a whole cycle from its own registers. The code swing is
@@ -191,7 +204,7 @@ module synth_logic
     ) modulator (
         .clk_ref, .rst_n(modulator_reset_n), .nint(step_nint), .frac(step_frac), .gain(step_gain),
         .bow(step_bow), .offset, .s, .code,
-        .code_residue, .residue()
+        .code_residue, .residue(), .running(modulator_running)
     );
 
     dtc_lms lms (

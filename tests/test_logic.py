@@ -148,7 +148,7 @@ def test_loop_gain_takes_the_pump_law(tmp_path, shape):
     package = RTL / "synth_pkg.sv" if shape == "package" else shaped_package(tmp_path, [256] * 9)
     (checks, failures), output = bench(tmp_path, "loop_gain_tb", ["loop_gain.sv"], package=package)
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 147 and checks > 500
+    assert output.count("case ") == 152 and checks > 700
 
 
 def sweep_cases():
@@ -221,7 +221,7 @@ def test_sequencer(tmp_path):
     modules = [name for name in logic.SOURCES if name != "synth_pkg.sv"]
     (checks, failures), output = bench(tmp_path, "synth_logic_tb", modules)
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 6 and checks > 70
+    assert output.count("case ") == 9 and checks > 90
 
 
 # =============================================================================

@@ -74,7 +74,7 @@ module dsm_cosim (
 
     dsm modulator (
         .clk_ref(clk_dsm), .rst_n(reset_n), .nint, .frac, .gain, .bow(10'sd0), .offset,
-        .s, .code, .code_residue, .residue
+        .s, .code, .code_residue, .residue, .running()
     );
 
     // ------------------------------------------------------------------------

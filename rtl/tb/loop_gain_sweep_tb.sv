@@ -14,17 +14,18 @@ module loop_gain_sweep_tb;
     logic        reset_n = 1'b0;
     logic        clear   = 1'b0;
     logic        start   = 1'b0;
+    logic [3:0]  band    = 4'd5;
     logic [4:0]  nint    = '0;
     logic [19:0] frac    = '0;
-    logic        preset_low;
-    logic        preset_high;
-    logic        preset_mid;
+    logic        preset;
+    logic [3:0]  preset_code;
     logic        count_start;
     logic [8:0]  count_length;
     logic        count_done   = 1'b0;
     logic [9:0]  count_result = '0;
     logic [9:0]  kvco_count;
-    logic [4:0]  icp;
+    logic [5:0]  icp;
+    logic        in_chord;
     logic        busy;
     logic        done;
 
@@ -39,8 +40,12 @@ module loop_gain_sweep_tb;
     // one case: the low count, then the high count
     // ------------------------------------------------------------------------
 
+    // Each case starts from reset, so that no band's counts are kept.
     task automatic run(input int low, input int high);
         int cycles;
+        @(posedge clk_ref);
+        #1 reset_n = 1'b0;
+        #1 reset_n = 1'b1;
         @(posedge clk_ref);
         #1 start = 1'b1;
         @(posedge clk_ref);
@@ -56,7 +61,7 @@ module loop_gain_sweep_tb;
             #1 count_done = 1'b0;
         end
         cycles = 0;
-        while (!done && cycles < 2 * KVCO_SETTLE) begin
+        while (!done && cycles < 2 * PRESET_SETTLE_ACQ + 80) begin
             @(posedge clk_ref);
             #1 cycles++;
         end

@@ -11,8 +11,8 @@ module synth_logic_tb;
     localparam real PERIOD = 8.0;
     localparam real VDD    = 1.2;
     localparam real VMID   = 0.479 * VDD;
-    localparam real VLOW   = KVCO_LOW_FRACTION * VDD;
-    localparam real VHIGH  = KVCO_HIGH_FRACTION * VDD;
+    localparam real VLOW   = PRESET_LOW_FRACTION * VDD;
+    localparam real VHIGH  = PRESET_HIGH_FRACTION * VDD;
 
     logic        clk_ref    = 1'b0;
     logic        rst_n;
@@ -30,12 +30,11 @@ module synth_logic_tb;
     logic        cal_fail;
     logic        regulator_en;
     logic [3:0]  band;
-    logic [4:0]  icp;
+    logic [5:0]  icp;
     logic [5:0]  trim;
     logic        preset;
+    logic [3:0]  preset_code;
     logic        pump_enable;
-    logic        preset_low;
-    logic        preset_high;
     logic        window;
     logic [1:0]  s;
     logic [8:0]  code;
@@ -62,7 +61,7 @@ module synth_logic_tb;
     // ------------------------------------------------------------------------
 
     // Band b runs at 3900 - 37.5 b MHz with vtune at vmid, and moves by kvco
-    // (MHz/V, negative) off it. The presets set vtune at once. Once the
+    // (MHz/V, negative) off it. A preset sets vtune to its level at once. Once the
     // modulator has run for acquire_cycles the loop is taken as locked at the
     // channel: vtune then sits where the band gives the channel, the divider
     // delivers PROGRAM_COUNT prescaler cycles a reference cycle, and the
@@ -86,13 +85,15 @@ module synth_logic_tb;
         return 3900.0 - 37.5 * b;
     endfunction
 
+    function automatic real level(int code);
+        return VLOW + code * (VHIGH - VLOW) / 15.0;
+    endfunction
+
     always @(posedge clk_ref) begin
         cycle++;
         running = dut.modulator_run ? running + 1 : 0;
 
-        if (preset)           vtune = VMID;
-        else if (preset_low)  vtune = VLOW;
-        else if (preset_high) vtune = VHIGH;
+        if (preset) vtune = level(preset_code);
         else if (running > acquire_cycles)
             vtune = VMID + (channel_mhz - band_mhz(band)) / kvco;
 
@@ -128,7 +129,10 @@ module synth_logic_tb;
     logic [2:0] last_state = 3'd0;
     int  swallow_during_counts = 0;
     int  pump_mismatches       = 0;
-    logic [2:0] state_before   = 3'd0;
+    int  release_mismatches    = 0;
+    int  kvco_counts_made      = 0;
+    int  in_state              = 0;
+    logic was_pumping          = 1'b0;
 
     int edges = 0;
 
@@ -136,16 +140,29 @@ module synth_logic_tb;
         edges++;
         if (dut.state != last_state) begin
             entered[dut.state] = edges;
+            in_state = 0;
             if ($test$plusargs("trace")) $display("%0d: state %0d -> %0d", edges, last_state, dut.state);
         end
+        in_state++;
         last_state = dut.state;
-        if ($test$plusargs("trace") && dut.count_done && dut.state >= 3'd3)
-            $display("%0d: count %0d", edges, dut.count_result);
+        if ($test$plusargs("trace") && dut.count_done && dut.state >= 3'd2)
+            $display("%0d: count %0d band %0d vtune %.3f", edges, dut.count_result, band, vtune);
         if ((dut.state == 3'd2 || dut.state == 3'd3) && s != 2'd0) swallow_during_counts++;
+        if (dut.kvco_count_start) kvco_counts_made++;
 
-        // pump_enable follows the state of the cycle before, on from ACQUIRE
-        if (pump_enable !== (state_before >= 3'd4 && state_before <= 3'd6)) pump_mismatches++;
-        state_before = dut.state;
+        // The pump runs only from ACQUIRE to LOCKED, and is on after the
+        // modulator's reset and synchroniser (four cycles into ACQUIRE).
+        #1;
+        if (pump_enable && !(dut.state >= 3'd4 && dut.state <= 3'd6)) pump_mismatches++;
+        if (!pump_enable && dut.state >= 3'd4 && dut.state <= 3'd6 && in_state > 4) pump_mismatches++;
+
+        // pump_enable rises on the modulator's first step: S of the first
+        // step and the code of residue 0
+        if (pump_enable && !was_pumping
+            && (s != 2'(dut.nint - 5'd28) || code != dut.offset || dut.code_residue != '0))
+            release_mismatches++;
+        if (!pump_enable && s != 2'd0) release_mismatches++;
+        was_pumping = pump_enable;
     end
 
     // ------------------------------------------------------------------------
@@ -241,13 +258,13 @@ module synth_logic_tb;
     endfunction
 
     function automatic real code_current(int code);
-        return 1.25 * (21 + code % 16) * (code >= 16 ? 32.0 / 18.0 : 1.0);
+        return 0.80 * (22 + code % 32) * (code >= 32 ? 40.0 / 16.0 : 1.0);
     endfunction
 
     function automatic int nearest_code(real target);
         int best;
         best = 0;
-        for (int code = 1; code < 32; code++)
+        for (int code = 1; code < 64; code++)
             if ($abs(code_current(code) - target) < $abs(code_current(best) - target)) best = code;
         return best;
     endfunction
@@ -266,9 +283,15 @@ module synth_logic_tb;
         int  start;
 
         kvco = kvco_mhz;
+        @(posedge clk_ref);
+        #1 rst_n = 1'b0;
+        #2 rst_n = 1'b1;
+        repeat (4) @(posedge clk_ref);
         for (int k = 0; k < 8; k++) entered[k] = -1;
         swallow_during_counts = 0;
         pump_mismatches       = 0;
+        release_mismatches    = 0;
+        kvco_counts_made      = 0;
         start = edges;
         set_channel(ratio);
         wait_state(6, 6000, {name, ": lock"});
@@ -288,6 +311,9 @@ module synth_logic_tb;
         check(swallow_during_counts == 0, $sformatf("%s: S not held at 0 while counting", name));
         check(pump_mismatches == 0, $sformatf("%s: pump_enable off the state %0d times", name,
                                               pump_mismatches));
+        check(release_mismatches == 0 && kvco_counts_made == 2,
+              $sformatf("%s: %0d release mismatches, %0d Kvco counts", name, release_mismatches,
+                        kvco_counts_made));
         check(band == 4'(nearest_band(channel_mhz)),
               $sformatf("%s: band %0d, nearest %0d", name, band, nearest_band(channel_mhz)));
 
@@ -306,8 +332,8 @@ module synth_logic_tb;
             if (other > most)  most  = other;
         end
         current = ideal_current(ratio, kvco_mhz) / shape_at(place);
-        check(icp >= 5'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 + spread) / most))
-              && icp <= 5'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 - spread) / least)),
+        check(icp >= 6'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 + spread) / most))
+              && icp <= 6'(nearest_code(ideal_current(ratio, kvco_mhz) / (1.0 - spread) / least)),
               $sformatf("%s: icp %0d, ideal %.2f uA at place %.3f, nearest code %0d", name, icp,
                         current, place, nearest_code(current)));
         check(locked && regulator_en && pump_enable && !preset && !cal_fail,
@@ -324,6 +350,35 @@ module synth_logic_tb;
                  name, ratio, kvco_mhz, band, icp, code_current(icp), current, dut.kvco_count,
                  (entered[6] - start) * PERIOD / 1000.0, (entered[3] - entered[2]) * PERIOD / 1000.0,
                  (entered[4] - entered[3]) * PERIOD / 1000.0);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // channel write while locked
+    // ------------------------------------------------------------------------
+
+    // A write inside the band's kept chord goes straight to the lock-point
+    // preset; any other goes to band search with the regulators on, and
+    // counts only a band with no kept counts.
+    task automatic channel_write(input string name, input real ratio, input bit search,
+                                 input int counts);
+        int start;
+        for (int k = 0; k < 8; k++) entered[k] = -1;
+        kvco_counts_made   = 0;
+        release_mismatches = 0;
+        start = edges;
+        set_channel(ratio);
+        @(posedge clk_ref);
+        #1 check(!locked && dut.state == (search ? 3'd2 : 3'd3),
+              $sformatf("%s: state %0d after the apply", name, dut.state));
+        wait_state(6, 6000, {name, ": lock"});
+        check(entered[1] < 0 && (entered[2] >= 0) == search && kvco_counts_made == counts
+              && regulator_en && release_mismatches == 0,
+              $sformatf("%s: entered START %0d, SEARCH %0d, %0d Kvco counts, %0d release mismatches",
+                        name, entered[1], entered[2], kvco_counts_made, release_mismatches));
+        check(band == 4'(nearest_band(channel_mhz)),
+              $sformatf("%s: band %0d, nearest %0d", name, band, nearest_band(channel_mhz)));
+        $display("case %-14s N %.4f band %2d icp %2d, locked %.2f us after the write", name, ratio,
+                 band, icp, (entered[6] - start) * PERIOD / 1000.0);
     endtask
 
     // ------------------------------------------------------------------------
@@ -352,7 +407,14 @@ module synth_logic_tb;
         lock_from_start("shallow",    29.05,  -75.0);
 
         // ------------------------------------------------------------------
-        // loss of lock by a run of one sign restarts from START
+        // channel writes: inside the chord, to a new band, back to a kept band
+        // ------------------------------------------------------------------
+        channel_write("in-chord",  29.05 + 0.08, 1'b0, 0);
+        channel_write("new-band",  29.05 - 0.30, 1'b1, 2);
+        channel_write("kept-band", 29.05, 1'b1, 0);
+
+        // ------------------------------------------------------------------
+        // loss of lock by a run of one sign restarts from band search
         // ------------------------------------------------------------------
         @(posedge clk_ref);
         #1 force_early = 1'b1;
@@ -361,7 +423,7 @@ module synth_logic_tb;
             @(posedge clk_ref);
             held++;
         end
-        #1 check(!locked && dut.state == 3'd1,
+        #1 check(!locked && dut.state == 3'd2 && regulator_en,
                  $sformatf("sign run: state %0d after %0d cycles", dut.state, held));
         check(held >= LOCK_RUN && held <= LOCK_RUN + SAMPLER_LATENCY + 4,
               $sformatf("sign run: lock dropped after %0d cycles", held));
@@ -374,18 +436,9 @@ module synth_logic_tb;
         @(posedge clk_ref);
         #1 force_high = 1'b1;
         repeat (5) @(posedge clk_ref);
-        #1 check(!locked && dut.state == 3'd1, "vtune_high in lock restarts");
+        #1 check(!locked && dut.state == 3'd2, "vtune_high in lock restarts");
         force_high = 1'b0;
         wait_state(6, 6000, "relock after vtune_high");
-
-        // ------------------------------------------------------------------
-        // channel write of +20 MHz while locked
-        // ------------------------------------------------------------------
-        set_channel(29.05 + 0.16);
-        @(posedge clk_ref);
-        #1 check(dut.state == 3'd1 && !locked, "channel apply restarts");
-        wait_state(6, 6000, "lock at the new channel");
-        check(band == 4'(nearest_band(channel_mhz)), $sformatf("new channel band %0d", band));
 
         // ------------------------------------------------------------------
         // acquisition time-out and a count error
@@ -394,7 +447,7 @@ module synth_logic_tb;
         set_channel(28.70);
         wait_state(4, 6000, "acquire without lock");
         held = cycle;
-        wait_state(1, ACQUIRE_TIMEOUT + 10, "time-out");
+        wait_state(2, ACQUIRE_TIMEOUT + 10, "time-out");
         check(cycle - held >= ACQUIRE_TIMEOUT && cycle - held <= ACQUIRE_TIMEOUT + 2,
               $sformatf("time-out after %0d cycles", cycle - held));
 
@@ -402,7 +455,7 @@ module synth_logic_tb;
         count_offset   = COUNT_TOLERANCE + 1;
         wait_state(4, 6000, "acquire with a count error");
         held = cycle;
-        wait_state(1, ACQUIRE_TIMEOUT + 10, "count error holds off lock");
+        wait_state(2, ACQUIRE_TIMEOUT + 10, "count error holds off lock");
         check(cycle - held >= ACQUIRE_TIMEOUT, "no calibration with a count error");
         count_offset = -COUNT_TOLERANCE;
         wait_state(6, 6000, "lock with a count at the tolerance");
@@ -411,7 +464,7 @@ module synth_logic_tb;
         set_channel(28.70);
         wait_state(5, 6000, "calibration");
         count_offset = -COUNT_TOLERANCE - 1;
-        wait_state(1, 300, "count error in calibration restarts");
+        wait_state(2, 300, "count error in calibration restarts");
         count_offset = 0;
         wait_state(6, 6000, "relock after count error");
 

@@ -24,12 +24,11 @@ module synth_reset_tb;
     logic        cal_fail;
     logic        regulator_en;
     logic [3:0]  band;
-    logic [4:0]  icp;
+    logic [5:0]  icp;
     logic [5:0]  trim;
     logic        preset;
+    logic [3:0]  preset_code;
     logic        pump_enable;
-    logic        preset_low;
-    logic        preset_high;
     logic        window;
     logic [1:0]  s;
     logic [8:0]  code;
@@ -42,10 +41,10 @@ module synth_reset_tb;
     // output bits
     // ------------------------------------------------------------------------
 
-    localparam int WIDTH = 16 + 1 + 1 + 1 + 4 + 5 + 6 + 1 + 1 + 1 + 1 + 1 + 2 + 9;
+    localparam int WIDTH = 16 + 1 + 1 + 1 + 4 + 6 + 6 + 1 + 4 + 1 + 1 + 2 + 9;
 
     wire [WIDTH-1:0] outputs = {read_data, locked, cal_fail, regulator_en, band, icp, trim,
-                                preset, pump_enable, preset_low, preset_high, window, s, code};
+                                preset, preset_code, pump_enable, window, s, code};
 
     // Each bit is tested on its own with ===, since $isunknown misreads
     // concatenations of nets in this Icarus version.

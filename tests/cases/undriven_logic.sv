@@ -16,12 +16,11 @@ module synth_logic (
     output logic        cal_fail,
     output logic        regulator_en,
     output logic [3:0]  band,
-    output logic [4:0]  icp,
+    output logic [5:0]  icp,
     output logic [5:0]  trim,
     output logic        preset,
+    output logic [3:0]  preset_code,
     output logic        pump_enable,
-    output logic        preset_low,
-    output logic        preset_high,
     output logic        window,
     input  logic [9:0]  count,
     input  logic        early,
@@ -33,7 +32,7 @@ module synth_logic (
 
     // every output but the code is held at zero, and three code bits float
     assign {read_data, locked, cal_fail, regulator_en, band, icp, trim} = '0;
-    assign {preset, pump_enable, preset_low, preset_high, window, s} = '0;
+    assign {preset, preset_code, pump_enable, window, s} = '0;
     assign code[8:3] = '0;
 
 endmodule

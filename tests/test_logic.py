@@ -15,7 +15,7 @@ import pytest
 
 import numpy as np
 
-from assay import logic, pump
+from assay import logic
 from assay.logic import LogicError
 from model import logic as model_logic
 
@@ -268,7 +268,8 @@ def test_loop_verdict_refuses_garbled_input():
 def test_loop_cases_are_listed():
     cases = logic.loop_cases()
     assert len(cases) >= 6 and len(set(cases)) == len(cases)
-    assert {"sampler_offset", "gain_range", "channel_step", "frequency_kick"} <= set(cases)
+    assert {"sampler_offset", "gain_range", "channel_step", "frequency_kick",
+            "adjacent_band"} <= set(cases)
 
 
 def test_loop_bench_fails_on_missing_source_or_failed_build(tmp_path):
@@ -297,23 +298,37 @@ def test_plant_counts_a_quarter_of_the_oscillator_while_held():
     blocks = plant.build(table)
     bench = plant.Plant(blocks, table, K)
     for _ in range(300):
-        bench.advance(8, 14, 32, 1, 0, 0, 0, 0, 0, 255)
+        bench.advance(8, 14, 32, 1, 8, 0, 0, 0, 255)
     start = bench.count
     for _ in range(128):
-        bench.advance(8, 14, 32, 1, 0, 0, 0, 1, 0, 255)
-    expected = blocks.tank.frequency(8, table["levels"]["mid"]) * 128 / 125e6 / 4
+        bench.advance(8, 14, 32, 1, 8, 0, 1, 0, 255)
+    level = plant.preset_levels(table)[8]
+    expected = blocks.tank.frequency(8, level) * 128 / 125e6 / 4
     assert abs((bench.count - start) % 1024 - expected) <= 1
-    assert abs(bench.vtune - table["levels"]["mid"]) < 1e-3
+    assert abs(bench.vtune - level) < 1e-3
+
+
+def test_plant_preset_levels_are_linear_between_codes_0_and_15():
+    table = copy.deepcopy(plant.read_table())
+    levels = plant.preset_levels(table)
+    assert len(levels) == 16
+    assert levels[0] == pytest.approx(table["levels"]["low"])
+    assert levels[15] == pytest.approx(table["levels"]["high"])
+    # code 8 of 0.3996 to 0.75 V
+    assert levels[8] == pytest.approx(0.3996 + 8 * (0.75 - 0.3996) / 15)
+    assert np.all(np.diff(levels) > 0)
+    table["levels"].update(low=0.75, high=0.3996)
+    with pytest.raises(ValueError):
+        plant.preset_levels(table)
 
 
 def test_plant_flags_vtune_outside_the_window():
     table = copy.deepcopy(plant.read_table())
     table["window_comparator"].update(low=0.45, high=0.70)
     bench = plant.Plant(plant.build(table), table, K)
-    for level, flags in (((0, 1, 0), (True, False)), ((0, 0, 1), (False, True)),
-                         ((1, 0, 0), (False, False))):
+    for code, flags in ((0, (True, False)), (15, (False, True)), (8, (False, False))):
         for _ in range(400):
-            bench.advance(8, 14, 32, *level, 0, 0, 0, 255)
+            bench.advance(8, 14, 32, 1, code, 0, 0, 0, 255)
         assert bench.flags == flags
 
 
@@ -321,15 +336,32 @@ def test_plant_pump_moves_vtune_only_when_enabled():
     table = plant.read_table()
     bench = plant.Plant(plant.build(table), table, K)
     for _ in range(400):
-        bench.advance(8, 16, 32, 0, 0, 1, 0, 0, 0, 255)
+        bench.advance(8, 16, 32, 1, 15, 0, 0, 0, 255)
     held = bench.vtune
     for _ in range(100):
-        bench.advance(8, 16, 32, 0, 0, 0, 0, 0, 0, 255)
+        bench.advance(8, 16, 32, 0, 15, 0, 0, 0, 255)
     assert abs(bench.vtune - held) < 2e-3
     # the oscillator runs above 28 x fref, so the pump pulls vtune up
     for _ in range(100):
-        bench.advance(8, 16, 32, 0, 0, 0, 1, 0, 0, 255)
+        bench.advance(8, 16, 32, 0, 0, 1, 0, 0, 255)
     assert bench.vtune > held + 0.02
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_plant_release_aligns_the_divider_with_ref_d(seed):
+    # After the release the first divider edge comes one modulus of the
+    # oscillator after the releasing reference edge, plus less than one
+    # oscillator period, whatever the divider's phase before.
+    table = plant.read_table()
+    bench = plant.Plant(plant.build(table), table, K, seed=seed)
+    for _ in range(200 + 37 * seed):
+        bench.advance(8, 16, 32, 1, 8, 0, 0, 0, 255)
+    freq = bench.freq
+    bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+    assert bench.error == 0.0
+    bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+    late = K["NINT_MIN"] / freq - 8e-9
+    assert late - 2e-12 <= bench.error <= late + 1 / freq + 2e-12
 
 
 def test_plant_blocks_follow_the_table():
@@ -339,9 +371,12 @@ def test_plant_blocks_follow_the_table():
     assert plant.build(table, dtc_step=0.6e-12).dtc.step == pytest.approx(0.6e-12, rel=0.02)
     offset = plant.build(table, sampler_offset=100e-12).sampler
     assert offset.offset - offset.balance == pytest.approx(100e-12)
-    # the pump follows the circuit's law, code by code
-    for code in range(32):
-        assert nominal.pump.scale(code) == pytest.approx(pump.current(code) / pump.current(16))
+    # the pump follows the package's law, code by code, over all 64 codes
+    assert list(nominal.pump.codes) == list(range(64))
+    for code in range(64):
+        assert nominal.pump.scale(code) == pytest.approx(
+            model_logic.pump_current(code, K) / model_logic.pump_current(16, K))
+    assert nominal.pump.currents[33] == pytest.approx(46e-6)
     # a higher band code and a higher vtune both lower the frequency
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(4, 0.5)
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(3, 0.6)

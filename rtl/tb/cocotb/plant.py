@@ -15,6 +15,8 @@ TABLE = Path(__file__).resolve().parent / "blocks_tt.toml"
 DTC_CODES = (0, 16, 32, 64, 128, 255, 256, 384, 511)
 BANDS = 16
 PUMP_CODE = 16
+PUMP_CODES = 64
+PRESET_CODES = 16
 
 
 def read_table(path=TABLE):
@@ -23,6 +25,14 @@ def read_table(path=TABLE):
         raise FileNotFoundError("%s: no block table" % path)
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+def preset_levels(table):
+    """vtune of each preset code, linear from the table's code 0 to its code 15."""
+    levels = table["levels"]
+    if not levels["low"] < levels["high"]:
+        raise ValueError("levels: code 0 must lie below code 15")
+    return list(np.linspace(levels["low"], levels["high"], PRESET_CODES))
 
 
 class ShiftedTank:
@@ -50,12 +60,13 @@ def build(table, dtc_step=None, sampler_offset=None):
     shape = 4 * (codes / 511) * (1 - codes / 511)
     delays = dtc["base"] + step * codes + dtc["bow"] * shape
 
-    # pump, flat over vtune
+    # pump, flat over vtune; the top bit is the range bit
     pump = table["pump"]
-    icp_codes = np.arange(32)
+    icp_codes = np.arange(PUMP_CODES)
+    fine = PUMP_CODES // 2
     low, high = pump["range"]
-    currents = pump["unit"] * (pump["base"] + icp_codes % 16) * np.where(icp_codes >= 16,
-                                                                       high / low, 1.0)
+    currents = pump["unit"] * (pump["base"] + icp_codes % fine) * np.where(icp_codes >= fine,
+                                                                         high / low, 1.0)
     vtune = np.linspace(0.0, 1.2, 13)
     at_reset = currents[PUMP_CODE]
     source = np.full(vtune.size, at_reset * (1 + pump["mismatch"] / 2))
@@ -73,13 +84,13 @@ def build(table, dtc_step=None, sampler_offset=None):
 
     sampler = table["sampler"]
     offset = sampler["offset"] if sampler_offset is None else sampler_offset
-    levels = table["levels"]
+    levels = preset_levels(table)
     return blocks.Blocks(
         blocks.Dtc(codes, delays),
         blocks.Pump(vtune, source, sink, PUMP_CODE, icp_codes, currents),
         blocks.Sampler(sampler["balance"] + offset, sampler["balance"], sampler["reset"]),
         LoopFilter(**network), blocks.Tank(points), fref=125e6,
-        levels={"low": levels["low"], "mid": levels["mid"], "high": levels["high"]},
+        levels={"low": levels[0], "mid": levels[8], "high": levels[-1], "codes": levels},
         window=(table["window_comparator"]["low"], table["window_comparator"]["high"]))
 
 
@@ -101,8 +112,11 @@ class Plant:
 
     The pump runs only while the logic's pump_enable is high; otherwise the
     detector is held in reset and vtune is left to a preset or to the
-    filter. The counter counts the prescaler's cycles while the window is
-    open: PROGRAM_COUNT of them in each divider cycle.
+    filter. The reference edge that first sees pump_enable high releases
+    the counters and gives no pump pulse, and the divider's next edge
+    comes one modulus after it, within one oscillator period. The counter
+    counts the prescaler's cycles while the window is open: PROGRAM_COUNT
+    of them in each divider cycle.
     """
 
     def __init__(self, blocks_now, table, k, seed=1):
@@ -122,6 +136,8 @@ class Plant:
         self.comparator = table["window_comparator"]
         self.flags = (False, False)
         self.counted = np.random.default_rng(seed).random()
+        self.random = np.random.default_rng([seed, 2])
+        self.pumping = False
         self.cycle = 0
         self.freq = 0.0
         self.vtune = 0.0
@@ -170,25 +186,36 @@ class Plant:
         self.vtune, self.early, self.error = vtune, False, 0.0
         return cycles
 
+    def _release(self):
+        """The cycle whose ref_d edge releases the counters, pump idle."""
+        loop = self.loop
+        cycles = self._idle()
+        freq = float(self.tank.frequency(loop.band, self.vtune))
+        edge = self.period / 2 + loop.reference_delay(self.codes.code) - self.period
+        loop.left = freq * edge + self.codes.modulus + self.random.random()
+        return cycles
+
     # ------------------------------------------------------------------------
     # one reference cycle
     # ------------------------------------------------------------------------
 
-    def advance(self, band, icp, trim, preset, preset_low, preset_high, pump_enable, window, s,
-                code):
+    def advance(self, band, icp, trim, preset, preset_code, pump_enable, window, s, code):
         """Step the blocks with the logic's outputs of this cycle."""
         loop = self.loop
-        levels = self.blocks.levels
+        levels = self.blocks.levels["codes"]
         loop.band, loop.icp = int(band), int(icp)
         loop.trim.code = int(trim)
         self.codes.modulus = self.k["NINT_MIN"] + int(s)
         self.codes.code = int(code)
 
-        if preset or preset_low or preset_high:
-            level = levels["mid"] if preset else levels["low"] if preset_low else levels["high"]
-            cycles = self._hold(level)
+        released = pump_enable and not self.pumping
+        self.pumping = bool(pump_enable)
+        if preset:
+            cycles = self._hold(levels[int(preset_code)])
         elif not pump_enable:
             cycles = self._idle()
+        elif released:
+            cycles = self._release()
         else:
             result = loop.step()
             cycles = result["freq"] * self.period

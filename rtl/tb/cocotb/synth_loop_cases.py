@@ -12,16 +12,18 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from model.package import read_package
-from plant import Plant, build, read_table
+from plant import Plant, build, preset_levels, read_table
 
 K = read_package()
 TABLE = read_table()
+START_LEVEL = preset_levels(TABLE)[K["PRESET_START_CODE"]]
 FREF = 125e6
 PERIOD_NS = 8
 SEED = 1
 
 # criteria
 LOCK_LIMIT = 6000          # cycles from enable or a channel write to locked
+WRITE_LIMIT = 2500         # 20 us from a write to an adjacent band to locked
 ON_CHANNEL_PPM = 10.0      # mean over the cycles after locked
 MEAN_CYCLES = 256
 HOLD_CYCLES = 512          # locked must hold, with cal_fail low
@@ -37,7 +39,7 @@ TRIM_SLACK = 2             # steps either side of the offset's own code
 EDGE_SEEDS = (1, 6)
 
 # sequencer states
-START, ACQUIRE, CALIBRATE, LOCKED = 1, 4, 5, 6
+START, SEARCH, ACQUIRE, CALIBRATE, LOCKED = 1, 2, 4, 5, 6
 
 
 def channel(ratio):
@@ -104,9 +106,8 @@ class Bench:
         plant = self.plant
         plant.advance(dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
                       dut.trim.value.to_unsigned(), int(dut.preset.value),
-                      int(dut.preset_low.value), int(dut.preset_high.value),
-                      int(dut.pump_enable.value), int(dut.window.value), dut.s.value.to_unsigned(),
-                      dut.code.value.to_unsigned())
+                      dut.preset_code.value.to_unsigned(), int(dut.pump_enable.value),
+                      int(dut.window.value), dut.s.value.to_unsigned(), dut.code.value.to_unsigned())
         dut.early.value = int(plant.early)
         dut.count.value = plant.count
         dut.vtune_low.value = int(plant.flags[0])
@@ -115,7 +116,7 @@ class Bench:
         state = int(dut.state.value)
         if not self.states or self.states[-1][1] != state:
             since, last = self.states[-1] if self.states else (0, None)
-            if last in (ACQUIRE, CALIBRATE, LOCKED) and state == START:
+            if last in (ACQUIRE, CALIBRATE, LOCKED) and state in (START, SEARCH):
                 self.note("restart from state %d after %d cycles in it, vtune %.3f V, flags %d%d,"
                           " error %.1f ps" % (last, plant.cycle - since, plant.vtune,
                                                *plant.flags, plant.error * 1e12))
@@ -181,11 +182,11 @@ class Bench:
     def ppm(self):
         return (np.mean(self.freq) / (self.ratio * FREF) - 1) * 1e6
 
-    async def lock(self, label):
+    async def lock(self, label, limit=LOCK_LIMIT):
         """Wait for locked and judge the lock; True while it still holds."""
-        spent = await self.wait(self.locked, LOCK_LIMIT)
+        spent = await self.wait(self.locked, limit)
         self.check(spent is not None, "%s: locked within %d cycles (%s)"
-                   % (label, LOCK_LIMIT, "never" if spent is None else "%d" % spent))
+                   % (label, limit, "never" if spent is None else "%d" % spent))
         if spent is None:
             return False
         vtune = self.plant.vtune
@@ -197,8 +198,9 @@ class Bench:
                    " locked" % (label, ppm, self.ratio, MEAN_CYCLES))
         self.check(TABLE["window_comparator"]["low"] <= vtune <= TABLE["window_comparator"]["high"],
                    "%s: lock point %.3f V inside the window comparator" % (label, vtune))
-        self.note("%s: band %d, icp %d, lock point %.3f V, %d cycles to locked"
-                  % (label, band, self.dut.icp.value.to_unsigned(), vtune, spent))
+        self.note("%s: band %d, icp %d, lock point %.3f V, %d cycles (%.2f us) to locked"
+                  % (label, band, self.dut.icp.value.to_unsigned(), vtune, spent,
+                     spent * PERIOD_NS / 1000))
         if held is None:
             held = await self.wait(lambda: not self.locked() or self.cal_fail(), HOLD_CYCLES)
         self.check(held is None, "%s: locked held and cal_fail low for %d cycles"
@@ -273,11 +275,10 @@ async def window_high(dut):
 
 @cocotb.test()
 async def band_edge(dut):
-    """Channel midway between bands 8 and 9 at vmid, from two counter phases."""
+    """Channel midway between bands 8 and 9 at the start level, from two counter phases."""
     bench = Bench(dut, "band_edge", seed=EDGE_SEEDS[0])
     await bench.start()
-    mid = TABLE["levels"]["mid"]
-    ratio = round((lock_point_channel(mid, 8) + lock_point_channel(mid, 9)) / 2, 5)
+    ratio = round((lock_point_channel(START_LEVEL, 8) + lock_point_channel(START_LEVEL, 9)) / 2, 5)
     picked = []
     for seed in EDGE_SEEDS:
         if seed != EDGE_SEEDS[0]:
@@ -305,6 +306,22 @@ async def channel_step(dut):
         fell = await bench.wait(lambda: not bench.locked(), 4)
         bench.check(fell is not None, "locked falls within 4 cycles of the apply")
         await bench.lock("N %.2f" % bench.ratio)
+    bench.finish()
+
+
+@cocotb.test()
+async def adjacent_band(dut):
+    """Lock in band 8, then a channel write to band 9, locked within 20 us of the write."""
+    bench = Bench(dut, "adjacent_band")
+    await bench.start()
+    await bench.program(round(lock_point_channel(START_LEVEL, 8), 5))
+    if await bench.lock("band 8"):
+        await bench.program(round(lock_point_channel(START_LEVEL, 9), 5))
+        fell = await bench.wait(lambda: not bench.locked(), 4)
+        bench.check(fell is not None, "locked falls within 4 cycles of the apply")
+        if await bench.lock("write to band 9", WRITE_LIMIT):
+            band = bench.dut.band.value.to_unsigned()
+            bench.check(band == 9, "band 9 after the write (band %d)" % band)
     bench.finish()
 
 

@@ -384,9 +384,13 @@ async def gain_range(dut):
     if spent is not None:
         failed = await bench.wait(bench.cal_fail, CAL_FAIL_LIMIT)
         gain = await bench.read(K["ADDRESS_GAIN_NOW"])
+        bow = await bench.read(K["ADDRESS_BOW_NOW"])
+        bow -= (1 << 16) if bow >> 15 else 0
+        trim = await bench.read(K["ADDRESS_TRIM"])
         status = await bench.read(K["ADDRESS_STATUS"])
-        bench.check(failed is not None, "cal_fail within %d cycles of locked (%s), gain %d"
-                    % (CAL_FAIL_LIMIT, "never" if failed is None else "%d" % failed, gain))
+        bench.check(failed is not None, "cal_fail within %d cycles of locked (%s), gain %d, bow %d,"
+                    " trim %d" % (CAL_FAIL_LIMIT, "never" if failed is None else "%d" % failed, gain,
+                                  bow, trim))
         bench.check(gain == K["GAIN_MAX"], "gain %d at GAIN_MAX %d" % (gain, K["GAIN_MAX"]))
         bench.check(status >> 4 & 1, "cal_fail in STATUS")
     bench.finish()

@@ -7,15 +7,17 @@ assay-tank logic
 
 The logic runs on clk_ref (125 MHz) with one asynchronous reset, rst_n, which
 is synchronised inside. The sequencer starts the regulators, presets vtune,
-runs band search and the Kvco count, sets icp, presets vtune back to vmid,
-and then starts the pump and lets the modulator run while the lock detector
-watches the sampler and the window comparator. The balance trim adapts with
-the lock detector from early in acquisition. Once lock is seen, the
-sign-sign LMS of DTC gain and bow adapts too, and locked is asserted after
-the calibration time. The modulator and
-its DTC code run on the falling edge of clk_ref. Every constant that the
-phase-domain model also needs is held in the package synth_pkg, one literal
-a line.
+runs band search and the Kvco count, sets icp, presets vtune to the
+expected lock point, and then starts the pump and the modulator together
+while the lock detector watches the sampler and the window comparator. The
+two Kvco counts of every band are kept from reset, so a band is counted only
+once, and a channel write that stays within the band's kept chord goes
+straight to the lock-point preset. The balance trim adapts with the lock
+detector from early in acquisition. Once lock is seen, the sign-sign LMS of
+DTC gain and bow adapts too, and locked is asserted after the calibration
+time. The modulator and its DTC code run on the falling edge of clk_ref.
+Every constant that the phase-domain model also needs is held in the
+package synth_pkg, one literal a line.
 
 The modules are listed below, one a file in rtl/.
 
@@ -42,7 +44,8 @@ The modules are listed below, one a file in rtl/.
    * - band_search
      - four binary steps on band[3:0] and a fifth to the nearer band
    * - loop_gain
-     - Kvco count at the two preset levels and the icp code
+     - Kvco count at preset codes 0 and 15, kept counts of every band, icp
+       code and lock-point preset
    * - lock_detect
      - sign changes, sign runs and window flags
    * - dsm
@@ -85,19 +88,22 @@ The top level has the ports below.
    * - band[3:0]
      - out
      - capacitor bank code, a higher code gives a lower frequency
-   * - icp[4:0]
+   * - icp[5:0]
      - out
-     - pump current code, 1.25 uA x (21 + icp[3:0]), x 32/18 with icp[4]
+     - pump current code, ICP_UNIT_UA x (ICP_BASE_UNITS + icp[4:0]), x
+       ICP_RANGE_HIGH / ICP_RANGE_LOW with icp[5] (placeholders 0.80 uA, 22,
+       40/16, so 17.6 to 106 uA)
    * - trim[5:0]
      - out
      - balance trim on the arbiter's div input, a higher code delays div
-   * - preset, preset_low, preset_high
+   * - preset, preset_code[3:0]
      - out
-     - filter preset to vmid, to the low level and to the high level
+     - filter preset enable and its level, vdd x (0.333 + code x 0.292 / 15)
    * - pump_enable
      - out
-     - pump on, from ACQUIRE on; while it is low the PFD must be held in
-       reset
+     - pump on, from the falling edge of the modulator's first step; the
+       circuit samples it on ref_d, and while it is low the PFD and the
+       counters are held
    * - window, count[9:0]
      - out, in
      - frequency counter window and count
@@ -115,10 +121,10 @@ The top level has the ports below.
 ============
 
 The register map is given below. Writes to the channel go to shadow
-registers and take effect, with a restart from band search, when CONTROL is
-written with the apply bit. A write to GAIN or BOW loads that start value
-into the LMS at once. Otherwise the LMS keeps its coefficients through a
-relock.
+registers and take effect when CONTROL is written with the apply bit, which
+starts the sequence again as section 4 describes. A write to GAIN or BOW
+loads that start value into the LMS at once. Otherwise the LMS keeps its
+coefficients through a relock.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +161,7 @@ relock.
    * - 7 to 10
      - BAND, ICP, TRIM, KVCO
      - read
-     - chosen band, icp code, trim code, Kvco count
+     - chosen band, icp code, trim code, Kvco count of the last band used
    * - 11, 12
      - GAIN_NOW, BOW_NOW
      - read
@@ -166,7 +172,7 @@ relock.
 
 The states and their lengths are listed below. The lengths are those of the
 sequencer testbench (Icarus, logic with a plant model in which the loop locks
-400 cycles after the modulator starts).
+400 cycles after the modulator starts) on the first start from reset.
 
 .. list-table::
    :header-rows: 1
@@ -182,22 +188,22 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      -
    * - 1
      - START
-     - regulators on, vtune preset to vmid
+     - regulators on, vtune preset to code 8
      - 125 cycles (1 us)
    * - 2
      - SEARCH
-     - band search, preset held, S held at 0
+     - band search at preset code 8, S held at 0
      - 575 cycles (4.60 us)
    * - 3
      - KVCO
-     - counts at the low and high preset levels, icp set while vtune is
-       preset back to vmid
-     - 982 cycles (7.86 us)
+     - counts at preset codes 0 and 15 unless the band's counts are kept,
+       then icp set while vtune is preset to the lock point
+     - 661 cycles (5.29 us), 44 cycles (0.35 us) with kept counts
    * - 4
      - ACQUIRE
      - pump and modulator run, flags seen and trim adapted from 128 cycles
        on, lock on sign changes and two good counts
-     - at most 3000 cycles
+     - at least 403 cycles, at most 3000
    * - 5
      - CALIBRATE
      - LMS and trim adapt, count and sign checks
@@ -207,31 +213,145 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      - locked asserted, counter off
      -
 
-A run of 128 equal sampler signs (from CALIBRATE on), a window flag, a count
-error in CALIBRATE, an acquisition time-out or a channel apply goes back to
-START. The run is two trim blocks long, because one trim step of 2.74 ps can
-move the decision point past the whole spread of the phase error until the
-next block steps it back. cal_fail is asserted when the gain or the bow
-reaches an end of its range from CALIBRATE on, or the trim reaches an end
-while it adapts, and it is cleared when the sequence starts again. The trim
-keeps its code through a restart, so a sampler offset beyond its reach drives
-it to an end over one or more attempts.
+4.1 Presets
+-----------
 
-The phase error at the start of acquisition is set by the divider's free
-phase and decays with the filter's slow pole (R1 C1, 2.3 us). In the
-closed-loop bench lock was taken 403 to 1921 cycles into acquisition. The trim
-follows this tail while it adapts, and comes back at one step a block (64
-cycles) as the tail dies, so lock can be taken while the trim still holds
-part of the tail.
+The filter's preset takes one of 16 levels, vdd x (PRESET_LOW_FRACTION +
+k x (PRESET_HIGH_FRACTION - PRESET_LOW_FRACTION) / 15) for code k, so codes
+0 and 15 are the Kvco count levels (0.333 and 0.625 vdd) and code 8 is the
+start level (0.489 vdd). Code 8 is held from START through band search, and
+every step of the search waits until the preset has held one code for
+PRESET_SETTLE cycles, so a search that starts from a lock point sees a
+settled vtune. Each Kvco count waits KVCO_SETTLE cycles after its code is
+set. Before acquisition the preset moves to the code nearest 15 x x, where x
+is the lock point's place in the chord (section 5), and holds it for
+PRESET_SETTLE_ACQ cycles while icp is worked out. PRESET_SETTLE,
+KVCO_SETTLE and PRESET_SETTLE_ACQ (60, 40 and 40 cycles) are placeholders
+until the filter bench gives the preset's settling time.
+
+4.2 Kept Kvco counts
+--------------------
+
+The two counts of a band are kept, with a valid bit, once their difference
+is positive, and they are cleared by reset only. A band with kept counts is
+never counted again, and loop_gain goes straight from the counts to the
+place, icp and the lock-point preset.
+
+4.3 Channel write and restarts
+------------------------------
+
+A channel write (apply) from IDLE starts at START. Once the regulators are
+on, a write never returns to START. The write goes straight to KVCO, which
+then only presets vtune to the new lock point and sets icp, when the band in
+use has kept counts and the new channel's count N x 64 lies between them
+(both ends included). Any other write goes to band search, and the count
+follows only when the chosen band has no kept counts. A write during START
+is taken by the search that follows. Each such restart spends one cycle in
+which the counter, the search and loop_gain are cleared.
+
+A run of 128 equal sampler signs (from CALIBRATE on), a window flag, a count
+error in CALIBRATE or an acquisition time-out goes back to band search with
+the regulators left on. The run is two trim blocks long, because one trim
+step of 2.74 ps can move the decision point past the whole spread of the
+phase error until the next block steps it back. cal_fail is asserted when
+the gain or the bow reaches an end of its range from CALIBRATE on, or the
+trim reaches an end while it adapts, and it is cleared when the sequence
+starts again from IDLE. The trim keeps its code through a restart, so a
+sampler offset beyond its reach drives it to an end over one or more
+attempts.
+
+4.4 Release
+-----------
 
 pump_enable is low from IDLE to the end of KVCO, so that the pump cannot move
-vtune during the presets, the counts and the icp division, and it rises one
-cycle after ACQUIRE is entered. In the circuit, pump_enable low pulls the
-PFD's reset node low and opens its pull-up, so both flip-flops stay reset.
-The cp bench checks this with div 1 ns after ref: 0.0004 fC a cycle held
-off against 50.3 fC with the enable high (row pump_enable, schematic at tt,
-signoff sim cp). The series pull-up lengthens the reset pulse from 534.0 to
-537.3 ps and moves the second pump's net charge from -3.017 to -3.004 fC.
+vtune during the presets, the counts and the icp division. The modulator's
+reset is released on the first rising edge in ACQUIRE and passes its own
+two-stage synchroniser on the falling edge. pump_enable is a falling-edge
+flip-flop that rises on the same falling edge as the modulator's first
+step, which writes S of that step and the code of residue 0. Until then the
+residue is held at 0 and S at 0. The circuit samples pump_enable on the
+next rising edge of ref_d, half a period later, so the sample never races
+the DTC's delay. That edge releases the counters and the PFD and gives no
+pump pulse, and the first divider edge then falls within about one
+oscillator period of the next ref_d edge, whose code belongs to the
+modulator's second step. pump_enable falls at once, through the flip-flop's
+asynchronous clear, when the modulator's reset is asserted. It rises 3.5
+cycles after ACQUIRE is entered.
+
+In the circuit, pump_enable low pulls the PFD's reset node low and opens its
+pull-up, so both flip-flops stay reset. The cp bench checks this with div
+1 ns after ref: 0.0004 fC a cycle held off against 50.3 fC with the enable
+high (row pump_enable, schematic at tt, signoff sim cp). The series pull-up
+lengthens the reset pulse from 534.0 to 537.3 ps and moves the second
+pump's net charge from -3.017 to -3.004 fC.
+
+4.5 Lock-time budget
+--------------------
+
+The budget below is worked out from the package's constants and the
+sequencer testbench's state lengths. Acquisition is given at its shortest,
+ACQUIRE_SETTLE and two passing count windows, which the loop reaches only
+when the phase error has settled by then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Step
+     - Made of
+     - Cycles
+     - Time
+   * - Register write and enable
+     - apply, IDLE to START
+     - 3
+     - 0.02 us
+   * - Regulator start
+     - REGULATOR_START
+     - 125
+     - 1.00 us
+   * - Band search
+     - 3 x (BAND_SETTLE + 64) and 2 x (BAND_SETTLE + 128), each with 9 to
+       10 cycles of counter read and step
+     - 575
+     - 4.60 us
+   * - Kvco count
+     - 2 x (KVCO_SETTLE + KVCO_WINDOW + 9)
+     - 610
+     - 4.88 us
+   * - Place, icp and lock-point preset
+     - 8 cycles of place, then PRESET_SETTLE_ACQ over the 37-cycle division
+     - 51
+     - 0.41 us
+   * - Acquisition
+     - ACQUIRE_SETTLE + 2 x (128 + 8) and the release's 3.5 cycles
+     - 403
+     - 3.22 us
+   * - Calibration
+     - CALIBRATE_CYCLES
+     - 256
+     - 2.05 us
+   * - From reset
+     -
+     - 2023
+     - 16.18 us
+   * - Channel write within the kept chord
+     - apply and 1 cycle of clear, place, icp and preset (52), acquisition,
+       calibration
+     - 714
+     - 5.71 us
+   * - Channel write to a band never counted
+     - apply and clear, up to 44 cycles of preset wait, search, count,
+       place, icp and preset, acquisition, calibration
+     - 1942
+     - 15.54 us
+
+From reset the Kvco count is the largest step after the search, and the
+budget leaves 3.8 us for the phase to settle in acquisition beyond its
+shortest length. The settling depends on how far C1's preset lies from its
+final voltage. The 16 codes are 23 mV apart, and by hand calculation each mV
+of C1 error leaves about 7 ps of phase error at 46 uA (96 fC spread over the
+288 cycles of R1 C1), which decays with R1 C1 (2.3 us). Lock is judged on
+sign changes of the sampler, so the tail must fall to a few ps first.
 
 5. Pump current
 ===============
@@ -243,7 +363,7 @@ preset levels is corrected by the local Kvco at the place where the loop will
 lock.
 
 The place x of the lock point in the chord is found from the counts alone.
-With count_low and count_high taken at preset_low and preset_high, and the
+With count_low and count_high taken at preset codes 0 and 15, and the
 channel's count N x KVCO_WINDOW / COUNT_PRESCALER (N x 64)::
 
     x = (count_low - N x 64) / (count_low - count_high)
@@ -258,8 +378,13 @@ interpolated between the two nearest points. The target current is then::
 
     Icp = ICP_LOOP_PRODUCT x N / (kvco_count x shape(x))
 
-in units of ICP_UNIT_UA / ICP_RANGE_LOW (1.25/18 uA), and the code nearest to
-it in current is taken. The constants are listed below.
+in units of ICP_UNIT_UA / ICP_RANGE_LOW (0.05 uA with the placeholders), and
+the code nearest to it in current over all 64 codes is taken. The nearest
+code of each range is found from the midpoints between its neighbouring
+codes, and the nearer of the two is kept, so the law holds even where the
+ranges overlap or leave a gap. With the placeholders the ranges meet
+without a gap (42.4 uA at code 31, 44.0 uA at code 32), the range is 6.0:1
+and every step is at most 4.6 %. The constants are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +394,7 @@ it in current is taken. The constants are listed below.
      - Value
      - Use
    * - ICP_LOOP_PRODUCT_X16
-     - 7626
+     - 10592
      - 33.1 uA x N / kvco_count with a flat shape, 4 fraction bits
    * - KVCO_PLACE_BITS
      - 7
@@ -283,10 +408,11 @@ it in current is taken. The constants are listed below.
 
 The division is exact integer arithmetic in loop_gain. x is found by a
 restoring division of 7 cycles, the divisor kvco_count x shape(x) is formed in
-one cycle, and the target is found by a restoring division of 36 cycles. All
-of it runs while vtune is preset back to vmid, so the KVCO state keeps its
-length. A zero difference, or one that wraps past half the counter, keeps
-the reset code (16). The model's icp_code (model/logic.py) follows the same
+one cycle, and the target is found by a restoring division of 37 cycles. The
+division runs while vtune is preset to the lock point, at the code nearest
+15 x x, so it adds nothing to the KVCO state. A zero difference, or one that
+wraps past half the counter, keeps the reset code (33, 46 uA with the
+placeholders) and presets vtune to code 8, and such counts are not kept. The model's icp_code (model/logic.py) follows the same
 law bit for bit, and a test compares the two over 315 pairs of counts and
 channels with the package's table and with a steep test table.
 
@@ -347,7 +473,9 @@ perturbation.
 
 In band 7 at tt the model's linearised loop response (model/response.py,
 with the nominal blocks of the closed-loop bench and band 7 of that vco run)
-gives the bandwidths below over lock points across the window.
+gives the bandwidths below over lock points across the window. They were
+worked out with the former five-bit pump (1.25 uA x (21 + icp[3:0]), x 32/18
+with icp[4]) and have not been repeated with the six-bit pump.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +498,7 @@ gives the bandwidths below over lock points across the window.
      - icp 8, 1.46 MHz
      - icp 1, 1.13 MHz
 
-Lock points below preset_low (0.40 V) take the shape at x = 0, where the
+Lock points below preset code 0 (0.40 V) take the shape at x = 0, where the
 local Kvco is still falling steeply, so the bandwidth there falls below
 0.7 MHz near 0.35 V. Such lock points lie below the window comparator's
 0.38 V threshold, which restarts the sequence. At the top of the window the
@@ -396,20 +524,27 @@ below (failures and cases).
      - every output bit known while reset is held, after its release and
        through a second reset
    * - synth_logic_tb
-     - state order and lengths, band, icp at five pairs of N and Kvco,
-       pump_enable against the state, sign run, window flag, channel write,
-       time-out, count errors, cal_fail from a sampler offset, register reads
+     - five starts from reset with state order and lengths, band, icp at five
+       pairs of N and Kvco, two Kvco counts each; pump_enable against the
+       state, and S and code of the modulator's first step where it rises;
+       channel writes inside the kept chord, to a new band and back to a
+       kept band (state after the apply, no START, counts made, band); sign
+       run, window flag, time-out and count errors back to band search;
+       cal_fail from a sampler offset, register reads
    * - band_search_tb
      - nearest band in 55 searches, band ends, either count reading at band
        edges, clear during a search
    * - loop_gain_tb
      - icp code against the pump's current law and the package's shape at
-       113 pairs of N and Kvco count and 33 lock points across the chord and
-       past both ends, both sides of the range change, both ends, and the
-       reset code kept on a zero or reversed difference, vmid preset for
-       KVCO_SETTLE cycles after the counts with no overlap of presets; run
-       with the package and with a flat shape, where five known codes are
-       also checked
+       117 pairs of N and Kvco count and 33 lock points across the chord and
+       past both ends, preset codes 0 and 15 at the two counts, the
+       lock-point preset within rounding of 15 x x and held at least
+       PRESET_SETTLE_ACQ cycles, the reset code and code 8 on a zero or
+       reversed difference, a second start on a kept band with no count,
+       and the chord test of a write at both ends, beyond both ends, on a
+       band never counted and after a clear; run with the package and with a
+       flat shape, where nine known codes are also checked (both ends of the
+       64 codes, each side of the range bit, inside each range)
    * - loop_gain_sweep_tb
      - icp codes of 315 pairs of counts and channels from a list, compared
        by pytest with the model's icp_code, with the package's shape and
@@ -430,18 +565,28 @@ below (failures and cases).
 The closed-loop bench (rtl/tb/cocotb) runs synth_logic in Icarus under
 cocotb, with the phase-domain model as its plant. Every rising edge of
 clk_ref advances the model by one reference cycle with the logic's band,
-icp, trim, presets, window, S and DTC code, and the model answers with the
-sampler decision, the window comparator's flags and the frequency counter's
-reading. The plant runs the pump only while pump_enable is high, and a
-preset holds C1's node through its Thevenin resistance. The counter counts
-PROGRAM_COUNT prescaler cycles a divider cycle while the window is open.
+icp, trim, preset and its code, window, S and DTC code, and the model answers
+with the sampler decision, the window comparator's flags and the frequency
+counter's reading. The plant runs the pump only while pump_enable is high,
+and a preset holds C1's node at its code's level through its Thevenin
+resistance. The reference edge that first sees pump_enable high releases
+the divider with no pump pulse, and the divider's next edge then comes one
+modulus of the oscillator after that edge plus a random fraction of one
+oscillator period (seeded). The counter counts PROGRAM_COUNT prescaler
+cycles a divider cycle while the window is open.
 
 The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml
-(not a run of the model bench): the loop filter of circuits/filter.sp, a
-matched pump with the current law of circuits/cp.sp, a DTC of 1.19 ps steps and
-0.39 ps bow, a trim step of 2.74 ps, 0.45 ps rms reference jitter, and 16
-bands 36.5 MHz apart from 3.925 GHz with one local Kvco shape of 57 to
-221 MHz/V over 0.35 to 0.80 V. The cases and their criteria are listed below.
+(not a run of the model bench): the loop filter of circuits/filter.sp with a
+preset resistance of 0.7 k (a placeholder that settles 0.35 V to 5 mV in
+0.3 us), 16 preset levels evenly spaced from 0.3996 to 0.75 V, a matched
+pump with the package's placeholder law over 64 codes, a DTC of 1.19 ps
+steps and 0.39 ps bow, a trim step of 2.74 ps, 0.45 ps rms reference jitter,
+and 16 bands 36.5 MHz apart from 3.925 GHz. The bands share one local Kvco
+that rises evenly from 105 to 140 MHz/V over 0.35 to 0.80 V. This shape is
+not a measured curve. It matches the four-slice core's figures at tt (vco
+bench on e603ee7, schematic: 96 to 150 MHz/V between the window ends over
+the bands, local ratio 1.170 to 1.344), and it replaced the single
+varactor's 57 to 221 MHz/V. The cases and their criteria are listed below.
 A case fails when any of its checks fails, and it stays in the bench.
 
 .. list-table::
@@ -459,13 +604,18 @@ A case fails when any of its checks fails, and it stays in the bench.
      - channels that band 9 reaches at 0.46 and 0.66 V: as above, with the
        lock point below 0.50 V or above 0.63 V
    * - band_edge
-     - channel midway between bands 8 and 9 at vmid, searched from two
-       counter phases (plant seeds 1 and 6): each search picks band 8 or 9,
-       the two pick different bands, and the lock checks as above
+     - channel midway between bands 8 and 9 at preset code 8, searched from
+       two counter phases (plant seeds 1 and 6): each search picks band 8
+       or 9, the two pick different bands, and the lock checks as above
    * - channel_step
      - N 28.5 as above, then, while locked holds, a write of +20 MHz:
        locked falls within 4 cycles of the apply, then the lock checks at
        the new channel
+   * - adjacent_band
+     - the channel of band 8 at preset code 8 as above, then, while locked
+       holds, a write of the channel of band 9 at code 8: locked falls
+       within 4 cycles of the apply, then the lock checks with locked
+       within 2500 cycles (20 us) of the write, and band 9 chosen
    * - frequency_kick
      - N 28.5 as above, then, while locked holds, every band moved by
        +30 MHz: locked falls within 2000 cycles, then the lock checks again
@@ -481,13 +631,102 @@ A case fails when any of its checks fails, and it stays in the bench.
        within 6000 cycles, then cal_fail within 16000 cycles, GAIN_NOW at
        GAIN_MAX, cal_fail in STATUS
 
-In the bench's run (``signoff sim signoff/pll.toml logic`` at 0d864dc, with
-icp from the shape table, logic with the nominal blocks) every check of the
-10 cases passed and no output bit was unknown. Each lock was taken in the
-first attempt, 2709 to 3861 cycles (21.7 to 30.9 us) after the channel write,
-at lock points of 0.426 to 0.675 V with icp codes 1 to 21. The kick was seen
-on the window comparator's high flag 48 cycles after it, the 100 ps offset
-drove the trim to 63 and raised cal_fail 3796 cycles after enable, and the
-40 ps offset was trimmed to code 47. The run took 27 CPU-seconds with the
-reset test. Lock from reset in this bench lies above the 20 us of the
-specification, which is judged on the model.
+The bench's run (``signoff sim signoff/pll.toml logic`` at 5220521, with the
+nominal blocks of the table) printed 2 failures over 11 cases with no output bit
+unknown. The times to locked are listed below, counted from the register
+write that applies the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 16 36
+
+   * - Case and lock
+     - Cycles
+     - Time
+     - Band, icp, lock point
+   * - range_low, from reset
+     - 3284
+     - 26.27 us
+     - 11, 32, 0.558 V
+   * - range_high, from reset
+     - 2260
+     - 18.08 us
+     - 6, 32, 0.619 V
+   * - window_low, from reset
+     - 2260
+     - 18.08 us
+     - 9, 32, 0.460 V
+   * - window_high, from reset
+     - 2132
+     - 17.06 us
+     - 9, 29, 0.660 V
+   * - band_edge, each seed, from reset
+     - 1559
+     - 12.47 us
+     - 9, 32, 0.431 V
+   * - channel_step, from reset
+     - 2644
+     - 21.15 us
+     - 9, 30, 0.642 V
+   * - channel_step, +20 MHz write in the chord
+     - 949
+     - 7.59 us
+     - 9, 29, 0.477 V
+   * - adjacent_band, from reset
+     - 2022
+     - 16.18 us
+     - 8, 33, 0.586 V
+   * - adjacent_band, write to band 9
+     - 1940
+     - 15.52 us
+     - 9, 32, 0.586 V
+   * - frequency_kick, from reset
+     - 2644
+     - 21.15 us
+     - 9, 30, 0.642 V
+   * - frequency_kick, after the kick
+     - 2818
+     - 22.54 us
+     - 10, 33, 0.591 V
+   * - sampler_trimmed, from reset
+     - 2900
+     - 23.20 us
+     - 9, 30, 0.642 V
+
+Every lock was taken in its first attempt. Band search and the Kvco count
+take 1236 cycles (9.89 us) from reset in every case, and acquisition took
+403 to 1665 cycles. The longer acquisitions follow the lock-point preset's
+error, which leaves a phase tail that decays with R1 C1 before the sampler's
+signs change often enough. In range_low the lock point of 0.558 V lies
+5 mV from the nearest level (code 7, 0.563 V), and the error still stood at
+-127 ps 70 cycles after the release. The write to band 9 locked within the
+20 us that the case asks. The kick was seen on the window comparator's
+high flag 36 cycles after it, the 100 ps offset drove the trim to 63 and
+raised cal_fail 3475 cycles after enable, and the 40 ps offset was trimmed
+to code 47.
+
+The two misses are listed below with their causes as far as the run shows
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Case
+     - Miss
+   * - band_edge
+     - both seeds pick band 9. With the new tank the channel's count lies
+       4.67 counts from each band, and the target's cut to a sixteenth of a
+       count (918.4375 against 918.464) tips the comparison towards band 9
+       for most counter phases, so band 8 needs both counts to round down.
+       A run of the case with seeds 1 to 10 gave band 9 for all of them.
+   * - gain_range
+     - cal_fail rose 6062 cycles after locked with the bow at -511, its end,
+       and the gain at 53948, short of GAIN_MAX. The sampler's sign stayed
+       early through a phase tail of -60 to -15 ps after lock, which the
+       bow's sign-sign update followed to its end.
+
+Lock from reset in this bench lies above the 20 us of the specification in
+four of the ten locks from reset in the table (26.27 us at most). That row
+(lock_time) is judged on the model, and counts to 1 ppm rather than to
+locked, which comes later.

@@ -19,6 +19,7 @@ module dsm_tb;
     logic [8:0]  code;
     logic [11:0] code_residue;
     logic [19:0] residue;
+    logic        running;
 
     int checks   = 0;
     int failures = 0;

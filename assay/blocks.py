@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WINDOW = (0.35, 0.80)
 BIAS_CURRENT = 20e-6
 DIODE = "w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u"
+PRESET_BITS = 4
+PRESET_CODES = 1 << PRESET_BITS
+PRESET_NAMED = {"low": 0, "mid": 8, "high": 15}
 
 
 class BlockError(RuntimeError):
@@ -162,30 +165,44 @@ def varactor_load(corner, folder, vtune, rv):
 
 
 def preset_points(corner, folder):
-    """Preset levels and the resistance seen from C1's node when each is set.
+    """Preset levels and the resistance seen from C1's node at every code.
 
-    Two operating points a level, without and with 10 uA into the pump
-    node (which reaches C1's node through R1 at DC), give the level and the
-    Thevenin resistance of the chain's tap and its transmission gate.
+    Two operating points a code, without and with 10 uA into the pump
+    node, give the level and the Thevenin resistance of the chain's tap
+    and its switches; the current reaches C1's node through R1 and its
+    bypass. Each op makes a plot of its own, so the first level is kept
+    in a string variable. The result holds "levels" and "ohms" as lists over codes 0
+    to 15, and "low", "mid" and "high" as (level, ohms) of codes 0, 8
+    and 15.
     """
-    levels = {"mid": ("vdd", "0", "0"), "low": ("0", "vdd", "0"), "high": ("0", "0", "vdd")}
-    results = {}
-    for name, (mid, low, high) in levels.items():
-        deck = "\n".join([
-            "filter preset %s" % name, spice.includes(corner).rstrip(),
-            "Vdd vdd 0 {vdd}",
-            "Vp p 0 {%s}" % mid, "Vl l 0 {%s}" % low, "Vh h 0 {%s}" % high,
-            "Itest 0 in dc 0",
-            "Xf in vtune p l h vdd 0 filter",
-            ".control", "op", "print v(xf.n1)",
-            "alter itest dc = 10e-6", "op", "print v(xf.n1)",
-            ".endc", ".end", ""])
-        log = spice.run(deck, folder, "preset_" + name)
-        values = [float(v) for v in re.findall(r"^\s*v\(xf\.n1\)\s*=\s*(%s)" % spice.NUMBER,
-                                                log, re.MULTILINE)]
-        if len(values) != 2:
-            raise BlockError("preset deck %s printed %d values" % (name, len(values)))
-        results[name] = (values[0], (values[1] - values[0]) / 10e-6)
+    lines = ["filter preset levels", spice.includes(corner).rstrip(),
+             ".param code = 0",
+             "Vdd vdd 0 {vdd}",
+             "Vp p 0 {vdd}"]
+    for bit in range(PRESET_BITS):
+        lines.append("Vc%d c%d 0 {vdd*(floor(code/%d) - 2*floor(code/%d))}"
+                     % (bit, bit, 1 << bit, 2 << bit))
+    lines += ["Itest 0 in dc 0",
+              "Xf in vtune p %s vdd 0 filter" % " ".join("c%d" % bit for bit in range(PRESET_BITS)),
+              ".control"]
+    for code in range(PRESET_CODES):
+        lines += ["alterparam code = %d" % code, "reset",
+                  "alter itest dc = 0", "op", "let level = v(xf.n1)", "set level = $&level",
+                  "alter itest dc = 10e-6", "op", "let loaded = v(xf.n1)",
+                  "echo preset %d $level $&loaded" % code]
+    lines += [".endc", ".end", ""]
+    log = spice.run("\n".join(lines), folder, "preset")
+    found = re.findall(r"^preset (\d+) (%s) (%s)\s*$" % (spice.NUMBER, spice.NUMBER), log, re.MULTILINE)
+    if [int(code) for code, _, _ in found] != list(range(PRESET_CODES)):
+        raise BlockError("preset deck printed codes %s" % [code for code, _, _ in found])
+    levels = [float(level) for _, level, _ in found]
+    ohms = [(float(loaded) - float(level)) / 10e-6 for _, level, loaded in found]
+    rising = all(upper > lower for lower, upper in zip(levels, levels[1:]))
+    if not (levels[0] > 0 and rising and all(value > 0 for value in ohms)):
+        raise BlockError("preset levels %s V through %s ohm" % (levels, ohms))
+    results = {"levels": levels, "ohms": ohms}
+    for name, code in PRESET_NAMED.items():
+        results[name] = (levels[code], ohms[code])
     return results
 
 

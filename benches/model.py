@@ -90,11 +90,11 @@ def measure(corner, k):
 
     values = timed("passives", measure_blocks.filter_values, corner, folder / "passives")
     presets = timed("passives", measure_blocks.preset_points, corner, folder / "preset")
-    levels = {name: level for name, (level, _) in presets.items()}
+    levels = {name: presets[name][0] for name in ("low", "mid", "high")}
     cv, _ = timed("passives", measure_blocks.varactor_load, corner, folder / "varactor",
                   levels["mid"], values["rv"])
     values["cv"] = cv
-    preset_ohm = max(resistance for _, resistance in presets.values())
+    preset_ohm = max(presets["ohms"])
     note("filter at %s: R1 %.2f k, C1 %.2f pF, C2 %.3f pF, R3 %.2f k, C3 %.3f pF, varactor feed"
          " %.1f k into %.3f pF (schematic values)" % (
              corner["name"], values["r1"] / 1e3, values["c1"] * 1e12, values["c2"] * 1e12,

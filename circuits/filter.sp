@@ -1,8 +1,8 @@
 *=======================================================================
-* filter.sp  third-order passive loop filter with preset
+* filter.sp  third-order loop filter with a 16-level preset
 *=======================================================================
 
-.subckt filter in vtune preset preset_low preset_high vdd vss
+.subckt filter in vtune preset preset0 preset1 preset2 preset3 vdd vss
 
 *-----------------------------------------------------------------------
 * loop filter, 46 uA and 115 MHz/V
@@ -24,51 +24,153 @@ XR3     in     vtune  vss    rppd w=1u l=51.6u
 XC3     vtune  vss    cap_cmim w=28.3u l=28.3u
 
 *-----------------------------------------------------------------------
-* preset references, 0.625, 0.479 and 0.333 of vdd
+* level chain, 0.333 to 0.625 of vdd in 15 equal steps
 *-----------------------------------------------------------------------
 
-* 12k chain, 100 uA from vdd; vmid's 3k Thevenin against C1 sets the
-* preset time, and the two outer taps sit inside the window comparators'
-* thresholds so that Kvco can be counted at two known tuning voltages
-XRtop   vdd    vhigh  vss    rppd w=1u l=17.24u
-XRhm    vhigh  vmid   vss    rppd w=1u l=6.71u
-XRml    vmid   vlow   vss    rppd w=1u l=6.70u
-XRbot   vlow   vss    vss    rppd w=1u l=15.32u
-XCmid   vmid   vss    cap_cmim w=57.7u l=57.7u
-XChigh  vhigh  vss    cap_cmim w=57.7u l=57.7u
-XClow   vlow   vss    cap_cmim w=57.7u l=57.7u
+* 1.0k in rsil, 1.2 mA at tt: the tap's Thevenin (at most 250 ohm, 330
+* ohm hot at slow) is over half of what C1 sees. The chain stays on
+* outside the preset, so the selected tap holds the bus near vtune and
+* the output switch is held off with its gates reversed (no subthreshold
+* leakage onto C1). R = 7 ohm x l/(w+0.01u) + 1.1 ohm of heads at w=8u;
+* the heads, 6 % of a step, move the levels about 1 mV over corners.
+XRtop   vdd    t15    vss    rsil w=8u l=427.8u
+XRs15   t15    t14    vss    rsil w=8u l=21.0u
+XRs14   t14    t13    vss    rsil w=8u l=21.0u
+XRs13   t13    t12    vss    rsil w=8u l=21.0u
+XRs12   t12    t11    vss    rsil w=8u l=21.0u
+XRs11   t11    t10    vss    rsil w=8u l=21.0u
+XRs10   t10    t9     vss    rsil w=8u l=21.0u
+XRs9    t9     t8     vss    rsil w=8u l=21.0u
+XRs8    t8     t7     vss    rsil w=8u l=21.0u
+XRs7    t7     t6     vss    rsil w=8u l=21.0u
+XRs6    t6     t5     vss    rsil w=8u l=21.0u
+XRs5    t5     t4     vss    rsil w=8u l=21.0u
+XRs4    t4     t3     vss    rsil w=8u l=21.0u
+XRs3    t3     t2     vss    rsil w=8u l=21.0u
+XRs2    t2     t1     vss    rsil w=8u l=21.0u
+XRs1    t1     t0     vss    rsil w=8u l=21.0u
+XRbot   t0     vss    vss    rsil w=8u l=379.8u
+
+*-----------------------------------------------------------------------
+* code decoder
+*-----------------------------------------------------------------------
+
+XIc0    c0b    preset0 vdd   vss  sg13g2_inv_1
+XIc1    c1b    preset1 vdd   vss  sg13g2_inv_1
+XIc2    c2b    preset2 vdd   vss  sg13g2_inv_1
+XIc3    c3b    preset3 vdd   vss  sg13g2_inv_1
+
+* predecode, preset[1:0] and preset[3:2]
+XIlo0   lo0    preset0 preset1 vdd vss sg13g2_nor2_1
+XIlo1   lo1    c0b    preset1 vdd  vss  sg13g2_nor2_1
+XIlo2   lo2    preset0 c1b   vdd   vss  sg13g2_nor2_1
+XIlo3   lo3    c0b    c1b    vdd   vss  sg13g2_nor2_1
+XIhi0   hi0    preset2 preset3 vdd vss sg13g2_nor2_1
+XIhi1   hi1    c2b    preset3 vdd  vss  sg13g2_nor2_1
+XIhi2   hi2    preset2 c3b   vdd   vss  sg13g2_nor2_1
+XIhi3   hi3    c2b    c3b    vdd   vss  sg13g2_nor2_1
+
+* one tap, active low for its PMOS and inverted for its NMOS
+XIs0    s0b    lo0    hi0    vdd   vss  sg13g2_nand2_1
+XIs1    s1b    lo1    hi0    vdd   vss  sg13g2_nand2_1
+XIs2    s2b    lo2    hi0    vdd   vss  sg13g2_nand2_1
+XIs3    s3b    lo3    hi0    vdd   vss  sg13g2_nand2_1
+XIs4    s4b    lo0    hi1    vdd   vss  sg13g2_nand2_1
+XIs5    s5b    lo1    hi1    vdd   vss  sg13g2_nand2_1
+XIs6    s6b    lo2    hi1    vdd   vss  sg13g2_nand2_1
+XIs7    s7b    lo3    hi1    vdd   vss  sg13g2_nand2_1
+XIs8    s8b    lo0    hi2    vdd   vss  sg13g2_nand2_1
+XIs9    s9b    lo1    hi2    vdd   vss  sg13g2_nand2_1
+XIs10   s10b   lo2    hi2    vdd   vss  sg13g2_nand2_1
+XIs11   s11b   lo3    hi2    vdd   vss  sg13g2_nand2_1
+XIs12   s12b   lo0    hi3    vdd   vss  sg13g2_nand2_1
+XIs13   s13b   lo1    hi3    vdd   vss  sg13g2_nand2_1
+XIs14   s14b   lo2    hi3    vdd   vss  sg13g2_nand2_1
+XIs15   s15b   lo3    hi3    vdd   vss  sg13g2_nand2_1
+XIn0    s0     s0b    vdd    vss   sg13g2_inv_1
+XIn1    s1     s1b    vdd    vss   sg13g2_inv_1
+XIn2    s2     s2b    vdd    vss   sg13g2_inv_1
+XIn3    s3     s3b    vdd    vss   sg13g2_inv_1
+XIn4    s4     s4b    vdd    vss   sg13g2_inv_1
+XIn5    s5     s5b    vdd    vss   sg13g2_inv_1
+XIn6    s6     s6b    vdd    vss   sg13g2_inv_1
+XIn7    s7     s7b    vdd    vss   sg13g2_inv_1
+XIn8    s8     s8b    vdd    vss   sg13g2_inv_1
+XIn9    s9     s9b    vdd    vss   sg13g2_inv_1
+XIn10   s10    s10b   vdd    vss   sg13g2_inv_1
+XIn11   s11    s11b   vdd    vss   sg13g2_inv_1
+XIn12   s12    s12b   vdd    vss   sg13g2_inv_1
+XIn13   s13    s13b   vdd    vss   sg13g2_inv_1
+XIn14   s14    s14b   vdd    vss   sg13g2_inv_1
+XIn15   s15    s15b   vdd    vss   sg13g2_inv_1
+
+*-----------------------------------------------------------------------
+* tap switches onto the bus
+*-----------------------------------------------------------------------
+
+* Each tap's switch is sized for its own voltage at ss, -40 C and 1.14 V
+* (0.38 to 0.71 V), to about 150 ohm there. L=0.3u for the NMOS is the
+* least resistance for a gate drive of 0.6 V (reverse short-channel
+* effect), L=0.2u for the PMOS.
+* codes 0 to 3, 0.38 to 0.45 V: NMOS alone, 280 ohm a 10u at 0.45 V
+XMn0    bus    s0     t0     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+XMn1    bus    s1     t1     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+XMn2    bus    s2     t2     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+XMn3    bus    s3     t3     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
+* codes 4 to 7, up to 0.54 V: NMOS alone, 520 ohm a 10u there
+XMn4    bus    s4     t4     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMn5    bus    s5     t5     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMn6    bus    s6     t6     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMn7    bus    s7     t7     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+* codes 8 to 11, 0.56 to 0.62 V: both halves, 1.3k and 3.6k a 10u at 0.62 V
+XMn8    bus    s8     t8     vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+XMp8    bus    s8b    t8     vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+XMn9    bus    s9     t9     vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+XMp9    bus    s9b    t9     vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+XMn10   bus    s10    t10    vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+XMp10   bus    s10b   t10    vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+XMn11   bus    s11    t11    vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+XMp11   bus    s11b   t11    vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
+* codes 12 to 15, 0.65 to 0.71 V: mostly PMOS, 1.4k a 10u at 0.71 V
+XMn12   bus    s12    t12    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMp12   bus    s12b   t12    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
+XMn13   bus    s13    t13    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMp13   bus    s13b   t13    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
+XMn14   bus    s14    t14    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMp14   bus    s14b   t14    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
+XMn15   bus    s15    t15    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
+XMp15   bus    s15b   t15    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
 
 *-----------------------------------------------------------------------
 * preset switches
 *-----------------------------------------------------------------------
 
-* wide because each half is barely on at 0.57 V in ss at -40 C, where
-* the preset still settles to 5 mV in 1.9 us
-XMpn    n1     preset vmid   vss  sg13_lv_nmos w=30u l=0.13u ng=12 as=5.075p ad=4.35p ps=39.06u pd=33.48u
-XMpp    n1     presetb vmid   vdd  sg13_lv_pmos w=60u l=0.13u ng=24 as=9.425p ad=8.7p ps=72.54u pd=66.96u
-* preset inverter, static, so near minimum size
-XMin    presetb preset vss    vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMip    presetb preset vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XIpb    presetb preset vdd   vss   sg13g2_inv_2
+XIpn    presetn presetb vdd  vss   sg13g2_inv_2
 
-* low and high levels, the same gates as the vmid switch
-XMln    n1     preset_low vlow  vss  sg13_lv_nmos w=30u l=0.13u ng=12 as=5.075p ad=4.35p ps=39.06u pd=33.48u
-XMlp    n1     preset_lowb vlow vdd  sg13_lv_pmos w=60u l=0.13u ng=24 as=9.425p ad=8.7p ps=72.54u pd=66.96u
-XMlin   preset_lowb preset_low vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMlip   preset_lowb preset_low vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMhn    n1     preset_high vhigh vss sg13_lv_nmos w=30u l=0.13u ng=12 as=5.075p ad=4.35p ps=39.06u pd=33.48u
-XMhp    n1     preset_highb vhigh vdd sg13_lv_pmos w=60u l=0.13u ng=24 as=9.425p ad=8.7p ps=72.54u pd=66.96u
-XMhin   preset_highb preset_high vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMhip   preset_highb preset_high vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* bus to C1, under 135 ohm over 0.38 to 0.71 V at ss and -40 C; the
+* drains face C1, so its PMOS junction leaks about 2 nA at 105 C
+XMon    n1     presetn bus   vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
+XMop    n1     presetb bus   vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
+
+* R1 and R3 bypasses: vtune would otherwise trail C1 by about 50 ns.
+* About 1.5k and 3k charge C2 and C3 with the varactor within 10 ns of
+* C1, and the small gates keep the charge they inject on opening to a
+* few fC, which C1 then absorbs.
+XMbn    in     presetn n1    vss  sg13_lv_nmos w=4u l=0.3u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XMbp    in     presetb n1    vdd  sg13_lv_pmos w=8u l=0.2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+XMvn    vtune  presetn in    vss  sg13_lv_nmos w=2u l=0.3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMvp    vtune  presetb in    vdd  sg13_lv_pmos w=4u l=0.2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 *-----------------------------------------------------------------------
 * wire estimates
 *-----------------------------------------------------------------------
 
 Cw_in   in     vss    20f
-Cw_n1   n1     vss    20f
+Cw_n1   n1     vss    40f
 Cw_vt   vtune  vss    30f
-Cw_vmid vmid   vss    10f
-Cw_vlow vlow   vss    10f
-Cw_vhi  vhigh  vss    10f
+Cw_bus  bus    vss    60f
+Cw_pb   presetb vss   15f
+Cw_pn   presetn vss   15f
 
 .ends filter

@@ -8,8 +8,8 @@
 
 .subckt synth_detect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
-+ icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high
-+ pump_enable vdd vss
++ icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5
++ preset preset0 preset1 preset2 preset3 pump_enable vdd vss
 
 Xrefbuf   ref_in clk_ref vdd vss refbuf
 Xdtc      clk_ref ref_d code0 code1 code2 code3 code4 code5 code6 code7 code8
@@ -22,7 +22,7 @@ Xsampler  ref_d div early trim0 trim1 trim2 trim3 trim4 trim5 vdd vss sampler
 * request (reference first) drives the pump's sink and dn its source.
 Xcp       dn dnb up upb pump ibias_cp icp0 icp1 icp2 icp3 icp4 vdd vss cp
 
-Xfilter   pump vtune preset preset_low preset_high vdd vss filter
+Xfilter   pump vtune preset preset0 preset1 preset2 preset3 vdd vss filter
 Xbias     ibias ibias_cp ibias_cml1 ibias_cml2 vdd vss bias
 
 Cw_ref_d      ref_d      vss  8f    $ est. wire, dtc to pfd and sampler
@@ -76,12 +76,13 @@ Cw_out_n   out_n   vss  5f    $ est. wire
 .subckt synth vdd vss ref_in ibias clk_out vcore clk_ref early s0 s1
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
-+ trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high pump_enable
++ trim0 trim1 trim2 trim3 trim4 trim5 preset preset0 preset1 preset2 preset3
++ pump_enable
 
 Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
 +       code0 code1 code2 code3 code4 code5 code6 code7 code8
-+       icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low
-+       preset_high pump_enable vdd vss synth_detect
++       icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5
++       preset preset0 preset1 preset2 preset3 pump_enable vdd vss synth_detect
 
 Xosc    vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1
 +       band0 band1 band2 band3 vdd vss synth_osc

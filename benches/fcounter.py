@@ -24,10 +24,10 @@ READ = 5e-9
 IDLE = 1.5e-9
 STEPS_PER_CYCLE = 40
 
-# filter ladder taps (vmid, low and high preset levels) as fractions of vdd
-LEVELS = {"mid": 22.02 / 45.97, "low": 15.32 / 45.97, "high": 28.73 / 45.97}
+# filter preset levels (codes 8, 0 and 15) as fractions of vdd
+LEVELS = {"mid": 0.333 + 8 * 0.292 / 15, "low": 0.333, "high": 0.625}
 
-# channel N 29 (S 1) at vmid, and the two Kvco counts with S held at 0
+# channel N 29 (S 1) at code 8, and the two Kvco counts with S held at 0
 CASES = (("channel", "mid", 1), ("low", "low", 0), ("high", "high", 0))
 
 LOGIC_INPUT = 4e-15

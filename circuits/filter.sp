@@ -173,4 +173,66 @@ Cw_bus  bus    vss    60f
 Cw_pb   presetb vss   15f
 Cw_pn   presetn vss   15f
 
+* chain taps to their switches, 3 fF each
+Cw_t0   t0     vss    3f
+Cw_t1   t1     vss    3f
+Cw_t2   t2     vss    3f
+Cw_t3   t3     vss    3f
+Cw_t4   t4     vss    3f
+Cw_t5   t5     vss    3f
+Cw_t6   t6     vss    3f
+Cw_t7   t7     vss    3f
+Cw_t8   t8     vss    3f
+Cw_t9   t9     vss    3f
+Cw_t10  t10    vss    3f
+Cw_t11  t11    vss    3f
+Cw_t12  t12    vss    3f
+Cw_t13  t13    vss    3f
+Cw_t14  t14    vss    3f
+Cw_t15  t15    vss    3f
+
+* decoder to the switch gates, 4 fF each
+Cw_s0   s0     vss    4f
+Cw_s0b  s0b    vss    4f
+Cw_s1   s1     vss    4f
+Cw_s1b  s1b    vss    4f
+Cw_s2   s2     vss    4f
+Cw_s2b  s2b    vss    4f
+Cw_s3   s3     vss    4f
+Cw_s3b  s3b    vss    4f
+Cw_s4   s4     vss    4f
+Cw_s4b  s4b    vss    4f
+Cw_s5   s5     vss    4f
+Cw_s5b  s5b    vss    4f
+Cw_s6   s6     vss    4f
+Cw_s6b  s6b    vss    4f
+Cw_s7   s7     vss    4f
+Cw_s7b  s7b    vss    4f
+Cw_s8   s8     vss    4f
+Cw_s8b  s8b    vss    4f
+Cw_s9   s9     vss    4f
+Cw_s9b  s9b    vss    4f
+Cw_s10  s10    vss    4f
+Cw_s10b s10b   vss    4f
+Cw_s11  s11    vss    4f
+Cw_s11b s11b   vss    4f
+Cw_s12  s12    vss    4f
+Cw_s12b s12b   vss    4f
+Cw_s13  s13    vss    4f
+Cw_s13b s13b   vss    4f
+Cw_s14  s14    vss    4f
+Cw_s14b s14b   vss    4f
+Cw_s15  s15    vss    4f
+Cw_s15b s15b   vss    4f
+
+* predecode lines run the length of the chain
+Cw_lo0  lo0    vss    8f
+Cw_lo1  lo1    vss    8f
+Cw_lo2  lo2    vss    8f
+Cw_lo3  lo3    vss    8f
+Cw_hi0  hi0    vss    8f
+Cw_hi1  hi1    vss    8f
+Cw_hi2  hi2    vss    8f
+Cw_hi3  hi3    vss    8f
+
 .ends filter

@@ -98,10 +98,11 @@ Xvco    vcore vcore vtune vcore vbias vss vcocore
 .control
 * Every error is the larger distance of vtune and of C1's node from the
 * selected tap's settled voltage, over the last 50 ns before the code
-* changes or the preset opens, and the settling time the last 5 mV
-* crossing of that error. A measurement that fails leaves its start value, which is set
-* far out of limits so that it cannot pass. The release step is vtune
-* 350 ns after the preset opens less its mean over the last 50 ns before.
+* changes or the preset opens. The settling time is the last 5 mV
+* crossing of that error. The release step is vtune 350 ns after the
+* preset opens less its mean over the last 50 ns before. A measurement
+* that fails keeps its start value, which is set far out of limits so
+* that it cannot pass.
 
 *-----------------------------------------------------------------------
 * code 8 from 0 V, then the walk
@@ -160,6 +161,9 @@ while k < 16
   let level_dev = (level_dev + dv + abs(level_dev - dv))/2
   let k = k + 1
 end
+let vlow = -1
+let vmid = -1
+let vhigh = -1
 meas tran vlow find v(xfil.t0) at=8.8u > /dev/null
 meas tran vmid find v(xfil.t8) at=8.8u > /dev/null
 meas tran vhigh find v(xfil.t15) at=8.8u > /dev/null

@@ -27,12 +27,13 @@ XC3     vtune  vss    cap_cmim w=28.3u l=28.3u
 * level chain, 0.333 to 0.625 of vdd in 15 equal steps
 *-----------------------------------------------------------------------
 
-* 1.0k in rsil, 1.2 mA at tt: the tap's Thevenin (at most 250 ohm, 330
-* ohm hot at slow) is over half of what C1 sees. The chain stays on
-* outside the preset, so the selected tap holds the bus near vtune and
-* the output switch is held off with its gates reversed (no subthreshold
-* leakage onto C1). R = 7 ohm x l/(w+0.01u) + 1.1 ohm of heads at w=8u;
-* the heads, 6 % of a step, move the levels about 1 mV over corners.
+* 1.0k in rsil, 1.2 mA at tt. The tap's Thevenin, at most 250 ohm, is
+* the larger part of the resistance that C1 sees.
+* The chain stays on outside the preset, so the selected tap holds the
+* bus near vtune and the output switch stays off with both gates
+* reversed, free of subthreshold leakage onto C1.
+* R = 7 ohm x l/(w+0.01u) plus 1.1 ohm of heads at w=8u. The heads are
+* 6 % of a step and move the levels by up to 1 mV over the corners.
 XRtop   vdd    t15    vss    rsil w=8u l=427.8u
 XRs15   t15    t14    vss    rsil w=8u l=21.0u
 XRs14   t14    t13    vss    rsil w=8u l=21.0u
@@ -109,20 +110,23 @@ XIn15   s15    s15b   vdd    vss   sg13g2_inv_1
 *-----------------------------------------------------------------------
 
 * Each tap's switch is sized for its own voltage at ss, -40 C and 1.14 V
-* (0.38 to 0.71 V), to about 150 ohm there. L=0.3u for the NMOS is the
-* least resistance for a gate drive of 0.6 V (reverse short-channel
-* effect), L=0.2u for the PMOS.
-* codes 0 to 3, 0.38 to 0.45 V: NMOS alone, 280 ohm a 10u at 0.45 V
+* (0.38 to 0.71 V), to about 150 ohm there, from op sweeps of 10u
+* devices. At 0.6 V of gate drive the NMOS has least resistance at
+* L=0.3u (reverse short-channel effect), the PMOS at 0.13 to 0.2u.
+
+* codes 0 to 3, 0.38 to 0.45 V: NMOS alone, 280 ohm per 10u at 0.45 V
 XMn0    bus    s0     t0     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XMn1    bus    s1     t1     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XMn2    bus    s2     t2     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XMn3    bus    s3     t3     vss  sg13_lv_nmos w=20u l=0.3u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
-* codes 4 to 7, up to 0.54 V: NMOS alone, 520 ohm a 10u there
+
+* codes 4 to 7, up to 0.54 V: NMOS alone, 520 ohm per 10u there
 XMn4    bus    s4     t4     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
 XMn5    bus    s5     t5     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
 XMn6    bus    s6     t6     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
 XMn7    bus    s7     t7     vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
-* codes 8 to 11, 0.56 to 0.62 V: both halves, 1.3k and 3.6k a 10u at 0.62 V
+
+* codes 8 to 11, 0.56 to 0.62 V: both, 1.3k and 3.6k per 10u at 0.62 V
 XMn8    bus    s8     t8     vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 XMp8    bus    s8b    t8     vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 XMn9    bus    s9     t9     vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
@@ -131,7 +135,8 @@ XMn10   bus    s10    t10    vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8
 XMp10   bus    s10b   t10    vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
 XMn11   bus    s11    t11    vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 XMp11   bus    s11b   t11    vdd  sg13_lv_pmos w=80u l=0.2u ng=16 as=13.05p ad=11.6p ps=95.22u pd=84.64u
-* codes 12 to 15, 0.65 to 0.71 V: mostly PMOS, 1.4k a 10u at 0.71 V
+
+* codes 12 to 15, 0.65 to 0.71 V: mostly PMOS, 1.4k per 10u at 0.71 V
 XMn12   bus    s12    t12    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
 XMp12   bus    s12b   t12    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
 XMn13   bus    s13    t13    vss  sg13_lv_nmos w=40u l=0.3u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u
@@ -148,8 +153,9 @@ XMp15   bus    s15b   t15    vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=
 XIpb    presetb preset vdd   vss   sg13g2_inv_2
 XIpn    presetn presetb vdd  vss   sg13g2_inv_2
 
-* bus to C1, under 135 ohm over 0.38 to 0.71 V at ss and -40 C; the
-* drains face C1, so its PMOS junction leaks about 2 nA at 105 C
+* bus to C1, at most 150 ohm over 0.38 to 0.71 V at ss and -40 C. The
+* PMOS drain junctions on C1 leak about 16 pA per um at 105 C, 2 nA in
+* all, which the balance trim takes up as a 0.4 ps offset at 46 uA.
 XMon    n1     presetn bus   vss  sg13_lv_nmos w=60u l=0.3u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 XMop    n1     presetb bus   vdd  sg13_lv_pmos w=120u l=0.2u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u
 

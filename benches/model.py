@@ -3,6 +3,8 @@
 # model.py  block measurements at the corner, then the phase-domain model
 # =============================================================================
 
+import dataclasses
+import re
 import resource
 import sys
 import time
@@ -13,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from assay import blocks as measure_blocks, dtc, oscillator, spice  # noqa: E402
+from assay import blocks as measure_blocks, dtc, oscillator, pump as pump_law, spice  # noqa: E402
 from assay.measure import MeasureError, settling                     # noqa: E402
 from model import blocks, logic, response, sequence, spur           # noqa: E402
 from model.filter import LoopFilter                                  # noqa: E402
@@ -29,6 +31,24 @@ ENDS = (28.0, 29.4)
 LOCK_POINTS = 10
 CHANNELS = (28.0, 28.004, 28.25, 28.5, 28.996, 29.004, 29.2, 29.4)
 LOCK_STOP = 40e-6
+COUNT_ERRORS = (-1, 0, 1)
+GEARS = (125, 250, 500)
+
+# The filter's preset must settle to this within KVCO_SETTLE cycles from
+# any code to any code. A measured preset that cannot is run as measured,
+# and once more through the resistance that would, or that comes within a
+# quarter of a preset of no resistance.
+PRESET_ERROR = 5e-3
+
+# The pump of five icp bits, until the six-bit pump lands: the window sweep
+# is run at its own reset code and the package's law is scaled to it.
+OLD_PUMP_BITS = 5
+OLD_PUMP_RESET = 16
+
+# R1 at tt (signoff sim model at tt on 89d4da8, schematic), for the
+# bandwidth that a pump current tracking R1 would give at the other corners
+R1_TT = 23.86e3
+NOMINAL_VDD = 1.2
 
 # phase step of the loop bench's settling run
 STEP_RATIO = 29
@@ -90,7 +110,14 @@ def measure(corner, k):
 
     values = timed("passives", measure_blocks.filter_values, corner, folder / "passives")
     presets = timed("passives", measure_blocks.preset_points, corner, folder / "preset")
-    levels = {name: level for name, (level, _) in presets.items()}
+    levels = {name: level for name, (level, _) in presets.items() if isinstance(name, str)}
+    codes = sorted(name for name in presets if isinstance(name, int))
+    if codes == list(range(1 << k["PRESET_BITS"])):
+        levels["codes"] = [presets[code][0] for code in codes]
+    else:
+        note("the filter gives only its low, mid and high levels: the model takes the %d preset"
+             " levels as linear between low (code 0) and high (code %d)"
+             % (1 << k["PRESET_BITS"], (1 << k["PRESET_BITS"]) - 1))
     cv, _ = timed("passives", measure_blocks.varactor_load, corner, folder / "varactor",
                   levels["mid"], values["rv"])
     values["cv"] = cv
@@ -102,13 +129,11 @@ def measure(corner, k):
     note("preset levels low %.4f, mid %.4f, high %.4f V, through at most %.2f k"
          % (levels["low"], levels["mid"], levels["high"], preset_ohm / 1e3))
 
-    pump = timed("pump", measure_blocks.pump_currents, corner, folder / "pump",
-                 k["ICP_CODE_RESET"])
-    pump_model = blocks.Pump(pump["vtune"], pump["source"], pump["sink"], k["ICP_CODE_RESET"],
-                             pump["codes"], 0.5 * (pump["source_codes"] + pump["sink_codes"]))
+    pump_model = timed("pump", measure_pump, corner, folder / "pump", k)
+
+    source, sink = pump_model.at(levels["mid"], k["ICP_CODE_RESET"])
     note("pump at icp %d: source %.2f uA, sink %.2f uA at %.3f V, mismatch %.2f %% over the window"
-         % (k["ICP_CODE_RESET"], np.interp(levels["mid"], pump["vtune"], pump["source"]) * 1e6,
-            np.interp(levels["mid"], pump["vtune"], pump["sink"]) * 1e6, levels["mid"],
+         % (k["ICP_CODE_RESET"], source * 1e6, sink * 1e6, levels["mid"],
             100 * pump_model.mismatch()))
 
     points = timed("sampler", measure_blocks.sampler_points, corner, folder / "sampler")
@@ -140,10 +165,76 @@ def measure(corner, k):
             "cache": cache}
 
 
+def pump_bits(corner):
+    """icp bits of the cp subcircuit in the corner's netlist."""
+    netlist = Path(corner["netlist"]).read_text()
+    hit = re.search(r"^\s*\.subckt\s+cp\s+(.*)$", netlist, re.IGNORECASE | re.MULTILINE)
+    if not hit:
+        raise ModelError("netlist holds no cp subcircuit")
+    return len(re.findall(r"\bicp\d+\b", hit.group(1)))
+
+
+def measure_pump(corner, folder, k):
+    """Pump over vtune and icp code, in the package's law."""
+    bits = pump_bits(corner)
+    if bits == k["ICP_BITS"]:
+        raise ModelError("the pump has %d icp bits, but its deck in assay/blocks.py drives %d"
+                         % (bits, OLD_PUMP_BITS))
+    if bits != OLD_PUMP_BITS:
+        raise ModelError("the pump has %d icp bits, neither %d nor %d"
+                         % (bits, OLD_PUMP_BITS, k["ICP_BITS"]))
+
+    # The old pump's current at its reset code over its nominal sets the
+    # corner's scale, and the new law's nominal currents are taken at that
+    # scale, so the pump's corner error is carried over.
+    pump = measure_blocks.pump_currents(corner, folder, OLD_PUMP_RESET)
+    measured = 0.5 * (pump["source_codes"] + pump["sink_codes"])[pump["codes"] == OLD_PUMP_RESET][0]
+    scale = measured / pump_law.current(OLD_PUMP_RESET)
+    codes = np.arange(1 << k["ICP_BITS"])
+    currents = np.array([logic.pump_current(code, k) for code in codes]) * scale
+    reset = currents[k["ICP_CODE_RESET"]] / measured
+    note("pump of %d icp bits: swept at its code %d (%.2f uA, %.4f of nominal), the package's"
+         " six-bit law taken at that scale" % (bits, OLD_PUMP_RESET, measured * 1e6, scale))
+    return blocks.Pump(pump["vtune"], pump["source"] * reset, pump["sink"] * reset,
+                       k["ICP_CODE_RESET"], codes, currents)
+
+
+def settle_cycles(model, step, resistance, limit=2000):
+    """Cycles for vtune to come within PRESET_ERROR of a preset STEP away."""
+    held = model.filter.with_preset(resistance)
+    phi = held.segment(1 / model.fref)[0]
+    x = np.full(model.filter.size, step)
+    for cycles in range(limit):
+        if abs(float(model.filter.C @ x)) <= PRESET_ERROR:
+            return cycles
+        x = phi @ x
+    raise ModelError("preset through %.0f ohm does not settle in %d cycles" % (resistance, limit))
+
+
+def fast_preset(model, k, levels, resistance):
+    """Largest preset resistance, at most RESISTANCE, that settles a
+    full-scale step within KVCO_SETTLE cycles, or within a quarter more
+    than a preset of no resistance where even that cannot.
+
+    Returns the resistance, its settle and the settle of no resistance.
+    """
+    step = levels[-1] - levels[0]
+    ideal = settle_cycles(model, step, 1.0)
+    allowed = max(k["KVCO_SETTLE"], int(np.ceil(1.25 * ideal)))
+    if settle_cycles(model, step, resistance) <= allowed:
+        return resistance, allowed, ideal
+    low, high = 1.0, resistance
+    for _ in range(40):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if settle_cycles(model, step, middle) <= allowed else (low, middle)
+    return low, allowed, ideal
+
+
 def search_bands(measured, k):
     """Bands that band search visits and picks, from counts at the mid level."""
     rng = np.random.default_rng(SEED)
     chosen = {}
+    # at the mid level, whose tank points the model's curves hold
     mid = measured["levels"]["mid"]
     for ratio in sorted(set(CHANNELS) | set(ENDS) | {STEP_RATIO}):
         def counter(band, window):
@@ -203,6 +294,64 @@ def model_step(model, band, vtune, icp):
 # main
 # =============================================================================
 
+def near_integer(ratio):
+    fraction = ratio - np.floor(ratio)
+    return 0 < min(fraction, 1 - fraction) * FREF < NEAR_INTEGER
+
+
+def lock_runs(model, k, resistance, label):
+    """Lock from reset on every channel through a preset RESISTANCE."""
+    runs = {}
+    for ratio in CHANNELS:
+        # Near-integer channels hold the LMS after lock, as in their spur runs.
+        lms = not near_integer(ratio)
+        result = sequence.lock_from_reset(model, ratio, k, resistance, seed=SEED,
+                                          trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
+                                          stop=LOCK_STOP, lms=lms)
+        runs[ratio] = result
+        ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
+                         for attempt in result["attempts"])
+        note("%s N %.3f: band %d, Kvco counts %s, icp %d, preset code %d, released at %.2f us;"
+             " attempts: %s; lock detected %s; within 1 ppm %s%s" % (
+                 label, ratio, result["band"], result["counts"], result["icp"],
+                 result["preset_code"], result["released_s"] * 1e6, ends,
+                 microseconds(result["locked_s"]), microseconds(result["lock_s"]),
+                 "" if lms else ", LMS held"))
+    return runs
+
+
+def worst_lock(runs, name, label):
+    """Print the worst channel's lock time and its budget; never nothing."""
+    ratio = max(runs, key=lambda r: runs[r]["lock_s"])
+    result = runs[ratio]
+    stop = result["stop_s"]
+    if np.isfinite(result["lock_s"]):
+        value = result["lock_s"]
+    else:
+        value = stop
+        note("%s: N %.3f does not come within 1 ppm in the run, so %s is the run's length,"
+             " a lower bound" % (label, ratio, name))
+    spent = result["budget"]
+    steps = " + ".join("%s %.2f" % (step, spent[step] * 1e6) for step in sequence.STEPS
+                       if step != "acquire")
+    acquire = "%.2f" % (spent["acquire"] * 1e6) if np.isfinite(spent["acquire"]) else "never"
+    note("%s budget of the worst channel, N %.3f: %s%s, acquisition to 1 ppm %s us;"
+         " lock detected %s, calibration %.2f us after it" % (
+             label, ratio, "earlier attempts %.2f + " % (spent["earlier"] * 1e6)
+             if spent["earlier"] else "", steps, acquire, microseconds(result["locked_s"]),
+             spent["calibrate"] * 1e6))
+    spice.figure(name, value * 1e6)
+    return ratio
+
+
+def kvco_counts(model, band, ratio, vtune, k, levels):
+    """Kvco counts at codes 0 and 15 with the band's curve moved so that N
+    locks at VTUNE, as a corner or temperature would move it."""
+    shift = ratio * FREF - model.tank.frequency(band, vtune)
+    return [logic.count(model.tank.frequency(band, levels[code]) + shift, k["KVCO_WINDOW"], k)
+            for code in (0, -1)]
+
+
 def main():
     start = time.process_time()
     corner = spice.corner()
@@ -214,56 +363,93 @@ def main():
     model = build(measured, curve_bands)
     for ratio in sorted(chosen):
         note("N %.3f: band %d" % (ratio, chosen[ratio]))
+    levels = sequence.preset_levels(model, k)
+    r1 = model.filter.values["r1"]
 
-    # lock from reset, every channel, with the logic's restarts and without
-    locks, loop_only = {}, {}
+    # =========================================================================
+    # lock from reset
+    # =========================================================================
+
+    resistance = measured["preset_ohm"]
+    fast, allowed, ideal = fast_preset(model, k, levels, resistance)
+    note("a full-scale preset step settles vtune to %.0f mV in %d cycles through %.2f k, in %d"
+         " with no preset resistance (C2, C3 and the varactor load behind R1), against"
+         " KVCO_SETTLE %d" % (PRESET_ERROR * 1e3, settle_cycles(model, levels[-1] - levels[0],
+                                                                resistance),
+                              resistance / 1e3, ideal, k["KVCO_SETTLE"]))
+    locks = lock_runs(model, k, resistance, "as run")
+    note("lock_time_us: model, from reset with band search to 1 ppm (mean over 2 us), worst of"
+         " %d channels, the logic's restarts included, preset through %.2f k as measured"
+         % (len(locks), resistance / 1e3))
+    worst = worst_lock(locks, "lock_time_us", "as run")
+    if fast < resistance:
+        note("expected: a preset through %.2f k, which settles a full-scale step in %d cycles"
+             % (fast / 1e3, allowed))
+        expected = lock_runs(model, k, fast, "expected")
+        note("lock_expected_us: the same with the preset through %.2f k" % (fast / 1e3))
+        worst = worst_lock(expected, "lock_expected_us", "expected")
+    else:
+        expected = locks
+
+    # near-integer channels with the LMS adapting after lock, as the logic has it
     for ratio in CHANNELS:
-        result = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
-                                          trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
-                                          stop=LOCK_STOP)
-        # A run that never restarted is the run without restarts, cycle for cycle.
-        if len(result["attempts"]) == 1 and result["attempts"][0]["ended"] in (None, "stop"):
-            own = result
-        else:
-            own = sequence.lock_from_reset(model, ratio, k, measured["preset_ohm"], seed=SEED,
-                                           trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
-                                           stop=LOCK_STOP, restart=False)
-        locks[ratio], loop_only[ratio] = result, own
-        ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
-                         for attempt in result["attempts"])
-        note("N %.3f: band %d, Kvco counts %s, icp %d, preset released at %.2f us; attempts from"
-             " reset: %s; within 1 ppm %s; without restarts within 1 ppm %s, lock detected %s" % (
-                 ratio, own["band"], own["counts"], own["icp"], own["released_s"] * 1e6, ends,
-                 microseconds(result["lock_s"]), microseconds(own["lock_s"]),
-                 microseconds(own["locked_s"])))
+        if not near_integer(ratio):
+            continue
+        result = sequence.lock_from_reset(model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
+                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP)
+        note("N %.3f with the LMS adapting after lock: within 1 ppm %s, lock detected %s"
+             % (ratio, microseconds(result["lock_s"]), microseconds(result["locked_s"])))
 
-    # bandwidth and peaking at lock points across the window, both ends of N
-    # The band's curve is moved in frequency until N locks at each point, as
-    # a corner or temperature would move it, and the logic's Kvco counts and
-    # icp are taken on the moved curve.
-    loops = []
+    # gear shift: the pump's range bit for the first cycles of acquisition
+    for gear in GEARS:
+        result = sequence.lock_from_reset(model, worst, k, fast, seed=SEED, trim_step=TRIM_STEP,
+                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP,
+                                          gear=gear, lms=not near_integer(worst))
+        note("gear shift of %d cycles on N %.3f: within 1 ppm %s (without it %s)" % (
+            gear, worst, microseconds(result["lock_s"]), microseconds(expected[worst]["lock_s"])))
+
+    # =========================================================================
+    # loop gain over the window, with one-count errors of each Kvco count
+    # =========================================================================
+
+    # The band's curve is moved in frequency until N locks at each point,
+    # and the logic's Kvco counts and icp are taken on the moved curve.
+    tracked = dataclasses.replace(model, pump=scaled_pump(model.pump, R1_TT / r1))
+    span = (k["PRESET_HIGH_FRACTION"] - k["PRESET_LOW_FRACTION"]) * NOMINAL_VDD
+    target = k["ICP_LOOP_PRODUCT_X16"] / 16 * k["ICP_UNIT_UA"] * 1e-6 / k["ICP_RANGE_LOW"] \
+        * FREF * k["COUNT_PRESCALER"] / k["KVCO_WINDOW"] / span
+    loops, expected_loops, gains = [], [], []
     for ratio in ENDS:
-        band = loop_only[ratio]["band"]
+        band = expected[ratio]["band"]
         for vtune in np.linspace(WINDOW[0], WINDOW[1], LOCK_POINTS):
-            shift = ratio * FREF - model.tank.frequency(band, vtune)
-            counts = [logic.count(model.tank.frequency(band, model.levels[level]) + shift,
-                                  k["KVCO_WINDOW"], k) for level in ("low", "high")]
-            icp, _ = logic.icp_code(counts[0], counts[1], ratio, k)
-            result = response.closed_loop(model, ratio, band, vtune, icp)
-            loops.append((ratio, band, vtune, result))
-            note("N %.1f band %d, lock at %.3f V: Kvco %.1f MHz/V, icp %d, Icp %.1f uA,"
-                 " bandwidth %.3f MHz, peaking %.2f dB" % (
-                     ratio, band, vtune, result["kvco"] / 1e6, icp, result["icp"] * 1e6,
-                     result["bandwidth"] / 1e6, result["peaking_db"]))
+            counts = kvco_counts(model, band, ratio, vtune, k, levels)
+            codes = sorted({logic.icp_code(counts[0] + low, counts[1] + high, ratio, k)[0]
+                            for low in COUNT_ERRORS for high in COUNT_ERRORS})
+            nominal = logic.icp_code(counts[0], counts[1], ratio, k)[0]
+            for icp in codes:
+                result = response.closed_loop(model, ratio, band, vtune, icp)
+                scaled = response.closed_loop(tracked, ratio, band, vtune, icp)
+                loops.append(result)
+                expected_loops.append(scaled)
+                gains.append(result["icp"] * abs(result["kvco"]) / ratio / target)
+            note("N %.1f band %d, lock at %.3f V: Kvco %.1f MHz/V, counts %s, icp %s (%d without"
+                 " a count error), bandwidth %s MHz, peaking up to %.2f dB" % (
+                     ratio, band, vtune, result["kvco"] / 1e6, counts,
+                     ",".join(str(code) for code in codes), nominal,
+                     "/".join("%.3f" % (item["bandwidth"] / 1e6) for item in loops[-len(codes):]),
+                     max(item["peaking_db"] for item in loops[-len(codes):])))
 
+    # =========================================================================
     # spurs after calibration
+    # =========================================================================
+
     spurs, unlockable = [], []
     for ratio in CHANNELS:
         fraction = ratio - np.floor(ratio)
         if min(fraction, 1 - fraction) < 1e-9:
             continue
         # every channel's run starts at its own lock point, whatever its acquisition did
-        band, icp = loop_only[ratio]["band"], loop_only[ratio]["icp"]
+        band, icp = expected[ratio]["band"], expected[ratio]["icp"]
         try:
             vtune = lock_vtune(model, band, ratio * FREF)
         except ModelError as error:
@@ -271,7 +457,7 @@ def main():
             unlockable.append(ratio)
             continue
         gain, bow = None, None
-        if min(fraction, 1 - fraction) * FREF < NEAR_INTEGER:
+        if near_integer(ratio):
             nearby = ratio + CALIBRATE_OFFSET if fraction < 0.5 else ratio - CALIBRATE_OFFSET
             calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
                                             settle=CALIBRATE_CYCLES, record=256,
@@ -293,8 +479,7 @@ def main():
         note("no phase step: %s" % error)
         lock_point = None
     if lock_point is not None:
-        counts = [logic.count(model.tank.frequency(band, model.levels[level]), k["KVCO_WINDOW"], k)
-                  for level in ("low", "high")]
+        counts = kvco_counts(model, band, STEP_RATIO, lock_point, k, levels)
         icp, _ = logic.icp_code(counts[0], counts[1], STEP_RATIO, k)
         error = model_step(model, band, lock_point, icp)
         times = np.arange(error.size) / FREF
@@ -304,34 +489,31 @@ def main():
                  STEP_RATIO, band, lock_point, icp, STEP_CODE, final * 1e12, settled * 1e6))
         spice.figure("step_settle_us", settled * 1e6)
 
+    # =========================================================================
     # figures
-    bandwidths = [result["bandwidth"] for _, _, _, result in loops]
-    margin = [min(bw - 0.7e6, 1.3e6 - bw) for bw in bandwidths]
-    worst_bw = bandwidths[int(np.argmin(margin))]
-    note("bandwidth_mhz and peaking_db: model, linearised cycle model at lock points across the"
-         " window for N 28.0 and 29.4, icp from the model's Kvco count")
-    spice.figure("bandwidth_mhz", worst_bw / 1e6)
-    spice.figure("bandwidth_min_mhz", min(bandwidths) / 1e6)
-    spice.figure("bandwidth_max_mhz", max(bandwidths) / 1e6)
-    spice.figure("peaking_db", max(result["peaking_db"] for _, _, _, result in loops))
+    # =========================================================================
 
-    lock_times = np.array([result["lock_s"] for result in locks.values()])
-    own_times = np.array([result["lock_s"] for result in loop_only.values()])
-    note("lock_time_us: model, from reset with band search to 1 ppm (mean over 2 us), worst of"
-         " %d channels, the logic's restarts included" % len(locks))
-    unsettled = int(np.sum(~np.isfinite(lock_times)))
-    spice.figure("lock_unsettled", unsettled)
-    if unsettled:
-        # The worst channel has no time, so the row gets no value rather
-        # than the worst of the channels that did settle.
-        note("%d channels never came within 1 ppm in %.0f us, so no lock_time_us is printed"
-             % (unsettled, LOCK_STOP * 1e6))
-    else:
-        spice.figure("lock_time_us", lock_times.max() * 1e6)
-    if np.all(np.isfinite(own_times)):
-        note("lock_loop_us: the same without the logic's restarts on a slip, a railed vtune or"
-             " the time-out")
-        spice.figure("lock_loop_us", own_times.max() * 1e6)
+    def window_figures(results, prefix):
+        bandwidths = [result["bandwidth"] for result in results]
+        margin = [min(bw - 0.7e6, 1.3e6 - bw) for bw in bandwidths]
+        spice.figure(prefix + "bandwidth_mhz", bandwidths[int(np.argmin(margin))] / 1e6)
+        spice.figure(prefix + "bandwidth_min_mhz", min(bandwidths) / 1e6)
+        spice.figure(prefix + "bandwidth_max_mhz", max(bandwidths) / 1e6)
+        spice.figure(prefix + "peaking_db", max(result["peaking_db"] for result in results))
+
+    note("bandwidth_mhz and peaking_db: model, linearised cycle model at lock points across the"
+         " window for N 28.0 and 29.4, icp from the model's Kvco counts with each count also"
+         " one count high and low, pump as run")
+    window_figures(loops, "")
+    note("expected_*: the same with the pump current scaled by R1 at tt over R1 here"
+         " (%.2f k / %.2f k), as a pump tracking R1 would give" % (R1_TT / 1e3, r1 / 1e3))
+    window_figures(expected_loops, "expected_")
+    note("loop gain Icp x Kvco / N over its target %.1f A Hz/V (the law's product with the"
+         " preset span at %.2f V), pump as run" % (target, NOMINAL_VDD))
+    spice.figure("loop_gain_min", min(gains))
+    spice.figure("loop_gain_max", max(gains))
+    spice.figure("loop_gain_spread_pct", 100 * max(abs(gain - 1) for gain in gains))
+
     note("spur_dbc: model, worst tone over %d fractional channels after calibration, every"
          " mechanism in one waveform" % len(spurs))
     if unlockable:
@@ -347,6 +529,11 @@ def main():
     for group, seconds in sorted(CPU.items()):
         spice.figure("cpu_%s_s" % group, seconds)
     spice.figure("cpu_model_s", time.process_time() - start)
+
+
+def scaled_pump(pump, factor):
+    return blocks.Pump(pump.vtune, pump.source * factor, pump.sink * factor, pump.code,
+                       pump.codes, pump.currents * factor)
 
 
 if __name__ == "__main__":

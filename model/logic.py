@@ -8,15 +8,17 @@ from model.package import read_package
 
 NAMES = (
     "REFERENCE_MHZ", "NINT_MIN", "NINT_MAX", "FRACTION_BITS", "COUNT_PRESCALER",
-    "REGULATOR_START", "PRESET_SETTLE", "COUNT_READ_DELAY",
+    "REGULATOR_START", "PRESET_SETTLE", "PRESET_BITS", "PRESET_START_CODE",
+    "PRESET_LOW_FRACTION", "PRESET_HIGH_FRACTION", "PRESET_SETTLE_ACQ", "COUNT_READ_DELAY",
     "BAND_BITS", "BAND_START", "BAND_STEPS", "BAND_COARSE_STEPS", "BAND_COARSE_WINDOW",
     "BAND_FINE_WINDOW", "BAND_SETTLE",
-    "KVCO_WINDOW", "KVCO_SETTLE", "KVCO_LOW_FRACTION", "KVCO_HIGH_FRACTION",
+    "KVCO_WINDOW", "KVCO_SETTLE",
     "ICP_BITS", "ICP_CODE_MIN", "ICP_CODE_MAX", "ICP_CODE_RESET", "ICP_UNIT_UA", "ICP_BASE_UNITS",
     "ICP_RANGE_LOW", "ICP_RANGE_HIGH", "ICP_LOOP_PRODUCT_X16", "ICP_LOOP_FRACTION",
     "COUNT_BITS", "KVCO_PLACE_BITS", "KVCO_SHAPE_POINTS", "KVCO_SHAPE_FRACTION", "KVCO_SHAPE_BITS",
 ) + tuple("KVCO_SHAPE_%d" % index for index in range(9)) + (
     "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_WINDOW", "LOCK_MIN_CHANGES", "LOCK_RUN",
+    "CALIBRATE_CYCLES",
     "SAMPLER_LATENCY",
     "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
     "GAIN_FRACTION", "GAIN_RESET", "GAIN_MIN", "GAIN_MAX", "LMS_GAIN_STEP",
@@ -268,6 +270,35 @@ def icp_code(count_low, count_high, ratio, k):
         if target >= (pump_units(step, k) + pump_units(step + 1, k)) // 2:
             code = step + 1
     return code, kvco_count
+
+
+# =============================================================================
+# preset
+# =============================================================================
+
+def preset_fraction(code, k):
+    """Nominal preset level of a code as a fraction of vdd."""
+    top = (1 << k["PRESET_BITS"]) - 1
+    if not 0 <= code <= top:
+        raise ValueError("preset code %r outside 0 to %d" % (code, top))
+    low, high = k["PRESET_LOW_FRACTION"], k["PRESET_HIGH_FRACTION"]
+    return low + code * (high - low) / top
+
+
+def preset_code(count_low, count_high, ratio, k):
+    """Preset code nearest to the lock point's place in the chord.
+
+    Code 0 and the top code are the levels of the two counts, so the code
+    is the place scaled to the top code and rounded. A difference of zero
+    or less keeps the start code.
+    """
+    kvco_count = count_low - count_high
+    if kvco_count <= 0:
+        return k["PRESET_START_CODE"]
+    top = (1 << k["PRESET_BITS"]) - 1
+    place = lock_place(count_low % (1 << k["COUNT_BITS"]), kvco_count, ratio, k)
+    half = 1 << (k["KVCO_PLACE_BITS"] - 1)
+    return (place * top + half) >> k["KVCO_PLACE_BITS"]
 
 
 class LockDetector:

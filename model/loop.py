@@ -214,6 +214,31 @@ class Loop:
         self.state, self.reset_left = IDLE, 0.0
         return total
 
+    def release(self, phase=0.0):
+        """Counters, PFD and modulator started at the end of this cycle.
+
+        The modulator starts again from residue 0, and its held code set
+        this cycle's reference edge, on which the counters were released.
+        The first div edge then falls the first modulus and PHASE
+        oscillator cycles after that edge, PHASE being the oscillator's
+        phase against it (0 to 1).
+        """
+        if not 0.0 <= phase < 1.0:
+            raise ValueError("oscillator phase %r outside 0 to 1" % phase)
+        code = self.first_code()
+        if self.modulator is not None:
+            self.modulator.residue = 0
+            self.modulator.carried = 1 << (self.modulator.shift - 1)
+            _, code, _ = Modulator(self.ratio, self.lms.gain, self.lms.bow,
+                                   self.modulator.offset, self.k).step()
+        vtune = self.filter.output(self.xi)
+        freq = float(self.blocks.tank.frequency(self.band, vtune))
+        edge = self.period / 2 + self.reference_delay(code) - self.period
+        self.left = freq * edge + self.modulus + phase
+        self.state, self.reset_left = IDLE, 0.0
+        if self.left <= 0:
+            raise ValueError("released div edge falls before the next cycle")
+
 
 # =============================================================================
 # phase step

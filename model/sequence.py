@@ -7,79 +7,126 @@ import numpy as np
 from model import logic
 from model.loop import Loop
 
+STEPS = ("start", "search", "count", "preset", "acquire")
+
+
+def preset_levels(blocks, k):
+    """vtune of every preset code.
+
+    Without a measured level a code the levels are taken as linear between
+    the low and high levels, which are codes 0 and the top code.
+    """
+    codes = 1 << k["PRESET_BITS"]
+    levels = blocks.levels.get("codes")
+    if levels is not None:
+        if len(levels) != codes or not all(np.isfinite(levels)):
+            raise ValueError("preset levels: %d codes where %d are needed" % (len(levels), codes))
+        return [float(level) for level in levels]
+    low, high = blocks.levels["low"], blocks.levels["high"]
+    return [low + code * (high - low) / (codes - 1) for code in range(codes)]
+
+
+def gear_code(icp, k):
+    """The range bit set, or the top code where it is set already."""
+    range_bit = 1 << (k["ICP_BITS"] - 1)
+    return icp | range_bit if icp < range_bit else k["ICP_CODE_MAX"]
+
 
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
-                    thresholds=(0.38, 0.77), restart=True):
+                    thresholds=(0.38, 0.77), restart=True, kept=None, gear=0, lms=True):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
-    vmid, band search by frequency count (the fine steps wait for the
-    preset to settle), the Kvco counts at the low and high preset levels,
-    then vtune preset back to vmid while the icp code is worked out. The
-    pump is held off until acquisition, which starts with the modulator.
-    The balance trim adapts from ACQUIRE_SETTLE cycles into acquisition and
-    keeps its code through a restart, and the LMS adapts from lock on.
-    vtune beyond the window comparator's THRESHOLDS or the acquisition
-    time-out starts again from the preset, and so does a run of LOCK_RUN
-    signs once lock has been taken. With RESTART false these are ignored,
-    which shows the loop's own acquisition. The frequency is the mean over
+    the start code, band search by frequency count (the fine steps wait
+    for the preset to settle), the Kvco counts at codes 0 and 15 unless
+    the band's counts are KEPT (band to counts, filled in here), the icp
+    code, and vtune preset to the code of the lock point. Acquisition
+    starts with the modulator from residue 0, and the counters are
+    released on that cycle's reference edge with the oscillator at a
+    random phase. The balance trim adapts from ACQUIRE_SETTLE cycles into
+    acquisition and keeps its code through a restart, and the LMS adapts
+    from lock on. vtune beyond the window comparator's THRESHOLDS or the
+    acquisition time-out starts again from band search with the
+    regulators on, and so does a run of LOCK_RUN signs once lock has been
+    taken. With RESTART false these are ignored, which shows the loop's
+    own acquisition. With GEAR cycles the pump runs at the gear code for
+    the first GEAR cycles of acquisition. With LMS false the DTC's gain and
+    bow stay at their reset values after lock. The frequency is the mean over
     AVERAGE reference cycles centred on each instant, and the run ends at
     STOP. START is vtune at reset.
     """
-    levels = blocks.levels
+    levels = preset_levels(blocks, k)
+    top = len(levels) - 1
     period = 1 / blocks.fref
     limit = int(round(stop / period))
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
                 seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False)
     rng = np.random.default_rng(seed)
+    kept = {} if kept is None else kept
     spent = 0
     freq = []
     events = []
 
-    def hold(level, count):
+    def hold(code, count):
         nonlocal spent
         if not count:
             return 0.0
         spent += count
-        counted = loop.preset(levels[level], count, preset_ohm)
+        counted = loop.preset(levels[code], count, preset_ohm)
         freq.extend([counted / count / period] * count)
         return counted
 
-    def counted(level, window):
-        cycles_counted = hold(level, window)
-        hold(level, k["COUNT_READ_DELAY"] + 2)
+    def counted(code, window):
+        cycles_counted = hold(code, window)
+        hold(code, k["COUNT_READ_DELAY"] + 2)
         return int(np.floor(cycles_counted / k["COUNT_PRESCALER"] + rng.random()))
+
+    # regulators, with vtune preset to the start code from the start
+    start_code = k["PRESET_START_CODE"]
+    hold(start_code, 1 + k["REGULATOR_START"])
+    preset_from = 0
 
     attempt = None
     while spent < limit:
-        attempt = {"start_s": spent * period, "ended": "stop"}
-        preset_from = spent
-
-        # regulators, with vtune preset to vmid from the start
-        hold("mid", 1 + k["REGULATOR_START"])
+        attempt = {"start_s": spent * period, "ended": "stop", "locked_s": None}
+        marks = {"start": spent} if events else {"start": 0}
 
         # band search; each count starts at a random phase of the prescaled clock
+        marks["search"] = spent
+        if events:
+            preset_from = spent
+
         def counter(band, window):
             loop.band = band
-            hold("mid", k["BAND_SETTLE"])
+            hold(start_code, k["BAND_SETTLE"])
             if window == k["BAND_FINE_WINDOW"]:
-                hold("mid", max(0, k["PRESET_SETTLE"] - (spent - preset_from - 1)))
-            return counted("mid", window)
+                hold(start_code, max(0, k["PRESET_SETTLE"] - (spent - preset_from)))
+            return counted(start_code, window)
 
         band, steps = logic.band_search(counter, ratio, k)
         loop.band = band
 
-        # Kvco count at the two preset levels
-        counts = []
-        for level in ("low", "high"):
-            hold(level, k["KVCO_SETTLE"])
-            counts.append(counted(level, k["KVCO_WINDOW"]))
+        # Kvco count at codes 0 and 15, unless the band's counts are kept
+        marks["count"] = spent
+        if band not in kept:
+            counts = []
+            for code in (0, top):
+                hold(code, k["KVCO_SETTLE"])
+                counts.append(counted(code, k["KVCO_WINDOW"]))
+            kept[band] = counts
+        counts = kept[band]
         icp, kvco_count = logic.icp_code(counts[0], counts[1], ratio, k)
-        hold("mid", k["KVCO_SETTLE"])
-        loop.icp = icp
-        attempt.update(band=band, steps=steps, counts=counts, icp=icp, kvco_count=kvco_count,
-                       released_s=spent * period, locked_s=None)
+        lock_code = logic.preset_code(counts[0], counts[1], ratio, k)
+
+        # vtune to the lock point's code
+        marks["preset"] = spent
+        hold(lock_code, k["PRESET_SETTLE_ACQ"])
+        marks["acquire"] = spent
+        loop.icp = gear_code(icp, k) if gear else icp
+        attempt.update(band=band, steps=steps, counts=list(counts), icp=icp,
+                       kvco_count=kvco_count, preset_code=lock_code,
+                       released_s=spent * period, marks=marks)
         if spent >= limit:
             break
         attempt["ended"] = None
@@ -87,9 +134,12 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         # acquisition, then calibration and lock
         loop.adapt = loop.trim_adapt = False
         loop.trim.restart()
+        loop.release(rng.random())
         detector = logic.LockDetector(k)
         acquired = 0
         while spent < limit:
+            if gear and acquired == gear:
+                loop.icp = icp
             result = loop.step()
             spent += 1
             acquired += 1
@@ -108,7 +158,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             if attempt["locked_s"] is None:
                 if locked:
                     attempt["locked_s"] = spent * period
-                    loop.adapt = True
+                    loop.adapt = lms
                 elif restart and acquired >= k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]:
                     attempt["ended"] = "time-out"
                     break
@@ -127,5 +177,27 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         settled = ((last[-1] + 1 if last.size else 0) + average // 2) * period
     return {"lock_s": settled, "attempts": events, "band": attempt.get("band"),
             "icp": attempt.get("icp"), "counts": attempt.get("counts"),
+            "preset_code": attempt.get("preset_code"),
             "released_s": attempt.get("released_s"), "locked_s": attempt.get("locked_s"),
-            "freq": freq, "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed}
+            "budget": budget(attempt, events, settled, period, k),
+            "freq": freq, "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed,
+            "stop_s": limit * period}
+
+
+def budget(attempt, events, settled, period, k):
+    """Seconds spent in each step of the last attempt, and in the earlier ones.
+
+    'acquire' runs from the release to within tolerance (infinite when the
+    run never got there), 'calibrate' is the logic's calibration after the
+    lock was taken.
+    """
+    marks = attempt.get("marks")
+    if marks is None:
+        return {}
+    ends = [marks[name] for name in STEPS[1:]] + [None]
+    spent = {name: (end - marks[name]) * period
+             for name, end in zip(STEPS, ends) if end is not None}
+    spent["acquire"] = settled - marks["acquire"] * period
+    spent["earlier"] = attempt["start_s"] if len(events) > 1 else 0.0
+    spent["calibrate"] = k["CALIBRATE_CYCLES"] * period
+    return spent

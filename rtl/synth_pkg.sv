@@ -24,10 +24,17 @@ package synth_pkg;
     // start-up
     // ------------------------------------------------------------------------
 
-    // The preset to vmid starts with the regulators and is held through band
-    // search, so the fine steps of the search see a settled vtune.
+    // The preset to the start code begins with the regulators and is held
+    // through band search, so the fine steps of the search see a settled
+    // vtune. Level k of the preset is vdd x (PRESET_LOW_FRACTION + k x
+    // (PRESET_HIGH_FRACTION - PRESET_LOW_FRACTION) / 15).
     localparam int  REGULATOR_START       = 125;
-    localparam int  PRESET_SETTLE         = 250;
+    localparam int  PRESET_SETTLE         = 60;
+    localparam int  PRESET_BITS           = 4;
+    localparam int  PRESET_START_CODE     = 8;
+    localparam real PRESET_LOW_FRACTION   = 0.333;
+    localparam real PRESET_HIGH_FRACTION  = 0.625;
+    localparam int  PRESET_SETTLE_ACQ     = 40;
 
     // ------------------------------------------------------------------------
     // frequency counter
@@ -56,28 +63,28 @@ package synth_pkg;
     // Kvco count and loop gain
     // ------------------------------------------------------------------------
 
-    // The two counts are made with vtune preset to preset_low (0.333 vdd) and
-    // preset_high (0.625 vdd). Frequency falls as vtune rises, so the low
-    // level gives the larger count.
+    // The two counts are made with vtune preset to codes 0 and 15. Frequency
+    // falls as vtune rises, so code 0 gives the larger count. Both counts of
+    // a band are kept until reset.
     localparam int  KVCO_WINDOW           = 256;
-    localparam int  KVCO_SETTLE           = 150;
+    localparam int  KVCO_SETTLE           = 40;
     localparam real KVCO_LOW_FRACTION     = 0.333;
     localparam real KVCO_HIGH_FRACTION    = 0.625;
 
-    // The pump gives ICP_UNIT_UA x (ICP_BASE_UNITS + icp[3:0]), raised by
-    // ICP_RANGE_HIGH / ICP_RANGE_LOW when icp[4] is set. The target current is
+    // The pump gives ICP_UNIT_UA x (ICP_BASE_UNITS + icp[4:0]), raised by
+    // ICP_RANGE_HIGH / ICP_RANGE_LOW when icp[5] is set. The target current is
     // ICP_LOOP_PRODUCT x N / kvco_count in fine units of ICP_UNIT_UA /
     // ICP_RANGE_LOW (33.1 uA x N / kvco_count), which holds Icp x Kvco / N,
     // and the code nearest to it in current is taken.
-    localparam int  ICP_BITS              = 5;
+    localparam int  ICP_BITS              = 6;
     localparam int  ICP_CODE_MIN          = 0;
-    localparam int  ICP_CODE_MAX          = 31;
-    localparam int  ICP_CODE_RESET        = 16;
-    localparam real ICP_UNIT_UA           = 1.25;
-    localparam int  ICP_BASE_UNITS        = 21;
-    localparam int  ICP_RANGE_LOW         = 18;
-    localparam int  ICP_RANGE_HIGH        = 32;
-    localparam int  ICP_LOOP_PRODUCT_X16  = 7626;
+    localparam int  ICP_CODE_MAX          = 63;
+    localparam int  ICP_CODE_RESET        = 36;
+    localparam real ICP_UNIT_UA           = 0.80;
+    localparam int  ICP_BASE_UNITS        = 22;
+    localparam int  ICP_RANGE_LOW         = 16;
+    localparam int  ICP_RANGE_HIGH        = 40;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 10592;
     localparam int  ICP_LOOP_FRACTION     = 4;
 
     // The target current is divided by the local Kvco over the chord's, at

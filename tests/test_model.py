@@ -7,16 +7,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from assay import cosim, pump
+from assay import cosim
 from model import blocks, logic, response, spur
 from model.filter import LoopFilter
 from model.loop import Loop, step_response
+from model.sequence import gear_code, lock_from_reset, preset_levels
 from model.package import PackageError, parse, read_package
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREF = 125e6
 FILTER = dict(r1=24e3, c1=96e-12, c2=1.9e-12, r3=13.4e3, c3=1.2e-12, rv=40e3, cv=0.4e-12)
 K = logic.constants()
+RESET = K["ICP_CODE_RESET"]
 
 
 def synthetic(kvco=-115e6, centre=3.625e9, current=46e-6, mismatch=0.0, network=FILTER,
@@ -25,10 +27,12 @@ def synthetic(kvco=-115e6, centre=3.625e9, current=46e-6, mismatch=0.0, network=
     codes = np.array(blocks_codes())
     delays = 400e-12 + step * codes + bow * 4 * (codes / 511) * (1 - codes / 511)
     vtune = np.linspace(0.3, 0.85, 12)
-    law = np.array([pump.current(code) for code in range(32)])
+    icp_codes = np.arange(1 << K["ICP_BITS"])
+    law = np.array([logic.pump_current(code, K) for code in icp_codes])
+    reset = K["ICP_CODE_RESET"]
     charge_pump = blocks.Pump(vtune, np.full(12, current * (1 + mismatch / 2)),
-                              np.full(12, current * (1 - mismatch / 2)), 14, np.arange(32),
-                              law * current / law[14])
+                              np.full(12, current * (1 - mismatch / 2)), reset, icp_codes,
+                              law * current / law[reset])
     points = {(band, v): centre - 40e6 * (band - 8) + kvco * (v - 0.575)
               for band in range(16) for v in (0.35, 0.4, 0.575, 0.75, 0.8)}
     return blocks.Blocks(blocks.Dtc(codes, delays), charge_pump,
@@ -105,25 +109,25 @@ def test_closed_loop_bandwidth_of_a_second_order_loop():
     network = dict(r1=20e3, c1=200e-12, c2=1e-16, r3=1.0, c3=1e-16, rv=1.0, cv=1e-16)
     for current in (20e-6, 40e-6):
         model = synthetic(current=current, network=network)
-        result = response.closed_loop(model, 29.0, 8, 0.575, 14)
+        result = response.closed_loop(model, 29.0, 8, 0.575, RESET)
         expected = second_order_bandwidth(current, 115e6, 29.0, 200e-12, 20e3)
         assert result["bandwidth"] == pytest.approx(expected, rel=0.05)
 
 
 def test_peaking_grows_as_the_filter_pole_comes_in():
-    plain = response.closed_loop(synthetic(), 29.0, 8, 0.575, 14)
-    tight = response.closed_loop(synthetic(network=dict(FILTER, c3=4e-12)), 29.0, 8, 0.575, 14)
+    plain = response.closed_loop(synthetic(), 29.0, 8, 0.575, RESET)
+    tight = response.closed_loop(synthetic(network=dict(FILTER, c3=4e-12)), 29.0, 8, 0.575, RESET)
     assert tight["peaking_db"] > plain["peaking_db"] + 0.2
 
 
 def test_step_response_settles_from_half_a_period():
     model = synthetic()
     half = 0.5 / (29 * FREF)
-    error = step_response(model, 29, 8, 0.575, -half, 600, icp=14)
+    error = step_response(model, 29, 8, 0.575, -half, 600, icp=RESET)
     assert error[0] == pytest.approx(-half, abs=0.5e-12)
     assert abs(error[-1]) < 2e-12
     # a step the other way gives the mirror image
-    mirror = step_response(model, 29, 8, 0.575, half, 600, icp=14)
+    mirror = step_response(model, 29, 8, 0.575, half, 600, icp=RESET)
     assert mirror[:100] == pytest.approx(-error[:100], abs=1.5e-12)
 
 
@@ -133,29 +137,29 @@ def test_loop_settles_at_the_measured_zero_charge_skew():
     for zero in (-40e-12, 30e-12):
         model = synthetic(mismatch=0.02)
         model.sampler = blocks.Sampler(0.0, 10e-12, 535e-12, zero)
-        error = step_response(model, 29, 8, 0.575, 0.0, 1500, icp=14)
+        error = step_response(model, 29, 8, 0.575, 0.0, 1500, icp=RESET)
         assert np.mean(error[-100:]) == pytest.approx(zero, abs=0.5e-12)
 
 
 def test_loop_without_a_zero_charge_skew_adds_nothing():
     model = synthetic()
-    plain = step_response(model, 29, 8, 0.575, 0.0, 300, icp=14)
+    plain = step_response(model, 29, 8, 0.575, 0.0, 300, icp=RESET)
     model.sampler = blocks.Sampler(0.0, 0.0, 535e-12, None)
-    assert np.array_equal(step_response(model, 29, 8, 0.575, 0.0, 300, icp=14), plain)
+    assert np.array_equal(step_response(model, 29, 8, 0.575, 0.0, 300, icp=RESET), plain)
     with pytest.raises(ValueError):
         blocks.Sampler(0.0, 0.0, 535e-12, float("nan"))
 
 
 def test_step_response_refuses_no_cycles():
     with pytest.raises(ValueError):
-        step_response(synthetic(), 29, 8, 0.575, 0.0, 0, icp=14)
+        step_response(synthetic(), 29, 8, 0.575, 0.0, 0, icp=RESET)
 
 
 def test_lms_finds_the_gain_from_both_sides():
     model = synthetic()
     ideal = 1 / (28.25 * FREF) / 1.2e-12 * (1 << K["GAIN_FRACTION"])
     for start in (0.95 * ideal, 1.05 * ideal):
-        loop = Loop(model, 28.25, 10, 14, k=K, vtune=0.6, gain=int(start), trim_step=1e-12,
+        loop = Loop(model, 28.25, 10, RESET, k=K, vtune=0.6, gain=int(start), trim_step=1e-12,
                     reference_noise=0.3e-12)
         loop.run(5000, keep=())
         assert loop.lms.gain == pytest.approx(ideal, rel=0.005)
@@ -191,9 +195,9 @@ def test_tones_refuse_a_short_or_garbled_record():
 
 
 def test_dtc_bow_raises_the_spur():
-    clean = spur.channel_spur(synthetic(), 28.25, 10, 14, K, 0.6, settle=3000, record=4096,
+    clean = spur.channel_spur(synthetic(), 28.25, 10, RESET, K, 0.6, settle=3000, record=4096,
                               reference_noise=0.3e-12)
-    bowed = spur.channel_spur(synthetic(bow=6e-12), 28.25, 10, 14, K, 0.6, settle=3000,
+    bowed = spur.channel_spur(synthetic(bow=6e-12), 28.25, 10, RESET, K, 0.6, settle=3000,
                               record=4096, reference_noise=0.3e-12, gain=clean["gain"], bow=0)
     assert bowed["spur_dbc"] > clean["spur_dbc"] + 10
 
@@ -227,12 +231,13 @@ FLAT = dict(K, **{"KVCO_SHAPE_%d" % index: 256 for index in range(9)})
 
 def test_icp_code_from_the_counts():
     # 115 MHz/V over 0.35 V in 256 cycles of fvco / 4 is about 20.6 counts;
-    # 45.24 uA lies just below the range change, where code 15 gives 45.0 uA
+    # 45.24 uA lies just above the midpoint of codes 32 and 33 (44.0 and 46.0 uA)
     code, difference = logic.icp_code(1850, 1829, 28.7, FLAT)
-    assert (code, difference) == (15, 21)
-    assert logic.icp_code(1850, 1837, 29.4, FLAT)[0] == 29
-    assert logic.icp_code(1850, 1820, 28.0, FLAT)[0] == 4
-    assert logic.icp_code(1850, 1800, 28.0, FLAT)[0] == K["ICP_CODE_MIN"]
+    assert (code, difference) == (33, 21)
+    assert logic.icp_code(1850, 1837, 29.4, FLAT)[0] == 47
+    assert logic.icp_code(1850, 1820, 28.0, FLAT)[0] == 17
+    assert logic.icp_code(1850, 1800, 28.0, FLAT)[0] == 1
+    assert logic.icp_code(1850, 1790, 28.0, FLAT)[0] == K["ICP_CODE_MIN"]
     assert logic.icp_code(1850, 1842, 29.4, FLAT)[0] == K["ICP_CODE_MAX"]
     # a zero or reversed difference keeps the reset code, as in the logic
     assert logic.icp_code(1829, 1850, 28.7, K)[0] == K["ICP_CODE_RESET"]
@@ -250,24 +255,41 @@ def test_icp_code_follows_the_shape_at_the_lock_point():
     assert logic.local_shape(56, shaped) == 384
     assert logic.local_shape(72, shaped) == 384
     assert logic.local_shape(128, shaped) == 256
-    # twice the local Kvco halves the target: 29.48 uA where the chord gives 58.97 uA
-    assert logic.icp_code(1832, 1816, 28.5, FLAT)[0] == 22
-    assert logic.icp_code(1832, 1816, 28.5, shaped)[0] == 3
+    # twice the local Kvco halves the target: 29.48 uA where the chord gives 58.96 uA
+    assert logic.icp_code(1832, 1816, 28.5, FLAT)[0] == 39
+    assert logic.icp_code(1832, 1816, 28.5, shaped)[0] == 15
     # the place is taken modulo the counter, as the logic reads it
     assert logic.lock_place(1832 - 1024, 16, 28.5, K) == 64
 
 
-def test_icp_law_is_the_circuits():
-    for code in range(32):
-        assert logic.pump_current(code, K) == pytest.approx(pump.current(code), rel=1e-12)
-    # the code is the circuit's nearest, away from midpoints
-    for difference in range(12, 45):
+def test_icp_law_has_a_range_bit():
+    currents = np.array([logic.pump_current(code, K) for code in range(64)])
+    assert currents[[0, 31, 32, 36, 63]] * 1e6 == pytest.approx([17.6, 42.4, 44.0, 52.0, 106.0])
+    ordered = np.sort(currents)
+    assert ordered[-1] / ordered[0] >= 5
+    assert np.max(np.diff(ordered) / ordered[:-1]) <= 0.05
+    # the code is the nearest in current, away from midpoints
+    for difference in range(10, 48):
         for ratio in (28.0, 28.73, 29.4):
             target = 33.1e-6 * ratio / difference
-            nearest = pump.code_for(target)
-            currents = sorted(abs(pump.current(c) / target - 1) for c in range(32))
-            if currents[1] - currents[0] > 0.004:
-                assert logic.icp_code(1900, 1900 - difference, ratio, FLAT)[0] == nearest
+            error = np.abs(currents / target - 1)
+            if np.sort(error)[1] - np.sort(error)[0] > 0.004:
+                assert logic.icp_code(1900, 1900 - difference, ratio, FLAT)[0] == np.argmin(error)
+
+
+def test_preset_code_is_the_lock_points_place():
+    # chord of 16 counts from 1832 down to 1816; code 15 is the chord's end
+    assert logic.preset_code(1832, 1816, 28.5, K) == 8
+    assert logic.preset_code(1822, 1806, 28.5, K) == 0
+    assert logic.preset_code(1850, 1834, 28.5, K) == 15
+    assert logic.preset_code(1829, 1813, 28.5, K) == 5
+    assert logic.preset_code(1826, 1810, 28.5, K) == 2
+    assert logic.preset_code(1816, 1832, 28.5, K) == K["PRESET_START_CODE"]
+    assert logic.preset_fraction(0, K) == pytest.approx(0.333)
+    assert logic.preset_fraction(15, K) == pytest.approx(0.625)
+    assert logic.preset_fraction(8, K) == pytest.approx(0.333 + 8 * 0.292 / 15)
+    with pytest.raises(ValueError):
+        logic.preset_fraction(16, K)
 
 
 # =============================================================================
@@ -399,3 +421,126 @@ def test_sequence_drives_the_trim_to_its_end_on_a_far_offset():
                              trim_step=2.74e-12)
     assert result["cal_fail"] and result["loop"].trim.code == K["TRIM_MAX"]
     assert all(attempt["locked_s"] is None for attempt in result["attempts"])
+
+
+def test_release_puts_div_within_an_oscillator_period_of_ref():
+    # 29.0 exactly, so the first div edge is the oscillator's phase late
+    model = synthetic(centre=29.0 * FREF)
+    errors = []
+    for phase in (0.0, 0.5, 0.99):
+        loop = Loop(model, 29.0, 8, RESET, k=K, vtune=0.575, adapt=False)
+        loop.preset(0.575, 50, 3e3)
+        loop.release(phase)
+        errors.append(loop.step()["error"])
+    period = 1 / (29.0 * FREF)
+    assert errors[0] == pytest.approx(0.0, abs=0.01 * period)
+    assert errors[1] == pytest.approx(0.5 * period, rel=0.02)
+    assert errors[2] == pytest.approx(0.99 * period, rel=0.02)
+    with pytest.raises(ValueError):
+        loop.release(1.0)
+    with pytest.raises(ValueError):
+        loop.release(-0.1)
+
+
+def test_preset_levels_are_linear_without_a_measured_list():
+    model = synthetic()
+    levels = preset_levels(model, K)
+    assert len(levels) == 16
+    assert levels[0] == pytest.approx(0.4) and levels[15] == pytest.approx(0.75)
+    assert levels[8] == pytest.approx(0.4 + 8 * 0.35 / 15)
+    model.levels = dict(model.levels, codes=[0.3 + 0.03 * code for code in range(16)])
+    assert preset_levels(model, K)[8] == pytest.approx(0.54)
+    model.levels["codes"] = model.levels["codes"][:15]
+    with pytest.raises(ValueError):
+        preset_levels(model, K)
+
+
+def test_sequence_keeps_the_counts_and_gives_its_budget():
+    kept = {}
+    first = lock_from_reset(synthetic(), 28.25, K, 600, stop=30e-6, reference_noise=0.3e-12,
+                            kept=kept)
+    assert kept == {first["band"]: first["counts"]}
+    spent = first["budget"]
+    period = 1 / FREF
+    assert spent["start"] == pytest.approx((1 + K["REGULATOR_START"]) * period)
+    count = 2 * (K["KVCO_SETTLE"] + K["KVCO_WINDOW"] + K["COUNT_READ_DELAY"] + 2) * period
+    assert spent["count"] == pytest.approx(count)
+    assert spent["preset"] == pytest.approx(K["PRESET_SETTLE_ACQ"] * period)
+    before = sum(spent[step] for step in ("start", "search", "count", "preset"))
+    assert before == pytest.approx(first["released_s"])
+    assert first["lock_s"] == pytest.approx(before + spent["acquire"])
+    assert 0 < spent["acquire"] < 15e-6
+
+    # kept counts skip the count, and the same counts give the same codes
+    again = lock_from_reset(synthetic(), 28.25, K, 600, stop=30e-6, reference_noise=0.3e-12,
+                            kept=kept)
+    assert again["budget"]["count"] == 0
+    assert (again["icp"], again["preset_code"]) == (first["icp"], first["preset_code"])
+    assert again["released_s"] == pytest.approx(first["released_s"] - count)
+
+
+def test_sequence_gear_raises_the_pump_then_returns():
+    result = lock_from_reset(synthetic(), 28.25, K, 600, stop=20e-6, reference_noise=0.3e-12,
+                             gear=100)
+    assert result["loop"].icp == result["icp"] == 33
+    geared = lock_from_reset(synthetic(), 28.25, K, 600, stop=12.2e-6,
+                             reference_noise=0.3e-12, gear=5000)
+    assert geared["loop"].icp == K["ICP_CODE_MAX"]
+    assert gear_code(5, K) == 37 and gear_code(33, K) == 63
+
+
+# =============================================================================
+# model bench
+# =============================================================================
+
+def bench():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_record(lock_s, marks=(0, 126, 700, 1300, 1340)):
+    budget = {"start": 1e-6, "search": 4e-6, "count": 5e-6, "preset": 0.3e-6,
+              "acquire": lock_s - 10.3e-6, "earlier": 0.0, "calibrate": 2e-6}
+    return {"lock_s": lock_s, "stop_s": 40e-6, "budget": budget, "locked_s": 15e-6}
+
+
+def test_worst_lock_picks_the_slowest_channel_in_either_order(capsys):
+    model_bench = bench()
+    for order in ((28.0, 29.4), (29.4, 28.0)):
+        times = {28.0: 14e-6, 29.4: 18.5e-6}
+        runs = {ratio: run_record(times[ratio]) for ratio in order}
+        assert model_bench.worst_lock(runs, "lock_time_us", "test") == 29.4
+        out = capsys.readouterr().out
+        assert "lock_time_us = 18.5\n" in out
+        assert "acquisition to 1 ppm 8.20 us" in out
+
+
+def test_worst_lock_prints_the_run_length_when_a_channel_never_locks(capsys):
+    model_bench = bench()
+    runs = {28.0: run_record(14e-6), 28.004: run_record(np.inf)}
+    assert model_bench.worst_lock(runs, "lock_time_us", "test") == 28.004
+    out = capsys.readouterr().out
+    assert "lock_time_us = 40\n" in out
+    assert "lower bound" in out and "acquisition to 1 ppm never" in out
+
+
+def test_worst_lock_refuses_a_garbled_run():
+    model_bench = bench()
+    with pytest.raises(KeyError):
+        model_bench.worst_lock({28.0: {"lock_s": 14e-6}}, "lock_time_us", "test")
+
+
+def test_settle_cycles_of_a_single_pole():
+    model_bench = bench()
+    network = dict(r1=1.0, c1=100e-12, c2=1e-16, r3=1.0, c3=1e-16, rv=1.0, cv=1e-16)
+    model = synthetic(network=network)
+    # 100 ns is 12.5 cycles, and 0.356 V falls to 5 mV in ln(71.2) of them
+    assert model_bench.settle_cycles(model, 0.356, 1e3) == 54
+    assert model_bench.settle_cycles(model, -0.356, 1e3) == 54
+    assert model_bench.settle_cycles(model, 0.356, 2e3) == 107
+    with pytest.raises(model_bench.ModelError):
+        model_bench.settle_cycles(model, 0.356, 1e6)

@@ -344,6 +344,19 @@ def worst_lock(runs, name, label):
     return ratio
 
 
+def start_error(model, levels, ratio, result, label):
+    """The worst channel's preset level against its lock point."""
+    try:
+        point = lock_vtune(model, result["band"], ratio * FREF)
+    except ModelError as error:
+        note("%s N %.3f: no lock point, %s" % (label, ratio, error))
+        return
+    level = levels[result["preset_code"]]
+    offset = model.tank.frequency(result["band"], level) / (ratio * FREF) - 1
+    note("%s N %.3f: lock point %.4f V, preset code %d at %.4f V, %.1f mV and %.0f ppm away"
+         % (label, ratio, point, result["preset_code"], level, (level - point) * 1e3, offset * 1e6))
+
+
 def kvco_counts(model, band, ratio, vtune, k, levels):
     """Kvco counts at codes 0 and 15 with the band's curve moved so that N
     locks at VTUNE, as a corner or temperature would move it."""
@@ -382,12 +395,14 @@ def main():
          " %d channels, the logic's restarts included, preset through %.2f k as measured"
          % (len(locks), resistance / 1e3))
     worst = worst_lock(locks, "lock_time_us", "as run")
+    start_error(model, levels, worst, locks[worst], "as run")
     if fast < resistance:
         note("expected: a preset through %.2f k, which settles a full-scale step in %d cycles"
              % (fast / 1e3, allowed))
         expected = lock_runs(model, k, fast, "expected")
         note("lock_expected_us: the same with the preset through %.2f k" % (fast / 1e3))
         worst = worst_lock(expected, "lock_expected_us", "expected")
+        start_error(model, levels, worst, expected[worst], "expected")
     else:
         expected = locks
 

@@ -74,8 +74,9 @@ package synth_pkg;
     // The pump gives ICP_UNIT_UA x (ICP_BASE_UNITS + icp[4:0]), raised by
     // ICP_RANGE_HIGH / ICP_RANGE_LOW when icp[5] is set. The target current is
     // ICP_LOOP_PRODUCT x N / kvco_count in fine units of ICP_UNIT_UA /
-    // ICP_RANGE_LOW (33.1 uA x N / kvco_count), which holds Icp x Kvco / N,
-    // and the code nearest to it in current is taken.
+    // ICP_RANGE_LOW (30.4 uA x N / kvco_count), which holds Icp x Kvco / N,
+    // and the code nearest to it in current is taken. The product puts the
+    // middle of the model's bandwidth at tt on 1.0 MHz.
     localparam int  ICP_BITS              = 6;
     localparam int  ICP_CODE_MIN          = 0;
     localparam int  ICP_CODE_MAX          = 63;
@@ -84,7 +85,7 @@ package synth_pkg;
     localparam int  ICP_BASE_UNITS        = 22;
     localparam int  ICP_RANGE_LOW         = 16;
     localparam int  ICP_RANGE_HIGH        = 40;
-    localparam int  ICP_LOOP_PRODUCT_X16  = 10592;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 9726;
     localparam int  ICP_LOOP_FRACTION     = 4;
 
     // The target current is divided by the local Kvco over the chord's, at

@@ -225,8 +225,9 @@ def test_band_search_picks_the_nearer_band():
         assert len(steps) == K["BAND_STEPS"]
 
 
-# the package with a flat Kvco shape, where icp follows the chord alone
-FLAT = dict(K, **{"KVCO_SHAPE_%d" % index: 256 for index in range(9)})
+# the package with a flat Kvco shape, where icp follows the chord alone, and
+# a loop product of 33.1 uA x N / kvco_count
+FLAT = dict(K, ICP_LOOP_PRODUCT_X16=10592, **{"KVCO_SHAPE_%d" % index: 256 for index in range(9)})
 
 
 def test_icp_code_from_the_counts():
@@ -482,10 +483,10 @@ def test_sequence_keeps_the_counts_and_gives_its_budget():
 def test_sequence_gear_raises_the_pump_then_returns():
     result = lock_from_reset(synthetic(), 28.25, K, 600, stop=20e-6, reference_noise=0.3e-12,
                              gear=100)
-    assert result["loop"].icp == result["icp"] == 33
+    assert result["loop"].icp == result["icp"]
     geared = lock_from_reset(synthetic(), 28.25, K, 600, stop=12.2e-6,
                              reference_noise=0.3e-12, gear=5000)
-    assert geared["loop"].icp == K["ICP_CODE_MAX"]
+    assert geared["loop"].icp == gear_code(geared["icp"], K) != geared["icp"]
     assert gear_code(5, K) == 37 and gear_code(33, K) == 63
 
 

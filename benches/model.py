@@ -33,6 +33,8 @@ CHANNELS = (28.0, 28.004, 28.25, 28.5, 28.996, 29.004, 29.2, 29.4)
 LOCK_STOP = 40e-6
 COUNT_ERRORS = (-1, 0, 1)
 GEARS = (125, 250, 500)
+FILTER_GEARS = (250, 500)
+GEAR_R1 = 2.5
 
 # The filter's preset must settle to this within KVCO_SETTLE cycles from
 # any code to any code. A measured preset that cannot is run as measured,
@@ -422,6 +424,29 @@ def main():
                                           gear=gear, lms=not near_integer(worst))
         note("gear shift of %d cycles on N %.3f: within 1 ppm %s (without it %s)" % (
             gear, worst, microseconds(result["lock_s"]), microseconds(expected[worst]["lock_s"])))
+
+    # the same with R1 cut by GEAR_R1 beside the pump's gear
+    geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
+    for gear in FILTER_GEARS:
+        result = sequence.lock_from_reset(model, worst, k, fast, seed=SEED, trim_step=TRIM_STEP,
+                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP,
+                                          gear=gear, lms=not near_integer(worst),
+                                          gear_filter=geared)
+        note("gear shift of %d cycles with R1 / %.1f on N %.3f: within 1 ppm %s" % (
+            gear, GEAR_R1, worst, microseconds(result["lock_s"])))
+
+    # every channel with the LMS started from the DTC's measured gain
+    started = {}
+    for ratio in CHANNELS:
+        gain = int(round((1 << k["GAIN_FRACTION"]) / (ratio * FREF) / model.dtc.step))
+        started[ratio] = sequence.lock_from_reset(
+            model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
+            reference_noise=REFERENCE_JITTER, stop=LOCK_STOP, lms=not near_integer(ratio),
+            gain=gain)
+        note("N %.3f with the DTC gain started at %d (measured step): within 1 ppm %s, lock"
+             " detected %s" % (ratio, gain, microseconds(started[ratio]["lock_s"]),
+                               microseconds(started[ratio]["locked_s"])))
+    worst_lock(started, "lock_gain_started_us", "gain started")
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count

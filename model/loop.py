@@ -214,6 +214,12 @@ class Loop:
         self.state, self.reset_left = IDLE, 0.0
         return total
 
+    def switch_filter(self, network):
+        """Another filter from now on, every node keeping its voltage."""
+        nodes = self.filter.from_modes(self.xi)
+        self.filter = network
+        self.xi = network.to_modes(nodes)
+
     def release(self, phase=0.0):
         """Counters, PFD and modulator started at the end of this cycle.
 

@@ -34,7 +34,8 @@ def gear_code(icp, k):
 
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
-                    thresholds=(0.38, 0.77), restart=True, kept=None, gear=0, lms=True):
+                    thresholds=(0.38, 0.77), restart=True, kept=None, gear=0, lms=True,
+                    gear_filter=None, gain=None):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
@@ -51,7 +52,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     regulators on, and so does a run of LOCK_RUN signs once lock has been
     taken. With RESTART false these are ignored, which shows the loop's
     own acquisition. With GEAR cycles the pump runs at the gear code for
-    the first GEAR cycles of acquisition. With LMS false the DTC's gain and
+    the first GEAR cycles of acquisition, and the filter is GEAR_FILTER
+    where one is given. With LMS false the DTC's gain and
     bow stay at their reset values after lock. The frequency is the mean over
     AVERAGE reference cycles centred on each instant, and the run ends at
     STOP. START is vtune at reset.
@@ -61,7 +63,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     period = 1 / blocks.fref
     limit = int(round(stop / period))
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
-                seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False)
+                seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False,
+                gain=gain)
     rng = np.random.default_rng(seed)
     kept = {} if kept is None else kept
     spent = 0
@@ -89,7 +92,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
 
     attempt = None
     while spent < limit:
-        attempt = {"start_s": spent * period, "ended": "stop", "locked_s": None}
+        attempt = {"start_s": spent * period, "ended": "stop", "locked_s": None,
+                   "index": len(events)}
         marks = {"start": spent} if events else {"start": 0}
 
         # band search; each count starts at a random phase of the prescaled clock
@@ -135,11 +139,15 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         loop.adapt = loop.trim_adapt = False
         loop.trim.restart()
         loop.release(rng.random())
+        own_filter = loop.filter
+        if gear and gear_filter is not None:
+            loop.switch_filter(gear_filter)
         detector = logic.LockDetector(k)
         acquired = 0
         while spent < limit:
             if gear and acquired == gear:
                 loop.icp = icp
+                loop.switch_filter(own_filter)
             result = loop.step()
             spent += 1
             acquired += 1
@@ -198,6 +206,6 @@ def budget(attempt, events, settled, period, k):
     spent = {name: (end - marks[name]) * period
              for name, end in zip(STEPS, ends) if end is not None}
     spent["acquire"] = settled - marks["acquire"] * period
-    spent["earlier"] = attempt["start_s"] if len(events) > 1 else 0.0
+    spent["earlier"] = attempt["start_s"] if attempt["index"] else 0.0
     spent["calibrate"] = k["CALIBRATE_CYCLES"] * period
     return spent

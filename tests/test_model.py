@@ -545,3 +545,13 @@ def test_settle_cycles_of_a_single_pole():
     assert model_bench.settle_cycles(model, 0.356, 2e3) == 107
     with pytest.raises(model_bench.ModelError):
         model_bench.settle_cycles(model, 0.356, 1e6)
+
+
+def test_switched_filter_keeps_every_node():
+    loop = Loop(synthetic(), 28.25, 10, RESET, k=K, vtune=0.6, adapt=False)
+    for _ in range(20):
+        loop.step()
+    before = loop.filter.from_modes(loop.xi)
+    loop.switch_filter(LoopFilter(**dict(FILTER, r1=FILTER["r1"] / 2.5)))
+    assert loop.filter.from_modes(loop.xi) == pytest.approx(before, rel=1e-9)
+    assert loop.filter.values["r1"] == pytest.approx(9.6e3)

@@ -435,7 +435,8 @@ def main():
         note("gear shift of %d cycles with R1 / %.1f on N %.3f: within 1 ppm %s" % (
             gear, GEAR_R1, worst, microseconds(result["lock_s"])))
 
-    # every channel with the LMS started from the DTC's measured gain
+    # every channel with the LMS started from the DTC's measured gain, preset
+    # as expected
     started = {}
     for ratio in CHANNELS:
         gain = int(round((1 << k["GAIN_FRACTION"]) / (ratio * FREF) / model.dtc.step))
@@ -447,6 +448,19 @@ def main():
              " detected %s" % (ratio, gain, microseconds(started[ratio]["lock_s"]),
                                microseconds(started[ratio]["locked_s"])))
     worst_lock(started, "lock_gain_started_us", "gain started")
+
+    # both: the measured DTC gain and the gear with R1 for its longer time
+    combined = {}
+    for ratio in CHANNELS:
+        gain = int(round((1 << k["GAIN_FRACTION"]) / (ratio * FREF) / model.dtc.step))
+        combined[ratio] = sequence.lock_from_reset(
+            model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
+            reference_noise=REFERENCE_JITTER, stop=LOCK_STOP, lms=not near_integer(ratio),
+            gain=gain, gear=FILTER_GEARS[-1], gear_filter=geared)
+        note("N %.3f with the DTC gain started and a gear of %d cycles with R1 / %.1f: within"
+             " 1 ppm %s" % (ratio, FILTER_GEARS[-1], GEAR_R1,
+                            microseconds(combined[ratio]["lock_s"])))
+    worst_lock(combined, "lock_combined_us", "gain started and geared")
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count

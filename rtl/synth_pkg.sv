@@ -33,8 +33,8 @@ package synth_pkg;
     localparam int  PRESET_START_CODE     = 8;
     localparam real PRESET_LOW_FRACTION   = 0.333;
     localparam real PRESET_HIGH_FRACTION  = 0.625;
-    localparam int  PRESET_SETTLE         = 60;     // placeholder, filter bench
-    localparam int  PRESET_SETTLE_ACQ     = 40;     // placeholder, filter bench
+    localparam int  PRESET_SETTLE         = 60;
+    localparam int  PRESET_SETTLE_ACQ     = 48;
 
     // ------------------------------------------------------------------------
     // frequency counter
@@ -68,15 +68,16 @@ package synth_pkg;
     // PRESET_HIGH_FRACTION, which the model still reads under these names).
     // Frequency falls as vtune rises, so code 0 gives the larger count.
     localparam int  KVCO_WINDOW           = 256;
-    localparam int  KVCO_SETTLE           = 40;     // placeholder, filter bench
+    localparam int  KVCO_SETTLE           = 48;
     localparam real KVCO_LOW_FRACTION     = 0.333;
     localparam real KVCO_HIGH_FRACTION    = 0.625;
 
     // The pump gives ICP_UNIT_UA x (ICP_BASE_UNITS + icp[4:0]), raised by
     // ICP_RANGE_HIGH / ICP_RANGE_LOW when icp[5] is set. The target current is
     // ICP_LOOP_PRODUCT x N / kvco_count in fine units of ICP_UNIT_UA /
-    // ICP_RANGE_LOW (33.1 uA x N / kvco_count), which holds Icp x Kvco / N,
-    // and the code nearest to it in current is taken. The unit, base and
+    // ICP_RANGE_LOW (30.4 uA x N / kvco_count), which holds Icp x Kvco / N,
+    // and the code nearest to it in current is taken. The product puts the
+    // middle of the model's bandwidth at tt on 1.0 MHz. The unit, base and
     // ranges are placeholders until the pump bench gives them. The reset code
     // gives 46 uA with them.
     localparam int  ICP_BITS              = 6;
@@ -87,7 +88,7 @@ package synth_pkg;
     localparam int  ICP_BASE_UNITS        = 22;
     localparam int  ICP_RANGE_LOW         = 16;
     localparam int  ICP_RANGE_HIGH        = 40;
-    localparam int  ICP_LOOP_PRODUCT_X16  = 10592;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 9726;
     localparam int  ICP_LOOP_FRACTION     = 4;
 
     // The target current is divided by the local Kvco over the chord's, at

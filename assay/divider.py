@@ -93,6 +93,55 @@ def check(div_edges, f_in, change_times, values, guard):
             "misses": int(np.count_nonzero(~right))}
 
 
+# release
+def release_error(time, ref, div, run, level):
+    """First div edge after run rises, less the next ref edge, and that edge.
+
+    Every edge is a rising crossing of LEVEL. run must rise exactly once,
+    within a quarter reference period after a ref edge, and a ref edge and
+    a div edge must follow it.
+    """
+    ref_edges = crossings(time, ref, level)
+    div_edges = crossings(time, div, level)
+    run_edges = crossings(time, run, level)
+    if run_edges.size != 1:
+        raise ValueError("run rises %d times, expected once" % run_edges.size)
+    release = run_edges[0]
+    before = ref_edges[ref_edges <= release]
+    after = ref_edges[ref_edges > release]
+    if before.size < 2 or after.size == 0:
+        raise ValueError("release not framed by ref edges")
+    period = before[-1] - before[-2]
+    if release - before[-1] > 0.25 * period:
+        raise ValueError("run rises %.3g s after the last ref edge, not on it"
+                         % (release - before[-1]))
+    later = div_edges[div_edges > release]
+    if later.size == 0:
+        raise ValueError("no div edge after the release")
+    return later[0] - after[0], after[0]
+
+
+def worst(values):
+    """Value of largest magnitude, with its sign."""
+    values = _series("values", values)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def phase_bound(errors, period):
+    """Largest magnitude the error can take at any oscillator phase.
+
+    The error of a release moves with the oscillator's phase at the ref
+    edge over an interval one PERIOD long, which must hold every measured
+    error, so it lies within [max - period, min + period].
+    """
+    errors = _series("errors", errors)
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError("period must be positive")
+    if errors.max() - errors.min() >= period:
+        raise ValueError("errors spread over more than one period")
+    return max(abs(errors.max() - period), abs(errors.min() + period))
+
+
 # deck support
 def inner_nodes(netlist, cell):
     """Nodes of subcircuit CELL in the NETLIST text other than its ports.

@@ -30,6 +30,18 @@ CHECKS = (0, 2, 5)
 CPU = []
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
 
+# release runs: integer channels, one for each swallow count, and the
+# reference edge at four phases of the oscillator
+FREF = 125e6
+CHANNELS = ((28, 0), (29, 1), (30, 2))
+PHASES = (0.0, 0.25, 0.5, 0.75)
+REF_FIRST = 3.0e-9
+REF_EDGE = 100e-12
+REF_OHM = 50
+ENABLE_AT = 0.5
+RELEASE_TAIL = 1.5e-9
+PULSE_LOAD = 8e-15
+
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -120,13 +132,17 @@ Vsa_probe sa  sa1    0
 Rsa    sa1    a {ohm}
 Rsb    sb     b {ohm}
 
-Xpsc   outp   outn   mc     pout   vpsc   0      prescaler
-Xcnt   pout   s0     s1     mc     div    vcnt   0      counters
+Xpsc   outp   outn   mc     hold   pout   vpsc   0      prescaler
+Xcnt   pout   s0     s1     mc     div    run    vcnt   0      counters
 
-* swallow count through kit buffers
+* swallow count, run and hold through kit buffers
 {swallow}
 Xbs0   s0     s0src  vlog   0      sg13g2_buf_2
 Xbs1   s1     s1src  vlog   0      sg13g2_buf_2
+Vrun   runsrc 0      {{vdd}}
+Xbrun  run    runsrc vlog   0      sg13g2_buf_2
+Vhold  holdsrc 0     0
+Xbhold hold   holdsrc vlog  0      sg13g2_buf_2
 
 * div loads: detector flip-flop clock, sampler NAND, buffer to the logic
 Xlff   lq     lqn    div    vlog   vlog   vlog   0      sg13g2_dfrbp_1
@@ -279,6 +295,113 @@ def trial(c, f_in, tag, early_out=False):
 
 
 # ----------------------------------------------------------------------------
+# release on the ref_d edge
+# ----------------------------------------------------------------------------
+
+def release_deck(c, f_in, swallow, phase, name):
+    """Divider held by the detector's release, ref_d at the channel's period."""
+    period = 1.0 / FREF
+    first = REF_FIRST + phase / f_in
+    enable = first + ENABLE_AT * period
+    stop = first + 3 * period + RELEASE_TAIL
+    step = 1.0 / f_in / STEPS_PER_CYCLE
+    netlist = c["netlist"].read_text()
+    logic = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
+             for node in divider.inner_nodes(netlist, cell)]
+    initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(c["rest"].items()))
+    initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in logic + ["mc", "pout", "div"])
+    return """divider bench {name}
+{includes}.include {cells}
+
+{bias}
+Vpsc   vpsc   0 {{vdd}}
+Vcnt   vcnt   0 {{vdd}}
+Vdet   vdet   0 {{vdd}}
+Vlog   vlog   0 {{vdd}}
+
+* each side the tank's own waveform at the channel's frequency
+Ba     sa     0 V = {drive_a}
+Bb     sb     0 V = {drive_b}
+Rsa    sa     a {ohm}
+Rsb    sb     b {ohm}
+
+Xpsc   outp   outn   mc     hold   pout   vpsc   0      prescaler
+Xcnt   pout   s0     s1     mc     div    run    vcnt   0      counters
+Xpfd   refd   div    up     upb    dn     dnb    enable run    hold   vdet   0      pfd
+
+* ref_d from a kit buffer, as the DTC's output edge, and its wire
+Vref   rsrc   0 PULSE(0 {{vdd}} {first:.6e} {edge:g} {edge:g} {width:.6e} {period:.6e})
+Rref   rsrc   rin    {ref_ohm}
+Xbref  refd   rin    vlog   0      sg13g2_buf_2
+Cw_ref refd   0      8f
+
+* pump_enable and the swallow count from the logic, through kit buffers
+Ven    esrc   0 PWL(0 0 {enable:.6e} 0 {enable_end:.6e} {{vdd}})
+Xben   enable esrc   vlog   0      sg13g2_buf_2
+Vs0    s0src  0 {s0}
+Vs1    s1src  0 {s1}
+Xbs0   s0     s0src  vlog   0      sg13g2_buf_2
+Xbs1   s1     s1src  vlog   0      sg13g2_buf_2
+
+* pump switch gates and wire on the detector outputs
+Cup    up     0      {pulse_load}
+Cupb   upb    0      {pulse_load}
+Cdn    dn     0      {pulse_load}
+Cdnb   dnb    0      {pulse_load}
+
+* div and ref_d loads: sampler NANDs, buffer to the logic
+Xlnd   ly     div    vlog   vlog   0      sg13g2_nand2_1
+Xlbf   lx     div    vlog   0      sg13g2_buf_2
+Xlnr   lz     refd   vlog   vlog   0      sg13g2_nand2_1
+
+* wires between the detector and the divider
+Cw_run  run   0      10f
+Cw_hold hold  0      10f
+
+{initial}
+.options method=trap
+.control
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {name}.txt v(refd) v(div) v(run) v(hold) v(pout) v(a) v(b)
+.endc
+.end
+""".format(name=name, includes=spice.includes(c), cells=STDCELLS, ohm=SOURCE_OHM,
+           bias=BIAS_PART.replace("{{", "{").replace("}}", "}"),
+           drive_a=drive(*c["drive"]["a"], f_in), drive_b=drive(*c["drive"]["b"], f_in),
+           first=first, edge=REF_EDGE, width=period / 2 - REF_EDGE, period=period,
+           ref_ohm=REF_OHM, enable=enable, enable_end=enable + REF_EDGE,
+           s0="{vdd}" if swallow & 1 else "0", s1="{vdd}" if swallow & 2 else "0",
+           pulse_load=PULSE_LOAD, initial=initial, step=step, stop=stop)
+
+
+def release(c, ratio, swallow, phase):
+    """Release error and oscillator period of one run, seconds."""
+    f_in = ratio * FREF
+    name = "release_n%d_p%02d" % (ratio, round(phase * 100))
+    spice.run(release_deck(c, f_in, swallow, phase, name), c["dir"], name, cpu=CPU)
+    time, refd, div, run = spice.wrdata(c["dir"] / (name + ".txt"), 7)[:4]
+    error, _ = divider.release_error(time, refd, div, run, 0.5 * c["vdd"])
+    return error, 1.0 / f_in
+
+
+def release_runs(c):
+    """Worst release error over every channel and phase, and in periods."""
+    errors, periods, bounds = [], [], []
+    for ratio, swallow in CHANNELS:
+        found = [release(c, ratio, swallow, phase) for phase in PHASES]
+        period = found[0][1]
+        values = [error for error, _ in found]
+        bound = divider.phase_bound(values, period)
+        print("# release at N %d: %s ps, at most %.0f ps at any phase"
+              % (ratio, " ".join("%+.0f" % (v * 1e12) for v in values), bound * 1e12))
+        errors += values
+        periods += [period] * len(values)
+        bounds.append(bound)
+    index = int(np.argmax(np.abs(errors)))
+    return errors[index], errors[index] / periods[index], max(bounds)
+
+
+# ----------------------------------------------------------------------------
 # reports at the top band
 # ----------------------------------------------------------------------------
 
@@ -379,11 +502,16 @@ def main():
     # the lower end of a search below the top is never simulated itself
     fmax = low if counted else 0.0
 
+    error, cycles, bound = release_runs(c)
+    print("# release error at most %.0f ps at any oscillator phase" % (bound * 1e12))
+
     spice.figure("f_osc_max_ghz", f_top / 1e9, 5)
     spice.figure("fmax_ghz", fmax / 1e9, 4)
     spice.figure("margin_pct", (fmax / f_top - 1) * 100, 4)
     spice.figure("power_mw", power_mw, 4)
     spice.figure("cml_mw", cml_mw, 4)
+    spice.figure("release_error_ps", error * 1e12, 4)
+    spice.figure("release_error_periods", cycles, 3)
     print("# ngspice CPU of the trials %.1f s" % sum(CPU))
     return 0
 

@@ -2,7 +2,7 @@
 * counters.sp  program and swallow counters
 *=======================================================================
 
-.subckt counters in s0 s1 mc div vdd vss
+.subckt counters in s0 s1 mc div run vdd vss
 
 *-----------------------------------------------------------------------
 * program counter, four-stage Johnson ring of seven states
@@ -26,9 +26,13 @@ XM1i    c1     y1     vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u ng=1   as=0.51p 
 XM1j    c1     in     k1     vss  sg13_lv_nmos  w=0.75u l=0.13u ng=1   as=0.255p ad=0.255p ps=2.18u   pd=2.18u  $ weak, limits the output glitch
 XM1k    k1     y1     vss    vss  sg13_lv_nmos  w=0.75u l=0.13u ng=1   as=0.255p ad=0.255p ps=2.18u   pd=2.18u  $ as XM1j
 
+* run low loads c2 = 0, so the ring settles in state 1000 within three
+* clocks and waits there, as just after a div rising edge
 XM2a    a2     c1     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ 2 in series
+XM2r    a2     run    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ parallel to XM2a
 XM2b    x2     in     a2     vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ 2 in series
-XM2c    x2     c1     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u  $ single pull-down
+XM2c    x2     c1     n2     vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ 2 in series, twice the former single
+XM2s    n2     run    vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ 2 in series
 
 XM2f    y2     in     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ precharge
 XM2g    y2     x2     m2     vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ evaluate, stronger than stage 3
@@ -102,7 +106,7 @@ XM13c   bn     s1     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p 
 XM13d   bn     st1    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2
 
 *-----------------------------------------------------------------------
-* modulus register, mc = nand(an, bn) one clock later
+* modulus register, mcr = nand(an, bn) one clock later
 *-----------------------------------------------------------------------
 
 * The decode looks one state ahead and is registered, so mc follows the
@@ -118,9 +122,30 @@ XM16e   n16    bn     vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p 
 XM16f   y16    in     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ precharge
 XM16g   y16    x16    m16    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ evaluate, stronger than stage 3
 XM16h   m16    in     vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ as XM16g
-XM16i   mc     y16    vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ fan-out 2
-XM16j   mc     in     k16    vss  sg13_lv_nmos  w=0.75u l=0.13u ng=1   as=0.255p ad=0.255p ps=2.18u   pd=2.18u  $ weak, limits the output glitch
+XM16i   mcr    y16    vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ fan-out 2
+XM16j   mcr    in     k16    vss  sg13_lv_nmos  w=0.75u l=0.13u ng=1   as=0.255p ad=0.255p ps=2.18u   pd=2.18u  $ weak, limits the output glitch
 XM16k   k16    y16    vss    vss  sg13_lv_nmos  w=0.75u l=0.13u ng=1   as=0.255p ad=0.255p ps=2.18u   pd=2.18u  $ as XM16j
+
+*-----------------------------------------------------------------------
+* modulus output, mc = mcr or (S at least 1 in state 1000)
+*-----------------------------------------------------------------------
+
+* The held ring sits in state 1000 with the prescaler stopped, so the
+* register never takes the first swallow of the released cycle. The
+* static term reads it from the live s0 and s1 instead, and in a running
+* cycle it only repeats what the register holds.
+XM17a   fn     sx     s17    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2, S at least 1 in state 1000
+XM17b   s17    st1    vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2
+XM17c   fn     sx     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2
+XM17d   fn     st1    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2
+
+XM18n   mcrb   mcr    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u  $ minimum, one load on the dynamic mcr
+XM18p   mcrb   mcr    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+
+XM19a   mc     mcrb   s19    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2, 2 in series
+XM19b   s19    fn     vss    vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u  $ nand2, 2 in series
+XM19c   mc     mcrb   vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ as XM16i, into the prescaler's gate and wire
+XM19d   mc     fn     vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ as XM19c
 
 *-----------------------------------------------------------------------
 * div driver
@@ -138,6 +163,8 @@ XM15p   div    divb   vdd    vdd  sg13_lv_pmos  w=5u    l=0.13u ng=1   as=1.7p  
 
 Cw_in   in     vss    4f
 Cw_mc   mc     vss    2f
+Cw_mcr  mcr    vss    1f
+Cw_run  run    vss    2f
 Cw_div  div    vss    5f
 
 .ends counters

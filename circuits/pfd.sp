@@ -2,7 +2,7 @@
 * pfd.sp  tristate phase-frequency detector
 *=======================================================================
 
-.subckt pfd ref div up upb dn dnb enable vdd vss
+.subckt pfd ref div up upb dn dnb enable run hold vdd vss
 
 *-----------------------------------------------------------------------
 * detector flip-flops
@@ -28,10 +28,10 @@ XMrsa2  rsa   qdn  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  a
 XMrsb1  rst   qdn  rsb   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ mirror stack
 XMrsb2  rsb   qup  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ mirror stack
 
-* enable low holds rst low, so both flip-flops stay reset and the pump
+* run low holds rst low, so both flip-flops stay reset and the pump
 * stays off through the presets and band search
-XMenp   enb   enable vdd  vdd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  as=0.286p  ad=0.286p  ps=2.36u  pd=2.36u  $ 2x nmos, static input
-XMenn   enb   enable vss  vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.143p  ad=0.143p  ps=1.52u  pd=1.52u  $ light, static input
+XMenp   enb   run  vdd   vdd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  as=0.286p  ad=0.286p  ps=2.36u  pd=2.36u  $ 2x nmos, static input
+XMenn   enb   run  vss   vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.143p  ad=0.143p  ps=1.52u  pd=1.52u  $ light, static input
 XMrse   rsp   enb  vdd   vdd  sg13_lv_pmos  w=4.48u  l=0.13u  ng=2  as=1.523p  ad=0.762p  ps=10.32u pd=5.16u  $ 4x the pull-ups it feeds, in series
 XMrsz   rst   enb  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ holds rst low, off in lock
 Cw_enb   enb   vss  1f  $ est. wire
@@ -84,5 +84,42 @@ XMdnk1n  dnb  dn   vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  as=0.102p  ad
 XMdnk1p  dnb  dn   vdd  vdd  sg13_lv_pmos  w=0.45u  l=0.13u  ng=1  as=0.153p  ad=0.153p  ps=1.58u  pd=1.58u  $ as up
 XMdnk2n  dn   dnb  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  $ as up
 XMdnk2p  dn   dnb  vdd  vdd  sg13_lv_pmos  w=0.45u  l=0.13u  ng=1  as=0.153p  ad=0.153p  ps=1.58u  pd=1.58u  $ as up
+
+*-----------------------------------------------------------------------
+* release
+*-----------------------------------------------------------------------
+* enable is sampled twice on ref rising, so run rises just after the
+* second ref edge and clears at once with enable. Between the two, hold
+* stops the prescaler for the low half of ref, and ref rising lets it go
+* again without waiting for the flip-flop, to keep the release latency
+* within one oscillator period at every corner.
+
+* ref buffer, the only load on ref
+XMrfn   refn  ref   vss   vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.143p  ad=0.143p  ps=1.52u  pd=1.52u  $ one small gate on the DTC output
+XMrfp   refn  ref   vdd   vdd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  as=0.286p  ad=0.286p  ps=2.36u  pd=2.36u  $ 2x nmos
+XMrcn   refc  refn  vss   vss  sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  as=0.252p  ad=0.252p  ps=2.16u  pd=2.16u  $ two flip-flop clocks, 5 fF
+XMrcp   refc  refn  vdd   vdd  sg13_lv_pmos  w=1.12u  l=0.13u  ng=1  as=0.381p  ad=0.381p  ps=2.92u  pd=2.92u  $ inv_1 strength
+Cw_refn  refn  vss  1f  $ est. wire
+Cw_refc  refc  vss  1f  $ est. wire
+
+* the first flip-flop also takes up a metastable sample for a whole period
+Xrel1  first  firstn  refc  enable  enable  vdd  vss  sg13g2_dfrbp_1
+Xrel2  runq   runn    refc  first   enable  vdd  vss  sg13g2_dfrbp_1
+
+* run driver
+XMrun   run   runn  vss   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 20 fF of wire to the counters
+XMrup   run   runn  vdd   vdd  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u  $ 2x nmos
+Cw_runn  runn  vss  1f  $ est. wire
+
+* hold = first and not run and not ref
+XMhn1   holdb first h1    vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series, slow edge allowed
+XMhn2   h1    runn  h2    vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series
+XMhn3   h2    refn  vss   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series
+XMhp1   holdb first vdd   vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ static input
+XMhp2   holdb runn  vdd   vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ static input
+XMhp3   holdb refn  vdd   vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ the release edge, fast
+XMhon   hold  holdb vss   vss  sg13_lv_nmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ falling edge releases, 20 fF of wire
+XMhop   hold  holdb vdd   vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ rising edge has half a period
+Cw_holdb holdb vss  1f  $ est. wire
 
 .ends pfd

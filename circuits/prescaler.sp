@@ -2,7 +2,7 @@
 * prescaler.sp  TSPC 4/5 dual-modulus prescaler
 *=======================================================================
 
-.subckt prescaler inp inn mc out vdd vss
+.subckt prescaler inp inn mc hold out vdd vss
 
 *-----------------------------------------------------------------------
 * clock buffer
@@ -63,6 +63,11 @@ XM2f    y2     clk    vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1   as=0.68p 
 XM2g    y2     x2     m2     vss  sg13_lv_nmos  w=3u    l=0.13u ng=1   as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u  $ evaluate, 2x stage 3 to beat its glitch
 XM2h    m2     clk    vss    vss  sg13_lv_nmos  w=3u    l=0.13u ng=1   as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u  $ as XM2g
 
+* hold forces q2 high, which stops the divider one clock after its output
+* edge, in state (q1b q2 q3) = (1 1 1). Released, it gives its next output
+* edge after 3 + mc clocks, as from that state in a running cycle.
+XM2z    y2     hold   m2     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u  $ minimum on the loop's y2, has several clocks
+
 XM2i    q2     y2     vdd    vdd  sg13_lv_pmos  w=4u    l=0.13u ng=1   as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u  $ drives the feedback and output inverters
 XM2j    q2     clk    k2     vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ weak, see XM2g
 XM2k    k2     y2     vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1   as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u  $ weak, see XM2g
@@ -104,5 +109,6 @@ XM7p    out    outb   vdd    vdd  sg13_lv_pmos  w=4u    l=0.13u ng=1   as=1.36p 
 Cw_clk  clk    vss    6f
 Cw_q2b  q2b    vss    2f
 Cw_out  out    vss    3f
+Cw_hold hold   vss    2f
 
 .ends prescaler

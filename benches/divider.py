@@ -397,8 +397,8 @@ def release_runs(c):
         errors += values
         periods += [period] * len(values)
         bounds.append(bound)
-    index = int(np.argmax(np.abs(errors)))
-    return errors[index], errors[index] / periods[index], max(bounds)
+    error = divider.worst(errors)
+    return error, error / periods[errors.index(error)], max(bounds)
 
 
 # ----------------------------------------------------------------------------

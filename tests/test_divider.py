@@ -147,3 +147,85 @@ def test_swallow_lists_follow_the_schedule():
             after = levels[times.index(min(t for t in times if t > when + 50e-12))]
             assert after == pytest.approx(((value >> bit) & 1) * 1.2)
     assert last == pytest.approx(1e-9 + sum(divider.modulus(v) for v in values) / F_IN)
+
+
+# release on the ref edge
+STEP = 1e-12
+
+
+def square(time, rises, width):
+    """1.2 V pulses of WIDTH from each of RISES, 10 ps edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level = np.maximum(level, np.interp(time, [rise - 5e-12, rise + 5e-12,
+                                                   rise + width - 5e-12, rise + width + 5e-12],
+                                            [0.0, 1.2, 1.2, 0.0], left=0.0, right=0.0))
+    return level
+
+
+def release_waves(div_rise, div_fall, release=16.3e-9):
+    time = np.arange(0.0, 26e-9, STEP)
+    ref = square(time, [0.1e-9, 8.1e-9, 16.1e-9, 24.1e-9], 3e-9)
+    # div held high, falls at DIV_FALL and rises again at DIV_RISE
+    div = np.where(time < div_fall, 1.2, 0.0) + square(time, [div_rise], 2e-9)
+    run = np.where(time < release, 0.0, 1.2)
+    return time, ref, div, run
+
+
+def test_release_error_known_answer():
+    time, ref, div, run = release_waves(24.25e-9, 20.0e-9)
+    error, edge = divider.release_error(time, ref, div, run, 0.6)
+    assert error == pytest.approx(150e-12, abs=2e-12)
+    assert edge == pytest.approx(24.1e-9, abs=2e-12)
+
+
+def test_release_error_early_div_is_negative():
+    time, ref, div, run = release_waves(23.85e-9, 20.0e-9)
+    error, _ = divider.release_error(time, ref, div, run, 0.6)
+    assert error == pytest.approx(-250e-12, abs=2e-12)
+
+
+def test_release_error_takes_the_rising_edge():
+    # a falling div edge 100 ps before the ref edge must not count
+    time, ref, div, run = release_waves(24.3e-9, 24.0e-9)
+    error, _ = divider.release_error(time, ref, div, run, 0.6)
+    assert error == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_release_off_the_ref_edge_fails():
+    time, ref, div, run = release_waves(24.25e-9, 20.0e-9, release=19.0e-9)
+    with pytest.raises(ValueError):
+        divider.release_error(time, ref, div, run, 0.6)
+
+
+@pytest.mark.parametrize("missing", ["run", "div", "ref"])
+def test_release_with_a_missing_input_fails(missing):
+    time, ref, div, run = release_waves(24.25e-9, 20.0e-9)
+    flat = np.zeros_like(time)
+    waves = {"ref": ref, "div": div, "run": run}
+    waves[missing] = flat
+    if missing == "div":
+        waves["div"] = np.where(time < 20e-9, 1.2, 0.0)
+    with pytest.raises(ValueError):
+        divider.release_error(time, waves["ref"], waves["div"], waves["run"], 0.6)
+    with pytest.raises(ValueError):
+        divider.release_error(time[:-1], ref, div, run, 0.6)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert divider.worst([-200e-12, 150e-12]) == pytest.approx(-200e-12)
+    assert divider.worst([150e-12, -200e-12]) == pytest.approx(-200e-12)
+    assert divider.worst([200e-12, -150e-12]) == pytest.approx(200e-12)
+    with pytest.raises(ValueError):
+        divider.worst([])
+
+
+def test_phase_bound():
+    # errors over one period of 280 ps, sampled a quarter apart
+    errors = [-140e-12, -70e-12, 0.0, 70e-12]
+    assert divider.phase_bound(errors, 280e-12) == pytest.approx(210e-12)
+    assert divider.phase_bound(errors[::-1], 280e-12) == pytest.approx(210e-12)
+    with pytest.raises(ValueError):
+        divider.phase_bound([0.0, 300e-12], 280e-12)
+    with pytest.raises(ValueError):
+        divider.phase_bound([0.0], -280e-12)

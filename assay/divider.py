@@ -143,6 +143,26 @@ def phase_bound(errors, period):
 
 
 # deck support
+RELEASE_FLOPS = ("xrel1", "xrel2")
+
+
+def release_ics(pfd, vdd):
+    """.ic lines that start both release flip-flops of the detector PFD set.
+
+    A bench that starts in lock needs run high from time zero, and an
+    operating point leaves a kit flip-flop in either state. Each storage
+    node is held by its name in the kit cell (net5 and net2 the slave,
+    net4 and net6 the master, which holds the same level as D is high).
+    """
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError("vdd must be a positive voltage")
+    if not pfd or pfd.endswith("."):
+        raise ValueError("detector instance path %r" % (pfd,))
+    held = {"net5": vdd, "net2": 0.0, "net4": vdd, "net6": 0.0}
+    return [".ic v(%s.%s.%s)=%.6g" % (pfd, flop, node, value)
+            for flop in RELEASE_FLOPS for node, value in sorted(held.items())]
+
+
 def inner_nodes(netlist, cell):
     """Nodes of subcircuit CELL in the NETLIST text other than its ports.
 

@@ -90,8 +90,8 @@ Cob1   obp    0      25f
 Cob2   obn    0      25f
 
 * divider and counter
-Xpsc   outp   outn   mc     pout   vpsc   0      prescaler
-Xcnt   pout   s0     s1     mc     div    vpsc   0      counters
+Xpsc   outp   outn   mc     hold   pout   vpsc   0      prescaler
+Xcnt   pout   s0     s1     mc     div    run    vpsc   0      counters
 Xfc    pout   window {count} vfc 0 fcounter
 
 * swallow count and window from the logic, through kit buffers
@@ -99,6 +99,13 @@ Vs0    s0src  0 {s0}
 Vs1    s1src  0 {s1}
 Xbs0   s0     s0src  vlog   0      sg13g2_buf_2
 Xbs1   s1     s1src  vlog   0      sg13g2_buf_2
+
+* counters released as in lock, prescaler not held; at S 0 the held
+* counters of the Kvco count give the same prescaler cycles
+Vrun   runsrc 0 {{vdd}}
+Xbrun  run    runsrc vlog   0      sg13g2_buf_2
+Vhold  holdsrc 0 0
+Xbhold hold   holdsrc vlog  0      sg13g2_buf_2
 Vwin   wsrc   0 PWL(0 0 {open:.6e} 0 {open_end:.6e} {{vdd}} {close:.6e} {{vdd}} {close_end:.6e} 0)
 Xbw    window wsrc   vlog   0      sg13g2_buf_2
 

@@ -172,10 +172,10 @@ def prologue(corner, title, rest=False, method=TRAP):
 # are found with these empty cells in their place (ngspice keeps the first
 # definition of a subcircuit).
 REST_DIVIDER = """
-.subckt prescaler inp inn mc out vdd vss
+.subckt prescaler inp inn mc hold out vdd vss
 Rrest out vss 1g
 .ends prescaler
-.subckt counters in s0 s1 mc div vdd vss
+.subckt counters in s0 s1 mc div run vdd vss
 Rrest_mc mc vss 1g
 Rrest_div div vss 1g
 .ends counters
@@ -611,7 +611,8 @@ class OscState:
 
 
 def pfd_reset(div_high, vdd):
-    """Both detector flip-flops cleared, as after the last edge pair.
+    """Both detector flip-flops cleared, as after the last edge pair, and
+    both release flip-flops set, so run is high from time zero.
 
     An operating point leaves a kit flip-flop in either state, and one left
     set drives the pump until the next edge pair. Each storage node is held
@@ -624,7 +625,8 @@ def pfd_reset(div_high, vdd):
         if clock_high:
             held.update(net4=0.0, net6=vdd)
         lines += [".ic v(%s%s)=%.6g" % (cell, node, value) for node, value in sorted(held.items())]
-    return lines
+    from assay import divider
+    return lines + divider.release_ics("xsynth.xdetect.xpfd", vdd)
 
 
 def steady_levels(rest, vtune):
@@ -732,7 +734,7 @@ def warm_deck(corner, band, vtune, stop, keep, ics, rest=False):
               "XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos %s" % DIODE,
               "",
               "* oscillator, divider and output buffer as in the synthesizer",
-              "Xosc vtune vcore div clk_out ibias_cml1 ibias_cml2 low low %s vdd 0 synth_osc"
+              "Xosc vtune vcore div clk_out ibias_cml1 ibias_cml2 low low %s high low vdd 0 synth_osc"
               % static_bits("band", band, 4),
               "Cclock clk_out 0 %g" % CLOCK_LOAD,
               "Cdiv div 0 %g" % DIV_LOAD,

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from assay import measure, sampler, spice             # noqa: E402
+from assay import divider, measure, sampler, spice    # noqa: E402
 from assay.measure import MeasureError, edges, worst  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -153,12 +153,14 @@ def deck(corner, rises, codes):
         "Vclk  clksrc  0  pulse(0 {vdd} %.6e %g %g %.6e %.6e)"
         % (FIRST - 3 * clock, CLOCK_EDGE, CLOCK_EDGE, clock / 2 - CLOCK_EDGE, clock),
         "Xclkbuf  prescaled  clksrc  vdd  0  sg13g2_buf_2",
-        "Xcnt  prescaled  zero  zero  mc  div  vdd  0  counters",
+        "Xcnt  prescaled  zero  zero  mc  div  run  vdd  0  counters",
         "Xmc  mcl  mc  vdd  0  sg13g2_inv_1",
         "Cw_div  div  0  %s" % WIRE_DIV,
         "",
         "* detector",
-        "Xpfd  ref  div  up  upb  dn  dnb  vdd  vdd  0  pfd",
+        "Xpfd  ref  div  up  upb  dn  dnb  vdd  run  hold  vdd  0  pfd",
+        "Cw_run  run  0  10f",
+        "Cw_hold  hold  0  10f",
         "Cw_up  up  0  %s" % WIRE_PULSE,
         "Cw_upb  upb  0  %s" % WIRE_PULSE,
         "Cw_dn  dn  0  %s" % WIRE_PULSE,
@@ -177,6 +179,9 @@ def deck(corner, rises, codes):
         "Xbias  iref  ibias_cp  icml1  icml2  vdd  0  bias",
         "XMl1  icml1  icml1  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
         "XMl2  icml2  icml2  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
+        "",
+        "* released from time zero, as in lock",
+        ] + divider.release_ics("xpfd", vdd) + [
         "",
         ".options method=trap chgtol=%g" % CHGTOL,
         ".tran 1p %.6e 0 %g" % (FIRST + PERIOD * CYCLES, TMAX),

@@ -91,10 +91,9 @@ XMdnk2p  dn   dnb  vdd  vdd  sg13_lv_pmos  w=0.45u  l=0.13u  ng=1  as=0.153p  ad
 * enable is sampled twice on ref rising, so run rises just after the
 * second ref edge and clears at once with enable. Between the two, hold
 * stops the prescaler for the low half of ref, and ref rising lets it go
-* again without waiting for the flip-flop, to keep the release latency
-* within one oscillator period at every corner.
+* again without waiting for the flip-flop.
 
-* ref buffer, the only load on ref
+* ref buffer for the flip-flop clocks
 XMrfn   refn  ref   vss   vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.143p  ad=0.143p  ps=1.52u  pd=1.52u  $ one small gate on the DTC output
 XMrfp   refn  ref   vdd   vdd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  as=0.286p  ad=0.286p  ps=2.36u  pd=2.36u  $ 2x nmos
 XMrcn   refc  refn  vss   vss  sg13_lv_nmos  w=0.74u  l=0.13u  ng=1  as=0.252p  ad=0.252p  ps=2.16u  pd=2.16u  $ two flip-flop clocks, 5 fF
@@ -111,15 +110,17 @@ XMrun   run   runn  vss   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  
 XMrup   run   runn  vdd   vdd  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u  $ 2x nmos
 Cw_runn  runn  vss  1f  $ est. wire
 
-* hold = first and not run and not ref
-XMhn1   holdb first h1    vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series, slow edge allowed
-XMhn2   h1    runn  h2    vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series
-XMhn3   h2    refn  vss   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 3 in series
-XMhp1   holdb first vdd   vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ static input
-XMhp2   holdb runn  vdd   vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ static input
-XMhp3   holdb refn  vdd   vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ the release edge, fast
-XMhon   hold  holdb vss   vss  sg13_lv_nmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ falling edge releases, 20 fF of wire
-XMhop   hold  holdb vdd   vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ rising edge has half a period
-Cw_holdb holdb vss  1f  $ est. wire
+* hold = first and not run and not ref, one gate from ref, because every
+* stage on the release edge adds its spread over the corners to the error
+XMfon   holdoff first f1   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ nand2, static inputs
+XMfon2  f1    runn  vss   vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ nand2
+XMfop   holdoff first vdd vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ nand2
+XMfop2  holdoff runn  vdd vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ nand2
+
+XMhn1   hold  ref   vss   vss  sg13_lv_nmos  w=1.50u  l=0.13u  ng=1  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ the release edge, 22 fF of wire and gate in 20 ps
+XMhn2   hold  holdoff vss vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ run rising, no hurry
+XMhp1   h1    holdoff vdd vdd  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ 2 in series, rising hold has half a period
+XMhp2   hold  ref   h1    vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ 2 in series, light on ref
+Cw_holdoff holdoff vss  1f  $ est. wire
 
 .ends pfd

@@ -9,13 +9,13 @@
 .subckt synth_detect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
 + icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high
-+ pump_enable vdd vss
++ pump_enable run hold vdd vss
 
 Xrefbuf   ref_in clk_ref vdd vss refbuf
 Xdtc      clk_ref ref_d code0 code1 code2 code3 code4 code5 code6 code7 code8
 +         vdd vss dtc
 
-Xpfd      ref_d div up upb dn dnb pump_enable vdd vss pfd
+Xpfd      ref_d div up upb dn dnb pump_enable run hold vdd vss pfd
 Xsampler  ref_d div early trim0 trim1 trim2 trim3 trim4 trim5 vdd vss sampler
 
 * The oscillator falls in frequency as vtune rises, so the detector's up
@@ -43,7 +43,7 @@ Cw_ibias_cml2 ibias_cml2 vss  10f   $ est. wire, bias block to buffer
 *=======================================================================
 
 .subckt synth_osc vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1
-+ band0 band1 band2 band3 vdd vss
++ band0 band1 band2 band3 run hold vdd vss
 
 Xcoil     a b vcore coil
 Xcore     a b vtune vcore vbias vss vcocore
@@ -51,8 +51,8 @@ Xvcobias  vbias vcore vdd vss vcobias
 Xbank     a b band0 band1 band2 band3 vss capbank
 
 Xcml1     a b pre_p pre_n ibias_cml1 vdd vss cmlbuf
-Xpre      pre_p pre_n mc pre_out vdd vss prescaler
-Xcounters pre_out s0 s1 mc div vdd vss counters
+Xpre      pre_p pre_n mc hold pre_out vdd vss prescaler
+Xcounters pre_out s0 s1 mc div run vdd vss counters
 
 * vbuf on vdd until the buffer regulator exists
 Xcml2     a b out_p out_n ibias_cml2 vdd vss cmlbuf
@@ -81,9 +81,12 @@ Cw_out_n   out_n   vss  5f    $ est. wire
 Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
 +       code0 code1 code2 code3 code4 code5 code6 code7 code8
 +       icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low
-+       preset_high pump_enable vdd vss synth_detect
++       preset_high pump_enable run hold vdd vss synth_detect
 
 Xosc    vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1
-+       band0 band1 band2 band3 vdd vss synth_osc
++       band0 band1 band2 band3 run hold vdd vss synth_osc
+
+Cw_run  run  vss  10f   $ est. wire, release flip-flop to counters
+Cw_hold hold vss  10f   $ est. wire, release flip-flop to prescaler
 
 .ends synth

@@ -229,3 +229,18 @@ def test_phase_bound():
         divider.phase_bound([0.0, 300e-12], 280e-12)
     with pytest.raises(ValueError):
         divider.phase_bound([0.0], -280e-12)
+
+
+def test_release_ics_set_both_flops():
+    lines = divider.release_ics("xsynth.xdetect.xpfd", 1.2)
+    assert len(lines) == 8
+    assert ".ic v(xsynth.xdetect.xpfd.xrel2.net5)=1.2" in lines
+    assert ".ic v(xsynth.xdetect.xpfd.xrel1.net2)=0" in lines
+    assert ".ic v(xsynth.xdetect.xpfd.xrel1.net6)=0" in lines
+
+
+def test_release_ics_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        divider.release_ics("xpfd", float("nan"))
+    with pytest.raises(ValueError):
+        divider.release_ics("", 1.2)

@@ -30,10 +30,12 @@ CHECKS = (0, 2, 5)
 CPU = []
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
 
-# release runs: integer channels, one for each swallow count, and the
-# reference edge at four phases of the oscillator
+# Release runs take one channel for each swallow count, with the reference
+# edge at four phases of the oscillator. S 2 occurs only within the
+# modulator's swing, so it runs at the top of the range with the ref_d period
+# of a 30-cycle step, as when the DTC has taken up the fraction.
 FREF = 125e6
-CHANNELS = ((28, 0), (29, 1), (30, 2))
+CHANNELS = ((28.0, 0), (29.0, 1), (29.4, 2))
 PHASES = (0.0, 0.25, 0.5, 0.75)
 REF_FIRST = 3.0e-9
 REF_EDGE = 100e-12
@@ -299,8 +301,8 @@ def trial(c, f_in, tag, early_out=False):
 # ----------------------------------------------------------------------------
 
 def release_deck(c, f_in, swallow, phase, name):
-    """Divider held by the detector's release, ref_d at the channel's period."""
-    period = 1.0 / FREF
+    """Divider held by the detector's release, ref_d every divider cycle."""
+    period = divider.modulus(swallow) / f_in
     first = REF_FIRST + phase / f_in
     enable = first + ENABLE_AT * period
     stop = first + 3 * period + RELEASE_TAIL
@@ -377,7 +379,7 @@ wrdata {name}.txt v(refd) v(div) v(run) v(hold) v(pout) v(a) v(b)
 def release(c, ratio, swallow, phase):
     """Release error and oscillator period of one run, seconds."""
     f_in = ratio * FREF
-    name = "release_n%d_p%02d" % (ratio, round(phase * 100))
+    name = "release_n%03d_p%02d" % (round(ratio * 10), round(phase * 100))
     spice.run(release_deck(c, f_in, swallow, phase, name), c["dir"], name, cpu=CPU)
     time, refd, div, run = spice.wrdata(c["dir"] / (name + ".txt"), 7)[:4]
     error, _ = divider.release_error(time, refd, div, run, 0.5 * c["vdd"])
@@ -392,8 +394,8 @@ def release_runs(c):
         period = found[0][1]
         values = [error for error, _ in found]
         bound = divider.phase_bound(values, period)
-        print("# release at N %d: %s ps, at most %.0f ps at any phase"
-              % (ratio, " ".join("%+.0f" % (v * 1e12) for v in values), bound * 1e12))
+        print("# release at N %.1f, S %d: %s ps, at most %.0f ps at any phase"
+              % (ratio, swallow, " ".join("%+.0f" % (v * 1e12) for v in values), bound * 1e12))
         errors += values
         periods += [period] * len(values)
         bounds.append(bound)

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from assay import behave, cosim, dtc, measure, oscillator, pump, spice  # noqa: E402
+from assay import behave, cosim, divider, dtc, measure, oscillator, pump, spice  # noqa: E402
 
 SYNTH = ROOT / "circuits" / "synth.sp"
 
@@ -197,7 +197,6 @@ def rest_point(text, folder, group):
 
 def divider_ics(corner):
     """.ic lines that hold the warm-up deck's TSPC nodes at zero."""
-    from assay import divider
     netlist = corner["netlist"].read_text()
     nodes = ["xosc.%s.%s" % (instance, node) for instance, cell in
              (("xpre", "prescaler"), ("xcounters", "counters"))
@@ -305,7 +304,6 @@ def divider_delay(corner, folder):
     The behavioural divider only shifts its edge by this, so a module that
     does not give it yet leaves the delay at zero.
     """
-    from assay import divider
     if not hasattr(divider, "edge_delay"):
         note("the divider module gives no edge delay yet, the behavioural divider takes none")
         return 0.0
@@ -343,7 +341,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
     lines += ["", "* reference path, detector, pump, filter and bias on transistors",
               "Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2",
               "+ %s %s" % (static_bits("code", SETTLE_CODE, 9), static_bits("icp", icp_code(fit.kvco), 5)),
-              "+ %s low low low vdd vdd 0 synth_detect" % static_bits("trim", TRIM, 6),
+              "+ %s low low low low low vdd run hold vdd 0 synth_detect" % static_bits("trim", TRIM, 6),
               "",
               "* loads: logic clock and bridge, buffer bias inputs, varactor feed (estimates)",
               "Xclock clk_logic clk_ref vdig 0 sg13g2_buf_2",
@@ -364,6 +362,7 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
               "Cstep div 0 100f",
               "",
               ".ic v(x)=%.9g v(vtune)=%.9g v(xdetect.pump)=%.9g" % (x0, fit.v0, fit.v0),
+              *divider.release_ics("xdetect.xpfd", vdd),
               ".tran 1p %.6gn 0 %.6gp" % (stop * 1e9, SETTLE_TMAX * 1e12),
               ".control",
               "run",
@@ -625,7 +624,6 @@ def pfd_reset(div_high, vdd):
         if clock_high:
             held.update(net4=0.0, net6=vdd)
         lines += [".ic v(%s%s)=%.6g" % (cell, node, value) for node, value in sorted(held.items())]
-    from assay import divider
     return lines + divider.release_ics("xsynth.xdetect.xpfd", vdd)
 
 

@@ -221,22 +221,24 @@ def pump_deck(corner, code, source_on, sink_on):
         "Vdn dni 0 {vdd*%d}" % sink_on, "Vdnb dnbi 0 {vdd*%d}" % (1 - sink_on),
         "Xbup up upi vdd 0 sg13g2_buf_2", "Xbupb upb upbi vdd 0 sg13g2_buf_2",
         "Xbdn dn dni vdd 0 sg13g2_buf_2", "Xbdnb dnb dnbi vdd 0 sg13g2_buf_2",
-        "Vcode code 0 %d" % code, *_code_bits("icp", "code", 5),
-        "Xdut up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 vdd 0 cp",
+        "Vvref vrefs 0 0.4", "Rvref vrefs vref 1k",
+        "Vcode code 0 %d" % code, *_code_bits("icp", "code", 6),
+        "Xdut up upb dn dnb out ibias vref icp0 icp1 icp2 icp3 icp4 icp5 vdd 0 cp",
         "Vout out 0 0.575",
-        ".options reltol=1e-5",
+        ".options reltol=1e-5 noopiter",
         ".control",
         "dc vout 0 %.4f 0.025" % corner["vdd"],
         "wrdata window.dat i(vout)",
         "alter vout dc = 0.575",
-        "dc vcode 0 31 1",
+        "dc vcode 0 63 1",
         "wrdata codes.dat i(vout)",
         ".endc", ".end", ""])
 
 
 def pump_currents(corner, folder, code):
     """Source and sink currents from 0 V to vdd at icp CODE, and both at
-    every icp code at 0.575 V. Positive current leaves the pump.
+    every one of the 64 icp codes at 0.575 V. Positive current leaves the
+    pump.
 
     The sweep runs from rail to rail, so that the model's pump gives out
     where the circuit's does when acquisition drives vtune off the window.

@@ -4,19 +4,21 @@
 
 import numpy as np
 
-UNIT = 1.25e-6          # pump current of one DAC unit at the low range
-BASE = 21               # units always on
-RANGE = 32 / 18         # icp4 leaves 18 of the 32 reference units
-CODES = 32
+UNIT = 0.844e-6         # pump current of one DAC unit at the low range, tt
+BASE = 22               # units always on
+RANGE_LOW = 16          # icp5 leaves 16 of the 40 reference units
+RANGE_HIGH = 40
+CODES = 64
+FINE = 32
 
 
 def current(code):
-    """Nominal pump current at an icp code, Icp = UNIT (BASE + icp[3:0]), x RANGE with icp4."""
+    """Nominal pump current at an icp code, UNIT (BASE + icp[4:0]), x RANGE_HIGH / RANGE_LOW with icp5."""
     code = int(code)
     if not 0 <= code < CODES:
         raise ValueError("icp code %d outside 0 to %d" % (code, CODES - 1))
-    scale = RANGE if code & 16 else 1.0
-    return UNIT * (BASE + (code & 15)) * scale
+    scale = RANGE_HIGH / RANGE_LOW if code & FINE else 1.0
+    return UNIT * (BASE + code % FINE) * scale
 
 
 def code_for(target):

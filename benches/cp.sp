@@ -5,7 +5,7 @@ cp testbench: up and down currents over the tuning window, net charge behind the
 
 .param upon  = 1
 .param dnon  = 0
-.param code  = 16
+.param code  = 32
 .param vt    = 0.57
 
 *-----------------------------------------------------------------------
@@ -23,6 +23,10 @@ Xbias   iref  ibsense icml1 icml2 vdd vss bias
 
 * ammeter on the pump's bias current
 Vib     ibsense ibias 0
+
+* 0.40 V reference through 1 k, as from the ADC chip's bandgap
+Vvref   vrefs 0     0.4
+Rvref   vrefs vref  1k
 
 * cmlbuf ibias ports, a copy of their 1.5u/0.5u diode
 XMl1    icml1 icml1 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -48,20 +52,26 @@ Bi1     i1    0     v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4
 Bi2     i2    0     v = {vdd}*(floor((v(code)+0.5)/4)  - 2*floor((v(code)+0.5)/8))
 Bi3     i3    0     v = {vdd}*(floor((v(code)+0.5)/8)  - 2*floor((v(code)+0.5)/16))
 Bi4     i4    0     v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Bi5     i5    0     v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 Xbi0    icp0  i0    vdd vss sg13g2_buf_2
 Xbi1    icp1  i1    vdd vss sg13g2_buf_2
 Xbi2    icp2  i2    vdd vss sg13g2_buf_2
 Xbi3    icp3  i3    vdd vss sg13g2_buf_2
 Xbi4    icp4  i4    vdd vss sg13g2_buf_2
+Xbi5    icp5  i5    vdd vss sg13g2_buf_2
 
 *-----------------------------------------------------------------------
 * pump, output held at vtune
 *-----------------------------------------------------------------------
 
-Xdut    up upb dn dnb out ibias icp0 icp1 icp2 icp3 icp4 vddcp vss cp
+Xdut    up upb dn dnb out ibias vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp vss cp
 
 * positive current leaves the pump
 Vout    out   0     {vt}
+
+* copy of the filter's R1, read at 0.1 V
+Vr1     r1    0     0.1
+XRr1    r1    vss   vss   rppd w=1u l=92.6u
 
 *-----------------------------------------------------------------------
 * second pump behind the pfd, as in the synthesizer
@@ -80,7 +90,7 @@ Xbref   pref  clk   vdd vss sg13g2_buf_2
 Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
 Xpfd    pref  pdiv  pup pupb pdn pdnb vdd vdd vss pfd
 
-Xdut2   pdn pdnb pup pupb out2 ibias2 icp0 icp1 icp2 icp3 icp4 vddcp2 vss cp
+Xdut2   pdn pdnb pup pupb out2 ibias2 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp2 vss cp
 Vout2   out2  0     {vt}
 Vddcp2  vddcp2 0    {vdd}
 Cw_pup  pup   vss   3f   $ est. wire
@@ -105,7 +115,7 @@ Venin   enin  0     0
 Xben    qen   enin  vdd vss sg13g2_buf_2
 Xpfd3   qref  qdiv  qup qupb qdn qdnb qen vdd vss pfd
 
-Xdut3   qdn qdnb qup qupb out3 ibias3 icp0 icp1 icp2 icp3 icp4 vddcp3 vss cp
+Xdut3   qdn qdnb qup qupb out3 ibias3 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp3 vss cp
 Vout3   out3  0     {vt}
 Vddcp3  vddcp3 0    {vdd}
 Cw_qup  qup   vss   3f   $ est. wire
@@ -113,7 +123,9 @@ Cw_qupb qupb  vss   3f   $ est. wire
 Cw_qdn  qdn   vss   3f   $ est. wire
 Cw_qdnb qdnb  vss   3f   $ est. wire
 
-.options reltol=1e-5
+* Go straight to gmin stepping. The first Newton pass from zero left one
+* mismatch sample (seed 7) with no operating point at vout 0.35 V.
+.options reltol=1e-5 noopiter
 
 *-----------------------------------------------------------------------
 * measurements
@@ -164,21 +176,58 @@ print follower_err_mv leak_na
 * up current at every icp code, 0.57 V
 alterparam upon = 1
 reset
-dc vcode 0 31 1
+dc vcode 0 63 1
 let icp = i(vout)
-let step = 100*(icp[1,31] - icp[0,30])/icp[0,30]
-let icp_step_max_pct = vecmax(step)
 let icp_min_ua = 1e6*icp[0]
-let icp_max_ua = 1e6*icp[31]
-let icp_nom_ua = 1e6*icp[16]
-print icp_step_max_pct icp_min_ua icp_max_ua icp_nom_ua
+let icp_max_ua = 1e6*icp[63]
+let icp_nom_ua = 1e6*icp[32]
+let icp_range = icp[63]/icp[0]
+let icp_nonmonotonic = vecmax(icp[0,62] ge icp[1,63])
 
-let icp_range = icp[31]/icp[0]
-print icp_range
+* Each code's step is to the next larger current of any code, so the
+* largest is taken in current order even where the codes are not
+* monotonic; the largest current has none and is left at zero.
+let step = 0*icp
+let k = 0
+while k < 64
+  let above = icp + (icp le icp[k])
+  let next = vecmin(above)
+  if next < 0.5
+    let step[k] = 100*(next - icp[k])/icp[k]
+  end
+  let k = k + 1
+end
+let icp_step_max_pct = vecmax(step)
+print icp_step_max_pct icp_nonmonotonic icp_min_ua icp_max_ua icp_nom_ua icp_range
+
+* Icp x R1 at code 36, R1 from its copy at 0.1 V
+let r1_kohm = 1e-3*0.1/abs(i(vr1)[0])
+let icp_r1_product = 1e6*icp[36]*r1_kohm
+print r1_kohm icp_r1_product
+
+* top code over the window, each current against its value at 0.57 V
+alterparam code = 63
+reset
+dc vout 0.35 0.80 0.01
+let iup63 = i(vout)
+set topplot = $curplot
+alterparam upon = 0
+alterparam dnon = 1
+reset
+dc vout 0.35 0.80 0.01
+let idn63 = -i(vout)
+let iup63 = {$topplot}.iup63
+let up_dev = abs(iup63/iup63[22] - 1)
+let dn_dev = abs(idn63/idn63[22] - 1)
+let icp_top_droop_pct = 100*vecmax(up_dev + dn_dev + abs(up_dev - dn_dev))/2
+let icp_top_mismatch_pct = 100*vecmax(abs(iup63 - idn63)/(iup63 + idn63)*2)
+print icp_top_droop_pct icp_top_mismatch_pct
 
 * net charge a cycle behind the pfd at the nominal code, 0.57 V, with the
 * pulses that the pfd's own reset gives
-alterparam code = 16
+alterparam code = 32
+alterparam upon = 1
+alterparam dnon = 0
 reset
 tran 1p 50n 0 20p
 let half = v(vdd)[0]/2

@@ -25,7 +25,7 @@ XMl2    icml2 icml2 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 * logic inputs through kit buffers
 *-----------------------------------------------------------------------
 
-* pump idle: up and dn low, nominal icp 16
+* pump idle: up and dn low, nominal icp 32
 Vlo     lo    0     0
 Vhi     hi    0     {vdd}
 Xbup    up    lo    vdd vss sg13g2_buf_2
@@ -36,7 +36,12 @@ Xbi0    icp0  lo    vdd vss sg13g2_buf_2
 Xbi1    icp1  lo    vdd vss sg13g2_buf_2
 Xbi2    icp2  lo    vdd vss sg13g2_buf_2
 Xbi3    icp3  lo    vdd vss sg13g2_buf_2
-Xbi4    icp4  hi    vdd vss sg13g2_buf_2
+Xbi4    icp4  lo    vdd vss sg13g2_buf_2
+Xbi5    icp5  hi    vdd vss sg13g2_buf_2
+
+* 0.40 V reference through 1 k
+Vvref   vrefs 0     0.4
+Rvref   vrefs vref  1k
 
 * one preset asserted after tpre, 100 ps edge; level 0 vmid, 1 low, 2 high
 Vpre    prei  0     pulse(0 {level == 0 ? vdd : 0} {tpre} 100p 100p 1 2)
@@ -50,7 +55,7 @@ Xbpreh  preset_high preh vdd vss sg13g2_buf_2
 * pump, filter and oscillator load
 *-----------------------------------------------------------------------
 
-Xcp     up upb dn dnb in ibias icp0 icp1 icp2 icp3 icp4 vdd vss cp
+Xcp     up upb dn dnb in ibias vref icp0 icp1 icp2 icp3 icp4 icp5 vdd vss cp
 Xfil    in    vtune preset preset_low preset_high vdd vss filter
 
 * oscillator core as the vtune load, tank nodes held at the core rail so

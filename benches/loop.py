@@ -74,6 +74,8 @@ TRIM = cosim.REGISTERS["trim"][1]
 # bench sources and loads
 CORE_SOURCE = 0.5
 BIAS_CURRENT = 20e-6
+VREF = 0.40
+VREF_SOURCE = 1e3
 CLOCK_LOAD = 150e-15
 EARLY_LOAD = 2e-15
 DIV_LOAD = 6e-15
@@ -216,7 +218,8 @@ def ending(rest, stop, keep, tmax, command):
 
 def supplies(core=False):
     lines = ["", "* supplies", "Vdd vdd 0 {vdd}", "Vdig vdig 0 {vdd}",
-             "Iref vdd ibias %g" % BIAS_CURRENT]
+             "Iref vdd ibias %g" % BIAS_CURRENT, "Vvref vrefsrc 0 %g" % VREF,
+             "Rvref vrefsrc vref %g" % VREF_SOURCE]
     if core:
         lines += ["Vrail rail 0 {vcore}", "Rrail rail vcore %g" % CORE_SOURCE]
     return lines
@@ -341,8 +344,8 @@ def settle_deck(corner, fit, vdd, t0, x0, stop, data):
     lines += reference(1e-9)
     lines += static_rails()
     lines += ["", "* reference path, detector, pump, filter and bias on transistors",
-              "Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2",
-              "+ %s %s" % (static_bits("code", SETTLE_CODE, 9), static_bits("icp", icp_code(fit.kvco), 5)),
+              "Xdetect ref_in clk_ref early div vtune ibias vref ibias_cml1 ibias_cml2",
+              "+ %s %s" % (static_bits("code", SETTLE_CODE, 9), static_bits("icp", icp_code(fit.kvco), 6)),
               "+ %s low low low vdd vdd 0 synth_detect" % static_bits("trim", TRIM, 6),
               "",
               "* loads: logic clock and bridge, buffer bias inputs, varactor feed (estimates)",
@@ -855,9 +858,9 @@ def cycles_deck(corner, logic, regs, ics, first, stop, steered=False):
     lines += static_rails()
     lines += [""] + logic
     lines += ["", "* synthesizer",
-              "Xsynth vdd 0 ref_in ibias clk_out vcore clk_ref early s0 s1",
+              "Xsynth vdd 0 ref_in ibias vref clk_out vcore clk_ref early s0 s1",
               "+ %s %s %s" % (bus("code", 9), static_bits("band", regs["band"], 4),
-                              static_bits("icp", regs["icp"], 5)),
+                              static_bits("icp", regs["icp"], 6)),
               "+ %s %s low low vdd synth" % (static_bits("trim", regs["trim"], 6),
                                          static_bits("preset", regs["preset"], 1)),
               "",

@@ -56,7 +56,7 @@ IMBALANCE_STEP   = 0.4   # cycles are placed this fraction of the resolution off
 SEARCH_CYCLES    = 16
 
 DTC_CODE     = 256
-ICP_CODE     = 16        # nominal pump current, 46.7 uA
+ICP_CODE     = 32        # nominal pump current, 46.4 uA
 VTUNE        = 0.57
 POLARITY     = -1        # the detector's up drives the pump's sink
 
@@ -171,7 +171,9 @@ def deck(corner, rises, codes):
         "Cw_early  early  0  %s" % WIRE_EARLY,
         "",
         "* detector into the pump, output held at vtune",
-        "Xcp  dn  dnb  up  upb  pump  ibias_cp  %s  vdd  0  cp" % static(ICP_CODE, 5),
+        "Vvref  vrefsrc  0  0.4",
+        "Rvref  vrefsrc  vref  1k",
+        "Xcp  dn  dnb  up  upb  pump  ibias_cp  vref  %s  vdd  0  cp" % static(ICP_CODE, 6),
         "Vpump  pump  0  %g" % VTUNE,
         "Iref  vdd  iref  20u",
         "Xbias  iref  ibias_cp  icml1  icml2  vdd  0  bias",

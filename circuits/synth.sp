@@ -6,9 +6,9 @@
 * reference path, detector, pump, filter and bias
 *=======================================================================
 
-.subckt synth_detect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
+.subckt synth_detect ref_in clk_ref early div vtune ibias vref ibias_cml1 ibias_cml2
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
-+ icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high
++ icp0 icp1 icp2 icp3 icp4 icp5 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high
 + pump_enable vdd vss
 
 Xrefbuf   ref_in clk_ref vdd vss refbuf
@@ -20,7 +20,7 @@ Xsampler  ref_d div early trim0 trim1 trim2 trim3 trim4 trim5 vdd vss sampler
 
 * The oscillator falls in frequency as vtune rises, so the detector's up
 * request (reference first) drives the pump's sink and dn its source.
-Xcp       dn dnb up upb pump ibias_cp icp0 icp1 icp2 icp3 icp4 vdd vss cp
+Xcp       dn dnb up upb pump ibias_cp vref icp0 icp1 icp2 icp3 icp4 icp5 vdd vss cp
 
 Xfilter   pump vtune preset preset_low preset_high vdd vss filter
 Xbias     ibias ibias_cp ibias_cml1 ibias_cml2 vdd vss bias
@@ -33,6 +33,7 @@ Cw_dnb        dnb        vss  3f    $ est. wire
 Cw_pump       pump       vss  4f    $ est. wire
 Cw_vtune      vtune      vss  6f    $ est. wire, filter to varactor feed
 Cw_ibias_cp   ibias_cp   vss  10f   $ est. wire, bias block to pump
+Cw_vref       vref       vss  10f   $ est. wire, port to pump
 Cw_ibias_cml1 ibias_cml1 vss  10f   $ est. wire, bias block to buffer
 Cw_ibias_cml2 ibias_cml2 vss  10f   $ est. wire, bias block to buffer
 
@@ -73,14 +74,14 @@ Cw_out_n   out_n   vss  5f    $ est. wire
 * synthesizer
 *=======================================================================
 
-.subckt synth vdd vss ref_in ibias clk_out vcore clk_ref early s0 s1
+.subckt synth vdd vss ref_in ibias vref clk_out vcore clk_ref early s0 s1
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
-+ band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4
++ band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 icp5
 + trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low preset_high pump_enable
 
-Xdetect ref_in clk_ref early div vtune ibias ibias_cml1 ibias_cml2
+Xdetect ref_in clk_ref early div vtune ibias vref ibias_cml1 ibias_cml2
 +       code0 code1 code2 code3 code4 code5 code6 code7 code8
-+       icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low
++       icp0 icp1 icp2 icp3 icp4 icp5 trim0 trim1 trim2 trim3 trim4 trim5 preset preset_low
 +       preset_high pump_enable vdd vss synth_detect
 
 Xosc    vtune vcore div clk_out ibias_cml1 ibias_cml2 s0 s1

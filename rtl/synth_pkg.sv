@@ -77,18 +77,18 @@ package synth_pkg;
     // ICP_LOOP_PRODUCT x N / kvco_count in fine units of ICP_UNIT_UA /
     // ICP_RANGE_LOW (30.4 uA x N / kvco_count), which holds Icp x Kvco / N,
     // and the code nearest to it in current is taken. The product puts the
-    // middle of the model's bandwidth at tt on 1.0 MHz. The unit, base and
-    // ranges are placeholders until the pump bench gives them. The reset code
-    // gives 46 uA with them.
+    // middle of the model's bandwidth at tt on 1.0 MHz. The unit is the
+    // fit over all 64 codes in the cp bench at tt, and the reset code gives
+    // 46.4 uA.
     localparam int  ICP_BITS              = 6;
     localparam int  ICP_CODE_MIN          = 0;
     localparam int  ICP_CODE_MAX          = 63;
-    localparam int  ICP_CODE_RESET        = 33;
-    localparam real ICP_UNIT_UA           = 0.80;
+    localparam int  ICP_CODE_RESET        = 32;
+    localparam real ICP_UNIT_UA           = 0.844;
     localparam int  ICP_BASE_UNITS        = 22;
     localparam int  ICP_RANGE_LOW         = 16;
     localparam int  ICP_RANGE_HIGH        = 40;
-    localparam int  ICP_LOOP_PRODUCT_X16  = 9726;
+    localparam int  ICP_LOOP_PRODUCT_X16  = 9221;
     localparam int  ICP_LOOP_FRACTION     = 4;
 
     // The target current is divided by the local Kvco over the chord's, at

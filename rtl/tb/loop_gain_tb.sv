@@ -11,10 +11,10 @@ module loop_gain_tb;
     localparam real PERIOD = 8.0;
 
     // the charge pump's own law, written out apart from the package
-    localparam real UNIT_UA = 0.80;
+    localparam real UNIT_UA = 0.844;
     localparam int  BASE    = 22;
     localparam real RANGE   = 40.0 / 16.0;
-    localparam real PRODUCT = 33.1;
+    localparam real PRODUCT = 30.4;
 
     logic        clk_ref = 1'b0;
     logic        reset_n = 1'b0;
@@ -264,15 +264,15 @@ module loop_gain_tb;
         #1 check(icp == 6'(ICP_CODE_RESET), $sformatf("icp %0d after reset", icp));
 
         // known answers: both ends, each side of the range bit, inside each range
-        case_code(28.0, 1850, 1790, 0);      // 15.45 uA, below code 0 (17.60)
-        case_code(28.0, 1850, 1798, 0);      // 17.82 uA, code 0 gives 17.60
-        case_code(29.0, 1850, 1805, 5);      // 21.33 uA, code 5 gives 21.60
-        case_code(28.7, 1850, 1827, 30);     // 41.30 uA, code 30 gives 41.60
-        case_code(28.0, 1850, 1828, 31);     // 42.13 uA, code 31 gives 42.40
-        case_code(28.0, 1850, 1829, 32);     // 44.13 uA, code 32 gives 44.00
-        case_code(28.3, 1850, 1830, 33);     // 46.84 uA, code 33 gives 46.00
-        case_code(28.7, 1850, 1838, 50);     // 79.16 uA, code 50 gives 80.00
-        case_code(29.4, 1850, 1841, 63);     // 108.1 uA, above code 63 (106.0)
+        case_code(28.0, 1850, 1790, 0);      // 14.19 uA, below code 0 (18.57)
+        case_code(28.0, 1850, 1804, 0);      // 18.50 uA, code 0 gives 18.57
+        case_code(29.0, 1850, 1811, 5);      // 22.61 uA, code 5 gives 22.79
+        case_code(28.7, 1850, 1830, 30);     // 43.62 uA, code 30 gives 43.89
+        case_code(28.0, 1850, 1831, 31);     // 44.80 uA, code 31 gives 44.73
+        case_code(29.0, 1850, 1831, 32);     // 46.40 uA, code 32 gives 46.42
+        case_code(28.7, 1850, 1832, 33);     // 48.47 uA, code 33 gives 48.53
+        case_code(28.0, 1850, 1840, 50);     // 85.12 uA, code 50 gives 84.40
+        case_code(29.4, 1850, 1843, 63);     // 127.7 uA, above code 63 (111.8)
 
         // every Kvco count from 10 to 45 at three channels
         for (int difference = 10; difference <= 45; difference++) begin

@@ -376,7 +376,7 @@ def test_plant_blocks_follow_the_table():
     for code in range(64):
         assert nominal.pump.scale(code) == pytest.approx(
             model_logic.pump_current(code, K) / model_logic.pump_current(16, K))
-    assert nominal.pump.currents[33] == pytest.approx(46e-6)
+    assert nominal.pump.currents[32] == pytest.approx(46.42e-6)
     # a higher band code and a higher vtune both lower the frequency
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(4, 0.5)
     assert nominal.tank.frequency(3, 0.5) > nominal.tank.frequency(3, 0.6)

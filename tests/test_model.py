@@ -265,14 +265,15 @@ def test_icp_code_follows_the_shape_at_the_lock_point():
 
 def test_icp_law_has_a_range_bit():
     currents = np.array([logic.pump_current(code, K) for code in range(64)])
-    assert currents[[0, 31, 32, 36, 63]] * 1e6 == pytest.approx([17.6, 42.4, 44.0, 52.0, 106.0])
+    assert currents[[0, 31, 32, 36, 63]] * 1e6 == pytest.approx([18.568, 44.732, 46.42, 54.86, 111.83])
     ordered = np.sort(currents)
     assert ordered[-1] / ordered[0] >= 5
     assert np.max(np.diff(ordered) / ordered[:-1]) <= 0.05
     # the code is the nearest in current, away from midpoints
     for difference in range(10, 48):
         for ratio in (28.0, 28.73, 29.4):
-            target = 33.1e-6 * ratio / difference
+            target = (FLAT["ICP_LOOP_PRODUCT_X16"] / 16 * K["ICP_UNIT_UA"] / K["ICP_RANGE_LOW"]
+                      * 1e-6 * ratio / difference)
             error = np.abs(currents / target - 1)
             if np.sort(error)[1] - np.sort(error)[0] > 0.004:
                 assert logic.icp_code(1900, 1900 - difference, ratio, FLAT)[0] == np.argmin(error)
@@ -396,7 +397,7 @@ def test_sequence_rides_out_sign_runs_in_acquisition():
     # the phase tail of acquisition gives runs far longer than LOCK_RUN,
     # which the logic ignores until lock is taken
     from model.sequence import lock_from_reset
-    result = lock_from_reset(synthetic(), 28.25, K, 3e3, stop=40e-6, reference_noise=0.3e-12)
+    result = lock_from_reset(synthetic(), 28.25, K, 0.41e3, stop=40e-6, reference_noise=0.3e-12)
     first = result["attempts"][0]
     assert first["ended"] is None and first["locked_s"] is not None
     assert first["locked_s"] - first["released_s"] > K["LOCK_RUN"] / FREF
@@ -406,7 +407,7 @@ def test_sequence_rides_out_sign_runs_in_acquisition():
 def test_sequence_without_a_restart_is_the_run_without_restarts():
     # the model bench reuses such a run in place of its restart=False run
     from model.sequence import lock_from_reset
-    runs = [lock_from_reset(synthetic(), 28.25, K, 3e3, stop=30e-6, reference_noise=0.3e-12,
+    runs = [lock_from_reset(synthetic(), 28.25, K, 0.41e3, stop=30e-6, reference_noise=0.3e-12,
                             restart=restart) for restart in (True, False)]
     assert len(runs[0]["attempts"]) == 1 and runs[0]["attempts"][0]["ended"] is None
     assert np.array_equal(runs[0]["freq"], runs[1]["freq"])

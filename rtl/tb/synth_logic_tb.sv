@@ -258,7 +258,7 @@ module synth_logic_tb;
     endfunction
 
     function automatic real code_current(int code);
-        return 0.80 * (22 + code % 32) * (code >= 32 ? 40.0 / 16.0 : 1.0);
+        return 0.844 * (22 + code % 32) * (code >= 32 ? 40.0 / 16.0 : 1.0);
     endfunction
 
     function automatic int nearest_code(real target);

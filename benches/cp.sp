@@ -88,7 +88,8 @@ XMl4    icml4 icml4 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 Vclk    clk   0     pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
 Xbref   pref  clk   vdd vss sg13g2_buf_2
 Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
-Xpfd    pref  pdiv  pup pupb pdn pdnb vdd vdd vss pfd
+* run rises on the second ref edge, long before the measured cycles
+Xpfd    pref  pdiv  pup pupb pdn pdnb vdd prun phold vdd vss pfd
 
 Xdut2   pdn pdnb pup pupb out2 ibias2 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp2 vss cp
 Vout2   out2  0     {vt}
@@ -113,7 +114,7 @@ Xbref3  qref  clk   vdd vss sg13g2_buf_2
 Xbdiv3  qdiv  late  vdd vss sg13g2_buf_2
 Venin   enin  0     0
 Xben    qen   enin  vdd vss sg13g2_buf_2
-Xpfd3   qref  qdiv  qup qupb qdn qdnb qen vdd vss pfd
+Xpfd3   qref  qdiv  qup qupb qdn qdnb qen qrun qhold vdd vss pfd
 
 Xdut3   qdn qdnb qup qupb out3 ibias3 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp3 vss cp
 Vout3   out3  0     {vt}

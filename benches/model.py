@@ -3,7 +3,6 @@
 # model.py  block measurements at the corner, then the phase-domain model
 # =============================================================================
 
-import dataclasses
 import re
 import resource
 import sys
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from assay import blocks as measure_blocks, dtc, oscillator, pump as pump_law, spice  # noqa: E402
+from assay import blocks as measure_blocks, dtc, oscillator, spice  # noqa: E402
 from assay.measure import MeasureError, settling                     # noqa: E402
 from model import blocks, logic, response, sequence, spur           # noqa: E402
 from model.filter import LoopFilter                                  # noqa: E402
@@ -42,14 +41,6 @@ GEAR_R1 = 2.5
 # quarter of a preset of no resistance.
 PRESET_ERROR = 5e-3
 
-# The pump of five icp bits, until the six-bit pump lands: the window sweep
-# is run at its own reset code and the package's law is scaled to it.
-OLD_PUMP_BITS = 5
-OLD_PUMP_RESET = 16
-
-# R1 at tt (signoff sim model at tt on 89d4da8, schematic), for the
-# bandwidth that a pump current tracking R1 would give at the other corners
-R1_TT = 23.86e3
 NOMINAL_VDD = 1.2
 
 # phase step of the loop bench's settling run
@@ -174,28 +165,13 @@ def pump_bits(corner):
 
 
 def measure_pump(corner, folder, k):
-    """Pump over vtune and icp code, in the package's law."""
+    """Pump over vtune at its reset code and at every icp code at 0.575 V."""
     bits = pump_bits(corner)
-    if bits == k["ICP_BITS"]:
-        raise ModelError("the pump has %d icp bits, but its deck in assay/blocks.py drives %d"
-                         % (bits, OLD_PUMP_BITS))
-    if bits != OLD_PUMP_BITS:
-        raise ModelError("the pump has %d icp bits, neither %d nor %d"
-                         % (bits, OLD_PUMP_BITS, k["ICP_BITS"]))
-
-    # The old pump's current at its reset code over its nominal sets the
-    # corner's scale, and the new law's nominal currents are taken at that
-    # scale, so the pump's corner error is carried over.
-    pump = measure_blocks.pump_currents(corner, folder, OLD_PUMP_RESET)
-    measured = 0.5 * (pump["source_codes"] + pump["sink_codes"])[pump["codes"] == OLD_PUMP_RESET][0]
-    scale = measured / pump_law.current(OLD_PUMP_RESET)
-    codes = np.arange(1 << k["ICP_BITS"])
-    currents = np.array([logic.pump_current(code, k) for code in codes]) * scale
-    reset = currents[k["ICP_CODE_RESET"]] / measured
-    note("pump of %d icp bits: swept at its code %d (%.2f uA, %.4f of nominal), the package's"
-         " six-bit law taken at that scale" % (bits, OLD_PUMP_RESET, measured * 1e6, scale))
-    return blocks.Pump(pump["vtune"], pump["source"] * reset, pump["sink"] * reset,
-                       k["ICP_CODE_RESET"], codes, currents)
+    if bits != k["ICP_BITS"]:
+        raise ModelError("the pump has %d icp bits, the package %d" % (bits, k["ICP_BITS"]))
+    pump = measure_blocks.pump_currents(corner, folder, k["ICP_CODE_RESET"])
+    return blocks.Pump(pump["vtune"], pump["source"], pump["sink"], k["ICP_CODE_RESET"],
+                       pump["codes"], 0.5 * (pump["source_codes"] + pump["sink_codes"]))
 
 
 def settle_cycles(model, step, resistance, limit=2000):
@@ -465,11 +441,10 @@ def main():
 
     # The band's curve is moved in frequency until N locks at each point,
     # and the logic's Kvco counts and icp are taken on the moved curve.
-    tracked = dataclasses.replace(model, pump=scaled_pump(model.pump, R1_TT / r1))
     span = (k["PRESET_HIGH_FRACTION"] - k["PRESET_LOW_FRACTION"]) * NOMINAL_VDD
     target = k["ICP_LOOP_PRODUCT_X16"] / 16 * k["ICP_UNIT_UA"] * 1e-6 / k["ICP_RANGE_LOW"] \
         * FREF * k["COUNT_PRESCALER"] / k["KVCO_WINDOW"] / span
-    loops, expected_loops, gains = [], [], []
+    loops, gains = [], []
     for ratio in ENDS:
         band = expected[ratio]["band"]
         for vtune in np.linspace(WINDOW[0], WINDOW[1], LOCK_POINTS):
@@ -479,9 +454,7 @@ def main():
             nominal = logic.icp_code(counts[0], counts[1], ratio, k)[0]
             for icp in codes:
                 result = response.closed_loop(model, ratio, band, vtune, icp)
-                scaled = response.closed_loop(tracked, ratio, band, vtune, icp)
                 loops.append(result)
-                expected_loops.append(scaled)
                 gains.append(result["icp"] * abs(result["kvco"]) / ratio / target)
             note("N %.1f band %d, lock at %.3f V: Kvco %.1f MHz/V, counts %s, icp %s (%d without"
                  " a count error), bandwidth %s MHz, peaking up to %.2f dB" % (
@@ -556,9 +529,6 @@ def main():
          " window for N 28.0 and 29.4, icp from the model's Kvco counts with each count also"
          " one count high and low, pump as run")
     window_figures(loops, "")
-    note("expected_*: the same with the pump current scaled by R1 at tt over R1 here"
-         " (%.2f k / %.2f k), as a pump tracking R1 would give" % (R1_TT / 1e3, r1 / 1e3))
-    window_figures(expected_loops, "expected_")
     note("loop gain Icp x Kvco / N over its target %.1f A Hz/V (the law's product with the"
          " preset span at %.2f V), pump as run" % (target, NOMINAL_VDD))
     spice.figure("loop_gain_min", min(gains))
@@ -580,11 +550,6 @@ def main():
     for group, seconds in sorted(CPU.items()):
         spice.figure("cpu_%s_s" % group, seconds)
     spice.figure("cpu_model_s", time.process_time() - start)
-
-
-def scaled_pump(pump, factor):
-    return blocks.Pump(pump.vtune, pump.source * factor, pump.sink * factor, pump.code,
-                       pump.codes, pump.currents * factor)
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ XMl4    icml4 icml4 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 Vclk    clk   0     pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
 Xbref   pref  clk   vdd vss sg13g2_buf_2
 Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
-* run rises on the second ref edge, long before the measured cycles
+* run rises on the second ref edge, so the pulse at 34 ns is the third
 Xpfd    pref  pdiv  pup pupb pdn pdnb vdd prun phold vdd vss pfd
 
 Xdut2   pdn pdnb pup pupb out2 ibias2 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp2 vss cp
@@ -232,7 +232,7 @@ alterparam dnon = 0
 reset
 tran 1p 50n 0 20p
 let half = v(vdd)[0]/2
-meas tran pump_reset_ps trig v(pup) val=$&half rise=5 targ v(pup) val=$&half fall=5
+meas tran pump_reset_ps trig v(pup) val=$&half rise=3 targ v(pup) val=$&half fall=3
 meas tran q_last integ i(vout2) from=41n to=49n
 meas tran q_prev integ i(vout2) from=33n to=41n
 meas tran i_pump2 avg i(vddcp2) from=41n to=49n

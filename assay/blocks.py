@@ -313,7 +313,7 @@ def sampler_points(corner, folder):
         run.plan([0.0], codes[:1])
         run.plan([0.0] * len(MODEL_TRIM_CODES) + list(bench.CHARGE), codes[1:])
 
-        # the two cycles after the warm-up pulse still carry its charge, so
+        # the two cycles after the place cycle still carry its charge, so
         # the line starts at the third; trim leaves the pump alone
         offset, _ = bench.locate(run, bench.TRIM_MID, SAMPLER_RESOLVE, 0.0, bench.SPAN)
         final = bench.cycles(run.finish(), run.count, run.half)

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from assay import divider, measure, sampler, spice    # noqa: E402
+from assay import measure, sampler, spice             # noqa: E402
 from assay.measure import MeasureError, edges, worst  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -23,7 +23,10 @@ EDGE         = 100e-12   # reference source edges
 CLOCK_EDGE   = 50e-12    # prescaler output edges into the counters
 DIVISION     = 7         # program count with the swallow count at zero
 FIRST        = 6e-9
-WARM         = (1e-9, 2e-9)   # ref pulse ahead of the first cycle, start and width
+ENABLE       = 0.1e-9    # pump_enable rises
+RELEASE      = (0.2e-9, 0.8e-9)   # first start pulse, start and width
+WARM         = (2e-9, 1.5e-9)     # second start pulse, which also settles the ref path
+LEAD         = 2         # ref pulses ahead of cycle 0
 READ_AFTER   = 3.5e-9    # early read just before ref falls
 CHARGE_FROM  = -1.5e-9   # cycle window for the net charge, from the ref edge
 TMAX         = 100e-12
@@ -76,8 +79,9 @@ WIRE_EARLY   = "2f"
 def ref_points(rises, vdd, warm=False):
     points = [0.0, 0.0]
     if warm:
-        start, width = WARM
-        points += [start, 0.0, start + EDGE, vdd, start + width, vdd, start + width + EDGE, 0.0]
+        for start, width in (RELEASE, WARM):
+            points += [start, 0.0, start + EDGE, vdd, start + width, vdd,
+                       start + width + EDGE, 0.0]
     for rise in rises:
         points += [rise, 0.0, rise + EDGE, vdd, rise + REF_HIGH, vdd,
                    rise + REF_HIGH + EDGE, 0.0]
@@ -157,8 +161,10 @@ def deck(corner, rises, codes):
         "Xmc  mcl  mc  vdd  0  sg13g2_inv_1",
         "Cw_div  div  0  %s" % WIRE_DIV,
         "",
-        "* detector",
-        "Xpfd  ref  div  up  upb  dn  dnb  vdd  run  hold  vdd  0  pfd",
+        "* detector, released by pump_enable and the two start pulses",
+        "Ven  ensrc  0  PWL(0 0 %.6e 0 %.6e {vdd})" % (ENABLE, ENABLE + EDGE),
+        "Xben  enable  ensrc  vdd  0  sg13g2_buf_2",
+        "Xpfd  ref  div  up  upb  dn  dnb  enable  run  hold  vdd  0  pfd",
         "Cw_run  run  0  10f",
         "Cw_hold  hold  0  10f",
         "Cw_up  up  0  %s" % WIRE_PULSE,
@@ -180,9 +186,6 @@ def deck(corner, rises, codes):
         "XMl1  icml1  icml1  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
         "XMl2  icml2  icml2  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
         "",
-        "* released from time zero, as in lock",
-        ] + divider.release_ics("xpfd", vdd) + [
-        "",
         ".options method=trap chgtol=%g" % CHGTOL,
         ".tran 1p %.6e 0 %g" % (FIRST + PERIOD * CYCLES, TMAX),
         ".end", ""])
@@ -193,14 +196,17 @@ def deck(corner, rises, codes):
 # -----------------------------------------------------------------------------
 CPU = []
 COLUMNS = ("v(ref)", "v(div)", "v(early)", "v(xsam.diva)", "v(up)", "v(dn)", "i(vpump)",
-           "v(xsam.refa)", "v(xsam.gref)", "v(xsam.gdiv)")
+           "v(xsam.refa)", "v(xsam.gref)", "v(xsam.gdiv)", "v(run)")
 
 
 class Run:
     """One transient whose cycles are planned while it runs.
 
-    A ref pulse in the start settles the reference path, so cycle 0 both
-    warms up and places div against ref. Every later cycle asks for a skew
+    Two ref pulses start the run. The first and pump_enable set the
+    release flip-flops, and the second raises run, which releases the
+    detector and the counters just after its edge. It also settles the
+    reference path, so cycle 0 both warms up and places div against ref.
+    Every later cycle asks for a skew
     of div against ref and a trim code; cycle 1 keeps cycle 0's code,
     because its code switches before the place is read.
     """
@@ -218,7 +224,10 @@ class Run:
                                      corner["dir"], name, cpu=CPU)
         try:
             self.session.command("stop when time = %.9e" % (FIRST + PLACE_STOP), "run")
-            self.inherent = self.skews(2)[0]
+            columns = self.trace()
+            released(columns, self.half)
+            self.inherent = self.skews(LEAD + 1, columns)[0]
+            self.place_skew = self.inherent
         except MeasureError:
             self.kill()
             raise
@@ -226,7 +235,7 @@ class Run:
     @property
     def count(self):
         """Ref edges in the trace once every planned cycle has run."""
-        return len(self.rises) + 1
+        return len(self.rises) + LEAD
 
     @property
     def measured(self):
@@ -241,9 +250,9 @@ class Run:
         return columns
 
     def skews(self, count, columns=None):
-        """Skews of cycle 0 on; the warm-up pulse has no div edge."""
+        """Skews of cycle 0 on; the start pulses have no div edge."""
         t, ref, div = (columns or self.trace())[:3]
-        ref_edges = edges(t, ref, self.half, least=count)[1:count]
+        ref_edges = edges(t, ref, self.half, least=count)[LEAD:count]
         div_edges = edges(t, div, self.half, least=1)
         return sampler.skews(ref_edges, div_edges, PERIOD / 2)
 
@@ -264,13 +273,13 @@ class Run:
                                % (self.name, self.now, self.rises[-1] + STOP_AFTER))
         t, ref, early = columns[0], columns[1], columns[3]
         count = self.count
-        ref_edges = edges(t, ref, self.half, least=count)[2:count]
+        ref_edges = edges(t, ref, self.half, least=count)[LEAD + 1:count]
         skew = self.skews(count, columns)[1:]
         bit = sampler.levels(t, early, self.half, np.minimum(ref_edges + READ_AFTER, t[-1]))
         self.read_bits.append(bit)
 
-        # The place cycle's ref path still remembers the warm-up pulse
-        # (about 0.7 ps at tt), so later cycles are placed from the last one.
+        # The place cycle's ref path still remembers the start pulses, so
+        # later cycles are placed from the last one.
         self.inherent += skew[-1] - targets[-1]
         return skew, bit
 
@@ -302,6 +311,7 @@ class Run:
         self.session.close()
         if self.now < self.rises[-1] + FINISH - LATE:
             raise MeasureError("%s: ended at %.6g s, before the last read" % (self.name, self.now))
+        released(columns, self.half)
         return columns
 
     def kill(self):
@@ -313,12 +323,23 @@ class Run:
 # -----------------------------------------------------------------------------
 # cycle measures
 # -----------------------------------------------------------------------------
+def released(columns, half):
+    """Raise unless run is high from the place cycle's ref edge on."""
+    t, ref, run = (np.asarray(columns[k], dtype=float) for k in (0, 1, 11))
+    if run.shape != t.shape:
+        raise MeasureError("run trace does not match its time axis")
+    place = edges(t, ref, half, least=LEAD + 1)[LEAD]
+    if not np.all(run[t >= place] > half):
+        raise MeasureError("run is not high from the place cycle's ref edge on")
+
+
 def cycles(columns, count, half):
-    """Skew, bit, div path delay, net charge and pulse widths of cycles 2
-    to COUNT - 1. A cycle whose charge window is not yet over gets nan."""
+    """Skew, bit, div path delay, net charge and pulse widths of the cycles
+    after the place cycle, up to ref edge COUNT - 1. A cycle whose charge
+    window is not yet over gets nan."""
     t, ref, div, early, diva, up, dn, current = columns[:8]
-    ref_edges = edges(t, ref, half, least=count)[2:count]
-    div_edges = edges(t, div, half, least=count - 1)
+    ref_edges = edges(t, ref, half, least=count)[LEAD + 1:count]
+    div_edges = edges(t, div, half, least=count - LEAD)
     skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
 
     bit = sampler.levels(t, early, half, np.minimum(ref_edges + READ_AFTER, t[-1]))
@@ -349,10 +370,10 @@ def div_path(t, diva, half, ref_edges, skew, div_edges):
 
 def arbiter(columns, count, half):
     """Input skew at the arbiter (diva less refa) and the latch's imbalance
-    rows of cycles 2 to COUNT - 1."""
+    rows of the cycles after the place cycle, up to ref edge COUNT - 1."""
     t, ref, div, diva, refa, gref, gdiv = (columns[k] for k in (0, 1, 2, 4, 8, 9, 10))
-    ref_edges = edges(t, ref, half, least=count)[2:count]
-    div_edges = edges(t, div, half, least=count - 1)
+    ref_edges = edges(t, ref, half, least=count)[LEAD + 1:count]
+    div_edges = edges(t, div, half, least=count - LEAD)
     skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
     starts = div_edges[np.searchsorted(div_edges, ref_edges + skew - 1e-12)]
     ref_inputs = edges(t, refa, half, least=ref_edges.size)
@@ -478,9 +499,9 @@ def figures(run):
     half = run.half
 
     # probe the trim codes at aligned edges, then the net charge's line
-    # The warm-up pulse holds up high until the place cycle's div edge, and
-    # the pump still leaves 0.18 and 0.04 fC more net charge in the next two
-    # cycles at tt, so the line starts with the third probe cycle.
+    # The place cycle's div edge falls anywhere within half a period of its
+    # ref edge, and the pump leaves part of that pulse's charge in the next
+    # cycles, so the line starts with the third probe cycle.
     probe = np.arange(len(TRIM_CODES))
     lined = np.arange(2, len(TRIM_CODES) + len(CHARGE))
     run.plan([0.0], TRIM_CODES[:1])
@@ -502,6 +523,9 @@ def figures(run):
     fitted = slope * (so_far["skew"][lined] - zero)
     print("# net charge slope %.2f uA, largest residue %.4f fC"
           % (-slope * 1e6, np.max(np.abs(so_far["charge"][lined] - fitted)) * 1e15))
+    ahead = so_far["charge"][:2] - slope * (so_far["skew"][:2] - zero)
+    print("# place cycle %.1f ps, first two probe cycles %.4f and %.4f fC off the line"
+          % (run.place_skew * 1e12, ahead[0] * 1e15, ahead[1] * 1e15))
     gap = offset - zero
     print("# decision point %.2f ps, region %.2f ps (negative: clean step) over %d cycles"
           % (offset * 1e12, region * 1e12, len(mid)))

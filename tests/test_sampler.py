@@ -310,24 +310,24 @@ def edge_trace(t, pulses, vdd=1.2, edge=20 * PS):
 
 
 def synthetic(skews, bits, stop):
-    """Place and warm-up cycles, then one cycle for each of SKEWS."""
+    """Start pulses and the place cycle, then one cycle for each of SKEWS."""
+    lead = bench.LEAD + 1
     t = np.arange(0.0, stop, 2 * PS)
-    refs = 6 * NS + 8 * NS * np.arange(2 + len(skews)) + 0.9 * NS
-    divs = refs + np.concatenate(([620 * PS, 620 * PS], skews))
+    refs = 6 * NS + 8 * NS * np.arange(lead + len(skews)) + 0.9 * NS
+    divs = refs + np.concatenate((np.full(lead, 620 * PS), skews))
     ref = edge_trace(t, [(r, 4 * NS) for r in refs])
     div = edge_trace(t, [(d, 3 * NS) for d in divs])
     diva = edge_trace(t, [(d + 175 * PS, 3 * NS) for d in divs])
     up = edge_trace(t, [(r, 530 * PS) for r in refs])
     dn = edge_trace(t, [(d, 540 * PS) for d in divs])
-    early = edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[2:], bits) if b])
-    current = np.zeros_like(t)
-    for r, width in zip(refs, 50 * PS + np.concatenate(([0, 0], skews))):
-        current[(t >= r) & (t < r + width)] = -40e-6
+    early = edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[lead:], bits) if b])
+    widths = 50 * PS + np.concatenate((np.zeros(lead), skews))
+    current = edge_trace(t, list(zip(refs, widths)), vdd=-40e-6)
     return [t, ref, div, early, diva, up, dn, current], refs.size
 
 
 def test_cycles_reads_known_cycles():
-    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 40 * NS)
+    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 48 * NS)
     read = bench.cycles(columns, count, 0.6)
     assert np.allclose(read["skew"] / PS, [-20, 30], atol=0.05)
     assert list(read["bit"]) == [1, 0]
@@ -338,16 +338,65 @@ def test_cycles_reads_known_cycles():
 
 
 def test_cycles_reads_the_last_bit_at_the_stop():
-    columns, count = synthetic(np.array([5]) * PS, [1], 25 * NS)
+    columns, count = synthetic(np.array([5]) * PS, [1], 33 * NS)
     read = bench.cycles(columns, count, 0.6)
     assert list(read["bit"]) == [1]
     assert np.isnan(read["charge"][0])
 
 
 def test_cycles_missing_edge_fails():
-    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 40 * NS)
+    columns, count = synthetic(np.array([-20, 30]) * PS, [1, 0], 48 * NS)
     with pytest.raises(MeasureError):
         bench.cycles(columns, count + 1, 0.6)
+
+
+def test_ref_source_leads_with_both_start_pulses():
+    points = bench.ref_points([6 * NS, 14 * NS], 1.2, warm=True)
+    times, levels = np.array(points[::2]), np.array(points[1::2])
+    assert np.all(np.diff(times) >= 0)
+    rises = times[:-1][(levels[:-1] == 0) & (levels[1:] == 1.2)]
+    assert rises / NS == pytest.approx([0.2, 2.0, 6.0, 14.0])
+    assert rises.size == bench.LEAD + 2
+    falls = times[:-1][(levels[:-1] == 1.2) & (levels[1:] == 0)]
+    assert falls / NS == pytest.approx([1.0, 3.5, 10.0, 18.0])
+
+
+def test_deck_starts_released_by_enable_not_by_ics():
+    corner = {"header": Path("header.sp"), "netlist": Path("cells.sp"), "vdd": 1.2}
+    text = bench.deck(corner, [6 * NS], [32])
+    assert ".ic" not in text.lower()
+    source = [line for line in text.splitlines() if line.startswith("Ven ")][0]
+    assert "PWL(0 0 1.000000e-10 0 2.000000e-10 {vdd})" in source
+    pfd = [line for line in text.splitlines() if line.startswith("Xpfd ")][0]
+    assert pfd.split()[7] == "enable"
+
+
+def run_columns(run_rise, run_fall=None):
+    t = np.arange(0.0, 20 * NS, 2 * PS)
+    ref = edge_trace(t, [(0.9 * NS, 1 * NS), (2.8 * NS, 1 * NS), (6.9 * NS, 4 * NS)])
+    run = edge_trace(t, [(run_rise, (run_fall or 30 * NS) - run_rise)])
+    return [t, ref] + [np.zeros_like(t)] * 9 + [run]
+
+
+def test_released_takes_run_high_from_the_place_edge():
+    bench.released(run_columns(3.2 * NS), 0.6)
+
+
+def test_released_fails_when_run_rises_late_or_falls():
+    with pytest.raises(MeasureError):
+        bench.released(run_columns(7.2 * NS), 0.6)
+    with pytest.raises(MeasureError):
+        bench.released(run_columns(3.2 * NS, 15 * NS), 0.6)
+
+
+def test_released_garbled_run_fails():
+    columns = run_columns(3.2 * NS)
+    columns[11] = np.full_like(columns[0], np.nan)
+    with pytest.raises(MeasureError):
+        bench.released(columns, 0.6)
+    columns[11] = run_columns(3.2 * NS)[11][:100]
+    with pytest.raises(MeasureError):
+        bench.released(columns, 0.6)
 
 
 def test_trim_sources_switch_ahead_of_each_new_code():
@@ -407,7 +456,7 @@ class FakeRun:
         self.codes = [bench.TRIM_MID]
         self.plan(list(skews) + list(bench.CHARGE), list(codes) + [bench.TRIM_MID] * 2)
 
-    count = property(lambda self: len(self.rises) + 1)
+    count = property(lambda self: len(self.rises) + bench.LEAD)
     measured = property(lambda self: self.codes[1:])
 
     def plan(self, targets, codes):
@@ -417,11 +466,11 @@ class FakeRun:
 
     def trace(self):
         t = np.arange(0.0, self.rises[-1] + bench.STOP_AFTER, 1 * PS)
-        refs = np.array([bench.WARM[0]] + self.rises) + 0.84 * NS
+        refs = np.array([bench.RELEASE[0], bench.WARM[0]] + self.rises) + 0.84 * NS
         divs = np.array(self.rises) + 0.84 * NS + np.array([0.62 * NS] + [0.0] * (len(self.rises) - 1))
         divs = bench.FIRST + 0.84 * NS + bench.PERIOD * np.arange(len(self.rises))
         divs[0] += 0.62 * NS
-        refa = refs[1:] + 198 * PS
+        refa = refs[bench.LEAD:] + 198 * PS
         diva = divs + (270 - 2.7 * np.array(self.codes)) * PS
         arrival = diva - refa
         bits = (arrival < self.delta)[1:]
@@ -430,12 +479,12 @@ class FakeRun:
         for start, skew in zip(middle, arrival - self.delta):
             later = (t >= start) & (t < start + 300 * PS)
             difference[later] = np.clip(0.01 * skew / PS * np.exp((t[later] - start) / (20 * PS)), -0.6, 0.6)
-        ref = edge_trace(t, [(r - 10 * PS, 2 * NS) for r in refs])
+        ref = edge_trace(t, [(r - 10 * PS, 1.5 * NS) for r in refs])
         div = edge_trace(t, [(d - 10 * PS, 2 * NS) for d in divs])
         columns = [t, ref, div,
-                   edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[2:], bits) if b]),
+                   edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[bench.LEAD + 1:], bits) if b]),
                    edge_trace(t, [(d - 10 * PS, 2 * NS) for d in diva]),
-                   edge_trace(t, [(r, 530 * PS) for r in refs[1:]]),
+                   edge_trace(t, [(r, 530 * PS) for r in refs[bench.LEAD:]]),
                    edge_trace(t, [(d, 540 * PS) for d in divs]),
                    np.zeros_like(t),
                    edge_trace(t, [(r - 10 * PS, 2 * NS) for r in refa]),

@@ -226,8 +226,8 @@ class Run:
             self.session.command("stop when time = %.9e" % (FIRST + PLACE_STOP), "run")
             columns = self.trace()
             released(columns, self.half)
-            self.inherent = self.skews(LEAD + 1, columns)[0]
-            self.place_skew = self.inherent
+            self.place_skew = self.skews(LEAD + 1, columns)[0]
+            self.inherent = lead(self.place_skew)
         except MeasureError:
             self.kill()
             raise
@@ -261,7 +261,7 @@ class Run:
         """Add cycles at skews TARGETS and trim CODES, and run on to the
         search's read of the last of them. Returns the skews and bits of
         the cycles after the place cycle; the last bit is read at the stop."""
-        shift = self.inherent % PERIOD
+        shift = self.inherent
         for target, code in zip(targets, codes):
             self.rises.append(FIRST + PERIOD * len(self.rises) + shift - target)
             self.codes.append(int(code))
@@ -318,6 +318,19 @@ class Run:
         if self.session.proc.poll() is None:
             self.session.proc.kill()
             self.session.proc.wait()
+
+
+def lead(place_skew):
+    """Shift of the ref edges after the place cycle that pairs each with
+    the next div edge. A div edge ahead of the place cycle's ref edge
+    shortens cycle 1, because a longer cycle would leave one div edge
+    without a ref edge and hold dn for a whole period. Cycle 1 must
+    still start after the place stop, when its source is set."""
+    if not abs(place_skew) < PERIOD / 2:
+        raise MeasureError("place cycle skew %.6g s beyond half a period" % place_skew)
+    if place_skew < 0 and PERIOD + place_skew < PLACE_STOP + EDGE:
+        return place_skew + PERIOD
+    return place_skew
 
 
 # -----------------------------------------------------------------------------

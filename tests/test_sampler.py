@@ -399,6 +399,18 @@ def test_released_garbled_run_fails():
         bench.released(columns, 0.6)
 
 
+def test_lead_pairs_cycle_one_with_the_next_div_edge():
+    assert bench.lead(-1.67 * NS) == pytest.approx(-1.67 * NS)
+    assert bench.lead(1.2 * NS) == pytest.approx(1.2 * NS)
+    assert bench.lead(-3 * NS) == pytest.approx(5 * NS)
+
+
+def test_lead_garbled_skew_fails():
+    for skew in (np.nan, 4.5 * NS, -4.5 * NS):
+        with pytest.raises(MeasureError):
+            bench.lead(skew)
+
+
 def test_trim_sources_switch_ahead_of_each_new_code():
     rises = [6 * NS, 14 * NS, 22 * NS]
     assert bench.trim_points(rises, [32, 0, 0, 63], 5, 1.2) == pytest.approx(

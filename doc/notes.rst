@@ -1339,6 +1339,100 @@ runs whose frequency was still moving, so the start runs ended 10.63 ps off
 it and the ten-cycle runs were placed afresh. The checks were met. Taking the
 zero only from runs within 5 ppm of the channel is the next step.
 
+1.23 Loop gain and acquisition
+------------------------------
+
+**Bandwidth followed R1.** The model put the bandwidth at 1.15 to 1.35 MHz at
+slow and 0.84 to 0.95 MHz at fast (model bench on f014fcf), because the pump
+current came from the fixed ibias while R1 (rppd) is 23.86 k at tt, 26.65 k at
+slow and 21.28 k at fast. The pump's reference is now vref across an rppd of
+R1's size, and Icp x R1 holds within 1.0 % over the corners (cp bench, pump
+work at 520c4dd). With the six-bit pump (18.6 to 111 uA, 6:1, steps of at most
+4.5 %) and one-count errors of each Kvco count, the model gives 0.86 to 1.15,
+0.87 to 1.26 and 0.79 to 1.10 MHz at tt, slow and fast (37944ea), and the
+bandwidth row is met. The loop gain itself still spreads 0.79 to 1.25 of its
+target, mostly from the one-count errors (about 4.5 % a count).
+
+**Reference amplifier offset and margin.** The first V/R amplifier had a gain
+of about 37 with 2u loads, and its two output nodes sit up to 0.16 V apart
+over the corners, so the reference ran 1.8 % high at fast. 32u/4u input
+devices and 2u/8u loads bring it within -0.6 to +0.5 %, and 4 pF from pg to
+vdd restores 64 to 73 deg of margin against the pole the long loads added.
+
+**Range ratio short.** The reference cascode left saturation at the low range,
+where ng is only 0.26 V, and the range ratio came 1 % short of 40/16. XR0 now
+drops 0.24 V in place of 0.3 V.
+
+**cp mismatch sample without an operating point.** Sample 7 at tt found no
+operating point in the first window sweep until the bench took gmin stepping
+at once (noopiter); with the PFD's release flip-flops in the bench some samples
+still reach the transient's operating point only through source stepping and
+the transient ramp, which takes minutes.
+
+**Preset settling.** The 3 k preset into C1 needed 1.2 us for the Kvco
+count's level. A 1.0 k rsil chain with decoded tap switches onto one bus and a
+single transmission gate onto C1 gives 16 levels from 0.333 to 0.625 of vdd
+that settle from any code to any code within 281 ns at every corner and
+temperature end (filter bench at each corner, preset work at 40bd196). vtune
+first trailed C1 by about 50 ns through R1 into C2 and R3 into C3 and the
+varactor, so two small gates bypass R1 and R3 during the preset. The chain is
+left on (0.8 to 1.8 mA): with it off the bus falls to 0 V and the output
+NMOS leaked 73 nA onto C1 at fast and 105 C. Only one gate faces C1, since
+each PMOS drain junction leaks about 16 pA a um at 105 C. The rsil end
+resistance does not scale with the sheet, so the chain is 8u wide (0.75 mV of
+level error at slow against 1.44 mV at 4u).
+
+**Release on ref_d.** The loop used to close with the divider's free phase.
+Two kit flip-flops in the PFD, clocked by ref_d and cleared by pump_enable,
+now give run, which enables the detector and releases the counters; a single
+NOR from ref_d holds the prescaler in the low half of ref_d before the
+release, and the frozen divider's first cycle counts N - 1 to take out one
+oscillator period. The first hold path (a NAND3 and an inverter) took 234 ps
+at slow and left 404 ps of release error; the NOR takes 31 to 63 ps. The
+counters' mc is now formed from the register and the held state, since the
+first swallow of the released cycle would otherwise come from a register one
+modulator step old. The error is -211, +187 and -309 ps at tt, slow and fast
+(divider bench, 6e37d9f): the hold-to-div latency runs 264 ps at fast to
+531 ps at slow, so the fast corner misses the 270 ps row. The two flip-flops
+release one reference period later than the logic and the model assume.
+
+**Sampler bench start.** .ic lines on the release flip-flops left two
+mismatch samples without an operating point. The bench now holds the PFD's
+enable low at the operating point, and two start pulses on ref raise run
+before the place cycle. A 0.3 ns pulse vanished in the refbuf and DTC, which
+stretch a pulse by about 0.6 ns, so the first is 0.8 ns wide. With the
+counters held until run rises, the first div edge comes 1.67 ns ahead of the
+place cycle's ref edge, so cycle 1 is now paired with the next div edge.
+
+**Sequence.** The logic now keeps each band's two Kvco counts until reset,
+presets vtune to the code nearest the lock point before acquisition, and
+starts the modulator on the falling clk_ref edge that raises pump_enable, half
+a period ahead of the ref_d edge that samples it, since a rising-edge
+pump_enable could be caught by either of two ref_d edges. A restart without
+START spends one cycle clearing the counter, so that a count in flight cannot
+reach the next search, and every search step waits for the preset.
+
+**Lock time.** From reset the loop is released at 10.8 us (START 1.0, search
+4.5, count 5.0, preset 0.4 us), and the model then reaches 1 ppm between 13.2
+and 24.7 us at tt, but N 28.996 at tt and three channels at slow do not within
+40 us (37944ea). Two causes dominate. The DTC gain starts at its reset value
+(30720) while the corner needs about 18000 at slow and 47000 at fast, and the
+LMS's walk after lock moves the mean DTC delay for tens of microseconds;
+started from the measured step the worst channel takes 20.1, 22.3 and 18.4 us.
+The lock-point preset is often one code (23 mV, about 800 ppm) off, and that
+offset on C1 decays with R1 C1; a 500-cycle gear of R1 / 2.5 with the pump's
+high range, together with the started gain, gives 22.2, 16.3 and 14.0 us. A
+gear of the pump alone gave nothing, since the tail's time constant is R1 C1
+whatever Icp is. The logic bench's write to an adjacent band (plant at tt)
+locked in 15.5 us with the placeholder pump law and preset resistance, and
+not within 20 us with the measured ones (e6743fc).
+
+**Ten cycles at tt.** With the released counters and the six-bit pump the
+N 28.5 run's cycles of 29 sit about 1.5 ps later than those of 28, and the
+worst error is 3.58 ps against three DTC steps of 3.573 ps (loop bench at tt,
+e6743fc), against 1.81 ps before. The swallow cycle's div delay after the
+change of mc is the first suspect.
+
 2. Recorded runs of make targets
 ================================
 

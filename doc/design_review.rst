@@ -388,8 +388,15 @@ built yet is marked pending.
        calibration.
      - The four-slice varactor with project row kvco_ratio on the vco bench
        (1.159 to 1.450 over every corner and temperature end, ``signoff sim``
-       of e603ee7). The model bench's rows bandwidth and peaking at every corner
-       (1.147 to 1.353 MHz and 1.45 dB at slow on f014fcf). The wider pump and the finer Kvco count are pending.
+       of e603ee7). The cp bench's rows cp_icp_range (at least 5:1, 5.99 at
+       every corner) and cp_icp_step (4.55 % at most) on the six-bit pump,
+       whose reference tracks R1 (Icp x R1 within 1.0 % over the corners).
+       The model bench's rows bandwidth and peaking at every corner over
+       lock points across the window at N 28.0 and 29.4, with each Kvco
+       count also one count high and low: 0.79 to 1.26 MHz and at most
+       1.22 dB (``signoff sim`` of the model at each corner on 37944ea). The
+       loop gain still spreads 0.79 to 1.25 of its target, against +/-10 %,
+       mostly from the one-count errors, and stays pending under logic.
    * - 18
      - The sequence spends about 13.2 us before the pump is enabled (START
        1.0 us, band search 4.4 us, Kvco count about 7.86 us), so the earliest
@@ -404,9 +411,14 @@ built yet is marked pending.
        pump. The Kvco count is cut to about 2 us and vtune preset near the
        expected lock point. Each band's Kvco is kept from power-up, so a
        channel write within reach of the band skips START and the count.
-     - The model's lock_time at every corner on the worst channel, and a
+     - The model's lock_time at every corner on the worst channel, the
+       divider bench's project row release_error at every corner, and a
        logic-bench channel write to an adjacent band that must lock within
-       20 us. Both are pending.
+       20 us. The model prints 40 us (the run's length, a lower bound) at
+       every corner (37944ea), the release misses at fast (-308.7 ps on
+       6e37d9f) and the adjacent-band write does not lock within 20 us
+       (e6743fc); all three are pending, with the DTC gain's start and the
+       lock-point preset's 23 mV step as the causes the model shows.
    * - 19
      - The model assumes a balance-trim step of 1 ps, while the sampler bench
        measures 2.71 ps at tt, 3.56 ps at slow and 2.20 ps at fast. Where the

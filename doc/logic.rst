@@ -91,8 +91,8 @@ The top level has the ports below.
    * - icp[5:0]
      - out
      - pump current code, ICP_UNIT_UA x (ICP_BASE_UNITS + icp[4:0]), x
-       ICP_RANGE_HIGH / ICP_RANGE_LOW with icp[5] (placeholders 0.80 uA, 22,
-       40/16, so 17.6 to 106 uA)
+       ICP_RANGE_HIGH / ICP_RANGE_LOW with icp[5] (0.844 uA, 22 and 40/16
+       from the cp bench at tt, so 18.6 to 111 uA)
    * - trim[5:0]
      - out
      - balance trim on the arbiter's div input, a higher code delays div
@@ -226,8 +226,9 @@ settled vtune. Each Kvco count waits KVCO_SETTLE cycles after its code is
 set. Before acquisition the preset moves to the code nearest 15 x x, where x
 is the lock point's place in the chord (section 5), and holds it for
 PRESET_SETTLE_ACQ cycles while icp is worked out. PRESET_SETTLE,
-KVCO_SETTLE and PRESET_SETTLE_ACQ (60, 40 and 40 cycles) are placeholders
-until the filter bench gives the preset's settling time.
+KVCO_SETTLE and PRESET_SETTLE_ACQ are 60, 48 and 48 cycles, against the
+filter bench's 281 ns from any code to any code and 390 ns from a rail at
+slow and 105 C.
 
 4.2 Kept Kvco counts
 --------------------
@@ -288,8 +289,9 @@ pump's net charge from -3.017 to -3.004 fC.
 4.5 Lock-time budget
 --------------------
 
-The budget below is worked out from the package's constants and the
-sequencer testbench's state lengths. Acquisition is given at its shortest,
+The budget below is worked out from the package's constants. The state
+lengths were read from the sequencer testbench with KVCO_SETTLE and
+PRESET_SETTLE_ACQ at 40 cycles and are worked out by hand for 48. Acquisition is given at its shortest,
 ACQUIRE_SETTLE and two passing count windows, which the loop reaches only
 when the phase error has settled by then.
 
@@ -316,12 +318,12 @@ when the phase error has settled by then.
      - 4.60 us
    * - Kvco count
      - 2 x (KVCO_SETTLE + KVCO_WINDOW + 9)
-     - 610
-     - 4.88 us
+     - 626
+     - 5.01 us
    * - Place, icp and lock-point preset
      - 8 cycles of place, then PRESET_SETTLE_ACQ over the 37-cycle division
-     - 51
-     - 0.41 us
+     - 56
+     - 0.45 us
    * - Acquisition
      - ACQUIRE_SETTLE + 2 x (128 + 8) and the release's 3.5 cycles
      - 403
@@ -332,18 +334,18 @@ when the phase error has settled by then.
      - 2.05 us
    * - From reset
      -
-     - 2023
-     - 16.18 us
+     - 2044
+     - 16.35 us
    * - Channel write within the kept chord
      - apply and 1 cycle of clear, place, icp and preset (52), acquisition,
        calibration
-     - 714
-     - 5.71 us
+     - 719
+     - 5.75 us
    * - Channel write to a band never counted
      - apply and clear, up to 44 cycles of preset wait, search, count,
        place, icp and preset, acquisition, calibration
-     - 1942
-     - 15.54 us
+     - 1963
+     - 15.70 us
 
 From reset the Kvco count is the largest step after the search, and the
 budget leaves 3.8 us for the phase to settle in acquisition beyond its
@@ -352,6 +354,19 @@ final voltage. The 16 codes are 23 mV apart, and by hand calculation each mV
 of C1 error leaves about 7 ps of phase error at 46 uA (96 fC spread over the
 288 cycles of R1 C1), which decays with R1 C1 (2.3 us). Lock is judged on
 sign changes of the sampler, so the tail must fall to a few ps first.
+
+The model runs the same sequence on the blocks measured at each corner
+(signoff sim of the model bench on 37944ea). It releases the loop at
+10.8 us and reaches 1 ppm, over a 2 us mean, at 13.2 to 24.7 us at tt, but
+one channel at tt and three at slow do not within 40 us, so lock_time_us is
+printed as 40 us, the run's length. The DTC gain starts at GAIN_RESET (30720)
+while the corner needs about 18000 at slow and 47000 at fast, and the LMS's
+walk after lock moves the mean DTC delay for tens of microseconds. With the
+gain started from the measured step the worst channel takes 20.1, 22.3 and
+18.4 us at tt, slow and fast, and with a 500-cycle gear of R1 / 2.5 and the
+pump's high range as well 22.2, 16.3 and 14.0 us. Neither the gain's start
+nor the gear is built yet. The cycle counts above are the sequencer
+testbench's, with the package's constants.
 
 5. Pump current
 ===============
@@ -378,13 +393,13 @@ interpolated between the two nearest points. The target current is then::
 
     Icp = ICP_LOOP_PRODUCT x N / (kvco_count x shape(x))
 
-in units of ICP_UNIT_UA / ICP_RANGE_LOW (0.05 uA with the placeholders), and
+in units of ICP_UNIT_UA / ICP_RANGE_LOW (0.053 uA), and
 the code nearest to it in current over all 64 codes is taken. The nearest
 code of each range is found from the midpoints between its neighbouring
 codes, and the nearer of the two is kept, so the law holds even where the
-ranges overlap or leave a gap. With the placeholders the ranges meet
-without a gap (42.4 uA at code 31, 44.0 uA at code 32), the range is 6.0:1
-and every step is at most 4.6 %. The constants are listed below.
+ranges overlap or leave a gap. The ranges meet without a gap (44.7 uA at
+code 31, 46.4 uA at code 32), the range is 6.0:1 and every step is at most
+4.6 %. The constants are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -411,8 +426,7 @@ restoring division of 7 cycles, the divisor kvco_count x shape(x) is formed in
 one cycle, and the target is found by a restoring division of 37 cycles. The
 division runs while vtune is preset to the lock point, at the code nearest
 15 x x, so it adds nothing to the KVCO state. A zero difference, or one that
-wraps past half the counter, keeps the reset code (33, 46 uA with the
-placeholders) and presets vtune to code 8, and such counts are not kept. The model's icp_code (model/logic.py) follows the same
+wraps past half the counter, keeps the reset code (32, 46.4 uA) and presets vtune to code 8, and such counts are not kept. The model's icp_code (model/logic.py) follows the same
 law bit for bit, and a test compares the two over 315 pairs of counts and
 channels with the package's table and with a steep test table.
 
@@ -577,9 +591,9 @@ cycles a divider cycle while the window is open.
 
 The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml
 (not a run of the model bench): the loop filter of circuits/filter.sp with a
-preset resistance of 0.7 k (a placeholder that settles 0.35 V to 5 mV in
-0.3 us), 16 preset levels evenly spaced from 0.3996 to 0.75 V, a matched
-pump with the package's placeholder law over 64 codes, a DTC of 1.19 ps
+preset resistance of 0.41 k (the filter bench's 356 to 407 ohm seen from
+C1 at tt), 16 preset levels evenly spaced from 0.3996 to 0.75 V, a matched
+pump with the package's law over 64 codes, a DTC of 1.19 ps
 steps and 0.39 ps bow, a trim step of 2.74 ps, 0.45 ps rms reference jitter,
 and 16 bands 36.5 MHz apart from 3.925 GHz. The bands share one local Kvco
 that rises evenly from 105 to 140 MHz/V over 0.35 to 0.80 V. This shape is

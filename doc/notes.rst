@@ -1534,9 +1534,9 @@ times are a guide only.
      - CPU time
      - Set by
    * - loop
-     - tt, 37877a7
-     - 3263 s (settling run 721, ten-cycle runs 1509, start runs 748,
-       warm-up 211, fits 74)
+     - tt, e6743fc
+     - 3818 s (settling run 1346, ten-cycle runs 1509, start runs 629,
+       warm-up 259, fits 75)
      - The XSPICE devices force a truncation limit of 1, so the whole deck
        takes about 148 points an oscillator period. The settling run holds its
        20 ps maximum step. Device evaluation is 83 to 85 % of the time.
@@ -1579,11 +1579,16 @@ times are a guide only.
      - The truncation error, with a median step of 3.8 ps against a 6.9 ps
        cap.
    * - model
-     - tt, 8fca92f
-     - 290 s
-     - The sampler run (188 to 190 s), the 17 tank points (60 to 64 s), the
-       nine DTC codes (15 to 18 s), the pump (8 s) and the model's own Python
-       (14.4 s).
+     - tt, slow and fast, 37944ea
+     - 389 to 501 s a corner
+     - The sampler run (205 to 327 s), the tank points (68 to 100 s), the
+       pump over 64 codes (11 to 20 s), the DTC codes (17 s) and the model's
+       own Python (26 to 31 s), which holds the lock runs and their studies.
+   * - sampler
+     - tt, 09f1f32, ten mismatch samples
+     - 251 to 307 s a sample, about 45 minutes in all
+     - Two start pulses release the detector before the place cycle, then
+       as before.
 
 Several cuts were taken. The DTC sweep runs in four parts (section 1.18),
 which brought the bench at slow from 52 minutes of wall time (to the end of

@@ -355,10 +355,10 @@ def test_ref_source_leads_with_both_start_pulses():
     times, levels = np.array(points[::2]), np.array(points[1::2])
     assert np.all(np.diff(times) >= 0)
     rises = times[:-1][(levels[:-1] == 0) & (levels[1:] == 1.2)]
-    assert rises / NS == pytest.approx([0.2, 2.0, 6.0, 14.0])
+    assert rises / NS == pytest.approx([0.8, 3.1, 6.0, 14.0])
     assert rises.size == bench.LEAD + 2
     falls = times[:-1][(levels[:-1] == 1.2) & (levels[1:] == 0)]
-    assert falls / NS == pytest.approx([1.0, 3.5, 10.0, 18.0])
+    assert falls / NS == pytest.approx([1.8, 4.1, 10.0, 18.0])
 
 
 def test_deck_starts_released_by_enable_not_by_ics():

@@ -148,18 +148,22 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-`.ci/run` on a clean clone of 8f25762 took 52 minutes of wall time and
-311 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
-8 cores, and ended SIGNOFF OPEN with every failed row in signoff/pending.
-Other simulations shared the machine for its first 10 minutes. The largest
-parts are the loop bench (about 79 CPU-minutes: the ten-cycle runs, start
-runs and warm-up at tt and the settling run at every corner), the vco bench
-(60 CPU-minutes for nine runs of 6 to 7.5 minutes, two of which repeat a
-corner's own temperature under the rows held at -40 and 105 C), the ten
-sampler samples (38), the DTC's full sweeps at slow and fast, and the model
-bench at each corner with its three reruns for the planted DTC fault. At
-311 CPU-minutes a 2-core machine would need about 160 minutes, over the
-120-minute limit of a CI run, so the run must still be made shorter.
+`.ci/run` on a clean clone of f8a1609 took 54 minutes of wall time and
+390 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
+8 cores, with other simulations on the machine for its first half hour, and
+ended SIGNOFF FAIL: mismatch samples 4 and 7 of the cp bench found no
+operating point for their transient, the model bench stopped at slow in its
+sampler run (its first start pulse was lost in the slow reference path), and
+the frequency count at fast was 1.052 counts off against 1. The pending list
+now holds the first and the last, and the start pulses were moved; the whole
+run has not been repeated since. The run at 8f25762 took 52 minutes and 311
+CPU-minutes and ended SIGNOFF OPEN. The largest parts are the loop bench
+(the ten-cycle runs, start runs and warm-up at tt and the settling run at
+every corner), the vco bench (nine runs of 6 to 7.5 minutes, two of which
+repeat a corner's own temperature under the rows held at -40 and 105 C), the
+ten sampler samples (about 45 CPU-minutes), the DTC's full sweeps at slow and
+fast, and the model bench at each corner. A 2-core machine would need well
+over the 120-minute limit of a CI run, so the run must still be made shorter.
 
 ## 3. Use
 

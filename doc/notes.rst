@@ -1433,6 +1433,16 @@ worst error is 3.58 ps against three DTC steps of 3.573 ps (loop bench at tt,
 e6743fc), against 1.81 ps before. The swallow cycle's div delay after the
 change of mc is the first suspect.
 
+**Start pulses lost at slow.** In the whole sign-off run of f8a1609 the model
+bench stopped at slow in its sampler run: the first start pulse (0.2 ns, 0.8 ns
+wide) never reached ref_d, whose rise and fall lag the source by about 1.3 and
+2.0 ns there, so only two ref edges came before the place cycle. The pulses now
+start at 0.8 and 3.1 ns, 1.0 ns wide each. With them the start passes at slow,
+but cycle 1 then finds no pulse within 1 ns of its div edge at 13.2 ns, so the
+cycle placement after the release still fails at slow. The same run lost cp
+mismatch samples 4 and 7 at tt, whose transient found no operating point, and
+read the frequency count 1.052 counts off at fast.
+
 2. Recorded runs of make targets
 ================================
 

@@ -135,6 +135,21 @@ package synth_pkg;
     localparam int  LOCK_RUN              = 128;
     localparam int  CALIBRATE_CYCLES      = 256;
 
+    // Lock is taken when the balance trim has held within LOCK_TRIM_SPREAD
+    // codes over LOCK_HOLD_BLOCKS trim blocks, with no run of LOCK_RUN and
+    // vtune inside the window. Loss of lock is the far arbiter's flag held
+    // for LOSS_CYCLES cycles, or the window.
+    localparam int  LOCK_HOLD_BLOCKS      = 4;
+    localparam int  LOCK_TRIM_SPREAD      = 1;
+    localparam int  LOSS_CYCLES           = 64;
+
+    // A channel whose fraction lies within CAL_NEAR of an integer is
+    // calibrated CAL_OFFSET further in, for CAL_START_CYCLES, and then holds
+    // the DTC's gain and bow on its own fraction.
+    localparam int  CAL_NEAR              = 32768;
+    localparam int  CAL_OFFSET            = 32768;
+    localparam int  CAL_START_CYCLES      = 2048;
+
     // Rising edges of clk_ref from the reference edge that the sampler judged
     // to the edge on which the logic acts on its decision (falling-edge
     // retiming, then two flip-flops).

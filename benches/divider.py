@@ -112,13 +112,19 @@ def drive(mean_v, phasors, f_in):
     return " + ".join(terms)
 
 
-def deck(c, f_in, stop, name, start):
-    step = 1.0 / f_in / STEPS_PER_CYCLE
-    initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(start.items()))
+def held_start(c, start):
+    """Initial conditions: the biased nodes where they settled, logic low."""
     netlist = c["netlist"].read_text()
     logic = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
              for node in divider.inner_nodes(netlist, cell)]
-    initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in logic + ["mc", "pout", "div"])
+    lines = [".ic v(%s)=%.6g" % item for item in sorted(start.items())]
+    lines += [".ic v(%s)=0" % node for node in logic + ["mc", "pout", "div"]]
+    return "\n".join(lines)
+
+
+def deck(c, f_in, stop, name, start):
+    step = 1.0 / f_in / STEPS_PER_CYCLE
+    initial = held_start(c, start)
     return """divider bench {name}
 {includes}.include {cells}
 
@@ -307,11 +313,7 @@ def release_deck(c, f_in, swallow, phase, name):
     enable = first + ENABLE_AT * period
     stop = first + 3 * period + RELEASE_TAIL
     step = 1.0 / f_in / STEPS_PER_CYCLE
-    netlist = c["netlist"].read_text()
-    logic = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
-             for node in divider.inner_nodes(netlist, cell)]
-    initial = "\n".join(".ic v(%s)=%.6g" % item for item in sorted(c["rest"].items()))
-    initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in logic + ["mc", "pout", "div"])
+    initial = held_start(c, c["rest"])
     return """divider bench {name}
 {includes}.include {cells}
 

@@ -46,15 +46,53 @@ def oscillator_cycles(time, differential, start, stop):
     return freq, freq * (stop - start)
 
 
-def expected_count(cycles, swallow):
-    """Prescaler output cycles in CYCLES oscillator cycles at swallow count S.
+def prescaler_count(oscillator_edges, prescaler_edges, start, stop, swallow):
+    """Prescaler output cycles from START to STOP, built from oscillator cycles.
 
-    The divider passes PROGRAM prescaler cycles for every 4 x PROGRAM + S
-    oscillator cycles, so S = 0 gives a quarter of the oscillator cycles.
+    Every prescaler cycle about the span is measured in oscillator cycles
+    between its rising edges and must be a whole PRESCALE or, when S is
+    above 0, PRESCALE + 1 cycles. A cycle cut by START or STOP adds the share
+    of its oscillator cycles that lies inside. Returns the count and the
+    cycle lengths.
     """
-    if not (np.isfinite(cycles) and cycles >= 0):
-        raise ValueError("cycles must be a non-negative number")
-    return cycles * divider.PROGRAM / divider.modulus(swallow)
+    oscillator_edges = _edges("oscillator edges", oscillator_edges)
+    prescaler_edges = _edges("prescaler edges", prescaler_edges)
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise ValueError("span must be finite and increasing")
+    divider.modulus(swallow)
+    allowed = [divider.PRESCALE] + ([divider.PRESCALE + 1] if swallow else [])
+
+    # prescaler edges that bracket the span
+    first = np.searchsorted(prescaler_edges, start, side="right") - 1
+    last = np.searchsorted(prescaler_edges, stop, side="left")
+    if first < 0 or last >= prescaler_edges.size:
+        raise ValueError("prescaler edges do not bracket the span")
+    edges = prescaler_edges[first:last + 1]
+    if edges[0] < oscillator_edges[0] or edges[-1] > oscillator_edges[-1]:
+        raise ValueError("oscillator edges do not bracket the prescaler cycles")
+
+    # prescaler cycles in oscillator cycles
+    index = np.arange(oscillator_edges.size)
+    phase = np.interp(edges, oscillator_edges, index)
+    lengths = np.diff(phase)
+    for length in lengths:
+        whole = int(round(length))
+        if whole not in allowed or abs(length - whole) > 0.25:
+            raise ValueError("prescaler cycle of %.2f oscillator cycles at S %d"
+                             % (length, swallow))
+
+    ends = np.interp([start, stop], oscillator_edges, index)
+    count = np.interp(ends, phase, np.arange(phase.size))
+    return count[1] - count[0], lengths
+
+
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError("%s: need at least two" % name)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("%s: not finite and increasing" % name)
+    return edges
 
 
 def window_edges(time, voltage, vdd):

@@ -30,6 +30,12 @@ LEVELS = {"mid": 0.333 + 8 * 0.292 / 15, "low": 0.333, "high": 0.625}
 # channel N 29 (S 1) at code 8, and the two Kvco counts with S held at 0
 CASES = (("channel", "mid", 1), ("low", "low", 0), ("high", "high", 0))
 
+# The prescaler's input inverters bias themselves through 60 um of rppd
+# behind their coupling caps. Held at zero they did not toggle until 4 ns at
+# slow (whole sign-off run of f8a1609, schematic), after the window opened,
+# so they start at their operating point like the other bias nodes.
+SELF_BIASED = {("xpsc", node) for node in ("cp", "cn", "ck1", "ckn")}
+
 LOGIC_INPUT = 4e-15
 DIV_LOAD = 15e-15
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"), ("xfc", "fcounter"))
@@ -48,8 +54,12 @@ def deck(c, vtune, swallow, name, start):
     stop = close + READ
     step = 1.0 / 3.6e9 / STEPS_PER_CYCLE
     netlist = c["netlist"].read_text()
-    held = ["%s.%s" % (instance, node) for instance, cell in DYNAMIC
-            for node in divider.inner_nodes(netlist, cell)]
+    inner = [(instance, node) for instance, cell in DYNAMIC
+             for node in divider.inner_nodes(netlist, cell)]
+    if not SELF_BIASED <= set(inner):
+        raise ValueError("self-biased nodes %s not in the netlist"
+                         % ", ".join(sorted(".".join(n) for n in SELF_BIASED - set(inner))))
+    held = ["%s.%s" % item for item in inner if item not in SELF_BIASED]
     held += ["mc", "pout", "div"]
     initial = "\n".join(".ic v(%s)=%.9g" % item for item in sorted(start.items()))
     initial += "\n" + "\n".join(".ic v(%s)=0" % node for node in held)
@@ -174,17 +184,24 @@ def count_case(c, label, level, swallow, cpu, start):
     data = dict(zip(["time"] + COLUMNS, spice.wrdata(c["dir"] / (name + ".txt"), len(COLUMNS))))
     t = data["time"]
 
+    # The expected count follows the prescaler's own 4 and 5 cycle pattern.
+    # The mean ratio of the divider is off by up to 0.2 counts over a window
+    # this short, and more while the divider runs its first cycle.
     start, stop = fcount.window_edges(t, data["window"], c["vdd"])
-    freq, cycles = fcount.oscillator_cycles(t, data["a"] - data["b"], start, stop)
-    expected = fcount.expected_count(cycles, swallow)
+    differential = data["a"] - data["b"]
+    freq, cycles = fcount.oscillator_cycles(t, differential, start, stop)
+    expected, lengths = fcount.prescaler_count(
+        divider.crossings(t, differential, 0.0),
+        divider.crossings(t, data["pout"], 0.5 * c["vdd"]), start, stop, swallow)
     counted = fcount.read_count([data[bit][-1] for bit in COUNT], c["vdd"])
 
     # counter current with the window closed, from the read to the end
     idle = t >= t[-1] - IDLE
     idle_uw = -1e6 * c["vdd"] * (data["ifc"][idle].mean())
-    print("# %s: vtune %.4f V, S %d, oscillator %.4f GHz, expected %.2f, counted %d, "
-          "closed-window power %.1f uW" % (label, vtune, swallow, freq / 1e9, expected, counted, idle_uw),
-          flush=True)
+    print("# %s: vtune %.4f V, S %d, oscillator %.4f GHz, %.2f oscillator cycles, "
+          "prescaler cycles of %s, expected %.2f, counted %d, closed-window power %.1f uW"
+          % (label, vtune, swallow, freq / 1e9, cycles, " ".join("%.0f" % n for n in lengths),
+             expected, counted, idle_uw), flush=True)
     return expected - counted, freq, idle_uw
 
 

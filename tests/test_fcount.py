@@ -55,15 +55,65 @@ def test_too_few_cycles_fail():
         fcount.oscillator_cycles(time, np.sin(2 * np.pi * 3.6e9 * time), 5e-9, 4e-9)
 
 
-# expected count
-def test_expected_count_follows_the_modulus():
-    assert fcount.expected_count(400, 0) == pytest.approx(100)
-    assert fcount.expected_count(290, 1) == pytest.approx(70)
-    assert fcount.expected_count(300, 2) == pytest.approx(70)
+# prescaler count
+PERIOD = 0.25e-9
+DELAY = 0.3
+
+
+def divided(lengths):
+    """Oscillator edges and prescaler edges DELAY cycles after their cut."""
+    positions = np.concatenate([[0], np.cumsum(lengths)])
+    oscillator = PERIOD * np.arange(positions[-1] + 5)
+    return oscillator, PERIOD * (positions + DELAY)
+
+
+def at(phase):
+    return PERIOD * (phase + DELAY)
+
+
+def test_prescaler_count_of_known_cycles():
+    oscillator, prescaler = divided([4, 4, 5, 4, 4, 4, 4, 4, 5, 4])
+    count, lengths = fcount.prescaler_count(oscillator, prescaler, at(9), at(23), 1)
+    assert count == pytest.approx(4 / 5 + 2 + 2 / 4, abs=1e-6)
+    assert lengths == pytest.approx([5, 4, 4, 4], abs=1e-6)
+
+    count, _ = fcount.prescaler_count(oscillator, prescaler, at(12.5), at(40), 1)
+    assert count == pytest.approx(0.5 / 5 + 6 + 2 / 4, abs=1e-6)
+
+
+def test_prescaler_count_at_s0_is_a_quarter_of_the_cycles():
+    oscillator, prescaler = divided([4] * 12)
+    count, _ = fcount.prescaler_count(oscillator, prescaler, at(3), at(33), 0)
+    assert count == pytest.approx(7.5, abs=1e-6)
+
+
+def test_prescaler_count_follows_the_order_of_the_cycles():
+    five_first, _ = fcount.prescaler_count(*divided([5, 4, 4, 4]), at(1), at(4.5), 1)
+    four_first, _ = fcount.prescaler_count(*divided([4, 5, 4, 4]), at(1), at(4.5), 1)
+    assert five_first == pytest.approx(0.9 - 0.2, abs=1e-6)
+    assert four_first == pytest.approx(1.1 - 0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("lengths, swallow", [([4, 4, 6, 4, 4], 1), ([4, 5, 4, 4, 4], 0),
+                                              ([4, 4.5, 4, 4, 4], 1), ([4, 4, 4, 4, 4], 3),
+                                              ([4, 16, 4, 4, 4], 1)])
+def test_prescaler_count_of_a_wrong_divider_fails(lengths, swallow):
     with pytest.raises(ValueError):
-        fcount.expected_count(100, 3)
+        fcount.prescaler_count(*divided(lengths), at(2), at(14), swallow)
+
+
+def test_prescaler_count_of_a_garbled_span_fails():
+    oscillator, prescaler = divided([4] * 6)
+    for start, stop in ((at(-1), at(10)), (at(2), at(25)), (at(10), at(2)), (np.nan, at(10))):
+        with pytest.raises(ValueError):
+            fcount.prescaler_count(oscillator, prescaler, start, stop, 0)
     with pytest.raises(ValueError):
-        fcount.expected_count(-1, 0)
+        fcount.prescaler_count(oscillator, prescaler[::-1], at(2), at(10), 0)
+    with pytest.raises(ValueError):
+        fcount.prescaler_count(oscillator[:1], prescaler, at(2), at(10), 0)
+    oscillator[5] = np.nan
+    with pytest.raises(ValueError):
+        fcount.prescaler_count(oscillator, prescaler, at(2), at(10), 0)
 
 
 # window

@@ -1198,6 +1198,20 @@ temperature ends (worst thresholds 21.4 to 25.8 mV against 10 mV), and the
 clean bench read the same thresholds as with Gear (worst 7.32 mV at ss and
 -40 C, as in the whole sign-off run of 3ce889c).
 
+**Expected count from the mean ratio.** The whole sign-off run of f8a1609
+gave a count error of 1.052 at fast, and the stored waveforms showed that the
+counter read every prescaler edge inside its window. The bench's expected
+count was wrong: it scaled the oscillator's cycles by the mean ratio (7/29 at
+S 1), while a one-cycle window holds a whole number of 4 and 5 cycles and,
+here, the divider's first, partial cycle after the release. The fast case
+held 6.80 prescaler cycles against 7.05 from the mean. At slow the bench
+also started the prescaler's self-biased input nodes at 0 V, so the
+prescaler made no edge until 0.7 ns after the window opened. The expected
+count is now built from the prescaler's own cycles, each measured in
+oscillator cycles, with a share at each window edge, and those nodes start at
+their operating point. The worst errors are 0.181, 0.500 and 0.357 counts at
+tt, slow and fast (``signoff sim`` of the fcounter bench on 00a7ef0).
+
 1.22 Loop
 ---------
 

@@ -91,7 +91,7 @@ not built.
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.15 counts | 0.95 counts (slow) | at most 1 count | fcounter (`signoff sim` of f014fcf) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.181 counts | 0.500 counts (slow) | at most 1 count | fcounter (`signoff sim` of 00a7ef0) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.54 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of e6743fc at tt, `.ci/run` of 8f25762 at slow and fast) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of e6743fc) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of e6743fc) |

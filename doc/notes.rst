@@ -1598,8 +1598,8 @@ times are a guide only.
      - 93, 71 and 106 s
      - The step cap of 20 points an input cycle, one steered run a trial.
    * - fcounter
-     - tt, 8fca92f
-     - 129 s (42 s a case)
+     - tt, slow and fast, 00a7ef0
+     - 173, 114 and 220 s
      - The truncation error, with a median step of 3.8 ps against a 6.9 ps
        cap.
    * - model

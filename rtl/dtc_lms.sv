@@ -12,6 +12,8 @@ module dtc_lms
     input  logic                       load,
     input  logic                       adapt,
     input  logic                       hold,
+    input  logic                       rescale,
+    input  logic                       rescale_up,
     input  logic [GAIN_BITS-1:0]       gain_start,
     input  logic signed [BOW_BITS-1:0] bow_start,
     input  logic                       early,
@@ -62,6 +64,23 @@ module dtc_lms
     localparam logic signed [BOW_BITS-1:0] BOW_LOW   = BOW_BITS'(BOW_MIN);
     localparam logic signed [BOW_BITS-1:0] BOW_HIGH  = BOW_BITS'(BOW_MAX);
 
+    // ------------------------------------------------------------------------
+    // return from the start-up fraction
+    // ------------------------------------------------------------------------
+
+    // The gain counts DTC codes per oscillator period, so the gain found
+    // CAL_OFFSET away is off by that fraction over N (about 0.11 %). It is
+    // put right once, taken at N = NINT_MIN + 0.7, the middle of the range.
+    localparam int RESCALE_BITS = 16;
+    localparam int RESCALE = int'(real'(CAL_OFFSET) / real'(1 << FRACTION_BITS)
+                                  / (real'(NINT_MIN) + 0.7) * real'(1 << RESCALE_BITS));
+
+    logic [GAIN_BITS+RESCALE_BITS-1:0] scaled;
+    logic [GAIN_BITS-1:0]              correction;
+
+    assign scaled     = gain * (GAIN_BITS + RESCALE_BITS)'(RESCALE);
+    assign correction = scaled[GAIN_BITS+RESCALE_BITS-1:RESCALE_BITS];
+
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             gain <= GAIN_BITS'(GAIN_RESET);
@@ -69,6 +88,8 @@ module dtc_lms
         end else if (load) begin
             gain <= gain_start;
             bow  <= bow_start;
+        end else if (rescale && !hold) begin
+            gain <= rescale_up ? gain + correction : gain - correction;
         end else if (adapt && !hold) begin
             if (gain_up)
                 gain <= (gain > GAIN_HIGH - GAIN_BITS'(LMS_GAIN_STEP)) ? GAIN_HIGH : gain + GAIN_BITS'(LMS_GAIN_STEP);

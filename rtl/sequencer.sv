@@ -18,8 +18,9 @@ module sequencer
     input  logic [PRESET_BITS-1:0] gain_preset_code,
     input  logic                   count_done,
     input  logic [COUNT_BITS-1:0]  count_result,
+    input  logic                   near,
     input  logic                   in_lock,
-    input  logic                   slipped,
+    input  logic                   far_lost,
     input  logic                   railed,
     output logic [2:0]             state,
     output logic                   clear,
@@ -34,6 +35,8 @@ module sequencer
     output logic                   modulator_run,
     output logic                   lock_enable,
     output logic                   adapt,
+    output logic                   cal_shift,
+    output logic                   rescale,
     output logic                   locked
 );
 
@@ -48,6 +51,7 @@ module sequencer
     localparam logic [2:0] ACQUIRE   = 3'd4;
     localparam logic [2:0] CALIBRATE = 3'd5;
     localparam logic [2:0] LOCKED    = 3'd6;
+    localparam logic [2:0] SETTLE    = 3'd7;
 
     // In lock every divider cycle holds PROGRAM_COUNT prescaler cycles,
     // whatever the swallow count, so a fine window must count this.
@@ -76,9 +80,10 @@ module sequencer
     // count for one cycle, and their start pulses follow in the next.
     assign clear         = state == IDLE || state == START || flush;
     assign preset_ready  = preset_time == 9'(PRESET_SETTLE);
-    assign modulator_run = state == ACQUIRE || state == CALIBRATE || state == LOCKED;
-    assign adapt         = state == CALIBRATE || state == LOCKED;
-    assign lost          = lock_enable && (slipped || railed);
+    assign modulator_run = state >= ACQUIRE;
+    assign adapt         = state == CALIBRATE || (state == LOCKED && !near);
+    assign cal_shift     = near && (state == ACQUIRE || state == CALIBRATE);
+    assign lost          = lock_enable && (far_lost || railed);
     assign railed_early  = lock_enable && railed;
 
     // ------------------------------------------------------------------------
@@ -126,6 +131,10 @@ module sequencer
     // lock-point preset when the band's kept chord holds the new channel,
     // and to band search otherwise. Long runs of one sign are normal while
     // the loop pulls in, so acquisition ends early only on a window flag.
+    // A near-integer channel acquires and calibrates on the start-up
+    // fraction, then settles back on its own with the LMS held. The far
+    // arbiter is ignored while it settles, because the frequency step of
+    // the return takes the phase error well past the arbiter's offset.
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             state          <= IDLE;
@@ -140,6 +149,7 @@ module sequencer
             flush          <= 1'b0;
             search_pending <= 1'b0;
             gain_pending   <= 1'b0;
+            rescale        <= 1'b0;
         end else begin
             search_start   <= search_pending;
             kvco_start     <= gain_pending;
@@ -147,6 +157,7 @@ module sequencer
             flush          <= 1'b0;
             search_pending <= 1'b0;
             gain_pending   <= 1'b0;
+            rescale        <= 1'b0;
 
             if (!enable) begin
                 state       <= IDLE;
@@ -209,7 +220,7 @@ module sequencer
                             search_pending <= 1'b1;
                             lock_enable    <= 1'b0;
                         end else if (in_lock && count_good) begin
-                            timer <= 12'(CALIBRATE_CYCLES - 1);
+                            timer <= near ? 12'(CAL_START_CYCLES - 1) : 12'(CALIBRATE_CYCLES - 1);
                             state <= CALIBRATE;
                         end else
                             timer <= timer - 12'd1;
@@ -222,10 +233,30 @@ module sequencer
                             flush          <= 1'b1;
                             search_pending <= 1'b1;
                             lock_enable    <= 1'b0;
-                        end else if (timer == 0)
-                            state <= LOCKED;
-                        else
+                        end else if (timer != 0)
                             timer <= timer - 12'd1;
+                        else if (near) begin
+                            timer       <= 12'(ACQUIRE_TIMEOUT - 1);
+                            lock_enable <= 1'b0;
+                            rescale     <= 1'b1;
+                            state       <= SETTLE;
+                        end else
+                            state <= LOCKED;
+                    end
+
+                    // the detector starts afresh, one cycle after it was cleared
+                    SETTLE: begin
+                        if (count_done) count_start <= 1'b1;
+                        if (railed_early || timer == 0 || (count_done && count_error)) begin
+                            state          <= SEARCH;
+                            flush          <= 1'b1;
+                            search_pending <= 1'b1;
+                            lock_enable    <= 1'b0;
+                        end else begin
+                            timer <= timer - 12'd1;
+                            if (!lock_enable)  lock_enable <= 1'b1;
+                            else if (in_lock)  state <= LOCKED;
+                        end
                     end
 
                     LOCKED:

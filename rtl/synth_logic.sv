@@ -28,6 +28,7 @@ module synth_logic
     output logic                    window,
     input  logic [COUNT_BITS-1:0]   count,
     input  logic                    early,
+    input  logic                    far,
     input  logic                    vtune_low,
     input  logic                    vtune_high,
     output logic [1:0]              s,
@@ -40,11 +41,16 @@ module synth_logic
 
     logic       reset_n;
     logic       early_sync;
+    logic       far_sync;
     logic [1:0] flags;
 
     reset_sync reset_stage (.clk_ref, .rst_n, .reset_n);
 
     early_retime sampler_stage (.clk_ref, .reset_n, .early, .early_sync);
+
+    // The far arbiter sits beside the sampler and moves with the DTC code
+    // in the same way, so it takes the same retiming.
+    early_retime far_stage (.clk_ref, .reset_n, .early(far), .early_sync(far_sync));
 
     synchroniser #(.WIDTH(2)) window_flags (
         .clk_ref, .reset_n, .in({vtune_high, vtune_low}), .out(flags)
@@ -90,8 +96,12 @@ module synth_logic
     logic                  in_chord;
     logic                  gain_preset;
     logic [PRESET_BITS-1:0] gain_preset_code;
+    logic                  near;
+    logic                  cal_shift;
+    logic                  rescale;
+    logic [FRACTION_BITS-1:0] start_frac;
     logic                  in_lock;
-    logic                  slipped;
+    logic                  far_lost;
     logic                  railed;
     logic                  count_done;
     logic [COUNT_BITS-1:0] count_result;
@@ -105,10 +115,10 @@ module synth_logic
 
     sequencer sequence_control (
         .clk_ref, .reset_n, .enable, .apply, .in_chord, .search_done, .kvco_done, .gain_preset,
-        .gain_preset_code, .count_done, .count_result, .in_lock, .slipped, .railed, .state, .clear,
-        .regulator_en, .preset, .preset_code, .preset_ready, .search_start, .kvco_start,
+        .gain_preset_code, .count_done, .count_result, .near, .in_lock, .far_lost, .railed, .state,
+        .clear, .regulator_en, .preset, .preset_code, .preset_ready, .search_start, .kvco_start,
         .count_start(lock_count_start), .count_length(lock_count_length), .modulator_run,
-        .lock_enable, .adapt, .locked
+        .lock_enable, .adapt, .cal_shift, .rescale, .locked
     );
 
     // only one client opens a window at a time
@@ -131,8 +141,11 @@ module synth_logic
         .count_result, .band, .busy(), .done(search_done)
     );
 
+    // A near-integer channel acquires on its start-up fraction, so the
+    // lock-point preset and icp are worked out for that.
     loop_gain gain_setting (
-        .clk_ref, .reset_n, .clear, .start(kvco_start), .band, .nint, .frac, .preset(gain_preset),
+        .clk_ref, .reset_n, .clear, .start(kvco_start), .band, .nint,
+        .frac(near ? start_frac : frac), .preset(gain_preset),
         .preset_code(gain_preset_code), .count_start(kvco_count_start),
         .count_length(kvco_count_length), .count_done, .count_result, .kvco_count, .icp, .in_chord,
         .busy(), .done(kvco_done)
@@ -143,8 +156,8 @@ module synth_logic
     // ------------------------------------------------------------------------
 
     lock_detect lock_monitor (
-        .clk_ref, .reset_n, .enable(lock_enable), .early(early_sync),
-        .vtune_low(flags[0]), .vtune_high(flags[1]), .in_lock, .slipped, .railed
+        .clk_ref, .reset_n, .enable(lock_enable), .early(early_sync), .far(far_sync), .trim,
+        .vtune_low(flags[0]), .vtune_high(flags[1]), .in_lock, .lost(far_lost), .railed
     );
 
     // ------------------------------------------------------------------------
@@ -174,6 +187,17 @@ module synth_logic
         if (!modulator_reset_n) pump_enable <= 1'b0;
         else                    pump_enable <= modulator_running;
 
+    // start-up fraction
+    localparam logic [FRACTION_BITS-1:0] NEAR_LOW  = FRACTION_BITS'(CAL_NEAR);
+    localparam logic [FRACTION_BITS-1:0] NEAR_HIGH = FRACTION_BITS'((1 << FRACTION_BITS) - CAL_NEAR);
+
+    // On a fraction within CAL_NEAR of an integer the residue moves too
+    // slowly for the LMS, and its tone lies inside the loop's band, so the
+    // calibration runs CAL_OFFSET further towards the middle.
+    assign near       = frac < NEAR_LOW || frac > NEAR_HIGH;
+    assign start_frac = frac[FRACTION_BITS-1] ? frac - FRACTION_BITS'(CAL_OFFSET)
+                                              : frac + FRACTION_BITS'(CAL_OFFSET);
+
     // The modulator's inputs are taken over on the falling edge, so that its
     // multipliers have a whole cycle from its own registers. The code swing is
     // centred on CODE_CENTRE as the gain adapts.
@@ -191,7 +215,7 @@ module synth_logic
             offset    <= CODE_BITS'(CODE_CENTRE);
         end else begin
             step_nint <= nint;
-            step_frac <= frac;
+            step_frac <= cal_shift ? start_frac : frac;
             step_gain <= gain;
             step_bow  <= bow;
             offset    <= CODE_BITS'(CODE_CENTRE) + CODE_BITS'(gain >> (GAIN_FRACTION + 1));
@@ -208,7 +232,8 @@ module synth_logic
     );
 
     dtc_lms lms (
-        .clk_ref, .reset_n, .load, .adapt, .hold(lms_hold), .gain_start, .bow_start,
+        .clk_ref, .reset_n, .load, .adapt, .hold(lms_hold), .rescale,
+        .rescale_up(!frac[FRACTION_BITS-1]), .gain_start, .bow_start,
         .early(early_sync), .code_residue, .gain, .bow, .at_end(lms_end)
     );
 
@@ -216,7 +241,8 @@ module synth_logic
     // offset beyond the spread of the phase error leaves every decision on
     // one side, so lock can never be taken until the trim has moved.
     balance_trim trim_loop (
-        .clk_ref, .reset_n, .adapt(lock_enable), .hold(trim_hold), .early(early_sync), .trim,
+        .clk_ref, .reset_n, .adapt(lock_enable), .hold(trim_hold), .early(early_sync),
+        .far(far_sync), .trim,
         .at_end(trim_end)
     );
 

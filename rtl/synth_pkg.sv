@@ -148,7 +148,7 @@ package synth_pkg;
     // the DTC's gain and bow on its own fraction.
     localparam int  CAL_NEAR              = 32768;
     localparam int  CAL_OFFSET            = 32768;
-    localparam int  CAL_START_CYCLES      = 2048;
+    localparam int  CAL_START_CYCLES      = 1536;
 
     // Rising edges of clk_ref from the reference edge that the sampler judged
     // to the edge on which the logic acts on its decision (falling-edge

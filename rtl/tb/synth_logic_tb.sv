@@ -22,6 +22,7 @@ module synth_logic_tb;
     logic        read       = 1'b0;
     logic [9:0]  count      = 10'd100;
     logic        early      = 1'b0;
+    logic        far        = 1'b0;
     logic        vtune_low  = 1'b0;
     logic        vtune_high = 1'b0;
 

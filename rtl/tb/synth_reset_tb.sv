@@ -16,6 +16,7 @@ module synth_reset_tb;
     logic        read       = 1'b0;
     logic [9:0]  count      = 10'd517;
     logic        early      = 1'b0;
+    logic        far        = 1'b0;
     logic        vtune_low  = 1'b0;
     logic        vtune_high = 1'b0;
 

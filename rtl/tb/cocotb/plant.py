@@ -117,9 +117,15 @@ class Plant:
     comes one modulus after it, within one oscillator period. The counter
     counts the prescaler's cycles while the window is open: PROGRAM_COUNT
     of them in each divider cycle.
+
+    JITTER replaces the table's white reference jitter (s rms). WANDER is
+    the oscillator's own jitter, a random walk of the divider's phase of
+    WANDER s rms a reference cycle, which the loop high-passes. The far
+    arbiter's flag is high while the error lies beyond the table's
+    sampler.far from the PFD's balance point, on that offset's side.
     """
 
-    def __init__(self, blocks_now, table, k, seed=1):
+    def __init__(self, blocks_now, table, k, seed=1, jitter=None, wander=0.0):
         self.k = k
         self.table = table
         self.tank = ShiftedTank(blocks_now.tank)
@@ -127,7 +133,8 @@ class Plant:
         self.blocks = blocks_now
         self.loop = Loop(blocks_now, 28.5, k["BAND_START"], k["ICP_CODE_RESET"], k=k,
                          vtune=0.0, seed=seed, trim_step=table["sampler"]["trim_step"],
-                         reference_noise=table["reference"]["jitter"], adapt=False)
+                         reference_noise=table["reference"]["jitter"] if jitter is None else jitter,
+                         adapt=False)
         self.codes = LogicCodes(k["NINT_MIN"])
         self.loop.modulator = self.codes
         self.period = self.loop.period
@@ -137,11 +144,17 @@ class Plant:
         self.flags = (False, False)
         self.counted = np.random.default_rng(seed).random()
         self.random = np.random.default_rng([seed, 2])
+        self.wander = float(wander)
+        self.wandering = np.random.default_rng([seed, 3])
+        self.far_offset = float(table["sampler"]["far"])
+        if self.far_offset == 0.0:
+            raise ValueError("sampler: the far arbiter needs an offset")
         self.pumping = False
         self.cycle = 0
         self.freq = 0.0
         self.vtune = 0.0
         self.early = False
+        self.far = False
         self.error = 0.0
 
     # ------------------------------------------------------------------------
@@ -220,7 +233,11 @@ class Plant:
             result = loop.step()
             cycles = result["freq"] * self.period
             self.vtune, self.early, self.error = result["vtune"], result["early"], result["error"]
+            if self.wander:
+                loop.left += self.wander * result["freq"] * self.wandering.standard_normal()
         self.freq = cycles / self.period
+        beyond = self.error - self.blocks.sampler.balance - self.far_offset
+        self.far = bool(beyond * self.far_offset > 0)
 
         if window:
             self.counted += cycles * self.k["PROGRAM_COUNT"] / self.codes.modulus

@@ -35,11 +35,19 @@ OFFSET_S = 100e-12
 TRIMMED_S = 40e-12         # within the trim's reach of 31 steps
 TRIM_SLACK = 2             # steps either side of the offset's own code
 
+QUIET_JITTER_S = 0.2e-12
+NOISY_JITTER_S = 0.45e-12
+NEAR_RATIO = 28.0004
+GAIN_TOLERANCE = 0.003     # residual gain error of the spur budget
+WANDER_S = 0.15e-12        # oscillator jitter a reference cycle
+EXCURSION_S = 0.5e-12
+NOISE_CYCLES = 4000
+
 # counter phases whose band searches read the edge channel either way
 EDGE_SEEDS = (1, 6)
 
 # sequencer states
-START, SEARCH, ACQUIRE, CALIBRATE, LOCKED = 1, 2, 4, 5, 6
+START, SEARCH, ACQUIRE, CALIBRATE, LOCKED, SETTLE = 1, 2, 4, 5, 6, 7
 
 
 def channel(ratio):
@@ -51,11 +59,12 @@ def channel(ratio):
 class Bench:
     """The logic, the plant and the case's checks."""
 
-    def __init__(self, dut, name, seed=SEED, **changes):
+    def __init__(self, dut, name, seed=SEED, jitter=None, wander=0.0, **changes):
         self.dut = dut
         self.name = name
         self.changes = changes
-        self.plant = Plant(build(TABLE, **changes), TABLE, K, seed=seed)
+        self.noise = dict(jitter=jitter, wander=wander)
+        self.plant = Plant(build(TABLE, **changes), TABLE, K, seed=seed, **self.noise)
         self.checks = []
         self.notes = []
         self.freq = []
@@ -77,8 +86,8 @@ class Bench:
 
     async def start(self):
         dut = self.dut
-        for port in ("address", "write_data", "write", "read", "count", "early", "vtune_low",
-                     "vtune_high"):
+        for port in ("address", "write_data", "write", "read", "count", "early", "far",
+                     "vtune_low", "vtune_high"):
             getattr(dut, port).value = 0
         dut.rst_n.value = 1
         Clock(dut.clk_ref, PERIOD_NS, unit="ns").start()
@@ -89,7 +98,7 @@ class Bench:
         """Reset the logic, with a new plant when SEED is given."""
         dut = self.dut
         if seed is not None:
-            self.plant = Plant(build(TABLE, **self.changes), TABLE, K, seed=seed)
+            self.plant = Plant(build(TABLE, **self.changes), TABLE, K, seed=seed, **self.noise)
         dut.rst_n.value = 0
         for _ in range(3):
             await RisingEdge(dut.clk_ref)
@@ -109,6 +118,7 @@ class Bench:
                       dut.preset_code.value.to_unsigned(), int(dut.pump_enable.value),
                       int(dut.window.value), dut.s.value.to_unsigned(), dut.code.value.to_unsigned())
         dut.early.value = int(plant.early)
+        dut.far.value = int(plant.far)
         dut.count.value = plant.count
         dut.vtune_low.value = int(plant.flags[0])
         dut.vtune_high.value = int(plant.flags[1])
@@ -116,15 +126,16 @@ class Bench:
         state = int(dut.state.value)
         if not self.states or self.states[-1][1] != state:
             since, last = self.states[-1] if self.states else (0, None)
-            if last in (ACQUIRE, CALIBRATE, LOCKED) and state in (START, SEARCH):
+            if last in (ACQUIRE, CALIBRATE, LOCKED, SETTLE) and state in (START, SEARCH):
                 self.note("restart from state %d after %d cycles in it, vtune %.3f V, flags %d%d,"
                           " error %.1f ps" % (last, plant.cycle - since, plant.vtune,
                                                *plant.flags, plant.error * 1e12))
             self.states.append((plant.cycle, state))
         if self.trace:
-            self.trace.write("%d %d %d %d %d %.4f %.6e %.3e %d\n" % (
+            self.trace.write("%d %d %d %d %d %.4f %.6e %.3e %d %d %d\n" % (
                 plant.cycle, state, plant.loop.band, plant.loop.icp, plant.loop.trim.code,
-                plant.vtune, plant.freq, plant.error, plant.early))
+                plant.vtune, plant.freq, plant.error, plant.early, plant.far,
+                dut.lms.gain.value.to_unsigned()))
         if len(self.freq) > MEAN_CYCLES:
             del self.freq[0]
 
@@ -393,4 +404,101 @@ async def gain_range(dut):
                                   bow, trim))
         bench.check(gain == K["GAIN_MAX"], "gain %d at GAIN_MAX %d" % (gain, K["GAIN_MAX"]))
         bench.check(status >> 4 & 1, "cal_fail in STATUS")
+    bench.finish()
+
+
+# =============================================================================
+# lock from the trim code, start-up calibration and noise in lock
+# =============================================================================
+
+async def half_step(dut, name, jitter):
+    """Balance half a trim step off at N 28.0: each trim code sits half a step off."""
+    bench = Bench(dut, name, jitter=jitter, sampler_offset=TABLE["sampler"]["trim_step"] / 2)
+    await bench.start()
+    await bench.program(28.0)
+    await bench.lock("N 28.0, %.2f ps of reference jitter" % (jitter * 1e12))
+    bench.finish()
+
+
+@cocotb.test()
+async def half_step_quiet(dut):
+    """Balance half a trim step off, 0.2 ps of reference jitter."""
+    await half_step(dut, "half_step_quiet", QUIET_JITTER_S)
+
+
+@cocotb.test()
+async def half_step_noisy(dut):
+    """Balance half a trim step off, 0.45 ps of reference jitter."""
+    await half_step(dut, "half_step_noisy", NOISY_JITTER_S)
+
+
+def ideal_gain(blocks_now, ratio, gain):
+    """LMS gain word that cancels the residue over the codes that GAIN uses.
+
+    The slope is the least-squares line through the DTC's delays over the
+    code swing, which leaves the bow to the LMS's parabola.
+    """
+    top = K["CODE_CENTRE"] + (gain >> (K["GAIN_FRACTION"] + 1))
+    codes = np.arange(top - (gain >> K["GAIN_FRACTION"]), top + 1)
+    slope = np.polyfit(codes, blocks_now.dtc.delay(codes), 1)[0]
+    return 1 / (ratio * FREF) / slope * (1 << K["GAIN_FRACTION"])
+
+
+async def near_integer(dut, name, ratio):
+    """Near-integer channel, with the DTC's step RATIO of the table's."""
+    bench = Bench(dut, name, dtc_step=TABLE["dtc"]["step"] * ratio)
+    await bench.start()
+    await bench.program(NEAR_RATIO)
+    if await bench.lock("N %.4f" % NEAR_RATIO):
+        # CALIBRATE on the start-up fraction, SETTLE back on the channel, LOCKED
+        order = [(cycle, state) for cycle, state in bench.states if state >= CALIBRATE]
+        spans = [later[0] - cycle for (cycle, _), later in zip(order, order[1:])]
+        bench.check([state for _, state in order] == [CALIBRATE, SETTLE, LOCKED]
+                    and spans[0] == K["CAL_START_CYCLES"],
+                    "calibrated for %d cycles, then settled back (states %s, spans %s)"
+                    % (K["CAL_START_CYCLES"], [state for _, state in order], spans))
+        gain = await bench.read(K["ADDRESS_GAIN_NOW"])
+        ideal = ideal_gain(bench.plant.blocks, NEAR_RATIO, gain)
+        start = K["GAIN_RESET"] / ideal - 1
+        error = gain / ideal - 1
+        bench.check(abs(error) <= GAIN_TOLERANCE, "gain %d against %.0f: %+.3f %% (from %+.1f %%),"
+                    " within %.1f %%" % (gain, ideal, error * 100, start * 100, GAIN_TOLERANCE * 100))
+        await bench.run(HOLD_CYCLES)
+        later = await bench.read(K["ADDRESS_GAIN_NOW"])
+        bench.check(later == gain, "gain held on the channel (%d, then %d)" % (gain, later))
+    bench.finish()
+
+
+@cocotb.test()
+async def near_gain_high(dut):
+    """N 28.0004 with the DTC's step 10 % long: the gain must fall by 10 %."""
+    await near_integer(dut, "near_gain_high", 1.1)
+
+
+@cocotb.test()
+async def near_gain_low(dut):
+    """N 28.0004 with the DTC's step 10 % short: the gain must rise by 11 %."""
+    await near_integer(dut, "near_gain_low", 0.9)
+
+
+@cocotb.test()
+async def noise_in_lock(dut):
+    """Oscillator noise high-passed by the loop, in lock at N 28.5: no restart."""
+    bench = Bench(dut, "noise_in_lock", wander=WANDER_S)
+    await bench.start()
+    await bench.program(28.5)
+    if await bench.lock("N 28.5"):
+        errors = []
+        for _ in range(NOISE_CYCLES):
+            await bench.cycle()
+            errors.append(bench.plant.error)
+        # a moving mean over 16 cycles leaves the oscillator's share, since
+        # the white reference jitter averages down by 4
+        slow = np.convolve(np.array(errors) - np.mean(errors), np.ones(16) / 16, mode="valid")
+        bench.check(np.std(slow) >= EXCURSION_S, "oscillator share of the error %.2f ps rms,"
+                    " at least %.1f ps (peak %.2f ps)" % (np.std(slow) * 1e12, EXCURSION_S * 1e12,
+                                                         np.max(np.abs(slow)) * 1e12))
+        restarts = [state for _, state in bench.states[-3:] if state in (START, SEARCH)]
+        bench.check(bench.locked() and not restarts, "locked held for %d cycles of noise"
+                    % NOISE_CYCLES)
     bench.finish()

@@ -179,13 +179,13 @@ module synth_logic
         if (!reset_n) modulator_reset_n <= 1'b0;
         else          modulator_reset_n <= modulator_run;
 
-    // pump_enable rises on the falling edge of the modulator's first step,
-    // half a period before the ref_d edge that samples it, so that edge
-    // releases the counters with the first step's S and code and no race
-    // with the DTC's delay. It falls with the modulator's reset.
-    always_ff @(negedge clk_ref or negedge modulator_reset_n)
-        if (!modulator_reset_n) pump_enable <= 1'b0;
-        else                    pump_enable <= modulator_running;
+    // The PFD's two release flip-flops release the counters on the second
+    // ref_d edge that sees pump_enable. pump_enable is the last stage of the
+    // modulator's synchroniser, a falling-edge flip-flop, so it rises one
+    // period before the modulator's first step, and that step's S and code
+    // meet the releasing edge half a period after they are written. It
+    // falls with the modulator's reset.
+    assign pump_enable = modulator_running;
 
     // start-up fraction
     localparam logic [FRACTION_BITS-1:0] NEAR_LOW  = FRACTION_BITS'(CAL_NEAR);

@@ -201,13 +201,24 @@ def test_loop_gain_sweep_refuses_a_garbled_case_list(tmp_path):
 
 def test_lock_detector(tmp_path):
     (checks, failures), output = bench(tmp_path, "lock_detect_tb", ["lock_detect.sv"])
-    assert failures == 0 and checks > 70, output[-4000:]
+    assert failures == 0 and checks == 19, output[-4000:]
+
+
+def test_lock_detector_fails_with_the_far_flag_open(tmp_path):
+    (checks, failures), output = bench(tmp_path, "lock_detect_tb", ["lock_detect.sv"],
+                                       ["+far=open"])
+    assert failures > 0, output[-4000:]
+
+
+def test_lock_detector_bench_fails_without_its_module(tmp_path):
+    with pytest.raises(LogicError):
+        bench(tmp_path, "lock_detect_tb", [])
 
 
 def test_lms_converges(tmp_path):
     (checks, failures), output = bench(tmp_path, "dtc_lms_tb", ["dtc_lms.sv"])
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 9 and checks > 25
+    assert output.count("case ") == 12 and checks > 30
 
 
 @pytest.mark.parametrize("latency", [2, 4])
@@ -221,7 +232,17 @@ def test_sequencer(tmp_path):
     modules = [name for name in logic.SOURCES if name != "synth_pkg.sv"]
     (checks, failures), output = bench(tmp_path, "synth_logic_tb", modules)
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 9 and checks > 90
+    assert output.count("case ") == 9 and checks > 100
+
+
+@pytest.mark.parametrize("offset", [-32768, 16384])
+def test_sequencer_sees_a_wrong_start_fraction(tmp_path, offset):
+    # the start-up fraction expected on the other side, or half as far
+    modules = [name for name in logic.SOURCES if name != "synth_pkg.sv"]
+    (checks, failures), output = bench(tmp_path, "synth_logic_tb", modules,
+                                       ["+cal_offset=%d" % offset])
+    assert failures > 0, output[-4000:]
+    assert "modulator fraction off the channel's" in output
 
 
 # =============================================================================
@@ -347,21 +368,60 @@ def test_plant_pump_moves_vtune_only_when_enabled():
     assert bench.vtune > held + 0.02
 
 
+def released(seed, table=None, **noise):
+    """A plant held at preset code 8, then released with pump_enable; the
+    error of the first cycle after the release and the oscillator's frequency."""
+    table = table or plant.read_table()
+    bench = plant.Plant(plant.build(table), table, K, seed=seed, **noise)
+    for _ in range(200 + 37 * seed):
+        bench.advance(8, 16, 32, 1, 8, 0, 0, 0, 255)
+    freq = bench.freq
+    # the second reference edge that sees pump_enable releases the counters
+    for _ in range(2):
+        bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+        assert bench.error == 0.0 and not bench.far
+    bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+    return bench, freq
+
+
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_plant_release_aligns_the_divider_with_ref_d(seed):
     # After the release the first divider edge comes one modulus of the
     # oscillator after the releasing reference edge, plus less than one
     # oscillator period, whatever the divider's phase before.
-    table = plant.read_table()
-    bench = plant.Plant(plant.build(table), table, K, seed=seed)
-    for _ in range(200 + 37 * seed):
-        bench.advance(8, 16, 32, 1, 8, 0, 0, 0, 255)
-    freq = bench.freq
-    bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
-    assert bench.error == 0.0
-    bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+    bench, freq = released(seed)
     late = K["NINT_MIN"] / freq - 8e-9
     assert late - 2e-12 <= bench.error <= late + 1 / freq + 2e-12
+
+
+def test_plant_far_flag_takes_its_side():
+    # The first error after the release from preset code 8 is about 110 ps
+    # early, past the table's arbiter on the early side but short of one
+    # 200 ps off; an arbiter on the late side never flags it.
+    bench, _ = released(1)
+    assert -130e-12 < bench.error < -90e-12 and bench.far
+    table = copy.deepcopy(plant.read_table())
+    for offset, flag in ((-200e-12, False), (-60e-12, True), (1e-12, False), (150e-12, False)):
+        table["sampler"]["far"] = offset
+        assert released(1, table)[0].far is flag, offset
+    table["sampler"]["far"] = 0.0
+    with pytest.raises(ValueError):
+        released(1, table)
+
+
+def test_plant_wander_moves_the_error():
+    # the same plant with and without the oscillator's random walk
+    quiet, _ = released(2)
+    moved, _ = released(2, wander=0.5e-12)
+    errors = []
+    for bench in (quiet, moved):
+        trace = []
+        for _ in range(200):
+            bench.advance(8, 16, 32, 0, 8, 1, 0, 0, 255)
+            trace.append(bench.error)
+        errors.append(np.array(trace))
+    step = np.std(np.diff(errors[1] - errors[0]))
+    assert 0.25e-12 < step < 1e-12
 
 
 def test_plant_blocks_follow_the_table():

@@ -15,6 +15,8 @@ module dtc_lms_tb;
     logic              load    = 1'b0;
     logic              adapt   = 1'b0;
     logic              hold    = 1'b0;
+    logic              rescale = 1'b0;
+    logic              rescale_up = 1'b0;
     logic [15:0]       gain_start = 16'd30720;
     logic signed [9:0] bow_start  = '0;
     logic              early;
@@ -129,6 +131,24 @@ module dtc_lms_tb;
 
     real held_gain;
 
+    // gain after one rescale from the present one, within one unit of the
+    // exact ratio
+    task automatic rescale_step(input bit up, input bit held, input string name);
+        real from;
+        real want;
+        from = real'(gain);
+        want = held ? from : up ? from * (1.0 + real'(CAL_OFFSET) / 1048576.0 / 28.7)
+                                : from * (1.0 - real'(CAL_OFFSET) / 1048576.0 / 28.7);
+        @(posedge clk_ref);
+        #1 {rescale, rescale_up, hold} = {1'b1, up, held};
+        @(posedge clk_ref);
+        #1 {rescale, hold} = 2'b00;
+        repeat (3) @(posedge clk_ref);
+        #1 check($abs(real'(gain) - want) <= (held ? 0.0 : 1.0),
+                 $sformatf("%s: gain %0d from %.0f, expected %.2f", name, gain, from, want));
+        $display("case %-14s gain %0d from %.0f", name, gain, from);
+    endtask
+
     initial begin
         // +latency=K feeds the decisions K edges late, to show that a
         // pairing one edge off does not converge
@@ -170,6 +190,19 @@ module dtc_lms_tb;
         {hold, adapt} = 2'b00;
         repeat (2000) @(posedge clk_ref);
         #1 check(gain == held_gain && !at_end, "no adaption keeps the gain");
+
+        // The return from the start-up fraction moves the gain once by
+        // CAL_OFFSET / 2^20 over N 28.7, up or down, and not under hold.
+        gain_start = 16'd30720;
+        bow_start  = 10'sd5;
+        @(posedge clk_ref);
+        #1 load = 1'b1;
+        @(posedge clk_ref);
+        #1 load = 1'b0;
+        rescale_step(1'b1, 1'b0, "rescale-up");
+        rescale_step(1'b0, 1'b0, "rescale-down");
+        rescale_step(1'b1, 1'b1, "rescale-held");
+        check(bow == 10'sd5, $sformatf("rescale leaves the bow (%0d)", bow));
 
         $display("dtc_lms_tb: %0d checks, %0d failures", checks, failures);
         $finish;

@@ -67,15 +67,17 @@ module synth_logic_tb;
     // channel: vtune then sits where the band gives the channel, the divider
     // delivers PROGRAM_COUNT prescaler cycles a reference cycle, and the
     // sampler gives random signs, early with probability early_share. Before
-    // that, the sign changes every 20 cycles, too seldom for lock and too
-    // evenly for the trim to move. A divider that miscounts adds count_offset
-    // a window whenever the modulator runs.
+    // that, the sign holds for 200 cycles at a time, beyond LOCK_RUN, as in
+    // a loop still pulling in. A divider that miscounts adds count_offset a
+    // window whenever the modulator runs. The far arbiter's flag is
+    // force_far.
     real kvco        = -115.0;
     real early_share = 0.5;
     int  acquire_cycles = 400;
     int  count_offset   = 0;
     bit  force_early    = 1'b0;
     bit  force_high     = 1'b0;
+    bit  force_far      = 1'b0;
     int  running        = 0;
     real counted        = 100.0;
     real channel_mhz;
@@ -113,13 +115,14 @@ module synth_logic_tb;
 
         vtune_low  <= vtune < 0.38;
         vtune_high <= vtune > 0.77 || force_high;
+        far        <= force_far;
 
         if (force_early)
             early <= 1'b1;
         else if (running > acquire_cycles)
             early <= ($itor($random(seed) & 1023) / 1024.0) < early_share;
         else
-            early <= (cycle / 20) % 2 == 1;
+            early <= (cycle / 200) % 2 == 1;
     end
 
     // ------------------------------------------------------------------------
@@ -133,7 +136,8 @@ module synth_logic_tb;
     int  release_mismatches    = 0;
     int  kvco_counts_made      = 0;
     int  in_state              = 0;
-    logic was_pumping          = 1'b0;
+    int  pumping_edges         = 0;
+    int  fraction_mismatches   = 0;
 
     int edges = 0;
 
@@ -151,19 +155,26 @@ module synth_logic_tb;
         if ((dut.state == 3'd2 || dut.state == 3'd3) && s != 2'd0) swallow_during_counts++;
         if (dut.kvco_count_start) kvco_counts_made++;
 
-        // The pump runs only from ACQUIRE to LOCKED, and is on after the
-        // modulator's reset and synchroniser (four cycles into ACQUIRE).
+        // The pump runs only from ACQUIRE on, and is on after the
+        // modulator's reset and synchroniser (three cycles into ACQUIRE).
         #1;
-        if (pump_enable && !(dut.state >= 3'd4 && dut.state <= 3'd6)) pump_mismatches++;
-        if (!pump_enable && dut.state >= 3'd4 && dut.state <= 3'd6 && in_state > 4) pump_mismatches++;
+        if (pump_enable && dut.state < 3'd4) pump_mismatches++;
+        if (!pump_enable && dut.state >= 3'd4 && in_state > 3) pump_mismatches++;
 
-        // pump_enable rises on the modulator's first step: S of the first
-        // step and the code of residue 0
-        if (pump_enable && !was_pumping
-            && (s != 2'(dut.nint - 5'd28) || code != dut.offset || dut.code_residue != '0))
+        // pump_enable rises one falling edge before the modulator's first
+        // step, which writes S of that step and the code of residue 0
+        pumping_edges = pump_enable ? pumping_edges + 1 : 0;
+        if (pumping_edges == 1 && (s != 2'd0 || dut.modulator.residue != '0))
+            release_mismatches++;
+        if (pumping_edges == 2
+            && (s != 2'(dut.step_nint - 5'd28) || code != dut.offset || dut.code_residue != '0))
             release_mismatches++;
         if (!pump_enable && s != 2'd0) release_mismatches++;
-        was_pumping = pump_enable;
+
+        // the modulator runs CAL_OFFSET towards the middle on a near-integer
+        // channel until calibration ends, and on the channel's own fraction
+        // from SETTLE on
+        if (dut.state >= 3'd4 && dut.step_frac != expected_fraction(dut.state)) fraction_mismatches++;
     end
 
     // ------------------------------------------------------------------------
@@ -198,6 +209,23 @@ module synth_logic_tb;
         @(posedge clk_ref);
         #1;
     endtask
+
+    function automatic bit near(input real ratio);
+        int f;
+        f = $rtoi((ratio - $floor(ratio)) * 1048576.0 + 0.5);
+        return f < CAL_NEAR || f > 1048576 - CAL_NEAR;
+    endfunction
+
+    // +cal_offset=K expects the start-up fraction K away from the channel's
+    // (a negative K to the outside), to show that the check sees the side
+    int cal_offset;
+
+    function automatic int expected_fraction(input logic [2:0] state);
+        int f;
+        f = dut.frac;
+        if (!(f < CAL_NEAR || f > 1048576 - CAL_NEAR) || state > 3'd5) return f;
+        return (f < 524288 ? f + cal_offset : f - cal_offset) & 20'hFFFFF;
+    endfunction
 
     task automatic wait_state(input int target, input int limit, input string what);
         int waited;
@@ -292,6 +320,7 @@ module synth_logic_tb;
         swallow_during_counts = 0;
         pump_mismatches       = 0;
         release_mismatches    = 0;
+        fraction_mismatches   = 0;
         kvco_counts_made      = 0;
         start = edges;
         set_channel(ratio);
@@ -307,8 +336,16 @@ module synth_logic_tb;
                         entered[1], entered[2], entered[3], entered[4], entered[5], entered[6]));
         check(entered[2] - entered[1] == REGULATOR_START,
               $sformatf("%s: regulator start %0d cycles", name, entered[2] - entered[1]));
-        check(entered[6] - entered[5] == CALIBRATE_CYCLES,
-              $sformatf("%s: calibration %0d cycles", name, entered[6] - entered[5]));
+        if (near(ratio))
+            check(entered[7] - entered[5] == CAL_START_CYCLES && entered[6] > entered[7],
+                  $sformatf("%s: calibration %0d cycles on the start-up fraction, SETTLE at %0d",
+                            name, entered[7] - entered[5], entered[7]));
+        else
+            check(entered[6] - entered[5] == CALIBRATE_CYCLES && entered[7] < 0,
+                  $sformatf("%s: calibration %0d cycles", name, entered[6] - entered[5]));
+        check(fraction_mismatches == 0,
+              $sformatf("%s: modulator fraction off the channel's %0d times", name,
+                        fraction_mismatches));
         check(swallow_during_counts == 0, $sformatf("%s: S not held at 0 while counting", name));
         check(pump_mismatches == 0, $sformatf("%s: pump_enable off the state %0d times", name,
                                               pump_mismatches));
@@ -390,6 +427,7 @@ module synth_logic_tb;
     int held;
 
     initial begin
+        if (!$value$plusargs("cal_offset=%d", cal_offset)) cal_offset = CAL_OFFSET;
         #0.5 rst_n = 1'b0;
         #20  rst_n = 1'b1;
         #20;
@@ -415,21 +453,34 @@ module synth_logic_tb;
         channel_write("kept-band", 29.05, 1'b1, 0);
 
         // ------------------------------------------------------------------
-        // loss of lock by a run of one sign restarts from band search
+        // a run of one sign in lock is kept, the far flag held restarts
         // ------------------------------------------------------------------
         @(posedge clk_ref);
         #1 force_early = 1'b1;
+        repeat (3 * LOCK_RUN) @(posedge clk_ref);
+        #1 check(locked && dut.state == 3'd6, $sformatf("sign run: state %0d after %0d cycles",
+                                                       dut.state, 3 * LOCK_RUN));
+        force_early = 1'b0;
+
+        force_far = 1'b1;
+        repeat (LOSS_CYCLES - 2) @(posedge clk_ref);
+        force_far = 1'b0;
+        repeat (8) @(posedge clk_ref);
+        #1 check(locked, "a far flag held for fewer than LOSS_CYCLES keeps lock");
+
+        @(posedge clk_ref);
+        #1 force_far = 1'b1;
         held = 0;
-        while (locked && held < LOCK_RUN + 100) begin
+        while (locked && held < LOSS_CYCLES + 100) begin
             @(posedge clk_ref);
             held++;
         end
         #1 check(!locked && dut.state == 3'd2 && regulator_en,
-                 $sformatf("sign run: state %0d after %0d cycles", dut.state, held));
-        check(held >= LOCK_RUN && held <= LOCK_RUN + SAMPLER_LATENCY + 4,
-              $sformatf("sign run: lock dropped after %0d cycles", held));
-        force_early = 1'b0;
-        wait_state(6, 6000, "relock after sign run");
+                 $sformatf("far flag: state %0d after %0d cycles", dut.state, held));
+        check(held >= LOSS_CYCLES && held <= LOSS_CYCLES + SAMPLER_LATENCY + 4,
+              $sformatf("far flag: lock dropped after %0d cycles", held));
+        force_far = 1'b0;
+        wait_state(6, 6000, "relock after the far flag");
 
         // ------------------------------------------------------------------
         // a window flag in lock restarts

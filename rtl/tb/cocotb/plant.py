@@ -17,6 +17,7 @@ BANDS = 16
 PUMP_CODE = 16
 PUMP_CODES = 64
 PRESET_CODES = 16
+RELEASE_EDGE = 2           # reference edges that see pump_enable, up to the release
 
 
 def read_table(path=TABLE):
@@ -112,9 +113,10 @@ class Plant:
 
     The pump runs only while the logic's pump_enable is high; otherwise the
     detector is held in reset and vtune is left to a preset or to the
-    filter. The reference edge that first sees pump_enable high releases
-    the counters and gives no pump pulse, and the divider's next edge
-    comes one modulus after it, within one oscillator period. The counter
+    filter. The PFD's release flip-flops take pump_enable on two reference
+    edges: the second releases the counters and gives no pump pulse, and
+    the divider's next edge comes one modulus after it, within one
+    oscillator period. The counter
     counts the prescaler's cycles while the window is open: PROGRAM_COUNT
     of them in each divider cycle.
 
@@ -149,7 +151,7 @@ class Plant:
         self.far_offset = float(table["sampler"]["far"])
         if self.far_offset == 0.0:
             raise ValueError("sampler: the far arbiter needs an offset")
-        self.pumping = False
+        self.enabled = 0
         self.cycle = 0
         self.freq = 0.0
         self.vtune = 0.0
@@ -221,13 +223,12 @@ class Plant:
         self.codes.modulus = self.k["NINT_MIN"] + int(s)
         self.codes.code = int(code)
 
-        released = pump_enable and not self.pumping
-        self.pumping = bool(pump_enable)
+        self.enabled = self.enabled + 1 if pump_enable else 0
         if preset:
             cycles = self._hold(levels[int(preset_code)])
-        elif not pump_enable:
+        elif self.enabled < RELEASE_EDGE:
             cycles = self._idle()
-        elif released:
+        elif self.enabled == RELEASE_EDGE:
             cycles = self._release()
         else:
             result = loop.step()

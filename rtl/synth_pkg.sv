@@ -118,34 +118,47 @@ package synth_pkg;
     // acquisition and lock detection
     // ------------------------------------------------------------------------
 
-    // Lock is taken at the end of a window of LOCK_WINDOW cycles with at
-    // least LOCK_MIN_CHANGES sign changes of the sampler, no run of LOCK_RUN
-    // cycles of one sign and vtune inside the window comparator. The phase
-    // error decays with R1 C1 (2.3 us) for up to 3000 cycles after the pump
-    // starts, which sets the time-out. One trim step can move the decision
-    // point past the whole spread of the error until the next trim block
-    // steps it back, so LOCK_RUN is two trim blocks. The window flags are
-    // ignored for ACQUIRE_SETTLE cycles, because the divider's free phase can
-    // leave nearly a reference period of error, and the first pump pulses
-    // then swing vtune across a threshold through R1 for up to 100 cycles.
+    // The phase error decays with R1 C1 (2.3 us) for up to 3000 cycles after
+    // the pump starts, which sets the time-out. The window flags are ignored
+    // for ACQUIRE_SETTLE cycles, because the divider's free phase can leave
+    // nearly a reference period of error, and the first pump pulses then
+    // swing vtune across a threshold through R1 for up to 100 cycles.
     localparam int  ACQUIRE_SETTLE        = 128;
     localparam int  ACQUIRE_TIMEOUT       = 3000;
-    localparam int  LOCK_WINDOW           = 128;
-    localparam int  LOCK_MIN_CHANGES      = 16;
-    localparam int  LOCK_RUN              = 128;
     localparam int  CALIBRATE_CYCLES      = 256;
 
-    // Lock is taken when the balance trim has held within LOCK_TRIM_SPREAD
-    // codes over LOCK_HOLD_BLOCKS trim blocks, with no run of LOCK_RUN and
-    // vtune inside the window. Loss of lock is the far arbiter's flag held
-    // for LOSS_CYCLES cycles, or the window.
+    // Lock is taken at the end of a trim block when the balance trim has
+    // held within LOCK_TRIM_SPREAD codes over the last LOCK_HOLD_BLOCKS
+    // blocks, with no run of LOCK_RUN cycles of one sign and no window flag
+    // in them. A converged trim limit-cycles between two codes, and with the
+    // balance between codes each code holds one sign for its whole block,
+    // so the spread is one code and the runs are one block. One trim step
+    // can move the decision point past the whole spread of the error until
+    // the next block steps it back, so LOCK_RUN is two blocks. Four blocks
+    // (2 us) see a walk of one step a block as a spread of three.
     localparam int  LOCK_HOLD_BLOCKS      = 4;
     localparam int  LOCK_TRIM_SPREAD      = 1;
+    localparam int  LOCK_RUN              = 128;
+
+    // The phase-domain model's lock detector still counts LOCK_MIN_CHANGES
+    // sign changes in LOCK_WINDOW cycles. The logic no longer reads them.
+    localparam int  LOCK_WINDOW           = 128;
+    localparam int  LOCK_MIN_CHANGES      = 16;
+
+    // Loss of lock is the far arbiter's flag held for LOSS_CYCLES cycles in
+    // a row, or a window flag. The sign alone never ends lock.
     localparam int  LOSS_CYCLES           = 64;
 
-    // A channel whose fraction lies within CAL_NEAR of an integer is
-    // calibrated CAL_OFFSET further in, for CAL_START_CYCLES, and then holds
-    // the DTC's gain and bow on its own fraction.
+    // A channel whose fraction lies within CAL_NEAR of an integer acquires
+    // and calibrates CAL_OFFSET further towards the middle, where the
+    // residue's tone (3.9 MHz) lies above the loop's band, for
+    // CAL_START_CYCLES. The gain and bow are then held, the fraction returns
+    // to the channel's and lock is judged again. From a gain 10 % below the
+    // DTC's (GAIN_RESET / 0.9, 3413 units to go) the sign-sign LMS needs
+    // 853 cycles at LMS_GAIN_STEP a cycle, and it slows once the gain error
+    // nears the noise and the trim's half step, so half as much again is
+    // allowed. CAL_OFFSET sets the return's frequency step (3.9 MHz), whose
+    // phase tail sets the time to lock again.
     localparam int  CAL_NEAR              = 32768;
     localparam int  CAL_OFFSET            = 32768;
     localparam int  CAL_START_CYCLES      = 1536;

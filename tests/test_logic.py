@@ -290,7 +290,8 @@ def test_loop_cases_are_listed():
     cases = logic.loop_cases()
     assert len(cases) >= 6 and len(set(cases)) == len(cases)
     assert {"sampler_offset", "gain_range", "channel_step", "frequency_kick",
-            "adjacent_band"} <= set(cases)
+            "adjacent_band", "far_kick", "half_step_quiet", "half_step_noisy", "near_gain_high",
+            "near_gain_low", "noise_in_lock"} <= set(cases)
 
 
 def test_loop_bench_fails_on_missing_source_or_failed_build(tmp_path):

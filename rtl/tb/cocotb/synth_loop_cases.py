@@ -30,6 +30,7 @@ HOLD_CYCLES = 512          # locked must hold, with cal_fail low
 LOSS_LIMIT = 2000          # cycles from a kick to locked falling
 CAL_FAIL_LIMIT = 16000     # cycles to cal_fail where calibration cannot succeed
 KICK_HZ = 30e6
+FAR_KICK_HZ = 8e6          # moves the lock point by about 60 mV, inside the window
 STEP_HZ = 20e6
 OFFSET_S = 100e-12
 TRIMMED_S = 40e-12         # within the trim's reach of 31 steps
@@ -348,6 +349,29 @@ async def frequency_kick(dut):
         bench.check(fell is not None, "locked falls within %d cycles of a %+.0f MHz kick (%s)"
                     % (LOSS_LIMIT, KICK_HZ / 1e6, "never" if fell is None else "%d" % fell))
         if fell is not None:
+            await bench.lock("after the kick")
+    bench.finish()
+
+
+@cocotb.test()
+async def far_kick(dut):
+    """A kick inside the window comparator's reach: loss of lock from the far arbiter."""
+    bench = Bench(dut, "far_kick")
+    await bench.start()
+    await bench.program(28.5)
+    if await bench.lock("N 28.5"):
+        bench.plant.tank.shift = FAR_KICK_HZ
+        flagged = []
+
+        def fell():
+            flagged.append(bench.plant.flags != (False, False))
+            return not bench.locked()
+
+        spent = await bench.wait(fell, LOSS_LIMIT)
+        bench.check(spent is not None and not any(flagged),
+                    "locked falls within %d cycles of a %+.0f MHz kick with no window flag (%s)"
+                    % (LOSS_LIMIT, FAR_KICK_HZ / 1e6, "never" if spent is None else "%d" % spent))
+        if spent is not None:
             await bench.lock("after the kick")
     bench.finish()
 

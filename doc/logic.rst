@@ -13,9 +13,15 @@ while the lock detector watches the sampler and the window comparator. The
 two Kvco counts of every band are kept from reset, so a band is counted only
 once, and a channel write that stays within the band's kept chord goes
 straight to the lock-point preset. The balance trim adapts with the lock
-detector from early in acquisition. Once lock is seen, the sign-sign LMS of
-DTC gain and bow adapts too, and locked is asserted after the calibration
-time. The modulator and its DTC code run on the falling edge of clk_ref.
+detector from early in acquisition, and lock is judged from the trim code
+holding still. Once lock is seen, the sign-sign LMS of DTC gain and bow
+adapts too, and locked is asserted after the calibration time. A
+near-integer channel is acquired and calibrated on a start-up fraction
+further from the integer, and locked follows once the loop has settled back
+on the channel. Loss of lock is taken from a second arbiter beside the
+sampler, whose flag marks a phase error beyond its offset, and from the
+window comparator. The modulator and its DTC code run on the falling edge of
+clk_ref.
 Every constant that the phase-domain model also needs is held in the
 package synth_pkg, one literal a line.
 
@@ -32,7 +38,8 @@ The modules are listed below, one a file in rtl/.
    * - reset_sync
      - reset synchroniser, asynchronous assertion
    * - early_retime
-     - sampler decision on the falling edge, then two flip-flops
+     - sampler decision or far flag on the falling edge, then two
+       flip-flops
    * - synchroniser
      - two flip-flops for the window flags and the counter's bits
    * - registers
@@ -47,13 +54,15 @@ The modules are listed below, one a file in rtl/.
      - Kvco count at preset codes 0 and 15, kept counts of every band, icp
        code and lock-point preset
    * - lock_detect
-     - sign changes, sign runs and window flags
+     - lock from the trim code, sign runs and window flags over the last
+       trim blocks, loss of lock from the far flag
    * - dsm
      - first-order modulator, DTC code with shaped rounding error
    * - dtc_lms
      - sign-sign LMS of DTC gain and bow
    * - balance_trim
-     - sampler balance trim from the decision balance
+     - sampler balance trim from the decision balance, held in blocks with
+       the far flag
 
 2. Ports
 ========
@@ -101,8 +110,9 @@ The top level has the ports below.
      - filter preset enable and its level, vdd x (0.333 + code x 0.292 / 15)
    * - pump_enable
      - out
-     - pump on, from the falling edge of the modulator's first step; the
-       circuit samples it on ref_d, and while it is low the PFD and the
+     - pump on, from the falling edge one period before the modulator's
+       first step; the PFD's release flip-flops release the counters on the
+       second ref_d edge that sees it, and while it is low the PFD and the
        counters are held
    * - window, count[9:0]
      - out, in
@@ -110,6 +120,10 @@ The top level has the ports below.
    * - early
      - in
      - sampler decision, high when div leads the delayed reference
+   * - far
+     - in
+     - far arbiter's flag, high when div leads the delayed reference by
+       more than the arbiter's offset (30 to 40 ps)
    * - vtune_low, vtune_high
      - in
      - window comparator flags
@@ -157,7 +171,7 @@ coefficients through a relock.
    * - 6
      - STATUS
      - read
-     - bits 2:0 state, bit 3 locked, bit 4 cal_fail
+     - bits 2:0 state (section 4), bit 3 locked, bit 4 cal_fail
    * - 7 to 10
      - BAND, ICP, TRIM, KVCO
      - read
@@ -202,16 +216,22 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
    * - 4
      - ACQUIRE
      - pump and modulator run, flags seen and trim adapted from 128 cycles
-       on, lock on sign changes and two good counts
-     - at least 403 cycles, at most 3000
+       on, lock from the trim code (section 4.4) and two good counts
+     - at least 402 cycles, at most 3000
    * - 5
      - CALIBRATE
-     - LMS and trim adapt, count and sign checks
-     - 256 cycles
+     - LMS and trim adapt, count checks, far flag and window flags
+     - 256 cycles, 1536 on a near-integer channel
    * - 6
      - LOCKED
-     - locked asserted, counter off
+     - locked asserted, LMS adapts except on a near-integer channel, far
+       flag and window flags
      -
+   * - 7
+     - SETTLE
+     - near-integer channel back on its own fraction, LMS held, lock judged
+       afresh, window flags and count checks
+     - at least 258 cycles, at most 3000
 
 4.1 Presets
 -----------
@@ -250,34 +270,131 @@ follows only when the chosen band has no kept counts. A write during START
 is taken by the search that follows. Each such restart spends one cycle in
 which the counter, the search and loop_gain are cleared.
 
-A run of 128 equal sampler signs (from CALIBRATE on), a window flag, a count
-error in CALIBRATE or an acquisition time-out goes back to band search with
-the regulators left on. The run is two trim blocks long, because one trim
-step of 2.74 ps can move the decision point past the whole spread of the
-phase error until the next block steps it back. cal_fail is asserted when
+A loss of lock (section 4.4) in CALIBRATE or LOCKED, a window flag from
+ACQUIRE on, a count error in CALIBRATE or SETTLE, or a time-out in ACQUIRE
+or SETTLE goes back to band search with the regulators left on. cal_fail is
+asserted when
 the gain or the bow reaches an end of its range from CALIBRATE on, or the
 trim reaches an end while it adapts, and it is cleared when the sequence
 starts again from IDLE. The trim keeps its code through a restart, so a
 sampler offset beyond its reach drives it to an end over one or more
 attempts.
 
-4.4 Release
+4.4 Lock and loss of lock
+-------------------------
+
+Lock is judged at the end of each trim block (TRIM_BLOCK cycles), from the
+block that ends and the LOCK_HOLD_BLOCKS - 1 blocks before it. in_lock is
+asserted when, over those blocks, the trim code stayed within
+LOCK_TRIM_SPREAD codes, no run of LOCK_RUN equal sampler signs occurred and
+neither window flag was seen. It holds until the next block's end. The
+detector's blocks start with the trim's, so each block sees one trim code.
+
+A converged trim limit-cycles between two codes. Where the balance point
+lies between codes, each code sits up to half a step off, so the sign holds
+for a whole block at either code. The spread is then one code and the runs
+one block, which the rule accepts at any noise, while the former rule of
+sign changes in a window needed noise larger than the half step. A trim
+that still follows a phase tail walks one step a block and spreads over
+more than one code, and a tail too large for the trim holds one sign beyond
+LOCK_RUN.
+
+Lock is lost when the far flag, retimed as the sampler's sign is, holds for
+LOSS_CYCLES cycles in a row in CALIBRATE or LOCKED, or when either window
+flag is seen. Runs of one sign feed the trim and the LMS only. A trim block
+in which the far flag was seen does not step the trim, because such an
+error is a phase transient and not the sampler's offset. The far arbiter
+sits on one side (div early), so the trim still follows tails on the other.
+
+The constants are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Constant
+     - Value
+     - Use
+   * - TRIM_BLOCK
+     - 64
+     - cycles of a trim block and of a lock block
+   * - LOCK_HOLD_BLOCKS
+     - 4
+     - blocks judged together (2.05 us)
+   * - LOCK_TRIM_SPREAD
+     - 1
+     - trim codes allowed over those blocks
+   * - LOCK_RUN
+     - 128
+     - equal signs that bar lock
+   * - LOSS_CYCLES
+     - 64
+     - cycles of the far flag that end lock
+
+4.5 Near-integer channels
+-------------------------
+
+A channel whose fraction lies within CAL_NEAR (32768, 1/32) of an integer
+leaves the residue moving too slowly for the LMS, and its tone falls inside
+the loop's band. Such a channel acquires and calibrates with the modulator
+CAL_OFFSET (1/32) further towards the middle, where the tone lies at
+3.9 MHz, and the lock-point preset and icp are worked out for that fraction.
+After lock, CALIBRATE lasts CAL_START_CYCLES (1536) cycles. The modulator
+then returns to the channel's own fraction, the LMS is held, and the gain is
+rescaled once by CAL_OFFSET / 2^20 over N 28.7 (0.107 %), because it counts
+DTC codes per oscillator period. SETTLE clears the lock detector, and locked
+is asserted once in_lock is seen again. The far flag is ignored in SETTLE,
+since the return's 3.9 MHz step takes the phase error to about 290 ps in
+the closed-loop bench. In
+LOCKED the LMS stays held on such a channel and adapts in the background on
+every other.
+
+CAL_START_CYCLES follows from the LMS's step and the 10 % of gain error that
+the calibration must remove. From a gain 10 % below the DTC's, 3413 units
+at LMS_GAIN_STEP (4) a cycle take 853 cycles, and the slew slows once the
+gain error nears the noise and the trim's half step, so half as much again
+is allowed. A gain held to 0.3 % meets the residual-gain part of the spur
+budget. The return's phase tail decays with R1 C1, and lock is seen again
+1282 to 1666 cycles after it in the closed-loop bench (section 7).
+
+The constants are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Constant
+     - Value
+     - Use
+   * - CAL_NEAR
+     - 32768
+     - fractions (of 2^20) within this of an integer are near-integer
+   * - CAL_OFFSET
+     - 32768
+     - start-up fraction's distance from the channel's, towards 0.5
+   * - CAL_START_CYCLES
+     - 1536
+     - cycles of calibration on the start-up fraction (12.3 us)
+
+4.6 Release
 -----------
 
 pump_enable is low from IDLE to the end of KVCO, so that the pump cannot move
 vtune during the presets, the counts and the icp division. The modulator's
 reset is released on the first rising edge in ACQUIRE and passes its own
-two-stage synchroniser on the falling edge. pump_enable is a falling-edge
-flip-flop that rises on the same falling edge as the modulator's first
-step, which writes S of that step and the code of residue 0. Until then the
-residue is held at 0 and S at 0. The circuit samples pump_enable on the
-next rising edge of ref_d, half a period later, so the sample never races
-the DTC's delay. That edge releases the counters and the PFD and gives no
-pump pulse, and the first divider edge then falls within about one
+two-stage synchroniser on the falling edge. pump_enable is the last stage
+of that synchroniser, so it rises one falling edge before the modulator's
+first step, which writes S of that step and the code of residue 0. Until
+then the residue is held at 0 and S at 0. The PFD's two release flip-flops
+take pump_enable on ref_d, and the second of those edges releases the
+counters and the PFD and gives no pump pulse. That edge comes half a period
+after the first step, so its S and code are in place and the sample never
+races the DTC's delay. The first divider edge then falls within about one
 oscillator period of the next ref_d edge, whose code belongs to the
-modulator's second step. pump_enable falls at once, through the flip-flop's
-asynchronous clear, when the modulator's reset is asserted. It rises 3.5
-cycles after ACQUIRE is entered.
+modulator's second step. The logic and the closed-loop bench's plant follow
+this release. pump_enable falls at once, through the synchroniser's asynchronous
+clear, when the modulator's reset is asserted. It rises 2.5 cycles after
+ACQUIRE is entered.
 
 In the circuit, pump_enable low pulls the PFD's reset node low and opens its
 pull-up, so both flip-flops stay reset. The cp bench checks this with div
@@ -286,7 +403,7 @@ high (row pump_enable, schematic at tt, signoff sim cp). The series pull-up
 lengthens the reset pulse from 534.0 to 537.3 ps and moves the second
 pump's net charge from -3.017 to -3.004 fC.
 
-4.5 Lock-time budget
+4.7 Lock-time budget
 --------------------
 
 The budget below is worked out from the package's constants. The state
@@ -325,8 +442,9 @@ when the phase error has settled by then.
      - 56
      - 0.45 us
    * - Acquisition
-     - ACQUIRE_SETTLE + 2 x (128 + 8) and the release's 3.5 cycles
-     - 403
+     - ACQUIRE_SETTLE + 2 x (128 + 8) and the release's 2.5 cycles, which
+       covers the four lock blocks
+     - 402
      - 3.22 us
    * - Calibration
      - CALIBRATE_CYCLES
@@ -334,26 +452,34 @@ when the phase error has settled by then.
      - 2.05 us
    * - From reset
      -
-     - 2044
-     - 16.35 us
+     - 2043
+     - 16.34 us
    * - Channel write within the kept chord
      - apply and 1 cycle of clear, place, icp and preset (52), acquisition,
        calibration
-     - 719
-     - 5.75 us
+     - 718
+     - 5.74 us
    * - Channel write to a band never counted
      - apply and clear, up to 44 cycles of preset wait, search, count,
        place, icp and preset, acquisition, calibration
-     - 1963
+     - 1962
      - 15.70 us
+   * - Near-integer channel, added
+     - CAL_START_CYCLES - CALIBRATE_CYCLES, then SETTLE at its shortest
+       (a cycle of clear, four blocks and the step to LOCKED)
+     - 1538
+     - 12.30 us
 
 From reset the Kvco count is the largest step after the search, and the
 budget leaves 3.8 us for the phase to settle in acquisition beyond its
 shortest length. The settling depends on how far C1's preset lies from its
 final voltage. The 16 codes are 23 mV apart, and by hand calculation each mV
 of C1 error leaves about 7 ps of phase error at 46 uA (96 fC spread over the
-288 cycles of R1 C1), which decays with R1 C1 (2.3 us). Lock is judged on
-sign changes of the sampler, so the tail must fall to a few ps first.
+288 cycles of R1 C1), which decays with R1 C1 (2.3 us). The trim follows
+the tail at one step a block, so lock is seen once the tail drifts by less
+than about a trim step in four blocks. A near-integer channel adds the
+longer calibration and the tail of the return's frequency step, which the
+budget cannot hold within 20 us.
 
 The model runs the same sequence on the blocks measured at each corner
 (signoff sim of the model bench on 37944ea). It releases the loop at
@@ -540,11 +666,17 @@ below (failures and cases).
    * - synth_logic_tb
      - five starts from reset with state order and lengths, band, icp at five
        pairs of N and Kvco, two Kvco counts each; pump_enable against the
-       state, and S and code of the modulator's first step where it rises;
+       state, S and residue at 0 on its first falling edge, S and code of
+       the modulator's first step on its second; the modulator's fraction
+       every cycle, CAL_OFFSET towards the middle through CALIBRATE on the
+       near-integer start (N 28.02), then CAL_START_CYCLES and SETTLE;
        channel writes inside the kept chord, to a new band and back to a
-       kept band (state after the apply, no START, counts made, band); sign
-       run, window flag, time-out and count errors back to band search;
-       cal_fail from a sampler offset, register reads
+       kept band (state after the apply, no START, counts made, band); a
+       sign run kept in lock, the far flag for LOSS_CYCLES - 2 cycles kept
+       and for LOSS_CYCLES back to band search, window flag, time-out and
+       count errors back to band search; cal_fail from a sampler offset,
+       register reads; with +cal_offset set to the other side or to half,
+       the fraction check must fail
    * - band_search_tb
      - nearest band in 55 searches, band ends, either count reading at band
        edges, clear during a search
@@ -564,11 +696,19 @@ below (failures and cases).
        by pytest with the model's icp_code, with the package's shape and
        with a steep test table
    * - lock_detect_tb
-     - lock at 16 sign changes a window and none at 14, slip at exactly
-       LOCK_RUN (128) equal signs, window flags
+     - lock exactly at the end of the fourth block with a steady trim and
+       with a two-code limit cycle of one sign a block, one block later with
+       a spread of two in the first block, never with a walking trim, lock
+       dropped by a step of two codes and taken again once it has left;
+       runs of 127 lock and of 128 do not; railed at once and lock delayed
+       by a window flag; lost at exactly LOSS_CYCLES (64) of far and not at
+       63, a sign run never lost; disable clears; with +far=open (the far
+       flag undriven) the bench must fail
    * - dtc_lms_tb
-     - gain and bow to within 0.25 codes, coefficient ends, hold, and no
-       convergence with decisions paired one edge off
+     - gain and bow to within 0.25 codes, coefficient ends, hold, the
+       rescale up and down within one unit of 1 +/- CAL_OFFSET / 2^20 / 28.7
+       and none under hold, and no convergence with decisions paired one
+       edge off
    * - dsm_tb
      - S, residue and code against a reference every step, shaped rounding
        error, bow
@@ -580,14 +720,18 @@ The closed-loop bench (rtl/tb/cocotb) runs synth_logic in Icarus under
 cocotb, with the phase-domain model as its plant. Every rising edge of
 clk_ref advances the model by one reference cycle with the logic's band,
 icp, trim, preset and its code, window, S and DTC code, and the model answers
-with the sampler decision, the window comparator's flags and the frequency
-counter's reading. The plant runs the pump only while pump_enable is high,
-and a preset holds C1's node at its code's level through its Thevenin
-resistance. The reference edge that first sees pump_enable high releases
-the divider with no pump pulse, and the divider's next edge then comes one
-modulus of the oscillator after that edge plus a random fraction of one
-oscillator period (seeded). The counter counts PROGRAM_COUNT prescaler
-cycles a divider cycle while the window is open.
+with the sampler decision, the far flag, the window comparator's flags and
+the frequency counter's reading. The plant runs the pump only while
+pump_enable is high, and a preset holds C1's node at its code's level
+through its Thevenin resistance. The second reference edge that sees
+pump_enable high releases the divider with no pump pulse, and the divider's
+next edge then comes one modulus of the oscillator after that edge plus a
+random fraction of one oscillator period (seeded). The counter counts
+PROGRAM_COUNT prescaler cycles a divider cycle while the window is open. The
+far arbiter flags an error more than 35 ps early of the PFD's balance
+point. A case can replace the reference jitter and add the oscillator's own
+jitter as a seeded random walk of the divider's phase, which the loop
+high-passes.
 
 The blocks are nominal values at tt, held in rtl/tb/cocotb/blocks_tt.toml
 (not a run of the model bench): the loop filter of circuits/filter.sp with a
@@ -644,83 +788,118 @@ A case fails when any of its checks fails, and it stays in the bench.
      - DTC at half its step, so the gain needed lies above GAIN_MAX: locked
        within 6000 cycles, then cal_fail within 16000 cycles, GAIN_NOW at
        GAIN_MAX, cal_fail in STATUS
+   * - far_kick
+     - N 28.5 as above, then every band moved by +8 MHz, which the window
+       comparator does not see: locked falls within 2000 cycles with no
+       window flag on the way, then the lock checks again
+   * - half_step_quiet, half_step_noisy
+     - sampler decision half a trim step (1.37 ps) off the balance point at
+       N 28.0, with 0.2 and 0.45 ps of reference jitter: the lock checks
+   * - near_gain_high, near_gain_low
+     - N 28.0004 with the DTC's step 10 % longer or shorter than the
+       table's, so the gain needed lies 10 % below or 11 % above
+       GAIN_RESET: the lock checks, CALIBRATE for CAL_START_CYCLES then
+       SETTLE then LOCKED, GAIN_NOW within 0.3 % of the least-squares slope
+       of the DTC over the codes in use (the spur budget's residual gain),
+       and the gain unchanged over 512 cycles of lock
+   * - noise_in_lock
+     - N 28.5 with 0.15 ps a cycle of oscillator random walk: the lock
+       checks, then 4000 cycles in lock with no restart and an oscillator
+       share of the error (a 16-cycle mean, which takes the reference
+       jitter down by 4) of at least 0.5 ps rms
 
-The bench's run (``signoff sim signoff/pll.toml logic`` at 5220521, with the
-nominal blocks of the table) printed 2 failures over 11 cases with no output bit
-unknown. The times to locked are listed below, counted from the register
-write that applies the channel.
+The bench's run (``signoff sim signoff/pll.toml logic --corner tt`` at
+7a5be46, with the nominal blocks of the table) printed 1 failure over 17
+cases with no output bit unknown. The times to locked are listed below,
+counted from the register write that applies the channel.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 16 36
+   :widths: 34 14 16 36
 
    * - Case and lock
      - Cycles
      - Time
      - Band, icp, lock point
-   * - range_low, from reset
-     - 3284
-     - 26.27 us
-     - 11, 32, 0.558 V
+   * - range_low (near-integer), from reset
+     - 5486
+     - 43.89 us
+     - 11, 22, 0.558 V
    * - range_high, from reset
-     - 2260
-     - 18.08 us
-     - 6, 32, 0.619 V
+     - 2540
+     - 20.32 us
+     - 6, 27, 0.619 V
    * - window_low, from reset
-     - 2260
-     - 18.08 us
-     - 9, 32, 0.460 V
+     - 2732
+     - 21.86 us
+     - 9, 27, 0.460 V
    * - window_high, from reset
-     - 2132
-     - 17.06 us
-     - 9, 29, 0.660 V
-   * - band_edge, each seed, from reset
-     - 1559
-     - 12.47 us
-     - 9, 32, 0.431 V
+     - 2476
+     - 19.81 us
+     - 9, 23, 0.660 V
+   * - band_edge, seeds 1 and 6, from reset
+     - 1839, 2031
+     - 14.71, 16.25 us
+     - 9, 26, 0.431 V
    * - channel_step, from reset
-     - 2644
-     - 21.15 us
-     - 9, 30, 0.642 V
+     - 2668
+     - 21.34 us
+     - 9, 23, 0.642 V
    * - channel_step, +20 MHz write in the chord
-     - 949
-     - 7.59 us
-     - 9, 29, 0.477 V
+     - 1213
+     - 9.70 us
+     - 9, 23, 0.477 V
    * - adjacent_band, from reset
-     - 2022
-     - 16.18 us
-     - 8, 33, 0.586 V
+     - 2924
+     - 23.39 us
+     - 8, 26, 0.586 V
    * - adjacent_band, write to band 9
-     - 1940
-     - 15.52 us
-     - 9, 32, 0.586 V
-   * - frequency_kick, from reset
-     - 2644
-     - 21.15 us
-     - 9, 30, 0.642 V
+     - 2138
+     - 17.10 us
+     - 9, 25, 0.586 V
    * - frequency_kick, after the kick
-     - 2818
-     - 22.54 us
-     - 10, 33, 0.591 V
+     - 2394
+     - 19.15 us
+     - 10, 25, 0.591 V
+   * - far_kick, after the kick
+     - 2472
+     - 19.78 us
+     - 9, 23, 0.704 V
    * - sampler_trimmed, from reset
-     - 2900
-     - 23.20 us
-     - 9, 30, 0.642 V
+     - 3308
+     - 26.46 us
+     - 9, 23, 0.642 V
+   * - half_step_quiet and half_step_noisy, from reset
+     - 5550
+     - 44.40 us
+     - 11, 22, 0.558 V
+   * - near_gain_high, from reset
+     - 5038
+     - 40.30 us
+     - 11, 22, 0.557 V
+   * - near_gain_low, from reset
+     - 5294
+     - 42.35 us
+     - 11, 22, 0.557 V
 
-Every lock was taken in its first attempt. Band search and the Kvco count
-take 1236 cycles (9.89 us) from reset in every case, and acquisition took
-403 to 1665 cycles. The longer acquisitions follow the lock-point preset's
-error, which leaves a phase tail that decays with R1 C1 before the sampler's
-signs change often enough. In range_low the lock point of 0.558 V lies
-5 mV from the nearest level (code 7, 0.563 V), and the error still stood at
--127 ps 70 cycles after the release. The write to band 9 locked within the
-20 us that the case asks. The kick was seen on the window comparator's
-high flag 36 cycles after it, the 100 ps offset drove the trim to 63 and
-raised cal_fail 3475 cycles after enable, and the 40 ps offset was trimmed
-to code 47.
+Every lock was taken in its first attempt. On channels that are not near an
+integer, acquisition took 577 to 1665 cycles. The near-integer channels
+(N 28.0 and 28.0004) took 833 to 1025 cycles to lock on the start-up
+fraction, 1536 of calibration, and 1282 to 1666 cycles in SETTLE while the
+return's phase tail decayed. With the balance half a trim step off, the trim
+limit-cycled between codes 32 and 33 and lock was taken with 0.2 ps of
+reference jitter as with 0.45 ps. The LMS brought a gain 10.0 % high to
+0.100 % low and one 10.0 % low to 0.229 % low. In noise_in_lock the
+oscillator's share of the error was 0.68 ps rms with peaks of 2.83 ps, and
+locked held. The 30 MHz kick was seen on the window comparator's high flag
+38 cycles after it, and the 8 MHz kick on the far flag 71 cycles after it.
+The 100 ps offset drove the trim to 63 and raised cal_fail 3755 cycles after
+enable, and the 40 ps offset was trimmed to code 46. adjacent_band and
+gain_range, which missed with the sign-change rule, now pass: the write to
+band 9 locks within 20 us, and lock is taken after the phase tail, so the
+bow no longer follows it to its end.
 
-The two misses are listed below with their causes as far as the run shows
-them.
+The miss is listed below with its cause as far as the run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -733,14 +912,10 @@ them.
        4.67 counts from each band, and the target's cut to a sixteenth of a
        count (918.4375 against 918.464) tips the comparison towards band 9
        for most counter phases, so band 8 needs both counts to round down.
-       A run of the case with seeds 1 to 10 gave band 9 for all of them.
-   * - gain_range
-     - cal_fail rose 6062 cycles after locked with the bow at -511, its end,
-       and the gain at 53948, short of GAIN_MAX. The sampler's sign stayed
-       early through a phase tail of -60 to -15 ps after lock, which the
-       bow's sign-sign update followed to its end.
+       An earlier run of the case with seeds 1 to 10 gave band 9 for all of
+       them.
 
 Lock from reset in this bench lies above the 20 us of the specification in
-four of the ten locks from reset in the table (26.27 us at most). That row
-(lock_time) is judged on the model, and counts to 1 ppm rather than to
-locked, which comes later.
+most cases, by up to 6.5 us on channels that are not near an integer and by
+about 24 us on near-integer ones. That row (lock_time) is judged on the
+model, and counts to 1 ppm rather than to locked.

@@ -893,8 +893,9 @@ reference jitter as with 0.45 ps. The LMS brought a gain 10.0 % high to
 seeds 2 and 3 on 7a5be46 ended at 0.071 and 0.100 % low, and at 0.323 and
 0.276 % low, so the 0.3 % is met narrowly from below. There the gain slews
 at about 3 units a cycle and ends its slew after about 1140 of the 1536
-cycles, and the sign-sign LMS's wander in lock at N 28.25 is about
-+/-0.2 % over thousands of cycles. In noise_in_lock the
+cycles. In lock at N 28.25 the sign-sign LMS wandered by about +/-0.2 %
+over 6000 cycles (cases run once on a working copy of 7a5be46 and not kept
+in the bench). In noise_in_lock the
 oscillator's share of the error was 0.68 ps rms with peaks of 2.83 ps, and
 locked held. The 30 MHz kick was seen on the window comparator's high flag
 38 cycles after it, and the 8 MHz kick on the far flag 71 cycles after it.

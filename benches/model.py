@@ -31,9 +31,12 @@ LOCK_POINTS = 10
 CHANNELS = (28.0, 28.004, 28.25, 28.5, 28.996, 29.004, 29.2, 29.4)
 LOCK_STOP = 40e-6
 COUNT_ERRORS = (-1, 0, 1)
-GEARS = (125, 250, 500)
-FILTER_GEARS = (250, 500)
+GEAR_CYCLES = 500
 GEAR_R1 = 2.5
+
+# LMS steps scaled by the factor over the start-up calibration's first
+# cycles, (cycles, factor) in turn
+LMS_GEAR = ((512, 8), (512, 2))
 
 # The filter's preset must settle to this within KVCO_SETTLE cycles from
 # any code to any code. A measured preset that cannot is run as measured,
@@ -48,11 +51,9 @@ STEP_RATIO = 29
 STEP_CODE = 256
 STEP_CYCLES = 1000
 
-# Near-integer channels hold the coefficients calibrated on a fraction this
-# far away, whose tone lies above the bandwidth, because on their own slow
-# residue the loop's phase shift turns the LMS's gradient round.
-CALIBRATE_OFFSET = 1 / 32
-NEAR_INTEGER = 2e6
+# Near-integer channels hold the coefficients of the start-up calibration,
+# because on their own slow residue the loop's phase shift turns the LMS's
+# gradient round. The others adapt for this long before the record.
 CALIBRATE_CYCLES = 6000
 SPUR_RECORD = 8192
 SPUR_LOWEST = 100e3
@@ -61,10 +62,6 @@ SPUR_LOWEST = 100e3
 # read as white time jitter up to fref / 2 (0.45 ps rms)
 REFERENCE_FLOOR = -150.0
 REFERENCE_JITTER = np.sqrt(2 * 10 ** (REFERENCE_FLOOR / 10) * FREF / 2) / (2 * np.pi * FREF)
-
-# The arbiter's balance trim is not drawn yet; its step is the plan's
-# first-cut value (+35/-28 ps over 64 codes).
-TRIM_STEP = 1.0e-12
 
 SEED = 1
 
@@ -131,8 +128,11 @@ def measure(corner, k):
                              points["zero_charge"])
     note("sampler decision %.2f ps, PFD balance %.2f ps, reset %.1f ps"
          % (sampler.offset * 1e12, sampler.balance * 1e12, sampler.reset * 1e12))
-    note("zero net charge at %.2f ps, balance trim %.2f ps a code (the model takes %.2f)"
-         % (points["zero_charge"] * 1e12, points["trim_step"] * 1e12, TRIM_STEP * 1e12))
+    trim_step = points["trim_step"]
+    if not np.isfinite(trim_step) or trim_step <= 0:
+        raise ModelError("the sampler sub-run gives a balance trim step of %r" % trim_step)
+    note("zero net charge at %.2f ps, balance trim %.2f ps a code (chord over codes 0 to 63)"
+         % (points["zero_charge"] * 1e12, trim_step * 1e12))
 
     codes, delays = timed("dtc", measure_blocks.dtc_points, corner, folder / "dtc")
     dtc_model = blocks.Dtc(codes, delays)
@@ -151,7 +151,7 @@ def measure(corner, k):
         return cache[key]
 
     return {"filter": LoopFilter.from_values(values), "pump": pump_model, "sampler": sampler,
-            "dtc": dtc_model, "levels": levels, "preset_ohm": preset_ohm, "tank": tank,
+            "trim_step": trim_step, "dtc": dtc_model, "levels": levels, "preset_ohm": preset_ohm, "tank": tank,
             "cache": cache}
 
 
@@ -269,30 +269,46 @@ def model_step(model, band, vtune, icp):
 # main
 # =============================================================================
 
-def near_integer(ratio):
-    fraction = ratio - np.floor(ratio)
-    return 0 < min(fraction, 1 - fraction) * FREF < NEAR_INTEGER
+def near_integer(ratio, k):
+    return logic.near_integer(logic.channel(ratio, k)[1], k)
 
 
-def lock_runs(model, k, resistance, label):
+def lock_runs(model, k, resistance, label, trim_step, **options):
     """Lock from reset on every channel through a preset RESISTANCE."""
     runs = {}
     for ratio in CHANNELS:
-        # Near-integer channels hold the LMS after lock, as in their spur runs.
-        lms = not near_integer(ratio)
         result = sequence.lock_from_reset(model, ratio, k, resistance, seed=SEED,
-                                          trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER,
-                                          stop=LOCK_STOP, lms=lms)
+                                          trim_step=trim_step, reference_noise=REFERENCE_JITTER,
+                                          stop=LOCK_STOP, **options)
         runs[ratio] = result
         ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
                          for attempt in result["attempts"])
+        gain = result["loop"].lms.gain
         note("%s N %.3f: band %d, Kvco counts %s, icp %d, preset code %d, released at %.2f us;"
-             " attempts: %s; lock detected %s; within 1 ppm %s%s" % (
+             " attempts: %s; lock detected %s; start-up calibration %s; within 1 ppm %s;"
+             " DTC gain %d, bow %d, trim %d" % (
                  label, ratio, result["band"], result["counts"], result["icp"],
                  result["preset_code"], result["released_s"] * 1e6, ends,
-                 microseconds(result["locked_s"]), microseconds(result["lock_s"]),
-                 "" if lms else ", LMS held"))
+                 microseconds(result["locked_s"]),
+                 "ended " + microseconds(result["calibrated_s"]) if result["near"] else "none",
+                 microseconds(result["lock_s"]), gain, result["loop"].lms.bow,
+                 result["loop"].trim.code))
     return runs
+
+
+def studies(geared):
+    """Figure, label and sequence options of each lock-time study."""
+    gear = dict(gear=GEAR_CYCLES, gear_filter=geared)
+    lms = "LMS steps x%s" % "/".join("%d over %d" % (factor, cycles) for cycles, factor in LMS_GEAR)
+    pump = "icp range and R1 / %.1f for %d cycles" % (GEAR_R1, GEAR_CYCLES)
+    return (
+        ("lock_cal_before_us", "calibration before lock", dict(calibrate="before")),
+        ("lock_lms_gear_us", lms, dict(lms_gear=LMS_GEAR)),
+        ("lock_before_gear_us", "calibration before lock, " + lms,
+         dict(calibrate="before", lms_gear=LMS_GEAR)),
+        ("lock_geared_us", "calibration before lock, %s, %s" % (lms, pump),
+         dict(calibrate="before", lms_gear=LMS_GEAR, **gear)),
+    )
 
 
 def worst_lock(runs, name, label):
@@ -311,7 +327,7 @@ def worst_lock(runs, name, label):
                        if step != "acquire")
     acquire = "%.2f" % (spent["acquire"] * 1e6) if np.isfinite(spent["acquire"]) else "never"
     note("%s budget of the worst channel, N %.3f: %s%s, acquisition to 1 ppm %s us;"
-         " lock detected %s, calibration %.2f us after it" % (
+         " lock detected %s, start-up calibration %.2f us" % (
              label, ratio, "earlier attempts %.2f + " % (spent["earlier"] * 1e6)
              if spent["earlier"] else "", steps, acquire, microseconds(result["locked_s"]),
              spent["calibrate"] * 1e6))
@@ -365,75 +381,31 @@ def main():
          " KVCO_SETTLE %d" % (PRESET_ERROR * 1e3, settle_cycles(model, levels[-1] - levels[0],
                                                                 resistance),
                               resistance / 1e3, ideal, k["KVCO_SETTLE"]))
-    locks = lock_runs(model, k, resistance, "as run")
+    trim_step = measured["trim_step"]
+    note("every lock and spur run takes the balance trim step of %.2f ps a code that the"
+         " sampler sub-run measured" % (trim_step * 1e12))
+    locks = lock_runs(model, k, resistance, "as run", trim_step)
     note("lock_time_us: model, from reset with band search to 1 ppm (mean over 2 us), worst of"
-         " %d channels, the logic's restarts included, preset through %.2f k as measured"
-         % (len(locks), resistance / 1e3))
+         " %d channels, the logic's restarts and start-up calibration included, preset through"
+         " %.2f k as measured" % (len(locks), resistance / 1e3))
     worst = worst_lock(locks, "lock_time_us", "as run")
     start_error(model, levels, worst, locks[worst], "as run")
     if fast < resistance:
         note("expected: a preset through %.2f k, which settles a full-scale step in %d cycles"
              % (fast / 1e3, allowed))
-        expected = lock_runs(model, k, fast, "expected")
+        expected = lock_runs(model, k, fast, "expected", trim_step)
         note("lock_expected_us: the same with the preset through %.2f k" % (fast / 1e3))
         worst = worst_lock(expected, "lock_expected_us", "expected")
         start_error(model, levels, worst, expected[worst], "expected")
     else:
         expected = locks
 
-    # near-integer channels with the LMS adapting after lock, as the logic has it
-    for ratio in CHANNELS:
-        if not near_integer(ratio):
-            continue
-        result = sequence.lock_from_reset(model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
-                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP)
-        note("N %.3f with the LMS adapting after lock: within 1 ppm %s, lock detected %s"
-             % (ratio, microseconds(result["lock_s"]), microseconds(result["locked_s"])))
-
-    # gear shift: the pump's range bit for the first cycles of acquisition
-    for gear in GEARS:
-        result = sequence.lock_from_reset(model, worst, k, fast, seed=SEED, trim_step=TRIM_STEP,
-                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP,
-                                          gear=gear, lms=not near_integer(worst))
-        note("gear shift of %d cycles on N %.3f: within 1 ppm %s (without it %s)" % (
-            gear, worst, microseconds(result["lock_s"]), microseconds(expected[worst]["lock_s"])))
-
-    # the same with R1 cut by GEAR_R1 beside the pump's gear
-    geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
-    for gear in FILTER_GEARS:
-        result = sequence.lock_from_reset(model, worst, k, fast, seed=SEED, trim_step=TRIM_STEP,
-                                          reference_noise=REFERENCE_JITTER, stop=LOCK_STOP,
-                                          gear=gear, lms=not near_integer(worst),
-                                          gear_filter=geared)
-        note("gear shift of %d cycles with R1 / %.1f on N %.3f: within 1 ppm %s" % (
-            gear, GEAR_R1, worst, microseconds(result["lock_s"])))
-
-    # every channel with the LMS started from the DTC's measured gain, preset
+    # sequences the logic could hold, each on every channel with the preset
     # as expected
-    started = {}
-    for ratio in CHANNELS:
-        gain = int(round((1 << k["GAIN_FRACTION"]) / (ratio * FREF) / model.dtc.step))
-        started[ratio] = sequence.lock_from_reset(
-            model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
-            reference_noise=REFERENCE_JITTER, stop=LOCK_STOP, lms=not near_integer(ratio),
-            gain=gain)
-        note("N %.3f with the DTC gain started at %d (measured step): within 1 ppm %s, lock"
-             " detected %s" % (ratio, gain, microseconds(started[ratio]["lock_s"]),
-                               microseconds(started[ratio]["locked_s"])))
-    worst_lock(started, "lock_gain_started_us", "gain started")
-
-    # both: the measured DTC gain and the gear with R1 for its longer time
-    combined = {}
-    for ratio in CHANNELS:
-        gain = int(round((1 << k["GAIN_FRACTION"]) / (ratio * FREF) / model.dtc.step))
-        combined[ratio] = sequence.lock_from_reset(
-            model, ratio, k, fast, seed=SEED, trim_step=TRIM_STEP,
-            reference_noise=REFERENCE_JITTER, stop=LOCK_STOP, lms=not near_integer(ratio),
-            gain=gain, gear=FILTER_GEARS[-1], gear_filter=geared)
-        note("N %.3f with the DTC gain started and a gear of %d cycles with R1 / %.1f: within"
-             " 1 ppm %s" % (ratio, FILTER_GEARS[-1], GEAR_R1,
-                            microseconds(combined[ratio]["lock_s"])))
-    worst_lock(combined, "lock_combined_us", "gain started and geared")
+    geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
+    for name, label, options in studies(geared):
+        runs = lock_runs(model, k, fast, label, trim_step, **options)
+        worst_lock(runs, name, label)
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count
@@ -481,14 +453,15 @@ def main():
             unlockable.append(ratio)
             continue
         gain, bow = None, None
-        if near_integer(ratio):
-            nearby = ratio + CALIBRATE_OFFSET if fraction < 0.5 else ratio - CALIBRATE_OFFSET
+        if near_integer(ratio, k):
+            nint, frac = logic.channel(ratio, k)
+            nearby = nint + logic.start_fraction(frac, k) / (1 << k["FRACTION_BITS"])
             calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
-                                            settle=CALIBRATE_CYCLES, record=256,
-                                            trim_step=TRIM_STEP, reference_noise=REFERENCE_JITTER)
+                                            settle=k["CAL_START_CYCLES"], record=256,
+                                            trim_step=trim_step, reference_noise=REFERENCE_JITTER)
             gain, bow = calibration["gain"], calibration["bow"]
         result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
-                                   record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=TRIM_STEP,
+                                   record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
                                    reference_noise=REFERENCE_JITTER, gain=gain, bow=bow)
         spurs.append((ratio, result))
         note("N %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (

@@ -17,14 +17,20 @@ NAMES = (
     "ICP_RANGE_LOW", "ICP_RANGE_HIGH", "ICP_LOOP_PRODUCT_X16", "ICP_LOOP_FRACTION",
     "COUNT_BITS", "KVCO_PLACE_BITS", "KVCO_SHAPE_POINTS", "KVCO_SHAPE_FRACTION", "KVCO_SHAPE_BITS",
 ) + tuple("KVCO_SHAPE_%d" % index for index in range(9)) + (
-    "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_WINDOW", "LOCK_MIN_CHANGES", "LOCK_RUN",
-    "CALIBRATE_CYCLES",
+    "ACQUIRE_SETTLE", "ACQUIRE_TIMEOUT", "LOCK_RUN", "LOCK_HOLD_BLOCKS", "LOCK_TRIM_SPREAD",
+    "LOSS_CYCLES", "CAL_NEAR", "CAL_OFFSET", "CAL_START_CYCLES",
     "SAMPLER_LATENCY",
     "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
     "GAIN_FRACTION", "GAIN_RESET", "GAIN_MIN", "GAIN_MAX", "LMS_GAIN_STEP",
     "BOW_FRACTION", "BOW_RESET", "BOW_MIN", "BOW_MAX", "LMS_BOW_STEP",
     "TRIM_MIN", "TRIM_MAX", "TRIM_RESET", "TRIM_BLOCK", "TRIM_THRESHOLD",
 )
+
+
+# The far arbiter sits this far from the sampler's decision point on either
+# side. It is the model's first-cut value, and the circuit's own figure
+# comes from the sampler bench.
+FAR_OFFSET = 35e-12
 
 
 def constants(path=None):
@@ -45,22 +51,47 @@ def channel(ratio, k):
     return nint, frac
 
 
+def near_integer(frac, k):
+    """True when a fraction word lies within CAL_NEAR of an integer."""
+    return min(frac, (1 << k["FRACTION_BITS"]) - frac) < k["CAL_NEAR"]
+
+
+def start_fraction(frac, k):
+    """Fraction word of the start-up calibration: CAL_OFFSET further from
+    the nearest integer, towards the middle."""
+    if frac < 1 << (k["FRACTION_BITS"] - 1):
+        return frac + k["CAL_OFFSET"]
+    return frac - k["CAL_OFFSET"]
+
+
 # =============================================================================
 # modulator with paired DTC code
 # =============================================================================
 
 class Modulator:
     """First-order accumulator; the DTC code of each step comes from the
-    residue held before it, with the floor's remainder fed forward."""
+    residue held before it, with the floor's remainder fed forward.
+
+    Without a fixed OFFSET the code's offset follows the gain as in the
+    logic, CODE_CENTRE plus half the gain in whole codes, so the mean DTC
+    delay stays put while the LMS moves the gain.
+    """
 
     def __init__(self, ratio, gain, bow, offset, k):
         self.k = k
         self.nint, self.frac = channel(ratio, k)
-        self.gain, self.bow, self.offset = int(gain), int(bow), int(offset)
+        self.gain, self.bow = int(gain), int(bow)
+        self.fixed_offset = None if offset is None else int(offset)
         self.bits = k["FRACTION_BITS"]
         self.shift = k["RESIDUE_BITS"] + k["GAIN_FRACTION"]
         self.residue = 0
         self.carried = 1 << (self.shift - 1)
+
+    @property
+    def offset(self):
+        if self.fixed_offset is not None:
+            return self.fixed_offset
+        return self.k["CODE_CENTRE"] + (self.gain >> (self.k["GAIN_FRACTION"] + 1))
 
     def step(self):
         """(modulus, code, phase) of one reference cycle."""
@@ -96,6 +127,7 @@ class Lms:
         self.k = k
         self.gain = k["GAIN_RESET"] if gain is None else int(gain)
         self.bow = k["BOW_RESET"] if bow is None else int(bow)
+        self.gain_step, self.bow_step = k["LMS_GAIN_STEP"], k["LMS_BOW_STEP"]
         self.failed = False
         self.queue = []
 
@@ -108,12 +140,25 @@ class Lms:
         # the bow's regressor is the middle half of the residue against the outer half
         ramp = 1 if phase >= 0.5 else -1
         shape = 1 if 0.25 <= phase < 0.75 else -1
-        self.gain -= k["LMS_GAIN_STEP"] * sign * ramp
-        self.bow -= k["LMS_BOW_STEP"] * sign * shape
+        self.gain -= self.gain_step * sign * ramp
+        self.bow -= self.bow_step * sign * shape
         if not k["GAIN_MIN"] < self.gain < k["GAIN_MAX"] or not k["BOW_MIN"] < self.bow < k["BOW_MAX"]:
             self.failed = True
         self.gain = min(max(self.gain, k["GAIN_MIN"]), k["GAIN_MAX"])
         self.bow = min(max(self.bow, k["BOW_MIN"]), k["BOW_MAX"])
+
+
+def lms_steps(lms_gear, cycles, k):
+    """Gain and bow steps of the LMS after it has run CYCLES cycles.
+
+    LMS_GEAR lists (cycles, factor) pairs in order, each factor scaling
+    both steps for its cycles; after the last the package's steps hold.
+    """
+    for length, factor in lms_gear or ():
+        if cycles < length:
+            return k["LMS_GAIN_STEP"] * factor, k["LMS_BOW_STEP"] * factor
+        cycles -= length
+    return k["LMS_GAIN_STEP"], k["LMS_BOW_STEP"]
 
 
 class Trim:
@@ -302,32 +347,54 @@ def preset_code(count_low, count_high, ratio, k):
 
 
 class LockDetector:
-    """Lock at the end of a window with enough sign changes, no run of
-    LOCK_RUN cycles of one sign and vtune inside the window comparator; a
-    run of LOCK_RUN cycles of one sign is a slip."""
+    """Lock from the balance trim, loss of lock from the far arbiter.
 
-    def __init__(self, k):
+    At the end of each trim block lock is taken when, over the last
+    LOCK_HOLD_BLOCKS blocks, the trim code stayed within LOCK_TRIM_SPREAD
+    codes, no run of LOCK_RUN cycles of one sign was seen and vtune stayed
+    inside the window comparator. The blocks are counted from the first
+    update, which must fall on the trim's first cycle. Lock is lost when
+    the far arbiter's flag holds for LOSS_CYCLES cycles in a row, or when
+    vtune leaves the window.
+    """
+
+    def __init__(self, k, trim):
         self.k = k
-        self.changes = 0
-        self.run = 0
+        self.codes = [int(trim)]
+        self.flags = []
+        self.flagged = False
         self.cycles = 0
         self.last = None
-        self.flagged = False
-        self.slipped = False
+        self.run = 0
+        self.far = 0
+        self.lost = False
 
-    def update(self, early, railed):
-        """Lock decision at a window's end (True or False), else None."""
+    def restart(self, trim):
+        """Blocks judged again from now on; the block under way is kept."""
+        self.codes = [int(trim)]
+        self.flags = []
+
+    def update(self, early, far, railed, trim):
+        """Lock decision at a block's end (True or False), else None.
+
+        TRIM is the trim code after this cycle's update.
+        """
         k = self.k
         change = self.last is not None and early != self.last
         self.last = early
         self.run = 1 if change else min(self.run + 1, k["LOCK_RUN"])
-        self.slipped = self.run >= k["LOCK_RUN"]
-        self.changes += change
-        self.flagged |= railed or self.slipped
+        self.far = self.far + 1 if far else 0
+        self.lost = railed or self.far >= k["LOSS_CYCLES"]
+        self.flagged |= railed or self.run >= k["LOCK_RUN"]
         self.cycles += 1
-        if self.cycles < k["LOCK_WINDOW"]:
+        if self.cycles < k["TRIM_BLOCK"]:
             return None
-        locked = self.changes >= k["LOCK_MIN_CHANGES"] and not self.flagged
-        self.changes = self.cycles = 0
+
+        # one trim block ends
+        self.codes = (self.codes + [int(trim)])[-(k["LOCK_HOLD_BLOCKS"] + 1):]
+        self.flags = (self.flags + [self.flagged])[-k["LOCK_HOLD_BLOCKS"]:]
         self.flagged = False
-        return locked
+        self.cycles = 0
+        if len(self.flags) < k["LOCK_HOLD_BLOCKS"]:
+            return False
+        return max(self.codes) - min(self.codes) <= k["LOCK_TRIM_SPREAD"] and not any(self.flags)

@@ -5,7 +5,7 @@
 import numpy as np
 
 from model.filter import LoopFilter
-from model.logic import Lms, Modulator, Trim
+from model.logic import FAR_OFFSET, Lms, Modulator, Trim
 
 # PFD states
 IDLE, UP, DOWN = 0, 1, -1
@@ -45,8 +45,7 @@ class Loop:
                 raise ValueError("the modulator needs the package constants")
             self.lms = Lms(k, gain, bow)
             self.trim = Trim(k, trim)
-            offset = k["CODE_CENTRE"] + int(round(self.lms.gain / (1 << k["GAIN_FRACTION"]) / 2))
-            self.modulator = Modulator(ratio, self.lms.gain, self.lms.bow, offset, k)
+            self.modulator = Modulator(ratio, self.lms.gain, self.lms.bow, None, k)
         else:
             if int(ratio) != ratio:
                 raise ValueError("a fixed DTC code needs an integer ratio")
@@ -166,15 +165,17 @@ class Loop:
         self.left = left - cycles
         self.state, self.reset_left = (state if state != IDLE else IDLE), reset_left
 
-        # sampler, LMS and trim
-        early = error < self.decision()
+        # sampler, far arbiter, LMS and trim
+        decision = self.decision()
+        early = error < decision
+        far = abs(error - decision) > FAR_OFFSET
         if self.adapt:
             self.lms.update(-1 if early else 1, phase)
         if self.adapt or (self.trim_adapt and self.trim is not None):
             self.trim.update(early)
         self.cycle += 1
         return {"error": error, "freq": cycles / period, "vtune": vtune, "early": early,
-                "code": code, "modulus": modulus, "charge": sum(w * i for w, i in zip(widths, currents))}
+                "far": far, "code": code, "modulus": modulus, "charge": sum(w * i for w, i in zip(widths, currents))}
 
     def run(self, cycles, keep=("error", "freq", "vtune", "early", "code", "charge")):
         record = {name: np.empty(cycles) for name in keep}
@@ -233,10 +234,14 @@ class Loop:
             raise ValueError("oscillator phase %r outside 0 to 1" % phase)
         code = self.first_code()
         if self.modulator is not None:
-            self.modulator.residue = 0
-            self.modulator.carried = 1 << (self.modulator.shift - 1)
-            _, code, _ = Modulator(self.ratio, self.lms.gain, self.lms.bow,
-                                   self.modulator.offset, self.k).step()
+            modulator = self.modulator
+            modulator.residue = 0
+            modulator.carried = 1 << (modulator.shift - 1)
+            modulator.gain, modulator.bow = self.lms.gain, self.lms.bow
+            first = Modulator(self.ratio, self.lms.gain, self.lms.bow, modulator.fixed_offset,
+                              self.k)
+            first.frac = modulator.frac
+            _, code, _ = first.step()
         vtune = self.filter.output(self.xi)
         freq = float(self.blocks.tank.frequency(self.band, vtune))
         edge = self.period / 2 + self.reference_delay(code) - self.period

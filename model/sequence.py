@@ -34,8 +34,8 @@ def gear_code(icp, k):
 
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
-                    thresholds=(0.38, 0.77), restart=True, kept=None, gear=0, lms=True,
-                    gear_filter=None, gain=None):
+                    thresholds=(0.38, 0.77), restart=True, kept=None, gear=0,
+                    gear_filter=None, gain=None, calibrate="after", lms_gear=None):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
@@ -45,19 +45,30 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     code, and vtune preset to the code of the lock point. Acquisition
     starts with the modulator from residue 0, and the counters are
     released on that cycle's reference edge with the oscillator at a
-    random phase. The balance trim adapts from ACQUIRE_SETTLE cycles into
-    acquisition and keeps its code through a restart, and the LMS adapts
-    from lock on. vtune beyond the window comparator's THRESHOLDS or the
-    acquisition time-out starts again from band search with the
-    regulators on, and so does a run of LOCK_RUN signs once lock has been
-    taken. With RESTART false these are ignored, which shows the loop's
-    own acquisition. With GEAR cycles the pump runs at the gear code for
-    the first GEAR cycles of acquisition, and the filter is GEAR_FILTER
-    where one is given. With LMS false the DTC's gain and
-    bow stay at their reset values after lock. The frequency is the mean over
-    AVERAGE reference cycles centred on each instant, and the run ends at
-    STOP. START is vtune at reset.
+    random phase. The balance trim and the lock detector start
+    ACQUIRE_SETTLE cycles into acquisition, and the trim keeps its code
+    through a restart. vtune beyond the window comparator's THRESHOLDS or
+    the acquisition time-out starts again from band search with the
+    regulators on, and so does a loss of lock once lock has been taken.
+    With RESTART false these are ignored, which shows the loop's own
+    acquisition.
+
+    CALIBRATE places the start-up calibration. With "after" a channel
+    within CAL_NEAR of an integer runs the modulator on its start-up
+    fraction for CAL_START_CYCLES from lock, with the LMS adapting, then
+    holds the DTC's gain and bow and returns to its own fraction; every
+    other channel adapts the LMS from lock on. With "before" the
+    calibration runs from the trim's start, on the start-up fraction for a
+    near-integer channel, and lock is judged only once it has ended.
+    LMS_GEAR scales the LMS's steps over its first cycles (see logic.lms_steps).
+    With GEAR cycles the pump runs at the gear code for the first GEAR
+    cycles of acquisition, and the filter is GEAR_FILTER where one is
+    given. GAIN starts the DTC gain elsewhere than its reset value. The
+    frequency is the mean over AVERAGE reference cycles centred on each
+    instant, and the run ends at STOP. START is vtune at reset.
     """
+    if calibrate not in ("after", "before"):
+        raise ValueError("calibrate %r is neither 'after' nor 'before'" % (calibrate,))
     levels = preset_levels(blocks, k)
     top = len(levels) - 1
     period = 1 / blocks.fref
@@ -65,6 +76,9 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
                 seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False,
                 gain=gain)
+    own_fraction = loop.modulator.frac
+    near = logic.near_integer(own_fraction, k)
+    start_fraction = logic.start_fraction(own_fraction, k) if near else own_fraction
     rng = np.random.default_rng(seed)
     kept = {} if kept is None else kept
     spent = 0
@@ -93,7 +107,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     attempt = None
     while spent < limit:
         attempt = {"start_s": spent * period, "ended": "stop", "locked_s": None,
-                   "index": len(events)}
+                   "calibrated_s": None, "index": len(events)}
         marks = {"start": spent} if events else {"start": 0}
 
         # band search; each count starts at a random phase of the prescaled clock
@@ -135,19 +149,24 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             break
         attempt["ended"] = None
 
-        # acquisition, then calibration and lock
+        # acquisition from the channel's fraction, or the start-up one
+        # when the calibration comes first
+        loop.modulator.frac = start_fraction if calibrate == "before" else own_fraction
         loop.adapt = loop.trim_adapt = False
         loop.trim.restart()
         loop.release(rng.random())
         own_filter = loop.filter
         if gear and gear_filter is not None:
             loop.switch_filter(gear_filter)
-        detector = logic.LockDetector(k)
+        detector = None
         acquired = 0
+        adapted = None
         while spent < limit:
             if gear and acquired == gear:
                 loop.icp = icp
                 loop.switch_filter(own_filter)
+            if adapted is not None:
+                loop.lms.gain_step, loop.lms.bow_step = logic.lms_steps(lms_gear, adapted, k)
             result = loop.step()
             spent += 1
             acquired += 1
@@ -155,21 +174,48 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             vtune = result["vtune"]
             if acquired <= k["ACQUIRE_SETTLE"]:
                 continue
-            loop.trim_adapt = True
+            if detector is None:
+                loop.trim_adapt = True
+                detector = logic.LockDetector(k, loop.trim.code)
+                if calibrate == "before":
+                    loop.adapt, adapted = True, 0
+                continue
+            if adapted is not None:
+                adapted += 1
+
+            # the start-up calibration ends
+            if near and adapted == k["CAL_START_CYCLES"]:
+                loop.adapt = False
+                loop.modulator.frac = own_fraction
+                attempt["calibrated_s"] = spent * period
+                if calibrate == "before":
+                    detector.restart(loop.trim.code)
+            if calibrate == "before" and not near and adapted == k["CAL_START_CYCLES"]:
+                attempt["calibrated_s"] = spent * period
+
             railed = not thresholds[0] <= vtune <= thresholds[1]
-            locked = detector.update(result["early"], railed)
-            # a run of one sign is normal while the loop pulls in
-            slipped = detector.slipped and attempt["locked_s"] is not None
-            if restart and (slipped or railed):
-                attempt["ended"] = "slip" if slipped else "vtune at %.3f V" % vtune
-                break
-            if attempt["locked_s"] is None:
-                if locked:
-                    attempt["locked_s"] = spent * period
-                    loop.adapt = lms
-                elif restart and acquired >= k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]:
-                    attempt["ended"] = "time-out"
+            locked = detector.update(result["early"], result["far"], railed, loop.trim.code)
+            if attempt["locked_s"] is not None:
+                if restart and detector.lost:
+                    attempt["ended"] = "far flag" if not railed else "vtune at %.3f V" % vtune
                     break
+                continue
+            if restart and railed:
+                attempt["ended"] = "vtune at %.3f V" % vtune
+                break
+            if calibrate == "before" and near and attempt["calibrated_s"] is None:
+                locked = False
+            if locked:
+                attempt["locked_s"] = spent * period
+                if calibrate == "after":
+                    loop.adapt, adapted = True, 0
+                    loop.modulator.frac = start_fraction
+                else:
+                    # background LMS where the calibration was not held
+                    loop.adapt = not near
+            elif restart and acquired >= k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]:
+                attempt["ended"] = "time-out"
+                break
         events.append(attempt)
         if attempt["ended"] is None:
             break
@@ -187,6 +233,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             "icp": attempt.get("icp"), "counts": attempt.get("counts"),
             "preset_code": attempt.get("preset_code"),
             "released_s": attempt.get("released_s"), "locked_s": attempt.get("locked_s"),
+            "calibrated_s": attempt.get("calibrated_s"), "near": near,
             "budget": budget(attempt, events, settled, period, k),
             "freq": freq, "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed,
             "stop_s": limit * period}
@@ -196,8 +243,8 @@ def budget(attempt, events, settled, period, k):
     """Seconds spent in each step of the last attempt, and in the earlier ones.
 
     'acquire' runs from the release to within tolerance (infinite when the
-    run never got there), 'calibrate' is the logic's calibration after the
-    lock was taken.
+    run never got there), and 'calibrate' is the start-up calibration held
+    within it.
     """
     marks = attempt.get("marks")
     if marks is None:
@@ -207,5 +254,5 @@ def budget(attempt, events, settled, period, k):
              for name, end in zip(STEPS, ends) if end is not None}
     spent["acquire"] = settled - marks["acquire"] * period
     spent["earlier"] = attempt["start_s"] if attempt["index"] else 0.0
-    spent["calibrate"] = k["CALIBRATE_CYCLES"] * period
+    spent["calibrate"] = k["CAL_START_CYCLES"] * period if attempt["calibrated_s"] else 0.0
     return spent

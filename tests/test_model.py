@@ -195,16 +195,18 @@ def test_tones_refuse_a_short_or_garbled_record():
 
 
 def test_dtc_bow_raises_the_spur():
-    clean = spur.channel_spur(synthetic(), 28.25, 10, RESET, K, 0.6, settle=3000, record=4096,
-                              reference_noise=0.3e-12)
-    bowed = spur.channel_spur(synthetic(bow=6e-12), 28.25, 10, RESET, K, 0.6, settle=3000,
-                              record=4096, reference_noise=0.3e-12, gain=clean["gain"], bow=0)
-    assert bowed["spur_dbc"] > clean["spur_dbc"] + 10
+    # a 1 MHz fractional tone inside the bandwidth, with the ideal gain held
+    # and the bow left at zero; the tone grows 6 dB for twice the bow
+    ratio = 28.008
+    ideal = int(round(1 / (ratio * FREF) / 1.2e-12 * (1 << K["GAIN_FRACTION"])))
+    worst = {}
+    for bow in (0.0, 3e-12, 6e-12):
+        worst[bow] = spur.channel_spur(synthetic(bow=bow), ratio, 11, RESET, K, 0.61, settle=3000,
+                                       record=4096, reference_noise=0.3e-12, gain=ideal, bow=0)
+    assert worst[6e-12]["spur_dbc"] > worst[0.0]["spur_dbc"] + 30
+    assert worst[6e-12]["spur_hz"] == pytest.approx(ratio % 1 * FREF, rel=0.05)
+    assert worst[6e-12]["spur_dbc"] - worst[3e-12]["spur_dbc"] == pytest.approx(6.0, abs=1.0)
 
-
-# =============================================================================
-# logic
-# =============================================================================
 
 def test_modulator_keeps_the_loop_bench_codes():
     regs = cosim.registers(nint=28, frac=0x80000, gain=30720, offset=375)
@@ -371,16 +373,118 @@ def test_tank_refuses_a_folded_curve():
         blocks.Tank({(2, 0.35): 3.6e9, (2, 0.5): 3.62e9, (2, 0.8): 3.58e9})
 
 
-def test_lock_detector_slips_on_one_sign_and_locks_on_changes():
-    detector = logic.LockDetector(K)
-    results = [detector.update(True, False) for _ in range(K["LOCK_WINDOW"])]
-    assert detector.slipped and results[-1] is False
-    detector = logic.LockDetector(K)
-    results = [detector.update(bool(n % 3), False) for n in range(K["LOCK_WINDOW"])]
-    assert not detector.slipped and results[-1] is True
-    detector = logic.LockDetector(K)
-    results = [detector.update(bool(n % 3), n == 5) for n in range(K["LOCK_WINDOW"])]
-    assert results[-1] is False
+def run_blocks(detector, codes, early=lambda n: bool(n % 3), far=False, railed=False):
+    """Lock decisions of whole trim blocks, the trim at CODES in turn."""
+    block = K["TRIM_BLOCK"]
+    decisions = []
+    for index, code in enumerate(codes):
+        for n in range(block):
+            cycle = index * block + n
+            decision = detector.update(early(cycle), far, railed(cycle) if callable(railed)
+                                       else railed, code)
+        decisions.append(decision)
+    return decisions
+
+
+def test_lock_detector_locks_on_a_trim_held_within_one_step():
+    hold = K["LOCK_HOLD_BLOCKS"]
+    assert K["LOCK_TRIM_SPREAD"] == 1
+    detector = logic.LockDetector(K, 32)
+    decisions = run_blocks(detector, [33, 32, 33, 32, 33])
+    assert decisions == [False] * (hold - 1) + [True, True]
+
+    # the same with a code that walks one step a block
+    detector = logic.LockDetector(K, 32)
+    assert not any(run_blocks(detector, range(33, 33 + 2 * hold)))
+
+    # two steps apart within the blocks judged
+    detector = logic.LockDetector(K, 32)
+    assert run_blocks(detector, [32, 33, 32, 34, 33, 33, 33, 33]) == [False] * 7 + [True]
+
+
+def test_lock_detector_refuses_a_run_or_a_railed_vtune():
+    block, hold = K["TRIM_BLOCK"], K["LOCK_HOLD_BLOCKS"]
+    # one sign for LOCK_RUN cycles inside the second block
+    run = range(block + 10, block + 10 + K["LOCK_RUN"])
+    detector = logic.LockDetector(K, 32)
+    decisions = run_blocks(detector, [32] * (hold + 4),
+                           early=lambda n: n in run or n % 2 == 0)
+    assert decisions[:hold + 2] == [False] * (hold + 2)
+    assert decisions[-1] is True
+
+    # a run one cycle short locks
+    run = range(block + 10, block + 9 + K["LOCK_RUN"])
+    detector = logic.LockDetector(K, 32)
+    decisions = run_blocks(detector, [32] * hold,
+                           early=lambda n: n in run or n % 2 == 0)
+    assert decisions[-1] is True
+
+    detector = logic.LockDetector(K, 32)
+    decisions = run_blocks(detector, [32] * (hold + 1), railed=lambda n: n == 5)
+    assert decisions[hold - 1] is False and decisions[hold] is True
+
+
+def test_lock_detector_loses_lock_on_a_held_far_flag():
+    loss = K["LOSS_CYCLES"]
+    detector = logic.LockDetector(K, 32)
+    for _ in range(loss - 1):
+        detector.update(True, True, False, 32)
+    assert not detector.lost
+    detector.update(True, True, False, 32)
+    assert detector.lost
+
+    # a flag that drops for a cycle starts the count again
+    detector = logic.LockDetector(K, 32)
+    for n in range(2 * loss):
+        detector.update(True, n != loss - 1, False, 32)
+        assert detector.lost == (n == 2 * loss - 1)
+
+    # the window comparator loses lock at once, and a plain run never does
+    detector = logic.LockDetector(K, 32)
+    for _ in range(4 * K["LOCK_RUN"]):
+        detector.update(True, False, False, 32)
+    assert not detector.lost
+    detector.update(True, False, True, 32)
+    assert detector.lost
+
+
+def test_start_up_fraction_moves_near_channels_towards_the_middle():
+    bits = K["FRACTION_BITS"]
+    top = 1 << bits
+    assert K["CAL_NEAR"] == K["CAL_OFFSET"] == top // 32
+    for ratio, near in ((28.0, True), (28.004, True), (28.996, True), (29.004, True),
+                        (28.25, False), (28.5, False), (29.2, False)):
+        _, frac = logic.channel(ratio, K)
+        assert logic.near_integer(frac, K) is near
+    _, frac = logic.channel(28.004, K)
+    assert logic.start_fraction(frac, K) == frac + K["CAL_OFFSET"]
+    _, frac = logic.channel(28.996, K)
+    assert logic.start_fraction(frac, K) == frac - K["CAL_OFFSET"]
+    assert logic.start_fraction(0, K) == K["CAL_OFFSET"]
+    assert not logic.near_integer(K["CAL_NEAR"], K) and logic.near_integer(K["CAL_NEAR"] - 1, K)
+    assert not logic.near_integer(top - K["CAL_NEAR"], K)
+
+
+def test_modulator_offset_follows_the_gain():
+    modulator = logic.Modulator(28.5, 30720, 0, None, K)
+    assert modulator.offset == 375
+    modulator.gain = 47000
+    assert modulator.offset == K["CODE_CENTRE"] + (47000 >> (K["GAIN_FRACTION"] + 1)) == 438
+    # the mean code stays at the centre whatever the gain
+    for gain in (18000, 47000):
+        modulator = logic.Modulator(28.1234, gain, 0, None, K)
+        codes = [modulator.step()[1] for _ in range(4096)]
+        assert np.mean(codes) == pytest.approx(K["CODE_CENTRE"], abs=1.0)
+
+
+def test_lms_steps_follow_the_gear():
+    gear = ((100, 16), (200, 4))
+    step, bow = K["LMS_GAIN_STEP"], K["LMS_BOW_STEP"]
+    assert logic.lms_steps(gear, 0, K) == (16 * step, 16 * bow)
+    assert logic.lms_steps(gear, 99, K) == (16 * step, 16 * bow)
+    assert logic.lms_steps(gear, 100, K) == (4 * step, 4 * bow)
+    assert logic.lms_steps(gear, 300, K) == (step, bow)
+    assert logic.lms_steps(None, 0, K) == (step, bow)
 
 
 def test_sequence_finds_the_band_and_settles():

@@ -34,9 +34,10 @@ COUNT_ERRORS = (-1, 0, 1)
 GEAR_CYCLES = 500
 GEAR_R1 = 2.5
 
-# LMS steps scaled by the factor over the start-up calibration's first
-# cycles, (cycles, factor) in turn
-LMS_GEAR = ((512, 8), (512, 2))
+# A shorter start-up calibration with the LMS's steps scaled by the factor
+# over its first cycles, (cycles, factor) in turn
+GEARED_CAL_CYCLES = 384
+LMS_GEAR = ((128, 16), (128, 4))
 
 # The filter's preset must settle to this within KVCO_SETTLE cycles from
 # any code to any code. A measured preset that cannot is run as measured,
@@ -229,6 +230,48 @@ def build(measured, curve_bands):
                          measured["filter"], tank, fref=FREF, levels=levels, window=WINDOW)
 
 
+def channel_spurs(model, k, expected, trim_step, label, lms_gear=None):
+    """Worst spur of every fractional channel after calibration.
+
+    Near-integer channels hold the coefficients of a start-up calibration
+    of CAL_START_CYCLES on their start-up fraction, from the reset values.
+    Returns (ratio, result) pairs and the channels with no lock point.
+    """
+    spurs, unlockable = [], []
+    for ratio in CHANNELS:
+        fraction = ratio - np.floor(ratio)
+        if min(fraction, 1 - fraction) < 1e-9:
+            continue
+        # every channel's run starts at its own lock point, whatever its acquisition did
+        band, icp = expected[ratio]["band"], expected[ratio]["icp"]
+        try:
+            vtune = lock_vtune(model, band, ratio * FREF)
+        except ModelError as error:
+            note("N %.3f: no spur run, %s" % (ratio, error))
+            unlockable.append(ratio)
+            continue
+        gain, bow = None, None
+        if near_integer(ratio, k):
+            nint, frac = logic.channel(ratio, k)
+            nearby = nint + logic.start_fraction(frac, k) / (1 << k["FRACTION_BITS"])
+            calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
+                                            settle=k["CAL_START_CYCLES"], record=256,
+                                            trim_step=trim_step, reference_noise=REFERENCE_JITTER,
+                                            lms_gear=lms_gear)
+            gain, bow = calibration["gain"], calibration["bow"]
+        result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
+                                   record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
+                                   reference_noise=REFERENCE_JITTER, gain=gain, bow=bow,
+                                   lms_gear=lms_gear)
+        spurs.append((ratio, result))
+        note("%sN %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
+            label, ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"],
+            result["bow"], result["trim"],
+            ", coefficients held from N %.4f after %d cycles" % (nearby, k["CAL_START_CYCLES"])
+            if gain is not None else ""))
+    return spurs, unlockable
+
+
 def lock_vtune(model, band, target):
     """vtune at which BAND reaches TARGET, by bisection over the tank's reach.
 
@@ -297,17 +340,20 @@ def lock_runs(model, k, resistance, label, trim_step, **options):
 
 
 def studies(geared):
-    """Figure, label and sequence options of each lock-time study."""
-    gear = dict(gear=GEAR_CYCLES, gear_filter=geared)
-    lms = "LMS steps x%s" % "/".join("%d over %d" % (factor, cycles) for cycles, factor in LMS_GEAR)
-    pump = "icp range and R1 / %.1f for %d cycles" % (GEAR_R1, GEAR_CYCLES)
+    """Figure, label, package changes and sequence options of each
+    lock-time study."""
+    short = {"CAL_START_CYCLES": GEARED_CAL_CYCLES}
+    lms = "%d calibration cycles with LMS steps x%s" % (
+        GEARED_CAL_CYCLES, ", x".join("%d over %d" % (factor, cycles)
+                                      for cycles, factor in LMS_GEAR))
+    pump = "icp range bit and R1 / %.1f for %d cycles from release and return" % (
+        GEAR_R1, GEAR_CYCLES)
     return (
-        ("lock_cal_before_us", "calibration before lock", dict(calibrate="before")),
-        ("lock_lms_gear_us", lms, dict(lms_gear=LMS_GEAR)),
-        ("lock_before_gear_us", "calibration before lock, " + lms,
+        ("lock_cal_before_us", "calibration before lock", {}, dict(calibrate="before")),
+        ("lock_lms_gear_us", "calibration before lock, " + lms, short,
          dict(calibrate="before", lms_gear=LMS_GEAR)),
-        ("lock_geared_us", "calibration before lock, %s, %s" % (lms, pump),
-         dict(calibrate="before", lms_gear=LMS_GEAR, **gear)),
+        ("lock_geared_us", "calibration before lock, %s, %s" % (lms, pump), short,
+         dict(calibrate="before", lms_gear=LMS_GEAR, gear=GEAR_CYCLES, gear_filter=geared)),
     )
 
 
@@ -403,8 +449,8 @@ def main():
     # sequences the logic could hold, each on every channel with the preset
     # as expected
     geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
-    for name, label, options in studies(geared):
-        runs = lock_runs(model, k, fast, label, trim_step, **options)
+    for name, label, changes, options in studies(geared):
+        runs = lock_runs(model, dict(k, **changes), fast, label, trim_step, **options)
         worst_lock(runs, name, label)
 
     # =========================================================================
@@ -439,34 +485,10 @@ def main():
     # spurs after calibration
     # =========================================================================
 
-    spurs, unlockable = [], []
-    for ratio in CHANNELS:
-        fraction = ratio - np.floor(ratio)
-        if min(fraction, 1 - fraction) < 1e-9:
-            continue
-        # every channel's run starts at its own lock point, whatever its acquisition did
-        band, icp = expected[ratio]["band"], expected[ratio]["icp"]
-        try:
-            vtune = lock_vtune(model, band, ratio * FREF)
-        except ModelError as error:
-            note("N %.3f: no spur run, %s" % (ratio, error))
-            unlockable.append(ratio)
-            continue
-        gain, bow = None, None
-        if near_integer(ratio, k):
-            nint, frac = logic.channel(ratio, k)
-            nearby = nint + logic.start_fraction(frac, k) / (1 << k["FRACTION_BITS"])
-            calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
-                                            settle=k["CAL_START_CYCLES"], record=256,
-                                            trim_step=trim_step, reference_noise=REFERENCE_JITTER)
-            gain, bow = calibration["gain"], calibration["bow"]
-        result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
-                                   record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
-                                   reference_noise=REFERENCE_JITTER, gain=gain, bow=bow)
-        spurs.append((ratio, result))
-        note("N %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
-            ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"], result["bow"],
-            result["trim"], ", coefficients held from N %.4f" % nearby if gain is not None else ""))
+    spurs, unlockable = channel_spurs(model, k, expected, trim_step, "")
+    _, geared_cal, _, _ = studies(None)[1]
+    geared_spurs, _ = channel_spurs(model, dict(k, **geared_cal), expected, trim_step,
+                                    "geared calibration ", LMS_GEAR)
 
     # the settling run's phase step, for the loop bench's comparison
     band = chosen[STEP_RATIO]
@@ -516,6 +538,9 @@ def main():
         note("no spur_dbc: no lock point on N %s" % ", ".join("%.3f" % r for r in unlockable))
     else:
         spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
+        note("spur_geared_cal_dbc: the same with the start-up calibration of the lock_lms_gear_us"
+             " study")
+        spice.figure("spur_geared_cal_dbc", max(result["spur_dbc"] for _, result in geared_spurs))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"
          " is not available, and a sum without it would not be the jitter")

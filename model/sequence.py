@@ -56,16 +56,19 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     CALIBRATE places the start-up calibration. With "after" a channel
     within CAL_NEAR of an integer runs the modulator on its start-up
     fraction for CAL_START_CYCLES from lock, with the LMS adapting, then
-    holds the DTC's gain and bow and returns to its own fraction; every
-    other channel adapts the LMS from lock on. With "before" the
-    calibration runs from the trim's start, on the start-up fraction for a
-    near-integer channel, and lock is judged only once it has ended.
-    LMS_GEAR scales the LMS's steps over its first cycles (see logic.lms_steps).
+    holds the DTC's gain and bow and returns to its own fraction, and
+    every other channel adapts the LMS from lock on. With "before" the
+    calibration runs from the trim's start, on the start-up fraction for
+    a near-integer channel, lock is judged only once it has ended, and
+    the acquisition's time-out starts again there. LMS_GEAR scales the
+    LMS's steps over its first cycles (see logic.lms_steps).
+
     With GEAR cycles the pump runs at the gear code for the first GEAR
-    cycles of acquisition, and the filter is GEAR_FILTER where one is
-    given. GAIN starts the DTC gain elsewhere than its reset value. The
-    frequency is the mean over AVERAGE reference cycles centred on each
-    instant, and the run ends at STOP. START is vtune at reset.
+    cycles of acquisition and after each change of fraction, and the
+    filter is GEAR_FILTER where one is given. GAIN starts the DTC gain
+    elsewhere than its reset value. The frequency is the mean over
+    AVERAGE reference cycles centred on each instant, and the run ends at
+    STOP. START is vtune at reset.
     """
     if calibrate not in ("after", "before"):
         raise ValueError("calibrate %r is neither 'after' nor 'before'" % (calibrate,))
@@ -141,7 +144,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         marks["preset"] = spent
         hold(lock_code, k["PRESET_SETTLE_ACQ"])
         marks["acquire"] = spent
-        loop.icp = gear_code(icp, k) if gear else icp
+        loop.icp = icp
         attempt.update(band=band, steps=steps, counts=list(counts), icp=icp,
                        kvco_count=kvco_count, preset_code=lock_code,
                        released_s=spent * period, marks=marks)
@@ -156,15 +159,28 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
         loop.trim.restart()
         loop.release(rng.random())
         own_filter = loop.filter
-        if gear and gear_filter is not None:
-            loop.switch_filter(gear_filter)
+        geared = 0
+
+        def shift(cycles):
+            """The pump's gear, and the filter's, for the next CYCLES cycles."""
+            nonlocal geared
+            if cycles:
+                loop.icp = gear_code(icp, k)
+                if gear_filter is not None and loop.filter is own_filter:
+                    loop.switch_filter(gear_filter)
+            geared = cycles
+
+        shift(gear)
         detector = None
         acquired = 0
         adapted = None
+        timeout = k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]
         while spent < limit:
-            if gear and acquired == gear:
-                loop.icp = icp
-                loop.switch_filter(own_filter)
+            if geared:
+                geared -= 1
+                if not geared:
+                    loop.icp = icp
+                    loop.switch_filter(own_filter)
             if adapted is not None:
                 loop.lms.gain_step, loop.lms.bow_step = logic.lms_steps(lms_gear, adapted, k)
             result = loop.step()
@@ -188,8 +204,10 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
                 loop.adapt = False
                 loop.modulator.frac = own_fraction
                 attempt["calibrated_s"] = spent * period
+                shift(gear)
                 if calibrate == "before":
                     detector.restart(loop.trim.code)
+                    timeout = acquired + k["ACQUIRE_TIMEOUT"]
             if calibrate == "before" and not near and adapted == k["CAL_START_CYCLES"]:
                 attempt["calibrated_s"] = spent * period
 
@@ -209,11 +227,13 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
                 attempt["locked_s"] = spent * period
                 if calibrate == "after":
                     loop.adapt, adapted = True, 0
-                    loop.modulator.frac = start_fraction
+                    if near:
+                        loop.modulator.frac = start_fraction
+                        shift(gear)
                 else:
                     # background LMS where the calibration was not held
                     loop.adapt = not near
-            elif restart and acquired >= k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]:
+            elif restart and acquired >= timeout:
                 attempt["ended"] = "time-out"
                 break
         events.append(attempt)

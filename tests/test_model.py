@@ -660,3 +660,40 @@ def test_switched_filter_keeps_every_node():
     loop.switch_filter(LoopFilter(**dict(FILTER, r1=FILTER["r1"] / 2.5)))
     assert loop.filter.from_modes(loop.xi) == pytest.approx(before, rel=1e-9)
     assert loop.filter.values["r1"] == pytest.approx(9.6e3)
+
+
+# =============================================================================
+# start-up calibration in the lock sequence
+# =============================================================================
+
+def test_sequence_calibrates_a_near_channel_after_lock_and_returns():
+    period = 1 / FREF
+    constants = dict(K, CAL_START_CYCLES=512)
+    near = lock_from_reset(synthetic(), 28.004, constants, 600, stop=36e-6,
+                           reference_noise=0.3e-12, restart=False)
+    loop = near["loop"]
+    assert near["near"] and near["locked_s"] is not None
+    assert near["calibrated_s"] == pytest.approx(near["locked_s"] + 512 * period)
+    assert loop.modulator.frac == logic.channel(28.004, K)[1] and not loop.adapt
+    assert near["budget"]["calibrate"] == pytest.approx(512 * period)
+
+    # a channel away from an integer keeps the LMS adapting
+    far = lock_from_reset(synthetic(), 28.25, K, 600, stop=30e-6, reference_noise=0.3e-12)
+    assert not far["near"] and far["calibrated_s"] is None and far["loop"].adapt
+    assert far["budget"]["calibrate"] == 0.0
+
+
+def test_sequence_calibrates_before_lock_when_asked():
+    period = 1 / FREF
+    constants = dict(K, CAL_START_CYCLES=512)
+    result = lock_from_reset(synthetic(), 28.996, constants, 600, stop=36e-6,
+                             reference_noise=0.3e-12, calibrate="before", lms_gear=((128, 4),))
+    assert [attempt["ended"] for attempt in result["attempts"]] == [None]
+    cycles = K["ACQUIRE_SETTLE"] + 1 + 512
+    assert result["calibrated_s"] == pytest.approx(result["released_s"] + cycles * period)
+    hold = K["LOCK_HOLD_BLOCKS"] * K["TRIM_BLOCK"] * period
+    assert result["locked_s"] > result["calibrated_s"] + hold - K["TRIM_BLOCK"] * period
+    assert result["loop"].modulator.frac == logic.channel(28.996, K)[1]
+    assert not result["loop"].adapt and np.isfinite(result["lock_s"])
+    with pytest.raises(ValueError):
+        lock_from_reset(synthetic(), 28.25, K, 600, calibrate="during")

@@ -36,8 +36,8 @@ GEAR_R1 = 2.5
 
 # A shorter start-up calibration with the LMS's steps scaled by the factor
 # over its first cycles, (cycles, factor) in turn
-GEARED_CAL_CYCLES = 384
-LMS_GEAR = ((128, 16), (128, 4))
+GEARED_CAL_CYCLES = 640
+LMS_GEAR = ((384, 16), (128, 4))
 
 # The filter's preset must settle to this within KVCO_SETTLE cycles from
 # any code to any code. A measured preset that cannot is run as measured,
@@ -230,12 +230,14 @@ def build(measured, curve_bands):
                          measured["filter"], tank, fref=FREF, levels=levels, window=WINDOW)
 
 
-def channel_spurs(model, k, expected, trim_step, label, lms_gear=None):
+def channel_spurs(model, k, expected, trim_step, label, lms_gear=None, held=None):
     """Worst spur of every fractional channel after calibration.
 
-    Near-integer channels hold the coefficients of a start-up calibration
-    of CAL_START_CYCLES on their start-up fraction, from the reset values.
-    Returns (ratio, result) pairs and the channels with no lock point.
+    Near-integer channels hold the coefficients that a lock run left in
+    HELD (ratio to gain and bow), or else those of a start-up calibration
+    of CAL_START_CYCLES on their start-up fraction from the lock point and
+    the reset values. Returns (ratio, result) pairs and the channels with
+    no lock point.
     """
     spurs, unlockable = [], []
     for ratio in CHANNELS:
@@ -251,7 +253,10 @@ def channel_spurs(model, k, expected, trim_step, label, lms_gear=None):
             unlockable.append(ratio)
             continue
         gain, bow = None, None
-        if near_integer(ratio, k):
+        if near_integer(ratio, k) and ratio in (held or {}):
+            gain, bow = held[ratio]
+            source = ", coefficients held from its lock run"
+        elif near_integer(ratio, k):
             nint, frac = logic.channel(ratio, k)
             nearby = nint + logic.start_fraction(frac, k) / (1 << k["FRACTION_BITS"])
             calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
@@ -259,6 +264,8 @@ def channel_spurs(model, k, expected, trim_step, label, lms_gear=None):
                                             trim_step=trim_step, reference_noise=REFERENCE_JITTER,
                                             lms_gear=lms_gear)
             gain, bow = calibration["gain"], calibration["bow"]
+            source = ", coefficients held from N %.4f after %d cycles" % (
+                nearby, k["CAL_START_CYCLES"])
         result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
                                    record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
                                    reference_noise=REFERENCE_JITTER, gain=gain, bow=bow,
@@ -266,9 +273,7 @@ def channel_spurs(model, k, expected, trim_step, label, lms_gear=None):
         spurs.append((ratio, result))
         note("%sN %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
             label, ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"],
-            result["bow"], result["trim"],
-            ", coefficients held from N %.4f after %d cycles" % (nearby, k["CAL_START_CYCLES"])
-            if gain is not None else ""))
+            result["bow"], result["trim"], source if gain is not None else ""))
     return spurs, unlockable
 
 
@@ -339,10 +344,15 @@ def lock_runs(model, k, resistance, label, trim_step, **options):
     return runs
 
 
+def geared_calibration():
+    """Package changes of the geared start-up calibration."""
+    return {"CAL_START_CYCLES": GEARED_CAL_CYCLES}
+
+
 def studies(geared):
     """Figure, label, package changes and sequence options of each
     lock-time study."""
-    short = {"CAL_START_CYCLES": GEARED_CAL_CYCLES}
+    short = geared_calibration()
     lms = "%d calibration cycles with LMS steps x%s" % (
         GEARED_CAL_CYCLES, ", x".join("%d over %d" % (factor, cycles)
                                       for cycles, factor in LMS_GEAR))
@@ -452,6 +462,8 @@ def main():
     for name, label, changes, options in studies(geared):
         runs = lock_runs(model, dict(k, **changes), fast, label, trim_step, **options)
         worst_lock(runs, name, label)
+    held = {ratio: (run["loop"].lms.gain, run["loop"].lms.bow) for ratio, run in runs.items()
+            if run["near"] and run["calibrated_s"] is not None}
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count
@@ -486,9 +498,8 @@ def main():
     # =========================================================================
 
     spurs, unlockable = channel_spurs(model, k, expected, trim_step, "")
-    _, geared_cal, _, _ = studies(None)[1]
-    geared_spurs, _ = channel_spurs(model, dict(k, **geared_cal), expected, trim_step,
-                                    "geared calibration ", LMS_GEAR)
+    geared_spurs, _ = channel_spurs(model, dict(k, **geared_calibration()), expected, trim_step,
+                                    "geared calibration ", LMS_GEAR, held)
 
     # the settling run's phase step, for the loop bench's comparison
     band = chosen[STEP_RATIO]
@@ -538,8 +549,8 @@ def main():
         note("no spur_dbc: no lock point on N %s" % ", ".join("%.3f" % r for r in unlockable))
     else:
         spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
-        note("spur_geared_cal_dbc: the same with the start-up calibration of the lock_lms_gear_us"
-             " study")
+        note("spur_geared_cal_dbc: the same with the coefficients of the lock_geared_us study's"
+             " lock runs")
         spice.figure("spur_geared_cal_dbc", max(result["spur_dbc"] for _, result in geared_spurs))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"

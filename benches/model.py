@@ -34,10 +34,8 @@ COUNT_ERRORS = (-1, 0, 1)
 GEAR_CYCLES = 500
 GEAR_R1 = 2.5
 
-# A shorter start-up calibration with the LMS's steps scaled by the factor
-# over its first cycles, (cycles, factor) in turn
-GEARED_CAL_CYCLES = 640
-LMS_GEAR = ((384, 16), (128, 4))
+# start-up calibration lengths of the studies with the LMS's adaptive gear
+GEARED_CAL_CYCLES = (512, 768, 1024)
 
 # The filter's preset must settle to this within KVCO_SETTLE cycles from
 # any code to any code. A measured preset that cannot is run as measured,
@@ -230,7 +228,7 @@ def build(measured, curve_bands):
                          measured["filter"], tank, fref=FREF, levels=levels, window=WINDOW)
 
 
-def channel_spurs(model, k, expected, trim_step, label, lms_gear=None, held=None):
+def channel_spurs(model, k, expected, trim_step, label, adaptive=False, held=None):
     """Worst spur of every fractional channel after calibration.
 
     Near-integer channels hold the coefficients that a lock run left in
@@ -262,14 +260,14 @@ def channel_spurs(model, k, expected, trim_step, label, lms_gear=None, held=None
             calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
                                             settle=k["CAL_START_CYCLES"], record=256,
                                             trim_step=trim_step, reference_noise=REFERENCE_JITTER,
-                                            lms_gear=lms_gear)
+                                            adaptive=adaptive)
             gain, bow = calibration["gain"], calibration["bow"]
             source = ", coefficients held from N %.4f after %d cycles" % (
                 nearby, k["CAL_START_CYCLES"])
         result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
                                    record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
                                    reference_noise=REFERENCE_JITTER, gain=gain, bow=bow,
-                                   lms_gear=lms_gear)
+                                   adaptive=adaptive)
         spurs.append((ratio, result))
         note("%sN %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
             label, ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"],
@@ -344,27 +342,23 @@ def lock_runs(model, k, resistance, label, trim_step, **options):
     return runs
 
 
-def geared_calibration():
-    """Package changes of the geared start-up calibration."""
-    return {"CAL_START_CYCLES": GEARED_CAL_CYCLES}
-
-
 def studies(geared):
     """Figure, label, package changes and sequence options of each
-    lock-time study."""
-    short = geared_calibration()
-    lms = "%d calibration cycles with LMS steps x%s" % (
-        GEARED_CAL_CYCLES, ", x".join("%d over %d" % (factor, cycles)
-                                      for cycles, factor in LMS_GEAR))
+    lock-time study; the spurs of the last ones are printed as well."""
     pump = "icp range bit and R1 / %.1f for %d cycles from release and return" % (
         GEAR_R1, GEAR_CYCLES)
-    return (
-        ("lock_cal_before_us", "calibration before lock", {}, dict(calibrate="before")),
-        ("lock_lms_gear_us", "calibration before lock, " + lms, short,
-         dict(calibrate="before", lms_gear=LMS_GEAR)),
-        ("lock_geared_us", "calibration before lock, %s, %s" % (lms, pump), short,
-         dict(calibrate="before", lms_gear=LMS_GEAR, gear=GEAR_CYCLES, gear_filter=geared)),
-    )
+    middle = GEARED_CAL_CYCLES[len(GEARED_CAL_CYCLES) // 2]
+    plans = [("lock_cal_before_us", "calibration before lock", {}, dict(calibrate="before")),
+             ("lock_lms_gear_us", "calibration before lock, %d calibration cycles with the"
+              " LMS's adaptive gear" % middle, {"CAL_START_CYCLES": middle},
+              dict(calibrate="before", adaptive=True))]
+    for cycles in GEARED_CAL_CYCLES:
+        plans.append(("lock_geared_%d_us" % cycles,
+                      "calibration before lock, %d calibration cycles with the LMS's adaptive"
+                      " gear, %s" % (cycles, pump), {"CAL_START_CYCLES": cycles},
+                      dict(calibrate="before", adaptive=True, gear=GEAR_CYCLES,
+                           gear_filter=geared)))
+    return plans
 
 
 def worst_lock(runs, name, label):
@@ -459,11 +453,12 @@ def main():
     # sequences the logic could hold, each on every channel with the preset
     # as expected
     geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
+    geared_runs = {}
     for name, label, changes, options in studies(geared):
         runs = lock_runs(model, dict(k, **changes), fast, label, trim_step, **options)
         worst_lock(runs, name, label)
-    held = {ratio: (run["loop"].lms.gain, run["loop"].lms.bow) for ratio, run in runs.items()
-            if run["near"] and run["calibrated_s"] is not None}
+        if options.get("gear"):
+            geared_runs[changes["CAL_START_CYCLES"]] = runs
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count
@@ -498,8 +493,12 @@ def main():
     # =========================================================================
 
     spurs, unlockable = channel_spurs(model, k, expected, trim_step, "")
-    geared_spurs, _ = channel_spurs(model, dict(k, **geared_calibration()), expected, trim_step,
-                                    "geared calibration ", LMS_GEAR, held)
+    geared_spurs = {}
+    for cycles, runs in geared_runs.items():
+        held = {ratio: (run["loop"].lms.gain, run["loop"].lms.bow) for ratio, run in runs.items()
+                if run["near"] and run["calibrated_s"] is not None}
+        geared_spurs[cycles], _ = channel_spurs(model, dict(k, CAL_START_CYCLES=cycles), expected,
+                                                trim_step, "geared %d " % cycles, True, held)
 
     # the settling run's phase step, for the loop bench's comparison
     band = chosen[STEP_RATIO]
@@ -549,9 +548,11 @@ def main():
         note("no spur_dbc: no lock point on N %s" % ", ".join("%.3f" % r for r in unlockable))
     else:
         spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
-        note("spur_geared_cal_dbc: the same with the coefficients of the lock_geared_us study's"
-             " lock runs")
-        spice.figure("spur_geared_cal_dbc", max(result["spur_dbc"] for _, result in geared_spurs))
+        for cycles, results in geared_spurs.items():
+            note("spur_geared_%d_dbc: the same with the coefficients of the lock_geared_%d_us"
+                 " study's lock runs" % (cycles, cycles))
+            spice.figure("spur_geared_%d_dbc" % cycles,
+                         max(result["spur_dbc"] for _, result in results))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"
          " is not available, and a sum without it would not be the jitter")

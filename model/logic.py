@@ -32,6 +32,14 @@ NAMES = (
 # comes from the sampler bench.
 FAR_OFFSET = 35e-12
 
+# An adaptive gear of the LMS steps, which the package does not hold yet.
+# Over each block of LMS_GEAR_BLOCK updates a coefficient whose steps went
+# LMS_GEAR_AGREE or more one way on balance doubles its step factor, up to
+# LMS_GEAR_TOP, and any other halves it, down to 1.
+LMS_GEAR_BLOCK = 64
+LMS_GEAR_AGREE = 24
+LMS_GEAR_TOP = 16
+
 
 def constants(path=None):
     """Every constant the model takes from the logic's package."""
@@ -127,9 +135,24 @@ class Lms:
         self.k = k
         self.gain = k["GAIN_RESET"] if gain is None else int(gain)
         self.bow = k["BOW_RESET"] if bow is None else int(bow)
-        self.gain_step, self.bow_step = k["LMS_GAIN_STEP"], k["LMS_BOW_STEP"]
+        self.adaptive = False
+        self.factors = [1, 1]
+        self.balance = [0, 0]
+        self.updates = 0
         self.failed = False
         self.queue = []
+
+    def shift(self, moves):
+        """Adaptive gear: count the moves and set the factors at a block's end."""
+        self.balance = [total + move for total, move in zip(self.balance, moves)]
+        self.updates += 1
+        if self.updates < LMS_GEAR_BLOCK:
+            return
+        self.factors = [min(2 * factor, LMS_GEAR_TOP) if abs(total) >= LMS_GEAR_AGREE
+                        else max(factor // 2, 1)
+                        for factor, total in zip(self.factors, self.balance)]
+        self.balance = [0, 0]
+        self.updates = 0
 
     def update(self, sign, phase):
         k = self.k
@@ -140,25 +163,15 @@ class Lms:
         # the bow's regressor is the middle half of the residue against the outer half
         ramp = 1 if phase >= 0.5 else -1
         shape = 1 if 0.25 <= phase < 0.75 else -1
-        self.gain -= self.gain_step * sign * ramp
-        self.bow -= self.bow_step * sign * shape
+        gain_factor, bow_factor = self.factors if self.adaptive else (1, 1)
+        self.gain -= k["LMS_GAIN_STEP"] * gain_factor * sign * ramp
+        self.bow -= k["LMS_BOW_STEP"] * bow_factor * sign * shape
+        if self.adaptive:
+            self.shift((-sign * ramp, -sign * shape))
         if not k["GAIN_MIN"] < self.gain < k["GAIN_MAX"] or not k["BOW_MIN"] < self.bow < k["BOW_MAX"]:
             self.failed = True
         self.gain = min(max(self.gain, k["GAIN_MIN"]), k["GAIN_MAX"])
         self.bow = min(max(self.bow, k["BOW_MIN"]), k["BOW_MAX"])
-
-
-def lms_steps(lms_gear, cycles, k):
-    """Gain and bow steps of the LMS after it has run CYCLES cycles.
-
-    LMS_GEAR lists (cycles, factor) pairs in order, each factor scaling
-    both steps for its cycles; after the last the package's steps hold.
-    """
-    for length, factor in lms_gear or ():
-        if cycles < length:
-            return k["LMS_GAIN_STEP"] * factor, k["LMS_BOW_STEP"] * factor
-        cycles -= length
-    return k["LMS_GAIN_STEP"], k["LMS_BOW_STEP"]
 
 
 class Trim:

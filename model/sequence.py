@@ -35,7 +35,7 @@ def gear_code(icp, k):
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
                     thresholds=(0.38, 0.77), restart=True, kept=None, gear=0,
-                    gear_filter=None, gain=None, calibrate="after", lms_gear=None):
+                    gear_filter=None, gain=None, calibrate="after", adaptive=False):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
@@ -60,8 +60,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     every other channel adapts the LMS from lock on. With "before" the
     calibration runs from the trim's start, on the start-up fraction for
     a near-integer channel, lock is judged only once it has ended, and
-    the acquisition's time-out starts again there. LMS_GEAR scales the
-    LMS's steps over its first cycles (see logic.lms_steps).
+    the acquisition's time-out starts again there. ADAPTIVE sets the
+    LMS's adaptive gear.
 
     With GEAR cycles the pump runs at the gear code for the first GEAR
     cycles of acquisition and after each change of fraction, and the
@@ -79,6 +79,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
                 seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False,
                 gain=gain)
+    loop.lms.adaptive = adaptive
     own_fraction = loop.modulator.frac
     near = logic.near_integer(own_fraction, k)
     start_fraction = logic.start_fraction(own_fraction, k) if near else own_fraction
@@ -181,8 +182,6 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
                 if not geared:
                     loop.icp = icp
                     loop.switch_filter(own_filter)
-            if adapted is not None:
-                loop.lms.gain_step, loop.lms.bow_step = logic.lms_steps(lms_gear, adapted, k)
             result = loop.step()
             spent += 1
             acquired += 1

@@ -5,7 +5,6 @@
 import numpy as np
 import scipy.signal
 
-from model.logic import lms_steps
 from model.loop import Loop
 
 
@@ -34,25 +33,23 @@ def tones(phase, fref, lowest):
 
 
 def channel_spur(blocks, ratio, band, icp, k, vtune, settle=6000, record=8192, lowest=100e3,
-                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None, lms_gear=None):
+                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None, adaptive=False):
     """Worst fractional spur on one channel after the LMS has run SETTLE cycles.
 
     The LMS and the trim adapt through SETTLE cycles, with the reference's
     noise as dither (with GAIN and BOW given, the LMS holds them), and are
     then held while the output phase is recorded
     without noise, so every tone left is the loop's own and all of them add
-    in one waveform. LMS_GEAR scales the LMS's steps as in the lock
-    sequence.
+    in one waveform. ADAPTIVE sets the LMS's adaptive gear.
     """
     held = gain is not None
     loop = Loop(blocks, ratio, band, icp, k=k, vtune=vtune, trim_step=trim_step,
                 reference_noise=reference_noise, seed=seed, gain=gain, bow=bow)
     # held coefficients: the trim still runs, the LMS does not
+    loop.lms.adaptive = adaptive
     if held:
         loop.lms.update = lambda sign, phase: None
-    for cycle in range(settle):
-        loop.lms.gain_step, loop.lms.bow_step = lms_steps(lms_gear, cycle, k)
-        loop.step()
+    loop.run(settle, keep=())
     loop.adapt = False
     loop.reference_noise = 0.0
     record_cycles = loop.run(record, keep=("freq",))["freq"]

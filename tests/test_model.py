@@ -477,16 +477,6 @@ def test_modulator_offset_follows_the_gain():
         assert np.mean(codes) == pytest.approx(K["CODE_CENTRE"], abs=1.0)
 
 
-def test_lms_steps_follow_the_gear():
-    gear = ((100, 16), (200, 4))
-    step, bow = K["LMS_GAIN_STEP"], K["LMS_BOW_STEP"]
-    assert logic.lms_steps(gear, 0, K) == (16 * step, 16 * bow)
-    assert logic.lms_steps(gear, 99, K) == (16 * step, 16 * bow)
-    assert logic.lms_steps(gear, 100, K) == (4 * step, 4 * bow)
-    assert logic.lms_steps(gear, 300, K) == (step, bow)
-    assert logic.lms_steps(None, 0, K) == (step, bow)
-
-
 def test_sequence_finds_the_band_and_settles():
     from model.sequence import lock_from_reset
     model = synthetic()
@@ -687,7 +677,7 @@ def test_sequence_calibrates_before_lock_when_asked():
     period = 1 / FREF
     constants = dict(K, CAL_START_CYCLES=512)
     result = lock_from_reset(synthetic(), 28.996, constants, 600, stop=36e-6,
-                             reference_noise=0.3e-12, calibrate="before", lms_gear=((128, 4),))
+                             reference_noise=0.3e-12, calibrate="before", adaptive=True)
     assert [attempt["ended"] for attempt in result["attempts"]] == [None]
     cycles = K["ACQUIRE_SETTLE"] + 1 + 512
     assert result["calibrated_s"] == pytest.approx(result["released_s"] + cycles * period)
@@ -697,3 +687,47 @@ def test_sequence_calibrates_before_lock_when_asked():
     assert not result["loop"].adapt and np.isfinite(result["lock_s"])
     with pytest.raises(ValueError):
         lock_from_reset(synthetic(), 28.25, K, 600, calibrate="during")
+
+
+def test_adaptive_lms_gear_climbs_on_agreement_and_falls_on_noise():
+    block, top = logic.LMS_GEAR_BLOCK, logic.LMS_GEAR_TOP
+    lms = logic.Lms(K)
+    lms.adaptive = True
+    # div always late with the residue in its upper half: the gain falls every update
+    latency = K["SAMPLER_LATENCY"]
+    for index in range(latency + block):
+        lms.update(1, 0.75)
+    assert lms.factors[0] == 2 and lms.gain == K["GAIN_RESET"] - block * K["LMS_GAIN_STEP"]
+    for index in range(2 * block):
+        lms.update(1, 0.75)
+    assert lms.factors[0] == 8
+    for index in range(4 * block):
+        lms.update(1, 0.75)
+    assert lms.factors[0] == top == 16
+
+    # signs that do not follow the residue bring it back down
+    rng = np.random.default_rng(3)
+    for index in range(5 * block):
+        lms.update(1 if rng.random() < 0.5 else -1, 0.75)
+    assert lms.factors[0] == 1
+
+    # without the gear every step is the package's
+    plain = logic.Lms(K)
+    for index in range(latency + 4 * block):
+        plain.update(1, 0.75)
+    assert plain.gain == K["GAIN_RESET"] - 4 * block * K["LMS_GAIN_STEP"]
+
+
+def test_adaptive_lms_gear_converges_from_far():
+    model = synthetic()
+    ideal = 1 / (28.25 * FREF) / 1.2e-12 * (1 << K["GAIN_FRACTION"])
+    for start in (0.6 * ideal, 1.4 * ideal):
+        gains = {}
+        for adaptive in (False, True):
+            loop = Loop(model, 28.25, 10, RESET, k=K, vtune=0.6, gain=int(start),
+                        trim_step=1e-12, reference_noise=0.3e-12)
+            loop.lms.adaptive = adaptive
+            loop.run(2500, keep=())
+            gains[adaptive] = loop.lms.gain
+        assert gains[True] == pytest.approx(ideal, rel=0.005)
+        assert abs(gains[False] / ideal - 1) > 0.1

@@ -33,19 +33,20 @@ def tones(phase, fref, lowest):
 
 
 def channel_spur(blocks, ratio, band, icp, k, vtune, settle=6000, record=8192, lowest=100e3,
-                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None):
+                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None, adaptive=False):
     """Worst fractional spur on one channel after the LMS has run SETTLE cycles.
 
     The LMS and the trim adapt through SETTLE cycles, with the reference's
     noise as dither (with GAIN and BOW given, the LMS holds them), and are
     then held while the output phase is recorded
     without noise, so every tone left is the loop's own and all of them add
-    in one waveform.
+    in one waveform. ADAPTIVE sets the LMS's adaptive gear.
     """
     held = gain is not None
     loop = Loop(blocks, ratio, band, icp, k=k, vtune=vtune, trim_step=trim_step,
                 reference_noise=reference_noise, seed=seed, gain=gain, bow=bow)
     # held coefficients: the trim still runs, the LMS does not
+    loop.lms.adaptive = adaptive
     if held:
         loop.lms.update = lambda sign, phase: None
     loop.run(settle, keep=())

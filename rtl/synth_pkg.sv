@@ -196,6 +196,14 @@ package synth_pkg;
     localparam int  BOW_MAX               = 511;
     localparam int  LMS_BOW_STEP          = 1;
 
+    // Each coefficient's step is geared by a factor from 1 to LMS_GEAR_TOP,
+    // doubled after a block of LMS_GEAR_BLOCK updates whose net moves reach
+    // LMS_GEAR_AGREE and halved after any other block, because the gain
+    // found at slow and fast lies up to 55 % from GAIN_RESET.
+    localparam int  LMS_GEAR_BLOCK        = 64;
+    localparam int  LMS_GEAR_AGREE        = 24;
+    localparam int  LMS_GEAR_TOP          = 16;
+
     // ------------------------------------------------------------------------
     // balance trim
     // ------------------------------------------------------------------------

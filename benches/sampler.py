@@ -22,11 +22,19 @@ REF_HIGH     = 4e-9
 EDGE         = 100e-12   # reference source edges
 CLOCK_EDGE   = 50e-12    # prescaler output edges into the counters
 DIVISION     = 7         # program count with the swallow count at zero
-FIRST        = 6e-9
+FIRST        = 11.1e-9   # place cycle, one period after the second start pulse
 ENABLE       = 0.1e-9    # pump_enable rises
 RELEASE      = (0.8e-9, 1.0e-9)   # first start pulse, start and width
-WARM         = (3.1e-9, 1.0e-9)   # second start pulse, which also settles the ref path
+WARM         = (3.1e-9, 4.0e-9)   # second start pulse, shaped as a cycle to settle the ref path
 LEAD         = 2         # ref pulses ahead of cycle 0
+
+# The counters need three clock edges to reach their held state (div
+# high), so the clock starts four edges ahead of run. Its fifth edge falls
+# 1.89 ns after the second start pulse, where run has risen 0.87 ns (fast),
+# 1.22 ns (tt) and 1.78 ns (slow) after it (the bench's start on the
+# schematic, working copy of 3f32c63), so the count starts on the same
+# edge at every corner.
+CLOCK_START  = 0.394e-9
 READ_AFTER   = 3.5e-9    # early read just before ref falls
 CHARGE_FROM  = -1.5e-9   # cycle window for the net charge, from the ref edge
 TMAX         = 100e-12
@@ -36,6 +44,7 @@ CYCLES       = 48        # transient length in cycles; the bench stops it earlie
 # next cycle's trim code is switched in, so the code can follow the read.
 STOP_AFTER   = 3e-9
 PLACE_STOP   = 5.5e-9    # div edges within half a period of the place cycle's ref
+PAIR_WINDOW  = 1e-9      # detector pulses rise this soon after their input edges
 FINISH       = 5.5e-9    # last cycle's read with up to 2 ns from source to ref
 LATE         = 1e-12     # a stop may fall this much short of its time
 
@@ -155,7 +164,7 @@ def deck(corner, rises, codes):
         "",
         "* divider: counters at a swallow count of zero, from a prescaler-rate clock",
         "Vclk  clksrc  0  pulse(0 {vdd} %.6e %g %g %.6e %.6e)"
-        % (FIRST - 3 * clock, CLOCK_EDGE, CLOCK_EDGE, clock / 2 - CLOCK_EDGE, clock),
+        % (CLOCK_START, CLOCK_EDGE, CLOCK_EDGE, clock / 2 - CLOCK_EDGE, clock),
         "Xclkbuf  prescaled  clksrc  vdd  0  sg13g2_buf_2",
         "Xcnt  prescaled  zero  zero  mc  div  run  vdd  0  counters",
         "Xmc  mcl  mc  vdd  0  sg13g2_inv_1",
@@ -206,11 +215,12 @@ class Run:
 
     Two ref pulses start the run. The first and pump_enable set the
     release flip-flops, and the second raises run, which releases the
-    detector and the counters just after its edge. It also settles the
-    reference path, so cycle 0 both warms up and places div against ref.
-    Every later cycle asks for a skew
-    of div against ref and a trim code; cycle 1 keeps cycle 0's code,
-    because its code switches before the place is read.
+    detector and the counters just after its edge. The counters then
+    count a whole cycle, so their first div edge falls within a few
+    hundred ps of the next ref edge, that of cycle 0, which places div
+    against ref. Every later cycle asks for a skew of div against ref and
+    a trim code; cycle 1 keeps cycle 0's code, because its code switches
+    before the place is read.
     """
 
     def __init__(self, corner, name):
@@ -229,6 +239,7 @@ class Run:
             columns = self.trace()
             released(columns, self.half)
             self.place_skew = self.skews(LEAD + 1, columns)[0]
+            paired(columns, self.half, self.place_skew)
             self.inherent = lead(self.place_skew)
         except MeasureError:
             self.kill()
@@ -324,14 +335,13 @@ class Run:
 
 def lead(place_skew):
     """Shift of the ref edges after the place cycle that pairs each with
-    the next div edge. A div edge ahead of the place cycle's ref edge
-    shortens cycle 1, because a longer cycle would leave one div edge
-    without a ref edge and hold dn for a whole period. Cycle 1 must
-    still start after the place stop, when its source is set."""
+    the next div edge. Cycle 1's source is set at the place stop, so
+    that div edge must leave room for it."""
     if not abs(place_skew) < PERIOD / 2:
         raise MeasureError("place cycle skew %.6g s beyond half a period" % place_skew)
-    if place_skew < 0 and PERIOD + place_skew < PLACE_STOP + EDGE:
-        return place_skew + PERIOD
+    if PERIOD + place_skew < PLACE_STOP + EDGE:
+        raise MeasureError("place cycle skew %.6g s leaves cycle 1 no room after the place stop"
+                           % place_skew)
     return place_skew
 
 
@@ -346,6 +356,22 @@ def released(columns, half):
     place = edges(t, ref, half, least=LEAD + 1)[LEAD]
     if not np.all(run[t >= place] > half):
         raise MeasureError("run is not high from the place cycle's ref edge on")
+
+
+def paired(columns, half, place_skew):
+    """Raise unless the detector took the place cycle's ref and div edges
+    as one pair and holds neither up nor dn at the place stop."""
+    t, ref, up, dn = (np.asarray(columns[k], dtype=float) for k in (0, 1, 5, 6))
+    if not (up.shape == t.shape and dn.shape == t.shape):
+        raise MeasureError("up or dn trace does not match its time axis")
+    place = edges(t, ref, half, least=LEAD + 1)[LEAD]
+    try:
+        sampler.pulses(t, up, half, [place], PAIR_WINDOW)
+        sampler.pulses(t, dn, half, [place + place_skew], PAIR_WINDOW)
+    except MeasureError as error:
+        raise MeasureError("place cycle not paired by the detector: %s" % error) from None
+    if not (up[-1] < half and dn[-1] < half):
+        raise MeasureError("the detector still holds up or dn at the place stop")
 
 
 def cycles(columns, count, half):

@@ -351,14 +351,31 @@ def test_cycles_missing_edge_fails():
 
 
 def test_ref_source_leads_with_both_start_pulses():
-    points = bench.ref_points([6 * NS, 14 * NS], 1.2, warm=True)
+    first = bench.FIRST
+    points = bench.ref_points([first, first + bench.PERIOD], 1.2, warm=True)
     times, levels = np.array(points[::2]), np.array(points[1::2])
     assert np.all(np.diff(times) >= 0)
     rises = times[:-1][(levels[:-1] == 0) & (levels[1:] == 1.2)]
-    assert rises / NS == pytest.approx([0.8, 3.1, 6.0, 14.0])
+    assert rises / NS == pytest.approx([0.8, 3.1, 11.1, 19.1])
     assert rises.size == bench.LEAD + 2
     falls = times[:-1][(levels[:-1] == 1.2) & (levels[1:] == 0)]
-    assert falls / NS == pytest.approx([1.8, 4.1, 10.0, 18.0])
+    assert falls / NS == pytest.approx([1.8, 7.1, 15.1, 23.1])
+
+
+def test_warm_pulse_is_shaped_as_the_cycle_before_the_place_cycle():
+    assert bench.WARM[0] + bench.PERIOD == pytest.approx(bench.FIRST)
+    assert bench.WARM[1] == pytest.approx(bench.REF_HIGH)
+
+
+def test_counter_clock_starts_its_count_on_one_edge_at_every_corner():
+    clock = bench.PERIOD / bench.DIVISION
+    rises = bench.CLOCK_START + bench.CLOCK_EDGE / 2 + clock * np.arange(12)
+    first = []
+    for after in (0.87, 1.21, 1.78):        # run after the second start pulse: fast, tt, slow
+        run = bench.WARM[0] + after * NS
+        assert np.count_nonzero(rises < run - 0.4 * NS) >= 3
+        first.append(rises[rises > run + 0.05 * NS][0])
+    assert first == pytest.approx([first[0]] * 3)
 
 
 def test_deck_starts_released_by_enable_not_by_ics():
@@ -401,14 +418,48 @@ def test_released_garbled_run_fails():
 
 def test_lead_pairs_cycle_one_with_the_next_div_edge():
     assert bench.lead(-1.67 * NS) == pytest.approx(-1.67 * NS)
-    assert bench.lead(1.2 * NS) == pytest.approx(1.2 * NS)
-    assert bench.lead(-3 * NS) == pytest.approx(5 * NS)
+    assert bench.lead(0.36 * NS) == pytest.approx(0.36 * NS)
+    assert bench.lead(-0.1 * NS) == pytest.approx(-0.1 * NS)
 
 
 def test_lead_garbled_skew_fails():
-    for skew in (np.nan, 4.5 * NS, -4.5 * NS):
+    for skew in (np.nan, 4.5 * NS, -4.5 * NS, -3 * NS):
         with pytest.raises(MeasureError):
             bench.lead(skew)
+
+
+def place_columns(up_pulses, dn_pulses, stop=17 * NS):
+    """Start pulses, the place cycle's ref edge at 12.2 ns and its detector pulses."""
+    t = np.arange(0.0, stop, 2 * PS)
+    ref = edge_trace(t, [(1.9 * NS, 1 * NS), (4.2 * NS, 4 * NS), (12.2 * NS, 4 * NS)])
+    columns = [t, ref] + [np.zeros_like(t)] * 10
+    columns[5] = edge_trace(t, up_pulses)
+    columns[6] = edge_trace(t, dn_pulses)
+    return columns
+
+
+def test_paired_takes_either_order_of_the_place_edges():
+    bench.paired(place_columns([(12.8 * NS, 0.7 * NS)], [(12.9 * NS, 0.6 * NS)]), 0.6, 0.36 * NS)
+    bench.paired(place_columns([(12.8 * NS, 0.8 * NS)], [(12.6 * NS, 1.0 * NS)]), 0.6, -0.1 * NS)
+
+
+def test_paired_fails_on_a_div_edge_lost_in_the_release():
+    # the up pulse stays open for the next div edge, which lies beyond the stop
+    with pytest.raises(MeasureError):
+        bench.paired(place_columns([(12.8 * NS, 10 * NS)], []), 0.6, -1.97 * NS)
+    # a dn pulse from another div edge, and up still high at the stop
+    with pytest.raises(MeasureError):
+        bench.paired(place_columns([(12.8 * NS, 0.7 * NS)], [(14.5 * NS, 0.7 * NS)]), 0.6, 0.36 * NS)
+    with pytest.raises(MeasureError):
+        bench.paired(place_columns([(12.8 * NS, 0.7 * NS), (16.5 * NS, 2 * NS)],
+                                   [(12.9 * NS, 0.6 * NS)]), 0.6, 0.36 * NS)
+
+
+def test_paired_garbled_trace_fails():
+    columns = place_columns([(12.8 * NS, 0.7 * NS)], [(12.9 * NS, 0.6 * NS)])
+    columns[6] = columns[6][:100]
+    with pytest.raises(MeasureError):
+        bench.paired(columns, 0.6, 0.36 * NS)
 
 
 def test_trim_sources_switch_ahead_of_each_new_code():

@@ -65,6 +65,68 @@ module dtc_lms
     localparam logic signed [BOW_BITS-1:0] BOW_HIGH  = BOW_BITS'(BOW_MAX);
 
     // ------------------------------------------------------------------------
+    // step gear
+    // ------------------------------------------------------------------------
+
+    // The gear is the step factor's log2. The nets and the block count run
+    // only on adapting cycles, so a hold freezes them, and they start afresh
+    // with gear 0 whenever adaption starts or a start value is loaded.
+    localparam int GEAR_TOP   = $clog2(LMS_GEAR_TOP);
+    localparam int GEAR_BITS  = $clog2(GEAR_TOP + 1);
+    localparam int BLOCK_BITS = $clog2(LMS_GEAR_BLOCK);
+    localparam int NET_BITS   = $clog2(LMS_GEAR_BLOCK) + 2;
+
+    logic                       adapting;
+    logic                       block_end;
+    logic [BLOCK_BITS-1:0]      block_count;
+    logic [GEAR_BITS-1:0]       gain_gear;
+    logic [GEAR_BITS-1:0]       bow_gear;
+    logic signed [NET_BITS-1:0] gain_net;
+    logic signed [NET_BITS-1:0] bow_net;
+    logic signed [NET_BITS-1:0] gain_net_next;
+    logic signed [NET_BITS-1:0] bow_net_next;
+    logic [GAIN_BITS-1:0]       gain_step;
+    logic signed [BOW_BITS-1:0] bow_step;
+
+    assign adapting      = adapt && !hold && !load && !rescale;
+    assign block_end     = block_count == BLOCK_BITS'(LMS_GEAR_BLOCK - 1);
+    assign gain_net_next = gain_up ? gain_net + NET_BITS'(1) : gain_net - NET_BITS'(1);
+    assign bow_net_next  = bow_up  ? bow_net + NET_BITS'(1)  : bow_net - NET_BITS'(1);
+    assign gain_step     = GAIN_BITS'(LMS_GAIN_STEP) << gain_gear;
+    assign bow_step      = BOW_BITS'(LMS_BOW_STEP) << bow_gear;
+
+    function automatic logic [GEAR_BITS-1:0] shifted(input logic [GEAR_BITS-1:0] gear,
+                                                     input logic signed [NET_BITS-1:0] net);
+        if (net >= NET_BITS'(LMS_GEAR_AGREE) || net <= -NET_BITS'(LMS_GEAR_AGREE))
+            return gear == GEAR_BITS'(GEAR_TOP) ? gear : gear + GEAR_BITS'(1);
+        else
+            return gear == '0 ? gear : gear - GEAR_BITS'(1);
+    endfunction
+
+    always_ff @(posedge clk_ref or negedge reset_n)
+        if (!reset_n) begin
+            block_count <= '0;
+            gain_gear   <= '0;
+            bow_gear    <= '0;
+            gain_net    <= '0;
+            bow_net     <= '0;
+        end else if (load || !adapt) begin
+            block_count <= '0;
+            gain_gear   <= '0;
+            bow_gear    <= '0;
+            gain_net    <= '0;
+            bow_net     <= '0;
+        end else if (adapting) begin
+            block_count <= block_end ? '0 : block_count + BLOCK_BITS'(1);
+            gain_net    <= block_end ? '0 : gain_net_next;
+            bow_net     <= block_end ? '0 : bow_net_next;
+            if (block_end) begin
+                gain_gear <= shifted(gain_gear, gain_net_next);
+                bow_gear  <= shifted(bow_gear, bow_net_next);
+            end
+        end
+
+    // ------------------------------------------------------------------------
     // return from the start-up fraction
     // ------------------------------------------------------------------------
 
@@ -90,15 +152,15 @@ module dtc_lms
             bow  <= bow_start;
         end else if (rescale && !hold) begin
             gain <= rescale_up ? gain + correction : gain - correction;
-        end else if (adapt && !hold) begin
+        end else if (adapting) begin
             if (gain_up)
-                gain <= (gain > GAIN_HIGH - GAIN_BITS'(LMS_GAIN_STEP)) ? GAIN_HIGH : gain + GAIN_BITS'(LMS_GAIN_STEP);
+                gain <= (gain > GAIN_HIGH - gain_step) ? GAIN_HIGH : gain + gain_step;
             else
-                gain <= (gain < GAIN_LOW + GAIN_BITS'(LMS_GAIN_STEP)) ? GAIN_LOW : gain - GAIN_BITS'(LMS_GAIN_STEP);
+                gain <= (gain < GAIN_LOW + gain_step) ? GAIN_LOW : gain - gain_step;
             if (bow_up)
-                bow <= (bow > BOW_HIGH - BOW_BITS'(LMS_BOW_STEP)) ? BOW_HIGH : bow + BOW_BITS'(LMS_BOW_STEP);
+                bow <= (bow > BOW_HIGH - bow_step) ? BOW_HIGH : bow + bow_step;
             else
-                bow <= (bow < BOW_LOW + BOW_BITS'(LMS_BOW_STEP)) ? BOW_LOW : bow - BOW_BITS'(LMS_BOW_STEP);
+                bow <= (bow < BOW_LOW + bow_step) ? BOW_LOW : bow - bow_step;
         end
 
     assign at_end = adapt && (gain == GAIN_LOW || gain == GAIN_HIGH || bow == BOW_LOW || bow == BOW_HIGH);

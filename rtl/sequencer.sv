@@ -81,7 +81,8 @@ module sequencer
     assign clear         = state == IDLE || state == START || flush;
     assign preset_ready  = preset_time == 9'(PRESET_SETTLE);
     assign modulator_run = state >= ACQUIRE;
-    assign adapt         = state == CALIBRATE || (state == LOCKED && !near);
+    assign adapt         = (state == ACQUIRE && lock_enable) || state == CALIBRATE
+                        || (state == LOCKED && !near);
     assign cal_shift     = near && (state == ACQUIRE || state == CALIBRATE);
     assign lost          = lock_enable && (far_lost || railed);
     assign railed_early  = lock_enable && railed;
@@ -131,10 +132,11 @@ module sequencer
     // lock-point preset when the band's kept chord holds the new channel,
     // and to band search otherwise. Long runs of one sign are normal while
     // the loop pulls in, so acquisition ends early only on a window flag.
-    // A near-integer channel acquires and calibrates on the start-up
-    // fraction, then settles back on its own with the LMS held. The far
-    // arbiter is ignored while it settles, because the frequency step of
-    // the return takes the phase error well past the arbiter's offset.
+    // The LMS adapts from the trim's start. A near-integer channel
+    // acquires and calibrates on the start-up fraction, then settles back
+    // on its own with the LMS held. The far arbiter is ignored while it
+    // settles, because the frequency step of the return takes the phase
+    // error well past the arbiter's offset.
     always_ff @(posedge clk_ref or negedge reset_n)
         if (!reset_n) begin
             state          <= IDLE;
@@ -200,6 +202,9 @@ module sequencer
                             state        <= ACQUIRE;
                         end
 
+                    // The LMS and the trim start together. A near-integer
+                    // channel then calibrates for CAL_START_CYCLES on its
+                    // start-up fraction, whether or not the loop has locked.
                     ACQUIRE: begin
                         if (settle != 0) settle <= settle - 7'd1;
                         else if (!lock_enable) begin
@@ -219,16 +224,26 @@ module sequencer
                             flush          <= 1'b1;
                             search_pending <= 1'b1;
                             lock_enable    <= 1'b0;
-                        end else if (in_lock && count_good) begin
-                            timer <= near ? 12'(CAL_START_CYCLES - 1) : 12'(CALIBRATE_CYCLES - 1);
+                        end else if (near && settle == 0 && !lock_enable) begin
+                            timer <= 12'(CAL_START_CYCLES - 1);
+                            state <= CALIBRATE;
+                        end else if (!near && in_lock && count_good) begin
+                            timer <= 12'(CALIBRATE_CYCLES - 1);
                             state <= CALIBRATE;
                         end else
                             timer <= timer - 12'd1;
                     end
 
+                    // An ordinary channel is in lock here and leaves on a
+                    // loss or a count error. A near-integer one is still
+                    // acquiring, so only a railed vtune ends it early.
                     CALIBRATE: begin
-                        if (count_done) count_start <= 1'b1;
-                        if (lost || (count_done && count_error)) begin
+                        if (count_done) begin
+                            count_passed <= !count_error;
+                            count_good   <= !count_error && count_passed;
+                            count_start  <= 1'b1;
+                        end
+                        if (near ? railed_early : lost || (count_done && count_error)) begin
                             state          <= SEARCH;
                             flush          <= 1'b1;
                             search_pending <= 1'b1;
@@ -244,18 +259,23 @@ module sequencer
                             state <= LOCKED;
                     end
 
-                    // the detector starts afresh, one cycle after it was cleared
+                    // The detector starts afresh, one cycle after it was
+                    // cleared, and the counts go on as in acquisition.
                     SETTLE: begin
-                        if (count_done) count_start <= 1'b1;
-                        if (railed_early || timer == 0 || (count_done && count_error)) begin
+                        if (count_done) begin
+                            count_passed <= !count_error;
+                            count_good   <= !count_error && count_passed;
+                            count_start  <= 1'b1;
+                        end
+                        if (railed_early || timer == 0) begin
                             state          <= SEARCH;
                             flush          <= 1'b1;
                             search_pending <= 1'b1;
                             lock_enable    <= 1'b0;
                         end else begin
                             timer <= timer - 12'd1;
-                            if (!lock_enable)  lock_enable <= 1'b1;
-                            else if (in_lock)  state <= LOCKED;
+                            if (!lock_enable)                lock_enable <= 1'b1;
+                            else if (in_lock && count_good)  state <= LOCKED;
                         end
                     end
 

@@ -291,7 +291,7 @@ def test_loop_cases_are_listed():
     assert len(cases) >= 6 and len(set(cases)) == len(cases)
     assert {"sampler_offset", "gain_range", "channel_step", "frequency_kick",
             "adjacent_band", "far_kick", "half_step_quiet", "half_step_noisy", "near_gain_high",
-            "near_gain_low", "noise_in_lock"} <= set(cases)
+            "near_gain_low", "near_gain_fast", "ordinary_gain_fast", "noise_in_lock"} <= set(cases)
 
 
 def test_loop_bench_fails_on_missing_source_or_failed_build(tmp_path):

@@ -131,3 +131,31 @@ def test_other_channel_codes_differ_from_plain_rounding():
     out = cosim.expected(regs, np.ones(512, dtype=int))
     before = np.concatenate([[0], out["residue"][:-1]])
     assert np.sum(out["code"] != plain_codes(regs, before)) > 50
+
+
+# =============================================================================
+# step gear of the DTC LMS
+# =============================================================================
+
+GEAR = [RTL / "synth_pkg.sv", RTL / "dtc_lms.sv", RTL / "tb/dtc_lms_gear_tb.sv"]
+
+
+def test_lms_gear_known_answers(tmp_path):
+    output = simulate(tmp_path, "dtc_lms_gear_tb", GEAR)
+    checks, failures = verdict(output, "dtc_lms_gear_tb")
+    assert failures == 0, output[-4000:]
+    assert checks == 44 and output.count("case ") == 13
+    # doubling to the top, then the threshold either way
+    assert "case agree-6          net +64 gain 42752 bow -512, factors next 16 16" in output
+    assert "case net+22           net +22 gain 43024 bow -470, factors next 1 1" in output
+
+
+@pytest.mark.parametrize("plusarg", ["+top=8", "+agree=26", "+agree=22"])
+def test_lms_gear_bench_sees_a_wrong_rule(tmp_path, plusarg):
+    output = simulate(tmp_path, "dtc_lms_gear_tb", GEAR, [plusarg])
+    assert verdict(output, "dtc_lms_gear_tb")[1] > 0, output[-4000:]
+
+
+def test_lms_gear_bench_fails_without_its_module(tmp_path):
+    with pytest.raises(AssertionError):
+        simulate(tmp_path, "dtc_lms_gear_tb", [GEAR[0], GEAR[2]])

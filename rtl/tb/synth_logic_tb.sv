@@ -138,6 +138,7 @@ module synth_logic_tb;
     int  in_state              = 0;
     int  pumping_edges         = 0;
     int  fraction_mismatches   = 0;
+    int  adapt_mismatches      = 0;
 
     int edges = 0;
 
@@ -175,6 +176,10 @@ module synth_logic_tb;
         // channel until calibration ends, and on the channel's own fraction
         // from SETTLE on
         if (dut.state >= 3'd4 && dut.step_frac != expected_fraction(dut.state)) fraction_mismatches++;
+
+        // the LMS adapts with the trim from its start, and in lock off the
+        // near-integer channels
+        if (dut.adapt != expected_adapt(dut.state)) adapt_mismatches++;
     end
 
     // ------------------------------------------------------------------------
@@ -225,6 +230,17 @@ module synth_logic_tb;
         f = dut.frac;
         if (!(f < CAL_NEAR || f > 1048576 - CAL_NEAR) || state > 3'd5) return f;
         return (f < 524288 ? f + cal_offset : f - cal_offset) & 20'hFFFFF;
+    endfunction
+
+    function automatic bit expected_adapt(input logic [2:0] state);
+        int f;
+        f = dut.frac;
+        case (state)
+            3'd4:    return dut.lock_enable;
+            3'd5:    return 1'b1;
+            3'd6:    return !(f < CAL_NEAR || f > 1048576 - CAL_NEAR);
+            default: return 1'b0;
+        endcase
     endfunction
 
     task automatic wait_state(input int target, input int limit, input string what);
@@ -321,6 +337,7 @@ module synth_logic_tb;
         pump_mismatches       = 0;
         release_mismatches    = 0;
         fraction_mismatches   = 0;
+        adapt_mismatches      = 0;
         kvco_counts_made      = 0;
         start = edges;
         set_channel(ratio);
@@ -337,12 +354,15 @@ module synth_logic_tb;
         check(entered[2] - entered[1] == REGULATOR_START,
               $sformatf("%s: regulator start %0d cycles", name, entered[2] - entered[1]));
         if (near(ratio))
-            check(entered[7] - entered[5] == CAL_START_CYCLES && entered[6] > entered[7],
-                  $sformatf("%s: calibration %0d cycles on the start-up fraction, SETTLE at %0d",
-                            name, entered[7] - entered[5], entered[7]));
+            check(entered[5] - entered[4] == ACQUIRE_SETTLE
+                  && entered[7] - entered[5] == CAL_START_CYCLES && entered[6] > entered[7],
+                  $sformatf("%s: calibration from %0d cycles into acquisition, %0d cycles on the start-up fraction, SETTLE at %0d",
+                            name, entered[5] - entered[4], entered[7] - entered[5], entered[7]));
         else
             check(entered[6] - entered[5] == CALIBRATE_CYCLES && entered[7] < 0,
                   $sformatf("%s: calibration %0d cycles", name, entered[6] - entered[5]));
+        check(adapt_mismatches == 0,
+              $sformatf("%s: LMS adaption off its states %0d times", name, adapt_mismatches));
         check(fraction_mismatches == 0,
               $sformatf("%s: modulator fraction off the channel's %0d times", name,
                         fraction_mismatches));

@@ -39,6 +39,8 @@ TRIM_SLACK = 2             # steps either side of the offset's own code
 QUIET_JITTER_S = 0.2e-12
 NOISY_JITTER_S = 0.45e-12
 NEAR_RATIO = 28.0004
+ORDINARY_RATIO = 28.37
+FAST_GAIN = 1.55           # DTC gain word the fast corner needs, over GAIN_RESET
 GAIN_TOLERANCE = 0.003     # residual gain error of the spur budget
 WANDER_S = 0.15e-12        # oscillator jitter a reference cycle
 EXCURSION_S = 0.5e-12
@@ -468,6 +470,17 @@ def ideal_gain(blocks_now, ratio, gain):
     return 1 / (ratio * FREF) / slope * (1 << K["GAIN_FRACTION"])
 
 
+async def gain_found(bench, ratio):
+    """Check the LMS's gain against the plant's DTC; returns the gain read."""
+    gain = await bench.read(K["ADDRESS_GAIN_NOW"])
+    ideal = ideal_gain(bench.plant.blocks, ratio, gain)
+    start = K["GAIN_RESET"] / ideal - 1
+    error = gain / ideal - 1
+    bench.check(abs(error) <= GAIN_TOLERANCE, "gain %d against %.0f: %+.3f %% (from %+.1f %%),"
+                " within %.1f %%" % (gain, ideal, error * 100, start * 100, GAIN_TOLERANCE * 100))
+    return gain
+
+
 async def near_integer(dut, name, ratio):
     """Near-integer channel, with the DTC's step RATIO of the table's."""
     bench = Bench(dut, name, dtc_step=TABLE["dtc"]["step"] * ratio)
@@ -481,12 +494,7 @@ async def near_integer(dut, name, ratio):
                     and spans[0] == K["CAL_START_CYCLES"],
                     "calibrated for %d cycles, then settled back (states %s, spans %s)"
                     % (K["CAL_START_CYCLES"], [state for _, state in order], spans))
-        gain = await bench.read(K["ADDRESS_GAIN_NOW"])
-        ideal = ideal_gain(bench.plant.blocks, NEAR_RATIO, gain)
-        start = K["GAIN_RESET"] / ideal - 1
-        error = gain / ideal - 1
-        bench.check(abs(error) <= GAIN_TOLERANCE, "gain %d against %.0f: %+.3f %% (from %+.1f %%),"
-                    " within %.1f %%" % (gain, ideal, error * 100, start * 100, GAIN_TOLERANCE * 100))
+        gain = await gain_found(bench, NEAR_RATIO)
         await bench.run(HOLD_CYCLES)
         later = await bench.read(K["ADDRESS_GAIN_NOW"])
         bench.check(later == gain, "gain held on the channel (%d, then %d)" % (gain, later))
@@ -503,6 +511,23 @@ async def near_gain_high(dut):
 async def near_gain_low(dut):
     """N 28.0004 with the DTC's step 10 % short: the gain must rise by 11 %."""
     await near_integer(dut, "near_gain_low", 0.9)
+
+
+@cocotb.test()
+async def near_gain_fast(dut):
+    """N 28.0004 with the DTC's step 1 / 1.55 of the table's, as at fast: the gain must rise 55 %."""
+    await near_integer(dut, "near_gain_fast", 1 / FAST_GAIN)
+
+
+@cocotb.test()
+async def ordinary_gain_fast(dut):
+    """N 28.37 with the DTC's gain word 55 % above GAIN_RESET: the background LMS gets there."""
+    bench = Bench(dut, "ordinary_gain_fast", dtc_step=TABLE["dtc"]["step"] / FAST_GAIN)
+    await bench.start()
+    await bench.program(ORDINARY_RATIO)
+    if await bench.lock("N %.2f" % ORDINARY_RATIO):
+        await gain_found(bench, ORDINARY_RATIO)
+    bench.finish()
 
 
 @cocotb.test()

@@ -152,13 +152,18 @@ package synth_pkg;
     // A channel whose fraction lies within CAL_NEAR of an integer acquires
     // and calibrates CAL_OFFSET further towards the middle, where the
     // residue's tone (3.9 MHz) lies above the loop's band, for
-    // CAL_START_CYCLES. The gain and bow are then held, the fraction returns
-    // to the channel's and lock is judged again. From a gain 10 % below the
-    // DTC's (GAIN_RESET / 0.9, 3413 units to go) the sign-sign LMS needs
-    // 853 cycles at LMS_GAIN_STEP a cycle, and it slows once the gain error
-    // nears the noise and the trim's half step, so half as much again is
-    // allowed. CAL_OFFSET sets the return's frequency step (3.9 MHz), whose
-    // phase tail sets the time to lock again.
+    // CAL_START_CYCLES from the LMS's start. The gain and bow are then held,
+    // the fraction returns to the channel's and lock is judged again. The
+    // LMS starts with the trim, so the calibration also spans the phase
+    // tail of acquisition, in which the decisions carry little of the gain
+    // error. The geared steps then cover the 55 % from GAIN_RESET to the
+    // fast corner's gain in 460 cycles if every block agrees, and the last
+    // half percent comes at the base step through the trim's dither.
+    // 1024 cycles left up to 0.47 % of gain error and 1536 at most 0.10 %
+    // (logic bench, near_gain_fast at tt, plant seeds 1 to 3, e08dd1d with
+    // each value), against 0.3 % of the spur budget. CAL_OFFSET sets the
+    // return's frequency step (3.9 MHz), whose phase tail sets the time to
+    // lock again.
     localparam int  CAL_NEAR              = 32768;
     localparam int  CAL_OFFSET            = 32768;
     localparam int  CAL_START_CYCLES      = 1536;

@@ -12,13 +12,13 @@ expected lock point, and then starts the pump and the modulator together
 while the lock detector watches the sampler and the window comparator. The
 two Kvco counts of every band are kept from reset, so a band is counted only
 once, and a channel write that stays within the band's kept chord goes
-straight to the lock-point preset. The balance trim adapts with the lock
-detector from early in acquisition, and lock is judged from the trim code
-holding still. Once lock is seen, the sign-sign LMS of DTC gain and bow
-adapts too, and locked is asserted after the calibration time. A
-near-integer channel is acquired and calibrated on a start-up fraction
-further from the integer, and locked follows once the loop has settled back
-on the channel. Loss of lock is taken from a second arbiter beside the
+straight to the lock-point preset. The balance trim and the sign-sign LMS
+of DTC gain and bow adapt with the lock detector from early in acquisition,
+and lock is judged from the trim code holding still. The LMS steps are
+geared up while the moves agree, and locked is asserted after the
+calibration time. A near-integer channel is acquired and calibrated on a
+start-up fraction further from the integer for a fixed time, and locked
+follows once the loop has settled back on the channel. Loss of lock is taken from a second arbiter beside the
 sampler, whose flag marks a phase error beyond its offset, and from the
 window comparator. The modulator and its DTC code run on the falling edge of
 clk_ref.
@@ -215,12 +215,14 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      - 661 cycles (5.29 us), 44 cycles (0.35 us) with kept counts
    * - 4
      - ACQUIRE
-     - pump and modulator run, flags seen and trim adapted from 128 cycles
-       on, lock from the trim code (section 4.4) and two good counts
-     - at least 402 cycles, at most 3000
+     - pump and modulator run, flags seen, trim and LMS adapted from 128
+       cycles on, lock from the trim code (section 4.4) and two good counts;
+       a near-integer channel leaves as the LMS starts
+     - at least 402 cycles, at most 3000; 128 on a near-integer channel
    * - 5
      - CALIBRATE
-     - LMS and trim adapt, count checks, far flag and window flags
+     - LMS and trim adapt; count checks, far flag and window flags in lock,
+       window flags alone on a near-integer channel
      - 256 cycles, 1536 on a near-integer channel
    * - 6
      - LOCKED
@@ -229,8 +231,8 @@ sequencer testbench (Icarus, logic with a plant model in which the loop locks
      -
    * - 7
      - SETTLE
-     - near-integer channel back on its own fraction, LMS held, lock judged
-       afresh, window flags and count checks
+     - near-integer channel back on its own fraction, LMS held, lock and
+       two good counts judged afresh, window flags
      - at least 258 cycles, at most 3000
 
 4.1 Presets
@@ -270,12 +272,12 @@ follows only when the chosen band has no kept counts. A write during START
 is taken by the search that follows. Each such restart spends one cycle in
 which the counter, the search and loop_gain are cleared.
 
-A loss of lock (section 4.4) in CALIBRATE or LOCKED, a window flag from
-ACQUIRE on, a count error in CALIBRATE or SETTLE, or a time-out in ACQUIRE
-or SETTLE goes back to band search with the regulators left on. cal_fail is
-asserted when
-the gain or the bow reaches an end of its range from CALIBRATE on, or the
-trim reaches an end while it adapts, and it is cleared when the sequence
+A loss of lock (section 4.4) in LOCKED or in CALIBRATE on a channel in
+lock, a window flag from ACQUIRE on, a count error in CALIBRATE on a
+channel in lock, or a time-out in ACQUIRE or SETTLE goes back to band
+search with the regulators left on. cal_fail is asserted when the gain or
+the bow reaches an end of its range while the LMS adapts, or the trim
+reaches an end while it adapts, and it is cleared when the sequence
 starts again from IDLE. The trim keeps its code through a restart, so a
 sampler offset beyond its reach drives it to an end over one or more
 attempts.
@@ -300,8 +302,8 @@ more than one code, and a tail too large for the trim holds one sign beyond
 LOCK_RUN.
 
 Lock is lost when the far flag, retimed as the sampler's sign is, holds for
-LOSS_CYCLES cycles in a row in CALIBRATE or LOCKED, or when either window
-flag is seen. Runs of one sign feed the trim and the LMS only. A trim block
+LOSS_CYCLES cycles in a row in LOCKED or in CALIBRATE on a channel in lock,
+or when either window flag is seen. Runs of one sign feed the trim and the LMS only. A trim block
 in which the far flag was seen does not step the trim, because such an
 error is a phase transient and not the sampler's offset. The far arbiter
 sits on one side (div early), so the trim still follows tails on the other.
@@ -339,23 +341,26 @@ leaves the residue moving too slowly for the LMS, and its tone falls inside
 the loop's band. Such a channel acquires and calibrates with the modulator
 CAL_OFFSET (1/32) further towards the middle, where the tone lies at
 3.9 MHz, and the lock-point preset and icp are worked out for that fraction.
-After lock, CALIBRATE lasts CAL_START_CYCLES (1536) cycles. The modulator
-then returns to the channel's own fraction, the LMS is held, and the gain is
-rescaled once by CAL_OFFSET / 2^20 over N 28.7 (0.107 %), because it counts
-DTC codes per oscillator period. SETTLE clears the lock detector, and locked
-is asserted once in_lock is seen again. The far flag is ignored in SETTLE,
-since the return's 3.9 MHz step takes the phase error to about 290 ps in
-the closed-loop bench. In
-LOCKED the LMS stays held on such a channel and adapts in the background on
-every other.
+CALIBRATE starts with the LMS and the trim, ACQUIRE_SETTLE cycles into
+acquisition, and lasts CAL_START_CYCLES (1536) cycles whether or not the
+loop has locked. The modulator then returns to the channel's own fraction,
+the LMS is held, and the gain is rescaled once by CAL_OFFSET / 2^20 over
+N 28.7 (0.107 %), because it counts DTC codes per oscillator period. SETTLE
+clears the lock detector and restarts the time-out, and locked is asserted
+once in_lock and two good counts are seen. The far flag is ignored in
+SETTLE, since the return's 3.9 MHz step takes the phase error to about
+290 ps in the closed-loop bench. In LOCKED the LMS stays held on such a
+channel and adapts in the background on every other.
 
-CAL_START_CYCLES follows from the LMS's step and the 10 % of gain error that
-the calibration must remove. From a gain 10 % below the DTC's, 3413 units
-at LMS_GAIN_STEP (4) a cycle take 853 cycles, and the slew slows once the
-gain error nears the noise and the trim's half step, so half as much again
-is allowed. A gain held to 0.3 % meets the residual-gain part of the spur
-budget. The return's phase tail decays with R1 C1, and lock is seen again
-1282 to 1666 cycles after it in the closed-loop bench (section 7).
+CAL_START_CYCLES must cover the phase tail of acquisition, in which the
+decisions carry little of the gain error, the geared slew (section 4.6) and
+the last half percent at the base step. From the fast corner's gain, 55 %
+above GAIN_RESET, the slew took about 640 cycles in the closed-loop bench.
+With 1024 cycles the gain was left 0.47 %, 0.25 % and 0.15 % low with plant
+seeds 1 to 3, and with 1536 within 0.10 % (near_gain_fast at tt on e08dd1d
+with each value). A gain held to 0.3 % meets the residual-gain part of the
+spur budget. The return's phase tail decays with R1 C1, and lock is seen
+again 1282 to 1538 cycles after it in the closed-loop bench (section 7).
 
 The constants are listed below.
 
@@ -374,9 +379,52 @@ The constants are listed below.
      - start-up fraction's distance from the channel's, towards 0.5
    * - CAL_START_CYCLES
      - 1536
-     - cycles of calibration on the start-up fraction (12.3 us)
+     - cycles of calibration on the start-up fraction from the LMS's start
+       (12.3 us)
 
-4.6 Release
+4.6 DTC gain and bow
+--------------------
+
+The LMS adapts from the trim's start, ACQUIRE_SETTLE cycles into
+acquisition, through CALIBRATE and, off the near-integer channels, in
+LOCKED. Each cycle moves the gain by LMS_GAIN_STEP and the bow by
+LMS_BOW_STEP, each times its own step factor, against the judged residue's
+regressor and the sampler's sign, and clamps them at their ends. The move's
+sign (+1 or -1) is added to that coefficient's net. After every
+LMS_GEAR_BLOCK adapting cycles a coefficient whose net reached
+LMS_GEAR_AGREE either way doubles its factor, up to LMS_GEAR_TOP, and any
+other halves it, down to 1, and the nets clear. The factor is 1 at reset,
+at a start-value load and whenever the LMS starts adapting, and an LMS hold
+freezes the coefficients, the nets and the block count. A gain 55 % from
+its start is reached in 460 cycles if every block agrees, and the factor
+falls back to 1 within four blocks once the moves mix.
+
+The constants are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Constant
+     - Value
+     - Use
+   * - LMS_GAIN_STEP
+     - 4
+     - gain's base step, of 2^-7 code per oscillator period
+   * - LMS_BOW_STEP
+     - 1
+     - bow's base step, of 2^-4 code
+   * - LMS_GEAR_BLOCK
+     - 64
+     - adapting cycles between changes of the factors
+   * - LMS_GEAR_AGREE
+     - 24
+     - net moves in a block that double the factor
+   * - LMS_GEAR_TOP
+     - 16
+     - largest factor
+
+4.7 Release
 -----------
 
 pump_enable is low from IDLE to the end of KVCO, so that the pump cannot move
@@ -403,7 +451,7 @@ high (row pump_enable, schematic at tt, signoff sim cp). The series pull-up
 lengthens the reset pulse from 534.0 to 537.3 ps and moves the second
 pump's net charge from -3.017 to -3.004 fC.
 
-4.7 Lock-time budget
+4.8 Lock-time budget
 --------------------
 
 The budget below is worked out from the package's constants. The state
@@ -465,10 +513,11 @@ when the phase error has settled by then.
      - 1962
      - 15.70 us
    * - Near-integer channel, added
-     - CAL_START_CYCLES - CALIBRATE_CYCLES, then SETTLE at its shortest
-       (a cycle of clear, four blocks and the step to LOCKED)
-     - 1538
-     - 12.30 us
+     - ACQUIRE_SETTLE and CAL_START_CYCLES, then SETTLE at its shortest
+       (a cycle of clear, four blocks and the step to LOCKED), in place of
+       acquisition and calibration
+     - 1264
+     - 10.11 us
 
 From reset the Kvco count is the largest step after the search, and the
 budget leaves 3.8 us for the phase to settle in acquisition beyond its
@@ -669,7 +718,9 @@ below (failures and cases).
        state, S and residue at 0 on its first falling edge, S and code of
        the modulator's first step on its second; the modulator's fraction
        every cycle, CAL_OFFSET towards the middle through CALIBRATE on the
-       near-integer start (N 28.02), then CAL_START_CYCLES and SETTLE;
+       near-integer start (N 28.02), CALIBRATE from ACQUIRE_SETTLE cycles
+       into acquisition for CAL_START_CYCLES, then SETTLE; the LMS adapting
+       every cycle exactly in its states;
        channel writes inside the kept chord, to a new band and back to a
        kept band (state after the apply, no START, counts made, band); a
        sign run kept in lock, the far flag for LOSS_CYCLES - 2 cycles kept
@@ -709,6 +760,15 @@ below (failures and cases).
        rescale up and down within one unit of 1 +/- CAL_OFFSET / 2^20 / 28.7
        and none under hold, and no convergence with decisions paired one
        edge off
+   * - dtc_lms_gear_tb
+     - step gear with the residue held, known answers: six agreeing blocks
+       move the gain 256, 512, 1024, 2048, 4096 and 4096 units (top at 16)
+       and run the bow into BOW_MIN, mixed blocks halve the factor to 1
+       with no net move, nets of +/-24 double and of +/-22 halve, a hold
+       mid-block freezes coefficients and block count, a stop of adaption
+       and a load restart the gear, a geared gain stops at GAIN_MAX; with
+       +top=8, +agree=26 or +agree=22 the bench must fail (run from
+       tests/test_rtl.py)
    * - dsm_tb
      - S, residue and code against a reference every step, shaped rounding
        error, bow
@@ -802,6 +862,12 @@ A case fails when any of its checks fails, and it stays in the bench.
        SETTLE then LOCKED, GAIN_NOW within 0.3 % of the least-squares slope
        of the DTC over the codes in use (the spur budget's residual gain),
        and the gain unchanged over 512 cycles of lock
+   * - near_gain_fast
+     - as near_gain_high with the DTC's step 1 / 1.55 of the table's, so
+       the gain needed lies 55 % above GAIN_RESET, as at the fast corner
+   * - ordinary_gain_fast
+     - N 28.37 with the same DTC: the lock checks, then GAIN_NOW within
+       0.3 % of the slope at the case's end, 768 cycles after locked
    * - noise_in_lock
      - N 28.5 with 0.15 ps a cycle of oscillator random walk: the lock
        checks, then 4000 cycles in lock with no restart and an oscillator
@@ -809,7 +875,7 @@ A case fails when any of its checks fails, and it stays in the bench.
        jitter down by 4) of at least 0.5 ps rms
 
 The bench's run (``signoff sim signoff/pll.toml logic --corner tt`` at
-7a5be46, with the nominal blocks of the table) printed 1 failure over 17
+e4eb509, with the nominal blocks of the table) printed 2 failures over 19
 cases with no output bit unknown. The times to locked are listed below,
 counted from the register write that applies the channel.
 
@@ -822,12 +888,12 @@ counted from the register write that applies the channel.
      - Time
      - Band, icp, lock point
    * - range_low (near-integer), from reset
-     - 5486
-     - 43.89 us
+     - 4589
+     - 36.71 us
      - 11, 22, 0.558 V
    * - range_high, from reset
-     - 2540
-     - 20.32 us
+     - 2476
+     - 19.81 us
      - 6, 27, 0.619 V
    * - window_low, from reset
      - 2732
@@ -838,74 +904,116 @@ counted from the register write that applies the channel.
      - 19.81 us
      - 9, 23, 0.660 V
    * - band_edge, seeds 1 and 6, from reset
-     - 1839, 2031
-     - 14.71, 16.25 us
+     - 1903, 1967
+     - 15.22, 15.74 us
      - 9, 26, 0.431 V
    * - channel_step, from reset
      - 2668
      - 21.34 us
      - 9, 23, 0.642 V
    * - channel_step, +20 MHz write in the chord
-     - 1213
-     - 9.70 us
+     - 1277
+     - 10.22 us
      - 9, 23, 0.477 V
    * - adjacent_band, from reset
-     - 2924
-     - 23.39 us
-     - 8, 26, 0.586 V
+     - 2860
+     - 22.88 us
+     - 8, 26, 0.587 V
    * - adjacent_band, write to band 9
-     - 2138
-     - 17.10 us
-     - 9, 25, 0.586 V
+     - none within 2500
+     -
+     - 9, 28
    * - frequency_kick, after the kick
      - 2394
      - 19.15 us
      - 10, 25, 0.591 V
    * - far_kick, after the kick
-     - 2472
-     - 19.78 us
+     - 2664
+     - 21.31 us
      - 9, 23, 0.704 V
    * - sampler_trimmed, from reset
-     - 3308
-     - 26.46 us
+     - 3244
+     - 25.95 us
      - 9, 23, 0.642 V
-   * - half_step_quiet and half_step_noisy, from reset
-     - 5550
-     - 44.40 us
+   * - half_step_quiet, from reset
+     - 4397
+     - 35.18 us
+     - 11, 22, 0.558 V
+   * - half_step_noisy, from reset
+     - 4333
+     - 34.66 us
      - 11, 22, 0.558 V
    * - near_gain_high, from reset
-     - 5038
-     - 40.30 us
+     - 4589
+     - 36.71 us
      - 11, 22, 0.557 V
    * - near_gain_low, from reset
-     - 5294
-     - 42.35 us
+     - 4333
+     - 34.66 us
      - 11, 22, 0.557 V
+   * - near_gain_fast, from reset
+     - 4589
+     - 36.71 us
+     - 11, 22, 0.557 V
+   * - ordinary_gain_fast, from reset
+     - 2046
+     - 16.37 us
+     - 10, 24, 0.475 V
+   * - noise_in_lock, from reset
+     - 2796
+     - 22.37 us
+     - 9, 23, 0.642 V
 
-Every lock was taken in its first attempt. On channels that are not near an
-integer, acquisition took 577 to 1665 cycles. The near-integer channels
-(N 28.0 and 28.0004) took 833 to 1025 cycles to lock on the start-up
-fraction, 1536 of calibration, and 1282 to 1666 cycles in SETTLE while the
-return's phase tail decayed. With the balance half a trim step off, the trim
-limit-cycled between codes 32 and 33 and lock was taken with 0.2 ps of
-reference jitter as with 0.45 ps. The LMS brought a gain 10.0 % high to
-0.100 % low and one 10.0 % low to 0.229 % low. The same cases with plant
-seeds 2 and 3 on 7a5be46 ended at 0.071 and 0.100 % low, and at 0.323 and
-0.276 % low, so the 0.3 % is met narrowly from below. There the gain slews
-at about 3 units a cycle and ends its slew after about 1140 of the 1536
-cycles. In lock at N 28.25 the sign-sign LMS wandered by about +/-0.2 %
-over 6000 cycles (cases run once on a working copy of 7a5be46 and not kept
-in the bench). In noise_in_lock the
-oscillator's share of the error was 0.68 ps rms with peaks of 2.83 ps, and
-locked held. The 30 MHz kick was seen on the window comparator's high flag
-38 cycles after it, and the 8 MHz kick on the far flag 71 cycles after it.
-The 100 ps offset drove the trim to 63 and raised cal_fail 3755 cycles after
-enable, and the 40 ps offset was trimmed to code 46. adjacent_band and
-gain_range, which missed with the sign-change rule, now pass: the write to
-band 9 locks within 20 us, and lock is taken after the phase tail, so the
-bow no longer follows it to its end.
+On channels that are not near an integer, acquisition took 403 to 1729
+cycles, and every lock but the write to band 9 was taken in its first
+attempt. The near-integer channels (N 28.0 and 28.0004) spent 128 cycles in
+ACQUIRE, 1536 in calibration and 1282 to 1538 in SETTLE while the return's
+phase tail decayed, and locked came 3.6 to 9.7 us earlier than in the
+run before the change (7a5be46), which calibrated from lock. With
+the balance half a trim step off, the trim limit-cycled between codes and
+lock was taken with 0.2 ps of reference jitter as with 0.45 ps. The gains
+found are listed below with plant seed 1 (the bench's) and seeds 2 and 3
+(the same cases run by hand on e4eb509), as errors against the DTC's
+least-squares slope.
 
-The miss is listed below with its cause as far as the run shows it.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Case
+     - Start
+     - Seed 1
+     - Seed 2
+     - Seed 3
+   * - near_gain_high
+     - +10.0 %
+     - +0.072 %
+     - -0.014 %
+     - -0.071 %
+   * - near_gain_low
+     - -10.0 %
+     - -0.018 %
+     - -0.065 %
+     - +0.052 %
+   * - near_gain_fast
+     - -35.5 %
+     - -0.064 %
+     - +0.103 %
+     - +0.036 %
+   * - ordinary_gain_fast
+     - -34.7 %
+     - -0.114 %
+     - +0.023 %
+     - -0.079 %
+
+In noise_in_lock the oscillator's share of the error was 0.69 ps rms with
+peaks of 2.79 ps, and locked held. The 30 MHz kick was seen on the window
+comparator's high flag 38 cycles after it, and the 8 MHz kick on the far
+flag 71 cycles after it. The 100 ps offset drove the trim to 63 and raised
+cal_fail 3755 cycles after enable, the 40 ps offset was trimmed to code 46,
+and in gain_range the gain reached GAIN_MAX 214 cycles after locked.
+
+The misses are listed below with their causes as far as the runs show them.
 
 .. list-table::
    :header-rows: 1
@@ -920,8 +1028,19 @@ The miss is listed below with its cause as far as the run shows it.
        for most counter phases, so band 8 needs both counts to round down.
        An earlier run of the case with seeds 1 to 10 gave band 9 for all of
        them.
+   * - adjacent_band
+     - the write to band 9 is not locked within 2500 cycles. The first
+       lock now comes one trim block earlier, so the write meets the
+       counter at another phase. The Kvco counts then give icp 28 and a
+       preset 13 mV below the lock point (icp 25 and 9 mV above it before),
+       and the release's +110 ps overshoots to -175 ps. The trim follows
+       that tail from code 32 to 36 and back, and lock is still not taken
+       1195 cycles into acquisition. The case is marginal with either
+       logic: run by hand with plant seeds 2 and 3, this logic locked
+       after 2266 cycles both times, while the logic before the change
+       (7777ab8) missed with seed 2 and locked after 2266 with seed 3.
 
 Lock from reset in this bench lies above the 20 us of the specification in
-most cases, by up to 6.5 us on channels that are not near an integer and by
-about 24 us on near-integer ones. That row (lock_time) is judged on the
+most cases, by up to 6 us on channels that are not near an integer and by
+about 17 us on near-integer ones. That row (lock_time) is judged on the
 model, and counts to 1 ppm rather than to locked.

@@ -34,13 +34,7 @@ COUNT_ERRORS = (-1, 0, 1)
 GEAR_CYCLES = 500
 GEAR_R1 = 2.5
 
-# start-up calibration lengths of the studies with the LMS's adaptive gear
-GEARED_CAL_CYCLES = (512, 768, 1024)
-
-# The filter's preset must settle to this within KVCO_SETTLE cycles from
-# any code to any code. A measured preset that cannot is run as measured,
-# and once more through the resistance that would, or that comes within a
-# quarter of a preset of no resistance.
+# settled vtune after a full-scale preset step, for the note against KVCO_SETTLE
 PRESET_ERROR = 5e-3
 
 NOMINAL_VDD = 1.2
@@ -50,10 +44,9 @@ STEP_RATIO = 29
 STEP_CODE = 256
 STEP_CYCLES = 1000
 
-# Near-integer channels hold the coefficients of the start-up calibration,
-# because on their own slow residue the loop's phase shift turns the LMS's
-# gradient round. The others adapt for this long before the record.
-CALIBRATE_CYCLES = 6000
+# Each channel's lock run goes on this long in its own state before the
+# spur record: the LMS adapting away from an integer, held near one.
+SPUR_SETTLE = 2000
 SPUR_RECORD = 8192
 SPUR_LOWEST = 100e3
 
@@ -185,25 +178,6 @@ def settle_cycles(model, step, resistance, limit=2000):
     raise ModelError("preset through %.0f ohm does not settle in %d cycles" % (resistance, limit))
 
 
-def fast_preset(model, k, levels, resistance):
-    """Largest preset resistance, at most RESISTANCE, that settles a
-    full-scale step within KVCO_SETTLE cycles, or within a quarter more
-    than a preset of no resistance where even that cannot.
-
-    Returns the resistance, its settle and the settle of no resistance.
-    """
-    step = levels[-1] - levels[0]
-    ideal = settle_cycles(model, step, 1.0)
-    allowed = max(k["KVCO_SETTLE"], int(np.ceil(1.25 * ideal)))
-    if settle_cycles(model, step, resistance) <= allowed:
-        return resistance, allowed, ideal
-    low, high = 1.0, resistance
-    for _ in range(40):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if settle_cycles(model, step, middle) <= allowed else (low, middle)
-    return low, allowed, ideal
-
-
 def search_bands(measured, k):
     """Bands that band search visits and picks, from counts at the mid level."""
     rng = np.random.default_rng(SEED)
@@ -228,51 +202,27 @@ def build(measured, curve_bands):
                          measured["filter"], tank, fref=FREF, levels=levels, window=WINDOW)
 
 
-def channel_spurs(model, k, expected, trim_step, label, adaptive=False, held=None):
-    """Worst spur of every fractional channel after calibration.
+def channel_spurs(runs, k):
+    """Worst spur of every fractional channel, its lock run carried on.
 
-    Near-integer channels hold the coefficients that a lock run left in
-    HELD (ratio to gain and bow), or else those of a start-up calibration
-    of CAL_START_CYCLES on their start-up fraction from the lock point and
-    the reset values. Returns (ratio, result) pairs and the channels with
-    no lock point.
+    Each run goes on for SPUR_SETTLE cycles as the sequence left it, then
+    its output phase is recorded with the LMS, the trim and the
+    reference's noise stopped.
     """
-    spurs, unlockable = [], []
-    for ratio in CHANNELS:
+    spurs = []
+    for ratio, run in runs.items():
         fraction = ratio - np.floor(ratio)
         if min(fraction, 1 - fraction) < 1e-9:
             continue
-        # every channel's run starts at its own lock point, whatever its acquisition did
-        band, icp = expected[ratio]["band"], expected[ratio]["icp"]
-        try:
-            vtune = lock_vtune(model, band, ratio * FREF)
-        except ModelError as error:
-            note("N %.3f: no spur run, %s" % (ratio, error))
-            unlockable.append(ratio)
-            continue
-        gain, bow = None, None
-        if near_integer(ratio, k) and ratio in (held or {}):
-            gain, bow = held[ratio]
-            source = ", coefficients held from its lock run"
-        elif near_integer(ratio, k):
-            nint, frac = logic.channel(ratio, k)
-            nearby = nint + logic.start_fraction(frac, k) / (1 << k["FRACTION_BITS"])
-            calibration = spur.channel_spur(model, nearby, band, icp, k, vtune,
-                                            settle=k["CAL_START_CYCLES"], record=256,
-                                            trim_step=trim_step, reference_noise=REFERENCE_JITTER,
-                                            adaptive=adaptive)
-            gain, bow = calibration["gain"], calibration["bow"]
-            source = ", coefficients held from N %.4f after %d cycles" % (
-                nearby, k["CAL_START_CYCLES"])
-        result = spur.channel_spur(model, ratio, band, icp, k, vtune, settle=CALIBRATE_CYCLES,
-                                   record=SPUR_RECORD, lowest=SPUR_LOWEST, trim_step=trim_step,
-                                   reference_noise=REFERENCE_JITTER, gain=gain, bow=bow,
-                                   adaptive=adaptive)
+        loop = run["loop"]
+        loop.run(SPUR_SETTLE, keep=())
+        result = spur.loop_spur(loop, SPUR_RECORD, SPUR_LOWEST)
         spurs.append((ratio, result))
-        note("%sN %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d%s" % (
-            label, ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"],
-            result["bow"], result["trim"], source if gain is not None else ""))
-    return spurs, unlockable
+        note("N %.3f: worst spur %.1f dBc at %.3f MHz, gain %d, bow %d, trim %d, LMS %s" % (
+            ratio, result["spur_dbc"], result["spur_hz"] / 1e6, result["gain"], result["bow"],
+            result["trim"], "held since the start-up calibration" if run["near"]
+            else "adapting up to the record"))
+    return spurs
 
 
 def lock_vtune(model, band, target):
@@ -342,25 +292,6 @@ def lock_runs(model, k, resistance, label, trim_step, **options):
     return runs
 
 
-def studies(geared):
-    """Figure, label, package changes and sequence options of each
-    lock-time study; the spurs of the last ones are printed as well."""
-    pump = "icp range bit and R1 / %.1f for %d cycles from release and return" % (
-        GEAR_R1, GEAR_CYCLES)
-    middle = GEARED_CAL_CYCLES[len(GEARED_CAL_CYCLES) // 2]
-    plans = [("lock_cal_before_us", "calibration before lock", {}, dict(calibrate="before")),
-             ("lock_lms_gear_us", "calibration before lock, %d calibration cycles with the"
-              " LMS's adaptive gear" % middle, {"CAL_START_CYCLES": middle},
-              dict(calibrate="before", adaptive=True))]
-    for cycles in GEARED_CAL_CYCLES:
-        plans.append(("lock_geared_%d_us" % cycles,
-                      "calibration before lock, %d calibration cycles with the LMS's adaptive"
-                      " gear, %s" % (cycles, pump), {"CAL_START_CYCLES": cycles},
-                      dict(calibrate="before", adaptive=True, gear=GEAR_CYCLES,
-                           gear_filter=geared)))
-    return plans
-
-
 def worst_lock(runs, name, label):
     """Print the worst channel's lock time and its budget; never nothing."""
     ratio = max(runs, key=lambda r: runs[r]["lock_s"])
@@ -388,12 +319,12 @@ def worst_lock(runs, name, label):
 def start_error(model, levels, ratio, result, label):
     """The worst channel's preset level against its lock point."""
     try:
-        point = lock_vtune(model, result["band"], ratio * FREF)
+        point = lock_vtune(model, result["band"], result["aim"] * FREF)
     except ModelError as error:
         note("%s N %.3f: no lock point, %s" % (label, ratio, error))
         return
     level = levels[result["preset_code"]]
-    offset = model.tank.frequency(result["band"], level) / (ratio * FREF) - 1
+    offset = model.tank.frequency(result["band"], level) / (result["aim"] * FREF) - 1
     note("%s N %.3f: lock point %.4f V, preset code %d at %.4f V, %.1f mV and %.0f ppm away"
          % (label, ratio, point, result["preset_code"], level, (level - point) * 1e3, offset * 1e6))
 
@@ -425,12 +356,12 @@ def main():
     # =========================================================================
 
     resistance = measured["preset_ohm"]
-    fast, allowed, ideal = fast_preset(model, k, levels, resistance)
     note("a full-scale preset step settles vtune to %.0f mV in %d cycles through %.2f k, in %d"
          " with no preset resistance (C2, C3 and the varactor load behind R1), against"
          " KVCO_SETTLE %d" % (PRESET_ERROR * 1e3, settle_cycles(model, levels[-1] - levels[0],
                                                                 resistance),
-                              resistance / 1e3, ideal, k["KVCO_SETTLE"]))
+                              resistance / 1e3, settle_cycles(model, levels[-1] - levels[0], 1.0),
+                              k["KVCO_SETTLE"]))
     trim_step = measured["trim_step"]
     note("every lock and spur run takes the balance trim step of %.2f ps a code that the"
          " sampler sub-run measured" % (trim_step * 1e12))
@@ -440,25 +371,14 @@ def main():
          " %.2f k as measured" % (len(locks), resistance / 1e3))
     worst = worst_lock(locks, "lock_time_us", "as run")
     start_error(model, levels, worst, locks[worst], "as run")
-    if fast < resistance:
-        note("expected: a preset through %.2f k, which settles a full-scale step in %d cycles"
-             % (fast / 1e3, allowed))
-        expected = lock_runs(model, k, fast, "expected", trim_step)
-        note("lock_expected_us: the same with the preset through %.2f k" % (fast / 1e3))
-        worst = worst_lock(expected, "lock_expected_us", "expected")
-        start_error(model, levels, worst, expected[worst], "expected")
-    else:
-        expected = locks
 
-    # sequences the logic could hold, each on every channel with the preset
-    # as expected
+    # the same sequence with a pump and R1 gear, which the circuit does not have
+    label = "icp range bit and R1 / %.1f for %d cycles from release and return" % (
+        GEAR_R1, GEAR_CYCLES)
     geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
-    geared_runs = {}
-    for name, label, changes, options in studies(geared):
-        runs = lock_runs(model, dict(k, **changes), fast, label, trim_step, **options)
-        worst_lock(runs, name, label)
-        if options.get("gear"):
-            geared_runs[changes["CAL_START_CYCLES"]] = runs
+    runs = lock_runs(model, k, resistance, label, trim_step, gear=GEAR_CYCLES,
+                     gear_filter=geared)
+    worst_lock(runs, "lock_pump_gear_us", label)
 
     # =========================================================================
     # loop gain over the window, with one-count errors of each Kvco count
@@ -471,7 +391,7 @@ def main():
         * FREF * k["COUNT_PRESCALER"] / k["KVCO_WINDOW"] / span
     loops, gains = [], []
     for ratio in ENDS:
-        band = expected[ratio]["band"]
+        band = locks[ratio]["band"]
         for vtune in np.linspace(WINDOW[0], WINDOW[1], LOCK_POINTS):
             counts = kvco_counts(model, band, ratio, vtune, k, levels)
             codes = sorted({logic.icp_code(counts[0] + low, counts[1] + high, ratio, k)[0]
@@ -492,13 +412,7 @@ def main():
     # spurs after calibration
     # =========================================================================
 
-    spurs, unlockable = channel_spurs(model, k, expected, trim_step, "")
-    geared_spurs = {}
-    for cycles, runs in geared_runs.items():
-        held = {ratio: (run["loop"].lms.gain, run["loop"].lms.bow) for ratio, run in runs.items()
-                if run["near"] and run["calibrated_s"] is not None}
-        geared_spurs[cycles], _ = channel_spurs(model, dict(k, CAL_START_CYCLES=cycles), expected,
-                                                trim_step, "geared %d " % cycles, True, held)
+    spurs = channel_spurs(locks, k)
 
     # the settling run's phase step, for the loop bench's comparison
     band = chosen[STEP_RATIO]
@@ -540,19 +454,14 @@ def main():
     spice.figure("loop_gain_max", max(gains))
     spice.figure("loop_gain_spread_pct", 100 * max(abs(gain - 1) for gain in gains))
 
-    note("spur_dbc: model, worst tone over %d fractional channels after calibration, every"
-         " mechanism in one waveform" % len(spurs))
-    if unlockable:
-        # a channel with no lock point has no spur, and the worst of the
-        # others would not be the worst channel
-        note("no spur_dbc: no lock point on N %s" % ", ".join("%.3f" % r for r in unlockable))
+    note("spur_dbc: model, worst tone over %d fractional channels, each at the end of its lock"
+         " run and %d cycles on, every mechanism in one waveform" % (len(spurs), SPUR_SETTLE))
+    unlocked = [ratio for ratio, _ in spurs if locks[ratio]["locked_s"] is None]
+    if unlocked:
+        # the tones of a loop out of lock are not the channel's spurs
+        note("no spur_dbc: lock not taken on N %s" % ", ".join("%.3f" % r for r in unlocked))
     else:
         spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
-        for cycles, results in geared_spurs.items():
-            note("spur_geared_%d_dbc: the same with the coefficients of the lock_geared_%d_us"
-                 " study's lock runs" % (cycles, cycles))
-            spice.figure("spur_geared_%d_dbc" % cycles,
-                         max(result["spur_dbc"] for _, result in results))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"
          " is not available, and a sum without it would not be the jitter")

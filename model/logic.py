@@ -23,22 +23,19 @@ NAMES = (
     "RESIDUE_BITS", "CODE_BITS", "CODE_CENTRE",
     "GAIN_FRACTION", "GAIN_RESET", "GAIN_MIN", "GAIN_MAX", "LMS_GAIN_STEP",
     "BOW_FRACTION", "BOW_RESET", "BOW_MIN", "BOW_MAX", "LMS_BOW_STEP",
+    "LMS_GEAR_BLOCK", "LMS_GEAR_AGREE", "LMS_GEAR_TOP",
     "TRIM_MIN", "TRIM_MAX", "TRIM_RESET", "TRIM_BLOCK", "TRIM_THRESHOLD",
 )
 
 
-# The far arbiter sits this far from the sampler's decision point on either
-# side. It is the model's first-cut value, and the circuit's own figure
-# comes from the sampler bench.
+# The far arbiter flags div more than this early of the trimmed decision
+# point, on that side only, as the logic's plant places it. The circuit has
+# no far arbiter yet.
 FAR_OFFSET = 35e-12
 
-# An adaptive gear of the LMS steps, which the package does not hold yet.
-# Over each block of LMS_GEAR_BLOCK updates a coefficient whose steps went
-# LMS_GEAR_AGREE or more one way on balance doubles its step factor, up to
-# LMS_GEAR_TOP, and any other halves it, down to 1.
-LMS_GEAR_BLOCK = 64
-LMS_GEAR_AGREE = 24
-LMS_GEAR_TOP = 16
+# The gain's correction on the return from the start-up fraction is the
+# gain times a constant with this many fraction bits, as in the logic.
+RESCALE_BITS = 16
 
 
 def constants(path=None):
@@ -129,79 +126,112 @@ class Lms:
     The sign is +1 when the sampler found div late. A residual that grows
     with the residue means the gain is high, so each coefficient steps
     against the product of the sign and its own zero-mean regressor.
+
+    Each step is the coefficient's base step times its gear factor. Every
+    LMS_GEAR_BLOCK adapting cycles a coefficient whose moves came to a net
+    of LMS_GEAR_AGREE or more either way doubles its factor, up to
+    LMS_GEAR_TOP, and any other halves it, down to 1. The factors and the
+    block start again whenever the LMS starts adapting. The decisions pass
+    through the sampler's latency whether or not the LMS adapts, as the
+    logic's residue history does.
     """
 
     def __init__(self, k, gain=None, bow=None):
         self.k = k
         self.gain = k["GAIN_RESET"] if gain is None else int(gain)
         self.bow = k["BOW_RESET"] if bow is None else int(bow)
-        self.adaptive = False
-        self.factors = [1, 1]
-        self.balance = [0, 0]
-        self.updates = 0
+        self.adapting = False
         self.failed = False
         self.queue = []
+        self.start()
 
-    def shift(self, moves):
-        """Adaptive gear: count the moves and set the factors at a block's end."""
-        self.balance = [total + move for total, move in zip(self.balance, moves)]
-        self.updates += 1
-        if self.updates < LMS_GEAR_BLOCK:
-            return
-        self.factors = [min(2 * factor, LMS_GEAR_TOP) if abs(total) >= LMS_GEAR_AGREE
-                        else max(factor // 2, 1)
-                        for factor, total in zip(self.factors, self.balance)]
-        self.balance = [0, 0]
-        self.updates = 0
+    def start(self):
+        """Gear factors of 1 and a new gear block."""
+        self.factors = [1, 1]
+        self.nets = [0, 0]
+        self.cycles = 0
 
-    def update(self, sign, phase):
+    def correction(self):
+        """Gain change on the return from the start-up fraction, unsigned."""
+        k = self.k
+        scale = k["CAL_OFFSET"] / (1 << k["FRACTION_BITS"]) / (k["NINT_MIN"] + 0.7)
+        return (self.gain * int(scale * (1 << RESCALE_BITS) + 0.5)) >> RESCALE_BITS
+
+    def rescale(self, up):
+        """Gain moved once for the return, up when the start-up fraction
+        lay above the channel's."""
+        correction = self.correction()
+        self.gain += correction if up else -correction
+
+    def update(self, sign, phase, adapt=True):
         k = self.k
         self.queue.append((sign, phase))
         if len(self.queue) <= k["SAMPLER_LATENCY"]:
             return
         sign, phase = self.queue.pop(0)
+        if not adapt:
+            self.adapting = False
+            return
+        if not self.adapting:
+            self.adapting = True
+            self.start()
+
         # the bow's regressor is the middle half of the residue against the outer half
         ramp = 1 if phase >= 0.5 else -1
         shape = 1 if 0.25 <= phase < 0.75 else -1
-        gain_factor, bow_factor = self.factors if self.adaptive else (1, 1)
-        self.gain -= k["LMS_GAIN_STEP"] * gain_factor * sign * ramp
-        self.bow -= k["LMS_BOW_STEP"] * bow_factor * sign * shape
-        if self.adaptive:
-            self.shift((-sign * ramp, -sign * shape))
+        moves = (-sign * ramp, -sign * shape)
+        self.gain += k["LMS_GAIN_STEP"] * self.factors[0] * moves[0]
+        self.bow += k["LMS_BOW_STEP"] * self.factors[1] * moves[1]
         if not k["GAIN_MIN"] < self.gain < k["GAIN_MAX"] or not k["BOW_MIN"] < self.bow < k["BOW_MAX"]:
             self.failed = True
         self.gain = min(max(self.gain, k["GAIN_MIN"]), k["GAIN_MAX"])
         self.bow = min(max(self.bow, k["BOW_MIN"]), k["BOW_MAX"])
 
+        # gear
+        self.nets = [net + move for net, move in zip(self.nets, moves)]
+        self.cycles += 1
+        if self.cycles < k["LMS_GEAR_BLOCK"]:
+            return
+        self.factors = [min(2 * factor, k["LMS_GEAR_TOP"]) if abs(net) >= k["LMS_GEAR_AGREE"]
+                        else max(factor // 2, 1)
+                        for factor, net in zip(self.factors, self.nets)]
+        self.nets = [0, 0]
+        self.cycles = 0
+
 
 class Trim:
-    """Balance trim: one step a block when early and late decisions differ."""
+    """Balance trim: one step a block when early and late decisions differ,
+    none in a block where the far arbiter flagged."""
 
     def __init__(self, k, code=None):
         self.k = k
         self.code = k["TRIM_RESET"] if code is None else int(code)
         self.balance = 0
         self.count = 0
+        self.far_seen = False
         self.failed = False
 
     def restart(self):
         """A new block; the code is kept."""
         self.balance = self.count = 0
+        self.far_seen = False
 
-    def update(self, early):
+    def update(self, early, far=False):
         k = self.k
         self.balance += 1 if early else -1
+        self.far_seen |= bool(far)
         self.count += 1
         if self.count < k["TRIM_BLOCK"]:
             return
-        if self.balance > k["TRIM_THRESHOLD"]:
-            self.code += 1
-        elif self.balance < -k["TRIM_THRESHOLD"]:
-            self.code -= 1
+        if not self.far_seen:
+            if self.balance > k["TRIM_THRESHOLD"]:
+                self.code += 1
+            elif self.balance < -k["TRIM_THRESHOLD"]:
+                self.code -= 1
         if not k["TRIM_MIN"] < self.code < k["TRIM_MAX"]:
             self.failed = True
         self.code = min(max(self.code, k["TRIM_MIN"]), k["TRIM_MAX"])
-        self.balance = self.count = 0
+        self.restart()
 
 
 # =============================================================================

@@ -168,11 +168,11 @@ class Loop:
         # sampler, far arbiter, LMS and trim
         decision = self.decision()
         early = error < decision
-        far = abs(error - decision) > FAR_OFFSET
-        if self.adapt:
-            self.lms.update(-1 if early else 1, phase)
+        far = error < decision - FAR_OFFSET
+        if self.lms is not None:
+            self.lms.update(-1 if early else 1, phase, self.adapt)
         if self.adapt or (self.trim_adapt and self.trim is not None):
-            self.trim.update(early)
+            self.trim.update(early, far)
         self.cycle += 1
         return {"error": error, "freq": cycles / period, "vtune": vtune, "early": early,
                 "far": far, "code": code, "modulus": modulus, "charge": sum(w * i for w, i in zip(widths, currents))}

@@ -35,7 +35,7 @@ def gear_code(icp, k):
 def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, average=250,
                     start=0.0, seed=1, trim_step=1e-12, reference_noise=0.0,
                     thresholds=(0.38, 0.77), restart=True, kept=None, gear=0,
-                    gear_filter=None, gain=None, calibrate="after", adaptive=False):
+                    gear_filter=None):
     """Time from reset to the oscillator within TOLERANCE of the channel.
 
     The sequence is the logic's: regulators started with vtune preset to
@@ -45,44 +45,40 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     code, and vtune preset to the code of the lock point. Acquisition
     starts with the modulator from residue 0, and the counters are
     released on that cycle's reference edge with the oscillator at a
-    random phase. The balance trim and the lock detector start
-    ACQUIRE_SETTLE cycles into acquisition, and the trim keeps its code
-    through a restart. vtune beyond the window comparator's THRESHOLDS or
-    the acquisition time-out starts again from band search with the
-    regulators on, and so does a loss of lock once lock has been taken.
-    With RESTART false these are ignored, which shows the loop's own
-    acquisition.
+    random phase. The balance trim, the LMS and the lock detector start
+    ACQUIRE_SETTLE cycles into acquisition, and the trim and the DTC's
+    coefficients are kept through a restart. On a channel away from an
+    integer the LMS adapts on through lock.
 
-    CALIBRATE places the start-up calibration. With "after" a channel
-    within CAL_NEAR of an integer runs the modulator on its start-up
-    fraction for CAL_START_CYCLES from lock, with the LMS adapting, then
-    holds the DTC's gain and bow and returns to its own fraction, and
-    every other channel adapts the LMS from lock on. With "before" the
-    calibration runs from the trim's start, on the start-up fraction for
-    a near-integer channel, lock is judged only once it has ended, and
-    the acquisition's time-out starts again there. ADAPTIVE sets the
-    LMS's adaptive gear.
+    A channel within CAL_NEAR of an integer is preset for its start-up
+    fraction and acquires on it. After CAL_START_CYCLES of the LMS the
+    gain and bow hold, the gain is rescaled once and the fraction returns
+    to the channel's (SETTLE). There the far flag is ignored, the trim's
+    block and the lock detector start again one cycle later, and so does
+    the time-out, and lock is taken at the detector's next lock.
+
+    vtune beyond the window comparator's THRESHOLDS or the acquisition
+    time-out starts again from band search with the regulators on, and so
+    does a loss of lock once lock has been taken. With RESTART false
+    these are ignored, which shows the loop's own acquisition.
 
     With GEAR cycles the pump runs at the gear code for the first GEAR
-    cycles of acquisition and after each change of fraction, and the
-    filter is GEAR_FILTER where one is given. GAIN starts the DTC gain
-    elsewhere than its reset value. The frequency is the mean over
+    cycles of acquisition and after the return, and the filter is
+    GEAR_FILTER where one is given. The frequency is the mean over
     AVERAGE reference cycles centred on each instant, and the run ends at
     STOP. START is vtune at reset.
     """
-    if calibrate not in ("after", "before"):
-        raise ValueError("calibrate %r is neither 'after' nor 'before'" % (calibrate,))
     levels = preset_levels(blocks, k)
     top = len(levels) - 1
     period = 1 / blocks.fref
     limit = int(round(stop / period))
     loop = Loop(blocks, ratio, k["BAND_START"], k["ICP_CODE_RESET"], k=k, vtune=start,
-                seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False,
-                gain=gain)
-    loop.lms.adaptive = adaptive
+                seed=seed, trim_step=trim_step, reference_noise=reference_noise, adapt=False)
     own_fraction = loop.modulator.frac
     near = logic.near_integer(own_fraction, k)
     start_fraction = logic.start_fraction(own_fraction, k) if near else own_fraction
+    aim = loop.modulator.nint + start_fraction / (1 << k["FRACTION_BITS"])
+    rescale_up = own_fraction < 1 << (k["FRACTION_BITS"] - 1)
     rng = np.random.default_rng(seed)
     kept = {} if kept is None else kept
     spent = 0
@@ -138,8 +134,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
                 counts.append(counted(code, k["KVCO_WINDOW"]))
             kept[band] = counts
         counts = kept[band]
-        icp, kvco_count = logic.icp_code(counts[0], counts[1], ratio, k)
-        lock_code = logic.preset_code(counts[0], counts[1], ratio, k)
+        icp, kvco_count = logic.icp_code(counts[0], counts[1], aim, k)
+        lock_code = logic.preset_code(counts[0], counts[1], aim, k)
 
         # vtune to the lock point's code
         marks["preset"] = spent
@@ -153,9 +149,8 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             break
         attempt["ended"] = None
 
-        # acquisition from the channel's fraction, or the start-up one
-        # when the calibration comes first
-        loop.modulator.frac = start_fraction if calibrate == "before" else own_fraction
+        # acquisition, on the start-up fraction for a near-integer channel
+        loop.modulator.frac = start_fraction
         loop.adapt = loop.trim_adapt = False
         loop.trim.restart()
         loop.release(rng.random())
@@ -173,9 +168,10 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
 
         shift(gear)
         detector = None
+        state = "acquire"
         acquired = 0
-        adapted = None
-        timeout = k["ACQUIRE_SETTLE"] + k["ACQUIRE_TIMEOUT"]
+        adapted = 0
+        deadline = k["ACQUIRE_TIMEOUT"]
         while spent < limit:
             if geared:
                 geared -= 1
@@ -187,32 +183,39 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             acquired += 1
             freq.append(result["freq"])
             vtune = result["vtune"]
-            if acquired <= k["ACQUIRE_SETTLE"]:
-                continue
-            if detector is None:
-                loop.trim_adapt = True
-                detector = logic.LockDetector(k, loop.trim.code)
-                if calibrate == "before":
-                    loop.adapt, adapted = True, 0
-                continue
-            if adapted is not None:
+            if loop.adapt:
                 adapted += 1
+            if acquired < k["ACQUIRE_SETTLE"]:
+                continue
 
-            # the start-up calibration ends
-            if near and adapted == k["CAL_START_CYCLES"]:
-                loop.adapt = False
+            # trim, LMS and lock detector from the next cycle on
+            if detector is None:
+                loop.trim_adapt = loop.adapt = True
+                detector = logic.LockDetector(k, loop.trim.code)
+                continue
+
+            # Return from the start-up fraction. The trim and the detector
+            # stand still for this one cycle, as the logic's detector does
+            # when its enable drops.
+            if state == "return":
+                loop.trim_adapt = True
+                loop.trim.restart()
+                detector = logic.LockDetector(k, loop.trim.code)
+                state = "settle"
+                continue
+            if state == "acquire" and near and adapted == k["CAL_START_CYCLES"]:
+                loop.adapt = loop.trim_adapt = False
+                loop.lms.rescale(rescale_up)
                 loop.modulator.frac = own_fraction
                 attempt["calibrated_s"] = spent * period
+                deadline = acquired + k["ACQUIRE_TIMEOUT"]
+                state = "return"
                 shift(gear)
-                if calibrate == "before":
-                    detector.restart(loop.trim.code)
-                    timeout = acquired + k["ACQUIRE_TIMEOUT"]
-            if calibrate == "before" and not near and adapted == k["CAL_START_CYCLES"]:
-                attempt["calibrated_s"] = spent * period
+                continue
 
             railed = not thresholds[0] <= vtune <= thresholds[1]
             locked = detector.update(result["early"], result["far"], railed, loop.trim.code)
-            if attempt["locked_s"] is not None:
+            if state == "locked":
                 if restart and detector.lost:
                     attempt["ended"] = "far flag" if not railed else "vtune at %.3f V" % vtune
                     break
@@ -220,19 +223,10 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             if restart and railed:
                 attempt["ended"] = "vtune at %.3f V" % vtune
                 break
-            if calibrate == "before" and near and attempt["calibrated_s"] is None:
-                locked = False
-            if locked:
+            if locked and (state == "settle" or not near):
+                state = "locked"
                 attempt["locked_s"] = spent * period
-                if calibrate == "after":
-                    loop.adapt, adapted = True, 0
-                    if near:
-                        loop.modulator.frac = start_fraction
-                        shift(gear)
-                else:
-                    # background LMS where the calibration was not held
-                    loop.adapt = not near
-            elif restart and acquired >= timeout:
+            elif restart and acquired >= deadline:
                 attempt["ended"] = "time-out"
                 break
         events.append(attempt)
@@ -252,7 +246,7 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
             "icp": attempt.get("icp"), "counts": attempt.get("counts"),
             "preset_code": attempt.get("preset_code"),
             "released_s": attempt.get("released_s"), "locked_s": attempt.get("locked_s"),
-            "calibrated_s": attempt.get("calibrated_s"), "near": near,
+            "calibrated_s": attempt.get("calibrated_s"), "near": near, "aim": aim,
             "budget": budget(attempt, events, settled, period, k),
             "freq": freq, "loop": loop, "cal_fail": loop.lms.failed or loop.trim.failed,
             "stop_s": limit * period}

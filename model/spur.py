@@ -32,29 +32,34 @@ def tones(phase, fref, lowest):
     return float(freq[index]), float(dbc[index]), freq, dbc
 
 
-def channel_spur(blocks, ratio, band, icp, k, vtune, settle=6000, record=8192, lowest=100e3,
-                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None, adaptive=False):
-    """Worst fractional spur on one channel after the LMS has run SETTLE cycles.
+def loop_spur(loop, record=8192, lowest=100e3):
+    """Worst fractional spur of LOOP as it stands, over RECORD cycles.
 
-    The LMS and the trim adapt through SETTLE cycles, with the reference's
-    noise as dither (with GAIN and BOW given, the LMS holds them), and are
-    then held while the output phase is recorded
-    without noise, so every tone left is the loop's own and all of them add
-    in one waveform. ADAPTIVE sets the LMS's adaptive gear.
+    The LMS, the trim and the reference's noise are stopped for the
+    record, so every tone left is the loop's own and all of them add in
+    one waveform.
     """
-    held = gain is not None
-    loop = Loop(blocks, ratio, band, icp, k=k, vtune=vtune, trim_step=trim_step,
-                reference_noise=reference_noise, seed=seed, gain=gain, bow=bow)
-    # held coefficients: the trim still runs, the LMS does not
-    loop.lms.adaptive = adaptive
-    if held:
-        loop.lms.update = lambda sign, phase: None
-    loop.run(settle, keep=())
-    loop.adapt = False
+    loop.adapt = loop.trim_adapt = False
     loop.reference_noise = 0.0
     record_cycles = loop.run(record, keep=("freq",))["freq"]
-    target = ratio * blocks.fref
-    phase = 2 * np.pi * np.cumsum(record_cycles - target) / blocks.fref
-    freq, dbc, _, _ = tones(phase, blocks.fref, lowest)
+    fref = loop.blocks.fref
+    phase = 2 * np.pi * np.cumsum(record_cycles - loop.ratio * fref) / fref
+    freq, dbc, _, _ = tones(phase, fref, lowest)
     return {"spur_dbc": dbc, "spur_hz": freq, "gain": loop.lms.gain, "bow": loop.lms.bow,
             "trim": loop.trim.code, "cal_fail": loop.lms.failed or loop.trim.failed}
+
+
+def channel_spur(blocks, ratio, band, icp, k, vtune, settle=6000, record=8192, lowest=100e3,
+                 trim_step=1e-12, reference_noise=0.0, seed=1, gain=None, bow=None):
+    """Worst fractional spur on one channel after SETTLE cycles from its lock point.
+
+    The trim adapts through SETTLE cycles, with the reference's noise as
+    dither, and so does the LMS unless GAIN and BOW are given, which it
+    then holds.
+    """
+    loop = Loop(blocks, ratio, band, icp, k=k, vtune=vtune, trim_step=trim_step,
+                reference_noise=reference_noise, seed=seed, gain=gain, bow=bow,
+                adapt=gain is None)
+    loop.trim_adapt = True
+    loop.run(settle, keep=())
+    return loop_spur(loop, record, lowest)

@@ -509,13 +509,26 @@ def test_sequence_without_a_restart_is_the_run_without_restarts():
         assert runs[0][key] == runs[1][key]
 
 
-def test_sequence_drives_the_trim_to_its_end_on_a_far_offset():
+def test_sequence_drives_the_trim_to_its_end_on_a_late_offset():
+    # div settles 100 ps late of the decision point, beyond the trim's reach
+    from model.sequence import lock_from_reset
+    model = synthetic()
+    model.sampler = blocks.Sampler(-100e-12, 0.0, 535e-12)
+    result = lock_from_reset(model, 28.25, K, 3e3, stop=40e-6, reference_noise=0.3e-12,
+                             trim_step=2.74e-12)
+    assert result["cal_fail"] and result["loop"].trim.code == K["TRIM_MIN"]
+    assert all(attempt["locked_s"] is None for attempt in result["attempts"])
+
+
+def test_sequence_keeps_the_trim_on_a_far_early_offset():
+    # div settles 100 ps early of the decision point, so the far arbiter
+    # flags every block and the trim never steps
     from model.sequence import lock_from_reset
     model = synthetic()
     model.sampler = blocks.Sampler(100e-12, 0.0, 535e-12)
     result = lock_from_reset(model, 28.25, K, 3e3, stop=40e-6, reference_noise=0.3e-12,
                              trim_step=2.74e-12)
-    assert result["cal_fail"] and result["loop"].trim.code == K["TRIM_MAX"]
+    assert result["loop"].trim.code == K["TRIM_RESET"] and not result["loop"].trim.failed
     assert all(attempt["locked_s"] is None for attempt in result["attempts"])
 
 
@@ -656,78 +669,206 @@ def test_switched_filter_keeps_every_node():
 # start-up calibration in the lock sequence
 # =============================================================================
 
-def test_sequence_calibrates_a_near_channel_after_lock_and_returns():
+def record_sequence(monkeypatch, *args, **kwargs):
+    """A lock run with every cycle's step and each lock detector's start noted."""
+    import model.sequence as sequence_module
+    cycles, starts = [], []
+    step = Loop.step
+
+    def noted_step(loop):
+        result = step(loop)
+        cycles.append(dict(result, frac=loop.modulator.frac, gain=loop.lms.gain,
+                           adapt=loop.adapt, trim=loop.trim.code))
+        return result
+
+    class NotedDetector(logic.LockDetector):
+        def __init__(self, k, trim):
+            super().__init__(k, trim)
+            starts.append(len(cycles))
+
+    monkeypatch.setattr(Loop, "step", noted_step)
+    monkeypatch.setattr(sequence_module.logic, "LockDetector", NotedDetector)
+    return lock_from_reset(*args, **kwargs), cycles, starts
+
+
+def test_sequence_calibrates_a_near_channel_then_returns_in_settle(monkeypatch):
     period = 1 / FREF
-    constants = dict(K, CAL_START_CYCLES=512)
-    near = lock_from_reset(synthetic(), 28.004, constants, 600, stop=36e-6,
-                           reference_noise=0.3e-12, restart=False)
-    loop = near["loop"]
-    assert near["near"] and near["locked_s"] is not None
-    assert near["calibrated_s"] == pytest.approx(near["locked_s"] + 512 * period)
-    assert loop.modulator.frac == logic.channel(28.004, K)[1] and not loop.adapt
-    assert near["budget"]["calibrate"] == pytest.approx(512 * period)
-
-    # a channel away from an integer keeps the LMS adapting
-    far = lock_from_reset(synthetic(), 28.25, K, 600, stop=30e-6, reference_noise=0.3e-12)
-    assert not far["near"] and far["calibrated_s"] is None and far["loop"].adapt
-    assert far["budget"]["calibrate"] == 0.0
-
-
-def test_sequence_calibrates_before_lock_when_asked():
-    period = 1 / FREF
-    constants = dict(K, CAL_START_CYCLES=512)
-    result = lock_from_reset(synthetic(), 28.996, constants, 600, stop=36e-6,
-                             reference_noise=0.3e-12, calibrate="before", adaptive=True)
+    result, cycles, starts = record_sequence(monkeypatch, synthetic(), 28.004, K, 600,
+                                             stop=40e-6, reference_noise=0.3e-12)
+    own = logic.channel(28.004, K)[1]
+    start = logic.start_fraction(own, K)
+    assert result["near"] and result["aim"] == pytest.approx(28 + start / (1 << 20))
     assert [attempt["ended"] for attempt in result["attempts"]] == [None]
-    cycles = K["ACQUIRE_SETTLE"] + 1 + 512
-    assert result["calibrated_s"] == pytest.approx(result["released_s"] + cycles * period)
-    hold = K["LOCK_HOLD_BLOCKS"] * K["TRIM_BLOCK"] * period
-    assert result["locked_s"] > result["calibrated_s"] + hold - K["TRIM_BLOCK"] * period
-    assert result["loop"].modulator.frac == logic.channel(28.996, K)[1]
-    assert not result["loop"].adapt and np.isfinite(result["lock_s"])
-    with pytest.raises(ValueError):
-        lock_from_reset(synthetic(), 28.25, K, 600, calibrate="during")
+
+    # acquisition on the start-up fraction, the LMS from the trim's start
+    settle, calibration = K["ACQUIRE_SETTLE"], K["CAL_START_CYCLES"]
+    back = settle + calibration
+    assert result["calibrated_s"] == pytest.approx(result["released_s"] + back * period)
+    assert all(cycle["frac"] == start for cycle in cycles[:back])
+    assert not any(cycle["adapt"] for cycle in cycles[:settle])
+    assert all(cycle["adapt"] for cycle in cycles[settle:back])
+    assert cycles[back - 1]["gain"] != K["GAIN_RESET"]
+
+    # the return: gain rescaled up once, then held, on the channel's fraction
+    before = cycles[back - 1]["gain"]
+    correction = (before * 71) >> 16
+    assert 30 < correction < 40
+    assert {cycle["gain"] for cycle in cycles[back:]} == {before + correction}
+    assert all(cycle["frac"] == own and not cycle["adapt"] for cycle in cycles[back:])
+
+    # the lock detector starts again one cycle after the return, so lock
+    # comes no sooner than LOCK_HOLD_BLOCKS whole blocks after it
+    assert starts == [settle, back + 1]
+    hold = K["LOCK_HOLD_BLOCKS"] * K["TRIM_BLOCK"]
+    assert result["locked_s"] >= result["calibrated_s"] + (hold + 1) * period
+    assert result["budget"]["calibrate"] == pytest.approx(calibration * period)
+
+    # the return's frequency step holds the far flag well past LOSS_CYCLES,
+    # which SETTLE ignores
+    run = longest = 0
+    for cycle in cycles[back:]:
+        run = run + 1 if cycle["far"] else 0
+        longest = max(longest, run)
+    assert longest >= K["LOSS_CYCLES"]
+    assert np.isfinite(result["lock_s"]) and not result["cal_fail"]
 
 
-def test_adaptive_lms_gear_climbs_on_agreement_and_falls_on_noise():
-    block, top = logic.LMS_GEAR_BLOCK, logic.LMS_GEAR_TOP
-    lms = logic.Lms(K)
-    lms.adaptive = True
-    # div always late with the residue in its upper half: the gain falls every update
-    latency = K["SAMPLER_LATENCY"]
-    for index in range(latency + block):
-        lms.update(1, 0.75)
-    assert lms.factors[0] == 2 and lms.gain == K["GAIN_RESET"] - block * K["LMS_GAIN_STEP"]
-    for index in range(2 * block):
-        lms.update(1, 0.75)
+def test_sequence_adapts_the_lms_through_lock_away_from_an_integer(monkeypatch):
+    result, cycles, starts = record_sequence(monkeypatch, synthetic(), 28.25, K, 600,
+                                             stop=30e-6, reference_noise=0.3e-12)
+    settle = K["ACQUIRE_SETTLE"]
+    assert not result["near"] and result["calibrated_s"] is None
+    assert result["aim"] == 28.25 and starts == [settle]
+    assert all(cycle["adapt"] for cycle in cycles[settle:])
+    assert result["locked_s"] is not None and result["loop"].adapt
+    assert result["budget"]["calibrate"] == 0.0
+
+
+def test_sequence_returns_below_for_a_channel_just_under_an_integer(monkeypatch):
+    # the start-up fraction lies below the channel's, so the gain is rescaled down
+    constants = dict(K, CAL_START_CYCLES=512)
+    result, cycles, _ = record_sequence(monkeypatch, synthetic(), 28.996, constants, 600,
+                                        stop=30e-6, reference_noise=0.3e-12, restart=False)
+    back = K["ACQUIRE_SETTLE"] + 512
+    before = cycles[back - 1]["gain"]
+    assert cycles[back]["gain"] == before - ((before * 71) >> 16)
+    assert cycles[back - 1]["frac"] == logic.channel(28.996, K)[1] - K["CAL_OFFSET"]
+
+
+# =============================================================================
+# LMS gear and balance trim
+# =============================================================================
+
+# no sampler latency, so each update acts on its own decision
+PROMPT = dict(K, SAMPLER_LATENCY=0)
+
+
+def adapt_block(lms, moves, phases=(0.6, 0.9)):
+    """One gear block of decisions. MOVES gives the gain's move of each
+    cycle (+1 up), the phases the bow's in turn."""
+    for index in range(K["LMS_GEAR_BLOCK"]):
+        phase = phases[index % len(phases)]
+        ramp = 1 if phase >= 0.5 else -1
+        lms.update(-moves(index) * ramp, phase)
+
+
+def test_lms_gear_doubles_on_an_agreeing_block():
+    block, step = K["LMS_GEAR_BLOCK"], K["LMS_GAIN_STEP"]
+    lms = logic.Lms(PROMPT)
+    adapt_block(lms, lambda n: -1)
+    assert lms.factors[0] == 2 and lms.gain == K["GAIN_RESET"] - block * step
+    adapt_block(lms, lambda n: -1)
+    assert lms.factors[0] == 4 and lms.gain == K["GAIN_RESET"] - 3 * block * step
+    # the net is judged at LMS_GEAR_AGREE exactly, and just under it halves
+    agree = K["LMS_GEAR_AGREE"]
+    ups = (block + agree) // 2
+    adapt_block(lms, lambda n: 1 if n < ups else -1)
     assert lms.factors[0] == 8
-    for index in range(4 * block):
-        lms.update(1, 0.75)
-    assert lms.factors[0] == top == 16
-
-    # signs that do not follow the residue bring it back down
-    rng = np.random.default_rng(3)
-    for index in range(5 * block):
-        lms.update(1 if rng.random() < 0.5 else -1, 0.75)
-    assert lms.factors[0] == 1
-
-    # without the gear every step is the package's
-    plain = logic.Lms(K)
-    for index in range(latency + 4 * block):
-        plain.update(1, 0.75)
-    assert plain.gain == K["GAIN_RESET"] - 4 * block * K["LMS_GAIN_STEP"]
+    adapt_block(lms, lambda n: 1 if n < ups - 1 else -1)
+    assert lms.factors[0] == 4
 
 
-def test_adaptive_lms_gear_converges_from_far():
+def test_lms_gear_halves_the_coefficient_whose_block_is_mixed():
+    lms = logic.Lms(PROMPT)
+    # gain and bow both agree, then each in turn does not
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.factors == [2, 2]
+    adapt_block(lms, lambda n: -1, phases=(0.6, 0.9))
+    assert lms.factors == [4, 1]
+    adapt_block(lms, lambda n: -1 if n % 2 else 1, phases=(0.6, 0.3))
+    assert lms.factors == [2, 2]
+
+
+def test_lms_gear_clamps_and_starts_again():
+    block, top = K["LMS_GEAR_BLOCK"], K["LMS_GEAR_TOP"]
+    lms = logic.Lms(PROMPT)
+    for _ in range(8):
+        adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.factors == [top, top]
+    for _ in range(8):
+        adapt_block(lms, lambda n: -1 if n % 2 else 1, phases=(0.6, 0.1))
+    assert lms.factors == [1, 1]
+
+    # the step at the top factor stops at the coefficient's limit, and the net still counts
+    lms = logic.Lms(PROMPT, gain=K["GAIN_MIN"] + 3 * top * K["LMS_GAIN_STEP"])
+    for _ in range(5):
+        adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.gain == K["GAIN_MIN"] and lms.failed and lms.factors[0] == top
+
+    # a hold freezes the block, and adapting again starts from factor 1
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    lms.update(1, 0.6, adapt=False)
+    assert lms.factors[0] == top
+    lms.update(1, 0.6)
+    assert lms.factors == [1, 1] and lms.cycles == 1
+
+
+def test_lms_gear_counts_only_adapting_cycles_behind_the_latency():
+    latency, block = K["SAMPLER_LATENCY"], K["LMS_GEAR_BLOCK"]
+    lms = logic.Lms(K)
+    for _ in range(latency):
+        lms.update(1, 0.6, adapt=False)
+    for _ in range(block - 1):
+        lms.update(1, 0.6)
+    assert lms.factors[0] == 1 and lms.cycles == block - 1
+    lms.update(1, 0.6)
+    assert lms.factors[0] == 2
+    assert lms.gain == K["GAIN_RESET"] - block * K["LMS_GAIN_STEP"]
+
+
+def test_gain_rescale_for_the_return():
+    lms = logic.Lms(K, gain=30720)
+    # CAL_OFFSET / 2^20 / 28.7 is 71 / 2^16
+    assert lms.correction() == 33
+    lms.rescale(True)
+    assert lms.gain == 30753
+    lms = logic.Lms(K, gain=47000)
+    lms.rescale(False)
+    assert lms.gain == 47000 - 50
+
+
+def test_trim_does_not_step_in_a_far_block():
+    block = K["TRIM_BLOCK"]
+    for flagged in (0, block - 1, None):
+        trim = logic.Trim(K)
+        for index in range(block):
+            trim.update(True, index == flagged)
+        assert trim.code == K["TRIM_RESET"] + (1 if flagged is None else 0)
+    # the flag does not carry into the next block
+    for _ in range(block):
+        trim.update(False)
+    assert trim.code == K["TRIM_RESET"]
+
+
+def test_lms_gear_converges_from_far():
     model = synthetic()
     ideal = 1 / (28.25 * FREF) / 1.2e-12 * (1 << K["GAIN_FRACTION"])
     for start in (0.6 * ideal, 1.4 * ideal):
         gains = {}
-        for adaptive in (False, True):
-            loop = Loop(model, 28.25, 10, RESET, k=K, vtune=0.6, gain=int(start),
-                        trim_step=1e-12, reference_noise=0.3e-12)
-            loop.lms.adaptive = adaptive
+        for top in (1, K["LMS_GEAR_TOP"]):
+            loop = Loop(model, 28.25, 10, RESET, k=dict(K, LMS_GEAR_TOP=top), vtune=0.6,
+                        gain=int(start), trim_step=1e-12, reference_noise=0.3e-12)
             loop.run(2500, keep=())
-            gains[adaptive] = loop.lms.gain
-        assert gains[True] == pytest.approx(ideal, rel=0.005)
-        assert abs(gains[False] / ideal - 1) > 0.1
+            gains[top] = loop.lms.gain
+        assert gains[K["LMS_GEAR_TOP"]] == pytest.approx(ideal, rel=0.005)
+        assert abs(gains[1] / ideal - 1) > 0.1

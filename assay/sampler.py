@@ -56,7 +56,10 @@ def pulses(t, v, threshold, starts, window):
 def levels(t, v, threshold, times):
     """Logic value of V at TIMES, 1 above THRESHOLD."""
     t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
     times = np.asarray(times, dtype=float)
+    if v.shape != t.shape:
+        raise MeasureError("trace does not match its time axis")
     if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
         raise MeasureError("read times fall outside the trace")
     return (np.interp(times, t, v) > threshold).astype(int)
@@ -272,3 +275,14 @@ def null_code(codes, shifts, gap):
     left = gap + np.interp(every, codes, shifts)
     best = int(np.argmin(np.abs(left)))
     return int(every[best]), float(left[best])
+
+
+def worst_difference(first, second):
+    """Largest magnitude of FIRST - SECOND, point by point."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.size == 0 or first.shape != second.shape:
+        raise MeasureError("the two lists do not match")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("a list holds nan")
+    return float(np.max(np.abs(first - second)))

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# sampler.py  sampler decision against zero net pump charge
+# sampler.py  sampler and far arbiter against zero net pump charge
 # =============================================================================
 
 import os
@@ -58,6 +58,8 @@ RESOLVE      = 0.7e-12   # 64 ps halved 7 times, with room for skews off their t
 CHECK_HALF   = 0.5e-12   # first bracket around the predicted point at the nulling code
 CHECK_RESOLVE = 1.2e-12  # the old 1 ps grid's brackets came out 1.08 ps wide
 CHECK_REACH  = 16e-12
+FAR_RESOLVE  = 1e-12     # the far threshold needs no finer grid than its limits
+FAR_REACH    = 128e-12
 
 # The arbiter's imbalance (gdiv - gref) is read this long after the mean of
 # its two input crossings, and a pair of cycles is interpolated at the
@@ -83,6 +85,7 @@ WIRE_REF     = "8f"
 WIRE_DIV     = "8f"
 WIRE_PULSE   = "3f"
 WIRE_EARLY   = "2f"
+WIRE_FAR     = "2f"
 
 
 def ref_points(rises, vdd, warm=False):
@@ -140,8 +143,9 @@ def deck(corner, rises, codes):
         trim_lines += ["Vt%d tsrc%d 0 %s" % (bit, bit, pwl(trim_points(rises, codes, bit, vdd))),
                        "Xbt%d trim%d tsrc%d vdd 0 sg13g2_buf_2" % (bit, bit, bit)]
 
-    # The pump comes last, so that a mismatch sample draws the same
-    # values for every other device as the decks without it.
+    # The pump and the far arbiter come last, so that a mismatch sample
+    # draws the same values for every other device as the decks without
+    # them.
     return "\n".join([
         "* sampler against zero net pump charge",
         spice.includes(corner) + ".include %s" % KIT_CELLS,
@@ -197,6 +201,11 @@ def deck(corner, rises, codes):
         "XMl1  icml1  icml1  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
         "XMl2  icml2  icml2  0  0  sg13_lv_nmos  w=1.5u  l=0.5u  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u",
         "",
+        "* far arbiter on the same inputs and trim bits, and the logic input it drives",
+        "Xfar  ref  div  far  trim0 trim1 trim2 trim3 trim4 trim5  vdd  0  farbiter",
+        "Xfarlogic  farl  far  vdd  0  sg13g2_inv_1",
+        "Cw_far  far  0  %s" % WIRE_FAR,
+        "",
         ".options method=trap chgtol=%g" % CHGTOL,
         ".tran 1p %.6e 0 %g" % (FIRST + PERIOD * CYCLES, TMAX),
         ".end", ""])
@@ -207,7 +216,12 @@ def deck(corner, rises, codes):
 # -----------------------------------------------------------------------------
 CPU = []
 COLUMNS = ("v(ref)", "v(div)", "v(early)", "v(xsam.diva)", "v(up)", "v(dn)", "i(vpump)",
-           "v(xsam.refa)", "v(xsam.gref)", "v(xsam.gdiv)", "v(run)")
+           "v(xsam.refa)", "v(xsam.gref)", "v(xsam.gdiv)", "v(run)",
+           "v(far)", "v(xfar.refa)", "v(xfar.diva)", "v(xfar.gref)", "v(xfar.gdiv)")
+
+# trace columns of each arbiter's refa, diva, gref and gdiv
+SAMPLER_NODES = (8, 4, 9, 10)
+FAR_NODES     = (13, 14, 15, 16)
 
 
 class Run:
@@ -409,10 +423,12 @@ def div_path(t, diva, half, ref_edges, skew, div_edges):
     return sampler.delays_after(starts, arbiter[later])
 
 
-def arbiter(columns, count, half):
+def arbiter(columns, count, half, nodes=SAMPLER_NODES):
     """Input skew at the arbiter (diva less refa) and the latch's imbalance
-    rows of the cycles after the place cycle, up to ref edge COUNT - 1."""
-    t, ref, div, diva, refa, gref, gdiv = (columns[k] for k in (0, 1, 2, 4, 8, 9, 10))
+    rows of the cycles after the place cycle, up to ref edge COUNT - 1.
+    NODES picks the sampler's arbiter or the far one."""
+    t, ref, div = columns[:3]
+    refa, diva, gref, gdiv = (columns[k] for k in nodes)
     ref_edges = edges(t, ref, half, least=count)[LEAD + 1:count]
     div_edges = edges(t, div, half, least=count - LEAD)
     skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
@@ -426,6 +442,35 @@ def arbiter(columns, count, half):
     ref_in, div_in = ref_inputs[later_ref], div_inputs[later_div]
     rows = sampler.imbalance(t, gref, gdiv, 0.5 * (ref_in + div_in), IMBALANCE_AFTER)
     return div_in - ref_in, rows
+
+
+def sampler_side(columns, count, half):
+    """Skew and early bit of each cycle, with the sampler's arbiter rows."""
+    read = cycles(columns, count, half)
+    arrival, rows = arbiter(columns, count, half)
+    return read["skew"], read["bit"], arrival, rows
+
+
+def far_side(columns, count, half):
+    """Skew of each cycle and the far flag inverted, so that 1 marks div
+    ahead of the far threshold as early marks it ahead of the sampler's,
+    with the far arbiter's rows."""
+    t, ref, div, far = (columns[k] for k in (0, 1, 2, 12))
+    ref_edges = edges(t, ref, half, least=count)[LEAD + 1:count]
+    div_edges = edges(t, div, half, least=count - LEAD)
+    skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
+    bit = 1 - sampler.levels(t, far, half, np.minimum(ref_edges + READ_AFTER, t[-1]))
+    arrival, rows = arbiter(columns, count, half, FAR_NODES)
+    return skew, bit, arrival, rows
+
+
+def far_delays(columns, count, half):
+    """Delay from each cycle's div edge to the far arbiter's div input."""
+    t, ref, div = columns[:3]
+    ref_edges = edges(t, ref, half, least=count)[LEAD + 1:count]
+    div_edges = edges(t, div, half, least=count - LEAD)
+    skew = sampler.skews(ref_edges, div_edges, PERIOD / 2)
+    return div_path(t, columns[FAR_NODES[1]], half, ref_edges, skew, div_edges)
 
 
 # -----------------------------------------------------------------------------
@@ -460,19 +505,20 @@ def estimate(arrival, bit, rows, code, codes):
     return None
 
 
-def locate(run, code, resolution, centre, reach):
+def locate(run, code, resolution, centre, reach, side=None):
     """Cycles at CODE until its decision point is bracketed within
     RESOLUTION. Each cycle is placed a little off the point estimated from
     the arbiter's imbalance, on the side of the wider part of the bracket,
     so the bracket closes in two or three cycles where halving it took
     seven. Returns the point, interpolated between the bracket's ends, and
-    the bracket's region as decision_point gives it."""
+    the bracket's region as decision_point gives it. SIDE reads the
+    arbiter searched, the sampler's by default."""
     step = IMBALANCE_STEP * resolution
     placed = []
     for _ in range(SEARCH_CYCLES):
-        columns = run.trace()
-        read = cycles(columns, run.count, run.half)
-        arrival, rows = arbiter(columns, run.count, run.half)
+        every_skew, every_bit, arrival, rows = (side or sampler_side)(run.trace(), run.count,
+                                                                       run.half)
+        read = {"skew": every_skew, "bit": every_bit}
         codes = np.array(run.measured)
         at = codes == code
         skew, bit = read["skew"][at], read["bit"][at]
@@ -552,6 +598,11 @@ def figures(run):
     # decision point at mid code
     offset, region = locate(run, TRIM_MID, RESOLVE, 0.0, SPAN)
     mid = [k for k, code in enumerate(run.measured) if code == TRIM_MID]
+
+    # far arbiter's threshold at mid code, from every cycle so far
+    far, far_region = locate(run, TRIM_MID, FAR_RESOLVE, offset, FAR_REACH, far_side)
+    print("# far threshold %.2f ps, region %.2f ps, %.2f ps after the decision point"
+          % (far * 1e12, far_region * 1e12, (far - offset) * 1e12))
     so_far = cycles(run.trace(), run.count, half)
 
     if np.max(np.abs(so_far["skew"][probe])) > 2e-12:
@@ -559,6 +610,9 @@ def figures(run):
     codes, shifts = sampler.trim_shifts(TRIM_CODES, so_far["delay"][probe], TRIM_MID)
     print("# trim shifts (ps) at codes %s: %s" % (
         " ".join(str(c) for c in codes), " ".join("%.2f" % (x * 1e12) for x in shifts)))
+    far_delay = far_delays(run.trace(), run.count, half)[probe]
+    _, far_shifts = sampler.trim_shifts(TRIM_CODES, far_delay, TRIM_MID)
+    tracking = sampler.worst_difference(far_shifts, shifts)
 
     zero, slope = sampler.zero_charge_point(so_far["skew"][lined], so_far["charge"][lined], POLARITY)
     fitted = slope * (so_far["skew"][lined] - zero)
@@ -603,8 +657,10 @@ def figures(run):
     spice.figure("trim_code", code)
     spice.figure("trim_early_ps", shifts.max() * 1e12)
     spice.figure("trim_late_ps", shifts.min() * 1e12)
-    spice.figure("trim_lsb_ps", (shifts[0] - shifts[-1]) / (codes[-1] - codes[0]) * 1e12)
+    spice.figure("trim_step_ps", (shifts[0] - shifts[-1]) / (codes[-1] - codes[0]) * 1e12)
     spice.figure("trim_margin_ps", margin * 1e12)
+    spice.figure("far_offset_ps", (far - offset) * 1e12)
+    spice.figure("far_trim_error_ps", tracking * 1e12)
     if margin >= 0:
         spice.figure("trimmed_gap_ps", (point - zero) * 1e12)
         spice.figure("trimmed_region_ps", trimmed_region * 1e12)

@@ -25,7 +25,12 @@ Xcp       dn dnb up upb pump ibias_cp vref icp0 icp1 icp2 icp3 icp4 icp5 vdd vss
 Xfilter   pump vtune preset preset0 preset1 preset2 preset3 vdd vss filter
 Xbias     ibias ibias_cp ibias_cml1 ibias_cml2 vdd vss bias
 
+* far arbiter beside the sampler, its flag into one logic input
+Xfar      ref_d div far trim0 trim1 trim2 trim3 trim4 trim5 vdd vss farbiter
+Xfarload  farl far vdd vss sg13g2_inv_1
+
 Cw_ref_d      ref_d      vss  8f    $ est. wire, dtc to pfd and sampler
+Cw_far        far        vss  2f    $ est. wire, far arbiter to logic
 Cw_up         up         vss  3f    $ est. wire
 Cw_upb        upb        vss  3f    $ est. wire
 Cw_dn         dn         vss  3f    $ est. wire

@@ -74,6 +74,12 @@ def test_levels_reads_high_and_low():
     assert list(sampler.levels(t, v, 0.5, [0.5 * NS, 2 * NS, 5 * NS])) == [0, 1, 0]
 
 
+def test_levels_garbled_trace_fails():
+    t, v = trace([(1 * NS, 2 * NS)])
+    with pytest.raises(MeasureError):
+        sampler.levels(t, v[:-5], 0.5, [2 * NS])
+
+
 def test_levels_outside_trace_fails():
     t, v = trace([(1 * NS, 2 * NS)])
     with pytest.raises(MeasureError):
@@ -512,8 +518,9 @@ class FakeRun:
     regenerates with a time constant of 20 ps, and a div path whose delay
     falls by 2.7 ps a trim code."""
 
-    def __init__(self, delta, codes=(32, 0, 63), skews=(0, 0, 0)):
+    def __init__(self, delta, codes=(32, 0, 63), skews=(0, 0, 0), far=35 * PS):
         self.delta = delta
+        self.far = far
         self.half = 0.6
         self.rises = [bench.FIRST]
         self.codes = [bench.TRIM_MID]
@@ -538,10 +545,13 @@ class FakeRun:
         arrival = diva - refa
         bits = (arrival < self.delta)[1:]
         middle = 0.5 * (refa + diva)
-        difference = np.zeros_like(t)
-        for start, skew in zip(middle, arrival - self.delta):
-            later = (t >= start) & (t < start + 300 * PS)
-            difference[later] = np.clip(0.01 * skew / PS * np.exp((t[later] - start) / (20 * PS)), -0.6, 0.6)
+        difference = latch(t, middle, arrival - self.delta)
+
+        # the far arbiter's ref input is late by its offset
+        far_refa = refa + self.far
+        far_arrival = diva - far_refa
+        far_bits = (far_arrival > self.delta)[1:]
+        far_difference = latch(t, 0.5 * (far_refa + diva), far_arrival - self.delta)
         ref = edge_trace(t, [(r - 10 * PS, 1.5 * NS) for r in refs])
         div = edge_trace(t, [(d - 10 * PS, 2 * NS) for d in divs])
         columns = [t, ref, div,
@@ -551,8 +561,22 @@ class FakeRun:
                    edge_trace(t, [(d, 540 * PS) for d in divs]),
                    np.zeros_like(t),
                    edge_trace(t, [(r - 10 * PS, 2 * NS) for r in refa]),
-                   0.6 - difference / 2, 0.6 + difference / 2]
+                   0.6 - difference / 2, 0.6 + difference / 2,
+                   np.full_like(t, 1.2),
+                   edge_trace(t, [(r + 0.4 * NS, 6 * NS) for r, b in zip(refs[bench.LEAD + 1:], far_bits) if b]),
+                   edge_trace(t, [(r - 10 * PS, 2 * NS) for r in far_refa]),
+                   edge_trace(t, [(d - 10 * PS, 2 * NS) for d in diva]),
+                   0.6 - far_difference / 2, 0.6 + far_difference / 2]
         return columns
+
+
+def latch(t, starts, skews):
+    """Imbalance of a latch that regenerates with a time constant of 20 ps."""
+    difference = np.zeros_like(t)
+    for start, skew in zip(starts, skews):
+        later = (t >= start) & (t < start + 300 * PS)
+        difference[later] = np.clip(0.01 * skew / PS * np.exp((t[later] - start) / (20 * PS)), -0.6, 0.6)
+    return difference
 
 
 def test_locate_brackets_the_decision_point_in_few_cycles():
@@ -587,3 +611,73 @@ def test_locate_at_a_second_code_steps_past_a_one_sided_pair():
     point, region = bench.locate(run, 40, 1.2 * PS, predicted * PS, 16 * PS)
     assert point / PS == pytest.approx(truth, abs=0.1)
     assert len(run.measured) - before == 1
+
+
+# far arbiter
+def test_far_search_finds_the_threshold_after_the_decision_point():
+    run = FakeRun(-1.5 * PS)
+    point, _ = bench.locate(run, 32, 0.7 * PS, 0.0, 64 * PS)
+    far, region = bench.locate(run, 32, 1 * PS, point, 128 * PS, bench.far_side)
+    assert (far - point) / PS == pytest.approx(35, abs=0.3)
+    assert -1 <= region / PS < 0
+
+
+def test_far_search_other_offset_and_sign():
+    run = FakeRun(-1.5 * PS, far=-22 * PS)
+    point, _ = bench.locate(run, 32, 0.7 * PS, 0.0, 64 * PS)
+    far, _ = bench.locate(run, 32, 1 * PS, point, 128 * PS, bench.far_side)
+    assert (far - point) / PS == pytest.approx(-22, abs=0.3)
+
+
+def test_far_side_marks_late_div_with_a_low_bit():
+    run = FakeRun(-1.5 * PS, skews=(0, 60 * PS, -60 * PS))
+    skew, bit, _, _ = bench.far_side(run.trace(), run.count, 0.6)
+    order = np.argsort(skew)
+    assert bit[order][0] == 1 and bit[order][-1] == 0
+    for k in range(skew.size):
+        arrival = skew[k] + (270 - 2.7 * run.codes[k + 1]) * PS - 198 * PS - 35 * PS
+        assert bit[k] == int(arrival < -1.5 * PS)
+
+
+def test_far_side_garbled_flag_fails():
+    run = FakeRun(-1.5 * PS)
+    columns = run.trace()
+    columns[12] = columns[12][:50]
+    with pytest.raises(MeasureError):
+        bench.far_side(columns, run.count, 0.6)
+
+
+def test_far_delays_read_the_far_div_path():
+    run = FakeRun(-1.5 * PS)
+    delays = bench.far_delays(run.trace(), run.count, 0.6)
+    expected = (270 - 2.7 * np.array(run.codes[1:])) * PS
+    assert np.allclose(delays, expected, atol=0.05 * PS)
+
+
+def test_worst_difference_both_orders():
+    a = np.array([1.0, -2.0, 3.0])
+    b = np.array([1.5, -2.0, -1.0])
+    assert sampler.worst_difference(a, b) == pytest.approx(4.0)
+    assert sampler.worst_difference(b, a) == pytest.approx(4.0)
+
+
+def test_worst_difference_garbled_fails():
+    with pytest.raises(MeasureError):
+        sampler.worst_difference([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        sampler.worst_difference([1.0, np.nan], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        sampler.worst_difference([], [])
+
+
+def test_deck_puts_the_far_arbiter_last_on_ref_div_and_trim():
+    corner = {"header": Path("header.sp"), "netlist": Path("cells.sp"), "vdd": 1.2}
+    lines = [line for line in bench.deck(corner, [bench.FIRST], [32]).splitlines()
+             if line.startswith("X")]
+    far = [line for line in lines if line.startswith("Xfar ")][0].split()
+    assert far[1:4] == ["ref", "div", "far"]
+    assert far[4:10] == ["trim%d" % k for k in range(6)]
+    assert far[-1] == "farbiter"
+    names = [line.split()[0] for line in lines]
+    assert names.index("Xfar") > names.index("Xcp")
+    assert names.index("Xfar") > names.index("Xsam")

@@ -39,6 +39,9 @@ PRESET_ERROR = 5e-3
 
 NOMINAL_VDD = 1.2
 
+# window comparator thresholds at NOMINAL_VDD; the circuit scales them with vdd
+THRESHOLDS = (0.38, 0.77)
+
 # phase step of the loop bench's settling run
 STEP_RATIO = 29
 STEP_CODE = 256
@@ -255,6 +258,13 @@ def lock_vtune(model, band, target):
     return found
 
 
+def window_thresholds(vdd):
+    """Window comparator thresholds at the corner's VDD."""
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ModelError("no corner vdd for the window comparator, %r" % vdd)
+    return tuple(level * vdd / NOMINAL_VDD for level in THRESHOLDS)
+
+
 def model_step(model, band, vtune, icp):
     from model.loop import step_response
     half = 0.5 / (STEP_RATIO * FREF)
@@ -365,7 +375,10 @@ def main():
     trim_step = measured["trim_step"]
     note("every lock and spur run takes the balance trim step of %.2f ps a code that the"
          " sampler sub-run measured" % (trim_step * 1e12))
-    locks = lock_runs(model, k, resistance, "as run", trim_step)
+    thresholds = window_thresholds(corner["vdd"])
+    note("window comparator at %.4f and %.4f V (%.2f and %.2f V scaled to vdd %.3f V)"
+         % (thresholds + THRESHOLDS + (corner["vdd"],)))
+    locks = lock_runs(model, k, resistance, "as run", trim_step, thresholds=thresholds)
     note("lock_time_us: model, from reset with band search to 1 ppm (mean over 2 us), worst of"
          " %d channels, the logic's restarts and start-up calibration included, preset through"
          " %.2f k as measured" % (len(locks), resistance / 1e3))
@@ -377,7 +390,7 @@ def main():
         GEAR_R1, GEAR_CYCLES)
     geared = LoopFilter(**dict(model.filter.values, r1=r1 / GEAR_R1))
     runs = lock_runs(model, k, resistance, label, trim_step, gear=GEAR_CYCLES,
-                     gear_filter=geared)
+                     gear_filter=geared, thresholds=thresholds)
     worst_lock(runs, "lock_pump_gear_us", label)
 
     # =========================================================================

@@ -60,7 +60,9 @@ def lock_from_reset(blocks, ratio, k, preset_ohm, stop=40e-6, tolerance=1e-6, av
     vtune beyond the window comparator's THRESHOLDS or the acquisition
     time-out starts again from band search with the regulators on, and so
     does a loss of lock once lock has been taken. With RESTART false
-    these are ignored, which shows the loop's own acquisition.
+    these are ignored, which shows the loop's own acquisition. The
+    comparator scales its thresholds with vdd, so a corner's run must give
+    them at its own supply. The default holds at 1.2 V.
 
     With GEAR cycles the pump runs at the gear code for the first GEAR
     cycles of acquisition and after the return, and the filter is

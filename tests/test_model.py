@@ -643,6 +643,29 @@ def test_worst_lock_refuses_a_garbled_run():
         model_bench.worst_lock({28.0: {"lock_s": 14e-6}}, "lock_time_us", "test")
 
 
+def test_window_thresholds_scale_with_vdd():
+    model_bench = bench()
+    assert model_bench.window_thresholds(1.2) == pytest.approx((0.38, 0.77), abs=1e-9)
+    assert model_bench.window_thresholds(1.14) == pytest.approx((0.361, 0.7315), abs=1e-9)
+    for vdd in (float("nan"), 0.0, -1.2):
+        with pytest.raises(model_bench.ModelError):
+            model_bench.window_thresholds(vdd)
+
+
+def test_sequence_rails_only_beyond_the_thresholds_given():
+    # N 28.25 locks at 0.695 V in band 10, inside the window at 1.14 V and
+    # 2 mV above its top at 1.08 V
+    model_bench = bench()
+    inside = lock_from_reset(synthetic(), 28.25, K, 0.41e3, stop=30e-6, reference_noise=0.3e-12,
+                             thresholds=model_bench.window_thresholds(1.14))
+    assert [attempt["ended"] for attempt in inside["attempts"]] == [None]
+    assert inside["locked_s"] is not None
+    beyond = lock_from_reset(synthetic(), 28.25, K, 0.41e3, stop=30e-6, reference_noise=0.3e-12,
+                             thresholds=model_bench.window_thresholds(1.08))
+    ends = [attempt["ended"] for attempt in beyond["attempts"]]
+    assert ends[0].startswith("vtune at 0.69") and beyond["locked_s"] is None
+
+
 def test_settle_cycles_of_a_single_pole():
     model_bench = bench()
     network = dict(r1=1.0, c1=100e-12, c2=1e-16, r3=1.0, c3=1e-16, rv=1.0, cv=1e-16)

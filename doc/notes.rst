@@ -1456,6 +1456,73 @@ but cycle 1 then finds no pulse within 1 ns of its div edge at 13.2 ns, so the
 cycle placement after the release still fails at slow. The same run lost cp
 mismatch samples 4 and 7 at tt, whose transient found no operating point, and
 read the frequency count 1.052 counts off at fast.
+The divider clock of the sampler bench started only three clock edges before
+cycle 0, so the divider gave its first div edge just after run rose; at slow
+the detector was still held and missed it, and the place cycle's up pulse
+swallowed cycle 1's. The clock now starts at 0.394 ns, the counters are
+settled before run rises, the place cycle comes one period after the second
+start pulse (shaped as a 4 ns cycle, since the reference path remembers the
+pulse before it), and the bench fails if the detector has not paired the
+place cycle's edges. Cycle 1 lands within 0.4 ps of its target at every
+corner (sampler bench by hand on b8c0389), and the model bench runs at slow
+again.
+
+1.24 Lock detection and calibration
+-----------------------------------
+
+**Lock resting on noise.** With a balance-trim step of 2.2 to 3.6 ps the
+sign-change rule of the lock detector never asserted where the balance lay
+between two codes unless the reference jitter was large. Lock is now taken
+from the trim code holding within one code over four trim blocks, with no run
+of 128 signs and vtune inside the window. The logic bench's cases with the
+balance half a trim step off at N 28.0 lock with 0.2 and 0.45 ps of reference
+jitter (4397 and 4333 cycles, plant at tt, logic bench on e4eb509).
+
+**Return from the start-up fraction.** Calibrating a near-integer channel
+after lock and then stepping the fraction back by 1/32 gave a 3.9 MHz step
+and about 245 to 290 ps of phase error with a 2.3 us tail: the far flag held
+for about 4 us, and the trim chased the tail 10 to 11 codes and walked back.
+Near-integer channels now acquire on the start-up fraction, preset for it,
+and return in a state of their own that ignores the far flag, and the trim
+does not step in a block where the far flag was seen.
+
+**Calibration fraction on the trim block.** With the start-up fraction 1/64
+away the residue repeats every 64 cycles, the length of a trim block, and the
+gain wandered by 0.7 %. The offset is 1/32.
+
+**Gain found at another N.** The gain counts DTC codes per oscillator period,
+so the gain found 1/32 away is about 0.1 % off on return. It is rescaled once
+on the return.
+
+**Plain LMS too slow at the corners.** The DTC needs a gain about 40 % below
+its reset value at slow and 55 % above it at fast, and 2048 plain sign-sign
+steps brought it only to 36000 of about 47800 at fast, where the model's spur
+read -11.7 dBc. Each coefficient's step is now geared by a factor of 1 to 16,
+doubled after a 64-update block whose net moves reach 24 and halved after any
+other, and the LMS adapts from the trim's start on every channel. In the
+logic bench the near-integer gain ends within 0.11 % from 10 % high or low
+and from 35.5 % low over plant seeds 1 to 3 (e4eb509); 1024 calibration
+cycles left 0.47 % on seed 1, so the calibration keeps 1536.
+
+**Model departures from the logic.** The model held the DTC code's offset at
+its reset-gain value while the logic moves it with the gain, which made the
+mean DTC delay walk with the LMS. It now follows the logic. A model test of
+the bow raising the spur passed only because its tone at N 28.25 lay beyond
+the filter; it runs at N 28.008 with the gain held.
+
+**Far arbiter offset.** Thirteen always-on trim units on the far arbiter's
+ref side gave 47.5 ps at tt and 64.3 ps at slow, not the 35 ps that the trim
+bench's 2.71 ps a code predicts, because one unit moves the latch's decision
+by about 3.8 ps at tt. Ten units give 37.9 ps at tt, 51.4 ps at slow and
+29.4 ps at fast (sampler bench on e7ddc50). Over the 10 mismatch samples at
+tt it spans 19.7 to 48.9 ps, and sample 10 misses the 20 ps floor. The far
+arbiter's load moved the sampler's decision point by 2.6 ps at slow, and the
+model's spur there from -41.4 to -39.5 dBc with the former calibration
+sequence (model bench at slow on the far arbiter's work, e7ddc50).
+
+**Test bench crash.** Icarus stopped with a segmentation fault on a queue
+passed to a task in the lock detector's testbench. The codes are passed as a
+string and read with $sscanf.
 
 2. Recorded runs of make targets
 ================================

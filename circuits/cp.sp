@@ -12,16 +12,9 @@
 * Icp x R1 hold over the corners
 XRref   vr     vss    vss    rppd w=1u l=92.6u
 
-* ibias ends in its diode, which holds the bias block's output in
-* saturation
+* ibias diode and a 10 uA copy for the amplifier tail
 XMbd    ibias  ibias  vss    vss  sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-
-* The tail is set by XRt here and is not mirrored from ibias. With the
-* tail behind the bias block's mirrors, the loop's DC solution hung on
-* the Newton path through those mirrors, and some mismatch samples of
-* the three-pump testbench found no operating point.
-* 0.75 V over 74.5 k, 10 uA at tt
-XRt     tg     vss    vss    rppd w=0.5u l=145u
+XMbm    tg     ibias  vss    vss  sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
 * gm/ID 15, 0.23 V left above the pair's sources in slow
 XMtd    tg     tg     vdd    vdd  sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 XMt     ts     tg     vdd    vdd  sg13_lv_pmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
@@ -218,7 +211,6 @@ Cw_iin  iin    vss    8f
 Cw_vr   vr     vss    6f
 Cw_pg   pg     vss    6f
 Cw_vref vref   vss    4f
-Cw_tg   tg     vss    4f
 Cw_dac  vbp    vss    4f   $ DAC branch drains
 
 .ends cp

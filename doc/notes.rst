@@ -1381,7 +1381,17 @@ drops 0.24 V in place of 0.3 V.
 operating point in the first window sweep until the bench took gmin stepping
 at once (noopiter); with the PFD's release flip-flops in the bench some samples
 still reach the transient's operating point only through source stepping and
-the transient ramp, which takes minutes.
+the transient ramp, which takes minutes. The whole sign-off run of f8a1609
+lost samples 4 and 7. The second detector's enable was tied to vdd, which
+left its two release flip-flops with no DC state; it is now low at the
+operating point and rises before the first ref edge, as pump_enable does.
+Nine samples then give values, but sample 6 still finds no operating point
+in the window sweeps at code 63 (cp bench at tt on 4fceefc). Breaking the
+reference loop at pg shows a single crossing, and a deck with one pump
+converged for 40 of 40 seeds, so the three-pump deck's Newton path is at
+fault rather than a second state of the loop. A tail with its own resistor
+in place of the ibias mirror moved the failure to samples 6 and 9 and was
+not kept.
 
 **Preset settling.** The 3 k preset into C1 needed 1.2 us for the Kvco
 count's level. A 1.0 k rsil chain with decoded tap switches onto one bus and a
@@ -1445,7 +1455,10 @@ not within 20 us with the measured ones (e6743fc).
 N 28.5 run's cycles of 29 sit about 1.5 ps later than those of 28, and the
 worst error is 3.58 ps against three DTC steps of 3.573 ps (loop bench at tt,
 e6743fc), against 1.81 ps before. The swallow cycle's div delay after the
-change of mc is the first suspect.
+change of mc is the first suspect. On 68a14f0, with the far arbiter's load on
+ref_d and div and no change to the counters, the worst split is 1.59 ps and
+every check is met (loop bench at tt); which change moved it was not
+isolated.
 
 **Start pulses lost at slow.** In the whole sign-off run of f8a1609 the model
 bench stopped at slow in its sampler run: the first start pulse (0.2 ns, 0.8 ns

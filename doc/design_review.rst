@@ -186,8 +186,11 @@ the plan, with the part that answers it.
      - Gain and bow are calibrated during start-up on a fixed fraction whose
        tone lies well above the bandwidth, and both are held on integer
        channels and where the channel's tone falls inside the bandwidth.
-     - Pending with the LMS logic and the model: a spur run on a
-       near-integer channel that starts from a 10 % gain error.
+     - Logic-bench cases near_gain_high, near_gain_low and near_gain_fast
+       (N 28.0004 with the DTC gain 10 % high, 10 % low and 35.5 % low) end
+       within 0.11 % of the plant's gain over seeds 1 to 3, against 0.3 %
+       (e4eb509). The model's spur row takes the same sequence: -52.7,
+       -49.1 and -54.6 dBc at tt, slow and fast (9dbadb1, b4d4fb5).
    * - 4
      - In lock the sampler's signs are correlated over about 27 reference
        cycles by the loop-filtered oscillator noise, so 64 equal signs occur
@@ -196,7 +199,13 @@ the plan, with the part that answers it.
      - Loss of lock is declared from a phase error far above noise and trim
        offset (a second arbiter with a delay of tens of ps) persisting for 64
        cycles. The plain sign serves calibration only.
-     - Pending with the loss-of-lock logic and the model's noise run.
+     - The far arbiter (circuits/farbiter.sp) and project rows far_offset
+       and far_offset_corners on the sampler bench: 37.9, 51.4 and 29.4 ps
+       at tt, slow and fast, and 19.7 to 48.9 ps over the mismatch samples,
+       one below the 20 ps floor (e7ddc50, pending). Logic-bench cases
+       noise_in_lock (0.68 ps rms of oscillator error, no restart in 4000
+       cycles), frequency_kick and far_kick (the far arbiter ends lock after
+       71 cycles).
    * - 5
      - The filter's only preset is vmid, so both frequency counts of the Kvco
        measurement are taken at the same tuning voltage and the computed Kvco
@@ -414,11 +423,12 @@ built yet is marked pending.
      - The model's lock_time at every corner on the worst channel, the
        divider bench's project row release_error at every corner, and a
        logic-bench channel write to an adjacent band that must lock within
-       20 us. The model prints 40 us (the run's length, a lower bound) at
-       every corner (37944ea), the release misses at fast (-308.7 ps on
-       6e37d9f) and the adjacent-band write does not lock within 20 us
-       (e6743fc); all three are pending, with the DTC gain's start and the
-       lock-point preset's 23 mV step as the causes the model shows.
+       20 us. The model prints 38.9, 39.0 and 32.8 us at tt, slow and fast
+       (9dbadb1, b4d4fb5), held by the near-integer channels' start-up
+       calibration and, at slow, by the mean DTC code moving with the
+       background LMS; the release misses at fast (-308.7 ps on 6e37d9f) and
+       the adjacent-band write does not lock within 20 us with the bench's
+       seed (e4eb509). All three are pending.
    * - 19
      - The model assumes a balance-trim step of 1 ps, while the sampler bench
        measures 2.71 ps at tt, 3.56 ps at slow and 2.20 ps at fast. Where the
@@ -431,8 +441,11 @@ built yet is marked pending.
      - A trim step of at most 1 ps at every corner, or lock judged from the
        trim code holding within one step for several blocks, vtune inside the
        window and two passing counts. The model takes the measured step.
-     - Pending: a logic-bench case with the balance half a trim step off,
-       which must lock.
+     - Logic-bench cases half_step_quiet and half_step_noisy (balance half
+       a trim step off at N 28.0, 0.2 and 0.45 ps of reference jitter) lock
+       in 4397 and 4333 cycles (e4eb509). The model takes the step its
+       sampler run measures, 2.71, 3.56 and 2.20 ps a code at tt, slow and
+       fast.
    * - 20
      - The vco_noise bench's initial condition charges the coupling
        capacitors, and through the 56 ns gate time constant the gates sit at

@@ -27,7 +27,7 @@ modulator so far, with static registers. The regulators come later.
                              | ref_d                                  |
                   +----------+----------+                             |
               [pfd, release]       [arbiter, trim[5:0]]   --> early --+--[modulator,
-   pump_enable -->| up dn                ^ div                        |   registers]
+   pump_enable -->| up dn              [far arbiter, +10 units] --> far -+   registers]
                [cp, icp[5:0]]            |                            |
                   |                      |                            |
               [filter, preset] -- vtune  |                            |
@@ -75,11 +75,12 @@ not built.
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
-| Pump up/down mismatch over the window, 10 mismatch samples | | 2.02 % (sample 1) | at most 5 % | cp (CI) |
+| Pump up/down mismatch over the window, 10 mismatch samples | 0.939 % (nominal) | 3.29 % (sample 9); sample 6 gives no value, pending | at most 5 % | cp (`signoff sim` of 4fceefc at tt) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
-| Sampler decision point at mid trim less the skew of zero net pump charge, 10 mismatch samples | -27.2 to +15.2 ps, 5 samples outside, missed | | within +/-10 ps | sampler (`signoff sim` of 09f1f32 at tt) |
-| Balance trim's reach left beyond the gap, 10 mismatch samples | 56.2 ps (least) | | at least 0 | sampler (`signoff sim` of 09f1f32 at tt) |
-| Balance trim's mean step, from the model bench's sampler run | 2.71 ps | 3.56 ps (slow), 2.20 ps (fast) | | model (CI) |
+| Sampler decision point at mid trim less the skew of zero net pump charge, 10 mismatch samples | -25.1 to +18.1 ps, 7 samples outside, missed | | within +/-10 ps | sampler (`signoff sim` of e7ddc50 at tt) |
+| Balance trim's reach, 10 mismatch samples | 58.3 ps (least) | | | sampler (`signoff sim` of e7ddc50 at tt) |
+| Balance trim's step, measured on the div path | 2.71 ps | 3.57 ps (slow), 2.20 ps (fast) | | sampler (`signoff sim` of e7ddc50 at each corner) |
+| Far arbiter's threshold from the sampler's decision point | 37.9 ps; 19.7 to 48.9 ps over 10 mismatch samples, one missed | 51.4 ps (slow), 29.4 ps (fast) | 20 to 60 ps (project rows) | sampler (`signoff sim` of e7ddc50 at each corner) |
 | PFD reset pulse with aligned inputs | 537 ps | 753 ps (slow) | | cp (CI) |
 | Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
 | Pump current range over the 64 icp codes (code 63 over code 0), largest step in current order | 5.99:1, 4.55 % | 5.99:1, 4.56 % (fast) | at least 5:1, at most 5 % | cp (`signoff sim` of 520c4dd at each corner) |
@@ -92,24 +93,25 @@ not built.
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
 | Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.181 counts | 0.500 counts (slow) | at most 1 count | fcounter (`signoff sim` of 00a7ef0) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.54 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of e6743fc at tt, `.ci/run` of 8f25762 at slow and fast) |
-| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of e6743fc) |
-| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of e6743fc) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 3.58 ps (3 DTC steps: 3.573 ps), missed | | within 3 DTC steps | loop (`signoff sim` of e6743fc) |
-| lock_misses | 1, missed | | 0 | loop (`signoff sim` of e6743fc) |
-| Static phase offset (zero net pump charge, whole deck) | -42.68 ps | | | loop (`signoff sim` of e6743fc) |
-| Oscillator off the channel in the first counted cycle | 4.6 ppm | | at most 10 ppm | loop (`signoff sim` of e6743fc) |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 20.8 mW | | at most 85 mW | loop (`signoff sim` of e6743fc) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.47 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of 68a14f0 at tt, `.ci/run` of 8f25762 at slow and fast) |
+| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of 68a14f0) |
+| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of 68a14f0) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 1.59 ps (3 DTC steps: 3.573 ps) | | within 3 DTC steps | loop (`signoff sim` of 68a14f0) |
+| lock_misses | 0 | | 0 | loop (`signoff sim` of 68a14f0) |
+| Static phase offset (zero net pump charge, whole deck) | -42.12 ps | | | loop (`signoff sim` of 68a14f0) |
+| Oscillator off the channel in the first counted cycle | 7.2 ppm | | at most 10 ppm | loop (`signoff sim` of 68a14f0) |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 20.8 mW | | at most 85 mW | loop (`signoff sim` of 68a14f0) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7), both on the single-varactor core | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
-| Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (`signoff sim` of 37944ea) |
-| Loop gain Icp Kvco / N over its target, same lock points (model) | 0.87 to 1.17 | 0.79 (slow) to 1.25 (fast) | +/-10 % in the plan, no row | model (`signoff sim` of 37944ea) |
-| Loop peaking (model) | 0.98 dB | 1.22 dB (slow) | at most 2 dB | model (`signoff sim` of 37944ea) |
-| Worst fractional spur after the LMS (model) | -51.4 dBc | -39.7 dBc (slow), missed | at most -40 dBc | model (`signoff sim` of 37944ea) |
-| Lock from reset with band search to 1 ppm, worst channel (model) | 40 us, the run's length (N 28.996 never within 1 ppm), missed | 40 us at slow and fast, missed; 18.4 to 22.3 us with the DTC gain started from the measured step | at most 20 us | model (`signoff sim` of 37944ea) |
-| Lock after a channel write, closed-loop logic bench with nominal blocks | 12.5 to 26.3 us from reset; a write inside the kept chord 7.6 us; a write to an adjacent band not within 20 us, missed | | at most 20 us | logic (`signoff sim` of e6743fc; rtl work at 5220521 for the first two) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (`signoff sim` of 9dbadb1 at tt and fast, b4d4fb5 at slow) |
+| Loop gain Icp Kvco / N over its target, same lock points (model) | 0.87 to 1.17 | 0.79 (slow) to 1.25 (fast) | +/-10 % in the plan, no row | model (as above) |
+| Loop peaking (model) | 0.98 dB | 1.22 dB (slow) | at most 2 dB | model (as above) |
+| Worst fractional spur after the LMS, near-integer channels calibrated on the start-up fraction (model) | -52.7 dBc | -49.1 dBc (slow), -54.6 dBc (fast) | at most -40 dBc (stretch -45) | model (as above) |
+| Lock from reset with band search to 1 ppm, worst channel (model) | 38.9 us (N 28.004), missed | 39.0 us (slow, N 29.4), 32.8 us (fast), missed | at most 20 us | model (as above) |
+| Lock after a channel write, closed-loop logic bench with nominal blocks | 16.4 to 36.7 us from reset, near-integer channels 34.7 to 36.7 us; a write inside the kept chord 10.2 us; a write to an adjacent band not within 20 us, missed | | at most 20 us | logic (`signoff sim` of e4eb509) |
+| DTC gain at the end of a near-integer start-up calibration from 10 % high, 10 % low and 35.5 % low, plant seeds 1 to 3 | within 0.11 % | | 0.3 % in the logic bench | logic (`signoff sim` of e4eb509, seeds 2 and 3 by hand) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
-| Logic bench closed around the model, nominal blocks: failed checks in 11 cases | 3 (adjacent_band, band_edge, gain_range), missed | | 0 | logic (`signoff sim` of e6743fc) |
+| Logic bench closed around the model, nominal blocks: failed checks in 19 cases | 2 (adjacent_band, band_edge), missed | | 0 | logic (`signoff sim` of e4eb509) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
 be run to lock in CI. The whole transistor deck took 1.6 s of CPU time an

@@ -1638,9 +1638,9 @@ times are a guide only.
      - CPU time
      - Set by
    * - loop
-     - tt, e6743fc
-     - 3818 s (settling run 1346, ten-cycle runs 1509, start runs 629,
-       warm-up 259, fits 75)
+     - tt, 68a14f0
+     - 4062 s (settling run 1453, ten-cycle runs 1416, start runs 854,
+       warm-up 250, fits 90)
      - The XSPICE devices force a truncation limit of 1, so the whole deck
        takes about 148 points an oscillator period. The settling run holds its
        20 ps maximum step. Device evaluation is 83 to 85 % of the time.
@@ -1683,16 +1683,22 @@ times are a guide only.
      - The truncation error, with a median step of 3.8 ps against a 6.9 ps
        cap.
    * - model
-     - tt, slow and fast, 37944ea
-     - 389 to 501 s a corner
-     - The sampler run (205 to 327 s), the tank points (68 to 100 s), the
-       pump over 64 codes (11 to 20 s), the DTC codes (17 s) and the model's
-       own Python (26 to 31 s), which holds the lock runs and their studies.
+     - tt and fast, 9dbadb1
+     - 363 and 468 s
+     - The sampler run (218 and 309 s), the tank points (93 s), the pump
+       over 64 codes (13 to 18 s), the DTC codes (16 s) and the model's own
+       Python (16 to 18 s), which holds the lock runs and one study.
    * - sampler
-     - tt, 09f1f32, ten mismatch samples
-     - 251 to 307 s a sample, about 45 minutes in all
-     - Two start pulses release the detector before the place cycle, then
-       as before.
+     - tt, e7ddc50, ten mismatch samples and the nominal run
+     - 359 to 484 s a run, 79.4 minutes in all
+     - The far arbiter's threshold search adds cycles to each run, and the
+       deck carries the far arbiter. Slow and fast without mismatch took
+       12.4 minutes together.
+   * - cp
+     - tt, 4fceefc, ten mismatch samples and the nominal run
+     - 31.0 minutes in all, about 2.2 minutes a run
+     - Sample 6 takes about 7.4 minutes in its failing operating points,
+       through source stepping and the transient ramp.
 
 Several cuts were taken. The DTC sweep runs in four parts (section 1.18),
 which brought the bench at slow from 52 minutes of wall time (to the end of

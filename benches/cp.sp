@@ -88,16 +88,8 @@ XMl4    icml4 icml4 vss vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68
 Vclk    clk   0     pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
 Xbref   pref  clk   vdd vss sg13g2_buf_2
 Xbdiv   pdiv  clk   vdd vss sg13g2_buf_2
-
-* The enable is low at the operating point and rises at 0.5 ns, before
-* the first ref edge, as pump_enable does after reset. Tied to vdd it
-* left both release flip-flops without a defined DC state, and some
-* mismatch samples then found no operating point for the window sweeps.
-Vpen    peni  0     pulse(0 {vdd} 0.5n 100p 100p 1 2)
-Xbpen   pen   peni  vdd vss sg13g2_buf_2
-
 * run rises on the second ref edge, so the pulse at 34 ns is the third
-Xpfd    pref  pdiv  pup pupb pdn pdnb pen prun phold vdd vss pfd
+Xpfd    pref  pdiv  pup pupb pdn pdnb vdd prun phold vdd vss pfd
 
 Xdut2   pdn pdnb pup pupb out2 ibias2 vref icp0 icp1 icp2 icp3 icp4 icp5 vddcp2 vss cp
 Vout2   out2  0     {vt}

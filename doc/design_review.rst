@@ -190,7 +190,8 @@ the plan, with the part that answers it.
        (N 28.0004 with the DTC gain 10 % high, 10 % low and 35.5 % low) end
        within 0.11 % of the plant's gain over seeds 1 to 3, against 0.3 %
        (e4eb509). The model's spur row takes the same sequence: -52.7,
-       -49.1 and -54.6 dBc at tt, slow and fast (9dbadb1, b4d4fb5).
+       -47.8 and -54.6 dBc at tt, slow and fast (whole sign-off run of
+       3f5ebca).
    * - 4
      - In lock the sampler's signs are correlated over about 27 reference
        cycles by the loop-filtered oscillator noise, so 64 equal signs occur
@@ -423,8 +424,8 @@ built yet is marked pending.
      - The model's lock_time at every corner on the worst channel, the
        divider bench's project row release_error at every corner, and a
        logic-bench channel write to an adjacent band that must lock within
-       20 us. The model prints 38.9, 39.0 and 32.8 us at tt, slow and fast
-       (9dbadb1, b4d4fb5), held by the near-integer channels' start-up
+       20 us. The model prints 38.9, 38.9 and 32.8 us at tt, slow and fast
+       (whole sign-off run of 3f5ebca), held by the near-integer channels' start-up
        calibration and, at slow, by the mean DTC code moving with the
        background LMS; the release misses at fast (-308.7 ps on 6e37d9f) and
        the adjacent-band write does not lock within 20 us with the bench's

@@ -1385,8 +1385,10 @@ the transient ramp, which takes minutes. The whole sign-off run of f8a1609
 lost samples 4 and 7. The second detector's enable was tied to vdd, which
 left its two release flip-flops with no DC state; it is now low at the
 operating point and rises before the first ref edge, as pump_enable does.
-Nine samples then give values, but sample 6 still finds no operating point
-in the window sweeps at code 63 (cp bench at tt on 4fceefc). Breaking the
+Nine samples then gave values, but sample 6 still found no operating point
+in the window sweeps at code 63 (cp bench at tt on 4fceefc), and in the whole
+sign-off run of 3f5ebca the nominal run at fast lost its operating point in
+the icp code sweep, so the enable is tied to vdd again. Breaking the
 reference loop at pg shows a single crossing, and a deck with one pump
 converged for 40 of 40 seeds, so the three-pump deck's Newton path is at
 fault rather than a second state of the loop. A tail with its own resistor

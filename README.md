@@ -75,7 +75,7 @@ not built.
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
-| Pump up/down mismatch over the window, 10 mismatch samples | 0.939 % (nominal) | 3.29 % (sample 9); sample 6 gives no value, pending | at most 5 % | cp (`signoff sim` of 4fceefc at tt) |
+| Pump up/down mismatch over the window, 10 mismatch samples | 0.939 % (nominal) | 3.29 % (sample 9); samples 4 and 7 give no value, pending | at most 5 % | cp (whole sign-off run of 3f5ebca; samples 4 and 7 from that of f8a1609) |
 | Filter preset error from 0 V and vdd | 0.05 mV | 0.59 mV (slow, -40 C) | at most 5 mV | filter (CI) |
 | Sampler decision point at mid trim less the skew of zero net pump charge, 10 mismatch samples | -25.1 to +18.1 ps, 7 samples outside, missed | | within +/-10 ps | sampler (`signoff sim` of e7ddc50 at tt) |
 | Balance trim's reach, 10 mismatch samples | 58.3 ps (least) | | | sampler (`signoff sim` of e7ddc50 at tt) |
@@ -103,11 +103,11 @@ not built.
 | Analog power from the 1.2 V rail, core rail counted at 1.2 V | 20.8 mW | | at most 85 mW | loop (`signoff sim` of 68a14f0) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7), both on the single-varactor core | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
-| Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (`signoff sim` of 9dbadb1 at tt and fast, b4d4fb5 at slow) |
+| Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (whole sign-off run of 3f5ebca) |
 | Loop gain Icp Kvco / N over its target, same lock points (model) | 0.87 to 1.17 | 0.79 (slow) to 1.25 (fast) | +/-10 % in the plan, no row | model (as above) |
 | Loop peaking (model) | 0.98 dB | 1.22 dB (slow) | at most 2 dB | model (as above) |
-| Worst fractional spur after the LMS, near-integer channels calibrated on the start-up fraction (model) | -52.7 dBc | -49.1 dBc (slow), -54.6 dBc (fast) | at most -40 dBc (stretch -45) | model (as above) |
-| Lock from reset with band search to 1 ppm, worst channel (model) | 38.9 us (N 28.004), missed | 39.0 us (slow, N 29.4), 32.8 us (fast), missed | at most 20 us | model (as above) |
+| Worst fractional spur after the LMS, near-integer channels calibrated on the start-up fraction (model) | -52.7 dBc | -47.8 dBc (slow), -54.6 dBc (fast) | at most -40 dBc (stretch -45) | model (whole sign-off run of 3f5ebca) |
+| Lock from reset with band search to 1 ppm, worst channel (model) | 38.9 us (N 28.004), missed | 38.9 us (slow, N 29.4), 32.8 us (fast), missed | at most 20 us | model (whole sign-off run of 3f5ebca) |
 | Lock after a channel write, closed-loop logic bench with nominal blocks | 16.4 to 36.7 us from reset, near-integer channels 34.7 to 36.7 us; a write inside the kept chord 10.2 us; a write to an adjacent band not within 20 us, missed | | at most 20 us | logic (`signoff sim` of e4eb509) |
 | DTC gain at the end of a near-integer start-up calibration from 10 % high, 10 % low and 35.5 % low, plant seeds 1 to 3 | within 0.11 % | | 0.3 % in the logic bench | logic (`signoff sim` of e4eb509, seeds 2 and 3 by hand) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
@@ -150,22 +150,23 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-`.ci/run` on a clean clone of f8a1609 took 54 minutes of wall time and
-390 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
-8 cores, with other simulations on the machine for its first half hour, and
-ended SIGNOFF FAIL: mismatch samples 4 and 7 of the cp bench found no
-operating point for their transient, the model bench stopped at slow in its
-sampler run (its first start pulse was lost in the slow reference path), and
-the frequency count at fast was 1.052 counts off against 1. The pending list
-now holds the first and the last, and the start pulses were moved; the whole
-run has not been repeated since. The run at 8f25762 took 52 minutes and 311
-CPU-minutes and ended SIGNOFF OPEN. The largest parts are the loop bench
-(the ten-cycle runs, start runs and warm-up at tt and the settling run at
-every corner), the vco bench (nine runs of 6 to 7.5 minutes, two of which
-repeat a corner's own temperature under the rows held at -40 and 105 C), the
-ten sampler samples (about 45 CPU-minutes), the DTC's full sweeps at slow and
-fast, and the model bench at each corner. A 2-core machine would need well
-over the 120-minute limit of a CI run, so the run must still be made shorter.
+`.ci/run` on a clean clone of 3f5ebca took 66 minutes of wall time and
+485 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
+8 cores, with the machine otherwise idle, and ended SIGNOFF FAIL on one
+thing alone: the cp bench's nominal run at fast lost its operating point in
+the icp code sweep, after the bench had started holding the second
+detector's enable low at its operating point. That change was taken back,
+and the cp bench then met its rows at tt, slow and fast (`signoff sim` at
+each corner); every other item of that run was met or stands in
+signoff/pending. The whole run has not been repeated since. The largest
+parts are the loop bench (the ten-cycle runs, start runs and warm-up at tt,
+about 68 CPU-minutes, and the settling run at every corner), the sampler
+bench (ten mismatch samples at tt, about 80 CPU-minutes with the far
+arbiter's search, and the nominal runs at slow and fast), the vco bench
+(nine runs of 6 to 7.5 minutes), the DTC's full sweeps at slow and fast, the
+cp bench's mismatch samples and the model bench at each corner. A 2-core
+machine would need well over the 120-minute limit of a CI run, so the run
+must be made much shorter.
 
 ## 3. Use
 

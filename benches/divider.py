@@ -27,6 +27,7 @@ START_UP = 4.0e-9
 EDGES_AFTER = 2.0e-9
 TAIL = 1.0e-9
 CHECKS = (0, 2, 5)
+RANGE = (3.50e9, 3.60e9, 3.675e9)
 CPU = []
 DYNAMIC = (("xpsc", "prescaler"), ("xcnt", "counters"))
 
@@ -302,6 +303,18 @@ def trial(c, f_in, tag, early_out=False):
     return result
 
 
+def range_misses(c):
+    """Miscounted cycles over the output range, each point with the schedule."""
+    total = 0
+    for f_in in RANGE:
+        misses = trial(c, f_in, "range%d" % round(f_in / 1e6))[0]
+        if misses is None:
+            misses = len(SCHEDULE) + 1
+        print("# %.3f GHz: %d miscounted cycles of %d" % (f_in / 1e9, misses, len(SCHEDULE) + 1))
+        total += misses
+    return total
+
+
 # ----------------------------------------------------------------------------
 # release on the ref_d edge
 # ----------------------------------------------------------------------------
@@ -505,6 +518,7 @@ def main():
 
     # the lower end of a search below the top is never simulated itself
     fmax = low if counted else 0.0
+    spice.figure("range_misses", range_misses(c), 3)
 
     error, cycles, bound = release_runs(c)
     print("# release error at most %.0f ps at any oscillator phase" % (bound * 1e12))

@@ -44,10 +44,11 @@ Iref    vdd   iref  20u
 Xbias   iref  icp   icml1 icml2 vdd   vss   bias
 XMcp    icp   icp   vss   vss   sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* the divider's copy, loaded with the prescaler input estimate
+* the divider's copy, loaded with the prescaler input estimate (44 fF a
+* side at 3.6 GHz and tt in the divider bench)
 Xcml1   a     b     pp    pn    icml1 vdd   vss   cmlbuf
-Cpp     pp    vss   25f
-Cpn     pn    vss   25f
+Cpp     pp    vss   45f
+Cpn     pn    vss   45f
 Xcml    a     b     inp   inn   icml2 vdd   vss   cmlbuf
 
 *-----------------------------------------------------------------------

@@ -9,25 +9,31 @@
 *-----------------------------------------------------------------------
 
 * The CML levels (0.4 to 1.17 V) would leave TSPC stages half on through
-* each edge. Self-biased inverters behind coupling caps restore rail-to-rail
-* edges. The inn half repeats the input stage so both outputs see one load.
-XCp     inp    cp     cap_cmim w=6u l=6u
-XCn     inn    cn     cap_cmim w=6u l=6u
+* each edge, so four inverters behind a coupling cap restore full swing.
+* Only the first is self-biased, and a later stage that stops short of a
+* rail shifts the mean that the next one slices, so the first stage drives
+* 3/8 of its own width and every later stage a fan-out of 2 or less. The
+* inn half repeats the first two stages so both CML outputs see one load.
+XCp     inp    cp     cap_cmim w=10u l=10u
+XCn     inn    cn     cap_cmim w=10u l=10u
 XRp     ck1    cp     vss    rppd w=0.5u l=60u
 XRn     ckn    cn     vss    rppd w=0.5u l=60u
 
-XMc1n   ck1    cp     vss    vss  sg13_lv_nmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u  $ self-biased at its trip, wide for a full ck1 swing into XMc3
-XMc1p   ck1    cp     vdd    vdd  sg13_lv_pmos  w=12u   l=0.13u ng=1   as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
-XMc2n   ckn    cn     vss    vss  sg13_lv_nmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u  $ twin of XMc1n on inn
-XMc2p   ckn    cn     vdd    vdd  sg13_lv_pmos  w=12u   l=0.13u ng=1   as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
+XMc1n   ck1    cp     vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=1   as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u  $ self-biased at its trip, 150 fF cap passes 80 % of the CML swing
+XMc1p   ck1    cp     vdd    vdd  sg13_lv_pmos  w=16u   l=0.13u ng=1   as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
+XMc2n   ckn    cn     vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=1   as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u  $ twin of XMc1n on inn
+XMc2p   ckn    cn     vdd    vdd  sg13_lv_pmos  w=16u   l=0.13u ng=1   as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
 
-XMc3n   ck2    ck1    vss    vss  sg13_lv_nmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u  $ restores full swing
-XMc3p   ck2    ck1    vdd    vdd  sg13_lv_pmos  w=12u   l=0.13u ng=1   as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
-XMc4n   ckd    ckn    vss    vss  sg13_lv_nmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u  $ twin of XMc3n, output unloaded
-XMc4p   ckd    ckn    vdd    vdd  sg13_lv_pmos  w=12u   l=0.13u ng=1   as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
+XMc3n   ck2    ck1    vss    vss  sg13_lv_nmos  w=3u    l=0.13u ng=1   as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u   $ light load on ck1 for gain at 4 GHz
+XMc3p   ck2    ck1    vdd    vdd  sg13_lv_pmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
+XMc4n   ckd    ckn    vss    vss  sg13_lv_nmos  w=3u    l=0.13u ng=1   as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u   $ twin of XMc3n, output unloaded
+XMc4p   ckd    ckn    vdd    vdd  sg13_lv_pmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
 
-XMc5n   clk    ck2    vss    vss  sg13_lv_nmos  w=10u   l=0.13u ng=1   as=3.4p   ad=3.4p   ps=20.68u  pd=20.68u  $ fan-out 2 into 45 fF of clock gates
-XMc5p   clk    ck2    vdd    vdd  sg13_lv_pmos  w=20u   l=0.13u ng=1   as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
+XMc5n   ck3    ck2    vss    vss  sg13_lv_nmos  w=4u    l=0.13u ng=1   as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u   $ fan-out 1.5
+XMc5p   ck3    ck2    vdd    vdd  sg13_lv_pmos  w=8u    l=0.13u ng=1   as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+
+XMc6n   clk    ck3    vss    vss  sg13_lv_nmos  w=6u    l=0.13u ng=1   as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u  $ fan-out 2 into 45 fF of clock gates
+XMc6p   clk    ck3    vdd    vdd  sg13_lv_pmos  w=12u   l=0.13u ng=1   as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
 
 *-----------------------------------------------------------------------
 * modulus flip-flop, q1b = nand(q2b, gb)

@@ -517,3 +517,9 @@ built yet is marked pending.
      - low
      - Pending. The loop bench at tt (59 CPU-minutes) is the largest part.
      - The CI time, pending.
+   * - 23
+     - At ss, 1.14 V and -40 C the prescaler's clock lost swing and duty, and
+       the divider miscounted over the whole output range.
+     - high
+     - A four-stage clock buffer with a light first-stage load.
+     - Row divider_range.

@@ -1065,7 +1065,7 @@ or an operating point that the benches set by .nodeset, is the next step.
 **CML levels into TSPC.** Clocked straight from the CML levels (0.4 to
 1.17 V), the TSPC stages were half on through each edge, the precharge nodes
 never reached the rail, and the prescaler divided by 8 or 9 at 3.6 GHz.
-AC-coupled self-biased inverters (three stages) inside the prescaler now give
+A chain of inverters behind a coupling cap, the first self-biased, now gives
 rail-to-rail clock edges, with a twin on inn to balance the load.
 
 **Output glitch of the 9-transistor stage.** The stage-3 output pulled low at
@@ -1116,9 +1116,9 @@ drivers or flip-flops alone made it slower, because the clock's swing shrank.
 
 **Clock duty follows the CML swing.** The self-biased clock inverters slice at
 the mean of the AC-coupled waveform, so 25 % less tail current moved the
-clock's high time from 55 to 61 %. This sensitivity is still in the design,
-and the prescaler draws 1.5 to 2.4 mW against its 1.5 mW budget, mostly
-crowbar current in those inverters.
+clock's high time from 55 to 61 % in the three-stage buffer. The prescaler
+draws 1.4 to 2.3 mW against its 1.5 mW budget (divider bench, at the
+oscillator's top), mostly crowbar current in the clock inverters.
 
 **Divider margin with the core's own swing.** After the coil's retune the
 bands sit 1.4 % higher at slow (top 3.929 against 3.876 GHz), and with the
@@ -1138,9 +1138,35 @@ up to twice the present widths, moved the slow edge from one node of the loop
 to the next and shrank the clock's swing to 0.02 to 1.05 V, and every step
 still miscounted at 1.1 and 1.15 times the top. With the clock inverters also
 widened, the clock swung only 0.38 to 1.17 V and no div edge came (single
-trials on copies of c1c35b6). The margin needs a flip-flop whose output stage
-does not trade its falling edge against the glitch, and the case is open
-(divider_margin). At ss, -40 C and 1.14 V the margin is -10 % (section 2).
+trials on copies of c1c35b6). The clock's swing was the limit after all: the
+three-stage buffer's clock fell to 0.06 to 1.03 V at 4.14 GHz at slow, and
+the four-stage buffer of the next note keeps it at -0.04 to 1.20 V at
+4.23 GHz. The divider now counts right 10.0 % above the top at slow, on the
+bench's 2.5 % search grid. At 4.23 GHz it still miscounts with S held at 1,
+so the modulus loop sets the limit now.
+
+**Clock lost at ss, -40 C and 1.14 V.** At that crossing the divider
+miscounted over the whole output range (range_misses 21 of 21 at 3.50, 3.60
+and 3.675 GHz, divider bench with the tank's own drive). The three-stage
+clock buffer (self-biased 6/12, then 6/12 and 10/20) gave ck2 only 0.11 to
+0.83 V, and clk was high for 65 to 69 % of each period, so the flip-flops
+skipped edges. Only the first stage is self-biased. A later stage that does
+not reach both rails moves the mean of its output, and the next stage slices
+it off centre. A 20 % change of the later PMOS widths moved the duty from
+0.67 to 0.34, so no ratio of that chain holds at every corner. Three other
+fixes were tried on the bench's decks and dropped. Cross-coupled latches
+between the twin chains held their state against the weak drive or could not
+correct a shift common to both chains. AC coupling and self-bias of each
+later stage lost swing at every coupling. A servo from the clock's mean back
+to the first stage's input rang at 0.35 to 1 GHz with no input, unless its
+filter was slower than about 300 ns. The buffer now has four stages behind a
+150 fF cap. The self-biased 8/16 first stage drives only a 3/6 stage and
+swings close to both rails at the slow corners, and every later stage takes
+a fan-out of 2 or less. The divider counts right to 4.21 GHz at that
+crossing, and over the output range at every corner. With every later PMOS
+20 % wider or narrower it still counted right to 3.95 GHz at slow (S 0,
+study decks). Its input is now 44 fF a side at 3.6 GHz and tt, against
+23 fF before.
 
 **Div edge taken a period early.** The divider bench's report line of the
 delay from the tank's edge to the div edge read 607 ps before the trials

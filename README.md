@@ -71,7 +71,8 @@ not built.
 | Phase shift of a 20 fC kick over twice that of 10 fC, farthest from 1 | 0.991 | 1.014 (fast) | 0.9 to 1.1 | vco_noise (`signoff sim` of f014fcf) |
 | Oscillator 1/f3 corner against the tank and pair floor, pair flicker by the worse count (estimate) | 43.2 kHz | 52.2 kHz (slow) | at most 300 kHz (stretch 150 kHz) | vco_noise (`signoff sim` of f014fcf) |
 | Start-up from rest | 6.00 ns (105 C) | 7.76 ns (slow, 105 C); 1.70 ns the quickest | at most 50 ns | vco_start (`signoff sim` of e603ee7) |
-| Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 2.5 % (slow), missed | at least 10 % | divider (`signoff sim` of f014fcf) |
+| Divider margin above the oscillator's top, driven by the tank's own waveform | 37.5 % (the search's ceiling) | 10.0 % (slow, on the search's 2.5 % grid); 12.5 % at slow and -40 C | at least 10 % | divider (`signoff sim` of ff2a636 at each corner) |
+| Miscounted divider cycles at 3.50, 3.60 and 3.675 GHz, swallow counts 0 to 2, driven by the tank's own waveform | 0 | 0 (slow at -40 C, and every corner) | 0 at slow and -40 C (project row) | divider (`signoff sim` of ff2a636 at each corner) |
 | DTC largest step | | 2.41 ps (slow) | at most 3 ps | dtc (CI) |
 | DTC range over 511 steps | | 385.5 ps (fast) | at least 315 ps | dtc (CI) |
 | DTC mean step and bow | 1.19 ps and 0.39 ps | 1.96 ps and 0.38 ps (slow), 0.75 ps and 0.65 ps (fast) | bow 1.2 ps | dtc (CI at slow and fast; tt from `signoff sim` with the single sweep) |
@@ -86,13 +87,13 @@ not built.
 | Pump current range over the 64 icp codes (code 63 over code 0), largest step in current order | 5.99:1, 4.55 % | 5.99:1, 4.56 % (fast) | at least 5:1, at most 5 % | cp (`signoff sim` of 520c4dd at each corner) |
 | Pump current times R1 at code 36, spread over the corners | 1308 uA k | +1.0 % (slow) | | cp (`signoff sim` of 520c4dd at each corner) |
 | Filter preset, farthest code to code within 5 mV | 149 to 214 ns | 281 ns (slow, 105 C) | | filter (`signoff sim` of 40bd196 at each corner) |
-| First divider edge after the release less the next ref_d edge, worst of 12 runs | -211.4 ps | -308.7 ps (fast), missed | within +/-270 ps (project row) | divider (`signoff sim` of 6e37d9f at each corner) |
+| First divider edge after the release less the next ref_d edge, worst of 12 runs | -194.3 ps | -297.7 ps (fast), missed | within +/-270 ps (project row) | divider (`signoff sim` of ff2a636 at each corner) |
 | Pump's net charge a cycle behind the PFD, aligned inputs | -3.00 fC | -4.23 fC (slow) | | cp (CI) |
 | Pump charge a cycle with pump_enable low, div 1 ns after ref | 0.0004 fC | 0.005 fC (fast) | at most 0.1 fC | cp (CI) |
 | Window comparator thresholds, farthest from 0.38 and 0.77 V scaled with vdd | 4.07 mV (-40 C) | 7.32 mV (slow, -40 C) | at most 10 mV | vtwin (CI) |
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
-| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.181 counts | 0.500 counts (slow) | at most 1 count | fcounter (`signoff sim` of 00a7ef0) |
+| Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.842 counts | 0.842 counts (tt); 0.522 at slow, 0.358 at fast | at most 1 count | fcounter (`signoff sim` of ff2a636 at each corner) |
 | Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.47 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of 68a14f0 at tt, `.ci/run` of 8f25762 at slow and fast) |
 | Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of 68a14f0) |
 | Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of 68a14f0) |

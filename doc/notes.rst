@@ -1648,8 +1648,17 @@ of 3ce889c, found three blocks that stop working or miss a row at ss and
 At ff, 105 C and 1.14 V the dtc bench stopped on its own resolution check,
 because its delays moved 0.085 ps between the sweep's time step and a 1 ps
 step cap against the 0.05 ps it allows, so it printed no DTC figure there.
-Every other row judged at that crossing was met. The misses stand in the
-pending list under crossings.
+Every other row judged at that crossing was met.
+
+The second run, on ff2a636 (four-slice core and four-stage prescaler clock
+buffer), met every row judged at ss, -40 C and 1.14 V but the pump's. The
+divider counts right 12.5 % above the top there and over the whole output
+range, the frequency counter is 0.45 counts off, and the bands overlap
+between the window thresholds by 9.0 MHz. The cp bench found no operating
+point at that crossing, so the pump's rows have no value there. At ff,
+105 C and 1.14 V the dtc bench again stopped on its resolution check, and
+every other judged row was met. Both stand in the pending list under
+crossings.
 
 3. Bench run times
 ==================

@@ -94,14 +94,14 @@ not built.
 | Window comparator hysteresis | 6.5 to 7.2 mV | 10.4 mV (slow, -40 C) | | vtwin (as above) |
 | Window comparator power | 25.8 to 27.6 uW | 36.7 uW (fast, 105 C) | | vtwin (as above) |
 | Frequency count error (count expected from the oscillator's cycles less the count read), one reference cycle, at N 29 and at both preset levels | 0.842 counts | 0.842 counts (tt); 0.522 at slow, 0.358 at fast | at most 1 count | fcounter (`signoff sim` of ff2a636 at each corner) |
-| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.47 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of 68a14f0 at tt, `.ci/run` of 8f25762 at slow and fast) |
-| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of 68a14f0) |
-| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of 68a14f0) |
-| Detector error less the static offset at N 28.5, largest of ten cycles | 1.59 ps (3 DTC steps: 3.573 ps) | | within 3 DTC steps | loop (`signoff sim` of 68a14f0) |
-| lock_misses | 0 | | 0 | loop (`signoff sim` of 68a14f0) |
-| Static phase offset (zero net pump charge, whole deck) | -42.12 ps | | | loop (`signoff sim` of 68a14f0) |
-| Oscillator off the channel in the first counted cycle | 7.2 ppm | | at most 10 ppm | loop (`signoff sim` of 68a14f0) |
-| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 20.8 mW | | at most 85 mW | loop (`signoff sim` of 68a14f0) |
+| Settling run, N 29, from half an oscillator period to 1 ps (behavioural oscillator and divider) | 1.47 us | 1.75 us (fast) | at most 10 us | loop (`signoff sim` of ff2a636 at tt, `.ci/run` of 8f25762 at slow and fast) |
+| Ten transistor cycles at N 28.5 in lock, and ten started 20 ps from the static offset: miscounted cycles | 0 of 20 | | 0 | loop (`signoff sim` of ff2a636) |
+| Wrong-sign pump charges in the ten cycles started 20 ps off | 0 of 10 | | 0 | loop (`signoff sim` of ff2a636) |
+| Detector error less the static offset at N 28.5, largest of ten cycles | 1.55 ps (3 DTC steps: 3.573 ps) | | within 3 DTC steps | loop (`signoff sim` of ff2a636) |
+| lock_misses | 0 | | 0 | loop (`signoff sim` of ff2a636) |
+| Static phase offset (zero net pump charge, whole deck) | -43.34 ps | | | loop (`signoff sim` of ff2a636) |
+| Oscillator off the channel in the first counted cycle | 1.5 ppm | | at most 10 ppm | loop (`signoff sim` of ff2a636) |
+| Analog power from the 1.2 V rail, core rail counted at 1.2 V | 20.8 mW | | at most 85 mW | loop (`signoff sim` of ff2a636) |
 | DTC delay memory of the previous code, at the ends and major carries | | 0.099 ps (slow), missed | at most 0.05 ps | dtc (CI) |
 | Ten cycles at slow and fast: lock_misses, N 28.5 worst error, start off the channel | | slow 0, 4.57 ps of 5.87 ps, 7.7 ppm (make lock-corners, first attempt); fast 0, 1.29 ps of 2.27 ps, 3.9 ppm (`signoff sim` of 37877a7), both on the single-varactor core | 0, 3 DTC steps, 10 ppm | loop (not in CI) |
 | Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (whole sign-off run of 3f5ebca) |

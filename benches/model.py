@@ -289,17 +289,25 @@ def lock_runs(model, k, resistance, label, trim_step, **options):
         runs[ratio] = result
         ends = ", ".join("%s at %.2f us" % (attempt["ended"] or "held", attempt["start_s"] * 1e6)
                          for attempt in result["attempts"])
-        gain = result["loop"].lms.gain
+        lms = result["loop"].lms
         note("%s N %.3f: band %d, Kvco counts %s, icp %d, preset code %d, released at %.2f us;"
              " attempts: %s; lock detected %s; start-up calibration %s; within 1 ppm %s;"
-             " DTC gain %d, bow %d, trim %d" % (
+             " DTC gain %d, bow %d (largest %d), trim %d, cal_fail %d" % (
                  label, ratio, result["band"], result["counts"], result["icp"],
                  result["preset_code"], result["released_s"] * 1e6, ends,
                  microseconds(result["locked_s"]),
                  "ended " + microseconds(result["calibrated_s"]) if result["near"] else "none",
-                 microseconds(result["lock_s"]), gain, result["loop"].lms.bow,
-                 result["loop"].trim.code))
+                 microseconds(result["lock_s"]), lms.gain, lms.bow, lms.bow_peak,
+                 result["loop"].trim.code, result["cal_fail"]))
     return runs
+
+
+def calibration_failures(runs):
+    """Channels on which cal_fail rose, from the LMS and trim of each run's loop."""
+    if not runs:
+        raise ModelError("no lock runs to judge cal_fail on")
+    return sorted(ratio for ratio, run in runs.items()
+                  if run["loop"].lms.failed or run["loop"].trim.failed)
 
 
 def worst_lock(runs, name, label):
@@ -475,6 +483,15 @@ def main():
         note("no spur_dbc: lock not taken on N %s" % ", ".join("%.3f" % r for r in unlocked))
     else:
         spice.figure("spur_dbc", max(result["spur_dbc"] for _, result in spurs))
+
+    # The spur runs carry the lock runs on, so the flags cover both.
+    failed = calibration_failures(locks)
+    note("cal_fail_channels: model, channels of the lock runs on which cal_fail rose from reset"
+         " through the spur run's settle, of %d: %s; bow_peak: largest bow magnitude of any"
+         " channel while adapting, of %d" % (
+             len(locks), ", ".join("N %.3f" % ratio for ratio in failed) or "none", k["BOW_MAX"]))
+    spice.figure("cal_fail_channels", len(failed))
+    spice.figure("bow_peak", max(run["loop"].lms.bow_peak for run in locks.values()))
 
     note("jitter_ps is not printed: the oscillator's phase noise by source (vco_noise bench)"
          " is not available, and a sum without it would not be the jitter")

@@ -142,6 +142,7 @@ class Lms:
         self.bow = k["BOW_RESET"] if bow is None else int(bow)
         self.adapting = False
         self.failed = False
+        self.bow_peak = 0
         self.queue = []
         self.start()
 
@@ -186,6 +187,7 @@ class Lms:
             self.failed = True
         self.gain = min(max(self.gain, k["GAIN_MIN"]), k["GAIN_MAX"])
         self.bow = min(max(self.bow, k["BOW_MIN"]), k["BOW_MAX"])
+        self.bow_peak = max(self.bow_peak, abs(self.bow))
 
         # gear
         self.nets = [net + move for net, move in zip(self.nets, moves)]

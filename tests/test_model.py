@@ -643,6 +643,23 @@ def test_worst_lock_refuses_a_garbled_run():
         model_bench.worst_lock({28.0: {"lock_s": 14e-6}}, "lock_time_us", "test")
 
 
+def test_calibration_failures_name_each_flagged_channel():
+    from types import SimpleNamespace
+    model_bench = bench()
+
+    def run(lms_failed, trim_failed):
+        return {"loop": SimpleNamespace(lms=SimpleNamespace(failed=lms_failed),
+                                        trim=SimpleNamespace(failed=trim_failed))}
+
+    runs = {29.4: run(True, False), 28.25: run(False, False), 28.5: run(False, True)}
+    assert model_bench.calibration_failures(runs) == [28.5, 29.4]
+    assert model_bench.calibration_failures({28.25: run(False, False)}) == []
+    with pytest.raises(model_bench.ModelError):
+        model_bench.calibration_failures({})
+    with pytest.raises(KeyError):
+        model_bench.calibration_failures({28.25: {"lock_s": 14e-6}})
+
+
 def test_window_thresholds_scale_with_vdd():
     model_bench = bench()
     assert model_bench.window_thresholds(1.2) == pytest.approx((0.38, 0.77), abs=1e-9)
@@ -844,6 +861,16 @@ def test_lms_gear_clamps_and_starts_again():
     assert lms.factors[0] == top
     lms.update(1, 0.6)
     assert lms.factors == [1, 1] and lms.cycles == 1
+
+
+def test_lms_keeps_its_largest_bow():
+    # 64 moves down at factor 1, then ten up at factor 2
+    lms = logic.Lms(PROMPT)
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.bow == -64 and lms.factors[1] == 2
+    for _ in range(10):
+        lms.update(-1, 0.6)
+    assert lms.bow == -44 and lms.bow_peak == 64
 
 
 def test_lms_gear_counts_only_adapting_cycles_behind_the_latency():

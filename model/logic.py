@@ -134,6 +134,11 @@ class Lms:
     block start again whenever the LMS starts adapting. The decisions pass
     through the sampler's latency whether or not the LMS adapts, as the
     logic's residue history does.
+
+    The bow is held, with its factor at 1, through the first block and
+    through every block that follows one in which the gain's moves agreed.
+    While the gain slews, the signs follow its error, and on a channel
+    with few residues they also move the bow one way.
     """
 
     def __init__(self, k, gain=None, bow=None):
@@ -147,10 +152,11 @@ class Lms:
         self.start()
 
     def start(self):
-        """Gear factors of 1 and a new gear block."""
+        """Gear factors of 1, a new gear block and the bow held."""
         self.factors = [1, 1]
         self.nets = [0, 0]
         self.cycles = 0
+        self.bow_free = False
 
     def correction(self):
         """Gain change on the return from the start-up fraction, unsigned."""
@@ -180,7 +186,7 @@ class Lms:
         # the bow's regressor is the middle half of the residue against the outer half
         ramp = 1 if phase >= 0.5 else -1
         shape = 1 if 0.25 <= phase < 0.75 else -1
-        moves = (-sign * ramp, -sign * shape)
+        moves = (-sign * ramp, -sign * shape if self.bow_free else 0)
         self.gain += k["LMS_GAIN_STEP"] * self.factors[0] * moves[0]
         self.bow += k["LMS_BOW_STEP"] * self.factors[1] * moves[1]
         if not k["GAIN_MIN"] < self.gain < k["GAIN_MAX"] or not k["BOW_MIN"] < self.bow < k["BOW_MAX"]:
@@ -194,9 +200,12 @@ class Lms:
         self.cycles += 1
         if self.cycles < k["LMS_GEAR_BLOCK"]:
             return
-        self.factors = [min(2 * factor, k["LMS_GEAR_TOP"]) if abs(net) >= k["LMS_GEAR_AGREE"]
-                        else max(factor // 2, 1)
-                        for factor, net in zip(self.factors, self.nets)]
+        agreed = [abs(net) >= k["LMS_GEAR_AGREE"] for net in self.nets]
+        self.factors = [min(2 * factor, k["LMS_GEAR_TOP"]) if agree else max(factor // 2, 1)
+                        for factor, agree in zip(self.factors, agreed)]
+        self.bow_free = not agreed[0]
+        if not self.bow_free:
+            self.factors[1] = 1
         self.nets = [0, 0]
         self.cycles = 0
 

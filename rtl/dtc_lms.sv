@@ -71,12 +71,18 @@ module dtc_lms
     // The gear is the step factor's log2. The nets and the block count run
     // only on adapting cycles, so a hold freezes them, and they start afresh
     // with gear 0 whenever adaption starts or a start value is loaded.
+    //
+    // The bow is held at gear 0 through the first block and through every
+    // block after one in which the gain's moves agreed. While the gain
+    // slews, the decisions follow its error, and on a channel with few
+    // residues they would drive the bow to an end and raise cal_fail.
     localparam int GEAR_TOP   = $clog2(LMS_GEAR_TOP);
     localparam int GEAR_BITS  = $clog2(GEAR_TOP + 1);
     localparam int BLOCK_BITS = $clog2(LMS_GEAR_BLOCK);
     localparam int NET_BITS   = $clog2(LMS_GEAR_BLOCK) + 2;
 
     logic                       adapting;
+    logic                       bow_free;
     logic                       block_end;
     logic [BLOCK_BITS-1:0]      block_count;
     logic [GEAR_BITS-1:0]       gain_gear;
@@ -95,9 +101,13 @@ module dtc_lms
     assign gain_step     = GAIN_BITS'(LMS_GAIN_STEP) << gain_gear;
     assign bow_step      = BOW_BITS'(LMS_BOW_STEP) << bow_gear;
 
+    function automatic logic agreed(input logic signed [NET_BITS-1:0] net);
+        return net >= NET_BITS'(LMS_GEAR_AGREE) || net <= -NET_BITS'(LMS_GEAR_AGREE);
+    endfunction
+
     function automatic logic [GEAR_BITS-1:0] shifted(input logic [GEAR_BITS-1:0] gear,
                                                      input logic signed [NET_BITS-1:0] net);
-        if (net >= NET_BITS'(LMS_GEAR_AGREE) || net <= -NET_BITS'(LMS_GEAR_AGREE))
+        if (agreed(net))
             return gear == GEAR_BITS'(GEAR_TOP) ? gear : gear + GEAR_BITS'(1);
         else
             return gear == '0 ? gear : gear - GEAR_BITS'(1);
@@ -110,19 +120,26 @@ module dtc_lms
             bow_gear    <= '0;
             gain_net    <= '0;
             bow_net     <= '0;
+            bow_free    <= 1'b0;
         end else if (load || !adapt) begin
             block_count <= '0;
             gain_gear   <= '0;
             bow_gear    <= '0;
             gain_net    <= '0;
             bow_net     <= '0;
+            bow_free    <= 1'b0;
         end else if (adapting) begin
             block_count <= block_end ? '0 : block_count + BLOCK_BITS'(1);
             gain_net    <= block_end ? '0 : gain_net_next;
-            bow_net     <= block_end ? '0 : bow_net_next;
+            if (bow_free)
+                bow_net <= block_end ? '0 : bow_net_next;
             if (block_end) begin
                 gain_gear <= shifted(gain_gear, gain_net_next);
-                bow_gear  <= shifted(bow_gear, bow_net_next);
+                bow_free  <= !agreed(gain_net_next);
+                if (agreed(gain_net_next))
+                    bow_gear <= '0;
+                else if (bow_free)
+                    bow_gear <= shifted(bow_gear, bow_net_next);
             end
         end
 
@@ -157,10 +174,12 @@ module dtc_lms
                 gain <= (gain > GAIN_HIGH - gain_step) ? GAIN_HIGH : gain + gain_step;
             else
                 gain <= (gain < GAIN_LOW + gain_step) ? GAIN_LOW : gain - gain_step;
-            if (bow_up)
-                bow <= (bow > BOW_HIGH - bow_step) ? BOW_HIGH : bow + bow_step;
-            else
-                bow <= (bow < BOW_LOW + bow_step) ? BOW_LOW : bow - bow_step;
+            if (bow_free) begin
+                if (bow_up)
+                    bow <= (bow > BOW_HIGH - bow_step) ? BOW_HIGH : bow + bow_step;
+                else
+                    bow <= (bow < BOW_LOW + bow_step) ? BOW_LOW : bow - bow_step;
+            end
         end
 
     assign at_end = adapt && (gain == GAIN_LOW || gain == GAIN_HIGH || bow == BOW_LOW || bow == BOW_HIGH);

@@ -218,7 +218,7 @@ def test_lock_detector_bench_fails_without_its_module(tmp_path):
 def test_lms_converges(tmp_path):
     (checks, failures), output = bench(tmp_path, "dtc_lms_tb", ["dtc_lms.sv"])
     assert failures == 0, output[-4000:]
-    assert output.count("case ") == 12 and checks > 30
+    assert output.count("case ") == 14 and checks > 30
 
 
 @pytest.mark.parametrize("latency", [2, 4])

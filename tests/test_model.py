@@ -828,15 +828,40 @@ def test_lms_gear_doubles_on_an_agreeing_block():
     assert lms.factors[0] == 4
 
 
+def alternate(n):
+    return -1 if n % 2 == 0 else 1
+
+
 def test_lms_gear_halves_the_coefficient_whose_block_is_mixed():
+    # the gain mixed and the bow agreeing, after the bow's first block held
     lms = logic.Lms(PROMPT)
-    # gain and bow both agree, then each in turn does not
+    for factor in (1, 2, 4):
+        adapt_block(lms, alternate, phases=(0.6, 0.9))
+        assert lms.factors == [1, factor]
+    # the bow mixed
+    adapt_block(lms, alternate, phases=(0.6, 0.1))
+    assert lms.factors == [1, 2]
+    # the gain agreeing, which holds the bow at factor 1
     adapt_block(lms, lambda n: -1, phases=(0.6,))
-    assert lms.factors == [2, 2]
-    adapt_block(lms, lambda n: -1, phases=(0.6, 0.9))
-    assert lms.factors == [4, 1]
-    adapt_block(lms, lambda n: -1 if n % 2 else 1, phases=(0.6, 0.3))
-    assert lms.factors == [2, 2]
+    assert lms.factors == [2, 1]
+    adapt_block(lms, alternate, phases=(0.6, 0.1))
+    assert lms.factors == [1, 1]
+
+
+def test_lms_holds_the_bow_while_the_gain_slews():
+    lms = logic.Lms(PROMPT)
+    # the gain agrees, so the bow holds in the next block as in the first
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.bow == 0 and lms.factors == [2, 1] and not lms.bow_free
+    adapt_block(lms, alternate, phases=(0.6, 0.9))
+    assert lms.bow == 0 and lms.factors == [1, 1] and lms.bow_free
+    # free after a mixed gain block: down 64, then 128 in a block the gain agrees
+    adapt_block(lms, alternate, phases=(0.6, 0.9))
+    assert lms.bow == -64 and lms.factors == [1, 2]
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.bow == -192 and lms.factors == [2, 1] and not lms.bow_free
+    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    assert lms.bow == -192
 
 
 def test_lms_gear_clamps_and_starts_again():
@@ -844,7 +869,7 @@ def test_lms_gear_clamps_and_starts_again():
     lms = logic.Lms(PROMPT)
     for _ in range(8):
         adapt_block(lms, lambda n: -1, phases=(0.6,))
-    assert lms.factors == [top, top]
+    assert lms.factors == [top, 1] and lms.bow == 0
     for _ in range(8):
         adapt_block(lms, lambda n: -1 if n % 2 else 1, phases=(0.6, 0.1))
     assert lms.factors == [1, 1]
@@ -864,9 +889,10 @@ def test_lms_gear_clamps_and_starts_again():
 
 
 def test_lms_keeps_its_largest_bow():
-    # 64 moves down at factor 1, then ten up at factor 2
+    # a block held, 64 moves down at factor 1, then ten up at factor 2
     lms = logic.Lms(PROMPT)
-    adapt_block(lms, lambda n: -1, phases=(0.6,))
+    adapt_block(lms, alternate, phases=(0.6, 0.9))
+    adapt_block(lms, alternate, phases=(0.6, 0.9))
     assert lms.bow == -64 and lms.factors[1] == 2
     for _ in range(10):
         lms.update(-1, 0.6)

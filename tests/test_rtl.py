@@ -144,13 +144,15 @@ def test_lms_gear_known_answers(tmp_path):
     output = simulate(tmp_path, "dtc_lms_gear_tb", GEAR)
     checks, failures = verdict(output, "dtc_lms_gear_tb")
     assert failures == 0, output[-4000:]
-    assert checks == 44 and output.count("case ") == 13
-    # doubling to the top, then the threshold either way
-    assert "case agree-6          net +64 gain 42752 bow -512, factors next 16 16" in output
-    assert "case net+22           net +22 gain 43024 bow -470, factors next 1 1" in output
+    assert checks == 49 and output.count("case ") == 18
+    # doubling to the top with the bow held, then the threshold either way
+    assert "case agree-6          net +64 gain 42752 bow    0, factors next 16 held" in output
+    assert "case net+22           net +22 gain 43024 bow  -24, factors next 1 1" in output
+    # the bow gearing on its own into BOW_MIN
+    assert "case bow-5            gain 30728 bow -512, bow factor next 16" in output
 
 
-@pytest.mark.parametrize("plusarg", ["+top=8", "+agree=26", "+agree=22"])
+@pytest.mark.parametrize("plusarg", ["+top=8", "+agree=26", "+agree=22", "+slewing_bow"])
 def test_lms_gear_bench_sees_a_wrong_rule(tmp_path, plusarg):
     output = simulate(tmp_path, "dtc_lms_gear_tb", GEAR, [plusarg])
     assert verdict(output, "dtc_lms_gear_tb")[1] > 0, output[-4000:]

@@ -47,16 +47,35 @@ module dtc_lms_gear_tb;
     // The residue stays at 0xC00, so the gain rises on every early decision
     // and the bow falls on it, and the two nets are always opposite. The
     // expected factors follow the rule with AGREE and TOP, which +agree and
-    // +top can move to show that a wrong rule is caught.
+    // +top can move to show that a wrong rule is caught. The bow is
+    // expected to hold through the first block and after every block in
+    // which the gain agreed, unless +slewing_bow expects it to move always.
     int agree;
     int top;
     int gain_factor;
     int bow_factor;
+    bit bow_free;
+    bit slewing_bow;
 
     function automatic int geared(input int factor, input int net);
         if (net >= agree || net <= -agree) return factor * 2 > top ? top : factor * 2;
         return factor / 2 < 1 ? 1 : factor / 2;
     endfunction
+
+    // factors and bow hold after a block whose gain net was NET
+    task automatic next_gear(input int net);
+        gain_factor = geared(gain_factor, net);
+        bow_factor  = bow_free ? geared(bow_factor, -net) : 1;
+        bow_free    = slewing_bow || !(net >= agree || net <= -agree);
+        if (!bow_free) bow_factor = 1;
+    endtask
+
+    // a new start of adaption, or a load
+    task automatic restart_gear();
+        gain_factor = 1;
+        bow_factor  = 1;
+        bow_free    = slewing_bow;
+    endtask
 
     // one adapting cycle; returns the moves of gain and bow
     task automatic move(input bit up, output int gain_move, output int bow_move);
@@ -72,14 +91,15 @@ module dtc_lms_gear_tb;
     endtask
 
     // One block of LMS_GEAR_BLOCK moves, UPS of them up and first. Each move
-    // must be the base step times the expected factor, unless the
-    // coefficient sits at an end.
+    // must be the base step times the expected factor, or none for a held
+    // bow, unless the coefficient sits at an end.
     task automatic block(input string name, input int ups);
-        int gain_move;
-        int bow_move;
-        int gain_misses;
-        int bow_misses;
-        int net;
+        int    gain_move;
+        int    bow_move;
+        int    gain_misses;
+        int    bow_misses;
+        int    net;
+        string bow_text;
         gain_misses = 0;
         bow_misses  = 0;
         for (int k = 0; k < LMS_GEAR_BLOCK; k++) begin
@@ -87,19 +107,20 @@ module dtc_lms_gear_tb;
             if (gain_move != (k < ups ? 1 : -1) * LMS_GAIN_STEP * gain_factor
                 && gain != 16'(GAIN_MAX) && gain != 16'(GAIN_MIN))
                 gain_misses++;
-            if (bow_move != (k < ups ? -1 : 1) * LMS_BOW_STEP * bow_factor
+            if (bow_move != (bow_free ? (k < ups ? -1 : 1) * LMS_BOW_STEP * bow_factor : 0)
                 && bow != 10'(BOW_MAX) && bow != 10'(BOW_MIN))
                 bow_misses++;
         end
         check(gain_misses == 0, $sformatf("%s: %0d gain moves off %0d x %0d", name, gain_misses,
                                           LMS_GAIN_STEP, gain_factor));
         check(bow_misses == 0, $sformatf("%s: %0d bow moves off %0d x %0d", name, bow_misses,
-                                         LMS_BOW_STEP, bow_factor));
-        net         = 2 * ups - LMS_GEAR_BLOCK;
-        gain_factor = geared(gain_factor, net);
-        bow_factor  = geared(bow_factor, -net);
-        $display("case %-16s net %+3d gain %5d bow %4d, factors next %0d %0d", name, net, gain,
-                 bow, gain_factor, bow_factor);
+                                         LMS_BOW_STEP, bow_free ? bow_factor : 0));
+        net = 2 * ups - LMS_GEAR_BLOCK;
+        next_gear(net);
+        if (bow_free) bow_text = $sformatf("%0d", bow_factor);
+        else          bow_text = "held";
+        $display("case %-16s net %+3d gain %5d bow %4d, factors next %0d %s", name, net, gain,
+                 bow, gain_factor, bow_text);
     endtask
 
     // ------------------------------------------------------------------------
@@ -116,27 +137,26 @@ module dtc_lms_gear_tb;
     initial begin
         if (!$value$plusargs("agree=%d", agree)) agree = LMS_GEAR_AGREE;
         if (!$value$plusargs("top=%d", top))     top   = LMS_GEAR_TOP;
+        slewing_bow  = $test$plusargs("slewing_bow");
         code_residue = 12'hC00;
-        gain_factor  = 1;
-        bow_factor   = 1;
+        restart_gear();
         // the residue history fills before the first decision is judged
         #20 reset_n = 1'b1;
         repeat (SAMPLER_LATENCY + 1) @(posedge clk_ref);
         #1 adapt = 1'b1;
 
         // Agreeing blocks double the factor up to the top: 256, 512, 1024,
-        // 2048, 4096 and again 4096 units of gain. The bow falls 64, 128
-        // and 256, then its factor of 8 runs it into BOW_MIN.
+        // 2048, 4096 and again 4096 units of gain. The bow holds while the
+        // gain slews.
         for (int k = 0; k < 6; k++) begin
             block($sformatf("agree-%0d", k + 1), LMS_GEAR_BLOCK);
             ends[k] = gain;
-            if (k == 2) check(bow == -10'sd448, $sformatf("bow %0d after three blocks", bow));
         end
         check(ends[0] == 30976 && ends[1] == 31488 && ends[2] == 32512 && ends[3] == 34560
               && ends[4] == 38656 && ends[5] == 42752,
               $sformatf("gain at the block ends %0d %0d %0d %0d %0d %0d", ends[0], ends[1],
                         ends[2], ends[3], ends[4], ends[5]));
-        check(bow == 10'(BOW_MIN) && at_end, $sformatf("bow %0d clamped at BOW_MIN", bow));
+        check(bow == 10'sd0 && !at_end, $sformatf("bow %0d held while the gain slews", bow));
 
         // mixed blocks halve the factor down to 1, with no net move
         for (int k = 0; k < 6; k++) begin
@@ -148,8 +168,7 @@ module dtc_lms_gear_tb;
             check(count == 0 && gain == 16'd42752,
                   $sformatf("mixed-%0d: %0d gain moves off %0d, gain %0d", k + 1, count,
                             LMS_GAIN_STEP * gain_factor, gain));
-            gain_factor = geared(gain_factor, 0);
-            bow_factor  = geared(bow_factor, 0);
+            next_gear(0);
         end
         check(gain_factor == 1 && bow_factor == 1, "factors back at 1");
 
@@ -177,8 +196,7 @@ module dtc_lms_gear_tb;
         move(1'b1, gain_move, bow_move);
         check(count == 0 && gain_move == 2 * LMS_GAIN_STEP,
               $sformatf("hold: %0d moves off the base step, then %0d", count, gain_move));
-        gain_factor = geared(1, LMS_GEAR_BLOCK);
-        bow_factor  = geared(1, -LMS_GEAR_BLOCK);
+        next_gear(LMS_GEAR_BLOCK);
 
         // A stop of adaption mid-block restarts the gear: 64 base steps from
         // the new start, then a doubled one.
@@ -208,8 +226,7 @@ module dtc_lms_gear_tb;
         @(posedge clk_ref);
         #1 load = 1'b0;
         check(gain == gain_start && bow == bow_start, "start values loaded");
-        gain_factor = 1;
-        bow_factor  = 1;
+        restart_gear();
         block("load-1", LMS_GEAR_BLOCK);
         check(gain == 16'(GAIN_MAX - 744), $sformatf("gain %0d after a block from the load", gain));
         block("load-2", LMS_GEAR_BLOCK);
@@ -220,6 +237,38 @@ module dtc_lms_gear_tb;
         end
         check(count == 0 && gain == 16'(GAIN_MAX) && at_end,
               $sformatf("gain %0d stops at GAIN_MAX, %0d cycles beyond it", gain, count));
+
+        // With the gain's moves mixed the bow gears on its own. The residue
+        // alternates between 0x000 and 0xC00 and every decision is early,
+        // so the gain's moves cancel and the bow falls on every cycle. It
+        // holds through the first block after the load, falls 64, 128 and
+        // 256, and then its factor of 8 runs it into BOW_MIN.
+        gain_start = 16'd30720;
+        load       = 1'b1;
+        @(posedge clk_ref);
+        #1 load = 1'b0;
+        restart_gear();
+        for (int b = 0; b < 5; b++) begin
+            count = 0;
+            for (int k = 0; k < LMS_GEAR_BLOCK; k++) begin
+                code_residue = k % 2 ? 12'hC00 : 12'h000;
+                move(1'b1, gain_move, bow_move);
+                if (bow_move != (bow_free ? -LMS_BOW_STEP * bow_factor : 0)
+                    && bow != 10'(BOW_MIN))
+                    count++;
+            end
+            ends[b] = bow;
+            check(count == 0, $sformatf("bow-%0d: %0d bow moves off %0d", b + 1, count,
+                                        bow_free ? bow_factor : 0));
+            bow_factor = bow_free ? geared(bow_factor, -LMS_GEAR_BLOCK) : 1;
+            bow_free   = 1'b1;
+            $display("case %-16s gain %5d bow %4d, bow factor next %0d", $sformatf("bow-%0d", b + 1),
+                     gain, bow, bow_factor);
+        end
+        check(ends[0] == 0 && ends[1] == -64 && ends[2] == -192 && ends[3] == -448
+              && ends[4] == BOW_MIN && at_end,
+              $sformatf("bow at the block ends %0d %0d %0d %0d %0d", ends[0], ends[1], ends[2],
+                        ends[3], ends[4]));
 
         $display("dtc_lms_gear_tb: %0d checks, %0d failures", checks, failures);
         $finish;

@@ -50,23 +50,34 @@ module dtc_lms_tb;
     // itself removes, plus a static offset and up to NOISE codes of noise.
     // div is early when that is positive. The residue changes on the falling
     // edge as the modulator's does, and the decision reaches the LMS
-    // SAMPLER_LATENCY rising edges after its reference edge.
+    // SAMPLER_LATENCY rising edges after its reference edge. It is random,
+    // or the top of a 20-bit accumulator stepped by fraction as on a
+    // channel with few residues, whose means are then ramp_mean and
+    // shape_mean.
     real true_gain;
     real true_bow;
     real offset;
     real noise;
+    real ramp_mean;
+    real shape_mean;
     int  latency;
+    int  fraction;
+    bit  coincide;
+    logic [19:0] accumulator = '0;
     logic decisions [8];
 
     function automatic real advance(int unsigned r);
         real x;
         x = real'(r) / 4096.0;
-        return (true_gain - real'(gain) / 128.0) * (x - 0.5)
-               + (true_bow - real'(bow) / 16.0) * (4.0 * x * (1.0 - x) - 2.0 / 3.0)
+        return (true_gain - real'(gain) / 128.0) * (x - ramp_mean)
+               + (true_bow - real'(bow) / 16.0) * (4.0 * x * (1.0 - x) - shape_mean)
                + offset + noise * ($itor($random(seed) % 1000) / 1000.0);
     endfunction
 
-    always @(negedge clk_ref) code_residue <= 12'($random(seed));
+    always @(negedge clk_ref) begin
+        accumulator  <= accumulator + 20'(fraction);
+        code_residue <= fraction == 0 ? 12'($random(seed)) : accumulator[19:8];
+    end
 
     always @(posedge clk_ref) begin
         for (int k = 7; k > 0; k--) decisions[k] <= decisions[k-1];
@@ -85,6 +96,7 @@ module dtc_lms_tb;
         real bow_codes;
         bit  ended;
         int  averaged;
+        int  bow_peak;
 
         true_gain = gain_true;
         true_bow  = bow_true;
@@ -97,12 +109,14 @@ module dtc_lms_tb;
         gain_codes = 0.0;
         bow_codes  = 0.0;
         averaged   = 0;
+        bow_peak   = 0;
 
         // the coefficients wander by a few steps, so the last 8192 cycles
         // are averaged
         for (int k = 0; k < cycles; k++) begin
             @(posedge clk_ref);
             ended |= at_end;
+            if (bow > bow_peak || -bow > bow_peak) bow_peak = bow < 0 ? -int'(bow) : int'(bow);
             if (k >= cycles - 8192) begin
                 gain_codes += real'(gain) / 128.0;
                 bow_codes  += real'(bow) / 16.0;
@@ -114,15 +128,22 @@ module dtc_lms_tb;
         bow_codes  /= averaged;
         if (expect_end)
             check(ended && at_end, $sformatf("%s: coefficient end not flagged", name));
-        else begin
+        else if (coincide) begin
+            // only the delay at half a residue is defined, the bow's code
+            // plus half the gain's
+            check(!ended, $sformatf("%s: end flagged", name));
+            check($abs((gain_codes - gain_true) / 2.0 + bow_codes - bow_true) < 0.25,
+                  $sformatf("%s: gain %.3f and bow %.3f codes, true %.3f and %.3f", name,
+                            gain_codes, bow_codes, gain_true, bow_true));
+        end else begin
             check(!ended, $sformatf("%s: end flagged", name));
             check($abs(gain_codes - gain_true) < 0.25,
                   $sformatf("%s: gain %.3f codes, true %.3f", name, gain_codes, gain_true));
             check($abs(bow_codes - bow_true) < 0.25,
                   $sformatf("%s: bow %.3f codes, true %.3f", name, bow_codes, bow_true));
         end
-        $display("case %-12s gain %.3f (true %.3f) bow %.3f (true %.3f) end %0d", name,
-                 gain_codes, gain_true, bow_codes, bow_true, ended);
+        $display("case %-12s gain %.3f (true %.3f) bow %.3f (true %.3f) end %0d, largest bow %0d",
+                 name, gain_codes, gain_true, bow_codes, bow_true, ended, bow_peak);
     endtask
 
     // ------------------------------------------------------------------------
@@ -153,8 +174,12 @@ module dtc_lms_tb;
         // +latency=K feeds the decisions K edges late, to show that a
         // pairing one edge off does not converge
         if (!$value$plusargs("latency=%d", latency)) latency = SAMPLER_LATENCY;
-        offset  = 0.0;
-        noise   = 1.0;
+        offset       = 0.0;
+        noise        = 1.0;
+        ramp_mean    = 0.5;
+        shape_mean   = 2.0 / 3.0;
+        fraction     = 0;
+        coincide     = 1'b0;
         for (int k = 0; k < 8; k++) decisions[k] = 1'b0;
         #20 reset_n = 1'b1;
         check(gain == 16'(GAIN_RESET) && bow == 10'(BOW_RESET), "reset values");
@@ -179,6 +204,23 @@ module dtc_lms_tb;
         bow_start  = 10'(BOW_MAX - 16);
         run_case("bow-top",      240.0,  40.0, 3000, 1'b1);
         bow_start  = '0;
+
+        // At a fraction of 1/2 the residues are 0 and 1/2, where the gain's
+        // and the bow's regressors coincide. The gain of the slow corner
+        // (42 % below GAIN_RESET) and of the fast corner (55 % above) must
+        // be found with the bow left at its own, not at an end.
+        fraction    = 524288;
+        coincide    = 1'b1;
+        accumulator = '0;
+        ramp_mean   = 0.25;
+        shape_mean  = 0.5;
+        run_case("half-slow",    139.5,   0.0, 30000, 1'b0);
+        accumulator = '0;
+        run_case("half-fast",    372.0,   0.0, 30000, 1'b0);
+        fraction    = 0;
+        coincide    = 1'b0;
+        ramp_mean   = 0.5;
+        shape_mean  = 2.0 / 3.0;
 
         // hold and a stop of adaption freeze both coefficients
         true_gain = 260.0;

@@ -488,8 +488,9 @@ def main():
     failed = calibration_failures(locks)
     note("cal_fail_channels: model, channels of the lock runs on which cal_fail rose from reset"
          " through the spur run's settle, of %d: %s; bow_peak: largest bow magnitude of any"
-         " channel while adapting, of %d" % (
-             len(locks), ", ".join("N %.3f" % ratio for ratio in failed) or "none", k["BOW_MAX"]))
+         " channel while adapting, the ends being %d and %d" % (
+             len(locks), ", ".join("N %.3f" % ratio for ratio in failed) or "none", k["BOW_MIN"],
+             k["BOW_MAX"]))
     spice.figure("cal_fail_channels", len(failed))
     spice.figure("bow_peak", max(run["loop"].lms.bow_peak for run in locks.values()))
 

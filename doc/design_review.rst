@@ -517,3 +517,9 @@ built yet is marked pending.
      - low
      - Pending. The loop bench at tt (59 CPU-minutes) is the largest part.
      - The CI time, pending.
+   * - 23
+     - At slow and fast the bow followed the gain's slew from GAIN_RESET to
+       an end, raising cal_fail on converging calibrations.
+     - medium
+     - The bow holds after any gain block that agreed.
+     - Model bench row cal_fail; dtc_lms_tb cases half-slow and half-fast.

@@ -399,6 +399,19 @@ freezes the coefficients, the nets and the block count. A gain 55 % from
 its start is reached in 460 cycles if every block agrees, and the factor
 falls back to 1 within four blocks once the moves mix.
 
+The bow is held, with its factor at 1, through the first block of
+adaption and through every block that follows a block in which the gain's
+net reached LMS_GEAR_AGREE. GAIN_RESET is the gain of the tt DTC, and the
+slow DTC needs about 17900 (42 % less) and the fast one about 47000 (53 %
+more). While the gain slews that far the sampler's signs follow the gain's
+error. On a channel whose residue takes few values they are then
+correlated with the bow's regressor as well, and at a fraction of 1/2 the
+two regressors coincide. A bow that adapted through the slew reached an end
+and raised cal_fail on calibrations that then converged. With the hold the
+model raises cal_fail on none of its eight channels, and the largest bow
+is 80, 74 and 77 of 511 at tt, slow and fast (row cal_fail, signoff sim of
+the model bench at each corner on 5986aea, schematic blocks).
+
 The constants are listed below.
 
 .. list-table::
@@ -759,16 +772,20 @@ below (failures and cases).
      - gain and bow to within 0.25 codes, coefficient ends, hold, the
        rescale up and down within one unit of 1 +/- CAL_OFFSET / 2^20 / 28.7
        and none under hold, and no convergence with decisions paired one
-       edge off
+       edge off; at a fraction of 1/2, from the slow and the fast gain
+       (139.5 and 372 codes), no coefficient end and the delay at half a
+       residue within 0.25 codes
    * - dtc_lms_gear_tb
      - step gear with the residue held, known answers: six agreeing blocks
        move the gain 256, 512, 1024, 2048, 4096 and 4096 units (top at 16)
-       and run the bow into BOW_MIN, mixed blocks halve the factor to 1
-       with no net move, nets of +/-24 double and of +/-22 halve, a hold
-       mid-block freezes coefficients and block count, a stop of adaption
-       and a load restart the gear, a geared gain stops at GAIN_MAX; with
-       +top=8, +agree=26 or +agree=22 the bench must fail (run from
-       tests/test_rtl.py)
+       with the bow held, mixed blocks halve the factor to 1 with no net
+       move, nets of +/-24 double and of +/-22 halve and hold the bow in
+       the next block or free it, a hold mid-block freezes coefficients and
+       block count, a stop of adaption and a load restart the gear, a
+       geared gain stops at GAIN_MAX; with the gain's moves cancelling, the
+       bow held for the first block, then down 64, 128 and 256 and into
+       BOW_MIN; with +top=8, +agree=26, +agree=22 or +slewing_bow the bench
+       must fail (run from tests/test_rtl.py)
    * - dsm_tb
      - S, residue and code against a reference every step, shaped rounding
        error, bow
@@ -875,7 +892,7 @@ A case fails when any of its checks fails, and it stays in the bench.
        jitter down by 4) of at least 0.5 ps rms
 
 The bench's run (``signoff sim signoff/pll.toml logic --corner tt`` at
-e4eb509, with the nominal blocks of the table) printed 2 failures over 19
+5986aea, with the nominal blocks of the table) printed 2 failures over 19
 cases with no output bit unknown. The times to locked are listed below,
 counted from the register write that applies the channel.
 
@@ -896,16 +913,16 @@ counted from the register write that applies the channel.
      - 19.81 us
      - 6, 27, 0.619 V
    * - window_low, from reset
-     - 2732
-     - 21.86 us
+     - 2796
+     - 22.37 us
      - 9, 27, 0.460 V
    * - window_high, from reset
      - 2476
      - 19.81 us
      - 9, 23, 0.660 V
    * - band_edge, seeds 1 and 6, from reset
-     - 1903, 1967
-     - 15.22, 15.74 us
+     - 1839, 1967
+     - 14.71, 15.74 us
      - 9, 26, 0.431 V
    * - channel_step, from reset
      - 2668
@@ -936,20 +953,20 @@ counted from the register write that applies the channel.
      - 25.95 us
      - 9, 23, 0.642 V
    * - half_step_quiet, from reset
+     - 4333
+     - 34.66 us
+     - 11, 22, 0.558 V
+   * - half_step_noisy, from reset
      - 4397
      - 35.18 us
      - 11, 22, 0.558 V
-   * - half_step_noisy, from reset
-     - 4333
-     - 34.66 us
-     - 11, 22, 0.558 V
    * - near_gain_high, from reset
-     - 4589
-     - 36.71 us
+     - 4269
+     - 34.15 us
      - 11, 22, 0.557 V
    * - near_gain_low, from reset
-     - 4333
-     - 34.66 us
+     - 4269
+     - 34.15 us
      - 11, 22, 0.557 V
    * - near_gain_fast, from reset
      - 4589
@@ -967,13 +984,13 @@ counted from the register write that applies the channel.
 On channels that are not near an integer, acquisition took 403 to 1729
 cycles, and every lock but the write to band 9 was taken in its first
 attempt. The near-integer channels (N 28.0 and 28.0004) spent 128 cycles in
-ACQUIRE, 1536 in calibration and 1282 to 1538 in SETTLE while the return's
+ACQUIRE, 1536 in calibration and 1218 to 1538 in SETTLE while the return's
 phase tail decayed, and locked came 3.6 to 9.7 us earlier than in the
 run before the change (7a5be46), which calibrated from lock. With
 the balance half a trim step off, the trim limit-cycled between codes and
 lock was taken with 0.2 ps of reference jitter as with 0.45 ps. The gains
 found are listed below with plant seed 1 (the bench's) and seeds 2 and 3
-(the same cases run by hand on e4eb509), as errors against the DTC's
+(the same cases run by hand on 5986aea), as errors against the DTC's
 least-squares slope.
 
 .. list-table::
@@ -987,31 +1004,31 @@ least-squares slope.
      - Seed 3
    * - near_gain_high
      - +10.0 %
-     - +0.072 %
-     - -0.014 %
      - -0.071 %
+     - +0.101 %
+     - +0.072 %
    * - near_gain_low
      - -10.0 %
-     - -0.018 %
-     - -0.065 %
-     - +0.052 %
+     - -0.206 %
+     - -0.182 %
+     - +0.075 %
    * - near_gain_fast
      - -35.5 %
-     - -0.064 %
-     - +0.103 %
-     - +0.036 %
+     - -0.015 %
+     - -0.115 %
+     - +0.069 %
    * - ordinary_gain_fast
      - -34.7 %
-     - -0.114 %
-     - +0.023 %
-     - -0.079 %
+     - +0.074 %
+     - +0.176 %
+     - -0.028 %
 
 In noise_in_lock the oscillator's share of the error was 0.69 ps rms with
 peaks of 2.79 ps, and locked held. The 30 MHz kick was seen on the window
 comparator's high flag 38 cycles after it, and the 8 MHz kick on the far
 flag 71 cycles after it. The 100 ps offset drove the trim to 63 and raised
 cal_fail 3755 cycles after enable, the 40 ps offset was trimmed to code 46,
-and in gain_range the gain reached GAIN_MAX 214 cycles after locked.
+and in gain_range the gain reached GAIN_MAX 166 cycles after locked.
 
 The misses are listed below with their causes as far as the runs show them.
 
@@ -1034,11 +1051,13 @@ The misses are listed below with their causes as far as the runs show them.
        counter at another phase. The Kvco counts then give icp 28 and a
        preset 13 mV below the lock point (icp 25 and 9 mV above it before),
        and the release's +110 ps overshoots to -175 ps. The trim follows
-       that tail from code 32 to 36 and back, and lock is still not taken
-       1195 cycles into acquisition. The case is marginal with either
-       logic: run by hand with plant seeds 2 and 3, this logic locked
-       after 2266 cycles both times, while the logic before the change
-       (7777ab8) missed with seed 2 and locked after 2266 with seed 3.
+       that tail from code 32 to 37 and back, and lock is still not taken
+       1195 cycles into acquisition. The case is marginal with any of the
+       recent logic. Run by hand on 5986aea, the write locked after 2266
+       cycles with plant seed 2, while with seed 3 acquisition lasted 961
+       cycles against 705 before the bow's hold (fec96ef), so locked came
+       after the 2500 cycles. The logic before the lock rule from the trim
+       code (7777ab8) missed with seed 2 and locked after 2266 with seed 3.
 
 Lock from reset in this bench lies above the 20 us of the specification in
 most cases, by up to 6 us on channels that are not near an integer and by

@@ -77,6 +77,39 @@ no linear 5-bit code gives both 3:1 and steps of 5 % or less. The pump now has
 a range bit (section 1.13), and the logic follows the pump's own law
 (section 1.3).
 
+**Bow driven to an end by the gain's slew.** The LMS starts at GAIN_RESET,
+the gain of the tt DTC, while the slow DTC needs about 17900 and the fast
+one about 47000. While the geared gain slewed through acquisition, the
+sampler's signs followed its error, and on a channel whose residue takes few
+values they also moved the bow one way. At a fraction of 1/2 the two
+regressors coincide. The bow then reached an end and cal_fail was latched on
+a calibration that converged or, at N 28.5, left the bow in the gain's
+place. The model bench, which now prints cal_fail_channels and bow_peak
+(row cal_fail), raised cal_fail on N 28.5 at slow and fast, with the bow
+at -484 and 485 and the gain at 26264 and 39480, and on no channel at tt
+(``signoff sim`` of the model bench at each corner on fec96ef, schematic
+blocks). The logic in Icarus, closed around a plant of that bench's slow
+blocks (trim step 3.57 ps, far offset 51.4 ps, 0.5 ps of reference jitter,
+sampler gap 0, a study outside the benches), raised cal_fail in CALIBRATE
+on N 28.5 with plant seeds 1 to 3 and on N 28.7 with seed 1, and around the
+fast blocks on N 28.5 and 28.3, each time with the loop locked.
+
+The bow now holds, at factor 1, through the first gear block and through
+every block that follows one in which the gain's net reached
+LMS_GEAR_AGREE. On 5986aea the model raises cal_fail on no channel, with
+the largest bow at 80, 74 and 77 at tt, slow and fast, lock_time moves from
+38.90, 38.91 and 32.82 us to 34.67, 38.75 and 32.83 us, and spur from
+-52.7, -47.8 and -54.6 dBc to -52.0, -49.5 and -52.4 dBc. The study plant
+with the new logic raised no cal_fail on seven channels from N 28.3 to 29.4
+at slow (seeds 1 to 3, and seeds 1 and 2 with 1.5 ps of jitter) or on five
+at fast (seeds 1 and 2), and its largest bow was 126. The logic bench still fails band_edge and
+adjacent_band alone, but run by hand with plant seed 3 the write of
+adjacent_band now spends 961 cycles in acquisition against 705 and misses
+its 2500 cycles. A dtc_lms_tb case on five residues (N 29.4) from the slow
+gain did not show the fault, because the testbench's phase model removes
+the error's mean every cycle, so the testbench runs the fraction 1/2 from
+the slow and the fast gain instead.
+
 1.3 Logic closed around the model
 ---------------------------------
 

@@ -106,12 +106,13 @@ not built.
 | Loop bandwidth over lock points across the window at N 28.0 and 29.4, each Kvco count also one count high and low (model) | 0.857 to 1.148 MHz | 0.872 to 1.257 MHz (slow), 0.790 to 1.103 MHz (fast) | 0.7 to 1.3 MHz | model (whole sign-off run of 3f5ebca) |
 | Loop gain Icp Kvco / N over its target, same lock points (model) | 0.87 to 1.17 | 0.79 (slow) to 1.25 (fast) | +/-10 % in the plan, no row | model (as above) |
 | Loop peaking (model) | 0.98 dB | 1.22 dB (slow) | at most 2 dB | model (as above) |
-| Worst fractional spur after the LMS, near-integer channels calibrated on the start-up fraction (model) | -52.7 dBc | -47.8 dBc (slow), -54.6 dBc (fast) | at most -40 dBc (stretch -45) | model (whole sign-off run of 3f5ebca) |
-| Lock from reset with band search to 1 ppm, worst channel (model) | 38.9 us (N 28.004), missed | 38.9 us (slow, N 29.4), 32.8 us (fast), missed | at most 20 us | model (whole sign-off run of 3f5ebca) |
-| Lock after a channel write, closed-loop logic bench with nominal blocks | 16.4 to 36.7 us from reset, near-integer channels 34.7 to 36.7 us; a write inside the kept chord 10.2 us; a write to an adjacent band not within 20 us, missed | | at most 20 us | logic (`signoff sim` of e4eb509) |
-| DTC gain at the end of a near-integer start-up calibration from 10 % high, 10 % low and 35.5 % low, plant seeds 1 to 3 | within 0.11 % | | 0.3 % in the logic bench | logic (`signoff sim` of e4eb509, seeds 2 and 3 by hand) |
+| Worst fractional spur after the LMS, near-integer channels calibrated on the start-up fraction (model) | -52.0 dBc | -49.5 dBc (slow), -52.4 dBc (fast) | at most -40 dBc (stretch -45) | model (`signoff sim` of 5986aea at each corner) |
+| Lock from reset with band search to 1 ppm, worst channel (model) | 34.7 us (N 28.004), missed | 38.8 us (slow, N 28.25), 32.8 us (fast), missed | at most 20 us | model (`signoff sim` of 5986aea at each corner) |
+| Channels of the lock runs that raise cal_fail, and the largest bow while adapting (model) | 0 of 8, bow 80 of 511 | 0 of 8 at every corner, bow 77 (fast) | 0 (project row) | model (`signoff sim` of 5986aea at each corner) |
+| Lock after a channel write, closed-loop logic bench with nominal blocks | 16.4 to 36.7 us from reset, near-integer channels 34.2 to 36.7 us; a write inside the kept chord 10.2 us; a write to an adjacent band not within 20 us, missed | | at most 20 us | logic (`signoff sim` of 5986aea) |
+| DTC gain at the end of a near-integer start-up calibration from 10 % high, 10 % low and 35.5 % low, plant seeds 1 to 3 | within 0.21 % | | 0.3 % in the logic bench | logic (`signoff sim` of 5986aea, seeds 2 and 3 by hand) |
 | Logic outputs unknown after reset (Icarus) | 0 | | 0 | logic (CI) |
-| Logic bench closed around the model, nominal blocks: failed checks in 19 cases | 2 (adjacent_band, band_edge), missed | | 0 | logic (`signoff sim` of e4eb509) |
+| Logic bench closed around the model, nominal blocks: failed checks in 19 cases | 2 (adjacent_band, band_edge), missed | | 0 | logic (`signoff sim` of 5986aea) |
 
 Lock is shown by two runs, because a closed loop on transistors alone cannot
 be run to lock in CI. The whole transistor deck took 1.6 s of CPU time an

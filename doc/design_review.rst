@@ -523,3 +523,9 @@ built yet is marked pending.
      - high
      - A four-stage clock buffer with a light first-stage load.
      - Row divider_range.
+   * - 24
+     - At slow and fast the bow followed the gain's slew from GAIN_RESET to
+       an end, raising cal_fail on converging calibrations.
+     - medium
+     - The bow holds after any gain block that agreed.
+     - Model bench row cal_fail; dtc_lms_tb cases half-slow and half-fast.

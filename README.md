@@ -20,6 +20,10 @@ band search, lock detection, registers, modulator, LMS and balance trim) is
 built in rtl/ and described in doc/logic.rst, but the loop runs only its
 modulator so far, with static registers. The regulators come later.
 
+The ibias pin takes 20 uA from a current source to vdd, and vref is 0.40 V
+through at most 1 kohm, as in every bench. The pump current, and with it the
+loop bandwidth, scales with vref, while ibias sets the CML buffers' tails.
+
 ```
  ref_in 125 MHz -->[refbuf]--+--> clk_ref (logic)
                              |

@@ -87,7 +87,7 @@ not built.
 | Balance trim's step, measured on the div path | 2.71 ps | 3.57 ps (slow), 2.20 ps (fast) | | sampler (`signoff sim` of e7ddc50 at each corner) |
 | Far arbiter's threshold from the sampler's decision point | 37.9 ps; 19.7 to 48.9 ps over 10 mismatch samples, one missed | 51.4 ps (slow), 29.4 ps (fast) | 20 to 60 ps (project rows) | sampler (`signoff sim` of e7ddc50 at each corner) |
 | PFD reset pulse with aligned inputs | 537 ps | 753 ps (slow) | | cp (CI) |
-| Output buffer duty cycle into 150 fF, driven by the oscillator (3.69 GHz at tt) | 51.9 % | 55.2 % (slow) | | outbuf (`signoff sim` at each corner, commit aaed6af) |
+| Output buffer duty cycle into 150 fF, driven by the oscillator (3.62 GHz at tt) | 52.2 % | 51.2 % at fast; no figure at slow, where the bench's delay measure finds no edge (pending) | | outbuf (`signoff sim` at each corner on cd71980) |
 | Pump current range over the 64 icp codes (code 63 over code 0), largest step in current order | 5.99:1, 4.55 % | 5.99:1, 4.56 % (fast) | at least 5:1, at most 5 % | cp (`signoff sim` of 520c4dd at each corner) |
 | Pump current times R1 at code 36, spread over the corners | 1308 uA k | +1.0 % (slow) | | cp (`signoff sim` of 520c4dd at each corner) |
 | Filter preset, farthest code to code within 5 mV | 149 to 214 ns | 281 ns (slow, 105 C) | | filter (`signoff sim` of 40bd196 at each corner) |
@@ -156,23 +156,20 @@ table are from the model, fed by the schematic.
 
 ### Time of the whole CI run
 
-`.ci/run` on a clean clone of 3f5ebca took 66 minutes of wall time and
-485 CPU-minutes (user plus system time, measured with `/usr/bin/time`) on
-8 cores, with the machine otherwise idle, and ended SIGNOFF FAIL on one
-thing alone: the cp bench's nominal run at fast lost its operating point in
-the icp code sweep, after the bench had started holding the second
-detector's enable low at its operating point. That change was taken back,
-and the cp bench then met its rows at tt, slow and fast (`signoff sim` at
-each corner); every other item of that run was met or stands in
-signoff/pending. The whole run has not been repeated since. The largest
-parts are the loop bench (the ten-cycle runs, start runs and warm-up at tt,
-about 68 CPU-minutes, and the settling run at every corner), the sampler
-bench (ten mismatch samples at tt, about 80 CPU-minutes with the far
-arbiter's search, and the nominal runs at slow and fast), the vco bench
+`.ci/run` on a clean clone of cd71980, with an empty HOME, took 69 minutes
+of wall time and 518 CPU-minutes (user plus system time, measured with
+`/usr/bin/time`) on 8 cores, with the machine otherwise idle, and ended
+SIGNOFF OPEN with exit 0: every item that failed stands in signoff/pending.
+The largest parts are the loop bench (the ten-cycle runs, start runs and
+warm-up at tt, about 68 CPU-minutes, and the settling run at every corner),
+the sampler bench (ten mismatch samples at tt, about 80 CPU-minutes with the
+far arbiter's search, and the nominal runs at slow and fast), the vco bench
 (nine runs of 6 to 7.5 minutes), the DTC's full sweeps at slow and fast, the
-cp bench's mismatch samples and the model bench at each corner. A 2-core
-machine would need well over the 120-minute limit of a CI run, so the run
-must be made much shorter.
+cp bench's mismatch samples, the model bench at each corner and the divider
+bench (four runs of 7.5 to 9 minutes, one of them at slow and -40 C). The
+run is far over the aim of about 200 CPU-minutes, and a 2-core machine
+would need well over the 120-minute limit of a CI run, so the run must be
+made much shorter.
 
 ## 3. Use
 

@@ -14,10 +14,10 @@
 * rail shifts the mean that the next one slices, so the first stage drives
 * 3/8 of its own width and every later stage a fan-out of 2 or less. The
 * inn half repeats the first two stages so both CML outputs see one load.
-XCp     inp    cp     cap_cmim w=10u l=10u
-XCn     inn    cn     cap_cmim w=10u l=10u
-XRp     ck1    cp     vss    rppd w=0.5u l=60u
-XRn     ckn    cn     vss    rppd w=0.5u l=60u
+XCp     inp    cp     cap_cmim w=10u l=10u               $ 150 fF, three times the first stage's input
+XCn     inn    cn     cap_cmim w=10u l=10u               $ twin of XCp
+XRp     ck1    cp     vss    rppd w=0.5u l=60u           $ 31 k self-bias, settles cp within about 8 ns of power-up
+XRn     ckn    cn     vss    rppd w=0.5u l=60u           $ twin of XRp
 
 XMc1n   ck1    cp     vss    vss  sg13_lv_nmos  w=8u    l=0.13u ng=1   as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u  $ self-biased at its trip, 150 fF cap passes 80 % of the CML swing
 XMc1p   ck1    cp     vdd    vdd  sg13_lv_pmos  w=16u   l=0.13u ng=1   as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
